@@ -1,0 +1,58 @@
+# Rafin: a 3.55-3.70 GHz fractional-N charge-pump PLL on IHP SG13G2.
+# `make help` lists the targets. Every simulation goes through signoff, which
+# supplies the corner's models and the cells; one bench at one corner while
+# designing, the whole configuration in `make test`.
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+CONFIG   := signoff/rafin.toml
+CORNER   ?= tt
+PYTHON   ?= python3
+
+.PHONY: help setup check-kit loop test unit signoff vco dtc mmd cp pfd bias saff plots
+
+help: ## list the targets
+	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-10s %s\n", $$1, $$2}'
+
+setup: ## install the Python packages that the benches and tests import
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+check-kit:
+	@test -d $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice || { echo "the IHP SG13G2 kit is not in $(PDK_ROOT)"; exit 1; }
+	@command -v signoff >/dev/null || { echo "signoff is not installed"; exit 1; }
+
+loop: setup check-kit ## the main job: the whole transistor loop at CORNER (default tt), printing its figures
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+test: setup check-kit unit signoff ## what CI runs: the unit tests, then signoff on the whole configuration
+
+unit: ## the unit tests of the measurement code and the logic
+	$(PYTHON) -m pytest -q tests
+
+signoff: ## signoff run on the whole configuration (its last line is the verdict)
+	signoff run $(CONFIG)
+
+vco: check-kit ## the VCO's tuning curves at CORNER
+	signoff sim $(CONFIG) vco --corner $(CORNER)
+
+dtc: check-kit ## the DTC's delay of every code at CORNER
+	signoff sim $(CONFIG) dtc --corner $(CORNER)
+
+mmd: check-kit ## the divider's highest input frequency at CORNER
+	signoff sim $(CONFIG) mmd --corner $(CORNER)
+
+cp: check-kit ## the pump's current and up/down mismatch over the window
+	signoff sim $(CONFIG) cp --corner $(CORNER)
+
+pfd: check-kit ## the PFD's shortest pulse and its charge against phase
+	signoff sim $(CONFIG) pfd --corner $(CORNER)
+
+bias: check-kit ## the bias block's currents and start-up
+	signoff sim $(CONFIG) bias --corner $(CORNER)
+
+saff: check-kit ## the sense-amplifier flop's offset and resolution
+	signoff sim $(CONFIG) saff --corner $(CORNER)
+
+plots: ## the committed PNGs, from the last vco and loop runs at tt
+	$(PYTHON) benches/vco_plot.py build/signoff/rafin.sim.vco/spec/vco/tt
+	$(PYTHON) benches/loop_plot.py build/signoff/rafin.sim.loop/spec/loop/tt
