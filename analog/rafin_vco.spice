@@ -1,0 +1,157 @@
+* rafin_vco: NMOS cross-coupled LC VCO with a MOS varactor and a 4-bit
+* switched MIM bank, 3.55-3.70 GHz at every corner.
+*
+* Ports: vctrl b0 b1 b2 b3 outp outn itail vdd vss
+*   vctrl       control voltage (loop filter output); frequency rises with it
+*   b0..b3      band code, bit 0 first, 0 / vdd logic levels; code 0 is the
+*               lowest frequency
+*   outp, outn  the tank (to rafin_divbuf and rafin_obuf)
+*   itail       reference current input: the bias block sources 50 uA into it
+*   vdd, vss    supplies
+*
+* Topology. The centre-tapped coil (rafin_coil, 4 nH differential, Q 11) has
+* its tap at vdd; an NMOS cross-coupled pair (XM1, XM2) is the negative
+* resistance; an NMOS tail (XMt) mirrors the 50 uA reference from the
+* diode-connected XMd at 28:1 (1.4 mA). Tuning: two NMOS varactors (rfmode=1)
+* with their gates on the tank and their source/drain on vctrl, and a fixed
+* MIM capacitor across the tank. Bands: per bit k, a MIM capacitor from each
+* tank node to a bottom plate (akp, akn), an NMOS switch between the two
+* bottom plates with its gate tied to vdd, and a 30 kohm rppd from each bottom
+* plate to the bit line bk.
+*   bk = 0: the bottom plates sit at 0 V, the switch has Vgs = vdd and is on:
+*           the two capacitors are in the tank (code 0 = every capacitor in =
+*           the lowest frequency, without an inverter per bit).
+*   bk = 1: the bottom plates sit at vdd, the switch has Vgs = 0 and is off,
+*           its junctions reverse-biased by vdd (the least off capacitance);
+*           the bottom plates follow the tank through the MIM capacitors, and
+*           any conduction on their low swings only pumps them higher.
+*
+* Equations and the numbers they give (tt; Ldiff = 4 nH, see rafin_coil):
+*   f = 1 / (2 pi sqrt(Ldiff * Cdiff)); the tank needs 0.98 pF from each node
+*   to ground at 3.6 GHz (1.16 pF at 3.31 GHz, 0.82 pF at 3.92 GHz).
+*   Per node at the top of the range: pair, coil winding, buffers, varactor at
+*   its least, the bank's off capacitance and wires about 0.27 pF; the fixed
+*   capacitor adds 2 * 0.28 pF = 0.56 pF.
+*   Kvco = (f / 2C) * dC/dV: 150 MHz/V at 3.6 GHz needs dC/dvctrl = 80 fF/V per
+*   node once the C-V is averaged over the tank's swing. The varactor is 11
+*   unit cells of 5.25 um x 0.13 um (about 120 fF at vctrl 0.3 V, 63 fF at
+*   0.9 V with the gate at 1.2 V, small-signal): Kvco 155-183 MHz/V over the
+*   bands at the window's middle.
+*   Why minimum length: the halo implants raise a 0.13 um channel's threshold
+*   by about 0.13 V over a 0.5 um one, which puts the C-V step (Vgs = v(tank)
+*   - vctrl near threshold, the tank's mean at vdd) near vctrl = 0.65 V
+*   instead of 0.75 V: Kvco of band 8 then runs 134-176 MHz/V over
+*   0.45-0.75 V, where a 0.5 um varactor gave 105-200 MHz/V.
+*   Why unit cells: the kit's RF model (rfmode=1) puts a fixed gate access
+*   resistance (rgo = 40 ohm) on every device, so one 58 um device has
+*   Q = 1 / (w R C) of only 7-11 at 3.6 GHz; eleven cells in parallel (m=11,
+*   each its own RF cell with its own gate contact) give Q = 50-100.
+*   Bank: per node the bit capacitors are 26.0, 47.4, 90.6 and 177 fF (MIM
+*   1.5 fF/um^2 plus 40 aF/um of edge); bit 0 is 15 % above binary and bits 1
+*   and 2 6 % and 2 %, to make up for the fixed bias resistor and wire on
+*   each bottom plate, which weigh most on the smallest capacitor. The bank's
+*   bit weights, fitted to the tt tuning run, are 1 : 1.94 : 3.86 : 7.69. The
+*   15 steps and the varactor cover 3.31-3.92 GHz at tt; the MIM spread of
+*   +-10 % and the MOS corners move that to 3.20-3.82 GHz at ss and
+*   3.42-4.02 GHz at ff, over 3 % beyond 3.70 GHz at ss and below 3.55 GHz
+*   at ff.
+*   Switch: Ron = 666 ohm.um / W at Vgs = 1.2 V (simulated, tt); W scales with
+*   the capacitor (6, 12, 24, 48 um) so each bit has about the same switch Q:
+*   Q = 1 / (w * (Ron/2) * C) = 1 / (2 pi 3.6 GHz * 6.9 ohm * 177 fF) = 36,
+*   against the coil's 11. Off, the switch's junctions (about 0.6 fF/um) in
+*   series with the capacitor leave 15-25 % of it in the tank.
+*   Amplitude (current-limited, NMOS-only pair): A = Itail * Rp / pi single-
+*   ended; Rp (loaded tank, differential, small-signal) runs from 670 ohm
+*   (ss, code 0) to 1.03 kohm (ff, code 15), a loaded Q of 8.1-9.9, so 1.4 mA
+*   gives 0.28-0.42 V single-ended over the bands and corners (vco bench):
+*   the tank peaks below vdd + 0.45 V in the top band and still drives the
+*   buffers rail to rail in the bottom band at ss. Start-up: gm of each pair
+*   device > 2 / Rp = 3 mS at the worst (code 0); 20 um devices at 0.7 mA
+*   give several times that.
+*
+* Band switching: each bottom plate settles through its 30 kohm in about
+* 30 kohm * 0.2 pF = 6 ns (largest bit), well inside a band-search count.
+*
+* Junction areas and perimeters (as ad ps pd): the kit's own rule for a
+* multi-finger device with outer diffusions 0.34 um and shared inner ones
+* 0.38 um long; even finger counts put the drain on the inner diffusions;
+* single fingers as = ad = w * 0.34 um, ps = pd = 2 * (w + 0.34 um).
+* Estimated wire loads: 5 fF on each tank node (about 50 um of wide top-metal
+* run from the coil to the pair, bank and buffers), 2 fF on the tail and on
+* itail, 1 fF on each bottom plate.
+
+.subckt rafin_vco vctrl b0 b1 b2 b3 outp outn itail vdd vss
+* the coil, centre tap at vdd
+Xcoil outp outn vdd vss rafin_coil
+
+* cross-coupled pair: 20 um (8 fingers of 2.5 um), minimum length for the
+* most gm per fF; 10 um left ss code 0 at 0.21 V amplitude, 20 um gives
+* 0.26 V, 30 um only 4 % more for 10 fF more on each node
+XM1 outp outn tail vss sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
+XM2 outn outp tail vss sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
+
+* tail mirror 28:1, 0.5 um long for output resistance and low flicker noise,
+* 2 um fingers in both: diode 2 fingers (Vgs 0.48 V at 50 uA, tt), tail 56
+* fingers = 1.4 mA; the tail keeps 0.45-0.7 V across it at the tail node
+XMd itail itail vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMt tail itail vss vss sg13_lv_nmos w=112u l=0.5u ng=56 as=21.88p ad=21.28p ps=137.9u pd=133.3u
+
+* varactors: gate on the tank, source/drain on vctrl, bulk at vss; rising
+* vctrl lowers Vgs = v(tank) - vctrl towards depletion, so C falls and f
+* rises. 11 unit cells (m=11) of one 5.25 um x 0.13 um finger each: minimum
+* length centres the C-V step in the window, the unit cells keep the RF
+* model's per-device gate resistance from spoiling the tank's Q (see above);
+* the cell count sets Kvco (12 gave 167-201 MHz/V at tt, 11 gives 155-183).
+* Junctions per cell: as = ad = 5.25 um * 0.34 um, ps = pd = 2 * (5.25 + 0.34) um
+XMvp vctrl outp vctrl vss sg13_lv_nmos w=5.25u l=0.13u ng=1 m=11 rfmode=1 as=1.785p ad=1.785p ps=11.18u pd=11.18u
+XMvn vctrl outn vctrl vss sg13_lv_nmos w=5.25u l=0.13u ng=1 m=11 rfmode=1 as=1.785p ad=1.785p ps=11.18u pd=11.18u
+
+* fixed tank capacitor across the tank: 13.57 um square = 278 fF differential
+* (0.56 pF per node), sets the range's centre near 3.6 GHz
+XCf outp outn cap_cmim w=13.57u l=13.57u
+
+* band bit 0: 26.0 fF per node (4.11 um square), switch 6 um
+XC0p outp a0p cap_cmim w=4.11u l=4.11u
+XC0n outn a0n cap_cmim w=4.11u l=4.11u
+XMs0 a0p vdd a0n vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+* 30 kohm bias resistors (0.5 um x 57.7 um rppd, 260 ohm/sq): all eight
+* lower the tank's Rp by 5 % at code 15 (about 0.6 % each, small-signal) and
+* settle the plates within 6 ns
+XR0p a0p b0 vss rppd w=0.5u l=57.7u
+XR0n a0n b0 vss rppd w=0.5u l=57.7u
+
+* band bit 1: 47.4 fF per node (4.11 um x 7.54 um), switch 12 um
+XC1p outp a1p cap_cmim w=4.11u l=7.54u
+XC1n outn a1n cap_cmim w=4.11u l=7.54u
+XMs1 a1p vdd a1n vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+XR1p a1p b1 vss rppd w=0.5u l=57.7u
+XR1n a1n b1 vss rppd w=0.5u l=57.7u
+
+* band bit 2: 90.6 fF per node (7.72 um square), switch 24 um
+XC2p outp a2p cap_cmim w=7.72u l=7.72u
+XC2n outn a2n cap_cmim w=7.72u l=7.72u
+XMs2 a2p vdd a2n vss sg13_lv_nmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
+XR2p a2p b2 vss rppd w=0.5u l=57.7u
+XR2n a2n b2 vss rppd w=0.5u l=57.7u
+
+* band bit 3: 177 fF per node (7.64 um x 15.28 um), switch 48 um
+XC3p outp a3p cap_cmim w=7.64u l=15.28u
+XC3n outn a3n cap_cmim w=7.64u l=15.28u
+XMs3 a3p vdd a3n vss sg13_lv_nmos w=48u l=0.13u ng=16 as=10.02p ad=9.12p ps=60.68u pd=54.08u
+XR3p a3p b3 vss rppd w=0.5u l=57.7u
+XR3n a3n b3 vss rppd w=0.5u l=57.7u
+
+* estimated wire loads
+Cw_outp outp vss 5f
+Cw_outn outn vss 5f
+Cw_tail tail vss 2f
+Cw_itail itail vss 2f
+Cw_a0p a0p vss 1f
+Cw_a0n a0n vss 1f
+Cw_a1p a1p vss 1f
+Cw_a1n a1n vss 1f
+Cw_a2p a2p vss 1f
+Cw_a2n a2n vss 1f
+Cw_a3p a3p vss 1f
+Cw_a3n a3n vss 1f
+.ends rafin_vco

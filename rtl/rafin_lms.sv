@@ -1,0 +1,124 @@
+// rafin_lms: Rafin's sign-error LMS that holds the DTC gain (first cut, no
+// IIR smoother yet).
+//
+// What it does. With the DTC gain K (codes per VCO period) and the DTC's LSB,
+// the feedback edge j arrives at the phase detector at
+//     t_fb(j) - t_ref(j) = c + acc(j-1) * (K * LSB - Tvco),
+// acc being the residue that set its code (rafin_accum) and c the offset
+// that the loop settles. The residual is proportional to acc and to the gain
+// error, so correlating the sign of the phase error with the residue and
+// accumulating gives the gain (the LMS of "Digital Enhancement Techniques for
+// Fractional-N Frequency Synthesizers", section 2.3.2, equations 2.5-2.8,
+// here with a one-bit error, as in the bang-bang case of section 2.2):
+//     K <= K + mu * sgn * (acc - m),   mu = 2^-step,
+// sgn = +1 when the feedback edge led the reference (the sense-amplifier
+// flop's q = 1: the DTC delay was too short on that edge, so K is too small
+// when the residue is large) and -1 otherwise. The centre m removes the
+// residue's mean, so that a constant sign (an offset between the flop's
+// zero and the loop's, or an idle phase detector) does not move the gain;
+// the optimum, K = Tvco / LSB (equation 2.5), is then the only point where
+// the correlation is zero on average. With the residue uniform on [0, 1) the
+// mean step is about mu / 4 codes per tick while the gain error dominates
+// the phase error; equation 2.8's stability condition is met by any mu well
+// below one code.
+//
+// The centre. m = 1/2 (CENTRE_SHIFT = 0) is right only for a residue that
+// is uniform over a long window. For a fraction a/b with a short period b
+// the residue takes b values of mean 1/2 - 1/(2b) (or 1/2 + 1/(2b) when the
+// 20-bit word is rounded up), so with a constant sign the gain drifts by
+// mu / (2b) codes a tick: at N = 28.7 (b = 10) 0.05 mu, at N = 29.25 (b = 4)
+// 0.125 mu, some 30 codes in 10000 ticks at mu = 1/16 (tb_lms measures it).
+// So by default (CENTRE_SHIFT = 6) m is the residue's running mean, a
+// first-order IIR msum <= msum + res - msum / 2^CENTRE_SHIFT with
+// m = msum / 2^CENTRE_SHIFT: in a periodic steady state the sum of
+// (res - m) over the period is exactly msum's change over it, zero, so a
+// constant sign moves the gain by nothing but rounding. It runs whenever the
+// logic is out of reset (en only gates the gain), starts at 1/2 and settles
+// in a few 2^CENTRE_SHIFT ticks.
+//
+// Alignment. The sense-amplifier flop samples the feedback at the reference
+// edge matched to divider rising edge j and its q is stable before tick j
+// (the falling edge of clk_div after rising edge j); at tick j rafin_accum's
+// `res` still holds acc(j-1), the residue that set the code of edge j. So the
+// update at tick j uses `sign` and `res` as they are just before that tick.
+//
+// Fixed point. The gain is unsigned Q8.16 codes per VCO period (24 bits):
+// 8 integer bits since the DTC code is 8 bits; 16 fraction bits so that the
+// update (acc - m) * 2^-step = (res - m * 2^20) * 2^(-20-step) codes, which
+// is (res - m * 2^20) / 2^(4+step) in gain LSBs, keeps 9 bits of the residue at
+// the default step 6 and at least 4 up to step 11 (Q8.8 would keep only one
+// bit at step 6, a sign-sign LMS with a dead band), while the gain's own
+// quantum (2^-16 code) stays far below the DTC code's floor. The update is
+// rounded to nearest (add half, shift), so that +x and -x steps cancel and
+// a balanced sign leaves no drift (a truncating shift would drift half an
+// LSB a tick). The result is clamped to GAIN_MIN..GAIN_MAX.
+//
+// Controls. load = 1 copies `preset` into the gain (register-block preset);
+// otherwise en = 1 runs the update and en = 0 holds the gain. Reset gives
+// GAIN_RST. Clocked, like the accumulator, on the falling edge of clk_div.
+`timescale 1ps / 1ps
+
+module rafin_lms #(
+    parameter int CENTRE_SHIFT = 6,  // 0: centre 1/2; k > 0: running mean of the residue, weight 2^-k
+    parameter logic [23:0] GAIN_RST = 24'd10439885,  // 159.3 codes/period (Q8.16): 278.7 ps / 1.75 ps
+    parameter logic [23:0] GAIN_MIN = 24'd2097152,   // 32.0 codes/period: far below any corner's Tvco / LSB
+    parameter logic [23:0] GAIN_MAX = 24'd16777215   // 255.99998 codes/period: the code's full scale
+) (
+    input  logic        clk_div,  // divider output; the logic acts on its falling edge
+    input  logic        rst_n,    // asynchronous reset, active low
+    input  logic        en,       // 1: run the LMS update; 0: hold the gain
+    input  logic        load,     // 1: load preset (has priority over en)
+    input  logic        sign,     // sense-amplifier flop q: 1 = feedback led the reference
+    input  logic [19:0] res,      // residue that set the code of the edge that sign judged
+    input  logic [3:0]  step,     // mu = 2^-step codes per tick per unit of (residue - 1/2)
+    input  logic [23:0] preset,   // gain loaded by load, Q8.16
+    output logic [23:0] gain      // DTC codes per VCO period, Q8.16
+);
+
+  // ---- the centre m, in units of 2^-20 ------------------------------------
+  logic [19:0] centre;
+  generate
+    if (CENTRE_SHIFT == 0) begin : g_half
+      assign centre = 20'd524288;  // 1/2
+    end else begin : g_mean
+      // msum = m * 2^CENTRE_SHIFT, in units of 2^-20
+      logic [19+CENTRE_SHIFT:0] msum;
+      always_ff @(negedge clk_div or negedge rst_n) begin
+        if (!rst_n) msum <= (20+CENTRE_SHIFT)'(524288) << CENTRE_SHIFT;  // starts at 1/2
+        else msum <= msum + (20+CENTRE_SHIFT)'(res) - (20+CENTRE_SHIFT)'(msum >> CENTRE_SHIFT);
+      end
+      assign centre = msum[19+CENTRE_SHIFT:CENTRE_SHIFT];
+    end
+  endgenerate
+
+  // (residue - m) in units of 2^-20, signed: -2^20 + 1 .. 2^20 - 1.
+  logic signed [20:0] err;
+  assign err = $signed({1'b0, res}) - $signed({1'b0, centre});
+
+  // Apply the sign, then shift by 4 + step with rounding to nearest.
+  logic signed [20:0] err_s;
+  assign err_s = sign ? err : -err;
+
+  logic [4:0] shift;
+  assign shift = 5'd4 + {1'b0, step};
+
+  logic signed [21:0] rounded;
+  assign rounded = {err_s[20], err_s} + (22'sd1 <<< (shift - 5'd1));
+
+  logic signed [21:0] delta;
+  assign delta = rounded >>> shift;
+
+  logic signed [25:0] next;
+  assign next = $signed({2'b00, gain}) + {{4{delta[21]}}, delta};
+
+  logic [23:0] next_clamped;
+  assign next_clamped = (next < $signed({2'b00, GAIN_MIN})) ? GAIN_MIN :
+                        (next > $signed({2'b00, GAIN_MAX})) ? GAIN_MAX : next[23:0];
+
+  always_ff @(negedge clk_div or negedge rst_n) begin
+    if (!rst_n) gain <= GAIN_RST;
+    else if (load) gain <= preset;
+    else if (en) gain <= next_clamped;
+  end
+
+endmodule
