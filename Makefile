@@ -9,10 +9,10 @@ CONFIG   := signoff/rafin.toml
 CORNER   ?= tt
 PYTHON   ?= python3
 
-.PHONY: help setup check-kit loop test unit signoff vco dtc mmd cp pfd bias saff plots
+.PHONY: help setup check-kit loop test unit signoff vco dtc mmd mmd_ratio cp pfd bias lf saff plots
 
 help: ## list the targets
-	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-10s %s\n", $$1, $$2}'
+	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-11s %s\n", $$1, $$2}'
 
 setup: ## install the Python packages that the benches and tests import
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -40,6 +40,12 @@ dtc: check-kit ## the DTC's delay of every code at CORNER
 
 mmd: check-kit ## the divider's highest input frequency at CORNER
 	signoff sim $(CONFIG) mmd --corner $(CORNER)
+
+mmd_ratio: check-kit ## the divider switching 28, 29, 30 from one cycle to the next, at CORNER
+	signoff sim $(CONFIG) mmd_ratio --corner $(CORNER)
+
+lf: check-kit ## the filter's impedance, the loop gain it gives, and its hold
+	signoff sim $(CONFIG) lf --corner $(CORNER)
 
 cp: check-kit ## the pump's current and up/down mismatch over the window
 	signoff sim $(CONFIG) cp --corner $(CORNER)

@@ -12,8 +12,9 @@
 *
 * Ports: ref; logic inputs band0..3 icp0..3 p0..p3 dtc0..dtc7 hold bias_en;
 * outputs lo_p lo_n (the LO, loaded by the transceiver), clk_div and sign (to
-* the logic); probes vctrl, fb (for the benches: feedback edge and control
-* voltage); vdd vss.
+* the logic); probes vctrl, fb, outp, outn (for the benches: the control
+* voltage, the feedback edge, and the tank, where a bench starts the
+* oscillation, as device noise would, since a transient has none); vdd vss.
 *
 * Estimated wire loads on the nets between blocks (plain C, "estimated wire
 * load"): the reference runs across the block to the PFD and the flop (about
@@ -24,7 +25,7 @@
 * about 100 um (10 fF) but carry DC.
 .subckt rafin_pll ref band0 band1 band2 band3 icp0 icp1 icp2 icp3
 + p0 p1 p2 p3 dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 hold bias_en
-+ lo_p lo_n clk_div sign vctrl fb vdd vss
++ lo_p lo_n clk_div sign vctrl fb outp outn vdd vss
 xbias   bias_en vmid icp_ref ivco_ref vdd vss rafin_bias
 xpfd    ref fb up upb dn dnb vdd vss rafin_pfd
 xcp     up upb dn dnb cp icp0 icp1 icp2 icp3 icp_ref vdd vss rafin_cp

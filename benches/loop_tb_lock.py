@@ -10,6 +10,14 @@ from preset band, pump code, DTC gain and filter voltages, with the reference
 edge offset from the feedback edge (the phase error), and run until that
 error has settled; the figures are taken over the last 1 us.
 
+Flow: the operating point (the logic's reset outputs as constant levels),
+then three open-loop runs with the reference tied to the feedback (two at
+the preset control voltage and 20 mV above it give Kvco and the control
+voltage for 28.7 x 125 MHz, the third at that voltage gives the feedback's
+start-up edges), then the closed run: the reference follows those start-up
+edges and then runs at 125 MHz, its first steady edge PHASE0 ahead of the
+feedback.
+
 Figures printed (name = number), each from the transistor simulation:
   freq_error_ppm   |mean LO frequency over the last 1 us - 28.7 x 125 MHz|, ppm
   phase_error_ps   largest |feedback - reference| edge error at the PFD over
@@ -17,12 +25,15 @@ Figures printed (name = number), each from the transistor simulation:
   power_mw         supply power of every analog block over the last 1 us
   ref_spur_dbc     125 MHz sideband of the LO, from the LO's edge phase over
                    the last 1 us (a noiseless run: a deterministic spur)
-and, for the datasheet: the starting phase error, the settling time, the
-control voltage, the DTC code span and the ngspice run time.
+and, for the datasheet: Kvco at the preset, the preset control voltage, the
+open-loop frequency error there, the starting phase error, the settling time
+(to within 20 ps), the control voltage's mean and ripple, and the ngspice run
+time (all runs, and the closed run alone).
 
 It exits non-zero when ngspice fails, a figure cannot be measured, or the
 control voltage leaves the pump's window.
 """
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -42,31 +53,53 @@ N = N_INT + N_FRAC
 FRAC_WORD = round(N_FRAC * 2**20)
 F_TARGET = N * FREF
 
-# Run length: the phase error settles within about 1 us at 2 MHz of
-# bandwidth (58 degrees of margin); the figures are read over the last 1 us.
-T_STOP = 2.2e-6
+# Start-up: from the operating point with the filter at its preset, the
+# tank is kicked at 0.1 ns and the VCO and the divider come up within a few
+# ns. The logic's reset is released at 3 ns.
+T_RSTN = 3.0e-9
+# Open-loop runs: the reference port tied to the feedback (the PFD sees equal
+# edges, so the pump stays balanced and the VCO runs at the preset control
+# voltage). Each gives the LO frequency over [T_F0, T_OPEN] and the first
+# feedback edge. Two of them, 20 mV apart, set the preset control voltage for
+# 28.7 x 125 MHz and the reference's phase.
+T_OPEN = 40e-9
+T_F0 = 20e-9
+# The third run, at the preset, only has to reach the first steady period
+# after T_F0.
+T_OPEN_C = 32e-9
+DV_OPEN = 0.02
+# The reference's first edge leads the first feedback edge by this much: the
+# starting phase error (feedback late), two and a half times the qnc limit.
+PHASE0 = 50e-12
+# The reference falls from its starting level here, before the divider's
+# first edge (about 2 ns).
+T_REF_FALL = 0.3e-9
+# Closed-loop run: at 2 MHz of bandwidth and 58 degrees of margin the
+# starting error falls by e every 80 ns or so, from 50 ps to below 20 ps
+# within about 0.1 us; 0.2 us of settling, then the figures are read over
+# the last 1 us.
+T_SETTLE = 0.2e-6
 T_WINDOW = 1.0e-6
 # Largest step: a tenth of an LO half-period keeps the edge interpolation
 # error below 1 ps (edges of 20-30 ps are sampled at 3 or more points).
 T_MAXSTEP = 8e-12
-# The reference's first rising edge; the divider's first edge comes from the
-# preset state, so the starting phase error is what the two give (printed).
-T_REF0 = 4.0e-9
-# Reset of the logic released after the bias and the VCO have started.
-T_RSTN = 3.0e-9
 # The pump's control window (the pump bench's low-mismatch range).
 VCTRL_WINDOW = (0.3, 0.9)
 
-# Presets per corner: band, pump code, DTC gain and the filter's voltage.
-# The band and the control voltage that gives 3.5875 GHz come from the vco
-# bench at that corner; the pump code holds Icp x Kvco near 200 uA x 150
-# MHz/V; the DTC gain is the VCO period over the dtc bench's LSB at that
-# corner, in codes per VCO period (the LMS moves it from there).
+# Presets per corner: band, pump code, the control voltage that the first
+# open-loop run starts from, and the DTC gain in codes per VCO period (the VCO
+# period at 3.5875 GHz, 278.7 ps, over the dtc bench's LSB at that corner);
+# the LMS moves the gain from there. The band is the one whose tuning curve
+# (vco bench) passes 3.5875 GHz nearest the window's middle: band 8 at tt;
+# the slow corner's curves sit about 105 MHz lower and the fast corner's
+# about 110 MHz higher, three band steps of 33 MHz.
+# DTC bench LSBs (schematic): 2.280 ps at tt, 3.355 ps at ss, 1.489 ps at ff.
 PRESETS = {
-    "tt": dict(band=8, icp=7, gain=159.3, vctrl=0.60),
-    "ss": dict(band=8, icp=7, gain=130.0, vctrl=0.60),
-    "ff": dict(band=8, icp=7, gain=195.0, vctrl=0.60),
+    "tt": dict(band=8, icp=7, gain=122.2, vctrl=0.64),
+    "ss": dict(band=11, icp=7, gain=83.1, vctrl=0.64),
+    "ff": dict(band=5, icp=7, gain=187.2, vctrl=0.64),
 }
+# LMS step 2^-2 codes per update: the gain moves a few codes within the run.
 LMS_SHIFT = 2
 
 
@@ -82,18 +115,17 @@ def env(name):
     return value
 
 
-def compile_logic(folder, preset):
+def compile_logic(folder, preset, lms_en, name, lms_delay=0):
     """The logic as Icarus's vvp file, with the run's presets as defines."""
-    vvp = folder / "rafin_cosim.vvp"
+    vvp = folder / f"{name}.vvp"
     sources = [ROOT / "rtl" / f for f in ("rafin_accum.sv", "rafin_lms.sv", "rafin_cosim.sv")]
     for source in sources:
         if not source.exists():
             die(f"{source} is missing")
-    gain_q = round(preset["gain"] * 256)
     defines = {
         "RAFIN_NINT": N_INT, "RAFIN_FRAC": FRAC_WORD, "RAFIN_BAND": preset["band"],
-        "RAFIN_ICP": preset["icp"], "RAFIN_GAIN": gain_q, "RAFIN_LMS_SHIFT": LMS_SHIFT,
-        "RAFIN_LMS_EN": 1,
+        "RAFIN_ICP": preset["icp"], "RAFIN_GAIN": round(preset["gain"] * 65536),  # Q8.16
+        "RAFIN_LMS_SHIFT": LMS_SHIFT, "RAFIN_LMS_EN": int(lms_en), "RAFIN_LMS_DELAY": lms_delay,
     }
     argv = ["iverilog", "-g2012", "-o", str(vvp), "-s", "rafin_cosim"]
     argv += [f"-D{k}={v}" for k, v in defines.items()] + [str(s) for s in sources]
@@ -103,9 +135,31 @@ def compile_logic(folder, preset):
     return vvp
 
 
-def deck(header, netlist, vvp, vdd, preset, data):
-    """The transient deck of the whole loop."""
-    v = preset["vctrl"]
+def deck(header, netlist, vvp, vdd, preset, vctrl, data, t_stop, state, ref_edges=None):
+    """The transient deck of the whole loop from its operating point (`state`
+    as the first guess) with the filter at `vctrl`; ref_edges None: the
+    open-loop run, else the reference's rising edges."""
+    if ref_edges is None:
+        reference = ["* open loop: the PFD's reference is the feedback itself", "rref fb ref 1"]
+    else:
+        # The reference: 50 ps edges through 50 ohm, rising at ref_edges,
+        # high for half a period, or for half the gap to the next edge while
+        # the divider starts (its first edges come 3 ns apart). It starts
+        # high, as in the open-loop runs, where it is the feedback itself:
+        # the operating point then has the PFD reset (up = dn = 0), where a
+        # low reference against a high feedback left up set for the 2 ns
+        # until the first feedback edge, 0.4 V on the pump's output.
+        points = ["0 {vdd}".format(vdd=vdd), f"{T_REF_FALL:.6e} {vdd}", f"{T_REF_FALL + 50e-12:.6e} 0"]
+        gaps = np.diff(np.append(ref_edges, np.inf))
+        for edge, gap in zip(ref_edges, gaps):
+            high = min(0.5 / FREF, 0.5 * gap)
+            points += [f"{edge - 25e-12:.6e} 0", f"{edge + 25e-12:.6e} {vdd}",
+                       f"{edge + high - 25e-12:.6e} {vdd}", f"{edge + high + 25e-12:.6e} 0"]
+        reference = [
+            "* the reference",
+            "vrefs refs 0 pwl(" + " ".join(points) + ")",
+            "rref refs ref 50",
+        ]
     lines = [
         "* Rafin loop: the whole transistor loop in fractional mode, N = 28.7",
         f'.include "{header}"',
@@ -113,27 +167,41 @@ def deck(header, netlist, vvp, vdd, preset, data):
         f'.include "{ROOT / "analog" / "rafin_mmd.spice"}"',
         f'.include "{ROOT / "analog" / "rafin_pll.spice"}"',
         f"vdd vdd 0 {vdd}",
-        # The reference: a 125 MHz clock with 50 ps edges through 50 ohm.
-        f"vrefs refs 0 pulse(0 {vdd} {T_REF0} 50p 50p {0.5 / FREF - 50e-12} {1 / FREF})",
-        "rref refs ref 50",
+        *reference,
         # The transceiver's LO load, 50 fF a side (the datasheet's).
         "clop lo_p 0 50f",
         "clon lo_n 0 50f",
         "xpll ref band0 band1 band2 band3 icp0 icp1 icp2 icp3 p0 p1 p2 p3",
         "+ dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 hold bias_en",
-        "+ lo_p lo_n clk_div sign vctrl fb vdd 0 rafin_pll",
-        # Reset of the logic: low, then high once the VCO runs.
+        "+ lo_p lo_n clk_div sign vctrl fb outp outn vdd 0 rafin_pll",
+        # The tank is started by a 20 fC kick at 0.1 ns, standing in for the
+        # device noise that starts a real oscillator (a transient has none).
+        "ikick 0 outp pulse(0 200u 0.1n 20p 20p 60p 1)",
+        # Reset of the logic: low, then high once the supply is up.
         f"vrst rst_a 0 pwl(0 0 {T_RSTN} 0 {T_RSTN + 50e-12} {vdd})",
-    ]
-    lines += cosim_lines(vvp, vdd)
-    # Preset filter voltages (held during the operating point, then free) and
-    # a kick that starts the tank on one side.
-    lines += [
-        f".ic v(xpll.xlf.c1top)={v} v(xpll.cp)={v} v(vctrl)={v}",
-        f".ic v(xpll.outp)={vdd + 0.1} v(xpll.outn)={vdd - 0.1}",
-        ".options method=trap",
+        *cosim_lines(vvp, vdd),
+        *static_levels(preset, vdd),
+        # The operating point of the logic's reset state as the first guess of
+        # every node (without it Newton does not find the closed loop's
+        # operating point), and the preset filter voltages, held in the
+        # operating point and then free.
+        *[f".nodeset v({node})={volts:.9g}" for node, volts in state.items()],
+        f".ic v(xpll.xlf.c1t)={vctrl} v(xpll.cp)={vctrl} v(vctrl)={vctrl}",
+        # KLU: twice as fast as Sparse on this deck of some 300 devices (a
+        # transient only; KLU is never used for .noise here). rshunt: 10 Gohm
+        # from every node to ground gives the dynamic nodes of the divider
+        # and the PFD a DC path, without which the operating point of the
+        # whole loop does not converge (0.12 nA at 1.2 V: the filter's 80 pF
+        # drifts 1.5 mV/ms, which the pump holds with 0.1 fs of offset).
+        ".options method=trap klu rshunt=1e10",
         ".control",
-        f"tran 2p {T_STOP} 0 {T_MAXSTEP}",
+        # ngspice lowers the truncation-error tolerance trtol from 7 to 1 in
+        # any deck with an XSPICE part (here the logic's bridges), which took
+        # 1.8 times the time points of the same deck without them (12 ns of
+        # this loop, rusage: 4854 against 2658 points); xtrtol keeps the
+        # kit's and the block benches' default of 7.
+        "set xtrtol=7",
+        f"tran 2p {t_stop} 0 {T_MAXSTEP}",
         f"wrdata {data} v(ref) v(fb) v(lo_p) v(lo_n) i(vdd) v(vctrl) v(clk_div)",
         ".endc",
         ".end",
@@ -142,18 +210,44 @@ def deck(header, netlist, vvp, vdd, preset, data):
 
 
 def cosim_lines(vvp, vdd):
-    """d_cosim with Icarus, its input and output bridges (delays set)."""
-    ins = ["clk_div", "ref", "rst_a", "sign"]
-    outs = (["p0", "p1", "p2", "p3"] + [f"dtc{i}" for i in range(8)]
-            + ["band0", "band1", "band2", "band3", "icp0", "icp1", "icp2", "icp3", "hold", "bias_en"])
+    """d_cosim with Icarus, its input and output bridges (delays set).
+
+    d_cosim maps a Verilog vector most significant bit first, so the node
+    lists follow rafin_cosim's din = {sign, rst_n, clk_ref, clk_div} and
+    dout = {p[3:0], dtc[7:0], band[3:0], icp[3:0], hold, bias_en}. The input
+    bridge has one threshold (no edge passes through x, which Verilog would
+    take as a clock edge) and 1 ps of delay; the logic answers 10 ps after its
+    clock; the output bridge gives 20 ps edges. The wrapper's static outputs
+    (band, pump code, hold, bias enable: the register block's, not built yet)
+    are not bridged: d_cosim gives no output in the operating point, where
+    the bias would then be off, so static_levels() sets them.
+    """
+    ins = ["sign", "rst_a", "ref", "clk_div"]
+    dynamic = ["p3", "p2", "p1", "p0"] + [f"dtc{i}" for i in range(7, -1, -1)]
+    static = ["band3", "band2", "band1", "band0", "icp3", "icp2", "icp1", "icp0", "hold", "bias_en"]
     return [
         f"aadc [{' '.join(ins)}] [{' '.join('d_' + n for n in ins)}] adc_rafin",
         f".model adc_rafin adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=1p fall_delay=1p)",
-        f"acore [{' '.join('d_' + n for n in ins)}] [{' '.join('d_' + n for n in outs)}] core_rafin",
-        f'.model core_rafin d_cosim(simulation="ivlng" sim_args=["{vvp}"])',
-        f"adac [{' '.join('d_' + n for n in outs)}] [{' '.join(outs)}] dac_rafin",
-        f".model dac_rafin dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
+        f"acore [{' '.join('d_' + n for n in ins)}] [{' '.join('d_' + n for n in dynamic + static)}] core_rafin",
+        f'.model core_rafin d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=10p)',
+        f"adac [{' '.join('d_' + n for n in dynamic)}] [{' '.join(dynamic)}] dac_rafin",
+        f".model dac_rafin dac_bridge(out_low=0 out_high={vdd} out_undef={0.5 * vdd} t_rise=20p t_fall=20p)",
     ]
+
+
+def static_levels(preset, vdd):
+    """The register block's static outputs at the preset, as logic levels."""
+    levels = {f"band{k}": (preset["band"] >> k) & 1 for k in range(4)}
+    levels |= {f"icp{k}": (preset["icp"] >> k) & 1 for k in range(4)}
+    levels |= {"hold": 0, "bias_en": 1}
+    # Each level through 500 ohm, a logic gate's output resistance.
+    lines = []
+    for name, level in levels.items():
+        lines += [f"vl_{name} {name}_s 0 {level * vdd}", f"rl_{name} {name}_s {name} 500"]
+    return lines
+
+
+NAMES = ["ref", "fb", "lo_p", "lo_n", "i_vdd", "vctrl", "clk_div"]
 
 
 def read_data(path):
@@ -162,11 +256,74 @@ def read_data(path):
         raw = np.loadtxt(path)
     except (OSError, ValueError) as error:
         die(f"cannot read {path}: {error}")
-    if raw.ndim != 2 or raw.shape[1] != 14 or len(raw) < 1000:
-        die(f"{path} has {raw.shape} values, not 7 vectors of a transient")
-    t = raw[:, 0]
-    names = ["ref", "fb", "lo_p", "lo_n", "i_vdd", "vctrl", "clk_div"]
-    return t, {name: raw[:, 2 * k + 1] for k, name in enumerate(names)}
+    if raw.ndim != 2 or raw.shape[1] != 2 * len(NAMES) or len(raw) < 1000:
+        die(f"{path} has {raw.shape} values, not {len(NAMES)} vectors of a transient")
+    return raw[:, 0], {name: raw[:, 2 * k + 1] for k, name in enumerate(NAMES)}
+
+
+def simulate(folder, name, text):
+    """Runs one deck; returns the time axis, the waveforms and the seconds."""
+    (folder / f"{name}.sp").write_text(text)
+    start = time.monotonic()
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    seconds = time.monotonic() - start
+    log = (folder / f"{name}.log").read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*(Error|Fatal)\b|aborted|Timestep too small|no simulations run", log, re.M | re.I):
+        die(f"ngspice failed in {name} (exit {result.returncode}); see {folder / (name + '.log')}")
+    t, w = read_data(folder / f"{name}.data")
+    return t, w, seconds
+
+
+def operating_point(folder, header, netlist, vdd, preset):
+    """Every node's voltage at the operating point, with the logic's reset
+    outputs as constant levels (d_cosim has no DC state of its own)."""
+    text = deck(header, netlist, None, vdd, preset, preset["vctrl"], None, None, {})
+    ratio = N_INT - 16
+    levels = {f"p{k}": (ratio >> k) & 1 for k in range(4)}
+    levels |= {f"dtc{k}": 0 for k in range(8)}
+    body = [line for line in text.split("\n") if not line.startswith(("aadc", "acore", "adac", ".model", ".ic"))]
+    control = body.index(".control")
+    body[control:] = [f"vl_{name} {name} 0 {level * vdd}" for name, level in levels.items()] + [
+        ".control", "op", "print all", ".endc", ".end"]
+    (folder / "op.sp").write_text("\n".join(body) + "\n")
+    with open(folder / "op.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "op.log").read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"could not be simulated|^\s*Error\b", text, re.M):
+        die(f"the operating point failed; see {folder / 'op.log'}")
+    state = {}
+    for name, value in re.findall(r"^([\w.#]+) = ([-+0-9.eE]+)$", text, re.M):
+        if "#" not in name and not name.startswith("vl_"):
+            state[name] = float(value)
+    if len(state) < 50:
+        die(f"the operating point printed {len(state)} node voltages")
+    return state
+
+
+def open_loop(folder, header, netlist, vvp, vdd, preset, vctrl, state, name, t_open=None):
+    """LO frequency at a preset control voltage, and the feedback's edges."""
+    t_open = t_open or T_OPEN
+    t, w, seconds = simulate(folder, name, deck(header, netlist, vvp, vdd, preset, vctrl, folder / f"{name}.data", t_open, state))
+    lo = measure.window(measure.crossings(t, w["lo_p"] - w["lo_n"], 0.0, "rise"), T_F0, t[-1])
+    fb = measure.crossings(t, w["fb"], 0.5 * vdd, "rise")
+    return measure.mean_frequency(lo), fb, seconds
+
+
+def reference_edges(fb, t_stop):
+    """The reference's rising edges: on the open-loop feedback edges while the
+    divider starts (so the pump sees no start-up charge), then, from the first
+    edge after T_F0 that follows a full reference period, a 125 MHz clock
+    whose first edge leads that feedback edge by PHASE0."""
+    period = 1 / FREF
+    for k in range(1, len(fb)):
+        if fb[k] > T_F0 and abs(fb[k] - fb[k - 1] - period) < 0.05 * period:
+            break
+    else:
+        die(f"the divider gave no full reference period after {T_F0 * 1e9:.0f} ns in the open-loop runs")
+    start = fb[k] - PHASE0
+    steady = start + period * np.arange(int((t_stop - start) / period) + 1)
+    return np.concatenate([fb[:k], steady]), start
 
 
 def main():
@@ -177,23 +334,52 @@ def main():
     if corner not in PRESETS:
         die(f"no preset for corner {corner}")
     preset = PRESETS[corner]
-    vvp = compile_logic(folder, preset)
-    data = folder / "loop.data"
-    (folder / "loop.sp").write_text(deck(header, netlist, vvp, vdd, preset, data))
-    start = time.monotonic()
-    with open(folder / "loop.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    seconds = time.monotonic() - start
-    text = (folder / "loop.log").read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*(Error|Fatal)\b|aborted|Timestep too small", text, re.M | re.I):
-        die(f"ngspice failed (exit {result.returncode}); see {folder / 'loop.log'}")
-    t, w = read_data(data)
-    print(f"ngspice_s = {seconds:.0f}")
+
+    # The preset control voltage and the reference's phase, from two
+    # open-loop runs (LMS off; it would only see the feedback against itself).
+    state = operating_point(folder, header, netlist, vdd, preset)
+    vvp_open = compile_logic(folder, preset, False, "logic_open")
+    v0 = preset["vctrl"]
+    # The two open-loop runs side by side (two ngspice processes of one
+    # thread each).
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(open_loop, folder, header, netlist, vvp_open, vdd, preset, v, state, name)
+                for v, name in ((v0, "open_a"), (v0 + DV_OPEN, "open_b"))]
+        (f_a, fb_a, s_a), (f_b, fb_b, s_b) = [run.result() for run in runs]
+    kvco = (f_b - f_a) / DV_OPEN
+    if kvco <= 0:
+        die(f"the VCO's gain at the preset is not positive: {kvco / 1e6:.1f} MHz/V")
+    v_preset = v0 + (F_TARGET - f_a) / kvco
+    if not VCTRL_WINDOW[0] <= v_preset <= VCTRL_WINDOW[1]:
+        die(f"band {preset['band']} needs {v_preset:.3f} V for {F_TARGET / 1e9:.4f} GHz, outside the pump's window")
+    print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
+    print(f"vctrl_preset_v = {v_preset:.5f}")
+    # A third open-loop run at the preset gives the feedback's edges while
+    # the divider starts: the closed run's reference follows them there, so
+    # the pump sees no start-up charge and the closed run starts on the same
+    # trajectory (the start-up edges do not interpolate between two runs).
+    f_c, fb_c, s_o = open_loop(folder, header, netlist, vvp_open, vdd, preset, v_preset, state, "open_c", T_OPEN_C)
+    print(f"open_loop_error_ppm = {measure.ppm_error(f_c, F_TARGET):.1f}")
+
+    # The closed loop.
+    t_start = reference_edges(fb_c, 0)[1]
+    # The LMS starts once the reference runs at 125 MHz (before, the
+    # reference follows the feedback and the flop's sign says nothing).
+    vvp = compile_logic(folder, preset, True, "logic", lms_delay=int(t_start * FREF) + 2)
+    t_stop = t_start + T_SETTLE + T_WINDOW
+    edges, _ = reference_edges(fb_c, t_stop)
+    t, w, s_c = simulate(folder, "loop", deck(header, netlist, vvp, vdd, preset, v_preset, folder / "loop.data", t_stop, state, edges))
+    print(f"ngspice_s = {max(s_a, s_b) + s_o + s_c:.0f}")
+    print(f"ngspice_closed_s = {s_c:.0f}")
 
     ref = measure.crossings(t, w["ref"], 0.5 * vdd, "rise")
     fb = measure.crossings(t, w["fb"], 0.5 * vdd, "rise")
     lo = measure.crossings(t, w["lo_p"] - w["lo_n"], 0.0, "rise")
-    t0, t1 = T_STOP - T_WINDOW, T_STOP
+    # The window ends at the last point that ngspice wrote (t_stop within rounding).
+    t1 = t[-1]
+    if t1 < t_stop - 1e-12:
+        die(f"the transient ended at {t1 * 1e9:.3f} ns, before {t_stop * 1e9:.3f} ns")
+    t0 = t1 - T_WINDOW
     lo_w = measure.window(lo, t0, t1)
     f = measure.mean_frequency(lo_w)
     print(f"freq_error_ppm = {abs(measure.ppm_error(f, F_TARGET)):.3f}")
@@ -205,15 +391,15 @@ def main():
     print(f"ref_spur_dbc = {measure.spur_dbc(lo_w, FREF):.1f}")
 
     # The settling of the phase error, for the datasheet and the plot.
-    ref_run = ref[ref > T_RSTN + 2 / FREF]
-    errors = measure.edge_errors(ref_run, fb, max_gap=0.5 / FREF)
+    ref = ref[ref > t_start - 1e-10]
+    errors = measure.edge_errors(ref, fb, max_gap=0.5 / FREF)
     print(f"phase_error_start_ps = {errors[0] * 1e12:.1f}")
-    print(f"settle_us = {measure.settling_time(ref_run, errors, 20e-12) * 1e6:.3f}")
+    print(f"settle_us = {(measure.settling_time(ref, errors, 20e-12) - t_start) * 1e6:.3f}")
     mask = (t >= t0) & (t <= t1)
     vc = w["vctrl"][mask]
     print(f"vctrl_mean_v = {vc.mean():.4f}")
     print(f"vctrl_ripple_mv = {(vc.max() - vc.min()) * 1e3:.3f}")
-    np.savetxt(folder / "loop_edges.csv", np.column_stack([ref_run, errors]),
+    np.savetxt(folder / "loop_edges.csv", np.column_stack([ref, errors]),
                header="reference edge time (s), feedback - reference (s)", delimiter=",")
     step = max(1, len(t) // 4000)
     np.savetxt(folder / "loop_vctrl.csv", np.column_stack([t[::step], w["vctrl"][::step]]),

@@ -1,0 +1,200 @@
+* rafin_dtc: 8-bit digital-to-time converter in the divider path; delays the
+* rising edge of `in` by a time that rises with the code d7..d0.
+*
+* Ports: in out d0 d1 d2 d3 d4 d5 d6 d7 vdd vss
+*   in      the MMD's output, a rail-to-rail CMOS edge; its rising edge is
+*           timed (high for at least 1.5 ns)
+*   out     the delayed edge: feedback to rafin_pfd (fb, ~5 fF) and to
+*           rafin_saff (d), plus ~5 fF of wire
+*   d0..d7  code, bit 0 first, 0 / vdd logic levels; d = 1 switches that
+*           bit's capacitors in (more delay); the logic changes the code
+*           just after the falling edge of `in`
+*   vdd, vss supplies
+*
+* Topology. Four CMOS inverters: I1 (input buffer), I2 (the driver of the
+* loaded node a), I3, I4 (out). A rising edge on `in` makes node a RISE.
+* Bit k hangs 2^k identical units on node a; a unit is an NMOS switch from
+* node a to a plate node, a MIM capacitor from the plate to vss, and a gate
+* driver. Every bit is the same unit multiplied: the switch is one 0.5 um
+* finger with m = 2^k, the gate driver's output inverter is 0.15 / 0.3 um
+* with m = 2^k, and the capacitor has 2^k times the unit's capacitance
+* (area and edge both counted, see below), so every unit has the same R*C
+* and the delay depends on the number of units switched in, not on which
+* bits hold them.
+*
+* Why these choices (each was a simulation of this chain, schematic, tt):
+* - The capacitors sit on a RISING node, switched at their top plate. Each
+*   on-unit's plate follows node a through its switch and is pulled fully
+*   to 0 V while node a is low (a falling node conducts the NMOS strongly),
+*   so every timed edge starts from the same charge whatever the history:
+*   a unit turned off while node a is high keeps its plate charge, but
+*   that plate is isolated until the unit is turned on again, and then
+*   node a's next fall empties it. A falling node would have needed the
+*   plates precharged through the NMOS to vdd - Vth, a level that creeps
+*   (subthreshold) with the time since the last edge; switching the
+*   bottom plate to vss leaves off-plates floating, and a code change on
+*   the falling edge (as the logic does it) trapped them at -0.25 V, a
+*   memory of the code history (see the DTC failure notes).
+* - The gates are driven by a buffer per bit, scaled with the bit (the
+*   output inverter m = 2^k). Driven straight from the code lines through
+*   a logic gate's 500 ohm, the on-switches' gates bootstrapped with the
+*   channel as node a rose, and the bigger bits (bigger gate, slower RC)
+*   kept more of it: bit 5 came out 1.3 ps, bit 6 3.3 ps and bit 7 3 ps
+*   heavier than binary. Scaled drivers give every unit the same gate RC.
+*   The buffer's first inverter (0.15 / 0.3 um, m = 1, 1, 1, 1, 2, 4, 8,
+*   16) only sets how fast a code change settles (bit 7: 128 gates of
+*   ~0.5 fF behind 16 parallel 0.15 um NMOS, ~40 ps by estimate).
+* - Switch 0.5 um x 0.13 um: the switch's channel (W*L*Cox, ~0.7 fF) is
+*   part of each unit's load and scales with L, and its on-resistance sets
+*   how far the plate lags node a (R*C ~ 5 ps near the crossing); the
+*   kit's length mismatch (2 nm a device) moves a bit's delay by 0.9 % at
+*   1 um, 0.7 % at 0.5 um and 0.6 % at 0.3 um, but 0.3 um bends the curve
+*   (the plates lag more on the fast edges of the low codes): INL 2.2 ps
+*   against 0.7 ps at 0.5 um.
+* - I3 is skewed (NMOS 4 um, PMOS 1 um: it switches near 0.45 V on a rising
+*   input), so node a is timed in the lower part of its rise, where the
+*   switches still have 0.5 V or more of overdrive and the plates keep up.
+*   It is strong for the slow input it sees (up to ~1 ps/mV at code 255).
+*   I4 (NMOS 1 um, PMOS 6 um) drives out (~15 fF: PFD, flop, wire).
+*
+* Equations and numbers (tt). Delay per unit = dQ / I: the driver's PMOS
+* (4 um, about 1 mA in saturation) charges each unit's ~2.5 fF (capacitor
+* plus switch channel and plate junction) to the ~0.45 V where I3 switches,
+* and I3 adds a share that grows with node a's slowness:
+*   LSB ~ 2.3 ps, so 255 codes give ~570 ps at tt. The fast corner
+*   (1.26 V, -40 C, fast MOS, MIM -10 %) runs the chain 1.5 times faster,
+*   so the range there is ~375 ps against the 300 ps asked; the 282 ps of
+*   one VCO period at 3.55 GHz are ~125 codes at tt (bit 7 outside the
+*   span) and ~190 codes at ff.
+*   The longest delay (0.81 ns at tt, 1.21 ns at ss) ends inside the
+*   1.5 ns high time of `in`, and node a falls back and empties the plates
+*   within the 2.5 ns of low time that the bench leaves (I2's NMOS 4 um; with 2 um, 2.5 ns of
+*   low time left 1 % of the charge and bent the top codes by 5 ps).
+* Unit capacitor: the kit's minimum MIM, 1.14 um square = 1.95 fF of area
+* (1.5 fF/um^2) + 0.18 fF of edge (40 aF/um) = 2.13 fF. Bit k is one
+* square MIM of 2^k * 2.13 fF solved with both terms (1.5 s^2 + 0.16 s):
+* sides 1.140, 1.633, 2.332, 3.319, 4.716, 6.691, 9.484, 13.434 um. A
+* single plate a bit gives the kit's mismatch its true area (sigma 1 % /
+* sqrt(area in um^2)), where an m = 2^k instance would draw one value for
+* all its copies. At the fast corner only the area term falls by 10 %, so
+* the bits' ratios move by < 0.15 LSB at the major carry.
+*
+* Figures (dtc_tb_inl with rafin_saff and rafin_pfd as load, schematic,
+* no mismatch; tt / ff / ss):
+*   range (code 255 - code 0)   580.7 / 376.6 / 869.4 ps
+*   LSB (best-fit slope)         2.28 / 1.49 / 3.36 ps
+*   codes in the 282 ps span      126 / 192 / 86
+*   INL over that span           1.38 / 0.66 / 1.60 ps (a smooth bow: the
+*                                plates lag more on the fast edges of the
+*                                low codes, whose steps are ~4 % short)
+*   DNL over that span           0.09 / 0.14 / 0.18 ps; monotonic at all three
+*   delay of code 0              229 / 161 / 336 ps
+*   power at 125 MHz             82 / 91 / 74 uW (mean over the 256 codes)
+*
+* Device count: 44 MOS (4 chain inverters, 8 switches, 8 two-inverter gate
+* buffers); the m= multipliers are one instance each.
+*
+* Junction rule for every MOS (the kit's finger geometry): wf = w/ng, outer
+* diffusions 0.34 um, shared inner ones 0.38 um; one finger: as = ad =
+* w*0.34u, ps = pd = 2*(w+0.34u); two fingers: the drain takes the shared
+* middle strip (ad = wf*0.38u, pd = 2*(wf+0.38u)).
+* Estimated wire loads: 1 fF on the short nets of the chain, 3 fF on node
+* a (it spans the switch array), 0.05 fF a unit on each gate line and
+* each plate (2^k * 0.05 fF, so the wires scale with the bits too).
+
+.subckt rafin_dtc in out d0 d1 d2 d3 d4 d5 d6 d7 vdd vss
+
+* ---- chain -------------------------------------------------------------
+* I1: input buffer, 2 / 4 um: ~8 fF on the MMD's 1 / 2 um output stage,
+* and a sharp edge into I2's 8 um of gate
+XM1n x1 in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM1p x1 in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* I2: the driver of node a. PMOS 4 um sets the LSB (2.3 ps at tt); NMOS
+* 4 um empties node a and the plates after the falling edge
+XM2n a x1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XM2p a x1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* I3: skewed low (NMOS 4 um, PMOS 1 um), switches near 0.45 V
+XM3n x3 a vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XM3p x3 a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* I4: output, PMOS 6 um for the rising (timed) edge into ~15 fF
+XM4n out x3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM4p out x3 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=7.36u
+
+* ---- switched capacitors on node a: bit k = 2^k units -------------------
+* switch: 0.5 um x 0.13 um, one finger, m = 2^k (as = ad = 0.17p, ps = pd = 1.68u)
+* capacitor: square MIM of 2^k * 2.13 fF
+XMs0 a g0 p0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC0 p0 vss cap_cmim w=1.140u l=1.140u
+XMs1 a g1 p1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC1 p1 vss cap_cmim w=1.633u l=1.633u
+XMs2 a g2 p2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC2 p2 vss cap_cmim w=2.332u l=2.332u
+XMs3 a g3 p3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC3 p3 vss cap_cmim w=3.319u l=3.319u
+XMs4 a g4 p4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC4 p4 vss cap_cmim w=4.716u l=4.716u
+XMs5 a g5 p5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=32 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC5 p5 vss cap_cmim w=6.691u l=6.691u
+XMs6 a g6 p6 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=64 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC6 p6 vss cap_cmim w=9.484u l=9.484u
+XMs7 a g7 p7 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=128 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XC7 p7 vss cap_cmim w=13.434u l=13.434u
+
+* ---- gate buffers: d_k -> e_k -> g_k -------------------------------------
+* first inverter 0.15 / 0.3 um (as=ad=0.051p ps=pd=0.98u; 0.102p, 1.28u),
+* m = 1, 1, 1, 1, 2, 4, 8, 16; output inverter 0.15 / 0.3 um, m = 2^k
+XMb0n e0 d0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMb0p e0 d0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMg0n g0 e0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMg0p g0 e0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMb1n e1 d1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMb1p e1 d1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMg1n g1 e1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMg1p g1 e1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMb2n e2 d2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMb2p e2 d2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMg2n g2 e2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMg2p g2 e2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMb3n e3 d3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMb3p e3 d3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMg3n g3 e3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMg3p g3 e3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMb4n e4 d4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMb4p e4 d4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMg4n g4 e4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMg4p g4 e4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMb5n e5 d5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMb5p e5 d5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMg5n g5 e5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMg5p g5 e5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=32 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMb6n e6 d6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMb6p e6 d6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMg6n g6 e6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=64 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMg6p g6 e6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=64 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMb7n e7 d7 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMb7p e7 d7 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMg7n g7 e7 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=128 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMg7p g7 e7 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=128 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* ---- estimated wire loads -------------------------------------------------
+Cw_x1 x1 vss 1f
+Cw_a a vss 3f
+Cw_x3 x3 vss 1f
+Cw_out out vss 1f
+Cw_g0 g0 vss 0.05f
+Cw_g1 g1 vss 0.1f
+Cw_g2 g2 vss 0.2f
+Cw_g3 g3 vss 0.4f
+Cw_g4 g4 vss 0.8f
+Cw_g5 g5 vss 1.6f
+Cw_g6 g6 vss 3.2f
+Cw_g7 g7 vss 6.4f
+Cw_p0 p0 vss 0.05f
+Cw_p1 p1 vss 0.1f
+Cw_p2 p2 vss 0.2f
+Cw_p3 p3 vss 0.4f
+Cw_p4 p4 vss 0.8f
+Cw_p5 p5 vss 1.6f
+Cw_p6 p6 vss 3.2f
+Cw_p7 p7 vss 6.4f
+.ends rafin_dtc

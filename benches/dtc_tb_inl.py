@@ -1,0 +1,298 @@
+#!/usr/bin/env python3
+"""dtc bench (dtc_tb_inl): the delay of every code of rafin_dtc, its range and INL.
+
+One transient steps the code through 0..255, one code per bench period of
+4 ns, after two warm-up periods at code 0. In each period the DTC input
+rises once (the timed edge) and falls 1.5 ns later (the divider output's
+shortest high time), which leaves 2.5 ns for the chain to settle before the
+next rising edge: less than the loop's 8 ns period leaves, so a code that
+settles here settles there. The code changes as the logic changes it in
+the loop: just after the falling edge of the DTC input (the logic acts on
+that edge; d_cosim answers 11 ps after it), here 30 ps after the falling
+edge of the source, with 20 ps edges (the loop's output bridge) through
+500 ohm (a logic gate's output resistance). So the code moves while the
+falling edge is still in the line, as it does in the loop.
+
+Driver: a pulse source (40 ps edges) through 50 ohm into two CMOS inverters
+sized like the divider's output stage (rafin_mmd's output inverter,
+W n/p 1u/2u, L 0.13u, twice), with 1 fF and 3 fF of wire.
+Load: rafin_saff (d = out) and rafin_pfd (fb = out), both clocked by one
+reference source through 50 ohm with 40 ps edges, whose rising edge is put
+on the output edge of each code as in the locked loop: a short first run
+(codes 0, 32, ..., 224, 255, clock far from the edge) measures the delay,
+and the main run places each code's reference edge at the delay
+interpolated from it (within a few ps of the real edge, like the loop's
+residual error). The PFD's outputs carry 20 fF each (the pump's switches);
+out carries 5 fF of wire. The DTC has its own supply source, so its power
+is its own; driver and loads have another.
+
+The delay of code k is the time from the DTC input's rising vdd/2 crossing
+to the output's rising vdd/2 crossing, both linearly interpolated between
+time points (rafin.measure.crossings). Printed:
+  range_ps     delay(255) - delay(0)
+  inl_ps       max |residual| about the least-squares line over the codes
+               that span 282 ps (code 0 up to the first code whose delay
+               exceeds delay(0) + 282 ps; rafin.measure.inl_best_fit)
+  lsb_ps       slope of that line
+  codes_282    how many codes that span holds
+  dnl_ps       max |step - lsb| over that span
+  inl_all_ps   max |residual| about the least-squares line over all 256 codes
+  delay0_ps    delay of code 0
+  min_step_ps  smallest step between adjacent codes (all 255 steps)
+  monotonic    1 when every step is positive
+  power_uw     the DTC's mean supply power over the 256 codes, as energy
+               per period times the 125 MHz reference rate
+Exits non-zero if ngspice fails or any code's delay cannot be measured.
+
+Environment (set by signoff): SIGNOFF_HEADER (models, temperature, vdd),
+SIGNOFF_NETLIST (the cells), SIGNOFF_DIR (run folder), SIGNOFF_VDD,
+SIGNOFF_CORNER, SIGNOFF_SEED (mismatch samples; the header then holds the
+mismatch sections, nothing else changes here).
+"""
+
+from __future__ import annotations
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from rafin import measure  # noqa: E402
+
+N_CODES = 256
+N_WARM = 2  # warm-up periods at code 0 before the first measured edge
+T_PER = 4.0e-9  # bench period, one code each
+T_FIRST = 0.5e-9  # first timed input edge (source's 50 % point)
+T_HIGH = 1.5e-9  # input high time (the divider's shortest)
+T_CODE = T_HIGH + 30e-12  # code change after the timed edge: just after the fall
+T_CLK_FAR = 2.4e-9  # first run: the reference edge far from every output edge
+T_REF_HIGH = 2.0e-9  # reference high time (half the bench period)
+T_EDGE_IN = 40e-12  # input and reference source edges
+T_EDGE_CODE = 20e-12  # code edges (the loop's output bridge)
+SPAN = 282e-12  # one VCO period at 3.55 GHz
+F_REF = 125e6
+PRE_CODES = [0, 32, 64, 96, 128, 160, 192, 224, 255]
+# Largest time step: 5 ps. Most of each 4 ns period is flat, where this
+# bound sets the step count; on the edges the trapezoidal rule's own error
+# control takes smaller steps. 2 ps made one run take over 20 minutes.
+MAX_STEP = 5e-12
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        sys.exit(f"dtc_tb_inl: environment variable {name} is not set")
+    return v
+
+
+def fmt(x):
+    return f"{x:.6e}"
+
+
+def edge_time(j):
+    """The source's rising 50 % point of period j."""
+    return T_FIRST + j * T_PER
+
+
+def code_pwl(codes, bit, vdd):
+    """PWL of code bit `bit`: period j uses codes[j]; it is set just after
+    the falling edge of period j-1 (and codes[0] from the start)."""
+    level = (codes[0] >> bit) & 1
+    pts = [(0.0, level * vdd)]
+    for j in range(1, len(codes)):
+        new = (codes[j] >> bit) & 1
+        if new != level:
+            t0 = edge_time(j - 1) + T_CODE
+            pts.append((t0, level * vdd))
+            pts.append((t0 + T_EDGE_CODE, new * vdd))
+            level = new
+    return " ".join(f"{fmt(t)} {v:.4f}" for t, v in pts)
+
+
+def pulse_pwl(centres, high, vdd):
+    """PWL of a clock with rising 50 % points at `centres`, each high for
+    `high`, with T_EDGE_IN edges."""
+    e = T_EDGE_IN
+    pts = [(0.0, 0.0)]
+    for c in centres:
+        pts += [(c - e / 2, 0.0), (c + e / 2, vdd), (c + high - e / 2, vdd), (c + high + e / 2, 0.0)]
+    return " ".join(f"{fmt(t)} {v:.4f}" for t, v in pts)
+
+
+def deck(header, netlist, vdd, codes, ref_centres, datafile):
+    n_per = len(codes)
+    tstop = edge_time(n_per) - 0.3e-9
+    lines = [
+        "* dtc_tb_inl: delay of every code of rafin_dtc, with its real driver and load",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "* supplies: one for the DTC alone (its power), one for driver and loads;",
+        "* each through 1 ohm of supply wiring (an ideal source straight on the",
+        "* loads' supply stopped the run with 'timestep too small' on its branch",
+        "* when the PFD's reset and the flop fired together; 1 ohm drops < 1 mV)",
+        "Vdtc vdtcs 0 {vdd}",
+        "Rdtc vdtcs vdtc 1",
+        "Vsup vsups 0 {vdd}",
+        "Rsup vsups vsup 1",
+        "",
+        "* timed input: pulse source through 50 ohm, then the divider's output stage",
+        f"Vin src 0 PULSE(0 {vdd:.4f} {fmt(T_FIRST - T_EDGE_IN / 2)} {fmt(T_EDGE_IN)} "
+        f"{fmt(T_EDGE_IN)} {fmt(T_HIGH - T_EDGE_IN)} {fmt(T_PER)})",
+        "Rin src inp 50",
+        "* two inverters of rafin_mmd's output stage, W n/p 1u/2u (junctions: one",
+        "* finger, as=ad=w*0.34u, ps=pd=2*(w+0.34u))",
+        "XD1n inb inp 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
+        "XD1p inb inp vsup vsup sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+        "XD2n div inb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
+        "XD2p div inb vsup vsup sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+        "Cwinb inb 0 1f",
+        "Cwdiv div 0 3f",
+        "",
+        "XDUT div out d0 d1 d2 d3 d4 d5 d6 d7 vdtc 0 rafin_dtc",
+        "",
+        "* loads: the sense-amplifier flop and the PFD, clocked by the reference",
+        "* (through 50 ohm) at the output edge as in the loop; 5 fF of wire on out",
+        f"Vref rsrc 0 PWL({pulse_pwl(ref_centres, T_REF_HIGH, vdd)})",
+        "Rref rsrc ref 50",
+        "XSAFF ref out q qb vsup 0 rafin_saff",
+        "Cq q 0 5f",
+        "Cqb qb 0 5f",
+        "XPFD ref out up upb dn dnb vsup 0 rafin_pfd",
+        "Cup up 0 20f",
+        "Cupb upb 0 20f",
+        "Cdn dn 0 20f",
+        "Cdnb dnb 0 20f",
+        "Cwout out 0 5f",
+        "",
+        "* code lines: PWL with 20 ps edges through 500 ohm",
+    ]
+    for b in range(8):
+        lines.append(f"Vd{b} dsrc{b} 0 PWL({code_pwl(codes, b, vdd)})")
+        lines.append(f"Rd{b} dsrc{b} d{b} 500")
+    lines += [
+        "",
+        "* trapezoidal integration, as every deck of the project",
+        ".options method=trap",
+        f".tran 1p {fmt(tstop)} 0 {fmt(MAX_STEP)}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata {datafile} v(div) v(out) i(Vdtc)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(rundir, name, text):
+    """Runs one deck; returns time, v(div), v(out), i(Vdtc)."""
+    deckfile = rundir / f"{name}.sp"
+    datafile = rundir / f"{name}.data"
+    deckfile.write_text(text)
+    datafile.unlink(missing_ok=True)
+    proc = subprocess.run(
+        ["ngspice", "-b", deckfile.name],
+        cwd=rundir,
+        stdout=subprocess.PIPE,
+        stderr=subprocess.STDOUT,
+        text=True,
+    )
+    (rundir / f"{name}.log").write_text(proc.stdout)
+    if proc.returncode != 0 or not datafile.exists():
+        print(proc.stdout[-3000:])
+        sys.exit(f"dtc_tb_inl: ngspice failed in {name} (exit {proc.returncode})")
+    for bad in ("Error", "error:", "Timestep too small", "singular matrix"):
+        if bad in proc.stdout:
+            print(proc.stdout[-3000:])
+            sys.exit(f"dtc_tb_inl: ngspice reported '{bad}' in {name}")
+    data = np.loadtxt(datafile, skiprows=1)
+    t = data[:, 0]
+    keep = np.concatenate(([True], np.diff(t) > 0))  # drop repeated time points
+    data = data[keep]
+    return data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+
+
+def delays_of(t, vin, vout, vdd, n_codes, first):
+    """Delay of each measured period first .. first+n_codes-1."""
+    half = vdd / 2
+    t_in = measure.crossings(t, vin, half, "rise")
+    t_out = measure.crossings(t, vout, half, "rise")
+    d = np.empty(n_codes)
+    for i in range(n_codes):
+        lo = edge_time(first + i) - 0.3e-9
+        hi = edge_time(first + i) + T_HIGH
+        ti = t_in[(t_in > lo) & (t_in < hi)]
+        to = t_out[(t_out > lo) & (t_out < hi)]
+        if ti.size != 1 or to.size != 1:
+            sys.exit(
+                f"dtc_tb_inl: period {first + i}: {ti.size} input and {to.size} output "
+                "rising edges in its window (want one each)"
+            )
+        d[i] = to[0] - ti[0]
+    return d
+
+
+def main():
+    header = env("SIGNOFF_HEADER")
+    netlist = env("SIGNOFF_NETLIST")
+    rundir = Path(env("SIGNOFF_DIR"))
+    vdd = float(env("SIGNOFF_VDD"))
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    rundir.mkdir(parents=True, exist_ok=True)
+
+    # First run: a few codes, the reference far from the output edges; its
+    # delays (source edge to output edge) place the reference in the main run.
+    pre = [0] * N_WARM + PRE_CODES
+    far = [edge_time(j) + T_CLK_FAR for j in range(len(pre))]
+    t, vin, vout, _ = simulate(rundir, "dtc_tb_inl_pre", deck(header, netlist, vdd, pre, far, "dtc_tb_inl_pre.data"))
+    t_src = measure.crossings(t, vout, vdd / 2, "rise")
+    src_delay = []
+    for i in range(len(PRE_CODES)):
+        j = N_WARM + i
+        to = t_src[(t_src > edge_time(j)) & (t_src < edge_time(j) + T_HIGH)]
+        if to.size != 1:
+            sys.exit(f"dtc_tb_inl: first run, code {PRE_CODES[i]}: {to.size} output edges")
+        src_delay.append(to[0] - edge_time(j))
+    pred = np.interp(np.arange(N_CODES), PRE_CODES, src_delay)
+
+    # Main run: every code, the reference edge on the predicted output edge.
+    codes = [0] * N_WARM + list(range(N_CODES))
+    centres = [edge_time(j) + (pred[0] if j < N_WARM else pred[j - N_WARM]) for j in range(len(codes))]
+    t, vin, vout, idtc = simulate(rundir, "dtc_tb_inl", deck(header, netlist, vdd, codes, centres, "dtc_tb_inl.data"))
+    delays = delays_of(t, vin, vout, vdd, N_CODES, N_WARM)
+    if not np.all(np.isfinite(delays)) or np.any(delays <= 0):
+        sys.exit("dtc_tb_inl: a delay is not a positive number")
+
+    fit = measure.inl_best_fit(delays, SPAN)
+    x = np.arange(N_CODES, dtype=float)
+    resid_all = delays - np.polyval(np.polyfit(x, delays, 1), x)
+    steps = np.diff(delays)
+    t0 = edge_time(N_WARM) - 0.3e-9
+    t1 = t0 + N_CODES * T_PER
+    p_bench = measure.mean_power(t, -idtc, vdd, t0, t1)
+    power = p_bench * T_PER * F_REF  # energy per period at the reference rate
+
+    np.savetxt(rundir / "dtc_tb_inl.delays", delays * 1e12, fmt="%.5f",
+               header=f"delay (ps) of codes 0..255, corner {corner} seed {seed}")
+    print(f"# dtc_tb_inl: corner {corner} seed {seed or '-'} (schematic transistors)")
+    print(f"range_ps = {(delays[-1] - delays[0]) * 1e12:.4f}")
+    print(f"inl_ps = {fit['inl_s'] * 1e12:.4f}")
+    print(f"lsb_ps = {fit['lsb_s'] * 1e12:.4f}")
+    print(f"codes_282 = {fit['n_codes']}")
+    print(f"dnl_ps = {fit['dnl_s'] * 1e12:.4f}")
+    print(f"inl_all_ps = {np.max(np.abs(resid_all)) * 1e12:.4f}")
+    print(f"delay0_ps = {delays[0] * 1e12:.4f}")
+    print(f"min_step_ps = {steps.min() * 1e12:.4f}")
+    print(f"monotonic = {int(np.all(steps > 0))}")
+    print(f"power_uw = {power * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    main()
