@@ -91,7 +91,7 @@
 *   delay of code 0              229 / 161 / 336 ps
 *   power at 125 MHz             82 / 91 / 74 uW (mean over the 256 codes)
 *
-* Device count: 44 MOS (4 chain inverters, 8 switches, 8 two-inverter gate
+* Device count: 48 MOS (4 chain inverters, 8 switches, 8 two-inverter gate
 * buffers); the m= multipliers are one instance each.
 *
 * Junction rule for every MOS (the kit's finger geometry): wf = w/ng, outer

@@ -37,12 +37,18 @@
 * stalled zone. Precharge PMOS 0.5 um (the nodes are ~5 fF and have 4 ns).
 * SR latch of two NAND2 (NMOS 1 um in series, PMOS 0.5 um).
 *
-* Figures (saff_tb_resolve, schematic, tt): in that bench's log.
+* Figures (saff_tb_resolve, schematic, tt): d leading by 5, 2 and 1 ps
+* gives q = 1 (right); d lagging by 1, 2 and 5 ps also gives q = 1 one ns
+* after the edge (wrong): the requirement of 1 ps either way is NOT met.
+* Lagging by 5 ps, the stage stalls and qb rises only 1.86 ns after the
+* edge (right, but late); lagging by 1 ps q is still wrong 3.9 ns after the
+* edge. Over a scan of -6 .. +6 ps every step reads q = 1, so no offset
+* could be measured inside it. clk to q 206 ps (d leading 5 ps); 16 uW.
 *
 * Junction rule: one finger, as = ad = w*0.34u, ps = pd = 2*(w+0.34u);
 * even finger counts put the drain on the shared middle strips.
 * Estimated wire loads: 1 fF on oa, ob, q, qb; 0.5 fF on the internal
-* nodes. Device count: 22 MOS.
+* nodes. Device count: 23 MOS.
 
 .subckt rafin_saff clk d q qb vdd vss
 * ---- input network: d1 = INV(d), dd = INV(d1) ----------------------------

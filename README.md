@@ -133,6 +133,13 @@ which CI prints. In short:
   (`make loop` (`signoff sim signoff/rafin.toml loop --corner tt`)TIME_TEXT), so CI takes well over its aim of 30 minutes.
 - The divider is too slow at ss for the top bands: right at 3.5875 GHz,
   wrong at 3.8 GHz, while band 15 reaches 3.82 GHz at ss.
+- The sense-amplifier flop does not resolve the feedback's lead or lag
+  within +-6 ps (q reads 1 throughout, schematic, tt), so the LMS gets no
+  usable sign near lock: in the loop the DTC gain rests on its preset, set
+  from the dtc bench's LSB at the corner.
+- Under mismatch the DTC's step from code 127 to 128 went back by 0.17 ps in
+  one of two samples run by hand (bit 7 is one instance, and the kit draws
+  its length deviation once); at tt that code lies outside the 282 ps span.
 - No block is drawn: every figure is of the schematic, with junction areas
   and estimated wire loads; the DTC's layout, and the reference-spur row that
   asks for it, are open.
