@@ -31,19 +31,17 @@ Every figure below is a transistor-level figure of the schematic (no block is
 drawn yet, so none is extracted; the phase-domain model is not built yet, so
 none is a model figure), at the typical corner (tt: 1.2 V, 27 C) unless the
 row says otherwise. Each names the command that made it; every run was made on
-2026-12-18. Two runs predate the last change to a block they hold: the vco
-runs at ss and ff were made before the divider's first cell took its final
-sizes (its clock load on the divider buffer grew from 7.1 to 8.6 um of gate;
-the tt run repeated after it gave the same figures to every digit shown),
-and the loop runs had the first version of the sense-amplifier flop and a
-DTC gain preset of 121.0 (now 122.2). CI (`make test`) runs every row at
-every corner on the tree as it is, and its report,
-`build/signoff/rafin/report.json`, holds those figures. `signoff/pending`
-lists every row of the specification that is not met or not built yet.
+2026-12-18. "CI" is `.ci/run` (`make test`, whose last step is `signoff run
+signoff/rafin.toml`) on a clean clone of commit 45ac08d, whose circuits,
+benches and logic are those of this tree; its report is
+`build/signoff/rafin/report.json`. The block benches that no row names (pfd,
+cp, bias, lf, mmd, mmd_ratio, saff) are not run by CI; their figures come
+from `signoff sim` runs of the same cells. `signoff/pending` lists every row
+of the specification that is not met or not built yet.
 
 | block, figure | specification | result (schematic, tt) | run |
 |---|---|---|---|
-| VCO: lowest frequency (band 0, vctrl 0.3 V) | at most 3.55 GHz at every corner | 3.307 GHz (ss 3.201, ff 3.424) | `make vco` (`signoff sim signoff/rafin.toml vco --corner tt`; `--corner ss`, `ff`) |
+| VCO: lowest frequency (band 0, vctrl 0.3 V) | at most 3.55 GHz at every corner | 3.307 GHz (ss 3.201, ff 3.424) | CI; also `make vco` (`signoff sim signoff/rafin.toml vco --corner tt`) |
 | VCO: highest frequency (band 15, vctrl 0.9 V) | at least 3.70 GHz at every corner | 3.922 GHz (ss 3.817, ff 4.025) | same |
 | VCO: least overlap of adjacent bands | at least 30 % of a step at every corner | 115 % (ss 99.7, ff 136) | same |
 | VCO: Kvco at vctrl 0.6 V, band 0 to band 15 | (loop design: 150 MHz/V) | 155 to 183 MHz/V; band 8 160 MHz/V | same, tt |
@@ -57,17 +55,19 @@ lists every row of the specification that is not met or not built yet.
 | PFD: shortest up / dn pulse; charge at zero phase; gain | (design: no dead zone) | 255 / 226 ps; -0.02 fC; 0.229 fC/ps | `make pfd` |
 | Pump: current at code 7; up/down mismatch at 0.6 V and worst over 0.3-0.9 V | | 200.4 uA; 0.08 %, 0.30 % | `make cp` |
 | Filter: loop gain crossing, phase margin, closed-loop bandwidth (200 uA, 150 MHz/V, N = 28.7) | 2 MHz +-30 %, at least 50 deg (model rows, on every band) | 1.23 MHz, 58.1 deg, 2.07 MHz | `make lf` |
-| DTC: range, code 0 to 255 | at least 300 ps at ff | 580.7 ps (ss 869.4, ff 376.6) | `make dtc` (`signoff sim signoff/rafin.toml dtc --corner tt`; `--corner ss`, `ff`) |
-| DTC: INL about the best-fit line over the codes spanning 282 ps, no mismatch | (with mismatch, 16 samples: at most 2 ps) | 1.38 ps over 126 codes (ss 1.60 over 86, ff 0.66 over 192) | same |
-| DTC: LSB; DNL; delay of code 0; power at 125 MHz | | 2.28 ps; 0.09 ps; 229 ps; 82 uW | `make dtc` |
-| Loop: mean LO frequency over the last 1 us against 28.7 x 125 MHz | at most 10 ppm | 4.34 ppm (3.587516 GHz) | `make loop` (`signoff sim signoff/rafin.toml loop --corner tt`) |
-| Loop: largest feedback-to-reference edge error at the PFD over the last 1 us | at most 20 ps | 8.92 ps (33 ps at the start, within 20 ps after 0.12 us) | same |
-| Loop: supply power, every analog block | at most 32 mW | 4.60 mW | same |
-| Loop: 125 MHz reference spur of the LO (a noiseless run: deterministic) | at most -42 dBc at ss, DTC extracted | -73.7 dBc (schematic, tt) | same |
-| Loop: control voltage, mean and ripple (peak to peak) over the last 1 us | inside the pump's window, 0.3-0.9 V | 0.649 V, 38 mV | same |
-| Loop: Kvco of band 8 at the preset; the preset control voltage | | 162 MHz/V; 0.653 V | same |
-| Loop: ngspice run time (1.22 us of the closed loop, plus three open-loop runs of 32-40 ns) | 20 minutes a corner | 4151 s, of which the closed run 3857 s | same |
-| Loop at ff (1.26 V, -40 C): frequency error; edge error; power | at most 10 ppm; 20 ps; (power at tt) | 14.2 ppm (not met); 12.9 ps; 5.26 mW | benches/loop_tb_lock.py run outside signoff, with the header that signoff writes for ff and the tt run's cells (a second `signoff sim` of one bench empties the folder of the one running) |
+| DTC: range, code 0 to 255 | at least 300 ps at ff | 583.5 ps (ss 869.4, ff 376.6) | CI, row dtc_range |
+| DTC: INL about the best-fit line over the codes spanning 282 ps, no mismatch | (with mismatch, 16 samples: at most 2 ps) | 1.42 ps (ss 1.60 over 86 codes, ff 0.66 over 192) | CI |
+| DTC: INL with mismatch, 16 samples | at most 2 ps in every sample | 1.15 to 2.51 ps: three samples above 2 ps (not met); four not monotonic | CI (`make test`), row dtc_inl |
+| DTC: LSB; DNL; delay of code 0; power at 125 MHz | | 2.28 ps; 0.09 ps; 229 ps; 82 uW | `make dtc` (`signoff sim signoff/rafin.toml dtc --corner tt --samples 0`) |
+| Loop: mean LO frequency over the last 1 us against 28.7 x 125 MHz | at most 10 ppm | 3.90 ppm (3.587514 GHz) | CI, row lock_tt; also `make loop` (`signoff sim signoff/rafin.toml loop --corner tt`) |
+| Loop: largest feedback-to-reference edge error at the PFD over the last 1 us | at most 20 ps | 7.13 ps (31 ps at the start, within 20 ps after 0.12 us) | CI |
+| Loop: supply power, every analog block | at most 32 mW | 4.60 mW | CI, row power |
+| Loop: 125 MHz reference spur of the LO (a noiseless run: deterministic) | at most -42 dBc at ss, DTC extracted | -73.9 dBc (schematic, tt) | CI |
+| Loop: control voltage, mean and ripple (peak to peak) over the last 1 us | inside the pump's window, 0.3-0.9 V | 0.649 V, 38 mV | CI |
+| Loop: Kvco of band 8 at the preset; the preset control voltage | | 170 MHz/V; 0.653 V | CI |
+| Loop: ngspice run time (1.22 us of the closed loop, plus three open-loop runs of 32-40 ns) | 20 minutes a corner | 3720 s, of which the closed run 3477 s (not met) | CI |
+| Loop at ff (1.26 V, -40 C): frequency error; edge error; power | at most 10 ppm; 20 ps; (power at tt) | 14.5 ppm (not met); 14.0 ps; 5.26 mW | CI |
+| Loop at ss (1.14 V, 105 C) | | no figure: the operating point of the whole loop does not converge | CI |
 
 ## What it needs
 
@@ -130,16 +130,18 @@ which CI prints. In short:
   presets set from the block benches alone. Corners of the loop are the next
   step.
 - The loop bench takes far longer than the 20 minutes a corner it should
-  (`make loop` (`signoff sim signoff/rafin.toml loop --corner tt`)TIME_TEXT), so CI takes well over its aim of 30 minutes.
+  (3720 s of ngspice at tt in CI, about 62 minutes), so CI takes well over
+  its aim of 30 minutes (87 minutes on a clean clone).
 - The divider is too slow at ss for the top bands: right at 3.5875 GHz,
   wrong at 3.8 GHz, while band 15 reaches 3.82 GHz at ss.
 - The sense-amplifier flop does not resolve the feedback's lead or lag
   within +-6 ps (q reads 1 throughout, schematic, tt), so the LMS gets no
   usable sign near lock: in the loop the DTC gain rests on its preset, set
   from the dtc bench's LSB at the corner.
-- Under mismatch the DTC's step from code 127 to 128 went back by 0.17 ps in
-  one of two samples run by hand (bit 7 is one instance, and the kit draws
-  its length deviation once); at tt that code lies outside the 282 ps span.
+- The DTC's INL with mismatch is not met: three of the row's 16 samples at
+  tt read 2.16 to 2.51 ps against 2 ps, and four samples are not monotonic
+  (most likely because each bit's units are one instance, which the kit's
+  mismatch would move as one; not isolated yet).
 - No block is drawn: every figure is of the schematic, with junction areas
   and estimated wire loads; the DTC's layout, and the reference-spur row that
   asks for it, are open.
