@@ -78,8 +78,11 @@ of the specification that is not met or not built yet.
   every bench with the corner's models and the cells, runs the benches at
   the specification's corners and judges every row of
   `signoff/rafin.limits.toml`. The project does not build or change it. Its
-  last line is the verdict, and only `SIGNOFF PASS` is signed off; today it
-  ends `SIGNOFF OPEN`: every failed item is on `signoff/pending`.
+  last line is the verdict, and only `SIGNOFF PASS` is signed off. The
+  project is not signed off. The last CI run (commit 45ac08d) ended `SIGNOFF
+  FAIL`, and one failure in it was not on `signoff/pending`: dtc_inl. That
+  row is now on the list, so the next run should end `SIGNOFF OPEN`, with
+  every failed item pending. That run has not been made.
 
 ## Two commands
 
