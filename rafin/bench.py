@@ -1,0 +1,85 @@
+"""What every bench script of Rafin shares: its environment, its failure, and
+one ngspice run checked and read back.
+
+A bench script runs under signoff, which sets SIGNOFF_HEADER (the corner's
+models), SIGNOFF_NETLIST (the cells), SIGNOFF_DIR (the run's own folder) and
+SIGNOFF_CORNER, _VDD, _TEMP, _SEED. A bench must exit non-zero when a
+simulation fails or a figure cannot be measured, so every function here ends
+the script through `fail` rather than return something that looks valid.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+__all__ = ["fail", "env", "run_ngspice", "read_wrdata", "NGSPICE_FAILED"]
+
+# What ngspice writes when a run is void: an error or fatal line, an aborted
+# or singular analysis, a step that fell below its minimum, no analysis run.
+NGSPICE_FAILED = re.compile(
+    r"^\s*(error|fatal)\b|\baborted\b|timestep too small|singular matrix"
+    r"|no simulations run|could not be simulated",
+    re.I | re.M,
+)
+
+
+def fail(message: str) -> None:
+    """Ends the bench with its name and `message` on stderr, exit status 1."""
+    name = Path(sys.argv[0]).stem or "bench"
+    sys.exit(f"{name}: {message}")
+
+
+def env(name: str) -> str:
+    """A variable that signoff sets; its absence ends the bench."""
+    value = os.environ.get(name)
+    if not value:
+        fail(f"${name} is not set (run the bench through signoff)")
+    return value
+
+
+def run_ngspice(deck: Path, text: str | None = None) -> float:
+    """Runs `deck` (written first when `text` is given) in batch mode in its
+    own folder, its log beside it as DECK.log; returns the run's wall-clock
+    seconds. A non-zero exit or a failure line in the log ends the bench."""
+    deck = Path(deck)
+    if text is not None:
+        deck.write_text(text)
+    if not deck.is_file():
+        fail(f"no deck {deck}")
+    log = deck.with_suffix(".log")
+    start = time.monotonic()
+    with open(log, "w") as fh:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
+                                stdout=fh, stderr=subprocess.STDOUT)
+    seconds = time.monotonic() - start
+    found = NGSPICE_FAILED.search(log.read_text(errors="replace"))
+    if result.returncode != 0 or found:
+        why = found.group(0).strip() if found else f"exit {result.returncode}"
+        fail(f"ngspice failed on {deck.name}: {why} (see {log})")
+    return seconds
+
+
+def read_wrdata(path: Path, vectors: int, min_points: int = 100):
+    """Reads what `wrdata FILE v1 ... vK` wrote (a time column before each
+    vector): returns the time axis and a list of the K vectors. A missing
+    file, another column count, too few points or a time axis that does not
+    rise end the bench."""
+    path = Path(path)
+    try:
+        raw = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        fail(f"cannot read {path}: {error}")
+    if raw.shape[1] != 2 * vectors or raw.shape[0] < min_points:
+        fail(f"{path} holds {raw.shape[0]} rows of {raw.shape[1]} columns, "
+             f"not {vectors} vectors of at least {min_points} points")
+    t = raw[:, 0]
+    if not np.all(np.isfinite(raw)) or np.any(np.diff(t) < 0):
+        fail(f"{path}: the time axis does not rise or a value is not finite")
+    return t, [raw[:, 2 * k + 1] for k in range(vectors)]
