@@ -34,6 +34,11 @@
 //   RAFIN_LMS_EN (LMS_EN, 1)        RAFIN_LMS_SHIFT (LMS_SHIFT, 6: mu = 2^-6)
 //   RAFIN_LMS_DELAY (LMS_DELAY, 0: divider ticks after reset before the LMS runs)
 //   RAFIN_LMS_CENTRE (LMS_CENTRE, 6: the LMS's running-mean centre, 0 = 1/2; see rafin_lms)
+//   RAFIN_LMS_SHIFT_FINE (LMS_SHIFT_FINE, -1: the tracking gear's step; -1 = LMS_SHIFT; see rafin_lms)
+//   RAFIN_LMS_GEAR (LMS_GEAR, 0: LMS updates in the acquisition gear, RAFIN_LMS_SHIFT, before
+//                   the tracking gear; with the default fine step both gears are the same)
+//   RAFIN_IIR_SHIFT (IIR_SHIFT, 0: the IIR smoother of the gain before the DTC, weight
+//                   2^-IIR_SHIFT; 0 passes the gain through, as the loop bench has run)
 //   RAFIN_DTC_EN (DTC_EN, 1)        RAFIN_HOLD (HOLD, 0: loop closed)
 //   RAFIN_BIAS_EN (BIAS_EN, 1)
 //   RAFIN_P_STAGES, RAFIN_RES_STAGES (P_STAGES, RES_STAGES, 0: see rafin_accum)
@@ -72,6 +77,15 @@
 `ifndef RAFIN_LMS_CENTRE
 `define RAFIN_LMS_CENTRE 6
 `endif
+`ifndef RAFIN_LMS_SHIFT_FINE
+`define RAFIN_LMS_SHIFT_FINE -1
+`endif
+`ifndef RAFIN_LMS_GEAR
+`define RAFIN_LMS_GEAR 0
+`endif
+`ifndef RAFIN_IIR_SHIFT
+`define RAFIN_IIR_SHIFT 0
+`endif
 `ifndef RAFIN_DTC_EN
 `define RAFIN_DTC_EN 1
 `endif
@@ -98,6 +112,9 @@ module rafin_cosim #(
     parameter int LMS_SHIFT  = `RAFIN_LMS_SHIFT,
     parameter int LMS_DELAY  = `RAFIN_LMS_DELAY,
     parameter int LMS_CENTRE = `RAFIN_LMS_CENTRE,
+    parameter int LMS_SHIFT_FINE = `RAFIN_LMS_SHIFT_FINE,
+    parameter int LMS_GEAR   = `RAFIN_LMS_GEAR,
+    parameter int IIR_SHIFT  = `RAFIN_IIR_SHIFT,
     parameter int DTC_EN     = `RAFIN_DTC_EN,
     parameter int HOLD       = `RAFIN_HOLD,
     parameter int BIAS_EN    = `RAFIN_BIAS_EN,
@@ -110,15 +127,15 @@ module rafin_cosim #(
 
   wire sign    = din[3];
   wire rst_n   = din[2];
-  /* verilator lint_off UNUSEDSIGNAL */  // clk_ref: for the sequencer; carry: a probe
+  /* verilator lint_off UNUSEDSIGNAL */  // clk_ref: for the sequencer; carry, gain, in_fine: probes
   wire clk_ref = din[1];
   wire clk_div = din[0];
 
   wire [3:0]  p;
   wire [7:0]  dtc;
   wire [19:0] res;
-  wire [23:0] gain;
-  wire        carry;
+  wire [23:0] gain, gain_dtc;
+  wire        carry, in_fine;
   /* verilator lint_on UNUSEDSIGNAL */
 
   // LMS start: LMS_DELAY divider ticks after reset (0: at once).
@@ -138,7 +155,7 @@ module rafin_cosim #(
       .nint   (NINT[4:0]),
       .frac   (FRAC[19:0]),
       .dtc_en (DTC_EN != 0),
-      .gain   (gain),
+      .gain   (gain_dtc),
       .p      (p),
       .dtc    (dtc),
       .res    (res),
@@ -156,8 +173,14 @@ module rafin_cosim #(
       .sign   (sign),
       .res    (res),
       .step   (LMS_SHIFT[3:0]),
+      .step_fine(LMS_SHIFT_FINE < 0 ? LMS_SHIFT[3:0] : LMS_SHIFT_FINE[3:0]),
+      .gear_count(LMS_GEAR[15:0]),
+      .fine   (1'b0),
+      .iir_shift(IIR_SHIFT[2:0]),
       .preset (GAIN[23:0]),
-      .gain   (gain)
+      .gain   (gain),
+      .gain_dtc(gain_dtc),
+      .in_fine(in_fine)
   );
 
   // Static controls: constants from the parameters (the register block and

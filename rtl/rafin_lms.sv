@@ -1,5 +1,5 @@
-// rafin_lms: Rafin's sign-error LMS that holds the DTC gain (first cut, no
-// IIR smoother yet).
+// rafin_lms: Rafin's sign-error LMS that holds the DTC gain, with two gears
+// and an IIR smoother of the gain before the DTC.
 //
 // What it does. With the DTC gain K (codes per VCO period) and the DTC's LSB,
 // the feedback edge j arrives at the phase detector at
@@ -53,9 +53,37 @@
 // a balanced sign leaves no drift (a truncating shift would drift half an
 // LSB a tick). The result is clamped to GAIN_MIN..GAIN_MAX.
 //
-// Controls. load = 1 copies `preset` into the gain (register-block preset);
-// otherwise en = 1 runs the update and en = 0 holds the gain. Reset gives
-// GAIN_RST. Clocked, like the accumulator, on the falling edge of clk_div.
+// Gears. The update's step is 2^-step (the acquisition gear) for the first
+// gear_count updates after reset or a load, then 2^-step_fine (the tracking
+// gear); fine = 1 forces the tracking gear at once, and gear_count = 0
+// starts in it. A large step crosses a +-30 % start quickly (about
+// mu / 4 codes a tick while the gain error dominates the phase error), a
+// small one leaves a small steady dither (the sign-error LMS's limit
+// cycle is about one step wide); the trade-off of "Digital Enhancement
+// Techniques for Fractional-N Frequency Synthesizers", section 2.3.1 (a
+// large mu converges fast, with more noise on the steady gain). The gear
+// counter counts updates (ticks with en = 1), 16 bits, and stops at
+// gear_count.
+//
+// IIR smoother. The gain reaches the DTC through a first-order low-pass
+// (section 2.4.3 of the same document: "an IIR low-pass filter is used to
+// further smooth the scale factor signal"):
+//     s <= s + (gain - s) * 2^-iir_shift,     gain_dtc = s,
+// kept with 7 extra fraction bits (Q8.23) so that the smallest step of the
+// largest shift still moves it; iir_shift = 0 passes the gain through
+// (gain_dtc = gain, combinationally: no added delay), 1..7 set a time constant
+// of about 2^iir_shift ticks. Reset and load set s to the gain at once, so
+// a preset reaches the DTC without a transient. The smoother lies inside
+// the LMS's loop (the DTC's code follows gain_dtc, and the sign judges that
+// code): with a lag of 2^k ticks the gain overshoots by about 2^k steps,
+// so keep 2^(iir_shift - step) well below a code (tb_lms checks
+// convergence with both gears and the smoother on).
+//
+// Controls. load = 1 copies `preset` into the gain and the smoother and
+// restarts the gear counter (register-block preset); otherwise en = 1 runs
+// the update and en = 0 holds the gain. Reset gives GAIN_RST (gain and
+// smoother) and the acquisition gear. Clocked, like the accumulator, on the
+// falling edge of clk_div.
 `timescale 1ps / 1ps
 
 module rafin_lms #(
@@ -64,15 +92,21 @@ module rafin_lms #(
     parameter logic [23:0] GAIN_MIN = 24'd2097152,   // 32.0 codes/period: far below any corner's Tvco / LSB
     parameter logic [23:0] GAIN_MAX = 24'd16777215   // 255.99998 codes/period: the code's full scale
 ) (
-    input  logic        clk_div,  // divider output; the logic acts on its falling edge
-    input  logic        rst_n,    // asynchronous reset, active low
-    input  logic        en,       // 1: run the LMS update; 0: hold the gain
-    input  logic        load,     // 1: load preset (has priority over en)
-    input  logic        sign,     // sense-amplifier flop q: 1 = feedback led the reference
-    input  logic [19:0] res,      // residue that set the code of the edge that sign judged
-    input  logic [3:0]  step,     // mu = 2^-step codes per tick per unit of (residue - 1/2)
-    input  logic [23:0] preset,   // gain loaded by load, Q8.16
-    output logic [23:0] gain      // DTC codes per VCO period, Q8.16
+    input  logic        clk_div,     // divider output; the logic acts on its falling edge
+    input  logic        rst_n,       // asynchronous reset, active low
+    input  logic        en,          // 1: run the LMS update; 0: hold the gain
+    input  logic        load,        // 1: load preset (has priority over en)
+    input  logic        sign,        // sense-amplifier flop q: 1 = feedback led the reference
+    input  logic [19:0] res,         // residue that set the code of the edge that sign judged
+    input  logic [3:0]  step,        // acquisition gear: mu = 2^-step codes per tick per unit of (residue - m)
+    input  logic [3:0]  step_fine,   // tracking gear: mu = 2^-step_fine
+    input  logic [15:0] gear_count,  // updates in the acquisition gear (0: tracking from the start)
+    input  logic        fine,        // 1: the tracking gear now
+    input  logic [2:0]  iir_shift,   // smoother weight 2^-iir_shift (0: no smoothing)
+    input  logic [23:0] preset,      // gain loaded by load, Q8.16
+    output logic [23:0] gain,        // the LMS's gain, DTC codes per VCO period, Q8.16
+    output logic [23:0] gain_dtc,    // the smoothed gain that drives the DTC, Q8.16
+    output logic        in_fine      // 1: the tracking gear is in use
 );
 
   // ---- the centre m, in units of 2^-20 ------------------------------------
@@ -91,6 +125,16 @@ module rafin_lms #(
     end
   endgenerate
 
+  // ---- gears ----------------------------------------------------------------
+  logic [15:0] updates;
+  assign in_fine = fine || (updates >= gear_count);
+
+  always_ff @(negedge clk_div or negedge rst_n) begin
+    if (!rst_n) updates <= '0;
+    else if (load) updates <= '0;
+    else if (en && updates != 16'hffff && updates < gear_count) updates <= updates + 16'd1;
+  end
+
   // (residue - m) in units of 2^-20, signed: -2^20 + 1 .. 2^20 - 1.
   logic signed [20:0] err;
   assign err = $signed({1'b0, res}) - $signed({1'b0, centre});
@@ -100,7 +144,7 @@ module rafin_lms #(
   assign err_s = sign ? err : -err;
 
   logic [4:0] shift;
-  assign shift = 5'd4 + {1'b0, step};
+  assign shift = 5'd4 + {1'b0, (in_fine ? step_fine : step)};
 
   logic signed [21:0] rounded;
   assign rounded = {err_s[20], err_s} + (22'sd1 <<< (shift - 5'd1));
@@ -120,5 +164,19 @@ module rafin_lms #(
     else if (load) gain <= preset;
     else if (en) gain <= next_clamped;
   end
+
+  // ---- IIR smoother, Q8.23 ------------------------------------------------
+  logic [30:0] smooth;
+  logic signed [31:0] sdiff;
+  assign sdiff = $signed({1'b0, gain, 7'b0}) - $signed({1'b0, smooth});
+
+  always_ff @(negedge clk_div or negedge rst_n) begin
+    if (!rst_n) smooth <= {GAIN_RST, 7'b0};
+    else if (load) smooth <= {preset, 7'b0};
+    else if (iir_shift == 3'd0) smooth <= {gain, 7'b0};
+    else smooth <= 31'($signed({1'b0, smooth}) + (sdiff >>> iir_shift));
+  end
+  // iir_shift = 0: the gain itself, with no register between (as without a smoother)
+  assign gain_dtc = (iir_shift == 3'd0) ? gain : smooth[30:7];
 
 endmodule

@@ -13,6 +13,20 @@ is not installed (a check that can't run fails; it is never skipped).
             running away, no drift under a constant sign, no x after reset
   tb_cosim  the d_cosim wrapper's vector bit order, its defines, no x after
             reset; built twice, once with the defaults and once with -D
+  tb_regs   every register's reset value (non-default parameters), write and
+            read back, the one-cycle pulses, status fields, unmapped reads
+  tb_seq    the band search to every band 0..15, its timing in reference
+            cycles, the edge bands within and beyond the tolerance (band_fail),
+            the preset start, a restart
+  tb_lockdet lock after lock_count clean cycles, a one-cycle glitch held,
+            loss of lock, re-acquisition, the phase window, frequency errors
+  tb_core   rafin_core and rafin_core_cosim: no x or z on any output in or
+            after reset, the pump table read through the register port,
+            integer mode, the mean ratio, lock within 20 cycles from presets,
+            the gain snapshot, the wrapper's bit order
+  and rafin_core_cosim once more through ngspice's d_cosim (Icarus), as a
+  loop deck would load it: its output nodes in the documented order, and
+  lock 12-14 reference cycles after the release (ngspice must be installed)
 """
 
 import shutil
@@ -24,6 +38,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 PRODUCT = [RTL / "rafin_accum.sv", RTL / "rafin_lms.sv", RTL / "rafin_cosim.sv"]
+CORE = [RTL / f"{m}.sv" for m in ("rafin_accum", "rafin_lms", "rafin_regs", "rafin_seq", "rafin_lockdet",
+                                  "rafin_core", "rafin_core_cosim")]
 
 
 def tool(name):
@@ -70,7 +86,7 @@ def test_lms(tmp_path):
     out = build_and_run(tmp_path, "tb_lms",
                         [RTL / "rafin_accum.sv", RTL / "rafin_lms.sv", RTL / "tb" / "tb_lms.sv"])
     passes = assert_all_pass(out, "tb_lms")
-    for name in ("reset", "step", "hold", "clamp", "centre", "loop", "offset"):
+    for name in ("reset", "step", "hold", "clamp", "centre", "loop", "offset", "gear", "iir", "loop_gear"):
         assert any(p.startswith(f"PASS {name}:") for p in passes), f"check {name} missing:\n{out}"
 
 
@@ -103,6 +119,53 @@ def test_cosim_top_builds(tmp_path):
     assert len(roots) == 1 and '"rafin_cosim"' in roots[0], roots
 
 
+def test_regs(tmp_path):
+    """rafin_regs: reset values, write and read back, pulses, status."""
+    out = build_and_run(tmp_path, "tb_regs", [RTL / "rafin_regs.sv", RTL / "tb" / "tb_regs.sv"])
+    passes = assert_all_pass(out, "tb_regs")
+    for name in ("reset", "write", "pulse", "status"):
+        assert any(p.startswith(f"PASS {name}:") for p in passes), f"check {name} missing:\n{out}"
+
+
+def test_seq(tmp_path):
+    """rafin_seq: band search to every band, timing, band_fail, presets, restart."""
+    out = build_and_run(tmp_path, "tb_seq", [RTL / "rafin_seq.sv", RTL / "tb" / "tb_seq.sv"])
+    passes = assert_all_pass(out, "tb_seq")
+    for name in ("reset", "search", "timing", "edge", "preset", "restart"):
+        assert any(p.startswith(f"PASS {name}:") for p in passes), f"check {name} missing:\n{out}"
+    assert "PASS edge: 3 steps below band 0" in out and "PASS edge: 3 steps above band 15" in out, out
+
+
+def test_lockdet(tmp_path):
+    """rafin_lockdet: lock, glitch, loss of lock, re-acquisition, window, frequency."""
+    out = build_and_run(tmp_path, "tb_lockdet", [RTL / "rafin_lockdet.sv", RTL / "tb" / "tb_lockdet.sv"])
+    passes = assert_all_pass(out, "tb_lockdet")
+    for name in ("reset", "off", "lock", "glitch", "lol", "reacq", "window", "freq"):
+        assert any(p.startswith(f"PASS {name}:") for p in passes), f"check {name} missing:\n{out}"
+
+
+def test_core(tmp_path):
+    """rafin_core and rafin_core_cosim: reset, registers, modes, preset lock, bit order."""
+    out = build_and_run(tmp_path, "tb_core", CORE + [RTL / "tb" / "tb_core.sv"])
+    passes = assert_all_pass(out, "tb_core")
+    for name in ("reset", "regs", "integer", "frac", "preset", "snap", "wrap"):
+        assert any(p.startswith(f"PASS {name}:") for p in passes), f"check {name} missing:\n{out}"
+    assert "PASS reset: 0 unknown bits after release" in out, out
+
+
+def test_core_cosim_top_builds(tmp_path):
+    """The whole logic's d_cosim image builds with no warning, rafin_core_cosim the only root, 1 ps."""
+    vvp_file = tmp_path / "rafin_core_cosim.vvp"
+    argv = [tool("iverilog"), "-g2012", "-Wall", "-s", "rafin_core_cosim", "-o", str(vvp_file)]
+    built = subprocess.run(argv + [str(s) for s in CORE], capture_output=True, text=True)
+    assert built.returncode == 0, built.stdout + built.stderr
+    assert "warning" not in (built.stdout + built.stderr).lower(), built.stdout + built.stderr
+    text = vvp_file.read_text(errors="replace")
+    assert ":vpi_time_precision - 12;" in text, "rafin_core_cosim lost its 1 ps timescale"
+    roots = [line for line in text.splitlines() if ".scope module" in line and ", S_" not in line]
+    assert len(roots) == 1 and '"rafin_core_cosim"' in roots[0], roots
+
+
 @pytest.mark.parametrize("bad", ["missing_module", "syntax", "prints_fail", "no_end"])
 def test_harness_fails_on_broken_source(tmp_path, bad):
     """The harness reports a broken bench as a failure, not a pass."""
@@ -119,3 +182,51 @@ def test_harness_fails_on_broken_source(tmp_path, bad):
     with pytest.raises(AssertionError):
         out = build_and_run(tmp_path, "tb_broken", [src])
         assert_all_pass(out, "tb_broken")
+
+
+NGSPICE_DECK = """* d_cosim check of rafin_core_cosim: ideal clocks, the reference at 125 MHz,
+* the divider's edge 0.5 ns before it (a locked loop), reset released at 20 ns
+vsign sign 0 0
+vrst rst 0 pwl(0 0 20n 0 20.05n 1.2)
+vref ref 0 pulse(0 1.2 8n 50p 50p 3.95n 8n)
+vdiv div 0 pulse(0 1.2 7.5n 50p 50p 2.6n 8n)
+aadc [sign rst ref div] [d_sign d_rst d_ref d_div] adc1
+.model adc1 adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
+acore [d_sign d_rst d_ref d_div] [p3 p2 p1 p0 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 i3 i2 i1 i0
++ hold bias lock lol fail] core1
+.model core1 d_cosim(simulation="ivlng" sim_args=["core.vvp"] delay=10p)
+adac [b3 b2 b1 b0 i3 i2 i1 i0 hold bias lock lol fail p3 p2 p1 p0]
++ [ab3 ab2 ab1 ab0 ai3 ai2 ai1 ai0 ahold abias alock alol afail ap3 ap2 ap1 ap0] dac1
+.model dac1 dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=20p t_fall=20p)
+.control
+tran 10p 300n
+meas tran lockt when v(alock)=0.6 rise=1
+""" + "".join(f"meas tran v_{n} find v({n}) at=290n\n" for n in (
+    "ab3", "ab2", "ab1", "ab0", "ai3", "ai2", "ai1", "ai0", "ahold", "abias", "alol", "afail",
+    "ap3", "ap2", "ap1", "ap0")) + ".endc\n.end\n"
+
+
+def test_core_cosim_in_ngspice(tmp_path):
+    """rafin_core_cosim through ngspice's d_cosim (Icarus): the nodes listed
+    MSB first carry band 5 (0101), pump code 9 (1001), p = 12 or 13 (110x), hold 0,
+    bias_en 1, no lol or band_fail, and lock rises 12 to 14 reference cycles
+    after the release of rst_n (the preset start, lock_count 8)."""
+    built = subprocess.run([tool("iverilog"), "-g2012", "-s", "rafin_core_cosim", "-o", str(tmp_path / "core.vvp"),
+                            "-DRAFIN_BAND=5", "-DRAFIN_ICP=9"] + [str(s) for s in CORE],
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stdout + built.stderr
+    (tmp_path / "t.sp").write_text(NGSPICE_DECK)
+    ran = subprocess.run([tool("ngspice"), "-b", "t.sp"], cwd=tmp_path, capture_output=True, text=True)
+    log = ran.stdout + ran.stderr
+    assert ran.returncode == 0, log
+    import re
+    meas = {k: float(v) for k, v in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M)}
+    bits = {k[2:]: round(v / 1.2) for k, v in meas.items() if k.startswith("v_")}
+    assert len(bits) == 16, log
+    assert [bits[f"ab{i}"] for i in (3, 2, 1, 0)] == [0, 1, 0, 1], bits
+    assert [bits[f"ai{i}"] for i in (3, 2, 1, 0)] == [1, 0, 0, 1], bits
+    # N = 28.7: p is 12 or 13 (1100 or 1101) from tick to tick
+    assert [bits[f"ap{i}"] for i in (3, 2, 1)] == [1, 1, 0], bits
+    assert (bits["ahold"], bits["abias"], bits["alol"], bits["afail"]) == (0, 1, 0, 0), bits
+    cycles = (meas["lockt"] - 20e-9) / 8e-9
+    assert 12 <= cycles <= 14, cycles

@@ -25,6 +25,20 @@
 //            than the residual), dut must not drift by more than 0.02 code
 //            over 10000 ticks at N = 28.7; dut_half drifts (the residue's
 //            mean over its short period is not 1/2): more than 10 codes
+// Two more instances with gears and smoother settable, dut_g (plain centre)
+// and dut_gm (running-mean centre):
+//   gear     step 2 for gear_count = 100 updates, then step_fine 6: residue
+//            0.75, sign 1 moves +4096 LSB a tick for exactly 100 updates,
+//            then +256 (409600, then 2560 in 10 ticks); fine = 1 forces the small step; a load restarts the
+//            acquisition gear; gear_count = 0 starts in the tracking gear
+//   iir      iir_shift = 0: gain_dtc = gain on every tick; iir_shift = 3:
+//            a load reaches gain_dtc at once, a steady ramp of r LSB a tick
+//            makes gain_dtc lag by 8 r (+-2 %), a held gain is reached within
+//            1 LSB after 300 ticks
+//   loop_gear (dut_gm, the running-mean centre) with gears (step 3 for 3000
+//            updates, then 7) and the smoother (iir_shift 3) driving the DTC through the accumulator in the
+//            phase model of `loop`: from 30 % low and 30 % high the smoothed
+//            gain ends within 0.5 % of the optimum
 `timescale 1ps / 1ps
 
 // one divider cycle: rising edge, then the falling edge (the tick)
@@ -52,17 +66,40 @@ module tb_lms;
   logic        carry;
   wire  [19:0] res = use_accum ? res_acc : res_drive;
 
+  // dut and dut_half: one gear (gear_count 0, step_fine = step), no smoother
+  logic [23:0] gdtc, gdtc_h, gain_g, gdtc_g;
+  logic        fine_a, fine_h, fine_g;
+  logic        en_g = 1'b0, load_g = 1'b0, fine_force = 1'b0, use_g = 1'b0;
+  logic [3:0]  step_g = 4'd2, step_gf = 4'd6;
+  logic [15:0] gear_g = 16'd100;
+  logic [2:0]  iir_g = 3'd0;
   rafin_lms #(.GAIN_RST(G1593)) dut (
       .clk_div(clk_div), .rst_n(rst_n), .en(en), .load(load), .sign(sign), .res(res),
-      .step(step), .preset(preset), .gain(gain)
+      .step(step), .step_fine(step), .gear_count(16'd0), .fine(1'b0), .iir_shift(3'd0),
+      .preset(preset), .gain(gain), .gain_dtc(gdtc), .in_fine(fine_a)
   );
   rafin_lms #(.GAIN_RST(G1593), .CENTRE_SHIFT(0)) dut_half (
       .clk_div(clk_div), .rst_n(rst_n), .en(en), .load(load), .sign(sign), .res(res),
-      .step(step), .preset(preset), .gain(gain_h)
+      .step(step), .step_fine(step), .gear_count(16'd0), .fine(1'b0), .iir_shift(3'd0),
+      .preset(preset), .gain(gain_h), .gain_dtc(gdtc_h), .in_fine(fine_h)
+  );
+  // dut_g: plain centre, for exact gear and smoother steps; dut_gm: the
+  // default running-mean centre, for the closed correlation
+  logic [23:0] gain_gm, gdtc_gm;
+  logic        fine_gm;
+  rafin_lms #(.GAIN_RST(G1593), .CENTRE_SHIFT(0)) dut_g (
+      .clk_div(clk_div), .rst_n(rst_n), .en(en_g), .load(load_g), .sign(sign), .res(res),
+      .step(step_g), .step_fine(step_gf), .gear_count(gear_g), .fine(fine_force),
+      .iir_shift(iir_g), .preset(preset), .gain(gain_g), .gain_dtc(gdtc_g), .in_fine(fine_g)
+  );
+  rafin_lms #(.GAIN_RST(G1593)) dut_gm (
+      .clk_div(clk_div), .rst_n(rst_n), .en(en_g), .load(load_g), .sign(sign), .res(res),
+      .step(step_g), .step_fine(step_gf), .gear_count(gear_g), .fine(fine_force),
+      .iir_shift(iir_g), .preset(preset), .gain(gain_gm), .gain_dtc(gdtc_gm), .in_fine(fine_gm)
   );
   rafin_accum acc (
       .clk_div(clk_div), .rst_n(rst_n), .nint(5'd28), .frac(20'd734003), .dtc_en(1'b1),
-      .gain(gain), .p(p), .dtc(dtc), .res(res_acc), .carry(carry)
+      .gain(use_g ? gdtc_gm : gain), .p(p), .dtc(dtc), .res(res_acc), .carry(carry)
   );
 
   int errors = 0;
@@ -77,7 +114,7 @@ module tb_lms;
 
 
   function automatic bit known();
-    return (^{gain, gain_h, dtc, p, res_acc, carry}) !== 1'bx;
+    return (^{gain, gain_h, gdtc, gdtc_h, gain_g, gdtc_g, gain_gm, gdtc_gm, fine_gm, fine_a, fine_h, fine_g, dtc, p, res_acc, carry}) !== 1'bx;
   endfunction
 
   function automatic real codes(input logic [23:0] g);
@@ -246,6 +283,128 @@ module tb_lms;
           $sformatf("offset: the plain centre 1/2 (dut_half) drifts by %0.2f codes in the same run", dh));
     en = 1'b0;
     use_accum = 1'b0;
+
+
+    // ---- gears (dut_g) ------------------------------------------------------
+    `TB_RESET
+    use_g = 1'b0;
+    res_drive = 20'd786432;  // 0.75, plain centre: (0.75 - 0.5) * 2^-step codes a tick
+    sign = 1'b1;
+    step_g = 4'd2;
+    step_gf = 4'd6;
+    gear_g = 16'd100;
+    iir_g = 3'd0;
+    fine_force = 1'b0;
+    en_g = 1'b1;
+    begin
+      logic [23:0] ga, gb, gc;
+      int n_acq;
+      n_acq = 0;
+      ga = gain_g;
+      while (!fine_g && n_acq < 1000) begin
+        `TB_CYCLE
+        n_acq++;
+      end
+      gb = gain_g;
+      repeat (10) `TB_CYCLE
+      gc = gain_g;
+      check(n_acq == 100 && gb - ga == 24'd409600 && gc - gb == 24'd2560,
+            $sformatf("gear: %0d updates in the acquisition gear (expected 100), +%0d LSB over them (expected 409600), then +%0d in 10 tracking ticks (expected 2560)",
+                      n_acq, gb - ga, gc - gb));
+      load_g = 1'b1;
+      `TB_CYCLE
+      load_g = 1'b0;
+      check(!fine_g && gain_g == preset, $sformatf("gear: a load restarts the acquisition gear (in_fine = %0d)", fine_g));
+      fine_force = 1'b1;
+      #1;
+      check(fine_g, "gear: fine = 1 forces the tracking gear");
+      fine_force = 1'b0;
+      gear_g = 16'd0;
+      #1;
+      check(fine_g, "gear: gear_count = 0 starts in the tracking gear");
+      gear_g = 16'd100;
+    end
+    en_g = 1'b0;
+
+    // ---- iir (dut_g) ----------------------------------------------------------
+    begin
+      logic [23:0] lag;
+      int bad;
+      real r, want;
+      iir_g = 3'd0;
+      en_g = 1'b1;
+      fine_force = 1'b1;
+      bad = 0;
+      repeat (50) begin
+        `TB_CYCLE
+        if (gdtc_g !== gain_g) bad++;
+      end
+      check(bad == 0, $sformatf("iir: iir_shift = 0 passes the gain through (%0d ticks differ)", bad));
+      iir_g = 3'd3;
+      preset = 24'd9000000;
+      load_g = 1'b1;
+      `TB_CYCLE
+      load_g = 1'b0;
+      check(gdtc_g == 24'd9000000 && gain_g == 24'd9000000,
+            $sformatf("iir: a load reaches the smoothed gain at once (%0d)", gdtc_g));
+      // a steady ramp: residue 0.75 at step 4, 1024 LSB a tick
+      step_gf = 4'd4;
+      res_drive = 20'd786432;
+      sign = 1'b1;
+      repeat (300) `TB_CYCLE
+      begin
+        logic [23:0] g1;
+        g1 = gain_g;
+        `TB_CYCLE
+        r = real'(gain_g - g1);
+      end
+      lag = gain_g - gdtc_g;
+      want = 8.0 * r;
+      check(r > 0 && real'(lag) > 0.98 * want && real'(lag) < 1.02 * want,
+            $sformatf("iir: iir_shift = 3 lags a ramp of %0.1f LSB a tick by %0d LSB (expected %0.1f)", r, lag, want));
+      en_g = 1'b0;
+      repeat (300) `TB_CYCLE
+      check(gain_g - gdtc_g <= 1,
+            $sformatf("iir: held gain reached within %0d LSB after 300 ticks", gain_g - gdtc_g));
+      fine_force = 1'b0;
+      preset = G1593;
+    end
+
+    // ---- loop_gear: gears and the smoother in the closed correlation --------
+    for (int run = 0; run < 2; run++) begin
+      k0 = (run == 0) ? K_OPT * 0.7 : K_OPT * 1.3;
+      seed = 777;
+      c = 0.0;
+      use_accum = 1'b1;
+      use_g = 1'b1;
+      step_g = 4'd3;
+      step_gf = 4'd7;
+      gear_g = 16'd3000;
+      iir_g = 3'd3;
+      preset = 24'($rtoi(k0 * 65536.0));
+      en_g = 1'b0;
+      load_g = 1'b1;
+      `TB_RESET
+      `TB_CYCLE
+      load_g = 1'b0;
+      en_g = 1'b1;
+      for (int k = 0; k < 6000; k++) begin
+        dither = (real'($urandom(seed) % 2001) - 1000.0) / 1000.0;
+        seed = seed + 1;
+        e = c + real'(dtc) * LSB_PS - (real'(res_acc) / 1048576.0) * TVCO_PS + dither;
+        c = c - 0.05 * e;
+        sign = (e < 0.0);
+        `TB_CYCLE
+      end
+      d = (codes(gdtc_gm) - K_OPT) / K_OPT;
+      check(d < 0.005 && d > -0.005,
+            $sformatf("loop_gear: from %0d %% (%0.2f) the smoothed gain ends at %0.3f (%0.3f %%), gear %0d",
+                      (run == 0) ? -30 : 30, k0, codes(gdtc_gm), 100.0 * d, fine_gm));
+      en_g = 1'b0;
+      use_g = 1'b0;
+      use_accum = 1'b0;
+    end
+    preset = G1593;
 
     if (errors == 0) $display("ALL PASS tb_lms");
     else $display("FAILED tb_lms: %0d checks", errors);

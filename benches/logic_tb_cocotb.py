@@ -1,0 +1,99 @@
+#!/usr/bin/env python3
+"""logic bench: the self-checking cocotb bench of Rafin's logic, its loops
+closed around the plant (rafin/plant.py, a model), in Icarus Verilog.
+
+What it runs: rtl/rafin_core built by Icarus under cocotb, and every test of
+benches/logic_tests.py that BENCH_TESTS lists, in one simulation (each test
+resets the logic and starts a new plant):
+  test_reset         no x or z on any output in or after reset
+  test_band_search   the band search at each corner's measured tuning curves
+  test_lock          reset to lock through the whole sequence, each corner
+  test_loss_of_lock  a phase step: loss of lock, lol, re-acquisition
+  test_lms_plus30    the LMS from +30 % of the DTC gain's optimum (N = 29.25)
+  test_lms_minus30   the LMS from -30 %
+  test_integer_mode  integer mode: p constant, DTC code 0, N x fref
+  test_offplan       references outside the plan end in band_fail
+Every figure is a model figure (the RTL against the phase-domain plant).
+
+Figures printed (name = number):
+  failures           tests of the list that failed (a test that did not run
+                     counts as failed); each miss is listed above the figures
+  offplan_flagged    1 when both off-plan references ended in band_fail
+                     (test_offplan's record; 0 when it did not record)
+  reset_unknowns     x or z output bits in test_reset (not printed, and the
+                     bench fails, when the test did not record it)
+and for the datasheet: the lock time at each corner, the LMS's final error
+from +-30 %, the re-acquisition time.
+
+Environment: SIGNOFF_DIR (the run's folder; without it build/logic). Exits
+non-zero when the logic does not build, the simulation does not run, or a
+figure cannot be read; a failing test is a figure (failures), not an exit.
+"""
+
+from __future__ import annotations
+
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from rafin import logic_run  # noqa: E402
+
+BENCH_TESTS = [
+    "test_reset",
+    "test_band_search",
+    "test_lock",
+    "test_loss_of_lock",
+    "test_lms_plus30",
+    "test_lms_minus30",
+    "test_integer_mode",
+    "test_offplan",
+]
+
+
+def fail(message):
+    sys.exit(f"logic_tb_cocotb: {message}")
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    start = time.monotonic()
+    try:
+        passed, figures = logic_run.run_cocotb(folder, BENCH_TESTS)
+    except RuntimeError as error:
+        fail(str(error))
+    seconds = time.monotonic() - start
+
+    misses = [name for name in BENCH_TESTS if not passed.get(name, False)]
+    for name in BENCH_TESTS:
+        state = "pass" if passed.get(name) else ("FAIL" if name in passed else "FAIL (did not run)")
+        print(f"# {name}: {state}")
+    for name in misses:
+        print(f"miss: {name} (see {folder / 'sim.log'})")
+
+    for corner, row in sorted(figures.get("lock", {}).items()):
+        if row.get("lock_time_us") is not None:
+            print(f"lock_time_{corner}_us = {row['lock_time_us']:.3f}")
+        print(f"lock_ppm_{corner} = {row['ppm']:.3f}")
+    for key in ("lms_plus30", "lms_minus30"):
+        if key in figures:
+            print(f"{key}_error_pct = {figures[key]['error_pct_vs_opt']:.4f}")
+    lol = figures.get("loss_of_lock", {})
+    if lol.get("relock_after_cycles") is not None:
+        print(f"relock_us = {lol['relock_after_cycles'] / 125.0:.3f}")
+    print(f"icarus_s = {seconds:.0f}")
+
+    print(f"failures = {len(misses)}")
+    offplan = figures.get("offplan", {})
+    print(f"offplan_flagged = {int(offplan.get('flagged', 0))}")
+    reset = figures.get("reset")
+    if reset is None or "unknowns" not in reset:
+        fail("the reset test recorded no count of unknown outputs")
+    print(f"reset_unknowns = {reset['unknowns']}")
+
+
+if __name__ == "__main__":
+    main()

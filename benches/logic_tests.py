@@ -1,0 +1,520 @@
+"""cocotb tests of Rafin's logic (rtl/rafin_core) in Icarus, its loops closed
+around the plant of rafin/plant.py (a model of the analog loop, stepped per
+edge), with each corner's measured tuning curves (tests/cases/
+vco_tuning_<corner>.csv, the vco bench's schematic runs).
+
+The runner is benches/logic_tb_cocotb.py (the logic bench) and, for the
+model bench's calls, rafin/logic_run.py; both build rafin_core with Icarus
+and run this module. Each test writes what it measured into the JSON file
+named by $RAFIN_RESULT (a dict, one key per test) for the runner to print.
+
+How a run goes (Driver): the plant gives the next event (reference edge,
+divider edge, feedback edge); the driver waits on the simulator's clock to
+that time (1 ps resolution; the plant keeps its own times exact) and drives
+clk_ref, clk_div and sign. At each divider rising edge it reads p and dtc
+(set at the tick before) into the plant; 4 ns after each reference rising
+edge (its falling edge) it reads band, icp, hold and bias_en into the plant
+and the flags into its trace, and puts a queued register write on the port
+for the next rising edge.
+"""
+
+from __future__ import annotations
+
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import Timer
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from rafin.plant import Plant, PlantParams  # noqa: E402
+
+# The corners whose measured curves are in tests/cases (made by
+# tests/cases/make_vco_tuning.py from vco bench runs); ff is not among them:
+# its vco run failed (ngspice: timestep too small in band 4).
+CORNERS = ["tt", "ss", "ss_cold", "ff_hot"]
+# The DTC's LSB and code-0 delay at tt, ss and ff: the dtc bench's figures
+# (schematic) of the README's CI run; the temperature corners take their
+# process corner's. They set the LMS's optimum, Tvco / LSB.
+DTC = {"tt": (2.28e-12, 229e-12), "ss": (3.36e-12, 336e-12), "ff": (1.49e-12, 161e-12)}
+DTC["ss_cold"], DTC["ff_hot"] = DTC["ss"], DTC["ff"]
+FREF = 125e6
+FRAC_28P7 = 734003
+
+# register addresses (rtl/rafin_regs.sv)
+CTRL, FREQ, ICP_LO, ICP_HI, LMS, GAIN_PRE, PRESET, SEQ0, SEQ1, LOCK, STATUS, GAIN = range(12)
+OUTPUTS = ["cfg_rdata", "band", "icp", "p", "dtc", "hold", "bias_en", "lock", "lol", "band_fail"]
+
+
+def corner_params(corner, fref=FREF):
+    """The plant at a corner: its tuning curves and the capacitance into vctrl
+    (the file's cvctrl_ff line, added to C3), the DTC's LSB; the rest as built."""
+    lsb, d0 = DTC[corner]
+    path = ROOT / "tests" / "cases" / f"vco_tuning_{corner}.csv"
+    found = re.search(r"^# cvctrl_ff = ([-+0-9.eE]+)", path.read_text(), re.M) if path.is_file() else None
+    if not found:
+        raise AssertionError(f"{path}: no tuning curves with a cvctrl_ff line")
+    return PlantParams.from_tuning_csv(path, fref=fref, dtc_lsb_s=lsb, dtc_offset_s=d0,
+                                       c_varactor=float(found.group(1)) * 1e-15, corner=corner)
+
+
+def plant_params(corner="tt", fref=FREF):
+    """$RAFIN_PLANT (a PlantParams JSON from rafin/logic_run.py) if set, else the corner's."""
+    path = os.environ.get("RAFIN_PLANT")
+    return PlantParams.from_json(path) if path else corner_params(corner, fref)
+
+
+def record(key, value):
+    """Adds one test's figures to the $RAFIN_RESULT file."""
+    path = os.environ.get("RAFIN_RESULT")
+    if not path:
+        return
+    path = Path(path)
+    data = json.loads(path.read_text()) if path.exists() else {}
+    data[key] = value
+    path.write_text(json.dumps(data, indent=1))
+
+
+def unknown_bits(dut):
+    """Number of x or z bits on every output of rafin_core."""
+    n = 0
+    for name in OUTPUTS:
+        text = str(getattr(dut, name).value)
+        n += sum(text.lower().count(c) for c in "xz")
+    return n
+
+
+def freq_word(n):
+    whole = int(n)
+    return (whole << 20) | round((n - whole) * 2**20)
+
+
+class Driver:
+    """rafin_core and the plant, one event at a time (see the module's text)."""
+
+    def __init__(self, dut, params: PlantParams, vctrl0=None, t_ref0=8e-9):
+        self.dut = dut
+        self.params = params
+        self.plant = Plant(params, band=8, icp=7, vctrl0=vctrl0, t_ref0=t_ref0, hold=1, bias_en=0, p_code=12)
+        self.t0_ps = 0
+        self.writes = []  # queued register writes (addr, data)
+        self.writing = False
+        self.trace = []  # per reference cycle: (t, lock, lol, band_fail, hold, band)
+        self.div_edges = []
+        self.keep_edges = False
+        self.hook = None  # called at each reference falling edge with the driver
+        self.preset_vctrl = None  # filter voltage set when hold first falls (preset starts)
+
+    async def reset(self, t_ns=20):
+        """rst_n low with every input driven and the clocks stopped; returns the
+        count of unknown output bits in reset."""
+        d = self.dut
+        for name, value in (("clk_ref", 0), ("clk_div", 0), ("sign", 0), ("rst_n", 0), ("cfg_we", 0),
+                            ("cfg_addr", 0), ("cfg_wdata", 0)):
+            getattr(d, name).value = value
+        await Timer(t_ns, unit="ns")
+        unknown = unknown_bits(d)
+        self.take_outputs(0.0)
+        d.rst_n.value = 1
+        self.t0_ps = int(get_sim_time("ps"))
+        return unknown
+
+    def take_outputs(self, t):
+        d = self.dut
+        hold = int(d.hold.value)
+        if self.preset_vctrl is not None and self.plant.hold and not hold:
+            # the loop closes from its preset filter voltages (as the transistor
+            # loop starts from them): the plant's capacitors take that voltage
+            self.plant.advance(max(t, self.plant.t))
+            self.plant.x = [self.preset_vctrl] * 3
+            self.preset_vctrl = None
+        self.plant.set_controls(t, band=int(d.band.value), icp=int(d.icp.value), hold=hold,
+                                bias_en=int(d.bias_en.value))
+
+    def write(self, addr, data):
+        self.writes.append((addr, data))
+
+    @property
+    def t(self):
+        return self.plant.t
+
+    async def run(self, cycles, stop=None):
+        """Runs until `cycles` more reference edges have passed, or stop(self) is true
+        at a reference falling edge."""
+        d = self.dut
+        plant = self.plant
+        end = plant.k_ref + cycles
+        now_ps = int(get_sim_time("ps"))
+        while plant.k_ref < end or plant.ref_fall is not None:
+            t, kind = plant.next_event()
+            target = self.t0_ps + round(t * 1e12)
+            if target > now_ps:
+                await Timer(target - now_ps, unit="ps")
+                now_ps = target
+            if kind == "ref_rise":
+                q = plant.fire(kind, t)
+                d.clk_ref.value = 1
+                d.sign.value = q
+            elif kind == "ref_fall":
+                plant.fire(kind, t)
+                d.clk_ref.value = 0
+                self.take_outputs(t)
+                self.trace.append((t, int(d.lock.value), int(d.lol.value), int(d.band_fail.value),
+                                   plant.hold, plant.band))
+                if self.writing:
+                    d.cfg_we.value = 0
+                    self.writing = False
+                # (the register block leaves reset 2 reference edges after rst_n)
+                if self.writes and plant.k_ref >= 3:
+                    addr, data = self.writes.pop(0)
+                    d.cfg_addr.value = addr
+                    d.cfg_wdata.value = data
+                    d.cfg_we.value = 1
+                    self.writing = True
+                if self.hook:
+                    self.hook(self)
+                if stop is not None and stop(self):
+                    break
+            elif kind == "div_rise":
+                plant.fire(kind, t)
+                d.clk_div.value = 1
+                plant.set_divider(int(d.p.value), int(d.dtc.value))
+                if self.keep_edges:
+                    self.div_edges.append((t, int(d.p.value), int(d.dtc.value)))
+            elif kind == "div_fall":
+                plant.fire(kind, t)
+                d.clk_div.value = 0
+            else:
+                plant.fire(kind, t)
+
+    async def read(self, addr):
+        """A register read through the port (between edges: cfg_rdata is combinational)."""
+        self.dut.cfg_addr.value = addr
+        await Timer(1, unit="ps")
+        return int(self.dut.cfg_rdata.value)
+
+    def lock_time(self):
+        """Time (s, from the release of reset) of the first reference cycle with lock = 1."""
+        for t, lock, *_ in self.trace:
+            if lock:
+                return t
+        return None
+
+    def f_vco_now(self):
+        return self.plant.f_vco(self.plant.vctrl)
+
+    async def mean_frequency(self, cycles=200):
+        """Runs `cycles` reference cycles more and returns the VCO's mean
+        frequency over them from the divider's edges: the VCO ran 16 + p_i
+        cycles between edge i and edge i + 1."""
+        self.div_edges = []
+        self.keep_edges = True
+        await self.run(cycles)
+        self.keep_edges = False
+        edges = self.div_edges
+        if len(edges) < 10:
+            raise AssertionError(f"only {len(edges)} divider edges in {cycles} reference cycles")
+        vco_cycles = sum(16 + p for _, p, _ in edges[:-1])
+        return vco_cycles / (edges[-1][0] - edges[0][0])
+
+
+def expected_band(params, n):
+    """The band that the search should find: the highest whose frequency at
+    vmid is at most N fref (and the next one above it), from the curves."""
+    target = n * params.fref
+    f_mid = [params.f_vco(b, params.vmid) for b in range(16)]
+    below = [b for b in range(16) if f_mid[b] <= target]
+    return (max(below) if below else 0), f_mid
+
+
+async def lock_run(dut, params, n=28.7, max_cycles=2500, after=200):
+    """Reset, the whole sequence with the reset values, until lock and `after`
+    more cycles; returns the driver."""
+    drv = Driver(dut, params)
+    await drv.reset()
+    if abs(n - 28.7) > 1e-9:
+        drv.write(FREQ, freq_word(n))
+        drv.write(CTRL, 1)
+    await drv.run(max_cycles, stop=lambda s: s.trace and s.trace[-1][1] == 1)
+    if drv.lock_time() is not None:
+        await drv.run(after)
+    return drv
+
+
+# ====================================================================== tests
+@cocotb.test()
+async def test_reset(dut):
+    """No output of rafin_core is x or z in reset (inputs driven, clocks
+    stopped), after 20 reference cycles in reset with the plant's clocks
+    running, or 50 cycles after the release. Records the count of unknown
+    bits (reset_unknowns)."""
+    drv = Driver(dut, corner_params("tt"))
+    before = unknown_bits(dut)
+    n_reset = await drv.reset()
+    # clocks in reset: hold rst_n low again while the plant runs
+    dut.rst_n.value = 0
+    await drv.run(20)
+    n_clocked = unknown_bits(dut)
+    dut.rst_n.value = 1
+    await drv.run(50)
+    n_after = unknown_bits(dut)
+    total = n_reset + n_clocked + n_after
+    record("reset", {"unknowns": total, "before_reset": before})
+    assert before > 0, "the x check saw no x before reset: it would see none after either"
+    assert total == 0, f"unknown output bits: {n_reset} in reset, {n_clocked} clocked in reset, {n_after} after"
+
+
+@cocotb.test()
+async def test_band_search(dut):
+    """At each corner of CORNERS (its tuning curves) the band search by counting ends on
+    the band whose frequency at vmid is just at or below 28.7 x 125 MHz (or
+    the one above it, when the target lies within one count of that band's
+    frequency), with hold = 1 throughout the search and band_fail = 0."""
+    misses = []
+    out = {}
+    for corner in CORNERS:
+        params = corner_params(corner)
+        want, f_mid = expected_band(params, 28.7)
+        drv = Driver(dut, params)
+        await drv.reset()
+        await drv.run(1700, stop=lambda s: s.plant.hold == 0 and s.plant.bias_en == 1 or s.trace[-1][3] == 1)
+        band = drv.plant.band
+        fail = drv.trace[-1][3]
+        count_res = 28.7 * FREF / 256
+        ok_bands = {want}
+        if want + 1 < 16 and f_mid[want + 1] - 28.7 * FREF < count_res:
+            ok_bands.add(want + 1)
+        if 28.7 * FREF - f_mid[want] < count_res and want > 0:
+            ok_bands.add(want - 1)
+        out[corner] = {"band": band, "expected": want, "t_us": drv.t * 1e6}
+        dut._log.info(f"{corner}: search ended on band {band} (expected {sorted(ok_bands)}) at {drv.t * 1e6:.2f} us")
+        if band not in ok_bands or fail:
+            misses.append(f"{corner}: band {band}, expected {sorted(ok_bands)}, band_fail {fail}")
+    record("band_search", out)
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def test_lock(dut):
+    """At each corner of CORNERS, from reset through bias, band search, loop close, DTC on
+    and LMS on, the lock flag sets within 15 us of reset, the VCO runs at
+    28.7 x 125 MHz within 10 ppm (the mean over 200 reference cycles from the
+    divider's edges), and lock holds for the 400 cycles after it with lol = 0."""
+    misses = []
+    out = {}
+    for corner in CORNERS:
+        drv = await lock_run(dut, corner_params(corner))
+        t_lock = drv.lock_time()
+        f = await drv.mean_frequency(200) if t_lock is not None else drv.f_vco_now()
+        ppm = (f / (28.7 * FREF) - 1) * 1e6
+        tail = drv.trace[-400:]
+        held = all(r[1] == 1 for r in tail) and all(r[2] == 0 for r in tail)
+        out[corner] = {"lock_time_us": None if t_lock is None else t_lock * 1e6, "ppm": ppm, "band": drv.plant.band,
+                       "vctrl": drv.plant.vctrl, "held": held}
+        dut._log.info(f"{corner}: lock at {out[corner]['lock_time_us']} us, {ppm:.3f} ppm, band {drv.plant.band}, "
+                      f"vctrl {drv.plant.vctrl:.3f} V")
+        if t_lock is None or t_lock > 15e-6 or abs(ppm) > 10 or not held:
+            misses.append(f"{corner}: lock {t_lock}, {ppm:.2f} ppm, held {held}")
+    record("lock", out)
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def test_loss_of_lock(dut):
+    """After lock (tt), a 3 ns step of the reference's phase makes the lock
+    detector clear lock and set lol; the loop pulls the phase back and lock
+    sets again (re-acquisition) within 10 us, lol staying set until it is
+    cleared through CTRL, which clears it."""
+    drv = await lock_run(dut, corner_params("tt"))
+    assert drv.lock_time() is not None, "no lock before the phase step"
+    k0 = len(drv.trace)
+    drv.plant.t_ref_offset += 3e-9
+    await drv.run(1250, stop=lambda s: len(s.trace) > k0 + 5 and s.trace[-1][2] == 1 and s.trace[-1][1] == 1)
+    rows = drv.trace[k0:]
+    lost = next((i for i, r in enumerate(rows) if r[1] == 0), None)
+    relock = next((i for i, r in enumerate(rows) if lost is not None and i > lost and r[1] == 1), None)
+    lol_set = any(r[2] for r in rows)
+    drv.write(CTRL, 1 << 6)
+    await drv.run(4)
+    cleared = drv.trace[-1][2] == 0 and drv.trace[-1][1] == 1
+    record("loss_of_lock", {"lost_after_cycles": lost, "relock_after_cycles": relock, "lol": lol_set,
+                            "cleared": cleared})
+    assert lost is not None and lost < 20, f"lock not cleared after the phase step ({lost})"
+    assert lol_set, "lol not set"
+    assert relock is not None, "no re-acquisition within 10 us"
+    assert cleared, "lol_clear did not clear lol (or lock fell)"
+
+
+async def lms_run(dut, params, n=29.25, start_error=0.3, t_us=150.0, trace_every=125):
+    """Preset mode at N (the preset band: the one nearest N fref at vmid, the
+    filter started at the control voltage that gives N fref in it), the DTC
+    gain preset (1 + start_error) x its optimum Tvco / LSB, the LMS from the
+    first cycles; runs t_us after the restart and returns the smoothed gain's
+    trace (every trace_every reference cycles), the optimum and the time the
+    LMS started (the sequencer in RUN)."""
+    target = n * params.fref
+    band = min(range(16), key=lambda b: abs(params.f_vco(b, params.vmid) - target))
+    row = params.f_band[band]
+    v0 = float(np.interp(target, row, params.vctrl))
+    lsb = (params.dtc_delay_s[-1] - params.dtc_delay_s[0]) / 255
+    k_opt = 1.0 / target / lsb
+    k0 = k_opt * (1 + start_error)
+    drv = Driver(dut, params, vctrl0=v0)
+    drv.preset_vctrl = v0
+    await drv.reset()
+    drv.write(FREQ, freq_word(n))
+    drv.write(PRESET, (7 << 4) | band)
+    drv.write(GAIN_PRE, round(k0 * 65536))
+    drv.write(SEQ1, (0 << 16) | 128)  # LMS on at DTC on
+    drv.write(CTRL, (1 << 1) | 1)  # preset mode, restart
+    trace = []
+    t_lms = [None]
+
+    def hook(s):
+        if t_lms[0] is None and int(s.dut.u_seq.running.value) == 1:
+            t_lms[0] = s.t
+        if len(s.trace) % trace_every == 0:
+            trace.append((s.t, int(s.dut.u_lms.gain_dtc.value) / 65536.0))
+
+    drv.hook = hook
+    await drv.run(20)
+    cycles = int(round(t_us * 1e-6 * params.fref))
+    await drv.run(cycles)
+    if trace:  # the last point, at the run's end
+        trace.append((drv.t, int(dut.u_lms.gain_dtc.value) / 65536.0))
+    return drv, trace, k_opt, t_lms[0]
+
+
+def lms_figures(trace, k_opt, t_start, t_us):
+    """The gain t_us after the LMS started, its final value (the mean of the
+    trace's last quarter, the tracking gear's dither averaged), the error of
+    the first against the second (error_pct_vs_final) and of the final value
+    against the optimum Tvco / LSB (error_pct_vs_opt)."""
+    if not trace or t_start is None:
+        raise AssertionError("the LMS never started, or no gain was traced")
+    tail = trace[len(trace) * 3 // 4:]
+    final = sum(g for _, g in tail) / len(tail)
+    at = min(trace, key=lambda r: abs(r[0] - (t_start + t_us * 1e-6)))
+    return {"gain_start": trace[0][1], "gain_at": at[1], "gain_final": final, "gain_opt": float(k_opt),
+            "t_at_us": (at[0] - t_start) * 1e6,
+            "error_pct_vs_final": 100 * abs(at[1] - final) / final,
+            "error_pct_vs_opt": 100 * abs(final - k_opt) / k_opt}
+
+
+@cocotb.test()
+async def test_lms_plus30(dut):
+    """At N = 29.25 (tt) from a DTC gain 30 % above its optimum Tvco / LSB, the
+    LMS (acquisition gear, then tracking gear, through the IIR smoother)
+    brings the DTC's gain within 1 % of the optimum, read 150 us after the
+    LMS started and as the mean of the run's last quarter."""
+    drv, trace, k_opt, t0 = await lms_run(dut, corner_params("tt"), start_error=0.3)
+    fig = lms_figures(trace, k_opt, t0, 150.0)
+    record("lms_plus30", fig)
+    dut._log.info(f"lms +30 %: {fig}")
+    assert fig["error_pct_vs_opt"] < 1.0 and abs(fig["gain_at"] / k_opt - 1) < 0.01, fig
+
+
+@cocotb.test()
+async def test_lms_minus30(dut):
+    """As test_lms_plus30, from 30 % below the optimum."""
+    drv, trace, k_opt, t0 = await lms_run(dut, corner_params("tt"), start_error=-0.3)
+    fig = lms_figures(trace, k_opt, t0, 150.0)
+    record("lms_minus30", fig)
+    dut._log.info(f"lms -30 %: {fig}")
+    assert fig["error_pct_vs_opt"] < 1.0 and abs(fig["gain_at"] / k_opt - 1) < 0.01, fig
+
+
+@cocotb.test()
+async def test_integer_mode(dut):
+    """Integer mode at N = 29 (tt): after lock, p = 13 at every divider edge,
+    the DTC code is 0 on every edge, and the VCO runs at 29 x 125 MHz within
+    1 ppm (the mean over 300 reference cycles, 16 us after lock)."""
+    params = corner_params("tt")
+    drv = Driver(dut, params)
+    await drv.reset()
+    drv.write(FREQ, 29 << 20)
+    drv.write(CTRL, (1 << 2) | 1)  # integer mode, restart
+    await drv.run(2500, stop=lambda s: s.trace and s.trace[-1][1] == 1)
+    t_lock = drv.lock_time()
+    await drv.run(2000)  # the loop's slow settling (its zero at 265 kHz) after lock
+    f = await drv.mean_frequency(300)
+    ps = {p for _, p, _ in drv.div_edges}
+    codes = {c for _, _, c in drv.div_edges}
+    ppm = (f / (29 * FREF) - 1) * 1e6
+    record("integer_mode", {"lock_time_us": None if t_lock is None else t_lock * 1e6, "p": sorted(ps),
+                            "dtc": sorted(codes), "ppm": ppm})
+    assert t_lock is not None, "no lock in integer mode"
+    assert ps == {13} and codes == {0}, (ps, codes)
+    assert abs(ppm) < 1, ppm
+
+
+@cocotb.test()
+async def test_offplan(dut):
+    """A reference outside the frequency plan, where no band reaches N fref
+    (tt): 150 MHz (N = 28.7 asks 4.31 GHz, above band 15) and 100 MHz
+    (2.87 GHz, below band 0) each end the band search in band_fail = 1, with
+    hold = 1 kept (the loop never closed) and no lock."""
+    out = {}
+    for fref in (150e6, 100e6):
+        params = corner_params("tt", fref=fref)
+        drv = Driver(dut, params)
+        await drv.reset()
+        await drv.run(2000, stop=lambda s: s.trace[-1][3] == 1 and len(s.trace) > 1400)
+        rows = drv.trace
+        out[f"{fref / 1e6:.0f}MHz"] = {"band_fail": rows[-1][3], "band": rows[-1][5],
+                                       "hold_all": all(r[4] == 1 for r in rows[2:]),
+                                       "lock_any": any(r[1] for r in rows)}
+    flagged = all(v["band_fail"] == 1 and v["hold_all"] and not v["lock_any"] for v in out.values())
+    record("offplan", {"flagged": int(flagged), **out})
+    assert flagged, out
+
+
+# ================================================ jobs for rafin/logic_run.py
+# (not part of the logic bench's list: the runner names them)
+@cocotb.test(skip=os.environ.get("RAFIN_JOB") != "lock")
+async def job_lock(dut):
+    """rafin.logic_run.run_lock: the whole sequence from reset with $RAFIN_PLANT."""
+    params = plant_params()
+    drv = await lock_run(dut, params, max_cycles=int(40e-6 * params.fref))
+    t_lock = drv.lock_time()
+    phases = {}
+    prev = None
+    for t, lock, lol, fail, hold, band in drv.trace:
+        if prev is not None and hold != prev:
+            phases["hold_release_us"] = t * 1e6
+        prev = hold
+    f = await drv.mean_frequency(200) if t_lock is not None else drv.f_vco_now()
+    record("job_lock", {"lock_time_us": None if t_lock is None else t_lock * 1e6, "band": drv.plant.band,
+                        "band_fail": drv.trace[-1][3], "vctrl_v": drv.plant.vctrl,
+                        "freq_error_ppm": (f / (28.7 * params.fref) - 1) * 1e6, **phases})
+
+
+@cocotb.test(skip=os.environ.get("RAFIN_JOB") != "lms")
+async def job_lms(dut):
+    """rafin.logic_run.run_lms: the LMS from a preset error with $RAFIN_PLANT."""
+    params = plant_params()
+    n = float(os.environ.get("RAFIN_N", "29.25"))
+    err = float(os.environ.get("RAFIN_START_ERROR", "0.3"))
+    t_us = float(os.environ.get("RAFIN_T_US", "150"))
+    # twice t_us: the second half gives the final value
+    drv, trace, k_opt, t0 = await lms_run(dut, params, n=n, start_error=err, t_us=2 * t_us)
+    fig = lms_figures(trace, k_opt, t0, t_us)
+    record("job_lms", {**fig, "lms_start_us": t0 * 1e6, "trace": trace})
+
+
+@cocotb.test(skip=os.environ.get("RAFIN_JOB") != "icp")
+async def job_icp(dut):
+    """rafin.logic_run.read_icp_table: the pump table's reset values through the port."""
+    drv = Driver(dut, corner_params("tt"))
+    await drv.reset()
+    await drv.run(4)
+    lo = await drv.read(ICP_LO)
+    hi = await drv.read(ICP_HI)
+    word = (hi << 32) | lo
+    record("job_icp", {"table": [(word >> (4 * b)) & 15 for b in range(16)]})

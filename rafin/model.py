@@ -1,0 +1,496 @@
+"""Rafin's phase-domain model: loop gain, noise transfer, jitter, the DTC's
+fractional spur, the LMS as an event model, and the phase-step response.
+
+The equations are the standard ones of a third-order type-II charge-pump
+PLL (the noise transfer functions of "Injection Locked Clock Multiplier
+Modelling", section 2.2; the DTC-based fractional divider and its LMS gain
+loop of "Digital Enhancement Techniques for Fractional-N Frequency
+Synthesizers", sections 2.3.1, 2.3.2 and 2.4.3; the oscillator's phase
+noise from its impulse sensitivity, "A General Theory of Phase Noise in
+Electrical Oscillators", Hajimiri and Lee, 1998, section III). Every
+parameter comes from a block bench at the corner (benches/model_tb.py).
+
+Units are SI throughout (s, Hz, V, A, ohm, F, rad). Conventions:
+
+- The edge error at the phase detector is eps = t_fb - t_ref (s): positive
+  when the feedback edge comes late, as in rafin.measure.edge_errors. A
+  late feedback edge makes an up pulse, whose charge Ieff * eps raises the
+  control voltage and the VCO frequency, so the next feedback edges come
+  earlier.
+- Ieff is the PFD-and-pump gain as measured: net charge per cycle over the
+  edge difference (C/s = A), not the pump's nominal current.
+- Open loop G(s) = (Ieff / 2 pi) Z(s) (2 pi Kvco) / (s N), Z the filter's
+  transimpedance from the pump current to vctrl (C3 includes the VCO's
+  vctrl input capacitance).
+- L(f) is the single-sideband phase noise (1/Hz) of single-sided phase
+  PSD S_phi: L = S_phi / 2. Jitter sigma_t = sqrt(2 int L df) / (2 pi f0).
+- A phase tone of amplitude A (rad) is a pair of sidebands of
+  20 log10(A / 2) dBc each.
+
+Functions raise ValueError on input they cannot use (non-finite, empty,
+wrong shape, non-positive where a positive value is needed).
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy import linalg, optimize
+
+__all__ = [
+    "LoopParams",
+    "filter_z",
+    "open_loop",
+    "closed_loop",
+    "loop_figures",
+    "noise_transfer",
+    "jitter_rms",
+    "integrate_l",
+    "vco_phase_noise",
+    "dtc_edge_errors",
+    "residues",
+    "spur_levels",
+    "worst_spur",
+    "inl_curve",
+    "LoopSim",
+    "step_response",
+    "step_error_pct",
+    "lms_run",
+    "lms_error_pct",
+    "worst_of",
+]
+
+K_BOLTZ = 1.380649e-23
+
+
+# ---------------------------------------------------------------- checks
+def _finite(name, x, min_len=1):
+    a = np.asarray(x, dtype=float)
+    if a.ndim != 1 or a.size < min_len:
+        raise ValueError(f"{name}: expected a 1-D array of at least {min_len} values, got shape {a.shape}")
+    if not np.all(np.isfinite(a)):
+        raise ValueError(f"{name}: contains non-finite values")
+    return a
+
+
+def _pos(name, x):
+    try:
+        v = float(x)
+    except (TypeError, ValueError) as exc:
+        raise ValueError(f"{name}: not a number: {x!r}") from exc
+    if not (math.isfinite(v) and v > 0):
+        raise ValueError(f"{name}: must be finite and > 0, got {v}")
+    return v
+
+
+# ---------------------------------------------------------------- loop
+@dataclass
+class LoopParams:
+    """One band's loop: reference, ratio, measured PFD-and-pump gain Ieff (A),
+    measured Kvco (Hz/V) and the filter as built (ohm, F; c3 with the VCO's
+    input capacitance)."""
+
+    fref: float
+    n: float
+    ieff: float
+    kvco: float
+    r1: float
+    c1: float
+    c2: float
+    r3: float
+    c3: float
+
+    def __post_init__(self):
+        for k in ("fref", "n", "ieff", "kvco", "r1", "c1", "c2", "r3", "c3"):
+            setattr(self, k, _pos(k, getattr(self, k)))
+
+    @property
+    def f0(self):
+        return self.n * self.fref
+
+
+def filter_z(f, p: LoopParams):
+    """Transimpedance vctrl / i_cp (ohm, complex) of the filter: R1-C1 and C2
+    from cp to ground, R3 from cp to vctrl, C3 from vctrl to ground."""
+    f = _finite("f", f)
+    s = 2j * np.pi * f
+    y_cp = 1.0 / (p.r1 + 1.0 / (s * p.c1)) + s * p.c2 + 1.0 / (p.r3 + 1.0 / (s * p.c3))
+    return (1.0 / y_cp) / (1.0 + s * p.r3 * p.c3)
+
+
+def open_loop(f, p: LoopParams):
+    """G(j 2 pi f) = (Ieff / 2 pi) Z (2 pi Kvco) / (s N)."""
+    f = _finite("f", f)
+    s = 2j * np.pi * f
+    return p.ieff / (2 * np.pi) * filter_z(f, p) * 2 * np.pi * p.kvco / (s * p.n)
+
+
+def closed_loop(f, p: LoopParams):
+    """H = G / (1 + G): the reference's phase (divided by N) to the output."""
+    g = open_loop(f, p)
+    return g / (1.0 + g)
+
+
+def loop_figures(p: LoopParams):
+    """Unity-gain frequency fc (Hz), phase margin (deg), closed-loop -3 dB
+    bandwidth (Hz: the highest frequency where |H| falls through 1/sqrt 2)
+    and the peaking of |H| (dB)."""
+    lg = lambda x: math.log10(abs(open_loop(np.array([10 ** x]), p)[0]))  # noqa: E731
+    lo, hi = 2.0, math.log10(p.fref / 2)
+    if not (lg(lo) > 0 > lg(hi)):
+        raise ValueError("loop_figures: |G| does not cross 1 between 100 Hz and fref/2")
+    fc = 10 ** optimize.brentq(lg, lo, hi, xtol=1e-10)
+    pm = 180.0 + math.degrees(np.angle(open_loop(np.array([fc]), p)[0]))
+    f = np.logspace(lo, hi, 4000)
+    h = np.abs(closed_loop(f, p))
+    below = np.nonzero(h >= 1 / math.sqrt(2))[0]
+    i = int(below[-1])
+    if i >= f.size - 1:
+        raise ValueError("loop_figures: |H| does not fall below -3 dB before fref/2")
+    hb = lambda x: abs(closed_loop(np.array([10 ** x]), p)[0]) - 1 / math.sqrt(2)  # noqa: E731
+    bw = 10 ** optimize.brentq(hb, math.log10(f[i]), math.log10(f[i + 1]), xtol=1e-12)
+    return {"fc_hz": fc, "pm_deg": pm, "bw_hz": bw, "peak_db": 20 * math.log10(h.max())}
+
+
+# ---------------------------------------------------------------- noise
+def noise_transfer(f, p: LoopParams):
+    """|transfer|^2 of each kind of source to the output phase (rad^2 per
+    unit^2 of the source), as in "Injection Locked Clock Multiplier
+    Modelling", section 2.2:
+      time    a time noise at the PFD's inputs (reference, PFD, DTC; s):
+              (2 pi f0)^2 |H|^2
+      ref     the reference's phase (rad at fref): N^2 |H|^2
+      pump    a current noise at the pump's output (A):
+              (2 pi N / Ieff)^2 |H|^2
+      vctrl   a voltage noise at vctrl (the filter's resistors, open loop;
+              V): (Kvco / f)^2 |1 / (1 + G)|^2
+      vco     the free-running VCO's phase: |1 / (1 + G)|^2
+      ifreq   a frequency noise of the VCO per unit of a pushing input, with
+              the pushing gain folded in by the caller (Hz): (1 / f)^2
+              |1 / (1 + G)|^2
+    """
+    f = _finite("f", f)
+    if np.any(f <= 0):
+        raise ValueError("noise_transfer: frequencies must be > 0")
+    g = open_loop(f, p)
+    h2 = np.abs(g / (1 + g)) ** 2
+    e2 = np.abs(1 / (1 + g)) ** 2
+    return {
+        "time": (2 * np.pi * p.f0) ** 2 * h2,
+        "ref": p.n ** 2 * h2,
+        "pump": (2 * np.pi * p.n / p.ieff) ** 2 * h2,
+        "vctrl": (p.kvco / f) ** 2 * e2,
+        "vco": e2,
+        "ifreq": (1 / f) ** 2 * e2,
+    }
+
+
+def integrate_l(f, l_1hz):
+    """2 * integral of L(f) df (rad^2) over the grid f, trapezoidal in log f
+    on log L (exact for piecewise power laws)."""
+    f = _finite("f", f, 2)
+    l_1hz = _finite("L", l_1hz, 2)
+    if f.size != l_1hz.size:
+        raise ValueError("integrate_l: f and L differ in length")
+    if np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise ValueError("integrate_l: f must be positive and rising")
+    if np.any(l_1hz < 0):
+        raise ValueError("integrate_l: L must not be negative")
+    total = 0.0
+    for a, b, la, lb in zip(f[:-1], f[1:], l_1hz[:-1], l_1hz[1:]):
+        if la <= 0 or lb <= 0:
+            total += 0.5 * (la + lb) * (b - a)
+            continue
+        k = math.log(lb / la) / math.log(b / a)  # L ~ f^k on the segment
+        if abs(k + 1) < 1e-9:
+            total += la * a * math.log(b / a)
+        else:
+            total += la * a / (k + 1) * ((b / a) ** (k + 1) - 1)
+    return 2.0 * total
+
+
+def jitter_rms(f, l_1hz, f0, f_lo=10e3, f_hi=30e6):
+    """sigma_t = sqrt(2 int_{f_lo}^{f_hi} L df) / (2 pi f0) (s). L is given on
+    the grid f (1/Hz, single sideband); the grid must cover [f_lo, f_hi]."""
+    f = _finite("f", f, 2)
+    l_1hz = _finite("L", l_1hz, 2)
+    f0 = _pos("f0", f0)
+    if f[0] > f_lo * (1 + 1e-9) or f[-1] < f_hi * (1 - 1e-9):
+        raise ValueError(f"jitter_rms: grid {f[0]:.3g}-{f[-1]:.3g} Hz does not cover {f_lo:.3g}-{f_hi:.3g} Hz")
+    inside = (f > f_lo) & (f < f_hi)
+    lf = np.interp(np.log([f_lo, f_hi]), np.log(f), np.log(np.maximum(l_1hz, 1e-300)))
+    ff = np.concatenate(([f_lo], f[inside], [f_hi]))
+    ll = np.concatenate(([math.exp(lf[0])], l_1hz[inside], [math.exp(lf[1])]))
+    return math.sqrt(integrate_l(ff, ll)) / (2 * np.pi * f0)
+
+
+def vco_phase_noise(f, h_rad_per_c, s_rf, s_lf=None, nodes=2):
+    """Free-running phase noise L(f) (1/Hz) of an oscillator from its
+    impulse sensitivity and its cyclostationary noise currents.
+
+    h_rad_per_c[x]: phase shift per injected charge (rad/C) at phase x of the
+    cycle (M equally spaced phases, one tank node); s_rf[x]: the noise
+    current PSD into that node at phase x near the carrier (A^2/Hz,
+    single-sided), which the ISF's harmonics fold to the offset f;
+    s_lf[x, j]: the PSD at phase x at the offset f[j] itself (flicker and
+    any low-frequency noise), which reaches the phase through the ISF's
+    mean (shape (M, len(f))). nodes: how many equal nodes (a differential
+    tank: 2, the second the first half a cycle later).
+      near the carrier: L = nodes mean(h^2 S_rf) / (2 (2 pi f)^2)
+      low frequency:    L = nodes mean(h sqrt(S_lf))^2 / (2 (2 pi f)^2)
+    (Hajimiri and Lee, section III: Gamma_rms for the white noise, Gamma's
+    mean for the upconverted slow noise, with Gamma_eff = Gamma alpha.)
+    """
+    f = _finite("f", f)
+    h = _finite("h", h_rad_per_c, 4)
+    sw = _finite("s_rf", s_rf, 4)
+    if sw.size != h.size or np.any(sw < 0):
+        raise ValueError("vco_phase_noise: s_rf must match h and be >= 0")
+    w2 = (2 * np.pi * f) ** 2
+    white = nodes * np.mean(h ** 2 * sw) / (2 * w2)
+    if s_lf is None:
+        return white
+    sl = np.asarray(s_lf, dtype=float)
+    if sl.shape != (h.size, f.size) or not np.all(np.isfinite(sl)) or np.any(sl < 0):
+        raise ValueError(f"vco_phase_noise: s_lf must be finite, >= 0, of shape {(h.size, f.size)}")
+    dc = np.mean(h[:, None] * np.sqrt(sl), axis=0) ** 2
+    return white + nodes * dc / (2 * w2)
+
+
+# ---------------------------------------------------------------- DTC spur
+def residues(frac_word, n_ticks, bits=20, start=0):
+    """The accumulator's residue r[k] in [0, 1) and its carry, tick by tick:
+    acc <= acc + frac (mod 2^bits), r[k] the residue that set code k
+    (before the update), as rafin_accum does it."""
+    if not (0 <= int(frac_word) < 2 ** bits):
+        raise ValueError(f"residues: frac_word {frac_word} is not a {bits}-bit word")
+    n_ticks = int(n_ticks)
+    if n_ticks < 1:
+        raise ValueError("residues: n_ticks must be >= 1")
+    k = np.arange(n_ticks, dtype=np.int64)
+    acc = (int(start) + k * int(frac_word)) % (2 ** bits)
+    return acc / float(2 ** bits)
+
+
+def dtc_edge_errors(delays_s, gain_codes, r, t_vco):
+    """Edge error e[k] (s) of the DTC-corrected feedback against the ideal
+    edge, per methods: the divider edge is early by r[k] Tvco and the DTC
+    delays it by d(code) - d(0), code = floor(K r[k]) (truncation as in
+    rafin_accum). So e[k] = d(code) - d(0) - r[k] Tvco, which is
+    INL(code) + (K LSB - Tvco) r[k] + q[k] for a line d0 + LSB code + INL."""
+    d = _finite("delays_s", delays_s, 4)
+    r = _finite("r", r)
+    gain_codes = _pos("gain_codes", gain_codes)
+    t_vco = _pos("t_vco", t_vco)
+    if np.any(r < 0) or np.any(r >= 1):
+        raise ValueError("dtc_edge_errors: residues must lie in [0, 1)")
+    code = np.floor(r * gain_codes).astype(int)
+    if code.max() >= d.size:
+        raise ValueError(f"dtc_edge_errors: gain {gain_codes:.2f} asks code {code.max()}, beyond the {d.size} codes")
+    return d[code] - d[0] - r * t_vco
+
+
+def inl_curve(delays_s, last_code):
+    """INL (s) of codes 0..last_code about their least-squares line, and the
+    line's slope (s per code)."""
+    d = _finite("delays_s", delays_s, 4)
+    last_code = int(last_code)
+    if not 3 <= last_code < d.size:
+        raise ValueError(f"inl_curve: last_code {last_code} outside 3..{d.size - 1}")
+    x = np.arange(last_code + 1, dtype=float)
+    slope, icpt = np.polyfit(x, d[: last_code + 1], 1)
+    return d[: last_code + 1] - (icpt + slope * x), float(slope)
+
+
+def spur_levels(e_s, p: LoopParams, period=None):
+    """Output spurs (dBc) of a periodic edge-error sequence e[k] (s, one
+    value per reference edge), filtered by the closed loop:
+    Phi(fm) = 2 pi f0 |E(fm)| |H(fm)|, level 20 log10(Phi / 2), for every
+    line fm = m fref / P, m = 1 .. P/2 (the folded band 0..fref/2), P the
+    period (len(e) when not given; the sequence must hold whole periods).
+    Returns (frequencies, levels)."""
+    e = _finite("e_s", e_s, 2)
+    P = e.size if period is None else int(period)
+    if P < 2 or e.size % P:
+        raise ValueError(f"spur_levels: {e.size} samples are not whole periods of {P}")
+    x = np.fft.rfft(e.reshape(-1, P).mean(axis=0))
+    m = np.arange(1, x.size)
+    if P % 2 == 0:
+        amp = np.abs(x[1:]) * 2 / P
+        amp[-1] /= 2  # the Nyquist line has no pair
+    else:
+        amp = np.abs(x[1:]) * 2 / P
+    fm = m * p.fref / P
+    phi = 2 * np.pi * p.f0 * amp * np.abs(closed_loop(fm, p))
+    with np.errstate(divide="ignore"):
+        lvl = 20 * np.log10(phi / 2)
+    return fm, lvl
+
+
+def worst_spur(e_s, p: LoopParams, period=None):
+    """The largest spur (dBc) and its offset (Hz); see spur_levels."""
+    fm, lvl = spur_levels(e_s, p, period)
+    i = int(np.argmax(lvl))
+    return float(lvl[i]), float(fm[i])
+
+
+def worst_of(values, labels):
+    """The largest value and its label, whatever the order given."""
+    v = _finite("values", values)
+    if len(labels) != v.size:
+        raise ValueError("worst_of: values and labels differ in length")
+    i = int(np.argmax(v))
+    return float(v[i]), labels[i]
+
+
+# ---------------------------------------------------------------- time domain
+class LoopSim:
+    """The loop as a discrete-time system at the reference edges: between
+    edges the filter (states vC1, vcp, vctrl) and the feedback's time
+    deviation x (s) evolve by the exact matrix exponential of the
+    continuous system; at edge k the PFD sees eps[k] = x[k] + d[k] (d a
+    disturbance of the feedback edge, e.g. the DTC's residual) and the pump
+    puts the charge Ieff eps[k] on cp. dx/dt = -(Kvco / f0) vctrl: a VCO
+    running fast brings the feedback edges earlier."""
+
+    def __init__(self, p: LoopParams):
+        self.p = p
+        T = 1.0 / p.fref
+        a = np.zeros((4, 4))
+        # states: v1 (C1 top), vcp, vc (vctrl), x
+        a[0, 0], a[0, 1] = -1 / (p.r1 * p.c1), 1 / (p.r1 * p.c1)
+        a[1, 0] = 1 / (p.r1 * p.c2)
+        a[1, 1] = -1 / (p.r1 * p.c2) - 1 / (p.r3 * p.c2)
+        a[1, 2] = 1 / (p.r3 * p.c2)
+        a[2, 1], a[2, 2] = 1 / (p.r3 * p.c3), -1 / (p.r3 * p.c3)
+        a[3, 2] = -p.kvco / p.f0
+        self.phi = linalg.expm(a * T)
+        self.b = np.array([0.0, p.ieff / p.c2, 0.0, 0.0])  # charge per second of eps into cp
+
+    def run(self, n_edges, x0=0.0, dist=None, hook=None):
+        """Edge errors eps[0..n_edges-1] (s) from a start with the feedback
+        late by x0 and the filter at rest. dist[k] adds to edge k; hook(k,
+        eps) may return a new disturbance for the next edge (the LMS)."""
+        n_edges = int(n_edges)
+        st = np.array([0.0, 0.0, 0.0, float(x0)])
+        eps = np.empty(n_edges)
+        d_next = 0.0
+        for k in range(n_edges):
+            d = (dist[k] if dist is not None else 0.0) + d_next
+            e = st[3] + d
+            eps[k] = e
+            st = st + self.b * e  # the charge arrives at the edge (pulse << T)
+            st = self.phi @ st
+            if hook is not None:
+                d_next = hook(k, e)
+        return eps
+
+
+def step_response(params: LoopParams, phase0_s, t):
+    """Reference-to-feedback edge error (s) at the times t (s, measured from
+    the first reference edge; each within a quarter period of an edge)
+    after a start with the feedback late by phase0_s and the filter at
+    rest."""
+    t = _finite("t", t)
+    phase0_s = float(phase0_s)
+    if not math.isfinite(phase0_s) or phase0_s == 0:
+        raise ValueError("step_response: phase0_s must be finite and non-zero")
+    T = 1.0 / params.fref
+    k = np.rint(t / T).astype(int)
+    if np.any(k < 0) or np.any(np.abs(t - k * T) > T / 4):
+        raise ValueError("step_response: times must sit on reference edges (k / fref, k >= 0)")
+    eps = LoopSim(params).run(int(k.max()) + 1, x0=phase0_s)
+    return eps[k]
+
+
+def step_error_pct(t_meas, err_meas, t_model, err_model, phase0_s):
+    """Largest |measured - model| edge error over the measured edges, as a
+    share (%) of the starting error phase0_s; the model's response is
+    interpolated linearly at the measured times (which must lie inside the
+    model's)."""
+    tm = _finite("t_meas", t_meas, 2)
+    em = _finite("err_meas", err_meas, 2)
+    tr = _finite("t_model", t_model, 2)
+    er = _finite("err_model", err_model, 2)
+    phase0_s = float(phase0_s)
+    if tm.size != em.size or tr.size != er.size:
+        raise ValueError("step_error_pct: times and errors differ in length")
+    if np.any(np.diff(tr) <= 0) or np.any(np.diff(tm) <= 0):
+        raise ValueError("step_error_pct: times must rise")
+    if tm[0] < tr[0] or tm[-1] > tr[-1]:
+        raise ValueError("step_error_pct: measured times outside the model's")
+    if not math.isfinite(phase0_s) or phase0_s == 0:
+        raise ValueError("step_error_pct: phase0_s must be finite and non-zero")
+    diff = em - np.interp(tm, tr, er)
+    return float(100 * np.max(np.abs(diff)) / abs(phase0_s))
+
+
+# ---------------------------------------------------------------- LMS
+def lms_run(p: LoopParams, delays_s, frac_word, gain0, mu, n_ticks, t_vco,
+            offset_s=0.0, noise_s=0.0, seed=1, centre_shift=6, iir_shift=0,
+            gain_q=2 ** -16):
+    """The sign-error LMS of the DTC gain as an event model (methods; "Digital
+    Enhancement Techniques for Fractional-N Frequency Synthesizers",
+    sections 2.3.1-2.3.2), with the loop's own response in it:
+      code[k] = floor(Kd r[k]),  e[k] = d(code) - d(0) - r[k] Tvco
+      eps[k]  = loop state + e[k]                      (LoopSim)
+      s[k]    = +1 if eps[k] - offset + noise < 0 (the flop: feedback led)
+      K      <= K + mu s[k] (r[k] - m[k]),  m the residue's running mean
+                (weight 2^-centre_shift, as rafin_lms)
+      Kd      the gain the DTC uses: K, or K through a first-order IIR
+                smoother of weight 2^-iir_shift (iir_shift > 0)
+    K is rounded to gain_q (rafin_lms: Q8.16) after each update.
+    Returns (K per tick, eps per tick)."""
+    rng = np.random.default_rng(seed)
+    r = residues(frac_word, n_ticks)
+    d = _finite("delays_s", delays_s, 4)
+    t_vco = _pos("t_vco", t_vco)
+    K = float(gain0)
+    Kd = K
+    m = 0.5
+    ks = np.empty(int(n_ticks))
+    sim = LoopSim(p)
+    noise = rng.normal(0.0, noise_s, int(n_ticks)) if noise_s > 0 else np.zeros(int(n_ticks))
+    wc = 2.0 ** -centre_shift
+    wi = 2.0 ** -iir_shift if iir_shift > 0 else 1.0
+    dmax = d.size - 1
+
+    def dtc(k):
+        code = min(int(math.floor(r[k] * Kd)), dmax)
+        return d[code] - d[0] - r[k] * t_vco
+
+    state = {"e": dtc(0)}
+
+    def hook(k, eps):
+        nonlocal K, Kd, m
+        s = 1.0 if (eps - offset_s + noise[k]) < 0 else -1.0
+        K = K + mu * s * (r[k] - m)
+        K = round(K / gain_q) * gain_q
+        m = m + wc * (r[k] - m)
+        Kd = Kd + wi * (K - Kd)
+        ks[k] = K
+        if k + 1 < r.size:
+            e_next = dtc(k + 1)
+        else:
+            e_next = 0.0
+        # LoopSim adds the returned value to the next edge's disturbance
+        out = e_next
+        state["e"] = e_next
+        return out
+
+    dist = np.zeros(int(n_ticks))
+    dist[0] = state["e"]
+    eps = sim.run(int(n_ticks), dist=dist, hook=hook)
+    return ks, eps
+
+
+def lms_error_pct(k_trace, final, tick):
+    """|K[tick] - final| / final in %."""
+    k_trace = _finite("k_trace", k_trace)
+    final = _pos("final", final)
+    tick = int(tick)
+    if not 0 <= tick < k_trace.size:
+        raise ValueError(f"lms_error_pct: tick {tick} outside the trace of {k_trace.size}")
+    return float(100 * abs(k_trace[tick] - final) / final)

@@ -1,0 +1,198 @@
+// rafin_regs: Rafin's register block, in the reference clock's domain.
+//
+// Port. A write takes cfg_wdata into the register at cfg_addr on the rising
+// edge of clk_ref while cfg_we = 1; cfg_rdata is the register at cfg_addr
+// (combinational; an address not in the map reads 0). Word addresses, 32-bit
+// data; fields not listed read 0. Reset values are parameters (rafin_core
+// passes its own), so a build for the transistor loop starts from presets.
+//
+//   addr name      bits     field
+//   0x0  CTRL      [0]      restart: writing 1 restarts the start-up sequence (reads 0)
+//                  [1]      preset_mode: 1 = start from the presets (band, pump code,
+//                           DTC gain) and skip the bias wait and the band search
+//                  [2]      int_mode: 1 = integer mode (fraction 0 to the accumulator,
+//                           DTC code 0, LMS held)
+//                  [3]      lms_fine: 1 = the LMS's tracking gear at once
+//                  [4]      lms_freeze: 1 = hold the LMS gain where it is
+//                  [5]      lms_off: 1 = never start the LMS (the gain stays at the preset)
+//                  [6]      lol_clear: writing 1 clears the sticky loss-of-lock flag (reads 0)
+//                  [7]      snap: writing 1 takes a snapshot of the LMS gain into GAIN (reads 0)
+//   0x1  FREQ      [24:20]  nint, integer part of N (16..31)
+//                  [19:0]   frac, fractional part of N in units of 2^-20
+//   0x2  ICP_LO    [4b+3:4b] pump code of band b, b = 0..7
+//   0x3  ICP_HI    [4b+3:4b] pump code of band 8 + b, b = 0..7
+//   0x4  LMS       [3:0]    step: acquisition gear, mu = 2^-step
+//                  [7:4]    step_fine: tracking gear, mu = 2^-step_fine
+//                  [10:8]   iir_shift: the gain's smoother, weight 2^-iir_shift (0: off)
+//                  [31:16]  gear_count: LMS updates in the acquisition gear
+//   0x5  GAIN_PRE  [23:0]   DTC gain preset, codes per VCO period, unsigned Q8.16
+//   0x6  PRESET    [3:0]    band preset; [7:4] pump-code preset (preset mode)
+//   0x7  SEQ0      [7:0]    bias_cycles: reference cycles of bias settling
+//                  [15:8]   settle_cycles: reference cycles after each band change
+//                  [19:16]  win_log2: the band search's count window, 2^win_log2
+//                           reference cycles (4..10; larger values read as 10)
+//                  [27:20]  tol: divider counts that the edge bands (0, 15) may miss
+//                           the window by before the search flags a failure
+//   0x8  SEQ1      [11:0]   close_cycles: reference cycles from loop close to DTC on
+//                  [27:16]  lms_delay: reference cycles from DTC on to LMS on
+//   0x9  LOCK      [7:0]    lock_count: clean reference cycles in a row for lock
+//                  [15:8]   lol_count: unclean cycles in a row that lose lock
+//   0xA  STATUS    (read only) [3:0] sequencer state, [7:4] band, [8] lock,
+//                  [9] lol, [10] band_fail, [11] LMS tracking gear,
+//                  [12] snapshot valid, [27:16] the last band-search count
+//   0xB  GAIN      (read only) [23:0] the LMS gain's snapshot (valid when STATUS[12])
+//
+// Every register and every output has its reset value (asynchronous reset,
+// active low, released through rafin_core's synchroniser).
+`timescale 1ps / 1ps
+
+module rafin_regs #(
+    parameter logic [24:0] FREQ_RST      = {5'd28, 20'd734003},   // N = 28.7
+    parameter logic [63:0] ICP_TABLE_RST = {16{4'd7}},             // 200 uA in every band
+    parameter logic [3:0]  STEP_RST      = 4'd4,
+    parameter logic [3:0]  STEP_FINE_RST = 4'd8,
+    parameter logic [2:0]  IIR_RST       = 3'd3,
+    parameter logic [15:0] GEAR_RST      = 16'd8192,
+    parameter logic [23:0] GAIN_RST      = 24'd8008499,           // 122.2 codes per period: 278.7 ps / 2.28 ps
+    parameter logic [3:0]  BAND_RST      = 4'd8,
+    parameter logic [3:0]  ICP_RST       = 4'd7,
+    parameter logic        PRESET_RST    = 1'b0,
+    parameter logic        INT_RST       = 1'b0,
+    parameter logic        LMS_OFF_RST   = 1'b0,
+    parameter logic [7:0]  BIAS_RST      = 8'd64,
+    parameter logic [7:0]  SETTLE_RST    = 8'd8,
+    parameter logic [3:0]  WIN_RST       = 4'd8,
+    parameter logic [7:0]  TOL_RST       = 8'd4,
+    parameter logic [11:0] CLOSE_RST     = 12'd128,
+    parameter logic [11:0] LMS_DELAY_RST = 12'd32,
+    parameter logic [7:0]  LOCK_RST      = 8'd64,
+    parameter logic [7:0]  LOL_RST       = 8'd2
+) (
+    input  logic        clk_ref,
+    input  logic        rst_n,       // synchronised reset, active low
+    input  logic        cfg_we,
+    input  logic [3:0]  cfg_addr,
+    input  logic [31:0] cfg_wdata,
+    output logic [31:0] cfg_rdata,
+    // fields
+    output logic        restart,     // one-cycle pulse
+    output logic        preset_mode,
+    output logic        int_mode,
+    output logic        lms_fine,
+    output logic        lms_freeze,
+    output logic        lms_off,
+    output logic        lol_clear,   // one-cycle pulse
+    output logic        snap,        // one-cycle pulse
+    output logic [4:0]  nint,
+    output logic [19:0] frac,
+    output logic [63:0] icp_table,
+    output logic [3:0]  step,
+    output logic [3:0]  step_fine,
+    output logic [2:0]  iir_shift,
+    output logic [15:0] gear_count,
+    output logic [23:0] gain_preset,
+    output logic [3:0]  band_preset,
+    output logic [3:0]  icp_preset,
+    output logic [7:0]  bias_cycles,
+    output logic [7:0]  settle_cycles,
+    output logic [3:0]  win_log2,
+    output logic [7:0]  tol,
+    output logic [11:0] close_cycles,
+    output logic [11:0] lms_delay,
+    output logic [7:0]  lock_count,
+    output logic [7:0]  lol_count,
+    // status
+    input  logic [3:0]  st_state,
+    input  logic [3:0]  st_band,
+    input  logic        st_lock,
+    input  logic        st_lol,
+    input  logic        st_band_fail,
+    input  logic        st_fine,
+    input  logic        st_snap_valid,
+    input  logic [11:0] st_count,
+    input  logic [23:0] st_gain
+);
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      restart       <= 1'b0;
+      lol_clear     <= 1'b0;
+      snap          <= 1'b0;
+      preset_mode   <= PRESET_RST;
+      int_mode      <= INT_RST;
+      lms_fine      <= 1'b0;
+      lms_freeze    <= 1'b0;
+      lms_off       <= LMS_OFF_RST;
+      {nint, frac}  <= FREQ_RST;
+      icp_table     <= ICP_TABLE_RST;
+      step          <= STEP_RST;
+      step_fine     <= STEP_FINE_RST;
+      iir_shift     <= IIR_RST;
+      gear_count    <= GEAR_RST;
+      gain_preset   <= GAIN_RST;
+      band_preset   <= BAND_RST;
+      icp_preset    <= ICP_RST;
+      bias_cycles   <= BIAS_RST;
+      settle_cycles <= SETTLE_RST;
+      win_log2      <= WIN_RST;
+      tol           <= TOL_RST;
+      close_cycles  <= CLOSE_RST;
+      lms_delay     <= LMS_DELAY_RST;
+      lock_count    <= LOCK_RST;
+      lol_count     <= LOL_RST;
+    end else begin
+      restart   <= cfg_we && cfg_addr == 4'h0 && cfg_wdata[0];
+      lol_clear <= cfg_we && cfg_addr == 4'h0 && cfg_wdata[6];
+      snap      <= cfg_we && cfg_addr == 4'h0 && cfg_wdata[7];
+      if (cfg_we) begin
+        case (cfg_addr)
+          4'h0: {lms_off, lms_freeze, lms_fine, int_mode, preset_mode} <= cfg_wdata[5:1];
+          4'h1: {nint, frac} <= cfg_wdata[24:0];
+          4'h2: icp_table[31:0] <= cfg_wdata;
+          4'h3: icp_table[63:32] <= cfg_wdata;
+          4'h4: begin
+            step       <= cfg_wdata[3:0];
+            step_fine  <= cfg_wdata[7:4];
+            iir_shift  <= cfg_wdata[10:8];
+            gear_count <= cfg_wdata[31:16];
+          end
+          4'h5: gain_preset <= cfg_wdata[23:0];
+          4'h6: {icp_preset, band_preset} <= cfg_wdata[7:0];
+          4'h7: begin
+            bias_cycles   <= cfg_wdata[7:0];
+            settle_cycles <= cfg_wdata[15:8];
+            win_log2      <= cfg_wdata[19:16];
+            tol           <= cfg_wdata[27:20];
+          end
+          4'h8: begin
+            close_cycles <= cfg_wdata[11:0];
+            lms_delay    <= cfg_wdata[27:16];
+          end
+          4'h9: {lol_count, lock_count} <= cfg_wdata[15:0];
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // (always @*: Icarus's always_comb does not take part-selects of a vector)
+  always @* begin
+    case (cfg_addr)
+      4'h0: cfg_rdata = {26'd0, lms_off, lms_freeze, lms_fine, int_mode, preset_mode, 1'b0};
+      4'h1: cfg_rdata = {7'd0, nint, frac};
+      4'h2: cfg_rdata = icp_table[31:0];
+      4'h3: cfg_rdata = icp_table[63:32];
+      4'h4: cfg_rdata = {gear_count, 5'd0, iir_shift, step_fine, step};
+      4'h5: cfg_rdata = {8'd0, gain_preset};
+      4'h6: cfg_rdata = {24'd0, icp_preset, band_preset};
+      4'h7: cfg_rdata = {4'd0, tol, win_log2, settle_cycles, bias_cycles};
+      4'h8: cfg_rdata = {4'd0, lms_delay, 4'd0, close_cycles};
+      4'h9: cfg_rdata = {16'd0, lol_count, lock_count};
+      4'hA: cfg_rdata = {4'd0, st_count, 3'd0, st_snap_valid, st_fine, st_band_fail, st_lol, st_lock,
+                         st_band, st_state};
+      4'hB: cfg_rdata = {8'd0, st_gain};
+      default: cfg_rdata = 32'd0;
+    endcase
+  end
+
+endmodule
