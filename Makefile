@@ -9,7 +9,7 @@ CONFIG   := signoff/rafin.toml
 CORNER   ?= tt
 PYTHON   ?= python3
 
-.PHONY: help setup check-kit loop test unit signoff vco dtc mmd mmd_ratio cp pfd bias lf saff plots
+.PHONY: help setup check-kit loop test unit signoff vco dtc mmd mmd_ratio cp pfd bias lf saff logic plots
 
 help: ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-11s %s\n", $$1, $$2}'
@@ -26,7 +26,7 @@ loop: setup check-kit ## the main job: the whole transistor loop at CORNER (defa
 
 test: setup check-kit unit signoff ## what CI runs: the unit tests, then signoff on the whole configuration
 
-unit: ## the unit tests of the measurement code and the logic
+unit: ## the unit tests of the measurement code, the plant, the model and the logic
 	$(PYTHON) -m pytest -q tests
 
 signoff: ## signoff run on the whole configuration (its last line is the verdict)
@@ -58,6 +58,9 @@ bias: check-kit ## the bias block's currents and start-up
 
 saff: check-kit ## the sense-amplifier flop's offset and resolution
 	signoff sim $(CONFIG) saff --corner $(CORNER)
+
+logic: setup check-kit ## the logic's cocotb bench against the plant, and its reset test (no corner)
+	signoff sim $(CONFIG) logic
 
 plots: ## the committed PNGs, from the last vco and loop runs at tt
 	$(PYTHON) benches/vco_plot.py build/signoff/rafin.sim.vco/spec/vco/tt

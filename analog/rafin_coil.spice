@@ -25,28 +25,19 @@
 *   A 2 nH coil would need 3 mA for the same swing; an 8 nH coil would leave
 *   the fixed parasitics most of the tank capacitance and little tuning range.
 *
-* Series resistance for Q = 11 at 3.6 GHz and 27 C, per half (L/2 = 2 nH):
+* Series resistance for Q = 11 at 3.6 GHz, per half (L/2 = 2 nH):
 *   Rs = w * (L/2) / Q = 2 pi * 3.6e9 * 2e-9 / 11 = 4.11 ohm.
-* Temperature: the winding is the kit's thick TopMetal2, whose sheet
-* resistance rises by TC1 = 3800 ppm/K (SG13G2 Process Specification,
-* section 2.13, TC1RSTM2, about T0 = 300 K), so Rs = 4.11 ohm * (1 + 3.8e-3 *
-* (T - 27 C)): 3.06 ohm and Q = 14.8 at -40 C, 5.33 ohm and Q = 8.5 at
-* 105 C (series R only; the skin effect and the substrate loss of a drawn
-* coil are not modelled).
 * Winding capacitance: 40 fF from each end to the substrate, about what a
-* 4 nH octagonal coil of thick top metal over a ground shield shows. The pi
-* model alone resonates where its 4 nH meets the two 40 fF in series (20 fF
-* differential): 1 / (2 pi sqrt(4 nH * 20 fF)) = 17.8 GHz, well above
-* 3.7 GHz.
+* 4 nH octagonal coil of thick top metal over a ground shield shows (a coil
+* self-resonance near 12 GHz, well above 3.7 GHz).
 
 .subckt rafin_coil p n ct vss
 * ideal half-windings: L/2 = 2 nH each, 4 nH differential
 Lp   p  xp  2n
 Ln   n  xn  2n
-* series resistance for Q = 11 at 3.6 GHz and 27 C: w (L/2) / Q = 4.11 ohm
-* each half, rising 3800 ppm/K with temperature (TopMetal2, see the header)
-Rsp  xp ct  4.11 tc1=3.8e-3
-Rsn  xn ct  4.11 tc1=3.8e-3
+* series resistance for Q = 11 at 3.6 GHz: w (L/2) / Q = 4.11 ohm each half
+Rsp  xp ct  4.11
+Rsn  xn ct  4.11
 * winding capacitance to the substrate, 40 fF at each end of the pi model
 Cwp  p  vss 40f
 Cwn  n  vss 40f

@@ -3,10 +3,7 @@
 *
 * Topology. Node cp (the pump's output): R1 = 8 kohm in series with
 * C1 = 75 pF to vss, C2 = 3.6 pF to vss; R3 = 15 kohm from cp to vctrl,
-* C3 = 0.2 pF from vctrl to vss; the VCO's control input adds its
-* 0.60 pF bypass Cv behind 2 kohm (rafin_vco), so the third pole's
-* capacitor is 0.8 pF at the loop's frequencies, and the varactor adds
-* to it. While
+* C3 = 0.8 pF from vctrl to vss (the VCO's varactor adds to C3). While
 * hold = 1 two NMOS switches tie C1's top plate and cp to vmid (C3
 * follows through R3 in 12 ns), so the band search runs at a fixed
 * vctrl; hold = 0 opens them.
@@ -16,9 +13,7 @@
 * plus the R3-C3 pole:
 *   zero          fz = 1/(2 pi R1 C1)                       = 265 kHz
 *   pole          fp = 1/(2 pi R1 C1 C2/(C1+C2))            = 5.79 MHz
-*   third pole    f3 = 1/(2 pi R3 (C3 + Cv))                = 13.3 MHz
-*                 (C3 + Cv = 0.2 + 0.6 pF; Rv = 2 kohm with Cv and the
-*                 varactor adds a pole near 90 MHz, outside the loop)
+*   third pole    f3 = 1/(2 pi R3 C3)                       = 13.3 MHz
 *   open loop     G(s) = Icp/(2 pi) * Kvco/N * Z(s)/s, Z = vctrl/icp,
 *                 Kvco = 2 pi * 150 MHz/V
 *   unity gain    fc ~ sqrt(fz fp) = 1.24 MHz
@@ -40,14 +35,13 @@
 *   cap_cmim: 1.5 fF/um^2 (cap_carea) plus 0.04 fF/um of perimeter,
 *   +-10 % at the corners; one cap_cmim at most 75 um x 75 um.
 *   C1: 10 units of 70.7 um x 70.7 um (7.509 pF each) = 75.09 pF
-*   C2: one 48.95 um square = 3.602 pF;  C3: one 11.49 um square
-*   = 0.200 pF (area plus perimeter terms, typical); C3 was 0.8 pF
-*   until 0.6 pF of it moved into the VCO as the varactor node's bypass
+*   C2: one 48.95 um square = 3.602 pF;  C3: one 23.05 um square
+*   = 0.801 pF (area plus perimeter terms, typical)
 *   R1: w = 2 um, l = 61.64 um (30.7 squares plus heads and contacts)
 *   = 8.00 kohm; R3: w = 1 um, l = 58.11 um = 15.00 kohm: the kit
 *   model's small-signal value at tt, set by an AC run of the resistor
 *   alone.
-*   Area: capacitors 49985 + 2396 + 132 um^2 = 0.053 mm^2 (the C1 array
+*   Area: capacitors 49985 + 2396 + 531 um^2 = 0.053 mm^2 (the C1 array
 *   with spacing ~0.06 mm^2); resistors 123 + 58 um^2.
 * Bottom plates: every capacitor has its bottom plate (MINUS, the lower
 * metal, the plate that faces the substrate) on vss and its top plate on
@@ -73,8 +67,8 @@ XC1 c1t vss cap_cmim w=70.7u l=70.7u m=10
 XC2 cp vss cap_cmim w=48.95u l=48.95u
 * R3: 15 kohm, w = 1 um.
 XR3 cp vctrl vss rppd w=1u l=58.11u
-* C3: 0.2 pF, top plate on vctrl.
-XC3 vctrl vss cap_cmim w=11.49u l=11.49u
+* C3: 0.8 pF, top plate on vctrl.
+XC3 vctrl vss cap_cmim w=23.05u l=23.05u
 * hold switches: C1's top plate and cp to vmid.
 XMh1 c1t hold vmid vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 XMh2 cp hold vmid vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u

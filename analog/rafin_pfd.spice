@@ -13,20 +13,11 @@
 * Outputs: up = INV(TG(y)) and upb = INV(INV(y)) (dn, dnb alike): four
 * identical output drivers (2 um / 5 um), each loaded by one 10 um
 * steering switch of the pump (~20 fF) and its wire.
-* Reset: rst = INV(INV(NOR(y_up, y_dn))): high when both flops are set.
-* Its delay sets the shortest up/dn pulse, and the pulse sets how long
-* both of the pump's currents flow in the locked state, so the pump's
-* noise reaches the loop in proportion to it. It must still let the later
-* flop's y and output finish their swing before the reset returns them:
-* when the reset came sooner (rst straight from the NOR, 113 ps pulses at
-* tt), the later flop was returned from a half-finished swing, its pulse
-* shrank faster than the phase error grew, and the charge slope near zero
-* rose to 0.64 fC/ps, 2.8 times that of a full pulse (a gain the loop
-* design does not carry; see doc/failures/pfd-reset-pulse.md). So the
-* NOR and its two inverters stay, made faster (a split NOR, 2/4 and 4/8
-* um inverters, a 4 um clear of x and an 8 um pull-up of y): the
-* shortest pulse is 188 ps at tt (226 before), still four times the
-* pump's switch edges (~40 ps): no dead zone.
+* Reset: rst = INV(INV(NOR(y_up, y_dn))): high when both flops are set;
+* the NOR and two inverters are the delay that keeps the shortest
+* up/dn pulse (~0.23 ns at tt) several times longer than the pump's
+* switch edges (~40 ps), so the pump's current is fully on in the
+* shortest pulse: no dead zone.
 *
 * Charge at zero phase error. The pump's PMOS switches (sources at
 * ~0.8 V) conduct only for gate drive below ~0.3 V, its NMOS switches
@@ -38,51 +29,46 @@
 * falling for the NMOS pair). With four identical drivers those edges
 * have the same shape, so the delivered charge depends only weakly on
 * where the switch thresholds sit (out's voltage, code, corner) and
-* mainly on the path delays from y to the outputs: up's TG and upb's first
-* inverter, dn's TG and dnb's first inverter. With the split NOR the two
-* sides are mirror images, and a small trim on the up side (upb's first
-* inverter 1.7 um / 1.8 um against 1.6 um / 2 um) nulls the net charge.
+* mainly on the path delays from y to the outputs: up's TG and upb's first inverter,
+* dn's TG and dnb's first inverter. Their sizes below (dn side: TG NMOS
+* 0.4 um, first inverter 1 um / 2.5 um; up side: 1 um, 1.6 um / 2 um)
+* are the trim that nulls the net charge.
 *
 * Figures (pfd_tb_deadzone, schematic, pump at code 7 with out held at
-* 0.6 V; tt / ss / ff, and ss_cold / ff_hot; before this cut the shortest
-* pulse was 226 / 309 / 162 ps and the slope 0.229 / 0.240 / 0.226):
-*   shortest pulse (up)        188 / 261 / 134 ps, 255 / 140 ps
-*                              (dn: 190 / 263 / 136 ps)
-*   ref -> up, fb -> dn delay  116 / 161 / 89 ps, equal within 1 ps
-*   net charge at zero offset  +0.10 / -0.31 / -0.26 fC, -0.45 / +0.79 fC,
-*                              within ~3 ps of static phase offset
-*   slope over +-5 ps          0.241 / 0.247 / 0.245 fC/ps, 0.151 / 0.383,
-*                              16-26 % above Icp * 1 ps (Icp follows the
-*                              bias current: 200 / 209 / 195 uA, about
-*                              130 / 305 uA at ss_cold / ff_hot): the NOR's delay
-*                              shortens when one input arrives well before
-*                              the other; over +-50 ps the slope is 3-10 %
-*                              lower
-*   power                      69 uW at tt (125 MHz; 58 before)
-* The complementary outputs are skewed by 18-40 ps (upb falls after up
-* rises, dnb after dn rises); the charge accounting above holds for that
-* skew.
+* 0.6 V; tt / ss / ff):
+*   shortest pulse (dn)        226 / 309 / 162 ps  (up: 255 / 354 / 181)
+*   ref -> up, fb -> dn delay  105 / 145 / 81 ps,  136 / 191 / 102 ps
+*   net charge at zero offset  -0.02 / -0.22 / +0.18 fC; at tt with out at
+*                              0.3 / 0.9 V: -0.55 / +0.34 fC (short runs
+*                              of the same circuit), i.e. within ~2.5 ps
+*                              of static phase offset
+*   slope over +-5 ps          0.229 / 0.240 / 0.226 fC/ps, 14-16 % above
+*                              Icp * 1 ps: the NOR's delay shortens when
+*                              one input arrives well before the other;
+*                              over +-50 ps the slope is 4-7 % lower
+*   power                      58 uW at tt (125 MHz)
+* The complementary outputs are skewed by ~25 ps (up rises before upb
+* falls, dnb falls before dn rises); the charge accounting above holds
+* for that skew.
 *
 * Junction rule for every MOS (the kit's own finger geometry): with
 * wf = w/ng, outer diffusion strips are 0.34 um long and shared inner
 * strips 0.38 um; one finger: as = ad = w*0.34u, ps = pd = 2*(w+0.34u);
 * several fingers: the drain takes the shared inner strips.
-* Device count: 40 MOS.
+* Device count: 38 MOS.
 .subckt rafin_pfd ref fb up upb dn dnb vdd vss
 
 * ---- up side (clock ref) ---------------------------------------------
 * x stage: series PMOS (ref, rst) arm x, NMOS (rst) clears it. The
-* arming PMOS are 1 um (x has nanoseconds to arm); the clear is 4 um, as
-* it is part of the reset time and now drives the 8 um pull-up of y.
+* arming PMOS are 1 um (x has nanoseconds to arm); the clear is 2 um, as
+* it is part of the reset time.
 XMu1 xua ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMu2 xu rst xua vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMu3 xu rst vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMu3 xu rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * y stage: PMOS (x) pulls y up at reset; NMOS stack (ref on top, x
-* below) pulls it down on ref's edge. The stack is 3 um, the pull-up
-* 8 um (2 fingers): y drives two output branches and the reset NOR
-* (~12 fF), and its rise is part of the reset time (x falling to y
-* rising: 45 ps with a 3 um pull-up, 25 ps with 8 um, tt).
-XMu4 yu xu vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* below) pulls it down on ref's edge. 3 um each: y drives two output
+* branches and the reset NOR (~10 fF) in ~30 ps.
+XMu4 yu xu vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMu5 yu ref yun vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMu6 yun xu vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * keeper: weak PMOS (0.15 um / 1 um, ~4 uA against the stack's ~0.5 mA)
@@ -95,55 +81,47 @@ XMu7 yu vdd yut vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XMu8 yu vss yut vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMu9 up yut vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMu10 up yut vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* upb = INV(INV(y)): first inverter 1.7 um / 1.8 um (against 1.6 um /
-* 2 um on the dn side: the trim that nulls the net charge at zero phase
-* error, see the header), then the output driver.
-XMu11 yub yu vss vss sg13_lv_nmos w=1.7u l=0.13u ng=1 as=0.578p ad=0.578p ps=4.08u pd=4.08u
-XMu12 yub yu vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
+* upb = INV(INV(y)): first inverter 1.6 um / 2 um, then the output
+* driver.
+XMu11 yub yu vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMu12 yub yu vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMu13 upb yub vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMu14 upb yub vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * ---- dn side (clock fb): the same flop ------------------------------
 XMd1 xda fb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMd2 xd rst xda vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMd3 xd rst vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMd4 yd xd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMd3 xd rst vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMd4 yd xd vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMd5 yd fb ydn vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMd6 ydn xd vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMd15 yd ydb vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* dn = INV(TG(y)) and dnb = INV(INV(y)) as on the up side (TG 1 um,
-* first inverter 1.6 um / 2 um); the trim is on the up side alone.
-XMd7 yd vdd ydt vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* dn = INV(TG(y)): the TG's NMOS is 0.4 um (against 1 um on the up
+* side), dnb's first inverter 1 um / 2.5 um (against 1.6 um / 2 um):
+* these two are the trim that nulls the net charge at zero phase error
+* (see the header).
+XMd7 yd vdd ydt vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMd8 yd vss ydt vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMd9 dn ydt vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMd10 dn ydt vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMd11 ydb yd vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-XMd12 ydb yd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMd11 ydb yd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMd12 ydb yd vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XMd13 dnb ydb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMd14 dnb ydb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * ---- reset: NOR of the two active-low flop outputs, two inverters ----
-* NOR: two half stacks of series PMOS, 3 um each, with the inputs'
-* order swapped (yu on top in one, yd on top in the other), so that yu
-* and yd carry the same load and see the same coupling from rn: the up
-* and dn paths are mirror images and only a small trim is left (upb's
-* first inverter). Parallel NMOS 1 um.
+* NOR: series PMOS 3 um each (the slow pull-up of a NOR), parallel NMOS
+* 1 um.
 XMr1 rna yu vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMr2 rn yd rna vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMr1b rnc yd vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMr2b rn yu rnc vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMr3 rn yu vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMr4 rn yd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* delay inverters (2/4 um, then 4/8 um: the second drives the four
-* gates on rst, ~15 fF with the wider clears). They are the delay that
-* lets the later flop's y and output finish their swing before the
-* reset returns them: without them (rst = NOR) the pulses shrank to
-* 113 ps at tt, but the gain near zero phase rose to 0.64 fC/ps (2.8
-* times), see doc/failures/pfd-reset-pulse.md.
-XMr5 rnb rn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMr6 rnb rn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMr7 rst rnb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMr8 rst rnb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* delay inverters (1.5/3 um, then 3/6 um: the second drives the six
+* gates on rst, ~12 fF).
+XMr5 rnb rn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMr6 rnb rn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMr7 rst rnb vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMr8 rst rnb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * ---- estimated wire loads -------------------------------------------
 * short local nets inside a flop: 0.5 fF; y nets fan out to four gates
@@ -162,7 +140,6 @@ Cw_ydn ydn vss 0.3f
 Cw_ydt ydt vss 0.5f
 Cw_ydb ydb vss 0.5f
 Cw_rna rna vss 0.3f
-Cw_rnc rnc vss 0.3f
 Cw_rn rn vss 0.5f
 Cw_rnb rnb vss 0.5f
 Cw_rst rst vss 3f

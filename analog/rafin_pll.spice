@@ -14,20 +14,7 @@
 * outputs lo_p lo_n (the LO, loaded by the transceiver), clk_div and sign (to
 * the logic); probes vctrl, fb, outp, outn (for the benches: the control
 * voltage, the feedback edge, and the tank, where a bench starts the
-* oscillation, as device noise would, since a transient has none); vdd_vco,
-* vdd, vss.
-*
-* Supplies. vdd_vco feeds the VCO core (rafin_vco: its coil's centre tap,
-* pair, tail and bank) alone; vdd feeds every other block (bias, PFD, pump,
-* filter switches, both tank buffers, divider, DTC, flop). Why a port of its
-* own: the divider, the DTC and the buffers draw their current in pulses at
-* the VCO's rate and at the 125 MHz reference rate, and through a shared
-* supply impedance those pulses would move the tank's frequency (the VCO's
-* supply pushing) at the reference rate; the SoC gives the oscillator a
-* regulator of its own. The loop bench feeds each port from a regulator model
-* (output resistance and on-chip decoupling). The VCO's reference current
-* (ivco_ref) comes from rafin_bias on vdd; it is a current into the VCO's
-* NMOS diode, so it does not tie the two supplies.
+* oscillation, as device noise would, since a transient has none); vdd vss.
 *
 * Estimated wire loads on the nets between blocks (plain C, "estimated wire
 * load"): the reference runs across the block to the PFD and the flop (about
@@ -38,12 +25,12 @@
 * about 100 um (10 fF) but carry DC.
 .subckt rafin_pll ref band0 band1 band2 band3 icp0 icp1 icp2 icp3
 + p0 p1 p2 p3 dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 hold bias_en
-+ lo_p lo_n clk_div sign vctrl fb outp outn vdd_vco vdd vss
++ lo_p lo_n clk_div sign vctrl fb outp outn vdd vss
 xbias   bias_en vmid icp_ref ivco_ref vdd vss rafin_bias
 xpfd    ref fb up upb dn dnb vdd vss rafin_pfd
 xcp     up upb dn dnb cp icp0 icp1 icp2 icp3 icp_ref vdd vss rafin_cp
 xlf     cp vctrl hold vmid vss rafin_lf
-xvco    vctrl band0 band1 band2 band3 outp outn ivco_ref vdd_vco vss rafin_vco
+xvco    vctrl band0 band1 band2 band3 outp outn ivco_ref vdd vss rafin_vco
 xobuf   outp outn lo_p lo_n vdd vss rafin_obuf
 xdivbuf outp outn divclk vdd vss rafin_divbuf
 xmmd    divclk p0 p1 p2 p3 clk_div vdd vss rafin_mmd

@@ -9,12 +9,11 @@
 *   itail       reference current input: the bias block sources 50 uA into it
 *   vdd, vss    supplies
 *
-* Topology. The centre-tapped coil (rafin_coil, 4 nH differential, Q 11 at
-* 27 C) has its tap at vdd; an NMOS cross-coupled pair (XM1, XM2) is the
-* negative resistance; an NMOS tail (XMt) mirrors the 50 uA reference from
-* the diode-connected XMd at 28:1 (1.4 mA). Tuning: two NMOS varactors
-* (rfmode=1) with their gates on the tank and their source/drain on vvar,
-* which the control input vctrl reaches through an RC (Rv, Cv), and a fixed
+* Topology. The centre-tapped coil (rafin_coil, 4 nH differential, Q 11) has
+* its tap at vdd; an NMOS cross-coupled pair (XM1, XM2) is the negative
+* resistance; an NMOS tail (XMt) mirrors the 50 uA reference from the
+* diode-connected XMd at 28:1 (1.4 mA). Tuning: two NMOS varactors (rfmode=1)
+* with their gates on the tank and their source/drain on vctrl, and a fixed
 * MIM capacitor across the tank. Bands: per bit k, a MIM capacitor from each
 * tank node to a bottom plate (akp, akn), an NMOS switch between the two
 * bottom plates with its gate tied to vdd, and a 30 kohm rppd from each bottom
@@ -37,9 +36,7 @@
 *   node once the C-V is averaged over the tank's swing. The varactor is 11
 *   unit cells of 5.25 um x 0.13 um (about 120 fF at vctrl 0.3 V, 63 fF at
 *   0.9 V with the gate at 1.2 V, small-signal): Kvco 155-183 MHz/V over the
-*   bands at the window's middle; with the control input's RC below and
-*   the coil's temperature coefficient the same bench reads 156-185 MHz/V
-*   (band 8: 163 MHz/V, against 160 before; tt).
+*   bands at the window's middle.
 *   Why minimum length: the halo implants raise a 0.13 um channel's threshold
 *   by about 0.13 V over a 0.5 um one, which puts the C-V step (Vgs = v(tank)
 *   - vctrl near threshold, the tank's mean at vdd) near vctrl = 0.65 V
@@ -66,70 +63,11 @@
 *   Amplitude (current-limited, NMOS-only pair): A = Itail * Rp / pi single-
 *   ended; Rp (loaded tank, differential, small-signal) runs from 670 ohm
 *   (ss, code 0) to 1.03 kohm (ff, code 15), a loaded Q of 8.1-9.9, so 1.4 mA
-*   gave 0.28-0.42 V single-ended over the bands and corners (vco bench,
-*   the coil's Q held at 11): the tank peaked below vdd + 0.45 V in the top
-*   band and still drove the buffers rail to rail in the bottom band at ss.
-*   With the coil's resistance following temperature (Q 14.8 at -40 C,
-*   8.5 at 105 C) the tank peaks at 1.78 V at ff, 0.07 V above that aim
-*   (within the oxide's limit, see below). Start-up: gm of each pair
+*   gives 0.28-0.42 V single-ended over the bands and corners (vco bench):
+*   the tank peaks below vdd + 0.45 V in the top band and still drives the
+*   buffers rail to rail in the bottom band at ss. Start-up: gm of each pair
 *   device > 2 / Rp = 3 mS at the worst (code 0); 20 um devices at 0.7 mA
 *   give several times that.
-*
-* Control input RC. The two varactors' channel charge moves at twice the
-* tank frequency, in phase on both (a common-mode current at 7.2 GHz into
-* their shared source/drain node). Straight on vctrl it flowed into the
-* filter's C3 and rode on vctrl: the transistor loop read 38 mV peak to
-* peak there (the vco bench, old circuit, tt, band 8 at 0.612 V: 37.7 mV).
-* Rv = 2.0 kohm (rppd) from vctrl to vvar and Cv = 0.60 pF (cap_cmim)
-* from vvar to vss keep it local: Cv is 37 ohm at 7.2 GHz against Rv's
-* 2 kohm. (A first cut with Cv = 0.30 pF, 74 ohm, read 2.7 mV on vctrl
-* and 70 mV on vvar, tt, band 8 at the preset; 0.6 pF halves what is
-* left and costs only moving more of C3.) At the loop's
-* frequencies Cv simply adds to the filter's C3, so 0.6 pF of C3 moved
-* from rafin_lf into Cv (C3 0.8 -> 0.2 pF): the loop sees the same third
-* pole; Rv with Cv and the varactors adds a pole near 90 MHz. Rv's
-* thermal noise (5.7 nV/sqrt(Hz)) is below R3's 15.7 on vctrl. The
-* input capacitance at vctrl (cvctrl_ff, 1 MHz, DC operating point) is
-* now Cv plus the varactors: 888 fF at tt (285 fF, the varactors alone,
-* before). vco bench, tt, band 8 at its preset: 3.5 mV peak to peak on
-* vctrl, 45 mV left on vvar.
-*
-* Pushing (vco bench, tt, band 8 at its preset vctrl 0.647 V): df/dVdd =
-* -141 MHz/V on the core's supply, against Kvco = +168 MHz/V there;
-* df/dItail = -12.8 MHz/mA of tail current (the circuit before the
-* control input's RC: -134 MHz/V and -11.4 MHz/mA, band 8 at 0.612 V;
-* ff, band 5 at 0.560 V: -103 MHz/V against Kvco +121 MHz/V). The supply pushes through the
-* varactors: their gate sits at the tank's mean, vdd (the coil's centre
-* tap), so Vgs = v(tank) - vvar moves with vdd as it moves against vctrl.
-* Decision: no separate quiet bias for the varactors in this cut. The IP
-* has no reference quieter than its supply (vmid is a divider of vdd and
-* would still push by half), and AC-coupling the varactor gates to a bias
-* of their own costs series MIM capacitance in the tank, i.e. tuning range
-* and Kvco. The supply must therefore be quiet: at -141 MHz/V, supply noise
-* of 10 nV/sqrt(Hz) at 1 MHz offset gives a phase-noise contribution of
-* L = 10 log10((141e6 * 10e-9 / 1e6)^2 / 2) = -120 dBc/Hz before the loop's
-* suppression, so the datasheet asks the regulator for less than that.
-* The tail: -12.8 MHz/mA times the tail's 0.205 nA/sqrt(Hz) at 1 MHz
-* (bias_tb_dc, with the bias block's output filter; 0.465 before it) is
-* 2.6 Hz/sqrt(Hz), L = -115 dBc/Hz at 1 MHz before the loop's
-* suppression, as much as 19 nV/sqrt(Hz) on the supply would give; what
-* is left of it is mostly the tail diode XMd's own noise.
-*
-* Gate oxide. The kit limits a thin-oxide (sg13_lv) device to VGS <= 1.65 V
-* at 125 C (SG13G2 Process Specification, sections 2.1 NMOS and 2.2 PMOS).
-* vco bench, over every band and control voltage, steady oscillation,
-* tt / ff: the tank peaks at 1.59 / 1.78 V; the varactors see at most
-* 1.27 / 1.48 V between gate and source/drain (tank peak less vvar at its
-* lowest, 0.3 V), the pair at most 0.98 / 1.14 V gate to source and
-* 0.87 / 1.08 V gate to drain: below the limit, with 0.17 V to spare at
-* ff, where the coil's Q is 14.8 (-40 C) and the swing largest. That peak
-* is above the design's aim of vdd + 0.45 V (1.71 V at ff). The
-* varactor's gate-to-bulk voltage reaches the tank peak, 1.62 V, but
-* with vvar at 0.3 V or more the channel is inverted and screens the
-* bulk, so the oxide carries the gate-to-channel voltage above. ff_hot:
-* tank peak 1.58 V, largest oxide voltage 1.28 V (varactor); ss: 1.45 V
-* and 1.11 V (the run whose steadiness check stopped it, see the vco
-* bench's start-up kick).
 *
 * Band switching: each bottom plate settles through its 30 kohm in about
 * 30 kohm * 0.2 pF = 6 ns (largest bit), well inside a band-search count.
@@ -165,16 +103,8 @@ XMt tail itail vss vss sg13_lv_nmos w=112u l=0.5u ng=56 as=21.88p ad=21.28p ps=1
 * model's per-device gate resistance from spoiling the tank's Q (see above);
 * the cell count sets Kvco (12 gave 167-201 MHz/V at tt, 11 gives 155-183).
 * Junctions per cell: as = ad = 5.25 um * 0.34 um, ps = pd = 2 * (5.25 + 0.34) um
-XMvp vvar outp vvar vss sg13_lv_nmos w=5.25u l=0.13u ng=1 m=11 rfmode=1 as=1.785p ad=1.785p ps=11.18u pd=11.18u
-XMvn vvar outn vvar vss sg13_lv_nmos w=5.25u l=0.13u ng=1 m=11 rfmode=1 as=1.785p ad=1.785p ps=11.18u pd=11.18u
-
-* control input RC: vctrl reaches the varactors' source/drain node vvar
-* through Rv (rppd 1 um x 7.47 um, 2.0 kohm), and Cv (cap_cmim 19.95 um
-* square, 0.60 pF, bottom plate on vss) holds vvar: the common-mode
-* current of twice the tank frequency that the two varactors draw returns
-* through Cv (37 ohm at 7.2 GHz) instead of the filter (see the header)
-XRv vctrl vvar vss rppd w=1u l=7.47u
-XCv vvar vss cap_cmim w=19.95u l=19.95u
+XMvp vctrl outp vctrl vss sg13_lv_nmos w=5.25u l=0.13u ng=1 m=11 rfmode=1 as=1.785p ad=1.785p ps=11.18u pd=11.18u
+XMvn vctrl outn vctrl vss sg13_lv_nmos w=5.25u l=0.13u ng=1 m=11 rfmode=1 as=1.785p ad=1.785p ps=11.18u pd=11.18u
 
 * fixed tank capacitor across the tank: 13.57 um square = 278 fF differential
 * (0.56 pF per node), sets the range's centre near 3.6 GHz
@@ -216,7 +146,6 @@ Cw_outp outp vss 5f
 Cw_outn outn vss 5f
 Cw_tail tail vss 2f
 Cw_itail itail vss 2f
-Cw_vvar vvar vss 2f
 Cw_a0p a0p vss 1f
 Cw_a0n a0n vss 1f
 Cw_a1p a1p vss 1f

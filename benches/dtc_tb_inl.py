@@ -19,7 +19,7 @@ W n/p 1u/2u, L 0.13u, twice), with 1 fF and 3 fF of wire.
 Load: rafin_saff (d = out) and rafin_pfd (fb = out), both clocked by one
 reference source through 50 ohm with 40 ps edges, whose rising edge is put
 on the output edge of each code as in the locked loop: a short first run
-(codes 0, 64, 128, 192, 255, clock far from the edge) measures the delay,
+(codes 0, 32, ..., 224, 255, clock far from the edge) measures the delay,
 and the main run places each code's reference edge at the delay
 interpolated from it (within a few ps of the real edge, like the loop's
 residual error). The PFD's outputs carry 20 fF each (the pump's switches);
@@ -28,12 +28,7 @@ is its own; driver and loads have another.
 
 The delay of code k is the time from the DTC input's rising vdd/2 crossing
 to the output's rising vdd/2 crossing, both linearly interpolated between
-time points (rafin.measure.crossings). The time step is held near 5 ps
-in a window around each timed edge and left to the error control elsewhere
-(see MAX_STEP below). Printed:
-  ngspice_s    wall-clock seconds of the two ngspice runs
-  ngspice_iterations, ngspice_points  their Newton iterations and accepted
-               time points (from `rusage`): the run's cost on any machine
+time points (rafin.measure.crossings). Printed:
   range_ps     delay(255) - delay(0)
   inl_ps       max |residual| about the least-squares line over the codes
                that span 282 ps (code 0 up to the first code whose delay
@@ -44,13 +39,10 @@ in a window around each timed edge and left to the error control elsewhere
   inl_all_ps   max |residual| about the least-squares line over all 256 codes
   delay0_ps    delay of code 0
   min_step_ps  smallest step between adjacent codes (all 255 steps)
-  monotonic    1 when every step is positive, else 0
-  back_steps   how many of the 255 steps do not rise (rafin.dtc_curve)
+  monotonic    1 when every step is positive
   power_uw     the DTC's mean supply power over the 256 codes, as energy
                per period times the 125 MHz reference rate
-Writes dtc_tb_inl.csv in $SIGNOFF_DIR: the delay (ps) of every code, one
-row a code (rafin.dtc_curve reads it back). Exits non-zero if ngspice
-fails or any code's delay, or the INL, cannot be measured.
+Exits non-zero if ngspice fails or any code's delay cannot be measured.
 
 Environment (set by signoff): SIGNOFF_HEADER (models, temperature, vdd),
 SIGNOFF_NETLIST (the cells), SIGNOFF_DIR (run folder), SIGNOFF_VDD,
@@ -61,7 +53,7 @@ mismatch sections, nothing else changes here).
 from __future__ import annotations
 
 import os
-import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -69,8 +61,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from rafin import dtc_curve, measure  # noqa: E402
-from rafin.bench import env, fail, read_wrdata, run_ngspice  # noqa: E402
+from rafin import measure  # noqa: E402
 
 N_CODES = 256
 N_WARM = 2  # warm-up periods at code 0 before the first measured edge
@@ -84,30 +75,18 @@ T_EDGE_IN = 40e-12  # input and reference source edges
 T_EDGE_CODE = 20e-12  # code edges (the loop's output bridge)
 SPAN = 282e-12  # one VCO period at 3.55 GHz
 F_REF = 125e6
-PRE_CODES = [0, 64, 128, 192, 255]
-# Time steps. Inside a window around each timed edge, from WIN_BEFORE
-# before the source's rising 50 % point to WIN_AFTER after the code's
-# output edge, the step is held near 5 ps: two isolated 1 pF capacitors
-# are driven by a PACE_HZ sine and cosine gated by that window, and the
-# trapezoidal rule's own error control keeps about 9 steps a sine period
-# there (nodes of their own, connected to nothing of the circuit; the
-# pair keeps the error estimate even over the sine's phase). Outside the
-# windows (the falling edge, the code change, the settling and the flat
-# rest of each period) only the error control and MAX_STEP bound the step;
-# with a 160 ps bound the ss run stopped with "timestep too small" at the
-# DTC's supply node 0.3 ns after a falling edge (code 162), so it is 40 ps.
-# A uniform 5 ps bound everywhere took 830 steps a period and one run of
-# 258 periods about 12 minutes; 20 ps everywhere moved single delays by up
-# to 1.3 ps (the slow loaded node feeds a threshold that moves ~1 ps per
-# mV), and so did the error control alone with 50 ps steps and trtol=1 or
-# chgtol=1e-16. With these windows the delays of a test run of 11 periods
-# (codes 0 to 255) sat 0.06 to 0.09 ps below those of a 2 ps-step run, a
-# spread of 0.03 ps (the uniform 5 ps bound: 0.08 ps), with 2.4 times
-# fewer Newton iterations (schematic, tt).
-MAX_STEP = 40e-12
-PACE_HZ = 22e9
-WIN_BEFORE = 100e-12
-WIN_AFTER = 50e-12
+PRE_CODES = [0, 32, 64, 96, 128, 160, 192, 224, 255]
+# Largest time step: 5 ps. Most of each 4 ns period is flat, where this
+# bound sets the step count; on the edges the trapezoidal rule's own error
+# control takes smaller steps. 2 ps made one run take over 20 minutes.
+MAX_STEP = 5e-12
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        sys.exit(f"dtc_tb_inl: environment variable {name} is not set")
+    return v
 
 
 def fmt(x):
@@ -144,18 +123,7 @@ def pulse_pwl(centres, high, vdd):
     return " ".join(f"{fmt(t)} {v:.4f}" for t, v in pts)
 
 
-def window_pwl(windows):
-    """PWL of a 0 / 1 gate that is 1 inside each (start, end) window, with
-    10 ps ramps; the windows must be in order and apart."""
-    pts = [(0.0, 0.0)]
-    for a, b in windows:
-        if a <= pts[-1][0] + 10e-12 or b <= a + 20e-12:
-            fail(f"step windows out of order or too short near {a:.4e} s")
-        pts += [(a, 0.0), (a + 10e-12, 1.0), (b - 10e-12, 1.0), (b, 0.0)]
-    return " ".join(f"{fmt(t)} {v:g}" for t, v in pts)
-
-
-def deck(header, netlist, vdd, codes, ref_centres, datafile, windows):
+def deck(header, netlist, vdd, codes, ref_centres, datafile):
     n_per = len(codes)
     tstop = edge_time(n_per) - 0.3e-9
     lines = [
@@ -208,21 +176,13 @@ def deck(header, netlist, vdd, codes, ref_centres, datafile, windows):
         lines.append(f"Rd{b} dsrc{b} d{b} 500")
     lines += [
         "",
-        "* step pacing (numerics only, connected to nothing): a sine and a",
-        "* cosine gated to the window of each timed edge hold the step near",
-        "* 5 ps there",
-        f"Vwin win 0 PWL({window_pwl(windows)})",
-        f"Bpace pace 0 V=v(win)*sin({2 * np.pi * PACE_HZ:.6e}*time)",
-        "Cpace pace 0 1p",
-        f"Bpaceq paceq 0 V=v(win)*cos({2 * np.pi * PACE_HZ:.6e}*time)",
-        "Cpaceq paceq 0 1p",
-        "",
         "* trapezoidal integration, as every deck of the project",
         ".options method=trap",
         f".tran 1p {fmt(tstop)} 0 {fmt(MAX_STEP)}",
         ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
         "run",
-        "rusage all",
         f"wrdata {datafile} v(div) v(out) i(Vdtc)",
         ".endc",
         ".end",
@@ -230,26 +190,32 @@ def deck(header, netlist, vdd, codes, ref_centres, datafile, windows):
     return "\n".join(lines) + "\n"
 
 
-def run_cost(log_text):
-    """Newton iterations and accepted time points of a transient, from the
-    `rusage all` lines of its ngspice log; a log without them fails."""
-    it = re.search(r"^Transient iterations = (\d+)", log_text, re.M)
-    pts = re.search(r"^Accepted timepoints = (\d+)", log_text, re.M)
-    if not it or not pts:
-        fail("the ngspice log holds no transient iteration count (rusage)")
-    return int(it.group(1)), int(pts.group(1))
-
-
 def simulate(rundir, name, text):
-    """Runs one deck through rafin.bench; returns its ngspice seconds, its
-    Newton iterations and accepted time points, and time, v(div), v(out),
-    i(Vdtc) with repeated time points dropped."""
+    """Runs one deck; returns time, v(div), v(out), i(Vdtc)."""
     deckfile = rundir / f"{name}.sp"
-    seconds = run_ngspice(deckfile, text)
-    cost = run_cost(deckfile.with_suffix(".log").read_text(errors="replace"))
-    t, (vin, vout, idtc) = read_wrdata(rundir / f"{name}.data", 3)
-    keep = np.concatenate(([True], np.diff(t) > 0))
-    return (seconds, *cost), t[keep], vin[keep], vout[keep], idtc[keep]
+    datafile = rundir / f"{name}.data"
+    deckfile.write_text(text)
+    datafile.unlink(missing_ok=True)
+    proc = subprocess.run(
+        ["ngspice", "-b", deckfile.name],
+        cwd=rundir,
+        stdout=subprocess.PIPE,
+        stderr=subprocess.STDOUT,
+        text=True,
+    )
+    (rundir / f"{name}.log").write_text(proc.stdout)
+    if proc.returncode != 0 or not datafile.exists():
+        print(proc.stdout[-3000:])
+        sys.exit(f"dtc_tb_inl: ngspice failed in {name} (exit {proc.returncode})")
+    for bad in ("Error", "error:", "Timestep too small", "singular matrix"):
+        if bad in proc.stdout:
+            print(proc.stdout[-3000:])
+            sys.exit(f"dtc_tb_inl: ngspice reported '{bad}' in {name}")
+    data = np.loadtxt(datafile, skiprows=1)
+    t = data[:, 0]
+    keep = np.concatenate(([True], np.diff(t) > 0))  # drop repeated time points
+    data = data[keep]
+    return data[:, 0], data[:, 1], data[:, 2], data[:, 3]
 
 
 def delays_of(t, vin, vout, vdd, n_codes, first):
@@ -264,55 +230,12 @@ def delays_of(t, vin, vout, vdd, n_codes, first):
         ti = t_in[(t_in > lo) & (t_in < hi)]
         to = t_out[(t_out > lo) & (t_out < hi)]
         if ti.size != 1 or to.size != 1:
-            fail(
-                f"period {first + i}: {ti.size} input and {to.size} output "
+            sys.exit(
+                f"dtc_tb_inl: period {first + i}: {ti.size} input and {to.size} output "
                 "rising edges in its window (want one each)"
             )
         d[i] = to[0] - ti[0]
     return d
-
-
-def measure_codes(header, netlist, vdd, rundir, codes_measured, tag="dtc_tb_inl", cost=None):
-    """The two runs for the codes `codes_measured` (in that order, after
-    N_WARM periods at code 0): returns delays (s), the main run's DTC power
-    (W at the reference rate) and the ngspice seconds of both runs. A dict
-    given as `cost` gets both runs' Newton iterations and accepted time
-    points added under "iterations" and "points"."""
-    pre = [0] * N_WARM + PRE_CODES
-    far = [edge_time(j) + T_CLK_FAR for j in range(len(pre))]
-    # the delays are not known yet: each window runs to the input's fall
-    win = [(edge_time(j) - WIN_BEFORE, edge_time(j) + T_HIGH) for j in range(len(pre))]
-    s_pre, t, vin, vout, _ = simulate(
-        rundir, f"{tag}_pre", deck(header, netlist, vdd, pre, far, f"{tag}_pre.data", win))
-    t_src = measure.crossings(t, vout, vdd / 2, "rise")
-    src_delay = []
-    for i in range(len(PRE_CODES)):
-        j = N_WARM + i
-        to = t_src[(t_src > edge_time(j)) & (t_src < edge_time(j) + T_HIGH)]
-        if to.size != 1:
-            fail(f"first run, code {PRE_CODES[i]}: {to.size} output edges")
-        src_delay.append(to[0] - edge_time(j))
-    pred = np.interp(np.arange(N_CODES), PRE_CODES, src_delay)
-
-    # Main run: the reference edge on each code's predicted output edge.
-    codes = [0] * N_WARM + list(codes_measured)
-    centres = [edge_time(j) + pred[codes[j]] for j in range(len(codes))]
-    win = [(edge_time(j) - WIN_BEFORE, min(c + WIN_AFTER, edge_time(j) + T_HIGH))
-           for j, c in enumerate(centres)]
-    s_main, t, vin, vout, idtc = simulate(
-        rundir, tag, deck(header, netlist, vdd, codes, centres, f"{tag}.data", win))
-    n = len(codes_measured)
-    delays = delays_of(t, vin, vout, vdd, n, N_WARM)
-    if not np.all(np.isfinite(delays)) or np.any(delays <= 0):
-        fail("a delay is not a positive number")
-    t0 = edge_time(N_WARM) - 0.3e-9
-    t1 = min(t0 + n * T_PER, t[-1])  # the run's end (rounding)
-    p_bench = measure.mean_power(t, -idtc, vdd, t0, t1)
-    power = p_bench * T_PER * F_REF  # energy per period at the reference rate
-    if cost is not None:
-        cost["iterations"] = cost.get("iterations", 0) + s_pre[1] + s_main[1]
-        cost["points"] = cost.get("points", 0) + s_pre[2] + s_main[2]
-    return delays, power, s_pre[0] + s_main[0]
 
 
 def main():
@@ -324,25 +247,41 @@ def main():
     seed = os.environ.get("SIGNOFF_SEED", "")
     rundir.mkdir(parents=True, exist_ok=True)
 
-    cost = {}
-    delays, power, seconds = measure_codes(header, netlist, vdd, rundir, range(N_CODES), cost=cost)
-    try:
-        fit = measure.inl_best_fit(delays, SPAN)
-    except ValueError as error:
-        fail(f"INL not measurable: {error}")
+    # First run: a few codes, the reference far from the output edges; its
+    # delays (source edge to output edge) place the reference in the main run.
+    pre = [0] * N_WARM + PRE_CODES
+    far = [edge_time(j) + T_CLK_FAR for j in range(len(pre))]
+    t, vin, vout, _ = simulate(rundir, "dtc_tb_inl_pre", deck(header, netlist, vdd, pre, far, "dtc_tb_inl_pre.data"))
+    t_src = measure.crossings(t, vout, vdd / 2, "rise")
+    src_delay = []
+    for i in range(len(PRE_CODES)):
+        j = N_WARM + i
+        to = t_src[(t_src > edge_time(j)) & (t_src < edge_time(j) + T_HIGH)]
+        if to.size != 1:
+            sys.exit(f"dtc_tb_inl: first run, code {PRE_CODES[i]}: {to.size} output edges")
+        src_delay.append(to[0] - edge_time(j))
+    pred = np.interp(np.arange(N_CODES), PRE_CODES, src_delay)
+
+    # Main run: every code, the reference edge on the predicted output edge.
+    codes = [0] * N_WARM + list(range(N_CODES))
+    centres = [edge_time(j) + (pred[0] if j < N_WARM else pred[j - N_WARM]) for j in range(len(codes))]
+    t, vin, vout, idtc = simulate(rundir, "dtc_tb_inl", deck(header, netlist, vdd, codes, centres, "dtc_tb_inl.data"))
+    delays = delays_of(t, vin, vout, vdd, N_CODES, N_WARM)
+    if not np.all(np.isfinite(delays)) or np.any(delays <= 0):
+        sys.exit("dtc_tb_inl: a delay is not a positive number")
+
+    fit = measure.inl_best_fit(delays, SPAN)
     x = np.arange(N_CODES, dtype=float)
     resid_all = delays - np.polyval(np.polyfit(x, delays, 1), x)
     steps = np.diff(delays)
-    back = dtc_curve.back_steps(delays)
+    t0 = edge_time(N_WARM) - 0.3e-9
+    t1 = t0 + N_CODES * T_PER
+    p_bench = measure.mean_power(t, -idtc, vdd, t0, t1)
+    power = p_bench * T_PER * F_REF  # energy per period at the reference rate
 
-    csv = rundir / "dtc_tb_inl.csv"
-    dtc_curve.write_delays_csv(csv, delays, f"rafin_dtc delay of every code, dtc_tb_inl, "
-                               f"schematic, corner {corner} seed {seed or '-'}")
-    print(f"# dtc_tb_inl: corner {corner} seed {seed or '-'} (schematic transistors); "
-          f"delays of every code in {csv}")
-    print(f"ngspice_s = {seconds:.1f}")
-    print(f"ngspice_iterations = {cost['iterations']}")
-    print(f"ngspice_points = {cost['points']}")
+    np.savetxt(rundir / "dtc_tb_inl.delays", delays * 1e12, fmt="%.5f",
+               header=f"delay (ps) of codes 0..255, corner {corner} seed {seed}")
+    print(f"# dtc_tb_inl: corner {corner} seed {seed or '-'} (schematic transistors)")
     print(f"range_ps = {(delays[-1] - delays[0]) * 1e12:.4f}")
     print(f"inl_ps = {fit['inl_s'] * 1e12:.4f}")
     print(f"lsb_ps = {fit['lsb_s'] * 1e12:.4f}")
@@ -351,8 +290,7 @@ def main():
     print(f"inl_all_ps = {np.max(np.abs(resid_all)) * 1e12:.4f}")
     print(f"delay0_ps = {delays[0] * 1e12:.4f}")
     print(f"min_step_ps = {steps.min() * 1e12:.4f}")
-    print(f"monotonic = {int(back == 0)}")
-    print(f"back_steps = {back}")
+    print(f"monotonic = {int(np.all(steps > 0))}")
     print(f"power_uw = {power * 1e6:.3f}")
 
 

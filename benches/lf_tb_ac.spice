@@ -23,17 +23,12 @@ XMl2 ivco_ref ivco_ref 0 0 sg13_lv_nmos w=20u l=1u ng=10 as=4.4p ad=3.8p ps=28.4
 Vhold holds 0 pwl(0 0 20n 0 20.05n {vdd})
 Rhold holds hold 50
 Xlf cp vctrl hold vmid 0 rafin_lf
-* the VCO's control input: its Rv (2 kohm rppd) into its bypass Cv
-* (0.60 pF cap_cmim), the same kit devices as in rafin_vco; the
-* varactors' own capacitance is left out, as in the loop design
-XRv vctrl vvar 0 rppd w=1u l=7.47u
-XCv vvar 0 cap_cmim w=19.95u l=19.95u
 Iac 0 cp dc 0 ac 1
 * 1 Gohm to 0.6 V sets the DC level of the otherwise floating filter; it
 * changes |Z| by less than 0.01 % at 100 kHz.
 Vdc vb 0 0.6
 Rdc vb cp 1G
-.ic v(cp)=0.3 v(vctrl)=0.3 v(xlf.c1t)=0.3 v(vvar)=0.3
+.ic v(cp)=0.3 v(vctrl)=0.3 v(xlf.c1t)=0.3
 
 * trapezoidal integration, as every deck of the project: no numerical
 * damping of the edges and of the loops' ringing

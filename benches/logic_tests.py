@@ -36,9 +36,8 @@ sys.path.insert(0, str(ROOT))
 from rafin.plant import Plant, PlantParams  # noqa: E402
 
 # The corners whose measured curves are in tests/cases (made by
-# tests/cases/make_vco_tuning.py from vco bench runs); ff is not among them:
-# its vco run failed (ngspice: timestep too small in band 4).
-CORNERS = ["tt", "ss", "ss_cold", "ff_hot"]
+# tests/cases/make_vco_tuning.py from a vco bench run at all five).
+CORNERS = ["tt", "ss", "ff", "ss_cold", "ff_hot"]
 # The DTC's LSB and code-0 delay at tt, ss and ff: the dtc bench's figures
 # (schematic) of the README's CI run; the temperature corners take their
 # process corner's. They set the LMS's optimum, Tvco / LSB.

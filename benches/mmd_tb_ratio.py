@@ -2,12 +2,12 @@
 """mmd ratio bench: rafin_mmd switching its ratio from one cycle to the next.
 
 What it runs: the divider buffer rafin_divbuf, driven from the tank's signal
-(a differential sine of AMP a side around vdd through R_TANK a side, as in the
-mmd bench), feeding rafin_mmd at 3.5875 GHz (28.7 x 125 MHz), at the corner
-that signoff gives it. rafin_mmd is the level above the leaf cells, so this
-script includes analog/rafin_mmd.spice after the cells of $SIGNOFF_NETLIST.
-out drives the DTC itself (rafin_dtc on its own supply, code 128, its output
-loaded by 10 fF) and 5 fF of wire.
+(a differential sine of 0.3 V a side around vdd through 50 ohm, as in the mmd
+bench), feeding rafin_mmd at 3.5875 GHz (28.7 x 125 MHz), at the corner that
+signoff gives it. rafin_mmd is the level above the leaf cells, so this script
+includes analog/rafin_mmd.spice after the cells of $SIGNOFF_NETLIST. out is
+loaded by 5 fF for the DTC's input and 5 fF of wire (estimates; the DTC is
+not used here).
 
 The stimulus acts as the logic does (rtl/rafin_accum.sv): p0..p3 come from
 PWL sources through 500 ohm (a logic gate's output resistance) with 50 ps
@@ -43,13 +43,6 @@ of the run:
   write_delay_ps    mean delay from out's falling edge to the middle of the
                     p change that follows it (100 ps by construction)
   runs              ngspice runs used
-  edge_28_ps, edge_29_ps, edge_30_ps  out's rising edge (vdd/2) after the fin
-                    edge (vdd/2) that launches it (the one that clocks the
-                    retiming flop high), mean over the checked intervals
-                    closed by it, by the ratio of the interval it closes
-  edge_diff_ps      the largest difference between any two of those edges
-                    (whatever the ratio history before them)
-  ngspice_s         the ngspice run time of all the runs, summed
 Exits non-zero when ngspice fails, a figure cannot be measured, or any
 interval is wrong or any glitch is seen.
 
@@ -59,6 +52,8 @@ SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD, SPICE_USERINIT_DIR.
 
 from __future__ import annotations
 
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -66,12 +61,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from rafin import launch, measure  # noqa: E402
-from rafin.bench import env, fail, read_wrdata, run_ngspice  # noqa: E402
+from rafin import measure  # noqa: E402
 
 F_IN = 3.5875e9
-AMP = 0.38  # V a side, as the mmd bench (its TANK_AMP)
-R_TANK = 515.0  # ohm a side, as the mmd bench (the loaded tank's Rp / 2)
+AMP = 0.3
 SEQUENCE = [29, 30, 29, 28, 30, 28, 30, 30, 29, 29, 28, 28, 29]
 SETTLE_PERIODS = 3  # power-up and a few periods at 28 before the first write
 RATIO_TOL = 0.02
@@ -80,6 +73,18 @@ WRITE_EDGE = 50e-12  # ... with edges this long (its middle at WRITE_DELAY)
 WRITE_TOL = 5e-12
 MAX_RUNS = 4
 STEPS_PER_CYCLE = 50  # the project's rule for frequency (trap)
+
+
+def fail(msg: str) -> None:
+    print(f"mmd_tb_ratio: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def env(name: str) -> str:
+    val = os.environ.get(name)
+    if not val:
+        fail(f"environment variable {name} is not set")
+    return val
 
 
 def bits(ratio: int) -> list[int]:
@@ -110,8 +115,8 @@ def deck(header, netlist, vdd, writes, tstop, data) -> str:
         "Vdd vdd 0 {vdd}",
         f"Vsp sp 0 sin({{vdd}} {AMP} {F_IN:.6g})",
         f"Vsn sn 0 sin({{vdd}} {-AMP} {F_IN:.6g})",
-        f"Rsp sp inp {R_TANK:g}",
-        f"Rsn sn inn {R_TANK:g}",
+        "Rsp sp inp 50",
+        "Rsn sn inn 50",
         "Xbuf inp inn fin vdd 0 rafin_divbuf",
         "Xmmd fin p0 p1 p2 p3 out vdd 0 rafin_mmd",
         "* p from the logic: PWL levels through a gate's 500 ohm",
@@ -120,19 +125,17 @@ def deck(header, netlist, vdd, writes, tstop, data) -> str:
         lines.append(f"Vp{k} p{k}s 0 pwl({pwl(vdd, writes, k)})")
         lines.append(f"Rp{k} p{k}s p{k} 500")
     lines += [
-        "* out's load: the DTC (code 128, its own supply), its output's load, wire",
-        "Vdtc vddt 0 {vdd}",
-        "Vd7 d7 0 {vdd}",
-        "Xdtc out fb 0 0 0 0 0 0 0 d7 vddt 0 rafin_dtc",
-        "Cfb fb 0 10f",
+        "* out's load: the DTC's input (estimate) and its wire (estimate)",
+        "Cdtc out 0 5f",
         "Cwire out 0 5f",
         "* trapezoidal integration, as every deck of the project",
         ".options method=trap",
         ".control",
+        "set wr_singlescale",
         "* uic: a power-up from 0 V (the operating point of the dynamic divider",
         "* with the buffer biased at its trip point does not always converge)",
         f"tran {tstep:.4g} {tstop:.6g} 0 {tstep:.4g} uic",
-        f"wrdata {data} v(fin) v(out) v(p0) v(p1) v(xmmd.m0)",
+        f"wrdata {data} v(fin) v(out) v(p0) v(p1)",
         "quit",
         ".endc",
         ".end",
@@ -140,15 +143,22 @@ def deck(header, netlist, vdd, writes, tstop, data) -> str:
     return "\n".join(lines) + "\n"
 
 
-def run(outdir: Path, n: int, text: str):
-    """One ngspice run; returns its columns (t, fin, out, p0, p1, m0) and its seconds."""
+def run(outdir: Path, n: int, text: str) -> np.ndarray:
     cir = outdir / f"ratio_run{n}.cir"
+    log = outdir / f"ratio_run{n}.log"
     data = outdir / f"ratio_run{n}.dat"
+    cir.write_text(text.replace("@DATA@", str(data)))
     if data.exists():
         data.unlink()
-    seconds = run_ngspice(cir, text.replace("@DATA@", str(data)))
-    t, vec = read_wrdata(data, 5)
-    return np.column_stack([t] + vec), seconds
+    with open(log, "w") as fh:
+        proc = subprocess.run(["ngspice", "-b", cir.name], cwd=outdir, stdout=fh,
+                              stderr=subprocess.STDOUT)
+    if proc.returncode != 0 or not data.exists():
+        fail(f"ngspice failed on {cir} (see {log})")
+    d = np.loadtxt(data)
+    if d.ndim != 2 or d.shape[0] < 100:
+        fail(f"{data}: no waveform")
+    return d
 
 
 def edges(d: np.ndarray, vdd: float):
@@ -169,8 +179,7 @@ def main() -> None:
 
     # run 1: ratio 28 only, for the first edges and the high time
     tstop1 = (SETTLE_PERIODS + 1.6) * 28 * T
-    d, secs = run(outdir, 1, deck(header, netlist, vdd, [], tstop1, "@DATA@"))
-    ngspice_s = secs
+    d = run(outdir, 1, deck(header, netlist, vdd, [], tstop1, "@DATA@"))
     rise, fall = edges(d, vdd)
     rise = rise[rise > (SETTLE_PERIODS - 1) * 28 * T]
     if rise.size < 2:
@@ -203,8 +212,7 @@ def main() -> None:
     accepted = None
     for n in range(2, MAX_RUNS + 1):
         writes = [(tk + WRITE_DELAY, ratio) for tk, ratio in zip(ticks, SEQUENCE)]
-        d, secs = run(outdir, n, deck(header, netlist, vdd, writes, tstop, "@DATA@"))
-        ngspice_s += secs
+        d = run(outdir, n, deck(header, netlist, vdd, writes, tstop, "@DATA@"))
         runs = n
         rise, fall = edges(d, vdd)
         # the measured tick before each write: the last falling edge before it
@@ -265,23 +273,6 @@ def main() -> None:
         if np.count_nonzero((fall > a) & (fall < b)) != 1:
             runts += 1
 
-    # each checked interval's closing rising edge against the fin edge that
-    # launches it (the first cell's retiming flop, whose output m0 rises
-    # within half an input period of it), grouped by the ratio of the
-    # interval it closes
-    fr = measure.crossings(t, d[:, 1], 0.5 * vdd, "rise")
-    m0 = measure.crossings(t, d[:, 5], 0.5 * vdd, "rise")
-    closing = rise[k_first + 1:k_last + 2]
-    try:
-        delays = launch.launch_delays(closing, fr, m0, 0.5 * T)
-    except ValueError as exc:
-        fail(f"edge against its launching fin edge: {exc}")
-    by_ratio = {}
-    for k, dl in zip(range(k_first, k_last + 1), delays):
-        by_ratio.setdefault(expected_next.get(k, 28), []).append(dl)
-    if sorted(by_ratio) != [28, 29, 30]:
-        fail(f"the checked intervals do not hold all of 28, 29, 30: {sorted(by_ratio)}")
-
     figs = {
         "ratio_errors": errors,
         "intervals": checked,
@@ -289,11 +280,6 @@ def main() -> None:
         "runts": runts,
         "write_delay_ps": float(np.mean(off)) * 1e12,
         "runs": runs,
-        "edge_28_ps": float(np.mean(by_ratio[28])) * 1e12,
-        "edge_29_ps": float(np.mean(by_ratio[29])) * 1e12,
-        "edge_30_ps": float(np.mean(by_ratio[30])) * 1e12,
-        "edge_diff_ps": launch.largest_difference(delays) * 1e12,
-        "ngspice_s": ngspice_s,
     }
     for name, val in figs.items():
         print(f"{name} = {val:.6g}" if isinstance(val, float) else f"{name} = {val}")

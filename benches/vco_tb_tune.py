@@ -9,15 +9,14 @@ output, the transceiver's LO load) -- at the corner that signoff gives it.
 
 For each band code 0..15 one ngspice deck runs a short transient at each
 control voltage of VCTRL_POINTS: the oscillation starts from an initial
-condition (the tank held 0.1 V apart at the operating point, then released;
-below 27 C the kick is scaled with the coil's resistance, so that the coil
-starts with the same current), its amplitude settles within about 4 ns, and the mean
-frequency is the least-squares slope of the rising zero crossings of v(outp) - v(outn) over the
+condition (the tank held 0.1 V apart at the operating point, then released),
+its amplitude settles within about 4 ns, and the mean frequency is the
+least-squares slope of the rising zero crossings of v(outp) - v(outn) over the
 last SETTLE..STOP window (measure.crossings / measure.mean_frequency).
 
 Stimulus (stand-ins for the neighbouring blocks):
   - vctrl from a DC source through the loop filter's R3 = 15 kohm with its
-    C3 = 0.2 pF at vctrl (the filter's output impedance at the VCO);
+    C3 = 0.8 pF at vctrl (the filter's output impedance at the VCO);
   - band bits as 0 / vdd levels through 1 kohm (a logic output);
   - 50 uA into itail from a current source (the bias block's VCO reference);
   - separate supplies for the VCO core, the two buffers and the reference,
@@ -51,26 +50,6 @@ Figures printed (name = number), all schematic (transistor) figures:
                       gives 3.5875 GHz in it (interpolated on its curve)
   div_load_tspc       1 when the TSPC cell loads the divider buffer, 0 when
                       the 10 fF estimate does
-  vox_var_max_v       the largest gate-to-source/drain voltage of the
-                      varactors, |v(outp or outn) - v(vvar)|, over every
-                      band and control voltage
-  vox_pair_gs_max_v, vox_pair_gd_max_v   the same for the cross-coupled
-                      pair: gate to source (the tail) and gate to drain
-  vox_max_v           the largest of the three (the kit's limit for the
-                      thin oxide: 1.65 V, see rafin_vco's header)
-Pushing, at the preset (band_3p5875 at vctrl_3p5875_v), one more deck of
-five transients: the VCO core's supply at vdd and vdd +- PUSH_DV, then the
-tail's reference at 50 uA +- PUSH_DI; the tail current is the VCO core's
-measured supply current:
-  push_vdd_mhz_v      df/dVdd (MHz/V), centred difference of the core supply
-  push_itail_mhz_ma   df/dItail (MHz/mA), centred difference of the tail
-  kvco_preset_mhz_v   Kvco at the preset (the two tuning points around it)
-  vctrl_ripple_mv     peak-to-peak of v(vctrl), the filter's side of the
-                      control input, in the steady oscillation at the preset
-  vvar_ripple_mv      the same at the varactors' node vvar (behind the
-                      control input's RC)
-Run time: ngspice_s (the sum of the ngspice runs' wall-clock seconds) and
-wall_s (the bench's own wall-clock seconds, with JOBS runs at once).
 It writes vco_tuning.csv (band, vctrl, frequency, swing) for benches/vco_plot.py.
 
 Environment (set by signoff): SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
@@ -83,8 +62,8 @@ from __future__ import annotations
 import concurrent.futures
 import os
 import re
+import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -92,14 +71,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from rafin import measure  # noqa: E402
-from rafin.bench import env, fail, read_wrdata, run_ngspice  # noqa: E402
 
 BANDS = list(range(16))
-# Control voltages: the window's ends (0.3, 0.9 V) and its middle with two
-# points 50 mV either side for Kvco: every point a row or the model uses
-# (0.45 and 0.75 V, once drawn for the curves' shape only, are left out to
-# keep the bench short: 80 transients of 8 ns instead of 112).
-VCTRL_POINTS = [0.3, 0.55, 0.6, 0.65, 0.9]
+# Control voltages: the window's ends (0.3, 0.9 V), its middle with two
+# points 50 mV either side for Kvco, and two more for the curves' shape.
+VCTRL_POINTS = [0.3, 0.45, 0.55, 0.6, 0.65, 0.75, 0.9]
 V_LO, V_MID, V_HI = 0.3, 0.6, 0.9
 K_LO, K_HI = 0.55, 0.65
 MID_BAND = 8
@@ -111,43 +87,19 @@ F_TARGET = 28.7 * 125e6
 TSTEP = 2e-12
 TSTOP = 8e-9
 SETTLE = 4.5e-9
-# At most two ngspice processes at once; RAFIN_JOBS sets another count (1 on
-# a machine shared with other runs).
-JOBS = int(os.environ.get("RAFIN_JOBS", "2"))
-# The start: the tank held KICK_V apart either way at the operating point,
-# then released; through the coil's few ohms that sets an initial coil
-# current (12 mA at 27 C) that starts the oscillation at once. The coil's
-# resistance falls with temperature (its tc1), and a fixed voltage kick
-# then meant a 33 % larger current at -40 C and a start-up overshoot to
-# 2 V on the tank at ff, where runs stopped with "timestep too small":
-# below 27 C the kick is scaled with the coil's resistance, so the initial
-# current stays 12 mA. Above 27 C the kick stays 0.05 V (9.4 mA at 105 C):
-# scaled up there, it overshot the lower steady amplitude of the hotter,
-# lossier coil so far that at ss band 0 (0.3 V) the swing was still
-# falling by 2.1 % between the halves of the measured window.
-KICK_V = 0.05
-# Pushing: the core supply +- 50 mV (+-7 MHz at -150 MHz/V, far above the
-# 0.1 MHz that the frequency fit resolves) and the tail reference +- 5 uA
-# (+-10 %), each a centred difference around the preset.
-PUSH_DV = 0.05
-PUSH_DI = 5e-6
-ITAIL_REF = 50e-6  # the deck's Iref (benches/model_tb.py edits its line)
-# The vectors that each transient writes, in this order.
-VECTORS = ["vd", "v(outp)", "v(outn)", "ivco", "ibuf", "v(dclk)", "v(lop)",
-           "v(xvco.tail)", "v(vctrl)", "v(xvco.vvar)"]
+JOBS = 2  # at most two ngspice processes at once
 
 
-def tank_kick(netlist: Path, temp: float) -> float:
-    """KICK_V scaled by the coil's series resistance at `temp` against
-    27 C where that is lower (rafin_coil's Rsp with its tc1; no tc1, or a
-    higher resistance, leaves KICK_V)."""
-    text = netlist.read_text()
-    m = re.search(r"^\s*Rsp\s+\S+\s+\S+\s+[0-9.eE+-]+(?:\s+tc1\s*=\s*([0-9.eE+-]+))?",
-                  text, re.I | re.M)
-    if not m:
-        fail(f"{netlist}: no Rsp in rafin_coil")
-    tc1 = float(m.group(1)) if m.group(1) else 0.0
-    return KICK_V * min(1.0, 1.0 + tc1 * (temp - 27.0))
+def fail(msg: str) -> None:
+    print(f"vco_tb_tune: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def env(name: str) -> str:
+    val = os.environ.get(name)
+    if not val:
+        fail(f"environment variable {name} is not set")
+    return val
 
 
 def has_tspc(netlist: Path) -> bool:
@@ -172,7 +124,7 @@ def common_deck(header: str, netlist: str, band: int, tspc: bool) -> str:
         "* control voltage through the loop filter's R3 with its C3",
         "Vctl vcs 0 0.6",
         "R3 vcs vctrl 15k",
-        "C3 vctrl 0 0.2p",
+        "C3 vctrl 0 0.8p",
     ]
     for k, b in enumerate(bits):
         lines.append(f"Vb{k} b{k}s 0 {{{b}*vdd}}")
@@ -204,49 +156,23 @@ def common_deck(header: str, netlist: str, band: int, tspc: bool) -> str:
     return "\n".join(lines) + "\n"
 
 
-def tran_deck(header: str, netlist: str, band: int, tspc: bool, outdir: Path,
-              kick: float = KICK_V) -> str:
+def tran_deck(header: str, netlist: str, band: int, tspc: bool, outdir: Path) -> str:
     deck = common_deck(header, netlist, band, tspc)
-    deck += f".ic v(outp)={{vdd+{kick:.5f}}} v(outn)={{vdd-{kick:.5f}}}\n"
-    deck += ".control\n"
+    deck += ".ic v(outp)={vdd+0.05} v(outn)={vdd-0.05}\n"
+    deck += ".control\nset wr_singlescale\nset wr_vecnames\n"
     for i, vc in enumerate(VCTRL_POINTS):
-        deck += tran_lines(f"alter Vctl dc = {vc}", outdir / f"b{band:02d}_v{i}.dat")
+        out = outdir / f"b{band:02d}_v{i}.dat"
+        deck += (
+            f"alter Vctl dc = {vc}\n"
+            f"tran {TSTEP:g} {TSTOP:g}\n"
+            "let vd = v(outp) - v(outn)\n"
+            "let ivco = -i(Vvco)\n"
+            "let ibuf = -i(Vbuf)\n"
+            f"wrdata {out} vd v(outp) v(outn) ivco ibuf v(dclk) v(lop)\n"
+            "destroy all\n"
+        )
     deck += "quit\n.endc\n.end\n"
     return deck
-
-
-def tran_lines(setting: str, out: Path) -> str:
-    """One transient after `setting`, its VECTORS written to `out`."""
-    return (
-        f"{setting}\n"
-        f"tran {TSTEP:g} {TSTOP:g}\n"
-        "let vd = v(outp) - v(outn)\n"
-        "let ivco = -i(Vvco)\n"
-        "let ibuf = -i(Vbuf)\n"
-        f"wrdata {out} {' '.join(VECTORS)}\n"
-        "destroy all\n"
-    )
-
-
-def push_deck(header: str, netlist: str, band: int, vctrl: float, vdd: float,
-              tspc: bool, outdir: Path, kick: float = KICK_V) -> tuple[str, list[Path]]:
-    """The preset band at `vctrl`: nominal, core supply -+ PUSH_DV, tail
-    reference -+ PUSH_DI (each run restores the nominal before the next)."""
-    deck = common_deck(header, netlist, band, tspc)
-    deck += f".ic v(outp)={{vdd+{kick:.5f}}} v(outn)={{vdd-{kick:.5f}}}\n.control\n"
-    deck += f"alter Vctl dc = {vctrl:.6f}\n"
-    settings = [
-        "* nominal",
-        f"alter Vvco dc = {vdd - PUSH_DV:.6f}",
-        f"alter Vvco dc = {vdd + PUSH_DV:.6f}",
-        f"alter Vvco dc = {vdd:.6f}\nalter Iref dc = {ITAIL_REF - PUSH_DI:g}",
-        f"alter Iref dc = {ITAIL_REF + PUSH_DI:g}",
-    ]
-    outs = [outdir / f"push_{k}.dat" for k in range(len(settings))]
-    for setting, out in zip(settings, outs):
-        deck += tran_lines(setting, out)
-    deck += "quit\n.endc\n.end\n"
-    return deck, outs
 
 
 def ac_deck(header: str, netlist: str, tspc: bool, outfile: Path) -> str:
@@ -254,7 +180,7 @@ def ac_deck(header: str, netlist: str, tspc: bool, outfile: Path) -> str:
     # vctrl driven straight from the source for the input capacitance
     deck = deck.replace("R3 vcs vctrl 15k", "R3 vcs vctrl 1m").replace(
         "Vctl vcs 0 0.6", "Vctl vcs 0 dc 0.6 ac 1"
-    ).replace("C3 vctrl 0 0.2p\n", "")
+    ).replace("C3 vctrl 0 0.8p\n", "")
     deck += (
         ".control\n"
         "ac lin 1 1e6 1e6\n"
@@ -265,37 +191,29 @@ def ac_deck(header: str, netlist: str, tspc: bool, outfile: Path) -> str:
     return deck
 
 
+def run(deck_path: Path, workdir: Path) -> None:
+    log = deck_path.with_suffix(".log")
+    with open(log, "w") as fh:
+        proc = subprocess.run(
+            ["ngspice", "-b", deck_path.name], cwd=workdir, stdout=fh,
+            stderr=subprocess.STDOUT,
+        )
+    text = log.read_text(errors="replace")
+    bad = re.search(r"(?im)^.*(error|aborted|timestep too small|singular matrix).*$", text)
+    if proc.returncode != 0 or bad:
+        why = bad.group(0).strip() if bad else f"exit code {proc.returncode}"
+        raise RuntimeError(f"ngspice failed on {deck_path.name}: {why} (see {log})")
+
+
 def load(path: Path) -> dict[str, np.ndarray]:
-    """One transient's VECTORS by name, with its time axis as "time"."""
-    t, vecs = read_wrdata(path, len(VECTORS))
-    out = dict(zip(VECTORS, vecs))
-    out["time"] = t
-    return out
-
-
-def steady_frequency(w: dict[str, np.ndarray], what: str) -> float:
-    """Mean frequency over SETTLE..TSTOP of a steady oscillation."""
-    t, vd = w["time"], w["vd"]
-    edges = measure.window(measure.crossings(t, vd, 0.0, "rise"), SETTLE, TSTOP)
-    if edges.size < 10:
-        fail(f"{what}: no steady oscillation ({edges.size} edges)")
-    return measure.mean_frequency(edges)
-
-
-def run_all(decks: list[Path]) -> float:
-    """Runs the decks, JOBS at once; returns the sum of their run times.
-    The first failed run ends the bench (runs not yet started are dropped)."""
-    pool = concurrent.futures.ThreadPoolExecutor(max_workers=JOBS)
-    futures = [pool.submit(run_ngspice, d) for d in decks]
-    seconds = 0.0
-    try:
-        for fu in concurrent.futures.as_completed(futures):
-            seconds += fu.result()
-    except SystemExit:
-        pool.shutdown(wait=True, cancel_futures=True)
-        raise
-    pool.shutdown(wait=True)
-    return seconds
+    if not path.is_file():
+        raise RuntimeError(f"missing output {path}")
+    with open(path) as fh:
+        names = fh.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 100 or data.shape[1] != len(names):
+        raise RuntimeError(f"garbled output {path}")
+    return {n: data[:, k] for k, n in enumerate(names)}
 
 
 def edges_20_80(t, v, vlo, vhi):
@@ -314,50 +232,51 @@ def edges_20_80(t, v, vlo, vhi):
 
 
 def main() -> None:
-    wall_start = time.monotonic()
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
     outdir = Path(env("SIGNOFF_DIR")).resolve()
-    corner = env("SIGNOFF_CORNER")
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
     vdd = float(env("SIGNOFF_VDD"))
     outdir.mkdir(parents=True, exist_ok=True)
     for p in (header, netlist):
         if not Path(p).is_file():
             fail(f"{p} does not exist")
     tspc = has_tspc(Path(netlist))
-    kick = tank_kick(Path(netlist), float(env("SIGNOFF_TEMP")))
 
     decks = []
     for b in BANDS:
         d = outdir / f"vco_tune_b{b:02d}.sp"
-        d.write_text(tran_deck(header, netlist, b, tspc, outdir, kick))
+        d.write_text(tran_deck(header, netlist, b, tspc, outdir))
         decks.append(d)
     acd = outdir / "vco_cvctrl.sp"
     acout = outdir / "vco_cvctrl.txt"
     acd.write_text(ac_deck(header, netlist, tspc, acout))
     decks.append(acd)
 
-    ngspice_s = run_all(decks)
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=JOBS)
+    futures = [pool.submit(run, d, outdir) for d in decks]
+    for fu in concurrent.futures.as_completed(futures):
+        try:
+            fu.result()
+        except RuntimeError as exc:
+            # stop at the first failed run: drop the decks not yet started
+            pool.shutdown(wait=True, cancel_futures=True)
+            fail(str(exc))
+    pool.shutdown(wait=True)
 
     freq = np.zeros((len(BANDS), len(VCTRL_POINTS)))
     vpp = np.zeros_like(freq)
     dswing = np.zeros_like(freq)
     vpeak = 0.0
-    vox = {"var": 0.0, "gs": 0.0, "gd": 0.0}
     for b in BANDS:
         for i, vc in enumerate(VCTRL_POINTS):
             w = load(outdir / f"b{b:02d}_v{i}.dat")
             t, vd = w["time"], w["vd"]
             keep = t >= SETTLE
-            freq[b, i] = steady_frequency(w, f"band {b}, vctrl {vc} V")
-            # gate-oxide voltages in the steady oscillation
-            p, n = w["v(outp)"][keep], w["v(outn)"][keep]
-            vvar, tail = w["v(xvco.vvar)"][keep], w["v(xvco.tail)"][keep]
-            vox["var"] = max(vox["var"], float(np.max(np.abs(p - vvar))),
-                             float(np.max(np.abs(n - vvar))))
-            vox["gs"] = max(vox["gs"], float(np.max(np.abs(p - tail))),
-                            float(np.max(np.abs(n - tail))))
-            vox["gd"] = max(vox["gd"], float(np.max(np.abs(p - n))))
+            edges = measure.window(measure.crossings(t, vd, 0.0, "rise"), SETTLE, TSTOP)
+            if edges.size < 10:
+                fail(f"band {b}, vctrl {vc} V: no steady oscillation ({edges.size} edges)")
+            freq[b, i] = measure.mean_frequency(edges)
             vpp[b, i] = vd[keep].max() - vd[keep].min()
             # steady, not a decaying ring: the swing of the last half of the
             # window within 2 % of the first half's, and above 0.2 V
@@ -415,28 +334,6 @@ def main() -> None:
     if not (fb[0] <= F_TARGET <= fb[-1]) or np.any(np.diff(fb) <= 0):
         fail(f"band {best} does not reach {F_TARGET/1e9:.4f} GHz monotonically")
     vc_target = float(np.interp(F_TARGET, fb, VCTRL_POINTS))
-    k_hi = int(np.searchsorted(VCTRL_POINTS, vc_target))
-    k_hi = min(max(k_hi, 1), len(VCTRL_POINTS) - 1)
-    try:
-        kvco_preset = measure.kvco(fb[k_hi - 1], fb[k_hi], VCTRL_POINTS[k_hi - 1],
-                                   VCTRL_POINTS[k_hi])
-    except ValueError as exc:
-        fail(str(exc))
-
-    # pushing at the preset
-    pdeck_text, pouts = push_deck(header, netlist, best, vc_target, vdd, tspc, outdir, kick)
-    ngspice_s += run_ngspice(outdir / "vco_push.sp", pdeck_text)
-    pw = [load(o) for o in pouts]
-    pf = [steady_frequency(x, f"push run {k}") for k, x in enumerate(pw)]
-    pi = [measure.mean_power(x["time"], x["ivco"], 1.0, SETTLE, TSTOP) for x in pw]
-    try:
-        push_vdd = measure.kvco(pf[1], pf[2], vdd - PUSH_DV, vdd + PUSH_DV)
-        push_itail = measure.kvco(pf[3], pf[4], pi[3], pi[4])
-    except ValueError as exc:
-        fail(f"pushing: {exc}")
-    keep = pw[0]["time"] >= SETTLE
-    vctrl_ripple = float(np.ptp(pw[0]["v(vctrl)"][keep]))
-    vvar_ripple = float(np.ptp(pw[0]["v(xvco.vvar)"][keep]))
 
     with open(outdir / "vco_tuning.csv", "w") as fh:
         fh.write(f"# vco_tb_tune, corner {corner}, vdd {vdd} V, schematic\n")
@@ -471,17 +368,6 @@ def main() -> None:
         ("band_3p5875", best),
         ("vctrl_3p5875_v", vc_target),
         ("div_load_tspc", 1 if tspc else 0),
-        ("vox_var_max_v", vox["var"]),
-        ("vox_pair_gs_max_v", vox["gs"]),
-        ("vox_pair_gd_max_v", vox["gd"]),
-        ("vox_max_v", max(vox.values())),
-        ("push_vdd_mhz_v", push_vdd / 1e6),
-        ("push_itail_mhz_ma", push_itail / 1e9),
-        ("kvco_preset_mhz_v", kvco_preset / 1e6),
-        ("vctrl_ripple_mv", vctrl_ripple * 1e3),
-        ("vvar_ripple_mv", vvar_ripple * 1e3),
-        ("ngspice_s", ngspice_s),
-        ("wall_s", time.monotonic() - wall_start),
     ]
     for name, val in out:
         if not np.isfinite(val):

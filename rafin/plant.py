@@ -167,13 +167,13 @@ class PlantParams:
 
     @classmethod
     def from_tuning_csv(cls, path, *, fref=125e6, icp_a=None, r1=8.0e3, c1=75.09e-12, c2=3.602e-12,
-                        r3=15.0e3, c3=0.500e-12, c_varactor=0.0, vmid=0.6, dtc_lsb_s=2.28e-12,
+                        r3=15.0e3, c3=0.800e-12, c_varactor=0.0, vmid=0.6, dtc_lsb_s=2.28e-12,
                         dtc_offset_s=229e-12, saff_offset_s=0.0, t_high_s=2.64e-9, corner=""):
         """Parameters with the tuning curves of a vco bench's vco_tuning.csv
         (columns band, vctrl_v, freq_ghz[, vdiff_pp_v]; lines starting with #
         are comments). The other figures default to the blocks as designed
         (rafin_lf's R1 C1 C2 R3 C3 at tt: 8 kohm, 75.09 pF, 3.602 pF,
-        15 kohm, 0.500 pF; vmid 0.6 V, the pump's
+        15 kohm, 0.800 pF; vmid 0.6 V, the pump's
         25 uA x (1 + code), the dtc bench's 2.28 ps LSB and 229 ps offset at
         tt, the divider's 2.64 ns high time at /28); a caller with this
         corner's block-bench figures passes them. c_varactor (F), the

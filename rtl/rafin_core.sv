@@ -32,7 +32,7 @@
 // on every cycle and the DTC code is 0; the LMS is held.
 //
 // Outputs: lock is the lock detector's flag while the sequencer is in RUN
-// (DTC on and LMS on), lol the sticky loss of lock, band_fail the band
+// (DTC on and LMS on), lol the sticky loss of lock (armed in RUN only), band_fail the band
 // search's failure flag; band, icp, hold and bias_en come from the
 // sequencer, p and dtc from the accumulator. All are defined in reset.
 `timescale 1ps / 1ps
@@ -170,7 +170,9 @@ module rafin_core #(
 
   rafin_lockdet u_lockdet (
       .clk_ref(clk_ref), .rst_n(rst_ref_n), .en(lock_en), .clk_div(clk_div), .dcnt(dcnt),
-      .lock_count(lock_count), .lol_count(lol_count), .lol_clear(lol_clear | restart),
+      // lol is held clear until the sequencer reaches RUN: the start-up's own
+      // steps (the loop closing, the DTC switching on) are no loss of lock.
+      .lock_count(lock_count), .lol_count(lol_count), .lol_clear(lol_clear | restart | !running),
       .lock(lock_raw), .lol(lol)
   );
   assign lock = lock_raw && running;
