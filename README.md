@@ -185,7 +185,12 @@ bias mirrors, an RC in front of the varactors, the coil's temperature
 coefficient, a loop bench that starts from the analog core's operating point
 and measures its presets at the corner, and the model bench. In shortened
 runs of its loop bench that loop did not lock (see `signoff/pending` and the
-loop's failure notes in that commit), so this tree keeps the blocks and
+loop's failure notes in that commit); run with this tree's loop bench
+(whole-loop operating point, its DTC gain preset set to that DTC's 2.231 ps
+LSB), its divider divided by 16 from the operating point, a feedback edge
+every 4.47 ns at tt, so that bench stopped before its closed run
+(2026-12-19, `signoff sim signoff/rafin.toml loop --corner tt` on a copy of
+8427b23 with this tree's loop bench and rafin_pll). So this tree keeps the blocks and
 benches that lock in the closed loop (the loop of 45ac08d), and none of the
 second pass is simulated by this configuration. The model (`rafin/model.py`)
 and the logic come from that pass and stand on their own tests.
