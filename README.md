@@ -90,9 +90,12 @@ are judged at tt, ss and ff, every block row at all five.
   the specification's corners and judges every row of
   `signoff/rafin.limits.toml`. The project does not build or change it. Its
   last line is the verdict, and only `SIGNOFF PASS` is signed off. The
-  project is not signed off. The last CI run on record, on a clean clone of
-  commit a043738 (2026-12-18, 6045 s), exited 0: `SIGNOFF OPEN`, every
-  failed item on `signoff/pending`.
+  project is not signed off. The last CI run, `.ci/run` on a clean clone of
+  commit 5a4c1f5 with an empty HOME (2026-12-19, 5693 s), exited 0 with
+  `SIGNOFF OPEN`: every failed item on `signoff/pending`; lock_tt 3.899 ppm,
+  power 4.598 mW, the logic bench's three rows and its planted fault passed;
+  the loop bench took 5580 s of ngspice at tt there. The commits after it
+  change only text.
 
 ## Two commands
 
