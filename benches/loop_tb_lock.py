@@ -46,6 +46,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 from rafin import measure  # noqa: E402
+from rafin.bench import read_wrdata, run_ngspice  # noqa: E402
 
 FREF = 125e6
 N_INT, N_FRAC = 28, 0.7
@@ -76,9 +77,14 @@ PHASE0 = 50e-12
 T_REF_FALL = 0.3e-9
 # Closed-loop run: at 2 MHz of bandwidth and 58 degrees of margin the
 # starting error falls by e every 80 ns or so, from 50 ps to below 20 ps
-# within about 0.1 us; 0.2 us of settling, then the figures are read over
-# the last 1 us.
-T_SETTLE = 0.2e-6
+# within about 0.1 us. The LMS starts 10 % off its optimum (LMS_START) and
+# moves about 1/4 code a tick in its acquisition gear, so it crosses the
+# 12-19 codes of that error in 50-80 ticks (0.4-0.6 us) and the edge error
+# is inside 20 ps once the gain is within some 6 %, after 20-30 ticks; its
+# ramp moves the feedback's mean delay by some 0.03 ps a ns (a -30 ppm
+# frequency offset while it lasts). So 0.4 us of settling, then the figures
+# are read over the last 1 us.
+T_SETTLE = 0.4e-6
 T_WINDOW = 1.0e-6
 # Largest step: a tenth of an LO half-period keeps the edge interpolation
 # error below 1 ps (edges of 20-30 ps are sampled at 3 or more points).
@@ -86,21 +92,41 @@ T_MAXSTEP = 8e-12
 # The pump's control window (the pump bench's low-mismatch range).
 VCTRL_WINDOW = (0.3, 0.9)
 
-# Presets per corner: band, pump code, the control voltage that the first
-# open-loop run starts from, and the DTC gain in codes per VCO period (the VCO
-# period at 3.5875 GHz, 278.7 ps, over the dtc bench's LSB at that corner);
-# the LMS moves the gain from there. The band is the one whose tuning curve
-# (vco bench) passes 3.5875 GHz nearest the window's middle: band 8 at tt;
-# the slow corner's curves sit about 105 MHz lower and the fast corner's
-# about 110 MHz higher, three band steps of 33 MHz.
-# DTC bench LSBs (schematic): 2.280 ps at tt, 3.355 ps at ss, 1.489 ps at ff.
+# Presets per corner: band, pump code, and the control voltage that the
+# first open-loop run starts from. The band is the one whose tuning curve
+# (the vco bench's run of 2026-12-19 10:08-10:25 UTC, tests/cases) passes
+# 3.5875 GHz nearest the window's middle: band 8 at tt (0.612 V there),
+# band 11 at ss (0.526 V), band 5 at ff (0.527 V). The whole loop runs some
+# 0.04 V above the vco bench at tt and ff (0.649 and 0.568 V in CI's runs of
+# a043738), so the first open-loop run starts there and the second 20 mV
+# above: Kvco is then read at the voltage the loop needs, not extrapolated
+# (at ff, from 0.64 V, the preset came out 144 ppm off: see the failure
+# notes).
 PRESETS = {
-    "tt": dict(band=8, icp=7, gain=122.2, vctrl=0.64),
-    "ss": dict(band=11, icp=7, gain=83.1, vctrl=0.64),
-    "ff": dict(band=5, icp=7, gain=187.2, vctrl=0.64),
+    "tt": dict(band=8, icp=7, vctrl=0.64),
+    "ss": dict(band=11, icp=7, vctrl=0.57),
+    "ff": dict(band=5, icp=7, vctrl=0.57),
 }
-# LMS step 2^-2 codes per update: the gain moves a few codes within the run.
-LMS_SHIFT = 2
+# The DTC gain starts this far off its optimum (Tvco over the LSB that this
+# script's DTC run measures): +10 % at tt and ff, -10 % at ss, so that the
+# LMS must bring it back. The variable RAFIN_LOOP_LMS_START (a fraction)
+# overrides it for an exploratory run outside sign-off.
+LMS_START = {"tt": 0.10, "ss": -0.10, "ff": 0.10}
+# The LMS's gears: 2^-LMS_SHIFT codes per update for the first LMS_GEAR
+# updates (acquisition: about 2^-LMS_SHIFT / 4 codes a tick while the gain
+# error dominates the sign, so 96 updates cover a 10 % start, 12 codes at tt,
+# 19 at ff), then 2^-LMS_SHIFT_FINE (tracking); no IIR smoothing of the gain.
+LMS_SHIFT = 0
+LMS_SHIFT_FINE = 3
+LMS_GEAR = 96
+IIR_SHIFT = 0
+T_VCO = 1 / F_TARGET
+# The DTC run: the codes measured, one each DTC_PER, after two warm-up
+# periods at code 0; the LSB is the least-squares slope over code 0 up to
+# the first code past one VCO period.
+DTC_CODES = [0, 32, 64, 96, 128, 160, 192, 224, 255]
+DTC_PER = 4e-9
+DTC_HIGH = 2.6e-9  # the divider output's high time at ratio 28 (mmd bench, tt)
 
 
 def die(message):
@@ -115,8 +141,9 @@ def env(name):
     return value
 
 
-def compile_logic(folder, preset, lms_en, name, lms_delay=0):
-    """The logic as Icarus's vvp file, with the run's presets as defines."""
+def compile_logic(folder, preset, lms_en, name, lms_delay=0, gain_log=None):
+    """The logic as Icarus's vvp file, with the run's presets as defines;
+    gain_log: the file where the wrapper logs the LMS's gain each tick."""
     vvp = folder / f"{name}.vvp"
     sources = [ROOT / "rtl" / f for f in ("rafin_accum.sv", "rafin_lms.sv", "rafin_cosim.sv")]
     for source in sources:
@@ -126,7 +153,11 @@ def compile_logic(folder, preset, lms_en, name, lms_delay=0):
         "RAFIN_NINT": N_INT, "RAFIN_FRAC": FRAC_WORD, "RAFIN_BAND": preset["band"],
         "RAFIN_ICP": preset["icp"], "RAFIN_GAIN": round(preset["gain"] * 65536),  # Q8.16
         "RAFIN_LMS_SHIFT": LMS_SHIFT, "RAFIN_LMS_EN": int(lms_en), "RAFIN_LMS_DELAY": lms_delay,
+        "RAFIN_LMS_SHIFT_FINE": LMS_SHIFT_FINE, "RAFIN_LMS_GEAR": LMS_GEAR, "RAFIN_IIR_SHIFT": IIR_SHIFT,
     }
+    if gain_log is not None:
+        defines["RAFIN_GAIN_LOG"] = f'"{gain_log}"'
+
     argv = ["iverilog", "-g2012", "-o", str(vvp), "-s", "rafin_cosim"]
     argv += [f"-D{k}={v}" for k, v in defines.items()] + [str(s) for s in sources]
     result = subprocess.run(argv, capture_output=True, text=True)
@@ -286,6 +317,11 @@ def operating_point(folder, header, netlist, vdd, preset):
     control = body.index(".control")
     body[control:] = [f"vl_{name} {name} 0 {level * vdd}" for name, level in levels.items()] + [
         ".control", "op", "print all", ".endc", ".end"]
+    # The operating point with ngspice's Sparse solver, not KLU: at ss KLU
+    # met a singular matrix at the filter's R3 in every gmin step and in
+    # source stepping, where Sparse's source stepping converges (2026-12-19,
+    # this deck at ss). The transient keeps KLU: it starts from this state.
+    body = [line.replace(" klu ", " ") if line.startswith(".options") else line for line in body]
     (folder / "op.sp").write_text("\n".join(body) + "\n")
     with open(folder / "op.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -299,6 +335,96 @@ def operating_point(folder, header, netlist, vdd, preset):
     if len(state) < 50:
         die(f"the operating point printed {len(state)} node voltages")
     return state
+
+
+def dtc_deck(header, netlist, vdd, data):
+    """rafin_dtc stepping through DTC_CODES, driven and loaded as in the loop:
+    the divider's output stage (a 40 ps pulse through 50 ohm into two
+    inverters sized like rafin_mmd's output inverter) drives it, the PFD and
+    the flop load it (their reference 3.5 ns after each timed edge, far from
+    it), with the loop's 5 fF of wire on fb; the code bits are logic levels
+    (20 ps edges through 500 ohm) changed 30 ps after the input's fall, as
+    the logic does."""
+    codes = [0, 0] + DTC_CODES
+    e = 40e-12
+    t_first = 0.5e-9
+    t_stop = t_first + len(codes) * DTC_PER - 0.3e-9
+    lines = [
+        "* Rafin loop bench: the DTC's LSB at this corner, driven and loaded as in the loop",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f"vdd vdd 0 {vdd}",
+        f"vin src 0 pulse(0 {vdd} {t_first - e / 2:.6e} {e:.3e} {e:.3e} {DTC_HIGH - e:.6e} {DTC_PER:.6e})",
+        "rin src inp 50",
+        "xd1n inb inp 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
+        "xd1p inb inp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+        "xd2n div inb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
+        "xd2p div inb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+        "cwinb inb 0 1f",
+        "cwdiv div 0 5f",
+        "xdtc div fb d0 d1 d2 d3 d4 d5 d6 d7 vdd 0 rafin_dtc",
+        f"vr rs 0 pulse(0 {vdd} {t_first + 3.5e-9:.6e} 50p 50p 0.2n {DTC_PER:.6e})",
+        "rr rs ref 50",
+        "xpfd ref fb up upb dn dnb vdd 0 rafin_pfd",
+        "cup up 0 20f",
+        "cupb upb 0 20f",
+        "cdn dn 0 20f",
+        "cdnb dnb 0 20f",
+        "xsaff ref fb q qb vdd 0 rafin_saff",
+        "cq q 0 5f",
+        "cqb qb 0 1f",
+        "cwfb fb 0 5f",
+    ]
+    for bit in range(8):
+        level = 0
+        points = ["0 0"]
+        for j, code in enumerate(codes):
+            new = (code >> bit) & 1
+            if new != level:
+                t0 = t_first + (j - 1) * DTC_PER + DTC_HIGH + 30e-12
+                points += [f"{t0:.6e} {level * vdd}", f"{t0 + 20e-12:.6e} {new * vdd}"]
+                level = new
+        lines += [f"vd{bit} ds{bit} 0 pwl({' '.join(points)})", f"rd{bit} ds{bit} d{bit} 500"]
+    lines += [
+        ".options method=trap klu",
+        ".control",
+        f"tran 1p {t_stop:.6e} 0 {T_MAXSTEP:.3e}",
+        f"wrdata {data} v(div) v(fb)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", codes, t_first
+
+
+def dtc_gain(folder, header, netlist, vdd):
+    """The DTC gain's optimum, Tvco / LSB, from a short run of the DTC at this
+    corner; prints the delays and the LSB. Returns (optimum, LSB, seconds)."""
+    text, codes, t_first = dtc_deck(header, netlist, vdd, folder / "dtc.data")
+    seconds = run_ngspice(folder / "dtc.sp", text)
+    t, (vin, vout) = read_wrdata(folder / "dtc.data", 2, min_points=500)
+    t_in = measure.crossings(t, vin, 0.5 * vdd, "rise")
+    t_out = measure.crossings(t, vout, 0.5 * vdd, "rise")
+    delays = []
+    for j in range(2, len(codes)):
+        lo, hi = t_first + j * DTC_PER - 0.3e-9, t_first + j * DTC_PER + DTC_HIGH
+        ti, to = t_in[(t_in > lo) & (t_in < hi)], t_out[(t_out > lo) & (t_out < hi)]
+        if ti.size != 1 or to.size != 1:
+            die(f"dtc run: code {codes[j]}: {ti.size} input and {to.size} output edges in its period")
+        delays.append(to[0] - ti[0])
+    delays = np.array(delays)
+    x = np.array(DTC_CODES, dtype=float)
+    beyond = np.nonzero(delays - delays[0] > T_VCO)[0]
+    if beyond.size == 0:
+        die(f"dtc run: the codes span {(delays[-1] - delays[0]) * 1e12:.1f} ps, less than one VCO period")
+    last = int(beyond[0])
+    if last < 3:
+        die("dtc run: fewer than four codes span one VCO period")
+    lsb = np.polyfit(x[: last + 1], delays[: last + 1], 1)[0]
+    if not lsb > 0:
+        die("dtc run: the delay does not rise with the code")
+    print("dtc_delays_ps = " + " ".join(f"{c}:{d * 1e12:.2f}" for c, d in zip(DTC_CODES, delays)))
+    print(f"dtc_lsb_ps = {lsb * 1e12:.4f}")
+    return T_VCO / lsb, lsb, seconds
 
 
 def open_loop(folder, header, netlist, vvp, vdd, preset, vctrl, state, name, t_open=None):
@@ -333,7 +459,17 @@ def main():
     corner = env("SIGNOFF_CORNER")
     if corner not in PRESETS:
         die(f"no preset for corner {corner}")
-    preset = PRESETS[corner]
+    preset = dict(PRESETS[corner])
+
+    # The DTC gain: its optimum from this corner's DTC run, and the start
+    # LMS_START off it.
+    gain_opt, lsb, s_dtc = dtc_gain(folder, header, netlist, vdd)
+    start = LMS_START[corner]
+    if os.environ.get("RAFIN_LOOP_LMS_START"):
+        start = float(os.environ["RAFIN_LOOP_LMS_START"])
+    preset["gain"] = gain_opt * (1 + start)
+    print(f"dtc_gain_opt = {gain_opt:.3f}")
+    print(f"dtc_gain_preset = {preset['gain']:.3f}")
 
     # The preset control voltage and the reference's phase, from two
     # open-loop runs (LMS off; it would only see the feedback against itself).
@@ -365,11 +501,13 @@ def main():
     t_start = reference_edges(fb_c, 0)[1]
     # The LMS starts once the reference runs at 125 MHz (before, the
     # reference follows the feedback and the flop's sign says nothing).
-    vvp = compile_logic(folder, preset, True, "logic", lms_delay=int(t_start * FREF) + 2)
+    lms_delay = int(t_start * FREF) + 2
+    gain_log = folder / "lms_gain.txt"
+    vvp = compile_logic(folder, preset, True, "logic", lms_delay=lms_delay, gain_log=gain_log)
     t_stop = t_start + T_SETTLE + T_WINDOW
     edges, _ = reference_edges(fb_c, t_stop)
     t, w, s_c = simulate(folder, "loop", deck(header, netlist, vvp, vdd, preset, v_preset, folder / "loop.data", t_stop, state, edges))
-    print(f"ngspice_s = {max(s_a, s_b) + s_o + s_c:.0f}")
+    print(f"ngspice_s = {s_dtc + max(s_a, s_b) + s_o + s_c:.0f}")
     print(f"ngspice_closed_s = {s_c:.0f}")
 
     ref = measure.crossings(t, w["ref"], 0.5 * vdd, "rise")
@@ -389,6 +527,27 @@ def main():
     p = measure.mean_power(t, -w["i_vdd"], vdd, t0, t1)
     print(f"power_mw = {p * 1e3:.3f}")
     print(f"ref_spur_dbc = {measure.spur_dbc(lo_w, FREF):.1f}")
+
+    # The LMS: the gain register at its first update and at the run's end,
+    # against the optimum of this script's DTC run.
+    t_log, gain, running = measure.read_gain_log(gain_log)
+    if not running.any() or not running[-1]:
+        die(f"the LMS did not run to the end (log {gain_log})")
+    first = int(np.argmax(running))
+    print(f"dtc_gain_start = {gain[first]:.3f}")
+    print(f"dtc_gain_end = {gain[-1]:.3f}")
+    print(f"dtc_gain_start_err_pct = {100 * (gain[first] / gain_opt - 1):.2f}")
+    print(f"dtc_gain_end_err_pct = {100 * (gain[-1] / gain_opt - 1):.2f}")
+    # Settled: the first tick from which the gain stays within 2 % of the
+    # optimum to the end.
+    outside = np.abs(gain[first:] / gain_opt - 1) > 0.02
+    print(f"lms_within_2pct = {int(not outside[-1])}")
+    if not outside[-1]:
+        k = np.nonzero(outside)[0]
+        settled = first + (int(k[-1]) + 1 if k.size else 0)
+        print(f"lms_settle_us = {(t_log[settled] - t_log[first]) * 1e6:.3f}")
+    np.savetxt(folder / "loop_lms.csv", np.column_stack([t_log, gain]),
+               header="divider tick time (s), LMS gain (codes per VCO period)", delimiter=",")
 
     # The settling of the phase error, for the datasheet and the plot.
     ref = ref[ref > t_start - 1e-10]

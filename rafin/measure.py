@@ -479,3 +479,30 @@ def settling_time(times, errors, bound):
     level = math.copysign(bound, e[j])
     frac = (level - e[j]) / (e[j + 1] - e[j])
     return float(t[j] + frac * (t[j + 1] - t[j]))
+
+
+def read_gain_log(path):
+    """Reads the LMS gain log that the loop's logic wrapper writes (one line a
+    divider tick: time in ps, the gain register in Q8.16, 1 while the LMS
+    runs). Returns the times (s), the gains (codes per VCO period) and the
+    running flags (bool). A missing or empty file, a line that is not three
+    integers, a running flag other than 0 or 1, or times that fall raise
+    ValueError."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise ValueError(f"no gain log {path}: {error}") from error
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 3 or not all(f.lstrip("-").isdigit() for f in fields):
+            raise ValueError(f"{path}:{number}: not a gain log line: {line!r}")
+        rows.append([int(f) for f in fields])
+    if not rows:
+        raise ValueError(f"{path} is empty")
+    data = np.array(rows, dtype=np.int64)
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise ValueError(f"{path}: the times fall")
+    if not np.all((data[:, 2] == 0) | (data[:, 2] == 1)):
+        raise ValueError(f"{path}: a running flag is not 0 or 1")
+    return data[:, 0] * 1e-12, data[:, 1] / 65536.0, data[:, 2].astype(bool)

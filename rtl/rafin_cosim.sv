@@ -42,6 +42,8 @@
 //   RAFIN_DTC_EN (DTC_EN, 1)        RAFIN_HOLD (HOLD, 0: loop closed)
 //   RAFIN_BIAS_EN (BIAS_EN, 1)
 //   RAFIN_P_STAGES, RAFIN_RES_STAGES (P_STAGES, RES_STAGES, 0: see rafin_accum)
+//   RAFIN_GAIN_LOG (unset: no log; a quoted file name: the bench's log of the LMS's gain,
+//                   one line a divider tick: time in ps, gain in Q8.16, LMS running 0/1)
 // Compile (from the project root):
 //   iverilog -g2012 -s rafin_cosim -o rafin_cosim.vvp [-D...]
 //            rtl/rafin_accum.sv rtl/rafin_lms.sv rtl/rafin_cosim.sv
@@ -192,5 +194,22 @@ module rafin_cosim #(
   wire       bias_en_c = (BIAS_EN != 0);
 
   assign dout = {p, dtc, band_c, icp_c, hold_c, bias_en_c};
+
+`ifdef RAFIN_GAIN_LOG
+  // A probe of the loop bench, not of the logic: with RAFIN_GAIN_LOG set to a
+  // quoted file name, every divider tick out of reset writes the simulation
+  // time (ps) and the LMS's gain register (Q8.16), so that the bench can
+  // print the gain at the LMS's start and at the run's end against the
+  // optimum. Flushed each line: ngspice ends the co-simulation without
+  // $finish.
+  integer gain_log;
+  initial gain_log = $fopen(`RAFIN_GAIN_LOG, "w");
+  always @(negedge clk_div) begin
+    if (rst_n) begin
+      $fwrite(gain_log, "%0t %0d %0d\n", $time, gain, lms_run);
+      $fflush(gain_log);
+    end
+  end
+`endif
 
 endmodule

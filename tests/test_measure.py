@@ -501,3 +501,33 @@ def test_settling_time_late_excursion_and_already_settled():
 def test_settling_time_refuses(t, e, bound):
     with pytest.raises(ValueError):
         m.settling_time(t, e, bound)
+
+
+# ---- read_gain_log: the loop's LMS gain log -----------------------------------
+def test_gain_log_known_values(tmp_path):
+    log = tmp_path / "g.txt"
+    # 122.5 codes = 8028160 in Q8.16; 61.25 codes = 4014080
+    log.write_text("1000 8028160 0\n9000 4014080 1\n17000 8028160 1\n")
+    t, gain, running = m.read_gain_log(log)
+    assert t == pytest.approx([1e-9, 9e-9, 17e-9])
+    assert gain == pytest.approx([122.5, 61.25, 122.5])
+    assert list(running) == [False, True, True]
+
+
+@pytest.mark.parametrize("text", [
+    "",                          # empty
+    "1000 8028160\n",            # two fields
+    "1000 80x8160 1\n",          # not an integer
+    "1000 8028160 2\n",          # a running flag that is not 0/1
+    "9000 1 1\n1000 1 1\n",      # times fall
+])
+def test_gain_log_garbled_fails(tmp_path, text):
+    log = tmp_path / "g.txt"
+    log.write_text(text)
+    with pytest.raises(ValueError):
+        m.read_gain_log(log)
+
+
+def test_gain_log_missing_fails(tmp_path):
+    with pytest.raises(ValueError):
+        m.read_gain_log(tmp_path / "none.txt")
