@@ -28,8 +28,9 @@
 * Series resistance for Q = 11 at 3.6 GHz, per half (L/2 = 2 nH):
 *   Rs = w * (L/2) / Q = 2 pi * 3.6e9 * 2e-9 / 11 = 4.11 ohm.
 * Winding capacitance: 40 fF from each end to the substrate, about what a
-* 4 nH octagonal coil of thick top metal over a ground shield shows (a coil
-* self-resonance near 12 GHz, well above 3.7 GHz).
+* 4 nH octagonal coil of thick top metal over a ground shield shows. The
+* model as written resonates at 1 / (2 pi sqrt(4 nH * 20 fF)) = 17.8 GHz
+* (the two 40 fF in series across the coil), well above 3.7 GHz.
 
 .subckt rafin_coil p n ct vss
 * ideal half-windings: L/2 = 2 nH each, 4 nH differential

@@ -31,7 +31,7 @@
 *   Unity gain gm1/(2 pi Cc) = 2.4 MHz (Cc = 1 pF), 1.2 MHz at the ends.
 *   Second pole gm2 Cc/(C1 C2 + Cc (C1 + C2)), C1 = Cb + Cgs(MP) ~ 5 pF,
 *   C2 = Cd ~ 3 pF: 4.8 MHz at code 0 (gm2 ~ 0.7 mS), ~17 MHz at code 7,
-*   ~28 MHz at code 15; x = 1/6 ~ 0.18. (Transient recoveries at codes
+*   ~28 MHz at code 15; x = 1/6 = 0.167. (Transient recoveries at codes
 *   0, 7 and 15, out = 0.3 and 0.9 V, tt, show no ringing.)
 *   Headroom: at out = 0.9 V the source keeps ~0.2 V (tt), at out =
 *   0.3 V the sink legs keep ~0.25 V; the amplifier trims MP even where
@@ -147,7 +147,7 @@ XCc vbp dum cap_cmim w=26u l=26u
 Cbp_cc dum vss 5f
 * Cb: 4 pF from vbp to vdd (52 um x 52 um, bottom plate on vdd, whose
 * parasitic then loads no signal): with MP's gate (~1 pF) it makes vbp
-* the loop's dominant node and keeps only x = Cc/(Cc+Cb+Cgs) = 0.17 of
+* the loop's dominant node and keeps only x = Cc/(Cc+Cb+Cgs) = 0.167 of
 * a dummy excursion on MP's gate; referred to vdd, MP's Vsg rides with
 * the supply.
 XCb vbp vdd cap_cmim w=52u l=52u

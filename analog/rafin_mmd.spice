@@ -40,7 +40,8 @@
 *   High time: 2.64 / 2.91 / 3.19 ns for 28 / 29 / 30 at tt, 2.77 / 3.03 /
 *   3.32 ns at ss (3.5875 GHz, mmd bench); low time 5.17 ns (tt), 5.04 ns
 *   (ss) at 28. Why this high time: it must outlast the DTC's delay of the
-*   rising edge (up to about 450 ps) before the logic, acting on the falling
+*   rising edge (up to about 450 ps at the code the loop uses; the
+*   longest, code 255, is 0.8-1.2 ns over the corners) before the logic, acting on the falling
 *   edge, changes the DTC code and p, and it must end after the last read of
 *   p (cell 3's, 4-6 fin periods after E0): it ends 4 fin periods after that
 *   read, 1.5 ns or more at every ratio up to 3.92 GHz, and leaves a low time
