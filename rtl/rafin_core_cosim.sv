@@ -44,6 +44,8 @@
 //                               number in lock)
 //   RAFIN_LOCK_COUNT (8)        clean reference cycles for lock
 //   RAFIN_LOL_COUNT (2)         unclean cycles in a row that lose lock
+//   RAFIN_GAIN_LOG (unset)      a quoted file name: the loop bench's log of the LMS's gain,
+//                               one line a divider tick (time in ps, gain in Q8.16, LMS on 0/1)
 // With the defaults, from the release of rst_n: the reset synchroniser takes
 // 2 reference cycles, DTC on 1 cycle later, RUN 1 cycle after that, and
 // lock after 8 clean cycles, counted from the release through the lock
@@ -164,5 +166,22 @@ module rafin_core_cosim #(
   );
 
   assign dout = {p, dtc, band, icp, hold, bias_en, lock, lol, band_fail};
+
+`ifdef RAFIN_GAIN_LOG
+  // A probe of the loop bench, not of the logic: with RAFIN_GAIN_LOG set to a
+  // quoted file name, every divider tick out of reset writes the simulation
+  // time (ps), the LMS's gain register (Q8.16) and whether the LMS is on
+  // (its enable as synchronised to clk_div), so that the bench can print the
+  // gain at the LMS's start and at the run's end against the optimum.
+  // Flushed each line: ngspice ends the co-simulation without $finish.
+  integer gain_log;
+  initial gain_log = $fopen(`RAFIN_GAIN_LOG, "w");
+  always @(negedge clk_div) begin
+    if (rst_n) begin
+      $fwrite(gain_log, "%0t %0d %0d\n", $time, u_core.gain, u_core.s_lms[1]);
+      $fflush(gain_log);
+    end
+  end
+`endif
 
 endmodule
