@@ -1,9 +1,10 @@
 """Unit benches of the logic (rtl/), compiled with Icarus Verilog and run.
 
 Each bench under rtl/tb/ is self-checking: it prints one PASS or FAIL line
-a check and ends with "ALL PASS <bench>". A test here fails on any FAIL
-line, on a missing final line, on a compile error, or when iverilog or vvp
-is not installed (a check that can't run fails; it is never skipped).
+a check and ends with "ALL PASS <bench>" (the check and the final line come
+from rtl/tb/tb_common.svh, which every bench includes). A test here fails on
+any FAIL line, on a missing final line, on a compile error, or when iverilog
+or vvp is not installed (a check that can't run fails; it is never skipped).
 
   tb_accum  ratio exactly N over 2^20 ticks, carry pattern at 0.7, dtc =
             floor(acc * gain / 2^20), integer mode, DTC off, the pipeline's
@@ -51,7 +52,7 @@ def tool(name):
 def build_and_run(tmp_path, bench, sources, defines=()):
     """Compile one bench with iverilog -g2012 and run it with vvp."""
     vvp_file = tmp_path / f"{bench}.vvp"
-    argv = [tool("iverilog"), "-g2012", "-Wall", "-s", bench, "-o", str(vvp_file)]
+    argv = [tool("iverilog"), "-g2012", "-Wall", "-I", str(RTL / "tb"), "-s", bench, "-o", str(vvp_file)]
     argv += [f"-D{d}" for d in defines]
     argv += [str(s) for s in sources]
     built = subprocess.run(argv, capture_output=True, text=True)
@@ -105,18 +106,20 @@ def test_cosim_defines(tmp_path):
     assert "INFO defines: band=3 icp=12 hold=1 bias_en=1 p=13" in out, out
 
 
-def test_cosim_top_builds(tmp_path):
-    """The d_cosim image builds as ngspice loads it: rafin_cosim as the only root."""
-    vvp_file = tmp_path / "rafin_cosim.vvp"
-    argv = [tool("iverilog"), "-g2012", "-Wall", "-s", "rafin_cosim", "-o", str(vvp_file)]
-    built = subprocess.run(argv + [str(s) for s in PRODUCT], capture_output=True, text=True)
+@pytest.mark.parametrize("top, sources", [("rafin_cosim", PRODUCT), ("rafin_core_cosim", CORE)])
+def test_cosim_top_builds(tmp_path, top, sources):
+    """Each d_cosim image (rafin_cosim; the whole logic's rafin_core_cosim) builds
+    as ngspice loads it: no warning, the wrapper the only root, 1 ps."""
+    vvp_file = tmp_path / f"{top}.vvp"
+    argv = [tool("iverilog"), "-g2012", "-Wall", "-s", top, "-o", str(vvp_file)]
+    built = subprocess.run(argv + [str(s) for s in sources], capture_output=True, text=True)
     assert built.returncode == 0, built.stdout + built.stderr
     assert "warning" not in (built.stdout + built.stderr).lower(), built.stdout + built.stderr
     text = vvp_file.read_text(errors="replace")
     # the shim advances Icarus in units of the time unit: 1 ps precision
-    assert ":vpi_time_precision - 12;" in text, "rafin_cosim lost its 1 ps timescale"
+    assert ":vpi_time_precision - 12;" in text, f"{top} lost its 1 ps timescale"
     roots = [line for line in text.splitlines() if ".scope module" in line and ", S_" not in line]
-    assert len(roots) == 1 and '"rafin_cosim"' in roots[0], roots
+    assert len(roots) == 1 and f'"{top}"' in roots[0], roots
 
 
 def test_regs(tmp_path):
@@ -153,22 +156,10 @@ def test_core(tmp_path):
     assert "PASS reset: 0 unknown bits after release" in out, out
 
 
-def test_core_cosim_top_builds(tmp_path):
-    """The whole logic's d_cosim image builds with no warning, rafin_core_cosim the only root, 1 ps."""
-    vvp_file = tmp_path / "rafin_core_cosim.vvp"
-    argv = [tool("iverilog"), "-g2012", "-Wall", "-s", "rafin_core_cosim", "-o", str(vvp_file)]
-    built = subprocess.run(argv + [str(s) for s in CORE], capture_output=True, text=True)
-    assert built.returncode == 0, built.stdout + built.stderr
-    assert "warning" not in (built.stdout + built.stderr).lower(), built.stdout + built.stderr
-    text = vvp_file.read_text(errors="replace")
-    assert ":vpi_time_precision - 12;" in text, "rafin_core_cosim lost its 1 ps timescale"
-    roots = [line for line in text.splitlines() if ".scope module" in line and ", S_" not in line]
-    assert len(roots) == 1 and '"rafin_core_cosim"' in roots[0], roots
-
-
-@pytest.mark.parametrize("bad", ["missing_module", "syntax", "prints_fail", "no_end"])
+@pytest.mark.parametrize("bad", ["missing_module", "syntax", "prints_fail", "no_end", "check_fails"])
 def test_harness_fails_on_broken_source(tmp_path, bad):
-    """The harness reports a broken bench as a failure, not a pass."""
+    """The harness reports a broken bench as a failure, not a pass; a failed
+    check() of tb_common.svh fails the bench."""
     src = tmp_path / "tb_broken.sv"
     if bad == "missing_module":
         src.write_text("module tb_broken; rafin_nothing u(); initial $finish; endmodule\n")
@@ -177,8 +168,15 @@ def test_harness_fails_on_broken_source(tmp_path, bad):
     elif bad == "prints_fail":
         src.write_text('module tb_broken; initial begin $display("PASS a"); $display("FAIL b");'
                        ' $display("ALL PASS tb_broken"); $finish; end endmodule\n')
-    else:
+    elif bad == "no_end":
         src.write_text('module tb_broken; initial begin $display("PASS a"); $finish; end endmodule\n')
+    else:
+        src.write_text('module tb_broken;\n`include "tb_common.svh"\n'
+                       'initial begin check(1\'b1, "a"); check(1\'b0, "b"); finish_bench("tb_broken"); end\n'
+                       'endmodule\n')
+        # it builds and runs: what fails is the check, not a missing include
+        out = build_and_run(tmp_path, "tb_broken", [src])
+        assert "FAIL b" in out and "FAILED tb_broken: 1 checks" in out and "ALL PASS" not in out, out
     with pytest.raises(AssertionError):
         out = build_and_run(tmp_path, "tb_broken", [src])
         assert_all_pass(out, "tb_broken")

@@ -21,10 +21,6 @@
 //             must align again
 `timescale 1ps / 1ps
 
-// one divider cycle: rising edge, then the falling edge (the tick)
-`define TB_CYCLE begin #1000 clk_div = 1'b1; #2000 clk_div = 1'b0; #1; end
-`define TB_RESET begin rst_n = 1'b0; #100; rst_n = 1'b1; #100; end
-
 module tb_accum;
   localparam int F07 = 734003;  // round(0.7 * 2^20)
   localparam logic [23:0] G1593 = 24'd10439885;  // 159.3 codes per period, Q8.16
@@ -56,19 +52,11 @@ module tb_accum;
       .gain(gain), .p(p_c), .dtc(dtc_c), .res(res_c), .carry(carry_c)
   );
 
-  int errors = 0;
   // the first 20 carries at FRAC = 734003, typed in
   // (bit 19 is the carry of tick 0)
   localparam logic [19:0] WANT = 20'b0110110110_1110110110;
 
-  function automatic void check(input bit ok, input string what);
-    if (ok) $display("PASS %s", what);
-    else begin
-      $display("FAIL %s", what);
-      errors++;
-    end
-  endfunction
-
+  `include "tb_common.svh"
 
   function automatic bit known_outputs();
     // the XOR of all bits is x when any bit is x or z
@@ -231,8 +219,6 @@ module tb_accum;
     check(spread[3] > 0.85,
           $sformatf("align: without the DTC the edge error spreads %0.3f periods (must exceed 0.85)", spread[3]));
 
-    if (errors == 0) $display("ALL PASS tb_accum");
-    else $display("FAILED tb_accum: %0d checks", errors);
-    $finish;
+    finish_bench("tb_accum");
   end
 endmodule

@@ -87,14 +87,8 @@ module tb_core;
   int seed = 99;
   always @(posedge clk_ref) sign <= $urandom(seed) % 2;
 
-  int errors = 0;
-  function automatic void check(input bit ok, input string what);
-    if (ok) $display("PASS %s", what);
-    else begin
-      $display("FAIL %s", what);
-      errors++;
-    end
-  endfunction
+  `define TB_CFG_PORT  // this bench drives the register port: tb_common.svh gives wr()
+  `include "tb_common.svh"
 
   // number of output bits that are x or z
   function automatic int unknowns();
@@ -107,15 +101,6 @@ module tb_core;
     for (int i = 0; i < 183; i++) if (all[i] === 1'bx || all[i] === 1'bz) n++;
     return n;
   endfunction
-
-  task automatic wr(input logic [3:0] a, input logic [31:0] d);
-    @(negedge clk_ref);
-    cfg_addr = a;
-    cfg_wdata = d;
-    cfg_we = 1'b1;
-    @(negedge clk_ref);
-    cfg_we = 1'b0;
-  endtask
 
   initial begin
     int n0, n1, n2, n3, bad, sum, t_lock;
@@ -199,8 +184,6 @@ module tb_core;
     check(rd_a == {7'd0, 5'd29, 20'd262144},
           $sformatf("regs: FREQ written and read back %h", rd_a));
 
-    if (errors == 0) $display("ALL PASS tb_core");
-    else $display("FAILED tb_core: %0d checks", errors);
-    $finish;
+    finish_bench("tb_core");
   end
 endmodule

@@ -21,7 +21,7 @@
 `timescale 1ps / 1ps
 
 // one divider cycle (rising edge, the reference's edge, the falling edge = tick)
-`define TB_CYCLE begin #1000 clk_div = 1'b1; #500 clk_ref = 1'b1; #1500 clk_div = 1'b0; #2000 clk_ref = 1'b0; #1; end
+`define TB_REF_CYCLE begin #1000 clk_div = 1'b1; #500 clk_ref = 1'b1; #1500 clk_div = 1'b0; #2000 clk_ref = 1'b0; #1; end
 
 module tb_cosim;
   logic        sign = 1'b0, rst_n, clk_ref = 1'b0, clk_div = 1'b1;
@@ -40,19 +40,24 @@ module tb_cosim;
       .NINT(28), .FRAC(524288), .LMS_EN(1), .LMS_SHIFT(0), .LMS_CENTRE(0), .GAIN(10439885)
   ) u_l (.din(din), .dout(dout_l));
 
-  int errors = 0;
-
-  function automatic void check(input bit ok, input string what);
-    if (ok) $display("PASS %s", what);
-    else begin
-      $display("FAIL %s", what);
-      errors++;
-    end
-  endfunction
+  `include "tb_common.svh"
 
   function automatic bit known();
     return (^{dout_a, dout_d, dout_l}) !== 1'bx;
   endfunction
+
+  // u_l from a reset, 40 ticks with sign = s; d: the last nonzero code (the
+  // code of residue 0.5)
+  task automatic sign_run(input logic s, output int d);
+    rst_n = 1'b0;
+    #10 rst_n = 1'b1;
+    sign = s;
+    d = 0;
+    repeat (40) begin
+      `TB_REF_CYCLE
+      if (dout_l[17:10] != 0) d = dout_l[17:10];
+    end
+  endtask
 
   initial begin
     int p_seq[4];
@@ -73,7 +78,7 @@ module tb_cosim;
           $sformatf("fields: band=%0d icp=%0d hold=%0d bias_en=%0d (expected 5 9 1 1)",
                     dout_a[9:6], dout_a[5:2], dout_a[1], dout_a[0]));
     for (int k = 0; k < 4; k++) begin
-      `TB_CYCLE
+      `TB_REF_CYCLE
       p_seq[k] = dout_a[21:18];
       d_seq[k] = dout_a[17:10];
     end
@@ -92,28 +97,12 @@ module tb_cosim;
           "defines: the default wrapper's band, icp, hold, bias_en are the RAFIN_* defines");
 
     // ---- sign --------------------------------------------------------------
-    rst_n = 1'b0;
-    #10 rst_n = 1'b1;
-    sign = 1'b1;
-    d1 = 0;
-    repeat (40) begin
-      `TB_CYCLE
-      if (dout_l[17:10] != 0) d1 = dout_l[17:10];  // the code of residue 0.5
-    end
-    rst_n = 1'b0;
-    #10 rst_n = 1'b1;
-    sign = 1'b0;
-    d0 = 0;
-    repeat (40) begin
-      `TB_CYCLE
-      if (dout_l[17:10] != 0) d0 = dout_l[17:10];
-    end
+    sign_run(1'b1, d1);
+    sign_run(1'b0, d0);
     check(d1 < 79 && d1 > 60 && d0 > 79 && d0 < 100,
           $sformatf("sign: code of residue 0.5 after 40 ticks: %0d with sign = 1, %0d with sign = 0 (79 at reset)",
                     d1, d0));
 
-    if (errors == 0) $display("ALL PASS tb_cosim");
-    else $display("FAILED tb_cosim: %0d checks", errors);
-    $finish;
+    finish_bench("tb_cosim");
   end
 endmodule

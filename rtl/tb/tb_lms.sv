@@ -41,10 +41,6 @@
 //            gain ends within 0.5 % of the optimum
 `timescale 1ps / 1ps
 
-// one divider cycle: rising edge, then the falling edge (the tick)
-`define TB_CYCLE begin #1000 clk_div = 1'b1; #2000 clk_div = 1'b0; #1; end
-`define TB_RESET begin rst_n = 1'b0; #100; rst_n = 1'b1; #100; end
-
 module tb_lms;
   localparam logic [23:0] G1593 = 24'd10439885;  // 159.3 (Q8.16)
   localparam real LSB_PS = 1.75;
@@ -102,16 +98,7 @@ module tb_lms;
       .gain(use_g ? gdtc_gm : gain), .p(p), .dtc(dtc), .res(res_acc), .carry(carry)
   );
 
-  int errors = 0;
-
-  function automatic void check(input bit ok, input string what);
-    if (ok) $display("PASS %s", what);
-    else begin
-      $display("FAIL %s", what);
-      errors++;
-    end
-  endfunction
-
+  `include "tb_common.svh"
 
   function automatic bit known();
     return (^{gain, gain_h, gdtc, gdtc_h, gain_g, gdtc_g, gain_gm, gdtc_gm, fine_gm, fine_a, fine_h, fine_g, dtc, p, res_acc, carry}) !== 1'bx;
@@ -406,8 +393,6 @@ module tb_lms;
     end
     preset = G1593;
 
-    if (errors == 0) $display("ALL PASS tb_lms");
-    else $display("FAILED tb_lms: %0d checks", errors);
-    $finish;
+    finish_bench("tb_lms");
   end
 endmodule

@@ -53,14 +53,7 @@ module tb_lockdet;
     end
   end
 
-  int errors = 0;
-  function automatic void check(input bit ok, input string what);
-    if (ok) $display("PASS %s", what);
-    else begin
-      $display("FAIL %s", what);
-      errors++;
-    end
-  endfunction
+  `include "tb_common.svh"
 
   // cycles until lock reaches `want` (up to `limit`)
   task automatic wait_lock(input bit want, input int limit, output int n);
@@ -149,8 +142,6 @@ module tb_lockdet;
                                     n, m, lol));
     end
 
-    if (errors == 0) $display("ALL PASS tb_lockdet");
-    else $display("FAILED tb_lockdet: %0d checks", errors);
-    $finish;
+    finish_bench("tb_lockdet");
   end
 endmodule

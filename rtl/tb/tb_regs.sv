@@ -44,14 +44,8 @@ module tb_regs;
 
   always #4000 clk_ref = ~clk_ref;
 
-  int errors = 0;
-  function automatic void check(input bit ok, input string what);
-    if (ok) $display("PASS %s", what);
-    else begin
-      $display("FAIL %s", what);
-      errors++;
-    end
-  endfunction
+  `define TB_CFG_PORT  // this bench drives the register port: tb_common.svh gives wr()
+  `include "tb_common.svh"
 
   function automatic bit known();
     return (^{cfg_rdata, restart, preset_mode, int_mode, lms_fine, lms_freeze, lms_off, lol_clear, snap,
@@ -59,15 +53,6 @@ module tb_regs;
               gear_count, gain_preset, bias_cycles, settle_cycles, tol, lock_count, lol_count,
               close_cycles, lms_delay}) !== 1'bx;
   endfunction
-
-  task automatic wr(input logic [3:0] a, input logic [31:0] d);
-    @(negedge clk_ref);
-    cfg_addr = a;
-    cfg_wdata = d;
-    cfg_we = 1'b1;
-    @(negedge clk_ref);
-    cfg_we = 1'b0;
-  endtask
 
   // reads: every address in turn through the port, into rv[]
   logic [31:0] rv[16];
@@ -178,8 +163,6 @@ module tb_regs;
     read_all();
     check(rv[4'h5] == 32'h00C0FFEE, "status: cfg_we = 0 writes nothing");
 
-    if (errors == 0) $display("ALL PASS tb_regs");
-    else $display("FAILED tb_regs: %0d checks", errors);
-    $finish;
+    finish_bench("tb_regs");
   end
 endmodule

@@ -73,14 +73,7 @@ module tb_seq;
     end
   end
 
-  int errors = 0;
-  function automatic void check(input bit ok, input string what);
-    if (ok) $display("PASS %s", what);
-    else begin
-      $display("FAIL %s", what);
-      errors++;
-    end
-  endfunction
+  `include "tb_common.svh"
 
   function automatic bit known();
     return (^{band, icp, hold, bias_en, dtc_en, lms_on, lock_en, running, band_fail, state, count,
@@ -201,8 +194,6 @@ module tb_seq;
     end
     check(band == 6 && cyc == 1121, $sformatf("restart: searched again to band %0d in %0d cycles", band, cyc));
 
-    if (errors == 0) $display("ALL PASS tb_seq");
-    else $display("FAILED tb_seq: %0d checks", errors);
-    $finish;
+    finish_bench("tb_seq");
   end
 endmodule
