@@ -56,7 +56,7 @@ pfd: check-kit ## the PFD's shortest pulse and its charge against phase
 bias: check-kit ## the bias block's currents and start-up
 	signoff sim $(CONFIG) bias --corner $(CORNER)
 
-saff: check-kit ## the sense-amplifier flop's offset and resolution
+saff: check-kit ## the sign detector's resolution and its offset against the PFD's zero (see the bench for samples)
 	signoff sim $(CONFIG) saff --corner $(CORNER)
 
 logic: setup check-kit ## the logic's cocotb bench against the plant, and its reset test (no corner)

@@ -1,99 +1,239 @@
-* rafin_saff: sense-amplifier flop; samples `d` (the DTC's output, the
-* loop's feedback edge) on the rising edge of `clk` (the reference) and
-* holds the decision for the whole reference cycle.
+* rafin_saff: the loop's sign detector: a symmetric arbiter that tells
+* whether the feedback edge (d) or the reference edge (clk) came first, and
+* holds that decision for the whole reference cycle.
 *
 * Ports: clk d q qb vdd vss
 *   clk    the 125 MHz reference, rail to rail
 *   d      the feedback (rafin_dtc's out)
-*   q, qb  q = 1 when the feedback edge leads (d already above vdd/2 at
-*          the clock's edge), qb its complement; read by the logic about
-*          4 ns after the edge
+*   q, qb  q = 1 when the feedback's rising edge leads the reference's,
+*          qb its complement; both settle 0.26-0.54 ns after the later of
+*          the two edges at a 5 ps lead (clk-q over the corners, below),
+*          later near a tie, and hold until the next decision, a
+*          reference cycle later
 *   vdd, vss supplies
 *
-* Topology. Two inverters on d make a delayed copy dd and a complement d1
-* between them; a StrongARM sense stage compares dd with d1, and a NAND SR
-* latch holds its result:
-*   clk low:  the tail XM0 is off; four PMOS precharge both outputs (oa,
-*             ob) and both internal nodes (xa, xb) to vdd; the latch holds
-*             (both its inputs high).
-*   clk high: the tail turns on, the input pair (XM1 on dd, XM2 on d1)
-*             discharges xa and xb, and the cross-coupled inverters
-*             (XM3..XM6) regenerate: oa falls when dd > d1 (q = 1, d came
-*             first), ob falls when dd < d1 (q = 0).
-* Why a complement and a delay. The sense stage decides some 20-30 ps
-* after the clock's vdd/2 crossing (the tail only conducts fully once clk
-* is near vdd, and the precharge PMOS let go only above vdd - |Vtp|), so
-* it samples late. Against a fixed vdd/2 reference (two equal rppd) the
-* NMOS pair at 0.6 V was also slow, and q flipped only when d lagged by
-* 150-200 ps; against INV(d) it flipped at +20..+30 ps. The inputs dd and
-* d1 cross some 15-20 ps after d's own vdd/2 crossing, which moves the
-* flip point back near zero. See the SAFF failure notes for what is left:
-* close to the flip point the inputs swap while the stage regenerates, and
-* the stage can stall half-way, so the latch keeps its previous state.
+* Why an arbiter and not a clocked sense amplifier. A flop clocked by the
+* reference samples the level of d some setup time after the clock's edge,
+* so its zero sits at that setup time, not at coincidence, and near it d
+* moves while the stage regenerates (the StrongARM cut of this cell stalled
+* there: see the SAFF failure notes). Here the two inputs are treated
+* alike: each goes through an identical edge catcher, and a mutual-
+* exclusion element (a cross-coupled NAND pair with a metastability
+* filter, the classic Seitz arbiter) grants the one that rose first. The
+* zero is then at coincidence by symmetry, less mismatch, the same place
+* where the PFD (whose up and dn flops have the same structure) sees zero
+* phase. The arbiter's inputs are held levels (set at the edge, cleared
+* together by a reset), so they cannot swap while it decides; the reset
+* waits for the decision, so a near-tie may take as long as it needs and
+* is never cut short: the grant comes 0.23 ns after the later edge at a
+* 5 ps lead and 0.56 ns at the bisection's nearest tie (within 0.01 ps,
+* tt), 1.08 ns at ss_cold (the saff bench runs below), so the pair
+* regenerates by e in some 50 ps at tt; the logic reads q at the
+* divider's falling edge, 1.4 ns or more after the feedback edge.
 *
-* Sizes. First inverter 1.75 / 3.5 um, second 4 / 8 um (it drives XM1's
-* 4 um and sets dd's edge); input pair 4 um, tail 8 um, cross-coupled
-* 2 um: faster regeneration moved the flip point earlier and narrowed the
-* stalled zone. Precharge PMOS 0.5 um (the nodes are ~5 fF and have 4 ns).
-* SR latch of two NAND2 (NMOS 1 um in series, PMOS 0.5 um).
+* Topology, one side per input (A on clk, B on d), then the shared part:
+*   edge catcher (the PFD's dynamic flop, D tied high):
+*     x = NOR(in, rst), dynamic while in is high: armed once the input is
+*         low with no reset; a reset clears it until the input has gone
+*         low again, so an edge is counted once
+*     y = NAND(in, x), dynamic while in is low: falls on the rising edge
+*         if armed; held high by a weak keeper while idle; pulled high by
+*         the reset (x = 0)
+*     u = INV(y): the request, high from the edge until the reset
+*   arbiter: an = NAND(ua, bn), bn = NAND(ub, an): the first request to
+*     rise pulls its node low and locks the other side out; equal requests
+*     leave an = bn half-way until the pair regenerates
+*   filter: ga = an low AND bn high, a PMOS from bn to ga gated by an (and
+*     an NMOS to vss gated by an): it conducts only once an is below bn by
+*     |Vtp|, so a half-way (metastable) pair gives neither grant
+*   output latch: NOR pair la = NOR(ga, lb), lb = NOR(gb, la); gb (the
+*     feedback won) sets la; q = INV(lb), qb = INV(la) (each latch node sees
+*     one equal output inverter, the outputs drive the logic)
+*   reset: rst = both requests high AND a grant given:
+*     m = NAND(ua, ub), nd = NOR(ga, gb), r0 = NOR(m, nd), rst = INV(INV(r0));
+*     m and nd are each two half stacks with the inputs' order swapped, so
+*     that ua and ub (ga and gb) see the same load and Miller coupling: with
+*     one fixed order the zero sat 0.3 ps off coincidence (SAFF notes)
+*     rst clears both x, both y rise, both requests fall together, the
+*     grant falls, and rst ends: a self-timed pulse of ~10 gate delays. The
+*     requests fall together, so the arbiter returns to idle with no grant
+*     glitch (the winner's node rises one NAND delay after the loser's
+*     request has already fallen), and the output latch keeps its state.
+*   A lone edge (the other input missing, as during acquisition) is granted
+*   at once; the reset then waits for the other edge, as a PFD does.
 *
-* Figures (saff_tb_resolve, schematic, tt): d leading by 5, 2 and 1 ps
-* gives q = 1 (right); d lagging by 1, 2 and 5 ps also gives q = 1 one ns
-* after the edge (wrong): the requirement of 1 ps either way is NOT met.
-* Lagging by 5 ps, the stage stalls and qb rises only 1.86 ns after the
-* edge (right, but late); lagging by 1 ps q is still wrong 3.9 ns after the
-* edge. Over a scan of -6 .. +6 ps every step reads q = 1, so no offset
-* could be measured inside it. clk to q 206 ps (d leading 5 ps); 16 uW.
+* Sizes (every length 0.13 um, the shortest: each stage's delay, and so the
+* delay mismatch that moves the zero, is smallest there):
+*   x stage: series PMOS 0.5 um (x has nanoseconds to re-arm), clear NMOS
+*     1 um (in the reset loop)
+*   y stage: NMOS stack 2 um + 2 um (y, ~6 fF, falls in ~25 ps: the edge
+*     catcher's delay is the part of the path that mismatch scales), reset
+*     PMOS 2 um; keeper 0.15 / 1 um (~4 uA, a few % of the stack's current)
+*   u inverter 1 / 2 um (drives the arbiter NAND, the reset NAND and the
+*     keeper, ~7 fF)
+*   arbiter NAND: NMOS 2 um each (the pair's transconductance sets tau),
+*     PMOS 1 um each (only to restore the idle state)
+*   filter: PMOS 1 um, NMOS 0.5 um (drive one NOR of the latch and one of
+*     the reset, ~3 fF)
+*   latch gates and r0: NMOS 0.5 um, series PMOS 1 um; m and nd: two
+*     half stacks of 0.5 um each (series NMOS of m, series PMOS of nd),
+*     their parallel devices 0.5 um; rst's driver
+*     1 / 2 um (four gates, ~4 fF); output inverters 1 / 2 um (5 fF of load
+*     each in the benches: the logic's input and its wire)
 *
-* Junction rule: one finger, as = ad = w*0.34u, ps = pd = 2*(w+0.34u);
-* even finger counts put the drain on the shared middle strips.
-* Estimated wire loads: 1 fF on oa, ob, q, qb; 0.5 fF on the internal
-* nodes. Device count: 23 MOS.
+* Figures (saff bench, schematic, against this tree's rafin_pfd, rafin_cp
+* at code 7 and rafin_bias in the same decks; offsets are feedback minus
+* reference at the pins' vdd/2 crossings, with the loop's wire loads;
+* resolve = the smallest |offset| read right both ways; flip point = the
+* middle of the final bisection bracket; PFD zero = where the PFD and the
+* pump deliver no net charge; offset = flip point minus PFD zero; near-tie
+* grant = the slower grant of the final bracket's two runs; clk-q from
+* the later edge at a 5.5 ps lead; power at 125 MHz):
+*           resolve  flip point  PFD zero  offset   near-tie grant  clk-q  power
+*   tt      0.015    +0.007      +0.89     -0.88    556 ps          364    30.8 uW
+*   ss      0.030    +0.022      +1.97     -1.95    895 ps          530    27.2 uW
+*   ff      0.017    +0.009      -0.28     +0.29    349 ps          255    34.9 uW
+*   ss_cold 0.014    +0.006      +6.41     -6.41    1081 ps         539    26.8 uW
+*   ff_hot  0.017    +0.009      -0.96     +0.97    350 ps          269    35.9 uW
+*   (ps unless marked; signoff sim signoff/rafin.toml saff --corner C, one
+*   corner a run, 2026-12-19: tt 14:11-14:14, ss 14:19-14:23, ff
+*   14:26-14:29, ss_cold 14:30-14:33, ff_hot 14:33-14:36 UTC; 154-194 s
+*   of ngspice each, 18-19 runs). So the flop resolves far better than
+*   1 ps either way at every corner and its own zero sits within 0.03 ps
+*   of coincidence; what is left against the loop's zero is the PFD's and
+*   pump's own zero, which the flop cannot see (an edge detector does not
+*   know the pump's current mismatch): +6.41 ps at ss_cold, where the
+*   pump's net charge moves 0.143 fC per ps of offset against 0.228 at tt.
+*   Mismatch (signoff sim signoff/rafin.toml saff --corner tt --at
+*   saff_samples=16, the kit's mismatch sections, seeds 1-16, tt,
+*   2026-12-19 14:37-15:10 UTC, 1979 s of ngspice in 150 runs): the flop's
+*   own flip point has sigma 1.52 ps (-2.81 .. +2.82), the PFD's zero
+*   sigma 3.45 ps (-5.45 .. +5.76), their difference, the offset, mean
+*   +0.51 and sigma 3.38 ps (worst -6.19, seed 13); 11 of the 16 samples
+*   read +-1 ps right. Not trimmed. The PFD's own spread is the larger
+*   part; an arbiter on the PFD's up and dn (ports this cell does not
+*   have) would share the PFD's edge catchers and their mismatch.
+*
+* Junction rule: one finger, as = ad = w*0.34u, ps = pd = 2*(w+0.34u).
+* Estimated wire loads: 0.5 fF on the local nets, 1 fF on the nets that
+* cross between the two sides (an, bn, ga, gb, rst) and on q, qb.
+* Device count: 62 MOS.
 
 .subckt rafin_saff clk d q qb vdd vss
-* ---- input network: d1 = INV(d), dd = INV(d1) ----------------------------
-XMi1n d1 d vss vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
-XMi1p d1 d vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
-XMi2n dd d1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMi2p dd d1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+* ---- side A: edge catcher on clk (the reference) -------------------------
+XMa1 xaa clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMa2 xa rst xaa vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMa3 xa rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMa4 ya xa vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMa5 ya clk yan vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMa6 yan xa vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMa7 ya ua vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMa8 ua ya vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMa9 ua ya vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* ---- StrongARM sense stage -----------------------------------------------
-* tail, 8 um (four fingers)
-XM0 s clk vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-* input pair, 4 um each
-XM1 xa dd s vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XM2 xb d1 s vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-* cross-coupled inverters, 2 um
-XM3 oa ob xa vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4 ob oa xb vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM5 oa ob vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM6 ob oa vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* precharge while clk is low
-XM7 oa clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM8 ob clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM9 xa clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM10 xb clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* ---- side B: the same edge catcher on d (the feedback) -------------------
+XMb1 xba d vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMb2 xb rst xba vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMb3 xb rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMb4 yb xb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb5 yb d ybn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb6 ybn xb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb7 yb ub vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMb8 ub yb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMb9 ub yb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* ---- SR latch: q = NAND(oa, qb), qb = NAND(ob, q) --------------------------
-XM11 q oa vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM12 q qb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM13 q oa nq vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM14 nq qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM15 qb ob vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM16 qb q vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM17 qb ob nqb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM18 nqb q vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* ---- arbiter: an = NAND(ua, bn), bn = NAND(ub, an) -----------------------
+* request device at the bottom of each stack, cross-coupled device on top
+XMm1 an bn anm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMm2 anm ua vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMm3 an ua vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMm4 an bn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMm5 bn an bnm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMm6 bnm ub vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMm7 bn ub vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMm8 bn an vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---- metastability filter: ga = (an low, bn high), gb alike --------------
+XMf1 ga an bn vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMf2 ga an vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMf3 gb bn an vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMf4 gb bn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ---- output latch: la = NOR(ga, lb), lb = NOR(gb, la) --------------------
+XMl1 lap ga vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMl2 la lb lap vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMl3 la ga vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMl4 la lb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMl5 lbp gb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMl6 lb la lbp vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMl7 lb gb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMl8 lb la vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* outputs: q = INV(lb) (= la), qb = INV(la)
+XMo1 q lb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMo2 q lb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMo3 qb la vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMo4 qb la vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ---- reset: rst = AND(ua, ub, ga OR gb) -----------------------------------
+* m = NAND(ua, ub): two half stacks with the inputs' order swapped (ua on
+* top in one, ub in the other), so ua and ub carry the same load and the
+* same Miller coupling: the two requests stay mirror images
+XMr1 m ua vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMr2 m ub vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMr3a m ua mna vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMr4a mna ub vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMr3b m ub mnb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMr4b mnb ua vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* nd = NOR(ga, gb): low once a grant is given; two half stacks of series
+* PMOS with the order swapped, as in m
+XMr5a ndpa ga vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMr6a nd gb ndpa vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMr5b ndpb gb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMr6b nd ga ndpb vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMr7 nd ga vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMr8 nd gb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* r0 = NOR(m, nd): high when both requests are up and a grant is given
+XMr9 r0p m vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMr10 r0 nd r0p vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMr11 r0 m vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMr12 r0 nd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* rst = INV(INV(r0))
+XMr13 rb r0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMr14 rb r0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMr15 rst rb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMr16 rst rb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---- estimated wire loads -------------------------------------------------
-Cw_oa oa vss 1f
-Cw_ob ob vss 1f
+Cw_xaa xaa vss 0.3f
 Cw_xa xa vss 0.5f
+Cw_ya ya vss 0.5f
+Cw_yan yan vss 0.3f
+Cw_ua ua vss 0.5f
+Cw_xba xba vss 0.3f
 Cw_xb xb vss 0.5f
-Cw_s s vss 0.5f
+Cw_yb yb vss 0.5f
+Cw_ybn ybn vss 0.3f
+Cw_ub ub vss 0.5f
+Cw_an an vss 1f
+Cw_bn bn vss 1f
+Cw_anm anm vss 0.3f
+Cw_bnm bnm vss 0.3f
+Cw_ga ga vss 1f
+Cw_gb gb vss 1f
+Cw_la la vss 0.5f
+Cw_lb lb vss 0.5f
+Cw_lap lap vss 0.3f
+Cw_lbp lbp vss 0.3f
 Cw_q q vss 1f
 Cw_qb qb vss 1f
-Cw_nq nq vss 0.3f
-Cw_nqb nqb vss 0.3f
-Cw_d1 d1 vss 0.5f
-Cw_dd dd vss 0.5f
+Cw_m m vss 0.5f
+Cw_mna mna vss 0.2f
+Cw_mnb mnb vss 0.2f
+Cw_nd nd vss 0.5f
+Cw_ndpa ndpa vss 0.2f
+Cw_ndpb ndpb vss 0.2f
+Cw_r0 r0 vss 0.5f
+Cw_r0p r0p vss 0.3f
+Cw_rb rb vss 0.5f
+Cw_rst rst vss 1f
 .ends rafin_saff

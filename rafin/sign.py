@@ -1,0 +1,186 @@
+"""What the saff bench measures of the sign detector (rafin_saff) and of the
+PFD's zero: a flop's decision read from its outputs, the search of its flip
+point by bisection, the resolution that a flip bracket gives, and the zero
+of a charge-versus-offset line.
+
+Offsets are feedback edge minus reference edge (s or ps, the caller's unit,
+the same throughout): negative when the feedback leads, where the flop must
+read q = 1. Every function refuses (ValueError) what it cannot judge: a
+missing or non-finite value, an output that is not at a rail, a bracket
+that does not hold both answers.
+"""
+
+from __future__ import annotations
+
+import math
+
+import numpy as np
+
+__all__ = ["decision", "decision_time", "bisect_flip", "resolution", "line_zero", "at_rest"]
+
+
+def _finite(name, x):
+    try:
+        x = float(x)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name}: not a number: {x!r}") from None
+    if not math.isfinite(x):
+        raise ValueError(f"{name}: not finite: {x}")
+    return x
+
+
+def _series(name, x):
+    x = np.asarray(x, dtype=float)
+    if x.ndim != 1 or x.size < 2:
+        raise ValueError(f"{name}: expected a vector of at least 2 values")
+    if not np.all(np.isfinite(x)):
+        raise ValueError(f"{name}: holds a value that is not finite")
+    return x
+
+
+def decision(t, q, qb, vdd, t_from, t_to, margin=0.1):
+    """The flop's decision held over [t_from, t_to] (s): 1 when q is high and
+    qb low at every sample of that window, 0 when q is low and qb high.
+
+    "High" is above (1 - margin) * vdd, "low" below margin * vdd. Refuses
+    (ValueError) an output that leaves its rail inside the window (a stall,
+    a late decision or a decision that does not hold), q and qb alike, a
+    window with no sample, and garbled input.
+    """
+    t = _series("t", t)
+    q = _series("q", q)
+    qb = _series("qb", qb)
+    if not (t.size == q.size == qb.size):
+        raise ValueError("t, q and qb differ in length")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("t does not rise")
+    vdd = _finite("vdd", vdd)
+    t_from, t_to = _finite("t_from", t_from), _finite("t_to", t_to)
+    if vdd <= 0 or not 0 < margin < 0.5 or t_to <= t_from:
+        raise ValueError("vdd, margin or window out of range")
+    inside = (t >= t_from) & (t <= t_to)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"no samples in [{t_from:g}, {t_to:g}]")
+    qi, qbi = q[inside], qb[inside]
+    hi, lo = (1 - margin) * vdd, margin * vdd
+    if np.all(qi > hi) and np.all(qbi < lo):
+        return 1
+    if np.all(qi < lo) and np.all(qbi > hi):
+        return 0
+    raise ValueError(
+        f"no held decision in [{t_from:g}, {t_to:g}]: q {qi.min():.3f}..{qi.max():.3f} V, "
+        f"qb {qbi.min():.3f}..{qbi.max():.3f} V")
+
+
+def decision_time(t, v, level, t_from):
+    """The first time after t_from (s) at which v crosses `level` in either
+    direction, linearly interpolated; refuses a waveform that does not
+    cross after t_from."""
+    t = _series("t", t)
+    v = _series("v", v)
+    if t.size != v.size:
+        raise ValueError("t and v differ in length")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("t does not rise")
+    level, t_from = _finite("level", level), _finite("t_from", t_from)
+    s = v - level
+    idx = np.nonzero((t[:-1] >= t_from) & (s[:-1] * s[1:] < 0))[0]
+    if idx.size == 0:
+        raise ValueError(f"no crossing of {level:g} after {t_from:g}")
+    i = idx[0]
+    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def bisect_flip(read, lo, hi, count):
+    """The flip point of a decision that reads 1 at offset `lo` and 0 at
+    `hi` (lo < hi; feedback leading reads 1): `count` bisections, each one
+    call of read(offset) -> 0 or 1. Returns (a, b), the final bracket, with
+    read(a) = 1 and read(b) = 0. Refuses a bracket whose ends do not read
+    1 and 0, a count below 1, and a reader that returns anything but 0 or 1.
+    """
+    lo, hi = _finite("lo", lo), _finite("hi", hi)
+    if not lo < hi:
+        raise ValueError(f"bracket [{lo}, {hi}] is empty")
+    if not isinstance(count, int) or count < 1:
+        raise ValueError(f"count must be a positive integer, got {count!r}")
+
+    def checked(x):
+        r = read(x)
+        if r not in (0, 1):
+            raise ValueError(f"read({x}) returned {r!r}, not 0 or 1")
+        return r
+
+    if checked(lo) != 1 or checked(hi) != 0:
+        raise ValueError(f"bracket [{lo}, {hi}] does not read 1 then 0")
+    for _ in range(count):
+        mid = 0.5 * (lo + hi)
+        if checked(mid) == 1:
+            lo = mid
+        else:
+            hi = mid
+    return lo, hi
+
+
+def resolution(a, b):
+    """The smallest |offset| at which a flop whose flip bracket is (a, b)
+    (reads 1 at a, 0 at b, a < b, monotonic outside) is right both ways:
+    leading by X must read 1 (X >= -a when the flip is early) and lagging by
+    X must read 0 (X >= b when the flip is late), so max(|a|, |b|) when the
+    bracket holds 0, else the end farther from 0."""
+    a, b = _finite("a", a), _finite("b", b)
+    if not a < b:
+        raise ValueError(f"bracket ({a}, {b}) is empty")
+    return max(abs(a), abs(b))
+
+
+def line_zero(x, y):
+    """Where the least-squares line through (x, y) crosses y = 0, in x's unit.
+
+    Needs at least two distinct x, values of y on both sides of 0 (the zero
+    is interpolated, never extrapolated), and a fit whose slope is not zero.
+    Returns (zero, slope)."""
+    x = _series("x", x)
+    y = _series("y", y)
+    if x.size != y.size:
+        raise ValueError("x and y differ in length")
+    if np.unique(x).size < 2:
+        raise ValueError("x needs two distinct values")
+    if not (np.any(y < 0) and np.any(y > 0)):
+        raise ValueError("y does not change sign: the zero would be extrapolated")
+    slope, icpt = np.polyfit(x, y, 1)
+    if slope == 0:
+        raise ValueError("flat line: no zero")
+    zero = -icpt / slope
+    if not x.min() <= zero <= x.max():
+        raise ValueError(f"zero {zero:g} lies outside the points' span")
+    return zero, slope
+
+
+def at_rest(state, vdd, margin=0.1):
+    """Whether an operating point (node: volts) of the saff bench's pfd
+    decks is a rest state: the PFD reset (up and dn below margin * vdd, upb
+    and dnb above (1 - margin) * vdd) and the flop holding a decision (q and
+    qb at opposite rails, either way). Returns the flop's state (1: q high);
+    refuses (ValueError) a missing or non-finite node and any of these six
+    nodes off its rail, naming them (a half-way latch or a PFD caught in
+    its reset loop)."""
+    vdd = _finite("vdd", vdd)
+    if vdd <= 0 or not 0 < margin < 0.5:
+        raise ValueError("vdd or margin out of range")
+    v = {}
+    for node in ("up", "upb", "dn", "dnb", "q", "qb"):
+        if node not in state:
+            raise ValueError(f"no node {node} in the operating point")
+        v[node] = _finite(node, state[node])
+    lo, hi = margin * vdd, (1 - margin) * vdd
+    off = [n for n in ("up", "dn") if not v[n] < lo] + [n for n in ("upb", "dnb") if not v[n] > hi]
+    if v["q"] > hi and v["qb"] < lo:
+        flop = 1
+    elif v["q"] < lo and v["qb"] > hi:
+        flop = 0
+    else:
+        flop = None
+        off += ["q", "qb"]
+    if off:
+        raise ValueError("not at rest: " + ", ".join(f"{n} = {v[n]:.3f} V" for n in off))
+    return flop

@@ -1,0 +1,174 @@
+"""Tests of rafin.sign (the saff bench's measurements): known answers, both
+signs, and refusal of missing or garbled input. Every waveform is made here
+with its answer known."""
+
+import math
+
+import numpy as np
+import pytest
+
+from rafin import sign
+
+VDD = 1.2
+
+
+def outputs(t, t_switch, to_q):
+    """q and qb that swap at t_switch: q rises (to_q = 1) or falls."""
+    q = np.where(t < t_switch, 0.0, VDD) if to_q else np.where(t < t_switch, VDD, 0.0)
+    return q, VDD - q
+
+
+# ---------------------------------------------------------------- decision
+def test_decision_reads_both_states():
+    t = np.linspace(0, 17e-9, 1701)
+    q, qb = outputs(t, 9.3e-9, 1)
+    assert sign.decision(t, q, qb, VDD, 10.5e-9, 16.9e-9) == 1
+    assert sign.decision(t, q, qb, VDD, 1.5e-9, 8.9e-9) == 0
+    q, qb = outputs(t, 9.3e-9, 0)
+    assert sign.decision(t, q, qb, VDD, 10.5e-9, 16.9e-9) == 0
+    assert sign.decision(t, q, qb, VDD, 1.5e-9, 8.9e-9) == 1
+
+
+def test_decision_refuses_a_stall_and_a_late_switch():
+    t = np.linspace(0, 17e-9, 1701)
+    q = np.full_like(t, 0.55)  # stalled half-way
+    with pytest.raises(ValueError):
+        sign.decision(t, q, VDD - q, VDD, 10.5e-9, 16.9e-9)
+    q, qb = outputs(t, 12e-9, 1)  # decides after the window opens
+    with pytest.raises(ValueError):
+        sign.decision(t, q, qb, VDD, 10.5e-9, 16.9e-9)
+    q, qb = outputs(t, 9.3e-9, 1)  # q right but qb stuck high
+    with pytest.raises(ValueError):
+        sign.decision(t, q, np.full_like(t, VDD), VDD, 10.5e-9, 16.9e-9)
+
+
+def test_decision_refuses_garbled_input():
+    t = np.linspace(0, 17e-9, 1701)
+    q, qb = outputs(t, 9.3e-9, 1)
+    bad = q.copy()
+    bad[50] = np.nan
+    with pytest.raises(ValueError):
+        sign.decision(t, bad, qb, VDD, 10.5e-9, 16.9e-9)
+    with pytest.raises(ValueError):
+        sign.decision(t[:-1], q, qb, VDD, 10.5e-9, 16.9e-9)
+    with pytest.raises(ValueError):
+        sign.decision(t, q, qb, VDD, 20e-9, 21e-9)  # empty window
+    with pytest.raises(ValueError):
+        sign.decision([], [], [], VDD, 0, 1)
+
+
+# ------------------------------------------------------------ decision_time
+def test_decision_time_interpolates_both_directions():
+    t = np.linspace(0, 1e-9, 101)  # 10 ps samples
+    ramp_up = np.clip((t - 0.3e-9) / 0.1e-9, 0, 1) * VDD
+    assert sign.decision_time(t, ramp_up, VDD / 2, 0.0) == pytest.approx(0.35e-9, abs=1e-15)
+    ramp_dn = VDD - ramp_up
+    assert sign.decision_time(t, ramp_dn, VDD / 2, 0.0) == pytest.approx(0.35e-9, abs=1e-15)
+    with pytest.raises(ValueError):
+        sign.decision_time(t, ramp_up, VDD / 2, 0.5e-9)  # no crossing after
+
+
+# ------------------------------------------------------------- bisect_flip
+@pytest.mark.parametrize("flip", [-3.37, -0.42, 0.0001, 0.61, 4.9])
+def test_bisect_flip_finds_known_flip_on_both_sides(flip):
+    calls = []
+
+    def read(x):
+        calls.append(x)
+        return 1 if x < flip else 0
+
+    a, b = sign.bisect_flip(read, -5.0, 5.0, 12)
+    assert a < flip <= b
+    assert b - a == pytest.approx(10.0 / 2 ** 12)
+    assert len(calls) == 14  # the two ends and one call per bisection
+
+
+def test_bisect_flip_refuses_a_bracket_that_reads_the_same_or_swapped():
+    with pytest.raises(ValueError):
+        sign.bisect_flip(lambda x: 1, -5.0, 5.0, 4)
+    with pytest.raises(ValueError):  # a sign detector of the wrong polarity
+        sign.bisect_flip(lambda x: 1 if x > 0 else 0, -5.0, 5.0, 4)
+    with pytest.raises(ValueError):
+        sign.bisect_flip(lambda x: 1 if x < 0 else 0, 5.0, -5.0, 4)
+    with pytest.raises(ValueError):
+        sign.bisect_flip(lambda x: 1 if x < 0 else 0, -5.0, 5.0, 0)
+
+
+def test_bisect_flip_refuses_a_garbled_reader():
+    with pytest.raises(ValueError):
+        sign.bisect_flip(lambda x: None, -5.0, 5.0, 4)
+    with pytest.raises(ValueError):
+        sign.bisect_flip(lambda x: 0.5, -5.0, 5.0, 4)
+    with pytest.raises(ValueError):
+        sign.bisect_flip(lambda x: 1 if x < 0 else 0, float("nan"), 5.0, 4)
+
+
+# -------------------------------------------------------------- resolution
+def test_resolution_both_signs_and_both_orders():
+    assert sign.resolution(-0.05, 0.10) == pytest.approx(0.10)   # straddles 0
+    assert sign.resolution(-0.30, 0.02) == pytest.approx(0.30)
+    assert sign.resolution(0.49, 0.52) == pytest.approx(0.52)    # late flip
+    assert sign.resolution(-0.81, -0.78) == pytest.approx(0.81)  # early flip
+    with pytest.raises(ValueError):
+        sign.resolution(0.5, 0.4)
+    with pytest.raises(ValueError):
+        sign.resolution(float("inf"), 1.0)
+
+
+# --------------------------------------------------------------- line_zero
+def test_line_zero_known_answer_both_signs_of_slope():
+    x = np.array([-4.0, 0.0, 4.0])
+    z, s = sign.line_zero(x, 0.229 * (x - 0.37))
+    assert z == pytest.approx(0.37, abs=1e-12) and s == pytest.approx(0.229)
+    z, s = sign.line_zero(x, -0.229 * (x + 1.2))
+    assert z == pytest.approx(-1.2, abs=1e-12) and s == pytest.approx(-0.229)
+    # unordered points give the same answer
+    z2, _ = sign.line_zero(x[::-1], (-0.229 * (x + 1.2))[::-1])
+    assert z2 == pytest.approx(z)
+
+
+def test_line_zero_refuses_extrapolation_and_garbled_input():
+    with pytest.raises(ValueError):  # no sign change: would extrapolate
+        sign.line_zero([-4.0, 0.0, 4.0], [1.0, 2.0, 3.0])
+    with pytest.raises(ValueError):
+        sign.line_zero([1.0, 1.0], [-1.0, 1.0])
+    with pytest.raises(ValueError):
+        sign.line_zero([1.0, 2.0, 3.0], [-1.0, math.nan, 1.0])
+    with pytest.raises(ValueError):
+        sign.line_zero([1.0, 2.0], [-1.0, 1.0, 2.0])
+    with pytest.raises(ValueError):
+        sign.line_zero([], [])
+
+
+# ----------------------------------------------------------------- at_rest
+def rest(**changes):
+    state = {"up": 0.0, "upb": VDD, "dn": 1e-6, "dnb": VDD, "q": 0.0, "qb": VDD, "xs.la": 0.0}
+    state.update(changes)
+    return state
+
+
+def test_at_rest_reads_both_flop_states():
+    assert sign.at_rest(rest(), VDD) == 0
+    assert sign.at_rest(rest(q=VDD, qb=0.0), VDD) == 1
+
+
+def test_at_rest_refuses_a_half_way_latch_and_a_pfd_in_reset():
+    with pytest.raises(ValueError, match="q = 0.6"):   # the latch half-way
+        sign.at_rest(rest(q=0.6, qb=0.6), VDD)
+    with pytest.raises(ValueError):                    # q and qb both high
+        sign.at_rest(rest(q=VDD, qb=VDD), VDD)
+    with pytest.raises(ValueError, match="dn"):        # the PFD caught half-way
+        sign.at_rest(rest(dn=0.7, dnb=0.0), VDD)
+    with pytest.raises(ValueError, match="upb"):
+        sign.at_rest(rest(upb=0.5), VDD)
+
+
+def test_at_rest_refuses_missing_or_garbled_input():
+    state = rest()
+    del state["dnb"]
+    with pytest.raises(ValueError):
+        sign.at_rest(state, VDD)
+    with pytest.raises(ValueError):
+        sign.at_rest(rest(up=math.nan), VDD)
+    with pytest.raises(ValueError):
+        sign.at_rest(rest(), 0.0)
