@@ -6,9 +6,10 @@
 *   clk    the 125 MHz reference, rail to rail
 *   d      the feedback (rafin_dtc's out)
 *   q, qb  q = 1 when the feedback's rising edge leads the reference's,
-*          qb its complement; both settle some 0.2-0.3 ns after the later
-*          of the two edges and hold until the next decision, a reference
-*          cycle later
+*          qb its complement; both settle 0.26-0.54 ns after the later of
+*          the two edges at a 5 ps lead (clk-q over the corners, below),
+*          later near a tie, and hold until the next decision, a
+*          reference cycle later
 *   vdd, vss supplies
 *
 * Why an arbiter and not a clocked sense amplifier. A flop clocked by the
@@ -24,9 +25,10 @@
 * phase. The arbiter's inputs are held levels (set at the edge, cleared
 * together by a reset), so they cannot swap while it decides; the reset
 * waits for the decision, so a near-tie may take as long as it needs and
-* is never cut short: the grant comes ~0.2 ns after the later edge at a
-* 5 ps lead and 0.53 ns at a 0.02 ps tie (tt), 1.09 ns at ss_cold, so the
-* pair regenerates by e in some 60 ps at tt; the logic reads q at the
+* is never cut short: the grant comes 0.23 ns after the later edge at a
+* 5 ps lead and 0.56 ns at the bisection's nearest tie (within 0.01 ps,
+* tt), 1.08 ns at ss_cold (the saff bench runs below), so the pair
+* regenerates by e in some 50 ps at tt; the logic reads q at the
 * divider's falling edge, 1.4 ns or more after the feedback edge.
 *
 * Topology, one side per input (A on clk, B on d), then the shared part:
@@ -79,35 +81,38 @@
 *     1 / 2 um (four gates, ~4 fF); output inverters 1 / 2 um (5 fF of load
 *     each in the benches: the logic's input and its wire)
 *
-* Figures (saff bench, schematic; offsets are feedback minus reference at
-* the pins' vdd/2 crossings, with the loop's wire loads; resolve = the
-* smallest |offset| read right both ways; PFD zero = where the real PFD
-* and pump deliver no net charge, measured in the same bench; clk-q from
-* the later edge at a 5 ps lead; power at 125 MHz):
+* Figures (saff bench, schematic, against this tree's rafin_pfd, rafin_cp
+* at code 7 and rafin_bias in the same decks; offsets are feedback minus
+* reference at the pins' vdd/2 crossings, with the loop's wire loads;
+* resolve = the smallest |offset| read right both ways; flip point = the
+* middle of the final bisection bracket; PFD zero = where the PFD and the
+* pump deliver no net charge; offset = flip point minus PFD zero; near-tie
+* grant = the slower grant of the final bracket's two runs; clk-q from
+* the later edge at a 5.5 ps lead; power at 125 MHz):
 *           resolve  flip point  PFD zero  offset   near-tie grant  clk-q  power
-*   tt      0.032    +0.023      -0.27     +0.30    526 ps          364    30.8 uW
-*   ss      0.046    +0.038      +0.86     -0.83    775 ps          530    27.2 uW
-*   ff      0.033    +0.025      -0.00     +0.03    405 ps          255    34.9 uW
-*   ss_cold 0.029    +0.022      -1.28     +1.30    1092 ps         539    26.8 uW
-*   ff_hot  0.017    +0.010      -0.05     +0.06    385 ps          269    35.9 uW
-*   (ps unless marked; runs of 2026-12-19 08:14-08:36 UTC against the
-*   PFD, pump and bias then in the tree). Rerun at 09:40-09:50 with the
-*   PFD, pump and bias changed since: tt resolve 0.031, flip +0.023, PFD
-*   zero +1.01, offset -0.99; ss_cold resolve 0.029, flip +0.021, PFD
-*   zero +5.02, offset -4.99 (same flop figures, the PFD's zero moved). So
-*   the flop resolves far better than 1 ps either way at every corner and
-*   its own zero sits within 0.04 ps of coincidence; what is left against
-*   the loop's zero is the PFD's and pump's own zero, which the flop cannot
-*   see (an edge detector does not know the pump's current mismatch).
-*   Mismatch (saff bench with --at saff_samples=16, the kit's mismatch
-*   sections, seeds 1-16, tt; seeds 12-16 rerun with --at saff_first=12
-*   after the bench widened its pfd runs): the flop's own flip point has
-*   sigma 1.52 ps (-2.81 .. +2.82), the PFD's zero sigma 2.41 ps (-4.97 ..
-*   +3.30), their difference, the offset, mean +0.17 and sigma 2.55 ps
-*   (worst +5.53); 11 of the 16 samples read +-1 ps right. Not trimmed.
-*   The PFD's own spread is the larger part; an arbiter on the PFD's up and
-*   dn (ports this cell does not have) would share the PFD's edge catchers
-*   and their mismatch.
+*   tt      0.015    +0.007      +0.89     -0.88    556 ps          364    30.8 uW
+*   ss      0.030    +0.022      +1.97     -1.95    895 ps          530    27.2 uW
+*   ff      0.017    +0.009      -0.28     +0.29    349 ps          255    34.9 uW
+*   ss_cold 0.014    +0.006      +6.41     -6.41    1081 ps         539    26.8 uW
+*   ff_hot  0.017    +0.009      -0.96     +0.97    350 ps          269    35.9 uW
+*   (ps unless marked; signoff sim signoff/rafin.toml saff --corner C, one
+*   corner a run, 2026-12-19: tt 14:11-14:14, ss 14:19-14:23, ff
+*   14:26-14:29, ss_cold 14:30-14:33, ff_hot 14:33-14:36 UTC; 154-194 s
+*   of ngspice each, 18-19 runs). So the flop resolves far better than
+*   1 ps either way at every corner and its own zero sits within 0.03 ps
+*   of coincidence; what is left against the loop's zero is the PFD's and
+*   pump's own zero, which the flop cannot see (an edge detector does not
+*   know the pump's current mismatch): +6.41 ps at ss_cold, where the
+*   pump's net charge moves 0.143 fC per ps of offset against 0.228 at tt.
+*   Mismatch (signoff sim signoff/rafin.toml saff --corner tt --at
+*   saff_samples=16, the kit's mismatch sections, seeds 1-16, tt,
+*   2026-12-19 14:37-15:10 UTC, 1979 s of ngspice in 150 runs): the flop's
+*   own flip point has sigma 1.52 ps (-2.81 .. +2.82), the PFD's zero
+*   sigma 3.45 ps (-5.45 .. +5.76), their difference, the offset, mean
+*   +0.51 and sigma 3.38 ps (worst -6.19, seed 13); 11 of the 16 samples
+*   read +-1 ps right. Not trimmed. The PFD's own spread is the larger
+*   part; an arbiter on the PFD's up and dn (ports this cell does not
+*   have) would share the PFD's edge catchers and their mismatch.
 *
 * Junction rule: one finger, as = ad = w*0.34u, ps = pd = 2*(w+0.34u).
 * Estimated wire loads: 0.5 fF on the local nets, 1 fF on the nets that
