@@ -28,7 +28,14 @@ is its own; driver and loads have another.
 
 The delay of code k is the time from the DTC input's rising vdd/2 crossing
 to the output's rising vdd/2 crossing, both linearly interpolated between
-time points (rafin.measure.crossings). Printed:
+time points (rafin.measure.crossings). The time step is held at about
+5.6 ps in a window around each timed edge, from just before the input edge to
+just after the code's output edge, and left to the error control elsewhere
+(see MAX_STEP below); a run whose output edge falls outside its window
+fails. Printed:
+  ngspice_s    wall-clock seconds of the two ngspice runs
+  ngspice_iterations, ngspice_points  their Newton iterations and accepted
+               time points (from `rusage`): the run's cost on any machine
   range_ps     delay(255) - delay(0)
   inl_ps       max |residual| about the least-squares line over the codes
                that span 282 ps (code 0 up to the first code whose delay
@@ -42,7 +49,8 @@ time points (rafin.measure.crossings). Printed:
   monotonic    1 when every step is positive
   power_uw     the DTC's mean supply power over the 256 codes, as energy
                per period times the 125 MHz reference rate
-Exits non-zero if ngspice fails or any code's delay cannot be measured.
+Exits non-zero if ngspice fails or any code's delay, or the INL, cannot be
+measured.
 
 Environment (set by signoff): SIGNOFF_HEADER (models, temperature, vdd),
 SIGNOFF_NETLIST (the cells), SIGNOFF_DIR (run folder), SIGNOFF_VDD,
@@ -53,7 +61,7 @@ mismatch sections, nothing else changes here).
 from __future__ import annotations
 
 import os
-import subprocess
+import re
 import sys
 from pathlib import Path
 
@@ -62,6 +70,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from rafin import measure  # noqa: E402
+from rafin.bench import env, fail, read_wrdata, run_ngspice  # noqa: E402
 
 N_CODES = 256
 N_WARM = 2  # warm-up periods at code 0 before the first measured edge
@@ -76,17 +85,43 @@ T_EDGE_CODE = 20e-12  # code edges (the loop's output bridge)
 SPAN = 282e-12  # one VCO period at 3.55 GHz
 F_REF = 125e6
 PRE_CODES = [0, 32, 64, 96, 128, 160, 192, 224, 255]
-# Largest time step: 5 ps. Most of each 4 ns period is flat, where this
-# bound sets the step count; on the edges the trapezoidal rule's own error
-# control takes smaller steps. 2 ps made one run take over 20 minutes.
-MAX_STEP = 5e-12
-
-
-def env(name):
-    v = os.environ.get(name)
-    if not v:
-        sys.exit(f"dtc_tb_inl: environment variable {name} is not set")
-    return v
+# Time steps. Inside a window around each timed edge, from WIN_BEFORE
+# before the source's rising 50 % point to WIN_AFTER after the code's
+# predicted output edge (in the first run, to the input's fall: the delays
+# are not known yet), the step is held at about 5.6 ps: PACE_PHASES
+# isolated 1 pF capacitors are driven by PACE_HZ sines, their phases
+# pi/PACE_PHASES apart, gated by that window (nodes of their own, connected to nothing of
+# the circuit), and the trapezoidal rule's own error control keeps about 8
+# steps a sine period there. Eight phases keep the largest error estimate
+# among them within 2 % over the sine's phase (cos(pi/16)), so the step is
+# even and few steps are rejected; a sine and a cosine alone (within 29 %)
+# had one step rejected for five accepted and scattered the steps between
+# adjacent codes by 0.012 ps rms (0.022 ps at most) in the check below.
+# Outside the windows (the falling edge, the code change, the settling and
+# the flat rest of each period) only the error control and MAX_STEP bound
+# the step. A uniform 5 ps bound everywhere (this bench before the windows)
+# took 830 steps a period and 758 s of ngspice at tt (2026-12-19 13:41 UTC).
+# The loaded node's slow ramp feeds a threshold that moves ~1 ps per mV, so
+# the whole ramp stays inside the window.
+# Numerics check, this bench's deck on 23 codes (0 to 255, reference
+# placed from a tt run's first run), schematic, tt, 2026-12-19 14:20-14:45
+# UTC, against a uniform 1 ps bound: the uniform 5 ps bound read every
+# delay within +0.07 / -0.06 ps (a smooth tilt, steps between adjacent
+# codes within 0.002 ps); these windows within +0.06 / -0.06 ps, steps
+# within 0.007 ps of it, and within 0.018 ps of the 5 ps bound's delays
+# (steps within 0.006 ps), with 2.8 times fewer Newton iterations.
+# MAX_STEP 160 ps read the same there with 3 % fewer iterations; it stays
+# at 80 ps, as a 160 ps bound stopped the second design pass's bench at ss
+# with "timestep too small" at the DTC's supply node.
+MAX_STEP = 80e-12
+PACE_HZ = 22e9
+PACE_PHASES = 8
+WIN_BEFORE = 40e-12
+WIN_AFTER = 30e-12
+# Every measured output edge must lie inside its window with this much of
+# the window left (two paced steps), else the run fails: the window is
+# placed on the predicted edge, off by the first run's interpolation.
+WIN_MARGIN = 10e-12
 
 
 def fmt(x):
@@ -123,7 +158,18 @@ def pulse_pwl(centres, high, vdd):
     return " ".join(f"{fmt(t)} {v:.4f}" for t, v in pts)
 
 
-def deck(header, netlist, vdd, codes, ref_centres, datafile):
+def window_pwl(windows):
+    """PWL of a 0 / 1 gate that is 1 inside each (start, end) window, with
+    10 ps ramps; the windows must be in order and apart."""
+    pts = [(0.0, 0.0)]
+    for a, b in windows:
+        if a <= pts[-1][0] + 10e-12 or b <= a + 20e-12:
+            fail(f"step windows out of order or too short near {a:.4e} s")
+        pts += [(a, 0.0), (a + 10e-12, 1.0), (b - 10e-12, 1.0), (b, 0.0)]
+    return " ".join(f"{fmt(t)} {v:g}" for t, v in pts)
+
+
+def deck(header, netlist, vdd, codes, ref_centres, datafile, windows):
     n_per = len(codes)
     tstop = edge_time(n_per) - 0.3e-9
     lines = [
@@ -176,13 +222,23 @@ def deck(header, netlist, vdd, codes, ref_centres, datafile):
         lines.append(f"Rd{b} dsrc{b} d{b} 500")
     lines += [
         "",
+        "* step pacing (numerics only, connected to nothing): sines of",
+        f"* {PACE_PHASES} phases gated to the window of each timed edge hold",
+        "* the step at about 5.6 ps there",
+        f"Vwin win 0 PWL({window_pwl(windows)})",
+    ]
+    for k in range(PACE_PHASES):
+        lines.append(f"Bpace{k} pace{k} 0 V=v(win)*sin({2 * np.pi * PACE_HZ:.6e}*time"
+                     f"+{np.pi * k / PACE_PHASES:.6f})")
+        lines.append(f"Cpace{k} pace{k} 0 1p")
+    lines += [
+        "",
         "* trapezoidal integration, as every deck of the project",
         ".options method=trap",
         f".tran 1p {fmt(tstop)} 0 {fmt(MAX_STEP)}",
         ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
         "run",
+        "rusage all",
         f"wrdata {datafile} v(div) v(out) i(Vdtc)",
         ".endc",
         ".end",
@@ -190,52 +246,62 @@ def deck(header, netlist, vdd, codes, ref_centres, datafile):
     return "\n".join(lines) + "\n"
 
 
+def run_cost(log_text):
+    """Newton iterations and accepted time points of a transient, from the
+    `rusage all` lines of its ngspice log; a log without them fails."""
+    it = re.search(r"^Transient iterations = (\d+)", log_text, re.M)
+    pts = re.search(r"^Accepted timepoints = (\d+)", log_text, re.M)
+    if not it or not pts:
+        fail("the ngspice log holds no transient iteration count (rusage)")
+    return int(it.group(1)), int(pts.group(1))
+
+
 def simulate(rundir, name, text):
-    """Runs one deck; returns time, v(div), v(out), i(Vdtc)."""
+    """Runs one deck through rafin.bench; returns (its ngspice seconds,
+    Newton iterations, accepted time points) and time, v(div), v(out),
+    i(Vdtc) with repeated time points dropped."""
     deckfile = rundir / f"{name}.sp"
     datafile = rundir / f"{name}.data"
-    deckfile.write_text(text)
     datafile.unlink(missing_ok=True)
-    proc = subprocess.run(
-        ["ngspice", "-b", deckfile.name],
-        cwd=rundir,
-        stdout=subprocess.PIPE,
-        stderr=subprocess.STDOUT,
-        text=True,
-    )
-    (rundir / f"{name}.log").write_text(proc.stdout)
-    if proc.returncode != 0 or not datafile.exists():
-        print(proc.stdout[-3000:])
-        sys.exit(f"dtc_tb_inl: ngspice failed in {name} (exit {proc.returncode})")
-    for bad in ("Error", "error:", "Timestep too small", "singular matrix"):
-        if bad in proc.stdout:
-            print(proc.stdout[-3000:])
-            sys.exit(f"dtc_tb_inl: ngspice reported '{bad}' in {name}")
-    data = np.loadtxt(datafile, skiprows=1)
-    t = data[:, 0]
+    seconds = run_ngspice(deckfile, text)
+    cost = run_cost(deckfile.with_suffix(".log").read_text(errors="replace"))
+    t, (vin, vout, idtc) = read_wrdata(datafile, 3)
     keep = np.concatenate(([True], np.diff(t) > 0))  # drop repeated time points
-    data = data[keep]
-    return data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    return (seconds, *cost), t[keep], vin[keep], vout[keep], idtc[keep]
 
 
 def delays_of(t, vin, vout, vdd, n_codes, first):
-    """Delay of each measured period first .. first+n_codes-1."""
+    """Delay of each measured period first .. first+n_codes-1, and the time
+    of each period's output edge."""
     half = vdd / 2
     t_in = measure.crossings(t, vin, half, "rise")
     t_out = measure.crossings(t, vout, half, "rise")
     d = np.empty(n_codes)
+    t_edge = np.empty(n_codes)
     for i in range(n_codes):
         lo = edge_time(first + i) - 0.3e-9
         hi = edge_time(first + i) + T_HIGH
         ti = t_in[(t_in > lo) & (t_in < hi)]
         to = t_out[(t_out > lo) & (t_out < hi)]
         if ti.size != 1 or to.size != 1:
-            sys.exit(
-                f"dtc_tb_inl: period {first + i}: {ti.size} input and {to.size} output "
+            fail(
+                f"period {first + i}: {ti.size} input and {to.size} output "
                 "rising edges in its window (want one each)"
             )
         d[i] = to[0] - ti[0]
-    return d
+        t_edge[i] = to[0]
+    return d, t_edge
+
+
+def check_paced(t_edges, windows, margin=WIN_MARGIN):
+    """Fails unless each output edge t_edges[i] lies inside windows[i] (the
+    paced window of its period) with `margin` to spare before its end."""
+    if len(t_edges) != len(windows):
+        fail(f"{len(t_edges)} output edges for {len(windows)} step windows")
+    for i, (te, (a, b)) in enumerate(zip(t_edges, windows)):
+        if not a < te < b - margin:
+            fail(f"output edge {i} at {te:.6e} s is not inside its step window "
+                 f"({a:.6e} to {b:.6e} s, less {margin:.1e} s)")
 
 
 def main():
@@ -251,26 +317,35 @@ def main():
     # delays (source edge to output edge) place the reference in the main run.
     pre = [0] * N_WARM + PRE_CODES
     far = [edge_time(j) + T_CLK_FAR for j in range(len(pre))]
-    t, vin, vout, _ = simulate(rundir, "dtc_tb_inl_pre", deck(header, netlist, vdd, pre, far, "dtc_tb_inl_pre.data"))
+    win = [(edge_time(j) - WIN_BEFORE, edge_time(j) + T_HIGH) for j in range(len(pre))]
+    c_pre, t, vin, vout, _ = simulate(
+        rundir, "dtc_tb_inl_pre", deck(header, netlist, vdd, pre, far, "dtc_tb_inl_pre.data", win))
     t_src = measure.crossings(t, vout, vdd / 2, "rise")
     src_delay = []
     for i in range(len(PRE_CODES)):
         j = N_WARM + i
         to = t_src[(t_src > edge_time(j)) & (t_src < edge_time(j) + T_HIGH)]
         if to.size != 1:
-            sys.exit(f"dtc_tb_inl: first run, code {PRE_CODES[i]}: {to.size} output edges")
+            fail(f"first run, code {PRE_CODES[i]}: {to.size} output edges")
         src_delay.append(to[0] - edge_time(j))
     pred = np.interp(np.arange(N_CODES), PRE_CODES, src_delay)
 
     # Main run: every code, the reference edge on the predicted output edge.
     codes = [0] * N_WARM + list(range(N_CODES))
     centres = [edge_time(j) + (pred[0] if j < N_WARM else pred[j - N_WARM]) for j in range(len(codes))]
-    t, vin, vout, idtc = simulate(rundir, "dtc_tb_inl", deck(header, netlist, vdd, codes, centres, "dtc_tb_inl.data"))
-    delays = delays_of(t, vin, vout, vdd, N_CODES, N_WARM)
+    win = [(edge_time(j) - WIN_BEFORE, min(c + WIN_AFTER, edge_time(j) + T_HIGH))
+           for j, c in enumerate(centres)]
+    c_main, t, vin, vout, idtc = simulate(
+        rundir, "dtc_tb_inl", deck(header, netlist, vdd, codes, centres, "dtc_tb_inl.data", win))
+    delays, t_edges = delays_of(t, vin, vout, vdd, N_CODES, N_WARM)
+    check_paced(t_edges, win[N_WARM:])
     if not np.all(np.isfinite(delays)) or np.any(delays <= 0):
-        sys.exit("dtc_tb_inl: a delay is not a positive number")
+        fail("a delay is not a positive number")
 
-    fit = measure.inl_best_fit(delays, SPAN)
+    try:
+        fit = measure.inl_best_fit(delays, SPAN)
+    except ValueError as error:
+        fail(f"INL not measurable: {error}")
     x = np.arange(N_CODES, dtype=float)
     resid_all = delays - np.polyval(np.polyfit(x, delays, 1), x)
     steps = np.diff(delays)
@@ -282,6 +357,9 @@ def main():
     np.savetxt(rundir / "dtc_tb_inl.delays", delays * 1e12, fmt="%.5f",
                header=f"delay (ps) of codes 0..255, corner {corner} seed {seed}")
     print(f"# dtc_tb_inl: corner {corner} seed {seed or '-'} (schematic transistors)")
+    print(f"ngspice_s = {c_pre[0] + c_main[0]:.1f}")
+    print(f"ngspice_iterations = {c_pre[1] + c_main[1]}")
+    print(f"ngspice_points = {c_pre[2] + c_main[2]}")
     print(f"range_ps = {(delays[-1] - delays[0]) * 1e12:.4f}")
     print(f"inl_ps = {fit['inl_s'] * 1e12:.4f}")
     print(f"lsb_ps = {fit['lsb_s'] * 1e12:.4f}")
