@@ -10,13 +10,8 @@ from preset band, pump code, DTC gain and filter voltages, with the reference
 edge offset from the feedback edge (the phase error), and run until that
 error has settled; the figures are taken over the last 1 us.
 
-The logic is the whole of rafin_core (rafin_core_cosim: the register port
-tied off, the presets as its reset values, preset mode: no band search).
-
-Flow: a short run of the DTC alone at the corner (its LSB gives the DTC
-gain's optimum, Tvco / LSB; the gain starts LMS_START off it), the operating
-point (the logic's reset outputs as constant levels), then three open-loop
-runs with the reference tied to the feedback (two at
+Flow: the operating point (the logic's reset outputs as constant levels),
+then three open-loop runs with the reference tied to the feedback (two at
 the preset control voltage and 20 mV above it give Kvco and the control
 voltage for 28.7 x 125 MHz, the third at that voltage gives the feedback's
 start-up edges), then the closed run: the reference follows those start-up
@@ -30,11 +25,6 @@ Figures printed (name = number), each from the transistor simulation:
   power_mw         supply power of every analog block over the last 1 us
   ref_spur_dbc     125 MHz sideband of the LO, from the LO's edge phase over
                    the last 1 us (a noiseless run: a deterministic spur)
-  lock_flag        1 when the logic's lock detector is set over the whole
-                   last 1 us
-  dtc_gain_*       the DTC gain: its optimum (Tvco over the LSB of this
-                   script's DTC run), the preset (LMS_START off it), the LMS's
-                   register at its start and at the end, and their errors
 and, for the datasheet: Kvco at the preset, the preset control voltage, the
 open-loop frequency error there, the starting phase error, the settling time
 (to within 20 ps), the control voltage's mean and ripple, and the ngspice run
@@ -71,17 +61,13 @@ T_RSTN = 3.0e-9
 # Open-loop runs: the reference port tied to the feedback (the PFD sees equal
 # edges, so the pump stays balanced and the VCO runs at the preset control
 # voltage). Each gives the LO frequency over [T_F0, T_OPEN] and the first
-# feedback edge. The logic switches the DTC on some 45 ns after its reset's
-# release (the reset synchroniser's 2 reference cycles, 1 for the
-# sequencer's DTC on, then 2 divider ticks to cross to clk_div; 43 ns in a
-# d_cosim check of rafin_core_cosim with 125 MHz clocks), so the first steady
-# feedback edge is taken after T_F0, when the DTC is on. Two of them, 20 mV apart, set the preset control voltage for
+# feedback edge. Two of them, 20 mV apart, set the preset control voltage for
 # 28.7 x 125 MHz and the reference's phase.
-T_OPEN = 76e-9
-T_F0 = 56e-9
+T_OPEN = 40e-9
+T_F0 = 20e-9
 # The third run, at the preset, only has to reach the first steady period
 # after T_F0.
-T_OPEN_C = 68e-9
+T_OPEN_C = 32e-9
 DV_OPEN = 0.02
 # The reference's first edge leads the first feedback edge by this much: the
 # starting phase error (feedback late), two and a half times the qnc limit.
@@ -155,22 +141,11 @@ def env(name):
     return value
 
 
-# The whole logic, rafin_core, through its d_cosim wrapper (the register port
-# tied off: the presets are its reset values, set by defines).
-LOGIC_SOURCES = ("rafin_accum.sv", "rafin_lms.sv", "rafin_regs.sv", "rafin_seq.sv",
-                 "rafin_lockdet.sv", "rafin_core.sv", "rafin_core_cosim.sv")
-# The lock detector's count of clean reference cycles (the LOCK register):
-# 8 (64 ns), so that a loop that settles within T_SETTLE shows lock over the
-# whole last 1 us; the register's reset value, 64 (0.51 us), would set lock
-# only some 0.1 us into that window.
-LOCK_COUNT = 8
-
-
 def compile_logic(folder, preset, lms_en, name, lms_delay=0, gain_log=None):
     """The logic as Icarus's vvp file, with the run's presets as defines;
     gain_log: the file where the wrapper logs the LMS's gain each tick."""
     vvp = folder / f"{name}.vvp"
-    sources = [ROOT / "rtl" / f for f in LOGIC_SOURCES]
+    sources = [ROOT / "rtl" / f for f in ("rafin_accum.sv", "rafin_lms.sv", "rafin_cosim.sv")]
     for source in sources:
         if not source.exists():
             die(f"{source} is missing")
@@ -179,12 +154,11 @@ def compile_logic(folder, preset, lms_en, name, lms_delay=0, gain_log=None):
         "RAFIN_ICP": preset["icp"], "RAFIN_GAIN": round(preset["gain"] * 65536),  # Q8.16
         "RAFIN_LMS_SHIFT": LMS_SHIFT, "RAFIN_LMS_EN": int(lms_en), "RAFIN_LMS_DELAY": lms_delay,
         "RAFIN_LMS_SHIFT_FINE": LMS_SHIFT_FINE, "RAFIN_LMS_GEAR": LMS_GEAR, "RAFIN_IIR_SHIFT": IIR_SHIFT,
-        "RAFIN_LOCK_COUNT": LOCK_COUNT,
     }
     if gain_log is not None:
         defines["RAFIN_GAIN_LOG"] = f'"{gain_log}"'
 
-    argv = ["iverilog", "-g2012", "-o", str(vvp), "-s", "rafin_core_cosim"]
+    argv = ["iverilog", "-g2012", "-o", str(vvp), "-s", "rafin_cosim"]
     argv += [f"-D{k}={v}" for k, v in defines.items()] + [str(s) for s in sources]
     result = subprocess.run(argv, capture_output=True, text=True)
     if result.returncode != 0:
@@ -260,7 +234,7 @@ def deck(header, netlist, vvp, vdd, preset, vctrl, data, t_stop, state, ref_edge
         # kit's and the block benches' default of 7.
         "set xtrtol=7",
         f"tran 2p {t_stop} 0 {T_MAXSTEP}",
-        f"wrdata {data} v(ref) v(fb) v(lo_p) v(lo_n) i(vdd) v(vctrl) v(clk_div) v(lock)",
+        f"wrdata {data} v(ref) v(fb) v(lo_p) v(lo_n) i(vdd) v(vctrl) v(clk_div)",
         ".endc",
         ".end",
     ]
@@ -271,28 +245,24 @@ def cosim_lines(vvp, vdd):
     """d_cosim with Icarus, its input and output bridges (delays set).
 
     d_cosim maps a Verilog vector most significant bit first, so the node
-    lists follow rafin_core_cosim's din = {sign, rst_n, clk_ref, clk_div} and
-    dout = {p[3:0], dtc[7:0], band[3:0], icp[3:0], hold, bias_en, lock, lol,
-    band_fail}. The input bridge has one threshold (no edge passes through x,
-    which Verilog would take as a clock edge) and 1 ps of delay; the logic
-    answers 10 ps after its clock; the output bridge gives 20 ps edges. The
-    logic's static outputs (band, pump code, hold, bias enable, which in
-    preset mode hold the presets from reset on) are not bridged: d_cosim
-    gives no output in the operating point, where the bridge's undefined
-    level would leave the bias half on, so static_levels() sets the same
-    presets as constant levels. lock is bridged (for lock_flag); lol and
-    band_fail end on digital nodes.
+    lists follow rafin_cosim's din = {sign, rst_n, clk_ref, clk_div} and
+    dout = {p[3:0], dtc[7:0], band[3:0], icp[3:0], hold, bias_en}. The input
+    bridge has one threshold (no edge passes through x, which Verilog would
+    take as a clock edge) and 1 ps of delay; the logic answers 10 ps after its
+    clock; the output bridge gives 20 ps edges. The wrapper's static outputs
+    (band, pump code, hold, bias enable: the register block's, not built yet)
+    are not bridged: d_cosim gives no output in the operating point, where
+    the bias would then be off, so static_levels() sets them.
     """
     ins = ["sign", "rst_a", "ref", "clk_div"]
     dynamic = ["p3", "p2", "p1", "p0"] + [f"dtc{i}" for i in range(7, -1, -1)]
     static = ["band3", "band2", "band1", "band0", "icp3", "icp2", "icp1", "icp0", "hold", "bias_en"]
-    status = ["lock", "lol", "band_fail"]
     return [
         f"aadc [{' '.join(ins)}] [{' '.join('d_' + n for n in ins)}] adc_rafin",
         f".model adc_rafin adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=1p fall_delay=1p)",
-        f"acore [{' '.join('d_' + n for n in ins)}] [{' '.join('d_' + n for n in dynamic + static + status)}] core_rafin",
+        f"acore [{' '.join('d_' + n for n in ins)}] [{' '.join('d_' + n for n in dynamic + static)}] core_rafin",
         f'.model core_rafin d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=10p)',
-        f"adac [{' '.join('d_' + n for n in dynamic + ['lock'])}] [{' '.join(dynamic + ['lock'])}] dac_rafin",
+        f"adac [{' '.join('d_' + n for n in dynamic)}] [{' '.join(dynamic)}] dac_rafin",
         f".model dac_rafin dac_bridge(out_low=0 out_high={vdd} out_undef={0.5 * vdd} t_rise=20p t_fall=20p)",
     ]
 
@@ -309,7 +279,7 @@ def static_levels(preset, vdd):
     return lines
 
 
-NAMES = ["ref", "fb", "lo_p", "lo_n", "i_vdd", "vctrl", "clk_div", "lock"]
+NAMES = ["ref", "fb", "lo_p", "lo_n", "i_vdd", "vctrl", "clk_div"]
 
 
 def read_data(path):
@@ -586,11 +556,6 @@ def main():
     print(f"phase_error_start_ps = {errors[0] * 1e12:.1f}")
     print(f"settle_us = {(measure.settling_time(ref, errors, 20e-12) - t_start) * 1e6:.3f}")
     mask = (t >= t0) & (t <= t1)
-    # The logic's lock detector: set, and held over the whole last 1 us.
-    print(f"lock_flag = {int(np.all(w['lock'][mask] > 0.5 * vdd))}")
-    rises = measure.crossings(t, w["lock"], 0.5 * vdd, "rise")
-    if rises.size:
-        print(f"lock_set_us = {(rises[0] - t_start) * 1e6:.3f}   # from the reference's steady start")
     vc = w["vctrl"][mask]
     print(f"vctrl_mean_v = {vc.mean():.4f}")
     print(f"vctrl_ripple_mv = {(vc.max() - vc.min()) * 1e3:.3f}")

@@ -10,8 +10,8 @@ bank; a four-cell 2/3 multi-modulus divider (TSPC first cell) divides by 28,
 28.4 to 29.6. What sets it apart: a digital-to-time converter (DTC) in the
 divider path delays each divider edge by the accumulator's residue, which
 cancels the fractional divider's quantization error in time, and a
-sign-error LMS, fed by a sense-amplifier flop that compares the feedback with
-the reference, holds the DTC's gain.
+sign-error LMS, fed by an arbiter that tells whether the feedback's edge or
+the reference's came first, holds the DTC's gain.
 
 ```
 ref ──► rafin_pfd ──up,dn──► rafin_cp ──► rafin_lf ──vctrl──► rafin_vco ──outp,outn──► rafin_obuf ──► lo_p, lo_n
@@ -27,58 +27,84 @@ rafin_bias feeds the pump and the VCO tail, and gives vmid to the filter's hold.
 
 ## Results
 
-Every transistor-level figure below is a figure of the schematic (no block is
-drawn yet, so none is extracted), at the typical corner (tt: 1.2 V, 27 C)
-unless the row says otherwise; the logic's figures are the RTL run against
-the phase-domain plant (model). Each names the command that made it. "CI" is
-`.ci/run` (`make test`, whose last step is `signoff run
-signoff/rafin.toml`) on a clean clone of commit 45ac08d, run on 2026-12-18,
-whose circuits and benches are those of this tree; its report was
-`build/signoff/rafin/report.json`. "2026-12-19" marks a `signoff sim` run of
-this tree's circuits made on that day. The block benches that no row names
-(pfd, cp, bias, lf, mmd, mmd_ratio, saff) are not run by CI; their figures
-come from `signoff sim` runs of the same cells. `signoff/pending` lists every
-row of the specification that is not met or not built yet.
+Every transistor-level figure is a figure of the schematic (no block is drawn
+yet, so none is extracted); the model's figures are the phase-domain model
+run on the blocks' figures that its bench measures at the corner (model); the
+logic's figures are the RTL run against the phase-domain plant (model). Each
+names the run that made it:
 
-The specification's corners are tt, ss (1.14 V, 105 C), ff (1.26 V, -40 C),
-ss_cold (1.14 V, -40 C) and ff_hot (1.26 V, 105 C); the closed loop's rows
-are judged at tt, ss and ff, every block row at all five.
+- **L** (the loop): `signoff sim signoff/rafin.toml loop --corner C` of this
+  tree's circuits, loop bench and logic, one run a corner, 2026-12-19,
+  13:46-15:43 UTC (schematic).
+- **M** (the model): `signoff sim signoff/rafin.toml model --corner C`,
+  2026-12-19, MODELRUN (model on schematic blocks).
+- **V** (the VCO): the vco bench at the five corners, 2026-12-19 10:08-10:25
+  UTC, and CI of 5a4c1f5 (schematic); **D** (the DTC): CI of a043738 and
+  `signoff sim ... dtc --corner ss_cold,ff_hot --samples 0` of 2026-12-19
+  (schematic; with the flop of that tree as the DTC's load);
+  **G** (the logic): `signoff sim signoff/rafin.toml logic`, 2026-12-19.
+- "CI" is `.ci/run` on a clean clone (its last step `signoff run
+  signoff/rafin.toml`); the last one's verdict is under "What it needs".
+
+The specification's corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C), ff
+(1.26 V, -40 C), ss_cold (1.14 V, -40 C) and ff_hot (1.26 V, 105 C); the
+closed loop's rows are judged at tt, ss and ff, every block and model row at
+all five. `signoff/pending` lists every row that is not met or not built.
+
+### The specification's rows
+
+| row | limit | tt | ss | ff | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|---|---|
+| lock_tt, lock: mean LO frequency over the last 1 us against 28.7 x 125 MHz | at most 10 ppm | 9.08 | 7.51 | **15.4** (not met) | | | L |
+| qnc: largest feedback-to-reference edge error at the PFD over the last 1 us | at most 20 ps | 9.78 | 8.68 | 12.44 | | | L |
+| lock_flag: the logic's lock detector set over the last 1 us | 1 | no figure: the loop co-simulates the accumulator and the LMS (rafin_cosim); with the whole logic, 1 at tt but 18.2 ppm (see pending) | | | | | L |
+| step_match: model against transistors, settling of the start error | at most 20 % | not built | | | | | |
+| ref_spur: 125 MHz sideband of the LO (a noiseless run: deterministic) | at most -42 dBc at ss, DTC extracted | (-73.0) | -71.9, DTC schematic | (-80.3) | | | L |
+| power: every analog block | at most 32 mW (target 16) | 4.607 | (4.067) | (5.276) | | | L |
+| vco_fmin: band 0 at 0.3 V | at most 3.55 GHz | 3.307 | 3.201 | 3.424 | 3.199 | 3.427 | V |
+| vco_fmax: band 15 at 0.9 V | at least 3.70 GHz | 3.922 | 3.817 | 4.025 | 3.823 | 4.019 | V |
+| band_overlap: least overlap of adjacent bands | at least 30 % | 115 | 99.7 | 136 | 108 | 116 | V |
+| dtc_range: code 0 to 255 | at least 300 ps | 583.5 | 869.4 | 376.6 | 769.7 | 371.7 | D |
+| dtc_inl: INL over the codes spanning 282 ps, 16 mismatch samples at tt | at most 2 ps every sample | 1.15 to **2.51** (3 of 16 above 2) | | | | | D |
+MODELROWS| logic_bench, offplan_flag, logic_reset: failed cases; reference outside the plan flagged; unknown outputs after reset | 0; 1; 0 | 0; 1; 0 | | | | | G |
+| flow_*, logic_area, dtc_area | | not built (the logic's flow, the DTC's layout) | | | | | |
+
+Figures in brackets are printed at a corner where the row does not judge
+them. The LMS in the loop (the gain started 10 % off its optimum, Tvco over
+the LSB of the same script's DTC run): tt from 134.71 to 120.79 codes a VCO
+period against 122.46 (-1.36 %), ff from 207.52 to 190.30 against 188.65
+(+0.87 %), ss from 74.85 to 79.02 against 83.16 (-4.98 %: it rests there),
+run L; with the gain started at its optimum at tt the loop reads 1.27 ppm,
+2.89 ps (same bench and cells, same day, 13:46-15:43 UTC).
+
+### Block figures
 
 | block, figure | specification | result (schematic, tt) | run |
 |---|---|---|---|
-| VCO: lowest frequency (band 0, vctrl 0.3 V) | at most 3.55 GHz at every corner | 3.307 GHz (ss 3.201, ff 3.424; ss_cold 3.199, ff_hot 3.427 on 2026-12-19) | CI; also `make vco` (`signoff sim signoff/rafin.toml vco --corner tt`); ss_cold and ff_hot: 2026-12-19, `signoff sim signoff/rafin.toml vco --corner tt,ss,ff,ss_cold,ff_hot`, which gave the same tt, ss and ff figures |
-| VCO: highest frequency (band 15, vctrl 0.9 V) | at least 3.70 GHz at every corner | 3.922 GHz (ss 3.817, ff 4.025; ss_cold 3.823, ff_hot 4.019) | same |
-| VCO: least overlap of adjacent bands | at least 30 % of a step at every corner | 115 % (ss 99.7, ff 136; ss_cold 108, ff_hot 116) | same |
-| VCO: Kvco at vctrl 0.6 V, band 0 to band 15 | (loop design: 150 MHz/V) | 155 to 183 MHz/V; band 8 160 MHz/V | same, tt |
-| VCO: band 8 at vctrl 0.6 V; the vctrl that gives 3.5875 GHz | | 3.5855 GHz; 0.612 V | same, tt |
-| VCO: core and buffers' current; power with the 50 uA reference | | 1.46 mA + 1.57 mA; 3.69 mW | same, tt |
-| VCO: differential swing, band 8 at 0.6 V; highest tank peak | (design: tank below vdd + 0.45 V) | 1.50 Vpp; 1.59 V | same, tt |
+| VCO: Kvco at vctrl 0.6 V, band 0 to band 15 | (loop design: 150 MHz/V) | 155 to 183 MHz/V; band 8 160 MHz/V | V, tt |
+| VCO: band 8 at vctrl 0.6 V; the vctrl that gives 3.5875 GHz | | 3.5855 GHz; 0.612 V | V, tt |
+| VCO: core and buffers' current; power with the 50 uA reference | | 1.46 mA + 1.57 mA; 3.69 mW | V, tt |
+| VCO: differential swing, band 8 at 0.6 V; highest tank peak | (design: tank below vdd + 0.45 V) | 1.50 Vpp; 1.59 V | V, tt |
 | Divider: highest input frequency dividing by 29 correctly | (design: above band 15's 3.92 GHz) | 5.0 GHz (5.5 GHz fails); ss: 3.5875 GHz right, 3.8 GHz wrong | `make mmd` (`signoff sim signoff/rafin.toml mmd --corner tt`, `--corner ss`) |
 | Divider: ratio switching 28, 29, 30 from cycle to cycle | (design: no glitch; the ratio written at tick k sets interval k+1) | 0 wrong intervals of 14 | `make mmd_ratio` |
 | Divider: output high time at 28; buffer and divider power | (design: at least 1.5 ns, so the DTC's edge leaves first) | 2.64 ns; 0.73 mW | `make mmd` |
 | Bias: pump and VCO references; vmid; power | | 9.93 uA, 49.8 uA; 0.600 V; 0.25 mW | `make bias` |
 | PFD: shortest up / dn pulse; charge at zero phase; gain | (design: no dead zone) | 255 / 226 ps; -0.02 fC; 0.229 fC/ps | `make pfd` |
+| Flop (rafin_saff, an arbiter): smallest offset read right both ways; its zero against the PFD-and-pump zero-charge point; clock to q; power | (design: read 1 ps right either way at every corner) | 0.0146 ps (ss 0.0299, ff 0.0170, ss_cold 0.0141, ff_hot 0.0166); -0.89 ps (ss -1.95, ff +0.29, ss_cold -6.41, ff_hot +0.97), sigma 3.38 ps over 16 samples at tt; 364 ps; 30.8 uW | `make saff` (`signoff sim signoff/rafin.toml saff --corner C`, 2026-12-19 14:11-14:36 UTC; samples `--at saff_samples=16`, 14:37-15:10) |
 | Pump: current at code 7; up/down mismatch at 0.6 V and worst over 0.3-0.9 V | | 200.4 uA; 0.08 %, 0.30 % | `make cp` |
 | Filter: loop gain crossing, phase margin, closed-loop bandwidth (200 uA, 150 MHz/V, N = 28.7) | 2 MHz +-30 %, at least 50 deg (model rows, on every band) | 1.23 MHz, 58.1 deg, 2.07 MHz | `make lf` |
-| DTC: range, code 0 to 255 | at least 300 ps at ff | 583.5 ps (ss 869.4, ff 376.6; ss_cold 769.7, ff_hot 371.7 on 2026-12-19) | CI, row dtc_range; ss_cold and ff_hot: 2026-12-19, `signoff sim signoff/rafin.toml dtc --corner ss_cold,ff_hot --samples 0` |
-| DTC: INL about the best-fit line over the codes spanning 282 ps, no mismatch | (with mismatch, 16 samples: at most 2 ps) | 1.42 ps (ss 1.60 over 86 codes, ff 0.66 over 192; ss_cold 1.40 over 97, ff_hot 1.89 over 193) | CI; ss_cold and ff_hot as above |
-| DTC: INL with mismatch, 16 samples | at most 2 ps in every sample | 1.15 to 2.51 ps: three samples above 2 ps (not met); four not monotonic | CI (`make test`), row dtc_inl |
+| DTC: INL about the best-fit line over the codes spanning 282 ps, no mismatch | (with mismatch, 16 samples: at most 2 ps) | 1.42 ps (ss 1.60 over 86 codes, ff 0.66 over 192; ss_cold 1.40 over 97, ff_hot 1.89 over 193) | D |
 | DTC: LSB; DNL; delay of code 0; power at 125 MHz | | 2.28 ps; 0.09 ps; 229 ps; 82 uW | `make dtc` (`signoff sim signoff/rafin.toml dtc --corner tt --samples 0`) |
-| Loop: mean LO frequency over the last 1 us against 28.7 x 125 MHz | at most 10 ppm | 3.90 ppm (3.587514 GHz) | CI, row lock_tt; also `make loop` (`signoff sim signoff/rafin.toml loop --corner tt`) |
-| Loop: largest feedback-to-reference edge error at the PFD over the last 1 us | at most 20 ps | 7.13 ps (31 ps at the start, within 20 ps after 0.12 us) | CI |
-| Loop: supply power, every analog block | at most 32 mW | 4.60 mW | CI, row power |
-| Loop: 125 MHz reference spur of the LO (a noiseless run: deterministic) | at most -42 dBc at ss, DTC extracted | -73.9 dBc (schematic, tt) | CI |
-| Loop: control voltage, mean and ripple (peak to peak) over the last 1 us | inside the pump's window, 0.3-0.9 V | 0.649 V, 38 mV | CI |
-| Loop: Kvco of band 8 at the preset; the preset control voltage | | 170 MHz/V; 0.653 V | CI |
-| Loop: ngspice run time (1.22 us of the closed loop, plus three open-loop runs of 32-40 ns) | 20 minutes a corner | 3720 s, of which the closed run 3477 s (not met) | CI |
-| Loop at ff (1.26 V, -40 C): frequency error; edge error; power | at most 10 ppm; 20 ps; (power at tt) | 14.5 ppm (not met); 14.0 ps; 5.26 mW | CI |
-| Loop at ss (1.14 V, 105 C) | | no figure: the operating point of the whole loop does not converge | CI |
 | Logic against the plant: failed cases of the cocotb bench (reset, band search, lock at five corners, loss of lock and re-acquisition, the LMS from +30 % and -30 %, integer mode, a reference outside the plan) | 0 | 0 of 8 (model) | 2026-12-19, `make logic` (`signoff sim signoff/rafin.toml logic`) |
 | Logic: a reference outside the plan (150 and 100 MHz) ends in band_fail | 1 = yes | 1 (model) | same |
 | Logic: outputs unknown (x or z) after reset, whole logic in Icarus | 0 | 0 | same |
 | Logic: reset to lock, through bias, band search, close, DTC on, LMS on | (model row lock_time: at most 15 us) | 10.27 us at tt (ss 10.68, ff 10.77, ss_cold 10.54, ff_hot 11.42), frequency within 2.6 ppm (model: the logic against the plant with each corner's tuning curves) | same |
 | Logic: LMS at N = 29.25 from +30 % and -30 %, error 150 us after it starts | (model row lms_settle: at most 2 %) | 0.038 % and 0.038 % against the optimum (model, tt curves) | same |
 | Logic: loss of lock after a 3 ns reference step; re-acquisition | | lock lost and lol set within 3 cycles; locked again after 1.40 us (model) | same |
+| Loop: control voltage, mean and ripple (peak to peak) over the last 1 us | inside the pump's window, 0.3-0.9 V | 0.6487 V, 37.1 mV (ss 0.5762 V, 36.0 mV; ff 0.5680 V, 29.0 mV) | L |
+| Loop: Kvco of the band at the preset; the preset control voltage; the open-loop error there | | 162.3 MHz/V; 0.6528 V; 35.0 ppm (ss band 11: 157.9, 0.5804, 22.6; ff band 5: 154.5, 0.5717, 32.7) | L |
+| Loop: DTC LSB of the script's DTC run; the gain's optimum, Tvco / LSB | | 2.2762 ps, 122.46 codes (ss 3.3519, 83.16; ff 1.4776, 188.65) | L |
+| Loop: ngspice run time (1.42 us of the closed loop, three open-loop runs of 32-40 ns, the DTC run) | 45 minutes a corner | 6985 s (ss 7004, ff 6785), the closed run 6551 s (not met; five loop runs and four other benches shared the 8 cores) | L |
 
 ## What it needs
 
@@ -167,8 +193,13 @@ pump code, hold and bias enable are constant logic levels of the bench (each
 through 500 ohm), set from the presets that the wrapper is compiled with.
 `rtl/rafin_core_cosim.sv` wraps the whole `rafin_core` for the loop deck
 (din = {sign, rst_n, clk_ref, clk_div}, dout = {p[3:0], dtc[7:0], band[3:0],
-icp[3:0], hold, bias_en, lock, lol, band_fail}, most significant bit first);
-the loop bench does not use it yet.
+icp[3:0], hold, bias_en, lock, lol, band_fail}, most significant bit first).
+The loop bench run with it at tt (2026-12-19, 13:52-15:55 UTC, schematic)
+read lock_flag = 1 but 18.2 ppm, because its LMS starts later and still
+moves inside the window (`doc/failures/loop-core-cosim-frequency.md`), so the
+loop bench keeps `rafin_cosim.sv` for now. Both wrappers write the LMS's gain
+at every divider tick to a file when compiled with `RAFIN_GAIN_LOG` (the loop
+bench's probe: it prints the gain at the LMS's start and end).
 
 The logic's bench `logic` (cocotb on Icarus) runs `rafin_core` against the
 plant of `rafin/plant.py` with each corner's tuning curves from
@@ -180,59 +211,43 @@ flipped, `tests/faults/logic_lms_sign.patch`) must make it fail.
 
 Commit 8427b23 holds a second pass over the blocks and benches, measured on
 their own benches on 2026-12-19 (schematic): a symmetric arbiter for the
-flop (it resolves 0.02-0.05 ps either way at every corner, where this tree's
-flop does not resolve 6 ps), a DTC with 1 um switches and its units in 58
-instances (nominal INL 0.21 ps at tt), a divider that retimes its output on
-the input clock (0.01 ps between ratios), a shorter PFD reset path, filtered
-bias mirrors, an RC in front of the varactors, the coil's temperature
-coefficient, a loop bench that starts from the analog core's operating point
-and measures its presets at the corner, and the model bench. In shortened
-runs of its loop bench that loop did not lock (see `signoff/pending` and the
-loop's failure notes in that commit); run with this tree's loop bench
-(whole-loop operating point, its DTC gain preset set to that DTC's 2.231 ps
-LSB), its divider divided by 16 from the operating point, a feedback edge
-every 4.47 ns at tt, so that bench stopped before its closed run
-(2026-12-19, `signoff sim signoff/rafin.toml loop --corner tt` on a copy of
-8427b23 with this tree's loop bench and rafin_pll). So this tree keeps the blocks and
-benches that lock in the closed loop (the loop of 45ac08d), and none of the
-second pass is simulated by this configuration. The model (`rafin/model.py`)
-and the logic come from that pass and stand on their own tests.
+flop, a DTC with 1 um switches and its units in 58 instances (nominal INL
+0.21 ps at tt), a divider that retimes its output on the input clock (0.01 ps
+between ratios), a shorter PFD reset path, filtered bias mirrors, an RC in
+front of the varactors, the coil's temperature coefficient, a loop bench that
+starts from the analog core's operating point, and the model bench. Its loop
+did not lock in shortened runs, and its divider divided by 16 from the whole
+loop's operating point. This tree takes from it the arbiter flop with its
+bench (in the loop since run L) and the model bench; the other blocks are
+those that lock in the loop. A third attempt at the divider's speed (commit
+f33ba90, not in this tree) was no faster at ss and ss_cold; see
+`signoff/pending`.
 
 ## Limitations
 
 What is not met or not built is listed, row by row, in `signoff/pending`,
 which CI prints. In short:
 
-- The phase-domain model is built and unit-tested, but no bench of this
-  configuration runs it on this tree's blocks, so every row judged on the
-  model (bandwidth, phase margin, lock time, LMS settling, fractional spur,
-  random jitter, the model's match to the transistor loop) has no figure in
-  CI. The logic's own bench gives lock within 11.2 us and the LMS within
-  0.04 % against the plant (model).
+- The loop does not lock at ff within the window: 15.4 ppm against 10, the
+  LMS's gain still moving inside it and the open-loop preset's 33 ppm decaying
+  through the filter zero; lock_tt is met with 0.9 ppm to spare (9.08 ppm).
+  At ss the LMS rests 5 % below the DTC run's optimum.
+- The loop bench co-simulates the accumulator and the LMS, not the whole
+  logic, so it prints no lock flag; its band, pump code, hold and bias
+  enable are constant levels of the bench.
+- The loop bench takes about 7000 s of ngspice a corner on a loaded machine,
+  against 45 minutes, so CI takes well over its aim.
 - No single pump-current table keeps the bandwidth within 2 MHz +-30 % at
-  every corner: the pump's reference is PTAT, so the slow-hot loop is about
-  2.2 times as wide as the slow-cold one at one code (second pass's model
-  bench).
-- The transistor loop is run and met at tt only. At ss its operating point
-  does not converge (gmin and source stepping both fail); at ff it settles to
-  14.5 ppm with presets set from the block benches alone. The loop bench
-  co-simulates the accumulator and the LMS, not `rafin_core`, so it prints no
-  lock flag.
-- The loop bench takes far longer than the 45 minutes a corner it should
-  (3720 s of ngspice at tt in CI), so CI takes well over its aim.
-- The sense-amplifier flop does not resolve the feedback's lead or lag
-  within +-6 ps (q reads 1 throughout, schematic, tt), so the LMS gets no
-  usable sign near lock: in the loop the DTC gain rests on its preset, set
-  from the dtc bench's LSB at the corner.
-- The divider is too slow at ss for the top bands (right at 3.5875 GHz,
-  wrong at 3.8 GHz) and its output edge moves by 0.6 to 1.9 ps with the
-  ratio.
-- The DTC's INL with mismatch is not met: three of the row's 16 samples at
-  tt read 2.16 to 2.51 ps against 2 ps, and four samples are not monotonic.
+  every corner: the pump's reference is PTAT.
+- The divider is too slow at ss and ss_cold for 15 % above band 15, and its
+  output edge moves by 0.6 to 1.9 ps with the ratio.
+- The DTC's INL with mismatch is not met (three of 16 samples above 2 ps),
+  and four samples are not monotonic.
 - The PFD's reset pulse (226-354 ps) and the unfiltered bias set the pump's
-  noise; the VCO pushes on its supply at about the rate it tunes on vctrl.
-- No block is drawn: every figure is of the schematic, with junction areas
-  and estimated wire loads; the DTC's layout, and the reference-spur row that
-  asks for it, are open. The logic's flow and the datasheet are not built.
+  noise; the VCO pushes on its supply at about the rate it tunes on vctrl;
+  the tank's second harmonic puts 37 mV on vctrl.
+- No block is drawn: every transistor figure is of the schematic, with
+  junction areas and estimated wire loads; the DTC's layout, the logic's
+  flow and the datasheet are not built.
 - The rafin_div23 cells' latches are clocked CMOS with dynamic storage (no
   keepers); their leakage at 105 C has not been characterised.

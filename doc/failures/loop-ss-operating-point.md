@@ -1,5 +1,5 @@
 # loop: no operating point of the whole loop at the slow corner
 
-- Seen: benches/loop_tb_lock.py at ss (1.14 V, 105 C, slow passives, schematic) stopped at its first step: the operating point of the whole loop failed after dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point (singular matrix at the filter's R3 and at the divider buffer's output xpll.divclk). The same deck converges at tt and ff.
-- Cause: not isolated yet. The divider's dynamic (TSPC and clocked-CMOS) nodes and the self-biased, AC-coupled buffers give Newton no well-defined DC solution from the default start; the divider's own bench met the same at ss and starts from a power-up (uic) instead.
-- Fix: open (signoff/pending, corners_loop). The candidates are a power-up start of the loop deck, as the divider bench does, with the filter's preset held by initial conditions, or node sets for the divider's state.
+- Seen: benches/loop_tb_lock.py at ss (1.14 V, 105 C, slow passives, schematic) stopped at its first step: the operating point of the whole loop failed after dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point (singular matrix at the filter's R3 and at the divider buffer's output xpll.divclk, every node voltage NaN in the last iteration). The same deck converges at tt and ff.
+- Cause: the KLU solver. The same op deck at ss (2026-12-19, 13:42 UTC, copied out of the bench's run folder and run with its OSDI setup) fails with KLU in every stepping method, also with itl1 = 500 and 50 gmin and source steps, and also without rshunt; with ngspice's default Sparse solver its gmin steps still fail but source stepping converges (vctrl 0.286 V with the filter open, the divider's nodes at their reset state).
+- Fix: the bench's operating-point deck runs with Sparse (its transients keep KLU, which is twice as fast there and starts from that state through node sets). The loop bench at ss then passes its operating point and its open-loop runs (2026-12-19, 13:44-13:50 UTC).
