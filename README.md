@@ -36,8 +36,10 @@ names the run that made it:
 - **L** (the loop): `signoff sim signoff/rafin.toml loop --corner C` of this
   tree's circuits, loop bench and logic, one run a corner, 2026-12-19,
   13:46-15:43 UTC (schematic).
-- **M** (the model): `signoff sim signoff/rafin.toml model --corner C`,
-  2026-12-19, MODELRUN (model on schematic blocks).
+- **M** (the model): the model bench on this tree's blocks, one run a corner
+  by `signoff sim` with that bench added to the configuration, 2026-12-19,
+  13:55-15:43 UTC (model on schematic blocks); the bench is not in this
+  configuration yet, so CI does not run it.
 - **V** (the VCO): the vco bench at the five corners, 2026-12-19 10:08-10:25
   UTC, and CI of 5a4c1f5 (schematic); **D** (the DTC): CI of a043738 and
   `signoff sim ... dtc --corner ss_cold,ff_hot --samples 0` of 2026-12-19
@@ -66,7 +68,13 @@ all five. `signoff/pending` lists every row that is not met or not built.
 | band_overlap: least overlap of adjacent bands | at least 30 % | 115 | 99.7 | 136 | 108 | 116 | V |
 | dtc_range: code 0 to 255 | at least 300 ps | 583.5 | 869.4 | 376.6 | 769.7 | 371.7 | D |
 | dtc_inl: INL over the codes spanning 282 ps, 16 mismatch samples at tt | at most 2 ps every sample | 1.15 to **2.51** (3 of 16 above 2) | | | | | D |
-MODELROWS| logic_bench, offplan_flag, logic_reset: failed cases; reference outside the plan flagged; unknown outputs after reset | 0; 1; 0 | 0; 1; 0 | | | | | G |
+| bw_min, bw_max: closed-loop bandwidth over the 16 bands, pump code 7 | 1.4 to 2.6 MHz | 2.36-**2.79** | 2.67-**2.97** | 1.85-2.60 | 1.71-2.00 | 2.73-**3.81** | M |
+| phase_margin: least over the bands | at least 50 deg | 52.3 | **47.7** | 55.2 | 55.1 | **49.6** | M |
+| lock_time: reset to lock, the logic's sequence against the model | at most 15 us | 10.88 | 10.27 | 11.00 | 10.72 | 11.01 | M |
+| lms_settle: LMS at N = 29.25 from +-30 %, 150 us after it starts | at most 2 % | 0.0001 | 0.13 | 0.0002 | 0.0003 | 0.06 | M |
+| frac_spur: worst over N = 28.4-29.6, with the measured INL | at most -35 dBc (target -45) | -36.1 | -36.0 | -42.5 | -35.8 | -37.4 | M |
+| rj_frac, rj_int: random jitter, 10 kHz-30 MHz (an estimate) | at most 2.5 ps at ss; 1.8 ps (target 0.8) | 0.36, 0.36 | 0.41, 0.41 | 0.33, 0.33 | 0.44, 0.44 | 0.31, 0.31 | M |
+| logic_bench, offplan_flag, logic_reset: failed cases; reference outside the plan flagged; unknown outputs after reset | 0; 1; 0 | 0; 1; 0 | | | | | G |
 | flow_*, logic_area, dtc_area | | not built (the logic's flow, the DTC's layout) | | | | | |
 
 Figures in brackets are printed at a corner where the row does not judge
