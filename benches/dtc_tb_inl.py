@@ -20,9 +20,13 @@ Load: rafin_saff (d = out) and rafin_pfd (fb = out), both clocked by one
 reference source through 50 ohm with 40 ps edges, whose rising edge is put
 on the output edge of each code as in the locked loop: a short first run
 (codes 0, 32, ..., 224, 255, clock far from the edge) measures the delay,
-and the main run places each code's reference edge at the delay
-interpolated from it (within a few ps of the real edge, like the loop's
-residual error). The PFD's outputs carry 20 fF each (the pump's switches);
+and the main run places each code's reference edge REF_LAG (10 ps) after
+the delay interpolated from it (the interpolation is within a few ps of the
+real edge, so the reference comes 5-15 ps after it, like the loop's residual
+edge error). Why the lag: with the edge on the prediction, some codes of
+some mismatch samples met the reference within femtoseconds, the arbiter
+flop regenerated from a tie, and ngspice stopped with "timestep too small"
+(samples 5 and 6 at tt; see the failure note dtc-bench-flop-tie). The PFD's outputs carry 20 fF each (the pump's switches);
 out carries 5 fF of wire. The DTC has its own supply source, so its power
 is its own; driver and loads have another.
 
@@ -81,6 +85,7 @@ T_CODE = T_HIGH + 30e-12  # code change after the timed edge: just after the fal
 T_CLK_FAR = 2.4e-9  # first run: the reference edge far from every output edge
 T_REF_HIGH = 2.0e-9  # reference high time (half the bench period)
 T_EDGE_IN = 40e-12  # input and reference source edges
+REF_LAG = 10e-12  # the main run's reference edge after the predicted output edge
 T_EDGE_CODE = 20e-12  # code edges (the loop's output bridge)
 SPAN = 282e-12  # one VCO period at 3.55 GHz
 F_REF = 125e6
@@ -233,8 +238,11 @@ def deck(header, netlist, vdd, codes, ref_centres, datafile, windows):
         lines.append(f"Cpace{k} pace{k} 0 1p")
     lines += [
         "",
-        "* trapezoidal integration, as every deck of the project",
-        ".options method=trap",
+        "* trapezoidal integration, as every deck of the project; rshunt (1 Tohm",
+        "* from every node to ground) gives the arbiter flop's held nodes a DC",
+        "* path: without it the operating point failed at ss_cold (gmin and",
+        "* source stepping); 1 pA at most against the DTC's microamperes",
+        ".options method=trap rshunt=1e12",
         f".tran 1p {fmt(tstop)} 0 {fmt(MAX_STEP)}",
         ".control",
         "run",
@@ -330,11 +338,13 @@ def main():
         src_delay.append(to[0] - edge_time(j))
     pred = np.interp(np.arange(N_CODES), PRE_CODES, src_delay)
 
-    # Main run: every code, the reference edge on the predicted output edge.
+    # Main run: every code, the reference edge REF_LAG after the predicted
+    # output edge.
     codes = [0] * N_WARM + list(range(N_CODES))
-    centres = [edge_time(j) + (pred[0] if j < N_WARM else pred[j - N_WARM]) for j in range(len(codes))]
-    win = [(edge_time(j) - WIN_BEFORE, min(c + WIN_AFTER, edge_time(j) + T_HIGH))
-           for j, c in enumerate(centres)]
+    edges = [edge_time(j) + (pred[0] if j < N_WARM else pred[j - N_WARM]) for j in range(len(codes))]
+    centres = [e + REF_LAG for e in edges]
+    win = [(edge_time(j) - WIN_BEFORE, min(e + WIN_AFTER, edge_time(j) + T_HIGH))
+           for j, e in enumerate(edges)]
     c_main, t, vin, vout, idtc = simulate(
         rundir, "dtc_tb_inl", deck(header, netlist, vdd, codes, centres, "dtc_tb_inl.data", win))
     delays, t_edges = delays_of(t, vin, vout, vdd, N_CODES, N_WARM)
