@@ -43,7 +43,9 @@ names the run that made it:
 - **V** (the VCO): the vco bench at the five corners, 2026-12-19 10:08-10:25
   UTC, and CI of 5a4c1f5 (schematic); **D** (the DTC): CI of a043738 and
   `signoff sim ... dtc --corner ss_cold,ff_hot --samples 0` of 2026-12-19
-  (schematic; with the flop of that tree as the DTC's load);
+  (schematic; with the flop of that tree as the DTC's load); the INL samples
+  from the CI run of 3467cb5 (2026-12-19 16:24 UTC, the arbiter as the load;
+  samples 5 and 6 from the bench's runs of 17:15-17:31 UTC after its fix);
   **G** (the logic): `signoff sim signoff/rafin.toml logic`, 2026-12-19.
 - "CI" is `.ci/run` on a clean clone (its last step `signoff run
   signoff/rafin.toml`); the last one's verdict is under "What it needs".
@@ -67,7 +69,7 @@ all five. `signoff/pending` lists every row that is not met or not built.
 | vco_fmax: band 15 at 0.9 V | at least 3.70 GHz | 3.922 | 3.817 | 4.025 | 3.823 | 4.019 | V |
 | band_overlap: least overlap of adjacent bands | at least 30 % | 115 | 99.7 | 136 | 108 | 116 | V |
 | dtc_range: code 0 to 255 | at least 300 ps | 583.5 | 869.4 | 376.6 | 769.7 | 371.7 | D |
-| dtc_inl: INL over the codes spanning 282 ps, 16 mismatch samples at tt | at most 2 ps every sample | 1.15 to **2.51** (3 of 16 above 2) | | | | | D |
+| dtc_inl: INL over the codes spanning 282 ps, 16 mismatch samples at tt | at most 2 ps every sample | 1.12 to **2.51** (3 of 16 above 2) | | | | | D |
 | bw_min, bw_max: closed-loop bandwidth over the 16 bands, pump code 7 | 1.4 to 2.6 MHz | 2.36-**2.79** | 2.67-**2.97** | 1.85-2.60 | 1.71-2.00 | 2.73-**3.81** | M |
 | phase_margin: least over the bands | at least 50 deg | 52.3 | **47.7** | 55.2 | 55.1 | **49.6** | M |
 | lock_time: reset to lock, the logic's sequence against the model | at most 15 us | 10.88 | 10.27 | 11.00 | 10.72 | 11.01 | M |
