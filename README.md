@@ -126,12 +126,14 @@ run L; with the gain started at its optimum at tt the loop reads 1.27 ppm,
   the specification's corners and judges every row of
   `signoff/rafin.limits.toml`. The project does not build or change it. Its
   last line is the verdict, and only `SIGNOFF PASS` is signed off. The
-  project is not signed off. The last CI run, `.ci/run` on a clean clone of
-  commit 5a4c1f5 with an empty HOME (2026-12-19, 5693 s), exited 0 with
-  `SIGNOFF OPEN`: every failed item on `signoff/pending`; lock_tt 3.899 ppm,
-  power 4.598 mW, the logic bench's three rows and its planted fault passed;
-  the loop bench took 5580 s of ngspice at tt there. The commits after it
-  change only text.
+  project is not signed off. The last complete CI run, `.ci/run` on a clean
+  clone of commit 5a4c1f5 with an empty HOME (2026-12-19, 5693 s), exited 0
+  with `SIGNOFF OPEN`. A CI run of 3467cb5 (started 2026-12-19 16:24 UTC, the
+  first with the arbiter flop) met its dtc bench stopping at ss_cold and on
+  two mismatch samples, which makes the row dtc_range unmeasured at ss_cold,
+  so that run cannot end OPEN; the bench's fix (commit 4fa0dbb) was run at
+  ss_cold, tt and on those two samples, but no whole CI run of it has been
+  made yet.
 
 ## Two commands
 
