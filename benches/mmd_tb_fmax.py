@@ -16,7 +16,7 @@ Stimulus and loads (stand-ins for the neighbouring blocks):
     here: the block is being written elsewhere) and 5 fF of wire, estimates.
 One supply feeds the buffer and the divider; its mean current gives the power.
 
-Runs (one ngspice deck each, at most two at once):
+Runs (one ngspice deck each, one at a time):
   - ratio 29 (p3..p0 = 1101) at each input frequency of FREQS_GHZ;
   - ratios 28 (1100) and 30 (1110) at 3.5875 GHz (28.7 x 125 MHz) and at the
     highest frequency where 29 was right (stepping down the sweep if 28 or 30
@@ -57,6 +57,7 @@ from __future__ import annotations
 import concurrent.futures
 import os
 import subprocess
+import time
 import sys
 from pathlib import Path
 
@@ -77,7 +78,8 @@ MEAS_PERIODS = 4
 RATIO_TOL = 0.02  # input periods: a wrong ratio is off by a whole period
 # 50 time steps per input period: the project's rule for frequency (trap)
 STEPS_PER_CYCLE = 50
-JOBS = 2  # at most two ngspice processes at once
+# One ngspice process at a time: signoff hands each run of a bench one core.
+JOBS = 1
 
 
 def fail(msg: str) -> None:
@@ -192,6 +194,7 @@ def main() -> None:
     env("SPICE_USERINIT_DIR")
 
     results = {}
+    start = time.monotonic()
 
     def batch(jobs):
         with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as ex:
@@ -291,6 +294,7 @@ def main() -> None:
         if not np.isfinite(val):
             fail(f"{name} is not finite")
         print(f"{name} = {val:.6g}")
+    print(f"ngspice_s = {time.monotonic() - start:.0f}")
 
 
 if __name__ == "__main__":

@@ -63,6 +63,7 @@ import concurrent.futures
 import os
 import re
 import subprocess
+import time
 import sys
 from pathlib import Path
 
@@ -87,7 +88,11 @@ F_TARGET = 28.7 * 125e6
 TSTEP = 2e-12
 TSTOP = 8e-9
 SETTLE = 4.5e-9
-JOBS = 2  # at most two ngspice processes at once
+# One ngspice process at a time: signoff hands each run of a bench one of
+# the machine's cores, and a second process here would share it with
+# another bench's run (in CI, five vco runs of two processes each put 13
+# processes on 8 cores and slowed the loop, the critical path).
+JOBS = 1
 
 
 def fail(msg: str) -> None:
@@ -253,6 +258,7 @@ def main() -> None:
     acd.write_text(ac_deck(header, netlist, tspc, acout))
     decks.append(acd)
 
+    start = time.monotonic()
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=JOBS)
     futures = [pool.submit(run, d, outdir) for d in decks]
     for fu in concurrent.futures.as_completed(futures):
@@ -263,6 +269,7 @@ def main() -> None:
             pool.shutdown(wait=True, cancel_futures=True)
             fail(str(exc))
     pool.shutdown(wait=True)
+    print(f"ngspice_s = {time.monotonic() - start:.0f}")
 
     freq = np.zeros((len(BANDS), len(VCTRL_POINTS)))
     vpp = np.zeros_like(freq)
