@@ -55,7 +55,6 @@ run fails or a figure cannot be measured.
 from __future__ import annotations
 
 import concurrent.futures
-import os
 import subprocess
 import time
 import sys
@@ -66,6 +65,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from rafin import measure  # noqa: E402
+from rafin.bench import env, fail  # noqa: E402
 
 F_OP = 3.5875e9  # 28.7 x 125 MHz, the loop bench's VCO frequency
 # The sweep: below, at and above the band (3.55-3.70 GHz; band 15's top is
@@ -81,17 +81,6 @@ STEPS_PER_CYCLE = 50
 # One ngspice process at a time: signoff hands each run of a bench one core.
 JOBS = 1
 
-
-def fail(msg: str) -> None:
-    print(f"mmd_tb_fmax: {msg}", file=sys.stderr)
-    sys.exit(1)
-
-
-def env(name: str) -> str:
-    val = os.environ.get(name)
-    if not val:
-        fail(f"environment variable {name} is not set")
-    return val
 
 
 def deck(header: str, netlist: str, f: float, ratio: int, data: Path) -> str:

@@ -52,7 +52,6 @@ SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD, SPICE_USERINIT_DIR.
 
 from __future__ import annotations
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -62,6 +61,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from rafin import measure  # noqa: E402
+from rafin.bench import env, fail  # noqa: E402
 
 F_IN = 3.5875e9
 AMP = 0.3
@@ -74,17 +74,6 @@ WRITE_TOL = 5e-12
 MAX_RUNS = 4
 STEPS_PER_CYCLE = 50  # the project's rule for frequency (trap)
 
-
-def fail(msg: str) -> None:
-    print(f"mmd_tb_ratio: {msg}", file=sys.stderr)
-    sys.exit(1)
-
-
-def env(name: str) -> str:
-    val = os.environ.get(name)
-    if not val:
-        fail(f"environment variable {name} is not set")
-    return val
 
 
 def bits(ratio: int) -> list[int]:

@@ -72,6 +72,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from rafin import measure  # noqa: E402
+from rafin.bench import env, fail  # noqa: E402
 
 BANDS = list(range(16))
 # Control voltages: the window's ends (0.3, 0.9 V), its middle with two
@@ -94,17 +95,6 @@ SETTLE = 4.5e-9
 # processes on 8 cores and slowed the loop, the critical path).
 JOBS = 1
 
-
-def fail(msg: str) -> None:
-    print(f"vco_tb_tune: {msg}", file=sys.stderr)
-    sys.exit(1)
-
-
-def env(name: str) -> str:
-    val = os.environ.get(name)
-    if not val:
-        fail(f"environment variable {name} is not set")
-    return val
 
 
 def has_tspc(netlist: Path) -> bool:
