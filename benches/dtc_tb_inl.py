@@ -312,22 +312,36 @@ def check_paced(t_edges, windows, margin=WIN_MARGIN):
                  f"({a:.6e} to {b:.6e} s, less {margin:.1e} s)")
 
 
-def main():
-    header = env("SIGNOFF_HEADER")
-    netlist = env("SIGNOFF_NETLIST")
-    rundir = Path(env("SIGNOFF_DIR"))
-    vdd = float(env("SIGNOFF_VDD"))
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
-    seed = os.environ.get("SIGNOFF_SEED", "")
-    rundir.mkdir(parents=True, exist_ok=True)
+def _checked_codes(codes):
+    codes = [int(c) for c in codes]
+    if not codes or min(codes) < 0 or max(codes) >= N_CODES:
+        fail(f"codes to measure must lie in 0..{N_CODES - 1}")
+    return codes
 
+
+def measure_codes(header, netlist, vdd, rundir, codes_measured, tag="dtc_tb_inl"):
+    """The bench's two runs for the codes `codes_measured` (in that order,
+    after N_WARM periods at code 0; every code 0..N_CODES-1 for the dtc
+    bench itself, a shorter list for a bench that needs fewer, such as the
+    model bench). The first run always takes PRE_CODES with the reference
+    far away; the main run places each code's reference edge REF_LAG after
+    its delay interpolated from the first run. Returns a dict: delays (s,
+    one per code measured), t, idtc (the main run's time axis and DTC
+    supply current), seconds, iterations, points (both runs' ngspice
+    wall-clock seconds, Newton iterations and accepted time points). The
+    decks and files are named after `tag`. `codes_measured` may instead be a
+    function of the first run's codes and delays (PRE_CODES, seconds) that
+    returns the codes: a bench that needs the codes up to some delay picks
+    them from the first run."""
+    if not callable(codes_measured):
+        codes_measured = _checked_codes(codes_measured)
     # First run: a few codes, the reference far from the output edges; its
     # delays (source edge to output edge) place the reference in the main run.
     pre = [0] * N_WARM + PRE_CODES
     far = [edge_time(j) + T_CLK_FAR for j in range(len(pre))]
     win = [(edge_time(j) - WIN_BEFORE, edge_time(j) + T_HIGH) for j in range(len(pre))]
     c_pre, t, vin, vout, _ = simulate(
-        rundir, "dtc_tb_inl_pre", deck(header, netlist, vdd, pre, far, "dtc_tb_inl_pre.data", win))
+        rundir, f"{tag}_pre", deck(header, netlist, vdd, pre, far, f"{tag}_pre.data", win))
     t_src = measure.crossings(t, vout, vdd / 2, "rise")
     src_delay = []
     for i in range(len(PRE_CODES)):
@@ -337,20 +351,37 @@ def main():
             fail(f"first run, code {PRE_CODES[i]}: {to.size} output edges")
         src_delay.append(to[0] - edge_time(j))
     pred = np.interp(np.arange(N_CODES), PRE_CODES, src_delay)
+    if callable(codes_measured):
+        codes_measured = _checked_codes(codes_measured(list(PRE_CODES), np.array(src_delay)))
 
-    # Main run: every code, the reference edge REF_LAG after the predicted
-    # output edge.
-    codes = [0] * N_WARM + list(range(N_CODES))
-    edges = [edge_time(j) + (pred[0] if j < N_WARM else pred[j - N_WARM]) for j in range(len(codes))]
+    # Main run: the codes, the reference edge REF_LAG after the predicted
+    # output edge (the warm-up periods at code 0 on code 0's).
+    codes = [0] * N_WARM + codes_measured
+    edges = [edge_time(j) + pred[c] for j, c in enumerate(codes)]
     centres = [e + REF_LAG for e in edges]
     win = [(edge_time(j) - WIN_BEFORE, min(e + WIN_AFTER, edge_time(j) + T_HIGH))
            for j, e in enumerate(edges)]
     c_main, t, vin, vout, idtc = simulate(
-        rundir, "dtc_tb_inl", deck(header, netlist, vdd, codes, centres, "dtc_tb_inl.data", win))
-    delays, t_edges = delays_of(t, vin, vout, vdd, N_CODES, N_WARM)
+        rundir, tag, deck(header, netlist, vdd, codes, centres, f"{tag}.data", win))
+    delays, t_edges = delays_of(t, vin, vout, vdd, len(codes_measured), N_WARM)
     check_paced(t_edges, win[N_WARM:])
     if not np.all(np.isfinite(delays)) or np.any(delays <= 0):
         fail("a delay is not a positive number")
+    return {"delays": delays, "t": t, "idtc": idtc, "seconds": c_pre[0] + c_main[0],
+            "iterations": c_pre[1] + c_main[1], "points": c_pre[2] + c_main[2]}
+
+
+def main():
+    header = env("SIGNOFF_HEADER")
+    netlist = env("SIGNOFF_NETLIST")
+    rundir = Path(env("SIGNOFF_DIR"))
+    vdd = float(env("SIGNOFF_VDD"))
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    rundir.mkdir(parents=True, exist_ok=True)
+
+    run = measure_codes(header, netlist, vdd, rundir, range(N_CODES))
+    delays, t, idtc = run["delays"], run["t"], run["idtc"]
 
     try:
         fit = measure.inl_best_fit(delays, SPAN)
@@ -367,9 +398,9 @@ def main():
     np.savetxt(rundir / "dtc_tb_inl.delays", delays * 1e12, fmt="%.5f",
                header=f"delay (ps) of codes 0..255, corner {corner} seed {seed}")
     print(f"# dtc_tb_inl: corner {corner} seed {seed or '-'} (schematic transistors)")
-    print(f"ngspice_s = {c_pre[0] + c_main[0]:.1f}")
-    print(f"ngspice_iterations = {c_pre[1] + c_main[1]}")
-    print(f"ngspice_points = {c_pre[2] + c_main[2]}")
+    print(f"ngspice_s = {run['seconds']:.1f}")
+    print(f"ngspice_iterations = {run['iterations']}")
+    print(f"ngspice_points = {run['points']}")
     print(f"range_ps = {(delays[-1] - delays[0]) * 1e12:.4f}")
     print(f"inl_ps = {fit['inl_s'] * 1e12:.4f}")
     print(f"lsb_ps = {fit['lsb_s'] * 1e12:.4f}")

@@ -78,3 +78,69 @@ def test_check_paced_fails_an_edge_near_or_past_its_window_end():
         with pytest.raises(SystemExit) as stop:
             dtc.check_paced(edges, wins, margin=10e-12)
         assert stop.value.code != 0
+
+
+def _fake_simulate(delay_of, decks):
+    """A stand-in for dtc.simulate: records each deck's text and returns
+    input and output edges with delay_of(code) for the codes the deck's name
+    implies (the first run: PRE_CODES; the main run: decks["codes"])."""
+    def simulate(rundir, name, text):
+        decks[name] = text
+        codes = [0] * dtc.N_WARM + (dtc.PRE_CODES if name.endswith("_pre") else decks["codes"])
+        t = np.arange(0, dtc.edge_time(len(codes)), 1e-12)
+        vin = np.zeros_like(t)
+        vout = np.zeros_like(t)
+        def pulse(start):  # 20 ps linear edges, 50 % points at start and start + T_HIGH
+            return 1.2 * (np.clip((t - start) / 20e-12 + 0.5, 0, 1)
+                          - np.clip((t - start - dtc.T_HIGH) / 20e-12 + 0.5, 0, 1))
+        for j, c in enumerate(codes):
+            e = dtc.edge_time(j)
+            vin += pulse(e)
+            vout += pulse(e + delay_of(c))
+        return (1.5, 10, 20), t, vin, vout, np.full_like(t, -1e-4)
+    return simulate
+
+
+def test_measure_codes_returns_each_codes_delay_and_names_its_decks(monkeypatch, tmp_path):
+    def delay_of(c):
+        return 200e-12 + 1.3e-12 * c + 0.2e-12 * np.sin(c)
+
+    codes = list(range(0, 120))
+    decks = {"codes": codes}
+    monkeypatch.setattr(dtc, "simulate", _fake_simulate(delay_of, decks))
+    run = dtc.measure_codes("h.inc", "n.spice", 1.2, tmp_path, codes, tag="model_dtc")
+    assert run["delays"].shape == (len(codes),)
+    np.testing.assert_allclose(run["delays"], [delay_of(c) for c in codes], atol=2e-15)
+    assert run["seconds"] == pytest.approx(3.0)  # both runs
+    assert (run["iterations"], run["points"]) == (20, 40)
+    assert set(decks) == {"codes", "model_dtc_pre", "model_dtc"}
+    assert "model_dtc.data" in decks["model_dtc"] and "model_dtc_pre.data" in decks["model_dtc_pre"]
+    # the main run's code bit 7 never rises for codes below 128
+    assert "Vd7 dsrc7 0 PWL(0.000000e+00 0.0000)" in decks["model_dtc"]
+
+
+def test_measure_codes_refuses_codes_outside_the_dtc(tmp_path):
+    for bad in ([], [0, 256], [-1, 3]):
+        with pytest.raises(SystemExit) as stop:
+            dtc.measure_codes("h.inc", "n.spice", 1.2, tmp_path, bad)
+        assert stop.value.code != 0
+
+
+def test_measure_codes_can_pick_its_codes_from_the_first_run(monkeypatch, tmp_path):
+    def delay_of(c):
+        return 200e-12 + 2.0e-12 * c
+
+    seen = {}
+
+    def choose(pre_codes, pre_delays):
+        seen["pre"] = (list(pre_codes), np.array(pre_delays))
+        lsb = (pre_delays[-1] - pre_delays[0]) / (pre_codes[-1] - pre_codes[0])
+        return range(int(round(100e-12 / lsb)) + 1)  # the codes up to 100 ps above code 0
+
+    decks = {"codes": list(range(51))}
+    monkeypatch.setattr(dtc, "simulate", _fake_simulate(delay_of, decks))
+    run = dtc.measure_codes("h.inc", "n.spice", 1.2, tmp_path, choose, tag="pick")
+    assert seen["pre"][0] == dtc.PRE_CODES
+    np.testing.assert_allclose(seen["pre"][1], [delay_of(c) for c in dtc.PRE_CODES], atol=2e-15)
+    assert run["delays"].shape == (51,)  # 2 ps a code: codes 0..50
+    assert run["delays"][-1] == pytest.approx(delay_of(50), abs=2e-15)
