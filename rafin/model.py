@@ -8,9 +8,7 @@ loop of "Digital Enhancement Techniques for Fractional-N Frequency
 Synthesizers", sections 2.3.1, 2.3.2 and 2.4.3; the oscillator's phase
 noise from its impulse sensitivity, "A General Theory of Phase Noise in
 Electrical Oscillators", Hajimiri and Lee, 1998, section III). Every
-parameter is to come from a block bench at the corner; the model bench that
-measures them (commit 8427b23, on that commit's blocks) is not in this tree
-yet, so here the model runs only in its unit tests (tests/test_model.py).
+parameter comes from a block bench at the corner (benches/model_tb.py).
 
 Units are SI throughout (s, Hz, V, A, ohm, F, rad). Conventions:
 

@@ -1,0 +1,196 @@
+"""Tests of the model bench's own measurement helpers (benches/model_tb.py):
+values with units, the tuning segments' frequencies, the pump's gain from
+its cycle charges, the filter's devices read from the netlist, and each
+kick's phase step in the impulse-sensitivity record. Known-answer signals,
+tight enough to catch a factor of 2 or a swapped sign; garbled or missing
+input must end the bench (SystemExit, non-zero)."""
+
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+_SPEC = importlib.util.spec_from_file_location("model_tb", ROOT / "benches" / "model_tb.py")
+mtb = importlib.util.module_from_spec(_SPEC)
+_SPEC.loader.exec_module(mtb)
+
+
+def _fails(fn, *args, **kw):
+    with pytest.raises(SystemExit) as stop:
+        fn(*args, **kw)
+    assert stop.value.code != 0
+
+
+# ---- values with units --------------------------------------------------
+def test_si_reads_the_units_the_netlists_use():
+    assert mtb.si("5f") == pytest.approx(5e-15)
+    assert mtb.si("0.5f") == pytest.approx(0.5e-15)
+    assert mtb.si("10") == pytest.approx(10.0)
+    assert mtb.si("1meg") == pytest.approx(1e6)  # not milli
+    assert mtb.si("2m") == pytest.approx(2e-3)
+    assert mtb.si("3p") == pytest.approx(3e-12)
+
+
+def test_si_refuses_garbled_values():
+    for bad in ("", "f5", "5x", "abc"):
+        _fails(mtb.si, bad)
+
+
+# ---- filter devices and wire loads from the netlist ---------------------
+LF_TEXT = """* a header line
+.subckt rafin_lf cp vctrl hold vmid vss
+XR1 cp c1t vss rppd w=2u l=61.64u
+XC1 c1t vss cap_cmim w=70.7u l=70.7u m=10
+XC2 cp vss cap_cmim w=48.95u l=48.95u
+XR3 cp vctrl vss rppd w=1u l=58.11u
+XC3 vctrl vss cap_cmim w=23.05u l=23.05u
+XMh1 c1t hold vmid vss sg13_lv_nmos w=8u l=0.13u ng=4
+Cw_c1t c1t vss 20f
+Cw_cp cp vss 5f
+Cw_vctrl vctrl vss 5f
+.ends rafin_lf
+.subckt other a b
+Cw_cp cp vss 1p
+.ends other
+"""
+
+
+def test_subckt_text_takes_only_the_named_subcircuit(tmp_path):
+    net = tmp_path / "cells.spice"
+    net.write_text(LF_TEXT)
+    body = mtb.subckt_text(str(net), "rafin_lf")
+    assert body.startswith(".subckt rafin_lf")
+    assert "XC3" in body and "other" not in body and "1p" not in body
+    _fails(mtb.subckt_text, str(net), "rafin_none")
+
+
+def test_filter_devices_and_wire_loads_are_read_by_node():
+    body = LF_TEXT.split(".subckt other")[0]
+    devs = mtb.lf_devices(body)
+    assert [d[0] for d in devs] == ["XR1", "XC1", "XC2", "XR3", "XC3"]
+    assert devs[0][1] == ["cp", "c1t"] and devs[0][2] == "rppd"
+    assert "m=10" in devs[1][3]
+    wire = mtb.wire_caps([body, "Cw_cp cp vss 2f\nCx vctrl vss 1f\nCy vctrl cp 9f\n"])
+    assert wire["c1t"] == pytest.approx(20e-15)
+    assert wire["cp"] == pytest.approx(7e-15)  # 5 fF + 2 fF from the second text
+    assert wire["vctrl"] == pytest.approx(6e-15)  # the 9 fF between two nodes is not a load to vss
+
+
+# ---- the VCO's tuning segments --------------------------------------------
+def test_seg_freqs_reads_each_segment_late_in_it():
+    # 3.5 GHz, then 3.6 GHz from 2.5 ns (after a first segment of 2.5 ns)
+    t = np.arange(0, 4.1e-9, 2e-12)
+    f = np.where(t < 2.5e-9, 3.5e9, 3.6e9)
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(f[:-1] * np.diff(t))))
+    got = mtb.seg_freqs(t, np.sin(phase), 2, 2.5e-9, 1.6e-9, 1.1e-9)
+    assert got[0] == pytest.approx(3.5e9, rel=2e-4)
+    assert got[1] == pytest.approx(3.6e9, rel=2e-4)
+
+
+def test_seg_freqs_fails_without_oscillation():
+    t = np.arange(0, 4.1e-9, 2e-12)
+    _fails(mtb.seg_freqs, t, np.full_like(t, 0.1), 2, 2.5e-9, 1.6e-9, 1.1e-9)
+
+
+def test_stepped_levels_change_at_each_segment_end():
+    pts = mtb.stepped([0.3, 0.5, 0.7], 2e-9, 1e-9, edge=20e-12)
+    want = [(0.0, 0.3), (2e-9, 0.3), (2e-9 + 20e-12, 0.5), (3e-9, 0.5), (3e-9 + 20e-12, 0.7)]
+    assert len(pts) == len(want)
+    for (t, v), (tw, vw) in zip(pts, want):
+        assert t == pytest.approx(tw, abs=1e-18) and v == vw
+
+
+# ---- the pump's gain from its cycles' charges ------------------------------
+def _pump_record(ieff, q_zero, t_on, vdd=1.2):
+    """i(Vout) as a 100 ps triangle in each cycle holding q_zero plus
+    ieff x offset, and up pulses of width t_on + max(offset, 0)."""
+    edges = [1e-9 + mtb.CP_PERIOD * k for k in range(len(mtb.CP_OFFSETS))]
+    t = np.arange(0, edges[-1] + mtb.CP_PERIOD, 1e-12)
+    i = np.zeros_like(t)
+    up = np.zeros_like(t)
+    for te, off in zip(edges, mtb.CP_OFFSETS):
+        q = q_zero + ieff * off
+        tri = np.clip(1 - np.abs(t - (te + 100e-12)) / 50e-12, 0, None)  # area 50 ps
+        i += q / 50e-12 * tri
+        up += vdd * ((t > te) & (t < te + t_on + max(off, 0.0)))
+    return t, i, up, edges
+
+
+def test_cp_parse_gain_charge_and_reset_pulse():
+    t, i, up, edges = _pump_record(ieff=224e-6, q_zero=0.02e-15, t_on=110e-12)
+    fig = mtb.cp_parse(t, i, up, edges, 1.2, 7)
+    assert fig["ieff"] == pytest.approx(224e-6, rel=1e-3)
+    assert fig["ieff_spread"] < 1e-3
+    assert fig["q0"] == pytest.approx(0.02e-15, rel=1e-2)
+    assert fig["t_on"] == pytest.approx(110e-12, abs=2e-12)
+
+
+def test_cp_parse_gain_keeps_its_sign():
+    # a pump that sinks when the feedback is late: the gain comes out negative
+    t, i, up, edges = _pump_record(ieff=-100e-6, q_zero=0.0, t_on=100e-12)
+    assert mtb.cp_parse(t, i, up, edges, 1.2, 7)["ieff"] == pytest.approx(-100e-6, rel=1e-3)
+
+
+def test_cp_parse_fails_without_an_up_pulse():
+    t, i, up, edges = _pump_record(ieff=224e-6, q_zero=0.0, t_on=100e-12)
+    _fails(mtb.cp_parse, t, i, np.zeros_like(up), edges, 1.2, 7)
+
+
+# ---- impulse sensitivity: each kick's phase step ---------------------------
+def test_isf_parse_recovers_each_kicks_phase_step(tmp_path):
+    f0 = 3.6e9
+    t_est = 1 / f0
+    gap = round(mtb.T_GAP / t_est) * t_est
+    kicks = [(mtb.T_ISF0 + k * gap + (k / mtb.N_KICK) * t_est, mtb.KICK_Q) for k in range(mtb.N_KICK)]
+    for j, k in enumerate(range(0, mtb.N_KICK, mtb.N_KICK // 4)):
+        kicks.append((mtb.T_ISF0 + (mtb.N_KICK + j) * gap + (k / mtb.N_KICK + 0.5 / mtb.N_KICK) * t_est,
+                      2 * mtb.KICK_Q))
+    tstop = mtb.T_ISF0 + len(kicks) * gap + 1.5 * t_est
+    h_peak = 2e12  # rad/C: 3 fC gives a 6 mrad step
+
+    def h_true(x):
+        return h_peak * np.sin(2 * np.pi * x + 0.4)
+
+    t = np.arange(0, tstop, 1e-12)
+    phi = 2 * np.pi * f0 * t + 2e-3 * np.sin(2 * np.pi * t / 40e-9)  # a slow drift
+    for tk, q in sorted(kicks):
+        x = (np.interp(tk, t, phi) / (2 * np.pi)) % 1.0  # the cycle's phase at the kick
+        phi += h_true(x) * q * (t > tk)
+    vd = np.sin(phi)
+    data = tmp_path / "isf.dat"
+    np.savetxt(data, np.column_stack([t, vd, 0.6 + vd / 2, 0.6 - vd / 2]), header="time vd vp vn", comments="")
+    r = mtb.isf_parse(data, kicks, tstop, t_est)
+    assert r["f"] == pytest.approx(f0, rel=1e-4)
+    assert np.all(np.diff(r["x"]) > 0)
+    np.testing.assert_allclose(r["h"], h_true(r["x"]), atol=0.03 * h_peak)
+    assert r["lin_dev"] < 0.05  # the doubled kicks give the same h
+    assert r["amp"] == pytest.approx(0.5, rel=1e-2)
+
+
+def test_isf_parse_fails_on_a_missing_or_short_record(tmp_path):
+    _fails(mtb.isf_parse, tmp_path / "none.dat", [], 1e-9, 2.8e-10)
+    short = tmp_path / "short.dat"
+    short.write_text("time vd vp vn\n0 0 0 0\n1e-12 0 0 0\n")
+    _fails(mtb.isf_parse, short, [], 1e-9, 2.8e-10)
+
+
+def test_drift_basis_spans_a_cubic_and_its_knots():
+    c = np.linspace(0, 20e-9, 400)
+    b = mtb.drift_basis(c, 5e-9)
+    assert b.shape == (400, 4 + 3)  # 1, x, x^2, x^3 and 3 inner knots of 4 spans
+    y = 1 + 3 * (c / 20e-9) ** 3
+    sol, *_ = np.linalg.lstsq(b, y, rcond=None)
+    assert np.max(np.abs(b @ sol - y)) < 1e-9
+
+
+# ---- the reference's assumed phase noise -----------------------------------
+def test_ref_l_floor_and_flicker_corner():
+    assert 10 * math.log10(mtb.ref_l(np.array([1e8]))[0]) == pytest.approx(mtb.REF_L_FLOOR, abs=0.01)
+    # 10 dB a decade below the corner: at a tenth of it, +10.4 dB (1 + 10)
+    assert 10 * math.log10(mtb.ref_l(np.array([mtb.REF_L_CORNER_HZ / 10]))[0] / 10 ** (mtb.REF_L_FLOOR / 10)) \
+        == pytest.approx(10 * math.log10(11), abs=0.01)
