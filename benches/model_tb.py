@@ -31,7 +31,7 @@ project; .noise with the default Sparse solver, never KLU):
             width at zero offset; measured at every code of the register
             table (code 7 after reset); the other codes, which no row's
             figure uses, scaled from it by the legs' design ratio (see
-            CP_CODES)
+            the note on the pump's codes below)
             .noise of the pump's output current with both switches on, its
             PMOS gate held at the value that its amplifier trims in the idle
             state (the amplifier's own noise is left out), for every code;
@@ -165,17 +165,26 @@ CP_HIGH = 1.5e-9
 # (code 7, tt: 224 uA at 5 ps, 194 uA at 20 ps; see the failure note on the
 # pump's charge and the time step)
 CP_STEP = 2e-12
+# rafin_pfd at rest (ref and fb low, both flops armed, no reset), as shares
+# of vdd: the operating point's first guess (cp_gain_deck)
+PFD_REST = {"xpfd.xu": 1, "xpfd.xd": 1, "xpfd.yu": 1, "xpfd.yd": 1, "xpfd.yut": 1, "xpfd.ydt": 1,
+            "xpfd.yub": 0, "xpfd.ydb": 0, "xpfd.rn": 0, "xpfd.rnb": 1, "xpfd.rst": 0,
+            "up": 0, "upb": 1, "dn": 0, "dnb": 1}
+# a pump run whose two +-5 ps pairs differ by more than this share, or
+# whose PFD is not at rest at the start (up or dn above a tenth of vdd),
+# fails: the pump was not at rest (its trim settles in microseconds)
+CP_PAIR_TOL = 0.02
 VOUT_CP = 0.6
-# Codes measured: those of the register table only (code 7 in every band
-# after reset), the only codes that a row's figure uses; the plant's other
-# codes, which neither the logic's lock nor its LMS sets with that table, and
-# the "codes nearest 2 MHz" note take the nearest measured code's gain
-# scaled by the legs' design ratio (1 + code). Against every code of this
-# bench's earlier runs that measured codes 0, 1, 2, 4, 8 and 15 as well
-# (tt, schematic, 2026-12-19 20:42 UTC: 30.7, 59.3, 87.4, 142.5, 251.4,
-# 441.5 uA against 224.5 uA at code 7), that ratio reads codes 0, 1 and 2
-# 8.6, 5.4 and 3.7 % low and codes 4 to 15 within 1.7 %; each measured code
-# costs a 29 s transient (six such runs were a fifth of the bench's time).
+# The pump's codes measured: those of the register table only (code 7 in
+# every band after reset), the only codes that a row's figure uses. The
+# plant's other codes (which neither the logic's lock nor its LMS sets with
+# that table) and the "codes nearest 2 MHz" note take the nearest measured
+# code's gain scaled by the legs' design ratio (1 + code). On this bench's
+# run that measured codes 0, 1, 2, 4, 7, 8 and 15 (tt, schematic,
+# 2026-12-19 20:42 UTC: 30.7, 59.3, 87.4, 142.5, 224.5, 251.4, 441.5 uA),
+# the ratio from code 7 reads codes 0, 1 and 2 8.6, 5.4 and 3.7 % low and
+# codes 4, 8 and 15 within 1.7 %; those seven transients took 194 s of the
+# bench's 880 s.
 # ---- reference: an assumption of a typical 125 MHz crystal oscillator:
 # white floor -150 dBc/Hz (the measured floor of the 106.25 MHz reference of
 # "Digital Enhancement Techniques for Fractional-N Frequency Synthesizers",
@@ -540,8 +549,75 @@ def vco_noise(header, netlist, rundir, band, vctrl, tspc, vp, vn):
 
 
 # ================================================================ PFD / pump
-def cp_gain_deck(header, netlist, code, vdd, data):
+def pump_lines(code, vdd):
+    """The pump at `code`, its bias block and the VCO tail's diode on
+    ivco_ref, the output held at VOUT_CP through 1 ohm (the pump's and the
+    bias's part of every pump deck)."""
     bits = [(code >> k) & 1 for k in range(4)]
+    return [
+        "Xcp up upb dn dnb out ic0 ic1 ic2 ic3 icp_ref vddc 0 rafin_cp",
+        "Xbias vdd vmid icp_ref ivco_ref vdd 0 rafin_bias",
+        "* the VCO's tail input diode loads ivco_ref",
+        "XMlv ivco_ref ivco_ref 0 0 sg13_lv_nmos w=20u l=1u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u",
+        "Cvm vmid 0 10f",
+        *[f"Vc{k} ic{k} 0 {{{b}*vdd}}" for k, b in enumerate(bits)],
+        "* the held output through 1 ohm (pfd_tb_deadzone: timestep too small without it)",
+        f"Vout outx 0 {VOUT_CP}", "Rout out outx 1",
+    ]
+
+
+def cp_op_decks(header, netlist, code, vdd, data_pfd, data_pump):
+    """The two operating-point decks that seed the pump run's operating
+    point: the PFD alone with ref and fb low from a .nodeset of its rest,
+    and the pump and bias alone with up, upb, dn, dnb held at that rest by
+    sources; each prints every node (`print all`)."""
+    rest = " ".join(f"v({n})={v * vdd:.4f}" for n, v in PFD_REST.items())
+    common = [f'.include "{header}"', f'.include "{netlist}"']
+    tail = [".options method=trap rshunt=1e12", ".control", "op"]
+    pfd = ["* model_tb: rafin_pfd alone at rest, operating point", *common,
+           "Vddp vddps 0 {vdd}", "Rddp vddps vddp 1",
+           "Vrefs refs 0 0", "Rref refs ref 50", "Vfbs fbs 0 0", "Rfb fbs fb 50",
+           "Xpfd ref fb up upb dn dnb vddp 0 rafin_pfd", f".nodeset {rest}",
+           *tail, f"print all > {data_pfd}", "quit", ".endc", ".end"]
+    pump = [f"* model_tb: rafin_cp at code {code} and rafin_bias, the PFD's outputs held at rest", *common,
+            "Vdd vdds 0 {vdd}", "Rdd vdds vdd 1", "Vddc vddcs 0 {vdd}", "Rddc vddcs vddc 1",
+            "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
+            *pump_lines(code, vdd), *tail, f"print all > {data_pump}", "quit", ".endc", ".end"]
+    return "\n".join(pfd) + "\n", "\n".join(pump) + "\n"
+
+
+def op_state(path):
+    """The node voltages (node: volts) that `print all` wrote after an op;
+    branch currents and vectors are left out. A missing file, an unreadable
+    value or fewer than 5 nodes end the bench."""
+    path = Path(path)
+    if not path.is_file():
+        fail(f"no operating point in {path}")
+    state = {}
+    for line in path.read_text().splitlines():
+        name, eq, value = line.partition(" = ")
+        name = name.strip()
+        if not eq or "#" in name or "(" in name or not name:
+            continue
+        try:
+            state[name] = float(value)
+        except ValueError:
+            fail(f"{path}: cannot read {line!r}")
+    if len(state) < 5:
+        fail(f"{path}: {len(state)} node voltages")
+    return state
+
+
+def check_rest(state, vdd, margin=0.1):
+    """Fails unless the PFD's outputs in an operating point are at rest: up
+    and dn below margin x vdd, upb and dnb above (1 - margin) x vdd."""
+    off = [n for n in ("up", "dn") if not state.get(n, vdd) < margin * vdd]
+    off += [n for n in ("upb", "dnb") if not state.get(n, 0.0) > (1 - margin) * vdd]
+    if off:
+        fail("the PFD's operating point is not at rest: " + ", ".join(f"{n} {state.get(n)}" for n in off))
+
+
+def cp_gain_deck(header, netlist, code, vdd, data, state):
     ref_edges = [1e-9 + CP_PERIOD * k for k in range(len(CP_OFFSETS))]
     fb = [(0.0, 0.0)]
     for te, off in zip(ref_edges, CP_OFFSETS):
@@ -559,17 +635,13 @@ def cp_gain_deck(header, netlist, code, vdd, data):
         "Rref refs ref 50",
         f"Vfbs fbs 0 pwl({pwl(fb)})", "Rfb fbs fb 50",
         "Xpfd ref fb up upb dn dnb vddp 0 rafin_pfd",
-        "Xcp up upb dn dnb out ic0 ic1 ic2 ic3 icp_ref vddc 0 rafin_cp",
-        "Xbias vdd vmid icp_ref ivco_ref vdd 0 rafin_bias",
-        "* the VCO's tail input diode loads ivco_ref",
-        "XMlv ivco_ref ivco_ref 0 0 sg13_lv_nmos w=20u l=1u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u",
-        "Cvm vmid 0 10f",
-    ]
-    for k, b in enumerate(bits):
-        lines.append(f"Vc{k} ic{k} 0 {{{b}*vdd}}")
-    lines += [
-        "* the held output through 1 ohm (pfd_tb_deadzone: timestep too small without it)",
-        f"Vout outx 0 {VOUT_CP}", "Rout out outx 1",
+        *pump_lines(code, vdd),
+        "* Newton's first guess: the PFD at rest and the pump trimmed there, from",
+        "* the two operating-point decks (cp_op_decks); from the whole deck alone",
+        "* the operating point at ss_cold went through gmin stepping to up and dn",
+        "* both half on (the PFD's reset loop at DC), which left the pump trimmed",
+        "* off its rest (see the failure note on the pump's operating point)",
+        ".nodeset " + " ".join(f"v({n})={v:.6g}" for n, v in sorted(state.items())),
         "* rshunt: 1 Tohm from every node to ground gives the PFD's dynamic nodes a",
         "* DC path; without it the operating point at code 15 (tt) stopped on a",
         "* singular matrix in the bias block. 1 pA moves a cycle's charge by 3e-9 fC.",
@@ -583,19 +655,31 @@ def cp_gain_deck(header, netlist, code, vdd, data):
 
 def cp_gain(header, netlist, rundir, code, vdd):
     data = rundir / f"model_cp_c{code:02d}.dat"
-    text, ref_edges, tstop = cp_gain_deck(header, netlist, code, vdd, data)
+    op_pfd, op_pump = rundir / f"model_cp_op_pfd_c{code:02d}.txt", rundir / f"model_cp_op_pump_c{code:02d}.txt"
+    for f in (op_pfd, op_pump):
+        f.unlink(missing_ok=True)
+    d_pfd, d_pump = cp_op_decks(header, netlist, code, vdd, op_pfd, op_pump)
+    ng(rundir / f"model_cp_op_pfd_c{code:02d}.sp", d_pfd)
+    ng(rundir / f"model_cp_op_pump_c{code:02d}.sp", d_pump)
+    pfd_state = op_state(op_pfd)
+    check_rest(pfd_state, vdd)
+    state = {**op_state(op_pump), **{k: v for k, v in pfd_state.items() if k.startswith("xpfd.")}}
+    state.update({k: pfd_state[k] for k in ("ref", "fb")})
+    text, ref_edges, tstop = cp_gain_deck(header, netlist, code, vdd, data, state)
     ng(rundir / f"model_cp_c{code:02d}.sp", text)
     d = read_cols(data, 4, 100)
-    return cp_parse(d[:, 0], d[:, 1], d[:, 2], ref_edges, vdd, code)
+    return cp_parse(d[:, 0], d[:, 1], d[:, 2], ref_edges, vdd, code, dn=d[:, 3])
 
 
-def cp_parse(t, i, up, ref_edges, vdd, code):
+def cp_parse(t, i, up, ref_edges, vdd, code, dn=None):
     """The pump's figures from one cp_gain run: the charge of each cycle
     (i(Vout), the current out of the pump's output into the held node,
     integrated from 0.5 ns before each reference edge to 0.5 ns before the
     next), the gain Ieff = dQ/dt of each +-5 ps pair of cycles (their mean,
     and how far the pairs differ), the charge at zero offset (cycle 1) and
-    the up pulse's width there (the reset pulse)."""
+    the up pulse's width there (the reset pulse). A run whose pairs differ
+    by more than CP_PAIR_TOL, or whose PFD is not at rest at the start,
+    fails."""
     q = []
     for k, te in enumerate(ref_edges):
         a, b = te - 0.5e-9, min(te + CP_PERIOD - 0.5e-9, t[-1])
@@ -603,6 +687,12 @@ def cp_parse(t, i, up, ref_edges, vdd, code):
     q = np.array(q)
     pairs = [(a, a + 1) for a in range(2, len(CP_OFFSETS) - 1, 2)]
     g = [(q[a] - q[b]) / (CP_OFFSETS[a] - CP_OFFSETS[b]) for a, b in pairs]
+    spread = float(abs(g[0] - g[1]) / abs(np.mean(g)))
+    if spread > CP_PAIR_TOL:
+        fail(f"pump code {code}: its two +-5 ps pairs differ by {100 * spread:.1f} %: the pump is not at rest")
+    if up[0] > 0.1 * vdd or (dn is not None and dn[0] > 0.1 * vdd):
+        fail(f"pump code {code}: the PFD is not at rest at the start (up {up[0]:.3f} V"
+             + (f", dn {dn[0]:.3f} V)" if dn is not None else ")"))
     half = vdd / 2
     r = measure.crossings(t, up, half, "rise")
     f = measure.crossings(t, up, half, "fall")
@@ -611,14 +701,14 @@ def cp_parse(t, i, up, ref_edges, vdd, code):
     f1 = f[f > (r1[0] if r1.size else 1)]
     if r1.size < 1 or f1.size < 1:
         fail(f"pump code {code}: no up pulse at zero offset")
-    return {"ieff": float(np.mean(g)), "ieff_spread": float(abs(g[0] - g[1]) / abs(np.mean(g))),
+    return {"ieff": float(np.mean(g)), "ieff_spread": spread,
             "q0": float(q[1]), "t_on": float(f1[0] - r1[0])}
 
 
 def pump_gains(cp):
     """Ieff of every code: the measured figure for the codes in cp, the
     nearest measured code's scaled by the legs' design ratio (1 + code) for
-    the others (see CP_CODES)."""
+    the others (see the note on the pump's codes after VOUT_CP)."""
     if not cp:
         fail("pump: no code measured")
     out = []

@@ -136,6 +136,21 @@ def test_cp_parse_gain_keeps_its_sign():
     assert mtb.cp_parse(t, i, up, edges, 1.2, 7)["ieff"] == pytest.approx(-100e-6, rel=1e-3)
 
 
+def test_cp_parse_fails_a_pump_not_at_rest():
+    # the second pair's charges 20 % off the first's: the trim still moving
+    t, i, up, edges = _pump_record(ieff=224e-6, q_zero=0.0, t_on=100e-12)
+    late = t > edges[4] - 0.5e-9
+    _fails(mtb.cp_parse, t, np.where(late, 1.2 * i, i), up, edges, 1.2, 7)
+    # the PFD's up or dn half on at the start (an operating point off its rest)
+    up2 = up.copy()
+    up2[0] = 0.6
+    _fails(mtb.cp_parse, t, i, up2, edges, 1.2, 7)
+    dn = np.zeros_like(up)
+    dn[0] = 0.6
+    _fails(mtb.cp_parse, t, i, up, edges, 1.2, 7, dn=dn)
+    assert mtb.cp_parse(t, i, up, edges, 1.2, 7, dn=np.zeros_like(up))["ieff"] == pytest.approx(224e-6, rel=1e-3)
+
+
 def test_cp_parse_fails_without_an_up_pulse():
     t, i, up, edges = _pump_record(ieff=224e-6, q_zero=0.0, t_on=100e-12)
     _fails(mtb.cp_parse, t, i, np.zeros_like(up), edges, 1.2, 7)
@@ -194,3 +209,44 @@ def test_ref_l_floor_and_flicker_corner():
     # 10 dB a decade below the corner: at a tenth of it, +10.4 dB (1 + 10)
     assert 10 * math.log10(mtb.ref_l(np.array([mtb.REF_L_CORNER_HZ / 10]))[0] / 10 ** (mtb.REF_L_FLOOR / 10)) \
         == pytest.approx(10 * math.log10(11), abs=0.01)
+
+
+# ---- the pump run's operating point ----------------------------------------
+PRINT_ALL = """up = 1.000000e-03
+upb = 1.139000e+00
+xpfd.yu = 1.140000e+00
+xcp.vbp = 6.123400e-01
+dn = 2.000000e-03
+dnb = 1.138000e+00
+vdd#branch = -2.046630e-04
+v(1) = 3.0
+"""
+
+
+def test_op_state_reads_node_voltages_only(tmp_path):
+    f = tmp_path / "op.txt"
+    f.write_text(PRINT_ALL)
+    st = mtb.op_state(f)
+    assert st["xcp.vbp"] == pytest.approx(0.61234)
+    assert st["upb"] == pytest.approx(1.139)
+    assert "vdd#branch" not in st and "v(1)" not in st
+    assert len(st) == 6
+
+
+def test_op_state_refuses_missing_or_garbled_files(tmp_path):
+    _fails(mtb.op_state, tmp_path / "none.txt")
+    f = tmp_path / "bad.txt"
+    f.write_text(PRINT_ALL.replace("6.123400e-01", "nan-ish"))
+    _fails(mtb.op_state, f)
+    f.write_text("up = 0\n")
+    _fails(mtb.op_state, f)
+
+
+def test_check_rest_passes_a_pfd_at_rest_and_fails_one_caught_in_its_reset():
+    vdd = 1.14
+    rest = {"up": 0.001, "upb": 1.139, "dn": 0.002, "dnb": 1.138}
+    mtb.check_rest(rest, vdd)
+    # the state that the whole deck's operating point found at ss_cold
+    _fails(mtb.check_rest, {**rest, "up": 1.128, "dn": 0.789}, vdd)
+    _fails(mtb.check_rest, {**rest, "dnb": 0.5}, vdd)
+    _fails(mtb.check_rest, {"up": 0.0, "dn": 0.0, "upb": 1.14}, vdd)  # dnb missing
