@@ -11,10 +11,10 @@ PNG's Description field says that it is generated, by this script, from
 which file.
 
 doc/phase_noise.png is this script's plot of the tt run of the model bench,
-`signoff sim signoff/rafin.toml model --corner tt`, 2026-12-19 21:09-21:18
+`signoff sim signoff/rafin.toml model --corner tt`, 2026-12-19 22:10-22:18
 UTC (model on schematic blocks; that run's model_noise.csv):
   python3 benches/model_plot.py build/signoff/rafin.sim.model/spec/model/tt/model_noise.csv \
-      doc/phase_noise.png "model bench, tt, 2026-12-19 21:09-21:18 UTC"
+      doc/phase_noise.png "model bench, tt, 2026-12-19 22:10-22:18 UTC"
 """
 
 import re
