@@ -10,8 +10,15 @@ from preset band, pump code, DTC gain and filter voltages, with the reference
 edge offset from the feedback edge (the phase error), and run until that
 error has settled; the figures are taken over the last 1 us.
 
-Flow: the operating point (the logic's reset outputs as constant levels),
-then three open-loop runs with the reference tied to the feedback (two at
+The logic is rtl/rafin_cosim.sv (the accumulator and the LMS) or, with
+LOGIC = "core", the whole of rafin_core (rtl/rafin_core_cosim.sv: the register
+port tied off, the presets as its reset values, preset mode: no band search,
+its lock detector bridged).
+
+Flow: a short run of the DTC alone at the corner (its LSB gives the DTC
+gain's optimum, Tvco / LSB; the gain starts LMS_START off it), the
+operating point (the logic's reset outputs as constant levels), then three
+open-loop runs with the reference tied to the feedback (two at
 the preset control voltage and 20 mV above it give Kvco and the control
 voltage for 28.7 x 125 MHz, the third at that voltage gives the feedback's
 start-up edges), then the closed run: the reference follows those start-up
@@ -25,6 +32,16 @@ Figures printed (name = number), each from the transistor simulation:
   power_mw         supply power of every analog block over the last 1 us
   ref_spur_dbc     125 MHz sideband of the LO, from the LO's edge phase over
                    the last 1 us (a noiseless run: a deterministic spur)
+  lock_flag        (LOGIC = "core") 1 when the logic's lock detector is set
+                   over the whole last 1 us
+  dtc_gain_*       the DTC gain: its optimum (Tvco over the LSB of this
+                   script's DTC run), the preset (LMS_START off it), the LMS's
+                   register at its start and at the end, their errors, its
+                   mean and span over the window, and dtc_gain_loop_opt, the
+                   gain that the loop itself says cancels the quantization
+                   error (the window's edge errors regressed on the residue
+                   that set each edge's code), with its error against the
+                   optimum
 and, for the datasheet: Kvco at the preset, the preset control voltage, the
 open-loop frequency error there, the starting phase error, the settling time
 (to within 20 ps), the control voltage's mean and ripple, and the ngspice run
@@ -58,16 +75,38 @@ F_TARGET = N * FREF
 # tank is kicked at 0.1 ns and the VCO and the divider come up within a few
 # ns. The logic's reset is released at 3 ns.
 T_RSTN = 3.0e-9
+# The logic co-simulated: "cosim", rtl/rafin_cosim.sv (the accumulator and
+# the LMS, their settings as compile-time constants), or "core", the whole
+# of rafin_core through rtl/rafin_core_cosim.sv (the register port tied off,
+# the presets as its reset values, preset mode: no band search; its lock
+# detector bridged, so the bench prints lock_flag). The variable
+# RAFIN_LOOP_LOGIC overrides it for an exploratory run outside sign-off.
+LOGIC = "cosim"
+if os.environ.get("RAFIN_LOOP_LOGIC"):
+    LOGIC = os.environ["RAFIN_LOOP_LOGIC"]
+if LOGIC not in ("cosim", "core"):
+    print(f"loop bench failed: LOGIC {LOGIC!r} is neither 'cosim' nor 'core'", file=sys.stderr)
+    sys.exit(1)
 # Open-loop runs: the reference port tied to the feedback (the PFD sees equal
 # edges, so the pump stays balanced and the VCO runs at the preset control
 # voltage). Each gives the LO frequency over [T_F0, T_OPEN] and the first
 # feedback edge. Two of them, 20 mV apart, set the preset control voltage for
 # 28.7 x 125 MHz and the reference's phase.
-T_OPEN = 40e-9
-T_F0 = 20e-9
-# The third run, at the preset, only has to reach the first steady period
-# after T_F0.
-T_OPEN_C = 32e-9
+# With rafin_core the logic switches the DTC on some 45 ns after its reset's
+# release (the reset synchroniser's 2 reference cycles, 1 for the
+# sequencer's DTC on, then 2 divider ticks to cross to clk_div; 43 ns in a
+# d_cosim check of rafin_core_cosim with 125 MHz clocks), so the first steady
+# feedback edge is taken after T_F0 = 56 ns, when the DTC is on.
+OPEN_TIMES = {"cosim": (40e-9, 20e-9, 32e-9), "core": (76e-9, 56e-9, 68e-9)}
+# rafin_core's LMS starts CORE_LMS_LAG reference cycles later than
+# rafin_cosim's for the same LMS delay (the reset synchroniser, DTC on and
+# the enable's two-flop crossing to clk_div): 40 ns in Icarus runs of both
+# wrappers with 125 MHz clocks (the first LMS update at 44.6 + 8 d ns in
+# rafin_core_cosim, 4.6 + 8 d ns in rafin_cosim, reset released at 3 ns).
+CORE_LMS_LAG = 5
+# T_OPEN, T_F0 and T_OPEN_C (the third run, at the preset, only has to reach
+# the first steady period after T_F0), for each LOGIC.
+T_OPEN, T_F0, T_OPEN_C = OPEN_TIMES[LOGIC]
 DV_OPEN = 0.02
 # The reference's first edge leads the first feedback edge by this much: the
 # starting phase error (feedback late), two and a half times the qnc limit.
@@ -77,13 +116,11 @@ PHASE0 = 50e-12
 T_REF_FALL = 0.3e-9
 # Closed-loop run: at 2 MHz of bandwidth and 58 degrees of margin the
 # starting error falls by e every 80 ns or so, from 50 ps to below 20 ps
-# within about 0.1 us. The LMS starts 10 % off its optimum (LMS_START) and
-# moves about 1/4 code a tick in its acquisition gear, so it crosses the
-# 12-19 codes of that error in 50-80 ticks (0.4-0.6 us) and the edge error
-# is inside 20 ps once the gain is within some 6 %, after 20-30 ticks; its
-# ramp moves the feedback's mean delay by some 0.03 ps a ns (a -30 ppm
-# frequency offset while it lasts). So 0.4 us of settling, then the figures
-# are read over the last 1 us.
+# within about 0.1 us. The LMS starts some 6 ticks after the reference's
+# steady start, 10 % off its optimum (LMS_START), crosses most of that error
+# in its acquisition gear within 0.25 us and then tracks slowly (see the
+# gears below), so that its gain moves little inside the window. 0.4 us of
+# settling, then the figures are read over the last 1 us.
 T_SETTLE = 0.4e-6
 T_WINDOW = 1.0e-6
 # Largest step: a tenth of an LO half-period keeps the edge interpolation
@@ -112,19 +149,60 @@ PRESETS = {
 # LMS must bring it back. The variable RAFIN_LOOP_LMS_START (a fraction)
 # overrides it for an exploratory run outside sign-off.
 LMS_START = {"tt": 0.10, "ss": -0.10, "ff": 0.10}
-# The LMS's gears: 2^-LMS_SHIFT codes per update for the first LMS_GEAR
-# updates (acquisition: about 2^-LMS_SHIFT / 4 codes a tick while the gain
-# error dominates the sign, so 96 updates cover a 10 % start, 12 codes at tt,
-# 19 at ff), then 2^-LMS_SHIFT_FINE (tracking); no IIR smoothing of the gain.
-LMS_SHIFT = 0
-LMS_SHIFT_FINE = 3
-LMS_GEAR = 96
+# The LMS's gears (rafin_lms's 4-bit step fields: 0..11 are steps 0..11,
+# 12..15 steps -4..-1; mu = 2^-step codes per unit of residue). The earlier
+# gears (mu = 1 code for 96 updates, then 1/8; the LMS on 2 ticks after the
+# reference's steady start) moved the gain about 0.2 code a tick (134.7 to
+# 122 codes in some 60 ticks at tt) and left it moving inside the window:
+# 4.7 codes at tt and 8 at ff; 1 code moves the mean feedback delay by 0.45
+# LSB (the residue's mean), 1.0 ppm over 1 us at tt (2.28 ps), 1.5 at ss,
+# 0.7 at ff (schematic, loop bench 2026-12-19 13:46-15:43 UTC; see the
+# failure note on the LMS's frequency ramp). The LMS's speed is limited by
+# the loop itself: a gain that moves shifts the mean feedback delay, the
+# loop follows that ramp with a lag, and the lag's phase error takes the
+# sign away from the gain's error, so a larger mu buys less than in
+# proportion. Now:
+# - LMS_WAIT = 4 ticks more than before: the LMS starts some 6 ticks (48 ns)
+#   after the reference's steady start, when the starting phase error (50
+#   ps, feedback late), which holds the sign at one value, has fallen to
+#   about 43 ps in the model (a start at 3 or 8 ticks read 1.2 and 1.3 ppm of
+#   median ramp, 3.2 and 4.8 % of gain error, against 0.96 and 2.5 at 6).
+# - Acquisition: field 13 (step -3, mu = 8 codes) for LMS_GEAR = 24 updates
+#   (to 0.25 us after the steady start): it crosses the 8-19 codes of a
+#   10 % start within some 10-20 updates; its limit cycle is up to mu / 2 = 4
+#   codes a tick wide, so it can end 2-5 % off.
+# - Tracking: step 4 (mu = 1/16 code). Its slew, about mu / 4 = 1/64 code a
+#   tick, bounds the gain's ramp inside the window: about 2 codes over its
+#   125 ticks, 2.0 ppm at tt, 2.9 at ss, 1.3 at ff, whatever the gain's
+#   error left by the acquisition; the edge error carries that error (at
+#   most some +-6 ps at 4 %).
+# The choice is from the phase-domain event model (rafin.model's LoopSim:
+# the loop's filter, 160 MHz/V, 225 uA, DTC LSB 2.28 / 3.36 / 1.49 ps, the
+# residue at N = 28.7, this sign-error LMS with its gears and running-mean
+# centre), over 81 cases a gear set (tt +10 %, ss -10 %, ff +10 %; LSB
+# +-3 %; open-loop error 0, +-35 ppm; starting error 0, 25, 50 ps): the gain's
+# change over the window as mean feedback delay was median 0.96 ppm, 90th
+# percentile 1.8, worst 2.9 with these gears, against 5.1, 6.4 and 7.4 for
+# the earlier ones (whose 5.1 matches the 4.8-5.3 ppm that the transistor
+# loop showed); mu = 8 for 24 updates then 1/8 read 1.5 / 2.9 / 5.7, mu = 4
+# for 32 then 1/4 4.0 / 5.8 / 7.0. The model's gain error over the window
+# was median 2.5 %, 90th percentile 4.6 %. The model's start transient does
+# not match the transistor loop (it reads 7.7 ppm over the window with the
+# gain at its optimum and a 50 ps start, where the transistor loop read
+# 1.27), so the model chose the gears, not the figures.
+# No IIR smoothing of the gain.
+LMS_SHIFT = 13
+LMS_SHIFT_FINE = 4
+LMS_GEAR = 24
+LMS_WAIT = 4
 IIR_SHIFT = 0
 T_VCO = 1 / F_TARGET
 # The DTC run: the codes measured, one each DTC_PER, after two warm-up
 # periods at code 0; the LSB is the least-squares slope over code 0 up to
-# the first code past one VCO period.
-DTC_CODES = [0, 32, 64, 96, 128, 160, 192, 224, 255]
+# the first code past one VCO period. Every 8th code, so that the fit spans
+# the codes the loop uses (0 to Tvco / LSB: 0-83 at ss, where codes 0-96
+# had been fitted from steps of 32) to within 8 codes.
+DTC_CODES = list(range(0, 256, 8)) + [255]
 DTC_PER = 4e-9
 DTC_HIGH = 2.6e-9  # the divider output's high time at ratio 28 (mmd bench, tt)
 
@@ -141,11 +219,25 @@ def env(name):
     return value
 
 
+# The logic's sources and top module for each LOGIC.
+LOGIC_SOURCES = {
+    "cosim": ("rafin_accum.sv", "rafin_lms.sv", "rafin_cosim.sv"),
+    "core": ("rafin_accum.sv", "rafin_lms.sv", "rafin_regs.sv", "rafin_seq.sv",
+             "rafin_lockdet.sv", "rafin_core.sv", "rafin_core_cosim.sv"),
+}
+LOGIC_TOP = {"cosim": "rafin_cosim", "core": "rafin_core_cosim"}
+# rafin_core's lock detector: the count of clean reference cycles (the LOCK
+# register) is 8 (64 ns), so that a loop that settles within T_SETTLE shows
+# lock over the whole last 1 us; the register's reset value, 64 (0.51 us),
+# would set lock only some 0.1 us into that window.
+LOCK_COUNT = 8
+
+
 def compile_logic(folder, preset, lms_en, name, lms_delay=0, gain_log=None):
     """The logic as Icarus's vvp file, with the run's presets as defines;
     gain_log: the file where the wrapper logs the LMS's gain each tick."""
     vvp = folder / f"{name}.vvp"
-    sources = [ROOT / "rtl" / f for f in ("rafin_accum.sv", "rafin_lms.sv", "rafin_cosim.sv")]
+    sources = [ROOT / "rtl" / f for f in LOGIC_SOURCES[LOGIC]]
     for source in sources:
         if not source.exists():
             die(f"{source} is missing")
@@ -155,10 +247,12 @@ def compile_logic(folder, preset, lms_en, name, lms_delay=0, gain_log=None):
         "RAFIN_LMS_SHIFT": LMS_SHIFT, "RAFIN_LMS_EN": int(lms_en), "RAFIN_LMS_DELAY": lms_delay,
         "RAFIN_LMS_SHIFT_FINE": LMS_SHIFT_FINE, "RAFIN_LMS_GEAR": LMS_GEAR, "RAFIN_IIR_SHIFT": IIR_SHIFT,
     }
+    if LOGIC == "core":
+        defines["RAFIN_LOCK_COUNT"] = LOCK_COUNT
     if gain_log is not None:
         defines["RAFIN_GAIN_LOG"] = f'"{gain_log}"'
 
-    argv = ["iverilog", "-g2012", "-o", str(vvp), "-s", "rafin_cosim"]
+    argv = ["iverilog", "-g2012", "-o", str(vvp), "-s", LOGIC_TOP[LOGIC]]
     argv += [f"-D{k}={v}" for k, v in defines.items()] + [str(s) for s in sources]
     result = subprocess.run(argv, capture_output=True, text=True)
     if result.returncode != 0:
@@ -234,7 +328,7 @@ def deck(header, netlist, vvp, vdd, preset, vctrl, data, t_stop, state, ref_edge
         # kit's and the block benches' default of 7.
         "set xtrtol=7",
         f"tran 2p {t_stop} 0 {T_MAXSTEP}",
-        f"wrdata {data} v(ref) v(fb) v(lo_p) v(lo_n) i(vdd) v(vctrl) v(clk_div)",
+        f"wrdata {data} " + " ".join(f"v({n})" if n != "i_vdd" else "i(vdd)" for n in names()),
         ".endc",
         ".end",
     ]
@@ -257,12 +351,17 @@ def cosim_lines(vvp, vdd):
     ins = ["sign", "rst_a", "ref", "clk_div"]
     dynamic = ["p3", "p2", "p1", "p0"] + [f"dtc{i}" for i in range(7, -1, -1)]
     static = ["band3", "band2", "band1", "band0", "icp3", "icp2", "icp1", "icp0", "hold", "bias_en"]
+    # rafin_core_cosim adds {lock, lol, band_fail} after rafin_cosim's 22
+    # bits; lock is bridged (for lock_flag), lol and band_fail end on digital
+    # nodes.
+    status = ["lock", "lol", "band_fail"] if LOGIC == "core" else []
+    bridged = dynamic + (["lock"] if LOGIC == "core" else [])
     return [
         f"aadc [{' '.join(ins)}] [{' '.join('d_' + n for n in ins)}] adc_rafin",
         f".model adc_rafin adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=1p fall_delay=1p)",
-        f"acore [{' '.join('d_' + n for n in ins)}] [{' '.join('d_' + n for n in dynamic + static)}] core_rafin",
+        f"acore [{' '.join('d_' + n for n in ins)}] [{' '.join('d_' + n for n in dynamic + static + status)}] core_rafin",
         f'.model core_rafin d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=10p)',
-        f"adac [{' '.join('d_' + n for n in dynamic)}] [{' '.join(dynamic)}] dac_rafin",
+        f"adac [{' '.join('d_' + n for n in bridged)}] [{' '.join(bridged)}] dac_rafin",
         f".model dac_rafin dac_bridge(out_low=0 out_high={vdd} out_undef={0.5 * vdd} t_rise=20p t_fall=20p)",
     ]
 
@@ -279,7 +378,10 @@ def static_levels(preset, vdd):
     return lines
 
 
-NAMES = ["ref", "fb", "lo_p", "lo_n", "i_vdd", "vctrl", "clk_div"]
+def names():
+    """The vectors that wrdata writes (lock: rafin_core's lock detector)."""
+    base = ["ref", "fb", "lo_p", "lo_n", "i_vdd", "vctrl", "clk_div"]
+    return base + (["lock"] if LOGIC == "core" else [])
 
 
 def read_data(path):
@@ -288,9 +390,10 @@ def read_data(path):
         raw = np.loadtxt(path)
     except (OSError, ValueError) as error:
         die(f"cannot read {path}: {error}")
-    if raw.ndim != 2 or raw.shape[1] != 2 * len(NAMES) or len(raw) < 1000:
-        die(f"{path} has {raw.shape} values, not {len(NAMES)} vectors of a transient")
-    return raw[:, 0], {name: raw[:, 2 * k + 1] for k, name in enumerate(NAMES)}
+    vectors = names()
+    if raw.ndim != 2 or raw.shape[1] != 2 * len(vectors) or len(raw) < 1000:
+        die(f"{path} has {raw.shape} values, not {len(vectors)} vectors of a transient")
+    return raw[:, 0], {name: raw[:, 2 * k + 1] for k, name in enumerate(vectors)}
 
 
 def simulate(folder, name, text):
@@ -478,8 +581,12 @@ def main():
     vvp_open = compile_logic(folder, preset, False, "logic_open")
     v0 = preset["vctrl"]
     # The two open-loop runs side by side (two ngspice processes of one
-    # thread each).
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    # thread each), or one after the other with RAFIN_LOOP_JOBS=1 (for a
+    # machine that caps the ngspice processes; the figures are the same).
+    jobs = os.environ.get("RAFIN_LOOP_JOBS", "2")
+    if jobs not in ("1", "2"):
+        die(f"RAFIN_LOOP_JOBS must be 1 or 2, not {jobs!r}")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=int(jobs)) as pool:
         runs = [pool.submit(open_loop, folder, header, netlist, vvp_open, vdd, preset, v, state, name)
                 for v, name in ((v0, "open_a"), (v0 + DV_OPEN, "open_b"))]
         (f_a, fb_a, s_a), (f_b, fb_b, s_b) = [run.result() for run in runs]
@@ -500,9 +607,15 @@ def main():
 
     # The closed loop.
     t_start = reference_edges(fb_c, 0)[1]
-    # The LMS starts once the reference runs at 125 MHz (before, the
-    # reference follows the feedback and the flop's sign says nothing).
-    lms_delay = int(t_start * FREF) + 2
+    # The LMS starts 2 + LMS_WAIT ticks after the reference runs at 125 MHz
+    # (before, the reference follows the feedback and the flop's sign says
+    # nothing). rafin_cosim counts divider ticks from reset; rafin_core counts
+    # reference cycles from DTC on, and its LMS enable then crosses to clk_div
+    # through two flops: CORE_LMS_LAG cycles more for the same count.
+    lms_delay = int(t_start * FREF) + 2 + LMS_WAIT
+    if LOGIC == "core":
+        lms_delay = max(0, lms_delay - CORE_LMS_LAG)
+    print(f"lms_delay = {lms_delay}   # {'divider ticks from reset' if LOGIC == 'cosim' else 'reference cycles from DTC on'}")
     gain_log = folder / "lms_gain.txt"
     vvp = compile_logic(folder, preset, True, "logic", lms_delay=lms_delay, gain_log=gain_log)
     t_stop = t_start + T_SETTLE + T_WINDOW
@@ -531,10 +644,11 @@ def main():
 
     # The LMS: the gain register at its first update and at the run's end,
     # against the optimum of this script's DTC run.
-    t_log, gain, running = measure.read_gain_log(gain_log)
+    t_log, gain, running, res_log = measure.read_gain_log(gain_log, with_res=True)
     if not running.any() or not running[-1]:
         die(f"the LMS did not run to the end (log {gain_log})")
     first = int(np.argmax(running))
+    print(f"lms_start_us = {(t_log[first] - t_start) * 1e6:.3f}   # from the reference's steady start")
     print(f"dtc_gain_start = {gain[first]:.3f}")
     print(f"dtc_gain_end = {gain[-1]:.3f}")
     print(f"dtc_gain_start_err_pct = {100 * (gain[first] / gain_opt - 1):.2f}")
@@ -556,6 +670,12 @@ def main():
     print(f"phase_error_start_ps = {errors[0] * 1e12:.1f}")
     print(f"settle_us = {(measure.settling_time(ref, errors, 20e-12) - t_start) * 1e6:.3f}")
     mask = (t >= t0) & (t <= t1)
+    if LOGIC == "core":
+        # The logic's lock detector: set, and held over the whole last 1 us.
+        print(f"lock_flag = {int(np.all(w['lock'][mask] > 0.5 * vdd))}")
+        rises = measure.crossings(t, w["lock"], 0.5 * vdd, "rise")
+        if rises.size:
+            print(f"lock_set_us = {(rises[0] - t_start) * 1e6:.3f}   # from the reference's steady start")
     vc = w["vctrl"][mask]
     print(f"vctrl_mean_v = {vc.mean():.4f}")
     print(f"vctrl_ripple_mv = {(vc.max() - vc.min()) * 1e3:.3f}")
@@ -566,6 +686,22 @@ def main():
                header="time (s), vctrl (V)", delimiter=",")
     if not (VCTRL_WINDOW[0] <= vc.min() and vc.max() <= VCTRL_WINDOW[1]):
         die(f"the control voltage left the pump's window {VCTRL_WINDOW}: {vc.min():.3f}..{vc.max():.3f} V")
+
+    # Diagnostic: the gain that the loop itself says cancels the quantization
+    # error, from the window's edge errors regressed on the residue that set
+    # each edge's code (the gain log's residue at the first tick after the
+    # edge), against this script's optimum from the DTC run.
+    # (edges with a tick after them: the run may end between the last edge
+    # and its tick)
+    inside = (ref >= t0) & (ref <= t1) & (ref + errors < t_log[-1])
+    r_edges = measure.edge_residues(ref[inside] + errors[inside], t_log, res_log)
+    in_log = (t_log >= t0) & (t_log <= t1)
+    k_loop, slope, r2 = measure.loop_gain_opt(errors[inside], r_edges, float(gain[in_log].mean()), T_VCO)
+    print(f"dtc_gain_window_mean = {gain[in_log].mean():.3f}")
+    print(f"dtc_gain_window_span = {gain[in_log].max() - gain[in_log].min():.3f}   # codes, max - min over the window")
+    print(f"dtc_gain_loop_opt = {k_loop:.3f}")
+    print(f"dtc_gain_loop_opt_err_pct = {100 * (k_loop / gain_opt - 1):.2f}   # against dtc_gain_opt")
+    print(f"loop_residue_slope_ps = {slope * 1e12:.3f}   # edge error per unit of residue, r2 {r2:.3f}")
 
 
 if __name__ == "__main__":

@@ -481,13 +481,15 @@ def settling_time(times, errors, bound):
     return float(t[j] + frac * (t[j + 1] - t[j]))
 
 
-def read_gain_log(path):
+def read_gain_log(path, with_res=False):
     """Reads the LMS gain log that the loop's logic wrapper writes (one line a
     divider tick: time in ps, the gain register in Q8.16, 1 while the LMS
-    runs). Returns the times (s), the gains (codes per VCO period) and the
-    running flags (bool). A missing or empty file, a line that is not three
-    integers, a running flag other than 0 or 1, or times that fall raise
-    ValueError."""
+    runs, and the residue the LMS reads at that tick in units of 2^-20).
+    Returns the times (s), the gains (codes per VCO period) and the running
+    flags (bool), and with with_res the residues (in [0, 1)) too. A missing
+    or empty file, a line that is not three or four integers (four for
+    with_res), lines of unequal length, a running flag other than 0 or 1, a
+    residue outside 0..2^20 - 1 or times that fall raise ValueError."""
     try:
         text = open(path).read()
     except OSError as error:
@@ -495,8 +497,10 @@ def read_gain_log(path):
     rows = []
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
-        if len(fields) != 3 or not all(f.lstrip("-").isdigit() for f in fields):
+        if len(fields) not in ((4,) if with_res else (3, 4)) or not all(f.lstrip("-").isdigit() for f in fields):
             raise ValueError(f"{path}:{number}: not a gain log line: {line!r}")
+        if rows and len(fields) != len(rows[0]):
+            raise ValueError(f"{path}:{number}: {len(fields)} fields after lines of {len(rows[0])}")
         rows.append([int(f) for f in fields])
     if not rows:
         raise ValueError(f"{path} is empty")
@@ -505,4 +509,64 @@ def read_gain_log(path):
         raise ValueError(f"{path}: the times fall")
     if not np.all((data[:, 2] == 0) | (data[:, 2] == 1)):
         raise ValueError(f"{path}: a running flag is not 0 or 1")
-    return data[:, 0] * 1e-12, data[:, 1] / 65536.0, data[:, 2].astype(bool)
+    out = (data[:, 0] * 1e-12, data[:, 1] / 65536.0, data[:, 2].astype(bool))
+    if not with_res:
+        return out
+    if np.any(data[:, 3] < 0) or np.any(data[:, 3] >= 2 ** 20):
+        raise ValueError(f"{path}: a residue is outside 0..2^20 - 1")
+    return out + (data[:, 3] / float(2 ** 20),)
+
+
+def edge_residues(t_edges, t_ticks, res_ticks):
+    """The residue that set each feedback edge's DTC code: the residue that the
+    LMS reads at the first divider tick after the edge (rafin_lms: at tick j
+    `res` still holds the residue of edge j's code). t_edges, t_ticks (s,
+    rising) and res_ticks (the gain log's residues, one a tick). Raises
+    ValueError on unequal tick arrays, falling times or an edge with no tick
+    after it."""
+    t_edges = np.asarray(t_edges, dtype=float)
+    t_ticks = np.asarray(t_ticks, dtype=float)
+    res_ticks = np.asarray(res_ticks, dtype=float)
+    if t_ticks.shape != res_ticks.shape or t_ticks.ndim != 1 or t_ticks.size < 2:
+        raise ValueError("edge_residues: tick times and residues differ in shape or are too few")
+    if np.any(np.diff(t_ticks) <= 0) or np.any(np.diff(t_edges) <= 0):
+        raise ValueError("edge_residues: times must rise")
+    k = np.searchsorted(t_ticks, t_edges, side="right")
+    if np.any(k >= t_ticks.size):
+        raise ValueError("edge_residues: an edge has no divider tick after it")
+    return res_ticks[k]
+
+
+def loop_gain_opt(errors, residues, gain, t_vco):
+    """The DTC gain that the loop itself says cancels the quantization error.
+
+    The edge error of feedback edge j is c + r(j) (K LSB - Tvco) (rafin_lms's
+    header), r(j) the residue that set its code, K the gain it used: the
+    least-squares slope s of the errors on the residues is K LSB - Tvco, so
+    the loop's own LSB is (Tvco + s) / K and the gain that cancels it is
+    K Tvco / (Tvco + s). errors (s) and residues over the same edges, gain the
+    gain over them (codes per VCO period, a number or one per edge: the mean
+    is used), t_vco (s). Returns (gain_opt, slope_s, r2). Raises ValueError on
+    unequal lengths, fewer than 8 edges, non-finite values, residues that
+    span less than 0.5, or a slope at or below -Tvco."""
+    e = np.asarray(errors, dtype=float)
+    r = np.asarray(residues, dtype=float)
+    g = np.asarray(gain, dtype=float)
+    if e.ndim != 1 or e.shape != r.shape or e.size < 8:
+        raise ValueError(f"loop_gain_opt: {e.size} errors and {r.size} residues (need 8 or more, equal)")
+    if g.size not in (1, e.size):
+        raise ValueError("loop_gain_opt: the gain is neither one number nor one per edge")
+    if not (np.all(np.isfinite(e)) and np.all(np.isfinite(r)) and np.all(np.isfinite(g))):
+        raise ValueError("loop_gain_opt: a value is not finite")
+    if not (np.all(g > 0) and t_vco > 0):
+        raise ValueError("loop_gain_opt: gain and Tvco must be positive")
+    if r.max() - r.min() < 0.5:
+        raise ValueError(f"loop_gain_opt: the residues span only {r.max() - r.min():.3f}")
+    slope, c = np.polyfit(r, e, 1)
+    if not slope > -t_vco:
+        raise ValueError(f"loop_gain_opt: slope {slope:.3e} s at or below -Tvco")
+    fit = c + slope * r
+    ss = float(np.sum((e - e.mean()) ** 2))
+    r2 = 1.0 - float(np.sum((e - fit) ** 2)) / ss if ss > 0 else 1.0
+    k = float(np.mean(g))
+    return k * t_vco / (t_vco + slope), float(slope), r2

@@ -34,7 +34,8 @@
 //   RAFIN_ICP_TABLE (64'h7777777777777777)  the per-band pump codes, band 0 in bits 3:0
 //   RAFIN_GAIN (8008499: 122.2 codes per VCO period, Q8.16, 278.7 ps / 2.28 ps)   DTC gain preset
 //   RAFIN_LMS_EN (1)            0: the LMS stays off (lms_off)
-//   RAFIN_LMS_SHIFT (6)         acquisition gear, mu = 2^-RAFIN_LMS_SHIFT
+//   RAFIN_LMS_SHIFT (6)         acquisition gear, mu = 2^-step, rafin_lms's 4-bit step field
+//                               (0..11: steps 0..11; 12..15: steps -4..-1, mu = 16, 8, 4, 2)
 //   RAFIN_LMS_SHIFT_FINE (-1)   tracking gear; -1: the same as RAFIN_LMS_SHIFT
 //   RAFIN_LMS_GEAR (0)          LMS updates in the acquisition gear (0: tracking from the start)
 //   RAFIN_IIR_SHIFT (0)         the gain's smoother, weight 2^-RAFIN_IIR_SHIFT (0: off)
@@ -45,7 +46,8 @@
 //   RAFIN_LOCK_COUNT (8)        clean reference cycles for lock
 //   RAFIN_LOL_COUNT (2)         unclean cycles in a row that lose lock
 //   RAFIN_GAIN_LOG (unset)      a quoted file name: the loop bench's log of the LMS's gain,
-//                               one line a divider tick (time in ps, gain in Q8.16, LMS on 0/1)
+//                               one line a divider tick (time in ps, gain in Q8.16, LMS on 0/1, and the
+//                               residue that the LMS reads at that tick, units of 2^-20)
 // With the defaults, from the release of rst_n: the reset synchroniser takes
 // 2 reference cycles, DTC on 1 cycle later, RUN 1 cycle after that, and
 // lock after 8 clean cycles, counted from the release through the lock
@@ -172,13 +174,15 @@ module rafin_core_cosim #(
   // quoted file name, every divider tick out of reset writes the simulation
   // time (ps), the LMS's gain register (Q8.16) and whether the LMS is on
   // (its enable as synchronised to clk_div), so that the bench can print the
-  // gain at the LMS's start and at the run's end against the optimum.
+  // gain at the LMS's start and at the run's end against the optimum; the
+  // residue (before the tick's update: the one the LMS reads with the sign of
+  // the edge just before the tick) lets it regress the edge errors on it.
   // Flushed each line: ngspice ends the co-simulation without $finish.
   integer gain_log;
   initial gain_log = $fopen(`RAFIN_GAIN_LOG, "w");
   always @(negedge clk_div) begin
     if (rst_n) begin
-      $fwrite(gain_log, "%0t %0d %0d\n", $time, u_core.gain, u_core.s_lms[1]);
+      $fwrite(gain_log, "%0t %0d %0d %0d\n", $time, u_core.gain, u_core.s_lms[1], u_core.res);
       $fflush(gain_log);
     end
   end

@@ -31,7 +31,8 @@
 //   RAFIN_NINT (NINT, 28)           RAFIN_FRAC (FRAC, 734003 = round(0.7 * 2^20))
 //   RAFIN_BAND (BAND, 8)            RAFIN_ICP (ICP, 7: 200 uA)
 //   RAFIN_GAIN (GAIN, 10439885: 159.3 codes per VCO period, Q8.16 = round(gain * 65536))
-//   RAFIN_LMS_EN (LMS_EN, 1)        RAFIN_LMS_SHIFT (LMS_SHIFT, 6: mu = 2^-6)
+//   RAFIN_LMS_EN (LMS_EN, 1)        RAFIN_LMS_SHIFT (LMS_SHIFT, 6: mu = 2^-6; rafin_lms's 4-bit
+//                   step field: 0..11 are steps 0..11, 12..15 steps -4..-1, mu = 16, 8, 4, 2)
 //   RAFIN_LMS_DELAY (LMS_DELAY, 0: divider ticks after reset before the LMS runs)
 //   RAFIN_LMS_CENTRE (LMS_CENTRE, 6: the LMS's running-mean centre, 0 = 1/2; see rafin_lms)
 //   RAFIN_LMS_SHIFT_FINE (LMS_SHIFT_FINE, -1: the tracking gear's step; -1 = LMS_SHIFT; see rafin_lms)
@@ -43,7 +44,8 @@
 //   RAFIN_BIAS_EN (BIAS_EN, 1)
 //   RAFIN_P_STAGES, RAFIN_RES_STAGES (P_STAGES, RES_STAGES, 0: see rafin_accum)
 //   RAFIN_GAIN_LOG (unset: no log; a quoted file name: the bench's log of the LMS's gain,
-//                   one line a divider tick: time in ps, gain in Q8.16, LMS running 0/1)
+//                   one line a divider tick: time in ps, gain in Q8.16, LMS running 0/1,
+//                   and the residue that the LMS reads at that tick, in units of 2^-20)
 // Compile (from the project root):
 //   iverilog -g2012 -s rafin_cosim -o rafin_cosim.vvp [-D...]
 //            rtl/rafin_accum.sv rtl/rafin_lms.sv rtl/rafin_cosim.sv
@@ -200,13 +202,15 @@ module rafin_cosim #(
   // quoted file name, every divider tick out of reset writes the simulation
   // time (ps) and the LMS's gain register (Q8.16), so that the bench can
   // print the gain at the LMS's start and at the run's end against the
-  // optimum. Flushed each line: ngspice ends the co-simulation without
+  // optimum; the residue (before the tick's update: the one the LMS reads
+  // with the sign of the edge just before the tick) lets it regress the edge
+  // errors on it. Flushed each line: ngspice ends the co-simulation without
   // $finish.
   integer gain_log;
   initial gain_log = $fopen(`RAFIN_GAIN_LOG, "w");
   always @(negedge clk_div) begin
     if (rst_n) begin
-      $fwrite(gain_log, "%0t %0d %0d\n", $time, gain, lms_run);
+      $fwrite(gain_log, "%0t %0d %0d %0d\n", $time, gain, lms_run, res);
       $fflush(gain_log);
     end
   end

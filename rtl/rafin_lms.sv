@@ -10,7 +10,7 @@
 // accumulating gives the gain (the LMS of "Digital Enhancement Techniques for
 // Fractional-N Frequency Synthesizers", section 2.3.2, equations 2.5-2.8,
 // here with a one-bit error, as in the bang-bang case of section 2.2):
-//     K <= K + mu * sgn * (acc - m),   mu = 2^-step,
+//     K <= K + mu * sgn * (acc - m),   mu = 2^-step codes, step -4..11,
 // sgn = +1 when the feedback edge led the reference (the sense-amplifier
 // flop's q = 1: the DTC delay was too short on that edge, so K is too small
 // when the residue is large) and -1 otherwise. The centre m removes the
@@ -19,8 +19,7 @@
 // the optimum, K = Tvco / LSB (equation 2.5), is then the only point where
 // the correlation is zero on average. With the residue uniform on [0, 1) the
 // mean step is about mu / 4 codes per tick while the gain error dominates
-// the phase error; equation 2.8's stability condition is met by any mu well
-// below one code.
+// the phase error (see "Stability" below for equation 2.8's condition).
 //
 // The centre. m = 1/2 (CENTRE_SHIFT = 0) is right only for a residue that
 // is uniform over a long window. For a fraction a/b with a short period b
@@ -48,22 +47,39 @@
 // is (res - m * 2^20) / 2^(4+step) in gain LSBs, keeps 9 bits of the residue at
 // the default step 6 and at least 4 up to step 11 (Q8.8 would keep only one
 // bit at step 6, a sign-sign LMS with a dead band), while the gain's own
-// quantum (2^-16 code) stays far below the DTC code's floor. The update is
-// rounded to nearest (add half, shift), so that +x and -x steps cancel and
-// a balanced sign leaves no drift (a truncating shift would drift half an
-// LSB a tick). The result is clamped to GAIN_MIN..GAIN_MAX.
+// quantum (2^-16 code) stays far below the DTC code's floor.
 //
-// Gears. The update's step is 2^-step (the acquisition gear) for the first
-// gear_count updates after reset or a load, then 2^-step_fine (the tracking
-// gear); fine = 1 forces the tracking gear at once, and gear_count = 0
-// starts in it. A large step crosses a +-30 % start quickly (about
-// mu / 4 codes a tick while the gain error dominates the phase error), a
-// small one leaves a small steady dither (the sign-error LMS's limit
-// cycle is about one step wide); the trade-off of "Digital Enhancement
-// Techniques for Fractional-N Frequency Synthesizers", section 2.3.1 (a
-// large mu converges fast, with more noise on the steady gain). The gear
-// counter counts updates (ticks with en = 1), 16 bits, and stops at
-// gear_count.
+// The step fields. step and step_fine are 4-bit fields read as a signed
+// step of -4..11: the values 0..11 are steps 0..11 (mu = 1 .. 2^-11 codes)
+// and 12..15 are steps -4..-1 (mu = 16, 8, 4, 2 codes). The shift is then
+// shift = 4 + step = (field + 4) mod 16, 0..15: the update is the
+// residue's difference, (res - m * 2^20), shifted right by 0..15 bits. With
+// a step of 0 or more the update is below 2^16 LSB (one code) in magnitude,
+// and at step -4 below 2^20 LSB (16 codes); the sum is formed in 26 bits,
+// two more than the gain, so it cannot wrap before the clamp.
+//
+// Rounding and clamping. The update is rounded to nearest (add half,
+// shift), so that +x and -x steps cancel and a balanced sign leaves no drift
+// (a truncating shift would drift half an LSB a tick); at shift 0 the update
+// is exact. The result is clamped to GAIN_MIN..GAIN_MAX, so that a large
+// step near either end stops there instead of wrapping.
+//
+// Stability. Section 2.3.2 of "Digital Enhancement Techniques for
+// Fractional-N Frequency Synthesizers" gives the mean gain of the linear
+// LMS (equation 2.8) a geometric convergence, stable for
+// 0 < mu K_TDC K_DTC sigma_EQ^2 < 2. Here the error is one bit, so the
+// update's size does not grow with the gain error: while the gain error
+// dominates the sign the gain moves toward the optimum by mu E|acc - m|,
+// about mu / 4 codes a tick (a slew, not a geometric step), and cannot
+// diverge for any mu; near the optimum the sign decides on the other errors
+// and the gain is left in a limit cycle about one step (mu / 2 codes at
+// most a tick) wide around it. The linearised form of equation 2.8, with the
+// one-bit detector's slope sqrt(2 / pi) / sigma_e for an other error of rms
+// sigma_e, asks for mu LSB sigma_EQ^2 sqrt(2 / pi) / sigma_e < 2
+// (sigma_EQ^2 = 1/12): a noiseless loop (small sigma_e) is always in the
+// limit cycle, so the tracking gear's mu sets the steady dither, and a
+// large acquisition step (mu of 2 to 16 codes, to cross a +-10..30 % start
+// within tens of ticks) is only for the first gear_count updates.
 //
 // IIR smoother. The gain reaches the DTC through a first-order low-pass
 // (section 2.4.3 of the same document: "an IIR low-pass filter is used to
@@ -98,8 +114,9 @@ module rafin_lms #(
     input  logic        load,        // 1: load preset (has priority over en)
     input  logic        sign,        // sense-amplifier flop q: 1 = feedback led the reference
     input  logic [19:0] res,         // residue that set the code of the edge that sign judged
-    input  logic [3:0]  step,        // acquisition gear: mu = 2^-step codes per tick per unit of (residue - m)
-    input  logic [3:0]  step_fine,   // tracking gear: mu = 2^-step_fine
+    input  logic [3:0]  step,        // acquisition gear: mu = 2^-step codes per tick per unit of (residue - m);
+                                     //   0..11: step 0..11; 12..15: step -4..-1 (mu = 16, 8, 4, 2)
+    input  logic [3:0]  step_fine,   // tracking gear: mu = 2^-step_fine, the same coding
     input  logic [15:0] gear_count,  // updates in the acquisition gear (0: tracking from the start)
     input  logic        fine,        // 1: the tracking gear now
     input  logic [2:0]  iir_shift,   // smoother weight 2^-iir_shift (0: no smoothing)
@@ -139,17 +156,20 @@ module rafin_lms #(
   logic signed [20:0] err;
   assign err = $signed({1'b0, res}) - $signed({1'b0, centre});
 
-  // Apply the sign, then shift by 4 + step with rounding to nearest.
+  // Apply the sign, then shift by 4 + step (0..15, the field plus 4 modulo
+  // 16: see "The step fields") with rounding to nearest.
   logic signed [20:0] err_s;
   assign err_s = sign ? err : -err;
 
-  logic [4:0] shift;
-  assign shift = 5'd4 + {1'b0, (in_fine ? step_fine : step)};
+  logic [3:0] step_sel, shift;
+  assign step_sel = in_fine ? step_fine : step;
+  assign shift = step_sel + 4'd4;  // wraps: fields 12..15 (steps -4..-1) give shifts 0..3
 
   logic signed [21:0] rounded;
-  assign rounded = {err_s[20], err_s} + (22'sd1 <<< (shift - 5'd1));
+  assign rounded = (shift == 4'd0) ? {err_s[20], err_s}
+                                   : {err_s[20], err_s} + (22'sd1 <<< (shift - 4'd1));
 
-  logic signed [21:0] delta;
+  logic signed [21:0] delta;  // |delta| <= 2^20 LSB (16 codes, at step -4)
   assign delta = rounded >>> shift;
 
   logic signed [25:0] next;

@@ -21,8 +21,10 @@
 //                  [19:0]   frac, fractional part of N in units of 2^-20
 //   0x2  ICP_LO    [4b+3:4b] pump code of band b, b = 0..7
 //   0x3  ICP_HI    [4b+3:4b] pump code of band 8 + b, b = 0..7
-//   0x4  LMS       [3:0]    step: acquisition gear, mu = 2^-step
-//                  [7:4]    step_fine: tracking gear, mu = 2^-step_fine
+//   0x4  LMS       [3:0]    step: acquisition gear, mu = 2^-step codes per unit of residue;
+//                           the field is a step of -4..11: 0..11 are steps 0..11
+//                           (mu = 1 .. 2^-11), 12..15 are steps -4..-1 (mu = 16, 8, 4, 2)
+//                  [7:4]    step_fine: tracking gear, mu = 2^-step_fine, the same coding
 //                  [10:8]   iir_shift: the gain's smoother, weight 2^-iir_shift (0: off)
 //                  [31:16]  gear_count: LMS updates in the acquisition gear
 //   0x5  GAIN_PRE  [23:0]   DTC gain preset, codes per VCO period, unsigned Q8.16

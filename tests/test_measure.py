@@ -531,3 +531,104 @@ def test_gain_log_garbled_fails(tmp_path, text):
 def test_gain_log_missing_fails(tmp_path):
     with pytest.raises(ValueError):
         m.read_gain_log(tmp_path / "none.txt")
+
+
+def test_gain_log_with_residues(tmp_path):
+    log = tmp_path / "g.txt"
+    # residue 0.5 = 524288, 0.75 = 786432 (units of 2^-20)
+    log.write_text("1000 8028160 0 0\n9000 4014080 1 524288\n17000 8028160 1 786432\n")
+    t, gain, running, res = m.read_gain_log(log, with_res=True)
+    assert gain == pytest.approx([122.5, 61.25, 122.5])
+    assert res == pytest.approx([0.0, 0.5, 0.75])
+    # the three-value reader takes the four-field log too
+    assert m.read_gain_log(log)[1] == pytest.approx([122.5, 61.25, 122.5])
+
+
+@pytest.mark.parametrize("text", [
+    "1000 8028160 0\n",                       # no residue where it is asked for
+    "1000 8028160 0 1048576\n",               # a residue of 1 (outside 0..2^20 - 1)
+    "1000 8028160 0 -1\n",                    # a negative residue
+    "1000 8028160 0 5\n9000 8028160 1\n",     # lines of unequal length
+])
+def test_gain_log_with_residues_garbled_fails(tmp_path, text):
+    log = tmp_path / "g.txt"
+    log.write_text(text)
+    with pytest.raises(ValueError):
+        m.read_gain_log(log, with_res=True)
+
+
+# ---- edge_residues and loop_gain_opt: the loop's own DTC gain --------------------
+def test_edge_residues_takes_the_first_tick_after_each_edge():
+    ticks = np.array([10e-9, 18e-9, 26e-9, 34e-9])
+    res = np.array([0.1, 0.2, 0.3, 0.4])
+    # an edge at 16 ns is judged at the tick of 18 ns; one at 26.5 ns at 34 ns;
+    # an edge exactly on a tick belongs to the next one
+    r = m.edge_residues([10e-9, 16e-9, 26.5e-9], ticks, res)
+    assert r == pytest.approx([0.2, 0.2, 0.4])
+
+
+@pytest.mark.parametrize("edges,ticks,res", [
+    ([40e-9], [10e-9, 18e-9], [0.1, 0.2]),          # no tick after the edge
+    ([12e-9], [10e-9, 18e-9], [0.1]),               # unequal tick arrays
+    ([12e-9], [18e-9, 10e-9], [0.1, 0.2]),          # falling tick times
+    ([14e-9, 12e-9], [10e-9, 18e-9, 26e-9], [0.1, 0.2, 0.3]),  # falling edge times
+])
+def test_edge_residues_refuses(edges, ticks, res):
+    with pytest.raises(ValueError):
+        m.edge_residues(edges, ticks, res)
+
+
+def _loop_errors(k_used, lsb, n=200, offset=7e-12):
+    """Edge errors c + code LSB - r Tvco of a DTC of `lsb` driven with the gain
+    k_used at N = 28.7 (code = floor(r K), as rafin_accum)."""
+    r = (np.arange(n) * 734003 % 2**20) / 2.0**20
+    code = np.floor(r * k_used)
+    return offset + code * lsb - r * TVCO, r
+
+
+@pytest.mark.parametrize("k_used", [134.7, 110.2, 122.26])
+def test_loop_gain_opt_known_answer_and_sign(k_used):
+    lsb = 2.28e-12
+    k_opt = TVCO / lsb  # 122.26
+    e, r = _loop_errors(k_used, lsb)
+    k, slope, r2 = m.loop_gain_opt(e, r, k_used, TVCO)
+    # the floor's quantization leaves well under 0.2 % (a factor 2 in the
+    # gain's error, or a swapped sign, is tens of %)
+    assert k == pytest.approx(k_opt, rel=2e-3)
+    # the slope is K LSB - Tvco: positive (feedback late on large residues)
+    # when the gain is too large
+    assert slope == pytest.approx(k_used * lsb - TVCO, abs=1e-12)
+    if k_used > k_opt * 1.01:
+        assert slope > 0 and r2 > 0.99
+    elif k_used < k_opt * 0.99:
+        assert slope < 0 and r2 > 0.99
+
+
+def test_loop_gain_opt_uses_the_mean_of_a_gain_per_edge():
+    lsb = 3.36e-12
+    e, r = _loop_errors(90.0, lsb)
+    k, _, _ = m.loop_gain_opt(e, r, np.full(r.size, 90.0), TVCO)
+    assert k == pytest.approx(TVCO / lsb, rel=2e-3)
+
+
+@pytest.mark.parametrize("case", ["short", "unequal", "nan", "narrow", "gain_len", "slope", "neg_gain"])
+def test_loop_gain_opt_refuses(case):
+    e, r = _loop_errors(130.0, 2.28e-12)
+    g = 130.0
+    if case == "short":
+        e, r = e[:5], r[:5]
+    elif case == "unequal":
+        r = r[:-1]
+    elif case == "nan":
+        e = e.copy()
+        e[3] = np.nan
+    elif case == "narrow":
+        r = 0.4 + 0.1 * r  # residues spanning 0.1 only
+    elif case == "gain_len":
+        g = np.full(7, 130.0)
+    elif case == "slope":
+        e = -2 * TVCO * r  # slope -2 Tvco: no positive LSB
+    elif case == "neg_gain":
+        g = -130.0
+    with pytest.raises(ValueError):
+        m.loop_gain_opt(e, r, g, TVCO)

@@ -87,7 +87,8 @@ def test_lms(tmp_path):
     out = build_and_run(tmp_path, "tb_lms",
                         [RTL / "rafin_accum.sv", RTL / "rafin_lms.sv", RTL / "tb" / "tb_lms.sv"])
     passes = assert_all_pass(out, "tb_lms")
-    for name in ("reset", "step", "hold", "clamp", "centre", "loop", "offset", "gear", "iir", "loop_gear"):
+    for name in ("reset", "step", "bigstep", "hold", "clamp", "centre", "loop", "offset", "gear", "iir", "loop_gear",
+                 "loop_big"):
         assert any(p.startswith(f"PASS {name}:") for p in passes), f"check {name} missing:\n{out}"
 
 

@@ -9,6 +9,12 @@
 //            by +1/16 code (4096 LSB of Q8.16) per tick when the feedback led
 //            (sign = 1) and by -1/16 when it lagged; residue 0.25 the
 //            opposite way; residue 0.5 not at all
+//            step = 11 (the smallest) still moves 8 LSB a tick
+//   bigstep  (dut_half) the fields 12..15 are steps -4..-1: field 12 (mu = 16)
+//            moves exactly +-4 codes a tick at residue 0.75, field 15 (mu = 2)
+//            0.5 code, field 13 (mu = 8) -2 codes at residue 0.25; the largest
+//            update (mu = 16, residue at its top, 8 codes) stops at GAIN_MAX
+//            from 249 codes and at GAIN_MIN from 40 codes without wrapping
 //   hold     (dut_half) en = 0 holds the gain; load copies the preset, before en
 //   clamp    (dut_half) updates stop at GAIN_MAX and GAIN_MIN
 //   centre   (dut) a constant residue 0.75 stops moving the gain once the
@@ -39,6 +45,9 @@
 //            updates, then 7) and the smoother (iir_shift 3) driving the DTC through the accumulator in the
 //            phase model of `loop`: from 30 % low and 30 % high the smoothed
 //            gain ends within 0.5 % of the optimum
+//   loop_big (dut_gm) mu = 8 codes (field 13) for 24 updates, then 1/16, in
+//            the same phase model from 10 % low and high: within 5 % after
+//            the 24 updates (from 10 %), within 0.5 % at the end
 `timescale 1ps / 1ps
 
 module tb_lms;
@@ -154,12 +163,77 @@ module tb_lms;
     g0 = gain_h;
     repeat (10) `TB_CYCLE
     check(gain_h == g0, $sformatf("step: residue 0.5 leaves the gain (moved %0d LSB)", gain_h - g0));
-    step = 4'd15;  // the smallest step still moves: 0.25 * 2^-15 code = 0.5 LSB, rounded up
+    step = 4'd11;  // the smallest step still moves: 0.25 * 2^-11 code = 8 LSB a tick
     res_drive = 20'd786432;
     g0 = gain_h;
     repeat (10) `TB_CYCLE
-    check(gain_h == g0 + 24'd10,
-          $sformatf("step: step = 15 moves +%0d LSB in 10 ticks (expected +10)", gain_h - g0));
+    check(gain_h == g0 + 24'd80,
+          $sformatf("step: step = 11 moves +%0d LSB in 10 ticks (expected +80)", gain_h - g0));
+
+    // ---- big steps: fields 12..15 are steps -4..-1 (mu = 16, 8, 4, 2 codes) --
+    res_drive = 20'd786432;  // 0.75: (0.75 - 0.5) * mu codes a tick
+    sign = 1'b1;
+    step = 4'd12;  // step -4, mu = 16: +4 codes a tick, 262144 LSB, exact (shift 0)
+    preset = 24'd6553600;  // 100 codes
+    load = 1'b1;
+    `TB_CYCLE
+    load = 1'b0;
+    g0 = gain_h;
+    repeat (10) `TB_CYCLE
+    check(gain_h == g0 + 24'd2621440,
+          $sformatf("bigstep: field 12 (mu = 16) moves +%0d LSB in 10 ticks (expected +2621440, 40 codes)", gain_h - g0));
+    sign = 1'b0;
+    g0 = gain_h;
+    repeat (10) `TB_CYCLE
+    check(gain_h == g0 - 24'd2621440,
+          $sformatf("bigstep: field 12, feedback lagged: -%0d LSB in 10 ticks (expected -2621440)", g0 - gain_h));
+    step = 4'd15;  // step -1, mu = 2: +0.5 code a tick
+    sign = 1'b1;
+    g0 = gain_h;
+    repeat (10) `TB_CYCLE
+    check(gain_h == g0 + 24'd327680,
+          $sformatf("bigstep: field 15 (mu = 2) moves +%0d LSB in 10 ticks (expected +327680, 5 codes)", gain_h - g0));
+    step = 4'd13;  // step -3, mu = 8, residue 0.25: -2 codes a tick
+    res_drive = 20'd262144;
+    g0 = gain_h;
+    repeat (10) `TB_CYCLE
+    check(gain_h == g0 - 24'd1310720,
+          $sformatf("bigstep: field 13 (mu = 8), residue 0.25: -%0d LSB in 10 ticks (expected -1310720, 20 codes)", g0 - gain_h));
+    // the largest update, mu = 16 with the residue at its top (8 codes a tick
+    // against the plain centre), near either end: the gain stops at the clamp
+    // and does not wrap
+    step = 4'd12;
+    res_drive = 20'hFFFFF;
+    preset = 24'd16318464;  // 249 codes
+    load = 1'b1;
+    `TB_CYCLE
+    load = 1'b0;
+    sign = 1'b1;
+    begin
+      int wrapped;
+      wrapped = 0;
+      repeat (10) begin
+        `TB_CYCLE
+        if (gain_h < 24'd16318464) wrapped++;
+      end
+      check(gain_h == 24'hFFFFFF && wrapped == 0,
+            $sformatf("bigstep: mu = 16 from 249 codes stops at GAIN_MAX (%0.5f codes, %0d ticks below the start)",
+                      codes(gain_h), wrapped));
+      preset = 24'd2621440;  // 40 codes
+      load = 1'b1;
+      `TB_CYCLE
+      load = 1'b0;
+      sign = 1'b0;
+      wrapped = 0;
+      repeat (10) begin
+        `TB_CYCLE
+        if (gain_h > 24'd2621440) wrapped++;
+      end
+      check(gain_h == 24'd2097152 && wrapped == 0,
+            $sformatf("bigstep: mu = 16 from 40 codes stops at GAIN_MIN (%0.5f codes, %0d ticks above the start)",
+                      codes(gain_h), wrapped));
+    end
+    preset = G1593;
 
     // ---- hold and load ----------------------------------------------------
     step = 4'd2;
@@ -387,6 +461,52 @@ module tb_lms;
       check(d < 0.005 && d > -0.005,
             $sformatf("loop_gear: from %0d %% (%0.2f) the smoothed gain ends at %0.3f (%0.3f %%), gear %0d",
                       (run == 0) ? -30 : 30, k0, codes(gdtc_gm), 100.0 * d, fine_gm));
+      en_g = 1'b0;
+      use_g = 1'b0;
+      use_accum = 1'b0;
+    end
+    preset = G1593;
+
+    // ---- loop_big: a large acquisition step in the closed correlation -------
+    // mu = 8 codes (field 13) for 24 updates, then mu = 1/16 (step 4), no
+    // smoother, the running-mean centre, the phase model of `loop`, from
+    // 10 % low and 10 % high (16 codes): the gain crosses most of the start
+    // within the 24 acquisition updates (inside 5 %: the sign-error LMS's
+    // limit cycle at mu = 8 is up to 4 codes, 2.5 %, a tick) and ends within
+    // 0.5 % of the optimum.
+    for (int run = 0; run < 2; run++) begin
+      real d24;
+      k0 = (run == 0) ? K_OPT * 0.9 : K_OPT * 1.1;
+      seed = 4242;
+      c = 0.0;
+      use_accum = 1'b1;
+      use_g = 1'b1;
+      step_g = 4'd13;
+      step_gf = 4'd4;
+      gear_g = 16'd24;
+      iir_g = 3'd0;
+      preset = 24'($rtoi(k0 * 65536.0));
+      en_g = 1'b0;
+      load_g = 1'b1;
+      `TB_RESET
+      `TB_CYCLE
+      load_g = 1'b0;
+      repeat (300) `TB_CYCLE  // the running mean settles before the LMS starts
+      en_g = 1'b1;
+      d24 = 1.0;
+      for (int k = 0; k < 2000; k++) begin
+        dither = (real'($urandom(seed) % 2001) - 1000.0) / 1000.0;
+        seed = seed + 1;
+        e = c + real'(dtc) * LSB_PS - (real'(res_acc) / 1048576.0) * TVCO_PS + dither;
+        c = c - 0.05 * e;
+        sign = (e < 0.0);
+        `TB_CYCLE
+        if (k == 24) d24 = (codes(gdtc_gm) - K_OPT) / K_OPT;
+      end
+      d = (codes(gdtc_gm) - K_OPT) / K_OPT;
+      check(d24 < 0.05 && d24 > -0.05 && d < 0.005 && d > -0.005,
+            $sformatf("loop_big: mu = 8 from %0d %% (%0.2f): %0.3f %% after 24 updates, %0.3f %% at the end (%0.3f codes)",
+                      (run == 0) ? -10 : 10, k0, 100.0 * d24, 100.0 * d, codes(gdtc_gm)));
       en_g = 1'b0;
       use_g = 1'b0;
       use_accum = 1'b0;
