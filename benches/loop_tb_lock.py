@@ -176,10 +176,10 @@ LMS_START = {"tt": 0.10, "ss": -0.10, "ff": 0.10}
 #   125 ticks, 2.0 ppm at tt, 2.9 at ss, 1.3 at ff, whatever the gain's
 #   error left by the acquisition; the edge error carries that error (at
 #   most some +-6 ps at 4 %).
-# The choice is from the phase-domain event model (rafin.model's LoopSim:
-# the loop's filter, 160 MHz/V, 225 uA, DTC LSB 2.28 / 3.36 / 1.49 ps, the
-# residue at N = 28.7, this sign-error LMS with its gears and running-mean
-# centre), over 81 cases a gear set (tt +10 %, ss -10 %, ff +10 %; LSB
+# The choice is from the phase-domain event model (benches/loop_lms_gears.py:
+# rafin.model's LoopSim with the loop's filter, 160 MHz/V, 225 uA, DTC LSB
+# 2.28 / 3.36 / 1.49 ps, the residue at N = 28.7, this sign-error LMS with
+# its gears and running-mean centre), over 81 cases a gear set (tt +10 %, ss -10 %, ff +10 %; LSB
 # +-3 %; open-loop error 0, +-35 ppm; starting error 0, 25, 50 ps): the gain's
 # change over the window as mean feedback delay was median 0.96 ppm, 90th
 # percentile 1.8, worst 2.9 with these gears, against 5.1, 6.4 and 7.4 for

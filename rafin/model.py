@@ -60,6 +60,7 @@ __all__ = [
     "step_response",
     "step_error_pct",
     "lms_run",
+    "lms_mu",
     "lms_error_pct",
     "worst_of",
 ]
@@ -486,6 +487,16 @@ def lms_run(p: LoopParams, delays_s, frac_word, gain0, mu, n_ticks, t_vco,
     dist[0] = state["e"]
     eps = sim.run(int(n_ticks), dist=dist, hook=hook)
     return ks, eps
+
+
+def lms_mu(field):
+    """mu (codes per unit of residue) of rafin_lms's 4-bit step field: the
+    field is a step of -4..11, 0..11 being steps 0..11 (mu = 1 .. 2^-11) and
+    12..15 steps -4..-1 (mu = 16, 8, 4, 2). Raises ValueError outside 0..15."""
+    if isinstance(field, bool) or not isinstance(field, (int, np.integer)) or not 0 <= int(field) <= 15:
+        raise ValueError(f"lms_mu: {field!r} is not a 4-bit step field")
+    step = int(field) if int(field) < 12 else int(field) - 16
+    return 2.0 ** -step
 
 
 def lms_error_pct(k_trace, final, tick):

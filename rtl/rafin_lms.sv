@@ -56,7 +56,9 @@
 // residue's difference, (res - m * 2^20), shifted right by 0..15 bits. With
 // a step of 0 or more the update is below 2^16 LSB (one code) in magnitude,
 // and at step -4 below 2^20 LSB (16 codes); the sum is formed in 26 bits,
-// two more than the gain, so it cannot wrap before the clamp.
+// two more than the gain, so it cannot wrap before the clamp. (The fields
+// 12..15 were steps 12..15 before, updates of at most 2^3 LSB that no
+// setting used; the register block's reset values are 4 and 8.)
 //
 // Rounding and clamping. The update is rounded to nearest (add half,
 // shift), so that +x and -x steps cancel and a balanced sign leaves no drift
@@ -80,6 +82,18 @@
 // limit cycle, so the tracking gear's mu sets the steady dither, and a
 // large acquisition step (mu of 2 to 16 codes, to cross a +-10..30 % start
 // within tens of ticks) is only for the first gear_count updates.
+//
+// Gears. The update's step is 2^-step (the acquisition gear) for the first
+// gear_count updates after reset or a load, then 2^-step_fine (the tracking
+// gear); fine = 1 forces the tracking gear at once, and gear_count = 0
+// starts in it. A large step crosses a +-30 % start quickly (about
+// mu / 4 codes a tick while the gain error dominates the phase error), a
+// small one leaves a small steady dither (the sign-error LMS's limit
+// cycle is about one step wide); the trade-off of "Digital Enhancement
+// Techniques for Fractional-N Frequency Synthesizers", section 2.3.1 (a
+// large mu converges fast, with more noise on the steady gain). The gear
+// counter counts updates (ticks with en = 1), 16 bits, and stops at
+// gear_count.
 //
 // IIR smoother. The gain reaches the DTC through a first-order low-pass
 // (section 2.4.3 of the same document: "an IIR low-pass filter is used to
