@@ -7,7 +7,8 @@ The transient is causal: the run's waveform up to a time t does not depend on
 how long the run goes on after t, so the window of a run with a shorter
 settling time S is the same waveform's window [t_start + S, t_start + S +
 T_WINDOW] of the longer run. This script reads a run folder of the loop bench
-(its loop.data, the wrdata of the closed run, and loop_edges.csv, whose first
+(its loop.data, the wrdata of the closed run, its deck loop.sp for the
+supply, and loop_edges.csv, whose first
 reference edge is the steady start) and prints, for each settling time S,
 the frequency error (the mean LO frequency over the window, a least-squares
 fit over the LO's rising crossings, as the bench) and the largest edge error
@@ -20,6 +21,7 @@ over the window from loop_lms.csv.
 it exits non-zero when a file is missing or garbled or a window does not fit
 in the run.
 """
+import re
 import sys
 from pathlib import Path
 
@@ -50,6 +52,19 @@ def read_loop_data(path):
     return raw[:, 0], {name: raw[:, 2 * k + 1] for k, name in enumerate(NAMES[: raw.shape[1] // 2])}
 
 
+def deck_vdd(path):
+    """The supply of the bench's closed-loop deck (its `vdd vdd 0 V` line):
+    the bench's edges are its crossings of vdd / 2. Raises ValueError when
+    the deck or the line is missing."""
+    try:
+        found = re.search(r"^vdd vdd 0 ([-+0-9.eE]+)\s*$", Path(path).read_text(), re.M)
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error}") from None
+    if not found:
+        raise ValueError(f"{path}: no 'vdd vdd 0 V' line")
+    return float(found.group(1))
+
+
 def rewindow(t, w, vdd, t_start, settles, window=T_WINDOW, f_target=F_TARGET):
     """For each settling time S (s) in `settles`: the window [t_start + S,
     t_start + S + window] of the run (t, w: the time axis and the vectors
@@ -66,7 +81,12 @@ def rewindow(t, w, vdd, t_start, settles, window=T_WINDOW, f_target=F_TARGET):
             raise ValueError(f"rewindow: settling time {s} is not a finite time >= 0")
         t0 = t_start + s
         t1 = t0 + window
-        if t1 > t[-1] + 1e-12:
+        if t[-1] < t1 <= t[-1] + 5e-12:
+            # the bench's own window: ngspice ends at its stop time within
+            # rounding, and the bench's window ends at the last point
+            t1 = t[-1]
+            t0 = t1 - window
+        if t1 > t[-1]:
             raise ValueError(f"rewindow: the window of {s * 1e6:.3f} us ends at {t1 * 1e9:.3f} ns, "
                              f"after the run's {t[-1] * 1e9:.3f} ns")
         f = measure.mean_frequency(measure.window(lo, t0, t1))
@@ -96,7 +116,7 @@ def main(argv):
         lms = np.loadtxt(folder / "loop_lms.csv", delimiter=",", ndmin=2)
         if edges.shape[1] != 2 or lms.shape[1] != 2:
             raise ValueError("loop_edges.csv and loop_lms.csv must have two columns")
-        vdd = float(np.percentile(w["ref"], 99.5))  # the reference's high level
+        vdd = deck_vdd(folder / "loop.sp")
         t_start = float(edges[0, 0])
         rows = rewindow(t, w, vdd, t_start, settles)
         print(f"# run {folder}: steady start {t_start * 1e9:.3f} ns, run ends {t[-1] * 1e9:.3f} ns")

@@ -76,3 +76,14 @@ def test_garbled_or_missing_loop_data_fails(tmp_path):
     with pytest.raises(ValueError):
         rw.read_loop_data(bad)
     assert rw.main(["loop_rewindow.py", str(tmp_path)]) == 1
+
+
+def test_deck_vdd_reads_the_supply_line_or_fails(tmp_path):
+    deck = tmp_path / "loop.sp"
+    deck.write_text("* loop\nvdd vdd 0 1.14\nrref refs ref 50\n")
+    assert rw.deck_vdd(deck) == pytest.approx(1.14)
+    deck.write_text("* loop\nvdd2 vdd 0 1.14\n")
+    with pytest.raises(ValueError):
+        rw.deck_vdd(deck)
+    with pytest.raises(ValueError):
+        rw.deck_vdd(tmp_path / "none.sp")
