@@ -119,9 +119,18 @@ T_REF_FALL = 0.3e-9
 # within about 0.1 us. The LMS starts some 6 ticks after the reference's
 # steady start, 10 % off its optimum (LMS_START), crosses most of that error
 # in its acquisition gear within 0.25 us and then tracks slowly (see the
-# gears below), so that its gain moves little inside the window. 0.4 us of
-# settling, then the figures are read over the last 1 us.
-T_SETTLE = 0.4e-6
+# gears below), so that its gain moves little inside the window. 0.25 us of
+# settling, then the figures are read over the last 1 us: the runs of this
+# bench with 0.4 us (commit 854d7fa, 2026-12-19 20:54-22:41 UTC, schematic),
+# re-windowed by benches/loop_rewindow.py (the transient is causal, so a
+# shorter run's window is the longer run's waveform over [start + settle,
+# start + settle + 1 us]), read 0.76, 5.35 and 5.84 ppm and 5.04, 10.64 and
+# 7.40 ps at tt, ss and ff with 0.25 us (the gain's span over the window 0.3
+# to 0.5 codes), against 3.66, 1.36, 1.03 ppm and 5.04, 8.99, 4.44 ps with
+# 0.4 us; at 0.2 us the gain is still in its acquisition gear (4-6 codes of
+# span) and ss reads 8.45 ppm and 16.85 ps. The 0.15 us less of the closed
+# run is about a tenth of the bench's time, and the loop is CI's longest run.
+T_SETTLE = 0.25e-6
 T_WINDOW = 1.0e-6
 # Largest step: a tenth of an LO half-period keeps the edge interpolation
 # error below 1 ps (edges of 20-30 ps are sampled at 3 or more points).
