@@ -33,13 +33,19 @@ run on the blocks' figures that its bench measures at the corner (model); the
 logic's figures are the RTL run against the phase-domain plant (model). Each
 names the run that made it:
 
-- **L** (the loop): `signoff sim signoff/rafin.toml loop --corner C` of this
-  tree's circuits, loop bench and logic, one run a corner, 2026-12-19,
-  13:46-15:43 UTC (schematic).
-- **M** (the model): the model bench on this tree's blocks, one run a corner
-  by `signoff sim` with that bench added to the configuration, 2026-12-19,
-  13:55-15:43 UTC (model on schematic blocks); the bench is not in this
-  configuration yet, so CI does not run it.
+- **L** (the loop): `signoff sim signoff/rafin.toml loop --corner C` of the
+  loop bench of commit 854d7fa (this tree's circuits and logic, 0.4 us of
+  settling before the 1 us window), one run a corner, 2026-12-19 20:54-22:41
+  UTC (schematic); the figures at this tree's 0.25 us of settling are those
+  runs' waveforms re-windowed (`benches/loop_rewindow.py`: the transient is
+  causal, so a shorter run is the same waveform up to its end). CI runs the
+  bench as committed.
+- **L-core**: the same bench with the whole logic co-simulated (`LOGIC =
+  "core"`, commit 61ff61c), 2026-12-19 20:54-22:51 UTC (schematic).
+- **M** (the model): `signoff sim signoff/rafin.toml model --corner C`, one
+  run a corner, 2026-12-19 21:56-22:45 UTC (model on schematic blocks); CI
+  runs it, and its planted fault (the pump's mirror, bw_min at ss_cold
+  0.91 MHz).
 - **V** (the VCO): the vco bench at the five corners, 2026-12-19 10:08-10:25
   UTC, and CI of 5a4c1f5 (schematic); **D** (the DTC): CI of a043738 and
   `signoff sim ... dtc --corner ss_cold,ff_hot --samples 0` of 2026-12-19
@@ -59,33 +65,37 @@ all five. `signoff/pending` lists every row that is not met or not built.
 
 | row | limit | tt | ss | ff | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|
-| lock_tt, lock: mean LO frequency over the last 1 us against 28.7 x 125 MHz | at most 10 ppm | 9.08 | 7.51 | **15.4** (not met) | | | L |
-| qnc: largest feedback-to-reference edge error at the PFD over the last 1 us | at most 20 ps | 9.78 | 8.68 | 12.44 | | | L |
-| lock_flag: the logic's lock detector set over the last 1 us | 1 | no figure: the loop co-simulates the accumulator and the LMS (rafin_cosim); with the whole logic, 1 at tt but 18.2 ppm (see pending) | | | | | L |
+| lock_tt, lock: mean LO frequency over the last 1 us against 28.7 x 125 MHz | at most 10 ppm | 0.76 | 5.35 | 5.84 | | | L |
+| qnc: largest feedback-to-reference edge error at the PFD over the last 1 us | at most 20 ps | 5.04 | 10.64 | 7.40 | | | L |
+| lock_flag: the logic's lock detector set over the last 1 us | 1 | no figure: the loop co-simulates the accumulator and the LMS (rafin_cosim); with the whole logic 1 at tt, ss and ff (L-core, 0.4 us of settling: 2.35, 7.65, 4.78 ppm), but 10.05 ppm at ff with 0.25 us (see pending) | | | | | L, L-core |
 | step_match: model against transistors, settling of the start error | at most 20 % | not built | | | | | |
-| ref_spur: 125 MHz sideband of the LO (a noiseless run: deterministic) | at most -42 dBc at ss, DTC extracted | (-73.0) | -71.9, DTC schematic | (-80.3) | | | L |
-| power: every analog block | at most 32 mW (target 16) | 4.607 | (4.067) | (5.276) | | | L |
+| ref_spur: 125 MHz sideband of the LO (a noiseless run: deterministic) | at most -42 dBc at ss, DTC extracted | (-72.6) | -81.4, DTC schematic | (-73.8) | | | L |
+| power: every analog block | at most 32 mW (target 16) | 4.607 | (4.067) | (5.273) | | | L |
 | vco_fmin: band 0 at 0.3 V | at most 3.55 GHz | 3.307 | 3.201 | 3.424 | 3.199 | 3.427 | V |
 | vco_fmax: band 15 at 0.9 V | at least 3.70 GHz | 3.922 | 3.817 | 4.025 | 3.823 | 4.019 | V |
 | band_overlap: least overlap of adjacent bands | at least 30 % | 115 | 99.7 | 136 | 108 | 116 | V |
 | dtc_range: code 0 to 255 | at least 300 ps | 583.5 | 869.4 | 376.6 | 769.7 | 371.7 | D |
 | dtc_inl: INL over the codes spanning 282 ps, 16 mismatch samples at tt | at most 2 ps every sample | 1.12 to **2.51** (3 of 16 above 2) | | | | | D |
-| bw_min, bw_max: closed-loop bandwidth over the 16 bands, pump code 7 | 1.4 to 2.6 MHz | 2.36-**2.79** | 2.67-**2.97** | 1.85-2.60 | 1.71-2.00 | 2.73-**3.81** | M |
-| phase_margin: least over the bands | at least 50 deg | 52.3 | **47.7** | 55.2 | 55.1 | **49.6** | M |
-| lock_time: reset to lock, the logic's sequence against the model | at most 15 us | 10.88 | 10.27 | 11.00 | 10.72 | 11.01 | M |
-| lms_settle: LMS at N = 29.25 from +-30 %, 150 us after it starts | at most 2 % | 0.0001 | 0.13 | 0.0002 | 0.0003 | 0.06 | M |
-| frac_spur: worst over N = 28.4-29.6, with the measured INL | at most -35 dBc (target -45) | -36.1 | -36.0 | -42.5 | -35.8 | -37.4 | M |
+| bw_min, bw_max: closed-loop bandwidth over the 16 bands, pump code 7 | 1.4 to 2.6 MHz | 2.36-**2.79** | 2.68-**2.97** | 1.85-2.60 | 1.71-2.00 | 2.74-**3.82** | M |
+| phase_margin: least over the bands | at least 50 deg | 52.3 | **47.7** | 55.2 | 55.1 | **49.5** | M |
+| lock_time: reset to lock, the logic's sequence against the model | at most 15 us | 10.88 | 10.27 | 10.92 | 10.77 | 11.01 | M |
+| lms_settle: LMS at N = 29.25 from +-30 %, 150 us after it starts | at most 2 % | 0.0004 | 0.13 | 0.0001 | 0.0001 | 0.06 | M |
+| frac_spur: worst over N = 28.4-29.6, with the measured INL | at most -35 dBc (target -45) | -36.1 | -36.0 | -42.3 | -35.8 | -37.4 | M |
 | rj_frac, rj_int: random jitter, 10 kHz-30 MHz (an estimate) | at most 2.5 ps at ss; 1.8 ps (target 0.8) | 0.36, 0.36 | 0.41, 0.41 | 0.33, 0.33 | 0.44, 0.44 | 0.31, 0.31 | M |
 | logic_bench, offplan_flag, logic_reset: failed cases; reference outside the plan flagged; unknown outputs after reset | 0; 1; 0 | 0; 1; 0 | | | | | G |
 | flow_*, logic_area, dtc_area | | not built (the logic's flow, the DTC's layout) | | | | | |
 
 Figures in brackets are printed at a corner where the row does not judge
 them. The LMS in the loop (the gain started 10 % off its optimum, Tvco over
-the LSB of the same script's DTC run): tt from 134.71 to 120.79 codes a VCO
-period against 122.46 (-1.36 %), ff from 207.52 to 190.30 against 188.65
-(+0.87 %), ss from 74.85 to 79.02 against 83.16 (-4.98 %: it rests there),
-run L; with the gain started at its optimum at tt the loop reads 1.27 ppm,
-2.89 ps (same bench and cells, same day, 13:46-15:43 UTC).
+the LSB of the same script's DTC run; 8 codes a step for 24 updates, then
+1/16): tt from 134.53 to 121.11 codes a VCO period against 122.30 (-0.97 %),
+ff from 207.24 to 186.00 against 188.40 (-1.27 %), both within 2 % after
+0.19 and 0.14 us; ss from 74.92 to 78.28 against 83.24 (-5.95 %: not met), at
+the end of the configuration's run (run L read 1.25 us after its steady
+start). The loop's own optimum, the gain at which the window's edge errors
+no longer follow the residue, is 122.41, 80.33 and 188.26 codes at tt, ss and
+ff: at ss the DTC's LSB in the loop is some 3 % larger than in the script's
+DTC run (see the failure note on the LMS at ss).
 
 ### Block figures
 
@@ -111,10 +121,10 @@ run L; with the gain started at its optimum at tt the loop reads 1.27 ppm,
 | Logic: reset to lock, through bias, band search, close, DTC on, LMS on | (model row lock_time: at most 15 us) | 10.27 us at tt (ss 10.68, ff 10.77, ss_cold 10.54, ff_hot 11.42), frequency within 2.6 ppm (model: the logic against the plant with each corner's tuning curves) | same |
 | Logic: LMS at N = 29.25 from +30 % and -30 %, error 150 us after it starts | (model row lms_settle: at most 2 %) | 0.038 % and 0.038 % against the optimum (model, tt curves) | same |
 | Logic: loss of lock after a 3 ns reference step; re-acquisition | | lock lost and lol set within 3 cycles; locked again after 1.40 us (model) | same |
-| Loop: control voltage, mean and ripple (peak to peak) over the last 1 us | inside the pump's window, 0.3-0.9 V | 0.6487 V, 37.1 mV (ss 0.5762 V, 36.0 mV; ff 0.5680 V, 29.0 mV) | L |
-| Loop: Kvco of the band at the preset; the preset control voltage; the open-loop error there | | 162.3 MHz/V; 0.6528 V; 35.0 ppm (ss band 11: 157.9, 0.5804, 22.6; ff band 5: 154.5, 0.5717, 32.7) | L |
-| Loop: DTC LSB of the script's DTC run; the gain's optimum, Tvco / LSB | | 2.2762 ps, 122.46 codes (ss 3.3519, 83.16; ff 1.4776, 188.65) | L |
-| Loop: ngspice run time (1.42 us of the closed loop, three open-loop runs of 32-40 ns, the DTC run) | 45 minutes a corner | 6985 s (ss 7004, ff 6785), the closed run 6551 s (not met; five loop runs and four other benches shared the 8 cores) | L |
+| Loop: control voltage, mean and ripple (peak to peak) over the last 1 us | inside the pump's window, 0.3-0.9 V | 0.6488 V, 37.0 mV (ss 0.5764 V, 37.2 mV; ff 0.5682 V, 29.2 mV) | L |
+| Loop: Kvco of the band at the preset; the preset control voltage; the open-loop error there | | 162.3 MHz/V; 0.6528 V; 35.0 ppm (ss band 11: 157.9, 0.5804, 22.6; ff band 5: 155.3, 0.5715, 6.4) | L |
+| Loop: DTC LSB of the script's DTC run (every 8th code up to the first past Tvco); the gain's optimum, Tvco / LSB | | 2.2791 ps, 122.30 codes (ss 3.3487, 83.24; ff 1.4796, 188.40) | L |
+| Loop: ngspice run time (the closed loop 1.40 us after its steady start in run L, 1.25 us as committed; three open-loop runs of 32-40 ns, the DTC run) | 45 minutes a corner | 6202 s (ss 6246, ff 5990), the closed run 5456-5687 s (not met; six loop runs and other benches shared the 8 cores) | L |
 
 ## What it needs
 
@@ -126,14 +136,17 @@ run L; with the gain started at its optimum at tt the loop reads 1.27 ppm,
   the specification's corners and judges every row of
   `signoff/rafin.limits.toml`. The project does not build or change it. Its
   last line is the verdict, and only `SIGNOFF PASS` is signed off. The
-  project is not signed off. The last complete CI run, `.ci/run` on a clean
-  clone of commit 5a4c1f5 with an empty HOME (2026-12-19, 5693 s), exited 0
-  with `SIGNOFF OPEN`. A CI run of 3467cb5 (started 2026-12-19 16:24 UTC, the
-  first with the arbiter flop) met its dtc bench stopping at ss_cold and on
-  two mismatch samples, which makes the row dtc_range unmeasured at ss_cold,
-  so that run cannot end OPEN; the bench's fix (commit 4fa0dbb) was run at
-  ss_cold, tt and on those two samples, but no whole CI run of it has been
-  made yet.
+  project is not signed off. The last CI run that ended `SIGNOFF OPEN` was
+  `.ci/run` on a clean clone of commit 5a4c1f5 with an empty HOME
+  (2026-12-19, 5693 s). A clean-clone run of 3467cb5 (2026-12-19 16:24 UTC)
+  ended `SIGNOFF FAIL` after 7596 s (its dtc bench stopped at ss_cold, mended
+  in 4fa0dbb), and CI of 22f8e58 did not finish within its 7200 s (in the
+  run of 3467cb5 the loop's three runs had taken about 7000 s each, with the
+  vco runs, two ngspice processes each, loading the machine past its cores). Since then the vco and divider
+  benches run one ngspice at a time, the loop settles 0.25 us instead of 0.4
+  and the model bench and its fault are in the configuration; a clean-clone
+  `.ci/run` of this tree was started on 2026-12-19 after its last commit, and
+  its verdict is not recorded in this file.
 
 ## Two commands
 
@@ -173,7 +186,7 @@ Registers (4-bit word address, 32-bit data, written on the reference clock):
 | 0x0 | CTRL | restart (pulse), preset mode, integer mode, LMS fine gear, LMS freeze, LMS off, clear loss of lock (pulse), gain snapshot (pulse) |
 | 0x1 | FREQ | N's integer part [24:20], its 20-bit fraction [19:0] |
 | 0x2, 0x3 | ICP_LO, ICP_HI | the pump code of each band, 4 bits a band (reset: code 7 in every band) |
-| 0x4 | LMS | step [3:0], tracking step [7:4], IIR shift [10:8], updates before the tracking gear [31:16] |
+| 0x4 | LMS | step [3:0], tracking step [7:4] (each read as -4..11: mu = 2^-step codes, so 12-15 give 16, 8, 4, 2 codes), IIR shift [10:8], updates before the tracking gear [31:16] |
 | 0x5 | GAIN_PRE | the DTC gain's preset, codes per VCO period in Q8.16 |
 | 0x6 | PRESET | band [3:0], pump code [7:4] (preset mode) |
 | 0x7 | SEQ0 | bias wait, settling, count window (log2), count tolerance |
@@ -206,10 +219,11 @@ through 500 ohm), set from the presets that the wrapper is compiled with.
 `rtl/rafin_core_cosim.sv` wraps the whole `rafin_core` for the loop deck
 (din = {sign, rst_n, clk_ref, clk_div}, dout = {p[3:0], dtc[7:0], band[3:0],
 icp[3:0], hold, bias_en, lock, lol, band_fail}, most significant bit first).
-The loop bench run with it at tt (2026-12-19, 13:52-15:55 UTC, schematic)
-read lock_flag = 1 but 18.2 ppm, because its LMS starts later and still
-moves inside the window (`doc/failures/loop-core-cosim-frequency.md`), so the
-loop bench keeps `rafin_cosim.sv` for now. Both wrappers write the LMS's gain
+The loop bench's constant `LOGIC` chooses the wrapper; run with the whole
+logic (run L-core, 0.4 us of settling) it read lock_flag = 1 at tt, ss and ff
+and 2.35, 7.65 and 4.78 ppm, but with the configuration's 0.25 us of settling
+10.05 ppm at ff (its LMS starts 40 ns later), so the configuration keeps
+`rafin_cosim.sv` (`doc/failures/loop-core-cosim-frequency.md`). Both wrappers write the LMS's gain
 at every divider tick to a file when compiled with `RAFIN_GAIN_LOG` (the loop
 bench's probe: it prints the gain at the LMS's start and end).
 
@@ -232,7 +246,7 @@ did not lock in shortened runs, and its divider divided by 16 from the whole
 loop's operating point. This tree takes from it the arbiter flop with its
 bench (in the loop since run L) and the model bench; the other blocks are
 those that lock in the loop. A third attempt at the divider's speed (commit
-f33ba90, not in this tree) was no faster at ss and ss_cold; see
+f33ba90, not merged and not in this repository) was no faster at ss and ss_cold; see
 `signoff/pending`.
 
 ## Limitations
@@ -240,15 +254,17 @@ f33ba90, not in this tree) was no faster at ss and ss_cold; see
 What is not met or not built is listed, row by row, in `signoff/pending`,
 which CI prints. In short:
 
-- The loop does not lock at ff within the window: 15.4 ppm against 10, the
-  LMS's gain still moving inside it and the open-loop preset's 33 ppm decaying
-  through the filter zero; lock_tt is met with 0.9 ppm to spare (9.08 ppm).
-  At ss the LMS rests 5 % below the DTC run's optimum.
+- At ss the LMS rests 6 % below the DTC run's optimum (3 % below the loop's
+  own); the loop locks at tt, ss and ff (0.76, 5.35, 5.84 ppm), but the
+  open-loop preset's error (6-35 ppm) still decays through the filter zero
+  inside the window.
 - The loop bench co-simulates the accumulator and the LMS, not the whole
   logic, so it prints no lock flag; its band, pump code, hold and bias
   enable are constant levels of the bench.
-- The loop bench takes about 7000 s of ngspice a corner on a loaded machine,
-  against 45 minutes, so CI takes well over its aim.
+- The loop bench takes about 6000 s of ngspice a corner on a loaded machine,
+  against 45 minutes, and CI is over its 75-minute aim.
+- The model's bandwidth and phase margin miss at ss and ff_hot (and the
+  bandwidth at tt) with pump code 7 in every band.
 - No single pump-current table keeps the bandwidth within 2 MHz +-30 % at
   every corner: the pump's reference is PTAT.
 - The divider is too slow at ss and ss_cold for 15 % above band 15, and its
