@@ -82,11 +82,17 @@ V_LO, V_MID, V_HI = 0.3, 0.6, 0.9
 K_LO, K_HI = 0.55, 0.65
 MID_BAND = 8
 F_TARGET = 28.7 * 125e6
-# Transient: 2 ps steps (over 120 steps in the fastest 252 ps cycle; 4 ps
-# moves the frequency by 2 MHz, 2 ps by 0.4 MHz against 1 ps); 8 ns, of which
-# the last 3.5 ns (11 cycles or more) are measured once the amplitude has
-# settled (the frequency moves by less than 0.2 MHz after 4.5 ns).
-TSTEP = 2e-12
+# Transient: 4 ps steps (63 in the fastest 252 ps cycle); the trapezoidal
+# rule runs the tank slow by about (w h)^2 / 12, 0.07 % (2.5 MHz) at 4 ps
+# and 3.6 GHz. Against 2 ps steps (this bench's runs of 2026-12-19 20:39
+# UTC at tt, schematic) the 4 ps runs of 22:55 UTC read fmin and fmax 1.5
+# and 1.4 MHz lower, Kvco 0.9 % higher (band 8: 161.4 against 160.0 MHz/V)
+# and the overlap 1.6 points higher, in half the time (652 s against 1361 s
+# of ngspice): far inside the rows' margins (over 100 MHz, and 70 points of
+# overlap). 8 ns, of which the last 3.5 ns (11 cycles or more) are measured
+# once the amplitude has settled (the frequency moves by less than 0.2 MHz
+# after 4.5 ns).
+TSTEP = 4e-12
 TSTOP = 8e-9
 SETTLE = 4.5e-9
 # One ngspice process at a time: signoff hands each run of a bench one of

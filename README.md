@@ -46,8 +46,9 @@ names the run that made it:
   run a corner, 2026-12-19 21:56-22:45 UTC (model on schematic blocks); CI
   runs it, and its planted fault (the pump's mirror, bw_min at ss_cold
   0.91 MHz).
-- **V** (the VCO): the vco bench at the five corners, 2026-12-19 10:08-10:25
-  UTC, and CI of 5a4c1f5 (schematic); **D** (the DTC): CI of a043738 and
+- **V** (the VCO): the vco bench (4 ps steps) at the five corners,
+  `signoff sim signoff/rafin.toml vco --corner tt,ss,ff,ss_cold,ff_hot`,
+  2026-12-19 22:55-23:06 UTC (schematic); **D** (the DTC): CI of a043738 and
   `signoff sim ... dtc --corner ss_cold,ff_hot --samples 0` of 2026-12-19
   (schematic; with the flop of that tree as the DTC's load); the INL samples
   from the CI run of 3467cb5 (2026-12-19 16:24 UTC, the arbiter as the load;
@@ -71,9 +72,9 @@ all five. `signoff/pending` lists every row that is not met or not built.
 | step_match: model against transistors, settling of the start error | at most 20 % | not built | | | | | |
 | ref_spur: 125 MHz sideband of the LO (a noiseless run: deterministic) | at most -42 dBc at ss, DTC extracted | (-72.6) | -81.4, DTC schematic | (-73.8) | | | L |
 | power: every analog block | at most 32 mW (target 16) | 4.607 | (4.067) | (5.273) | | | L |
-| vco_fmin: band 0 at 0.3 V | at most 3.55 GHz | 3.307 | 3.201 | 3.424 | 3.199 | 3.427 | V |
-| vco_fmax: band 15 at 0.9 V | at least 3.70 GHz | 3.922 | 3.817 | 4.025 | 3.823 | 4.019 | V |
-| band_overlap: least overlap of adjacent bands | at least 30 % | 115 | 99.7 | 136 | 108 | 116 | V |
+| vco_fmin: band 0 at 0.3 V | at most 3.55 GHz | 3.305 | 3.199 | 3.422 | 3.197 | 3.425 | V |
+| vco_fmax: band 15 at 0.9 V | at least 3.70 GHz | 3.921 | 3.815 | 4.023 | 3.821 | 4.017 | V |
+| band_overlap: least overlap of adjacent bands | at least 30 % | 117 | 100 | 138 | 109 | 118 | V |
 | dtc_range: code 0 to 255 | at least 300 ps | 583.5 | 869.4 | 376.6 | 769.7 | 371.7 | D |
 | dtc_inl: INL over the codes spanning 282 ps, 16 mismatch samples at tt | at most 2 ps every sample | 1.12 to **2.51** (3 of 16 above 2) | | | | | D |
 | bw_min, bw_max: closed-loop bandwidth over the 16 bands, pump code 7 | 1.4 to 2.6 MHz | 2.36-**2.79** | 2.68-**2.97** | 1.85-2.60 | 1.71-2.00 | 2.74-**3.82** | M |
@@ -101,8 +102,8 @@ DTC run (see the failure note on the LMS at ss).
 
 | block, figure | specification | result (schematic, tt) | run |
 |---|---|---|---|
-| VCO: Kvco at vctrl 0.6 V, band 0 to band 15 | (loop design: 150 MHz/V) | 155 to 183 MHz/V; band 8 160 MHz/V | V, tt |
-| VCO: band 8 at vctrl 0.6 V; the vctrl that gives 3.5875 GHz | | 3.5855 GHz; 0.612 V | V, tt |
+| VCO: Kvco at vctrl 0.6 V, band 0 to band 15 | (loop design: 150 MHz/V) | 156 to 183 MHz/V; band 8 161 MHz/V | V, tt |
+| VCO: band 8 at vctrl 0.6 V; the vctrl that gives 3.5875 GHz | | 3.5841 GHz; 0.621 V | V, tt |
 | VCO: core and buffers' current; power with the 50 uA reference | | 1.46 mA + 1.57 mA; 3.69 mW | V, tt |
 | VCO: differential swing, band 8 at 0.6 V; highest tank peak | (design: tank below vdd + 0.45 V) | 1.50 Vpp; 1.59 V | V, tt |
 | Divider: highest input frequency dividing by 29 correctly | (design: above band 15's 3.92 GHz) | 5.0 GHz (5.5 GHz fails); ss: 3.5875 GHz right, 3.8 GHz wrong | `make mmd` (`signoff sim signoff/rafin.toml mmd --corner tt`, `--corner ss`) |
