@@ -76,7 +76,7 @@ all five. `signoff/pending` lists every row that is not met or not built.
 | vco_fmax: band 15 at 0.9 V | at least 3.70 GHz | 3.921 | 3.815 | 4.023 | 3.821 | 4.017 | V |
 | band_overlap: least overlap of adjacent bands | at least 30 % | 117 | 100 | 138 | 109 | 118 | V |
 | dtc_range: code 0 to 255 | at least 300 ps | 583.5 | 869.4 | 376.6 | 769.7 | 371.7 | D |
-| dtc_inl: INL over the codes spanning 282 ps, 16 mismatch samples at tt | at most 2 ps every sample | 1.12 to **2.51** (3 of 16 above 2) | | | | | D |
+| dtc_inl: INL over the codes spanning 282 ps, 16 mismatch samples at tt | at most 2 ps every sample | 1.12 to **2.51** (3 of the 12 that ran above 2; 4 stopped) | | | | | D |
 | bw_min, bw_max: closed-loop bandwidth over the 16 bands, pump code 7 | 1.4 to 2.6 MHz | 2.36-**2.79** | 2.68-**2.97** | 1.85-2.60 | 1.71-2.00 | 2.74-**3.82** | M |
 | phase_margin: least over the bands | at least 50 deg | 52.3 | **47.7** | 55.2 | 55.1 | **49.5** | M |
 | lock_time: reset to lock, the logic's sequence against the model | at most 15 us | 10.88 | 10.27 | 10.92 | 10.77 | 11.01 | M |
@@ -137,17 +137,17 @@ DTC run (see the failure note on the LMS at ss).
   the specification's corners and judges every row of
   `signoff/rafin.limits.toml`. The project does not build or change it. Its
   last line is the verdict, and only `SIGNOFF PASS` is signed off. The
-  project is not signed off. The last CI run that ended `SIGNOFF OPEN` was
-  `.ci/run` on a clean clone of commit 5a4c1f5 with an empty HOME
-  (2026-12-19, 5693 s). A clean-clone run of 3467cb5 (2026-12-19 16:24 UTC)
-  ended `SIGNOFF FAIL` after 7596 s (its dtc bench stopped at ss_cold, mended
-  in 4fa0dbb), and CI of 22f8e58 did not finish within its 7200 s (in the
-  run of 3467cb5 the loop's three runs had taken about 7000 s each, with the
-  vco runs, two ngspice processes each, loading the machine past its cores). Since then the vco and divider
-  benches run one ngspice at a time, the loop settles 0.25 us instead of 0.4
-  and the model bench and its fault are in the configuration; a clean-clone
-  `.ci/run` of this tree was started on 2026-12-19 after its last commit, and
-  its verdict is not recorded in this file.
+  project is not signed off. The last CI run, `.ci/run` on a clean clone of
+  commit 95359e4 with an empty HOME (2026-12-19 23:07 UTC, 5451 s, against
+  the 75 minutes aimed at), exited 0 with `SIGNOFF OPEN`: spec open (17 of
+  27 items passed, every miss on the pending list), faults 2 of 2 caught,
+  lock passed. Its loop read the figures of run L re-windowed to 0.25 us
+  (0.763, 5.348, 5.843 ppm; 5.04, 10.64, 7.40 ps) in 4444-4642 s of ngspice
+  a corner; four of the dtc bench's 16 mismatch samples stopped there (see
+  `signoff/pending`). The commits after 95359e4 change only the README,
+  `signoff/pending` and a failure note. Before it, a clean-clone run of
+  3467cb5 ended `SIGNOFF FAIL` after 7596 s (its dtc bench stopped at
+  ss_cold), and CI of 22f8e58 did not finish within its 7200 s.
 
 ## Two commands
 
