@@ -48,11 +48,9 @@ names the run that made it:
   0.91 MHz).
 - **V** (the VCO): the vco bench (4 ps steps) at the five corners,
   `signoff sim signoff/rafin.toml vco --corner tt,ss,ff,ss_cold,ff_hot`,
-  2026-12-19 22:55-23:06 UTC (schematic); **D** (the DTC): CI of a043738 and
-  `signoff sim ... dtc --corner ss_cold,ff_hot --samples 0` of 2026-12-19
-  (schematic; with the flop of that tree as the DTC's load); the INL samples
-  from the CI run of 3467cb5 (2026-12-19 16:24 UTC, the arbiter as the load;
-  samples 5 and 6 from the bench's runs of 17:15-17:31 UTC after its fix);
+  2026-12-19 22:55-23:06 UTC (schematic); **D** (the DTC): the dtc bench in the CI run of 95359e4 (2026-12-19
+  23:07 UTC, schematic, the arbiter flop as the DTC's load), the five
+  corners and the 16 mismatch samples at tt, of which 12 gave a figure;
   **G** (the logic): `signoff sim signoff/rafin.toml logic`, 2026-12-19.
 - "CI" is `.ci/run` on a clean clone (its last step `signoff run
   signoff/rafin.toml`); the last one's verdict is under "What it needs".
@@ -75,7 +73,7 @@ all five. `signoff/pending` lists every row that is not met or not built.
 | vco_fmin: band 0 at 0.3 V | at most 3.55 GHz | 3.305 | 3.199 | 3.422 | 3.197 | 3.425 | V |
 | vco_fmax: band 15 at 0.9 V | at least 3.70 GHz | 3.921 | 3.815 | 4.023 | 3.821 | 4.017 | V |
 | band_overlap: least overlap of adjacent bands | at least 30 % | 117 | 100 | 138 | 109 | 118 | V |
-| dtc_range: code 0 to 255 | at least 300 ps | 583.5 | 869.4 | 376.6 | 769.7 | 371.7 | D |
+| dtc_range: code 0 to 255 | at least 300 ps | 581.6 | 867.1 | 375.2 | 769.3 | 369.8 | D |
 | dtc_inl: INL over the codes spanning 282 ps, 16 mismatch samples at tt | at most 2 ps every sample | 1.12 to **2.51** (3 of the 12 that ran above 2; 4 stopped) | | | | | D |
 | bw_min, bw_max: closed-loop bandwidth over the 16 bands, pump code 7 | 1.4 to 2.6 MHz | 2.36-**2.79** | 2.68-**2.97** | 1.85-2.60 | 1.71-2.00 | 2.74-**3.82** | M |
 | phase_margin: least over the bands | at least 50 deg | 52.3 | **47.7** | 55.2 | 55.1 | **49.5** | M |
@@ -114,8 +112,8 @@ DTC run (see the failure note on the LMS at ss).
 | Flop (rafin_saff, an arbiter): smallest offset read right both ways; its zero against the PFD-and-pump zero-charge point; clock to q; power | (design: read 1 ps right either way at every corner) | 0.0146 ps (ss 0.0299, ff 0.0170, ss_cold 0.0141, ff_hot 0.0166); -0.89 ps (ss -1.95, ff +0.29, ss_cold -6.41, ff_hot +0.97), sigma 3.38 ps over 16 samples at tt; 364 ps; 30.8 uW | `make saff` (`signoff sim signoff/rafin.toml saff --corner C`, 2026-12-19 14:11-14:36 UTC; samples `--at saff_samples=16`, 14:37-15:10) |
 | Pump: current at code 7; up/down mismatch at 0.6 V and worst over 0.3-0.9 V | | 200.4 uA; 0.08 %, 0.30 % | `make cp` |
 | Filter: loop gain crossing, phase margin, closed-loop bandwidth (200 uA, 150 MHz/V, N = 28.7) | 2 MHz +-30 %, at least 50 deg (model rows, on every band) | 1.23 MHz, 58.1 deg, 2.07 MHz | `make lf` |
-| DTC: INL about the best-fit line over the codes spanning 282 ps, no mismatch | (with mismatch, 16 samples: at most 2 ps) | 1.42 ps (ss 1.60 over 86 codes, ff 0.66 over 192; ss_cold 1.40 over 97, ff_hot 1.89 over 193) | D |
-| DTC: LSB; DNL; delay of code 0; power at 125 MHz | | 2.28 ps; 0.09 ps; 229 ps; 82 uW | `make dtc` (`signoff sim signoff/rafin.toml dtc --corner tt --samples 0`) |
+| DTC: INL about the best-fit line over the codes spanning 282 ps, no mismatch | (with mismatch, 16 samples: at most 2 ps) | 1.38 ps over 125 codes (ss 1.58 over 86, ff 0.57 over 192; ss_cold 1.40 over 97, ff_hot 1.86 over 194) | D |
+| DTC: LSB; DNL; delay of code 0; power at 125 MHz | | 2.28 ps; 0.10 ps; 230 ps; 81 uW | D |
 | Logic against the plant: failed cases of the cocotb bench (reset, band search, lock at five corners, loss of lock and re-acquisition, the LMS from +30 % and -30 %, integer mode, a reference outside the plan) | 0 | 0 of 8 (model) | 2026-12-19, `make logic` (`signoff sim signoff/rafin.toml logic`) |
 | Logic: a reference outside the plan (150 and 100 MHz) ends in band_fail | 1 = yes | 1 (model) | same |
 | Logic: outputs unknown (x or z) after reset, whole logic in Icarus | 0 | 0 | same |
