@@ -81,7 +81,7 @@ T_RSTN = 3.0e-9
 # the presets as its reset values, preset mode: no band search; its lock
 # detector bridged, so the bench prints lock_flag). The variable
 # RAFIN_LOOP_LOGIC overrides it for an exploratory run outside sign-off.
-LOGIC = "cosim"
+LOGIC = "core"
 if os.environ.get("RAFIN_LOOP_LOGIC"):
     LOGIC = os.environ["RAFIN_LOOP_LOGIC"]
 if LOGIC not in ("cosim", "core"):
