@@ -268,8 +268,9 @@ which CI prints. In short:
   every corner: the pump's reference is PTAT.
 - The divider is too slow at ss and ss_cold for 15 % above band 15, and its
   output edge moves by 0.6 to 1.9 ps with the ratio.
-- The DTC's INL with mismatch is not met (three of 16 samples above 2 ps),
-  and four samples are not monotonic.
+- The DTC's INL with mismatch is not met (three of the 12 samples that ran
+  in CI above 2 ps, two of them not monotonic), and four of the 16 samples
+  stop in the dtc bench with "timestep too small".
 - The PFD's reset pulse (226-354 ps) and the unfiltered bias set the pump's
   noise; the VCO pushes on its supply at about the rate it tunes on vctrl;
   the tank's second harmonic puts 37 mV on vctrl.
