@@ -100,7 +100,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from rafin import measure, model  # noqa: E402
-from rafin.bench import env, fail, run_ngspice  # noqa: E402
+from rafin.bench import env, fail, read_op_print, run_ngspice  # noqa: E402
 from rafin.plant import PlantParams  # noqa: E402
 from rafin import logic_run  # noqa: E402
 import vco_tb_tune  # noqa: E402
@@ -587,25 +587,9 @@ def cp_op_decks(header, netlist, code, vdd, data_pfd, data_pump):
 
 
 def op_state(path):
-    """The node voltages (node: volts) that `print all` wrote after an op;
-    branch currents and vectors are left out. A missing file, an unreadable
-    value or fewer than 5 nodes end the bench."""
-    path = Path(path)
-    if not path.is_file():
-        fail(f"no operating point in {path}")
-    state = {}
-    for line in path.read_text().splitlines():
-        name, eq, value = line.partition(" = ")
-        name = name.strip()
-        if not eq or "#" in name or "(" in name or not name:
-            continue
-        try:
-            state[name] = float(value)
-        except ValueError:
-            fail(f"{path}: cannot read {line!r}")
-    if len(state) < 5:
-        fail(f"{path}: {len(state)} node voltages")
-    return state
+    """The node voltages (node: volts) that `print all` wrote after an op
+    (rafin.bench.read_op_print); fewer than 5 nodes end the bench."""
+    return read_op_print(path, 5)
 
 
 def check_rest(state, vdd, margin=0.1):

@@ -85,7 +85,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from rafin import measure, sign  # noqa: E402
-from rafin.bench import env, fail, read_wrdata, run_ngspice  # noqa: E402
+from rafin.bench import env, fail, read_op_print, read_wrdata, run_ngspice  # noqa: E402
 
 T_PER = 8e-9
 T_EDGE = 40e-12
@@ -250,19 +250,9 @@ class Bench:
         data = self.dir / f"{name}.txt"
         self.seconds += run_ngspice(self.dir / f"{name}.spice", text.replace("@DATA@", data.name))
         self.runs += 1
-        state = {}
-        for line in data.read_text().splitlines():
-            name_, eq, value = line.partition(" = ")
-            name_ = name_.strip()
-            if not eq or "#" in name_ or name_.startswith("n.") or "(" in name_:
-                continue
-            try:
-                state[name_] = float(value)
-            except ValueError:
-                fail(f"{data}: cannot read {line!r}")
-        if len(state) < 20:
-            fail(f"{data}: {len(state)} node voltages, expected the deck's nodes")
-        return state
+        # the deck's node voltages, without the n.* names that `print all`
+        # also lists
+        return read_op_print(data, 20, skip_prefixes=("n.",))
 
     def operating_point(self):
         """The pfd runs' operating point at this corner without mismatch

@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-__all__ = ["fail", "env", "run_ngspice", "read_wrdata", "NGSPICE_FAILED"]
+__all__ = ["fail", "env", "run_ngspice", "read_wrdata", "read_op_print", "NGSPICE_FAILED"]
 
 # What ngspice writes when a run is void: an error or fatal line, an aborted
 # or singular analysis, a step that fell below its minimum, no analysis run.
@@ -83,3 +83,27 @@ def read_wrdata(path: Path, vectors: int, min_points: int = 100):
     if not np.all(np.isfinite(raw)) or np.any(np.diff(t) < 0):
         fail(f"{path}: the time axis does not rise or a value is not finite")
     return t, [raw[:, 2 * k + 1] for k in range(vectors)]
+
+
+def read_op_print(path: Path, min_nodes: int, skip_prefixes: tuple = ()) -> dict:
+    """The node voltages (node: volts) that `print all > FILE` wrote after an
+    op: lines `name = value`; branch currents (names with '#'), vectors
+    (names with '(') and names starting with one of skip_prefixes are left
+    out. A missing file, an unreadable value or fewer than min_nodes nodes
+    end the bench."""
+    path = Path(path)
+    if not path.is_file():
+        fail(f"no operating point in {path}")
+    state = {}
+    for line in path.read_text().splitlines():
+        name, eq, value = line.partition(" = ")
+        name = name.strip()
+        if not eq or not name or "#" in name or "(" in name or name.startswith(tuple(skip_prefixes)):
+            continue
+        try:
+            state[name] = float(value)
+        except ValueError:
+            fail(f"{path}: cannot read {line!r}")
+    if len(state) < min_nodes:
+        fail(f"{path}: {len(state)} node voltages, fewer than {min_nodes}")
+    return state

@@ -60,3 +60,33 @@ def test_missing_and_garbled_data_fail(tmp_path):
     np.savetxt(falling, np.column_stack([np.arange(200.0)[::-1], np.zeros(200)]))
     with pytest.raises(SystemExit):
         bench.read_wrdata(falling, 1)
+
+
+OP_PRINT = """vdd = 1.200000e+00
+x1.n1 = 6.000000e-01
+n.x1.m1.dint = 3.0e-01
+vdd#branch = -1.0e-03
+v(out) = 5.0e-01
+out = 4.500000e-01
+"""
+
+
+def test_op_print_known_answer_and_skips(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text(OP_PRINT)
+    state = bench.read_op_print(path, 3)
+    assert state == {"vdd": 1.2, "x1.n1": 0.6, "n.x1.m1.dint": 0.3, "out": 0.45}
+    state = bench.read_op_print(path, 3, skip_prefixes=("n.",))
+    assert state == {"vdd": 1.2, "x1.n1": 0.6, "out": 0.45}
+
+
+def test_op_print_missing_garbled_or_short_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        bench.read_op_print(tmp_path / "none.txt", 1)
+    path = tmp_path / "op.txt"
+    path.write_text(OP_PRINT + "x2.n = nan-ish\n")
+    with pytest.raises(SystemExit):
+        bench.read_op_print(path, 1)
+    path.write_text(OP_PRINT)
+    with pytest.raises(SystemExit):
+        bench.read_op_print(path, 5, skip_prefixes=("n.",))
