@@ -142,8 +142,10 @@ DTC run (see the failure note on the LMS at ss).
   lock passed. Its loop read the figures of run L re-windowed to 0.25 us
   (0.763, 5.348, 5.843 ppm; 5.04, 10.64, 7.40 ps) in 4444-4642 s of ngspice
   a corner; four of the dtc bench's 16 mismatch samples stopped there (see
-  `signoff/pending`). The commits after 95359e4 change only the README,
-  `signoff/pending` and a failure note. Before it, a clean-clone run of
+  `signoff/pending`). After 95359e4 the README, `signoff/pending` and a
+  failure note changed, and the model and saff benches took one shared
+  reader of ngspice's operating-point print (their figures at tt unchanged,
+  2026-12-20 00:46-00:58 UTC); no whole CI run of that was made. Before it, a clean-clone run of
   3467cb5 ended `SIGNOFF FAIL` after 7596 s (its dtc bench stopped at
   ss_cold), and CI of 22f8e58 did not finish within its 7200 s.
 
