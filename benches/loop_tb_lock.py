@@ -23,7 +23,9 @@ the preset control voltage and 20 mV above it give Kvco and the control
 voltage for 28.7 x 125 MHz, the third at that voltage gives the feedback's
 start-up edges), then the closed run: the reference follows those start-up
 edges and then runs at 125 MHz, its first steady edge PHASE0 ahead of the
-feedback.
+feedback. After it, the model's blocks at the corner (the pump at the preset
+code, the filter's devices, the VCO's input capacitance: some 30 s of
+ngspice) and the model's response from the same start (step_error_pct).
 
 Figures printed (name = number), each from the transistor simulation:
   freq_error_ppm   |mean LO frequency over the last 1 us - 28.7 x 125 MHz|, ppm
@@ -42,6 +44,20 @@ Figures printed (name = number), each from the transistor simulation:
                    error (the window's edge errors regressed on the residue
                    that set each edge's code), with its error against the
                    optimum
+  step_error_pct   the phase-domain model (rafin.model) against this run on
+                   the settling of the starting phase error: the model from
+                   the same start (the first steady edge's error, the
+                   charges of the edges before it, the open-loop frequency
+                   error, the preset DTC gain, the LMS's gears and start
+                   tick, the residues), with this script's DTC delays and
+                   Kvco and the PFD-and-pump gain and the filter measured at
+                   this corner by the model bench's functions; the largest
+                   difference of the two edge errors averaged over 10 edges
+                   (the residue's period at N = 28.7) over the first 0.25 us,
+                   over the first edge's error, % (see step_match); with
+                   comment lines of the same comparison with the transistors'
+                   logged gain in the model's DTC and without the averaging
+  ngspice_step_model_s  the ngspice seconds of those block measurements
 and, for the datasheet: Kvco at the preset, the preset control voltage, the
 open-loop frequency error there, the starting phase error, the settling time
 (to within 20 ps), the control voltage's mean and ripple, and the ngspice run
@@ -62,8 +78,11 @@ import numpy as np
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
-from rafin import measure  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+from rafin import measure, model  # noqa: E402
 from rafin.bench import read_wrdata, run_ngspice  # noqa: E402
+import model_tb  # noqa: E402  (the model bench's block measurements, for step_error_pct)
+import vco_tb_tune  # noqa: E402
 
 FREF = 125e6
 N_INT, N_FRAC = 28, 0.7
@@ -214,6 +233,12 @@ T_VCO = 1 / F_TARGET
 DTC_CODES = list(range(0, 256, 8)) + [255]
 DTC_PER = 4e-9
 DTC_HIGH = 2.6e-9  # the divider output's high time at ratio 28 (mmd bench, tt)
+# step_error_pct (see step_match): the model against the transistors over
+# the first STEP_SPAN of the steady reference, both edge-error sequences
+# averaged over STEP_PERIOD edges, the period of the residue's pattern at
+# N = 28.7 (7/10: ten reference cycles).
+STEP_SPAN = T_SETTLE
+STEP_PERIOD = 10
 
 
 def die(message):
@@ -711,6 +736,163 @@ def main():
     print(f"dtc_gain_loop_opt = {k_loop:.3f}")
     print(f"dtc_gain_loop_opt_err_pct = {100 * (k_loop / gain_opt - 1):.2f}   # against dtc_gain_opt")
     print(f"loop_residue_slope_ps = {slope * 1e12:.3f}   # edge error per unit of residue, r2 {r2:.3f}")
+
+    # The model against the transistors on the settling of the starting
+    # phase error (step_match).
+    ref_all = measure.crossings(t, w["ref"], 0.5 * vdd, "rise")
+    pre = pre_start_errors(ref_all, fb, t_start)
+    step_match(folder, folder, header, netlist, vdd, preset["icp"], kvco, (f_c - F_TARGET) / F_TARGET,
+               round(preset["gain"] * 65536), lms_delay if LOGIC == "cosim" else None, pre)
+
+
+def pre_start_errors(ref_all, fb, t_start):
+    """The edge errors (s) of the reference edges before the steady start
+    (where the reference follows the open-loop run's feedback edges): their
+    charges are in the filter at the start."""
+    pre = np.asarray(ref_all, dtype=float)
+    pre = pre[pre < t_start - 1e-10]
+    if pre.size == 0:
+        return np.zeros(0)
+    return measure.edge_errors(pre, fb, max_gap=0.5 / FREF)
+
+
+def dtc_run_delays(folder, vdd):
+    """The delay (s) of every code 0..255 from this script's DTC run
+    (dtc.data in `folder`, read as dtc_gain reads it), linear between the
+    codes measured (DTC_CODES, every 8th)."""
+    _, codes, t_first = dtc_deck("", "", vdd, folder / "dtc.data")
+    t, (vin, vout) = read_wrdata(folder / "dtc.data", 2, min_points=500)
+    t_in = measure.crossings(t, vin, 0.5 * vdd, "rise")
+    t_out = measure.crossings(t, vout, 0.5 * vdd, "rise")
+    delays = []
+    for j in range(2, len(codes)):
+        lo, hi = t_first + j * DTC_PER - 0.3e-9, t_first + j * DTC_PER + DTC_HIGH
+        ti, to = t_in[(t_in > lo) & (t_in < hi)], t_out[(t_out > lo) & (t_out < hi)]
+        if ti.size != 1 or to.size != 1:
+            raise ValueError(f"dtc run: code {codes[j]}: {ti.size} input and {to.size} output edges in its period")
+        delays.append(to[0] - ti[0])
+    return np.interp(np.arange(256), DTC_CODES, delays)
+
+
+def step_match(folder, rundir, header, netlist, vdd, icp, kvco, freq_error, gain_q16, lms_delay, pre_errors):
+    """step_error_pct: the phase-domain model (rafin.model.loop_step_dtc)
+    against the transistor loop of `folder` (loop_edges.csv, lms_gain.txt,
+    dtc.data) from the same start, and prints the figures.
+
+    The model's parameters: the PFD-and-pump gain at the preset pump code
+    `icp` and the filter as built (each kit device alone, the wire
+    capacitors, the VCO's input capacitance), measured at this corner by the
+    model bench's own functions (benches/model_tb.py: cp_gain, vco_cin,
+    measure_filter; their ngspice runs in `rundir`); Kvco (Hz/V) and the
+    open-loop frequency error (relative, positive fast) from this script's
+    open-loop runs; the DTC's delays from its DTC run (dtc_run_delays); the
+    DTC gain's preset (gain_q16, Q8.16) and the LMS as rafin_cosim runs it
+    (rafin.model.LmsRtl: LMS_SHIFT for LMS_GEAR updates, then
+    LMS_SHIFT_FINE, the running-mean centre, from tick lms_delay); the
+    residues and the tick of each edge from the gain log (the same
+    accumulator; the log's residues are checked against rafin_accum's
+    sequence). The start: the filter holds the charges of the edges before
+    the steady start (pre_errors), and the first steady edge's error is the
+    transistors' (the open-loop runs' feedback, loaded by the reference's
+    inputs through the 1 ohm tie, comes some 10-20 ps later than the closed
+    run's, so that edge is not PHASE0 late).
+
+    The comparison: the edge errors carry the DTC's residual pattern (the
+    gain 10 % off: up to 28-30 ps from edge to edge), which the model has
+    only as far as its LMS takes the transistors' path, so both sequences
+    are averaged over STEP_PERIOD edges (the residue's period: the pattern
+    goes, its mean, which the LMS moves, stays) and compared over the first
+    STEP_SPAN after the steady start (the bench's settling span: the
+    starting error decays to a few ps and the LMS leaves its acquisition
+    gear, LMS_GEAR updates from lms_delay, within it; after it the edge
+    errors are the window's figures). step_error_pct is the largest
+    difference of those means over the first edge's error.
+
+    Diagnostics (comment lines): the same comparison with the model's DTC
+    driven by the transistors' logged gain in place of its own LMS (what is
+    left is the loop's own response), and without the averaging."""
+    try:
+        edges = np.loadtxt(folder / "loop_edges.csv", delimiter=",", ndmin=2)
+        raw = np.loadtxt(folder / "lms_gain.txt", dtype=np.int64, ndmin=2)
+    except OSError as error:
+        raise ValueError(f"step_match: {error}") from error
+    if edges.ndim != 2 or edges.shape[1] != 2 or edges.shape[0] < 2 or not np.all(np.isfinite(edges)):
+        raise ValueError(f"{folder / 'loop_edges.csv'}: not two finite columns of edges")
+    ref, errors = edges[:, 0], edges[:, 1]
+    t_log, gain, running, _ = measure.read_gain_log(folder / "lms_gain.txt", with_res=True)
+    res, gain_log = raw[:, 3], raw[:, 1]
+    # rafin_accum: the residue read at tick i is acc(i - 1) = (i - 1) FRAC mod 2^20 (0 at ticks 0 and 1)
+    expect = np.maximum(np.arange(res.size) - 1, 0) * FRAC_WORD % 2 ** 20
+    if not np.array_equal(res, expect):
+        raise ValueError("the gain log's residues are not rafin_accum's sequence")
+    if int(gain_log[0]) != int(gain_q16):
+        raise ValueError(f"the gain log starts at {gain_log[0]}, not at the preset {gain_q16}")
+    if not running.any() or not np.all(running[int(np.argmax(running)):]):
+        raise ValueError("the gain log's LMS does not run from one tick to the end")
+    lms_start = int(np.argmax(running))
+    if lms_delay is not None and lms_start != lms_delay:
+        raise ValueError(f"the gain log's LMS starts at tick {lms_start}, not at lms_delay {lms_delay}")
+    tick = np.searchsorted(t_log, ref + errors, side="right")
+    tick0 = int(tick[0])
+    n_edges = int(np.sum(tick < res.size))
+    if not np.array_equal(tick[:n_edges], tick0 + np.arange(n_edges)):
+        raise ValueError("the edges are not one a divider tick")
+    n_span = int(np.sum(ref[:n_edges] - ref[0] < STEP_SPAN - 1e-12))
+
+    start = time.monotonic()
+    ng0 = model_tb.NG_SECONDS[0]
+    ieff = model_tb.cp_gain(header, netlist, rundir, icp, vdd)["ieff"]
+    c_vco = model_tb.vco_cin(header, netlist, rundir, vco_tb_tune.has_tspc(Path(netlist)))
+    flt = model_tb.measure_filter(header, netlist, rundir, c_vco)
+    ng_s = model_tb.NG_SECONDS[0] - ng0
+    wall = time.monotonic() - start
+    p = model.LoopParams(fref=FREF, n=N, ieff=ieff, kvco=kvco, r1=flt["r1"], c1=flt["c1"], c2=flt["c2"],
+                         r3=flt["r3"], c3=flt["c3"])
+    figs = model.loop_figures(p)
+    delays = dtc_run_delays(folder, vdd)
+
+    def run(x0, lms=True, freq=freq_error):
+        if lms:
+            rtl = model.LmsRtl(int(gain_q16), LMS_SHIFT, LMS_SHIFT_FINE, LMS_GEAR)
+            return model.loop_step_dtc(p, delays, res, tick0, n_edges, x0, T_VCO, lms=rtl, lms_delay=lms_start,
+                                       freq_error=freq, pre_eps=pre_errors)
+        return model.loop_step_dtc(p, delays, res, tick0, n_edges, x0, T_VCO, gain_ticks=gain_log,
+                                   freq_error=freq, pre_eps=pre_errors)
+
+    # x0: the first edge's error less the model's DTC error there (the code
+    # of edge 0 is set by the preset gain in both)
+    rtl0 = model.LmsRtl(int(gain_q16), LMS_SHIFT, LMS_SHIFT_FINE, LMS_GEAR)
+    e_dtc0 = model.loop_step_dtc(p, delays, res, tick0, 1, 0.0, T_VCO, lms=rtl0, lms_delay=lms_start)[0][0]
+    x0 = errors[0] - e_dtc0
+    eps, g_model = run(x0)
+    pct, k = model.step_match_pct(errors, eps, errors[0], STEP_PERIOD, n_span)
+    eps_log, _ = run(x0, lms=False)
+    pct_log, k_log = model.step_match_pct(errors, eps_log, errors[0], STEP_PERIOD, n_span)
+    pct_raw, _ = model.step_match_pct(errors, eps, errors[0], 1, n_span)
+    i_end = tick0 + n_span - 1
+    print(f"# step_match: model loop at the corner: Ieff {ieff * 1e6:.1f} uA (pump code {icp}), Kvco "
+          f"{kvco / 1e6:.2f} MHz/V, R1 {flt['r1'] / 1e3:.3f} kohm, C1 {flt['c1'] * 1e12:.3f} pF, C2 "
+          f"{flt['c2'] * 1e12:.3f} pF, R3 {flt['r3'] / 1e3:.3f} kohm, C3 {flt['c3'] * 1e12:.3f} pF (VCO "
+          f"{c_vco * 1e12:.3f} pF): fc {figs['fc_hz'] / 1e6:.3f} MHz, PM {figs['pm_deg']:.1f} deg, bw "
+          f"{figs['bw_hz'] / 1e6:.3f} MHz")
+    print(f"# step_match: start {errors[0] * 1e12:.2f} ps (the model's DTC error there "
+          f"{e_dtc0 * 1e12:.2f} ps), {len(pre_errors)} edges before it "
+          f"({' '.join(f'{e * 1e12:.1f}' for e in pre_errors)} ps), open-loop error {freq_error * 1e6:.1f} ppm; "
+          f"span {n_span} edges, means of {STEP_PERIOD}")
+    print(f"# step_match: gain at the span's end: model {g_model[n_span - 1] / 65536:.2f}, transistors "
+          f"{gain_log[i_end] / 65536:.2f} codes")
+    print("# step_match: means (ps), transistors / model / model on the logged gain: " + " ".join(
+        f"{a * 1e12:.1f}/{b * 1e12:.1f}/{c * 1e12:.1f}" for a, b, c in zip(
+            model.period_mean(errors[:n_span], STEP_PERIOD), model.period_mean(eps[:n_span], STEP_PERIOD),
+            model.period_mean(eps_log[:n_span], STEP_PERIOD))))
+    print(f"# step_match: with the transistors' logged gain in the model's DTC: {pct_log:.1f} % "
+          f"(means from edge {k_log}); edge by edge, not averaged: {pct_raw:.1f} %")
+    print(f"step_error_pct = {pct:.1f}   # means of {STEP_PERIOD} edges from edge {k} "
+          f"({(ref[k] - ref[0]) * 1e6:.3f} us), model against transistors")
+    print(f"ngspice_step_model_s = {ng_s:.1f}   # the model's block runs (pump code {icp}, filter, VCO input)"
+          f", {wall:.1f} s in all")
+    return {"step_error_pct": pct, "step_error_log_pct": pct_log, "step_error_raw_pct": pct_raw,
+            "ngspice_s": ng_s}
 
 
 if __name__ == "__main__":

@@ -57,6 +57,10 @@ __all__ = [
     "LoopSim",
     "step_response",
     "step_error_pct",
+    "LmsRtl",
+    "loop_step_dtc",
+    "period_mean",
+    "step_match_pct",
     "lms_run",
     "lms_mu",
     "lms_error_pct",
@@ -426,6 +430,170 @@ def step_error_pct(t_meas, err_meas, t_model, err_model, phase0_s):
         raise ValueError("step_error_pct: phase0_s must be finite and non-zero")
     diff = em - np.interp(tm, tr, er)
     return float(100 * np.max(np.abs(diff)) / abs(phase0_s))
+
+
+# ---------------------------------------------------------------- step with the DTC and the LMS
+class LmsRtl:
+    """rafin_lms (rtl/rafin_lms.sv) tick by tick, in its own integers: the
+    gain in Q8.16, the residue in units of 2^-20, the running-mean centre
+    msum (2^centre_shift times the centre, starting at 1/2), the step fields
+    (0..11 steps 0..11, 12..15 steps -4..-1; shift = field + 4 mod 16,
+    rounding to nearest by adding half and shifting right), gear_count
+    updates in the acquisition gear, then the tracking gear; the gain
+    clamped to gain_min..gain_max; no IIR smoothing (iir_shift 0: the DTC
+    uses the gain itself). tick(sign, res, en) is one falling clock edge:
+    sign True when the feedback led (the flop's q = 1)."""
+
+    def __init__(self, gain_q16, step, step_fine, gear_count, centre_shift=6,
+                 gain_min=2097152, gain_max=16777215):
+        for name, v in (("step", step), ("step_fine", step_fine)):
+            if isinstance(v, bool) or not isinstance(v, (int, np.integer)) or not 0 <= int(v) <= 15:
+                raise ValueError(f"LmsRtl: {name} {v!r} is not a 4-bit step field")
+        if not 0 <= int(gain_q16) < 2 ** 24 or int(gear_count) < 0 or int(centre_shift) < 0:
+            raise ValueError("LmsRtl: gain must be 24 bits, gear_count and centre_shift >= 0")
+        self.gain = int(gain_q16)
+        self.step, self.step_fine = int(step), int(step_fine)
+        self.gear_count = int(gear_count)
+        self.cs = int(centre_shift)
+        self.gain_min, self.gain_max = int(gain_min), int(gain_max)
+        self.updates = 0
+        self.msum = 524288 << self.cs
+
+    def centre(self):
+        return self.msum >> self.cs if self.cs > 0 else 524288
+
+    def tick(self, sign, res, en):
+        res = int(res)
+        if not 0 <= res < 2 ** 20:
+            raise ValueError(f"LmsRtl: residue {res} is not 20 bits")
+        err = res - self.centre()
+        err_s = err if sign else -err
+        field = self.step_fine if self.updates >= self.gear_count else self.step
+        shift = (field + 4) % 16
+        delta = err_s if shift == 0 else (err_s + (1 << (shift - 1))) >> shift
+        if en:
+            self.gain = min(max(self.gain + delta, self.gain_min), self.gain_max)
+            if self.updates < self.gear_count:
+                self.updates += 1
+        if self.cs > 0:
+            self.msum = self.msum + res - (self.msum >> self.cs)
+        return self.gain
+
+
+def loop_step_dtc(p: LoopParams, delays_s, res_ticks, tick0, n_edges, x0_s, t_vco,
+                  lms=None, lms_delay=0, gain_ticks=None, freq_error=0.0, pre_eps=None):
+    """The loop's settling from a start with the DTC and its gain in it, at
+    the reference edges (LoopSim), tick by tick as rafin_accum and rafin_lms
+    do it.
+
+    Tick i is the divider's falling edge after its rising edge i (counted
+    from the logic's reset: the gain log's line i); res_ticks[i] is the
+    residue (integer, units of 2^-20) that rafin_lms reads at tick i, the
+    one that set the code of the feedback edge just before it; edge j
+    (j = 0 .. n_edges-1) is the one before tick tick0 + j, edge 0 the first
+    against the steady reference. At tick i the code of the next edge is set,
+    code = (res_ticks[i + 1] gain) >> 36 with the gain before that tick's
+    update, and the LMS updates with the sign of edge i - tick0 (feedback
+    led: eps < 0) and res_ticks[i], when i >= lms_delay. The edge error is
+    eps[j] = x[j] + d(code) - d(0) - r[j] t_vco (r = res / 2^20; delays_s
+    one a code, 0..255), x the loop's state, x[0] = x0_s (the feedback's
+    lateness at edge 0 without the DTC's error). The gain comes from `lms`
+    (an LmsRtl at the preset; it also ticks through ticks 0..tick0-1, where
+    it must not be enabled: the model has no sign there) or, with
+    gain_ticks (one Q8.16 gain a tick, as logged), from the log.
+    freq_error: the VCO's open-loop relative frequency error (positive:
+    fast), a ramp of -freq_error / fref a reference period on x.
+    pre_eps: edge errors (s) of edges before edge 0, one a reference
+    period, whose charges the filter holds at edge 0 (the reference
+    followed the feedback there); the phase at edge 0 is x0_s all the same.
+    Returns (eps (s) per edge, the gain (Q8.16) that set each edge's code)."""
+    d = _finite("delays_s", delays_s, 4)
+    res = np.asarray(res_ticks)
+    n_edges, tick0, lms_delay = int(n_edges), int(tick0), int(lms_delay)
+    t_vco = _pos("t_vco", t_vco)
+    if res.ndim != 1 or not np.issubdtype(res.dtype, np.integer) or np.any(res < 0) or np.any(res >= 2 ** 20):
+        raise ValueError("loop_step_dtc: res_ticks must be 20-bit integers, one a tick")
+    if n_edges < 1 or tick0 < 1 or tick0 + n_edges > res.size:
+        raise ValueError(f"loop_step_dtc: edges {tick0}..{tick0 + n_edges - 1} need ticks beyond the {res.size} given")
+    if (lms is None) == (gain_ticks is None):
+        raise ValueError("loop_step_dtc: give either lms or gain_ticks")
+    if lms is not None and lms_delay < tick0:
+        raise ValueError("loop_step_dtc: the LMS would run before edge 0, where the model has no sign")
+    if gain_ticks is not None:
+        g_log = np.asarray(gain_ticks)
+        if g_log.shape != res.shape or not np.issubdtype(g_log.dtype, np.integer):
+            raise ValueError("loop_step_dtc: gain_ticks must be integers, one a tick")
+    x0_s = float(x0_s)
+    freq_error = float(freq_error)
+    if not (math.isfinite(x0_s) and math.isfinite(freq_error)):
+        raise ValueError("loop_step_dtc: x0_s and freq_error must be finite")
+    pre = np.zeros(0) if pre_eps is None else _finite("pre_eps", pre_eps)
+    sim = LoopSim(p)
+    st = np.zeros(4)
+    for e in pre:  # the filter's charge before the steady start
+        st = sim.phi @ (st + sim.b * e)
+    st[3] = x0_s
+    # ticks before edge 0: the centre runs, the gain holds (the code of edge 0 is set at tick0 - 1)
+    gain = None
+    for i in range(tick0):
+        if lms is not None:
+            gain = lms.gain
+            lms.tick(False, res[i], False)
+        else:
+            gain = int(g_log[i])
+    eps = np.empty(n_edges)
+    gains = np.empty(n_edges, dtype=np.int64)
+    ramp = -freq_error / p.fref
+    for j in range(n_edges):
+        i = tick0 + j
+        code = (int(res[i]) * gain) >> 36
+        if code >= d.size:
+            raise ValueError(f"loop_step_dtc: code {code} beyond the {d.size} delays")
+        e = st[3] + d[code] - d[0] - res[i] / 2.0 ** 20 * t_vco
+        eps[j], gains[j] = e, gain
+        st = st + sim.b * e
+        st = sim.phi @ st
+        st[3] += ramp
+        if i + 1 < res.size:  # tick i sets the code of edge j + 1 with the gain before its update
+            if lms is not None:
+                gain = lms.gain
+                lms.tick(e < 0, res[i], i >= lms_delay)
+            else:
+                gain = int(g_log[i])
+    return eps, gains
+
+
+def period_mean(x, period):
+    """Sliding mean of x over `period` consecutive values (len(x) - period
+    + 1 values, the k-th the mean of x[k .. k + period - 1])."""
+    x = _finite("x", x)
+    period = int(period)
+    if not 1 <= period <= x.size:
+        raise ValueError(f"period_mean: period {period} outside 1..{x.size}")
+    c = np.concatenate(([0.0], np.cumsum(x)))
+    return (c[period:] - c[:-period]) / period
+
+
+def step_match_pct(err_meas, err_model, start_error, period, n_span):
+    """The model against the measurement on the settling of the starting
+    phase error: both edge-error sequences (one value a reference edge, edge
+    0 the first against the steady reference) averaged over `period`
+    consecutive edges (the fractional pattern's period, which takes out the
+    DTC's pattern but keeps its mean), over the first n_span edges; the
+    largest |measured - model| of those means as a share (%) of
+    |start_error|. Returns (pct, the first edge of the worst mean)."""
+    em = _finite("err_meas", err_meas)
+    er = _finite("err_model", err_model)
+    n_span, period = int(n_span), int(period)
+    if period < 1 or n_span < period or em.size < n_span or er.size < n_span:
+        raise ValueError(f"step_match_pct: a span of {n_span} edges needs {n_span} of both "
+                         f"(given {em.size} and {er.size}) and at least one period of {period}")
+    start_error = float(start_error)
+    if not math.isfinite(start_error) or start_error == 0:
+        raise ValueError("step_match_pct: start_error must be finite and non-zero")
+    diff = np.abs(period_mean(em[:n_span], period) - period_mean(er[:n_span], period))
+    k = int(np.argmax(diff))
+    return float(100 * diff[k] / abs(start_error)), k
 
 
 # ---------------------------------------------------------------- LMS
