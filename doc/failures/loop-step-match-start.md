@@ -13,20 +13,22 @@
   8 codes above the transistors', happens to offset most of the difference).
 - Cause: the transistor loop does not start from rest. Measured minus model
   (logged gain) grows by about 0.65 ps an edge from the first edge at tt
-  (0.45 at ss, 0.35 at ff) and levels off near 13 ps after some 20 edges: a
+  (0.55 at ss, 0.4 at ff) and levels off near 13 ps (tt; 12 ss, 9 ff) after
+  some 20 edges: a
   VCO running slower than the model's, from the start, not a loop gain that
   differs (a loop gain error would first show where the loop's correction
   does). The open-loop runs show why: the LO frequency at the preset, over
   windows of 4 ns, still falls through the window that gives the open-loop
   error (open_c at tt: +106, +87, +51, -30 ppm from 16 to 32 ns; vctrl's mean
-  falls about 1 mV every 4 ns there in all three open-loop runs), so the
+  falls 0.2 to 1.2 mV every 4 ns there, in every open-loop run at the three
+  corners), so the
   bench's open-loop error (+35.0, +22.6, +6.4 ppm, the mean over 20-32 ns)
   is not the VCO's frequency after the steady start. As a check only (not
   used in the figure), the model with a frequency error of -50 ppm in place
   of the measured one reads 19.0, 15.9 and 6.1 % (own LMS), and 12.3, 9.9 and
   7.6 % with the logged gain. The PFD-and-pump gain is not the cause: the
   same pump deck at edge offsets of +-15 to +-45 ps, with the loop's 8 ps
-  time-step bound and at 0.65 V reads 211-227 uA against 224.5 uA at tt.
+  time-step bound and at 0.65 V reads 211-227 uA against 224.5 uA (tt only).
   A second, smaller difference of the start: the open-loop runs' feedback
   edges, loaded through the 1 ohm tie by the reference's inputs, come 9-21 ps
   later than the closed run's, so the first steady edge is 34.6, 29.3 and
