@@ -28,7 +28,11 @@
   of the measured one reads 19.0, 15.9 and 6.1 % (own LMS), and 12.3, 9.9 and
   7.6 % with the logged gain. The PFD-and-pump gain is not the cause: the
   same pump deck at edge offsets of +-15 to +-45 ps, with the loop's 8 ps
-  time-step bound and at 0.65 V reads 211-227 uA against 224.5 uA (tt only).
+  time-step bound and at 0.65 V reads 211-227 uA against the 224.5 uA that
+  the model uses at tt, 224-235 against 233.1 at ss, 207-228 against 223.7
+  at ff (model_tb's cp_gain deck with its offsets changed, outside the
+  bench, 2026-12-20 03:05-03:08 UTC): at most 8 % low, not the 30-50 % that
+  a loop gain would need to explain the figures.
   A second, smaller difference of the start: the open-loop runs' feedback
   edges, loaded through the 1 ohm tie by the reference's inputs, come 9-21 ps
   later than the closed run's, so the first steady edge is 34.6, 29.3 and
