@@ -218,3 +218,31 @@ def test_step_match_bad_input():
         model.step_match_pct(y, x, 1e-12, 10, 32)
     with pytest.raises(ValueError):
         model.step_match_pct([], x, 1e-12, 10, 32)
+
+
+def test_lms_rtl_matches_the_logic_in_the_transistor_loop():
+    # The gain log of the loop bench at tt (tests/fixtures): at every tick
+    # where the edge error is clearly signed (|eps| > 3 ps, beyond the flop's
+    # own offset), one LmsRtl tick from the logged gain gives the next
+    # logged gain exactly; with the sign swapped it does not.
+    import copy
+    from pathlib import Path
+    here = Path(__file__).resolve().parent / "fixtures" / "loop_ci_95359e4_tt"
+    raw = np.loadtxt(here / "lms_gain.txt", dtype=np.int64)
+    res, gain, run = raw[:, 3], raw[:, 1], raw[:, 2]
+    eps = np.loadtxt(here / "loop_edges.csv", delimiter=",")[:, 1]
+    tick0 = 3  # the first tick after the first steady edge
+    lms = model.LmsRtl(int(gain[0]), 13, 4, 24)
+    checked = 0
+    for i in range(res.size - 1):
+        j = i - tick0
+        sign = bool(eps[j] < 0) if 0 <= j < eps.size else False
+        other = copy.deepcopy(lms)
+        lms.tick(sign, res[i], bool(run[i]))
+        other.tick(not sign, res[i], bool(run[i]))
+        if run[i] and abs(eps[j]) > 3e-12:
+            assert lms.gain == gain[i + 1]
+            assert other.gain != gain[i + 1]
+            checked += 1
+        lms.gain = int(gain[i + 1])  # the flop's own decision where |eps| is small
+    assert checked >= 30
