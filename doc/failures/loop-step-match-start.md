@@ -38,6 +38,16 @@
   later than the closed run's, so the first steady edge is 34.6, 29.3 and
   38.3 ps late, not PHASE0 = 50 ps (the comparison starts the model from the
   measured edge), and the two edges before it carry -10 to -21 ps.
+- The LMS's path: rafin.model.LmsRtl, stepped from the logged gain with
+  the sign of the measured edge error, gives the logged gain at every tick
+  except where the flop decided otherwise; those are all small errors of one
+  sign at each corner: up to -1.1 ps at tt (15 of 158 ticks), up to -4.7 ps
+  at ss (66), up to +3.4 ps at ff (35), so the flop's zero in the loop sits
+  some ps off the PFD's edge crossing (at ss it judges a feedback edge up to
+  4.7 ps early as late). The model takes the flop's offset as 0 (the model
+  bench does not measure it), so its LMS takes another path: at the span's
+  end 123.9 against 120.9 codes at tt, 85.8 against 77.8 at ss, 196.6
+  against 185.6 at ff.
 - Fix: open (signoff/pending, rafin:spec:step_match). The bench's preset
   part would need a start at rest: the open-loop frequency measured where
   the VCO has settled (or the closed run started later), and the open-loop
