@@ -221,13 +221,13 @@ def test_step_match_bad_input():
 
 
 def test_lms_rtl_matches_the_logic_in_the_transistor_loop():
-    # The gain log of the loop bench at tt (tests/fixtures): at every tick
+    # The gain log of the loop bench at tt (tests/cases): at every tick
     # where the edge error is clearly signed (|eps| > 3 ps, beyond the flop's
     # own offset), one LmsRtl tick from the logged gain gives the next
     # logged gain exactly; with the sign swapped it does not.
     import copy
     from pathlib import Path
-    here = Path(__file__).resolve().parent / "fixtures" / "loop_ci_95359e4_tt"
+    here = Path(__file__).resolve().parent / "cases" / "loop_ci_95359e4_tt"
     raw = np.loadtxt(here / "lms_gain.txt", dtype=np.int64)
     res, gain, run = raw[:, 3], raw[:, 1], raw[:, 2]
     eps = np.loadtxt(here / "loop_edges.csv", delimiter=",")[:, 1]
