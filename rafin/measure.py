@@ -38,6 +38,8 @@ __all__ = [
     "inl_best_fit",
     "band_overlap_pct",
     "kvco",
+    "nearest_band",
+    "secant_voltage",
     "mean_power",
     "settling_time",
 ]
@@ -396,6 +398,47 @@ def kvco(f_lo, f_hi, v_lo, v_hi):
     if v_hi <= v_lo:
         raise ValueError(f"kvco: v_hi {v_hi} <= v_lo {v_lo}")
     return (f_hi - f_lo) / (v_hi - v_lo)
+
+
+def nearest_band(freqs, target):
+    """The band (index into `freqs`) whose frequency is nearest `target`.
+
+    `freqs`: one frequency (Hz) a band code, 0, 1, ..., at one control
+    voltage; at least two, finite, positive and strictly monotonic (rising or
+    falling with the code). `target` must lie within their range: a target
+    beyond the end bands has no band that is known to reach it.
+
+    Refuses (ValueError): fewer than two bands, non-finite or non-positive
+    values, a table that is not strictly monotonic, a target outside it.
+    """
+    f = _vector("freqs", freqs, min_len=2)
+    target = _scalar("target", target)
+    if np.any(f <= 0):
+        raise ValueError("nearest_band: non-positive frequency")
+    step = np.diff(f)
+    if not (np.all(step > 0) or np.all(step < 0)):
+        raise ValueError("nearest_band: the frequencies are not strictly monotonic in the band code")
+    if not f.min() <= target <= f.max():
+        raise ValueError(f"nearest_band: {target:.6g} Hz is outside the bands' {f.min():.6g}..{f.max():.6g} Hz")
+    return int(np.argmin(np.abs(f - target)))
+
+
+def secant_voltage(v1, f1, v2, f2, target):
+    """The control voltage for `target` on the line through (v1, f1) and
+    (v2, f2), and that line's slope, the oscillator's gain: returns
+    (v, kvco) in V and Hz/V. The points may come in either order.
+
+    Refuses (ValueError): non-finite values, v1 == v2, a gain that is not
+    positive (a VCO whose frequency rises with its control voltage).
+    """
+    v1, f1, v2, f2 = (_scalar(n, x) for n, x in (("v1", v1), ("f1", f1), ("v2", v2), ("f2", f2)))
+    target = _scalar("target", target)
+    if v1 == v2:
+        raise ValueError("secant_voltage: the two voltages are equal")
+    k = (f2 - f1) / (v2 - v1)
+    if not k > 0:
+        raise ValueError(f"secant_voltage: the gain {k:.6g} Hz/V is not positive")
+    return v1 + (target - f1) / k, k
 
 
 # ---------------------------------------------------------------- power

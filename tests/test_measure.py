@@ -407,6 +407,84 @@ def test_band_overlap_refuses(lo, hi, mid):
         m.band_overlap_pct(lo, hi, mid)
 
 
+# ---------------------------------------------------------------- band choice
+# The vco bench's tt run (tests/cases/vco_tuning_tt.csv), every band at
+# 0.6 V, GHz: band 8 (3.5855) is nearest 3.5875 GHz, band 7 next.
+FMID_TT = [3.3387, 3.3681, 3.3963, 3.4273, 3.4558, 3.4886, 3.5201, 3.5552,
+           3.5855, 3.6227, 3.6585, 3.6985, 3.7347, 3.7775, 3.8184, 3.8641]
+
+
+def test_nearest_band_known():
+    f = np.array(FMID_TT) * 1e9
+    assert m.nearest_band(f, FVCO) == 8
+    # just past the midpoint between bands 8 and 9: band 9
+    assert m.nearest_band(f, 0.5 * (f[8] + f[9]) + 1e3) == 9
+    assert m.nearest_band(f, 0.5 * (f[8] + f[9]) - 1e3) == 8
+    # the end bands themselves
+    assert m.nearest_band(f, f[0]) == 0
+    assert m.nearest_band(f, f[-1]) == 15
+
+
+def test_nearest_band_both_orders():
+    """A table falling with the code gives the mirrored index; the nearer of
+    two unequal neighbours wins on either side of the target."""
+    f = np.array(FMID_TT) * 1e9
+    assert m.nearest_band(f[::-1], FVCO) == 15 - 8
+    lo_near = [3.50e9, 3.58e9, 3.60e9]  # 7.5 MHz below, 12.5 above: band 1
+    hi_near = [3.50e9, 3.57e9, 3.59e9]  # 17.5 below, 2.5 above: band 2
+    assert m.nearest_band(lo_near, FVCO) == 1
+    assert m.nearest_band(hi_near, FVCO) == 2
+    assert m.nearest_band(lo_near[::-1], FVCO) == 1
+    assert m.nearest_band(hi_near[::-1], FVCO) == 0
+
+
+@pytest.mark.parametrize(
+    "freqs,target",
+    [
+        ([3.5e9], 3.5e9),  # one band
+        ([], 3.5e9),  # none
+        ([3.5e9, 3.6e9, 3.55e9], 3.58e9),  # not monotonic
+        ([3.5e9, 3.5e9, 3.6e9], 3.58e9),  # repeated
+        ([3.5e9, np.nan, 3.6e9], 3.58e9),  # a failed run
+        ([-3.6e9, 0.0, 3.6e9], 3.58e9),  # not positive
+        ([3.5e9, 3.55e9, 3.57e9], FVCO),  # target above every band
+        ([3.6e9, 3.65e9, 3.7e9], FVCO),  # target below every band
+        ([[3.5e9, 3.6e9]], FVCO),  # 2-D
+        ([3.5e9, 3.6e9], "garbled"),  # target not a number
+    ],
+)
+def test_nearest_band_refuses(freqs, target):
+    with pytest.raises(ValueError):
+        m.nearest_band(freqs, target)
+
+
+def test_secant_voltage_known_both_orders():
+    # 160 MHz/V through 3.5855 GHz at 0.6 V: 3.5875 GHz at 0.6125 V
+    v, k = m.secant_voltage(0.6, 3.5855e9, 0.7, 3.6015e9, FVCO)
+    assert k == pytest.approx(160e6, rel=1e-9)
+    assert v == pytest.approx(0.6125, abs=1e-9)
+    v2, k2 = m.secant_voltage(0.7, 3.6015e9, 0.6, 3.5855e9, FVCO)
+    assert (v2, k2) == pytest.approx((v, k), rel=1e-12)
+    # outside the two points: the line extended (below 0.6 V here)
+    v3, _ = m.secant_voltage(0.6, 3.5955e9, 0.7, 3.6115e9, FVCO)
+    assert v3 == pytest.approx(0.55, abs=1e-9)
+
+
+@pytest.mark.parametrize(
+    "args",
+    [
+        (0.6, 3.59e9, 0.6, 3.60e9, FVCO),  # equal voltages
+        (0.6, 3.60e9, 0.7, 3.59e9, FVCO),  # falling: negative gain
+        (0.6, 3.60e9, 0.7, 3.60e9, FVCO),  # flat: zero gain
+        (0.6, np.nan, 0.7, 3.60e9, FVCO),  # a failed run
+        (0.6, 3.59e9, 0.7, 3.60e9, None),  # no target
+    ],
+)
+def test_secant_voltage_refuses(args):
+    with pytest.raises(ValueError):
+        m.secant_voltage(*args)
+
+
 # ---------------------------------------------------------------- kvco
 def test_kvco_known():
     assert m.kvco(3.55e9, 3.64e9, 0.3, 0.9) == pytest.approx(150e6, rel=1e-12)
