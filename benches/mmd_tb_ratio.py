@@ -3,8 +3,8 @@
 
 What it runs: the divider buffer rafin_divbuf, driven from the tank's signal
 (a differential sine of 0.3 V a side around vdd through 50 ohm, as in the mmd
-bench), feeding rafin_mmd at 3.5875 GHz (28.7 x 125 MHz), at the corner that
-signoff gives it. rafin_mmd is the level above the leaf cells, so this script
+bench), feeding rafin_mmd at 3.5875 GHz (28.7 x 125 MHz; another input frequency
+with --at mmd_fin_ghz=F), at the corner that signoff gives it. rafin_mmd is the level above the leaf cells, so this script
 includes analog/rafin_mmd.spice after the cells of $SIGNOFF_NETLIST. out is
 loaded by 5 fF for the DTC's input and 5 fF of wire (estimates; the DTC is
 not used here).
@@ -15,7 +15,8 @@ edges, each change centred 100 ps after a falling edge of out (a tick). The
 ratio written at tick k must set the interval from rising edge k+1 to rising
 edge k+2 (the timing contract). After SETTLE_PERIODS periods at 28 the
 sequence SEQUENCE is written, one ratio a tick; it holds every change
-between 28, 29 and 30 and a repeat of each.
+between 28, 29 and 30 and a repeat of each, then the ratio pattern of
+N = 28.7 (28, 29, 29, 28, 29, 29, 29, ...).
 
 The tick times are not known before a run, so the script iterates: run 1
 holds the ratio at 28 for a few periods and gives the first edges and the
@@ -30,7 +31,10 @@ gives (the ratio written at the tick before the interval's first rising
 edge; 28 before the first write) within RATIO_TOL; out crosses 20 % and 80 %
 of vdd the same number of times in each direction (no runt pulse: a glitch
 would cross one level and not the other), and has exactly one falling edge
-between two rising edges.
+between two rising edges; the rising edges checked (the first of each checked
+interval and the last one's end) have the same phase against the tank's sine
+within EDGE_TOL (a spread over ratio histories is a fractional spur that the
+DTC cannot remove).
 
 Figures printed (name = number), schematic (transistor) figures at the corner
 of the run:
@@ -40,6 +44,14 @@ of the run:
   interval_err_max  largest |interval x fin - ratio| over them
   runts             20 % / 80 % crossing-count mismatches and periods with
                     other than one falling edge (0: no glitch)
+  edge_spread_ps    spread of out's rising edges (vdd/2) modulo the input
+                    period, over those edges: their phase against the tank's
+                    sine, the loop's view (measure.circular_spread)
+  edge_spread_fin_ps  the same against fin (rafin_divbuf's output, vdd/2):
+                    the divider's own part
+  delay_fin_ps      mean time from the latest rising edge of fin to out's
+                    rising edge (less than a fin period: the launching edge's
+                    delay minus whole fin periods)
   write_delay_ps    mean delay from out's falling edge to the middle of the
                     p change that follows it (100 ps by construction)
   runs              ngspice runs used
@@ -52,6 +64,7 @@ SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD, SPICE_USERINIT_DIR.
 
 from __future__ import annotations
 
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -63,9 +76,14 @@ sys.path.insert(0, str(ROOT))
 from rafin import measure  # noqa: E402
 from rafin.bench import env, fail  # noqa: E402
 
-F_IN = 3.5875e9
+F_IN = 3.5875e9  # 28.7 x 125 MHz; --at mmd_fin_ghz=F runs at F GHz instead
 AMP = 0.3
-SEQUENCE = [29, 30, 29, 28, 30, 28, 30, 30, 29, 29, 28, 28, 29]
+# every change between 28, 29 and 30 and a repeat of each, then the pattern
+# of N = 28.7 (28.7 x 125 MHz = 3.5875 GHz, the loop bench's), as the logic's
+# accumulator gives it: 28, 29, 29, 28, 29, 29, 29, ...
+SEQUENCE = [29, 30, 29, 28, 30, 28, 30, 30, 29, 29, 28, 28, 29,
+            28, 29, 29, 28, 29, 29, 29, 28, 29, 29, 28, 29]
+EDGE_TOL = 0.2e-12  # the rising edge's phase, the same for every ratio history
 SETTLE_PERIODS = 3  # power-up and a few periods at 28 before the first write
 RATIO_TOL = 0.02
 WRITE_DELAY = 100e-12  # p changes this long after a falling edge of out ...
@@ -97,7 +115,7 @@ def pwl(vdd: float, writes: list[tuple[float, int]], bit: int) -> str:
 def deck(header, netlist, vdd, writes, tstop, data) -> str:
     tstep = 1.0 / F_IN / STEPS_PER_CYCLE
     lines = [
-        "* mmd_tb_ratio: rafin_divbuf + rafin_mmd at 3.5875 GHz, ratio switched each cycle",
+        f"* mmd_tb_ratio: rafin_divbuf + rafin_mmd at {F_IN / 1e9:.4f} GHz, ratio switched each cycle",
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{ROOT / "analog" / "rafin_mmd.spice"}"',
@@ -164,6 +182,16 @@ def main() -> None:
     outdir.mkdir(parents=True, exist_ok=True)
     vdd = float(env("SIGNOFF_VDD"))
     env("SPICE_USERINIT_DIR")
+    global F_IN
+    fin_ghz = os.environ.get("SIGNOFF_MMD_FIN_GHZ", "")
+    if fin_ghz:
+        try:
+            F_IN = float(fin_ghz) * 1e9
+        except ValueError:
+            fail(f"mmd_fin_ghz: not a number: {fin_ghz!r}")
+        if not 1.0e9 <= F_IN <= 8.0e9:
+            fail(f"mmd_fin_ghz: {fin_ghz} GHz is outside 1-8 GHz")
+        print(f"mmd_tb_ratio: input at {F_IN / 1e9:.4f} GHz", file=sys.stderr)
     T = 1.0 / F_IN
 
     # run 1: ratio 28 only, for the first edges and the high time
@@ -262,17 +290,38 @@ def main() -> None:
         if np.count_nonzero((fall > a) & (fall < b)) != 1:
             runts += 1
 
+    # the rising edges' phase: against the tank (the source's sine, phase 0 at
+    # t = 0) and against fin's rising edges
+    fin_rise = measure.crossings(t, d[:, 1], 0.5 * vdd, "rise")
+    checked_rise = rise[k_first:k_last + 2]
+    spread, phase = measure.circular_spread(checked_rise, T)
+    lat = measure.latency_after(checked_rise, fin_rise)
+    spread_fin, _ = measure.circular_spread(lat, T)
+    for j, k in enumerate(range(k_first, k_last + 2)):
+        # after the last write p stays: the last edge starts its ratio again
+        starts = expected_next.get(min(k, k_last), 28)
+        before = expected_next.get(k - 1, 28)
+        print(f"mmd_tb_ratio: rising edge {k} at {rise[k] * 1e9:.4f} ns, interval before "
+              f"{before}, after {starts}: phase {phase[j] * 1e12:.3f} ps, "
+              f"{lat[j] * 1e12:.3f} ps after fin", file=sys.stderr)
+    if spread > EDGE_TOL:
+        print(f"mmd_tb_ratio: the rising edges spread by {spread * 1e12:.3f} ps over the "
+              f"ratio histories (limit {EDGE_TOL * 1e12:.1f} ps)", file=sys.stderr)
+
     figs = {
         "ratio_errors": errors,
         "intervals": checked,
         "interval_err_max": err_max,
         "runts": runts,
+        "edge_spread_ps": spread * 1e12,
+        "edge_spread_fin_ps": spread_fin * 1e12,
+        "delay_fin_ps": float(np.mean(lat)) * 1e12,
         "write_delay_ps": float(np.mean(off)) * 1e12,
         "runs": runs,
     }
     for name, val in figs.items():
         print(f"{name} = {val:.6g}" if isinstance(val, float) else f"{name} = {val}")
-    if errors or runts:
+    if errors or runts or spread > EDGE_TOL:
         sys.exit(1)
 
 

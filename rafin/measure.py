@@ -570,3 +570,46 @@ def loop_gain_opt(errors, residues, gain, t_vco):
     r2 = 1.0 - float(np.sum((e - fit) ** 2)) / ss if ss > 0 else 1.0
     k = float(np.mean(g))
     return k * t_vco / (t_vco + slope), float(slope), r2
+
+
+def circular_spread(times, period):
+    """Spread (s) of times taken modulo period: the shortest arc that holds
+    them all.
+
+    For edges of a clock that is retimed to a periodic input, times modulo
+    the input period are the edges' phases; their spread is the largest
+    difference of phase between any two edges, whatever the edges' number of
+    periods. The arc is found on the circle (period minus the largest gap
+    between neighbouring phases), so phases near 0 and near period count as
+    close.
+
+    Returns (spread, phases): spread in s (0 <= spread < period), phases the
+    times modulo period, in input order, unwrapped to lie within one arc
+    starting at the arc's first phase (so max - min of them is spread).
+
+    Refuses (ValueError): fewer than 2 times, non-finite values, a period
+    that is not positive.
+    """
+    t = _vector("times", times, min_len=2)
+    period = _positive("period", period)
+    ph = np.mod(t, period)
+    s = np.sort(ph)
+    gaps = np.diff(np.concatenate([s, [s[0] + period]]))
+    i = int(np.argmax(gaps))
+    start = s[(i + 1) % s.size]  # the arc begins after the largest gap
+    unwrapped = start + np.mod(ph - start, period)
+    return float(period - gaps[i]), unwrapped
+
+
+def latency_after(edges, clock_edges):
+    """Time (s) from the latest clock edge at or before each edge to it.
+
+    Returns an array of len(edges). Refuses (ValueError): empty or unordered
+    input, or an edge with no clock edge at or before it.
+    """
+    e = _increasing("edges", edges)
+    c = _increasing("clock_edges", clock_edges)
+    k = np.searchsorted(c, e, side="right") - 1
+    if np.any(k < 0):
+        raise ValueError("latency_after: an edge comes before every clock edge")
+    return e - c[k]

@@ -632,3 +632,42 @@ def test_loop_gain_opt_refuses(case):
         g = -130.0
     with pytest.raises(ValueError):
         m.loop_gain_opt(e, r, g, TVCO)
+
+
+def test_circular_spread_known_answer_and_wrap():
+    T = 278.7e-12
+    base = 1e-9 + np.arange(6) * 29 * T
+    # phases 10 ps and 10 ps + 0.3 ps, and the same set across the wrap
+    t = base + np.array([10, 10.3, 10, 10.1, 10, 10.2]) * 1e-12
+    s, ph = m.circular_spread(t, T)
+    assert s == pytest.approx(0.3e-12, abs=1e-16)
+    assert np.max(ph) - np.min(ph) == pytest.approx(s, abs=1e-16)
+    w = base + np.array([-0.1, 0.2, 0.0, 0.1, -0.1, 0.0]) * 1e-12 - 1e-9  # straddles 0
+    s2, _ = m.circular_spread(w, T)
+    assert s2 == pytest.approx(0.3e-12, abs=1e-16)
+    # a factor 2 is seen
+    s3, _ = m.circular_spread(base + np.array([0, 0.6, 0, 0, 0, 0]) * 1e-12, T)
+    assert s3 == pytest.approx(0.6e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("case", ["short", "nan", "period"])
+def test_circular_spread_refuses(case):
+    t, T = np.array([1e-9, 2e-9, 3e-9]), 1e-10
+    if case == "short":
+        t = t[:1]
+    elif case == "nan":
+        t[1] = np.nan
+    else:
+        T = 0.0
+    with pytest.raises(ValueError):
+        m.circular_spread(t, T)
+
+
+def test_latency_after_picks_the_latest_clock_edge():
+    clk = np.arange(10) * 100e-12
+    lat = m.latency_after([150e-12, 420e-12, 899e-12], clk)
+    assert np.allclose(lat, [50e-12, 20e-12, 99e-12], atol=1e-18)
+    with pytest.raises(ValueError):
+        m.latency_after([-1e-12], clk)
+    with pytest.raises(ValueError):
+        m.latency_after([], clk)
