@@ -53,7 +53,14 @@
 *           two gate delays), modin two periods before; A falls two gate
 *           delays after E0, later than stage 2's one-gate evaluation, and
 *           stage 1 cannot rise while fin is high (the hold). So flop R has
-*           flop M's margins at every corner.
+*           flop M's margins at every corner. Measured (fixed ratio 29,
+*           schematic): set-up, from flop R's stage-1 node falling to E0,
+*           102 ps at ss 3.5875 GHz, 120 ps at ss 3.45 GHz, 126 ps at tt
+*           4.1 GHz, 154 ps at ff hot 4.1 GHz, 200-204 ps at ff and ff hot
+*           3.45 GHz; hold, from stage 2's evaluation at E0 - 1 to that node
+*           falling, 117-127 ps at ss, 77 ps at tt, 55-57 ps at ff and ff hot.
+*           At ss the divider divides only up to 3.5875 GHz (its release
+*           path, below), and at ss cold not at 3.5875 GHz (the buffer).
 * A fourth inverter gives fout = NOT a to the next cell's clock, so that the
 * dynamic node a carries only this cell's own gates.
 * Stage 3 has its clock NMOS next to the output (a - fin - y - vss): with the
@@ -74,7 +81,9 @@
 * ratio 29 comes out 30, a second swallow after the first, as the release
 * path misses the next edge; at 3.92 GHz the A loop itself fails: the
 * buffer's output is a 0.05-1.1 V near-sine there). That is short of the
-* band's top at ss (3.82 GHz): see rafin_mmd.
+* band's top at ss (3.82 GHz): see rafin_mmd. Those figures are without
+* flop R; with it (2.6 um more of clocked gates on fin) ss is unchanged:
+* 3.5875 GHz right, 3.8 GHz wrong (mmd bench, 2026-12-20).
 *
 * Sizes: all L = 0.13 um (minimum: speed). The A flop carries the fin-rate
 * toggle and is sized up against its loads; the M flop changes once a

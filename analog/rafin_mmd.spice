@@ -58,8 +58,8 @@
 *   Reordering flop A's stage-1 pull-up did not remove it (0.29 and 0.46 ps
 *   in two orders), and a 1.2 um stage-3 stack in flop R made it 0.72 ps.
 *   High time: 2.71 / 2.99 / 3.27 ns for 28 / 29 / 30 at tt, 2.58 / 2.86 /
-*   3.14 ns at ff (3.5875 GHz, mmd_ratio bench); low time 5.09 ns (tt),
-*   5.23 ns (ff) at 28. Why this high time: it must outlast the DTC's delay
+*   3.14 ns at ff (3.5875 GHz, mmd_ratio bench), 2.90 / 3.18 / 3.46 ns at ss
+*   (mmd bench); low time 5.09 ns (tt), 5.23 ns (ff), 4.90 ns (ss) at 28. Why this high time: it must outlast the DTC's delay
 *   of the rising edge (up to about 450 ps at the code the loop uses; the
 *   longest, code 255, is 0.8-1.2 ns over the corners) before the logic,
 *   acting on the falling edge, changes the DTC code and p, and it must end
@@ -87,13 +87,17 @@
 * 0.49 ps at ss, 0.033 ps at ff, against the tank's phase).
 *
 * Figures (mmd bench, buffer + divider from a 0.3 V tank signal, schematic):
-* highest correct input frequency 5.0 GHz at tt (5.5 GHz wrong), 3.5875 GHz
-* at ss (3.8 GHz wrong: 29 comes out 30). NOT MET at ss: it is shown right
-* up to 3.5875 GHz and wrong at 3.8 GHz, so the band's top (3.70 GHz) is not
-* shown covered at ss, and a band search that visits the top bands (up to
-* 3.82 GHz at ss) would count wrong cycles there. out's 20-80 % edge
-* 40 ps (tt) / 57 ps (ss) into 10 fF; buffer + divider power 731 uW (tt),
-* 563 uW (ss).
+* highest correct input frequency 3.5875 GHz at ss (3.8 GHz wrong: out gives
+* 3 rising edges in 6.5 periods; mmd bench 2026-12-20 03:26-03:35 UTC), the
+* same as without flop R (3.8 GHz wrong: 29 came out 30); 5.0 GHz at tt
+* (5.5 GHz wrong) without flop R. NOT MET at ss: it is shown right up to
+* 3.5875 GHz and wrong at 3.8 GHz, so the band's top (3.70 GHz) is not shown
+* covered at ss, and a band search that visits the top bands (up to 3.82 GHz
+* at ss) would count wrong cycles there. At ss cold the divider does not
+* divide at 3.5875 GHz, with or without flop R: the buffer's output swings
+* only 0.12-0.97 V (0.12-1.04 V without flop R; mmd_ratio bench). out's
+* 20-80 % rising edge 46 ps at ss into 10 fF (57 ps with the TGs on out);
+* buffer + divider power 610 uW at ss (563 uW without flop R).
 *
 * Devices: 17 MOS here (set 1, reset 2, output inverter 2, TG drivers 4,
 * four TGs 8), with the cells' 41 + 3 x 26: 136 MOS in all.
