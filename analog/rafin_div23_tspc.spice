@@ -54,7 +54,8 @@
 *           delays after E0, later than stage 2's one-gate evaluation, and
 *           stage 1 cannot rise while fin is high (the hold). So flop R has
 *           flop M's margins at every corner. Measured (fixed ratio 29,
-*           schematic): set-up, from flop R's stage-1 node falling to E0,
+*           schematic, the mmd bench's deck with flop R's nodes written,
+*           2026-12-20 03:27-03:34 UTC): set-up, from flop R's stage-1 node falling to E0,
 *           102 ps at ss 3.5875 GHz, 120 ps at ss 3.45 GHz, 126 ps at tt
 *           4.1 GHz, 154 ps at ff hot 4.1 GHz, 200-204 ps at ff and ff hot
 *           3.45 GHz; hold, from stage 2's evaluation at E0 - 1 to that node

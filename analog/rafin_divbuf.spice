@@ -8,8 +8,9 @@
 *             than before the cell's flop R: a transient of the cell alone
 *             from a 30 ps-edge clock at 3.5875 GHz, schematic, tt,
 *             2026-12-20 03:27 UTC, a deck that is not one of the benches);
-*             out is the inverse of inp. No stage here changed with that
-*             load, so the tank's load (below) did not either
+*             out is the inverse of inp. No device here changed with that
+*             load; the tank sees the first stage's input only (its load
+*             was not measured again)
 *   vdd, vss  supplies
 *
 * Topology. inp is AC-coupled through a MIM capacitor to a self-biased
