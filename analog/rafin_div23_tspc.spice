@@ -53,14 +53,14 @@
 *           two gate delays), modin two periods before; A falls two gate
 *           delays after E0, later than stage 2's one-gate evaluation, and
 *           stage 1 cannot rise while fin is high (the hold). So flop R has
-*           flop M's margins at every corner. Measured (fixed ratio 29,
+*           flop M's margins. Measured (fixed ratio 29,
 *           schematic, the mmd bench's deck with flop R's nodes written,
-*           2026-12-20 03:27-03:34 UTC): set-up, from flop R's stage-1 node falling to E0,
-*           102 ps at ss 3.5875 GHz, 120 ps at ss 3.45 GHz, 126 ps at tt
-*           4.1 GHz, 154 ps at ff hot 4.1 GHz, 200-204 ps at ff and ff hot
-*           3.45 GHz; hold, from stage 2's evaluation at E0 - 1 to that node
-*           falling, 117-127 ps at ss, 77 ps at tt, 55-57 ps at ff and ff hot.
-*           At ss the divider divides only up to 3.5875 GHz (its release
+*           2026-12-20 03:27-03:34 UTC): set-up, from flop R's stage-1 node
+*           falling to E0, 102 ps at ss 3.5875 GHz, 120 ps at ss 3.45 GHz, 126
+*           ps at tt 4.1 GHz, 154 ps at ff hot 4.1 GHz, 200-204 ps at ff and
+*           ff hot 3.45 GHz; hold, from stage 2's evaluation at E0 - 1 to that
+*           node falling, 117-127 ps at ss, 77 ps at tt, 55-57 ps at ff and ff
+*           hot. At ss the divider divides only up to 3.5875 GHz (its release
 *           path, below), and at ss cold not at 3.5875 GHz (the buffer).
 * A fourth inverter gives fout = NOT a to the next cell's clock, so that the
 * dynamic node a carries only this cell's own gates.

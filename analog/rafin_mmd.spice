@@ -51,23 +51,24 @@
 *   rafin_div23_tspc.
 *   Left at ss: the edge still moves by 0.41 ps against fin (0.49 ps against
 *   the tank) between edges that start a 29-interval (p0 = 1, later) and the
-*   others. In fixed-ratio runs at ss (3.5875 GHz, schematic, the mmd
-*   bench's deck with cell 0's nodes written, 2026-12-20 03:03-03:22 UTC)
-*   flop R's output node falls 0.2 ps later at 29 than at 28, while cell
-*   0's state a falls 2.5 ps earlier at E0 and fin's upper half rises 0.1 ps later: p0 still
-*   reaches flop R through a (its data, which changes two gate delays after
-*   E0, while flop R's stage 3 is still switching) and through fin's load.
-*   Reordering flop A's stage-1 pull-up did not remove it (0.29 and 0.46 ps
-*   in two orders), and a 1.2 um stage-3 stack in flop R made it 0.72 ps.
+*   others. In fixed-ratio runs at ss (3.5875 GHz, schematic, the mmd bench's
+*   deck with cell 0's nodes written, 2026-12-20 03:03-03:22 UTC) flop R's
+*   output node falls 0.2 ps later at 29 than at 28, while cell 0's state a
+*   falls 2.5 ps earlier at E0 and fin's upper half rises 0.1 ps later: p0
+*   still reaches flop R through a (its data, which changes two gate delays
+*   after E0, while flop R's stage 3 is still switching) and through fin's
+*   load. Reordering flop A's stage-1 pull-up did not remove it (0.29 and 0.46
+*   ps in two orders), and a 1.2 um stage-3 stack in flop R made it 0.72 ps.
 *   High time: 2.71 / 2.99 / 3.27 ns for 28 / 29 / 30 at tt, 2.58 / 2.86 /
 *   3.14 ns at ff (3.5875 GHz, mmd_ratio bench), 2.90 / 3.18 / 3.46 ns at ss
-*   (mmd bench); low time 5.09 ns (tt), 5.23 ns (ff), 4.90 ns (ss) at 28.
-*   Why this high time: it must outlast the DTC's delay of the rising edge (up to about 450 ps at the code the loop uses; the
-*   longest, code 255, is 0.8-1.2 ns over the corners) before the logic,
-*   acting on the falling edge, changes the DTC code and p, and it must end
-*   after the last read of p (cell 3's, 4-6 fin periods after E0): it ends 4
-*   fin periods after that read, 1.5 ns or more at every ratio up to
-*   3.92 GHz, and leaves a low time of 19-20 fin periods (above 2 ns).
+*   (mmd bench); low time 5.09 ns (tt), 5.23 ns (ff), 4.90 ns (ss) at 28. Why
+*   this high time: it must outlast the DTC's delay of the rising edge (up to
+*   about 450 ps at the code the loop uses; the longest, code 255, is 0.8-1.2
+*   ns over the corners) before the logic, acting on the falling edge, changes
+*   the DTC code and p, and it must end after the last read of p (cell 3's,
+*   4-6 fin periods after E0): it ends 4 fin periods after that read, 1.5 ns
+*   or more at every ratio up to 3.92 GHz, and leaves a low time of 19-20 fin
+*   periods (above 2 ns).
 *
 * p reload. Each p_i reaches its cell through a transmission gate (TG)
 * driven by tn (NMOS) and tp (PMOS), two inverters after z: open while out
