@@ -83,8 +83,9 @@
 * path misses the next edge; at 3.92 GHz the A loop itself fails: the
 * buffer's output is a 0.05-1.1 V near-sine there). That is short of the
 * band's top at ss (3.82 GHz): see rafin_mmd. Those figures are without
-* flop R; with it (2.6 um more of clocked gates on fin) ss is unchanged:
-* 3.5875 GHz right, 3.8 GHz wrong (mmd bench, 2026-12-20).
+* flop R; with it (2.6 um more of clocked gates on fin) they are unchanged:
+* 5.0 GHz right at tt (5.5 wrong), 3.5875 GHz right at ss (3.8 wrong; mmd
+* bench, 2026-12-20 03:26-03:46 UTC).
 *
 * Sizes: all L = 0.13 um (minimum: speed). The A flop carries the fin-rate
 * toggle and is sized up against its loads; the M flop changes once a

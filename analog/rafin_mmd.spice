@@ -93,14 +93,22 @@
 * highest correct input frequency 3.5875 GHz at ss (3.8 GHz wrong: out gives
 * 3 rising edges in 6.5 periods; mmd bench 2026-12-20 03:26-03:35 UTC), the
 * same as without flop R (3.8 GHz wrong: 29 came out 30); 5.0 GHz at tt
-* (5.5 GHz wrong) without flop R. NOT MET at ss: it is shown right up to
+* (5.5 GHz wrong: 3 rising edges), as without flop R (mmd bench 2026-12-20
+* 03:36-03:46 UTC). NOT MET at ss: it is shown right up to
 * 3.5875 GHz and wrong at 3.8 GHz, so the band's top (3.70 GHz) is not shown
 * covered at ss, and a band search that visits the top bands (up to 3.82 GHz
 * at ss) would count wrong cycles there. At ss cold the divider does not
 * divide at 3.5875 GHz, with or without flop R: the buffer's output swings
 * only 0.12-0.97 V (0.12-1.04 V without flop R; mmd_ratio bench). out's
-* 20-80 % rising edge 46 ps at ss into 10 fF (57 ps with the TGs on out);
-* buffer + divider power 610 uW at ss (563 uW without flop R).
+* 20-80 % rising edge 33 ps at tt, 46 ps at ss into 10 fF (40 and 57 ps with
+* the TGs on out); buffer + divider power 802 uW at tt, 610 uW at ss (731 and
+* 563 uW without flop R).
+* Start: the loop bench's operating-point deck (the CI run's op deck with
+* these cells; Sparse, rshunt 10 Gohm) converges at tt, ss and ff
+* (2026-12-20 03:42-03:44 UTC); the loop's transient from it was not run.
+* The mmd bench's deck started from its own operating point (rshunt 10 Gohm,
+* no uic) divides 29 right from its first period at tt and ff; at ss its
+* operating point does not converge with flop R (it did without).
 *
 * Devices: 17 MOS here (set 1, reset 2, output inverter 2, TG drivers 4,
 * four TGs 8), with the cells' 41 + 3 x 26: 136 MOS in all.
