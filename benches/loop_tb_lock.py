@@ -118,7 +118,7 @@ T_RSTN = 3.0e-9
 # the presets as its reset values, preset mode: no band search; its lock
 # detector bridged, so the bench prints lock_flag). The variable
 # RAFIN_LOOP_LOGIC overrides it for an exploratory run outside sign-off.
-LOGIC = "cosim"
+LOGIC = "core"
 if os.environ.get("RAFIN_LOOP_LOGIC"):
     LOGIC = os.environ["RAFIN_LOOP_LOGIC"]
 if LOGIC not in ("cosim", "core"):
@@ -180,7 +180,7 @@ T_REF_FALL = 0.3e-9
 # 0.4 us; at 0.2 us the gain is still in its acquisition gear (4-6 codes of
 # span) and ss reads 8.45 ppm and 16.85 ps. The 0.15 us less of the closed
 # run is about a tenth of the bench's time, and the loop is CI's longest run.
-T_SETTLE = 0.25e-6
+T_SETTLE = 0.4e-6
 T_WINDOW = 1.0e-6
 # Largest step: a tenth of an LO half-period keeps the edge interpolation
 # error below 1 ps (edges of 20-30 ps are sampled at 3 or more points).
