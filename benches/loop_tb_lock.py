@@ -867,6 +867,24 @@ def dtc_run_delays(folder, vdd):
     return np.interp(np.arange(256), DTC_CODES, delays)
 
 
+def accum_lag(res):
+    """The ticks by which the gain log's accumulator starts late: rafin_accum's
+    residue read at tick i is acc(i - lag) = (i - lag) FRAC mod 2^20, 0 up to
+    tick lag (lag = 1 in rafin_cosim, whose accumulator runs from the reset's
+    release; 3 in rafin_core, whose reset synchroniser holds it two ticks
+    more). Raises ValueError when the residues are not that sequence for any
+    lag >= 1, or never leave 0."""
+    res = np.asarray(res, dtype=np.int64)
+    nonzero = np.nonzero(res)[0]
+    if nonzero.size == 0:
+        raise ValueError("the gain log's residues never leave 0: not rafin_accum's sequence")
+    lag = int(nonzero[0]) - 1
+    expect = np.maximum(np.arange(res.size) - lag, 0) * FRAC_WORD % 2 ** 20
+    if lag < 1 or not np.array_equal(res, expect):
+        raise ValueError("the gain log's residues are not rafin_accum's sequence")
+    return lag
+
+
 def step_match(folder, rundir, header, netlist, vdd, icp, kvco, freq_error, gain_q16, lms_delay, pre_errors):
     """step_error_pct: the phase-domain model (rafin.model.loop_step_dtc)
     against the transistor loop of `folder` (loop_edges.csv, lms_gain.txt,
@@ -914,10 +932,7 @@ def step_match(folder, rundir, header, netlist, vdd, icp, kvco, freq_error, gain
     ref, errors = edges[:, 0], edges[:, 1]
     t_log, gain, running, _ = measure.read_gain_log(folder / "lms_gain.txt", with_res=True)
     res, gain_log = raw[:, 3], raw[:, 1]
-    # rafin_accum: the residue read at tick i is acc(i - 1) = (i - 1) FRAC mod 2^20 (0 at ticks 0 and 1)
-    expect = np.maximum(np.arange(res.size) - 1, 0) * FRAC_WORD % 2 ** 20
-    if not np.array_equal(res, expect):
-        raise ValueError("the gain log's residues are not rafin_accum's sequence")
+    accum_lag(res)
     if int(gain_log[0]) != int(gain_q16):
         raise ValueError(f"the gain log starts at {gain_log[0]}, not at the preset {gain_q16}")
     if not running.any() or not np.all(running[int(np.argmax(running)):]):

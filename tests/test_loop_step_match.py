@@ -70,3 +70,19 @@ def test_step_match_refuses_garbled_or_missing_files(tmp_path):
     (tmp_path / "loop_edges.csv").unlink()
     with pytest.raises(ValueError):
         call(tmp_path)
+
+
+def test_accum_lag_of_both_wrappers():
+    i = np.arange(40)
+    # rafin_cosim: the accumulator runs from the reset's release; rafin_core's
+    # reset synchroniser starts it two ticks later
+    assert lb.accum_lag(np.maximum(i - 1, 0) * lb.FRAC_WORD % 2 ** 20) == 1
+    assert lb.accum_lag(np.maximum(i - 3, 0) * lb.FRAC_WORD % 2 ** 20) == 3
+    with pytest.raises(ValueError, match="rafin_accum"):
+        lb.accum_lag(np.zeros(40, dtype=int))
+    with pytest.raises(ValueError, match="rafin_accum"):
+        lb.accum_lag(i * lb.FRAC_WORD % 2 ** 20)  # nonzero at tick 1: lag 0
+    bad = np.maximum(i - 3, 0) * lb.FRAC_WORD % 2 ** 20
+    bad[30] += 1
+    with pytest.raises(ValueError, match="rafin_accum"):
+        lb.accum_lag(bad)
