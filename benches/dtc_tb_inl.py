@@ -34,9 +34,9 @@ The delay of code k is the time from the DTC input's rising vdd/2 crossing
 to the output's rising vdd/2 crossing, both linearly interpolated between
 time points (rafin.measure.crossings). The time step is held at about
 5.6 ps in a window around each timed edge, from just before the input edge to
-just after the code's output edge, and left to the error control elsewhere
-(see MAX_STEP below); a run whose output edge falls outside its window
-fails. Printed:
+just after the code's output edge and on through the loads' answer to the
+reference edge (LOAD_AFTER), and left to the error control elsewhere (see
+MAX_STEP below); a run whose output edge falls outside its window fails. Printed:
   ngspice_s    wall-clock seconds of the two ngspice runs
   ngspice_iterations, ngspice_points  their Newton iterations and accepted
                time points (from `rusage`): the run's cost on any machine
@@ -92,8 +92,10 @@ F_REF = 125e6
 PRE_CODES = [0, 32, 64, 96, 128, 160, 192, 224, 255]
 # Time steps. Inside a window around each timed edge, from WIN_BEFORE
 # before the source's rising 50 % point to WIN_AFTER after the code's
-# predicted output edge (in the first run, to the input's fall: the delays
-# are not known yet), the step is held at about 5.6 ps: PACE_PHASES
+# predicted output edge or LOAD_AFTER after the reference's 50 % point,
+# whichever is later (in the first run, to the input's fall: the delays
+# are not known yet; and a window around its far reference edge), the
+# step is held at about 5.6 ps: PACE_PHASES
 # isolated 1 pF capacitors are driven by PACE_HZ sines, their phases
 # pi/PACE_PHASES apart, gated by that window (nodes of their own, connected to nothing of
 # the circuit), and the trapezoidal rule's own error control keeps about 8
@@ -123,6 +125,20 @@ PACE_HZ = 22e9
 PACE_PHASES = 8
 WIN_BEFORE = 40e-12
 WIN_AFTER = 30e-12
+# The window also holds the loads' answer to the reference edge: the
+# arbiter flop's edge catchers (xsaff.ub from out, xsaff.ua from the
+# reference) cross vdd/2 51-62 ps after their inputs and are up by ~110 ps;
+# with the reference 10.5 ps behind out, ub leads ua by 6-8 ps, and the
+# flop's mutual-exclusion latch resolves from that lead. A window that
+# ended WIN_AFTER after the predicted edge, 20 ps after the reference's
+# 50 % point where its ramp ends (two breakpoints at one time), left the
+# catchers to a step that restarted at 0.02 ps and doubled to 12-24 ps
+# just as they rose; mismatch samples 2, 8, 10 and 15 stopped there with
+# "timestep too small" 60-75 ps after the reference's 50 % point (see
+# the failure note dtc-bench-sample-stop). So the window runs on to
+# LOAD_AFTER after the reference's 50 % point: about 5 % more Newton
+# iterations a run.
+LOAD_AFTER = 120e-12
 # Every measured output edge must lie inside its window with this much of
 # the window left (two paced steps), else the run fails: the window is
 # placed on the predicted edge, off by the first run's interpolation.
@@ -301,6 +317,28 @@ def delays_of(t, vin, vout, vdd, n_codes, first):
     return d, t_edge
 
 
+def pre_windows(n_per):
+    """The first run's step windows: in each period, from WIN_BEFORE before
+    the source's rising 50 % point to the input's fall (the delays are not
+    known yet), and around the far reference edge, from WIN_BEFORE before
+    its 50 % point to LOAD_AFTER after it (the loads' answer)."""
+    win = []
+    for j in range(n_per):
+        win.append((edge_time(j) - WIN_BEFORE, edge_time(j) + T_HIGH))
+        win.append((edge_time(j) + T_CLK_FAR - WIN_BEFORE, edge_time(j) + T_CLK_FAR + LOAD_AFTER))
+    return win
+
+
+def main_windows(edges, centres):
+    """The main run's step windows, one a period j: from WIN_BEFORE before
+    the source's rising 50 % point to WIN_AFTER after the predicted output
+    edge edges[j] or LOAD_AFTER after the reference's 50 % point
+    centres[j], whichever is later, and never past the input's fall."""
+    return [(edge_time(j) - WIN_BEFORE,
+             min(max(e + WIN_AFTER, c + LOAD_AFTER), edge_time(j) + T_HIGH))
+            for j, (e, c) in enumerate(zip(edges, centres))]
+
+
 def check_paced(t_edges, windows, margin=WIN_MARGIN):
     """Fails unless each output edge t_edges[i] lies inside windows[i] (the
     paced window of its period) with `margin` to spare before its end."""
@@ -339,7 +377,7 @@ def measure_codes(header, netlist, vdd, rundir, codes_measured, tag="dtc_tb_inl"
     # delays (source edge to output edge) place the reference in the main run.
     pre = [0] * N_WARM + PRE_CODES
     far = [edge_time(j) + T_CLK_FAR for j in range(len(pre))]
-    win = [(edge_time(j) - WIN_BEFORE, edge_time(j) + T_HIGH) for j in range(len(pre))]
+    win = pre_windows(len(pre))
     c_pre, t, vin, vout, _ = simulate(
         rundir, f"{tag}_pre", deck(header, netlist, vdd, pre, far, f"{tag}_pre.data", win))
     t_src = measure.crossings(t, vout, vdd / 2, "rise")
@@ -359,8 +397,7 @@ def measure_codes(header, netlist, vdd, rundir, codes_measured, tag="dtc_tb_inl"
     codes = [0] * N_WARM + codes_measured
     edges = [edge_time(j) + pred[c] for j, c in enumerate(codes)]
     centres = [e + REF_LAG for e in edges]
-    win = [(edge_time(j) - WIN_BEFORE, min(e + WIN_AFTER, edge_time(j) + T_HIGH))
-           for j, e in enumerate(edges)]
+    win = main_windows(edges, centres)
     c_main, t, vin, vout, idtc = simulate(
         rundir, tag, deck(header, netlist, vdd, codes, centres, f"{tag}.data", win))
     delays, t_edges = delays_of(t, vin, vout, vdd, len(codes_measured), N_WARM)

@@ -144,3 +144,39 @@ def test_measure_codes_can_pick_its_codes_from_the_first_run(monkeypatch, tmp_pa
     np.testing.assert_allclose(seen["pre"][1], [delay_of(c) for c in dtc.PRE_CODES], atol=2e-15)
     assert run["delays"].shape == (51,)  # 2 ps a code: codes 0..50
     assert run["delays"][-1] == pytest.approx(delay_of(50), abs=2e-15)
+
+
+def test_main_windows_hold_the_loads_answer_after_the_reference():
+    # period 0: reference 10 ps after the edge, so the reference's
+    # LOAD_AFTER ends the window; period 1: an edge later than the
+    # reference by more than LOAD_AFTER - WIN_AFTER, so the edge's
+    # WIN_AFTER does (the later of the two, in both orders)
+    e0 = dtc.edge_time(0) + 300e-12
+    e1 = dtc.edge_time(1) + 500e-12
+    edges = [e0, e1]
+    centres = [e0 + 10e-12, e1 - 200e-12]
+    win = dtc.main_windows(edges, centres)
+    assert win[0][0] == pytest.approx(dtc.edge_time(0) - dtc.WIN_BEFORE, abs=1e-18)
+    assert win[0][1] == pytest.approx(e0 + 10e-12 + dtc.LOAD_AFTER, abs=1e-18)
+    assert win[1][0] == pytest.approx(dtc.edge_time(1) - dtc.WIN_BEFORE, abs=1e-18)
+    assert win[1][1] == pytest.approx(e1 + dtc.WIN_AFTER, abs=1e-18)
+    assert dtc.LOAD_AFTER == pytest.approx(120e-12)  # covers the flop's catchers (50-110 ps)
+
+
+def test_main_windows_stop_at_the_inputs_fall():
+    e = dtc.edge_time(0) + dtc.T_HIGH - 50e-12  # an edge just before the fall
+    win = dtc.main_windows([e], [e + 10e-12])
+    assert win[0][1] == pytest.approx(dtc.edge_time(0) + dtc.T_HIGH, abs=1e-18)
+
+
+def test_pre_windows_cover_the_timed_edge_and_the_far_reference():
+    win = dtc.pre_windows(3)
+    assert len(win) == 6
+    for j in range(3):
+        a, b = win[2 * j]
+        assert a == pytest.approx(dtc.edge_time(j) - dtc.WIN_BEFORE, abs=1e-18)
+        assert b == pytest.approx(dtc.edge_time(j) + dtc.T_HIGH, abs=1e-18)
+        c = dtc.edge_time(j) + dtc.T_CLK_FAR
+        a, b = win[2 * j + 1]
+        assert a < c - 20e-12 and b == pytest.approx(c + dtc.LOAD_AFTER, abs=1e-18)
+    dtc.window_pwl(win)  # in order and apart: the gate accepts them
