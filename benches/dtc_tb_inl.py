@@ -26,7 +26,8 @@ real edge, so the reference comes 5-15 ps after it, like the loop's residual
 edge error). Why the lag: with the edge on the prediction, some codes of
 some mismatch samples met the reference within femtoseconds, the arbiter
 flop regenerated from a tie, and ngspice stopped with "timestep too small"
-(samples 5 and 6 at tt; see the failure note dtc-bench-flop-tie). The PFD's outputs carry 20 fF each (the pump's switches);
+(samples 5 and 6 at tt; see the failure note dtc-bench-flop-tie, and
+LOAD_AFTER below for the stops that the lag left). The PFD's outputs carry 20 fF each (the pump's switches);
 out carries 5 fF of wire. The DTC has its own supply source, so its power
 is its own; driver and loads have another.
 
@@ -127,17 +128,17 @@ WIN_BEFORE = 40e-12
 WIN_AFTER = 30e-12
 # The window also holds the loads' answer to the reference edge: the
 # arbiter flop's edge catchers (xsaff.ub from out, xsaff.ua from the
-# reference) cross vdd/2 51-62 ps after their inputs and are up by ~110 ps;
-# with the reference 10.5 ps behind out, ub leads ua by 6-8 ps, and the
-# flop's mutual-exclusion latch resolves from that lead. A window that
-# ended WIN_AFTER after the predicted edge, 20 ps after the reference's
-# 50 % point where its ramp ends (two breakpoints at one time), left the
-# catchers to a step that restarted at 0.02 ps and doubled to 12-24 ps
-# just as they rose; mismatch samples 2, 8, 10 and 15 stopped there with
-# "timestep too small" 60-75 ps after the reference's 50 % point (see
-# the failure note dtc-bench-sample-stop). So the window runs on to
-# LOAD_AFTER after the reference's 50 % point: about 5 % more Newton
-# iterations a run.
+# reference) cross vdd/2 57-63 ps after their inputs and are near vdd
+# ~110 ps after the reference; with the reference 10-11 ps behind out
+# (tt), ub leads ua by 6-8 ps, and the flop's mutual-exclusion latch
+# resolves from that lead. A window that ended WIN_AFTER after the
+# predicted edge, 20 ps after the reference's 50 % point where its ramp
+# ends (two breakpoints at one time), left the catchers to a step that
+# restarted at 0.02 ps and doubled to 20-24 ps just as they rose;
+# mismatch samples 2, 8, 10 and 15 stopped there with "timestep too
+# small" 60-75 ps after the reference's 50 % point (see the failure note
+# dtc-bench-sample-stop). So the window runs on to LOAD_AFTER after the
+# reference's 50 % point: about 5 % more Newton iterations a run.
 LOAD_AFTER = 120e-12
 # Every measured output edge must lie inside its window with this much of
 # the window left (two paced steps), else the run fails: the window is
