@@ -21,3 +21,4 @@
 
   The figures moved by at most 0.01 ps but for: the range at sample 12 (+0.017 ps) and at ss (+0.022 ps), the DNL and smallest step of sample 12 (-0.020 / +0.020 ps, both the back-step at code 128), the delay of code 0 at tt (-0.012 ps) and at ss (-0.057 ps: every delay at ss reads 0.04 ps lower, the input edge's crossing read 0.038 ps later). Single delays moved by -0.003 ps on average (tt; -0.032 to +0.008 ps), adjacent steps by 0.005 ps rms (0.033 ps at most). The old bench is no reference at that level: on a 23-code run of its deck at tt against a uniform 1 ps bound, the 5 ps bound read the delays +0.07 ps high at code 0 falling to -0.06 ps at code 255 (the range 0.13 ps short), the new windows -0.12 ps; both kept adjacent steps within 0.007 ps.
 - Still open: at ss the run takes 343 s, over the 5 minutes. Further cuts, not run on the whole bench: 160 ps outside the windows (3 % fewer iterations on the 23-code test; the second design pass's bench stopped at ss with "timestep too small" at 160 ps), five codes in the first run instead of nine (about 2 %; it places the reference less close to each edge). The windows' starts (the gate's ramp and the input source's corner) cost about 18 of the 233 points a period.
+- Later (2026-12-20, schematic): the window over the arbiter flop's answer (see the failure note on the dtc bench's stopped samples) costs 4.8 % more Newton iterations. The whole bench took 299-503 s a run (03:11-04:00 UTC, 21 runs three at a time at load about 6), 214k-264k iterations. On sample 2 at tt, 156 of a period's 247 time points lie in the paced windows: input edge 38, node a's ramp 80, output edge 14, the flop's answer 24. Outside them lie 91. A first run without pacing (only its far reference window) together with MAX_STEP 160 ps cut the iterations by 5.6 %, but moved the figures: INL at tt +0.028 ps, range +0.041 ps; sample 1 INL -0.025 ps, range +0.051 ps (runs 04:05-04:12 UTC, tt and samples 1-2, not kept). The reference's placement and the settling outside the windows matter at that level.
