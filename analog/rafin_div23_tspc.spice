@@ -9,8 +9,7 @@
 *   fout    the next cell's clock: the INVERSE of the prescaler state A, so
 *           the next cell counts A's falling edges (see Timing)
 *   modout  the end-of-cycle flag M (active high), one fin period wide once
-*           per division period, from a flop of its own (flop R, below):
-*           rafin_mmd sets its output `out` from it and from nothing else
+*           per division period; rafin_mmd sets its output `out` from it
 *
 * Function (the Vaucher 2/3 cell with modulus control of "Digital
 * Enhancement Techniques for Fractional-N Frequency Synthesizers",
@@ -30,45 +29,14 @@
 * stage 1 as one inverting gate:
 *   flop A: stage 1 = AOI21(A; M, p)  -> q = a (the state A)
 *   flop M: stage 1 = NAND2(A, modin) -> q = mb (NOT M), then an inverter
-*           gives M (node m) to flop A's stage 1 only.
-*   flop R: the same function as flop M, sampled at the same fin edge E0 (the
-*           edge at which M rises), with a stage 3 and an inverter of its own
-*           whose output is modout. It retimes rafin_mmd's output on fin: out
-*           rises one flop R clock-to-q (and rafin_mmd's set and output
-*           inverter) after E0, and no node on that path carries a load that
-*           depends on p. Flop M's m is the gate of flop A's swallow logic (in
-*           the pull-up in parallel with p, in the pull-down in series with
-*           p): with m as the timed signal the output edge moved with p0, by
-*           9.5-11.4 ps at ss and up to 1.9 ps at tt (failure note "mmd: the
-*           output edge moved with the ratio at ss").
-*           Why E0 and this data. At E0 and before it every cell does the
-*           same for 28, 29 and 30 (every read of p comes at E0 or after:
-*           cell 0's at E0 + 1, where its swallow changes fin's own load);
-*           a flop clocked at E0 + 1 or later would see fin's edge move with
-*           p0, and one on fin's falling edge after E0 would have to catch M
-*           within half a period (M rises 120 ps after E0 at ss, half a period
-*           is 139 ps at 3.5875 GHz). A AND modin is the data that flop M
-*           already samples at E0: A rises one fin period before E0 (its
-*           clock-to-q, then the NAND: the set-up is a fin period less about
-*           two gate delays), modin two periods before; A falls two gate
-*           delays after E0, later than stage 2's one-gate evaluation, and
-*           stage 1 cannot rise while fin is high (the hold). So flop R has
-*           flop M's margins. Measured (fixed ratio 29,
-*           schematic, the mmd bench's deck with flop R's nodes written,
-*           2026-12-20 03:27-03:34 UTC): set-up, from flop R's stage-1 node
-*           falling to E0, 102 ps at ss 3.5875 GHz, 120 ps at ss 3.45 GHz, 126
-*           ps at tt 4.1 GHz, 154 ps at ff hot 4.1 GHz, 200-204 ps at ff and
-*           ff hot 3.45 GHz; hold, from stage 2's evaluation at E0 - 1 to that
-*           node falling, 117-127 ps at ss, 77 ps at tt, 55-57 ps at ff and ff
-*           hot. At ss the divider divides only up to 3.5875 GHz (its release
-*           path, below), and at ss cold not at 3.5875 GHz (the buffer).
+*           gives M (modout) to flop A's stage 1 and to rafin_mmd.
 * A fourth inverter gives fout = NOT a to the next cell's clock, so that the
 * dynamic node a carries only this cell's own gates.
 * Stage 3 has its clock NMOS next to the output (a - fin - y - vss): with the
 * y NMOS there instead, y (precharged high while fin is low) connected a to
 * the discharged middle node every half period and a held high sagged to
 * 0.55 V at the slow corner (doc: failure note "mmd: TSPC stage 3 shares
-* charge"); flops M and R are ordered the same way.
+* charge"); flop M's stage 3 is ordered the same way.
 *
 * Timing (the figures of the mmd bench, schematic). The loops within one fin
 * period are A -> A (y1, a, then stage 1 of the next half period) and the
@@ -82,24 +50,18 @@
 * ratio 29 comes out 30, a second swallow after the first, as the release
 * path misses the next edge; at 3.92 GHz the A loop itself fails: the
 * buffer's output is a 0.05-1.1 V near-sine there). That is short of the
-* band's top at ss (3.82 GHz): see rafin_mmd. Those figures are without
-* flop R; with it (2.6 um more of clocked gates on fin) they are unchanged:
-* 5.0 GHz right at tt (5.5 wrong), 3.5875 GHz right at ss (3.8 wrong; mmd
-* bench, 2026-12-20 03:26-03:46 UTC).
+* band's top at ss (3.82 GHz): see rafin_mmd.
 *
 * Sizes: all L = 0.13 um (minimum: speed). The A flop carries the fin-rate
 * toggle and is sized up against its loads; the M flop changes once a
-* division period and only its release path (M falling) is fast; flop R is
-* the smallest that drives rafin_mmd's set NMOS. fin sees 11.2 um of clocked
-* gates (flops A and M 1.6 + 1.0 + 1.4 + 1.6 + 0.8 + 0.8 + 1.2 + 0.5 um, flop
-* R 0.6 + 0.6 + 0.8 + 0.6 um: 2.6 um more than without flop R); a sees
-* flop R's 1.4 um of NAND gates besides its former 6.4 um.
+* division period and only its release path (M falling) is fast. fin sees
+* 8.6 um of clocked gates (1.6 + 1.0 + 1.4 + 1.6 + 0.8 + 0.8 + 1.2 + 0.5 um).
 *
 * Junction rule for every MOS (the kit's finger geometry, outer diffusion
 * strips 0.34 um long): one finger, as = ad = w * 0.34 um,
 * ps = pd = 2 * (w + 0.34 um); a node between two series devices is counted
 * as a full strip on each side (an overestimate of a shared diffusion).
-* Device count: 41 MOS.
+* Device count: 28 MOS.
 .subckt rafin_div23_tspc fin p modin fout modout vdd vss
 
 * ---- flop A: A+ = NOT(A OR M.p) ---------------------------------------
@@ -107,13 +69,13 @@
 * three PMOS in series charge x1 (the 1.4 um stage-2 gate, ~3 fF) in the
 * low half period (128 ps at 3.92 GHz) after the swallow's release
 XMa1 xa1 a vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-XMa2 xa2 m xa1 vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMa2 xa2 modout xa1 vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 XMa3 xa2 p xa1 vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 XMa4 x1 fin xa2 vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 * stage 1 pull-down, not clocked: a alone (0.6 um) or M and p in series
 * (0.6 um each); x1 only drives the stage-2 NMOS
 XMa5 x1 a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMa6 x1 m xa3 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMa6 x1 modout xa3 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMa7 xa3 p vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * stage 2: precharge 1.0 um (y1 back high within a low half period, it drives
 * 3.6 um of stage-3 gates); evaluate 1.4 um stack, y1 down within ~40 ps of
@@ -121,9 +83,8 @@ XMa7 xa3 p vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u
 XMa8 y1 fin vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMa9 y1 x1 xa4 vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
 XMa10 xa4 fin vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
-* stage 3: a drives its own stage 1 (2.2 um), flop M's and flop R's stage 1
-* (1.2 + 1.4 um) and the fout inverter (3 um), ~8 fF: PMOS 2.0 um, NMOS
-* stack 1.6 um, clock
+* stage 3: a drives its own stage 1 (2.2 um), flop M's stage 1 (1.2 um) and
+* the fout inverter (3 um), ~7 fF: PMOS 2.0 um, NMOS stack 1.6 um, clock
 * NMOS at the output (see the header)
 XMa11 a y1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMa12 a fin xa5 vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
@@ -153,32 +114,10 @@ XMm8 xm3 fin vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.0
 XMm9 mb y2 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
 XMm10 mb fin xm4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMm11 xm4 y2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* inverter mb -> M (node m): m drives flop A's stage 1 (2.2 um) and wire,
-* ~4 fF; the 1.0 um NMOS makes M fall fast (the swallow's release)
-XMm12 m mb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMm13 m mb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* ---- flop R: modout = M from a flop of its own (the launch of out) -----
-* the same function as flop M, sampled at the same fin edge E0: stage 1
-* NAND2(A, modin), PMOS 0.6 um, series NMOS 0.8 um (xr falls within the fin
-* period after A rises: the set-up, see the header); stage 2 precharge
-* 0.6 um, stack 0.8 um; stage 3 PMOS 1.0 um, NMOS stack 0.6 um (rb falls at
-* E0; a held-high rb dips little while yr falls on the other edges); an
-* inverter 1.2 / 0.6 um drives modout (rafin_mmd's 1 um set NMOS and 2 fF
-* of wire, nothing else)
-XMr1 xr1 a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMr2 xr1 modin vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMr3 xr fin xr1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMr4 xr a xr2 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMr5 xr2 modin vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMr6 yr fin vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMr7 yr xr xr3 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMr8 xr3 fin vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMr9 rb yr vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMr10 rb fin xr4 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMr11 xr4 yr vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMr12 modout rb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMr13 modout rb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* inverter mb -> M: M drives flop A's stage 1 (2.2 um), rafin_mmd's set NMOS
+* (0.5 um) and wire, ~5 fF; the 1.0 um NMOS makes M fall fast
+XMm12 modout mb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMm13 modout mb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---- estimated wire loads ---------------------------------------------
 * inside the cell, short runs: 0.5 fF on each dynamic and internal node
@@ -189,11 +128,7 @@ Cw_a a vss 0.5f
 Cw_x2 x2 vss 0.5f
 Cw_y2 y2 vss 0.5f
 Cw_mb mb vss 0.5f
-Cw_m m vss 0.5f
-Cw_xr xr vss 0.5f
-Cw_yr yr vss 0.5f
-Cw_rb rb vss 0.5f
-* fin runs over the three flops (12 clocked gates): 2 fF
+* fin runs over both flops (8 clocked gates): 2 fF
 Cw_fin fin vss 2f
 * the outputs leave toward the next cell and rafin_mmd's output stage: 2 fF
 Cw_fout fout vss 2f

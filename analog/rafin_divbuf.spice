@@ -2,15 +2,8 @@
 *
 * Ports: inp inn out vdd vss
 *   inp, inn  the tank (rafin_vco outp, outn)
-*   out       rail-to-rail clock to rafin_div23_tspc (11.2 um of clocked
-*             gates: 17.0-19.6 fF of charge per clock edge over vdd at tt,
-*             the cell's wire and switching nodes included, 3.4-4.0 fF more
-*             than before the cell's flop R: a transient of the cell alone
-*             from a 30 ps-edge clock at 3.5875 GHz, schematic, tt,
-*             2026-12-20 03:27 UTC, a deck that is not one of the benches);
-*             out is the inverse of inp. No device here changed with that
-*             load; the tank sees the first stage's input only (its load
-*             was not measured again)
+*   out       rail-to-rail clock to rafin_div23_tspc (clock input about
+*             8-10 fF); out is the inverse of inp
 *   vdd, vss  supplies
 *
 * Topology. inp is AC-coupled through a MIM capacitor to a self-biased

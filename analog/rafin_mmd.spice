@@ -27,91 +27,56 @@
 *   contract below). The period from one E0 to the next is the ratio that
 *   those reads give.
 *
-* Output stage: out = NOT z. z is pulled low by an NMOS on m0 (set) and
-* pulled high by two series PMOS on f2 (cell 2's state) and m3 (cell 3's
-* flag), both low only after cell 3's read: reset, out falls, when f2 falls
-* with m3 low, 8, 9 or 10 fin periods after E0 (for 28, 29, 30) plus the
-* ripple through cells 0-2. Between set and reset z holds on its own
-* capacitance. The reset is never on while m0 is high (m3 is high from 7 fin
-* periods before E0 until cell 3's read), so the two never fight.
-*   Retiming. m0 is cell 0's modout, which rafin_div23_tspc takes from a flop
-*   of its own (flop R) clocked by fin at E0: out's rising edge is launched by
-*   the fin edge E0 through that flop, an inverter, z and the output inverter
-*   (fin to out 153 ps at tt, 224 ps at ss, 111 ps at ff, 119 ps at ff hot:
-*   mmd_ratio bench, 2026-12-20 02:58-03:27 UTC),
-*   and no node on that path carries a load that depends on p: flop R's
-*   output drives only the set NMOS, and the p reload's TGs are driven from z
-*   through two inverters of their own (tp, tn), not from z and out. Both
-*   were causes of the former ratio-dependent edge (failure note "mmd: the
-*   output edge moved with the ratio at ss"): m0 was flop M's output, the
-*   gate of cell 0's swallow logic, whose load depends on p0 (edges that
-*   start a 29-interval came 9.5-11.4 ps after those that start 28 or 30 at
-*   ss, up to 1.9 ps at tt), and the TG gates' channel charge changes with
-*   the held bit (0.6 ps at tt). Why E0 and flop R's margins: see
-*   rafin_div23_tspc.
-*   Left at ss: the edge still moves by 0.41 ps against fin (0.49 ps against
-*   the tank) between edges that start a 29-interval (p0 = 1, later) and the
-*   others. In fixed-ratio runs at ss (3.5875 GHz, schematic, the mmd bench's
-*   deck with cell 0's nodes written, 2026-12-20 03:03-03:22 UTC) flop R's
-*   output node falls 0.2 ps later at 29 than at 28, while cell 0's state a
-*   falls 2.5 ps earlier at E0 and fin's upper half rises 0.1 ps later: p0
-*   still reaches flop R through a (its data, which changes two gate delays
-*   after E0, while flop R's stage 3 is still switching) and through fin's
-*   load. Reordering flop A's stage-1 pull-up did not remove it (0.29 and 0.46
-*   ps in two orders), and a 1.2 um stage-3 stack in flop R made it 0.72 ps.
-*   High time: 2.71 / 2.99 / 3.27 ns for 28 / 29 / 30 at tt, 2.58 / 2.86 /
-*   3.14 ns at ff (3.5875 GHz, mmd_ratio bench), 2.90 / 3.18 / 3.46 ns at ss
-*   (mmd bench); low time 5.09 ns (tt), 5.23 ns (ff), 4.90 ns (ss) at 28. Why
-*   this high time: it must outlast the DTC's delay of the rising edge (up to
-*   about 450 ps at the code the loop uses; the longest, code 255, is 0.8-1.2
-*   ns over the corners) before the logic, acting on the falling edge, changes
-*   the DTC code and p, and it must end after the last read of p (cell 3's,
-*   4-6 fin periods after E0): it ends 4 fin periods after that read, 1.5 ns
-*   or more at every ratio up to 3.92 GHz, and leaves a low time of 19-20 fin
-*   periods (above 2 ns).
+* Output stage: out = NOT z. z is pulled low by an NMOS on m0 (set: out rises
+* one TSPC flop, an inverter, z and the output inverter after the fin edge
+* E0, so its timing is fin's, not a ripple of the chain: 217 ps at tt, 331 ps
+* at ss from fin's rising edge) and pulled high by two series PMOS on f2
+* (cell 2's state) and m3 (cell 3's flag), both low only after cell 3's read:
+* reset, out falls, when f2 falls with m3 low, 8, 9 or 10 fin periods after
+* E0 (for 28, 29, 30) plus the ripple through cells 0-2. Between set and reset
+* z holds on its own capacitance. The reset is never on while m0 is high (m3
+* is high from 7 fin periods before E0 until cell 3's read), so the two never
+* fight.
+*   High time: 2.64 / 2.91 / 3.19 ns for 28 / 29 / 30 at tt, 2.77 / 3.03 /
+*   3.32 ns at ss (3.5875 GHz, mmd bench); low time 5.17 ns (tt), 5.04 ns
+*   (ss) at 28. Why this high time: it must outlast the DTC's delay of the
+*   rising edge (up to about 450 ps at the code the loop uses; the
+*   longest, code 255, is 0.8-1.2 ns over the corners) before the logic, acting on the falling
+*   edge, changes the DTC code and p, and it must end after the last read of
+*   p (cell 3's, 4-6 fin periods after E0): it ends 4 fin periods after that
+*   read, 1.5 ns or more at every ratio up to 3.92 GHz, and leaves a low time
+*   of 19-20 fin periods (above 2 ns).
 *
 * p reload. Each p_i reaches its cell through a transmission gate (TG)
-* driven by tn (NMOS) and tp (PMOS), two inverters after z: open while out
-* is low, closed from shortly after out's rising edge until shortly after
-* out falls (two inverter delays, about 40 ps). The cell's p input holds the
-* bit on its gate capacitance while the TG is closed. The timing contract
-* with the logic: the logic writes p at tick k, 50-100 ps after the falling
-* edge that follows rising edge k; the TG passes it (it opens about 40 ps
-* after out falls: a write that comes before that is passed as it opens),
-* the chain's reads for the interval from rising edge k+1 to k+2 come at E0
-* of edge k+1 (the TG still open, p settled some 5 ns before) and up to 6
-* fin periods after it (the TG closed, p held), and the next write comes
-* only after out falls again, after every read of that interval. So a p
-* written at tick k sets the interval from rising edge k+1 to rising edge
-* k+2, whatever the ratio before it, and p never changes while a cell reads
-* it: no glitch (mmd_ratio bench: 26 intervals through every change between
-* 28, 29 and 30 and the pattern of N = 28.7, no wrong interval, no runt, at
-* every corner run; edge spread over those ratio histories 0.054 ps at tt,
-* 0.49 ps at ss, 0.033 ps at ff, against the tank's phase).
+* driven by z and out: open while out is low, closed from out's rising edge
+* until out falls. The cell's p input holds the bit on its gate capacitance
+* while the TG is closed. The timing contract with the logic: the logic
+* writes p at tick k, 50-100 ps after the falling edge that follows rising
+* edge k; the TG passes it (out is low), the chain's reads for the interval
+* from rising edge k+1 to k+2 come at E0 of edge k+1 (the TG still open, p
+* settled some 5 ns before) and up to 6 fin periods after it (the TG closed,
+* p held), and the next write comes only after out falls again, after every
+* read of that interval. So a p written at tick k sets the interval from
+* rising edge k+1 to rising edge k+2, whatever the ratio before it, and p
+* never changes while a cell reads it: no glitch (ratio bench: 14 intervals
+* through every change between 28, 29 and 30, no wrong interval, no runt, at
+* tt).
+*   Seen in that bench: the rising edge's delay from fin moves by up to
+*   1.9 ps with the ratio history (216-218 ps at tt); the cause was not
+*   isolated (a likely one, not checked: the held p bits change what cell 0's
+*   m0 and x1 nodes drive while m0 rises).
 *
 * Figures (mmd bench, buffer + divider from a 0.3 V tank signal, schematic):
-* highest correct input frequency 3.5875 GHz at ss (3.8 GHz wrong: out gives
-* 3 rising edges in 6.5 periods; mmd bench 2026-12-20 03:26-03:35 UTC), the
-* same as without flop R (3.8 GHz wrong: 29 came out 30); 5.0 GHz at tt
-* (5.5 GHz wrong: 3 rising edges), as without flop R (mmd bench 2026-12-20
-* 03:36-03:46 UTC). NOT MET at ss: it is shown right up to
-* 3.5875 GHz and wrong at 3.8 GHz, so the band's top (3.70 GHz) is not shown
-* covered at ss, and a band search that visits the top bands (up to 3.82 GHz
-* at ss) would count wrong cycles there. At ss cold the divider does not
-* divide at 3.5875 GHz, with or without flop R: the buffer's output swings
-* only 0.12-0.97 V (0.12-1.04 V without flop R; mmd_ratio bench). out's
-* 20-80 % rising edge 33 ps at tt, 46 ps at ss into 10 fF (40 and 57 ps with
-* the TGs on out); buffer + divider power 802 uW at tt, 610 uW at ss (731 and
-* 563 uW without flop R).
-* Start: the loop bench's operating-point deck (the CI run's op deck with
-* these cells; Sparse, rshunt 10 Gohm) converges at tt, ss and ff
-* (2026-12-20 03:42-03:44 UTC); the loop's transient from it was not run.
-* The mmd bench's deck started from its own operating point (rshunt 10 Gohm,
-* no uic) divides 29 right from its first period at tt and ff; at ss its
-* operating point does not converge with flop R (it did without).
+* highest correct input frequency 5.0 GHz at tt (5.5 GHz wrong), 3.5875 GHz
+* at ss (3.8 GHz wrong: 29 comes out 30). NOT MET at ss: it is shown right
+* up to 3.5875 GHz and wrong at 3.8 GHz, so the band's top (3.70 GHz) is not
+* shown covered at ss, and a band search that visits the top bands (up to
+* 3.82 GHz at ss) would count wrong cycles there. out's 20-80 % edge
+* 40 ps (tt) / 57 ps (ss) into 10 fF; buffer + divider power 731 uW (tt),
+* 563 uW (ss).
 *
-* Devices: 17 MOS here (set 1, reset 2, output inverter 2, TG drivers 4,
-* four TGs 8), with the cells' 41 + 3 x 26: 136 MOS in all.
+* Devices: 13 MOS here (set 1, reset 2, output inverter 2, four TGs 8), with
+* the cells' 28 + 3 x 26: 119 MOS in all.
 * Junction rule for every MOS (the kit's finger geometry, outer diffusion
 * strips 0.34 um long): one finger, as = ad = w * 0.34 um,
 * ps = pd = 2 * (w + 0.34 um).
@@ -124,40 +89,32 @@ X2 f1 q2 m3 f2 m2 vdd vss rafin_div23
 X3 f2 q3 vdd f3 m3 vdd vss rafin_div23
 
 * ---- output stage ---------------------------------------------------------
-* set: 1.0 um NMOS on m0 (cell 0's retimed flag from its flop R, driving
-* nothing else) pulls z (the output inverter's 3.6 um, the TG driver's
-* 0.9 um and wire, ~6 fF) low
-XMs z m0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* set: 0.5 um NMOS on m0 pulls z (the output inverter's 3.6 um, the TGs'
+* 1.2 um and wire, ~7 fF) low; kept small, m0 is cell 0's flag and every fF
+* on it slows cell 0's release after a swallow
+XMs z m0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * reset: two 0.6 um PMOS in series (f2 low and m3 low); z has a window of 4
 * fin periods (1.1 ns) to rise, speed is not needed
 XMr1 zr f2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMr2 z m3 zr vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* output inverter: 10 fF (DTC input and wire) and its own drains (the TGs'
-* gates are no longer on out): 2.4 / 1.2 um gave a 20-80 % rising edge of
-* 40 ps at tt and 57 ps at ss with the TGs' PMOS gates on out (below the
-* 60 ps asked); without them the edge can only be faster
+* output inverter: 10 fF (DTC input and wire) plus the TGs' PMOS gates and
+* its own drains: 2.4 / 1.2 um give a 20-80 % rising edge of 40 ps at tt and
+* 57 ps at ss (below the 60 ps asked)
 XMo1 out z vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMo2 out z vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 
-* ---- p reload: TGs open while out is low (NMOS gate tn, PMOS gate tp) -----
-* tp = NOT z, tn = NOT tp: 0.3 / 0.6 um inverters, each into four 0.3 um TG
-* gates and its wire (~2 fF); they keep the TGs' p-dependent gate charge off
-* z and out
-XMd1n tp z vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMd1p tp z vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMd2n tn tp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMd2p tn tp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* ---- p reload: TGs open while out is low (NMOS gate z, PMOS gate out) -----
 * 0.3 um each: the smallest that passes p to the cells' p gates (2-3 fF)
 * within a few hundred ps of a 5 ns window, with the least kick on the held
 * bit when they close
-XMt0n p0 tn q0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMt0p p0 tp q0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMt1n p1 tn q1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMt1p p1 tp q1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMt2n p2 tn q2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMt2p p2 tp q2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMt3n p3 tn q3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMt3p p3 tp q3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMt0n p0 z q0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMt0p p0 out q0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMt1n p1 z q1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMt1p p1 out q1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMt2n p2 z q2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMt2p p2 out q2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMt3n p3 z q3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMt3p p3 out q3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ---- estimated wire loads ---------------------------------------------
 * z and out's local run to the inverter and the TGs: 1 fF and 2 fF (the run
@@ -166,8 +123,6 @@ XMt3p p3 tp q3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u
 * nothing but its wire: 1 fF
 Cw_z z vss 1f
 Cw_out out vss 2f
-Cw_tp tp vss 1f
-Cw_tn tn vss 1f
 Cw_q0 q0 vss 1f
 Cw_q1 q1 vss 1f
 Cw_q2 q2 vss 1f

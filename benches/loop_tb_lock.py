@@ -11,10 +11,10 @@ voltages and the DTC gain derived by this script at the corner), with the refere
 edge offset from the feedback edge (the phase error), and run until that
 error has settled; the figures are taken over the last 1 us.
 
-The logic is rtl/rafin_cosim.sv (the accumulator and the LMS) or, with
-LOGIC = "core", the whole of rafin_core (rtl/rafin_core_cosim.sv: the register
-port tied off, the presets as its reset values, preset mode: no band search,
-its lock detector bridged).
+The logic is the whole of rafin_core (LOGIC = "core", rtl/rafin_core_cosim.sv:
+the register port tied off, the presets as its reset values, preset mode: no
+band search, its lock detector bridged) or, with LOGIC = "cosim",
+rtl/rafin_cosim.sv (the accumulator and the LMS).
 
 Flow: a short run of the DTC alone at the corner (its LSB gives the DTC
 gain's optimum, Tvco / LSB; the gain starts LMS_START off it), a short run
@@ -59,7 +59,7 @@ Figures printed (name = number), each from the transistor simulation:
                    Kvco and the PFD-and-pump gain and the filter measured at
                    this corner by the model bench's functions; the largest
                    difference of the two edge errors averaged over 10 edges
-                   (the residue's period at N = 28.7) over the first 0.25 us,
+                   (the residue's period at N = 28.7) over the settling (T_SETTLE),
                    over the first edge's error, % (see step_match); with
                    comment lines of the same comparison with the transistors'
                    logged gain in the model's DTC and without the averaging
@@ -112,12 +112,13 @@ F_TARGET = N * FREF
 # tank is kicked at 0.1 ns and the VCO and the divider come up within a few
 # ns. The logic's reset is released at 3 ns.
 T_RSTN = 3.0e-9
-# The logic co-simulated: "cosim", rtl/rafin_cosim.sv (the accumulator and
-# the LMS, their settings as compile-time constants), or "core", the whole
-# of rafin_core through rtl/rafin_core_cosim.sv (the register port tied off,
-# the presets as its reset values, preset mode: no band search; its lock
-# detector bridged, so the bench prints lock_flag). The variable
-# RAFIN_LOOP_LOGIC overrides it for an exploratory run outside sign-off.
+# The logic co-simulated: "core", the whole of rafin_core through
+# rtl/rafin_core_cosim.sv (the register port tied off, the presets as its
+# reset values, preset mode: no band search; its lock detector bridged, so
+# the bench prints lock_flag), the specification's loop "with the real
+# logic"; or "cosim", rtl/rafin_cosim.sv (the accumulator and the LMS alone,
+# their settings as compile-time constants). The variable RAFIN_LOOP_LOGIC
+# overrides it for an exploratory run outside sign-off.
 LOGIC = "core"
 if os.environ.get("RAFIN_LOOP_LOGIC"):
     LOGIC = os.environ["RAFIN_LOOP_LOGIC"]
@@ -169,17 +170,17 @@ T_REF_FALL = 0.3e-9
 # within about 0.1 us. The LMS starts some 6 ticks after the reference's
 # steady start, 10 % off its optimum (LMS_START), crosses most of that error
 # in its acquisition gear within 0.25 us and then tracks slowly (see the
-# gears below), so that its gain moves little inside the window. 0.25 us of
-# settling, then the figures are read over the last 1 us: the runs of this
-# bench with 0.4 us (commit 854d7fa, 2026-12-19 20:54-22:41 UTC, schematic),
-# re-windowed by benches/loop_rewindow.py (the transient is causal, so a
-# shorter run's window is the longer run's waveform over [start + settle,
-# start + settle + 1 us]), read 0.76, 5.35 and 5.84 ppm and 5.04, 10.64 and
-# 7.40 ps at tt, ss and ff with 0.25 us (the gain's span over the window 0.3
-# to 0.5 codes), against 3.66, 1.36, 1.03 ppm and 5.04, 8.99, 4.44 ps with
-# 0.4 us; at 0.2 us the gain is still in its acquisition gear (4-6 codes of
-# span) and ss reads 8.45 ppm and 16.85 ps. The 0.15 us less of the closed
-# run is about a tenth of the bench's time, and the loop is CI's longest run.
+# gears below), so that its gain moves little inside the window. 0.4 us of
+# settling, then the figures are read over the last 1 us. With the whole
+# logic (LOGIC = "core") the runs of commit 61ff61c (2026-12-19 20:54-22:51
+# UTC, schematic, the earlier constant presets) read 2.35, 7.65 and 4.78 ppm
+# at tt, ss and ff with 0.4 us, but 10.05 ppm at ff with 0.25 us (the same
+# runs re-windowed by benches/loop_rewindow.py: the transient is causal, so
+# a shorter run's window is the longer run's waveform over [start + settle,
+# start + settle + 1 us]); with rafin_cosim 0.25 us had read 0.76, 5.35 and
+# 5.84 ppm (commit 854d7fa's runs re-windowed). So the bench settles 0.4 us
+# with the whole logic: 0.15 us more of the closed run, about a tenth of the
+# bench's time (see the failure note on the loop's run time).
 T_SETTLE = 0.4e-6
 T_WINDOW = 1.0e-6
 # Largest step: a tenth of an LO half-period keeps the edge interpolation

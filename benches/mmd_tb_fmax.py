@@ -42,7 +42,7 @@ corner of the run:
                ratio 28; high_29_ns and high_30_ns the high time at 29 and 30
   trise_ps, tfall_ps   out's 20-80 % rising and 80-20 % falling edges there
   delay_ps     from fin's rising edge at vdd/2 that out is retimed to (the
-               edge that sets the first cell's flop R, m0) to out's rising
+               edge that sets the first cell's M flop, m0) to out's rising
                edge at vdd/2, there
   power_uw     mean supply power of buffer + divider over the measured periods
                there
@@ -261,7 +261,7 @@ def main() -> None:
             figs["trise_ps"] = float(np.mean(r80[:n] - r20[:n])) * 1e12
             figs["tfall_ps"] = float(np.mean(f20[:m] - f80[:m])) * 1e12
             # the fin edge that times out's rising edge is the one that
-            # clocks the first cell's flop R high (its modout, m0, rises
+            # clocks the first cell's M flop high (its modout, m0, rises
             # within one fin period of that edge)
             fr = measure.crossings(t, fin, 0.5 * vdd, "rise")
             mr = measure.crossings(t, r["m0"], 0.5 * vdd, "rise")
