@@ -157,15 +157,11 @@ def common_deck(header: str, netlist: str, band: int, tspc: bool) -> str:
     return "\n".join(lines) + "\n"
 
 
-def tran_deck(header: str, netlist: str, band: int, tspc: bool, outdir: Path,
-              points: list[float] | None = None) -> str:
-    """The transient deck of one band: one run at each control voltage of
-    `points` (VCTRL_POINTS when None), each writing bBB_vI.dat in outdir (I
-    the voltage's index). The loop bench imports it for its VCO run."""
+def tran_deck(header: str, netlist: str, band: int, tspc: bool, outdir: Path) -> str:
     deck = common_deck(header, netlist, band, tspc)
     deck += ".ic v(outp)={vdd+0.05} v(outn)={vdd-0.05}\n"
     deck += ".control\nset wr_singlescale\nset wr_vecnames\n"
-    for i, vc in enumerate(VCTRL_POINTS if points is None else points):
+    for i, vc in enumerate(VCTRL_POINTS):
         out = outdir / f"b{band:02d}_v{i}.dat"
         deck += (
             f"alter Vctl dc = {vc}\n"

@@ -33,21 +33,32 @@ run on the blocks' figures that its bench measures at the corner (model); the
 logic's figures are the RTL run against the phase-domain plant (model). Each
 names the run that made it:
 
-- **CI7**: `.ci/run` on a clean clone of commit b3800e1 with an empty HOME,
-  2026-12-20 04:17-06:3x UTC (schematic; the model on schematic blocks):
-  every figure below marked CI7 is what its `signoff run
-  signoff/rafin.toml` printed (`build/signoff/rafin/spec/values.csv` of
-  that run). Its loop bench co-simulates the whole logic (`rafin_core`,
-  lock_flag from its lock detector), derives band and first control voltage
-  from its own VCO run and the DTC gain from its DTC run, and settles
-  0.4 us before the 1 us window; its dtc bench ran all 16 mismatch samples.
-- **L** (the earlier loop runs): the loop bench of commit 854d7fa with
-  rafin_cosim and constant presets, 2026-12-19 20:54-22:41 UTC (schematic),
-  and the CI run of 95359e4 (2026-12-19 23:07 UTC), kept for comparison.
-- **M**, **V**, **D** (model, VCO, DTC): the model, vco and dtc benches in
-  run CI7 (their figures equal to those of the runs of 2026-12-19, except
-  the dtc bench's samples 2, 8, 10 and 15, which stopped before);
-  **G** (the logic): the logic bench in run CI7.
+- **L** (the loop): `signoff sim signoff/rafin.toml loop --corner C` of the
+  loop bench of commit 854d7fa (this tree's circuits and logic, 0.4 us of
+  settling before the 1 us window), one run a corner, 2026-12-19 20:54-22:41
+  UTC (schematic); the figures at this tree's 0.25 us of settling are those
+  runs' waveforms re-windowed (`benches/loop_rewindow.py`: the transient is
+  causal, so a shorter run is the same waveform up to its end). CI runs the
+  bench as committed.
+- **L-core**: the same bench with the whole logic co-simulated (`LOGIC =
+  "core"`, commit 61ff61c), 2026-12-19 20:54-22:51 UTC (schematic).
+- **M** (the model): `signoff sim signoff/rafin.toml model --corner C`, one
+  run a corner, 2026-12-19 21:56-22:45 UTC (model on schematic blocks); CI
+  runs it, and its planted fault (the pump's mirror, bw_min at ss_cold
+  0.91 MHz).
+- **V** (the VCO): the vco bench (4 ps steps) at the five corners,
+  `signoff sim signoff/rafin.toml vco --corner tt,ss,ff,ss_cold,ff_hot`,
+  2026-12-19 22:55-23:06 UTC (schematic); **D** (the DTC): the dtc bench with its step window over the flop's
+  answer (commit ac35433), `signoff sim signoff/rafin.toml dtc --samples 16`,
+  2026-12-20 03:11-04:00 UTC (schematic, the arbiter flop as the DTC's
+  load), the five corners and all 16 mismatch samples at tt (the same
+  figures in run CI7);
+  **G** (the logic): `signoff sim signoff/rafin.toml logic`, 2026-12-19.
+- **CI7**: `.ci/run` on a clean clone of commit b3800e1 (2026-12-20 04:17
+  UTC, schematic): the loop bench there co-simulated the whole logic, derived
+  its presets from its own VCO run and settled 0.4 us; its loop figures are
+  records of that configuration, which this tree does not hold (see
+  "What it needs").
 - "CI" is `.ci/run` on a clean clone (its last step `signoff run
   signoff/rafin.toml`); the last one's verdict is under "What it needs".
 
@@ -60,17 +71,17 @@ all five. `signoff/pending` lists every row that is not met or not built.
 
 | row | limit | tt | ss | ff | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|
-| lock_tt, lock: mean LO frequency over the last 1 us against 28.7 x 125 MHz | at most 10 ppm | 2.267 | 6.135 | 5.221 | | | CI7 |
-| qnc: largest feedback-to-reference edge error at the PFD over the last 1 us | at most 20 ps | 2.87 | 12.56 | 6.83 | | | CI7 |
-| lock_flag: the logic's lock detector set over the last 1 us | 1 | 1 (set 0.040 us after the steady start) | 1 (0.048 us) | 1 (0.040 us) | | | CI7 |
-| step_match: model against transistors, settling of the start error (10-edge means over the 0.4 us of settling, over the first edge's error) | at most 20 % | 11.1 | 15.3 | 18.0 | | | CI7 |
-| ref_spur: 125 MHz sideband of the LO (a noiseless run: deterministic) | at most -42 dBc at ss, DTC extracted | (-75.9) | -75.1, DTC schematic | (-78.3) | | | CI7 |
-| power: every analog block | at most 32 mW (target 16) | 4.607 | (4.070) | (5.275) | | | CI7 |
+| lock_tt, lock: mean LO frequency over the last 1 us against 28.7 x 125 MHz | at most 10 ppm | 0.76 | 5.35 | 5.84 | | | L |
+| qnc: largest feedback-to-reference edge error at the PFD over the last 1 us | at most 20 ps | 5.04 | 10.64 | 7.40 | | | L |
+| lock_flag: the logic's lock detector set over the last 1 us | 1 | no figure: the loop co-simulates the accumulator and the LMS (rafin_cosim); with the whole logic 1 at tt, ss and ff (CI7: 2.267, 6.135, 5.221 ppm with 0.4 us of settling; L-core: 10.05 ppm at ff with 0.25 us) (see pending) | | | | | L, CI7 |
+| step_match: model against transistors, settling of the start error (10-edge means over the first 0.25 us, over the first edge's error) | at most 20 % | **46.6** | 15.0 | **22.2** | | | L (the loop bench's step_match on the CI run of 95359e4's waveforms; CI7, the whole logic: 11.1, 15.3, 18.0) |
+| ref_spur: 125 MHz sideband of the LO (a noiseless run: deterministic) | at most -42 dBc at ss, DTC extracted | (-72.6) | -81.4, DTC schematic | (-73.8) | | | L |
+| power: every analog block | at most 32 mW (target 16) | 4.607 | (4.067) | (5.273) | | | L |
 | vco_fmin: band 0 at 0.3 V | at most 3.55 GHz | 3.305 | 3.199 | 3.422 | 3.197 | 3.425 | V |
 | vco_fmax: band 15 at 0.9 V | at least 3.70 GHz | 3.921 | 3.815 | 4.023 | 3.821 | 4.017 | V |
 | band_overlap: least overlap of adjacent bands | at least 30 % | 117 | 100 | 138 | 109 | 118 | V |
 | dtc_range: code 0 to 255 | at least 300 ps | 581.6 | 867.1 | 375.2 | 769.3 | 369.8 | D |
-| dtc_inl: INL over the codes spanning 282 ps, 16 mismatch samples at tt | at most 2 ps every sample | 1.12 to **2.51** (3 of 16 above 2: samples 7, 9, 12) | | | | | CI7 (D) |
+| dtc_inl: INL over the codes spanning 282 ps, 16 mismatch samples at tt | at most 2 ps every sample | 1.12 to **2.51** (3 of 16 above 2: samples 7, 9, 12) | | | | | D |
 | bw_min, bw_max: closed-loop bandwidth over the 16 bands, pump code 7 | 1.4 to 2.6 MHz | 2.36-**2.79** | 2.68-**2.97** | 1.85-2.60 | 1.71-2.00 | 2.74-**3.82** | M |
 | phase_margin: least over the bands | at least 50 deg | 52.3 | **47.7** | 55.2 | 55.1 | **49.5** | M |
 | lock_time: reset to lock, the logic's sequence against the model | at most 15 us | 10.88 | 10.27 | 10.92 | 10.77 | 11.01 | M |
@@ -83,17 +94,17 @@ all five. `signoff/pending` lists every row that is not met or not built.
 Figures in brackets are printed at a corner where the row does not judge
 them. The LMS in the loop (the gain started 10 % off its optimum, Tvco over
 the LSB of the same script's DTC run; 8 codes a step for 24 updates, then
-1/16; run CI7): tt from 134.53 to 121.07 codes a VCO period against 122.30
-(-1.01 %), ff from 207.24 to 190.62 against 188.40 (+1.18 %), within 2 %
-after 0.18 and 0.48 us; ss from 74.92 to 80.95 against 83.24 (-2.75 %: not
-met). The loop's own optimum, the gain at which the window's edge errors no
-longer follow the residue, is 122.23, 80.94 and 188.63 codes at tt, ss and
-ff: at ss the divider's edges that start a 28-period come 6.9 ps early, an
-error that follows the residue, and the LMS rests on that optimum (see the
-failure note on the LMS at ss). The presets the bench derived: bands 8, 11
-and 5, first control voltage 0.620, 0.536, 0.538 V from its VCO run, the
-preset 0.6537, 0.5821, 0.5725 V from the whole loop's open runs, 33.0, 20.3
-and 11.0 ppm off at the preset.
+1/16): tt from 134.53 to 121.11 codes a VCO period against 122.30 (-0.97 %),
+ff from 207.24 to 186.00 against 188.40 (-1.27 %), both within 2 % after
+0.19 and 0.14 us; ss from 74.92 to 78.28 against 83.24 (-5.95 %: not met), at
+the end of the configuration's run (run L read 1.25 us after its steady
+start). The loop's own optimum, the gain at which the window's edge errors
+no longer follow the residue, is 122.41, 80.33 and 188.26 codes at tt, ss and
+ff. The DTC's own step in the loop is the DTC run's (3.350 ps a code at ss,
+fitted on the loop's edges); at ss the divider's edges that start a
+28-period come 6.9 ps early, an error that follows the residue and pulls
+both the LMS and the loop's own optimum (82.91 codes with each edge's
+divider latency taken out; see the failure note on the LMS at ss).
 
 ### Block figures
 
@@ -104,7 +115,7 @@ and 11.0 ppm off at the preset.
 | VCO: core and buffers' current; power with the 50 uA reference | | 1.46 mA + 1.57 mA; 3.69 mW | V, tt |
 | VCO: differential swing, band 8 at 0.6 V; highest tank peak | (design: tank below vdd + 0.45 V) | 1.50 Vpp; 1.59 V | V, tt |
 | Divider: highest input frequency dividing by 29 correctly | (design: above band 15's 3.92 GHz) | 5.0 GHz (5.5 GHz fails); ss: 3.5875 GHz right, 3.8 GHz wrong | `make mmd` (`signoff sim signoff/rafin.toml mmd --corner tt`, `--corner ss`) |
-| Divider: ratio switching 28, 29, 30 from cycle to cycle; the output edge's spread over ratio histories | (design: no glitch; the ratio written at tick k sets interval k+1; the issue's 0.2 ps) | 0 wrong intervals of 14 (the bench before the N = 28.7 pattern); with that pattern the divider in this tree moves its edge by 12.3 ps at ss (2026-12-20 02:58-03:06 UTC); with the first cell's flop R (commit 4c9df2a, not in this tree: its loop has no start at ss) 0.054 ps at tt, 0.49 ps at ss | `make mmd_ratio` |
+| Divider: ratio switching 28, 29, 30 from cycle to cycle; the output edge's spread over ratio histories | (design: no glitch; the ratio written at tick k sets interval k+1; the issue's 0.2 ps) | 0 wrong intervals of 14 (the bench before the N = 28.7 pattern); with that pattern this tree's divider moves its edge by 12.3 ps at ss (2026-12-20 02:58-03:06 UTC); with the first cell's flop R (commit 4c9df2a, not in this tree: the loop has no start at ss with it) 0.054 ps at tt, 0.49 ps at ss | `make mmd_ratio` |
 | Divider: output high time at 28; buffer and divider power | (design: at least 1.5 ns, so the DTC's edge leaves first) | 2.64 ns; 0.73 mW | `make mmd` |
 | Bias: pump and VCO references; vmid; power | | 9.93 uA, 49.8 uA; 0.600 V; 0.25 mW | `make bias` |
 | PFD: shortest up / dn pulse; charge at zero phase; gain | (design: no dead zone) | 255 / 226 ps; -0.02 fC; 0.229 fC/ps | `make pfd` |
@@ -119,10 +130,10 @@ and 11.0 ppm off at the preset.
 | Logic: reset to lock, through bias, band search, close, DTC on, LMS on | (model row lock_time: at most 15 us) | 10.27 us at tt (ss 10.68, ff 10.77, ss_cold 10.54, ff_hot 11.42), frequency within 2.6 ppm (model: the logic against the plant with each corner's tuning curves) | same |
 | Logic: LMS at N = 29.25 from +30 % and -30 %, error 150 us after it starts | (model row lms_settle: at most 2 %) | 0.038 % and 0.038 % against the optimum (model, tt curves) | same |
 | Logic: loss of lock after a 3 ns reference step; re-acquisition | | lock lost and lol set within 3 cycles; locked again after 1.40 us (model) | same |
-| Loop: control voltage, mean and ripple (peak to peak) over the last 1 us | inside the pump's window, 0.3-0.9 V | 0.6489 V, 36.9 mV (ss 0.5759 V, 36.7 mV; ff 0.5682 V, 28.9 mV) | CI7 |
-| Loop: Kvco of the band at the preset; the preset control voltage; the open-loop error there | | 165.8 MHz/V; 0.6537 V; -33.0 ppm (ss band 11: 154.0, 0.5821, -20.3; ff band 5: 149.2, 0.5725, +11.0) | CI7 |
-| Loop: DTC LSB of the script's DTC run (every 8th code up to the first past Tvco); the gain's optimum, Tvco / LSB | | 2.2791 ps, 122.30 codes (ss 3.3487, 83.24; ff 1.4796, 188.40) | CI7 |
-| Loop: ngspice run time (VCO run, DTC run, three open-loop runs of 68 ns, the closed loop 1.4 us after its steady start, the model's blocks) | 45 minutes a corner | 6711 s (ss 6739, ff 6534), the closed run 5503-5684 s (not met) | CI7 |
+| Loop: control voltage, mean and ripple (peak to peak) over the last 1 us | inside the pump's window, 0.3-0.9 V | 0.6488 V, 37.0 mV (ss 0.5764 V, 37.2 mV; ff 0.5682 V, 29.2 mV) | L |
+| Loop: Kvco of the band at the preset; the preset control voltage; the open-loop error there | | 162.3 MHz/V; 0.6528 V; 35.0 ppm (ss band 11: 157.9, 0.5804, 22.6; ff band 5: 155.3, 0.5715, 6.4) | L |
+| Loop: DTC LSB of the script's DTC run (every 8th code up to the first past Tvco); the gain's optimum, Tvco / LSB | | 2.2791 ps, 122.30 codes (ss 3.3487, 83.24; ff 1.4796, 188.40) | L |
+| Loop: ngspice run time (the closed loop 1.40 us after its steady start in run L, 1.25 us as committed; three open-loop runs of 32-40 ns, the DTC run) | 45 minutes a corner | 6202 s (ss 6246, ff 5990), the closed run 5456-5687 s (not met; six loop runs and other benches shared the 8 cores) | L |
 
 ## What it needs
 
@@ -134,19 +145,22 @@ and 11.0 ppm off at the preset.
   the specification's corners and judges every row of
   `signoff/rafin.limits.toml`. The project does not build or change it. Its
   last line is the verdict, and only `SIGNOFF PASS` is signed off. The
-  project is not signed off. The last CI run, `.ci/run` on a clean clone of
-  commit 95359e4 with an empty HOME (2026-12-19 23:07 UTC, 5451 s, against
-  the 75 minutes aimed at), exited 0 with `SIGNOFF OPEN`: spec open (17 of
-  27 items passed, every miss on the pending list), faults 2 of 2 caught,
-  lock passed. Its loop read the figures of run L re-windowed to 0.25 us
-  (0.763, 5.348, 5.843 ppm; 5.04, 10.64, 7.40 ps) in 4444-4642 s of ngspice
-  a corner; four of the dtc bench's 16 mismatch samples stopped there (see
-  `signoff/pending`). After 95359e4 the README, `signoff/pending` and a
-  failure note changed, and the model and saff benches took one shared
-  reader of ngspice's operating-point print (their figures at tt unchanged,
-  2026-12-20 00:46-00:58 UTC); no whole CI run of that was made. Before it, a clean-clone run of
-  3467cb5 ended `SIGNOFF FAIL` after 7596 s (its dtc bench stopped at
-  ss_cold), and CI of 22f8e58 did not finish within its 7200 s.
+  project is not signed off. The last CI run, `.ci/run` on a clean clone
+  of commit b3800e1 with an empty HOME (run CI7, 2026-12-20 04:17 UTC),
+  ran the loop with the whole logic, presets from its own VCO run and
+  0.4 us of settling: lock, qnc, lock_flag and step_match were met at tt,
+  ss and ff, but its spec group alone took 6704 s (the loop 6534-6739 s of
+  ngspice a corner), beyond what CI can take, and it ended `SIGNOFF FAIL`
+  for one stale row of `signoff/pending` (step_match, met there). So this
+  tree's loop bench is again the one of commit 95359e4 (rafin_cosim,
+  constant presets, 0.25 us), whose clean-clone CI (2026-12-19 23:07 UTC,
+  5451 s) ended `SIGNOFF OPEN` with the loop figures of the table, and
+  whose transient this tree does not change; on top of it the bench prints
+  step_error_pct, whose figures in the table come from the bench's own
+  step_match run on that CI run's waveforms (2026-12-20 06:18 UTC). Every
+  other bench ran in run CI7 as it stands in this tree (the dtc bench with
+  all 16 samples, the model, vco and logic benches, the two faults). No
+  whole CI run of this tree was made.
 
 ## Two commands
 
@@ -255,9 +269,11 @@ What is not met or not built is listed, row by row, in `signoff/pending`,
 which CI prints. In short:
 
 - At ss the LMS rests 6 % below the DTC run's optimum (3 % below the loop's
-  own); the loop locks at tt, ss and ff (0.76, 5.35, 5.84 ppm), but the
-  open-loop preset's error (6-35 ppm) still decays through the filter zero
-  inside the window.
+  own), pulled by the divider's ratio-dependent edge (6.9 ps at ss); the
+  loop locks at tt, ss and ff (0.76, 5.35, 5.84 ppm), but the open-loop
+  preset's error (6-35 ppm) still decays through the filter zero inside the
+  window. The presets derived from the bench's own VCO run, with the whole
+  logic, lock at 2.27, 6.14, 5.22 ppm (run CI7) but cost too much CI time.
 - The loop bench co-simulates the accumulator and the LMS, not the whole
   logic, so it prints no lock flag; its band, pump code, hold and bias
   enable are constant levels of the bench.
@@ -268,10 +284,11 @@ which CI prints. In short:
 - No single pump-current table keeps the bandwidth within 2 MHz +-30 % at
   every corner: the pump's reference is PTAT.
 - The divider is too slow at ss and ss_cold for 15 % above band 15, and its
-  output edge moves by 0.6 to 1.9 ps with the ratio.
-- The DTC's INL with mismatch is not met (three of the 12 samples that ran
-  in CI above 2 ps, two of them not monotonic), and four of the 16 samples
-  stop in the dtc bench with "timestep too small".
+  output edge moves with the ratio history (12.3 ps at ss); a flop of its
+  own on the output (flop R) holds it within 0.49 ps on its bench, but the
+  loop has no operating point at ss with it.
+- The DTC's INL with mismatch is not met (three of the 16 samples above
+  2 ps, five not monotonic), and the dtc bench takes 5-8 minutes a run.
 - The PFD's reset pulse (226-354 ps) and the unfiltered bias set the pump's
   noise; the VCO pushes on its supply at about the rate it tunes on vctrl;
   the tank's second harmonic puts 37 mV on vctrl.
