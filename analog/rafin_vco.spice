@@ -12,7 +12,7 @@
 * Topology. The centre-tapped coil (rafin_coil, 4 nH differential, Q 11) has
 * its tap at vdd; an NMOS cross-coupled pair (XM1, XM2) is the negative
 * resistance; an NMOS tail (XMt) mirrors the 50 uA reference from the
-* diode-connected XMd at 28:1 (1.4 mA). Tuning: two NMOS varactors (rfmode=1)
+* diode-connected XMd at 28:1 (1.4 mA). Tuning: two NMOS varactors (quasi-static model)
 * with their gates on the tank and their source/drain on vctrl, and a fixed
 * MIM capacitor across the tank. Bands: per bit k, a MIM capacitor from each
 * tank node to a bottom plate (akp, akn), an NMOS switch between the two
@@ -45,7 +45,8 @@
 *   Why unit cells: the kit's RF model (rfmode=1) puts a fixed gate access
 *   resistance (rgo = 40 ohm) on every device, so one 58 um device has
 *   Q = 1 / (w R C) of only 7-11 at 3.6 GHz; eleven cells in parallel (m=11,
-*   each its own RF cell with its own gate contact) give Q = 50-100.
+*   each with its own gate contact) give Q = 50-100 (the quasi-static model
+*   with that resistance put back: see "Varactor model").
 *   Bank: per node the bit capacitors are 26.0, 47.4, 90.6 and 177 fF (MIM
 *   1.5 fF/um^2 plus 40 aF/um of edge); bit 0 is 15 % above binary and bits 1
 *   and 2 6 % and 2 %, to make up for the fixed bias resistor and wire on
@@ -69,6 +70,27 @@
 *   device > 2 / Rp = 3 mS at the worst (code 0); 20 um devices at 0.7 mA
 *   give several times that.
 *
+* Varactor model. The kit's RF model of sg13_lv_nmos (rfmode=1) adds to
+* every instance a non-quasi-static channel of five collocation nodes and
+* gate and bulk resistance networks; in the whole transistor loop those
+* nodes packed 41 of every 63 time points of a VCO period into two ~40 ps
+* windows and rejected 14 % of the steps. The varactors therefore use the
+* kit's quasi-static model (rfmode=0), which has no gate resistance, with
+* the RF cell's gate access resistance put back as a series resistor:
+* 6.5 ohm from each tank node to its 11 cells (about 70 ohm a cell: the RF
+* model's rgo = 40 ohm plus its sheet term over one 5.25 um finger), the
+* value at which the quasi-static cells' Q at 3.6 GHz equals the RF
+* model's at the window's middle (ac, tt, vctrl 0.6 V, gate at 1.2 V:
+* Q 53.0 against 53.1, C 101.3 against 103.7 fF for 11 cells; at 0.3 V
+* 47.8 against 54.3 (112 / 120 fF), at 0.9 V 71.6 against 101.9 (75 / 63
+* fF)). The quasi-static C-V spans less: 112 to 75 fF over the window
+* against the RF model's 120 to 63 fF. The resistor is a parasitic
+* estimate, like the wire loads, not a drawn part. On the loop's open-loop
+* deck (tt, 40 ns) the quasi-static cells took 125 points a ns, every step
+* at the 8 ps bound and none rejected, against 213 and 13 % rejected with
+* the RF model: 1.8-2.0 s of ngspice a nanosecond against 3.8 (2026-12-20
+* 11:55-12:05 UTC, schematic, 8 cores at load 4-8).
+
 * Band switching: each bottom plate settles through its 30 kohm in about
 * 30 kohm * 0.2 pF = 6 ns (largest bit), well inside a band-search count.
 *
@@ -99,12 +121,17 @@ XMt tail itail vss vss sg13_lv_nmos w=112u l=0.5u ng=56 as=21.88p ad=21.28p ps=1
 * varactors: gate on the tank, source/drain on vctrl, bulk at vss; rising
 * vctrl lowers Vgs = v(tank) - vctrl towards depletion, so C falls and f
 * rises. 11 unit cells (m=11) of one 5.25 um x 0.13 um finger each: minimum
-* length centres the C-V step in the window, the unit cells keep the RF
-* model's per-device gate resistance from spoiling the tank's Q (see above);
-* the cell count sets Kvco (12 gave 167-201 MHz/V at tt, 11 gives 155-183).
+* length centres the C-V step in the window, the unit cells keep each
+* cell's gate resistance from spoiling the tank's Q (see above); the cell
+* count sets Kvco (12 gave 167-201 MHz/V at tt, 11 gives 155-183).
+* The kit's quasi-static model (rfmode=0) with the cells' gate access
+* resistance as Rgp, Rgn (see "Varactor model" above): the RF model's NQS
+* collocation nodes set 40 % of the whole loop's time points.
 * Junctions per cell: as = ad = 5.25 um * 0.34 um, ps = pd = 2 * (5.25 + 0.34) um
-XMvp vctrl outp vctrl vss sg13_lv_nmos w=5.25u l=0.13u ng=1 m=11 rfmode=1 as=1.785p ad=1.785p ps=11.18u pd=11.18u
-XMvn vctrl outn vctrl vss sg13_lv_nmos w=5.25u l=0.13u ng=1 m=11 rfmode=1 as=1.785p ad=1.785p ps=11.18u pd=11.18u
+Rgp outp gp 6.5
+Rgn outn gn 6.5
+XMvp vctrl gp vctrl vss sg13_lv_nmos w=5.25u l=0.13u ng=1 m=11 rfmode=0 as=1.785p ad=1.785p ps=11.18u pd=11.18u
+XMvn vctrl gn vctrl vss sg13_lv_nmos w=5.25u l=0.13u ng=1 m=11 rfmode=0 as=1.785p ad=1.785p ps=11.18u pd=11.18u
 
 * fixed tank capacitor across the tank: 13.57 um square = 278 fF differential
 * (0.56 pF per node), sets the range's centre near 3.6 GHz

@@ -6,26 +6,32 @@ What it runs: one ngspice transient of every analog block as transistors
 corner's models from $SIGNOFF_HEADER) with the logic (rtl/, compiled by
 Icarus) co-simulated through d_cosim. The logic's bridges are the only XSPICE
 parts. Fractional mode at N = 28.7 (125 MHz reference, 3.5875 GHz), started
-from preset band, pump code, DTC gain and filter voltages, with the reference
+from preset band, pump code, DTC gain and filter voltages (the band, the
+voltages and the DTC gain derived by this script at the corner), with the reference
 edge offset from the feedback edge (the phase error), and run until that
 error has settled; the figures are taken over the last 1 us.
 
-The logic is rtl/rafin_cosim.sv (the accumulator and the LMS) or, with
-LOGIC = "core", the whole of rafin_core (rtl/rafin_core_cosim.sv: the register
-port tied off, the presets as its reset values, preset mode: no band search,
-its lock detector bridged).
+The logic is the whole of rafin_core (LOGIC = "core", rtl/rafin_core_cosim.sv:
+the register port tied off, the presets as its reset values, preset mode: no
+band search, its lock detector bridged) or, with LOGIC = "cosim",
+rtl/rafin_cosim.sv (the accumulator and the LMS).
 
 Flow: a short run of the DTC alone at the corner (its LSB gives the DTC
-gain's optimum, Tvco / LSB; the gain starts LMS_START off it), the
-operating point (the logic's reset outputs as constant levels), then three
-open-loop runs with the reference tied to the feedback (two at
-the preset control voltage and 20 mV above it give Kvco and the control
-voltage for 28.7 x 125 MHz, the third at that voltage gives the feedback's
-start-up edges), then the closed run: the reference follows those start-up
-edges and then runs at 125 MHz, its first steady edge PHASE0 ahead of the
-feedback. After it, the model's blocks at the corner (the pump at the preset
-code, the filter's devices, the VCO's input capacitance: some 30 s of
-ngspice) and the model's response from the same start (step_error_pct).
+gain's optimum, Tvco / LSB; the gain starts LMS_START off it), short runs of
+the VCO alone with its loads (the vco bench's deck at the loop's step bound:
+the band by bisection at 0.6 V, then the chosen band once more: a first
+control voltage for 28.7 x 125 MHz and the VCO's Kvco), the operating point
+(the logic's reset outputs as constant levels), then two open-loop runs of
+the whole loop with the reference tied to the feedback (the first at the
+VCO run's voltage, the second a Newton step from it with the VCO run's
+Kvco; their secant gives Kvco and the preset control voltage; a third run at
+the preset only when neither is within OPEN_FOLLOW_PPM of the target), then
+the closed run: the reference follows the start-up edges of the open-loop
+run nearest the preset and then runs at 125 MHz, its first steady edge
+PHASE0 ahead of the feedback. After it, the model's blocks at the corner
+(the pump at the preset code, the filter's devices, the VCO's input
+capacitance: some 30 s of ngspice) and the model's response from the same
+start (step_error_pct).
 
 Figures printed (name = number), each from the transistor simulation:
   freq_error_ppm   |mean LO frequency over the last 1 us - 28.7 x 125 MHz|, ppm
@@ -53,20 +59,23 @@ Figures printed (name = number), each from the transistor simulation:
                    Kvco and the PFD-and-pump gain and the filter measured at
                    this corner by the model bench's functions; the largest
                    difference of the two edge errors averaged over 10 edges
-                   (the residue's period at N = 28.7) over the first 0.25 us,
+                   (the residue's period at N = 28.7) over the settling (T_SETTLE),
                    over the first edge's error, % (see step_match); with
                    comment lines of the same comparison with the transistors'
                    logged gain in the model's DTC and without the averaging
   ngspice_step_model_s  the ngspice seconds of those block measurements
-and, for the datasheet: Kvco at the preset, the preset control voltage, the
-open-loop frequency error there, the starting phase error, the settling time
-(to within 20 ps), the control voltage's mean and ripple, and the ngspice run
-time (all runs, and the closed run alone).
+and, for the datasheet: the band and the VCO run's control voltage and
+Kvco (vco_*), the open-loop runs' errors (open_a_ppm, open_b_ppm, and
+open_follow_ppm for the run that the reference follows), Kvco at the preset
+(their secant), the preset control voltage, the starting phase error, the
+settling time (to within 20 ps), the control voltage's mean and ripple, and
+the run time: ngspice_s (every run), ngspice_closed_s, closed_points_per_ns
+and closed_s_per_ns (the closed run alone).
 
-It exits non-zero when ngspice fails, a figure cannot be measured, or the
-control voltage leaves the pump's window.
+It exits non-zero when ngspice fails, a figure cannot be measured, no band
+reaches 28.7 x 125 MHz inside the pump's window, or the control voltage
+leaves that window.
 """
-import concurrent.futures
 import os
 import re
 import subprocess
@@ -84,6 +93,7 @@ from rafin.bench import read_wrdata, run_ngspice  # noqa: E402
 import model_tb  # noqa: E402  (the model bench's block measurements, for step_error_pct)
 import vco_tb_tune  # noqa: E402
 
+
 FREF = 125e6
 N_INT, N_FRAC = 28, 0.7
 N = N_INT + N_FRAC
@@ -94,13 +104,14 @@ F_TARGET = N * FREF
 # tank is kicked at 0.1 ns and the VCO and the divider come up within a few
 # ns. The logic's reset is released at 3 ns.
 T_RSTN = 3.0e-9
-# The logic co-simulated: "cosim", rtl/rafin_cosim.sv (the accumulator and
-# the LMS, their settings as compile-time constants), or "core", the whole
-# of rafin_core through rtl/rafin_core_cosim.sv (the register port tied off,
-# the presets as its reset values, preset mode: no band search; its lock
-# detector bridged, so the bench prints lock_flag). The variable
-# RAFIN_LOOP_LOGIC overrides it for an exploratory run outside sign-off.
-LOGIC = "cosim"
+# The logic co-simulated: "core", the whole of rafin_core through
+# rtl/rafin_core_cosim.sv (the register port tied off, the presets as its
+# reset values, preset mode: no band search; its lock detector bridged, so
+# the bench prints lock_flag), the specification's loop "with the real
+# logic"; or "cosim", rtl/rafin_cosim.sv (the accumulator and the LMS alone,
+# their settings as compile-time constants). The variable RAFIN_LOOP_LOGIC
+# overrides it for an exploratory run outside sign-off.
+LOGIC = "core"
 if os.environ.get("RAFIN_LOOP_LOGIC"):
     LOGIC = os.environ["RAFIN_LOOP_LOGIC"]
 if LOGIC not in ("cosim", "core"):
@@ -108,25 +119,32 @@ if LOGIC not in ("cosim", "core"):
     sys.exit(1)
 # Open-loop runs: the reference port tied to the feedback (the PFD sees equal
 # edges, so the pump stays balanced and the VCO runs at the preset control
-# voltage). Each gives the LO frequency over [T_F0, T_OPEN] and the first
-# feedback edge. Two of them, 20 mV apart, set the preset control voltage for
-# 28.7 x 125 MHz and the reference's phase.
+# voltage). Each gives the LO frequency over [T_F0, T_OPEN] and the feedback's
+# edges. Two of them set the preset control voltage for 28.7 x 125 MHz; the
+# closed run's reference follows the start-up edges of one of them. All are
+# read over the same window: the control voltage falls by some 0.1 mV a ns
+# in every open-loop run (the pump's net charge with equal edges), so the LO
+# frequency moves by some 2 ppm a ns (tt, 8-40 ns, schematic, 2026-12-20
+# 11:57 UTC), and the window is the one where the closed run starts. With
+# the RF varactor model the runs' frequencies scattered by 10-20 ppm about a
+# smooth curve with the time steps that ngspice took (tt, open_c at 0.65280
+# V +35.0 ppm, at 0.65228 V -15.8 ppm; 2026-12-20 03:00-03:13 UTC); with the
+# quasi-static model every step sits at T_MAXSTEP and that scatter is gone.
 # With rafin_core the logic switches the DTC on some 45 ns after its reset's
 # release (the reset synchroniser's 2 reference cycles, 1 for the
 # sequencer's DTC on, then 2 divider ticks to cross to clk_div; 43 ns in a
 # d_cosim check of rafin_core_cosim with 125 MHz clocks), so the first steady
 # feedback edge is taken after T_F0 = 56 ns, when the DTC is on.
-OPEN_TIMES = {"cosim": (40e-9, 20e-9, 32e-9), "core": (76e-9, 56e-9, 68e-9)}
+OPEN_TIMES = {"cosim": (32e-9, 20e-9), "core": (68e-9, 56e-9)}
 # rafin_core's LMS starts CORE_LMS_LAG reference cycles later than
 # rafin_cosim's for the same LMS delay (the reset synchroniser, DTC on and
 # the enable's two-flop crossing to clk_div): 40 ns in Icarus runs of both
 # wrappers with 125 MHz clocks (the first LMS update at 44.6 + 8 d ns in
 # rafin_core_cosim, 4.6 + 8 d ns in rafin_cosim, reset released at 3 ns).
 CORE_LMS_LAG = 5
-# T_OPEN, T_F0 and T_OPEN_C (the third run, at the preset, only has to reach
-# the first steady period after T_F0), for each LOGIC.
-T_OPEN, T_F0, T_OPEN_C = OPEN_TIMES[LOGIC]
-DV_OPEN = 0.02
+# T_OPEN and T_F0 for each LOGIC: 12 ns (43 LO periods) of frequency, and
+# the first steady reference period after T_F0 for the closed run's start.
+T_OPEN, T_F0 = OPEN_TIMES[LOGIC]
 # The reference's first edge leads the first feedback edge by this much: the
 # starting phase error (feedback late), two and a half times the qnc limit.
 PHASE0 = 50e-12
@@ -139,16 +157,14 @@ T_REF_FALL = 0.3e-9
 # steady start, 10 % off its optimum (LMS_START), crosses most of that error
 # in its acquisition gear within 0.25 us and then tracks slowly (see the
 # gears below), so that its gain moves little inside the window. 0.25 us of
-# settling, then the figures are read over the last 1 us: the runs of this
-# bench with 0.4 us (commit 854d7fa, 2026-12-19 20:54-22:41 UTC, schematic),
-# re-windowed by benches/loop_rewindow.py (the transient is causal, so a
-# shorter run's window is the longer run's waveform over [start + settle,
-# start + settle + 1 us]), read 0.76, 5.35 and 5.84 ppm and 5.04, 10.64 and
-# 7.40 ps at tt, ss and ff with 0.25 us (the gain's span over the window 0.3
-# to 0.5 codes), against 3.66, 1.36, 1.03 ppm and 5.04, 8.99, 4.44 ps with
-# 0.4 us; at 0.2 us the gain is still in its acquisition gear (4-6 codes of
-# span) and ss reads 8.45 ppm and 16.85 ps. The 0.15 us less of the closed
-# run is about a tenth of the bench's time, and the loop is CI's longest run.
+# settling, then the figures are read over the last 1 us. The whole logic
+# with the presets that this script derives, in the CI run of b3800e1
+# (2026-12-20 04:17 UTC, schematic, varactors on the RF model), read 2.89,
+# 0.05 and 9.24 ppm and 10.11, 12.56 and 8.61 ps at tt, ss and ff with 0.25
+# us (its 0.4 us runs re-windowed by benches/loop_rewindow.py: the transient
+# is causal, so a shorter run's window is the longer run's waveform over
+# [start + settle, start + settle + 1 us]), 2.27, 6.14 and 5.22 ppm with 0.4
+# us. 0.15 us less of the closed run is about a tenth of the bench's time.
 T_SETTLE = 0.25e-6
 T_WINDOW = 1.0e-6
 # Largest step: a tenth of an LO half-period keeps the edge interpolation
@@ -157,21 +173,44 @@ T_MAXSTEP = 8e-12
 # The pump's control window (the pump bench's low-mismatch range).
 VCTRL_WINDOW = (0.3, 0.9)
 
-# Presets per corner: band, pump code, and the control voltage that the
-# first open-loop run starts from. The band is the one whose tuning curve
-# (the vco bench's run of 2026-12-19 10:08-10:25 UTC, tests/cases) passes
-# 3.5875 GHz nearest the window's middle: band 8 at tt (0.612 V there),
-# band 11 at ss (0.526 V), band 5 at ff (0.527 V). The whole loop runs some
-# 0.04 V above the vco bench at tt and ff (0.649 and 0.568 V in CI's runs of
-# a043738), so the first open-loop run starts there and the second 20 mV
-# above: Kvco is then read at the voltage the loop needs, not extrapolated
-# (at ff, from 0.64 V, the preset came out 144 ppm off: see the failure
-# notes).
-PRESETS = {
-    "tt": dict(band=8, icp=7, vctrl=0.64),
-    "ss": dict(band=11, icp=7, vctrl=0.57),
-    "ff": dict(band=5, icp=7, vctrl=0.57),
-}
+# Presets: the band and the first open-loop run's control voltage come from
+# this script's VCO run at the corner (vco_run below), the DTC gain from its
+# DTC run, the pump code is ICP.
+# The VCO run: the vco bench's deck (benches/vco_tb_tune.py: rafin_vco with
+# rafin_coil, rafin_divbuf driving the divider's first cell, rafin_obuf with
+# the 50 fF LO load, vctrl through the filter's R3 and C3), VCO_TSTOP long,
+# the frequency over VCO_SETTLE..VCO_TSTOP (the vco bench's 8 ns and 4.5 ns),
+# with the closed loop's step bound T_MAXSTEP: the trapezoidal rule runs a
+# tank slow by about (w h)^2 / 12, 0.27 % at 8 ps and 0.07 % at the vco
+# bench's 4 ps, and with the varactors' quasi-static model both decks take
+# every step at their bound, so the same bound gives the same error. The
+# band is the one whose frequency at VCO_MID is nearest 28.7 x 125 MHz,
+# found by bisection (measure.bisect_band: five or six bands run, not 16);
+# the bands are 0.2-0.25 V of control voltage apart (30-40 MHz at 140-170
+# MHz/V, the vco bench's run of 2026-12-19 10:08-10:25 UTC, tests/cases), so
+# that band reaches the target within about 0.12 V of the window's middle.
+# One more run of that band VCO_DV towards the target gives the VCO's Kvco
+# and, on their secant, the first control voltage. The whole loop needs
+# some 0.03-0.05 V more than the VCO deck for the same frequency (CI run of
+# b3800e1, 2026-12-20 04:17 UTC, schematic), which the open-loop runs
+# measure and correct.
+VCO_MID = (VCTRL_WINDOW[0] + VCTRL_WINDOW[1]) / 2
+VCO_DV = 0.1
+VCO_TSTOP = 8e-9
+VCO_SETTLE = 4.5e-9
+# The closed run's reference follows the feedback edges of the open-loop
+# run nearest the preset while the divider starts (see reference_edges);
+# that run must be within OPEN_FOLLOW_PPM of 28.7 x 125 MHz, or a third run
+# at the preset is made: 40 ppm over the 56 ns before the steady start moves
+# the feedback by 2.2 ps against the run it follows, under a twentieth of
+# the starting phase error PHASE0.
+OPEN_FOLLOW_PPM = 40
+# The pump code: 7 (200 uA), the register table's reset value for every
+# band (rafin_regs' pump-code table), so that the loop locks with the table
+# at reset whichever band the VCO run picks; it is a constant for that
+# reason (a code tuned per corner would be a register setting that the chip
+# does not start with).
+ICP = 7
 # The DTC gain starts this far off its optimum (Tvco over the LSB that this
 # script's DTC run measures): +10 % at tt and ff, -10 % at ss, so that the
 # LMS must bring it back. The variable RAFIN_LOOP_LMS_START (a fraction)
@@ -239,6 +278,62 @@ DTC_HIGH = 2.6e-9  # the divider output's high time at ratio 28 (mmd bench, tt)
 # N = 28.7 (7/10: ten reference cycles).
 STEP_SPAN = T_SETTLE
 STEP_PERIOD = 10
+
+
+def vco_deck(header, netlist, band, vctrl, data):
+    """The vco bench's deck of one band (vco_tb_tune.common_deck: rafin_vco
+    with rafin_coil, rafin_divbuf driving the divider's first cell,
+    rafin_obuf with the 50 fF LO load, vctrl through the filter's R3 and
+    C3) at one control voltage, run with the closed loop's step bound
+    T_MAXSTEP so that the trapezoidal rule's frequency error is the loop's
+    (see VCO_TSTOP)."""
+    text = vco_tb_tune.common_deck(header, netlist, band, True)
+    text = text.replace("Vctl vcs 0 0.6", f"Vctl vcs 0 {vctrl}")
+    text += ".ic v(outp)={vdd+0.05} v(outn)={vdd-0.05}\n"
+    text += (".control\nset wr_singlescale\nset wr_vecnames\n"
+             f"tran {T_MAXSTEP:g} {VCO_TSTOP:g}\n"
+             f"wrdata {data} v(outp) v(outn)\nquit\n.endc\n.end\n")
+    return text
+
+
+def vco_run(folder, header, netlist):
+    """The band and the first control voltage for 28.7 x 125 MHz at this
+    corner, from the vco bench's deck: the band by bisection over the bands
+    at VCO_MID (measure.bisect_band: five or six runs), then that band VCO_DV
+    towards the target; their secant gives the VCO's Kvco and the voltage.
+    Prints the figures; returns (band, voltage, Kvco, seconds of ngspice)."""
+    if not vco_tb_tune.has_tspc(Path(netlist)):
+        die("vco run: the netlist holds no rafin_div23_tspc, the divider buffer's load")
+    out = folder / "vco_run"
+    out.mkdir(exist_ok=True)
+    seconds = [0.0]
+
+    def freq(band, vctrl):
+        name = f"b{band:02d}_{vctrl * 1e3:.0f}mv"
+        data = out / f"{name}.data"
+        seconds[0] += run_ngspice(out / f"{name}.sp", vco_deck(header, netlist, band, vctrl, data))
+        t, (vp, vn) = read_wrdata(data, 2, min_points=500)
+        edges = measure.window(measure.crossings(t, vp - vn, 0.0, "rise"), VCO_SETTLE, VCO_TSTOP)
+        if edges.size < 10:
+            die(f"vco run: band {band} at {vctrl} V: no steady oscillation ({edges.size} edges)")
+        return measure.mean_frequency(edges)
+
+    try:
+        band, f_mid = measure.bisect_band(lambda b: freq(b, VCO_MID), 16, F_TARGET)
+    except ValueError as error:
+        die(f"vco run: {error}")
+    print("vco_fmid_ghz = " + " ".join(f"{b}:{f / 1e9:.5f}" for b, f in f_mid.items()))
+    v2 = VCO_MID + (VCO_DV if f_mid[band] < F_TARGET else -VCO_DV)
+    f2 = freq(band, v2)
+    vctrl, kvco = measure.secant_voltage(VCO_MID, f_mid[band], v2, f2, F_TARGET)
+    if not VCTRL_WINDOW[0] <= vctrl <= VCTRL_WINDOW[1]:
+        die(f"vco run: band {band} needs {vctrl:.3f} V for {F_TARGET / 1e9:.4f} GHz, outside the pump's window")
+    print(f"band = {band}")
+    print(f"vco_f2_ghz = {f2 / 1e9:.5f}   # band {band} at {v2:.2f} V")
+    print(f"vco_kvco_mhz_v = {kvco / 1e6:.2f}")
+    print(f"vco_vctrl_v = {vctrl:.5f}")
+    print(f"vco_ngspice_s = {seconds[0]:.0f}   # {len(f_mid) + 1} runs")
+    return band, vctrl, kvco, seconds[0]
 
 
 def die(message):
@@ -461,8 +556,10 @@ def operating_point(folder, header, netlist, vdd, preset):
     # this deck at ss). The transient keeps KLU: it starts from this state.
     body = [line.replace(" klu ", " ") if line.startswith(".options") else line for line in body]
     (folder / "op.sp").write_text("\n".join(body) + "\n")
+    start = time.monotonic()
     with open(folder / "op.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    seconds = time.monotonic() - start
     text = (folder / "op.log").read_text(errors="replace")
     if result.returncode != 0 or re.search(r"could not be simulated|^\s*Error\b", text, re.M):
         die(f"the operating point failed; see {folder / 'op.log'}")
@@ -472,7 +569,7 @@ def operating_point(folder, header, netlist, vdd, preset):
             state[name] = float(value)
     if len(state) < 50:
         die(f"the operating point printed {len(state)} node voltages")
-    return state
+    return state, seconds
 
 
 def dtc_deck(header, netlist, vdd, data):
@@ -565,10 +662,9 @@ def dtc_gain(folder, header, netlist, vdd):
     return T_VCO / lsb, lsb, seconds
 
 
-def open_loop(folder, header, netlist, vvp, vdd, preset, vctrl, state, name, t_open=None):
+def open_loop(folder, header, netlist, vvp, vdd, preset, vctrl, state, name):
     """LO frequency at a preset control voltage, and the feedback's edges."""
-    t_open = t_open or T_OPEN
-    t, w, seconds = simulate(folder, name, deck(header, netlist, vvp, vdd, preset, vctrl, folder / f"{name}.data", t_open, state))
+    t, w, seconds = simulate(folder, name, deck(header, netlist, vvp, vdd, preset, vctrl, folder / f"{name}.data", T_OPEN, state))
     lo = measure.window(measure.crossings(t, w["lo_p"] - w["lo_n"], 0.0, "rise"), T_F0, t[-1])
     fb = measure.crossings(t, w["fb"], 0.5 * vdd, "rise")
     return measure.mean_frequency(lo), fb, seconds
@@ -595,49 +691,55 @@ def main():
     folder = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
     corner = env("SIGNOFF_CORNER")
-    if corner not in PRESETS:
-        die(f"no preset for corner {corner}")
-    preset = dict(PRESETS[corner])
-
+    if corner not in LMS_START:
+        die(f"no DTC gain start for corner {corner}")
     # The DTC gain: its optimum from this corner's DTC run, and the start
     # LMS_START off it.
     gain_opt, lsb, s_dtc = dtc_gain(folder, header, netlist, vdd)
     start = LMS_START[corner]
     if os.environ.get("RAFIN_LOOP_LMS_START"):
         start = float(os.environ["RAFIN_LOOP_LMS_START"])
-    preset["gain"] = gain_opt * (1 + start)
     print(f"dtc_gain_opt = {gain_opt:.3f}")
+
+    # The band and the first control voltage from this corner's VCO run.
+    band, v_vco, kvco_vco, s_vco = vco_run(folder, header, netlist)
+    preset = dict(band=band, icp=ICP, vctrl=v_vco, gain=gain_opt * (1 + start))
     print(f"dtc_gain_preset = {preset['gain']:.3f}")
 
-    # The preset control voltage and the reference's phase, from two
-    # open-loop runs (LMS off; it would only see the feedback against itself).
-    state = operating_point(folder, header, netlist, vdd, preset)
+    # The preset control voltage and the reference's phase, from open-loop
+    # runs of the whole loop (LMS off; it would only see the feedback against
+    # itself): the first at the VCO run's voltage, the second a Newton step
+    # from it with the VCO run's Kvco; their secant gives the preset and the
+    # loop's own Kvco. The closed run's reference follows the start-up edges
+    # of the run nearer the preset (a third run at the preset when that one
+    # is more than OPEN_FOLLOW_PPM off).
+    state, s_op = operating_point(folder, header, netlist, vdd, preset)
     vvp_open = compile_logic(folder, preset, False, "logic_open")
-    v0 = preset["vctrl"]
-    # The two open-loop runs side by side (two ngspice processes of one
-    # thread each), or one after the other with RAFIN_LOOP_JOBS=1 (for a
-    # machine that caps the ngspice processes; the figures are the same).
-    jobs = os.environ.get("RAFIN_LOOP_JOBS", "2")
-    if jobs not in ("1", "2"):
-        die(f"RAFIN_LOOP_JOBS must be 1 or 2, not {jobs!r}")
-    with concurrent.futures.ThreadPoolExecutor(max_workers=int(jobs)) as pool:
-        runs = [pool.submit(open_loop, folder, header, netlist, vvp_open, vdd, preset, v, state, name)
-                for v, name in ((v0, "open_a"), (v0 + DV_OPEN, "open_b"))]
-        (f_a, fb_a, s_a), (f_b, fb_b, s_b) = [run.result() for run in runs]
-    kvco = (f_b - f_a) / DV_OPEN
-    if kvco <= 0:
-        die(f"the VCO's gain at the preset is not positive: {kvco / 1e6:.1f} MHz/V")
-    v_preset = v0 + (F_TARGET - f_a) / kvco
+    v_a = v_vco
+    f_a, fb_a, s_a = open_loop(folder, header, netlist, vvp_open, vdd, preset, v_a, state, "open_a")
+    v_b = v_a + (F_TARGET - f_a) / kvco_vco
+    f_b, fb_b, s_b = open_loop(folder, header, netlist, vvp_open, vdd, preset, v_b, state, "open_b")
+    try:
+        v_preset, kvco = measure.secant_voltage(v_a, f_a, v_b, f_b, F_TARGET)
+    except ValueError as error:
+        die(f"open-loop runs: {error}")
+    print(f"open_a_ppm = {measure.ppm_error(f_a, F_TARGET):.1f}   # at {v_a:.5f} V")
+    print(f"open_b_ppm = {measure.ppm_error(f_b, F_TARGET):.1f}   # at {v_b:.5f} V")
     if not VCTRL_WINDOW[0] <= v_preset <= VCTRL_WINDOW[1]:
         die(f"band {preset['band']} needs {v_preset:.3f} V for {F_TARGET / 1e9:.4f} GHz, outside the pump's window")
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
     print(f"vctrl_preset_v = {v_preset:.5f}")
-    # A third open-loop run at the preset gives the feedback's edges while
-    # the divider starts: the closed run's reference follows them there, so
-    # the pump sees no start-up charge and the closed run starts on the same
-    # trajectory (the start-up edges do not interpolate between two runs).
-    f_c, fb_c, s_o = open_loop(folder, header, netlist, vvp_open, vdd, preset, v_preset, state, "open_c", T_OPEN_C)
-    print(f"open_loop_error_ppm = {measure.ppm_error(f_c, F_TARGET):.1f}")
+    f_c, fb_c, v_c = (f_a, fb_a, v_a) if abs(v_a - v_preset) < abs(v_b - v_preset) else (f_b, fb_b, v_b)
+    s_o = 0.0
+    if abs(measure.ppm_error(f_c, F_TARGET)) > OPEN_FOLLOW_PPM:
+        f_c, fb_c, s_o = open_loop(folder, header, netlist, vvp_open, vdd, preset, v_preset, state, "open_c")
+        v_c = v_preset
+        print(f"open_loop_error_ppm = {measure.ppm_error(f_c, F_TARGET):.1f}   # open_c, at the preset")
+    print(f"open_follow_ppm = {measure.ppm_error(f_c, F_TARGET):.1f}   # the run the reference follows, at {v_c:.5f} V")
+    # The closed run's own open-loop error at the preset, for the model's
+    # start (step_match): the third run's where it was made, else the
+    # secant's, zero by its construction.
+    freq_error = (f_c - F_TARGET) / F_TARGET if v_c == v_preset else 0.0
 
     # The closed loop.
     t_start = reference_edges(fb_c, 0)[1]
@@ -655,8 +757,10 @@ def main():
     t_stop = t_start + T_SETTLE + T_WINDOW
     edges, _ = reference_edges(fb_c, t_stop)
     t, w, s_c = simulate(folder, "loop", deck(header, netlist, vvp, vdd, preset, v_preset, folder / "loop.data", t_stop, state, edges))
-    print(f"ngspice_s = {s_dtc + max(s_a, s_b) + s_o + s_c:.0f}")
+    print(f"ngspice_s = {s_dtc + s_vco + s_op + s_a + s_b + s_o + s_c:.0f}   # every run of this bench")
     print(f"ngspice_closed_s = {s_c:.0f}")
+    print(f"closed_points_per_ns = {len(t) / t[-1] / 1e9:.1f}   # time points that ngspice wrote")
+    print(f"closed_s_per_ns = {s_c / (t[-1] * 1e9):.3f}")
 
     ref = measure.crossings(t, w["ref"], 0.5 * vdd, "rise")
     fb = measure.crossings(t, w["fb"], 0.5 * vdd, "rise")
@@ -741,7 +845,7 @@ def main():
     # phase error (step_match).
     ref_all = measure.crossings(t, w["ref"], 0.5 * vdd, "rise")
     pre = pre_start_errors(ref_all, fb, t_start)
-    step_match(folder, folder, header, netlist, vdd, preset["icp"], kvco, (f_c - F_TARGET) / F_TARGET,
+    step_match(folder, folder, header, netlist, vdd, preset["icp"], kvco, freq_error,
                round(preset["gain"] * 65536), lms_delay if LOGIC == "cosim" else None, pre)
 
 

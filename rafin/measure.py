@@ -423,6 +423,49 @@ def nearest_band(freqs, target):
     return int(np.argmin(np.abs(f - target)))
 
 
+def bisect_band(freq_of, n_bands, target):
+    """The band nearest `target` by bisection, for a table too costly to
+    measure whole: `freq_of(band)` returns the frequency (Hz) of band code
+    0..n_bands-1 at one control voltage, rising with the code. It is asked
+    for the two end bands, then for the middle of the bracket that holds
+    the target, until two adjacent bands bracket it; the nearer of those
+    two is the answer (ties: the lower band). Returns (band, {band: Hz}
+    of every band asked), about log2(n_bands) + 2 calls.
+
+    Refuses (ValueError): fewer than two bands, a frequency that is not
+    finite and positive, two bands asked whose frequencies do not rise with
+    the code, a target outside the end bands.
+    """
+    if int(n_bands) != n_bands or n_bands < 2:
+        raise ValueError(f"bisect_band: {n_bands} bands")
+    target = _scalar("target", target)
+    asked = {}
+
+    def ask(band):
+        if band not in asked:
+            f = _scalar(f"band {band}", freq_of(band))
+            if not f > 0:
+                raise ValueError(f"bisect_band: band {band} gave {f} Hz")
+            asked[band] = f
+            codes = sorted(asked)
+            if np.any(np.diff([asked[c] for c in codes]) <= 0):
+                raise ValueError("bisect_band: the frequencies do not rise with the band code")
+        return asked[band]
+
+    lo, hi = 0, int(n_bands) - 1
+    f_lo, f_hi = ask(lo), ask(hi)
+    if not f_lo <= target <= f_hi:
+        raise ValueError(f"bisect_band: {target:.6g} Hz is outside the bands' {asked[lo]:.6g}..{asked[hi]:.6g} Hz")
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if ask(mid) <= target:
+            lo = mid
+        else:
+            hi = mid
+    band = lo if target - asked[lo] <= asked[hi] - target else hi
+    return band, dict(sorted(asked.items()))
+
+
 def secant_voltage(v1, f1, v2, f2, target):
     """The control voltage for `target` on the line through (v1, f1) and
     (v2, f2), and that line's slope, the oscillator's gain: returns

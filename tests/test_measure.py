@@ -425,6 +425,47 @@ def test_nearest_band_known():
     assert m.nearest_band(f, f[-1]) == 15
 
 
+def test_bisect_band_known():
+    """Bisection finds the band that the whole table's nearest_band finds,
+    asking about log2(16) + 2 bands, on the tt table and on targets just
+    either side of the midpoints between neighbours."""
+    f = np.array(FMID_TT) * 1e9
+    calls = []
+
+    def freq_of(b):
+        calls.append(b)
+        return f[b]
+
+    band, asked = m.bisect_band(freq_of, 16, FVCO)
+    assert band == 8 and band == m.nearest_band(f, FVCO)
+    assert len(calls) <= 6 and len(set(calls)) == len(calls)
+    assert set(asked) == set(calls) and all(asked[b] == f[b] for b in asked)
+    for k in range(15):
+        mid = 0.5 * (f[k] + f[k + 1])
+        assert m.bisect_band(lambda b: f[b], 16, mid - 1e3)[0] == k
+        assert m.bisect_band(lambda b: f[b], 16, mid + 1e3)[0] == k + 1
+    assert m.bisect_band(lambda b: f[b], 16, f[0])[0] == 0
+    assert m.bisect_band(lambda b: f[b], 16, f[-1])[0] == 15
+
+
+def test_bisect_band_refuses():
+    f = np.array(FMID_TT) * 1e9
+    with pytest.raises(ValueError):
+        m.bisect_band(lambda b: f[b], 16, f[-1] + 1e6)  # above the top band
+    with pytest.raises(ValueError):
+        m.bisect_band(lambda b: f[b], 16, f[0] - 1e6)  # below the bottom band
+    with pytest.raises(ValueError):
+        m.bisect_band(lambda b: f[::-1][b], 16, FVCO)  # falling with the code
+    with pytest.raises(ValueError):
+        m.bisect_band(lambda b: float("nan") if b == 7 else f[b], 16, FVCO)
+    with pytest.raises(ValueError):
+        m.bisect_band(lambda b: f[b], 1, FVCO)
+    bumped = f.copy()
+    bumped[7] = f[0] - 1e6  # the first middle band asked falls below band 0
+    with pytest.raises(ValueError):
+        m.bisect_band(lambda b: bumped[b], 16, FVCO)
+
+
 def test_nearest_band_both_orders():
     """A table falling with the code gives the mirrored index; the nearer of
     two unequal neighbours wins on either side of the target."""
