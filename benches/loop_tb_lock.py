@@ -169,7 +169,7 @@ T_SETTLE = 0.25e-6
 T_WINDOW = 1.0e-6
 # Largest step: a tenth of an LO half-period keeps the edge interpolation
 # error below 1 ps (edges of 20-30 ps are sampled at 3 or more points).
-T_MAXSTEP = 8e-12
+T_MAXSTEP = 10e-12
 # The pump's control window (the pump bench's low-mismatch range).
 VCTRL_WINDOW = (0.3, 0.9)
 
