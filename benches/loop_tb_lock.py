@@ -290,7 +290,7 @@ def vco_deck(header, netlist, band, vctrl, data):
     text = vco_tb_tune.common_deck(header, netlist, band, True)
     text = text.replace("Vctl vcs 0 0.6", f"Vctl vcs 0 {vctrl}")
     text += ".ic v(outp)={vdd+0.05} v(outn)={vdd-0.05}\n"
-    text += (".control\nset wr_singlescale\nset wr_vecnames\n"
+    text += (".control\n"
              f"tran {T_MAXSTEP:g} {VCO_TSTOP:g}\n"
              f"wrdata {data} v(outp) v(outn)\nquit\n.endc\n.end\n")
     return text
