@@ -31,12 +31,12 @@
 *   to ground at 3.6 GHz (1.16 pF at 3.31 GHz, 0.82 pF at 3.92 GHz).
 *   Per node at the top of the range: pair, coil winding, buffers, varactor at
 *   its least, the bank's off capacitance and wires about 0.27 pF; the fixed
-*   capacitor adds 2 * 0.28 pF = 0.56 pF.
+*   capacitor adds 2 * 0.26 pF = 0.51 pF.
 *   Kvco = (f / 2C) * dC/dV: 150 MHz/V at 3.6 GHz needs dC/dvctrl = 80 fF/V per
-*   node once the C-V is averaged over the tank's swing. The varactor is 11
-*   unit cells of 5.25 um x 0.13 um (about 120 fF at vctrl 0.3 V, 63 fF at
-*   0.9 V with the gate at 1.2 V, small-signal): Kvco 155-183 MHz/V over the
-*   bands at the window's middle.
+*   node once the C-V is averaged over the tank's swing. The varactor is 16
+*   unit cells of 5.25 um x 0.13 um (quasi-static model: about 163 fF at
+*   vctrl 0.3 V, 109 fF at 0.9 V with the gate at 1.2 V, small-signal):
+*   Kvco 155-166 MHz/V in band 8 over 0.55-0.65 V.
 *   Why minimum length: the halo implants raise a 0.13 um channel's threshold
 *   by about 0.13 V over a 0.5 um one, which puts the C-V step (Vgs = v(tank)
 *   - vctrl near threshold, the tank's mean at vdd) near vctrl = 0.65 V
@@ -44,9 +44,9 @@
 *   0.45-0.75 V, where a 0.5 um varactor gave 105-200 MHz/V.
 *   Why unit cells: the kit's RF model (rfmode=1) puts a fixed gate access
 *   resistance (rgo = 40 ohm) on every device, so one 58 um device has
-*   Q = 1 / (w R C) of only 7-11 at 3.6 GHz; eleven cells in parallel (m=11,
-*   each with its own gate contact) give Q = 50-100 (the quasi-static model
-*   with that resistance put back: see "Varactor model").
+*   Q = 1 / (w R C) of only 7-11 at 3.6 GHz; unit cells in parallel, each
+*   with its own gate contact, give Q = 50-100 (the quasi-static model with
+*   that resistance put back: see "Varactor model").
 *   Bank: per node the bit capacitors are 26.0, 47.4, 90.6 and 177 fF (MIM
 *   1.5 fF/um^2 plus 40 aF/um of edge); bit 0 is 15 % above binary and bits 1
 *   and 2 6 % and 2 %, to make up for the fixed bias resistor and wire on
@@ -76,20 +76,29 @@
 * nodes packed 41 of every 63 time points of a VCO period into two ~40 ps
 * windows and rejected 14 % of the steps. The varactors therefore use the
 * kit's quasi-static model (rfmode=0), which has no gate resistance, with
-* the RF cell's gate access resistance put back as a series resistor:
-* 6.5 ohm from each tank node to its 11 cells (about 70 ohm a cell: the RF
-* model's rgo = 40 ohm plus its sheet term over one 5.25 um finger), the
-* value at which the quasi-static cells' Q at 3.6 GHz equals the RF
-* model's at the window's middle (ac, tt, vctrl 0.6 V, gate at 1.2 V:
-* Q 53.0 against 53.1, C 101.3 against 103.7 fF for 11 cells; at 0.3 V
-* 47.8 against 54.3 (112 / 120 fF), at 0.9 V 71.6 against 101.9 (75 / 63
-* fF)). The quasi-static C-V spans less: 112 to 75 fF over the window
-* against the RF model's 120 to 63 fF. The resistor is a parasitic
-* estimate, like the wire loads, not a drawn part. On the loop's open-loop
-* deck (tt, 40 ns) the quasi-static cells took 125 points a ns, every step
-* at the 8 ps bound and none rejected, against 213 and 13 % rejected with
-* the RF model: 1.8-2.0 s of ngspice a nanosecond against 3.8 (2026-12-20
-* 11:55-12:05 UTC, schematic, 8 cores at load 4-8).
+* the cells' gate access resistance put back as a series resistor, 72 ohm
+* a cell (the RF model's rgo = 40 ohm plus its sheet term over one 5.25 um
+* finger): 4.5 ohm from each tank node to its 16 cells, the value at which
+* the quasi-static cells' Q at 3.6 GHz equals the RF model's at the
+* window's middle (ac, tt, gate at 1.2 V, 11 cells at 6.5 ohm, the same
+* 72 ohm a cell: Q 53.0 against 53.1 at vctrl 0.6 V, 47.8 against 54.3 at
+* 0.3 V, 71.6 against 101.9 at 0.9 V). The resistor is a parasitic
+* estimate, like the wire loads, not a drawn part. The quasi-static C-V
+* spans less over the window (112 to 75 fF for 11 cells, where the RF
+* model gives 120 to 63 fF), so 16 cells replace the RF model's 11 and the
+* fixed capacitor shrinks from 13.57 to 13.07 um square to keep the bands
+* where they were: band 8 at 0.3 / 0.55 / 0.6 / 0.65 / 0.9 V runs at
+* 3.5492 / 3.5761 / 3.5838 / 3.5920 / 3.6331 GHz against the RF model's
+* 3.5494 / 3.5763 / 3.5841 / 3.5924 / 3.6359 (Kvco 155 and 164 MHz/V
+* against 156 and 167 either side of 0.6 V), band 0 at 0.3 V 3.3024
+* against 3.3054 GHz, band 15 at 0.9 V 3.9176 against 3.9208 GHz, the
+* differential swing 2-4 % lower in bands 0 and 8 (1.465 against 1.496 Vpp
+* in band 8 at 0.6 V) (the vco bench's deck at 4 ps, tt, schematic,
+* 2026-12-20 12:18-12:22 UTC). On the loop's open-loop deck (tt, 40 ns)
+* the quasi-static cells took 125 points a ns, every step at the 8 ps bound
+* and none rejected, against 213 and 13 % rejected with the RF model:
+* 1.8-2.0 s of ngspice a nanosecond against 3.8 (2026-12-20 11:55-12:05
+* UTC, schematic, 8 cores at load 4-8).
 
 * Band switching: each bottom plate settles through its 30 kohm in about
 * 30 kohm * 0.2 pF = 6 ns (largest bit), well inside a band-search count.
@@ -120,22 +129,24 @@ XMt tail itail vss vss sg13_lv_nmos w=112u l=0.5u ng=56 as=21.88p ad=21.28p ps=1
 
 * varactors: gate on the tank, source/drain on vctrl, bulk at vss; rising
 * vctrl lowers Vgs = v(tank) - vctrl towards depletion, so C falls and f
-* rises. 11 unit cells (m=11) of one 5.25 um x 0.13 um finger each: minimum
+* rises. 16 unit cells (m=16) of one 5.25 um x 0.13 um finger each: minimum
 * length centres the C-V step in the window, the unit cells keep each
 * cell's gate resistance from spoiling the tank's Q (see above); the cell
-* count sets Kvco (12 gave 167-201 MHz/V at tt, 11 gives 155-183).
+* count sets Kvco (with the RF model 11 cells gave 155-183 MHz/V at tt and
+* 12 gave 167-201; with the quasi-static model 11 gave 100-116 in band 8,
+* 16 give 155-166).
 * The kit's quasi-static model (rfmode=0) with the cells' gate access
 * resistance as Rgp, Rgn (see "Varactor model" above): the RF model's NQS
 * collocation nodes set 40 % of the whole loop's time points.
 * Junctions per cell: as = ad = 5.25 um * 0.34 um, ps = pd = 2 * (5.25 + 0.34) um
-Rgp outp gp 6.5
-Rgn outn gn 6.5
-XMvp vctrl gp vctrl vss sg13_lv_nmos w=5.25u l=0.13u ng=1 m=11 rfmode=0 as=1.785p ad=1.785p ps=11.18u pd=11.18u
-XMvn vctrl gn vctrl vss sg13_lv_nmos w=5.25u l=0.13u ng=1 m=11 rfmode=0 as=1.785p ad=1.785p ps=11.18u pd=11.18u
+Rgp outp gp 4.5
+Rgn outn gn 4.5
+XMvp vctrl gp vctrl vss sg13_lv_nmos w=5.25u l=0.13u ng=1 m=16 rfmode=0 as=1.785p ad=1.785p ps=11.18u pd=11.18u
+XMvn vctrl gn vctrl vss sg13_lv_nmos w=5.25u l=0.13u ng=1 m=16 rfmode=0 as=1.785p ad=1.785p ps=11.18u pd=11.18u
 
-* fixed tank capacitor across the tank: 13.57 um square = 278 fF differential
-* (0.56 pF per node), sets the range's centre near 3.6 GHz
-XCf outp outn cap_cmim w=13.57u l=13.57u
+* fixed tank capacitor across the tank: 13.07 um square = 258 fF differential
+* (0.51 pF per node), sets the range's centre near 3.6 GHz
+XCf outp outn cap_cmim w=13.07u l=13.07u
 
 * band bit 0: 26.0 fF per node (4.11 um square), switch 6 um
 XC0p outp a0p cap_cmim w=4.11u l=4.11u
