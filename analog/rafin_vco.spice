@@ -94,7 +94,7 @@
 * against 3.3054 GHz, band 15 at 0.9 V 3.9176 against 3.9208 GHz, the
 * differential swing 2-4 % lower in bands 0 and 8 (1.465 against 1.496 Vpp
 * in band 8 at 0.6 V) (the vco bench's deck at 4 ps, tt, schematic,
-* 2026-12-20 12:18-12:22 UTC). On the loop's open-loop deck (tt, 40 ns)
+* 2026-12-20 12:11-12:14 UTC). On the loop's open-loop deck (tt, 40 ns)
 * the quasi-static cells took 125 points a ns, every step at the 8 ps bound
 * and none rejected, against 213 and 13 % rejected with the RF model:
 * 1.8-2.0 s of ngspice a nanosecond against 3.8 (2026-12-20 11:55-12:05
