@@ -170,6 +170,9 @@ T_WINDOW = 1.0e-6
 # Largest step: a tenth of an LO half-period keeps the edge interpolation
 # error below 1 ps (edges of 20-30 ps are sampled at 3 or more points).
 T_MAXSTEP = 8e-12
+# The operating point's shunt to ground when the transient's does not
+# converge (see operating_point).
+OP_RSHUNT_RETRY = 1e9
 # The pump's control window (the pump bench's low-mismatch range).
 VCTRL_WINDOW = (0.3, 0.9)
 
@@ -555,14 +558,27 @@ def operating_point(folder, header, netlist, vdd, preset):
     # source stepping, where Sparse's source stepping converges (2026-12-19,
     # this deck at ss). The transient keeps KLU: it starts from this state.
     body = [line.replace(" klu ", " ") if line.startswith(".options") else line for line in body]
-    (folder / "op.sp").write_text("\n".join(body) + "\n")
+    # It is only the transient's first guess (.nodeset), so where it does not
+    # converge with the transient's rshunt it is found with OP_RSHUNT_RETRY:
+    # at ss with the varactors' quasi-static model every gmin step and
+    # source stepping failed at 10 Gohm, and source stepping converged at
+    # 1 Gohm (2026-12-20 12:24 UTC, schematic).
     start = time.monotonic()
-    with open(folder / "op.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    for name, rshunt in (("op", None), ("op_retry", OP_RSHUNT_RETRY)):
+        lines = body if rshunt is None else [
+            re.sub(r"rshunt=\S+", f"rshunt={rshunt:g}", line) if line.startswith(".options") else line
+            for line in body]
+        (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
+        with open(folder / f"{name}.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        text = (folder / f"{name}.log").read_text(errors="replace")
+        failed = result.returncode != 0 or re.search(r"could not be simulated|aborted|^\s*Error\b", text, re.M)
+        if not failed:
+            break
+        print(f"# operating point: {name} did not converge (rshunt {rshunt or 'as the transient'})")
     seconds = time.monotonic() - start
-    text = (folder / "op.log").read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"could not be simulated|^\s*Error\b", text, re.M):
-        die(f"the operating point failed; see {folder / 'op.log'}")
+    if failed:
+        die(f"the operating point failed; see {folder / 'op_retry.log'}")
     state = {}
     for name, value in re.findall(r"^([\w.#]+) = ([-+0-9.eE]+)$", text, re.M):
         if "#" not in name and not name.startswith("vl_"):
