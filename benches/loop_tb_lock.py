@@ -170,9 +170,6 @@ T_WINDOW = 1.0e-6
 # Largest step: a tenth of an LO half-period keeps the edge interpolation
 # error below 1 ps (edges of 20-30 ps are sampled at 3 or more points).
 T_MAXSTEP = 8e-12
-# The operating point's shunt to ground when the transient's does not
-# converge (see operating_point).
-OP_RSHUNT_RETRY = 1e9
 # The pump's control window (the pump bench's low-mismatch range).
 VCTRL_WINDOW = (0.3, 0.9)
 
@@ -444,14 +441,18 @@ def deck(header, netlist, vvp, vdd, preset, vctrl, data, t_stop, state, ref_edge
         # operating point and then free.
         *[f".nodeset v({node})={volts:.9g}" for node, volts in state.items()],
         f".ic v(xpll.xlf.c1t)={vctrl} v(xpll.cp)={vctrl} v(vctrl)={vctrl}",
-        # KLU: twice as fast as Sparse on this deck of some 300 devices (a
-        # transient only; KLU is never used for .noise here). rshunt: 10 Gohm
-        # from every node to ground gives the dynamic nodes of the divider
-        # and the PFD a DC path, without which the operating point of the
-        # whole loop does not converge (0.12 nA at 1.2 V: the filter's 80 pF
-        # drifts 1.5 mV/ms, which the pump holds with 4.8 fs of offset at
-        # 200 uA: 0.12 nA x 8 ns / 200 uA).
-        ".options method=trap klu rshunt=1e10",
+        # KLU for the transient (KLU is never used for .noise here). rshunt:
+        # 1 Gohm from every node to ground gives the dynamic nodes of the
+        # divider and the PFD a DC path, without which the operating point of
+        # the whole loop does not converge (1.2 nA at 1.2 V: the filter's 80
+        # pF drifts 15 mV/ms, which the pump holds with 48 fs of offset at
+        # 200 uA: 1.2 nA x 8 ns / 200 uA). 10 Gohm served with the varactors'
+        # RF model; with their quasi-static model the transient's first
+        # operating point at ss failed at 10 Gohm in every gmin and source
+        # step and in ngspice's transient op ("timestep too small"), and
+        # converged by source stepping at 1 Gohm, with KLU or Sparse (the
+        # open-loop deck at ss, 2026-12-20 12:37 UTC, schematic).
+        ".options method=trap klu rshunt=1e9",
         ".control",
         # ngspice lowers the truncation-error tolerance trtol from 7 to 1 in
         # any deck with an XSPICE part (here the logic's bridges), which took
@@ -558,27 +559,14 @@ def operating_point(folder, header, netlist, vdd, preset):
     # source stepping, where Sparse's source stepping converges (2026-12-19,
     # this deck at ss). The transient keeps KLU: it starts from this state.
     body = [line.replace(" klu ", " ") if line.startswith(".options") else line for line in body]
-    # It is only the transient's first guess (.nodeset), so where it does not
-    # converge with the transient's rshunt it is found with OP_RSHUNT_RETRY:
-    # at ss with the varactors' quasi-static model every gmin step and
-    # source stepping failed at 10 Gohm, and source stepping converged at
-    # 1 Gohm (2026-12-20 12:24 UTC, schematic).
+    (folder / "op.sp").write_text("\n".join(body) + "\n")
     start = time.monotonic()
-    for name, rshunt in (("op", None), ("op_retry", OP_RSHUNT_RETRY)):
-        lines = body if rshunt is None else [
-            re.sub(r"rshunt=\S+", f"rshunt={rshunt:g}", line) if line.startswith(".options") else line
-            for line in body]
-        (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
-        with open(folder / f"{name}.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        text = (folder / f"{name}.log").read_text(errors="replace")
-        failed = result.returncode != 0 or re.search(r"could not be simulated|aborted|^\s*Error\b", text, re.M)
-        if not failed:
-            break
-        print(f"# operating point: {name} did not converge (rshunt {rshunt or 'as the transient'})")
+    with open(folder / "op.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     seconds = time.monotonic() - start
-    if failed:
-        die(f"the operating point failed; see {folder / 'op_retry.log'}")
+    text = (folder / "op.log").read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"could not be simulated|^\s*Error\b", text, re.M):
+        die(f"the operating point failed; see {folder / 'op.log'}")
     state = {}
     for name, value in re.findall(r"^([\w.#]+) = ([-+0-9.eE]+)$", text, re.M):
         if "#" not in name and not name.startswith("vl_"):
