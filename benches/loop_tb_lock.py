@@ -174,7 +174,8 @@ T_WINDOW = 1.0e-6
 # about (w h)^2 / 12, 0.42 % at 10 ps (0.27 % at 8 ps), which the loop takes
 # up on its control voltage and which the VCO run above shares by using the
 # same bound. Against 8 ps (the whole bench at tt, ss and ff, 2026-12-20
-# 12:15-13:17 UTC, schematic, 8 cores at load 7-9) 10 ps read 4.98 / 1.80 /
+# 12:15-13:17 UTC, schematic, 8 cores at load 7-9; tt and ff with 10 Gohm
+# of rshunt, ss with this deck's 1 Gohm) 10 ps read 4.98 / 1.80 /
 # 6.91 ppm against 3.78 / 0.94 / 7.25, 12.98 / 13.78 / 11.66 ps against
 # 11.55 / 13.16 / 9.79, step_error_pct 13.5 / 19.9 / 7.9 against 10.3 /
 # 20.4 / 11.5, the LMS's end -1.15 / -2.75 / +2.41 % against -1.02 / -2.73
