@@ -8,11 +8,38 @@ of that cell's clock input) and the output buffer rafin_obuf (50 fF on each
 output, the transceiver's LO load) -- at the corner that signoff gives it.
 
 For each band code 0..15 one ngspice deck runs a short transient at each
-control voltage of VCTRL_POINTS: the oscillation starts from an initial
-condition (the tank held 0.1 V apart at the operating point, then released),
-its amplitude settles within about 4 ns, and the mean frequency is the
-least-squares slope of the rising zero crossings of v(outp) - v(outn) over the
-last SETTLE..STOP window (measure.crossings / measure.mean_frequency).
+control voltage of VCTRL_POINTS (0.3, 0.55, 0.65, 0.9 V: 64 transients of
+3.5 ns at 4 ps steps, one ngspice at a time): the oscillation starts from an
+initial condition (the tank held IC_KICK = 0.03 V either side of vdd at the
+operating point, then released), and the mean frequency is the
+least-squares slope of the rising zero crossings of v(outp) - v(outn) over
+SETTLE..TSTOP = 1.5..3.5 ns (measure.crossings / measure.mean_frequency).
+A point whose swing or frequency still moves between the two halves of
+that window by more than SWING_TOL (3 %) or F_TOL_PPM (300 ppm) fails the
+bench (steady_frequency).
+
+What the short window reads. Slow parts follow the start: the tank's
+amplitude (0.5-2 ns; it moves the frequency through the varactors' C-V),
+the bias of the buffers' self-biased input inverters (0.3-0.5 ns high-pass
+corners), in the top bands the floating bottom plates of the bank's off
+bits (30 kohm), and the start's charge on vctrl: the varactors' mean charge
+moves with the tank's swing, so vctrl sits up to 9.4 mV above its point
+once the tank swings and returns only through R3 (15 kohm) with C3 and the
+varactors, about 15.6 ns (band 8 at 0.6 V, tt). The bench prints that
+offset (dvctrl_min_mv, dvctrl_max_mv: the mean of v(vctrl) over the
+window's whole cycles, less the point's voltage). Against the bench of 16
+bands x 7 voltages read over 4.5..8 ns from a 0.05 V start (112 transients
+of 8 ns, 617-780 s of ngspice a corner on 8 busy cores), this one read
+fmin and fmax within 0.6 MHz, every Kvco within 1.2 % and the overlap
+within 0.9 point at tt, ss and ff, in 127-161 s (runs of 2026-12-20
+12:04-13:02 UTC, schematic; see the failure note on the vco bench's run
+time): far inside the rows' margins (over 100 MHz, and 70 points of
+overlap). Neither bench reads the fully settled tank: 45-50 ns after the
+start (vctrl within 0.4 mV of its point; tt, 50 ns runs of this deck,
+2026-12-20 13:09-13:11 UTC, schematic) band 0 at 0.3 V ran 0.19 MHz, band
+8 at 0.55 and 0.65 V 0.83 and 1.02 MHz below this bench's figures and band
+15 at 0.9 V 0.23 MHz above; band 8's Kvco there was 158.7 MHz/V, against
+160.6 here and 161.4 in the 7-voltage bench.
 
 Stimulus (stand-ins for the neighbouring blocks):
   - vctrl from a DC source through the loop filter's R3 = 15 kohm with its
@@ -28,14 +55,22 @@ Figures printed (name = number), all schematic (transistor) figures:
   overlap_pct         least overlap of adjacent bands over the window, as a
                       share of the step between their frequencies at 0.6 V
   kvco_bN_mhz_v       Kvco of band N at the window's middle (0.55..0.65 V)
-  fmid_bN_ghz         band N at vctrl 0.6 V
+  fmid_bN_ghz         band N at vctrl 0.6 V: the cubic through its four
+                      points (on the 7-voltage bench's runs at tt, ss and
+                      ff of 2026-12-20 12:04-12:51 UTC the cubic through
+                      their 0.3, 0.55, 0.65 and 0.9 V points lay within
+                      0.08 MHz of their 0.6 V runs, the chord of 0.55 /
+                      0.65 V up to 0.41 MHz off)
   kvco_min_mhz_v, kvco_max_mhz_v   the least and greatest of those
-  ivco_ma             VCO core supply current (band 8, 0.6 V)
-  ibuf_ma             both buffers' supply current (band 8, 0.6 V)
+  ivco_ma             VCO core supply current (band 8, the mean of its runs
+                      at 0.55 and 0.65 V)
+  ibuf_ma             both buffers' supply current (the same)
   pwr_mw              core + buffers + the 50 uA reference, at vdd
-  swing_vpp           differential peak-to-peak at the tank (band 8, 0.6 V)
-  swing_min_vpp       the least differential peak-to-peak over every point
-  vpeak_v             the highest single-ended tank voltage over every point
+  swing_vpp           differential peak-to-peak at the tank (the same)
+  swing_min_vpp       the least differential peak-to-peak over the 64 points
+                      (band 0 at 0.3 V in every run so far)
+  vpeak_v             the highest single-ended tank voltage over the 64
+                      points
   cvctrl_ff           small-signal capacitance into vctrl at the DC operating
                       point (band 8, vctrl 0.6 V, 1 MHz)
   divbuf_trise_ps, divbuf_tfall_ps   20-80 % edges of the divider clock,
@@ -43,14 +78,29 @@ Figures printed (name = number), all schematic (transistor) figures:
   divbuf_vhi_v, divbuf_vlo_v         its high and low levels there (95th and
                       5th percentiles of the waveform)
   divbuf_swing_min_v  the least of that swing (95th - 5th percentile) over
-                      every band and control voltage
+                      the 64 points
   obuf_vpp            single-ended swing of the LO output there
   band_3p5875, vctrl_3p5875_v        the band whose 0.6 V frequency is nearest
                       3.5875 GHz (28.7 x 125 MHz) and the control voltage that
-                      gives 3.5875 GHz in it (interpolated on its curve)
+                      gives 3.5875 GHz in it (on the cubic through its
+                      four points)
+  dvctrl_min_mv, dvctrl_max_mv       the least and greatest offset of vctrl
+                      from its point over the read windows (see above)
+  settle_swing_pct, settle_freq_ppm  the largest change of swing and of
+                      frequency between the halves of a read window over
+                      the 64 points (the limits: 3 % and 300 ppm)
+  ngspice_s           seconds of ngspice, all runs
   div_load_tspc       1 when the TSPC cell loads the divider buffer, 0 when
                       the 10 fF estimate does
-It writes vco_tuning.csv (band, vctrl, frequency, swing) for benches/vco_plot.py.
+It writes vco_tuning.csv (band, vctrl, frequency, swing; the four measured
+control voltages of each band) for benches/vco_plot.py and
+tests/cases/make_vco_tuning.py.
+
+Dropped from the bench of 7 voltages a band: the runs at 0.45, 0.6 and
+0.75 V (the curves' shape between the points). The plant of the logic bench
+(rafin.plant) interpolates a vco_tuning.csv linearly: on these four points
+that lies up to 0.41 MHz off at 0.6 V and up to 3.7 MHz at 0.45 and 0.75 V
+(the same runs), where the cubic stays within 0.35 MHz.
 
 Environment (set by signoff): SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
 SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP, SPICE_USERINIT_DIR. Exits non-zero
@@ -75,9 +125,10 @@ from rafin import measure  # noqa: E402
 from rafin.bench import env, fail  # noqa: E402
 
 BANDS = list(range(16))
-# Control voltages: the window's ends (0.3, 0.9 V), its middle with two
-# points 50 mV either side for Kvco, and two more for the curves' shape.
-VCTRL_POINTS = [0.3, 0.45, 0.55, 0.6, 0.65, 0.75, 0.9]
+# Control voltages: the window's ends (0.3, 0.9 V), which fmin, fmax and the
+# overlap read, and the pair 50 mV either side of its middle for Kvco. The
+# frequency at the middle (0.6 V) is the cubic through the four points.
+VCTRL_POINTS = [0.3, 0.55, 0.65, 0.9]
 V_LO, V_MID, V_HI = 0.3, 0.6, 0.9
 K_LO, K_HI = 0.55, 0.65
 MID_BAND = 8
@@ -89,18 +140,35 @@ F_TARGET = 28.7 * 125e6
 # and 1.4 MHz lower, Kvco 0.9 % higher (band 8: 161.4 against 160.0 MHz/V)
 # and the overlap 1.6 points higher, in half the time (652 s against 1361 s
 # of ngspice): far inside the rows' margins (over 100 MHz, and 70 points of
-# overlap). 8 ns, of which the last 3.5 ns (11 cycles or more) are measured
-# once the amplitude has settled (the frequency moves by less than 0.2 MHz
-# after 4.5 ns).
+# overlap).
 TSTEP = 4e-12
-TSTOP = 8e-9
-SETTLE = 4.5e-9
+# The start: the tank held IC_KICK either side of vdd at the operating
+# point, then released. Held there, the coil's half-windings (4.11 ohm
+# each) carry IC_KICK / 4.11 ohm, and that current's energy in the 4 nH is
+# what starts the oscillation: 0.03 V gives 7.3 mA, 0.107 pJ, against
+# 0.10-0.17 pJ in the settled tank over the bands at ss, tt and ff (its
+# swing and frequency in the 7-voltage bench's runs). The 7-voltage bench's
+# 0.05 V (0.30 pJ) overshot the swing by 25 % (band 8 at 0.6 V, tt) and
+# took 4 ns to settle; 0.02 V (0.047 pJ) left the bottom bands growing for
+# 2.5 ns (band 0 at 0.3 V, ff: 101 ppm between the window's halves).
+IC_KICK = 0.03
+# The frequency is read over SETTLE..TSTOP (6-8 rising crossings in the
+# runs at the five corners). See the header for what the window's place
+# does to the figures.
+SETTLE = 1.5e-9
+TSTOP = 3.5e-9
+# Steady: at least MIN_EDGES rising zero crossings in the window, the
+# swing of its second half within SWING_TOL of its first half's, and the
+# frequencies over the first and the last half of its edges within
+# F_TOL_PPM of each other.
+MIN_EDGES = 5
+SWING_TOL = 0.03
+F_TOL_PPM = 300.0
 # One ngspice process at a time: signoff hands each run of a bench one of
 # the machine's cores, and a second process here would share it with
 # another bench's run (in CI, five vco runs of two processes each put 13
 # processes on 8 cores and slowed the loop, the critical path).
 JOBS = 1
-
 
 
 def has_tspc(netlist: Path) -> bool:
@@ -157,11 +225,16 @@ def common_deck(header: str, netlist: str, band: int, tspc: bool) -> str:
     return "\n".join(lines) + "\n"
 
 
-def tran_deck(header: str, netlist: str, band: int, tspc: bool, outdir: Path) -> str:
+def tran_deck(header: str, netlist: str, band: int, tspc: bool, outdir: Path,
+              points: list[float] | None = None) -> str:
+    """The transient deck of one band: one run at each control voltage of
+    `points` (VCTRL_POINTS when None), each started from the IC_KICK
+    operating point and writing bBB_vI.dat in outdir (I the voltage's
+    index) over 0..TSTOP."""
     deck = common_deck(header, netlist, band, tspc)
-    deck += ".ic v(outp)={vdd+0.05} v(outn)={vdd-0.05}\n"
+    deck += f".ic v(outp)={{vdd+{IC_KICK:g}}} v(outn)={{vdd-{IC_KICK:g}}}\n"
     deck += ".control\nset wr_singlescale\nset wr_vecnames\n"
-    for i, vc in enumerate(VCTRL_POINTS):
+    for i, vc in enumerate(VCTRL_POINTS if points is None else points):
         out = outdir / f"b{band:02d}_v{i}.dat"
         deck += (
             f"alter Vctl dc = {vc}\n"
@@ -169,7 +242,7 @@ def tran_deck(header: str, netlist: str, band: int, tspc: bool, outdir: Path) ->
             "let vd = v(outp) - v(outn)\n"
             "let ivco = -i(Vvco)\n"
             "let ibuf = -i(Vbuf)\n"
-            f"wrdata {out} vd v(outp) v(outn) ivco ibuf v(dclk) v(lop)\n"
+            f"wrdata {out} vd v(outp) v(outn) ivco ibuf v(dclk) v(lop) v(vctrl)\n"
             "destroy all\n"
         )
     deck += "quit\n.endc\n.end\n"
@@ -215,6 +288,107 @@ def load(path: Path) -> dict[str, np.ndarray]:
     if data.shape[0] < 100 or data.shape[1] != len(names):
         raise RuntimeError(f"garbled output {path}")
     return {n: data[:, k] for k, n in enumerate(names)}
+
+
+def settling(w: dict[str, np.ndarray], what: str) -> tuple[float, float, float]:
+    """(f, swing change, frequency change) of one run's waveforms (w from
+    load: time and vd = v(outp) - v(outn)) over SETTLE..TSTOP: f (Hz) the
+    least-squares slope of vd's rising zero crossings there; the swing
+    change the second half's peak-to-peak over the first half's, less 1;
+    the frequency change that of the last half of the edges against the
+    first half (they share the middle edge), over f.
+
+    Refuses (ValueError, naming `what`): a missing column, a record that
+    ends before TSTOP, fewer than MIN_EDGES crossings in the window.
+    """
+    for name in ("time", "vd"):
+        if name not in w:
+            raise ValueError(f"{what}: no column {name}")
+    t, vd = w["time"], w["vd"]
+    if t.size < 2 or t[-1] < TSTOP * (1 - 1e-6):
+        raise ValueError(f"{what}: the run ends before {TSTOP * 1e9:g} ns")
+    edges = measure.window(measure.crossings(t, vd, 0.0, "rise"), SETTLE, TSTOP)
+    if edges.size < MIN_EDGES:
+        raise ValueError(f"{what}: no steady oscillation ({edges.size} edges)")
+    half = 0.5 * (SETTLE + TSTOP)
+    a1 = float(np.ptp(vd[(t >= SETTLE) & (t < half)]))
+    a2 = float(np.ptp(vd[(t >= half) & (t <= TSTOP)]))
+    n = edges.size
+    f = measure.mean_frequency(edges)
+    f1 = measure.mean_frequency(edges[: n // 2 + 1])
+    f2 = measure.mean_frequency(edges[n // 2:])
+    return f, (a2 / a1 - 1 if a1 > 0 else np.inf), (f2 - f1) / f
+
+
+def steady_frequency(w: dict[str, np.ndarray], what: str) -> float:
+    """The mean frequency (Hz) of settling(), once the run is steady.
+
+    Refuses (ValueError, naming `what`) what settling() refuses, a swing
+    under 0.2 V, a swing that changes by more than SWING_TOL between the
+    window's halves (still growing, or a decaying ring), and a frequency
+    that changes by more than F_TOL_PPM between them (not settled).
+    """
+    f, dswing, dfreq = settling(w, what)
+    t, vd = w["time"], w["vd"]
+    a2 = float(np.ptp(vd[(t >= 0.5 * (SETTLE + TSTOP)) & (t <= TSTOP)]))
+    if a2 < 0.2 or abs(dswing) > SWING_TOL:
+        raise ValueError(f"{what}: no steady oscillation (swing {a2:.3f} V, "
+                         f"{100 * dswing:+.2f} % from the first half of the window)")
+    if abs(dfreq) > F_TOL_PPM * 1e-6:
+        raise ValueError(f"{what}: frequency not settled ({1e6 * dfreq:+.0f} ppm "
+                         f"between the halves of the window, at {f / 1e9:.6f} GHz)")
+    return f
+
+
+def curve_at(volts, freqs, v: float) -> float:
+    """The tuning curve's frequency at control voltage v: the polynomial
+    through the points (volts, freqs), of degree len - 1 (the cubic through
+    VCTRL_POINTS). Refuses (ValueError) fewer than 2 points, lengths that
+    differ, voltages not strictly increasing, non-finite values, and a v
+    outside the points' span."""
+    x = np.asarray(volts, dtype=float)
+    y = np.asarray(freqs, dtype=float)
+    if x.ndim != 1 or x.size < 2 or x.shape != y.shape:
+        raise ValueError(f"curve_at: {x.size} voltages and {y.size} frequencies")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y)) and np.isfinite(v)):
+        raise ValueError("curve_at: a value is not finite")
+    if np.any(np.diff(x) <= 0):
+        raise ValueError("curve_at: the voltages do not increase")
+    if not x[0] <= v <= x[-1]:
+        raise ValueError(f"curve_at: {v} V lies outside {x[0]}..{x[-1]} V")
+    total = 0.0
+    for i in range(x.size):
+        others = np.delete(x, i)
+        total += y[i] * float(np.prod((v - others) / (x[i] - others)))
+    return total
+
+
+def voltage_for(volts, freqs, f: float) -> float:
+    """The control voltage at which the curve of curve_at reaches frequency
+    f, on a 1 mV grid over the points' span (linear between grid points).
+    Refuses (ValueError) a curve that does not rise over the whole span and
+    an f that it does not reach."""
+    x = np.asarray(volts, dtype=float)
+    grid = np.linspace(x[0], x[-1], int(round((x[-1] - x[0]) / 1e-3)) + 1)
+    fg = np.array([curve_at(x, freqs, g) for g in grid])
+    if np.any(np.diff(fg) <= 0):
+        raise ValueError("voltage_for: the curve does not rise monotonically")
+    if not fg[0] <= f <= fg[-1]:
+        raise ValueError(f"voltage_for: {f / 1e9:.4f} GHz lies outside "
+                         f"{fg[0] / 1e9:.4f}..{fg[-1] / 1e9:.4f} GHz")
+    return float(np.interp(f, fg, grid))
+
+
+def window_mean(t: np.ndarray, v: np.ndarray, edges: np.ndarray) -> float:
+    """Time average of v(t) from the first to the last of `edges` (a whole
+    number of cycles), by the trapezoidal rule on the samples between them."""
+    if edges.size < 2:
+        raise ValueError("window_mean: fewer than 2 edges")
+    k = (t >= edges[0]) & (t <= edges[-1])
+    tk, vk = t[k], v[k]
+    if tk.size < 2:
+        raise ValueError("window_mean: no samples between the edges")
+    return float(np.trapezoid(vk, tk) / (tk[-1] - tk[0]))
 
 
 def edges_20_80(t, v, vlo, vhi):
@@ -270,45 +444,49 @@ def main() -> None:
     freq = np.zeros((len(BANDS), len(VCTRL_POINTS)))
     vpp = np.zeros_like(freq)
     dswing = np.zeros_like(freq)
+    dvctrl = np.zeros_like(freq)
+    settle_swing = np.zeros_like(freq)
+    settle_freq = np.zeros_like(freq)
     vpeak = 0.0
     for b in BANDS:
         for i, vc in enumerate(VCTRL_POINTS):
-            w = load(outdir / f"b{b:02d}_v{i}.dat")
-            t, vd = w["time"], w["vd"]
-            keep = t >= SETTLE
-            edges = measure.window(measure.crossings(t, vd, 0.0, "rise"), SETTLE, TSTOP)
-            if edges.size < 10:
-                fail(f"band {b}, vctrl {vc} V: no steady oscillation ({edges.size} edges)")
-            freq[b, i] = measure.mean_frequency(edges)
+            try:
+                w = load(outdir / f"b{b:02d}_v{i}.dat")
+                freq[b, i] = steady_frequency(w, f"band {b}, vctrl {vc} V")
+                _, settle_swing[b, i], settle_freq[b, i] = settling(w, "")
+                t = w["time"]
+                keep = t >= SETTLE
+                edges = measure.window(measure.crossings(t, w["vd"], 0.0, "rise"), SETTLE, TSTOP)
+                dvctrl[b, i] = window_mean(t, w["v(vctrl)"], edges) - vc
+            except (RuntimeError, ValueError, KeyError) as exc:
+                fail(str(exc))
+            vd = w["vd"]
             vpp[b, i] = vd[keep].max() - vd[keep].min()
-            # steady, not a decaying ring: the swing of the last half of the
-            # window within 2 % of the first half's, and above 0.2 V
-            half = 0.5 * (SETTLE + TSTOP)
-            a1 = np.ptp(vd[keep & (t < half)])
-            a2 = np.ptp(vd[t >= half])
-            if a2 < 0.2 or a2 < 0.98 * a1:
-                fail(f"band {b}, vctrl {vc} V: no steady oscillation "
-                     f"(swing {a1:.3f} V then {a2:.3f} V)")
             vpeak = max(vpeak, float(w["v(outp)"][keep].max()), float(w["v(outn)"][keep].max()))
             dk = w["v(dclk)"][keep]
             dswing[b, i] = float(np.percentile(dk, 95) - np.percentile(dk, 5))
 
-    ilo, imid, ihi = (VCTRL_POINTS.index(v) for v in (V_LO, V_MID, V_HI))
+    ilo, ihi = VCTRL_POINTS.index(V_LO), VCTRL_POINTS.index(V_HI)
     klo, khi = VCTRL_POINTS.index(K_LO), VCTRL_POINTS.index(K_HI)
-    fmin_b, fmid_b, fmax_b = freq[:, ilo], freq[:, imid], freq[:, ihi]
+    fmin_b, fmax_b = freq[:, ilo], freq[:, ihi]
     try:
+        fmid_b = np.array([curve_at(VCTRL_POINTS, freq[b], V_MID) for b in BANDS])
         overlap = measure.band_overlap_pct(fmin_b, fmax_b, fmid_b)
         kv = [measure.kvco(freq[b, klo], freq[b, khi], K_LO, K_HI) for b in BANDS]
     except ValueError as exc:
         fail(str(exc))
 
-    # currents and swing in the middle band at the window's middle
-    w = load(outdir / f"b{MID_BAND:02d}_v{imid}.dat")
-    t = w["time"]
-    ivco = measure.mean_power(t, w["ivco"], 1.0, SETTLE, TSTOP)
-    ibuf = measure.mean_power(t, w["ibuf"], 1.0, SETTLE, TSTOP)
+    # currents and swing in the middle band: the mean of its two points at
+    # the window's middle (K_LO, K_HI)
+    ivco = ibuf = 0.0
+    for i in (klo, khi):
+        w = load(outdir / f"b{MID_BAND:02d}_v{i}.dat")
+        t = w["time"]
+        ivco += 0.5 * measure.mean_power(t, w["ivco"], 1.0, SETTLE, TSTOP)
+        ibuf += 0.5 * measure.mean_power(t, w["ibuf"], 1.0, SETTLE, TSTOP)
     if not (ivco > 0 and ibuf > 0):
         fail("supply currents are not positive")
+    swing_mid = 0.5 * (vpp[MID_BAND, klo] + vpp[MID_BAND, khi])
 
     # divider clock and LO output at the highest frequency
     w = load(outdir / f"b{BANDS[-1]:02d}_v{ihi}.dat")
@@ -333,10 +511,10 @@ def main() -> None:
 
     # preset of the loop: band nearest 3.5875 GHz at mid-window, its vctrl
     best = int(np.argmin(np.abs(fmid_b - F_TARGET)))
-    fb = freq[best]
-    if not (fb[0] <= F_TARGET <= fb[-1]) or np.any(np.diff(fb) <= 0):
-        fail(f"band {best} does not reach {F_TARGET/1e9:.4f} GHz monotonically")
-    vc_target = float(np.interp(F_TARGET, fb, VCTRL_POINTS))
+    try:
+        vc_target = voltage_for(VCTRL_POINTS, freq[best], F_TARGET)
+    except ValueError as exc:
+        fail(f"band {best}: {exc}")
 
     with open(outdir / "vco_tuning.csv", "w") as fh:
         fh.write(f"# vco_tb_tune, corner {corner}, vdd {vdd} V, schematic\n")
@@ -358,7 +536,7 @@ def main() -> None:
         ("ivco_ma", ivco * 1e3),
         ("ibuf_ma", ibuf * 1e3),
         ("pwr_mw", vdd * (ivco + ibuf + 50e-6) * 1e3),
-        ("swing_vpp", vpp[MID_BAND, imid]),
+        ("swing_vpp", swing_mid),
         ("swing_min_vpp", vpp.min()),
         ("vpeak_v", vpeak),
         ("cvctrl_ff", cin * 1e15),
@@ -370,6 +548,10 @@ def main() -> None:
         ("obuf_vpp", obuf_vpp),
         ("band_3p5875", best),
         ("vctrl_3p5875_v", vc_target),
+        ("dvctrl_max_mv", dvctrl.max() * 1e3),
+        ("dvctrl_min_mv", dvctrl.min() * 1e3),
+        ("settle_swing_pct", 100 * np.abs(settle_swing).max()),
+        ("settle_freq_ppm", 1e6 * np.abs(settle_freq).max()),
         ("div_load_tspc", 1 if tspc else 0),
     ]
     for name, val in out:
