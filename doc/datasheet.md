@@ -1,0 +1,136 @@
+# Rafin: datasheet
+
+Rafin is a 3.55-3.70 GHz fractional-N charge-pump PLL IP for the transceiver
+of a low-power IoT system on chip, on IHP SG13G2 with sg13_lv devices, at
+1.2 V +-5 % and -40 to 105 C (the README has the block diagram and the
+specification's rows). This page holds the block figures, the logic's
+registers and start-up sequence, and the history of the design passes. It
+is not finished: the pin table, the modes' register settings and the
+plots of every block are still to come (see `signoff/pending`, datasheet).
+
+Each figure names the run that made it and says whether it is of the model,
+the schematic or an extracted layout (no block is drawn yet: every
+transistor figure is of the schematic). The run keys are those of the
+README's results.
+
+## Block figures
+
+| block, figure | specification | result (schematic, tt) | run |
+|---|---|---|---|
+| VCO: Kvco at vctrl 0.6 V, band 0 to band 15 | (loop design: 150 MHz/V) | 156 to 183 MHz/V; band 8 161 MHz/V | V, tt |
+| VCO: band 8 at vctrl 0.6 V; the vctrl that gives 3.5875 GHz | | 3.5841 GHz; 0.621 V | V, tt |
+| VCO: core and buffers' current; power with the 50 uA reference | | 1.46 mA + 1.57 mA; 3.69 mW | V, tt |
+| VCO: differential swing, band 8 at 0.6 V; highest tank peak | (design: tank below vdd + 0.45 V) | 1.50 Vpp; 1.59 V | V, tt |
+| Divider: highest input frequency dividing by 29 correctly | (design: above band 15's 3.92 GHz) | 5.0 GHz (5.5 GHz fails); ss: 3.5875 GHz right, 3.8 GHz wrong | `make mmd` (`signoff sim signoff/rafin.toml mmd --corner tt`, `--corner ss`) |
+| Divider: ratio switching 28, 29, 30 from cycle to cycle; the output edge's spread over ratio histories | (design: no glitch; the ratio written at tick k sets interval k+1; the issue's 0.2 ps) | 0 wrong intervals of 14 (the bench before the N = 28.7 pattern); with that pattern this tree's divider moves its edge by 12.3 ps at ss (2026-12-20 02:58-03:06 UTC); with the first cell's flop R (commit 4c9df2a, not in this tree: the loop has no start at ss with it) 0.054 ps at tt, 0.49 ps at ss | `make mmd_ratio` |
+| Divider: output high time at 28; buffer and divider power | (design: at least 1.5 ns, so the DTC's edge leaves first) | 2.64 ns; 0.73 mW | `make mmd` |
+| Bias: pump and VCO references; vmid; power | | 9.93 uA, 49.8 uA; 0.600 V; 0.25 mW | `make bias` |
+| PFD: shortest up / dn pulse; charge at zero phase; gain | (design: no dead zone) | 255 / 226 ps; -0.02 fC; 0.229 fC/ps | `make pfd` |
+| Flop (rafin_saff, an arbiter): smallest offset read right both ways; its zero against the PFD-and-pump zero-charge point; clock to q; power | (design: read 1 ps right either way at every corner) | 0.0146 ps (ss 0.0299, ff 0.0170, ss_cold 0.0141, ff_hot 0.0166); -0.89 ps (ss -1.95, ff +0.29, ss_cold -6.41, ff_hot +0.97), sigma 3.38 ps over 16 samples at tt; 364 ps; 30.8 uW | `make saff` (`signoff sim signoff/rafin.toml saff --corner C`, 2026-12-19 14:11-14:36 UTC; samples `--at saff_samples=16`, 14:37-15:10) |
+| Pump: current at code 7; up/down mismatch at 0.6 V and worst over 0.3-0.9 V | | 200.4 uA; 0.08 %, 0.30 % | `make cp` |
+| Filter: loop gain crossing, phase margin, closed-loop bandwidth (200 uA, 150 MHz/V, N = 28.7) | 2 MHz +-30 %, at least 50 deg (model rows, on every band) | 1.23 MHz, 58.1 deg, 2.07 MHz | `make lf` |
+| DTC: INL about the best-fit line over the codes spanning 282 ps, no mismatch | (with mismatch, 16 samples: at most 2 ps) | 1.38 ps over 125 codes (ss 1.58 over 86, ff 0.57 over 192; ss_cold 1.40 over 97, ff_hot 1.86 over 194) | D |
+| DTC: LSB; DNL; delay of code 0; power at 125 MHz | | 2.28 ps; 0.10 ps; 230 ps; 81 uW | D |
+| Logic against the plant: failed cases of the cocotb bench (reset, band search, lock at five corners, loss of lock and re-acquisition, the LMS from +30 % and -30 %, integer mode, a reference outside the plan) | 0 | 0 of 8 (model) | 2026-12-19, `make logic` (`signoff sim signoff/rafin.toml logic`) |
+| Logic: a reference outside the plan (150 and 100 MHz) ends in band_fail | 1 = yes | 1 (model) | same |
+| Logic: outputs unknown (x or z) after reset, whole logic in Icarus | 0 | 0 | same |
+| Logic: reset to lock, through bias, band search, close, DTC on, LMS on | (model row lock_time: at most 15 us) | 10.27 us at tt (ss 10.68, ff 10.77, ss_cold 10.54, ff_hot 11.42), frequency within 2.6 ppm (model: the logic against the plant with each corner's tuning curves) | same |
+| Logic: LMS at N = 29.25 from +30 % and -30 %, error 150 us after it starts | (model row lms_settle: at most 2 %) | 0.038 % and 0.038 % against the optimum (model, tt curves) | same |
+| Logic: loss of lock after a 3 ns reference step; re-acquisition | | lock lost and lol set within 3 cycles; locked again after 1.40 us (model) | same |
+| Loop: control voltage, mean and ripple (peak to peak) over the last 1 us | inside the pump's window, 0.3-0.9 V | 0.6488 V, 37.0 mV (ss 0.5764 V, 37.2 mV; ff 0.5682 V, 29.2 mV) | L |
+| Loop: Kvco of the band at the preset; the preset control voltage; the open-loop error there | | 162.3 MHz/V; 0.6528 V; 35.0 ppm (ss band 11: 157.9, 0.5804, 22.6; ff band 5: 155.3, 0.5715, 6.4) | L |
+| Loop: DTC LSB of the script's DTC run (every 8th code up to the first past Tvco); the gain's optimum, Tvco / LSB | | 2.2791 ps, 122.30 codes (ss 3.3487, 83.24; ff 1.4796, 188.40) | L |
+| Loop: ngspice run time (the closed loop 1.40 us after its steady start in run L, 1.25 us as committed; three open-loop runs of 32-40 ns, the DTC run) | 45 minutes a corner | 6202 s (ss 6246, ff 5990), the closed run 5456-5687 s (not met; six loop runs and other benches shared the 8 cores) | L |
+
+
+## The logic
+
+`rafin_core` (rtl/rafin_core.sv) is the top: the register block
+`rafin_regs`, the start-up sequencer `rafin_seq` and the lock detector
+`rafin_lockdet` run on the reference's rising edge; the accumulator
+`rafin_accum` and the LMS `rafin_lms` (sign-error, with an acquisition and a
+tracking gear and an IIR smoother of the gain before the DTC) run on the
+divider output's falling edge. Each clock domain has its own reset
+synchroniser; the crossings are listed in the core's header.
+
+Registers (4-bit word address, 32-bit data, written on the reference clock):
+
+| address | register | fields |
+|---|---|---|
+| 0x0 | CTRL | restart (pulse), preset mode, integer mode, LMS fine gear, LMS freeze, LMS off, clear loss of lock (pulse), gain snapshot (pulse) |
+| 0x1 | FREQ | N's integer part [24:20], its 20-bit fraction [19:0] |
+| 0x2, 0x3 | ICP_LO, ICP_HI | the pump code of each band, 4 bits a band (reset: code 7 in every band) |
+| 0x4 | LMS | step [3:0], tracking step [7:4] (each read as -4..11: mu = 2^-step codes, so 12-15 give 16, 8, 4, 2 codes), IIR shift [10:8], updates before the tracking gear [31:16] |
+| 0x5 | GAIN_PRE | the DTC gain's preset, codes per VCO period in Q8.16 |
+| 0x6 | PRESET | band [3:0], pump code [7:4] (preset mode) |
+| 0x7 | SEQ0 | bias wait, settling, count window (log2), count tolerance |
+| 0x8 | SEQ1 | close wait, LMS delay |
+| 0x9 | LOCK | clean cycles to lock, unclean cycles to loss of lock |
+| 0xA | STATUS (read) | state, band, lock, loss of lock, band_fail, LMS gear, snapshot valid, last count |
+| 0xB | GAIN (read) | the LMS gain's snapshot |
+
+The sequence from reset, in reference cycles of 8 ns: bias on for 64; a
+binary band search of four trials, each 8 cycles of settling and a count of
+the divider's cycles over 256 reference cycles with the filter held at vmid
+(one count is about 14 MHz); a check count when the search ends on band 0 or
+15, and band_fail when that band misses the window by more than 4 counts;
+the loop closed for 128, the DTC on for 32, then the LMS on. Lock is 64
+clean cycles in a row (a clean cycle has the divider high at the reference
+edge and one divider count in the cycle); two unclean cycles in a row drop
+it and set the sticky loss-of-lock flag. In preset mode, as the transistor
+loop starts, the search is skipped and the DTC is on one cycle after
+release. Integer mode gives the accumulator fraction 0: p = N - 16 and DTC
+code 0 on every cycle, the LMS held.
+
+In ngspice the logic runs through d_cosim with Icarus Verilog
+(`simulation="ivlng"`): Icarus keeps a wrapper's ports in the order written,
+needs no build step beyond `iverilog`, and runs the same sources as the unit
+benches, where Verilator's `vlnggen` reorders ports and needs a C++ build.
+Each wrapper has one input vector and one output vector. The loop bench
+co-simulates `rtl/rafin_cosim.sv` (the accumulator and the LMS), so its band,
+pump code, hold and bias enable are constant logic levels of the bench (each
+through 500 ohm), set from the presets that the wrapper is compiled with.
+`rtl/rafin_core_cosim.sv` wraps the whole `rafin_core` for the loop deck
+(din = {sign, rst_n, clk_ref, clk_div}, dout = {p[3:0], dtc[7:0], band[3:0],
+icp[3:0], hold, bias_en, lock, lol, band_fail}, most significant bit first).
+The loop bench's constant `LOGIC` chooses the wrapper; run with the whole
+logic (run L-core, 0.4 us of settling) it read lock_flag = 1 at tt, ss and ff
+and 2.35, 7.65 and 4.78 ppm, but with the configuration's 0.25 us of settling
+10.05 ppm at ff (its LMS starts 40 ns later), so the configuration keeps
+`rafin_cosim.sv` (`doc/failures/loop-core-cosim-frequency.md`). Both wrappers write the LMS's gain
+at every divider tick to a file when compiled with `RAFIN_GAIN_LOG` (the loop
+bench's probe: it prints the gain at the LMS's start and end).
+
+The logic's bench `logic` (cocotb on Icarus) runs `rafin_core` against the
+plant of `rafin/plant.py` with each corner's tuning curves from
+`tests/cases/` (the vco bench's runs, named in each file's first lines), and
+an Icarus reset test of the whole logic; a planted fault (the LMS's sign
+flipped, `tests/faults/logic_lms_sign.patch`) must make it fail.
+
+## The second design pass
+
+Commit 8427b23 holds a second pass over the blocks and benches, measured on
+their own benches on 2026-12-19 (schematic): a symmetric arbiter for the
+flop, a DTC with 1 um switches and its units in 58 instances (nominal INL
+0.21 ps at tt), a divider that retimes its output on the input clock (0.01 ps
+between ratios), a shorter PFD reset path, filtered bias mirrors, an RC in
+front of the varactors, the coil's temperature coefficient, a loop bench that
+starts from the analog core's operating point, and the model bench. Its loop
+did not lock in shortened runs, and its divider divided by 16 from the whole
+loop's operating point. This tree takes from it the arbiter flop with its
+bench (in the loop since run L) and the model bench; the other blocks are
+those that lock in the loop. A third attempt at the divider's speed (commit
+f33ba90, not merged and not in this repository) was no faster at ss and ss_cold; see
+`signoff/pending`.
+
+## Layout of the tree
+
+| folder | what is in it |
+|---|---|
+| `analog/` | one SPICE subcircuit a block, its header giving the topology and every size's reason; `rafin_mmd` and `rafin_pll` are the levels above the leaves |
+| `rtl/` | the logic in SystemVerilog: `rafin_core` and its modules, the two d_cosim wrappers; `rtl/tb/` their Icarus benches |
+| `benches/` | one bench a block and analysis (`<block>_tb_<analysis>`), the logic's cocotb bench (`logic_tb_cocotb.py` runs `logic_tests.py`), and the plot scripts |
+| `rafin/` | product code in Python: `measure` (edges, frequency, phase error, spur), `bench` (the benches' ngspice runner and reader), `plant` (the phase-domain plant the logic closes its loops around), `logic_run` (the logic in Icarus against the plant), `model` (the phase-domain noise and lock model); their tests are in `tests/` |
+| `tests/` | the pytest tests; `tests/cases/` the tuning curves the logic bench uses, with their generator; `tests/faults/` the planted faults, each a patch whose first lines say it is a deliberate test bug |
+| `signoff/` | `rafin.limits.toml` and `rafin_dtc.limits.toml` (the specification's rows, locked), `rafin.toml` (cells, benches, faults), `pending` |
+| `doc/` | the plots and `doc/failures/`, a note for each design failure met |
