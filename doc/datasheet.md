@@ -87,17 +87,18 @@ In ngspice the logic runs through d_cosim with Icarus Verilog
 needs no build step beyond `iverilog`, and runs the same sources as the unit
 benches, where Verilator's `vlnggen` reorders ports and needs a C++ build.
 Each wrapper has one input vector and one output vector. The loop bench
-co-simulates `rtl/rafin_cosim.sv` (the accumulator and the LMS), so its band,
-pump code, hold and bias enable are constant logic levels of the bench (each
-through 500 ohm), set from the presets that the wrapper is compiled with.
-`rtl/rafin_core_cosim.sv` wraps the whole `rafin_core` for the loop deck
-(din = {sign, rst_n, clk_ref, clk_div}, dout = {p[3:0], dtc[7:0], band[3:0],
-icp[3:0], hold, bias_en, lock, lol, band_fail}, most significant bit first).
-The loop bench's constant `LOGIC` chooses the wrapper; run with the whole
-logic (run L-core, 0.4 us of settling) it read lock_flag = 1 at tt, ss and ff
-and 2.35, 7.65 and 4.78 ppm, but with the configuration's 0.25 us of settling
-10.05 ppm at ff (its LMS starts 40 ns later), so the configuration keeps
-`rafin_cosim.sv` (`doc/failures/loop-core-cosim-frequency.md`). Both wrappers write the LMS's gain
+co-simulates the whole logic through `rtl/rafin_core_cosim.sv`, which wraps
+`rafin_core` (din = {sign, rst_n, clk_ref, clk_div}, dout = {p[3:0],
+dtc[7:0], band[3:0], icp[3:0], hold, bias_en, lock, lol, band_fail}, most
+significant bit first) with its register port tied off and the presets
+(band, pump code, DTC gain, LMS gears) as its reset values in preset mode;
+its lock detector is bridged, so the loop prints lock_flag. The dynamic
+outputs (p, dtc, lock) go through dac bridges; the static ones (band, pump
+code, hold, bias enable) are constant logic levels of the bench (each
+through 500 ohm), since d_cosim gives no output in the operating point.
+`rtl/rafin_cosim.sv` (the accumulator and the LMS alone) is the loop
+bench's other choice of its constant `LOGIC`, for exploratory runs.
+Both wrappers write the LMS's gain
 at every divider tick to a file when compiled with `RAFIN_GAIN_LOG` (the loop
 bench's probe: it prints the gain at the LMS's start and end).
 
