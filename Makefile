@@ -35,8 +35,8 @@ signoff: ## signoff run on the whole configuration (its last line is the verdict
 vco: check-kit ## the VCO's tuning curves at CORNER
 	signoff sim $(CONFIG) vco --corner $(CORNER)
 
-dtc: check-kit ## the DTC's delay of every code at CORNER
-	signoff sim $(CONFIG) dtc --corner $(CORNER)
+dtc: check-kit ## the DTC's delay of every code at CORNER (the rows' runs measure fewer: see the bench)
+	signoff sim $(CONFIG) dtc --corner $(CORNER) --at dtc_every=1
 
 mmd: check-kit ## the divider's highest input frequency at CORNER
 	signoff sim $(CONFIG) mmd --corner $(CORNER)

@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
-"""dtc bench (dtc_tb_inl): the delay of every code of rafin_dtc, its range and INL.
+"""dtc bench (dtc_tb_inl): the delay of rafin_dtc's codes, its range and INL.
 
-One transient steps the code through 0..255, one code per bench period of
-4 ns, after two warm-up periods at code 0. In each period the DTC input
+One transient steps the code through the codes that the rows judge (see
+RUN_CODES below: on a mismatch sample 0 up to a little past one VCO period
+for the INL, at a corner 0, 254 and 255 for the range; every code 0..255
+when asked), one code per bench period of 4 ns, after two warm-up periods
+at code 0. In each period the DTC input
 rises once (the timed edge) and falls 1.5 ns later (the divider output's
 shortest high time), which leaves 2.5 ns for the chain to settle before the
 next rising edge: less than the loop's 8 ns period leaves, so a code that
@@ -37,30 +40,41 @@ time points (rafin.measure.crossings). The time step is held at about
 5.6 ps in a window around each timed edge, from just before the input edge to
 just after the code's output edge and on through the loads' answer to the
 reference edge (LOAD_AFTER), and left to the error control elsewhere (see
-MAX_STEP below); a run whose output edge falls outside its window fails. Printed:
+MAX_STEP below); a run whose output edge falls outside its window fails.
+Printed, each figure for the codes that the run measured:
   ngspice_s    wall-clock seconds of the two ngspice runs
   ngspice_iterations, ngspice_points  their Newton iterations and accepted
                time points (from `rusage`): the run's cost on any machine
-  range_ps     delay(255) - delay(0)
+  codes_measured  how many codes the main run measured
+  delay0_ps    delay of code 0
+  range_ps     delay(255) - delay(0): a corner's run, and every code
+  codes_last   the last of the run's codes 0..codes_last (a sample's run,
+               and every code), and over those codes:
   inl_ps       max |residual| about the least-squares line over the codes
                that span 282 ps (code 0 up to the first code whose delay
                exceeds delay(0) + 282 ps; rafin.measure.inl_best_fit)
   lsb_ps       slope of that line
   codes_282    how many codes that span holds
   dnl_ps       max |step - lsb| over that span
-  inl_all_ps   max |residual| about the least-squares line over all 256 codes
-  delay0_ps    delay of code 0
-  min_step_ps  smallest step between adjacent codes (all 255 steps)
-  monotonic    1 when every step is positive
-  power_uw     the DTC's mean supply power over the 256 codes, as energy
-               per period times the 125 MHz reference rate
-Exits non-zero if ngspice fails or any code's delay, or the INL, cannot be
-measured.
+  min_step_ps  smallest step between adjacent codes of 0..codes_last
+  monotonic    1 when each of those steps is positive
+  power_uw     the DTC's mean supply power over the periods of codes
+               0..codes_last, as energy per period times the 125 MHz
+               reference rate (the energy of a period rises with the code:
+               over 0..codes_last, about the codes that the converged loop
+               sets, it reads lower than over all 256)
+  inl_all_ps   max |residual| about the least-squares line over all 256
+               codes: every code only
+Exits non-zero if ngspice fails, if any code's delay or the INL cannot be
+measured, or if a sample's codes do not reach the 282 ps span.
 
 Environment (set by signoff): SIGNOFF_HEADER (models, temperature, vdd),
 SIGNOFF_NETLIST (the cells), SIGNOFF_DIR (run folder), SIGNOFF_VDD,
 SIGNOFF_CORNER, SIGNOFF_SEED (mismatch samples; the header then holds the
-mismatch sections, nothing else changes here).
+mismatch sections, and the run measures the INL's codes). SIGNOFF_DTC_EVERY
+= 1 (signoff sim ... dtc --at dtc_every=1; no row asks it) measures every
+code 0..255 at a corner or a sample, as this bench did before RUN_CODES:
+the datasheet's figures over all codes, 5 to 8 minutes a run.
 """
 
 from __future__ import annotations
@@ -91,6 +105,26 @@ T_EDGE_CODE = 20e-12  # code edges (the loop's output bridge)
 SPAN = 282e-12  # one VCO period at 3.55 GHz
 F_REF = 125e6
 PRE_CODES = [0, 32, 64, 96, 128, 160, 192, 224, 255]
+# The codes of the main run (RUN_CODES). The rows read the INL over the codes
+# that span 282 ps on every mismatch sample at tt (dtc_inl, dtc_inl_3sigma)
+# and the range from code 0 to 255 at the five corners (dtc_range); nothing
+# judges a corner's INL or a sample's range. So a sample's run measures
+# codes 0..last, last the first code whose delay, interpolated from the
+# first run's nine codes, exceeds delay(0) + SPAN x (1 + SPAN_MARGIN): one
+# VCO period at 3.55 GHz plus 10 % (28 ps; the interpolation came within
+# 2.3 ps of the measured delays over the span on the runs of the failure
+# note on the run time, and the INL's span ends at the first code past
+# 282 ps, so it lies inside with 8 to 20 codes to spare). A corner's run
+# measures RANGE_CODES: 0, then 254 and 255, so that 255 follows 254 as when
+# the bench stepped through every code (254, right after the jump from 0,
+# read up to 0.073 ps (ss) off its delay after 253; 255 after it within
+# 0.006 ps of its delay after 254). Measuring all 256 codes took 284-448 s
+# of ngspice a run on a loaded machine, against 5 minutes (see the failure
+# note on the dtc bench's run time); the figures that the rows read are
+# unchanged: a sample's delays are those of every code's run to the last
+# printed digit over its codes, a corner's range within 0.006 ps.
+SPAN_MARGIN = 0.10
+RANGE_CODES = [0, 254, 255]
 # Time steps. Inside a window around each timed edge, from WIN_BEFORE
 # before the source's rising 50 % point to WIN_AFTER after the code's
 # predicted output edge or LOAD_AFTER after the reference's 50 % point,
@@ -351,6 +385,39 @@ def check_paced(t_edges, windows, margin=WIN_MARGIN):
                  f"({a:.6e} to {b:.6e} s, less {margin:.1e} s)")
 
 
+def run_codes(pre_codes, pre_delays, kind):
+    """The main run's codes (RUN_CODES above) from the first run's codes and
+    delays (s): kind "span" (a sample), 0..last, last the first code whose
+    interpolated delay exceeds delay(0) + SPAN x (1 + SPAN_MARGIN) (255 when
+    none does); "range" (a corner), RANGE_CODES; "every", 0..255. A first
+    run that does not run from code 0 to 255 with rising delays, or another
+    kind, fails."""
+    c = np.asarray(pre_codes, dtype=float)
+    d = np.asarray(pre_delays, dtype=float)
+    if c.size < 2 or d.shape != c.shape or not np.all(np.isfinite(d)) or not np.all(np.diff(c) > 0):
+        fail("the first run gave no delays to pick the main run's codes from")
+    if c[0] != 0 or c[-1] != N_CODES - 1 or not d[-1] > d[0]:
+        fail("the first run's delays do not rise from code 0 to full scale")
+    if kind == "every":
+        return list(range(N_CODES))
+    if kind == "range":
+        return list(RANGE_CODES)
+    if kind != "span":
+        fail(f"no such set of codes: {kind!r}")
+    pred = np.interp(np.arange(N_CODES), c, d)
+    beyond = np.nonzero(pred > d[0] + SPAN * (1 + SPAN_MARGIN))[0]
+    last = int(beyond[0]) if beyond.size else N_CODES - 1
+    return list(range(last + 1))
+
+
+def contiguous(codes):
+    """How many of `codes` run 0, 1, 2, ... from the start."""
+    n = 0
+    while n < len(codes) and codes[n] == n:
+        n += 1
+    return n
+
+
 def _checked_codes(codes):
     codes = [int(c) for c in codes]
     if not codes or min(codes) < 0 or max(codes) >= N_CODES:
@@ -367,11 +434,11 @@ def measure_codes(header, netlist, vdd, rundir, codes_measured, tag="dtc_tb_inl"
     its delay interpolated from the first run. Returns a dict: delays (s,
     one per code measured), t, idtc (the main run's time axis and DTC
     supply current), seconds, iterations, points (both runs' ngspice
-    wall-clock seconds, Newton iterations and accepted time points). The
-    decks and files are named after `tag`. `codes_measured` may instead be a
-    function of the first run's codes and delays (PRE_CODES, seconds) that
-    returns the codes: a bench that needs the codes up to some delay picks
-    them from the first run."""
+    wall-clock seconds, Newton iterations and accepted time points), codes
+    (the codes measured, in order). The decks and files are named after
+    `tag`. `codes_measured` may instead be a function of the first run's
+    codes and delays (PRE_CODES, seconds) that returns the codes: a bench
+    that needs the codes up to some delay picks them from the first run."""
     if not callable(codes_measured):
         codes_measured = _checked_codes(codes_measured)
     # First run: a few codes, the reference far from the output edges; its
@@ -405,8 +472,62 @@ def measure_codes(header, netlist, vdd, rundir, codes_measured, tag="dtc_tb_inl"
     check_paced(t_edges, win[N_WARM:])
     if not np.all(np.isfinite(delays)) or np.any(delays <= 0):
         fail("a delay is not a positive number")
-    return {"delays": delays, "t": t, "idtc": idtc, "seconds": c_pre[0] + c_main[0],
+    return {"delays": delays, "codes": list(codes_measured), "t": t, "idtc": idtc,
+            "seconds": c_pre[0] + c_main[0],
             "iterations": c_pre[1] + c_main[1], "points": c_pre[2] + c_main[2]}
+
+
+def dtc_figures(codes, delays, span):
+    """The figures of a run from its codes (in the order measured) and their
+    delays (s): delay0_s; range_s (delay(255) - delay(0)) when 255 was
+    measured; with `span` (codes 0..codes_last measured, and they must span
+    SPAN): codes_last, inl_s, lsb_s, codes_282, dnl_s
+    (rafin.measure.inl_best_fit on codes 0..codes_last), min_step_s and
+    monotonic over the steps between adjacent codes of 0..codes_last, and
+    inl_all_s when every code was measured. Fails when code 0 is not the
+    first, a code is measured twice, or the span is asked and not there."""
+    codes = [int(c) for c in codes]
+    d = np.asarray(delays, dtype=float)
+    if d.ndim != 1 or d.size != len(codes) or len(set(codes)) != len(codes):
+        fail("a run's codes and delays differ in number, or a code was measured twice")
+    if not codes or codes[0] != 0:
+        fail("a run's first code is not code 0")
+    at = dict(zip(codes, d))
+    fig = {"delay0_s": float(d[0])}
+    if N_CODES - 1 in at:
+        fig["range_s"] = float(at[N_CODES - 1] - at[0])
+    if not span:
+        return fig
+    n_span = contiguous(codes)
+    if n_span < 4:
+        fail(f"the run's codes do not run on from code 0 (only {n_span} contiguous codes)")
+    try:
+        fit = measure.inl_best_fit(d[:n_span], SPAN)
+    except ValueError as error:
+        fail(f"INL not measurable over codes 0..{n_span - 1}: {error}")
+    steps = np.diff(d[:n_span])
+    fig.update({"codes_last": n_span - 1, "inl_s": fit["inl_s"], "lsb_s": fit["lsb_s"],
+                "codes_282": fit["n_codes"], "dnl_s": fit["dnl_s"],
+                "min_step_s": float(steps.min()), "monotonic": int(np.all(steps > 0))})
+    if n_span == N_CODES:
+        x = np.arange(N_CODES, dtype=float)
+        fig["inl_all_s"] = float(np.max(np.abs(d - np.polyval(np.polyfit(x, d, 1), x))))
+    return fig
+
+
+def codes_kind(seed, every):
+    """Which codes a run measures (run_codes): "every" when SIGNOFF_DTC_EVERY
+    is 1 (signoff passes it as 1.0), else "span" on a mismatch sample (a
+    seed) and "range" at a corner. Another value of SIGNOFF_DTC_EVERY fails."""
+    try:
+        value = float(every) if every else 0.0
+    except ValueError:
+        value = None
+    if value not in (0.0, 1.0):
+        fail(f"SIGNOFF_DTC_EVERY={every!r}: 1 measures every code, 0 or nothing the rows' codes")
+    if value == 1.0:
+        return "every"
+    return "span" if seed else "range"
 
 
 def main():
@@ -416,39 +537,37 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     seed = os.environ.get("SIGNOFF_SEED", "")
+    kind = codes_kind(seed, os.environ.get("SIGNOFF_DTC_EVERY", "").strip())
     rundir.mkdir(parents=True, exist_ok=True)
 
-    run = measure_codes(header, netlist, vdd, rundir, range(N_CODES))
-    delays, t, idtc = run["delays"], run["t"], run["idtc"]
+    run = measure_codes(header, netlist, vdd, rundir, lambda c, d: run_codes(c, d, kind))
+    delays, codes, t, idtc = run["delays"], run["codes"], run["t"], run["idtc"]
+    fig = dtc_figures(codes, delays, span=kind != "range")
 
-    try:
-        fit = measure.inl_best_fit(delays, SPAN)
-    except ValueError as error:
-        fail(f"INL not measurable: {error}")
-    x = np.arange(N_CODES, dtype=float)
-    resid_all = delays - np.polyval(np.polyfit(x, delays, 1), x)
-    steps = np.diff(delays)
-    t0 = edge_time(N_WARM) - 0.3e-9
-    t1 = t0 + N_CODES * T_PER
-    p_bench = measure.mean_power(t, -idtc, vdd, t0, t1)
-    power = p_bench * T_PER * F_REF  # energy per period at the reference rate
-
-    np.savetxt(rundir / "dtc_tb_inl.delays", delays * 1e12, fmt="%.5f",
-               header=f"delay (ps) of codes 0..255, corner {corner} seed {seed}")
-    print(f"# dtc_tb_inl: corner {corner} seed {seed or '-'} (schematic transistors)")
+    np.savetxt(rundir / "dtc_tb_inl.delays", np.column_stack([codes, delays * 1e12]), fmt=["%d", "%.5f"],
+               header=f"code, delay (ps), corner {corner} seed {seed}")
+    print(f"# dtc_tb_inl: corner {corner} seed {seed or '-'} (schematic transistors), codes: {kind}")
     print(f"ngspice_s = {run['seconds']:.1f}")
     print(f"ngspice_iterations = {run['iterations']}")
     print(f"ngspice_points = {run['points']}")
-    print(f"range_ps = {(delays[-1] - delays[0]) * 1e12:.4f}")
-    print(f"inl_ps = {fit['inl_s'] * 1e12:.4f}")
-    print(f"lsb_ps = {fit['lsb_s'] * 1e12:.4f}")
-    print(f"codes_282 = {fit['n_codes']}")
-    print(f"dnl_ps = {fit['dnl_s'] * 1e12:.4f}")
-    print(f"inl_all_ps = {np.max(np.abs(resid_all)) * 1e12:.4f}")
-    print(f"delay0_ps = {delays[0] * 1e12:.4f}")
-    print(f"min_step_ps = {steps.min() * 1e12:.4f}")
-    print(f"monotonic = {int(np.all(steps > 0))}")
-    print(f"power_uw = {power * 1e6:.3f}")
+    print(f"codes_measured = {len(codes)}")
+    print(f"delay0_ps = {fig['delay0_s'] * 1e12:.4f}")
+    if "range_s" in fig:
+        print(f"range_ps = {fig['range_s'] * 1e12:.4f}")
+    if "codes_last" in fig:
+        t0 = edge_time(N_WARM) - 0.3e-9
+        t1 = t0 + (fig["codes_last"] + 1) * T_PER
+        power = measure.mean_power(t, -idtc, vdd, t0, t1) * T_PER * F_REF  # energy a period at fref
+        print(f"codes_last = {fig['codes_last']}")
+        print(f"inl_ps = {fig['inl_s'] * 1e12:.4f}")
+        print(f"lsb_ps = {fig['lsb_s'] * 1e12:.4f}")
+        print(f"codes_282 = {fig['codes_282']}")
+        print(f"dnl_ps = {fig['dnl_s'] * 1e12:.4f}")
+        print(f"min_step_ps = {fig['min_step_s'] * 1e12:.4f}")
+        print(f"monotonic = {fig['monotonic']}")
+        print(f"power_uw = {power * 1e6:.3f}   # over the periods of codes 0..{fig['codes_last']}")
+    if "inl_all_s" in fig:
+        print(f"inl_all_ps = {fig['inl_all_s'] * 1e12:.4f}")
 
 
 if __name__ == "__main__":

@@ -34,7 +34,8 @@ project; .noise with the default Sparse solver, never KLU):
             the note on the pump's codes below)
             .noise of the pump's output current with both switches on, its
             PMOS gate held at the value that its amplifier trims in the idle
-            state (the amplifier's own noise is left out), for every code;
+            state (the amplifier's own noise is left out), at the codes of
+            the register table (the jitter's only codes);
             duty cycle = reset pulse width / reference period
   bias      .noise of the VCO reference current (ivco_ref held at the
             VCO's diode voltage)
@@ -44,8 +45,11 @@ project; .noise with the default Sparse solver, never KLU):
             corner (one VCO period at 3.55 GHz, sized from the dtc bench's
             first run: dtc_codes_needed), with the dtc bench's own decks
             and procedure (benches/dtc_tb_inl.py, measure_codes: driver,
-            arbiter flop and PFD loads); the INL about the best line over
-            282 ps
+            arbiter flop and PFD loads): in each segment of DTC_SEGMENT
+            codes between the carries of bits 4 to 7, its first, middle and
+            last code, the codes between from the parabola through those
+            three (dtc_fill; see DTC_SEGMENT); the INL about the best line
+            over 282 ps
   not measured: the time noise of the DTC and of the PFD (an assumption,
             DTC_JITTER_S and PFD_JITTER_S), the flop's offset (0 is used),
             the supply's noise (the pushing gain is printed, no supply noise
@@ -210,6 +214,25 @@ PFD_JITTER_S = 100e-15
 # of codes that it leaves in its first microseconds (tenths of a ps).
 DTC_SPAN_S = 1.02 / 3.55e9
 DTC_CODE_MARGIN = 0.10
+# Not every code of 0..last is measured: the codes 0..last fall into
+# segments of DTC_SEGMENT codes, 16k to 16k + 15, whose ends lie on either
+# side of the carries of bits 4 to 7, and in each segment its first, middle
+# (16k + 8) and last code are measured (and code last), one code a 4 ns
+# period as the dtc bench does it; each other code's delay is read off the
+# parabola through its segment's three (dtc_fill). The model bench runs the
+# nominal DTC (no mismatch), whose curve is smooth within a segment: its
+# units are alike and switched by buffers scaled with the bit, so the
+# carries leave small steps (DNL 0.10 ps at tt, 0.18 ps at ss over the
+# 282 ps span, the dtc bench), the largest at the carries of the big bits,
+# which the segments' ends hold as measured. On this bench's delays of every
+# code (model bench, schematic, tt 2026-12-20 11:55 UTC, ss 12:53 UTC) the
+# segments read every delay within 0.013 ps (tt) and 0.042 ps (ss), the INL
+# within 0.0005 and 0.010 ps, frac_spur within 0.001 dB (ff, 12:59 UTC:
+# 0.027 ps, 0.007 ps, 0.008 dB); a cubic spline through every 8th code
+# missed the step at ss's carry into bit 6 (0.15 ps above its neighbours)
+# by 0.13 ps. The whole bench with it: see the failure note on the model
+# bench's run time.
+DTC_SEGMENT = 16
 # ---- N for the spur and the jitter
 N_SWEEP = np.round(np.arange(28.4, 29.6 + 1e-9, 0.02), 6)
 N_NEAR = [29 - 2 ** -10, 29 - 2 ** -11, 29 + 2 ** -11, 29 + 2 ** -10, 29 + 2 ** -12, 29 - 2 ** -12]
@@ -705,10 +728,12 @@ def pump_gains(cp):
     return np.array(out)
 
 
-def cp_noise(header, netlist, rundir, vdd):
-    """.noise of the pump's output current with up and dn both on, for every
-    code (A^2/Hz): the idle operating point first gives the PMOS gate that
-    the amplifier trims, which is then held."""
+def cp_noise(header, netlist, rundir, vdd, codes):
+    """.noise of the pump's output current with up and dn both on at each of
+    `codes` (A^2/Hz; the frequencies and {code: spectrum}): the idle
+    operating point first gives the PMOS gate that the amplifier trims,
+    which is then held. The jitter reads the register table's codes only,
+    so only those are run (every code took 16 .noise runs)."""
     lines = [
         "* model_tb: rafin_cp output current noise, both switches on",
         f'.include "{header}"', f'.include "{netlist}"',
@@ -726,8 +751,11 @@ def cp_noise(header, netlist, rundir, vdd):
         "Iin 0 nin dc 0 ac 1", "Rin nin 0 1 noisy=0",
         ".control",
     ]
+    codes = sorted(set(int(c) for c in codes))
+    if not codes or min(codes) < 0 or max(codes) > 15:
+        fail(f"pump noise: codes {codes} are not of 0..15")
     files = []
-    for c in range(16):
+    for i, c in enumerate(codes):
         f = rundir / f"model_cp_noise_{c:02d}.dat"
         f.unlink(missing_ok=True)
         files.append(f)
@@ -737,17 +765,17 @@ def cp_noise(header, netlist, rundir, vdd):
                   "alter Rvbp resistance = 1e12", "op", "let vb = v(xcp.vbp)", "alter Vvbp dc = $&vb",
                   "alter Rvbp resistance = 1e-3",
                   f"alter Vup dc = {vdd}", "alter Vupb dc = 0", f"alter Vdn dc = {vdd}", "alter Vdnb dc = 0",
-                  f"noise v(nout) Iin {NOISE_GRID}", f"setplot noise{2 * c + 1}",
+                  f"noise v(nout) Iin {NOISE_GRID}", f"setplot noise{2 * i + 1}",
                   f"wrdata {f} onoise_spectrum"]
     lines += ["quit", ".endc", ".end"]
     ng(rundir / "model_cp_noise.sp", "\n".join(lines) + "\n")
-    spec = []
-    for f in files:
+    spec = {}
+    for c, f in zip(codes, files):
         d = np.loadtxt(f, ndmin=2) if f.is_file() else np.zeros((0, 2))
         if d.shape[0] < 10 or d.shape[1] != 2:
             fail(f"pump noise: {f} is missing or short")
-        spec.append(d[:, 1] ** 2)
-    return d[:, 0], np.array(spec)
+        spec[c] = d[:, 1] ** 2
+    return d[:, 0], spec
 
 
 def bias_noise(header, netlist, rundir, v_diode):
@@ -794,12 +822,13 @@ def lf_noise(header, netlist, rundir, c_vco):
 
 # ================================================================ DTC
 def dtc_codes_needed(pre_codes, pre_delays):
-    """The codes 0..last that the model sets at this corner, from the dtc
-    bench's first run (its delays at PRE_CODES): the converged gain spans
-    one VCO period at most, 281.7 ps at 3.55 GHz (code = floor(gain x
-    residue), residue < 1), so the codes up to DTC_SPAN_S above code 0 at
-    the first run's mean LSB, with DTC_CODE_MARGIN to spare for the LSB's
-    local spread; at most every code."""
+    """The codes to measure, from the dtc bench's first run (its delays at
+    PRE_CODES): the model sets codes 0..last at this corner, the converged
+    gain spanning one VCO period at most, 281.7 ps at 3.55 GHz (code =
+    floor(gain x residue), residue < 1), so last is DTC_SPAN_S above code 0
+    at the first run's mean LSB, with DTC_CODE_MARGIN to spare for the LSB's
+    local spread (at most code 255); of those, each segment's first, middle
+    and last code (dtc_segments; dtc_fill gives the codes between)."""
     c = np.asarray(pre_codes, dtype=float)
     d = np.asarray(pre_delays, dtype=float)
     if c.size < 2 or d.shape != c.shape or not np.all(np.isfinite(d)):
@@ -807,23 +836,66 @@ def dtc_codes_needed(pre_codes, pre_delays):
     lsb = np.polyfit(c, d, 1)[0]
     if not lsb > 0:
         fail(f"dtc: the first run's delays do not rise with the code (LSB {lsb:.3e} s)")
-    last = int(math.ceil(DTC_SPAN_S / lsb * (1 + DTC_CODE_MARGIN))) + 2
-    return range(min(last, dtc_tb_inl.N_CODES - 1) + 1)
+    last = min(int(math.ceil(DTC_SPAN_S / lsb * (1 + DTC_CODE_MARGIN))) + 2, dtc_tb_inl.N_CODES - 1)
+    return sorted({code for seg in dtc_segments(last) for code in seg[1]})
+
+
+def dtc_segments(last):
+    """The segments of codes 0..last: ((first, last code of the segment),
+    the codes measured in it), a segment 16k to 16k + DTC_SEGMENT - 1 (cut
+    at last), measured at its first, middle and last code."""
+    if last < 0:
+        fail("dtc: no codes to measure")
+    out = []
+    for a in range(0, last + 1, DTC_SEGMENT):
+        b = min(a + DTC_SEGMENT - 1, last)
+        out.append(((a, b), sorted({a, min(a + DTC_SEGMENT // 2, b), b})))
+    return out
+
+
+def dtc_fill(codes, delays):
+    """The delay of every code 0..codes[-1] (s) from the delays measured at
+    `codes` (those of dtc_codes_needed, rising from 0): in each segment
+    (dtc_segments) the parabola through its three measured codes (the line
+    through two, the code itself for one), the measured codes kept as
+    measured. Codes that are not those of the segments, or delays that are
+    not positive and finite, end the bench."""
+    c = [int(x) for x in codes]
+    d = np.asarray(delays, dtype=float)
+    if d.ndim != 1 or d.size != len(c) or not c:
+        fail("dtc: the codes measured and their delays differ in number")
+    if not np.all(np.isfinite(d)) or np.any(d <= 0):
+        fail("dtc: a delay is not a positive number")
+    segs = dtc_segments(c[-1])
+    if c != sorted({code for _, m in segs for code in m}):
+        fail("dtc: the codes measured are not each segment's first, middle and last code")
+    at = dict(zip(c, d))
+    filled = np.empty(c[-1] + 1)
+    for (a, b), m in segs:
+        x = np.arange(a, b + 1)
+        y = np.array([at[k] for k in m])
+        # the parabola in the segment's own codes (x - a): well conditioned
+        filled[a:b + 1] = np.polyval(np.polyfit(np.array(m) - a, y, len(m) - 1), x - a) if len(m) > 1 else y[0]
+        filled[m] = y
+    return filled
 
 
 def dtc_delays(header, netlist, rundir, vdd):
     """The delay of codes 0..last with the dtc bench's own decks and
     procedure (benches/dtc_tb_inl.py, measure_codes: its driver, its
     arbiter flop and PFD loads clocked just after the output edge, the code
-    changed after the falling edge, its paced time step); last from its
-    first run (dtc_codes_needed). main() fails when the measured LSB asks
-    more codes than were measured."""
+    changed after the falling edge, its paced time step) at the segments'
+    first, middle and last codes (dtc_codes_needed, from its first run),
+    the codes between from dtc_fill. Returns (the delays of codes 0..last, the
+    codes measured, their delays). main() fails when the measured LSB asks
+    more codes than 0..last."""
     run = dtc_tb_inl.measure_codes(header, netlist, vdd, rundir, dtc_codes_needed, tag="model_dtc")
     add_seconds(run["seconds"])
+    codes = list(run["codes"])
     d = np.asarray(run["delays"], dtype=float)
-    if d.ndim != 1 or d.size < 2 or not np.all(np.isfinite(d)) or np.any(d <= 0):
-        fail("dtc: a delay is not a positive number")
-    return d
+    if d.ndim != 1 or d.size != len(codes):
+        fail("dtc: the run gave no delay for each code measured")
+    return dtc_fill(codes, d), codes, d
 
 
 # ================================================================ model
@@ -895,7 +967,7 @@ def main():
         fail("pump: a code's gain is not positive")
     t_on = float(np.mean([cp[c]["t_on"] for c in cp]))
     part("pump_noise")
-    fcp, s_cp_on = cp_noise(header, netlist, rundir, vdd)
+    fcp, s_cp_on = cp_noise(header, netlist, rundir, vdd, table)
     part("bias_noise")
     fb_, s_bias, vmid = bias_noise(header, netlist, rundir, v_diode)
     part("filter_noise")
@@ -903,7 +975,7 @@ def main():
 
     # ---- DTC
     part("dtc")
-    delays = dtc_delays(header, netlist, rundir, vdd)
+    delays, dtc_codes, dtc_measured = dtc_delays(header, netlist, rundir, vdd)
     fit = measure.inl_best_fit(delays, 282e-12)
     # the codes the model sets: the converged gain at the longest period
     # (3.55 GHz) with 2 % to spare, and the LMS's +30 % start at N = 29.25
@@ -1019,7 +1091,9 @@ def main():
     plant = PlantParams(fref=FREF, vctrl=np.array(VCTRL_POINTS), f_band=freq, icp_a=ieff, r1=flt["r1"],
                         c1=flt["c1"], c2=flt["c2"], r3=flt["r3"], c3=flt["c3"], vmid=vmid, dtc_delay_s=d256,
                         saff_offset_s=0.0, corner=corner,
-                        source=f"model_tb at {corner}, schematic block benches; DTC codes above {delays.size - 1} "
+                        source=f"model_tb at {corner}, schematic block benches; DTC: {len(dtc_codes)} codes of "
+                               f"0..{delays.size - 1} measured, the codes between from a parabola a {DTC_SEGMENT}-code "
+                               "segment, the codes above "
                                "extended along the LSB (set only early in an LMS start from +30 %); flop offset 0 (not measured here)")
     plant.to_json(rundir / "model_plant.json")
     part("logic")  # no ngspice: Icarus and Python
@@ -1043,8 +1117,9 @@ def main():
     lms_logic = max(e_l)
     logic_s = time.monotonic() - t_logic
     np.savez(rundir / "model_params.npz", freq=freq, vctrl=np.array(VCTRL_POINTS), kvco=kvco, ieff=ieff,
-             delays=delays, c_vco=c_vco, **{k: v for k, v in flt.items()}, h_x=kv["x"], h=kv["h"],
-             s_vco=s_vco, f_noise=fno, s_cp_on=s_cp_on, f_cp=fcp, s_bias=s_bias, f_bias=fb_, s_lf=s_lf,
+             delays=delays, dtc_codes=np.array(dtc_codes), dtc_measured=dtc_measured, c_vco=c_vco, **{k: v for k, v in flt.items()}, h_x=kv["x"], h=kv["h"],
+             s_vco=s_vco, f_noise=fno, s_cp_on=np.array([s_cp_on[c] for c in sorted(s_cp_on)]),
+             cp_noise_codes=np.array(sorted(s_cp_on)), f_cp=fcp, s_bias=s_bias, f_bias=fb_, s_lf=s_lf,
              f_lf=flf, dfdi=dfdi, dfdv=dfdv, t_on=t_on, vp=kv["vp"], vn=kv["vn"], xs=kv["xs"],
              f_vco=kv["f"], amp=kv["amp"], table=np.array(table))
 
@@ -1088,7 +1163,9 @@ def main():
         else:
             print(f"# pump code {c:2d}: Ieff {ieff[c]*1e6:7.1f} uA, scaled from a measured code by the design "
                   "ratio (not measured)")
-    print(f"# DTC: LSB {fit['lsb_s']*1e12:.4f} ps, INL {fit['inl_s']*1e12:.3f} ps over {fit['n_codes']} codes")
+    print(f"# DTC: LSB {fit['lsb_s']*1e12:.4f} ps, INL {fit['inl_s']*1e12:.3f} ps over {fit['n_codes']} codes; "
+          f"{len(dtc_codes)} of codes 0..{delays.size - 1} measured (each {DTC_SEGMENT}-code segment's first, "
+          "middle and last), the codes between from the parabola through its segment's three")
     print(f"# VCO noise band {bn} at vctrl {vc_n:.3f} V, {kv['f']/1e9:.4f} GHz; ISF from {N_KICK} kicks of "
           f"{KICK_Q*1e15:.1f} fC, linearity (2x charge) within {100*kv['lin_dev']:.1f} % of the peak; "
           f"Gamma_rms {gamma_rms:.3f} (qmax {qmax*1e15:.0f} fC), amplitude {kv['amp']:.3f} V")

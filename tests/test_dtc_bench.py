@@ -1,5 +1,6 @@
 """Tests of the dtc bench's own helpers (benches/dtc_tb_inl.py): the gate of
-its step-pacing windows and the run cost it reads from the ngspice log."""
+its step-pacing windows, the run cost it reads from the ngspice log, the
+codes a run measures and the figures it reads from them."""
 
 import importlib.util
 from pathlib import Path
@@ -113,6 +114,7 @@ def test_measure_codes_returns_each_codes_delay_and_names_its_decks(monkeypatch,
     np.testing.assert_allclose(run["delays"], [delay_of(c) for c in codes], atol=2e-15)
     assert run["seconds"] == pytest.approx(3.0)  # both runs
     assert (run["iterations"], run["points"]) == (20, 40)
+    assert run["codes"] == codes
     assert set(decks) == {"codes", "model_dtc_pre", "model_dtc"}
     assert "model_dtc.data" in decks["model_dtc"] and "model_dtc_pre.data" in decks["model_dtc_pre"]
     # the main run's code bit 7 never rises for codes below 128
@@ -180,3 +182,122 @@ def test_pre_windows_cover_the_timed_edge_and_the_far_reference():
         a, b = win[2 * j + 1]
         assert a < c - 20e-12 and b == pytest.approx(c + dtc.LOAD_AFTER, abs=1e-18)
     dtc.window_pwl(win)  # in order and apart: the gate accepts them
+
+
+# ---- the codes a run measures and its figures --------------------------------
+def test_run_codes_of_a_sample_reach_the_span_and_its_margin():
+    # 2 ps a code from 200 ps: 282 ps x 1.1 = 310.2 ps lies past code 155,
+    # so the first code beyond is 156
+    pre = np.array(dtc.PRE_CODES)
+    d = 200e-12 + 2e-12 * pre
+    assert dtc.run_codes(pre, d, "span") == list(range(157))
+    # a margin of 10 %, not 0 or 100 %: the last code scales with the span
+    assert dtc.SPAN * (1 + dtc.SPAN_MARGIN) == pytest.approx(310.2e-12, abs=1e-16)
+    # 1 ps a code: 255 ps from code 0 to 255, the span is never passed
+    assert dtc.run_codes(pre, 200e-12 + 1.0e-12 * pre, "span") == list(range(256))
+
+
+def test_run_codes_of_a_corner_are_code_0_then_254_and_255():
+    pre = np.array(dtc.PRE_CODES)
+    d = 200e-12 + 2e-12 * pre
+    assert dtc.run_codes(pre, d, "range") == [0, 254, 255]
+    assert dtc.run_codes(pre, d, "every") == list(range(256))
+
+
+def test_run_codes_follow_a_bowed_curve_not_its_mean_slope():
+    # delays that rise fast at first: the span is passed earlier than the
+    # mean LSB over 0..255 says (3.1 ps a code up to 128, then 0.5 ps)
+    pre = np.array(dtc.PRE_CODES, dtype=float)
+    d = 200e-12 + np.where(pre <= 128, 3.1e-12 * pre, 3.1e-12 * 128 + 0.5e-12 * (pre - 128))
+    codes = dtc.run_codes(pre, d, "span")
+    assert codes[-1] == 101  # 3.1 ps x 101 = 313.1 ps > 310.2 ps, code 100 310.0 ps
+
+
+def test_run_codes_refuse_a_first_run_that_does_not_rise_or_is_garbled():
+    pre = np.array(dtc.PRE_CODES, dtype=float)
+    good = 200e-12 + 2e-12 * pre
+    for codes, d, kind in ((pre, np.full(pre.size, 200e-12), "span"),  # flat
+                           (pre, 400e-12 - 1e-12 * pre, "range"),  # falling
+                           (pre, np.r_[good[:-1], np.nan], "span"),  # a missing delay
+                           (pre[:-1], good[:-1], "range"),  # no full-scale code
+                           (pre[1:], good[1:], "span"),  # no code 0
+                           (pre, good, "all")):  # no such set
+        with pytest.raises(SystemExit) as stop:
+            dtc.run_codes(codes, d, kind)
+        assert stop.value.code != 0
+
+
+def test_codes_kind_follows_the_seed_and_the_every_switch():
+    assert dtc.codes_kind("", "") == "range"
+    assert dtc.codes_kind("7", "") == "span"
+    assert dtc.codes_kind("7", "0") == "span"
+    assert dtc.codes_kind("", "1") == "every"
+    assert dtc.codes_kind("3", "1") == "every"
+    assert dtc.codes_kind("", "1.0") == "every"  # as signoff's --at passes it
+    assert dtc.codes_kind("", "0.0") == "range"
+    for bad in ("2", "yes", "0.5", "-1"):
+        with pytest.raises(SystemExit) as stop:
+            dtc.codes_kind("", bad)
+        assert stop.value.code != 0
+
+
+def test_contiguous_counts_the_codes_from_zero():
+    assert dtc.contiguous([0, 1, 2, 254, 255]) == 3
+    assert dtc.contiguous(list(range(256))) == 256
+    assert dtc.contiguous([1, 2, 3]) == 0
+    assert dtc.contiguous([]) == 0
+
+
+def _bowed(codes):
+    """2.3 ps a code plus a 1 ps bow over codes 0..120, in s."""
+    c = np.asarray(codes, dtype=float)
+    return 230e-12 + 2.3e-12 * c + 1e-12 * np.sin(np.pi * np.minimum(c, 120) / 120)
+
+
+def test_dtc_figures_of_a_corner_read_the_range_and_nothing_of_a_span():
+    fig = dtc.dtc_figures([0, 254, 255], [230e-12, 827.7e-12, 830e-12], span=False)
+    assert fig["range_s"] == pytest.approx(600e-12, abs=1e-16)
+    assert fig["delay0_s"] == pytest.approx(230e-12, abs=1e-16)
+    assert set(fig) == {"range_s", "delay0_s"}
+
+
+def test_dtc_figures_of_a_sample_read_the_span_and_see_a_back_step():
+    codes = list(range(140))
+    d = _bowed(codes)
+    fig = dtc.dtc_figures(codes, d, span=True)
+    assert "range_s" not in fig and "inl_all_s" not in fig
+    assert fig["codes_last"] == 139
+    # the span: code 0 to the first code past 282 ps (2.3 ps x 123 = 282.9 ps)
+    assert fig["codes_282"] == 124
+    x = np.arange(124.0)
+    y = _bowed(x)
+    assert fig["inl_s"] == pytest.approx(np.max(np.abs(y - np.polyval(np.polyfit(x, y, 1), x))), abs=1e-16)
+    assert 0.4e-12 < fig["inl_s"] < 0.7e-12  # a 1 ps bow about its best line
+    assert fig["lsb_s"] == pytest.approx(np.polyfit(x, y, 1)[0], abs=1e-17)
+    assert fig["min_step_s"] == pytest.approx(np.diff(d).min(), abs=1e-17)
+    assert fig["monotonic"] == 1
+    d[64:] -= 3.0e-12  # code 64 comes 0.7 ps before code 63
+    fig = dtc.dtc_figures(codes, d, span=True)
+    assert fig["min_step_s"] == pytest.approx(-0.7e-12, abs=0.05e-12)
+    assert fig["monotonic"] == 0
+
+
+def test_dtc_figures_of_every_code_give_the_range_and_the_inl_over_all():
+    codes = list(range(256))
+    d = _bowed(codes)
+    fig = dtc.dtc_figures(codes, d, span=True)
+    x = np.arange(256.0)
+    assert fig["inl_all_s"] == pytest.approx(np.max(np.abs(d - np.polyval(np.polyfit(x, d, 1), x))), abs=1e-16)
+    assert fig["range_s"] == pytest.approx(d[255] - d[0], abs=1e-16)
+    assert fig["codes_last"] == 255 and fig["codes_282"] == 124
+
+
+def test_dtc_figures_refuse_codes_short_of_the_span_or_garbled():
+    for codes, d, span in ((list(range(100)), _bowed(range(100)), True),  # 230 ps: short of 282 ps
+                           ([0, 254, 255], _bowed([0, 254, 255]), True),  # no span where one is asked
+                           ([1, 2, 3, 4, 5], _bowed([1, 2, 3, 4, 5]), False),  # not from code 0
+                           (list(range(140)), _bowed(range(139)), True),  # a delay missing
+                           (list(range(140)) + [5], _bowed(list(range(140)) + [5]), True)):  # a code twice
+        with pytest.raises(SystemExit) as stop:
+            dtc.dtc_figures(codes, d, span=span)
+        assert stop.value.code != 0

@@ -250,3 +250,62 @@ def test_check_rest_passes_a_pfd_at_rest_and_fails_one_caught_in_its_reset():
     _fails(mtb.check_rest, {**rest, "up": 1.128, "dn": 0.789}, vdd)
     _fails(mtb.check_rest, {**rest, "dnb": 0.5}, vdd)
     _fails(mtb.check_rest, {"up": 0.0, "dn": 0.0, "upb": 1.14}, vdd)  # dnb missing
+
+
+# ---- the DTC's codes and the segments between them ------------------------
+def test_dtc_codes_needed_each_segments_ends_and_middle_up_to_one_period():
+    pre = np.array([0, 32, 64, 96, 128, 160, 192, 224, 255], dtype=float)
+    d = 230e-12 + 2.0e-12 * pre  # 2 ps a code
+    codes = mtb.dtc_codes_needed(pre, d)
+    # 1.02 x 281.69 ps / 2 ps x 1.1 = 158.03 -> 159, + 2 = 161
+    last = math.ceil(1.02 / 3.55e9 / 2.0e-12 * 1.1) + 2
+    assert last == 161
+    want = [c for k in range(0, 160, 16) for c in (k, k + 8, k + 15)] + [160, 161]
+    assert codes == want
+    assert mtb.DTC_SEGMENT == 16
+    # an LSB that asks past full scale stops at code 255, the last segment's end
+    codes = mtb.dtc_codes_needed(pre, 230e-12 + 0.5e-12 * pre)
+    assert codes[-3:] == [240, 248, 255] and len(codes) == 48
+
+
+def test_dtc_codes_needed_refuses_a_first_run_that_does_not_rise():
+    pre = np.array([0, 32, 64, 96, 128, 160, 192, 224, 255], dtype=float)
+    _fails(mtb.dtc_codes_needed, pre, np.full(pre.size, 230e-12))
+    _fails(mtb.dtc_codes_needed, pre, np.r_[230e-12 + 2e-12 * pre[:-1], np.nan])
+
+
+def _segmented(c):
+    """A delay curve that is a parabola in each 16-code segment, with a step
+    of 0.2 ps at each segment's start (the carries of bits 4 to 7), in s."""
+    c = np.asarray(c, dtype=float)
+    k, u = np.floor(c / 16), c % 16
+    return 230e-12 + 2.3e-12 * c + 0.2e-12 * k + 0.004e-12 * u * (15 - u) * (1 + 0.1 * k)
+
+
+def test_dtc_fill_reads_each_segments_parabola_and_keeps_the_carries_steps():
+    last = 141
+    codes = [c for (_, _), m in mtb.dtc_segments(last) for c in m]
+    assert codes == sorted(set(codes)) and codes[-1] == last
+    full = mtb.dtc_fill(codes, _segmented(codes))
+    assert full.shape == (last + 1,)
+    np.testing.assert_allclose(full, _segmented(range(last + 1)), rtol=0, atol=1e-18)
+    steps = np.diff(full)
+    assert steps[15] == pytest.approx(2.5e-12, abs=1e-17)  # the carry into bit 4: 2.3 + 0.2 ps
+    # a single code past a segment's start (last = 128) is taken as measured
+    codes = [c for (_, _), m in mtb.dtc_segments(128) for c in m]
+    assert codes[-1] == 128 and codes[-2] == 127
+    full = mtb.dtc_fill(codes, _segmented(codes))
+    assert full[128] == pytest.approx(_segmented([128])[0], abs=1e-18)
+
+
+def test_dtc_fill_refuses_codes_not_of_the_segments_or_bad_delays():
+    codes = [c for (_, _), m in mtb.dtc_segments(47) for c in m]
+    d = _segmented(codes)
+    _fails(mtb.dtc_fill, [7 if c == 8 else c for c in codes], d)  # not the segments' codes
+    _fails(mtb.dtc_fill, list(reversed(codes)), d[::-1])  # not rising
+    _fails(mtb.dtc_fill, codes, d[:-1])  # a delay missing
+    bad = d.copy()
+    bad[3] = -1.0
+    _fails(mtb.dtc_fill, codes, bad)  # a delay not positive
+    bad[3] = np.nan
+    _fails(mtb.dtc_fill, codes, bad)
