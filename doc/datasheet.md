@@ -23,7 +23,7 @@ README's results.
 | VCO: differential swing, band 8 (mean of 0.55 and 0.65 V); highest tank peak | (design: tank below vdd + 0.45 V) | 1.48 Vpp; 1.58 V | V, tt |
 | VCO: supply pushing, band 8 at 0.6 V, the core's supply 1.20 to 1.25 V | | -120 MHz/V (the vco bench's deck at 4 ps, 2026-12-20 12:19-12:20 UTC) | schematic |
 | VCO: capacitance into vctrl (band 8, 0.6 V, 1 MHz) | (the filter's C3 takes it) | 407 fF | V, tt |
-| Divider: highest input frequency dividing by 29 correctly | (design: above band 15's 3.92 GHz) | 5.0 GHz (5.5 GHz fails); ss: 3.5875 GHz right, 3.8 GHz wrong | `make mmd` (`signoff sim signoff/rafin.toml mmd --corner tt`, `--corner ss`) |
+| Divider: highest input frequency dividing by 29 correctly | (design: above band 15's 3.92 GHz) | 5.0 GHz (5.5 GHz fails); ss: 3.5875 GHz right, 3.70 GHz divided by 31; ff and ff_hot right at 6.0 GHz | `make mmd` (`signoff sim signoff/rafin.toml mmd --corner C`, 2026-12-20 13:44-14:04 UTC) |
 | Divider: ratio switching 28, 29, 30 from cycle to cycle; the output edge's spread over ratio histories | (design: no glitch; the ratio written at tick k sets interval k+1; the issue's 0.2 ps) | 0 wrong intervals of 14 (the bench before the N = 28.7 pattern); with that pattern this tree's divider moves its edge by 12.3 ps at ss (2026-12-20 02:58-03:06 UTC); with the first cell's flop R (commit 4c9df2a, not in this tree: the loop has no start at ss with it) 0.054 ps at tt, 0.49 ps at ss | `make mmd_ratio` |
 | Divider: output high time at 28; buffer and divider power | (design: at least 1.5 ns, so the DTC's edge leaves first) | 2.64 ns; 0.73 mW | `make mmd` |
 | Bias: pump and VCO references; vmid; power | | 9.93 uA, 49.8 uA; 0.600 V; 0.25 mW | `make bias` |
