@@ -189,6 +189,22 @@ def edge_time(j):
     return T_FIRST + j * T_PER
 
 
+def power_window(n_codes, t_end):
+    """The window (t0, t1) over the periods of the first n_codes measured
+    codes, from 0.3 ns before the first of them (as the run's own stop
+    time is set); t1 is held to the record's end t_end where it lies past
+    it by rounding alone (under 1 fs: the run ends at that same instant,
+    computed the other way round). Raises ValueError for a window that
+    ends later than that."""
+    t0 = edge_time(N_WARM) - 0.3e-9
+    t1 = t0 + n_codes * T_PER
+    if t1 > t_end:
+        if t1 - t_end > 1e-15:
+            raise ValueError(f"power window: {n_codes} codes end at {t1:.6e} s, after the run ({t_end:.6e} s)")
+        t1 = t_end
+    return t0, t1
+
+
 def code_pwl(codes, bit, vdd):
     """PWL of code bit `bit`: period j uses codes[j]; it is set just after
     the falling edge of period j-1 (and codes[0] from the start)."""
@@ -555,8 +571,7 @@ def main():
     if "range_s" in fig:
         print(f"range_ps = {fig['range_s'] * 1e12:.4f}")
     if "codes_last" in fig:
-        t0 = edge_time(N_WARM) - 0.3e-9
-        t1 = t0 + (fig["codes_last"] + 1) * T_PER
+        t0, t1 = power_window(fig["codes_last"] + 1, t[-1])
         power = measure.mean_power(t, -idtc, vdd, t0, t1) * T_PER * F_REF  # energy a period at fref
         print(f"codes_last = {fig['codes_last']}")
         print(f"inl_ps = {fig['inl_s'] * 1e12:.4f}")

@@ -301,3 +301,19 @@ def test_dtc_figures_refuse_codes_short_of_the_span_or_garbled():
         with pytest.raises(SystemExit) as stop:
             dtc.dtc_figures(codes, d, span=span)
         assert stop.value.code != 0
+
+
+def test_power_window_rounding():
+    """The power window over the codes measured: its start 0.3 ns before the
+    first measured period, one period a code; a window that ends at the
+    run's end by another rounding is held to it (samples 11, 12 and 14
+    stopped there: 5.602000000000001e-07 against 5.602e-07), one that ends
+    a picosecond later is refused."""
+    t0, t1 = dtc.power_window(3, 1.0)
+    assert t0 == pytest.approx(dtc.edge_time(dtc.N_WARM) - 0.3e-9, abs=1e-18)
+    assert t1 - t0 == pytest.approx(3 * dtc.T_PER, abs=1e-18)
+    n = 70
+    end = dtc.edge_time(dtc.N_WARM) - 0.3e-9 + n * dtc.T_PER
+    assert dtc.power_window(n, end * (1 - 1e-16))[1] == end * (1 - 1e-16)
+    with pytest.raises(ValueError):
+        dtc.power_window(n, end - 1e-12)
