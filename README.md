@@ -34,38 +34,34 @@ yet, so every transistor figure is of the schematic (S); the model's figures
 (M) are the phase-domain model run on the blocks' figures that its bench
 measures at the corner. Bold: not met (see `signoff/pending`). Runs:
 
-- **CI9**: `.ci/run` on a clean clone of commit 51dbd24 with an empty HOME,
-  2026-12-20 14:14-15:05 UTC, 3055 s in all: `SIGNOFF OPEN` (every miss on
-  the pending list), the faults 2 of 2 caught. The loop bench there runs
-  every analog block as transistors with the whole logic (`rafin_core`)
+- **CI10**: `.ci/run` on a clean clone of commit 3ab94e1 with an empty
+  HOME, 2026-12-20 15:09-16:04 UTC, 3294 s in all: `SIGNOFF OPEN` (every
+  miss on the pending list), the faults 2 of 2 caught. The loop bench there
+  runs every analog block as transistors with the whole logic (`rafin_core`)
   co-simulated, fractional mode at N = 28.7, presets derived at the corner,
-  1984-2172 s of ngspice a corner. This tree differs from that commit in
-  its records and in the dtc bench's power window (three mismatch samples
-  stopped there on a rounding of the window's end, so dtc_inl read no
-  value in CI9).
-- **D16**: `signoff sim signoff/rafin.toml dtc --samples 16` with that fix,
-  2026-12-20 14:55-15:12 UTC (the 16 samples' INL).
-- **G**: the logic's cocotb bench, in CI9.
+  2396-2593 s of ngspice a corner. This tree differs from that commit only
+  in its records.
+- **G**: the logic's cocotb bench, in CI10.
 
 | row | limit | tt | ss | ff | ss_cold | ff_hot | S/M, run |
 |---|---|---|---|---|---|---|---|
-| lock_tt, lock: mean LO frequency over the last 1 us against 28.7 x 125 MHz | at most 10 ppm | 5.03 | 1.80 | 7.15 | | | S, CI9 |
-| qnc: largest feedback-to-reference edge error over the last 1 us | at most 20 ps | 12.91 | 13.78 | 11.56 | | | S, CI9 |
-| lock_flag: the logic's lock detector set over the last 1 us | 1 | 1 | 1 | 1 | | | S, CI9 |
-| step_match: the model against the transistors on the start error's settling | at most 20 % | 13.1 | 19.9 | 8.1 | | | S and M, CI9 |
-| ref_spur: 125 MHz sideband of the LO (a noiseless run: deterministic) | at most -42 dBc at ss, DTC extracted | (-70.9) | -73.0, DTC schematic | (-70.5) | | | S, CI9 |
-| power: every analog block | at most 32 mW | 4.59 | (4.04) | (5.28) | | | S, CI9 |
-| vco_fmin: band 0 at 0.3 V | at most 3.55 GHz | 3.303 | 3.200 | 3.414 | 3.197 | 3.416 | S, CI9 |
-| vco_fmax: band 15 at 0.9 V | at least 3.70 GHz | 3.917 | 3.822 | 4.004 | 3.829 | 4.000 | S, CI9 |
-| band_overlap: least overlap of adjacent bands | at least 30 % | 117 | 91 | 137 | 99 | 121 | S, CI9 |
-| dtc_range: code 0 to 255 | at least 300 ps | 581.6 | 867.1 | 375.2 | 769.3 | 369.8 | S, CI9 |
-| dtc_inl: over the codes spanning 282 ps, 16 mismatch samples at tt | at most 2 ps every sample | 1.12 to **2.51** (3 of 16 above 2) | | | | | S, D16 |
-| bw_min, bw_max: closed-loop bandwidth over the 16 bands, pump code 7 | 1.4 to 2.6 MHz | 2.16-**2.78** | 2.49-**2.93** | 1.87-2.58 | 1.62-1.97 | 2.71-**3.79** | M, CI9 |
-| phase_margin: least over the bands | at least 50 deg | 51.1 | **46.5** | 54.2 | 54.2 | **48.2** | M, CI9 |
-| lock_time: reset to lock, the logic against the model | at most 15 us | 10.80 | 10.55 | 10.87 | 10.76 | 10.80 | M, CI9 |
-| lms_settle: LMS at N = 29.25 from +-30 %, 150 us after it starts | at most 2 % | 0.0002 | 0.13 | 0.0002 | 0.0004 | 0.06 | M, CI9 |
-| frac_spur: worst over N = 28.4-29.6, the measured INL | at most -35 dBc | -36.1 | -36.0 | -42.3 | -35.8 | -37.4 | M, CI9 |
-| rj_frac, rj_int: random jitter, 10 kHz-30 MHz (an estimate) | at most 2.5 ps at ss; 1.8 ps | 0.38, 0.38 | 0.42, 0.42 | 0.35, 0.35 | 0.47, 0.47 | 0.33, 0.33 | M, CI9 |
+| lock_tt, lock: mean LO frequency over the last 1 us against 28.7 x 125 MHz | at most 10 ppm | 5.03 | 1.80 | 7.15 | | | S, CI10 |
+| qnc: largest feedback-to-reference edge error over the last 1 us | at most 20 ps | 12.91 | 13.78 | 11.56 | | | S, CI10 |
+| lock_flag: the logic's lock detector set over the last 1 us | 1 | 1 | 1 | 1 | | | S, CI10 |
+| step_match: the model against the transistors on the start error's settling | at most 20 % | 13.1 | 19.9 | 8.1 | | | S and M, CI10 |
+| ref_spur: 125 MHz sideband of the LO (a noiseless run: deterministic) | at most -42 dBc at ss, DTC extracted | (-70.9) | -73.0, DTC schematic | (-70.5) | | | S, CI10 |
+| power: every analog block | at most 32 mW | 4.59 | (4.04) | (5.28) | | | S, CI10 |
+| vco_fmin: band 0 at 0.3 V | at most 3.55 GHz | 3.303 | 3.200 | 3.414 | 3.197 | 3.416 | S, CI10 |
+| vco_fmax: band 15 at 0.9 V | at least 3.70 GHz | 3.917 | 3.822 | 4.004 | 3.829 | 4.000 | S, CI10 |
+| band_overlap: least overlap of adjacent bands | at least 30 % | 117 | 91 | 137 | 99 | 121 | S, CI10 |
+| dtc_range: code 0 to 255 | at least 300 ps | 581.6 | 867.1 | 375.2 | 769.3 | 369.8 | S, CI10 |
+| dtc_inl: over the codes spanning 282 ps, 16 mismatch samples at tt | at most 2 ps every sample | 1.12 to **2.51** (3 of 16 above 2) | | | | | S, CI10 |
+| bw_min, bw_max: closed-loop bandwidth over the 16 bands, pump code 7 | 1.4 to 2.6 MHz | 2.16-**2.78** | 2.49-**2.93** | 1.87-2.58 | 1.62-1.97 | 2.71-**3.79** | M, CI10 |
+| phase_margin: least over the bands | at least 50 deg | 51.1 | **46.5** | 54.2 | 54.2 | **48.2** | M, CI10 |
+| lock_time: reset to lock, the logic against the model | at most 15 us | 10.80 | 10.55 | 10.87 | 10.76 | 10.80 | M, CI10 |
+| lms_settle: LMS at N = 29.25 from +-30 %, 150 us after it starts | at most 2 % | 0.0002 | 0.13 | 0.0002 | 0.0004 | 0.06 | M, CI10 |
+| frac_spur: worst over N = 28.4-29.6, the measured INL | at most -35 dBc | -36.1 | -36.0 | -42.3 | -35.8 | -37.4 | M, CI10 |
+| rj_frac, rj_int: random jitter, 10 kHz-30 MHz (an estimate) | at most 2.5 ps at ss; 1.8 ps | 0.38, 0.38 | 0.42, 0.42 | 0.35, 0.35 | 0.47, 0.47 | 0.33, 0.33 | M, CI10 |
 | logic_bench, offplan_flag, logic_reset | 0; 1; 0 | 0; 1; 0 | | | | | M (RTL against the plant), G |
 | flow_*, logic_area, dtc_area | | not built | | | | | |
 

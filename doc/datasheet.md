@@ -11,8 +11,8 @@ plots of every block are still to come (see `signoff/pending`, datasheet).
 Each figure names the run that made it and says whether it is of the model,
 the schematic or an extracted layout (no block is drawn yet: every
 transistor figure is of the schematic). Run keys: **CI9** (`.ci/run` on a
-clean clone of commit 51dbd24, 2026-12-20 14:14-15:05 UTC, the README's
-results), **D** (the dtc bench measuring every code at the five corners and
+clean clone of commit 51dbd24, 2026-12-20 14:14-15:05 UTC; CI10, the
+README's run, read the same figures), **D** (the dtc bench measuring every code at the five corners and
 16 mismatch samples at tt, 2026-12-20 03:11-04:00 UTC; the DTC is the same
 since, and the rows' runs now measure fewer codes), and the `make` target
 with its run named in the row.
