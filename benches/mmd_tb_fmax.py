@@ -118,6 +118,25 @@ def run_tstop(f: float, ratio: int, skip: float = SKIP_PERIODS) -> float:
     return FIN0_MAX + (skip + MEAS_PERIODS + 1) * ratio / f + (MEAS_PERIODS + 1) * LATE / f
 
 
+def wait_edge(sign: str, vh: str) -> list[str]:
+    """Control-script lines that resume the run until out crosses vh
+    (sign "<" falling, ">" rising) after time g, and leave the loop when
+    that edge is later than dl or the run has reached tlim."""
+    return [
+        "    delete all",
+        f"    stop when v(out) {sign} {vh} when time > $&g",
+        "    stop when time > $&dl",
+        "    resume",
+        "    let n = length(time)",
+        "    if time[n-1] > dl",
+        "      break",
+        "    end",
+        "    if time[n-1] >= tlim",
+        "      break",
+        "    end",
+    ]
+
+
 def control(f: float, ratio: int, vdd: float, data: Path, tstop: float,
             skip: float = SKIP_PERIODS) -> list[str]:
     """The control script: run until fin's first rising edge, then rising
@@ -147,29 +166,9 @@ def control(f: float, ratio: int, vdd: float, data: Path, tstop: float,
         f"  let dl = g + {late:.10g}",
         "  let k = 0",
         f"  while k < {MEAS_PERIODS + 1}",
-        "    delete all",
-        f"    stop when v(out) < {vh} when time > $&g",
-        "    stop when time > $&dl",
-        "    resume",
-        "    let n = length(time)",
-        "    if time[n-1] > dl",
-        "      break",
-        "    end",
-        "    if time[n-1] >= tlim",
-        "      break",
-        "    end",
+        *wait_edge("<", vh),
         "    let g = time[n-1]",
-        "    delete all",
-        f"    stop when v(out) > {vh} when time > $&g",
-        "    stop when time > $&dl",
-        "    resume",
-        "    let n = length(time)",
-        "    if time[n-1] > dl",
-        "      break",
-        "    end",
-        "    if time[n-1] >= tlim",
-        "      break",
-        "    end",
+        *wait_edge(">", vh),
         f"    meas tran rk when v(out)={vh} rise=last",
         "    let g = rk",
         f"    let dl = rk + {late:.10g}",
