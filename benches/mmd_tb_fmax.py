@@ -183,7 +183,6 @@ def control(f: float, ratio: int, vdd: float, data: Path, tstop: float,
 def deck(header: str, netlist: str, f: float, ratio: int, vdd: float, data: Path,
          tstop: float, skip: float = SKIP_PERIODS) -> str:
     p = P_OF_RATIO[ratio]
-    tstep = 1.0 / f / STEPS_PER_CYCLE
     lines = [
         f"* mmd_tb_fmax: rafin_divbuf + rafin_mmd, fin {f / 1e9:.4f} GHz, ratio {ratio}",
         f'.include "{header}"',
