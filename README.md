@@ -39,8 +39,9 @@ measures at the corner. Bold: not met (see `signoff/pending`). Runs:
   miss on the pending list), the faults 2 of 2 caught. The loop bench there
   runs every analog block as transistors with the whole logic (`rafin_core`)
   co-simulated, fractional mode at N = 28.7, presets derived at the corner,
-  2396-2593 s of ngspice a corner. This tree differs from that commit only
-  in its records.
+  2396-2593 s of ngspice a corner. This tree differs from that commit in
+  its records and in a refactor of the mmd bench's script generator (the
+  script it writes is unchanged; `signoff run` does not run that bench).
 - **G**: the logic's cocotb bench, in CI10.
 
 | row | limit | tt | ss | ff | ss_cold | ff_hot | S/M, run |
