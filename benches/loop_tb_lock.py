@@ -49,7 +49,9 @@ Figures printed (name = number), each from the transistor simulation:
                    gain that the loop itself says cancels the quantization
                    error (the window's edge errors regressed on the residue
                    that set each edge's code), with its error against the
-                   optimum
+                   optimum, and dtc_gain_end_vs_loop_opt_pct, the LMS's end
+                   against the loop's own optimum (lms_within_2pct_loop_opt
+                   is 1 when within 2 %)
   step_error_pct   the phase-domain model (rafin.model) against this run on
                    the settling of the starting phase error: the model from
                    the same start (the first steady edge's error, the
@@ -859,6 +861,10 @@ def main():
     print(f"dtc_gain_loop_opt = {k_loop:.3f}")
     print(f"dtc_gain_loop_opt_err_pct = {100 * (k_loop / gain_opt - 1):.2f}   # against dtc_gain_opt")
     print(f"loop_residue_slope_ps = {slope * 1e12:.3f}   # edge error per unit of residue, r2 {r2:.3f}")
+    # The LMS judged against the loop's own optimum (the gain that cancels
+    # the quantization error that this loop sees, divider and flop included).
+    print(f"dtc_gain_end_vs_loop_opt_pct = {100 * (gain[-1] / k_loop - 1):.2f}")
+    print(f"lms_within_2pct_loop_opt = {int(abs(gain[-1] / k_loop - 1) <= 0.02)}")
 
     # The model against the transistors on the settling of the starting
     # phase error (step_match).
