@@ -16,7 +16,9 @@ project; .noise with the default Sparse solver, never KLU):
             vctrl's input capacitance (AC at the operating point, band 8,
             0.6 V: the vco bench's deck), added to C3
             pushing: df/dItail (the 50 uA reference +-10 %) and df/dVdd
-            (the core's supply +-2 %), in the noise band
+            (the core's supply +-2 %), in the noise band, each level held
+            4 ns and read over its last 1.5 ns (settled; the read 0.5-1.6
+            ns after the step is printed beside)
             impulse sensitivity: N_KICK kicks of 3 fC on outp in one
             transient, at phases k / N_KICK of the cycle, each 1.5 ns or more
             after the previous one (the amplitude settles in about 1 ns);
@@ -24,7 +26,11 @@ project; .noise with the default Sparse solver, never KLU):
             (a slow drift plus a step a kick, see isf_parse); four kicks of
             twice the charge check that the shift doubles (printed)
             noise: .noise of the short-circuit current into outp with both
-            tank nodes held at their values at N_PHASE phases of one cycle
+            tank nodes held at their values at N_PHASE phases of one cycle,
+            and of the sum of the currents into outp and outn (the two
+            nodes' common noise, the tail's: model.vco_phase_noise)
+  coil      rafin_coil alone, AC at 100 MHz: its differential inductance,
+            which sets each tank node's capacitance and qmax
   pfd/pump  the PFD driving the pump (fed by rafin_bias) into 0.6 V: net
             charge per cycle at edge offsets of +-5 ps in alternate cycles,
             so the gain Ieff = dQ/dt (A) as measured, and the reset pulse
@@ -38,7 +44,8 @@ project; .noise with the default Sparse solver, never KLU):
             the register table (the jitter's only codes);
             duty cycle = reset pulse width / reference period
   bias      .noise of the VCO reference current (ivco_ref held at the
-            VCO's diode voltage)
+            VCO's diode voltage); the pump and bias decks load ivco_ref with
+            rafin_vco's own tail diode, read from the netlist (4u/0.5u)
   filter    .noise at vctrl of the filter alone (the pump's output seen as
             an open circuit)
   dtc       the delay of the codes that the converged gain sets at the
@@ -50,30 +57,59 @@ project; .noise with the default Sparse solver, never KLU):
             last code, the codes between from the parabola through those
             three (dtc_fill; see DTC_SEGMENT); the INL about the best line
             over 282 ps
-  not measured: the time noise of the DTC and of the PFD (an assumption,
-            DTC_JITTER_S and PFD_JITTER_S), the flop's offset (0 is used),
-            the supply's noise (the pushing gain is printed, no supply noise
-            is given)
+  time noise  of the DTC (at the middle code of a VCO period) and of the
+            PFD (up and dn paths) by .noise at their switching points
+            (frozen_edge_noise: a transient gives each stage's crossing, a
+            .noise deck holds every gate node there and reads each stage's
+            current noise; the ramp model turns it into time noise)
+  divider   a short run of the mmd ratio bench (its deck and checks, the
+            N = 28.7 pattern, divider_at_corner): whether it divides at
+            the corner, and its output edge by carry history (the
+            ratio-dependent edge that frac_spur takes)
+  flop      its zero against the PFD-and-pump zero (flop_offset: the saff
+            bench's flip point by bisection to 0.125 ps and its PFD's zero)
+  not measured: the flop's trim step (0.4 ps a code, ASSUMED until the
+            trimmed flop is measured), the flop's offset over mismatch
+            (sigma 3.38 ps at tt from the saff bench, 2026-12-19), the
+            DTC's mismatch (the 16 samples of CI run CI10 at tt, from
+            tests/cases/dtc_inl_samples_ci10_tt.csv), the supply's noise
+            (the pushing gain is printed, no supply noise is given)
 
 Model (rafin.model), every figure printed as model.<name> by signoff:
   bw_min_mhz, bw_max_mhz, pm_min_deg   every band at its Kvco at 0.6 V with
             the pump code of the register table, N = 29; the table is the
             register block's reset value read through the logic's register
             port (rafin.logic_run.read_icp_table)
-  frac_spur_dbc   worst over N = 28.4..29.6 (steps of 0.02, and N within
-            2^-10 of 29), with the INL just measured and the LMS converged
-            (the gain from the event model below)
+  frac_spur_dbc   worst over N = 28.4..29.6: steps of 0.02 and, about each
+            p/q (q = 1..4), the N whose q-th line walks 20 kHz-20 MHz
+            through the closed loop's band and peak (spur_points; the
+            spacing against |H| is printed); the DTC's delays just measured
+            with the integer code that the logic sets, the divider's edge
+            by carry history at the corner, and at the worst N of a first
+            pass the gain that the LMS (rafin.model.lms_run with the flop's
+            measured offset and the trim of the flop's interface) converges
+            to at that N from +30 % and -30 %. Beside it:
+            frac_spur_inl_worst_dbc (the worst mismatch sample's INL) and
+            frac_spur_3sigma_dbc (the offset 3 sigma away, both signs).
+            Not printed when the divider does not divide at the corner.
   lms_error_pct   the LMS logic (rtl/, Icarus under cocotb: rafin.logic_run.
-            run_lms) against the plant built from these measurements, worst
-            of a +30 % and a -30 % start; this bench's own event model of
-            the LMS (rafin.model.lms_run) is printed beside it as
-            lms_event_error_pct
+            run_lms) against the plant built from these measurements (the
+            flop's measured offset in it), worst of a +30 % and a -30 %
+            start, against its final value; lms_opt_error_pct the same
+            runs' final gain against the optimum Tvco / LSB; the event
+            model's (rafin.model.lms_run, the register block's reset gears,
+            the measured offset and the trim) as lms_event_error_pct and
+            lms_event_opt_error_pct
   lock_time_us    reset to the lock flag, the logic against the plant
-            (rafin.logic_run.run_lock)
+            (rafin.logic_run.run_lock); not printed when the divider does
+            not divide at the corner
 The logic is part of the bench: where it cannot be built or run, or sets
 no lock flag, the bench fails (no constant table and no event model stands
 in for it).
-  rj_frac_ps, rj_int_ps   random jitter estimates, 10 kHz-30 MHz
+  rj_frac_ps, rj_int_ps   random jitter estimates, 10 kHz-30 MHz; the
+            noise sources summed by rafin.model.phase_noise_sum; rj_frac
+            adds the DTC's residual (the spur lines of its edge errors at
+            each N that fall in the band, model.spur_jitter_rms)
 The reference's phase noise is an assumption stated below (REF_L_*).
 Files: model_vco_tuning.csv (every band's curve), model_noise.csv (the
 phase noise by source at the jitter's worst N, for benches/model_plot.py),
@@ -86,7 +122,9 @@ logic's seconds printed before them.
 
 Environment (set by signoff): SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
 SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP. Exits non-zero when an ngspice run
-fails or a figure cannot be measured.
+fails or a figure cannot be measured: when the divider does not divide at
+the corner it prints the other figures, leaves out lock_time_us and the
+frac_spur figures, and exits non-zero saying why.
 """
 
 from __future__ import annotations
@@ -94,6 +132,7 @@ from __future__ import annotations
 import math
 import os
 import re
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -196,13 +235,48 @@ VOUT_CP = 0.6
 # flicker-phase rise of 10 dB a decade below 100 kHz (-140 dBc/Hz at 10 kHz)
 REF_L_FLOOR = -150.0
 REF_L_CORNER_HZ = 100e3
-# ---- DTC and PFD time noise: not measured by .noise yet; an assumption,
-# stated with the figures, of 200 fs rms a reference edge for the DTC and
-# 100 fs for the PFD (white, sampled at fref). A ramp estimate for the DTC's
-# loaded node (the driver's channel noise, about 8e-23 A^2/Hz at 0.5 mA,
-# over a 300 ps rise: sqrt(S/2 t) / I) gives about 200 fs.
-DTC_JITTER_S = 200e-15
-PFD_JITTER_S = 100e-15
+# ---- DTC and PFD time noise: by .noise at their switching points
+# (frozen_edge_noise: each stage's node held at its crossing of vdd/2 in a
+# transient, the ramp model of the crossing's time); the nodes held: the
+# chain's inputs, its stages' outputs and every gate between (not the
+# inner nodes of a series stack, which the operating point solves). Until
+# this bench measured them they were typed in as 200 fs (DTC) and 100 fs
+# (PFD) rms a reference edge.
+DTC_HELD = ["div", "xdut.x1", "xdut.a", "xdut.x3", "out"]
+PFD_HELD = ["ref", "fb", "xpfd.xu", "xpfd.yu", "xpfd.yut", "xpfd.yub", "up", "upb", "xpfd.xd", "xpfd.yd",
+            "xpfd.ydt", "xpfd.ydb", "dn", "dnb", "xpfd.rn", "xpfd.rnb", "xpfd.rst"]
+# ---- the divider at the corner: the mmd ratio bench's run with its
+# sequence cut to the N = 28.7 pattern as the logic's accumulator gives it
+# (28, 29, 29, 28, 29, 29, 29, 28, 29, 29, 28, 29): every carry history
+# (28 or 29 before an edge, 28 or 29 after it) appears
+MMD_SEQUENCE = [28, 29, 29, 28, 29, 29, 29, 28, 29, 29, 28, 29]
+# an interval this far (input periods) from the contract's ratio is a wrong
+# ratio; nearer, it is the ratio-dependent edge (the mmd ratio bench counts
+# both beyond its 0.02 as ratio errors: at ss the edge moves 11.5 ps, 0.041
+# of an input period)
+MMD_WRONG_RATIO = 0.25
+# ---- the flop's offset at the corner: the saff bench's flip point by
+# SAFF_BISECT bisections of its +-1 ps bracket (0.125 ps) and its PFD's zero
+# from two runs with the pump (its mismatch samples' reduced procedure)
+SAFF_BISECT = 4
+# ---- the flop's trim (the interface fixed for the flop's 6-bit trim:
+# offset binary, code 32 no trim, one step a code; the count of the sign
+# on the LMS's update ticks to +-2^TRIM_SHIFTS[gear]): the step is an
+# ASSUMPTION until the trimmed flop's bench measures it
+TRIM_STEP_S = 0.4e-12
+TRIM_SHIFTS = (2, 5)
+TRIM_GEAR_TICKS = 8192  # the LMS's acquisition gear (rafin_regs GEAR_RST)
+# ---- the flop's offset over mismatch: sigma over 16 samples at tt (saff
+# bench, schematic, 2026-12-19 14:11-15:10 UTC), until a new figure comes
+SAFF_SIGMA_S = 3.38e-12
+# ---- the DTC's mismatch: the 16 samples' delays at tt of CI run CI10
+# (tests/cases/make_dtc_inl_samples.py wrote the file)
+INL_SAMPLES = ROOT / "tests" / "cases" / "dtc_inl_samples_ci10_tt.csv"
+# ---- the VCO's pushing: each supply or reference level held PUSH_POINT,
+# the frequency read over its last PUSH_MEAS (1.5-4.0 ns after the step;
+# the first read, 0.5-1.6 ns after it, is printed beside for the settling)
+PUSH_POINT = 4.0e-9
+PUSH_MEAS = 1.5e-9
 # ---- DTC: the codes measured (the dtc bench's own procedure) span one
 # VCO period at 3.55 GHz, the most that the converged gain sets (the
 # fractional spur's codes), plus 10 % of the first run's LSB estimate and 2
@@ -234,15 +308,36 @@ DTC_CODE_MARGIN = 0.10
 # bench's run time.
 DTC_SEGMENT = 16
 # ---- N for the spur and the jitter
+# frac_spur's sweep: N = 28.4..29.6 in steps of 0.02, and about each
+# simple fraction p/q (q = 1 .. SPUR_Q, inside the range) the points whose
+# q-th line (the one that folds to the lowest offset, q |N - p/q| fref)
+# walks through the closed loop's band and peak: offsets from SPUR_FM_LO to
+# SPUR_FM_HI, SPUR_PER_DEC[q] a decade, on both sides; each N's fractional
+# word a multiple of SPUR_WORD_STEP (its pattern at most 2^20 /
+# SPUR_WORD_STEP ticks long, the offset's grid 1.9 kHz). spur_grid prints
+# the spacing against |H|.
 N_SWEEP = np.round(np.arange(28.4, 29.6 + 1e-9, 0.02), 6)
-N_NEAR = [29 - 2 ** -10, 29 - 2 ** -11, 29 + 2 ** -11, 29 + 2 ** -10, 29 + 2 ** -12, 29 - 2 ** -12]
+SPUR_Q = 4
+SPUR_FM_LO, SPUR_FM_HI = 20e3, 20e6
+SPUR_PER_DEC = {1: 24, 2: 12, 3: 8, 4: 8}
+SPUR_WORD_STEP = 16
+SPUR_LMS_CAND = 4  # the worst N of each first pass that get an LMS run of their own
 N_RJ = np.round(np.arange(28.4, 29.6 + 1e-9, 0.1), 6)
-# ---- LMS (rafin_lms: mu = 2^-step codes per tick per unit of residue)
-LMS_STEP = 6
+# ---- LMS (rafin_lms: mu = 2^-step codes per tick per unit of residue):
+# the event model runs the register block's reset values (rafin_regs): step
+# 4 for GEAR_RST = 8192 updates (acquisition), then step_fine 8 (tracking),
+# the DTC's gain through the IIR smoother of shift 3 (until this bench used
+# one step of 6 and no smoother)
+LMS_STEP = 4
+LMS_STEP_FINE = 8
+LMS_GEAR = 8192
+LMS_IIR = 3
 LMS_N = 29.25
 LMS_T_US = 150.0
 
 START = time.monotonic()
+# rafin_vco's tail diode as built (vco_tail_diode), set in main()
+TAIL = ["* (the tail diode is read from the netlist in main)"]
 NG_SECONDS = [0.0]
 # ngspice seconds by part of the bench (printed at the end: where the time goes)
 PART = ["setup"]
@@ -430,23 +525,32 @@ def vco_cin(header, netlist, rundir, tspc):
 
 def pushing(header, netlist, rundir, band, vctrl, tspc, vdd):
     """df/dItail (Hz/A of the 50 uA reference) and df/dVdd (Hz/V of the
-    core's supply): segments nominal, I -10 %, I +10 %, V -2 %, V +2 %."""
+    core's supply): segments nominal, I -10 %, I +10 %, V -2 %, V +2 %, each
+    PUSH_POINT long, the frequency over its last PUSH_MEAS (after it has
+    settled); the same read 0.5-1.6 ns after each step is returned beside
+    (early: the gains as this bench read them before)."""
     base = vco_base(header, netlist, band, tspc)
     i_lv = [50e-6, 45e-6, 55e-6, 50e-6, 50e-6]
     v_lv = [vdd, vdd, vdd, 0.98 * vdd, 1.02 * vdd]
-    text = base.replace("Iref vddr itail 50u", f"Iref vddr itail pwl({pwl(stepped(i_lv, T_FIRST, T_POINT))})")
-    text = text.replace("Vvco vddv 0 {vdd}", f"Vvco vddv 0 pwl({pwl(stepped(v_lv, T_FIRST, T_POINT))})")
+    text = base.replace("Iref vddr itail 50u", f"Iref vddr itail pwl({pwl(stepped(i_lv, T_FIRST, PUSH_POINT))})")
+    text = text.replace("Vvco vddv 0 {vdd}", f"Vvco vddv 0 pwl({pwl(stepped(v_lv, T_FIRST, PUSH_POINT))})")
     text = text.replace("Vctl vcs 0 0.6", f"Vctl vcs 0 {vctrl:.4f}")
     data = rundir / "model_push.dat"
-    tstop = T_FIRST + 4 * T_POINT
+    tstop = T_FIRST + 4 * PUSH_POINT
     text += (".ic v(outp)={vdd+0.05} v(outn)={vdd-0.05}\n.control\nset wr_singlescale\nset wr_vecnames\n"
              f"tran {TUNE_STEP:g} {tstop:.6e} 0 {TUNE_STEP:g}\nlet vd = v(outp)-v(outn)\n"
              f"wrdata {data} vd v(itail)\nquit\n.endc\n.end\n")
     ng(rundir / "model_push.sp", text)
     d = read_cols(data, 3, 100)
-    f = seg_freqs(d[:, 0], d[:, 1], 5, T_FIRST, T_POINT, T_MEAS)
+    f = seg_freqs(d[:, 0], d[:, 1], 5, T_FIRST, PUSH_POINT, PUSH_MEAS)
+    # the early read: 0.5-1.6 ns after each step (the first segment as above)
+    early = [f[0]] + [measure.mean_frequency(measure.window(measure.crossings(d[:, 0], d[:, 1], 0.0, "rise"),
+                                                            T_FIRST + (i - 1) * PUSH_POINT + 0.5e-9,
+                                                            T_FIRST + (i - 1) * PUSH_POINT + 1.6e-9))
+                      for i in range(1, 5)]
     v_diode = float(np.interp(T_FIRST - 0.1e-9, d[:, 0], d[:, 2]))
-    return (f[2] - f[1]) / 10e-6, (f[4] - f[3]) / (0.04 * vdd), v_diode
+    return ((f[2] - f[1]) / 10e-6, (f[4] - f[3]) / (0.04 * vdd), v_diode,
+            ((early[2] - early[1]) / 10e-6, (early[4] - early[3]) / (0.04 * vdd)))
 
 
 def isf(header, netlist, rundir, band, vctrl, tspc, f_est):
@@ -546,29 +650,40 @@ def isf_parse(data, kicks, tstop, t_est):
 
 def vco_noise(header, netlist, rundir, band, vctrl, tspc, vp, vn):
     """.noise of the short-circuit current into outp with outp and outn held
-    at (vp[i], vn[i]): one spectrum a phase, A^2/Hz."""
+    at (vp[i], vn[i]), and of the sum of the currents into outp and outn
+    (the two nodes' common noise: the tail's, see model.vco_phase_noise):
+    one spectrum a phase each, A^2/Hz. Returns (frequencies, outp's, the
+    sum's)."""
     base = vco_base(header, netlist, band, tspc).replace("Vctl vcs 0 0.6", f"Vctl vcs 0 {vctrl:.4f}")
     lines = [base,
              "* tank nodes held at the cycle's values; the current into outp read",
              "Vhp outp 0 dc 0.6", "Vhn outn 0 dc 0.6", "Hn nout 0 Vhp 1",
+             "* the sum of the two currents: v(nsum) = i(Vhp) + i(Vhn) on 1 ohm",
+             "Fsp nsum 0 Vhp 1", "Fsn nsum 0 Vhn 1", "Rsum nsum 0 1 noisy=0",
              "Iin 0 nin dc 0 ac 1", "Rin nin 0 1 noisy=0", ".control"]
-    files = []
+    files, files_sum = [], []
     for i, (a, b) in enumerate(zip(vp, vn)):
         f = rundir / f"model_vco_noise_{i:02d}.dat"
-        f.unlink(missing_ok=True)
+        fs = rundir / f"model_vco_noise_sum_{i:02d}.dat"
+        for x in (f, fs):
+            x.unlink(missing_ok=True)
         files.append(f)
+        files_sum.append(fs)
         lines += [f"alter Vhp dc = {a:.6f}", f"alter Vhn dc = {b:.6f}",
-                  f"noise v(nout) Iin {NOISE_GRID}", f"setplot noise{2 * i + 1}",
-                  f"wrdata {f} onoise_spectrum"]
+                  f"noise v(nout) Iin {NOISE_GRID}", f"setplot noise{4 * i + 1}",
+                  f"wrdata {f} onoise_spectrum",
+                  f"noise v(nsum) Iin {NOISE_GRID}", f"setplot noise{4 * i + 3}",
+                  f"wrdata {fs} onoise_spectrum"]
     lines += ["quit", ".endc", ".end"]
     ng(rundir / "model_vco_noise.sp", "\n".join(lines) + "\n")
-    spec = []
-    for f in files:
-        d = np.loadtxt(f, ndmin=2) if f.is_file() else np.zeros((0, 2))
-        if d.shape[0] < 10 or d.shape[1] != 2:
-            fail(f"vco noise: {f} is missing or short")
-        spec.append(d[:, 1] ** 2)
-    return d[:, 0], np.array(spec)
+    spec, spec_sum = [], []
+    for f, fs in zip(files, files_sum):
+        for x, out in ((f, spec), (fs, spec_sum)):
+            d = np.loadtxt(x, ndmin=2) if x.is_file() else np.zeros((0, 2))
+            if d.shape[0] < 10 or d.shape[1] != 2:
+                fail(f"vco noise: {x} is missing or short")
+            out.append(d[:, 1] ** 2)
+    return d[:, 0], np.array(spec), np.array(spec_sum)
 
 
 # ================================================================ PFD / pump
@@ -580,8 +695,8 @@ def pump_lines(code, vdd):
     return [
         "Xcp up upb dn dnb out ic0 ic1 ic2 ic3 icp_ref vddc 0 rafin_cp",
         "Xbias vdd vmid icp_ref ivco_ref vdd 0 rafin_bias",
-        "* the VCO's tail input diode loads ivco_ref",
-        "XMlv ivco_ref ivco_ref 0 0 sg13_lv_nmos w=20u l=1u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u",
+        "* the VCO's tail input diode loads ivco_ref (rafin_vco's, as built)",
+        TAIL[0],
         "Cvm vmid 0 10f",
         *[f"Vc{k} ic{k} 0 {{{b}*vdd}}" for k, b in enumerate(bits)],
         "* the held output through 1 ohm (pfd_tb_deadzone: timestep too small without it)",
@@ -739,7 +854,7 @@ def cp_noise(header, netlist, rundir, vdd, codes):
         f'.include "{header}"', f'.include "{netlist}"',
         "Vdd vdd 0 {vdd}",
         "Xbias vdd vmid icp_ref ivco_ref vdd 0 rafin_bias",
-        "XMlv ivco_ref ivco_ref 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u",
+        TAIL[0],
         "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
         "Vc0 ic0 0 0", "Vc1 ic1 0 0", "Vc2 ic2 0 0", "Vc3 ic3 0 0",
         "Xcp up upb dn dnb out ic0 ic1 ic2 ic3 icp_ref vdd 0 rafin_cp",
@@ -898,6 +1013,382 @@ def dtc_delays(header, netlist, rundir, vdd):
     return dtc_fill(codes, d), codes, d
 
 
+# ================================================================ time noise of the DTC and the PFD
+def frozen_edge_noise(rundir, tag, tran_text, noise_base, held, stages, t_edge, vdd):
+    """The time noise of an edge through a chain of stages, from .noise at
+    the chain's switching points (the ramp model of each stage: a node of
+    capacitance C driven by a current I crosses vdd/2 a noise charge q_n /
+    I late, q_n the stage's noise current integrated over the ramp):
+      one transient (tran_text, which must write `wrdata DATA` of the held
+      nodes in the order of `held`) gives each stage node's vdd/2 crossing
+      t_c after t_edge (stages: (node, "rise"|"fall")), its slope there and
+      every held node's voltage at t_c;
+      one .noise deck (noise_base: the block, its supplies and DC inputs, no
+      stimulus) holds every node of `held` by a noiseless source at its
+      value at t_c (the inputs, the stages' outputs and the gates between:
+      the short-circuit current into each held node is that node's own
+      devices'), and reads the current I into the stage's node (op) and its
+      noise PSD S_i(f);
+      the white part (S_w, S_i at fref / 2): each edge's own noise charge,
+      the two-sided S_w / 2 over the ramp's time t_w = (vdd / 2) / slope,
+      sigma_w^2 = S_w t_w / (2 I^2), independent from edge to edge (a white
+      time noise of one-sided PSD 2 sigma_w^2 / fref);
+      the slow part (S_i(f) - S_w, the flicker): a current that moves
+      slowly against the ramp moves the crossing by t_w dI / I, so its
+      time noise has the PSD (t_w / I)^2 (S_i(f) - S_w) at f itself.
+    Returns (frequencies, {stage: the time noise's one-sided PSD (s^2/Hz)},
+    {stage: figures})."""
+    data = rundir / f"{tag}_tran.dat"
+    data.unlink(missing_ok=True)
+    ng(rundir / f"{tag}_tran.sp", tran_text.replace("DATA", str(data)))
+    d = read_cols(data, 1 + len(held), 50)
+    t = d[:, 0]
+    v = {n: d[:, 1 + i] for i, n in enumerate(held)}
+    points = []
+    for node, edge in stages:
+        c = measure.crossings(t, v[node], vdd / 2, edge)
+        c = c[c > t_edge]
+        if c.size == 0:
+            fail(f"{tag}: {node} does not {edge} through vdd/2 after the timed edge")
+        tc = float(c[0])
+        i = int(np.searchsorted(t, tc))
+        lo, hi = max(i - 2, 0), min(i + 2, t.size - 1)
+        slope = abs(float((v[node][hi] - v[node][lo]) / (t[hi] - t[lo])))
+        if not slope > 0:
+            fail(f"{tag}: {node} has no slope at its crossing")
+        points.append((node, tc, slope, {n: float(np.interp(tc, t, v[n])) for n in held}))
+    lines = [noise_base, "* every held node by a noiseless source (values set per stage below)"]
+    for k, n in enumerate(held):
+        lines.append(f"Vh{k} {n} 0 dc {points[0][3][n]:.6f}")
+    for j, (node, *_rest) in enumerate(points):
+        lines.append(f"Hn{j} nout{j} 0 Vh{held.index(node)} 1")
+    lines += ["Iin 0 nin dc 0 ac 1", "Rin nin 0 1 noisy=0", ".options rshunt=1e12", ".control"]
+    files, opfiles = [], []
+    for j, (node, tc, slope, vals) in enumerate(points):
+        f = rundir / f"{tag}_noise_{j}.dat"
+        fo = rundir / f"{tag}_noise_{j}.op"
+        for x in (f, fo):
+            x.unlink(missing_ok=True)
+        files.append(f)
+        opfiles.append(fo)
+        lines += [f"alter Vh{k} dc = {vals[n]:.6f}" for k, n in enumerate(held)]
+        lines += ["op", f"print i(Vh{held.index(node)}) > {fo}",
+                  f"noise v(nout{j}) Iin {NOISE_GRID}", f"setplot noise{2 * j + 1}",
+                  f"wrdata {f} onoise_spectrum"]
+    lines += ["quit", ".endc", ".end"]
+    ng(rundir / f"{tag}_noise.sp", "\n".join(lines) + "\n")
+    var, figs = {}, {}
+    fq = None
+    for (node, tc, slope, _), f, fo in zip(points, files, opfiles):
+        sp = np.loadtxt(f, ndmin=2) if f.is_file() else np.zeros((0, 2))
+        m = re.search(r"=\s*([-+0-9.eE]+)", fo.read_text() if fo.is_file() else "")
+        if sp.shape[0] < 10 or sp.shape[1] != 2 or not m:
+            fail(f"{tag}: no noise spectrum or no current for {node}")
+        fq = sp[:, 0]
+        s_i = sp[:, 1] ** 2
+        cur = abs(float(m.group(1)))
+        if not cur > 0:
+            fail(f"{tag}: no current charges {node} at its crossing")
+        t_w = (vdd / 2) / slope
+        s_w = float(interp_log(np.array([FREF / 2]), fq, s_i)[0])
+        var[node] = s_w * t_w / (cur ** 2 * FREF) + (t_w / cur) ** 2 * np.maximum(s_i - s_w, 0.0)
+        figs[node] = {"t_c": tc, "slope": slope, "i": cur, "c_eff": cur / slope, "t_w": t_w,
+                      "s_i_w": s_w, "sigma_w": math.sqrt(s_w * t_w / (2 * cur ** 2))}
+    return fq, var, figs
+
+
+def dtc_jitter(header, netlist, rundir, vdd, code):
+    """The DTC's time noise at `code` (frozen_edge_noise): its four stages
+    on the rising edge that it delays (x1 falls, the loaded node a rises,
+    x3 falls, out rises), driven as in the dtc bench (a 40 ps source edge
+    through 50 ohm and two inverters of the divider's output stage) and
+    loaded by the flop and the PFD (their clock held low) and 5 fF of wire.
+    Returns (frequencies, the time noise's variance density of one edge,
+    figures by stage)."""
+    bits = [(code >> k) & 1 for k in range(8)]
+    dut = ["Vdtc vdtcs 0 {vdd}", "Rdtc vdtcs vdtc 1", "Vsup vsups 0 {vdd}", "Rsup vsups vsup 1",
+           *[f"Vd{b} d{b} 0 {bits[b] * vdd:.4f}" for b in range(8)],
+           "XDUT div out d0 d1 d2 d3 d4 d5 d6 d7 vdtc 0 rafin_dtc"]
+    tran = [f"* model_tb: rafin_dtc at code {code}, one timed rising edge", f'.include "{header}"',
+            f'.include "{netlist}"', *dut,
+            f"Vin src 0 PULSE(0 {vdd:.4f} 0.49n 20p 20p 1.2n 4n)", "Rin src inp 50",
+            "XD1n inb inp 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
+            "XD1p inb inp vsup vsup sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+            "XD2n div inb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
+            "XD2p div inb vsup vsup sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+            "Cwinb inb 0 1f", "Cwdiv div 0 3f",
+            "Vref ref 0 0", "XSAFF ref out q qb vsup 0 rafin_saff", "Cq q 0 5f", "Cqb qb 0 5f",
+            "XPFD ref out up upb dn dnb vsup 0 rafin_pfd", "Cup up 0 20f", "Cupb upb 0 20f",
+            "Cdn dn 0 20f", "Cdnb dnb 0 20f", "Cwout out 0 5f",
+            ".options method=trap rshunt=1e12", ".control", "set wr_singlescale", "set wr_vecnames",
+            "tran 1p 1.3n 0 1p", "wrdata DATA " + " ".join(f"v({n})" for n in DTC_HELD),
+            "quit", ".endc", ".end"]
+    base = "\n".join([f"* model_tb: rafin_dtc at code {code}, held at its switching points",
+                      f'.include "{header}"', f'.include "{netlist}"', *dut, "Cwout out 0 5f"])
+    stages = [("xdut.x1", "fall"), ("xdut.a", "rise"), ("xdut.x3", "fall"), ("out", "rise")]
+    return frozen_edge_noise(rundir, "model_dtc_jit", "\n".join(tran) + "\n", base, DTC_HELD, stages,
+                             0.45e-9, vdd)
+
+
+def pfd_jitter(header, netlist, rundir, vdd):
+    """The PFD's time noise (frozen_edge_noise): ref and fb rise together
+    (40 ps source edges through 50 ohm, the loop's wire loads) from the
+    PFD's rest; the up path (y falls, its transmission gate's output falls,
+    up rises) and the dn path alike. Each output carries the pump's
+    steering switch (20 fF, as in the saff bench) and 2 fF of wire. The
+    reset, which ends up and dn together, is left out: its noise moves both
+    pulses' ends alike. Returns (frequencies, variance density of the
+    up-minus-dn time, figures by stage)."""
+    rest = " ".join(f"v({n})={x * vdd:.4f}" for n, x in PFD_REST.items())
+    dut = ["Vddp vddps 0 {vdd}", "Rddp vddps vddp 1", "Xpfd ref fb up upb dn dnb vddp 0 rafin_pfd",
+           *[f"C{n} {n} 0 22f" for n in ("up", "upb", "dn", "dnb")]]
+    tran = ["* model_tb: rafin_pfd, ref and fb rise together", f'.include "{header}"',
+            f'.include "{netlist}"', *dut,
+            f"Vrs rs 0 PULSE(0 {vdd:.4f} 0.98n 40p 40p 2n 8n)", "Rref rs ref 50", "Cwr ref 0 15f",
+            f"Vfs fs 0 PULSE(0 {vdd:.4f} 0.98n 40p 40p 2n 8n)", "Rfb fs fb 50", "Cwf fb 0 5f",
+            f".nodeset {rest}", ".options method=trap rshunt=1e12", ".control", "set wr_singlescale",
+            "set wr_vecnames", "tran 1p 1.6n 0 2p", "wrdata DATA " + " ".join(f"v({n})" for n in PFD_HELD),
+            "quit", ".endc", ".end"]
+    base = "\n".join(["* model_tb: rafin_pfd held at its switching points", f'.include "{header}"',
+                      f'.include "{netlist}"', *dut])
+    stages = [("xpfd.yu", "fall"), ("xpfd.yut", "fall"), ("up", "rise"),
+              ("xpfd.yd", "fall"), ("xpfd.ydt", "fall"), ("dn", "rise")]
+    return frozen_edge_noise(rundir, "model_pfd_jit", "\n".join(tran) + "\n", base, PFD_HELD, stages,
+                             0.9e-9, vdd)
+
+
+def time_noise_psd(var):
+    """The one-sided PSD (s^2/Hz) of an edge's time noise: its stages'
+    (frozen_edge_noise), which are independent, summed."""
+    return sum(var.values())
+
+
+# ================================================================ coil
+def coil_inductance(header, netlist, rundir):
+    """The differential inductance of rafin_coil (H): its cell alone, its
+    centre tap and vss grounded, an AC current between p and n at 100 MHz
+    (where its wire capacitors are 40 kohm against 2.5 ohm): L = Im(Z) / w."""
+    out = rundir / "model_coil_ac.txt"
+    out.unlink(missing_ok=True)
+    text = "\n".join([
+        "* model_tb: rafin_coil alone, differential impedance at 100 MHz", f'.include "{header}"',
+        f'.include "{netlist}"', "Xcoil p n 0 0 rafin_coil", "Iac n p dc 0 ac 1", ".control",
+        "ac lin 1 100meg 100meg", "let zr = real(v(p) - v(n))", "let zi = imag(v(p) - v(n))",
+        f"print zr zi > {out}", "quit", ".endc", ".end"]) + "\n"
+    ng(rundir / "model_coil_ac.sp", text)
+    txt = out.read_text() if out.is_file() else ""
+    m = re.search(r"\bzi\s*=\s*([-+0-9.eE]+)", txt)
+    r = re.search(r"\bzr\s*=\s*([-+0-9.eE]+)", txt)
+    if not (m and r):
+        fail("coil: no impedance from its AC run")
+    l_diff = float(m.group(1)) / (2 * math.pi * 100e6)
+    if not 0.5e-9 < l_diff < 20e-9:
+        fail(f"coil: {l_diff * 1e9:.3f} nH differential is not a coil of this VCO")
+    return l_diff, float(r.group(1))
+
+
+def vco_tail_diode(netlist):
+    """rafin_vco's tail mirror diode as built (the device whose drain and
+    gate are both on itail), its instance line with itail renamed ivco_ref,
+    for the pump and bias decks that the VCO's reference loads."""
+    body = subckt_text(netlist, "rafin_vco")
+    for line in body.splitlines():
+        w = line.split()
+        if len(w) > 5 and w[0].lower().startswith("xm") and w[1].lower() == "itail" and w[2].lower() == "itail":
+            return " ".join(["XMlv", "ivco_ref", "ivco_ref", *["0" if x.lower() == "vss" else x for x in w[3:]]])
+    fail("rafin_vco: no diode-connected device on itail (the tail mirror's input)")
+
+
+# ================================================================ the divider and the flop at the corner
+def divider_at_corner(rundir):
+    """The divider at this corner: a short run of the mmd ratio bench
+    (benches/mmd_tb_ratio.py, its own deck and checks) with its sequence cut
+    to the N = 28.7 pattern (MMD_SEQUENCE). Returns {"divides": bool,
+    "why": text, "edge_s": {(carry before, carry after): the edge's phase
+    against the tank (s), each the mean over its edges}, "spread_s",
+    "resid_s": the largest edge's distance from its table entry, "seconds"}.
+    The divider divides when the bench printed its figures with no ratio
+    error and no runt; the edge table needs edges of all four kinds."""
+    work = rundir / "mmd_short"
+    work.mkdir(parents=True, exist_ok=True)
+    code = ("import sys; sys.path.insert(0, 'benches'); import mmd_tb_ratio as m; "
+            f"m.SEQUENCE = {MMD_SEQUENCE!r}; m.main()")
+    envv = dict(os.environ, SIGNOFF_DIR=str(work))
+    t0 = time.monotonic()
+    proc = subprocess.run([sys.executable, "-c", code], cwd=ROOT, env=envv, capture_output=True, text=True)
+    seconds = time.monotonic() - t0
+    add_seconds(seconds)
+    (work / "mmd_short.log").write_text(proc.stdout + "\n--- stderr\n" + proc.stderr)
+    figs = dict((k, float(v)) for k, v in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", proc.stdout, re.M))
+    res = {"seconds": seconds, "divides": False, "why": "", "edge_s": None, "spread_s": float("nan"),
+           "resid_s": float("nan"), "figs": figs}
+    if "ratio_errors" not in figs or "runts" not in figs:
+        tail = (proc.stderr.strip().splitlines() or ["no output"])[-1]
+        res["why"] = f"the divider run gave no figures ({tail[:200]})"
+        return res
+    # an interval off its ratio by more than the bench's 0.02 input periods
+    # but by less than a quarter period is the ratio-dependent edge (which
+    # frac_spur takes), not a wrong ratio
+    off = [(float(x), int(r)) for x, r in re.findall(
+        r"interval from rising edge \d+ \([^)]*\): ([-+0-9.eE]+) input periods, the contract gives (\d+)",
+        proc.stderr)]
+    wrong = [x for x, r in off if abs(x - r) >= MMD_WRONG_RATIO]
+    if wrong or figs["runts"] > 0 or len(off) != int(figs["ratio_errors"]):
+        res["why"] = (f"{len(wrong)} of {int(figs.get('intervals', 0))} intervals divide by another ratio "
+                      f"(off by {MMD_WRONG_RATIO} input periods or more), {int(figs['runts'])} runts")
+        return res
+    res["edge_moved"] = len(off)
+    res["divides"] = True
+    res["spread_s"] = figs.get("edge_spread_ps", float("nan")) * 1e-12
+    t_in = 1 / 3.5875e9
+    edges = [(int(b), int(a), float(ph) * 1e-12) for b, a, ph in re.findall(
+        r"interval before (\d+), after (\d+): phase ([-+0-9.eE]+) ps", proc.stderr)]
+    n_int = min((b for b, _, _ in edges), default=28)
+    tab = {}
+    if edges:
+        ref = edges[0][2]
+        rel = [(b - n_int, a - n_int, (ph - ref + t_in / 2) % t_in - t_in / 2) for b, a, ph in edges]
+        for key in [(0, 0), (0, 1), (1, 0), (1, 1)]:
+            x = [p for b, a, p in rel if (b, a) == key]
+            if x:
+                tab[key] = float(np.mean(x))
+        if len(tab) == 4:
+            res["resid_s"] = max(abs(p - tab[(b, a)]) for b, a, p in rel if (b, a) in tab)
+            m_ = np.mean(list(tab.values()))
+            res["edge_s"] = {k: v - m_ for k, v in tab.items()}
+    if res["edge_s"] is None:
+        res["why"] = f"the divider run's edges do not hold all four carry histories ({sorted(tab)})"
+    return res
+
+
+def flop_offset(rundir):
+    """The flop's zero against the PFD-and-pump zero at this corner (s), with
+    the saff bench's functions (benches/saff_tb_resolve.py) reduced as for
+    its mismatch samples: the flip point by SAFF_BISECT bisections of the
+    +-1 ps bracket (2 ps / 2^SAFF_BISECT) and the PFD's zero from its two
+    +-3 ps runs with the real pump. Returns (offset, flip, pfd zero, the
+    bracket's width) in s."""
+    import saff_tb_resolve as sf
+    b = sf.Bench()
+    b.dir = rundir / "saff_short"
+    b.dir.mkdir(parents=True, exist_ok=True)
+    results = {}
+    a_pin, c_pin, _ = sf.flip_point(b, SAFF_BISECT, results)
+    zero, _, _, _ = sf.pfd_zero(b, sf.SAMPLE_PFD_OFFSETS)
+    add_seconds(b.seconds)
+    flip = 0.5 * (a_pin + c_pin)
+    return flip - zero * 1e-12, flip, zero * 1e-12, abs(c_pin - a_pin)
+
+
+# ================================================================ frac_spur's sweep and the mismatch INL
+def spur_points():
+    """The N of frac_spur's sweep (see N_SWEEP and SPUR_*): N_SWEEP's
+    non-integer points, and about each p/q (q = 1..SPUR_Q, p/q in lowest
+    terms, inside 28.4..29.6) the N whose q-th line sits at SPUR_PER_DEC[q]
+    offsets a decade from SPUR_FM_LO to SPUR_FM_HI, on both sides, each
+    fractional word a multiple of SPUR_WORD_STEP. Returns the sorted N and
+    {q: [the offsets (Hz) of the near-integer points, q = 1 only]}."""
+    ns = set()
+    for n in N_SWEEP:  # on the word grid too
+        fw = int(round((n % 1) * 2 ** 20 / SPUR_WORD_STEP)) * SPUR_WORD_STEP
+        x = math.floor(n) + fw / 2 ** 20
+        x += SPUR_WORD_STEP / 2 ** 20 if x < 28.4 else (-SPUR_WORD_STEP / 2 ** 20 if x > 29.6 else 0.0)
+        if 0 < fw < 2 ** 20:
+            ns.add(round(x, 9))
+    near_int = []
+    for q in range(1, SPUR_Q + 1):
+        dec = math.log10(SPUR_FM_HI / SPUR_FM_LO)
+        fms = np.logspace(math.log10(SPUR_FM_LO), math.log10(SPUR_FM_HI), int(round(SPUR_PER_DEC[q] * dec)) + 1)
+        for p_ in range(int(28.4 * q), int(29.6 * q) + 1):
+            c = p_ / q
+            if math.gcd(p_, q) != 1 or not 28.4 <= c <= 29.6:
+                continue
+            for fm in fms:
+                for side in (+1, -1):
+                    n = c + side * fm / (q * FREF)
+                    base = math.floor(n)
+                    fw = int(round((n - base) * 2 ** 20 / SPUR_WORD_STEP)) * SPUR_WORD_STEP
+                    if fw <= 0 or fw >= 2 ** 20:
+                        continue
+                    n = base + fw / 2 ** 20
+                    if 28.4 <= n <= 29.6:
+                        ns.add(round(n, 9))
+                        if q == 1:
+                            near_int.append(abs(n - c) * FREF)
+    return sorted(ns), sorted(set(round(x, 3) for x in near_int))
+
+
+def spur_grid(p_loop):
+    """frac_spur's N and a note of the near-integer points' spacing against
+    the closed loop |H| (p_loop: the loop at N = 29): the offsets' ratio,
+    |H|'s peak and the grid point nearest it, the largest change of |H|
+    between neighbouring points, and by how much |H| at the geometric middle
+    of two neighbours exceeds both (a peak between points would show
+    there)."""
+    ns, fm = spur_points()
+    fm = np.array(fm)
+    h = 20 * np.log10(np.abs(model.closed_loop(fm, p_loop)))
+    mid = np.sqrt(fm[:-1] * fm[1:])
+    hm = 20 * np.log10(np.abs(model.closed_loop(mid, p_loop)))
+    excess = float(np.max(hm - np.maximum(h[:-1], h[1:])))
+    fine = np.logspace(math.log10(fm[0]), math.log10(fm[-1]), 20000)
+    hf = 20 * np.log10(np.abs(model.closed_loop(fine, p_loop)))
+    k = int(np.argmax(hf))
+    j = int(np.argmin(np.abs(np.log(fm / fine[k]))))
+    info = (f"# frac spur sweep: {len(ns)} N; near integer N the spur's offset runs {fm[0]/1e3:.1f} kHz-"
+            f"{fm[-1]/1e6:.2f} MHz in {fm.size} points (ratio {np.exp(np.mean(np.diff(np.log(fm)))):.3f}, "
+            f"largest {np.exp(np.max(np.diff(np.log(fm)))):.3f}); closed loop at N = 29: |H| peaks "
+            f"{hf[k]:+.3f} dB at {fine[k]/1e6:.3f} MHz, the nearest point {fm[j]/1e6:.3f} MHz reads "
+            f"{h[j]:+.3f} dB; |H| moves at most {np.max(np.abs(np.diff(h))):.3f} dB between neighbouring points, "
+            f"and no geometric middle exceeds both its neighbours by more than {max(excess, 0.0):.4f} dB "
+            f"(so no peak of |H| falls between points); about p/2, p/3, p/4: the q-th line, "
+            + ", ".join(f"q = {q}: {SPUR_PER_DEC[q]} a decade" for q in range(2, SPUR_Q + 1)))
+    return ns, info
+
+
+def read_inl_samples(path=INL_SAMPLES):
+    """The case file of the DTC's mismatch samples (make_dtc_inl_samples.py):
+    (nominal delays (s), [each sample's delays (s)]), each curve its codes
+    0..last. A missing, garbled or short file ends the bench."""
+    try:
+        lines = [x for x in Path(path).read_text().splitlines() if x and not x.startswith("#")]
+    except OSError as exc:
+        fail(f"the DTC's mismatch samples: cannot read {path}: {exc}")
+    head = lines[0].split(",")
+    if head[:2] != ["code", "nominal_ps"] or len(head) != 18:
+        fail(f"{path}: not the columns code, nominal_ps and 16 samples")
+    cols = [[] for _ in head[1:]]
+    for i, line in enumerate(lines[1:]):
+        w = line.split(",")
+        if len(w) != len(head) or int(w[0]) != i:
+            fail(f"{path}: line of code {i} is garbled")
+        for c, x in zip(cols, w[1:]):
+            if x:
+                c.append(float(x) * 1e-12)
+    if min(len(c) for c in cols) < 64 or not all(np.all(np.isfinite(c)) for c in cols):
+        fail(f"{path}: a curve has fewer than 64 codes")
+    return np.array(cols[0]), [np.array(c) for c in cols[1:]]
+
+
+def inl_worst_delays(d256, n_meas):
+    """This corner's delays with the mismatch part of the worst of the 16
+    samples (the largest INL about its best line over 282 ps, as the dtc
+    bench reads it) put on them: d + (INL_sample - INL_nominal) over the
+    codes that both curves hold (each INL about its own least-squares line
+    over those codes), nothing added above them. Returns (delays, note)."""
+    nominal, samples = read_inl_samples()
+    inls = [measure.inl_best_fit(s_, 282e-12)["inl_s"] for s_ in samples]
+    k = int(np.argmax(inls))
+    n = min(nominal.size, samples[k].size)
+    mis = model.inl_curve(samples[k], n - 1)[0] - model.inl_curve(nominal, n - 1)[0]
+    out = np.array(d256, dtype=float)
+    m = min(n, out.size)
+    out[:m] += mis[:m]
+    note = (f"sample {k + 1} of CI10 at tt, INL {inls[k]*1e12:.3f} ps; its mismatch part "
+            f"{np.max(np.abs(mis))*1e12:.3f} ps at most over codes 0..{n - 1}")
+    return out, note
+
+
 # ================================================================ model
 def ref_l(f):
     """The reference's L(f) (1/Hz), the stated assumption."""
@@ -917,7 +1408,6 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     rundir.mkdir(parents=True, exist_ok=True)
     tspc = vco_tb_tune.has_tspc(Path(netlist))
-    figs = {}
     print(f"# model_tb: corner {corner}; blocks measured as schematic transistors; every model.* figure is a model figure")
 
     # ---- VCO: tuning of every band
@@ -941,11 +1431,14 @@ def main():
     bn = int(np.argmin(np.abs(fmid - f_mid)))
     vc_n = float(np.interp(f_mid, freq[bn], VCTRL_POINTS)) if freq[bn, 0] <= f_mid <= freq[bn, -1] else 0.6
     part("vco_pushing")
-    dfdi, dfdv, v_diode = pushing(header, netlist, rundir, bn, vc_n, tspc, vdd)
+    dfdi, dfdv, v_diode, push_early = pushing(header, netlist, rundir, bn, vc_n, tspc, vdd)
     part("vco_isf")
     kv = isf(header, netlist, rundir, bn, vc_n, tspc, float(np.interp(vc_n, VCTRL_POINTS, freq[bn])))
     part("vco_noise")
-    fno, s_vco = vco_noise(header, netlist, rundir, bn, vc_n, tspc, kv["vp"], kv["vn"])
+    fno, s_vco, s_vco_sum = vco_noise(header, netlist, rundir, bn, vc_n, tspc, kv["vp"], kv["vn"])
+    part("coil")
+    l_coil, r_coil = coil_inductance(header, netlist, rundir)
+    TAIL[0] = vco_tail_diode(netlist)
 
     # ---- PFD and pump
     # the pump table: the register block's reset value, read through the
@@ -986,6 +1479,21 @@ def main():
     # every code for the LMS runs: the codes above those measured extended
     # along the LSB (see DTC_SPAN_S)
     d256 = np.concatenate([delays, delays[-1] + fit["lsb_s"] * np.arange(1, 256 - delays.size + 1)])
+    # the worst mismatch sample's INL put on this corner's curve
+    d_inl_worst, inl_worst_note = inl_worst_delays(d256, delays.size)
+
+    # ---- time noise of the DTC (at the middle code of one VCO period at
+    # N = 29) and of the PFD, by .noise at their switching points
+    part("dtc_pfd_noise")
+    code_mid = int(round(0.5 / (N_MID * FREF) / fit["lsb_s"]))
+    f_dj, var_dtc, figs_dtc = dtc_jitter(header, netlist, rundir, vdd, code_mid)
+    f_pj, var_pfd, figs_pfd = pfd_jitter(header, netlist, rundir, vdd)
+
+    # ---- the divider and the flop at this corner
+    part("divider")
+    div = divider_at_corner(rundir)
+    part("flop_offset")
+    offset_s, flip_s, pfd_zero_s, bracket_s = flop_offset(rundir)
 
     # ================================================================ model
     def params(band, n, code=None):
@@ -1009,8 +1517,8 @@ def main():
 
     # ---- noise sources, output phase noise per source and N
     fgrid = np.logspace(np.log10(10e3), np.log10(30e6), 200)
-    t_vco = kv["period"]
-    # VCO, free-running, from the ISF and the cycle's noise (2 tank nodes)
+    # VCO, free-running, from the ISF and the cycle's noise (2 tank nodes,
+    # their common noise from the sum-current spectra)
     h_at = np.interp(kv["xs"], kv["x"], kv["h"], period=1.0)
     # near the carrier: each phase's PSD at f0 (the coil's series resistance
     # seen through its reactance there, the pair's channel noise); at the
@@ -1018,49 +1526,178 @@ def main():
     # ISF's mean
     s_rf = np.array([interp_log(np.array([kv["f"]]), fno, s_vco[i])[0] for i in range(N_PHASE)])
     s_vlf = np.array([interp_log(fgrid, fno, s_vco[i]) for i in range(N_PHASE)])
-    l_vco_free = model.vco_phase_noise(fgrid, h_at, s_rf, s_vlf)
-    node_c = 2.0 / ((2 * math.pi * kv["f"]) ** 2 * 4e-9)  # per tank node, 4 nH differential coil
+    s_rf_sum = np.array([interp_log(np.array([kv["f"]]), fno, s_vco_sum[i])[0] for i in range(N_PHASE)])
+    s_vlf_sum = np.array([interp_log(fgrid, fno, s_vco_sum[i]) for i in range(N_PHASE)])
+    l_vco_free = model.vco_phase_noise(fgrid, h_at, s_rf, s_vlf, s_rf_sum=s_rf_sum, s_lf_sum=s_vlf_sum)
+    l_vco_indep = model.vco_phase_noise(fgrid, h_at, s_rf, s_vlf)
+    node_c = 2.0 / ((2 * math.pi * kv["f"]) ** 2 * l_coil)  # per tank node, the coil's measured inductance
     qmax = node_c * kv["amp"]
     gamma_rms = math.sqrt(np.mean((h_at * qmax) ** 2))
     # pushing: the VCO reference's noise (A^2/Hz) -> frequency noise
     s_iref = interp_log(fgrid, fb_, s_bias)
+    s_t_dtc = interp_log(fgrid, f_dj, time_noise_psd(var_dtc))
+    s_t_pfd = interp_log(fgrid, f_pj, time_noise_psd(var_pfd))
+    sig_dtc = math.sqrt(sum(v["sigma_w"] ** 2 for v in figs_dtc.values()))
+    sig_pfd = math.sqrt(sum(v["sigma_w"] ** 2 for v in figs_pfd.values()))
 
-    def phase_noise(band, n, frac_mode):
+    def phase_noise(band, n):
         p = params(band, n)
-        tf = model.noise_transfer(fgrid, p)
         code = table[band]
         duty = t_on * FREF
         s_on = interp_log(fgrid, fcp, s_cp_on[code])
         s_on_w = interp_log(np.array([100e6]), fcp, s_cp_on[code])[0]
         s_cp = duty * np.minimum(s_on, s_on_w) + duty ** 2 * np.maximum(s_on - s_on_w, 0)
-        s_t_dtc = (DTC_JITTER_S ** 2) / (FREF / 2) if frac_mode else (DTC_JITTER_S ** 2) / (FREF / 2)
-        s_t_pfd = (PFD_JITTER_S ** 2) / (FREF / 2)
-        src = {
-            "vco": l_vco_free * tf["vco"],
-            "pump": 0.5 * s_cp * tf["pump"],
-            "filter": 0.5 * interp_log(fgrid, flf, s_lf) * tf["vctrl"],
-            "reference": ref_l(fgrid) * tf["ref"],
-            "bias_pushing": 0.5 * dfdi ** 2 * s_iref * tf["ifreq"],
-            "dtc": 0.5 * s_t_dtc * tf["time"],
-            "pfd": 0.5 * s_t_pfd * tf["time"],
-        }
+        src, _ = model.phase_noise_sum(fgrid, p, {
+            "vco": ("phase", l_vco_free),
+            "pump": ("current", s_cp),
+            "filter": ("vctrl", interp_log(fgrid, flf, s_lf)),
+            "reference": ("ref_phase", ref_l(fgrid)),
+            "bias_pushing": ("freq", dfdi ** 2 * s_iref),
+            "dtc": ("time", s_t_dtc),
+            "pfd": ("time", s_t_pfd),
+        })
         return p, src
 
-    rj = []
+    rj_rand = []
     for n in N_RJ:
         band = int(np.argmin(np.abs(fmid - n * FREF)))
-        p, src = phase_noise(band, n, True)
-        tot = sum(src.values())
-        rj.append(model.jitter_rms(fgrid, tot, p.f0))
+        p, src = phase_noise(band, n)
+        rj_rand.append(model.jitter_rms(fgrid, sum(src.values()), p.f0))
+    rj_rand_worst = max(rj_rand)
+
+    # ---- LMS: at N = 29.25, from +30 % and -30 % of the optimum, with the
+    # flop's measured offset and its trim (model.lms_run), 2 x 150 us each
+    n_ticks = int(LMS_T_US * 1e-6 * FREF)
+    mu = 2.0 ** -LMS_STEP
+    mu_fine = 2.0 ** -LMS_STEP_FINE
+
+    def lms_pair(offset, trim_step, n=LMS_N, dl=None, seed=2, shifts=TRIM_SHIFTS):
+        """The LMS (event model) at N from +30 % and -30 % of the optimum
+        Tvco / LSB, 2 x 150 us: per start (final gain / optimum, its error
+        150 us on against its final (%), its final against the optimum (%),
+        the trim code at the end)."""
+        dl = d256 if dl is None else dl
+        p_n = params(int(np.argmin(np.abs(fmid - n * FREF))), n)
+        tv = 1 / (n * FREF)
+        kid = tv / fit["lsb_s"]
+        fw = int(round((n % 1) * 2 ** 20))
+        out = []
+        for sgn in (+1, -1):
+            tl = []
+            k_tr, _ = model.lms_run(p_n, dl, fw, kid * (1 + 0.3 * sgn), mu, 2 * n_ticks, tv,
+                                    offset_s=offset, noise_s=rj_rand_worst, seed=seed, trim_step_s=trim_step,
+                                    trim_shifts=shifts, trim_gear_ticks=TRIM_GEAR_TICKS, trim_log=tl,
+                                    mu_fine=mu_fine, gear_ticks=LMS_GEAR, iir_shift=LMS_IIR)
+            final = float(np.mean(k_tr[-n_ticks // 2:]))
+            out.append({"start": 30 * sgn, "ratio": final / kid,
+                        "err_final": model.lms_error_pct(k_tr, final, n_ticks - 1),
+                        "err_opt": 100 * (final / kid - 1), "trim": tl[-1] if tl else 32})
+        return out
+
+    t_lms = time.monotonic()
+    lms_nom = lms_pair(offset_s, TRIM_STEP_S)
+    lms_untrim = lms_pair(offset_s, 0.0)
+    off3 = {sgn: offset_s + sgn * 3 * SAFF_SIGMA_S for sgn in (+1, -1)}
+    lms_3s = {sgn: lms_pair(o, TRIM_STEP_S) for sgn, o in off3.items()}
+    lms_s = time.monotonic() - t_lms
+    lms_event = max(r["err_final"] for r in lms_nom)
+    lms_event_opt = max(abs(r["err_opt"]) for r in lms_nom)
+
+    # ---- fractional spur. Every N of the sweep with the DTC's codes as the
+    # logic sets them and the divider's edge, first with two gains: the
+    # LMS's converged gains at N = 29.25 (their ratio to the optimum applied
+    # at N) and the optimum; then at the SPUR_LMS_CAND worst N of each, the
+    # LMS run at that N itself from +-30 % (its own converged gains, the
+    # flop's offset and trim): frac_spur is the worst of those.
+    ns_sweep, grid_info = spur_grid(params(int(np.argmin(np.abs(fmid - 29 * FREF))), 29.0))
+    spur_ok = div["divides"]
+
+    at_n = {}
+
+    def spur_at(n, dl, ratios):
+        """The worst spur at N over the gain ratios: (level, N, offset, ratio)."""
+        if n not in at_n:
+            p = params(int(np.argmin(np.abs(fmid - n * FREF))), n)
+            fw = int(round((n % 1) * 2 ** 20))
+            period = 2 ** 20 // math.gcd(fw, 2 ** 20)
+            r = model.residues(fw, period)
+            at_n.clear()  # one N at a time (the sweep's order)
+            at_n[n] = (p, period, r, model.divider_edge_errors(r, div["edge_s"]), model.closed_loop_peak(p))
+        p, period, r, e_div, h_max = at_n[n]
+        tv = 1 / (n * FREF)
+        best = (-np.inf, n, None, None)
+        for q in ratios:
+            e = model.dtc_edge_errors(dl, tv / fit["lsb_s"] * q, r, tv) + e_div
+            lvl, fm = model.worst_spur(e, p, period, h_max=h_max)
+            if lvl > best[0]:
+                best = (lvl, n, fm, q)
+        return best
+
+    def own_gain(cands, dl, offset, shifts=TRIM_SHIFTS, trim_step=TRIM_STEP_S):
+        """The worst over the candidate N, each with the LMS run at it."""
+        worst = (-np.inf, None, None, None)
+        for n in cands:
+            res_n = lms_pair(offset, trim_step, n=n, dl=dl, shifts=shifts)
+            worst = max(worst, spur_at(n, dl, [r["ratio"] for r in res_n]), key=lambda x: x[0])
+        return worst
+
+    def top(rows, k):
+        return [r[1] for r in sorted(rows, key=lambda x: -x[0])[:k]]
+
+    t_spur = time.monotonic()
+    if spur_ok:
+        ratios_nom = [r["ratio"] for r in lms_nom]
+        rows = {k: [] for k in ("nom", "ideal", "inl", "inl_ideal")}
+        for n in ns_sweep:
+            rows["nom"].append(spur_at(n, d256, ratios_nom))
+            rows["ideal"].append(spur_at(n, d256, [1.0]))
+            rows["inl"].append(spur_at(n, d_inl_worst, ratios_nom))
+            rows["inl_ideal"].append(spur_at(n, d_inl_worst, [1.0]))
+        sweep_s = time.monotonic() - t_spur
+        spur_lms29 = max(rows["nom"], key=lambda x: x[0])
+        spur_ideal = max(rows["ideal"], key=lambda x: x[0])
+        cands = list(dict.fromkeys(top(rows["nom"], SPUR_LMS_CAND) + top(rows["ideal"], SPUR_LMS_CAND)))
+        cands_inl = list(dict.fromkeys(top(rows["inl"], SPUR_LMS_CAND) + top(rows["inl_ideal"], SPUR_LMS_CAND)))
+        spur_nom = own_gain(cands, d256, offset_s)
+        spur_inl = own_gain(cands_inl, d_inl_worst, offset_s)
+        spur_3s = max((own_gain(cands[:2] + top(rows["ideal"], 1), d256, o) for o in off3.values()),
+                      key=lambda x: x[0])
+        # beside: the trim held through the LMS's acquisition gear (counting
+        # only in its tracking gear), and no trim (the flop's dead zone)
+        spur_hold = own_gain(cands, d256, offset_s, shifts=(None, TRIM_SHIFTS[1]))
+        spur_notrim = own_gain(cands, d256, offset_s, trim_step=0.0)
+    spur_s = time.monotonic() - t_spur
+
+    # ---- fractional jitter: the random part and the DTC's residual (the
+    # spur lines of its edge-error pattern that fall in 10 kHz-30 MHz) at
+    # each N, with the LMS's converged gain (the worse of its two starts)
+    rj, resid = [], []
+    q_rj = max((r["ratio"] for r in lms_nom), key=lambda q: abs(q - 1))
+    for n, rr in zip(N_RJ, rj_rand):
+        band = int(np.argmin(np.abs(fmid - n * FREF)))
+        p = params(band, n)
+        fw = int(round((n % 1) * 2 ** 20))
+        if fw == 0:
+            resid.append(0.0)
+        else:
+            period = 2 ** 20 // math.gcd(fw, 2 ** 20)
+            r = model.residues(fw, period)
+            tv = 1 / (n * FREF)
+            e = model.dtc_edge_errors(d256, tv / fit["lsb_s"] * q_rj, r, tv)
+            if div["edge_s"] is not None:
+                e = e + model.divider_edge_errors(r, div["edge_s"])
+            resid.append(model.spur_jitter_rms(e, p, period))
+        rj.append(math.sqrt(rr ** 2 + resid[-1] ** 2))
     rj_frac, n_rj = model.worst_of(rj, list(N_RJ))
+    i_rj = list(N_RJ).index(n_rj)
     band_rj = int(np.argmin(np.abs(fmid - n_rj * FREF)))
-    p_rj, src_rj = phase_noise(band_rj, n_rj, True)
-    p_int, src_int = phase_noise(int(np.argmin(np.abs(fmid - 29 * FREF))), 29.0, False)
+    p_rj, src_rj = phase_noise(band_rj, n_rj)
+    p_int, src_int = phase_noise(int(np.argmin(np.abs(fmid - 29 * FREF))), 29.0)
     rj_int = model.jitter_rms(fgrid, sum(src_int.values()), p_int.f0)
     with open(rundir / "model_noise.csv", "w") as fh:
         fh.write(f"# model_tb, corner {corner}: output phase noise by source (model, sources from schematic"
                  f" .noise and ISF), fractional mode N = {n_rj:.4f}, band {band_rj}, pump code {table[band_rj]},"
-                 f" {p_rj.f0/1e9:.5f} GHz\n")
+                 f" {p_rj.f0/1e9:.5f} GHz (random part; the DTC's residual adds {resid[i_rj]*1e12:.4f} ps rms)\n")
         keys = list(src_rj)
         fh.write("f_hz," + ",".join(f"L_{k}_dbc_hz" for k in keys) + ",L_total_dbc_hz\n")
         tot = sum(src_rj.values())
@@ -1069,42 +1706,30 @@ def main():
                      + f",{10*np.log10(tot[i]):.3f}\n")
     rj_by_src = {k: model.jitter_rms(fgrid, v, p_rj.f0) for k, v in src_rj.items()}
 
-    # ---- LMS: at N = 29.25, from +30 % and -30 %
-    band_l = int(np.argmin(np.abs(fmid - LMS_N * FREF)))
-    p_l = params(band_l, LMS_N)
-    t_vco_l = 1 / (LMS_N * FREF)
-    k_ideal = t_vco_l / fit["lsb_s"]
-    frac_l = round((LMS_N % 1) * 2 ** 20)
-    n_ticks = int(LMS_T_US * 1e-6 * FREF)
-    mu = 2.0 ** -LMS_STEP
-    k_long, _ = model.lms_run(p_l, d256, frac_l, k_ideal, mu, 4 * n_ticks, t_vco_l,
-                              noise_s=rj_frac, seed=1)
-    k_final = float(np.mean(k_long[n_ticks:]))
-    errs = []
-    for sgn in (+1, -1):
-        k_tr, _ = model.lms_run(p_l, d256, frac_l, k_final * (1 + 0.3 * sgn), mu, n_ticks, t_vco_l,
-                                noise_s=rj_frac, seed=2)
-        errs.append(model.lms_error_pct(k_tr, k_final, n_ticks - 1))
-    lms_event = max(errs)
-
-    # ---- the plant's parameters, for the logic run against the model
+    # ---- the plant's parameters, for the logic run against the model; the
+    # flop's measured offset in it (the plant's saff_offset_s: q = 1 when the
+    # feedback leads by more than it, so the negative of the zero's place)
     plant = PlantParams(fref=FREF, vctrl=np.array(VCTRL_POINTS), f_band=freq, icp_a=ieff, r1=flt["r1"],
                         c1=flt["c1"], c2=flt["c2"], r3=flt["r3"], c3=flt["c3"], vmid=vmid, dtc_delay_s=d256,
-                        saff_offset_s=0.0, corner=corner,
+                        saff_offset_s=-offset_s, corner=corner,
                         source=f"model_tb at {corner}, schematic block benches; DTC: {len(dtc_codes)} codes of "
                                f"0..{delays.size - 1} measured, the codes between from a parabola a {DTC_SEGMENT}-code "
                                "segment, the codes above "
-                               "extended along the LSB (set only early in an LMS start from +30 %); flop offset 0 (not measured here)")
+                               "extended along the LSB (set only early in an LMS start from +30 %); flop offset "
+                               f"{offset_s*1e12:+.3f} ps against the PFD-and-pump zero (saff bench's functions, "
+                               "untrimmed: the logic has no trim yet)")
     plant.to_json(rundir / "model_plant.json")
     part("logic")  # no ngspice: Icarus and Python
     t_logic = time.monotonic()
-    try:
-        lk = logic_run.run_lock(plant, rundir / "logic_lock")
-    except Exception as exc:  # noqa: BLE001 - the logic's runner raises its own errors
-        fail(f"the logic's lock run failed ({type(exc).__name__}: {str(exc)[:300]})")
-    lock_us = lk.get("lock_time_us")
-    print(f"# logic against the model, lock: {lk}")
-    e_l = []
+    lock_us = None
+    if div["divides"]:
+        try:
+            lk = logic_run.run_lock(plant, rundir / "logic_lock")
+        except Exception as exc:  # noqa: BLE001 - the logic's runner raises its own errors
+            fail(f"the logic's lock run failed ({type(exc).__name__}: {str(exc)[:300]})")
+        lock_us = lk.get("lock_time_us")
+        print(f"# logic against the model, lock: {lk}")
+    e_l, e_lo = [], []
     for sgn in (+1, -1):
         try:
             r_ = logic_run.run_lms(plant, n=LMS_N, start_error=0.3 * sgn, t_us=LMS_T_US,
@@ -1112,32 +1737,20 @@ def main():
         except Exception as exc:  # noqa: BLE001
             fail(f"the logic's LMS run from {30 * sgn:+d} % failed ({type(exc).__name__}: {str(exc)[:300]})")
         e_l.append(float(r_["error_pct"]))
-        print(f"# logic LMS from {30*sgn:+d} %: error {r_['error_pct']:.3f} % after {LMS_T_US:.0f} us, "
-              f"final {r_.get('gain_final')}, optimum {r_.get('gain_opt')}")
+        e_lo.append(float(r_["error_pct_vs_opt"]))
+        print(f"# logic LMS from {30*sgn:+d} %: error {r_['error_pct']:.3f} % after {LMS_T_US:.0f} us against its "
+              f"final, final {r_['error_pct_vs_opt']:+.3f} % from the optimum (final {r_.get('gain_final')}, "
+              f"optimum {r_.get('gain_opt')}; flop offset {offset_s*1e12:+.3f} ps, no trim in the logic yet)")
     lms_logic = max(e_l)
+    lms_logic_opt = max(abs(x) for x in e_lo)
     logic_s = time.monotonic() - t_logic
     np.savez(rundir / "model_params.npz", freq=freq, vctrl=np.array(VCTRL_POINTS), kvco=kvco, ieff=ieff,
              delays=delays, dtc_codes=np.array(dtc_codes), dtc_measured=dtc_measured, c_vco=c_vco, **{k: v for k, v in flt.items()}, h_x=kv["x"], h=kv["h"],
-             s_vco=s_vco, f_noise=fno, s_cp_on=np.array([s_cp_on[c] for c in sorted(s_cp_on)]),
+             s_vco=s_vco, s_vco_sum=s_vco_sum, f_noise=fno, s_cp_on=np.array([s_cp_on[c] for c in sorted(s_cp_on)]),
              cp_noise_codes=np.array(sorted(s_cp_on)), f_cp=fcp, s_bias=s_bias, f_bias=fb_, s_lf=s_lf,
              f_lf=flf, dfdi=dfdi, dfdv=dfdv, t_on=t_on, vp=kv["vp"], vn=kv["vn"], xs=kv["xs"],
-             f_vco=kv["f"], amp=kv["amp"], table=np.array(table))
-
-    # ---- fractional spur, worst over N, with the LMS converged
-    spur = []
-    ns = sorted(set(list(N_SWEEP) + N_NEAR))
-    ns = [n for n in ns if abs(n - round(n)) > 1e-9]
-    for n in ns:
-        band = int(np.argmin(np.abs(fmid - n * FREF)))
-        p = params(band, n)
-        tv = 1 / (n * FREF)
-        fw = round((n % 1) * 2 ** 20)
-        period = 2 ** 20 // math.gcd(fw, 2 ** 20)
-        k_conv = tv / fit["lsb_s"] * (k_final / k_ideal)
-        r = model.residues(fw, period)
-        e = model.dtc_edge_errors(delays, k_conv, r, tv)
-        spur.append(model.worst_spur(e, p, period)[0])
-    frac_spur, n_spur = model.worst_of(spur, ns)
+             f_vco=kv["f"], amp=kv["amp"], table=np.array(table), l_coil=l_coil, offset_s=offset_s,
+             f_dtc_noise=f_dj, s_t_dtc=time_noise_psd(var_dtc), f_pfd_noise=f_pj, s_t_pfd=time_noise_psd(var_pfd))
 
     # ================================================================ print
     def out(name, value, note=""):
@@ -1166,17 +1779,75 @@ def main():
     print(f"# DTC: LSB {fit['lsb_s']*1e12:.4f} ps, INL {fit['inl_s']*1e12:.3f} ps over {fit['n_codes']} codes; "
           f"{len(dtc_codes)} of codes 0..{delays.size - 1} measured (each {DTC_SEGMENT}-code segment's first, "
           "middle and last), the codes between from the parabola through its segment's three")
+    print(f"# coil (rafin_coil, AC at 100 MHz): {l_coil*1e9:.4f} nH differential, {r_coil:.2f} ohm "
+          "(was typed in as 4 nH)")
+    print(f"# VCO tail diode in the pump and bias decks (rafin_vco's, as built): {TAIL[0]}")
     print(f"# VCO noise band {bn} at vctrl {vc_n:.3f} V, {kv['f']/1e9:.4f} GHz; ISF from {N_KICK} kicks of "
           f"{KICK_Q*1e15:.1f} fC, linearity (2x charge) within {100*kv['lin_dev']:.1f} % of the peak; "
-          f"Gamma_rms {gamma_rms:.3f} (qmax {qmax*1e15:.0f} fC), amplitude {kv['amp']:.3f} V")
+          f"Gamma_rms {gamma_rms:.3f} (qmax {qmax*1e15:.0f} fC, node {node_c*1e15:.0f} fF), amplitude {kv['amp']:.3f} V")
+    for f_ in (1e5, 1e6, 1e7):
+        i = int(np.argmin(np.abs(fgrid - f_)))
+        print(f"# VCO free-running L({f_/1e6:g} MHz): {10*np.log10(l_vco_free[i]):.2f} dBc/Hz with the two nodes' "
+              f"common noise, {10*np.log10(l_vco_indep[i]):.2f} dBc/Hz as if independent")
     print(f"# VCO pushing: {dfdi/1e6*1e-6:.3f} MHz/uA of the tail reference, {dfdv/1e6:.1f} MHz/V of the core's "
-          "supply (supply noise not in the jitter: no supply noise figure is given)")
+          f"supply, read {PUSH_POINT*1e9 - PUSH_MEAS*1e9:.1f}-{PUSH_POINT*1e9:.1f} ns after each step (read "
+          f"0.5-1.6 ns after it: {push_early[0]/1e12:.3f} MHz/uA, {push_early[1]/1e6:.1f} MHz/V); supply noise not "
+          "in the jitter: no supply noise figure is given")
     print(f"# reference: an assumption, white {REF_L_FLOOR:.0f} dBc/Hz, flicker corner "
           f"{REF_L_CORNER_HZ/1e3:.0f} kHz (a typical 125 MHz crystal oscillator; see REF_L_*)")
-    print(f"# DTC and PFD time noise: ASSUMED {DTC_JITTER_S*1e15:.0f} fs and {PFD_JITTER_S*1e15:.0f} fs rms a "
-          "reference edge (not from .noise yet)")
+    for name, figs_ in (("DTC", figs_dtc), ("PFD", figs_pfd)):
+        for node, v in figs_.items():
+            print(f"# {name} time noise, stage {node}: crossing at {v['t_c']*1e12:.1f} ps, slope "
+                  f"{v['slope']*1e-9:.2f} V/ns, current {v['i']*1e6:.1f} uA (C {v['c_eff']*1e15:.1f} fF), ramp "
+                  f"{v['t_w']*1e12:.1f} ps, S_i {v['s_i_w']:.3e} A^2/Hz at fref/2: {v['sigma_w']*1e15:.1f} fs rms")
+    print(f"# DTC time noise (.noise at its switching points, code {code_mid}): {sig_dtc*1e15:.1f} fs rms a "
+          f"reference edge, white part (was typed in as 200 fs); PFD (up and dn paths): {sig_pfd*1e15:.1f} fs "
+          "(was 100 fs); their time-noise PSD at 10 kHz, 100 kHz, 1 MHz (white level): DTC "
+          + ", ".join(f"{x:.3e}" for x in interp_log(np.array([1e4, 1e5, 1e6]), f_dj, time_noise_psd(var_dtc)))
+          + f" ({2 * sig_dtc ** 2 / FREF:.3e}) s^2/Hz, PFD "
+          + ", ".join(f"{x:.3e}" for x in interp_log(np.array([1e4, 1e5, 1e6]), f_pj, time_noise_psd(var_pfd)))
+          + f" ({2 * sig_pfd ** 2 / FREF:.3e}) s^2/Hz")
+    dk = div["figs"]
+    if div["divides"]:
+        print(f"# divider at this corner (mmd ratio bench's run, N = 28.7 pattern, {len(MMD_SEQUENCE)} writes): "
+              f"divides right ({int(dk.get('intervals', 0))} intervals; {div.get('edge_moved', 0)} of them off their "
+              f"ratio by more than the bench's 0.02 input periods: the edge), edge spread {div['spread_s']*1e12:.3f} ps; "
+              "edge by carry (before, after): " + ", ".join(f"{k}: {v*1e12:+.3f} ps" for k, v in sorted(div["edge_s"].items()))
+              + f"; largest edge off its entry {div['resid_s']*1e12:.3f} ps")
+    else:
+        print(f"# divider at this corner: DOES NOT DIVIDE: {div['why']}")
+    print(f"# flop offset at this corner (saff bench's functions, {SAFF_BISECT} bisections): flip "
+          f"{flip_s*1e12:+.3f} ps (bracket {bracket_s*1e12:.3f} ps), PFD-and-pump zero {pfd_zero_s*1e12:+.3f} ps, "
+          f"offset {offset_s*1e12:+.3f} ps; 3 sigma {3*SAFF_SIGMA_S*1e12:.2f} ps (sigma {SAFF_SIGMA_S*1e12:.2f} ps "
+          "over 16 samples at tt, saff bench 2026-12-19)")
+    print(f"# trim: step {TRIM_STEP_S*1e12:.2f} ps a code ASSUMED (the trimmed flop not measured yet), 6 bits, "
+          f"count to +-{2**TRIM_SHIFTS[0]} in the acquisition gear ({TRIM_GEAR_TICKS} ticks), +-{2**TRIM_SHIFTS[1]} after")
+    for label, res in (("measured offset, trimmed", lms_nom), ("measured offset, untrimmed", lms_untrim),
+                       *((f"offset {off3[s_]*1e12:+.2f} ps (3 sigma), trimmed", lms_3s[s_]) for s_ in (+1, -1))):
+        print(f"# event-model LMS, {label}: " + "; ".join(
+            f"from {r['start']:+d} %: {r['err_final']:.3f} % off its final after {LMS_T_US:.0f} us, final "
+            f"{r['err_opt']:+.3f} % from the optimum, trim code {r['trim']}" for r in res))
+    print(f"# event-model LMS runs: {lms_s:.1f} s")
+    print(grid_info)
+    if spur_ok:
+        print(f"# frac spur, LMS run at each of the first pass's worst N: {', '.join(f'{x:.6f}' for x in cands)} "
+              f"(worst sample's INL: {', '.join(f'{x:.6f}' for x in cands_inl)})")
+        for label, sp in (("the LMS converged at that N, measured offset, trimmed", spur_nom),
+                          ("worst sample's INL (" + inl_worst_note + ")", spur_inl),
+                          ("3-sigma offset", spur_3s),
+                          ("the trim held through the LMS's acquisition gear", spur_hold),
+                          ("no trim (the measured offset's dead zone)", spur_notrim),
+                          ("first pass, every N with the LMS's gains at N = 29.25", spur_lms29),
+                          ("first pass, the optimum gain", spur_ideal)):
+            print(f"# frac spur, {label}: {sp[0]:.2f} dBc at N = {sp[1]:.6f} ({sp[2]/1e6:.4f} MHz), gain "
+                  f"{100*(sp[3]-1):+.3f} % from the optimum")
+    if spur_ok:
+        print(f"# frac spur: first pass {len(ns_sweep)} N x 4 curves {sweep_s:.1f} s, with the LMS at the worst N "
+              f"{spur_s:.1f} s in all")
     for k, v in rj_by_src.items():
         print(f"# jitter from {k}: {v*1e12:.4f} ps rms at N = {n_rj:.3f} (model estimate)")
+    print(f"# jitter from the DTC's residual (its spur lines in 10 kHz-30 MHz) at N = {n_rj:.3f}: "
+          f"{resid[i_rj]*1e12:.4f} ps rms; random part {rj_rand[i_rj]*1e12:.4f} ps")
     for f_ in (1e5, 1e6, 1e7):
         i = int(np.argmin(np.abs(fgrid - f_)))
         print(f"# L({f_/1e6:g} MHz) = {10*np.log10(sum(src_rj.values())[i]):.1f} dBc/Hz closed loop, "
@@ -1185,12 +1856,21 @@ def main():
     out("bw_max_mhz", bws.max() / 1e6, "model: greatest")
     out("pm_min_deg", pms.min(), "model: least phase margin over the bands")
     out("lms_error_pct", lms_logic, f"model: the LMS logic (RTL in Icarus) against the model, N = {LMS_N}, "
-        f"{LMS_T_US:.0f} us, worst of +-30 %")
-    out("lms_event_error_pct", lms_event, "model: this bench's own event model of the LMS, for comparison")
-    if lock_us is not None:
+        f"{LMS_T_US:.0f} us, worst of +-30 %, against its final value")
+    out("lms_opt_error_pct", lms_logic_opt, "model: the same logic runs, their final gain against the optimum "
+        "(the flop's measured offset, no trim in the logic yet)")
+    out("lms_event_error_pct", lms_event, "model: this bench's own event model of the LMS (trimmed), against its final")
+    out("lms_event_opt_error_pct", lms_event_opt, "model: the event model's final gain against the optimum")
+    if spur_ok and lock_us is not None:
         out("lock_time_us", lock_us, "model: the logic (RTL in Icarus) against the model, reset to lock flag")
-    out("frac_spur_dbc", frac_spur, f"model: worst at N = {n_spur:.6f}, LMS converged, this corner's INL")
-    out("rj_frac_ps", rj_frac * 1e12, f"model estimate, random jitter 10 kHz-30 MHz, worst at N = {n_rj:.2f}")
+    if spur_ok:
+        out("frac_spur_dbc", spur_nom[0], f"model: worst at N = {spur_nom[1]:.6f}, the LMS converged at that N "
+            "from +-30 % with the measured flop offset and its trim (step ASSUMED), this corner's DTC codes and "
+            "divider edge")
+        out("frac_spur_inl_worst_dbc", spur_inl[0], "model: the same with the worst mismatch sample's INL")
+        out("frac_spur_3sigma_dbc", spur_3s[0], "model: the same with the flop's offset 3 sigma away")
+    out("rj_frac_ps", rj_frac * 1e12, f"model estimate, random jitter 10 kHz-30 MHz with the DTC's residual, "
+        f"worst at N = {n_rj:.2f}")
     out("rj_int_ps", rj_int * 1e12, "model estimate, integer mode N = 29")
     out("gamma_rms", gamma_rms)
     out("kvco_min_mhz_v", kvco.min() / 1e6)
@@ -1199,11 +1879,20 @@ def main():
     out("dtc_lsb_ps", fit["lsb_s"] * 1e12)
     out("dtc_inl_ps", fit["inl_s"] * 1e12)
     out("ieff_code7_ua", ieff[7] * 1e6)
+    out("l_coil_nh", l_coil * 1e9)
+    out("dtc_jitter_fs", sig_dtc * 1e15)
+    out("pfd_jitter_fs", sig_pfd * 1e15)
+    out("saff_offset_ps", offset_s * 1e12)
+    if div["divides"]:
+        out("mmd_edge_spread_ps", div["spread_s"] * 1e12)
     for name, sec in PART_SECONDS.items():
         print(f"# ngspice seconds, {name}: {sec:.1f}")
     print(f"# logic against the model (Icarus and Python): {logic_s:.1f} s")
     out("ngspice_s", NG_SECONDS[0])
     out("run_s", time.monotonic() - START)
+    if not div["divides"]:
+        fail(f"lock_time_us and frac_spur_dbc cannot be measured: the divider does not divide at {corner} "
+             f"({div['why']}); a model figure stands only on blocks that work at the corner")
     if lock_us is None:
         fail("lock_time_us cannot be measured: the logic against the model set no lock flag within its run")
 

@@ -34,7 +34,7 @@ wrong shape, non-positive where a positive value is needed).
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 from scipy import linalg, optimize
@@ -46,6 +46,8 @@ __all__ = [
     "closed_loop",
     "loop_figures",
     "noise_transfer",
+    "NOISE_KINDS",
+    "phase_noise_sum",
     "jitter_rms",
     "integrate_l",
     "vco_phase_noise",
@@ -53,6 +55,11 @@ __all__ = [
     "residues",
     "spur_levels",
     "worst_spur",
+    "closed_loop_peak",
+    "spur_jitter_rms",
+    "carries",
+    "divider_edge_errors",
+    "trim_offset",
     "inl_curve",
     "LoopSim",
     "step_response",
@@ -192,6 +199,48 @@ def noise_transfer(f, p: LoopParams):
     }
 
 
+# the kinds of source that phase_noise_sum takes: (the unit of the PSD
+# given, the noise_transfer entry, the factor from the single-sided PSD of
+# the source to L = S_phi / 2)
+NOISE_KINDS = {
+    "phase": ("L (1/Hz) of the free-running VCO", "vco", 1.0),
+    "ref_phase": ("L (1/Hz) of the reference at fref", "ref", 1.0),
+    "current": ("A^2/Hz at the pump's output", "pump", 0.5),
+    "vctrl": ("V^2/Hz at vctrl, open loop", "vctrl", 0.5),
+    "freq": ("Hz^2/Hz of the VCO's frequency (a pushing input times its gain)", "ifreq", 0.5),
+    "time": ("s^2/Hz of an edge's time at the PFD's inputs", "time", 0.5),
+}
+
+
+def phase_noise_sum(f, p: LoopParams, sources):
+    """The loop's output phase noise, source by source, and their sum.
+
+    sources: {name: (kind, psd)}, kind one of NOISE_KINDS and psd on the
+    grid f: an L (1/Hz) for "phase" (the free-running VCO) and "ref_phase"
+    (the reference), else a single-sided PSD of the source's own unit. Each
+    source's L(f) (1/Hz) is its PSD through its noise_transfer entry, halved
+    for the single-sided PSDs (L = S_phi / 2); the sources are independent,
+    so the total is the sum of the L's. Returns ({name: L}, total L)."""
+    f = _finite("f", f)
+    if not isinstance(sources, dict) or not sources:
+        raise ValueError("phase_noise_sum: no sources")
+    tf = noise_transfer(f, p)
+    out = {}
+    for name, item in sources.items():
+        try:
+            kind, psd = item
+        except (TypeError, ValueError) as exc:
+            raise ValueError(f"phase_noise_sum: source {name!r} is not (kind, psd)") from exc
+        if kind not in NOISE_KINDS:
+            raise ValueError(f"phase_noise_sum: source {name!r} has unknown kind {kind!r}")
+        s = _finite(f"psd of {name}", psd)
+        if s.size != f.size or np.any(s < 0):
+            raise ValueError(f"phase_noise_sum: the PSD of {name!r} must be >= 0, one value a frequency")
+        _, key, factor = NOISE_KINDS[kind]
+        out[name] = factor * s * tf[key]
+    return out, sum(out.values())
+
+
 def integrate_l(f, l_1hz):
     """2 * integral of L(f) df (rad^2) over the grid f, trapezoidal in log f
     on log L (exact for piecewise power laws)."""
@@ -231,7 +280,7 @@ def jitter_rms(f, l_1hz, f0, f_lo=10e3, f_hi=30e6):
     return math.sqrt(integrate_l(ff, ll)) / (2 * np.pi * f0)
 
 
-def vco_phase_noise(f, h_rad_per_c, s_rf, s_lf=None, nodes=2):
+def vco_phase_noise(f, h_rad_per_c, s_rf, s_lf=None, nodes=2, s_rf_sum=None, s_lf_sum=None):
     """Free-running phase noise L(f) (1/Hz) of an oscillator from its
     impulse sensitivity and its cyclostationary noise currents.
 
@@ -247,6 +296,25 @@ def vco_phase_noise(f, h_rad_per_c, s_rf, s_lf=None, nodes=2):
       low frequency:    L = nodes mean(h sqrt(S_lf))^2 / (2 (2 pi f)^2)
     (Hajimiri and Lee, section III: Gamma_rms for the white noise, Gamma's
     mean for the upconverted slow noise, with Gamma_eff = Gamma alpha.)
+
+    The two nodes' noise is not independent where one device feeds both
+    (the tail's current splits between outp and outn). With s_rf_sum (and
+    s_lf_sum for s_lf), the PSD of the sum of the short-circuit currents
+    into outp and outn at each phase (nodes must be 2 and M even; outn's
+    own PSD and sensitivity at phase x are outp's at x + 1/2), the two
+    nodes are summed with their correlation:
+      near the carrier: L = mean(h_p^2 S_p + h_n^2 S_n + 2 h_p h_n R)
+                            / (2 (2 pi f)^2),  R = (S_sum - S_p - S_n) / 2
+                        the real cross-spectrum of the two currents;
+      low frequency:    the common part (i_p + i_n) / 2 through
+                        (h_p + h_n), the differential part (i_p - i_n) / 2
+                        through (h_p - h_n), each by its mean as above:
+                        L = [mean((h_p + h_n) sqrt(S_sum) / 2)^2
+                             + mean((h_p - h_n) sqrt(S_diff) / 2)^2]
+                            / (2 (2 pi f)^2),  S_diff = 2 S_p + 2 S_n - S_sum.
+    A source wholly common to both nodes (S_sum = 4 S_p, h_n = h_p
+    shifted) then reads 3 dB above the independent sum; independent nodes
+    (S_sum = S_p + S_n) read as without s_rf_sum.
     """
     f = _finite("f", f)
     h = _finite("h", h_rad_per_c, 4)
@@ -254,6 +322,8 @@ def vco_phase_noise(f, h_rad_per_c, s_rf, s_lf=None, nodes=2):
     if sw.size != h.size or np.any(sw < 0):
         raise ValueError("vco_phase_noise: s_rf must match h and be >= 0")
     w2 = (2 * np.pi * f) ** 2
+    if s_rf_sum is not None:
+        return _vco_phase_noise_corr(f, h, sw, s_lf, nodes, s_rf_sum, s_lf_sum, w2)
     white = nodes * np.mean(h ** 2 * sw) / (2 * w2)
     if s_lf is None:
         return white
@@ -262,6 +332,37 @@ def vco_phase_noise(f, h_rad_per_c, s_rf, s_lf=None, nodes=2):
         raise ValueError(f"vco_phase_noise: s_lf must be finite, >= 0, of shape {(h.size, f.size)}")
     dc = np.mean(h[:, None] * np.sqrt(sl), axis=0) ** 2
     return white + nodes * dc / (2 * w2)
+
+
+def _vco_phase_noise_corr(f, h, sw, s_lf, nodes, s_rf_sum, s_lf_sum, w2):
+    """vco_phase_noise with the two nodes' correlation (see there)."""
+    m = h.size
+    if nodes != 2 or m % 2:
+        raise ValueError("vco_phase_noise: the sum-current spectra need nodes = 2 and an even number of phases")
+    ss = _finite("s_rf_sum", s_rf_sum, 4)
+    if ss.size != m or np.any(ss < 0):
+        raise ValueError("vco_phase_noise: s_rf_sum must match h and be >= 0")
+    hn = np.roll(h, -m // 2)  # outn at phase x: outp's at x + 1/2
+    sn = np.roll(sw, -m // 2)
+    # the sum's own PSD at phase x is symmetric in the two nodes
+    cross = 0.5 * (ss - sw - sn)
+    var = h ** 2 * sw + hn ** 2 * sn + 2 * h * hn * cross
+    white = np.mean(var) / (2 * w2)
+    if s_lf is None:
+        return white
+    sl = np.asarray(s_lf, dtype=float)
+    if sl.shape != (m, f.size) or not np.all(np.isfinite(sl)) or np.any(sl < 0):
+        raise ValueError(f"vco_phase_noise: s_lf must be finite, >= 0, of shape {(m, f.size)}")
+    if s_lf_sum is None:
+        raise ValueError("vco_phase_noise: s_lf_sum must come with s_lf and s_rf_sum")
+    sls = np.asarray(s_lf_sum, dtype=float)
+    if sls.shape != sl.shape or not np.all(np.isfinite(sls)) or np.any(sls < 0):
+        raise ValueError(f"vco_phase_noise: s_lf_sum must be finite, >= 0, of shape {sl.shape}")
+    sln = np.roll(sl, -m // 2, axis=0)
+    sdiff = np.maximum(2 * sl + 2 * sln - sls, 0.0)
+    common = np.mean((h + hn)[:, None] * np.sqrt(sls) / 2, axis=0) ** 2
+    diff = np.mean((h - hn)[:, None] * np.sqrt(sdiff) / 2, axis=0) ** 2
+    return white + (common + diff) / (2 * w2)
 
 
 # ---------------------------------------------------------------- DTC spur
@@ -334,11 +435,101 @@ def spur_levels(e_s, p: LoopParams, period=None):
     return fm, lvl
 
 
-def worst_spur(e_s, p: LoopParams, period=None):
-    """The largest spur (dBc) and its offset (Hz); see spur_levels."""
+def worst_spur(e_s, p: LoopParams, period=None, h_max=None):
+    """The largest spur (dBc) and its offset (Hz); see spur_levels. With
+    h_max (an upper bound of |H| over 0..fref/2, e.g. closed_loop_peak), the
+    closed loop is evaluated only at the lines whose unfiltered amplitude
+    times h_max can still beat the largest level found: the same answer
+    for a true bound, in far less time for long patterns."""
+    if h_max is None:
+        fm, lvl = spur_levels(e_s, p, period)
+        i = int(np.argmax(lvl))
+        return float(lvl[i]), float(fm[i])
+    h_max = _pos("h_max", h_max)
+    e = _finite("e_s", e_s, 2)
+    P = e.size if period is None else int(period)
+    if P < 2 or e.size % P:
+        raise ValueError(f"worst_spur: {e.size} samples are not whole periods of {P}")
+    x = np.fft.rfft(e.reshape(-1, P).mean(axis=0))
+    amp = np.abs(x[1:]) * 2 / P
+    if P % 2 == 0:
+        amp[-1] /= 2
+    scale = 2 * np.pi * p.f0
+    # the 64 largest lines first, then every line that could still beat them
+    top = np.argpartition(amp, -min(64, amp.size))[-min(64, amp.size):]
+    best, best_f = -np.inf, float("nan")
+    for idx in (top, None):
+        if idx is None:
+            floor = 10 ** (best / 20) * 2 / (scale * h_max) if np.isfinite(best) else 0.0
+            idx = np.nonzero(amp > floor)[0]
+            if idx.size == 0:
+                break
+        fm = (idx + 1) * p.fref / P
+        with np.errstate(divide="ignore"):
+            lvl = 20 * np.log10(scale * amp[idx] * np.abs(closed_loop(fm, p)) / 2)
+        k = int(np.argmax(lvl))
+        if lvl[k] > best:
+            best, best_f = float(lvl[k]), float(fm[k])
+    return best, best_f
+
+
+def closed_loop_peak(p: LoopParams, n_grid=4000):
+    """An upper bound of |H| over 1 kHz..fref/2: the largest |H| on a fine
+    log grid, with 1 % to spare (|H| is smooth on that grid's scale)."""
+    f = np.logspace(3, math.log10(p.fref / 2), int(n_grid))
+    return float(np.max(np.abs(closed_loop(f, p))) * 1.01)
+
+
+def spur_jitter_rms(e_s, p: LoopParams, period=None, f_lo=10e3, f_hi=30e6):
+    """The rms time jitter (s) that the spur lines of a periodic edge-error
+    sequence (spur_levels) put into the band f_lo..f_hi: a phase tone of
+    amplitude Phi (rad) holds Phi^2 / 2 of phase variance (its two sidebands
+    of (Phi / 2)^2 each, 2 int L df), so sigma_t = sqrt(sum Phi^2 / 2) /
+    (2 pi f0) over the lines inside the band."""
     fm, lvl = spur_levels(e_s, p, period)
-    i = int(np.argmax(lvl))
-    return float(lvl[i]), float(fm[i])
+    inside = (fm >= f_lo) & (fm <= f_hi) & np.isfinite(lvl)
+    phi = 2 * 10 ** (lvl[inside] / 20)
+    return float(math.sqrt(np.sum(phi ** 2 / 2)) / (2 * np.pi * p.f0))
+
+
+def carries(r):
+    """The carry c[k] (0 or 1) of the accumulator into the divider interval
+    that ends at edge k, from one whole period of residues r (r[k] =
+    r[k-1] + frac - c[k]: the residue falls where the carry came; c[0]
+    from the period's last residue)."""
+    r = _finite("r", r, 2)
+    if np.any(r < 0) or np.any(r >= 1):
+        raise ValueError("carries: residues must lie in [0, 1)")
+    return (r < np.roll(r, 1)).astype(int)
+
+
+def divider_edge_errors(r, edge_s):
+    """The divider's ratio-dependent edge (s) at each edge k of one whole
+    period of residues r: edge_s[(c_before, c_after)], the delay of the
+    divider's output edge after an interval of carry c_before (the ratio
+    N_int + c_before) that starts an interval of carry c_after, as the
+    divider bench measures it (its mean over the table need not be 0: the
+    spur reads only its variation)."""
+    c = carries(r)
+    ca = np.roll(c, -1)
+    try:
+        tab = {(int(a), int(b)): float(edge_s[(a, b)]) for a in (0, 1) for b in (0, 1)}
+    except (KeyError, TypeError, ValueError) as exc:
+        raise ValueError("divider_edge_errors: edge_s must give (0|1, 0|1) -> s for all four") from exc
+    if not all(math.isfinite(v) for v in tab.values()):
+        raise ValueError("divider_edge_errors: an edge is not finite")
+    out = np.empty(r.size)
+    for (a, b), v in tab.items():
+        out[(c == a) & (ca == b)] = v
+    return out
+
+
+def trim_offset(offset_s, code, trim_step_s, code_mid=32):
+    """The flop's zero (s, against the pump's zero) with its trim at `code`:
+    the untrimmed offset less (code - code_mid) steps (a code above the
+    middle moves the zero earlier, so the flop reads the feedback led less
+    often)."""
+    return float(offset_s) - (int(code) - int(code_mid)) * float(trim_step_s)
 
 
 def worst_of(values, labels):
@@ -599,7 +790,8 @@ def step_match_pct(err_meas, err_model, start_error, period, n_span):
 # ---------------------------------------------------------------- LMS
 def lms_run(p: LoopParams, delays_s, frac_word, gain0, mu, n_ticks, t_vco,
             offset_s=0.0, noise_s=0.0, seed=1, centre_shift=6, iir_shift=0,
-            gain_q=2 ** -16):
+            gain_q=2 ** -16, trim_step_s=0.0, trim_shifts=(2, 5), trim_gear_ticks=8192,
+            trim_bits=6, trim_log=None, mu_fine=None, gear_ticks=0):
     """The sign-error LMS of the DTC gain as an event model (methods; "Digital
     Enhancement Techniques for Fractional-N Frequency Synthesizers",
     sections 2.3.1-2.3.2), with the loop's own response in it:
@@ -610,7 +802,19 @@ def lms_run(p: LoopParams, delays_s, frac_word, gain0, mu, n_ticks, t_vco,
                 (weight 2^-centre_shift, as rafin_lms)
       Kd      the gain the DTC uses: K, or K through a first-order IIR
                 smoother of weight 2^-iir_shift (iir_shift > 0)
-    K is rounded to gain_q (rafin_lms: Q8.16) after each update.
+    K is rounded to gain_q (rafin_lms: Q8.16) after each update. With
+    mu_fine, the LMS's two gears as rafin_lms: mu for the first gear_ticks
+    updates (acquisition), mu_fine after (tracking).
+    The flop's trim (trim_step_s > 0): a trim_bits code, offset binary
+    (2^(trim_bits-1): no trim), moves the flop's zero by trim_step_s a code
+    (trim_offset); on the ticks on which the LMS updates an up/down count
+    takes s[k] (+1: the flop read the feedback led); when it reaches +T or
+    -T the code moves one step in the direction that makes that sign less
+    frequent (+T: the code up, the zero earlier) and the count clears; T =
+    2^trim_shifts[0] for the first trim_gear_ticks ticks (the acquisition
+    gear), 2^trim_shifts[1] after (None: the trim holds in that gear). The
+    code stops at its ends. With
+    trim_log (a list), the trim code of each tick is appended to it.
     Returns (K per tick, eps per tick)."""
     rng = np.random.default_rng(seed)
     r = residues(frac_word, n_ticks)
@@ -631,11 +835,30 @@ def lms_run(p: LoopParams, delays_s, frac_word, gain0, mu, n_ticks, t_vco,
         return d[code] - d[0] - r[k] * t_vco
 
     state = {"e": dtc(0)}
+    trim_step_s = float(trim_step_s)
+    if not math.isfinite(trim_step_s) or trim_step_s < 0:
+        raise ValueError("lms_run: trim_step_s must be finite and >= 0")
+    code_mid = 2 ** (int(trim_bits) - 1)
+    code_max = 2 ** int(trim_bits) - 1
+    trim = {"code": code_mid, "count": 0}
+    zero = float(offset_s)
 
     def hook(k, eps):
-        nonlocal K, Kd, m
-        s = 1.0 if (eps - offset_s + noise[k]) < 0 else -1.0
-        K = K + mu * s * (r[k] - m)
+        nonlocal K, Kd, m, zero
+        s = 1.0 if (eps - zero + noise[k]) < 0 else -1.0
+        mu_k = mu if (mu_fine is None or k < gear_ticks) else mu_fine
+        if trim_step_s > 0:
+            shift = trim_shifts[0] if k < trim_gear_ticks else trim_shifts[1]
+            if shift is not None:
+                trim["count"] += int(s)
+            if shift is not None and abs(trim["count"]) >= 2 ** int(shift):
+                step = 1 if trim["count"] > 0 else -1
+                trim["code"] = min(max(trim["code"] + step, 0), code_max)
+                trim["count"] = 0
+                zero = trim_offset(offset_s, trim["code"], trim_step_s, code_mid)
+            if trim_log is not None:
+                trim_log.append(trim["code"])
+        K = K + mu_k * s * (r[k] - m)
         K = round(K / gain_q) * gain_q
         m = m + wc * (r[k] - m)
         Kd = Kd + wi * (K - Kd)

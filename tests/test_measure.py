@@ -60,15 +60,15 @@ def test_crossings_default_edge_is_rise_and_nonuniform_time():
     """Default edge is rise; linear interpolation on non-uniform samples is exact for a ramp."""
     t = np.array([0.0, 1.0, 1.5, 4.0, 5.0])
     v = np.array([0.0, 2.0, 3.0, -2.0, 0.0])
-    assert np.allclose(m.crossings(t, v, 1.0), [0.5])
-    assert np.allclose(m.crossings(t, v, 1.0, "fall"), [1.5 + 2.5 * 2 / 5])
+    assert np.allclose(m.crossings(t, v, 1.0), [0.5], atol=0)
+    assert np.allclose(m.crossings(t, v, 1.0, "fall"), [1.5 + 2.5 * 2 / 5], atol=0)
 
 
 def test_crossings_sample_on_level_counted_once():
     t = np.arange(5.0)
     v = np.array([0.0, 1.0, 2.0, 1.0, 0.0])
-    assert np.allclose(m.crossings(t, v, 1.0, "rise"), [1.0])
-    assert np.allclose(m.crossings(t, v, 1.0, "fall"), [3.0])
+    assert np.allclose(m.crossings(t, v, 1.0, "rise"), [1.0], atol=0)
+    assert np.allclose(m.crossings(t, v, 1.0, "fall"), [3.0], atol=0)
 
 
 def test_crossings_none_is_empty():
@@ -116,7 +116,7 @@ def test_mean_frequency_uses_all_edges():
     # First/last: -0.5 ns / 800 ns = -625 ppm. The fit: the late edge
     # (50 codes from the centre) tilts the period by 0.5 ns * 50 / 85850
     # (sum of squared centred indices of 101 edges), i.e. -36.4 ppm.
-    assert ppm_fl == pytest.approx(-625, rel=0.01)
+    assert ppm_fl == pytest.approx(-625, rel=0.01, abs=0)
     assert ppm_fit == pytest.approx(-1e6 * 0.5e-9 * 50 / 85850 / 8e-9, abs=0.5)
 
 
@@ -171,7 +171,7 @@ def test_edge_errors_sign_plus_7ps():
 def test_edge_errors_nearest_of_two_neighbours():
     ref = np.array([10.0, 20.0])
     fb = np.array([9.0, 10.5, 19.0, 25.0])
-    assert np.allclose(m.edge_errors(ref, fb, 2.0), [0.5, -1.0])
+    assert np.allclose(m.edge_errors(ref, fb, 2.0), [0.5, -1.0], atol=0)
 
 
 def test_edge_errors_refuses_slip_and_missing_edge():
@@ -215,9 +215,9 @@ def test_phase_error_max_picks_worst_in_both_orders(order):
     off[38] = 60e-12  # outside the window below
     fb = ref + off
     t0, t1 = ref[5], ref[35]
-    assert m.phase_error_max(ref, fb, t0, t1, 1e-9) == pytest.approx(9e-12, rel=1e-6)
+    assert m.phase_error_max(ref, fb, t0, t1, 1e-9) == pytest.approx(9e-12, rel=1e-6, abs=0)
     # The window edges are inclusive: widening to edge 38 picks it up.
-    assert m.phase_error_max(ref, fb, t0, ref[38], 1e-9) == pytest.approx(60e-12, rel=1e-6)
+    assert m.phase_error_max(ref, fb, t0, ref[38], 1e-9) == pytest.approx(60e-12, rel=1e-6, abs=0)
 
 
 def test_phase_error_max_refuses_empty_window_and_slip():
@@ -247,7 +247,7 @@ def test_phase_deviation_ramp_against_given_f0():
     e = clock_edges(f, 1000)
     phi = m.phase_deviation(e, f0=FVCO)
     slope = np.polyfit(np.arange(e.size), phi, 1)[0]
-    assert slope == pytest.approx(-2 * math.pi * (1 - FVCO / f), rel=1e-6)
+    assert slope == pytest.approx(-2 * math.pi * (1 - FVCO / f), rel=1e-6, abs=0)
     assert abs(phi.mean()) < 1e-9
 
 
@@ -323,11 +323,11 @@ def test_inl_best_fit_known_bow():
     r = m.inl_best_fit(d)
     # Code 8 is the first whose delay exceeds d[0] + 282 ps (288 ps > 282 ps).
     assert (r["first"], r["last"], r["n_codes"]) == (0, 8, 9)
-    assert r["lsb_s"] == pytest.approx(LSB, rel=1e-9)
-    assert r["inl_s"] == pytest.approx(28 / 3 * bow, rel=1e-9)
-    assert r["dnl_s"] == pytest.approx(7 * bow, rel=1e-9)
+    assert r["lsb_s"] == pytest.approx(LSB, rel=1e-9, abs=0)
+    assert r["inl_s"] == pytest.approx(28 / 3 * bow, rel=1e-9, abs=0)
+    assert r["dnl_s"] == pytest.approx(7 * bow, rel=1e-9, abs=0)
     r = m.inl_best_fit(40e-12 + LSB * k - bow * (k - 4.0) ** 2 * (k <= 8))
-    assert r["inl_s"] == pytest.approx(28 / 3 * bow, rel=1e-9)
+    assert r["inl_s"] == pytest.approx(28 / 3 * bow, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -341,9 +341,9 @@ def test_inl_best_fit_worst_in_both_orders(reverse):
     d = 37e-12 * k + unit * u
     r = m.inl_best_fit(d)
     assert r["last"] == 8
-    assert r["lsb_s"] == pytest.approx(37e-12, rel=1e-9)
-    assert r["inl_s"] == pytest.approx(6 * unit, rel=1e-9)
-    assert r["dnl_s"] == pytest.approx(11 * unit, rel=1e-9)
+    assert r["lsb_s"] == pytest.approx(37e-12, rel=1e-9, abs=0)
+    assert r["inl_s"] == pytest.approx(6 * unit, rel=1e-9, abs=0)
+    assert r["dnl_s"] == pytest.approx(11 * unit, rel=1e-9, abs=0)
 
 
 def test_inl_best_fit_span_argument():
@@ -377,17 +377,17 @@ def test_band_overlap_known_and_both_orders():
     lo, hi = mid - half, mid + half  # overlap 10 MHz of a 50 MHz step = 20 %
     hi_a = hi.copy()
     hi_a[1] -= 5e6  # pair (1, 2) overlaps 5 MHz = 10 %
-    assert m.band_overlap_pct(lo, hi_a, mid) == pytest.approx(10.0, rel=1e-9)
+    assert m.band_overlap_pct(lo, hi_a, mid) == pytest.approx(10.0, rel=1e-9, abs=0)
     hi_b = hi.copy()
     hi_b[0] -= 5e6  # pair (0, 1) overlaps 5 MHz = 10 %
-    assert m.band_overlap_pct(lo, hi_b, mid) == pytest.approx(10.0, rel=1e-9)
-    assert m.band_overlap_pct(lo, hi, mid) == pytest.approx(20.0, rel=1e-9)
+    assert m.band_overlap_pct(lo, hi_b, mid) == pytest.approx(10.0, rel=1e-9, abs=0)
+    assert m.band_overlap_pct(lo, hi, mid) == pytest.approx(20.0, rel=1e-9, abs=0)
 
 
 def test_band_overlap_gap_is_negative():
     mid = np.array([3.50e9, 3.55e9])
     lo, hi = mid - 20e6, mid + 20e6  # 10 MHz gap of a 50 MHz step
-    assert m.band_overlap_pct(lo, hi, mid) == pytest.approx(-20.0, rel=1e-9)
+    assert m.band_overlap_pct(lo, hi, mid) == pytest.approx(-20.0, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize(
@@ -502,10 +502,10 @@ def test_nearest_band_refuses(freqs, target):
 def test_secant_voltage_known_both_orders():
     # 160 MHz/V through 3.5855 GHz at 0.6 V: 3.5875 GHz at 0.6125 V
     v, k = m.secant_voltage(0.6, 3.5855e9, 0.7, 3.6015e9, FVCO)
-    assert k == pytest.approx(160e6, rel=1e-9)
+    assert k == pytest.approx(160e6, rel=1e-9, abs=0)
     assert v == pytest.approx(0.6125, abs=1e-9)
     v2, k2 = m.secant_voltage(0.7, 3.6015e9, 0.6, 3.5855e9, FVCO)
-    assert (v2, k2) == pytest.approx((v, k), rel=1e-12)
+    assert (v2, k2) == pytest.approx((v, k), rel=1e-12, abs=0)
     # outside the two points: the line extended (below 0.6 V here)
     v3, _ = m.secant_voltage(0.6, 3.5955e9, 0.7, 3.6115e9, FVCO)
     assert v3 == pytest.approx(0.55, abs=1e-9)
@@ -528,8 +528,8 @@ def test_secant_voltage_refuses(args):
 
 # ---------------------------------------------------------------- kvco
 def test_kvco_known():
-    assert m.kvco(3.55e9, 3.64e9, 0.3, 0.9) == pytest.approx(150e6, rel=1e-12)
-    assert m.kvco(3.64e9, 3.55e9, 0.3, 0.9) == pytest.approx(-150e6, rel=1e-12)
+    assert m.kvco(3.55e9, 3.64e9, 0.3, 0.9) == pytest.approx(150e6, rel=1e-12, abs=0)
+    assert m.kvco(3.64e9, 3.55e9, 0.3, 0.9) == pytest.approx(-150e6, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("args", [(1.0, 2.0, 0.9, 0.3), (1.0, 2.0, 0.5, 0.5), (np.nan, 2.0, 0.3, 0.9)])
@@ -546,11 +546,11 @@ def test_mean_power_ramp_nonuniform_window_off_samples():
     a = 1e-3 / 10e-9  # 1 mA at 10 ns
     i = a * t
     p = m.mean_power(t, i, 1.2, 2.345e-9, 7.891e-9)
-    assert p == pytest.approx(1.2 * a * (2.345e-9 + 7.891e-9) / 2, rel=1e-9)
+    assert p == pytest.approx(1.2 * a * (2.345e-9 + 7.891e-9) / 2, rel=1e-9, abs=0)
     # v as an array, a current drawn (positive) and one fed back (negative).
     v = np.full_like(t, 1.14)
-    assert m.mean_power(t, np.full_like(t, 2e-3), v, 1e-9, 9e-9) == pytest.approx(2.28e-3, rel=1e-12)
-    assert m.mean_power(t, np.full_like(t, -2e-3), v, 1e-9, 9e-9) == pytest.approx(-2.28e-3, rel=1e-12)
+    assert m.mean_power(t, np.full_like(t, 2e-3), v, 1e-9, 9e-9) == pytest.approx(2.28e-3, rel=1e-12, abs=0)
+    assert m.mean_power(t, np.full_like(t, -2e-3), v, 1e-9, 9e-9) == pytest.approx(-2.28e-3, rel=1e-12, abs=0)
 
 
 def test_mean_power_coarse_samples_hand_computed():
@@ -558,16 +558,16 @@ def test_mean_power_coarse_samples_hand_computed():
     t = np.arange(5.0)
     i = np.array([2.0, 0.0, 4.0, 4.0, 0.0])
     # 0.25 (0.5..1) + 2 (1..2) + 4 (2..3) + 1.5 (3..3.5) = 7.75 J
-    assert m.mean_power(t, i, 1.0, 0.5, 3.5) == pytest.approx(7.75 / 3, rel=1e-12)
+    assert m.mean_power(t, i, 1.0, 0.5, 3.5) == pytest.approx(7.75 / 3, rel=1e-12, abs=0)
     # Whole record at 2 V: 2 * (1 + 2 + 4 + 2) J / 4 s.
-    assert m.mean_power(t, i, 2.0, 0.0, 4.0) == pytest.approx(2 * 9.0 / 4, rel=1e-12)
+    assert m.mean_power(t, i, 2.0, 0.0, 4.0) == pytest.approx(2 * 9.0 / 4, rel=1e-12, abs=0)
 
 
 def test_mean_power_sine_ripple_averages_out():
     f = FREF
     t = np.linspace(0, 20 / f, 20 * 400 + 1)
     i = 1e-3 + 0.5e-3 * np.sin(2 * math.pi * f * t)
-    assert m.mean_power(t, i, 1.2, 2 / f, 12 / f) == pytest.approx(1.2e-3, rel=1e-6)
+    assert m.mean_power(t, i, 1.2, 2 / f, 12 / f) == pytest.approx(1.2e-3, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize(
@@ -595,14 +595,14 @@ def test_settling_time_exponential_either_sign(sign):
     tau = 100e-9
     t = np.linspace(0, 1e-6, 20001)
     e = sign * 10 * np.exp(-t / tau)
-    assert m.settling_time(t, e, 1.0) == pytest.approx(tau * math.log(10), rel=1e-4)
+    assert m.settling_time(t, e, 1.0) == pytest.approx(tau * math.log(10), rel=1e-4, abs=0)
 
 
 def test_settling_time_late_excursion_and_already_settled():
     t = np.arange(10.0)
     e = np.array([5.0, 2.0, 0.5, 0.2, 0.1, -3.0, 0.5, 0.1, 0.0, 0.0])
     # Last excursion is at t = 5 (-3); the line to 0.5 crosses -1 at 5 + 2/3.5.
-    assert m.settling_time(t, e, 1.0) == pytest.approx(5 + 2 / 3.5, rel=1e-12)
+    assert m.settling_time(t, e, 1.0) == pytest.approx(5 + 2 / 3.5, rel=1e-12, abs=0)
     assert m.settling_time(t, np.full(10, 0.5), 1.0) == 0.0
 
 
@@ -628,8 +628,8 @@ def test_gain_log_known_values(tmp_path):
     # 122.5 codes = 8028160 in Q8.16; 61.25 codes = 4014080
     log.write_text("1000 8028160 0\n9000 4014080 1\n17000 8028160 1\n")
     t, gain, running = m.read_gain_log(log)
-    assert t == pytest.approx([1e-9, 9e-9, 17e-9])
-    assert gain == pytest.approx([122.5, 61.25, 122.5])
+    assert t == pytest.approx([1e-9, 9e-9, 17e-9], rel=1e-6, abs=0)
+    assert gain == pytest.approx([122.5, 61.25, 122.5], rel=1e-6, abs=0)
     assert list(running) == [False, True, True]
 
 
@@ -657,10 +657,10 @@ def test_gain_log_with_residues(tmp_path):
     # residue 0.5 = 524288, 0.75 = 786432 (units of 2^-20)
     log.write_text("1000 8028160 0 0\n9000 4014080 1 524288\n17000 8028160 1 786432\n")
     t, gain, running, res = m.read_gain_log(log, with_res=True)
-    assert gain == pytest.approx([122.5, 61.25, 122.5])
-    assert res == pytest.approx([0.0, 0.5, 0.75])
+    assert gain == pytest.approx([122.5, 61.25, 122.5], rel=1e-6, abs=0)
+    assert res == pytest.approx([0.0, 0.5, 0.75], rel=1e-6, abs=0)
     # the three-value reader takes the four-field log too
-    assert m.read_gain_log(log)[1] == pytest.approx([122.5, 61.25, 122.5])
+    assert m.read_gain_log(log)[1] == pytest.approx([122.5, 61.25, 122.5], rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("text", [
@@ -683,7 +683,7 @@ def test_edge_residues_takes_the_first_tick_after_each_edge():
     # an edge at 16 ns is judged at the tick of 18 ns; one at 26.5 ns at 34 ns;
     # an edge exactly on a tick belongs to the next one
     r = m.edge_residues([10e-9, 16e-9, 26.5e-9], ticks, res)
-    assert r == pytest.approx([0.2, 0.2, 0.4])
+    assert r == pytest.approx([0.2, 0.2, 0.4], rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("edges,ticks,res", [
@@ -713,7 +713,7 @@ def test_loop_gain_opt_known_answer_and_sign(k_used):
     k, slope, r2 = m.loop_gain_opt(e, r, k_used, TVCO)
     # the floor's quantization leaves well under 0.2 % (a factor 2 in the
     # gain's error, or a swapped sign, is tens of %)
-    assert k == pytest.approx(k_opt, rel=2e-3)
+    assert k == pytest.approx(k_opt, rel=2e-3, abs=0)
     # the slope is K LSB - Tvco: positive (feedback late on large residues)
     # when the gain is too large
     assert slope == pytest.approx(k_used * lsb - TVCO, abs=1e-12)
@@ -727,7 +727,7 @@ def test_loop_gain_opt_uses_the_mean_of_a_gain_per_edge():
     lsb = 3.36e-12
     e, r = _loop_errors(90.0, lsb)
     k, _, _ = m.loop_gain_opt(e, r, np.full(r.size, 90.0), TVCO)
-    assert k == pytest.approx(TVCO / lsb, rel=2e-3)
+    assert k == pytest.approx(TVCO / lsb, rel=2e-3, abs=0)
 
 
 @pytest.mark.parametrize("case", ["short", "unequal", "nan", "narrow", "gain_len", "slope", "neg_gain"])

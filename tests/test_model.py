@@ -25,9 +25,9 @@ def design(**kw):
 # ---------------------------------------------------------------- loop
 def test_loop_figures_known_design():
     r = model.loop_figures(design())
-    assert r["fc_hz"] == pytest.approx(1.234e6, rel=0.01)
+    assert r["fc_hz"] == pytest.approx(1.234e6, rel=0.01, abs=0)
     assert r["pm_deg"] == pytest.approx(58.2, abs=0.3)
-    assert r["bw_hz"] == pytest.approx(2.07e6, rel=0.01)
+    assert r["bw_hz"] == pytest.approx(2.07e6, rel=0.01, abs=0)
 
 
 def test_loop_gain_scales_with_current():
@@ -35,7 +35,7 @@ def test_loop_gain_scales_with_current():
     f = np.array([1e5, 1e6, 1e7])
     g1 = model.open_loop(f, design())
     g2 = model.open_loop(f, design(ieff=400e-6))
-    assert np.allclose(np.abs(g2), 2 * np.abs(g1))
+    assert np.allclose(np.abs(g2), 2 * np.abs(g1), atol=0)
     # and moves the bandwidth up
     assert model.loop_figures(design(ieff=400e-6))["bw_hz"] > 1.3 * model.loop_figures(design())["bw_hz"]
 
@@ -44,7 +44,7 @@ def test_filter_z_low_frequency_is_total_capacitance():
     f = np.array([10.0])
     z = model.filter_z(f, design())
     c = 75e-12 + 3.6e-12 + 0.8e-12
-    assert abs(z[0]) == pytest.approx(1 / (2 * math.pi * 10 * c), rel=1e-3)
+    assert abs(z[0]) == pytest.approx(1 / (2 * math.pi * 10 * c), rel=1e-3, abs=0)
 
 
 def test_bad_params_fail():
@@ -60,7 +60,7 @@ def test_step_response_matches_continuous_loop():
     T = 1 / p.fref
     k = np.arange(0, 400)
     eps = model.step_response(p, 50e-12, k * T)
-    assert eps[0] == pytest.approx(50e-12)
+    assert eps[0] == pytest.approx(50e-12, rel=1e-6, abs=0)
     # continuous-time: error = x0 * 1 / (1 + G) step response
     # G = Ieff Kvco Z / (N s), Z = num/den
     s1 = 1 / (p.r1 * p.c1)
@@ -87,7 +87,7 @@ def test_step_response_sign_and_bad_times():
     p = design()
     T = 1 / p.fref
     e = model.step_response(p, -20e-12, np.array([0, 10 * T]))
-    assert e[0] == pytest.approx(-20e-12)
+    assert e[0] == pytest.approx(-20e-12, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         model.step_response(p, 20e-12, np.array([0.5 * T]))
     with pytest.raises(ValueError):
@@ -99,8 +99,8 @@ def test_step_error_pct():
     ref = 50e-12 * np.exp(-t / 80e-9)
     meas = ref.copy()
     meas[3] += 5e-12  # 10 % of the starting error
-    assert model.step_error_pct(t, meas, t, ref, 50e-12) == pytest.approx(10.0)
-    assert model.step_error_pct(t, ref, t, meas, -50e-12) == pytest.approx(10.0)
+    assert model.step_error_pct(t, meas, t, ref, 50e-12) == pytest.approx(10.0, rel=1e-6, abs=0)
+    assert model.step_error_pct(t, ref, t, meas, -50e-12) == pytest.approx(10.0, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         model.step_error_pct(t, meas[:-1], t, ref, 50e-12)
     with pytest.raises(ValueError):
@@ -118,16 +118,16 @@ def test_jitter_of_white_l():
     f0 = 3.6e9
     sig = model.jitter_rms(f, l, f0)
     want = math.sqrt(2 * 1e-12 * (30e6 - 10e3)) / (2 * math.pi * f0)
-    assert sig == pytest.approx(want, rel=1e-6)
+    assert sig == pytest.approx(want, rel=1e-6, abs=0)
     # 6 dB more noise: twice the jitter
-    assert model.jitter_rms(f, 4 * l, f0) == pytest.approx(2 * want, rel=1e-6)
+    assert model.jitter_rms(f, 4 * l, f0) == pytest.approx(2 * want, rel=1e-6, abs=0)
 
 
 def test_jitter_of_power_law():
     f = np.logspace(3, 9, 61)
     l = 1e-4 / f ** 2  # -20 dB/decade: integral = 1e-4 (1/f1 - 1/f2)
     want = math.sqrt(2 * 1e-4 * (1 / 10e3 - 1 / 30e6)) / (2 * math.pi * 3.6e9)
-    assert model.jitter_rms(f, l, 3.6e9) == pytest.approx(want, rel=1e-6)
+    assert model.jitter_rms(f, l, 3.6e9) == pytest.approx(want, rel=1e-6, abs=0)
 
 
 def test_jitter_bad_input():
@@ -148,15 +148,15 @@ def test_noise_transfer_limits():
     f = np.array([1e3, 100e6])
     tf = model.noise_transfer(f, p)
     # in band the reference is multiplied by N^2 and the VCO suppressed
-    assert tf["ref"][0] == pytest.approx(p.n ** 2, rel=1e-3)
+    assert tf["ref"][0] == pytest.approx(p.n ** 2, rel=1e-3, abs=0)
     assert tf["vco"][0] < 1e-3
     # far out the VCO passes and the reference is filtered
-    assert tf["vco"][1] == pytest.approx(1, rel=0.01)
+    assert tf["vco"][1] == pytest.approx(1, rel=0.01, abs=0)
     assert tf["ref"][1] < 1e-3 * p.n ** 2
     # a time noise at the PFD is the reference's phase times (2 pi fref)^2
-    assert tf["time"][0] == pytest.approx(tf["ref"][0] * (2 * math.pi * p.fref) ** 2, rel=1e-9)
+    assert tf["time"][0] == pytest.approx(tf["ref"][0] * (2 * math.pi * p.fref) ** 2, rel=1e-9, abs=0)
     # the pump's current referred to the input: 2 pi / Ieff per ampere
-    assert tf["pump"][0] == pytest.approx(tf["ref"][0] * (2 * math.pi / p.ieff) ** 2, rel=1e-9)
+    assert tf["pump"][0] == pytest.approx(tf["ref"][0] * (2 * math.pi / p.ieff) ** 2, rel=1e-9, abs=0)
 
 
 def test_vco_phase_noise_white_known():
@@ -164,16 +164,16 @@ def test_vco_phase_noise_white_known():
     h = np.full(24, 2e12)  # rad/C
     s = np.full(24, 1e-22)  # A^2/Hz
     l = model.vco_phase_noise(f, h, s, nodes=2)
-    assert l[0] == pytest.approx(2 * 4e24 * 1e-22 / (2 * (2 * math.pi * 1e6) ** 2))
+    assert l[0] == pytest.approx(2 * 4e24 * 1e-22 / (2 * (2 * math.pi * 1e6) ** 2), rel=1e-6, abs=0)
     # a sine ISF with a constant slow noise: nothing upconverted
     x = np.arange(24) / 24
     hs = 2e12 * np.sin(2 * np.pi * x)
     lf = model.vco_phase_noise(f, hs, s, s_lf=np.full((24, 1), 1e-18))
     lw = model.vco_phase_noise(f, hs, s)
-    assert lf[0] == pytest.approx(lw[0], rel=1e-9)
+    assert lf[0] == pytest.approx(lw[0], rel=1e-9, abs=0)
     # an ISF of mean 1e11 rad/C with a slow noise of 1e-18 A^2/Hz
     lf = model.vco_phase_noise(f, hs + 1e11, np.zeros(24), s_lf=np.full((24, 1), 1e-18))
-    assert lf[0] == pytest.approx(2 * 1e22 * 1e-18 / (2 * (2 * math.pi * 1e6) ** 2), rel=1e-9)
+    assert lf[0] == pytest.approx(2 * 1e22 * 1e-18 / (2 * (2 * math.pi * 1e6) ** 2), rel=1e-9, abs=0)
     with pytest.raises(ValueError):
         model.vco_phase_noise(f, h, s[:10])
     with pytest.raises(ValueError):
@@ -188,7 +188,7 @@ def test_spur_of_known_tone():
     a = 1e-12
     e = a * np.sin(2 * np.pi * m * k / P + 0.3)
     lvl, fm = model.worst_spur(e, p)
-    assert fm == pytest.approx(m * p.fref / P)
+    assert fm == pytest.approx(m * p.fref / P, rel=1e-6, abs=0)
     h = abs(model.closed_loop(np.array([fm]), p)[0])
     want = 20 * math.log10(2 * math.pi * p.f0 * a * h / 2)
     assert lvl == pytest.approx(want, abs=0.1)
@@ -203,8 +203,8 @@ def test_worst_spur_either_order():
     big, small = 2e-12, 0.5e-12
     e1 = big * np.cos(2 * np.pi * 3 * k / P) + small * np.cos(2 * np.pi * 7 * k / P)
     e2 = small * np.cos(2 * np.pi * 3 * k / P) + big * np.cos(2 * np.pi * 7 * k / P)
-    assert model.worst_spur(e1, p)[1] == pytest.approx(3 * p.fref / P)
-    assert model.worst_spur(e2, p)[1] == pytest.approx(7 * p.fref / P)
+    assert model.worst_spur(e1, p)[1] == pytest.approx(3 * p.fref / P, rel=1e-6, abs=0)
+    assert model.worst_spur(e2, p)[1] == pytest.approx(7 * p.fref / P, rel=1e-6, abs=0)
     assert model.worst_of([-40.0, -30.0, -50.0], ["a", "b", "c"]) == (-30.0, "b")
     assert model.worst_of([-30.0, -40.0, -50.0], ["a", "b", "c"]) == (-30.0, "a")
     with pytest.raises(ValueError):
@@ -227,11 +227,11 @@ def test_dtc_edge_errors_gain_error():
     d = np.arange(256) * lsb + 200e-12
     k_ideal = t_vco / lsb
     r = model.residues(round(0.25 * 2 ** 20), 4)
-    assert np.allclose(r, [0, 0.25, 0.5, 0.75])
+    assert np.allclose(r, [0, 0.25, 0.5, 0.75], atol=0)
     # a 2 % gain error: e = (K LSB - Tvco) r + truncation
     e = model.dtc_edge_errors(d, 1.02 * k_ideal, r, t_vco)
     code = np.floor(r * 1.02 * k_ideal)
-    assert np.allclose(e, code * lsb - r * t_vco)
+    assert np.allclose(e, code * lsb - r * t_vco, atol=0)
     # the error's spread is about 2 % of Tvco, less the truncation's LSB
     assert np.ptp(e) == pytest.approx(0.02 * 0.75 * t_vco, abs=lsb)
     with pytest.raises(ValueError):
@@ -244,7 +244,7 @@ def test_inl_curve():
     d = np.arange(200) * 2e-12
     d[50] += 1e-12
     inl, lsb = model.inl_curve(d, 150)
-    assert lsb == pytest.approx(2e-12, rel=1e-3)
+    assert lsb == pytest.approx(2e-12, rel=1e-3, abs=0)
     assert np.argmax(np.abs(inl)) == 50
     with pytest.raises(ValueError):
         model.inl_curve(d, 500)
@@ -265,6 +265,6 @@ def test_lms_converges_both_ways_and_sign_matters():
     # a DTC whose delay falls with the code drives the gain away
     k, _ = model.lms_run(p, -d, frac, k_ideal * 1.1, 2 ** -4, 4000, t_vco)
     assert abs(k[-1] - k_ideal) / k_ideal > 0.1
-    assert model.lms_error_pct(np.array([100.0, 101.0]), 100.0, 1) == pytest.approx(1.0)
+    assert model.lms_error_pct(np.array([100.0, 101.0]), 100.0, 1) == pytest.approx(1.0, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         model.lms_error_pct(np.array([100.0]), 100.0, 5)

@@ -28,12 +28,12 @@ def _fails(fn, *args, **kw):
 
 # ---- values with units --------------------------------------------------
 def test_si_reads_the_units_the_netlists_use():
-    assert mtb.si("5f") == pytest.approx(5e-15)
-    assert mtb.si("0.5f") == pytest.approx(0.5e-15)
-    assert mtb.si("10") == pytest.approx(10.0)
-    assert mtb.si("1meg") == pytest.approx(1e6)  # not milli
-    assert mtb.si("2m") == pytest.approx(2e-3)
-    assert mtb.si("3p") == pytest.approx(3e-12)
+    assert mtb.si("5f") == pytest.approx(5e-15, rel=1e-6, abs=0)
+    assert mtb.si("0.5f") == pytest.approx(0.5e-15, rel=1e-6, abs=0)
+    assert mtb.si("10") == pytest.approx(10.0, rel=1e-6, abs=0)
+    assert mtb.si("1meg") == pytest.approx(1e6, rel=1e-6, abs=0)  # not milli
+    assert mtb.si("2m") == pytest.approx(2e-3, rel=1e-6, abs=0)
+    assert mtb.si("3p") == pytest.approx(3e-12, rel=1e-6, abs=0)
 
 
 def test_si_refuses_garbled_values():
@@ -76,9 +76,9 @@ def test_filter_devices_and_wire_loads_are_read_by_node():
     assert devs[0][1] == ["cp", "c1t"] and devs[0][2] == "rppd"
     assert "m=10" in devs[1][3]
     wire = mtb.wire_caps([body, "Cw_cp cp vss 2f\nCx vctrl vss 1f\nCy vctrl cp 9f\n"])
-    assert wire["c1t"] == pytest.approx(20e-15)
-    assert wire["cp"] == pytest.approx(7e-15)  # 5 fF + 2 fF from the second text
-    assert wire["vctrl"] == pytest.approx(6e-15)  # the 9 fF between two nodes is not a load to vss
+    assert wire["c1t"] == pytest.approx(20e-15, rel=1e-6, abs=0)
+    assert wire["cp"] == pytest.approx(7e-15, rel=1e-6, abs=0)  # 5 fF + 2 fF from the second text
+    assert wire["vctrl"] == pytest.approx(6e-15, rel=1e-6, abs=0)  # the 9 fF between two nodes is not a load to vss
 
 
 # ---- the VCO's tuning segments --------------------------------------------
@@ -88,8 +88,8 @@ def test_seg_freqs_reads_each_segment_late_in_it():
     f = np.where(t < 2.5e-9, 3.5e9, 3.6e9)
     phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(f[:-1] * np.diff(t))))
     got = mtb.seg_freqs(t, np.sin(phase), 2, 2.5e-9, 1.6e-9, 1.1e-9)
-    assert got[0] == pytest.approx(3.5e9, rel=2e-4)
-    assert got[1] == pytest.approx(3.6e9, rel=2e-4)
+    assert got[0] == pytest.approx(3.5e9, rel=2e-4, abs=0)
+    assert got[1] == pytest.approx(3.6e9, rel=2e-4, abs=0)
 
 
 def test_seg_freqs_fails_without_oscillation():
@@ -124,16 +124,16 @@ def _pump_record(ieff, q_zero, t_on, vdd=1.2):
 def test_cp_parse_gain_charge_and_reset_pulse():
     t, i, up, edges = _pump_record(ieff=224e-6, q_zero=0.02e-15, t_on=110e-12)
     fig = mtb.cp_parse(t, i, up, edges, 1.2, 7)
-    assert fig["ieff"] == pytest.approx(224e-6, rel=1e-3)
+    assert fig["ieff"] == pytest.approx(224e-6, rel=1e-3, abs=0)
     assert fig["ieff_spread"] < 1e-3
-    assert fig["q0"] == pytest.approx(0.02e-15, rel=1e-2)
+    assert fig["q0"] == pytest.approx(0.02e-15, rel=1e-2, abs=0)
     assert fig["t_on"] == pytest.approx(110e-12, abs=2e-12)
 
 
 def test_cp_parse_gain_keeps_its_sign():
     # a pump that sinks when the feedback is late: the gain comes out negative
     t, i, up, edges = _pump_record(ieff=-100e-6, q_zero=0.0, t_on=100e-12)
-    assert mtb.cp_parse(t, i, up, edges, 1.2, 7)["ieff"] == pytest.approx(-100e-6, rel=1e-3)
+    assert mtb.cp_parse(t, i, up, edges, 1.2, 7)["ieff"] == pytest.approx(-100e-6, rel=1e-3, abs=0)
 
 
 def test_cp_parse_fails_a_pump_not_at_rest():
@@ -148,7 +148,7 @@ def test_cp_parse_fails_a_pump_not_at_rest():
     dn = np.zeros_like(up)
     dn[0] = 0.6
     _fails(mtb.cp_parse, t, i, up, edges, 1.2, 7, dn=dn)
-    assert mtb.cp_parse(t, i, up, edges, 1.2, 7, dn=np.zeros_like(up))["ieff"] == pytest.approx(224e-6, rel=1e-3)
+    assert mtb.cp_parse(t, i, up, edges, 1.2, 7, dn=np.zeros_like(up))["ieff"] == pytest.approx(224e-6, rel=1e-3, abs=0)
 
 
 def test_cp_parse_fails_without_an_up_pulse():
@@ -180,11 +180,11 @@ def test_isf_parse_recovers_each_kicks_phase_step(tmp_path):
     data = tmp_path / "isf.dat"
     np.savetxt(data, np.column_stack([t, vd, 0.6 + vd / 2, 0.6 - vd / 2]), header="time vd vp vn", comments="")
     r = mtb.isf_parse(data, kicks, tstop, t_est)
-    assert r["f"] == pytest.approx(f0, rel=1e-4)
+    assert r["f"] == pytest.approx(f0, rel=1e-4, abs=0)
     assert np.all(np.diff(r["x"]) > 0)
     np.testing.assert_allclose(r["h"], h_true(r["x"]), atol=0.03 * h_peak)
     assert r["lin_dev"] < 0.05  # the doubled kicks give the same h
-    assert r["amp"] == pytest.approx(0.5, rel=1e-2)
+    assert r["amp"] == pytest.approx(0.5, rel=1e-2, abs=0)
 
 
 def test_isf_parse_fails_on_a_missing_or_short_record(tmp_path):
@@ -227,8 +227,8 @@ def test_op_state_reads_node_voltages_only(tmp_path):
     f = tmp_path / "op.txt"
     f.write_text(PRINT_ALL)
     st = mtb.op_state(f)
-    assert st["xcp.vbp"] == pytest.approx(0.61234)
-    assert st["upb"] == pytest.approx(1.139)
+    assert st["xcp.vbp"] == pytest.approx(0.61234, rel=1e-6, abs=0)
+    assert st["upb"] == pytest.approx(1.139, rel=1e-6, abs=0)
     assert "vdd#branch" not in st and "v(1)" not in st
     assert len(st) == 6
 
@@ -309,3 +309,64 @@ def test_dtc_fill_refuses_codes_not_of_the_segments_or_bad_delays():
     _fails(mtb.dtc_fill, codes, bad)  # a delay not positive
     bad[3] = np.nan
     _fails(mtb.dtc_fill, codes, bad)
+
+
+# ---- frac_spur's sweep, the mismatch samples, the time noise -----------
+def test_spur_points_resolve_the_loop_peak():
+    ns, fm = mtb.spur_points()
+    ns = np.array(ns)
+    assert ns.min() >= 28.4 and ns.max() <= 29.6
+    assert not np.any(np.abs(ns - np.round(ns)) < 1e-12)  # no integer N
+    # each N on the word grid (its pattern at most 2^20 / 16 ticks)
+    words = np.round((ns % 1) * 2 ** 20)
+    assert np.all(words % mtb.SPUR_WORD_STEP == 0)
+    # both sides of 29, offsets 20 kHz .. 20 MHz with neighbours within 1.2x
+    fm = np.array(fm)
+    assert fm[0] < 25e3 and fm[-1] > 19e6
+    assert np.max(fm[1:] / fm[:-1]) <= 1.21
+    for side in (+1, -1):
+        near = ns[(side * (ns - 29) > 0) & (np.abs(ns - 29) < 0.02)]
+        assert near.size > 50
+    # the 0.02 grid is there too
+    assert np.min(np.abs(ns - 28.7)) < 1e-5
+
+
+def test_spur_grid_reports_the_peak_between_points():
+    from rafin import model
+    p = model.LoopParams(fref=125e6, n=29, ieff=224e-6, kvco=160e6, r1=8e3, c1=75e-12, c2=3.6e-12, r3=15e3,
+                         c3=1.2e-12)
+    _, info = mtb.spur_grid(p)
+    assert "no peak of |H| falls between points" in info
+    m = __import__("re").search(r"exceeds both its neighbours by more than ([0-9.]+) dB", info)
+    assert m and float(m.group(1)) < 0.01
+
+
+def test_read_inl_samples_and_garbled_files(tmp_path):
+    nominal, samples = mtb.read_inl_samples()
+    assert len(samples) == 16 and nominal.size >= 128
+    # delays in seconds, rising about 2.2 ps a code
+    lsb = np.polyfit(np.arange(nominal.size), nominal, 1)[0]
+    assert 1.5e-12 < lsb < 3e-12
+    assert all(s.size >= 128 for s in samples)
+    bad = tmp_path / "bad.csv"
+    text = mtb.INL_SAMPLES.read_text().splitlines()
+    bad.write_text("\n".join(text[:-50] + ["7,1,2"]) + "\n")
+    _fails(mtb.read_inl_samples, bad)
+    _fails(mtb.read_inl_samples, tmp_path / "missing.csv")
+
+
+def test_inl_worst_adds_only_the_mismatch_part():
+    d = 230e-12 + 2.28e-12 * np.arange(256)
+    out, note = mtb.inl_worst_delays(d, 142)
+    # sample 12 of CI10 is the worst (2.51 ps); the part added is its INL
+    # less the nominal's, a few ps at most, nothing above the common codes
+    assert "sample 12" in note
+    add = out - d
+    assert 1.0e-12 < np.max(np.abs(add)) < 4e-12
+    assert np.all(add[150:] == 0.0)
+
+
+def test_time_noise_psd_sums_the_stages():
+    a = np.array([1e-30, 2e-30])
+    b = np.array([3e-30, 1e-30])
+    assert np.allclose(mtb.time_noise_psd({"x": a, "y": b}), [4e-30, 3e-30], rtol=1e-12, atol=0)

@@ -117,12 +117,18 @@ def test_loop_step_frequency_error_and_pre_charge_signs():
     # a VCO 10 ppm fast: the second edge comes 10e-6 / fref early
     eps, _ = model.loop_step_dtc(p, d, res, 1, 30, 0.0, T_VCO, gain_ticks=g, freq_error=10e-6)
     assert eps[0] == 0.0
-    assert eps[1] == pytest.approx(-10e-6 / 125e6, rel=1e-9)
+    assert eps[1] == pytest.approx(-10e-6 / 125e6, rel=1e-9, abs=0)
     # an up pulse before the start (feedback late) speeds the VCO: later edges earlier
     e_pre, _ = model.loop_step_dtc(p, d, res, 1, 30, 0.0, T_VCO, gain_ticks=g, pre_eps=[20e-12])
     sim = model.LoopSim(p)
-    want = (sim.phi @ sim.phi @ (sim.b * 20e-12))[3]  # the charge, two periods on, at x0 = 0
-    assert e_pre[0] == 0.0 and e_pre[1] == pytest.approx(want, rel=1e-12)
+    # the charge a period before edge 0 moves the filter; the phase at edge 0
+    # is x0 = 0 all the same (loop_step_dtc), so edge 1 holds one period of
+    # the filter's drive (this expectation had left x's first period in; the
+    # default abs of 1e-12 hid the difference, 0.16 against 0.24 ps)
+    st = sim.phi @ (sim.b * 20e-12)
+    st[3] = 0.0
+    want = (sim.phi @ st)[3]
+    assert e_pre[0] == 0.0 and e_pre[1] == pytest.approx(want, rel=1e-12, abs=0)
     assert np.all(e_pre[1:10] < -0.1e-12)
 
 
@@ -163,9 +169,9 @@ def test_loop_step_bad_input():
 # ---------------------------------------------------------------- comparison
 def test_period_mean_known_answer_and_bad_input():
     x = np.arange(20.0)
-    assert np.allclose(model.period_mean(x, 10), 4.5 + np.arange(11))
+    assert np.allclose(model.period_mean(x, 10), 4.5 + np.arange(11), atol=0)
     pattern = np.tile(np.array([3, -1, 4, -1, -5, 9, -2, -6, 5, -6], dtype=float), 4)
-    assert np.allclose(model.period_mean(pattern, 10), 0.0)
+    assert np.allclose(model.period_mean(pattern, 10), 0.0, atol=0)
     with pytest.raises(ValueError):
         model.period_mean(x, 21)
     with pytest.raises(ValueError):
@@ -185,14 +191,14 @@ def test_step_match_known_answer():
     pct, i = model.step_match_pct(meas, mod, 40e-12, 10, 32)
     # the patterns average out; what is left is 10 % of the mean of the first window
     want = 0.1 * np.mean(settling(k[:10])) / 40e-12 * 100
-    assert pct == pytest.approx(want, rel=1e-9) and i == 0
+    assert pct == pytest.approx(want, rel=1e-9, abs=0) and i == 0
     # a factor 2, a swapped sign or an edge off by one are seen
     assert model.step_match_pct(meas, settling(k, 2.0) + pat_b, 40e-12, 10, 32)[0] > 60
     assert model.step_match_pct(meas, settling(k, sign=-1) + pat_b, 40e-12, 10, 32)[0] > 120
     assert model.step_match_pct(meas, settling(k, shift=1) + pat_a, 40e-12, 10, 32)[0] > 2.5
     # the starting error's sign does not matter, its size does
-    assert model.step_match_pct(meas, mod, -40e-12, 10, 32)[0] == pytest.approx(pct)
-    assert model.step_match_pct(meas, mod, 20e-12, 10, 32)[0] == pytest.approx(2 * pct)
+    assert model.step_match_pct(meas, mod, -40e-12, 10, 32)[0] == pytest.approx(pct, rel=1e-6, abs=0)
+    assert model.step_match_pct(meas, mod, 20e-12, 10, 32)[0] == pytest.approx(2 * pct, rel=1e-6, abs=0)
 
 
 def test_step_match_worst_window_either_order():
@@ -202,7 +208,7 @@ def test_step_match_worst_window_either_order():
     # a difference of 20 ps at edge 20 beats 10 ps at edge 3, whichever side has it
     p1, i1 = model.step_match_pct(a, b, 10e-12, 1, 30)
     p2, i2 = model.step_match_pct(b, a, 10e-12, 1, 30)
-    assert p1 == p2 == pytest.approx(200.0) and i1 == i2 == 20
+    assert p1 == p2 == pytest.approx(200.0, rel=1e-6, abs=0) and i1 == i2 == 20
 
 
 def test_step_match_bad_input():

@@ -46,18 +46,18 @@ def test_filter_step_against_ode_and_asymptote():
                         method="LSODA").y[:, -1]
         assert np.allclose(x, ref, rtol=1e-6, atol=1e-9), (t, x, ref)
         charge = p.c1 * x[0] + p.c2 * x[1] + p.c3 * x[2]
-        assert charge == pytest.approx(i * t, rel=1e-9)
+        assert charge == pytest.approx(i * t, rel=1e-9, abs=0)
     # long after: the ramp asymptote, v1 = s t + a0
     t = 20e-6
     x, mean3 = flt.step([0.0, 0.0, 0.0], i, t)
     s = i / ctot
     a0 = -s * (p.c2 * p.r1 * p.c1 + p.c3 * p.r1 * p.c1 - p.c3 * p.r3 * p.c3) / ctot
     v1 = s * t + a0
-    assert x[0] == pytest.approx(v1, rel=1e-9)
-    assert x[1] - x[0] == pytest.approx(p.r1 * p.c1 * s, rel=1e-6)
-    assert x[1] - x[2] == pytest.approx(p.r3 * p.c3 * s, rel=1e-6)
+    assert x[0] == pytest.approx(v1, rel=1e-9, abs=0)
+    assert x[1] - x[0] == pytest.approx(p.r1 * p.c1 * s, rel=1e-6, abs=0)
+    assert x[1] - x[2] == pytest.approx(p.r3 * p.c3 * s, rel=1e-6, abs=0)
     # the mean of vctrl over the ramp is about its value at t / 2
-    assert mean3 == pytest.approx(s * t / 2 + a0 + p.r1 * p.c1 * s - p.r3 * p.c3 * s, rel=1e-3)
+    assert mean3 == pytest.approx(s * t / 2 + a0 + p.r1 * p.c1 * s - p.r3 * p.c3 * s, rel=1e-3, abs=0)
 
 
 def test_filter_no_current_holds_charge_and_equalises():
@@ -88,7 +88,7 @@ def test_pump_charge_is_gain_times_edge_difference_and_sign():
         plant.advance(5e-9)
         q1 = p.c1 * plant.x[0] + p.c2 * plant.x[1] + p.c3 * plant.x[2]
         assert plant.pfd == 0
-        assert q1 - q0 == pytest.approx(sign * 200e-6 * 100e-12, rel=1e-9)
+        assert q1 - q0 == pytest.approx(sign * 200e-6 * 100e-12, rel=1e-9, abs=0)
 
 
 def test_flop_reads_lead_and_lag_and_offset():
@@ -125,11 +125,11 @@ def test_divider_interval_and_dtc_delay():
         elif kind == "fb_rise":
             fbs.append(t)
     f = 3.5e9
-    assert divs[0] == pytest.approx(28 / f, rel=1e-12)
-    assert divs[1] - divs[0] == pytest.approx(28 / f, rel=1e-12)
-    assert divs[2] - divs[1] == pytest.approx(29 / f, rel=1e-12)
+    assert divs[0] == pytest.approx(28 / f, rel=1e-12, abs=0)
+    assert divs[1] - divs[0] == pytest.approx(28 / f, rel=1e-12, abs=0)
+    assert divs[2] - divs[1] == pytest.approx(29 / f, rel=1e-12, abs=0)
     for d, fb, c in zip(divs, fbs, codes):
-        assert fb - d == pytest.approx(229e-12 + 2.28e-12 * c, rel=1e-12)
+        assert fb - d == pytest.approx(229e-12 + 2.28e-12 * c, rel=1e-12, abs=0)
 
 
 def test_vco_off_without_bias():
@@ -146,7 +146,7 @@ def test_vco_off_without_bias():
         plant.fire(kind, t)
         if kind == "div_rise":
             break
-    assert t - t_on == pytest.approx(28 / 3.5e9, rel=1e-12)
+    assert t - t_on == pytest.approx(28 / 3.5e9, rel=1e-12, abs=0)
 
 
 # ---------------------------------------------------------------- closed loop
@@ -209,11 +209,11 @@ def test_from_tuning_csv(tmp_path):
     rows = [f"{b},{v:.3f},{f / 1e9:.6f},1.5" for b in range(16) for v, f in zip(VCTRL, curves()[b])]
     write_csv(tmp_path / "t.csv", rows)
     p = pl.PlantParams.from_tuning_csv(tmp_path / "t.csv", corner="x")
-    assert np.allclose(p.vctrl, VCTRL)
-    assert np.allclose(p.f_band, curves(), rtol=1e-9)
-    assert p.f_vco(8, 0.6) == pytest.approx(3.5e9)
-    assert p.icp_a[7] == pytest.approx(200e-6)
-    assert p.dtc_delay_s[1] - p.dtc_delay_s[0] == pytest.approx(2.28e-12)
+    assert np.allclose(p.vctrl, VCTRL, atol=0)
+    assert np.allclose(p.f_band, curves(), rtol=1e-9, atol=0)
+    assert p.f_vco(8, 0.6) == pytest.approx(3.5e9, rel=1e-6, abs=0)
+    assert p.icp_a[7] == pytest.approx(200e-6, rel=1e-6, abs=0)
+    assert p.dtc_delay_s[1] - p.dtc_delay_s[0] == pytest.approx(2.28e-12, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("bad", ["missing", "column", "hole", "text", "bands"])
