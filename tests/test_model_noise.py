@@ -10,22 +10,26 @@ alone, `python3 -m pytest -q tests/...`), and the named tests then failed:
   test_jitter_of_white_l, test_jitter_of_power_law (tests/test_model.py)
   and test_doubled_jitter_is_caught below failed; NOISE_KINDS's "time"
   factor 0.5 -> 2.0 (a time noise's jitter doubled) ->
-  test_phase_noise_sum_known_answer failed; frozen_edge_noise's variance
-  without its 1/2 is covered by test_edge_noise_ramp_model
-  (tests/test_model_bench.py) [see there]. Before the tolerances were made
-  explicit, test_jitter_of_white_l passed with the doubled jitter (the
-  default abs of 1e-12 s).
+  test_phase_noise_sum_known_answer failed. With the tolerances as they
+  were before (pytest.approx's default abs of 1e-12, which for seconds is
+  no test), test_jitter_of_white_l and test_jitter_of_power_law passed
+  with the doubled jitter.
 - a reversed frequency ramp: loop_step_dtc's ramp +freq_error / fref ->
   test_loop_step_frequency_error_and_pre_charge_signs
   (tests/test_model_step.py) and test_reversed_frequency_ramp_is_caught
-  below failed (they passed with pytest.approx's default abs).
+  below failed; the former passed with its tolerance as it was (the
+  default abs). Its explicit tolerance also showed that its expectation
+  for the pre-charge was wrong (0.24 against the model's 0.16 ps: it had
+  left the first period's phase in; now as loop_step_dtc defines it).
 - a pump of the wrong sign: LoopSim's pump charge -Ieff / C2 ->
-  test_pump_of_the_wrong_sign_is_caught below and
-  test_step_response_matches_continuous_loop failed; the plant's pump
-  current negated (rafin/plant.py, Plant.pump_current) ->
+  test_pump_of_the_wrong_sign_is_caught below,
+  test_step_response_matches_continuous_loop and
+  test_lms_converges_both_ways_and_sign_matters (tests/test_model.py)
+  failed; the plant's pump current negated (rafin/plant.py,
+  Plant.current) ->
   test_pump_charge_is_gain_times_edge_difference_and_sign
-  (tests/test_plant.py) failed (it passed with the default abs: 2e-14 C
-  against 1e-12).
+  (tests/test_plant.py) failed, which passed with its tolerance as it was
+  (rel=1e-9 and the default abs of 1e-12 C against a charge of 2e-14 C).
 """
 
 import math
