@@ -122,9 +122,12 @@ logic's seconds printed before them.
 
 Environment (set by signoff): SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
 SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP. Exits non-zero when an ngspice run
-fails or a figure cannot be measured: when the divider does not divide at
-the corner it prints the other figures, leaves out lock_time_us and the
-frac_spur figures, and exits non-zero saying why.
+fails or a figure cannot be measured. Where the divider does not divide at
+the corner the loop does not run: the bench leaves out the figures of a
+running loop (lock_time_us, lms_error_pct, lms_opt_error_pct, the
+frac_spur figures, rj_frac_ps, rj_int_ps), so their rows read "not
+measured" and fail, says why in a FAILED comment line, and prints the
+blocks' figures and the small-signal loop's (bw_min, bw_max, pm_min).
 """
 
 from __future__ import annotations
@@ -1855,10 +1858,18 @@ def main():
     out("bw_min_mhz", bws.min() / 1e6, "model: least closed-loop bandwidth over the 16 bands")
     out("bw_max_mhz", bws.max() / 1e6, "model: greatest")
     out("pm_min_deg", pms.min(), "model: least phase margin over the bands")
-    out("lms_error_pct", lms_logic, f"model: the LMS logic (RTL in Icarus) against the model, N = {LMS_N}, "
+    runs = div["divides"]  # the loop's own figures stand only where the divider divides
+    if not runs:
+        print(f"# FAILED at {corner}: the divider does not divide here ({div['why']}); lock_time_us, lms_error_pct, "
+              "lms_opt_error_pct, frac_spur_dbc (and the two beside it), rj_frac_ps and rj_int_ps are not "
+              "printed: they are figures of a loop that runs, and a model figure stands only on blocks that work "
+              "at the corner. bw_min, bw_max and pm_min are the small-signal loop of the pump, filter and VCO "
+              "measured here, dividing by N as the divider would")
+    if runs:
+        out("lms_error_pct", lms_logic, f"model: the LMS logic (RTL in Icarus) against the model, N = {LMS_N}, "
         f"{LMS_T_US:.0f} us, worst of +-30 %, against its final value")
-    out("lms_opt_error_pct", lms_logic_opt, "model: the same logic runs, their final gain against the optimum "
-        "(the flop's measured offset, no trim in the logic yet)")
+        out("lms_opt_error_pct", lms_logic_opt, "model: the same logic runs, their final gain against the optimum "
+            "(the flop's measured offset, no trim in the logic yet)")
     out("lms_event_error_pct", lms_event, "model: this bench's own event model of the LMS (trimmed), against its final")
     out("lms_event_opt_error_pct", lms_event_opt, "model: the event model's final gain against the optimum")
     if spur_ok and lock_us is not None:
@@ -1869,9 +1880,10 @@ def main():
             "divider edge")
         out("frac_spur_inl_worst_dbc", spur_inl[0], "model: the same with the worst mismatch sample's INL")
         out("frac_spur_3sigma_dbc", spur_3s[0], "model: the same with the flop's offset 3 sigma away")
-    out("rj_frac_ps", rj_frac * 1e12, f"model estimate, random jitter 10 kHz-30 MHz with the DTC's residual, "
-        f"worst at N = {n_rj:.2f}")
-    out("rj_int_ps", rj_int * 1e12, "model estimate, integer mode N = 29")
+    if runs:
+        out("rj_frac_ps", rj_frac * 1e12, f"model estimate, random jitter 10 kHz-30 MHz with the DTC's residual, "
+            f"worst at N = {n_rj:.2f}")
+        out("rj_int_ps", rj_int * 1e12, "model estimate, integer mode N = 29")
     out("gamma_rms", gamma_rms)
     out("kvco_min_mhz_v", kvco.min() / 1e6)
     out("kvco_max_mhz_v", kvco.max() / 1e6)
@@ -1890,10 +1902,7 @@ def main():
     print(f"# logic against the model (Icarus and Python): {logic_s:.1f} s")
     out("ngspice_s", NG_SECONDS[0])
     out("run_s", time.monotonic() - START)
-    if not div["divides"]:
-        fail(f"lock_time_us and frac_spur_dbc cannot be measured: the divider does not divide at {corner} "
-             f"({div['why']}); a model figure stands only on blocks that work at the corner")
-    if lock_us is None:
+    if lock_us is None and runs:
         fail("lock_time_us cannot be measured: the logic against the model set no lock flag within its run")
 
 
