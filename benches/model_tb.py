@@ -276,10 +276,14 @@ SAFF_SIGMA_S = 3.38e-12
 # (tests/cases/make_dtc_inl_samples.py wrote the file)
 INL_SAMPLES = ROOT / "tests" / "cases" / "dtc_inl_samples_ci10_tt.csv"
 # ---- the VCO's pushing: each supply or reference level held PUSH_POINT,
-# the frequency read over its last PUSH_MEAS (1.5-4.0 ns after the step;
-# the first read, 0.5-1.6 ns after it, is printed beside for the settling)
-PUSH_POINT = 4.0e-9
-PUSH_MEAS = 1.5e-9
+# the frequency read over its last PUSH_MEAS (6-8 ns after the step; the
+# first read, 0.5-1.6 ns after it, is printed beside, and the read 5-6 ns
+# after it for the settling). At ss the tail-current pushing read over
+# 1.5-2.5, 2.5-4.0 and 3.2-4.0 ns after its step -0.214, -0.149 and -0.136
+# MHz/uA (model bench, schematic, 2026-12-20 17:45-17:54 UTC): still moving
+# at 4 ns
+PUSH_POINT = 8.0e-9
+PUSH_MEAS = 2.0e-9
 # ---- DTC: the codes measured (the dtc bench's own procedure) span one
 # VCO period at 3.55 GHz, the most that the converged gain sets (the
 # fractional spur's codes), plus 10 % of the first run's LSB estimate and 2
@@ -546,14 +550,18 @@ def pushing(header, netlist, rundir, band, vctrl, tspc, vdd):
     ng(rundir / "model_push.sp", text)
     d = read_cols(data, 3, 100)
     f = seg_freqs(d[:, 0], d[:, 1], 5, T_FIRST, PUSH_POINT, PUSH_MEAS)
-    # the early read: 0.5-1.6 ns after each step (the first segment as above)
-    early = [f[0]] + [measure.mean_frequency(measure.window(measure.crossings(d[:, 0], d[:, 1], 0.0, "rise"),
-                                                            T_FIRST + (i - 1) * PUSH_POINT + 0.5e-9,
-                                                            T_FIRST + (i - 1) * PUSH_POINT + 1.6e-9))
-                      for i in range(1, 5)]
+    # the early read (0.5-1.6 ns after each step) and the one 5-6 ns after it
+    cr = measure.crossings(d[:, 0], d[:, 1], 0.0, "rise")
+
+    def read(a, b):
+        return [f[0]] + [measure.mean_frequency(measure.window(cr, T_FIRST + (i - 1) * PUSH_POINT + a,
+                                                               T_FIRST + (i - 1) * PUSH_POINT + b))
+                         for i in range(1, 5)]
+    early, late = read(0.5e-9, 1.6e-9), read(5e-9, 6e-9)
     v_diode = float(np.interp(T_FIRST - 0.1e-9, d[:, 0], d[:, 2]))
     return ((f[2] - f[1]) / 10e-6, (f[4] - f[3]) / (0.04 * vdd), v_diode,
-            ((early[2] - early[1]) / 10e-6, (early[4] - early[3]) / (0.04 * vdd)))
+            ((early[2] - early[1]) / 10e-6, (early[4] - early[3]) / (0.04 * vdd),
+             (late[2] - late[1]) / 10e-6, (late[4] - late[3]) / (0.04 * vdd)))
 
 
 def isf(header, netlist, rundir, band, vctrl, tspc, f_est):
@@ -1660,7 +1668,7 @@ def main():
         spur_lms29 = max(rows["nom"], key=lambda x: x[0])
         spur_ideal = max(rows["ideal"], key=lambda x: x[0])
         cands = list(dict.fromkeys(top(rows["nom"], SPUR_LMS_CAND) + top(rows["ideal"], SPUR_LMS_CAND)))
-        cands_inl = list(dict.fromkeys(top(rows["inl"], SPUR_LMS_CAND) + top(rows["inl_ideal"], SPUR_LMS_CAND)))
+        cands_inl = list(dict.fromkeys(cands + top(rows["inl"], SPUR_LMS_CAND) + top(rows["inl_ideal"], SPUR_LMS_CAND)))
         spur_nom = own_gain(cands, d256, offset_s)
         spur_inl = own_gain(cands_inl, d_inl_worst, offset_s)
         spur_3s = max((own_gain(cands[:2] + top(rows["ideal"], 1), d256, o) for o in off3.values()),
@@ -1794,7 +1802,8 @@ def main():
               f"common noise, {10*np.log10(l_vco_indep[i]):.2f} dBc/Hz as if independent")
     print(f"# VCO pushing: {dfdi/1e6*1e-6:.3f} MHz/uA of the tail reference, {dfdv/1e6:.1f} MHz/V of the core's "
           f"supply, read {PUSH_POINT*1e9 - PUSH_MEAS*1e9:.1f}-{PUSH_POINT*1e9:.1f} ns after each step (read "
-          f"0.5-1.6 ns after it: {push_early[0]/1e12:.3f} MHz/uA, {push_early[1]/1e6:.1f} MHz/V); supply noise not "
+          f"0.5-1.6 ns after it: {push_early[0]/1e12:.3f} MHz/uA, {push_early[1]/1e6:.1f} MHz/V; 5-6 ns after it: "
+          f"{push_early[2]/1e12:.3f} MHz/uA, {push_early[3]/1e6:.1f} MHz/V); supply noise not "
           "in the jitter: no supply noise figure is given")
     print(f"# reference: an assumption, white {REF_L_FLOOR:.0f} dBc/Hz, flicker corner "
           f"{REF_L_CORNER_HZ/1e3:.0f} kHz (a typical 125 MHz crystal oscillator; see REF_L_*)")
