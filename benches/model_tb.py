@@ -339,6 +339,7 @@ LMS_STEP = 4
 LMS_STEP_FINE = 8
 LMS_GEAR = 8192
 LMS_IIR = 3
+GAIN_MAX_CODES = (2 ** 24 - 1) / 2 ** 16  # rafin_lms's gain register, Q8.16
 LMS_N = 29.25
 LMS_T_US = 150.0
 
@@ -1638,7 +1639,9 @@ def main():
         tv = 1 / (n * FREF)
         best = (-np.inf, n, None, None)
         for q in ratios:
-            e = model.dtc_edge_errors(dl, tv / fit["lsb_s"] * q, r, tv) + e_div
+            # the logic's gain stops at its register's top (rafin_lms: 2^24 - 1
+            # in Q8.16), where the LMS's run may have pushed it
+            e = model.dtc_edge_errors(dl, min(tv / fit["lsb_s"] * q, GAIN_MAX_CODES), r, tv) + e_div
             lvl, fm = model.worst_spur(e, p, period, h_max=h_max)
             if lvl > best[0]:
                 best = (lvl, n, fm, q)
