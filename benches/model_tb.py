@@ -17,8 +17,8 @@ project; .noise with the default Sparse solver, never KLU):
             0.6 V: the vco bench's deck), added to C3
             pushing: df/dItail (the 50 uA reference +-10 %) and df/dVdd
             (the core's supply +-2 %), in the noise band, each level held
-            4 ns and read over its last 1.5 ns (settled; the read 0.5-1.6
-            ns after the step is printed beside)
+            8 ns and read over its last 2 ns (the reads 0.5-1.6 and 5-6 ns
+            after the step are printed beside, for the settling)
             impulse sensitivity: N_KICK kicks of 3 fC on outp in one
             transient, at phases k / N_KICK of the cycle, each 1.5 ns or more
             after the previous one (the amplitude settles in about 1 ns);
