@@ -1,73 +1,100 @@
 * rafin_divbuf: buffer from the VCO tank to the divider's first 2/3 cell.
 *
 * Ports: inp inn out vdd vss
-*   inp, inn  the tank (rafin_vco outp, outn)
-*   out       rail-to-rail clock to rafin_div23_tspc (clock input about
-*             8-10 fF); out is the inverse of inp
+*   inp, inn  the tank (rafin_vco outp, outn; common mode vdd through the
+*             coil, 0.26-0.42 V a side over the bands and corners)
+*   out       rail-to-rail clock to rafin_div23_tspc (15.9 um of clocked
+*             gates, about 30 fF with its wire); out is the inverse of inp
 *   vdd, vss  supplies
 *
-* Topology. inp is AC-coupled through a MIM capacitor to a self-biased
-* inverter (an rppd resistor from its output to its input holds the input at
-* the inverter's own trip point); two more inverters make the rail-to-rail
-* clock. inn carries the same coupling capacitor and self-biased inverter as a
-* dummy, so that both tank nodes see the same load and the tank stays
-* balanced; the dummy's output drives nothing but its wire.
+* Topology. Differential, from both tank nodes, DC-coupled, four stages:
+*   stage 1, a CML pair: NMOS gates on inn and inp (the tank's common mode is
+*            vdd, so the pair needs no bias network), rppd loads, an rppd
+*            tail. The tank's differential amplitude (0.5-0.8 V) switches the
+*            pair fully at every corner, so stage 1 gives the same swing in
+*            every band;
+*   stage 2, a five-transistor amplifier: NMOS pair on stage 1's outputs, a
+*            PMOS mirror, an rppd tail; one node s from about 0.15 V to
+*            within 0.25 V of vdd;
+*   stages 3 and 4, inverters: rail-to-rail out.
+* The former buffer (one tank node AC-coupled into a chain of self-biased
+* inverters, a dummy on the other) sat at its trip point with 0.57 V of gate
+* voltage at ss and had too little gain: 0.12-0.97 V at ss cold, 3.5875 GHz.
 *
-* Equations and numbers (tt unless said):
-*   Coupling: Cc = 38 fF against about 10 fF of inverter input (gate plus
-*   Miller) passes 0.8 of the tank's single-ended swing: 0.2-0.35 V amplitude
-*   at the first gate over the bands and corners.
-*   Bias: Rf = 30 kohm; seen at the input it is Rf / (1 + A), A about 3, so the
-*   coupling's high-pass corner is 1 / (2 pi * 7.5 kohm * 48 fF) = 0.44 GHz,
-*   an octave and more below 3.3 GHz.
-*   Gain: the self-biased stage sits at mid-rail with both devices at
-*   Vgs = vdd/2 (0.57 V at ss, near threshold), so its gain at 3.9 GHz is only
-*   gm / (w C) of 2-3; three stages are needed for a rail-to-rail output with
-*   the least tank swing (ss, band 0, 0.26 V amplitude); two stages (1/2 um,
-*   then 2/4 um) reached only 0.18-0.81 V even in band 15 at ss.
-*   The tank load: each node sees 38 fF in series with about 10 fF, i.e.
-*   about 8 fF, taken into the VCO's tuning plan.
-*   Current: about 0.33 mA at tt (the self-biased stages conduct at their trip
-*   point; the last stage charges 10 fF + 2 fF at 3.6 GHz, C V^2 f = 0.06 mW).
+* DC state. Stage 1's loads differ by 4 % (4.5 / 4.7 um), so with no tank
+* signal (inp = inn, the loop's operating point) stage 1 is off balance by
+* about 10 mV, stage 2 puts s at 0.34-0.53 V, below stage 3's trip point,
+* and out sits at 0 V at tt, ss, ss cold and ff (op, schematic,
+* 2026-12-20 17:38 UTC): the first cell's clock is at a rail in the operating
+* point, where the self-biased chain held it at mid-rail (0.52-0.58 V), every
+* clocked device of the first cell half on. Against the tank's 0.5 V or more
+* of differential amplitude the offset is 2 % of the swing.
+*
+* Sizes and why (sandbox runs of this buffer loaded by rafin_div23_tspc, the
+* tank a 0.3 V sine a side through 50 ohm, schematic, 2026-12-20
+* 17:20-17:50 UTC; the failure note on the divider buffer's second stage):
+*   Stage 1: 4 um pair (6-8 fF of gate on each tank node); the tail (rppd
+*   1 x 3 um, about 0.85 kohm) sits at vdd - Vgs, so the current tracks
+*   vdd - Vgs; loads 1 x 4.5 / 4.7 um (about 1.25 kohm): on, op swing
+*   0.63-1.04 V at ss cold, 0.64-1.06 V at tt (4.4 GHz); load and tail are
+*   the same rppd, so the swing does not follow the resistor's corner. Pole
+*   1.25 kohm x about 25 fF (stage 2's gates, wire): 5 GHz, and the pair
+*   is switched, so it limits only the edges.
+*   Stage 2: 9 um pair, 12 um mirror, an rppd tail (4.5 x 4 um, about
+*   0.25 kohm) that sits near 0.4 V, so the pair switches fully on 0.4 V of
+*   input (an NMOS tail with its gate on vdd held that node near 0.1 V, both
+*   halves stayed on and s reached only 0.16-0.85 V at ss, 4.4 GHz).
+*   Stage 3: 7.5 / 9 um, a trip point below mid-rail: s rises through the
+*   mirror more slowly than it falls, and this sets out's duty cycle to
+*   0.45-0.58 over the five corners at 4.4 GHz (7.5 / 15 um gave 0.3 at ss).
+*   Stage 4: 7.5 / 15 um into the first cell's 30 fF.
+*   out at 4.4 GHz: -0.05-1.19 V at ss, -0.09-1.22 V at ss cold, rail to rail
+*   at tt, ff and ff hot.
+*   The tank load: each node sees one 4 um NMOS gate, partly bootstrapped by
+*   the pair's common source, where the former AC coupling showed about
+*   8 fF: see the vco bench's figures in the failure note on the divider's
+*   speed at ss.
+*   Current: 1.5-2.7 mA over the corners at 4.4 GHz (the mmd bench's
+*   power_uw, buffer and divider together, names it per corner); the former
+*   buffer drew 0.3-0.5 mA.
 *
 * Junction areas and perimeters: single fingers, as = ad = w * 0.34 um,
 * ps = pd = 2 * (w + 0.34 um) (the kit's rule for one finger).
 * Estimated wire loads: 1 fF on each internal node (a few um of Metal1/2),
 * 2 fF on out (the run to the first divider cell beside it).
+* Devices: 10 MOS, 4 rppd.
 
 .subckt rafin_divbuf inp inn out vdd vss
-* coupling capacitors, 5 um x 5 um MIM = 38 fF: 0.8 of the swing to the gate
-XCcp inp gp cap_cmim w=5u l=5u
-XCcn inn gn cap_cmim w=5u l=5u
+* ---- stage 1: CML pair on the tank, DC-coupled -------------------------
+* on is low while inn is high; 4 um each
+XM1 on inn cs vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM2 op inp cs vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* tail 1 x 3 um; loads 1 x 4.5 and 4.7 um (the 4 % that sets the DC state)
+XRt cs vss vss rppd w=1u l=3u
+XRa vdd on vss rppd w=1u l=4.5u
+XRb vdd op vss rppd w=1u l=4.7u
 
-* first stage, self-biased: NMOS 2 um / PMOS 4 um (PMOS twice as wide to put
-* the trip point near mid-rail for the larger gm of both halves); this size
-* draws about 0.1 mA at its trip point and loads the tank by 8 fF
-XMn1 x gp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMp1 x gp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* bias resistor 30 kohm (0.5 um x 57.7 um rppd): high-pass corner 0.44 GHz
-XRf1 x gp vss rppd w=0.5u l=57.7u
+* ---- stage 2: differential to single-ended ------------------------------
+* s falls while on is high (M4's gate): s, and out, are high while inn is high
+XM3 d3 op cs2 vss sg13_lv_nmos w=9u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+XM4 s on cs2 vss sg13_lv_nmos w=9u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+XM5 d3 d3 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XM6 s d3 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* tail: rppd 4.5 x 4 um, the pair's source near 0.4 V
+XR7 cs2 vss vss rppd w=4.5u l=4u
 
-* dummy first stage on inn: same as the first stage, so the tank is balanced
-XMn1d y gn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMp1d y gn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XRf1d y gn vss rppd w=0.5u l=57.7u
+* ---- stages 3 and 4: inverters -----------------------------------------
+XMn8 t s vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
+XMp8 t s vdd vdd sg13_lv_pmos w=9u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+XMn9 out t vss vss sg13_lv_nmos w=7.5u l=0.13u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
+XMp9 out t vdd vdd sg13_lv_pmos w=15u l=0.13u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
 
-* second stage, same size as the first (fanout 1: the most small-signal gain
-* per stage at 3.9 GHz)
-XMn2 z x vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMp2 z x vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* output stage: NMOS 3 um / PMOS 6 um drive the TSPC cell's 10 fF with
-* 20-80 % edges of about 25 ps at tt (about 40 ps at ss)
-XMn3 out z vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMp3 out z vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-
-* estimated wire loads
-Cw_gp gp vss 1f
-Cw_gn gn vss 1f
-Cw_x x vss 1f
-Cw_y y vss 1f
-Cw_z z vss 1f
+* ---- estimated wire loads ---------------------------------------------
+Cw_on on vss 1f
+Cw_op op vss 1f
+Cw_cs cs vss 1f
+Cw_d3 d3 vss 1f
+Cw_s s vss 1f
+Cw_t t vss 1f
 Cw_out out vss 2f
 .ends rafin_divbuf

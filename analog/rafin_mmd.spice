@@ -1,7 +1,7 @@
 * rafin_mmd: the multi-modulus divider, ratio 16 + p0 + 2 p1 + 4 p2 + 8 p3
 * (28, 29, 30 in use), switching from one cycle to the next; the level above
 * the leaf cells, included by the benches that need it (not a cell of
-* signoff).
+* signoff). It also holds rafin_div23_tspc1, its second 2/3 cell (below).
 *
 * Ports: fin p0 p1 p2 p3 out vdd vss
 *   fin     the divider buffer's rail-to-rail output (rafin_divbuf out)
@@ -13,70 +13,81 @@
 * "Digital Enhancement Techniques for Fractional-N Frequency Synthesizers",
 * section 3.4): cell i is clocked by cell i-1's fout, gets p_i and, as modin,
 * cell i+1's modout; the last cell's modin is tied high. Cell 0 is the TSPC
-* cell (rafin_div23_tspc), cells 1-3 the static ones (rafin_div23). Each cell
-* divides by 2, and by 3 once a division period when its p is 1, so the
-* period is 16 + p0 + 2 p1 + 4 p2 + 8 p3 fin periods.
+* cell with its retiming flop (rafin_div23_tspc), cell 1 a TSPC cell
+* (rafin_div23_tspc1, below), cells 2 and 3 the static ones (rafin_div23).
+* Each cell divides by 2, and by 3 once a division period when its p is 1,
+* so the period is 16 + p0 + 2 p1 + 4 p2 + 8 p3 fin periods.
+*   Why cell 1 is TSPC: at ss and 4.4 GHz (a 2.2 GHz clock) the static cell
+*   never raised its flag (see the failure note on the static second cell).
 *   Clock polarity: cell 0's fout is the inverse of its state (cell 1 counts
 *   its falling edges: cell 1's modout then has two fin periods to reach cell
-*   0), cells 1 and 2 give their state true. With that, counting fin edges
-*   from E0, the fin edge at which cell 0's flag m0 rises, the cells read
-*   their p (the swallow decision) at: cells 1 and 2 at E0 (on their own
-*   clock edges, the ripple through the chain after E0: 0.1-0.3 ns), cell 0
-*   at E0 + 1 and cell 3 at E0 + 4, 5, 6 fin periods for 28, 29, 30
-*   (a cycle-level model of the chain; the ratio bench confirms the
-*   contract below). The period from one E0 to the next is the ratio that
-*   those reads give.
+*   0), cells 1 and 2 give their state true (cell 1 through one more
+*   inverter, as the static cell did). Counting fin edges from E0, the fin
+*   edge at which cell 0's flag rises, the cells read their p (the swallow
+*   decision) at: cells 1 and 2 at E0 (on their own clock edges, the ripple
+*   through the chain after E0: 0.1-0.3 ns), cell 0 at E0 + 1 and cell 3 at
+*   E0 + 4, 5, 6 fin periods for 28, 29, 30. The period from one E0 to the
+*   next is the ratio that those reads give.
 *
-* Output stage: out = NOT z. z is pulled low by an NMOS on m0 (set: out rises
-* one TSPC flop, an inverter, z and the output inverter after the fin edge
-* E0, so its timing is fin's, not a ripple of the chain: 217 ps at tt, 331 ps
-* at ss from fin's rising edge) and pulled high by two series PMOS on f2
-* (cell 2's state) and m3 (cell 3's flag), both low only after cell 3's read:
-* reset, out falls, when f2 falls with m3 low, 8, 9 or 10 fin periods after
-* E0 (for 28, 29, 30) plus the ripple through cells 0-2. Between set and reset
-* z holds on its own capacitance. The reset is never on while m0 is high (m3
-* is high from 7 fin periods before E0 until cell 3's read), so the two never
-* fight.
-*   High time: 2.64 / 2.91 / 3.19 ns for 28 / 29 / 30 at tt, 2.77 / 3.03 /
-*   3.32 ns at ss (3.5875 GHz, mmd bench); low time 5.17 ns (tt), 5.04 ns
-*   (ss) at 28. Why this high time: it must outlast the DTC's delay of the
-*   rising edge (up to about 450 ps at the code the loop uses; the
-*   longest, code 255, is 0.8-1.2 ns over the corners) before the logic, acting on the falling
-*   edge, changes the DTC code and p, and it must end after the last read of
-*   p (cell 3's, 4-6 fin periods after E0): it ends 4 fin periods after that
-*   read, 1.5 ns or more at every ratio up to 3.92 GHz, and leaves a low time
-*   of 19-20 fin periods (above 2 ns).
+* Output stage: out = NOT z. z is pulled low by an NMOS on m0, cell 0's
+* modout, which comes from cell 0's own flop R clocked by fin (set: out
+* rises flop R, its inverter, z and the output inverter after the fin edge
+* E0: 150 ps at tt, 212 ps at ss from fin's rising edge), and
+* pulled high by two series PMOS on f2 (cell 2's state) and m3 (cell 3's
+* flag), both low only after cell 3's read: reset, out falls, when f2 falls
+* with m3 low, 8, 9 or 10 fin periods after E0 (for 28, 29, 30) plus the
+* ripple through cells 0-2. Between set and reset z holds on its own
+* capacitance. The reset is never on while m0 is high (m3 is high from 7 fin
+* periods before E0 until cell 3's read), so the two never fight.
+*   Retiming: no node on the path from fin to out carries a load that
+*   depends on p. Flop R's output drives only the set NMOS (cell 0's M flop,
+*   which drives the swallow gate whose pull-down conducts only when p0 = 1,
+*   is no longer the timed signal), and the p reload's gates are driven from
+*   z through two inverters of their own (tp, tn), not from z and out (the
+*   gate charge of a TG changes with the bit it holds). The former cell
+*   timed out from its M flop: the edge moved by 12.3 ps with the ratio at
+*   ss (see the failure note on the divider's edge at ss).
+*   High time at 28: 2.75 ns at tt, 2.97 ns at ss (3.5875 GHz); it must
+*   outlast the DTC's longest delay (0.8-1.2 ns at code 255 over the
+*   corners) before the logic, acting on the falling edge, changes the DTC
+*   code and p, and it must end after the last read of p (cell 3's, 4-6 fin
+*   periods after E0): it ends 4 fin periods after that read.
 *
 * p reload. Each p_i reaches its cell through a transmission gate (TG)
-* driven by z and out: open while out is low, closed from out's rising edge
-* until out falls. The cell's p input holds the bit on its gate capacitance
-* while the TG is closed. The timing contract with the logic: the logic
-* writes p at tick k, 50-100 ps after the falling edge that follows rising
-* edge k; the TG passes it (out is low), the chain's reads for the interval
-* from rising edge k+1 to k+2 come at E0 of edge k+1 (the TG still open, p
-* settled some 5 ns before) and up to 6 fin periods after it (the TG closed,
-* p held), and the next write comes only after out falls again, after every
-* read of that interval. So a p written at tick k sets the interval from
-* rising edge k+1 to rising edge k+2, whatever the ratio before it, and p
-* never changes while a cell reads it: no glitch (ratio bench: 14 intervals
-* through every change between 28, 29 and 30, no wrong interval, no runt, at
-* tt).
-*   Seen in that bench: the rising edge's delay from fin moves by up to
-*   1.9 ps with the ratio history (216-218 ps at tt); the cause was not
-*   isolated (a likely one, not checked: the held p bits change what cell 0's
-*   m0 and x1 nodes drive while m0 rises).
+* driven by tn (NMOS) and tp (PMOS), two inverters after z: open while out is
+* low, closed from shortly after out's rising edge until shortly after out
+* falls. The cell's p input holds the bit on its gate capacitance while the
+* TG is closed. The timing contract with the logic: the logic writes p at
+* tick k, 50-100 ps after the falling edge that follows rising edge k; the
+* TG passes it (it opens two inverter delays after out falls), the chain's
+* reads for the interval from rising edge k+1 to k+2 come at E0 of edge k+1
+* (the TG still open, p settled some 5 ns before) and up to 6 fin periods
+* after it (the TG closed, p held), and the next write comes only after out
+* falls again. So a p written at tick k sets the interval from rising edge
+* k+1 to rising edge k+2, whatever the ratio before it (mmd_ratio bench: no
+* wrong interval and no runt at any corner).
 *
-* Figures (mmd bench, buffer + divider from a 0.3 V tank signal, schematic):
-* highest correct input frequency 5.0 GHz at tt (5.5 GHz wrong), 3.5875 GHz
-* at ss (3.8 GHz wrong: 29 comes out 30). NOT MET at ss: it is shown right
-* up to 3.5875 GHz and wrong at 3.8 GHz, so the band's top (3.70 GHz) is not
-* shown covered at ss, and a band search that visits the top bands (up to
-* 3.82 GHz at ss) would count wrong cycles there. out's 20-80 % edge
-* 40 ps (tt) / 57 ps (ss) into 10 fF; buffer + divider power 731 uW (tt),
-* 563 uW (ss).
+* Figures (schematic; buffer + divider from a 0.3 V tank signal; mmd bench
+* and mmd_ratio bench, signoff sim, 2026-12-20 17:59-18:38 UTC):
+*   highest frequency with 28, 29 and 30 right (the bench's grid):
+*     tt 5.5 GHz (6.0 wrong: 30 came out 32), ss 4.0 GHz and ss cold 4.0 GHz
+*     (4.4 wrong: 29 came out 31), ff and ff hot 6.0 GHz or more (the grid's
+*     top)
+*   NOT MET at ss and ss cold: 15 % above band 15's top is 4.39-4.40 GHz
+*   there (see the failure note on the divider's speed at ss).
+*   out's rising edge over every ratio history of the mmd_ratio bench at
+*   3.5875 GHz, spread against the tank's phase:
+*     0.030 ps at tt, 0.072 ps at ss, 0.060 ps at ss cold, 0.020 ps at ff,
+*     0.027 ps at ff hot (the former divider: 12.3 ps at ss), no wrong
+*     interval and no runt
+*   buffer + divider power at 3.5875 GHz, ratio 28:
+*     2.71 mW at tt, 2.16 at ss, 2.12 at ss cold, 3.35 at ff, 3.48 at ff hot
+*     (the former 0.73 mW at tt, 0.56 at ss)
 *
-* Devices: 13 MOS here (set 1, reset 2, output inverter 2, four TGs 8), with
-* the cells' 28 + 3 x 26: 119 MOS in all.
+* Devices: 17 MOS here (set 1, reset 2, output inverter 2, TG drivers 4,
+* four TGs 8) and 30 in rafin_div23_tspc1, with cell 0's 36 and cells 2 and
+* 3's 2 x 26: 135 MOS in all, and the buffer's 10 MOS and 4 rppd (the former
+* divider 119 MOS, its buffer 10 MOS, 2 rppd and 2 MIM capacitors).
 * Junction rule for every MOS (the kit's finger geometry, outer diffusion
 * strips 0.34 um long): one finger, as = ad = w * 0.34 um,
 * ps = pd = 2 * (w + 0.34 um).
@@ -84,48 +95,126 @@
 
 * ---- the chain -----------------------------------------------------------
 X0 fin q0 m1 f0 m0 vdd vss rafin_div23_tspc
-X1 f0 q1 m2 f1 m1 vdd vss rafin_div23
+X1 f0 q1 m2 f1 m1 vdd vss rafin_div23_tspc1
 X2 f1 q2 m3 f2 m2 vdd vss rafin_div23
 X3 f2 q3 vdd f3 m3 vdd vss rafin_div23
 
 * ---- output stage ---------------------------------------------------------
-* set: 0.5 um NMOS on m0 pulls z (the output inverter's 3.6 um, the TGs'
-* 1.2 um and wire, ~7 fF) low; kept small, m0 is cell 0's flag and every fF
-* on it slows cell 0's release after a swallow
-XMs z m0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* set: 1.0 um NMOS on m0 (flop R's output, driving nothing else) pulls z
+* (the output inverter's 3.6 um, the TG driver's 0.9 um and wire, ~6 fF)
+* low
+XMs z m0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * reset: two 0.6 um PMOS in series (f2 low and m3 low); z has a window of 4
 * fin periods (1.1 ns) to rise, speed is not needed
 XMr1 zr f2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMr2 z m3 zr vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* output inverter: 10 fF (DTC input and wire) plus the TGs' PMOS gates and
-* its own drains: 2.4 / 1.2 um give a 20-80 % rising edge of 40 ps at tt and
-* 57 ps at ss (below the 60 ps asked)
+* output inverter: the DTC's input and wire (about 10 fF) and its own
+* drains: 2.4 / 1.2 um
 XMo1 out z vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMo2 out z vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 
-* ---- p reload: TGs open while out is low (NMOS gate z, PMOS gate out) -----
+* ---- p reload: TGs open while out is low (NMOS gate tn, PMOS gate tp) -----
+* tp = NOT z, tn = NOT tp: 0.3 / 0.6 um inverters, each into four 0.3 um TG
+* gates and its wire (~2 fF); they keep the TGs' p-dependent gate charge off
+* z and out
+XMd1n tp z vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMd1p tp z vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMd2n tn tp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMd2p tn tp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * 0.3 um each: the smallest that passes p to the cells' p gates (2-3 fF)
 * within a few hundred ps of a 5 ns window, with the least kick on the held
 * bit when they close
-XMt0n p0 z q0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMt0p p0 out q0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMt1n p1 z q1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMt1p p1 out q1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMt2n p2 z q2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMt2p p2 out q2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMt3n p3 z q3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMt3p p3 out q3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMt0n p0 tn q0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMt0p p0 tp q0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMt1n p1 tn q1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMt1p p1 tp q1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMt2n p2 tn q2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMt2p p2 tp q2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMt3n p3 tn q3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMt3p p3 tp q3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ---- estimated wire loads ---------------------------------------------
-* z and out's local run to the inverter and the TGs: 1 fF and 2 fF (the run
-* to the DTC and the logic is the bench's and the top level's load); the held
-* p nodes run to their cells: 1 fF each; f3 (the last cell's fout) drives
-* nothing but its wire: 1 fF
+* z and out's local run to the inverter: 1 fF and 2 fF (the run to the DTC
+* and the logic is the bench's and the top level's load); tp and tn run to
+* the four TGs: 1 fF each; the held p nodes run to their cells: 1 fF each;
+* f3 (the last cell's fout) drives nothing but its wire: 1 fF
 Cw_z z vss 1f
 Cw_out out vss 2f
+Cw_tp tp vss 1f
+Cw_tn tn vss 1f
 Cw_q0 q0 vss 1f
 Cw_q1 q1 vss 1f
 Cw_q2 q2 vss 1f
 Cw_q3 q3 vss 1f
 Cw_f3 f3 vss 1f
 .ends rafin_mmd
+
+* rafin_div23_tspc1: the divider's second 2/3 cell (cell 1 of rafin_mmd),
+* clocked by cell 0's fout (up to 2.2 GHz at 4.4 GHz in), two TSPC flops as
+* in rafin_div23_tspc (see its header for the stages and their order) and no
+* retiming flop.
+*
+* Ports: fin p modin fout modout vdd vss (the block table's)
+*   fout    the state A, TRUE (fb = NOT a, then fout = NOT fb): cell 2
+*           counts its rising edges, as with the static cell before
+*   modout  the flag M, to cell 0's modin
+* Function: on each rising edge of fin  A+ = NOT(A OR (M AND p)),
+* M+ = A AND modin.
+* Sizes (L = 0.13 um): flop A as rafin_div23_tspc's former flop A (1.6 um
+* stage 1, 1.4 um stage 2, 2.0 / 1.6 um stage 3); flop M's release path
+* larger than the former first cell's (stage 2 2.0 um, stage 3 2.4 / 1.2 um,
+* its inverter 2.0 / 1.6 um; with the former 1.2 / 0.5 um, ratio 30 came out
+* 32 at ss, 4.4 GHz: two swallows of cell 1; sandbox runs, schematic,
+* 2026-12-20 17:41-17:42 UTC). The fout inverters 2.0 / 1.0 um drive cell 2's
+* 5.2 um of clock gates. fin sees 7.2 um of clocked gates.
+* Junctions: the rule above. Device count: 30 MOS.
+.subckt rafin_div23_tspc1 fin p modin fout modout vdd vss
+
+* ---- flop A -------------------------------------------------------------
+XMa1 xa1 a vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMa2 xa2 modout xa1 vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMa3 xa2 p xa1 vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMa4 x1 fin xa2 vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMa5 x1 a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMa6 x1 modout xa3 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMa7 xa3 p vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMa8 y1 fin vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMa9 y1 x1 xa4 vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+XMa10 xa4 fin vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+XMa11 a y1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMa12 a fin xa5 vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMa13 xa5 y1 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+* fb = NOT a, fout = NOT fb = A
+XMa14 fb a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMa15 fb a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMa16 fout fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMa17 fout fb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---- flop M: modout = A AND modin sampled (mb, then an inverter) ---------
+XMm1 xm1 a vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMm2 xm1 modin vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMm3 x2 fin xm1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMm4 x2 a xm2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMm5 xm2 modin vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMm6 y2 fin vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMm7 y2 x2 xm3 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMm8 xm3 fin vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMm9 mb y2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMm10 mb fin xm4 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMm11 xm4 y2 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMm12 modout mb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMm13 modout mb vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+
+* ---- estimated wire loads: 0.5 fF on each internal node, 2 fF on fin and
+* ---- on the outputs
+Cw_fb fb vss 0.5f
+Cw_x1 x1 vss 0.5f
+Cw_y1 y1 vss 0.5f
+Cw_a a vss 0.5f
+Cw_x2 x2 vss 0.5f
+Cw_y2 y2 vss 0.5f
+Cw_mb mb vss 0.5f
+Cw_fin fin vss 2f
+Cw_fout fout vss 2f
+Cw_modout modout vss 2f
+.ends rafin_div23_tspc1

@@ -4,4 +4,6 @@
 - Cause: the one-sided, self-biased divider buffer (its swing at ss_cold) and the first cell's flag flops (they glitch at ss above 4.25 GHz); at ss_cold the static second cell also stops near 2.3 GHz of its input.
 - Attempt 2, the second pass's divider (commit 8427b23): 5.625 GHz at tt, 4.0 at ss, 3.5875 at ss_cold, 6.0 or more at ff and ff_hot; its blocks start right from the operating point at ss_cold, tt, ff and ff_hot (its mmd_start bench, 2026-12-19 14:33-14:52 UTC), but no operating point is found at ss; not in the loop.
 - Attempt 3 (commit f33ba90, not merged and not in this repository: three buffers, a TSPC second cell, resized flag flops, a DC offset on the clock): no faster: at ss_cold the buffer's clock and the static second cell limit it, at ss and 4.25 GHz the first cell's flag flops glitch.
-- Fix: open (signoff/pending, mmd_speed_ss): a differential buffer from both tank nodes and a faster first cell.
+- Attempt 4 (this tree): a differential buffer DC-coupled to both tank nodes (a CML pair, a five-transistor amplifier, two inverters; see the failure note on the divider buffer's second stage), a first cell with larger release and flag paths and its own retiming flop (flop R), and a TSPC second cell in place of the static one (see the failure note on the static second cell). A first form of the buffer (its second stage's tail an NMOS with its gate on vdd) with the former cells already divided right at ss cold up to 4.0 GHz (4.4 wrong; mmd bench, 2026-12-20 17:20-17:23 UTC, 172 s), where nothing divided before. With the whole change (mmd bench, signoff sim, schematic): 5.5 GHz at tt (6.0 wrong, 18:14-18:21 UTC, 387 s), 4.0 GHz at ss (4.4 wrong: 29 came out 31, 17:59-18:03 UTC, 203 s), 4.0 GHz at ss cold (4.4 wrong, 18:07-18:11 UTC, 247 s), 6.0 GHz or more at ff (18:24-18:28 UTC, 205 s) and at ff hot (18:31-18:34 UTC, 199 s). Buffer and divider together draw 2.16 mW at ss, 2.12 at ss cold, 2.71 at tt, 3.35 at ff and 3.48 at ff hot (1.9-2.8 mA) (mmd bench's power_uw, 3.5875 GHz, ratio 28), against 0.56-0.73 mW before. The vco bench at tt with the new buffer (18:03-18:06 UTC, schematic): fmin 3.3047 GHz (3.3026 in CI run CI10), fmax 3.9198 (3.9171), overlap 113.1 % (117.4), Kvco 136-180 MHz/V (140-184), band 8 at 0.606 V for 3.5875 GHz (0.622), tank swing 1.530 Vpp (1.483), both buffers' current 3.02 mA (1.55).
+- Left at 4.4 GHz, ss and ss cold (sandbox runs with node probes, schematic, 2026-12-20 17:44-17:50 UTC): the first cell's release after a swallow. M falls one edge after its own, x1 charges through three PMOS in the low half period that follows, and at 4.4 GHz it is still rising at the next edge, so stage 2 evaluates only partly, a rises to 0.8 V and the next toggle is lost (29 comes out 31). Wider stage-1 PMOS and a stronger stage 3 (see the failure note on the flag flop) moved the failure between ratios without removing it. Next: a release that does not pass through stage 1 (the swallow gate in stage 2's stack, as the second pass's cell had it), or a CML first cell on the buffer's differential stage.
+- Fix: open (signoff/pending, mmd_speed_ss): 4.0 GHz at ss and ss cold against 4.39-4.40 GHz.
