@@ -31,7 +31,7 @@
 //   RAFIN_INT_MODE (0)          1: integer mode (fraction 0, DTC code 0)
 //   RAFIN_PRESET_MODE (1)       1: start from the presets below (no band search)
 //   RAFIN_BAND (8), RAFIN_ICP (7)   preset band and pump code
-//   RAFIN_ICP_TABLE (64'h7777777777777777)  the per-band pump codes, band 0 in bits 3:0
+//   RAFIN_ICP_TABLE (64'h5555555566666666, rafin_regs' reset table)  the per-band pump codes, band 0 in bits 3:0
 //   RAFIN_GAIN (8008499: 122.2 codes per VCO period, Q8.16, 278.7 ps / 2.28 ps)   DTC gain preset
 //   RAFIN_LMS_EN (1)            0: the LMS stays off (lms_off)
 //   RAFIN_LMS_SHIFT (6)         acquisition gear, mu = 2^-step, rafin_lms's 4-bit step field
@@ -78,7 +78,7 @@
 `define RAFIN_ICP 7
 `endif
 `ifndef RAFIN_ICP_TABLE
-`define RAFIN_ICP_TABLE 64'h7777777777777777
+`define RAFIN_ICP_TABLE 64'h5555555566666666
 `endif
 `ifndef RAFIN_GAIN
 `define RAFIN_GAIN 8008499

@@ -50,7 +50,7 @@
 
 module rafin_regs #(
     parameter logic [24:0] FREQ_RST      = {5'd28, 20'd734003},   // N = 28.7
-    parameter logic [63:0] ICP_TABLE_RST = {16{4'd7}},             // 200 uA in every band
+    parameter logic [63:0] ICP_TABLE_RST = 64'h5555_5555_6666_6666,  // bands 0-7 code 6 (175 uA), 8-15 code 5 (150 uA): each band near 2 MHz at N = 29 with the bandgap-referenced pump (model bench, schematic, 2026-12-20; see the failure note on the pump table's bandwidth)
     parameter logic [3:0]  STEP_RST      = 4'd4,
     parameter logic [3:0]  STEP_FINE_RST = 4'd8,
     parameter logic [2:0]  IIR_RST       = 3'd3,

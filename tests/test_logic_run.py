@@ -27,8 +27,8 @@ def params():
 
 
 def test_read_icp_table(tmp_path):
-    """rafin_core's reset table: code 7 (200 uA) in every band."""
-    assert lr.read_icp_table(tmp_path) == [7] * 16
+    """rafin_core's reset table: code 6 (175 uA) in bands 0-7, code 5 (150 uA) in bands 8-15."""
+    assert lr.read_icp_table(tmp_path) == [6] * 8 + [5] * 8
 
 
 def test_run_lock(tmp_path):

@@ -16,7 +16,7 @@
 //            driven; bias_en = 0 and hold = 1 (dut) and bias_en = 1, hold = 0
 //            (dut_pre) in reset
 //   regs     the pump table's reset values read through the register port
-//            (dut_int: ICP_LO 0x89ABCDEF, ICP_HI 0x01234567; dut: 0x77777777);
+//            (dut_int: ICP_LO 0x89ABCDEF, ICP_HI 0x01234567; dut: ICP_HI 0x55555555, rafin_regs' reset table);
 //            a written FREQ reads back
 //   integer  dut_int: p = 13 (29 - 16) and dtc = 0 on every one of 300 ticks
 //   frac     dut: over 1000 ticks (1000 = a multiple of 10) the ratios
@@ -147,8 +147,8 @@ module tb_core;
     #1 v = rd_i;
     cfg_addr = 4'h3;
     #1;
-    check(v == 32'h89ABCDEF && rd_i == 32'h01234567 && rd_a == 32'h77777777,
-          $sformatf("regs: the pump table's reset values read %h_%h (dut_int), %h (dut, low half)", rd_i, v, rd_a));
+    check(v == 32'h89ABCDEF && rd_i == 32'h01234567 && rd_a == 32'h55555555,
+          $sformatf("regs: the pump table's reset values read %h_%h (dut_int), %h (dut, high half)", rd_i, v, rd_a));
 
     // ---- integer ----------------------------------------------------------------
     bad = 0;
