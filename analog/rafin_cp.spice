@@ -41,17 +41,22 @@
 *   ~20 uA in the amplifier and its bias (262 uW at code 7, tt, with
 *   the PFD's pulses: pfd_tb_deadzone).
 *
-* Figures (cp_tb_match, schematic; tt / ss / ff; mismatch = net current
-* with both switches on, over Icp):
-*   Icp, code 7, out 0.6 V      200.4 / 209.3 / 194.8 uA
-*   Icp at out 0.3 / 0.9 V      189.7 / 202.7 uA (tt): the sink's output
+* Figures (cp_tb_match, `signoff sim signoff/rafin.toml cp --corner C`,
+* 2026-12-20 18:00-18:05 UTC, schematic, iref from rafin_bias's bandgap
+* reference; tt / ss / ff; mismatch = net current with both switches on,
+* over Icp):
+*   Icp, code 7, out 0.6 V      200.6 / 179.5 / 226.6 uA (the reference
+*                               goes as 1/R: rppd +10 % at ss, -10 % at
+*                               ff; with the earlier beta-multiplier
+*                               reference 200.4 / 209.3 / 194.8 uA)
+*   Icp at out 0.3 / 0.9 V      189.9 / 202.9 uA (tt): the sink's output
 *                               conductance, -5 % / +1 % of mid
-*   mismatch, code 7, 0.6 V     0.08 / 0.04 / 0.17 %
-*   worst over 0.3 .. 0.9 V     0.30 / 0.88 / 0.38 %
+*   mismatch, code 7, 0.6 V     0.08 / 0.05 / 0.15 %
+*   worst over 0.3 .. 0.9 V     0.30 / 1.04 / 0.35 %
 *   within 2 % from             0.15 .. 1.05 V (tt, ff; the sweep's ends),
 *                               0.15 .. 0.95 V (ss)
-*   code 0: Icp, worst mism.    25.2 uA, 0.68 % (tt); 0.84 / 0.75 % (ss/ff)
-*   code 15: Icp, worst mism.   400.5 uA, 0.85 % (tt); 2.19 / 0.28 % (ss/ff)
+*   code 0: Icp, worst mism.    25.2 uA, 0.68 % (tt); 0.88 / 0.68 % (ss/ff)
+*   code 15: Icp, worst mism.   400.8 uA, 0.85 % (tt); 0.29 / 0.25 % (ss/ff)
 *
 * Junction rule for every MOS (the kit's own finger geometry): with
 * wf = w/ng, outer diffusion strips are 0.34 um long and shared inner

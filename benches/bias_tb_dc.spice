@@ -10,9 +10,19 @@ bias_tb_dc: rafin_bias currents, vmid, start-up and power
 *                slow supply ramp)
 *   12 us        en falls (through 50 ohm, 50 ps edge): off-state current
 *   14 us        en rises: start-up from en; startup_ns is the time from
-*                en at vdd/2 to icp_ref within 1 % of its final value
+*                en at vdd/2 to icp_ref's first rise to 99 % of its final
+*                value; settle_pct_100ns, _200ns, _500ns: icp_ref's mean
+*                over 10 ns at 100, 200 and 500 ns after en at vdd/2
+*                against its final value (%: the pump reference's
+*                bandgap overshoots after its start-up kick, which the
+*                first crossing does not show; the 10 ns mean also
+*                removes the trapezoidal rule's point-to-point
+*                alternation of the diode's capacitive current, up to
+*                +-1.4 % of i(Vmi1) at ss with 1 ns steps while the
+*                node voltages hold to 2 uV)
 *   16 .. 18 us  steady state: currents, vmid, power
-* Figures: icp_ref_ua, ivco_ref_ua, vmid_v, startup_ns, ramp_icp_ua
+* Figures: icp_ref_ua, ivco_ref_ua, vmid_v, startup_ns, settle_pct_100ns,
+* settle_pct_200ns, settle_pct_500ns, ramp_icp_ua
 * (icp_ref at the end of the slow ramp), off_ua (supply current with
 * en = 0), power_uw (vdd times the supply current, loads' share included),
 * vl1_v, vl2_v (load voltages).
@@ -56,6 +66,18 @@ let ivco_ref_ua = m_ivco*1e6
 let vmid_v = m_vmid
 let ramp_icp_ua = m_ramp*1e6
 let startup_ns = (ton-ten)*1e9
+let ts1a = ten + 95e-9
+let ts1b = ten + 105e-9
+let ts2a = ten + 195e-9
+let ts2b = ten + 205e-9
+let ts5a = ten + 495e-9
+let ts5b = ten + 505e-9
+meas tran m_s1 avg i(Vmi1) from=$&ts1a to=$&ts1b
+meas tran m_s2 avg i(Vmi1) from=$&ts2a to=$&ts2b
+meas tran m_s5 avg i(Vmi1) from=$&ts5a to=$&ts5b
+let settle_pct_100ns = 100*(m_s1/m_icp - 1)
+let settle_pct_200ns = 100*(m_s2/m_icp - 1)
+let settle_pct_500ns = 100*(m_s5/m_icp - 1)
 let power_uw = m_pwr*1e6
 let off_ua = m_off*1e6
 let vl1_v = m_vl1
@@ -64,6 +86,9 @@ echo icp_ref_ua = $&icp_ref_ua
 echo ivco_ref_ua = $&ivco_ref_ua
 echo vmid_v = $&vmid_v
 echo startup_ns = $&startup_ns
+echo settle_pct_100ns = $&settle_pct_100ns
+echo settle_pct_200ns = $&settle_pct_200ns
+echo settle_pct_500ns = $&settle_pct_500ns
 echo ramp_icp_ua = $&ramp_icp_ua
 echo off_ua = $&off_ua
 echo power_uw = $&power_uw

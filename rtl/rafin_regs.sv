@@ -50,7 +50,16 @@
 
 module rafin_regs #(
     parameter logic [24:0] FREQ_RST      = {5'd28, 20'd734003},   // N = 28.7
-    parameter logic [63:0] ICP_TABLE_RST = 64'h5555_5555_6666_6666,  // bands 0-7 code 6 (175 uA), 8-15 code 5 (150 uA): each band near 2 MHz at N = 29 with the bandgap-referenced pump (model bench, schematic, 2026-12-20; see the failure note on the pump table's bandwidth)
+    // ICP_TABLE_RST: the pump code of each band after reset (band 0 in bits 3:0): code 6
+    // (175 uA) in bands 0-7, code 5 (150 uA) in bands 8-15, from each band's measured Kvco
+    // at 0.6 V (120-188 MHz/V over the bands and corners, rising with the band) and the
+    // pump's bandgap-referenced current (Icp x R1 within +-3.4 % over the corners): the
+    // codes nearest 2 MHz at tt, band 7 between the two (code 6 reads 2.09-2.22 MHz over the
+    // corners, code 5 about 1.8-1.9). Model bench on schematic blocks, N = 29, `signoff sim
+    // signoff/rafin.toml model --corner C`, 2026-12-20 17:29-17:59 UTC: closed-loop bandwidth
+    // 1.88-2.15 MHz (tt), 1.81-2.09 (ss), 1.89-2.25 (ff), 1.82-2.11 (ss_cold), 1.82-2.28
+    // (ff_hot); least phase margin 54.4, 53.0, 55.1, 53.4, 54.9 deg.
+    parameter logic [63:0] ICP_TABLE_RST = 64'h5555_5555_6666_6666,
     parameter logic [3:0]  STEP_RST      = 4'd4,
     parameter logic [3:0]  STEP_FINE_RST = 4'd8,
     parameter logic [2:0]  IIR_RST       = 3'd3,
