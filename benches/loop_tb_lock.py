@@ -90,7 +90,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from rafin import measure, model  # noqa: E402
+from rafin import logic_run, measure, model  # noqa: E402
 from rafin.bench import read_wrdata, run_ngspice  # noqa: E402
 import model_tb  # noqa: E402  (the model bench's block measurements, for step_error_pct)
 import vco_tb_tune  # noqa: E402
@@ -192,7 +192,7 @@ VCTRL_WINDOW = (0.3, 0.9)
 
 # Presets: the band and the first open-loop run's control voltage come from
 # this script's VCO run at the corner (vco_run below), the DTC gain from its
-# DTC run, the pump code is ICP.
+# DTC run, the pump code the register table's for that band.
 # The VCO run: the vco bench's deck (benches/vco_tb_tune.py: rafin_vco with
 # rafin_coil, rafin_divbuf driving the divider's first cell, rafin_obuf with
 # the 50 fF LO load, vctrl through the filter's R3 and C3), VCO_TSTOP long,
@@ -222,12 +222,11 @@ VCO_SETTLE = 4.5e-9
 # the feedback by 2.2 ps against the run it follows, under a twentieth of
 # the starting phase error PHASE0.
 OPEN_FOLLOW_PPM = 40
-# The pump code: 7 (200 uA), the register table's reset value for every
-# band (rafin_regs' pump-code table), so that the loop locks with the table
-# at reset whichever band the VCO run picks; it is a constant for that
-# reason (a code tuned per corner would be a register setting that the chip
-# does not start with).
-ICP = 7
+# The pump code: the register table's reset value for the band that the VCO
+# run picks (rafin_regs' pump-code table, read through the logic's register
+# port by rafin.logic_run.read_icp_table, as the model bench reads it), so
+# that the loop locks with the table at reset; a code tuned per corner would
+# be a register setting that the chip does not start with.
 # The DTC gain starts this far off its optimum (Tvco over the LSB that this
 # script's DTC run measures): +10 % at tt and ff, -10 % at ss, so that the
 # LMS must bring it back. The variable RAFIN_LOOP_LMS_START (a fraction)
@@ -724,7 +723,14 @@ def main():
 
     # The band and the first control voltage from this corner's VCO run.
     band, v_vco, kvco_vco, s_vco = vco_run(folder, header, netlist)
-    preset = dict(band=band, icp=ICP, vctrl=v_vco, gain=gain_opt * (1 + start))
+    try:
+        table = [int(c) for c in logic_run.read_icp_table(folder / "logic_icp")]
+    except Exception as exc:  # a table that cannot be read is a failed run
+        die(f"the logic's pump table could not be read ({type(exc).__name__}: {str(exc)[:300]})")
+    if len(table) != 16 or not all(0 <= c <= 15 for c in table):
+        die(f"the pump table read from the logic is not 16 codes of 0..15: {table}")
+    preset = dict(band=band, icp=table[band], vctrl=v_vco, gain=gain_opt * (1 + start))
+    print(f"icp_preset = {table[band]}   # the register table's reset code for band {band}")
     print(f"dtc_gain_preset = {preset['gain']:.3f}")
 
     # The preset control voltage and the reference's phase, from open-loop
