@@ -2,9 +2,13 @@
 * whether the feedback edge (d) or the reference edge (clk) came first, and
 * holds that decision for the whole reference cycle.
 *
-* Ports: clk d q qb vdd vss
+* Ports: clk d t0 t1 t2 t3 t4 t5 q qb vdd vss
 *   clk    the 125 MHz reference, rail to rail
 *   d      the feedback (rafin_dtc's out)
+*   t0..t5 the offset trim, static logic levels from rafin_core's saff_trim
+*          (t0 the LSB), offset binary: code 32 balanced, each code above 32
+*          moves the flop's zero earlier (the feedback must lead by more to
+*          win) by one step, each code below later; see "Offset trim"
 *   q, qb  q = 1 when the feedback's rising edge leads the reference's,
 *          qb its complement; both settle 0.26-0.54 ns after the later of
 *          the two edges at a 5 ps lead (clk-q over the corners, below),
@@ -61,6 +65,66 @@
 *     request has already fallen), and the output latch keeps its state.
 *   A lone edge (the other input missing, as during acquisition) is granted
 *   at once; the reset then waits for the other edge, as a PFD does.
+*
+* Offset trim. The flop's zero sits at coincidence of its own pins, but the
+* loop locks where the PFD and the pump deliver no net charge, -6.41 ps
+* (ss_cold) to +0.97 ps (ff_hot) from it, and mismatch spreads the
+* difference by 3.38 ps (sigma, tt; the figures of the untrimmed cell
+* below). A sign-error LMS whose sign is biased so stops short of its
+* optimum (a dead zone of offset / (Tvco x the largest centred residue)).
+* The cell therefore takes a 6-bit trim that rafin_core drives in the
+* background (rafin_trim: the sign's mean is zero only when the flop's zero
+* sits on the loop's, since the loop holds the mean phase error at the
+* pump's zero). How it moves the zero: a switched MOS capacitor on each
+* side's timed node (ya, yb, the edge catchers' dynamic nodes, which fall
+* on the input's edge and whose fall sets the request's time): an NMOS
+* whose gate is the node and whose source and drain are tied to a static
+* drive net. With the drive net low the channel is inverted over the node's
+* whole fall (1.2 V to the u inverter's threshold), so the gate's full
+* capacitance loads the node; with it high the device stays off (Vgs <= 0)
+* and only its overlap and depletion capacitance remain. More load on yb
+* (the feedback's side) delays the feedback's request, so the feedback must
+* lead by more to win.
+*   Decode, sign and magnitude from the offset-binary code: codes 33..63 put
+* code - 32 units on yb (bit k of t0..t4 switches 2^k units when t5 = 1),
+* codes 0..31 put 32 - code units on ya (bit k switches 2^k units when t5
+* = 0 and tk = 0, and one more unit, on whenever t5 = 0); code 32 leaves
+* every unit off on both sides. So the zero moves by one unit a code,
+* linearly across 31/32 (every unit is the same device), and at code 32 the
+* two sides carry the same devices in the same state: 32 off units each
+* (yb's 31 switched ones and one that is always off, the mirror of ya's
+* extra unit), each drive net held high by one PMOS of a NAND of the same
+* size whose NMOS stack is in the same state (the B side's NAND takes t5 on
+* its upper device, as the A side's takes its tkb), so the zero stays at
+* coincidence by symmetry. Against a shared differential load (bit k on one
+* side when 1, on the other when 0) this keeps half the standing load on
+* the timed nodes (32 off units a side instead of 32 on and 32 off) and no
+* net common to both sides.
+*   Drive: sb_k = NAND(t5, tk) (yb's units of bit k on when low), sa_k =
+* NAND(tkb, t5b) (ya's), sax = NAND(t5b, vdd) (ya's extra unit), sbx =
+* NAND(vss, vdd) (always high: yb's mirror unit off); tkb, t5b inverters.
+* Each bit's NANDs carry m = 2^k so that every unit sees the same drive
+* impedance (the channel's charge leaves through it as the node falls):
+* the step stays the same for every bit. Each group of 2^k units is one
+* instance of m = 2^k: 12 capacitor instances instead of 64 (the loop's run
+* time goes with the instance count, not with m; the kit draws a group's
+* width and length deviation once, which only bends the trim's steps by a
+* bit's mismatch, inside the loop that sets the code). The trim adds 72
+* instances (60 in the drive gates).
+*   Unit: NMOS w = 0.15 um (the narrowest), l = 0.24 um. The switched
+* capacitance grows faster than the area with l (0.18, 0.59 and 1.45 ps a
+* unit at l = 0.13, 0.26, 0.52 um, tt, against 0.41-0.6 ps of standing load
+* when off), so a long narrow unit gives the step with the least standing
+* load; l = 0.24 um gives 0.52 ps a code in a delay probe of ub - ua
+* (flop alone, equal 20 fF pins; probes of 2026-12-20 17:08-17:12 UTC, tt
+* 0.507-0.52, ss_cold 0.45, ff_hot 0.46 ps at l = 0.22 um, schematic), so
+* 32 codes reach 17 ps: the offsets above plus 3 sigma (-6.41 - 10.1 =
+* -16.6 ps; +0.97 + 10.1 = +11.1 ps). The step hardly moves with the corner
+* (the unit's charge and the node's pull-down scale alike).
+*   Cost: 32 off units a side delay each request by about 15 ps (ua 56 ->
+* 72 ps after the pin at tt in the probe), which adds that much to clk-q
+* and some 8 % to the power (the figures below); the resolution is the
+* arbiter's and stays.
 *
 * Sizes (every length 0.13 um, the shortest: each stage's delay, and so the
 * delay mismatch that moves the zero, is smallest there):
@@ -119,7 +183,7 @@
 * cross between the two sides (an, bn, ga, gb, rst) and on q, qb.
 * Device count: 62 MOS.
 
-.subckt rafin_saff clk d q qb vdd vss
+.subckt rafin_saff clk d t0 t1 t2 t3 t4 t5 q qb vdd vss
 * ---- side A: edge catcher on clk (the reference) -------------------------
 XMa1 xaa clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMa2 xa rst xaa vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -203,6 +267,93 @@ XMr14 rb r0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XMr15 rst rb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMr16 rst rb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* ---- offset trim (see the header): decode and switched MOS capacitors ----
+* t5b = INV(t5); tkb = INV(tk)
+XMt5i1 t5b t5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt5i2 t5b t5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt0i1 t0b t0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt0i2 t0b t0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt1i1 t1b t1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt1i2 t1b t1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt2i1 t2b t2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt2i2 t2b t2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt3i1 t3b t3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt3i2 t3b t3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt4i1 t4b t4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt4i2 t4b t4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* bit 0: 1 unit(s) on yb when t0 and t5 (sb0 = NAND(t0, t5) low),
+* 1 on ya when neither (sa0 = NAND(t0b, t5b) low); drivers m = 1
+XMsb0p1 sb0 t5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsb0p2 sb0 t0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsb0n1 sb0 t5 sb0n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsb0n2 sb0n t0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa0p1 sa0 t0b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa0p2 sa0 t5b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa0n1 sa0 t0b sa0n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa0n2 sa0n t5b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCb0 sb0 yb sb0 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCa0 sa0 ya sa0 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* bit 1: 2 unit(s) on yb when t1 and t5 (sb1 = NAND(t1, t5) low),
+* 2 on ya when neither (sa1 = NAND(t1b, t5b) low); drivers m = 2
+XMsb1p1 sb1 t5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsb1p2 sb1 t1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsb1n1 sb1 t5 sb1n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsb1n2 sb1n t1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa1p1 sa1 t1b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa1p2 sa1 t5b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa1n1 sa1 t1b sa1n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa1n2 sa1n t5b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCb1 sb1 yb sb1 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCa1 sa1 ya sa1 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* bit 2: 4 unit(s) on yb when t2 and t5 (sb2 = NAND(t2, t5) low),
+* 4 on ya when neither (sa2 = NAND(t2b, t5b) low); drivers m = 4
+XMsb2p1 sb2 t5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsb2p2 sb2 t2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsb2n1 sb2 t5 sb2n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsb2n2 sb2n t2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa2p1 sa2 t2b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa2p2 sa2 t5b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa2n1 sa2 t2b sa2n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa2n2 sa2n t5b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCb2 sb2 yb sb2 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCa2 sa2 ya sa2 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* bit 3: 8 unit(s) on yb when t3 and t5 (sb3 = NAND(t3, t5) low),
+* 8 on ya when neither (sa3 = NAND(t3b, t5b) low); drivers m = 8
+XMsb3p1 sb3 t5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsb3p2 sb3 t3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsb3n1 sb3 t5 sb3n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsb3n2 sb3n t3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa3p1 sa3 t3b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa3p2 sa3 t5b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa3n1 sa3 t3b sa3n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa3n2 sa3n t5b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCb3 sb3 yb sb3 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCa3 sa3 ya sa3 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* bit 4: 16 unit(s) on yb when t4 and t5 (sb4 = NAND(t4, t5) low),
+* 16 on ya when neither (sa4 = NAND(t4b, t5b) low); drivers m = 16
+XMsb4p1 sb4 t5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsb4p2 sb4 t4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsb4n1 sb4 t5 sb4n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsb4n2 sb4n t4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa4p1 sa4 t4b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa4p2 sa4 t5b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa4n1 sa4 t4b sa4n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa4n2 sa4n t5b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCb4 sb4 yb sb4 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCa4 sa4 ya sa4 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* the extra unit on ya, on below code 32 (sax = NAND(t5b, vdd) low when t5 = 0),
+* and its mirror on yb, always off (sbx = NAND(vss, vdd) high)
+XMsaxp1 sax t5b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsaxp2 sax vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsaxn1 sax t5b saxn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsaxn2 saxn vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsbxp1 sbx vss vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsbxp2 sbx vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsbxn1 sbx vss sbxn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsbxn2 sbxn vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCax sax ya sax vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCbx sbx yb sbx vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
 * ---- estimated wire loads -------------------------------------------------
 Cw_xaa xaa vss 0.3f
 Cw_xa xa vss 0.5f
@@ -236,4 +387,7 @@ Cw_r0 r0 vss 0.5f
 Cw_r0p r0p vss 0.3f
 Cw_rb rb vss 0.5f
 Cw_rst rst vss 1f
+* the trim capacitors' wiring on the timed nodes, one side each
+Cw_yat ya vss 0.5f
+Cw_ybt yb vss 0.5f
 .ends rafin_saff

@@ -11,6 +11,9 @@ resets the logic and starts a new plant):
   test_loss_of_lock  a phase step: loss of lock, lol, re-acquisition
   test_lms_plus30    the LMS from +30 % of the DTC gain's optimum (N = 29.25)
   test_lms_minus30   the LMS from -30 %
+  test_trim_offset   the flop's offset (-6.4 ps, +4 ps) trimmed out in the
+                     background and the LMS within 2 % of its optimum; the
+                     -6.4 ps flop with the trim held, for the dead zone
   test_integer_mode  integer mode: p constant, DTC code 0, N x fref
   test_offplan       references outside the plan end in band_fail
 Every figure is a model figure (the RTL against the phase-domain plant).
@@ -23,7 +26,9 @@ Figures printed (name = number):
   reset_unknowns     x or z output bits in test_reset (not printed, and the
                      bench fails, when the test did not record it)
 and for the datasheet: the lock time at each corner, the LMS's final error
-from +-30 %, the re-acquisition time.
+from +-30 %, the re-acquisition time; the trim's final code and the LMS's
+final error with the flop's offset (trim_m6p4ps_*, trim_p4p0ps_*, and
+trim_m6p4ps_held_* with the trim held at 32).
 
 Environment: SIGNOFF_DIR (the run's folder; without it build/logic). Exits
 non-zero when the logic does not build, the simulation does not run, or a
@@ -48,6 +53,7 @@ BENCH_TESTS = [
     "test_loss_of_lock",
     "test_lms_plus30",
     "test_lms_minus30",
+    "test_trim_offset",
     "test_integer_mode",
     "test_offplan",
 ]
@@ -81,6 +87,11 @@ def main():
     for key in ("lms_plus30", "lms_minus30"):
         if key in figures:
             print(f"{key}_error_pct = {figures[key]['error_pct_vs_opt']:.4f}")
+    for key, row in sorted(figures.get("trim_offset", {}).items()):
+        tag = key.replace("-", "m").replace("+", "p").replace(".", "p")
+        print(f"trim_{tag}_code = {row['trim_code']}")
+        print(f"trim_{tag}_residual_ps = {row['residual_ps']:.3f}")
+        print(f"trim_{tag}_lms_error_pct = {row['error_pct_vs_opt']:.4f}")
     lol = figures.get("loss_of_lock", {})
     if lol.get("relock_after_cycles") is not None:
         print(f"relock_us = {lol['relock_after_cycles'] / 125.0:.3f}")

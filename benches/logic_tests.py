@@ -47,8 +47,15 @@ FREF = 125e6
 FRAC_28P7 = 734003
 
 # register addresses (rtl/rafin_regs.sv)
-CTRL, FREQ, ICP_LO, ICP_HI, LMS, GAIN_PRE, PRESET, SEQ0, SEQ1, LOCK, STATUS, GAIN = range(12)
-OUTPUTS = ["cfg_rdata", "band", "icp", "p", "dtc", "hold", "bias_en", "lock", "lol", "band_fail"]
+CTRL, FREQ, ICP_LO, ICP_HI, LMS, GAIN_PRE, PRESET, SEQ0, SEQ1, LOCK, STATUS, GAIN, TRIM = range(13)
+OUTPUTS = ["cfg_rdata", "band", "icp", "p", "dtc", "hold", "bias_en", "lock", "lol", "band_fail", "saff_trim"]
+# TRIM's fields (rtl/rafin_regs.sv): preset [5:0], hold [6], load [7], the
+# count's shifts [10:8] (acquisition gear) and [14:12] (tracking gear); the
+# reset values (preset 32, shifts 2 and 5)
+TRIM_HOLD = (5 << 12) | (2 << 8) | (1 << 6) | 32
+# The flop's trim step (s a code): the saff bench's trim_step_ps at tt
+# (about 0.52 ps, schematic; see rafin_saff's header)
+SAFF_TRIM_STEP = 0.52e-12
 
 
 def corner_params(corner, fref=FREF):
@@ -157,6 +164,8 @@ class Driver:
                 await Timer(target - now_ps, unit="ps")
                 now_ps = target
             if kind == "ref_rise":
+                # the flop's trim code, set by the logic at its last tick
+                plant.saff_code = int(d.saff_trim.value)
                 q = plant.fire(kind, t)
                 d.clk_ref.value = 1
                 d.sign.value = q
@@ -350,13 +359,14 @@ async def test_loss_of_lock(dut):
     assert cleared, "lol_clear did not clear lol (or lock fell)"
 
 
-async def lms_run(dut, params, n=29.25, start_error=0.3, t_us=150.0, trace_every=125):
+async def lms_run(dut, params, n=29.25, start_error=0.3, t_us=150.0, trace_every=125, trim_word=None):
     """Preset mode at N (the preset band: the one nearest N fref at vmid, the
     filter started at the control voltage that gives N fref in it), the DTC
     gain preset (1 + start_error) x its optimum Tvco / LSB, the LMS from the
     first cycles; runs t_us after the restart and returns the smoothed gain's
     trace (every trace_every reference cycles), the optimum and the time the
-    LMS started (the sequencer in RUN)."""
+    LMS started (the sequencer in RUN). trim_word: written to TRIM before
+    the restart (None: its reset value, the trim running)."""
     target = n * params.fref
     band = min(range(16), key=lambda b: abs(params.f_vco(b, params.vmid) - target))
     row = params.f_band[band]
@@ -371,6 +381,8 @@ async def lms_run(dut, params, n=29.25, start_error=0.3, t_us=150.0, trace_every
     drv.write(PRESET, (7 << 4) | band)
     drv.write(GAIN_PRE, round(k0 * 65536))
     drv.write(SEQ1, (0 << 16) | 128)  # LMS on at DTC on
+    if trim_word is not None:
+        drv.write(TRIM, trim_word)
     drv.write(CTRL, (1 << 1) | 1)  # preset mode, restart
     trace = []
     t_lms = [None]
@@ -427,6 +439,56 @@ async def test_lms_minus30(dut):
     record("lms_minus30", fig)
     dut._log.info(f"lms -30 %: {fig}")
     assert fig["error_pct_vs_opt"] < 1.0 and abs(fig["gain_at"] / k_opt - 1) < 0.01, fig
+
+
+async def trim_run(dut, offset_ps, hold=False, start_error=0.1, t_us=150.0):
+    """lms_run at tt with the flop's untrimmed offset `offset_ps` (the saff
+    bench's convention: flip point minus the loop's zero, so the plant's
+    saff_offset_s is minus it) and its trim step SAFF_TRIM_STEP; hold: the
+    trim held at 32 (TRIM[6]). Returns the figures of lms_figures with the
+    trim's final code, its ideal code 32 + offset / step, and the residual
+    effective offset (ps) at the final code."""
+    params = corner_params("tt")
+    params.saff_offset_s = -offset_ps * 1e-12
+    params.saff_trim_step_s = SAFF_TRIM_STEP
+    params.validate()
+    drv, trace, k_opt, t0 = await lms_run(dut, params, start_error=start_error, t_us=t_us,
+                                          trim_word=TRIM_HOLD if hold else None)
+    fig = lms_figures(trace, k_opt, t0, t_us)
+    code = int(dut.saff_trim.value)
+    fig.update({"offset_ps": offset_ps, "trim_code": code,
+                "trim_ideal": 32 + offset_ps * 1e-12 / SAFF_TRIM_STEP,
+                "residual_ps": offset_ps - (code - 32) * SAFF_TRIM_STEP * 1e12, "held": hold})
+    return fig
+
+
+@cocotb.test()
+async def test_trim_offset(dut):
+    """At N = 29.25 (tt), the flop's zero -6.4 ps and +4 ps from the loop's
+    (ss_cold's offset, and one of the other sign) with the trim of 0.52 ps a
+    code: from a DTC gain 10 % above its optimum, the background trim ends
+    within 1.5 codes of 32 + offset / step (the residual offset within
+    0.8 ps) and the LMS within 2 % of its optimum (the mean of the run's
+    last quarter, and 150 us after it started). With the trim held at 32
+    (TRIM[6]) the -6.4 ps flop leaves the LMS more than 2 % off: the dead
+    zone that the trim removes (the test would pass a trim that does
+    nothing only if that run converged too)."""
+    out, misses = {}, []
+    for offset in (-6.4, 4.0):
+        fig = await trim_run(dut, offset)
+        out[f"{offset:+.1f}ps"] = fig
+        dut._log.info(f"trim, offset {offset:+.1f} ps: {fig}")
+        if (abs(fig["trim_code"] - fig["trim_ideal"]) > 1.5 or fig["error_pct_vs_opt"] > 2.0
+                or abs(fig["gain_at"] / fig["gain_opt"] - 1) > 0.02):
+            misses.append(f"{offset:+.1f} ps: code {fig['trim_code']} (ideal {fig['trim_ideal']:.1f}), "
+                          f"LMS {fig['error_pct_vs_opt']:.2f} % off")
+    held = await trim_run(dut, -6.4, hold=True)
+    out["-6.4ps_held"] = held
+    dut._log.info(f"trim held, offset -6.4 ps: {held}")
+    if held["trim_code"] != 32 or held["error_pct_vs_opt"] <= 2.0:
+        misses.append(f"held: code {held['trim_code']}, LMS {held['error_pct_vs_opt']:.2f} % off (expected > 2 %)")
+    record("trim_offset", out)
+    assert not misses, "; ".join(misses)
 
 
 @cocotb.test()

@@ -441,7 +441,7 @@ def deck(header, netlist, vvp, vdd, preset, vctrl, data, t_stop, state, ref_edge
         "clop lo_p 0 50f",
         "clon lo_n 0 50f",
         "xpll ref band0 band1 band2 band3 icp0 icp1 icp2 icp3 p0 p1 p2 p3",
-        "+ dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 hold bias_en",
+        "+ dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 st0 st1 st2 st3 st4 st5 hold bias_en",
         "+ lo_p lo_n clk_div sign vctrl fb outp outn vdd 0 rafin_pll",
         # The tank is started by a 20 fC kick at 0.1 ns, standing in for the
         # device noise that starts a real oscillator (a transient has none).
@@ -503,7 +503,10 @@ def cosim_lines(vvp, vdd):
     # bits; lock is bridged (for lock_flag), lol and band_fail end on digital
     # nodes.
     status = ["lock", "lol", "band_fail"] if LOGIC == "core" else []
-    bridged = dynamic + (["lock"] if LOGIC == "core" else [])
+    # then the sign flop's trim, saff_trim[5:0] (bridged to rafin_pll's st5..st0)
+    trim = [f"st{k}" for k in range(5, -1, -1)] if LOGIC == "core" else []
+    status += trim
+    bridged = dynamic + (["lock"] if LOGIC == "core" else []) + trim
     return [
         f"aadc [{' '.join(ins)}] [{' '.join('d_' + n for n in ins)}] adc_rafin",
         f".model adc_rafin adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=1p fall_delay=1p)",
@@ -565,6 +568,7 @@ def operating_point(folder, header, netlist, vdd, preset):
     ratio = N_INT - 16
     levels = {f"p{k}": (ratio >> k) & 1 for k in range(4)}
     levels |= {f"dtc{k}": 0 for k in range(8)}
+    levels |= {f"st{k}": int(k == 5) for k in range(6)}  # the flop's trim at its reset code, 32
     body = [line for line in text.split("\n") if not line.startswith(("aadc", "acore", "adac", ".model", ".ic"))]
     control = body.index(".control")
     body[control:] = [f"vl_{name} {name} 0 {level * vdd}" for name, level in levels.items()] + [
@@ -624,7 +628,12 @@ def dtc_deck(header, netlist, vdd, data):
         "cupb upb 0 20f",
         "cdn dn 0 20f",
         "cdnb dnb 0 20f",
-        "xsaff ref fb q qb vdd 0 rafin_saff",
+        "xsaff ref fb stl stl stl stl stl sth q qb vdd 0 rafin_saff",
+        "* the flop's trim at code 32 (t5 high), levels through 500 ohm",
+        "vstl stls 0 0",
+        "rstl stls stl 500",
+        f"vsth sths 0 {vdd}",
+        "rsth sths sth 500",
         "cq q 0 5f",
         "cqb qb 0 1f",
         "cwfb fb 0 5f",

@@ -15,7 +15,9 @@ fed by rafin_bias) with its output held at 0.6 V by a source through 1 ohm
 (as in the pfd bench), so the pump's net charge per cycle is the integral
 of that source's current. The flop, the PFD and the pump-and-bias have
 separate supplies (each through 1 ohm of wiring), so the flop's power is
-its own. The flop is bistable at rest, so the operating point starts from
+its own. The flop's trim t0..t5 is a static code from sources at 0 or vdd
+through 1 kohm each (the logic's outputs): code 32, the balanced code, in
+every run but the trim's own. The flop is bistable at rest, so the operating point starts from
 a .nodeset of its idle state (see the SAFF failure notes); the pfd runs
 start from an operating point solved once in three decks and checked to be
 at rest (Bench.operating_point).
@@ -49,13 +51,29 @@ Runs of one corner (no mismatch):
     charge over the last cycle at pin offsets near -4, 0, +4 ps; pfd_zero_ps
     is the zero of the least-squares line (rafin.sign.line_zero), with
     pfd_slope_fc_per_ps its slope.
-  offset_ps = flip_ps - pfd_zero_ps: the flop's zero against the loop's.
+  offset_ps = flip_ps - pfd_zero_ps: the flop's zero against the loop's,
+    at trim code 32.
+  trim runs: the flip point at codes TRIM_CODES (0 and 63, the trim's ends)
+    by TRIM_BISECT bisections of a +-TRIM_BRACKET bracket about the flip
+    point expected from TRIM_GUESS a code (widened up to TRIM_WIDEN times
+    until its ends read 1 and 0): trim_flip0_ps, trim_flip63_ps;
+    trim_step_ps, the least-squares slope of the flip point at codes 0, 32
+    and 63 against the code, negated (positive: a higher code moves the
+    zero earlier, the polarity that rafin_trim assumes; the bench fails on
+    the other, rafin.sign.trim_fit); trim_step_lo_ps and trim_step_hi_ps,
+    the step over codes 0..32 and 32..63 (their difference is the step's
+    bend); trim_range_up_ps (flip at code 0 minus flip at 32: how far the
+    trim moves the zero later) and trim_range_down_ps (flip at 32 minus
+    flip at 63: how far earlier). The trim cancels an offset_ps from
+    -trim_range_up_ps to +trim_range_down_ps (the logic's effective zero is
+    offset - (code - 32) x step).
 
 Mismatch samples: with SIGNOFF_SAFF_SAMPLES = N (signoff sim ... saff
 --corner tt --at saff_samples=N; no locked row names this bench, so no row
 gives it samples), the bench runs N samples with seeds 1..N, each from the
 corner's header turned to the kit's mismatch sections with .option seed=K
-(what signoff writes for sample K of a row with samples): the flip point
+(what signoff writes for sample K of a row with samples), the trim at
+code 32: the flip point
 (SAMPLE_BISECT bisections of the +-1 ps bracket) and the PFD's zero (two
 pfd runs, -3 and +3 ps, and up to PFD_WIDEN more, each twice as far out,
 when the zero lies outside them) of each, and prints each sample's figures,
@@ -96,6 +114,13 @@ OPPOSITE = 100e-12
 BISECT = 7          # bisections of the +-1 ps bracket: 2 ps / 128 = 0.016 ps
 SAMPLE_BISECT = 4   # in a mismatch sample: 2 ps / 16 = 0.125 ps (sigma to ~0.05 ps)
 PFD_OFFSETS = (-4e-12, 0.0, 4e-12)
+TRIM_BITS = 6
+TRIM_MID = 32       # the trim's balanced code (offset binary)
+TRIM_CODES = (0, 63)  # the trim's ends: with code 32 its step and range
+TRIM_GUESS = 0.52e-12   # expected step (s a code): only aims each end's bracket
+TRIM_BRACKET = 2e-12    # half-width of that bracket, widened up to TRIM_WIDEN times
+TRIM_WIDEN = 3
+TRIM_BISECT = 5     # bisections at each end: 4 ps / 32 = 0.125 ps
 SAMPLE_PFD_OFFSETS = (-3e-12, 3e-12)
 # rafin_saff at rest with q = 0 (fraction of vdd): edge catchers armed and
 # idle, no request, no grant, the latch holding lb high
@@ -126,10 +151,22 @@ def pwl(edges, high, vdd):
     return " ".join(f"{fmt(t)} {v:.4f}" for t, v in pts)
 
 
-def deck(header, netlist, vdd, ref_edges, fb_edges, t_stop, data, with_pump, state=None, op_only=False):
+def trim_lines(vdd, code):
+    """The flop's trim port t0..t5 (t0 the LSB) at `code`: each bit from a
+    source at 0 or vdd through 1 kohm (the logic's output, static here)."""
+    if not isinstance(code, int) or not 0 <= code < 2 ** TRIM_BITS:
+        raise ValueError(f"trim code {code!r} is not 0..{2 ** TRIM_BITS - 1}")
+    out = [f"* the flop's trim at code {code} (offset binary, 32 = no trim)"]
+    for k in range(TRIM_BITS):
+        out += [f"Vt{k} t{k}s 0 {vdd * ((code >> k) & 1):.4f}", f"Rt{k} t{k}s t{k} 1k"]
+    return out
+
+
+def deck(header, netlist, vdd, ref_edges, fb_edges, t_stop, data, with_pump, state=None, op_only=False,
+         code=TRIM_MID):
     """One run's deck; `state` (node: volts) seeds the operating point in
     place of the flop's idle guess; op_only: the operating point alone,
-    every node printed to `data`."""
+    every node printed to `data`; `code` the flop's trim code."""
     pump = pump_lines(vdd)
     if state:
         guess = [".nodeset " + " ".join(f"v({n})={v:.6g}" for n, v in sorted(state.items()))]
@@ -164,7 +201,8 @@ def deck(header, netlist, vdd, ref_edges, fb_edges, t_stop, data, with_pump, sta
         f"Cwref ref 0 {CW_REF}",
         f"Cwfb fb 0 {CW_FB}",
         "* the flop, its outputs loaded by the logic's input and wire",
-        "Xs ref fb q qb vdd 0 rafin_saff",
+        "Xs ref fb t0 t1 t2 t3 t4 t5 q qb vdd 0 rafin_saff",
+        *trim_lines(vdd, code),
         "Cq q 0 5f",
         "Cqb qb 0 5f",
         "* the PFD; in the pfd runs the pump at code 7, out held at 0.6 V",
@@ -243,6 +281,7 @@ class Bench:
         self.runs = 0
         self.shift = None   # pin offset minus source offset (s), from the first run
         self.state = None   # the pfd runs' operating point (operating_point)
+        self.code = TRIM_MID  # the flop's trim code in every deck
 
     def solve_op(self, name, text):
         """One operating-point deck run; returns its node voltages (node:
@@ -288,7 +327,7 @@ class Bench:
         state = self.operating_point() if with_pump else None
         self.seconds += run_ngspice(self.dir / f"{name}.spice",
                                     deck(self.header, self.netlist, self.vdd, ref_edges, fb_edges, t_stop, data,
-                                         with_pump, state))
+                                         with_pump, state, code=self.code))
         self.runs += 1
         t, w = read_wrdata(self.dir / data, len(NAMES))
         # wrdata's 11 digits print the sub-attosecond steps that ngspice takes
@@ -417,6 +456,37 @@ def pfd_zero(b, offsets):
     return zero, slope, offs, charges
 
 
+def flip_at_code(b, code, centre):
+    """The flip point (pin offset, s) at trim `code`: TRIM_BISECT bisections
+    of a bracket of +-TRIM_BRACKET about `centre` (a pin offset, s), the
+    bracket doubled up to TRIM_WIDEN times until its ends read 1 and 0.
+    Returns the bracket's middle; the decks go back to code TRIM_MID."""
+    b.code = code
+    seen = {}
+
+    def read(toff_src):
+        if toff_src not in seen:
+            d, off, _, _, _ = b.sign_run(toff_src)
+            seen[toff_src] = (d, off)
+        return seen[toff_src][0]
+
+    half = TRIM_BRACKET
+    for _ in range(TRIM_WIDEN + 1):
+        lo, hi = b.source_for(centre - half), b.source_for(centre + half)
+        if read(lo) == 1 and read(hi) == 0:
+            break
+        half *= 2
+    else:
+        fail(f"code {code}: no bracket of the flip point within {half / 2 * 1e12:.0f} ps of "
+             f"{centre * 1e12:.2f} ps")
+    try:
+        a, c = sign.bisect_flip(read, lo, hi, TRIM_BISECT)
+    except ValueError as error:
+        fail(f"code {code}: bisection: {error}")
+    b.code = TRIM_MID
+    return 0.5 * (seen[a][1] + seen[c][1])
+
+
 def corner_run(b):
     """Every figure of one corner (no mismatch)."""
     d_lead5, off_lead5, tq_lead5, t, w = b.sign_run(-5e-12)
@@ -451,6 +521,14 @@ def corner_run(b):
         fail(f"the mirror run at {off_conf * 1e12:.3f} ps reads {d_conf}: not monotonic")
 
     zero, slope, offs, charges = pfd_zero(b, PFD_OFFSETS)
+    # the trim: the flip point at its two ends, with code TRIM_MID's
+    flips = {TRIM_MID: flip}
+    for code in TRIM_CODES:
+        flips[code] = flip_at_code(b, code, flip + (TRIM_MID - code) * TRIM_GUESS)
+    try:
+        trim = sign.trim_fit({c: f * 1e12 for c, f in flips.items()}, TRIM_MID)
+    except ValueError as error:
+        fail(f"trim: {error}")
     print(f"resolve_ps = {resolve * 1e12:.4f}")
     print(f"resolves_1ps = {results['resolves_1ps']}")
     print(f"flip_ps = {flip * 1e12:.4f}")
@@ -462,6 +540,13 @@ def corner_run(b):
     for k, (o, q) in enumerate(zip(offs, charges)):
         print(f"pfd_offset{k}_ps = {o:.4f}")
         print(f"pfd_charge{k}_fc = {q:.4f}")
+    for code in TRIM_CODES:
+        print(f"trim_flip{code}_ps = {flips[code] * 1e12:.4f}")
+    print(f"trim_step_ps = {trim['step']:.4f}")
+    print(f"trim_step_lo_ps = {trim['step_lo']:.4f}")
+    print(f"trim_step_hi_ps = {trim['step_hi']:.4f}")
+    print(f"trim_range_up_ps = {trim['up']:.3f}")
+    print(f"trim_range_down_ps = {trim['down']:.3f}")
     print(f"tie_grant_ps = {tie * 1e12:.1f}")
     print(f"clk_q_ps = {tq_lead5 * 1e12:.1f}")
     print(f"clk_qb_ps = {tq_lag5 * 1e12:.1f}")

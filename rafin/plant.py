@@ -33,10 +33,17 @@ What it models, edge by edge (every time in seconds, SI units throughout):
 - The DTC: the feedback edge is the divider's edge delayed by
   dtc_delay_s[code], the code read at the divider's rising edge (set at the
   tick before it).
-- The sense-amplifier flop: at each reference rising edge q = the
-  feedback's level at t_ref - saff_offset_s, so q = 1 when the feedback has
-  led the reference by more than the offset (and by less than its high
-  time).
+- The sign flop (rafin_saff): at each reference rising edge q = the
+  feedback's level at t_ref - (saff_offset_s + (code - 32) x
+  saff_trim_step_s), code being the flop's trim (saff_code, which the
+  driver sets from the logic's saff_trim), so q = 1 when the feedback has
+  led the reference by more than the flop's effective offset (and by less
+  than its high time). saff_offset_s is the lead the untrimmed flop needs
+  (positive: its zero lies before the loop's); the saff bench's offset_ps
+  (flip point minus the PFD's zero, negative when the flop's zero is the
+  earlier) is minus it. A code above 32 moves the flop's zero earlier by
+  saff_trim_step_s a code (rafin_saff's header): the effective zero, in the
+  bench's terms, is offset - (code - 32) x step.
 
 The event engine (`Plant`) serves two drivers: the cocotb bench of the
 logic (benches/logic_tests.py), which puts each event on the simulator's
@@ -76,8 +83,11 @@ class PlantParams:
     vmid           the filter's hold voltage (V)
     dtc_delay_s    delay of each DTC code 0..255 (s), shape (256,), code 0's
                    offset included (the loop settles any common offset)
-    saff_offset_s  the sense-amplifier flop's offset (s): q = 1 when the
-                   feedback leads the reference by more than this
+    saff_offset_s  the sign flop's offset at trim code 32 (s): q = 1 when the
+                   feedback leads the reference by more than this (minus
+                   the saff bench's offset_ps)
+    saff_trim_step_s  the flop's trim step (s a code): each code above 32
+                   adds this to the lead that q = 1 needs (0: no trim)
     t_high_s       the divider output's high time (s), for the feedback's
                    level and the logic's falling-edge tick
     corner, source labels: the corner and where the figures came from
@@ -95,6 +105,7 @@ class PlantParams:
     vmid: float
     dtc_delay_s: np.ndarray
     saff_offset_s: float = 0.0
+    saff_trim_step_s: float = 0.0
     t_high_s: float = 2.64e-9
     corner: str = ""
     source: str = ""
@@ -108,7 +119,7 @@ class PlantParams:
 
     def validate(self) -> None:
         """Raises ValueError on a missing, garbled or unphysical parameter."""
-        for name in ("fref", "r1", "c1", "c2", "r3", "c3", "vmid", "saff_offset_s", "t_high_s"):
+        for name in ("fref", "r1", "c1", "c2", "r3", "c3", "vmid", "saff_offset_s", "saff_trim_step_s", "t_high_s"):
             value = getattr(self, name)
             if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
                 raise ValueError(f"PlantParams.{name} is not a finite number: {value!r}")
@@ -134,6 +145,11 @@ class PlantParams:
             raise ValueError("PlantParams.icp_a: every pump code needs a positive gain")
         if np.any(self.dtc_delay_s < 0):
             raise ValueError("PlantParams.dtc_delay_s: a delay is negative")
+        if not 0 <= self.saff_trim_step_s < 1e-10:
+            raise ValueError(f"PlantParams.saff_trim_step_s = {self.saff_trim_step_s} s is not a step "
+                             "(0 to 100 ps a code)")
+        if abs(self.saff_offset_s) > 1e-9:
+            raise ValueError(f"PlantParams.saff_offset_s = {self.saff_offset_s} s is not an offset in seconds")
         if not 1e6 < self.fref < 1e10:
             raise ValueError(f"PlantParams.fref = {self.fref} Hz is not a reference frequency")
         if self.f_band.max() > 1e12 or self.f_band.min() < 1e6:
@@ -300,6 +316,7 @@ class Plant:
         self.fb_last = None
         self.n_div = 0
         self.f_scale = 1.0  # a step of the VCO's frequency, for the benches
+        self.saff_code = 32  # the flop's trim code (the logic's saff_trim; 32 = balanced)
         self._curves = [(params.vctrl.tolist(), row.tolist()) for row in params.f_band]
         self._tau3 = params.r3 * params.c3
 
@@ -382,7 +399,7 @@ class Plant:
             self.pfd = 0 if self.pfd == -1 else 1
             self.k_ref += 1
             self.ref_fall = self.t + 0.5 / self.p.fref
-            ts = self.t - self.p.saff_offset_s
+            ts = self.t - self.saff_offset()
             q = 0
             for rise in (self.fb_last, self.fb_next):
                 if rise is not None and rise <= ts < rise + self.p.t_high_s:
@@ -403,6 +420,13 @@ class Plant:
         else:
             raise ValueError(f"unknown event {kind}")
         return None
+
+    def saff_offset(self):
+        """The lead (s) that q = 1 needs at the present trim code."""
+        code = self.saff_code
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 63:
+            raise ValueError(f"the flop's trim code {code!r} is not 0..63")
+        return self.p.saff_offset_s + (int(code) - 32) * self.p.saff_trim_step_s
 
     def set_divider(self, p_code, dtc_code):
         """At a divider rising edge: the ratio of the next interval and the

@@ -16,7 +16,7 @@ import math
 
 import numpy as np
 
-__all__ = ["decision", "decision_time", "bisect_flip", "resolution", "line_zero", "at_rest"]
+__all__ = ["decision", "decision_time", "bisect_flip", "resolution", "line_zero", "at_rest", "trim_fit"]
 
 
 def _finite(name, x):
@@ -184,3 +184,40 @@ def at_rest(state, vdd, margin=0.1):
     if off:
         raise ValueError("not at rest: " + ", ".join(f"{n} = {v[n]:.3f} V" for n in off))
     return flop
+
+
+def trim_fit(flips, mid=32):
+    """The flop's offset trim from its flip point at several codes.
+
+    `flips` maps trim code (an integer) to the flip point at that code (any
+    time unit, the same throughout). A higher code delays the feedback's
+    side, so the flip point must fall as the code rises (the feedback must
+    lead by more to win): the step is the least-squares slope of the flip
+    point against the code, negated, positive for a trim of the right
+    polarity. Returns a dict: step (a code), up (flip at the lowest code
+    minus flip at `mid`: how far the trim moves the zero later), down (flip
+    at `mid` minus flip at the highest code: how far earlier), step_lo and
+    step_hi (up and down over their codes: the step below and above `mid`).
+
+    Refuses (ValueError) fewer than three codes, no code below or above
+    `mid` or no `mid`, a code that is not an integer, a flip that is not
+    finite, and flip points that do not fall strictly with the code (a
+    trim of the wrong polarity, or one that does not move)."""
+    if not isinstance(flips, dict) or len(flips) < 3:
+        raise ValueError("need the flip point at three codes or more")
+    for code in flips:
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)):
+            raise ValueError(f"code {code!r} is not an integer")
+    codes = sorted(int(c) for c in flips)
+    if mid not in codes or codes[0] >= mid or codes[-1] <= mid:
+        raise ValueError(f"need code {mid} and codes on both sides of it, got {codes}")
+    y = np.array([_finite(f"flip at code {c}", flips[c]) for c in codes])
+    if np.any(np.diff(y) >= 0):
+        raise ValueError("the flip point does not fall as the code rises: "
+                         + ", ".join(f"{c}: {v:g}" for c, v in zip(codes, y)))
+    slope = np.polyfit(np.array(codes, dtype=float), y, 1)[0]
+    f_mid = float(flips[mid])
+    up = float(y[0]) - f_mid
+    down = f_mid - float(y[-1])
+    return {"step": -float(slope), "up": up, "down": down,
+            "step_lo": up / (mid - codes[0]), "step_hi": down / (codes[-1] - mid)}

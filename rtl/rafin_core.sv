@@ -6,6 +6,8 @@
 //   rafin_lockdet  lock and loss of lock (clk_ref)
 //   rafin_accum    20-bit error-feedback accumulator (falling edge of clk_div)
 //   rafin_lms      sign-error LMS with gears and the IIR smoother (clk_div)
+//   rafin_trim     the sign flop's background offset trim, saff_trim (clk_div,
+//                  on the LMS's update ticks)
 //
 // Clock domains. The register block, the sequencer and the lock detector run
 // on the rising edge of the reference clk_ref, the accumulator and the LMS on
@@ -21,8 +23,11 @@
 //                       handshake (snap: the clk_div side captures the gain
 //                       and toggles its ack; GAIN is valid once the ack is
 //                       back, STATUS[12])
-//   clk_ref -> clk_div  dtc_en, the LMS's run / load, freeze, tracking gear
-//                       and integer mode through two flops each; the
+//                       the trim code, a 6-bit Gray code through two flops
+//                       (it moves one code at a time), for TRIM[21:16]
+//   clk_ref -> clk_div  dtc_en, the LMS's run / load, freeze, tracking gear,
+//                       integer mode and the trim's hold and load through
+//                       two flops each; the trim's preset and shifts, the
 //                       frequency word and the LMS settings are static
 //                       (written before a restart), used as they are
 // The LMS's gain is held at the preset (load) until the sequencer reaches
@@ -31,10 +36,15 @@
 // Integer mode (CTRL[2]): the accumulator gets fraction 0, so p = nint - 16
 // on every cycle and the DTC code is 0; the LMS is held.
 //
+// The trim runs on the ticks on which the LMS updates (its en: the LMS on,
+// not frozen, not in integer mode), with the LMS's gear; it holds its code
+// while the LMS is off, and starts from 32 (balanced) at reset.
+//
 // Outputs: lock is the lock detector's flag while the sequencer is in RUN
 // (DTC on and LMS on), lol the sticky loss of lock (armed in RUN only), band_fail the band
 // search's failure flag; band, icp, hold and bias_en come from the
-// sequencer, p and dtc from the accumulator. All are defined in reset.
+// sequencer, p and dtc from the accumulator, saff_trim (the flop's t5..t0)
+// from rafin_trim (reset to TRIM_PRE_RST, 32). All are defined in reset.
 `timescale 1ps / 1ps
 
 module rafin_core #(
@@ -57,7 +67,10 @@ module rafin_core #(
     parameter logic [11:0] CLOSE_RST     = 12'd128,
     parameter logic [11:0] LMS_DELAY_RST = 12'd32,
     parameter logic [7:0]  LOCK_RST      = 8'd64,
-    parameter logic [7:0]  LOL_RST       = 8'd2
+    parameter logic [7:0]  LOL_RST       = 8'd2,
+    parameter logic [5:0]  TRIM_PRE_RST  = 6'd32,   // the flop's trim: balanced code, TRIM's preset
+    parameter logic [2:0]  TRIM_SHIFT_RST      = 3'd2,   // T = 4 in the LMS's acquisition gear
+    parameter logic [2:0]  TRIM_SHIFT_FINE_RST = 3'd5    // T = 32 in its tracking gear
 ) (
     input  logic        clk_ref,
     input  logic        clk_div,
@@ -75,7 +88,8 @@ module rafin_core #(
     output logic        bias_en,
     output logic        lock,
     output logic        lol,
-    output logic        band_fail
+    output logic        band_fail,
+    output logic [5:0]  saff_trim    // rafin_saff's t5..t0 (offset binary, 32 = balanced)
 );
 
   // ---- reset synchronisers --------------------------------------------------
@@ -106,6 +120,9 @@ module rafin_core #(
   logic [3:0]  st_state;
   logic [11:0] st_count;
   logic        fine_r, snap_valid;
+  logic [5:0]  trim_preset, trim_code_r;
+  logic        trim_hold, trim_load;
+  logic [2:0]  trim_shift, trim_shift_fine;
 
   rafin_regs #(
       .FREQ_RST(FREQ_RST), .ICP_TABLE_RST(ICP_TABLE_RST), .STEP_RST(STEP_RST),
@@ -113,7 +130,8 @@ module rafin_core #(
       .BAND_RST(BAND_RST), .ICP_RST(ICP_RST), .PRESET_RST(PRESET_RST), .INT_RST(INT_RST),
       .LMS_OFF_RST(LMS_OFF_RST), .BIAS_RST(BIAS_RST), .SETTLE_RST(SETTLE_RST), .WIN_RST(WIN_RST),
       .TOL_RST(TOL_RST), .CLOSE_RST(CLOSE_RST), .LMS_DELAY_RST(LMS_DELAY_RST),
-      .LOCK_RST(LOCK_RST), .LOL_RST(LOL_RST)
+      .LOCK_RST(LOCK_RST), .LOL_RST(LOL_RST), .TRIM_PRE_RST(TRIM_PRE_RST),
+      .TRIM_SHIFT_RST(TRIM_SHIFT_RST), .TRIM_SHIFT_FINE_RST(TRIM_SHIFT_FINE_RST)
   ) u_regs (
       .clk_ref(clk_ref), .rst_n(rst_ref_n), .cfg_we(cfg_we), .cfg_addr(cfg_addr),
       .cfg_wdata(cfg_wdata), .cfg_rdata(cfg_rdata),
@@ -125,7 +143,9 @@ module rafin_core #(
       .settle_cycles(settle_cycles), .win_log2(win_log2), .tol(tol), .close_cycles(close_cycles),
       .lms_delay(lms_delay), .lock_count(lock_count), .lol_count(lol_count),
       .st_state(st_state), .st_band(band), .st_lock(lock), .st_lol(lol), .st_band_fail(band_fail),
-      .st_fine(fine_r), .st_snap_valid(snap_valid), .st_count(st_count), .st_gain(gain_snap)
+      .st_fine(fine_r), .st_snap_valid(snap_valid), .st_count(st_count), .st_gain(gain_snap),
+      .trim_preset(trim_preset), .trim_hold(trim_hold), .trim_load(trim_load), .trim_shift(trim_shift),
+      .trim_shift_fine(trim_shift_fine), .st_trim(trim_code_r)
   );
 
   // ---- the divider's cycle count, Gray-coded across to clk_ref ----------------
@@ -178,20 +198,24 @@ module rafin_core #(
   assign lock = lock_raw && running;
 
   // ---- controls across to clk_div ---------------------------------------------
-  logic [1:0] s_dtc, s_lms, s_frz, s_fine, s_int;
+  logic [1:0] s_dtc, s_lms, s_frz, s_fine, s_int, s_thold, s_tload;
   always_ff @(negedge clk_div or negedge rst_div_n) begin
     if (!rst_div_n) begin
-      s_dtc  <= '0;
-      s_lms  <= '0;
-      s_frz  <= '0;
-      s_fine <= '0;
-      s_int  <= {2{INT_RST}};
+      s_dtc   <= '0;
+      s_lms   <= '0;
+      s_frz   <= '0;
+      s_fine  <= '0;
+      s_int   <= {2{INT_RST}};
+      s_thold <= '0;
+      s_tload <= '0;
     end else begin
-      s_dtc  <= {s_dtc[0], dtc_en};
-      s_lms  <= {s_lms[0], lms_on};
-      s_frz  <= {s_frz[0], lms_freeze};
-      s_fine <= {s_fine[0], lms_fine};
-      s_int  <= {s_int[0], int_mode};
+      s_dtc   <= {s_dtc[0], dtc_en};
+      s_lms   <= {s_lms[0], lms_on};
+      s_frz   <= {s_frz[0], lms_freeze};
+      s_fine  <= {s_fine[0], lms_fine};
+      s_int   <= {s_int[0], int_mode};
+      s_thold <= {s_thold[0], trim_hold};
+      s_tload <= {s_tload[0], trim_load};
     end
   end
   logic int_d;
@@ -207,12 +231,43 @@ module rafin_core #(
       .dtc_en(s_dtc[1] && !int_d), .gain(gain_dtc), .p(p), .dtc(dtc), .res(res), .carry(carry)
   );
 
+  logic lms_en;
+  assign lms_en = s_lms[1] && !s_frz[1] && !int_d;
+
   rafin_lms #(.GAIN_RST(GAIN_RST)) u_lms (
-      .clk_div(clk_div), .rst_n(rst_div_n), .en(s_lms[1] && !s_frz[1] && !int_d),
+      .clk_div(clk_div), .rst_n(rst_div_n), .en(lms_en),
       .load(!s_lms[1]), .sign(sign), .res(res), .step(step), .step_fine(step_fine),
       .gear_count(gear_count), .fine(s_fine[1]), .iir_shift(iir_shift), .preset(gain_preset),
       .gain(gain), .gain_dtc(gain_dtc), .in_fine(in_fine)
   );
+
+  // ---- the sign flop's offset trim ------------------------------------------------
+  rafin_trim #(.CODE_RST(TRIM_PRE_RST)) u_trim (
+      .clk_div(clk_div), .rst_n(rst_div_n), .en(lms_en), .hold(s_thold[1]), .load(s_tload[1]),
+      .preset(trim_preset), .sign(sign), .in_fine(in_fine), .shift_acq(trim_shift),
+      .shift_fine(trim_shift_fine), .code(saff_trim)
+  );
+
+  // the trim code to clk_ref, Gray-coded (it moves one code at a time)
+  logic [5:0] tgray, tg1, tg2;
+  always_ff @(negedge clk_div or negedge rst_div_n) begin
+    if (!rst_div_n) tgray <= TRIM_PRE_RST ^ (TRIM_PRE_RST >> 1);
+    else tgray <= saff_trim ^ (saff_trim >> 1);
+  end
+  always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
+      tg1 <= TRIM_PRE_RST ^ (TRIM_PRE_RST >> 1);
+      tg2 <= TRIM_PRE_RST ^ (TRIM_PRE_RST >> 1);
+    end else begin
+      tg1 <= tgray;
+      tg2 <= tg1;
+    end
+  end
+  generate
+    for (genvar i = 0; i < 6; i++) begin : g_tbin
+      assign trim_code_r[i] = ^tg2[5:i];
+    end
+  endgenerate
 
   // ---- status across to clk_ref -------------------------------------------------
   logic [1:0] s_inf, s_ack;

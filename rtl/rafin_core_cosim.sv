@@ -15,15 +15,17 @@
 //                din[2] rst_n    asynchronous reset, active low
 //                din[1] clk_ref  reference clock (registers, sequencer, lock detector)
 //                din[0] clk_div  divider output (accumulator and LMS: falling edge)
-//   dout[24:0] = {p[3:0], dtc[7:0], band[3:0], icp[3:0], hold, bias_en, lock, lol, band_fail}
-//                dout[24:21] p    dout[20:13] dtc   dout[12:9] band   dout[8:5] icp
-//                dout[4] hold     dout[3] bias_en   dout[2] lock      dout[1] lol
-//                dout[0] band_fail
+//   dout[30:0] = {p[3:0], dtc[7:0], band[3:0], icp[3:0], hold, bias_en, lock, lol, band_fail,
+//                 saff_trim[5:0]}
+//                dout[30:27] p    dout[26:19] dtc   dout[18:15] band  dout[14:11] icp
+//                dout[10] hold    dout[9] bias_en   dout[8] lock      dout[7] lol
+//                dout[6] band_fail                  dout[5:0] saff_trim (the flop's t5..t0)
 // so the instance lists
 //   [sign rst_n clk_ref clk_div]
-//   [p3 p2 p1 p0 dtc7 .. dtc0 band3 .. band0 icp3 .. icp0 hold bias_en lock lol band_fail].
+//   [p3 p2 p1 p0 dtc7 .. dtc0 band3 .. band0 icp3 .. icp0 hold bias_en lock lol band_fail
+//    st5 .. st0].
 // (dout's first 22 bits are in rafin_cosim's order; lock, lol and band_fail
-// follow.)
+// follow, then the flop's trim.)
 //
 // Settings: each parameter takes its default from a define (iverilog
 // -D<define>=<value>, or -Prafin_core_cosim.<PARAM>=<value>):
@@ -45,9 +47,15 @@
 //                               number in lock)
 //   RAFIN_LOCK_COUNT (8)        clean reference cycles for lock
 //   RAFIN_LOL_COUNT (2)         unclean cycles in a row that lose lock
+//   RAFIN_TRIM_SHIFT (2), RAFIN_TRIM_SHIFT_FINE (5)   the flop's trim: T = 2^shift
+//                               signs in the LMS's acquisition and tracking gears
+//   RAFIN_TRIM_PRE (32)         the trim's reset code (the register's preset too)
 //   RAFIN_GAIN_LOG (unset)      a quoted file name: the loop bench's log of the LMS's gain,
 //                               one line a divider tick (time in ps, gain in Q8.16, LMS on 0/1, and the
-//                               residue that the LMS reads at that tick, units of 2^-20)
+//                               residue that the LMS reads at that tick, units of 2^-20);
+//                               with it, the same name with ".trim" appended gets one line
+//                               a divider tick: the time in ps, the flop's sign and the
+//                               trim code
 // With the defaults, from the release of rst_n: the reset synchroniser takes
 // 2 reference cycles, DTC on 1 cycle later, RUN 1 cycle after that, and
 // lock after 8 clean cycles, counted from the release through the lock
@@ -107,6 +115,15 @@
 `ifndef RAFIN_LOL_COUNT
 `define RAFIN_LOL_COUNT 2
 `endif
+`ifndef RAFIN_TRIM_SHIFT
+`define RAFIN_TRIM_SHIFT 2
+`endif
+`ifndef RAFIN_TRIM_SHIFT_FINE
+`define RAFIN_TRIM_SHIFT_FINE 5
+`endif
+`ifndef RAFIN_TRIM_PRE
+`define RAFIN_TRIM_PRE 32
+`endif
 
 module rafin_core_cosim #(
     parameter int          NINT           = `RAFIN_NINT,
@@ -124,10 +141,13 @@ module rafin_core_cosim #(
     parameter int          IIR_SHIFT      = `RAFIN_IIR_SHIFT,
     parameter int          LMS_DELAY      = `RAFIN_LMS_DELAY,
     parameter int          LOCK_COUNT     = `RAFIN_LOCK_COUNT,
-    parameter int          LOL_COUNT      = `RAFIN_LOL_COUNT
+    parameter int          LOL_COUNT      = `RAFIN_LOL_COUNT,
+    parameter int          TRIM_SHIFT     = `RAFIN_TRIM_SHIFT,
+    parameter int          TRIM_SHIFT_FINE = `RAFIN_TRIM_SHIFT_FINE,
+    parameter int          TRIM_PRE       = `RAFIN_TRIM_PRE
 ) (
     input  wire [3:0]  din,   // {sign, rst_n, clk_ref, clk_div}
-    output wire [24:0] dout   // {p, dtc, band, icp, hold, bias_en, lock, lol, band_fail}
+    output wire [30:0] dout   // {p, dtc, band, icp, hold, bias_en, lock, lol, band_fail, saff_trim}
 );
 
   wire sign    = din[3];
@@ -138,6 +158,7 @@ module rafin_core_cosim #(
   wire [3:0] p, band, icp;
   wire [7:0] dtc;
   wire       hold, bias_en, lock, lol, band_fail;
+  wire [5:0] saff_trim;
   /* verilator lint_off UNUSEDSIGNAL */
   wire [31:0] cfg_rdata;  // the register port is tied off
   /* verilator lint_on UNUSEDSIGNAL */
@@ -159,15 +180,18 @@ module rafin_core_cosim #(
       .LMS_OFF_RST  (LMS_EN == 0),
       .LMS_DELAY_RST(LMS_DELAY[11:0]),
       .LOCK_RST     (LOCK_COUNT[7:0]),
-      .LOL_RST      (LOL_COUNT[7:0])
+      .LOL_RST      (LOL_COUNT[7:0]),
+      .TRIM_PRE_RST (TRIM_PRE[5:0]),
+      .TRIM_SHIFT_RST(TRIM_SHIFT[2:0]),
+      .TRIM_SHIFT_FINE_RST(TRIM_SHIFT_FINE[2:0])
   ) u_core (
       .clk_ref(clk_ref), .clk_div(clk_div), .rst_n(rst_n), .sign(sign),
       .cfg_we(1'b0), .cfg_addr(4'd0), .cfg_wdata(32'd0), .cfg_rdata(cfg_rdata),
       .band(band), .icp(icp), .p(p), .dtc(dtc), .hold(hold), .bias_en(bias_en),
-      .lock(lock), .lol(lol), .band_fail(band_fail)
+      .lock(lock), .lol(lol), .band_fail(band_fail), .saff_trim(saff_trim)
   );
 
-  assign dout = {p, dtc, band, icp, hold, bias_en, lock, lol, band_fail};
+  assign dout = {p, dtc, band, icp, hold, bias_en, lock, lol, band_fail, saff_trim};
 
 `ifdef RAFIN_GAIN_LOG
   // A probe of the loop bench, not of the logic: with RAFIN_GAIN_LOG set to a
@@ -184,6 +208,14 @@ module rafin_core_cosim #(
     if (rst_n) begin
       $fwrite(gain_log, "%0t %0d %0d %0d\n", $time, u_core.gain, u_core.s_lms[1], u_core.res);
       $fflush(gain_log);
+    end
+  end
+  integer trim_log;
+  initial trim_log = $fopen({`RAFIN_GAIN_LOG, ".trim"}, "w");
+  always @(negedge clk_div) begin
+    if (rst_n) begin
+      $fwrite(trim_log, "%0t %0d %0d\n", $time, sign, saff_trim);
+      $fflush(trim_log);
     end
   end
 `endif

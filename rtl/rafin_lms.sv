@@ -1,6 +1,9 @@
 // rafin_lms: Rafin's sign-error LMS that holds the DTC gain, with two gears
 // and an IIR smoother of the gain before the DTC.
 //
+// This file also holds rafin_trim (below), the background trim of the sign
+// flop's offset, which runs on this LMS's update ticks.
+//
 // What it does. With the DTC gain K (codes per VCO period) and the DTC's LSB,
 // the feedback edge j arrives at the phase detector at
 //     t_fb(j) - t_ref(j) = c + acc(j-1) * (K * LSB - Tvco),
@@ -212,5 +215,98 @@ module rafin_lms #(
   end
   // iir_shift = 0: the gain itself, with no register between (as without a smoother)
   assign gain_dtc = (iir_shift == 3'd0) ? gain : smooth[30:7];
+
+endmodule
+
+// rafin_trim: the background trim of the sign flop's offset (rafin_saff's
+// t0..t5), in the divider's domain, on the LMS's update ticks.
+//
+// Why. The loop locks where the PFD and the pump deliver no net charge; the
+// flop (rafin_saff) has its own zero some picoseconds from there (its
+// edge catchers' mismatch against the PFD's and the pump's: -6.4 to +1.0 ps
+// over the corners, sigma 3.4 ps over mismatch, the saff bench). The sign
+// that the LMS reads is then biased, and a sign-error LMS stops once
+// |gain error x residue| is below that offset for every residue: a dead
+// zone of offset / (Tvco x the largest centred residue), 1.5 % at ss and 5 %
+// at ss_cold. The loop holds the mean phase error at the pump's zero, so the
+// sign's mean is zero only when the flop's zero sits there: a loop that
+// drives the sign's mean to zero with the flop's trim puts the flop's zero on
+// the loop's, and the dead zone goes (the calibration then takes its error
+// at the loop's own zero, as the designs of "Digital Enhancement Techniques
+// for Fractional-N Frequency Synthesizers", section 5.3.2, do by sharing one
+// detector).
+//
+// Rule. On each tick with en = 1 (the ticks on which the LMS updates), an
+// up/down count of the sign: +1 when sign = 1 (the feedback led), -1 when
+// 0. When the count reaches +T the code goes up one step and the count
+// clears; at -T the code goes down one step and the count clears. T =
+// 2^shift, shift = shift_acq (default 2, T = 4) while the LMS is in its
+// acquisition gear (in_fine = 0), shift_fine (default 5, T = 32) in its
+// tracking gear. The code saturates at 0 and 63 (the count still clears).
+//
+// Polarity. A higher code loads the flop's feedback side (rafin_saff's
+// header), so the feedback's request comes later and the feedback must lead
+// by more to win: the flop's zero moves earlier (toward the feedback
+// leading) by one step (about 0.52 ps) a code. A count of feedback-led signs
+// means the flop's zero lies later than the loop's mean phase error; moving
+// it earlier makes that sign less frequent. So +T raises the code.
+//
+// Dither. In steady state the code walks a limit cycle of about one code
+// (one step of the flop's zero, 0.5 ps, a dead zone of 0.26 ps against
+// 1.95-6.41 ps untrimmed); T sets how often it may move (a T-tick count of
+// a balanced sign is a random walk of sqrt(T) steps, so a large T moves it
+// rarely) and the time it takes to cross the range: 32 codes in 4 x 32 =
+// 128 ticks (1 us at 125 MHz) at T = 4, 1024 ticks at T = 32.
+//
+// Controls. hold = 1 keeps the code and the count (the register block's
+// TRIM[6]); load = 1 sets the code to `preset` and clears the count (TRIM[7];
+// with the preset, a fixed trim, e.g. from a factory measurement); en = 0
+// (the LMS off, frozen or in integer mode) keeps both. Reset gives
+// CODE_RST (32: the trim balanced) and a clear count. Clocked, as the LMS,
+// on the falling edge of clk_div.
+
+module rafin_trim #(
+    parameter logic [5:0] CODE_RST = 6'd32   // the flop's balanced code (offset binary)
+) (
+    input  logic       clk_div,     // divider output; the logic acts on its falling edge
+    input  logic       rst_n,       // asynchronous reset, active low
+    input  logic       en,          // 1: an LMS update tick (the count runs); 0: hold
+    input  logic       hold,        // 1: hold the code and the count
+    input  logic       load,        // 1: the code is `preset`, the count clear (priority)
+    input  logic [5:0] preset,      // the code that load sets
+    input  logic       sign,        // the flop's q: 1 = the feedback led the reference
+    input  logic       in_fine,     // 1: the LMS is in its tracking gear
+    input  logic [2:0] shift_acq,   // T = 2^shift_acq in the acquisition gear (0..7: T = 1..128)
+    input  logic [2:0] shift_fine,  // T = 2^shift_fine in the tracking gear
+    output logic [5:0] code         // the flop's trim, t5..t0
+);
+
+  logic [2:0] shift;
+  assign shift = in_fine ? shift_fine : shift_acq;
+
+  // T = 2^shift, 1..128; the count runs -T+1 .. T-1 between ticks
+  logic signed [8:0] thr, count, next;
+  assign thr  = 9'sd1 <<< shift;
+  assign next = sign ? count + 9'sd1 : count - 9'sd1;
+
+  always_ff @(negedge clk_div or negedge rst_n) begin
+    if (!rst_n) begin
+      code  <= CODE_RST;
+      count <= '0;
+    end else if (load) begin
+      code  <= preset;
+      count <= '0;
+    end else if (en && !hold) begin
+      if (next >= thr) begin
+        count <= '0;
+        if (code != 6'd63) code <= code + 6'd1;
+      end else if (next <= -thr) begin
+        count <= '0;
+        if (code != 6'd0) code <= code - 6'd1;
+      end else begin
+        count <= next;
+      end
+    end
+  end
 
 endmodule

@@ -43,6 +43,16 @@
 //                  [9] lol, [10] band_fail, [11] LMS tracking gear,
 //                  [12] snapshot valid, [27:16] the last band-search count
 //   0xB  GAIN      (read only) [23:0] the LMS gain's snapshot (valid when STATUS[12])
+//   0xC  TRIM      [5:0]    trim_preset: the sign flop's trim code that trim_load sets
+//                           (offset binary, 32 = balanced; rafin_saff's t5..t0)
+//                  [6]      trim_hold: 1 = hold the trim code where it is
+//                  [7]      trim_load: 1 = the trim code is trim_preset (a level: the
+//                           background trim stays off while it is 1)
+//                  [10:8]   trim_shift: the trim's count threshold T = 2^trim_shift in
+//                           the LMS's acquisition gear (rafin_trim)
+//                  [14:12]  trim_shift_fine: T = 2^trim_shift_fine in the tracking gear
+//                  [21:16]  (read only) the trim code now (rafin_trim's code through a
+//                           Gray-coded two-flop crossing)
 //
 // Every register and every output has its reset value (asynchronous reset,
 // active low, released through rafin_core's synchroniser).
@@ -68,7 +78,10 @@ module rafin_regs #(
     parameter logic [11:0] CLOSE_RST     = 12'd128,
     parameter logic [11:0] LMS_DELAY_RST = 12'd32,
     parameter logic [7:0]  LOCK_RST      = 8'd64,
-    parameter logic [7:0]  LOL_RST       = 8'd2
+    parameter logic [7:0]  LOL_RST       = 8'd2,
+    parameter logic [5:0]  TRIM_PRE_RST  = 6'd32,                  // the flop's balanced code
+    parameter logic [2:0]  TRIM_SHIFT_RST      = 3'd2,             // T = 4 in the acquisition gear
+    parameter logic [2:0]  TRIM_SHIFT_FINE_RST = 3'd5              // T = 32 in the tracking gear
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,       // synchronised reset, active low
@@ -103,6 +116,11 @@ module rafin_regs #(
     output logic [11:0] lms_delay,
     output logic [7:0]  lock_count,
     output logic [7:0]  lol_count,
+    output logic [5:0]  trim_preset,
+    output logic        trim_hold,
+    output logic        trim_load,
+    output logic [2:0]  trim_shift,
+    output logic [2:0]  trim_shift_fine,
     // status
     input  logic [3:0]  st_state,
     input  logic [3:0]  st_band,
@@ -112,7 +130,8 @@ module rafin_regs #(
     input  logic        st_fine,
     input  logic        st_snap_valid,
     input  logic [11:0] st_count,
-    input  logic [23:0] st_gain
+    input  logic [23:0] st_gain,
+    input  logic [5:0]  st_trim
 );
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -142,6 +161,11 @@ module rafin_regs #(
       lms_delay     <= LMS_DELAY_RST;
       lock_count    <= LOCK_RST;
       lol_count     <= LOL_RST;
+      trim_preset   <= TRIM_PRE_RST;
+      trim_hold     <= 1'b0;
+      trim_load     <= 1'b0;
+      trim_shift    <= TRIM_SHIFT_RST;
+      trim_shift_fine <= TRIM_SHIFT_FINE_RST;
     end else begin
       restart   <= cfg_we && cfg_addr == 4'h0 && cfg_wdata[0];
       lol_clear <= cfg_we && cfg_addr == 4'h0 && cfg_wdata[6];
@@ -171,6 +195,13 @@ module rafin_regs #(
             lms_delay    <= cfg_wdata[27:16];
           end
           4'h9: {lol_count, lock_count} <= cfg_wdata[15:0];
+          4'hC: begin
+            trim_preset     <= cfg_wdata[5:0];
+            trim_hold       <= cfg_wdata[6];
+            trim_load       <= cfg_wdata[7];
+            trim_shift      <= cfg_wdata[10:8];
+            trim_shift_fine <= cfg_wdata[14:12];
+          end
           default: ;
         endcase
       end
@@ -193,6 +224,8 @@ module rafin_regs #(
       4'hA: cfg_rdata = {4'd0, st_count, 3'd0, st_snap_valid, st_fine, st_band_fail, st_lol, st_lock,
                          st_band, st_state};
       4'hB: cfg_rdata = {8'd0, st_gain};
+      4'hC: cfg_rdata = {10'd0, st_trim, 1'b0, trim_shift_fine, 1'b0, trim_shift, trim_load, trim_hold,
+                         trim_preset};
       default: cfg_rdata = 32'd0;
     endcase
   end

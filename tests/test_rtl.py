@@ -12,6 +12,10 @@ or vvp is not installed (a check that can't run fails; it is never skipped).
   tb_lms    exact LMS steps both ways, hold, load, clamps, the running-mean
             centre, convergence from 10 % low and 10 % high, a swapped sign
             running away, no drift under a constant sign, no x after reset
+  tb_trim   the flop's offset trim (rafin_trim): one step every T signs of
+            a kind, T by gear, no step from a balanced sign, clamps, hold,
+            en, load, and a flop model trimmed from -6.4 and +4 ps to within
+            about a code, with the sign swapped running to a rail
   tb_cosim  the d_cosim wrapper's vector bit order, its defines, no x after
             reset; built twice, once with the defaults and once with -D
   tb_regs   every register's reset value (non-default parameters), write and
@@ -92,6 +96,15 @@ def test_lms(tmp_path):
         assert any(p.startswith(f"PASS {name}:") for p in passes), f"check {name} missing:\n{out}"
 
 
+def test_trim(tmp_path):
+    """rafin_trim: step every T signs, gears, clamps, hold and load, a trimmed flop model."""
+    out = build_and_run(tmp_path, "tb_trim", [RTL / "rafin_lms.sv", RTL / "tb" / "tb_trim.sv"])
+    passes = assert_all_pass(out, "tb_trim")
+    for name in ("reset", "count", "gear", "clamp", "hold", "loop"):
+        assert any(p.startswith(f"PASS {name}:") for p in passes), f"check {name} missing:\n{out}"
+    assert "PASS loop: the sign swapped runs to a rail" in out, out
+
+
 def test_cosim_defaults(tmp_path):
     """rafin_cosim: vector order and the default settings."""
     out = build_and_run(tmp_path, "tb_cosim", PRODUCT + [RTL / "tb" / "tb_cosim.sv"])
@@ -127,7 +140,7 @@ def test_regs(tmp_path):
     """rafin_regs: reset values, write and read back, pulses, status."""
     out = build_and_run(tmp_path, "tb_regs", [RTL / "rafin_regs.sv", RTL / "tb" / "tb_regs.sv"])
     passes = assert_all_pass(out, "tb_regs")
-    for name in ("reset", "write", "pulse", "status"):
+    for name in ("reset", "trim", "write", "pulse", "status"):
         assert any(p.startswith(f"PASS {name}:") for p in passes), f"check {name} missing:\n{out}"
 
 
@@ -152,7 +165,7 @@ def test_core(tmp_path):
     """rafin_core and rafin_core_cosim: reset, registers, modes, preset lock, bit order."""
     out = build_and_run(tmp_path, "tb_core", CORE + [RTL / "tb" / "tb_core.sv"])
     passes = assert_all_pass(out, "tb_core")
-    for name in ("reset", "regs", "integer", "frac", "preset", "snap", "wrap"):
+    for name in ("reset", "regs", "integer", "frac", "preset", "snap", "wrap", "trim"):
         assert any(p.startswith(f"PASS {name}:") for p in passes), f"check {name} missing:\n{out}"
     assert "PASS reset: 0 unknown bits after release" in out, out
 
@@ -192,23 +205,25 @@ vdiv div 0 pulse(0 1.2 7.5n 50p 50p 2.6n 8n)
 aadc [sign rst ref div] [d_sign d_rst d_ref d_div] adc1
 .model adc1 adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
 acore [d_sign d_rst d_ref d_div] [p3 p2 p1 p0 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 i3 i2 i1 i0
-+ hold bias lock lol fail] core1
++ hold bias lock lol fail s5 s4 s3 s2 s1 s0] core1
 .model core1 d_cosim(simulation="ivlng" sim_args=["core.vvp"] delay=10p)
-adac [b3 b2 b1 b0 i3 i2 i1 i0 hold bias lock lol fail p3 p2 p1 p0]
-+ [ab3 ab2 ab1 ab0 ai3 ai2 ai1 ai0 ahold abias alock alol afail ap3 ap2 ap1 ap0] dac1
+adac [b3 b2 b1 b0 i3 i2 i1 i0 hold bias lock lol fail p3 p2 p1 p0 s5 s4 s3 s2 s1 s0]
++ [ab3 ab2 ab1 ab0 ai3 ai2 ai1 ai0 ahold abias alock alol afail ap3 ap2 ap1 ap0 as5 as4 as3 as2 as1 as0] dac1
 .model dac1 dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=20p t_fall=20p)
 .control
 tran 10p 300n
 meas tran lockt when v(alock)=0.6 rise=1
 """ + "".join(f"meas tran v_{n} find v({n}) at=290n\n" for n in (
     "ab3", "ab2", "ab1", "ab0", "ai3", "ai2", "ai1", "ai0", "ahold", "abias", "alol", "afail",
-    "ap3", "ap2", "ap1", "ap0")) + ".endc\n.end\n"
+    "ap3", "ap2", "ap1", "ap0", "as5", "as4", "as3", "as2", "as1", "as0")) + ".endc\n.end\n"
 
 
 def test_core_cosim_in_ngspice(tmp_path):
     """rafin_core_cosim through ngspice's d_cosim (Icarus): the nodes listed
     MSB first carry band 5 (0101), pump code 9 (1001), p = 12 or 13 (110x), hold 0,
-    bias_en 1, no lol or band_fail, and lock rises 12 to 14 reference cycles
+    bias_en 1, no lol or band_fail, the flop's trim at 30..32 (it starts at
+    32; sign held at 0 moves it down one code each T = 32 LMS ticks in the
+    wrapper's tracking gear, about once in this run), and lock rises 12 to 14 reference cycles
     after the release of rst_n (the preset start, lock_count 8)."""
     built = subprocess.run([tool("iverilog"), "-g2012", "-s", "rafin_core_cosim", "-o", str(tmp_path / "core.vvp"),
                             "-DRAFIN_BAND=5", "-DRAFIN_ICP=9"] + [str(s) for s in CORE],
@@ -221,11 +236,13 @@ def test_core_cosim_in_ngspice(tmp_path):
     import re
     meas = {k: float(v) for k, v in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M)}
     bits = {k[2:]: round(v / 1.2) for k, v in meas.items() if k.startswith("v_")}
-    assert len(bits) == 16, log
+    assert len(bits) == 22, log
     assert [bits[f"ab{i}"] for i in (3, 2, 1, 0)] == [0, 1, 0, 1], bits
     assert [bits[f"ai{i}"] for i in (3, 2, 1, 0)] == [1, 0, 0, 1], bits
     # N = 28.7: p is 12 or 13 (1100 or 1101) from tick to tick
     assert [bits[f"ap{i}"] for i in (3, 2, 1)] == [1, 1, 0], bits
     assert (bits["ahold"], bits["abias"], bits["alol"], bits["afail"]) == (0, 1, 0, 0), bits
+    trim = sum(bits[f"as{k}"] << k for k in range(6))
+    assert 30 <= trim <= 32 and bits["as5"] in (0, 1), bits
     cycles = (meas["lockt"] - 20e-9) / 8e-9
     assert 12 <= cycles <= 14, cycles

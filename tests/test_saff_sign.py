@@ -172,3 +172,49 @@ def test_at_rest_refuses_missing_or_garbled_input():
         sign.at_rest(rest(up=math.nan), VDD)
     with pytest.raises(ValueError):
         sign.at_rest(rest(), 0.0)
+
+
+# ---------------------------------------------------------------- trim_fit
+def test_trim_fit_known_answer():
+    """A flop whose zero moves 0.52 ps earlier a code, -0.9 ps at code 32:
+    step 0.52, up 32 x 0.52 = 16.64, down 31 x 0.52 = 16.12; a bend (0.5 ps a
+    code below 32, 0.55 above) shows in step_lo and step_hi."""
+    flips = {c: -0.9 - 0.52 * (c - 32) for c in (0, 32, 63)}
+    fit = sign.trim_fit(flips)
+    assert fit["step"] == pytest.approx(0.52, abs=1e-9)
+    assert fit["up"] == pytest.approx(16.64, abs=1e-9)
+    assert fit["down"] == pytest.approx(16.12, abs=1e-9)
+    assert fit["step_lo"] == pytest.approx(0.52, abs=1e-9)
+    assert fit["step_hi"] == pytest.approx(0.52, abs=1e-9)
+    bent = {0: 16.0, 32: 0.0, 63: -31 * 0.55}
+    fit = sign.trim_fit(bent)
+    assert fit["step_lo"] == pytest.approx(0.5, abs=1e-9)
+    assert fit["step_hi"] == pytest.approx(0.55, abs=1e-9)
+    # a factor of 2 in the step shows
+    double = sign.trim_fit({c: -1.04 * (c - 32) for c in (0, 32, 63)})
+    assert double["step"] == pytest.approx(1.04, abs=1e-9)
+
+
+def test_trim_fit_refuses_a_swapped_sign_and_a_dead_trim():
+    """A trim whose higher codes move the zero later (the polarity that the
+    logic's rule would run away with), or that does not move it, fails."""
+    with pytest.raises(ValueError, match="does not fall"):
+        sign.trim_fit({c: 0.52 * (c - 32) for c in (0, 32, 63)})
+    with pytest.raises(ValueError, match="does not fall"):
+        sign.trim_fit({0: 1.0, 32: 1.0, 63: 1.0})
+    with pytest.raises(ValueError, match="does not fall"):
+        sign.trim_fit({0: 16.0, 32: 0.0, 63: 0.5})   # the upper half reversed
+
+
+def test_trim_fit_refuses_garbled_input():
+    good = {0: 16.0, 32: 0.0, 63: -16.0}
+    sign.trim_fit(good)
+    for bad in ({0: 16.0, 32: 0.0},                      # two codes
+                {0: 16.0, 10: 11.0, 20: 6.0},            # no code 32
+                {32: 0.0, 40: -4.0, 63: -16.0},          # nothing below 32
+                {0: 16.0, 32: float("nan"), 63: -16.0},  # not finite
+                {0: 16.0, 32: None, 63: -16.0},          # missing
+                {0.5: 16.0, 32: 0.0, 63: -16.0},         # a code that is not an integer
+                [(0, 16.0), (32, 0.0), (63, -16.0)]):    # not a dict
+        with pytest.raises(ValueError):
+            sign.trim_fit(bad)

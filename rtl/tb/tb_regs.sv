@@ -8,6 +8,8 @@
 //            field's output carries its bits (the pump table band by band)
 //   pulse    CTRL's restart, lol_clear and snap bits give one-cycle pulses
 //            and read 0; the other CTRL bits stay
+//   trim     TRIM's reset (non-default parameters), write and read back,
+//            its fields' outputs, and the trim code's status field
 //   status   STATUS and GAIN read the status inputs in their fields; an
 //            address outside the map reads 0; a write with cfg_we = 0 does
 //            nothing
@@ -31,6 +33,9 @@ module tb_regs;
   logic        st_lock = 1'b1, st_lol = 1'b0, st_band_fail = 1'b1, st_fine = 1'b1, st_snap_valid = 1'b0;
   logic [11:0] st_count = 12'd257;
   logic [23:0] st_gain = 24'hABCDEF;
+  logic [5:0]  trim_preset, st_trim = 6'd45;
+  logic        trim_hold, trim_load;
+  logic [2:0]  trim_shift, trim_shift_fine;
 
   localparam logic [63:0] TABLE = 64'hFEDCBA9876543210;
 
@@ -39,7 +44,8 @@ module tb_regs;
       .IIR_RST(3'd5), .GEAR_RST(16'd1234), .GAIN_RST(24'd8000000), .BAND_RST(4'd5), .ICP_RST(4'd10),
       .PRESET_RST(1'b1), .INT_RST(1'b1), .LMS_OFF_RST(1'b1), .BIAS_RST(8'd33), .SETTLE_RST(8'd7),
       .WIN_RST(4'd9), .TOL_RST(8'd6), .CLOSE_RST(12'd300), .LMS_DELAY_RST(12'd45),
-      .LOCK_RST(8'd20), .LOL_RST(8'd3)
+      .LOCK_RST(8'd20), .LOL_RST(8'd3), .TRIM_PRE_RST(6'd29), .TRIM_SHIFT_RST(3'd3),
+      .TRIM_SHIFT_FINE_RST(3'd6)
   ) dut (.*);
 
   always #4000 clk_ref = ~clk_ref;
@@ -51,7 +57,8 @@ module tb_regs;
     return (^{cfg_rdata, restart, preset_mode, int_mode, lms_fine, lms_freeze, lms_off, lol_clear, snap,
               nint, frac, icp_table, step, step_fine, band_preset, icp_preset, win_log2, iir_shift,
               gear_count, gain_preset, bias_cycles, settle_cycles, tol, lock_count, lol_count,
-              close_cycles, lms_delay}) !== 1'bx;
+              close_cycles, lms_delay, trim_preset, trim_hold, trim_load, trim_shift,
+              trim_shift_fine}) !== 1'bx;
   endfunction
 
   // reads: every address in turn through the port, into rv[]
@@ -92,6 +99,25 @@ module tb_regs;
           settle_cycles == 7 && win_log2 == 9 && tol == 6 && close_cycles == 300 && lms_delay == 45 &&
           lock_count == 20 && lol_count == 3,
           "reset: every field output holds its reset parameter");
+
+    // ---- trim -------------------------------------------------------------------
+    read_all();
+    check(rv[4'hC] == {10'd0, 6'd45, 1'b0, 3'd6, 1'b0, 3'd3, 1'b0, 1'b0, 6'd29} && trim_preset == 29 &&
+          !trim_hold && !trim_load && trim_shift == 3 && trim_shift_fine == 6,
+          $sformatf("trim: reset TRIM reads %h (preset 29, T 2^3 and 2^6, code 45)", rv[4'hC]));
+    wr(4'hC, 32'hFFFF_FFFF);
+    read_all();
+    v = rv[4'hC];
+    check(v == {10'd0, 6'd45, 1'b0, 3'd7, 1'b0, 3'd7, 1'b1, 1'b1, 6'd63} && trim_preset == 63 && trim_hold &&
+          trim_load && trim_shift == 7 && trim_shift_fine == 7,
+          $sformatf("trim: all ones written, TRIM reads %h (the status and gap bits stay)", v));
+    wr(4'hC, {17'd0, 3'd4, 1'b0, 3'd1, 1'b0, 1'b1, 6'd17});
+    st_trim = 6'd3;
+    read_all();
+    check(rv[4'hC] == {10'd0, 6'd3, 1'b0, 3'd4, 1'b0, 3'd1, 1'b0, 1'b1, 6'd17} && trim_preset == 17 &&
+          trim_hold && !trim_load && trim_shift == 1 && trim_shift_fine == 4,
+          $sformatf("trim: a pattern written, TRIM reads %h, the code field follows st_trim", rv[4'hC]));
+    wr(4'hC, {17'd0, 3'd6, 1'b0, 3'd3, 1'b0, 1'b0, 6'd29});
 
     // ---- write ----------------------------------------------------------------
     wr(4'h1, {7'd0, 5'd28, 20'hABCDE});
@@ -155,7 +181,7 @@ module tb_regs;
           rv[4'hB] == 32'h00ABCDEF,
           $sformatf("status: STATUS %h GAIN %h", v, rv[4'hB]));
     read_all();
-    check(rv[4'hC] == 0 && rv[4'hF] == 0, "status: addresses outside the map read 0");
+    check(rv[4'hD] == 0 && rv[4'hE] == 0 && rv[4'hF] == 0, "status: addresses outside the map read 0");
     cfg_addr = 4'h5;
     cfg_wdata = 32'h00123456;
     @(negedge clk_ref);
