@@ -10,7 +10,7 @@
 *          moves the flop's zero earlier (the feedback must lead by more to
 *          win) by one step, each code below later; see "Offset trim"
 *   q, qb  q = 1 when the feedback's rising edge leads the reference's,
-*          qb its complement; both settle 0.26-0.54 ns after the later of
+*          qb its complement; both settle 0.27-0.56 ns after the later of
 *          the two edges at a 5 ps lead (clk-q over the corners, below),
 *          later near a tie, and hold until the next decision, a
 *          reference cycle later
@@ -115,16 +115,16 @@
 * capacitance grows faster than the area with l (0.18, 0.59 and 1.45 ps a
 * unit at l = 0.13, 0.26, 0.52 um, tt, against 0.41-0.6 ps of standing load
 * when off), so a long narrow unit gives the step with the least standing
-* load; l = 0.24 um gives 0.52 ps a code in a delay probe of ub - ua
-* (flop alone, equal 20 fF pins; probes of 2026-12-20 17:08-17:12 UTC, tt
-* 0.507-0.52, ss_cold 0.45, ff_hot 0.46 ps at l = 0.22 um, schematic), so
-* 32 codes reach 17 ps: the offsets above plus 3 sigma (-6.41 - 10.1 =
-* -16.6 ps; +0.97 + 10.1 = +11.1 ps). The step hardly moves with the corner
-* (the unit's charge and the node's pull-down scale alike).
+* load. In a delay probe (ub - ua, the flop alone with equal 20 fF pins,
+* 2026-12-20 about 17:10 UTC, schematic) l = 0.24 um gave 0.51-0.52 ps a
+* code at tt; the saff bench reads 0.46-0.68 ps over the corners (below),
+* so 32 codes reach 14.8-21.9 ps: the offsets above plus 3 sigma (-6.41 -
+* 10.1 = -16.6 ps at ss_cold, whose step is 0.61 ps; +0.97 + 10.1 = +11.1
+* ps at ff_hot).
 *   Cost: 32 off units a side delay each request by about 15 ps (ua 56 ->
-* 72 ps after the pin at tt in the probe), which adds that much to clk-q
-* and some 8 % to the power (the figures below); the resolution is the
-* arbiter's and stays.
+* 72 ps after the pin at tt in the probe), which adds 13-22 ps to clk-q and
+* 8-10 % to the power (the figures below); the flip bracket, the arbiter's
+* resolution, stays 0.016 ps wide.
 *
 * Sizes (every length 0.13 um, the shortest: each stage's delay, and so the
 * delay mismatch that moves the zero, is smallest there):
@@ -148,40 +148,51 @@
 * Figures (saff bench, schematic, against this tree's rafin_pfd, rafin_cp
 * at code 7 and rafin_bias in the same decks; offsets are feedback minus
 * reference at the pins' vdd/2 crossings, with the loop's wire loads;
-* resolve = the smallest |offset| read right both ways; flip point = the
-* middle of the final bisection bracket; PFD zero = where the PFD and the
-* pump deliver no net charge; offset = flip point minus PFD zero; near-tie
-* grant = the slower grant of the final bracket's two runs; clk-q from
-* the later edge at a 5.5 ps lead; power at 125 MHz):
-*           resolve  flip point  PFD zero  offset   near-tie grant  clk-q  power
-*   tt      0.015    +0.007      +0.89     -0.88    556 ps          364    30.8 uW
-*   ss      0.030    +0.022      +1.97     -1.95    895 ps          530    27.2 uW
-*   ff      0.017    +0.009      -0.28     +0.29    349 ps          255    34.9 uW
-*   ss_cold 0.014    +0.006      +6.41     -6.41    1081 ps         539    26.8 uW
-*   ff_hot  0.017    +0.009      -0.96     +0.97    350 ps          269    35.9 uW
-*   (ps unless marked; signoff sim signoff/rafin.toml saff --corner C, one
-*   corner a run, 2026-12-19: tt 14:11-14:14, ss 14:19-14:23, ff
-*   14:26-14:29, ss_cold 14:30-14:33, ff_hot 14:33-14:36 UTC; 154-194 s
-*   of ngspice each, 18-19 runs). So the flop resolves far better than
-*   1 ps either way at every corner and its own zero sits within 0.03 ps
-*   of coincidence; what is left against the loop's zero is the PFD's and
-*   pump's own zero, which the flop cannot see (an edge detector does not
-*   know the pump's current mismatch): +6.41 ps at ss_cold, where the
-*   pump's net charge moves 0.143 fC per ps of offset against 0.228 at tt.
-*   Mismatch (signoff sim signoff/rafin.toml saff --corner tt --at
-*   saff_samples=16, the kit's mismatch sections, seeds 1-16, tt,
-*   2026-12-19 14:37-15:10 UTC, 1979 s of ngspice in 150 runs): the flop's
-*   own flip point has sigma 1.52 ps (-2.81 .. +2.82), the PFD's zero
-*   sigma 3.45 ps (-5.45 .. +5.76), their difference, the offset, mean
-*   +0.51 and sigma 3.38 ps (worst -6.19, seed 13); 11 of the 16 samples
-*   read +-1 ps right. Not trimmed. The PFD's own spread is the larger
-*   part; an arbiter on the PFD's up and dn (ports this cell does not
-*   have) would share the PFD's edge catchers and their mismatch.
+* trim at code 32 unless named; resolve = the smallest |offset| read right
+* both ways; flip point = the middle of the final bisection bracket (0.016
+* ps wide); PFD zero = where the PFD and the pump deliver no net charge;
+* offset = flip point minus PFD zero; near-tie grant = the slower grant of
+* the final bracket's two runs; clk-q from the later edge at a 5.5 ps
+* lead; power at 125 MHz; step = the trim's least-squares step from the
+* flip points at codes 0, 32 and 63 (below / above 32 in brackets); range
+* = flip at code 0 minus flip at 32, and flip at 32 minus flip at 63):
+*           resolve flip    PFD zero offset  grant   clk-q power    step (0..32/32..63)    range
+*   tt      0.063   +0.055  +0.894   -0.840  613 ps  380   33.3 uW  0.540 (0.542/0.538)  +17.3/-16.7
+*   ss      0.156   +0.148  +1.977   -1.829  917 ps  552   29.5 uW  0.679 (0.684/0.673)  +21.9/-20.9
+*   ff      0.033   +0.025  -0.274   +0.299  458 ps  268   37.7 uW  0.463 (0.463/0.462)  +14.8/-14.3
+*   ss_cold 0.061   +0.053  +6.421   -6.368  1356 ps 561   29.0 uW  0.607 (0.610/0.605)  +19.5/-18.7
+*   ff_hot  0.064   +0.056  -0.958   +1.014  408 ps  282   39.0 uW  0.498 (0.499/0.498)  +16.0/-15.4
+*   (ps unless marked; signoff sim signoff/rafin.toml saff --corner C --out
+*   build/runs/saff_C, one corner a run, 2026-12-20: tt 17:21-17:28, ss
+*   17:28-17:37, ff 17:37-17:45, ss_cold 17:45-17:54, ff_hot 17:54-18:02
+*   UTC; 441-545 s of ngspice each, 32-37 runs.) The trim cancels an
+*   offset from -(range up) to +(range down): -17.3 to +16.7 ps at tt, and
+*   at ss_cold -19.5 to +18.7 ps, where -6.37 - 3 x 3.38 = -16.5 ps must be
+*   reached; its step bends by 0.6-1.6 % between the halves and moves
+*   0.46-0.68 ps over the corners (the slow corners' weaker pull-down).
+*   Before the trim (the same bench, 2026-12-19 14:11-14:36 UTC) the cell
+*   read resolve 0.014-0.030 ps, flip point +0.006..+0.022 ps, clk-q
+*   255-539 ps, power 26.8-35.9 uW, offset -6.41 (ss_cold) to +0.97 ps
+*   (ff_hot). The 32 off units a side add 13-22 ps to clk-q and 8-10 % to
+*   the power; the flip bracket stays 0.016 ps wide, but the cell's own
+*   zero now sits 0.025-0.148 ps off its pins' coincidence (with equal 20
+*   fF pins the delay probe's two requests differ by 0.007 ps: the rest
+*   comes with the pins' unequal loads, not isolated), which "resolve" (the
+*   larger end of the bracket) carries; it is a part of the offset that the
+*   trim takes out, and far inside its half step (0.23-0.34 ps).
+*   What is left against the loop's zero is the PFD's and pump's own zero,
+*   which an edge detector cannot see (it does not know the pump's current
+*   mismatch): +6.42 ps at ss_cold, where the pump's net charge moves
+*   0.143 fC per ps of offset against 0.228 at tt.
+*   Mismatch: @MISMATCH@
 *
 * Junction rule: one finger, as = ad = w*0.34u, ps = pd = 2*(w+0.34u).
 * Estimated wire loads: 0.5 fF on the local nets, 1 fF on the nets that
-* cross between the two sides (an, bn, ga, gb, rst) and on q, qb.
-* Device count: 62 MOS.
+* cross between the two sides (an, bn, ga, gb, rst) and on q, qb; 0.5 fF
+* more on ya and yb for the trim capacitors' wiring; none on the trim's
+* static nets.
+* Device count: 134 MOS (62 in the arbiter, 72 in the trim: 12 capacitor
+* groups and 60 in their drive gates and inverters).
 
 .subckt rafin_saff clk d t0 t1 t2 t3 t4 t5 q qb vdd vss
 * ---- side A: edge catcher on clk (the reference) -------------------------

@@ -17,8 +17,9 @@ of that source's current. The flop, the PFD and the pump-and-bias have
 separate supplies (each through 1 ohm of wiring), so the flop's power is
 its own. The flop's trim t0..t5 is a static code from sources at 0 or vdd
 through 1 kohm each (the logic's outputs): code 32, the balanced code, in
-every run but the trim's own. The flop is bistable at rest, so the operating point starts from
-a .nodeset of its idle state (see the SAFF failure notes); the pfd runs
+every run but the trim's own. The flop is bistable at rest, so the sign runs' operating point holds
+its idle state (.ic; the operating-point decks take it as a .nodeset; see
+the SAFF failure notes); the pfd runs
 start from an operating point solved once in three decks and checked to be
 at rest (Bench.operating_point).
 
@@ -171,7 +172,14 @@ def deck(header, netlist, vdd, ref_edges, fb_edges, t_stop, data, with_pump, sta
     if state:
         guess = [".nodeset " + " ".join(f"v({n})={v:.6g}" for n, v in sorted(state.items()))]
     else:
-        guess = [".nodeset " + " ".join(f"v(xs.{n})={v * vdd:.4f}" for n, v in FLOP_IDLE.items())]
+        idle = " ".join(f"v(xs.{n})={v * vdd:.4f}" for n, v in FLOP_IDLE.items())
+        # the sign runs hold the flop idle in their operating point (.ic):
+        # its dynamic nodes ya, yb have no DC path while the inputs are low,
+        # and a mismatch sample's operating point from a mere first guess
+        # came out with a request pending on the reference's side (ya low,
+        # ga high), so that the first edge pair was read as a lag (see the
+        # failure note on the saff bench's pending request at rest)
+        guess = [(".nodeset " if op_only else ".ic ") + idle]
     if op_only:
         analysis = ["op", f"print all > {data}"]
     else:
