@@ -184,7 +184,19 @@
 *   which an edge detector cannot see (it does not know the pump's current
 *   mismatch): +6.42 ps at ss_cold, where the pump's net charge moves
 *   0.143 fC per ps of offset against 0.228 at tt.
-*   Mismatch: @MISMATCH@
+*   Mismatch (signoff sim signoff/rafin.toml saff --corner tt --at
+*   saff_samples=16, the kit's mismatch sections, seeds 1-16, tt, the trim
+*   at code 32; seeds 1-5 on 2026-12-20 17:21-17:37 UTC, seeds 6-16 with
+*   --at saff_first=6 18:00-18:30 UTC, 1887 s of ngspice in 106 runs for
+*   those eleven): the flop's own flip point has sigma 1.88 ps (-4.07 ..
+*   +2.19; read on a 0.625 ps grid where the +-1 ps runs are no bracket),
+*   the PFD's zero sigma 3.07 ps (-5.50 .. +6.30), their difference, the
+*   offset, mean -0.88 and sigma 4.17 ps (worst -7.28, seed 6). The draws
+*   are not those of the untrimmed cell (sigma 1.52, 3.45 and 3.38 ps; its
+*   worst, seed 13 at -6.19 ps, now reads +0.32 ps): the cell's 72 new
+*   instances appear to give every seed new draws, the PFD's too. 3 sigma
+*   (12.5 ps) on the corners' offsets asks -18.9 ps at ss_cold (the trim
+*   reaches -19.5) and +13.5 ps at ff_hot (it reaches +15.4).
 *
 * Junction rule: one finger, as = ad = w*0.34u, ps = pd = 2*(w+0.34u).
 * Estimated wire loads: 0.5 fF on the local nets, 1 fF on the nets that
