@@ -2,11 +2,15 @@
 * whether the feedback edge (d) or the reference edge (clk) came first, and
 * holds that decision for the whole reference cycle.
 *
-* Ports: clk d q qb vdd vss
+* Ports: clk d t0 t1 t2 t3 t4 t5 q qb vdd vss
 *   clk    the 125 MHz reference, rail to rail
 *   d      the feedback (rafin_dtc's out)
+*   t0..t5 the offset trim, static logic levels from rafin_core's saff_trim
+*          (t0 the LSB), offset binary: code 32 balanced, each code above 32
+*          moves the flop's zero earlier (the feedback must lead by more to
+*          win) by one step, each code below later; see "Offset trim"
 *   q, qb  q = 1 when the feedback's rising edge leads the reference's,
-*          qb its complement; both settle 0.26-0.54 ns after the later of
+*          qb its complement; both settle 0.27-0.56 ns after the later of
 *          the two edges at a 5 ps lead (clk-q over the corners, below),
 *          later near a tie, and hold until the next decision, a
 *          reference cycle later
@@ -62,6 +66,66 @@
 *   A lone edge (the other input missing, as during acquisition) is granted
 *   at once; the reset then waits for the other edge, as a PFD does.
 *
+* Offset trim. The flop's zero sits at coincidence of its own pins, but the
+* loop locks where the PFD and the pump deliver no net charge, -6.41 ps
+* (ss_cold) to +0.97 ps (ff_hot) from it, and mismatch spreads the
+* difference by 3.38 ps (sigma, tt; the figures of the untrimmed cell
+* below). A sign-error LMS whose sign is biased so stops short of its
+* optimum (a dead zone of offset / (Tvco x the largest centred residue)).
+* The cell therefore takes a 6-bit trim that rafin_core drives in the
+* background (rafin_trim: the sign's mean is zero only when the flop's zero
+* sits on the loop's, since the loop holds the mean phase error at the
+* pump's zero). How it moves the zero: a switched MOS capacitor on each
+* side's timed node (ya, yb, the edge catchers' dynamic nodes, which fall
+* on the input's edge and whose fall sets the request's time): an NMOS
+* whose gate is the node and whose source and drain are tied to a static
+* drive net. With the drive net low the channel is inverted over the node's
+* whole fall (1.2 V to the u inverter's threshold), so the gate's full
+* capacitance loads the node; with it high the device stays off (Vgs <= 0)
+* and only its overlap and depletion capacitance remain. More load on yb
+* (the feedback's side) delays the feedback's request, so the feedback must
+* lead by more to win.
+*   Decode, sign and magnitude from the offset-binary code: codes 33..63 put
+* code - 32 units on yb (bit k of t0..t4 switches 2^k units when t5 = 1),
+* codes 0..31 put 32 - code units on ya (bit k switches 2^k units when t5
+* = 0 and tk = 0, and one more unit, on whenever t5 = 0); code 32 leaves
+* every unit off on both sides. So the zero moves by one unit a code,
+* linearly across 31/32 (every unit is the same device), and at code 32 the
+* two sides carry the same devices in the same state: 32 off units each
+* (yb's 31 switched ones and one that is always off, the mirror of ya's
+* extra unit), each drive net held high by one PMOS of a NAND of the same
+* size whose NMOS stack is in the same state (the B side's NAND takes t5 on
+* its upper device, as the A side's takes its tkb), so the zero stays at
+* coincidence by symmetry. Against a shared differential load (bit k on one
+* side when 1, on the other when 0) this keeps half the standing load on
+* the timed nodes (32 off units a side instead of 32 on and 32 off) and no
+* net common to both sides.
+*   Drive: sb_k = NAND(t5, tk) (yb's units of bit k on when low), sa_k =
+* NAND(tkb, t5b) (ya's), sax = NAND(t5b, vdd) (ya's extra unit), sbx =
+* NAND(vss, vdd) (always high: yb's mirror unit off); tkb, t5b inverters.
+* Each bit's NANDs carry m = 2^k so that every unit sees the same drive
+* impedance (the channel's charge leaves through it as the node falls):
+* the step stays the same for every bit. Each group of 2^k units is one
+* instance of m = 2^k: 12 capacitor instances instead of 64 (the loop's run
+* time goes with the instance count, not with m; the kit draws a group's
+* width and length deviation once, which only bends the trim's steps by a
+* bit's mismatch, inside the loop that sets the code). The trim adds 72
+* instances (60 in the drive gates).
+*   Unit: NMOS w = 0.15 um (the narrowest), l = 0.24 um. The switched
+* capacitance grows faster than the area with l (0.18, 0.59 and 1.45 ps a
+* unit at l = 0.13, 0.26, 0.52 um, tt, against 0.41-0.6 ps of standing load
+* when off), so a long narrow unit gives the step with the least standing
+* load. In a delay probe (ub - ua, the flop alone with equal 20 fF pins,
+* 2026-12-20 about 17:10 UTC, schematic) l = 0.24 um gave 0.51-0.52 ps a
+* code at tt; the saff bench reads 0.46-0.68 ps over the corners (below),
+* so 32 codes reach 14.8-21.9 ps: the offsets above plus 3 sigma (-6.41 -
+* 10.1 = -16.6 ps at ss_cold, whose step is 0.61 ps; +0.97 + 10.1 = +11.1
+* ps at ff_hot).
+*   Cost: 32 off units a side delay each request by about 15 ps (ua 56 ->
+* 72 ps after the pin at tt in the probe), which adds 13-22 ps to clk-q and
+* 8-10 % to the power (the figures below); the flip bracket, the arbiter's
+* resolution, stays 0.016 ps wide.
+*
 * Sizes (every length 0.13 um, the shortest: each stage's delay, and so the
 * delay mismatch that moves the zero, is smallest there):
 *   x stage: series PMOS 0.5 um (x has nanoseconds to re-arm), clear NMOS
@@ -84,42 +148,65 @@
 * Figures (saff bench, schematic, against this tree's rafin_pfd, rafin_cp
 * at code 7 and rafin_bias in the same decks; offsets are feedback minus
 * reference at the pins' vdd/2 crossings, with the loop's wire loads;
-* resolve = the smallest |offset| read right both ways; flip point = the
-* middle of the final bisection bracket; PFD zero = where the PFD and the
-* pump deliver no net charge; offset = flip point minus PFD zero; near-tie
-* grant = the slower grant of the final bracket's two runs; clk-q from
-* the later edge at a 5.5 ps lead; power at 125 MHz):
-*           resolve  flip point  PFD zero  offset   near-tie grant  clk-q  power
-*   tt      0.015    +0.007      +0.89     -0.88    556 ps          364    30.8 uW
-*   ss      0.030    +0.022      +1.97     -1.95    895 ps          530    27.2 uW
-*   ff      0.017    +0.009      -0.28     +0.29    349 ps          255    34.9 uW
-*   ss_cold 0.014    +0.006      +6.41     -6.41    1081 ps         539    26.8 uW
-*   ff_hot  0.017    +0.009      -0.96     +0.97    350 ps          269    35.9 uW
-*   (ps unless marked; signoff sim signoff/rafin.toml saff --corner C, one
-*   corner a run, 2026-12-19: tt 14:11-14:14, ss 14:19-14:23, ff
-*   14:26-14:29, ss_cold 14:30-14:33, ff_hot 14:33-14:36 UTC; 154-194 s
-*   of ngspice each, 18-19 runs). So the flop resolves far better than
-*   1 ps either way at every corner and its own zero sits within 0.03 ps
-*   of coincidence; what is left against the loop's zero is the PFD's and
-*   pump's own zero, which the flop cannot see (an edge detector does not
-*   know the pump's current mismatch): +6.41 ps at ss_cold, where the
-*   pump's net charge moves 0.143 fC per ps of offset against 0.228 at tt.
+* trim at code 32 unless named; resolve = the smallest |offset| read right
+* both ways; flip point = the middle of the final bisection bracket (0.016
+* ps wide); PFD zero = where the PFD and the pump deliver no net charge;
+* offset = flip point minus PFD zero; near-tie grant = the slower grant of
+* the final bracket's two runs; clk-q from the later edge at a 5.5 ps
+* lead; power at 125 MHz; step = the trim's least-squares step from the
+* flip points at codes 0, 32 and 63 (below / above 32 in brackets); range
+* = flip at code 0 minus flip at 32, and flip at 32 minus flip at 63):
+*           resolve flip    PFD zero offset  grant   clk-q power    step (0..32/32..63)    range
+*   tt      0.063   +0.055  +0.894   -0.840  613 ps  380   33.3 uW  0.540 (0.542/0.538)  +17.3/-16.7
+*   ss      0.156   +0.148  +1.977   -1.829  917 ps  552   29.5 uW  0.679 (0.684/0.673)  +21.9/-20.9
+*   ff      0.033   +0.025  -0.274   +0.299  458 ps  268   37.7 uW  0.463 (0.463/0.462)  +14.8/-14.3
+*   ss_cold 0.061   +0.053  +6.421   -6.368  1356 ps 561   29.0 uW  0.607 (0.610/0.605)  +19.5/-18.7
+*   ff_hot  0.064   +0.056  -0.958   +1.014  408 ps  282   39.0 uW  0.498 (0.499/0.498)  +16.0/-15.4
+*   (ps unless marked; signoff sim signoff/rafin.toml saff --corner C --out
+*   build/runs/saff_C, one corner a run, 2026-12-20: tt 17:21-17:28, ss
+*   17:28-17:37, ff 17:37-17:45, ss_cold 17:45-17:54, ff_hot 17:54-18:02
+*   UTC; 441-545 s of ngspice each, 32-37 runs.) The trim cancels an
+*   offset from -(range up) to +(range down): -17.3 to +16.7 ps at tt, and
+*   at ss_cold -19.5 to +18.7 ps, where -6.37 - 3 x 3.38 = -16.5 ps must be
+*   reached; its step bends by 0.6-1.6 % between the halves and moves
+*   0.46-0.68 ps over the corners (the slow corners' weaker pull-down).
+*   Before the trim (the same bench, 2026-12-19 14:11-14:36 UTC) the cell
+*   read resolve 0.014-0.030 ps, flip point +0.006..+0.022 ps, clk-q
+*   255-539 ps, power 26.8-35.9 uW, offset -6.41 (ss_cold) to +0.97 ps
+*   (ff_hot). The 32 off units a side add 13-22 ps to clk-q and 8-10 % to
+*   the power; the flip bracket stays 0.016 ps wide, but the cell's own
+*   zero now sits 0.025-0.148 ps off its pins' coincidence (with equal 20
+*   fF pins the delay probe's two requests differ by 0.007 ps: the rest
+*   comes with the pins' unequal loads, not isolated), which "resolve" (the
+*   larger end of the bracket) carries; it is a part of the offset that the
+*   trim takes out, and far inside its half step (0.23-0.34 ps).
+*   What is left against the loop's zero is the PFD's and pump's own zero,
+*   which an edge detector cannot see (it does not know the pump's current
+*   mismatch): +6.42 ps at ss_cold, where the pump's net charge moves
+*   0.143 fC per ps of offset against 0.228 at tt.
 *   Mismatch (signoff sim signoff/rafin.toml saff --corner tt --at
-*   saff_samples=16, the kit's mismatch sections, seeds 1-16, tt,
-*   2026-12-19 14:37-15:10 UTC, 1979 s of ngspice in 150 runs): the flop's
-*   own flip point has sigma 1.52 ps (-2.81 .. +2.82), the PFD's zero
-*   sigma 3.45 ps (-5.45 .. +5.76), their difference, the offset, mean
-*   +0.51 and sigma 3.38 ps (worst -6.19, seed 13); 11 of the 16 samples
-*   read +-1 ps right. Not trimmed. The PFD's own spread is the larger
-*   part; an arbiter on the PFD's up and dn (ports this cell does not
-*   have) would share the PFD's edge catchers and their mismatch.
+*   saff_samples=16, the kit's mismatch sections, seeds 1-16, tt, the trim
+*   at code 32; seeds 1-5 on 2026-12-20 17:21-17:37 UTC, seeds 6-16 with
+*   --at saff_first=6 18:00-18:30 UTC, 1887 s of ngspice in 106 runs for
+*   those eleven): the flop's own flip point has sigma 1.88 ps (-4.07 ..
+*   +2.19; read on a 0.625 ps grid where the +-1 ps runs are no bracket),
+*   the PFD's zero sigma 3.07 ps (-5.50 .. +6.30), their difference, the
+*   offset, mean -0.88 and sigma 4.17 ps (worst -7.28, seed 6). The draws
+*   are not those of the untrimmed cell (sigma 1.52, 3.45 and 3.38 ps; its
+*   worst, seed 13 at -6.19 ps, now reads +0.32 ps): the cell's 72 new
+*   instances appear to give every seed new draws, the PFD's too. 3 sigma
+*   (12.5 ps) on the corners' offsets asks -18.9 ps at ss_cold (the trim
+*   reaches -19.5) and +13.5 ps at ff_hot (it reaches +15.4).
 *
 * Junction rule: one finger, as = ad = w*0.34u, ps = pd = 2*(w+0.34u).
 * Estimated wire loads: 0.5 fF on the local nets, 1 fF on the nets that
-* cross between the two sides (an, bn, ga, gb, rst) and on q, qb.
-* Device count: 62 MOS.
+* cross between the two sides (an, bn, ga, gb, rst) and on q, qb; 0.5 fF
+* more on ya and yb for the trim capacitors' wiring; none on the trim's
+* static nets.
+* Device count: 134 MOS (62 in the arbiter, 72 in the trim: 12 capacitor
+* groups and 60 in their drive gates and inverters).
 
-.subckt rafin_saff clk d q qb vdd vss
+.subckt rafin_saff clk d t0 t1 t2 t3 t4 t5 q qb vdd vss
 * ---- side A: edge catcher on clk (the reference) -------------------------
 XMa1 xaa clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMa2 xa rst xaa vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -203,6 +290,93 @@ XMr14 rb r0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XMr15 rst rb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMr16 rst rb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* ---- offset trim (see the header): decode and switched MOS capacitors ----
+* t5b = INV(t5); tkb = INV(tk)
+XMt5i1 t5b t5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt5i2 t5b t5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt0i1 t0b t0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt0i2 t0b t0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt1i1 t1b t1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt1i2 t1b t1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt2i1 t2b t2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt2i2 t2b t2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt3i1 t3b t3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt3i2 t3b t3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt4i1 t4b t4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt4i2 t4b t4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* bit 0: 1 unit(s) on yb when t0 and t5 (sb0 = NAND(t0, t5) low),
+* 1 on ya when neither (sa0 = NAND(t0b, t5b) low); drivers m = 1
+XMsb0p1 sb0 t5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsb0p2 sb0 t0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsb0n1 sb0 t5 sb0n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsb0n2 sb0n t0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa0p1 sa0 t0b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa0p2 sa0 t5b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa0n1 sa0 t0b sa0n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa0n2 sa0n t5b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCb0 sb0 yb sb0 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCa0 sa0 ya sa0 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* bit 1: 2 unit(s) on yb when t1 and t5 (sb1 = NAND(t1, t5) low),
+* 2 on ya when neither (sa1 = NAND(t1b, t5b) low); drivers m = 2
+XMsb1p1 sb1 t5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsb1p2 sb1 t1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsb1n1 sb1 t5 sb1n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsb1n2 sb1n t1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa1p1 sa1 t1b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa1p2 sa1 t5b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa1n1 sa1 t1b sa1n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa1n2 sa1n t5b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCb1 sb1 yb sb1 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCa1 sa1 ya sa1 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* bit 2: 4 unit(s) on yb when t2 and t5 (sb2 = NAND(t2, t5) low),
+* 4 on ya when neither (sa2 = NAND(t2b, t5b) low); drivers m = 4
+XMsb2p1 sb2 t5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsb2p2 sb2 t2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsb2n1 sb2 t5 sb2n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsb2n2 sb2n t2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa2p1 sa2 t2b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa2p2 sa2 t5b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa2n1 sa2 t2b sa2n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa2n2 sa2n t5b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCb2 sb2 yb sb2 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCa2 sa2 ya sa2 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* bit 3: 8 unit(s) on yb when t3 and t5 (sb3 = NAND(t3, t5) low),
+* 8 on ya when neither (sa3 = NAND(t3b, t5b) low); drivers m = 8
+XMsb3p1 sb3 t5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsb3p2 sb3 t3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsb3n1 sb3 t5 sb3n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsb3n2 sb3n t3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa3p1 sa3 t3b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa3p2 sa3 t5b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa3n1 sa3 t3b sa3n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa3n2 sa3n t5b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCb3 sb3 yb sb3 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCa3 sa3 ya sa3 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* bit 4: 16 unit(s) on yb when t4 and t5 (sb4 = NAND(t4, t5) low),
+* 16 on ya when neither (sa4 = NAND(t4b, t5b) low); drivers m = 16
+XMsb4p1 sb4 t5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsb4p2 sb4 t4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsb4n1 sb4 t5 sb4n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsb4n2 sb4n t4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa4p1 sa4 t4b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa4p2 sa4 t5b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa4n1 sa4 t4b sa4n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsa4n2 sa4n t5b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCb4 sb4 yb sb4 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCa4 sa4 ya sa4 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* the extra unit on ya, on below code 32 (sax = NAND(t5b, vdd) low when t5 = 0),
+* and its mirror on yb, always off (sbx = NAND(vss, vdd) high)
+XMsaxp1 sax t5b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsaxp2 sax vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsaxn1 sax t5b saxn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsaxn2 saxn vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsbxp1 sbx vss vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsbxp2 sbx vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsbxn1 sbx vss sbxn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsbxn2 sbxn vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCax sax ya sax vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCbx sbx yb sbx vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
 * ---- estimated wire loads -------------------------------------------------
 Cw_xaa xaa vss 0.3f
 Cw_xa xa vss 0.5f
@@ -236,4 +410,7 @@ Cw_r0 r0 vss 0.5f
 Cw_r0p r0p vss 0.3f
 Cw_rb rb vss 0.5f
 Cw_rst rst vss 1f
+* the trim capacitors' wiring on the timed nodes, one side each
+Cw_yat ya vss 0.5f
+Cw_ybt yb vss 0.5f
 .ends rafin_saff
