@@ -35,7 +35,7 @@ project; .noise with the default Sparse solver, never KLU):
             charge per cycle at edge offsets of +-5 ps in alternate cycles,
             so the gain Ieff = dQ/dt (A) as measured, and the reset pulse
             width at zero offset; measured at every code of the register
-            table (code 7 after reset); the other codes, which no row's
+            table (codes 6 and 5 after reset); the other codes, which no row's
             figure uses, scaled from it by the legs' design ratio (see
             the note on the pump's codes below)
             .noise of the pump's output current with both switches on, its
@@ -221,8 +221,8 @@ PFD_REST = {"xpfd.xu": 1, "xpfd.xd": 1, "xpfd.yu": 1, "xpfd.yd": 1, "xpfd.yut": 
 # fails: the pump was not at rest (its trim settles in microseconds)
 CP_PAIR_TOL = 0.02
 VOUT_CP = 0.6
-# The pump's codes measured: those of the register table only (code 7 in
-# every band after reset), the only codes that a row's figure uses. The
+# The pump's codes measured: those of the register table only (codes 6 in
+# bands 0-7 and 5 in bands 8-15 after reset), the only codes that a row's figure uses. The
 # plant's other codes (which neither the logic's lock nor its LMS sets with
 # that table) and the "codes nearest 2 MHz" note take the nearest measured
 # code's gain scaled by the legs' design ratio (1 + code). On this bench's
