@@ -27,16 +27,19 @@ with its run named in the row.
 | VCO: differential swing, band 8 (mean of 0.55 and 0.65 V); highest tank peak | (design: tank below vdd + 0.45 V) | 1.48 Vpp; 1.58 V | CI9, tt |
 | VCO: supply pushing, band 8 at 0.6 V, the core's supply 1.20 to 1.25 V | | -120 MHz/V (the vco bench's deck at 4 ps, 2026-12-20 12:19-12:20 UTC) | schematic |
 | VCO: capacitance into vctrl (band 8, 0.6 V, 1 MHz) | (the filter's C3 takes it) | 407 fF | CI9, tt |
-| Divider: highest input frequency dividing by 29 correctly | (design: above band 15's 3.92 GHz) | 5.0 GHz (5.5 GHz fails); ss: 3.5875 GHz right, 3.70 GHz divided by 31; ff and ff_hot right at 6.0 GHz | `make mmd` (`signoff sim signoff/rafin.toml mmd --corner C`, 2026-12-20 13:44-14:04 UTC) |
-| Divider: ratio switching 28, 29, 30 from cycle to cycle; the output edge's spread over ratio histories | (design: no glitch; the ratio written at tick k sets interval k+1; the issue's 0.2 ps) | 0 wrong intervals of 14 (the bench before the N = 28.7 pattern); with that pattern this tree's divider moves its edge by 12.3 ps at ss (2026-12-20 02:58-03:06 UTC); with the first cell's flop R (commit 4c9df2a, not in this tree: the loop has no start at ss with it) 0.054 ps at tt, 0.49 ps at ss | `make mmd_ratio` |
-| Divider: output high time at 28; buffer and divider power | (design: at least 1.5 ns, so the DTC's edge leaves first) | 2.64 ns; 0.73 mW | `make mmd` |
-| Bias: pump and VCO references; vmid; power | | 9.93 uA, 49.8 uA; 0.600 V; 0.25 mW | `make bias` |
+| Divider: highest input frequency dividing by 29 correctly | (15 % above band 15's top: 4.39-4.40 GHz at ss and ss_cold) | 5.5 GHz at tt (6.0 GHz fails); ss and ss_cold 4.0 GHz right, 4.4 GHz divides 29 by 31 (not met: signoff/pending, mmd_speed_ss); ff and ff_hot right at 6.0 GHz | `make mmd` (`signoff sim signoff/rafin.toml mmd --corner C`, 2026-12-20 17:59-18:34 UTC) |
+| Divider: ratio switching 28, 29, 30 from cycle to cycle; the output edge's spread over ratio histories (against the tank) | (design: no glitch; the ratio written at tick k sets interval k+1; at most 0.2 ps) | 0 wrong intervals of 26; spread 0.030 ps (ss 0.072, ff 0.020, ss_cold 0.060, ff_hot 0.027) | `make mmd_ratio` (2026-12-20 17:59-18:38 UTC) |
+| Divider: output high time at 28; buffer and divider current at 3.5875 GHz | (design: at least 1.5 ns, so the DTC's edge leaves first) | 2.75 ns; 2.26 mA (ss 1.89, ff 2.66, ss_cold 1.86, ff_hot 2.76) | `make mmd` (same run) |
+| Bias: pump reference (a current-mode bandgap over rppd) and its product with the filter's R1 over the corners; VCO reference (beta multiplier); vmid; power | (Icp x R1 flat: the loop gain) | 9.94 uA (ss 9.11, ff 10.94, ss_cold 8.91, ff_hot 11.34; x R1 within +-3.4 %), 49.8 uA; 0.600 V; 0.28 mW | `make bias` (`signoff sim signoff/rafin.toml bias --corner C`, 2026-12-20 17:23-17:25 UTC) |
 | PFD: shortest up / dn pulse; charge at zero phase; gain | (design: no dead zone) | 255 / 226 ps; -0.02 fC; 0.229 fC/ps | `make pfd` |
-| Flop (rafin_saff, an arbiter): smallest offset read right both ways; its zero against the PFD-and-pump zero-charge point; clock to q; power | (design: read 1 ps right either way at every corner) | 0.0146 ps (ss 0.0299, ff 0.0170, ss_cold 0.0141, ff_hot 0.0166); -0.89 ps (ss -1.95, ff +0.29, ss_cold -6.41, ff_hot +0.97), sigma 3.38 ps over 16 samples at tt; 364 ps; 30.8 uW | `make saff` (`signoff sim signoff/rafin.toml saff --corner C`, 2026-12-19 14:11-14:36 UTC; samples `--at saff_samples=16`, 14:37-15:10) |
-| Pump: current at code 7; up/down mismatch at 0.6 V and worst over 0.3-0.9 V | | 200.4 uA; 0.08 %, 0.30 % | `make cp` |
+| Flop (rafin_saff, an arbiter with a 6-bit offset trim): smallest offset read right both ways; its zero against the PFD-and-pump zero-charge point at trim code 32; the trim's step and reach; clock to q; power | (design: read 1 ps right either way at every corner; the trim covers the corners' offsets plus 3 sigma) | 0.063 ps (ss 0.156, ff 0.033, ss_cold 0.061, ff_hot 0.064); -0.84 ps (ss -1.83, ff +0.30, ss_cold -6.37, ff_hot +1.01), sigma 4.17 ps over 16 samples at tt; 0.540 ps a code (ss 0.679, ff 0.463, ss_cold 0.607, ff_hot 0.498), reach +17.3 / -16.7 ps at tt; 380 ps; 33.3 uW | `make saff` (`signoff sim signoff/rafin.toml saff --corner C`, 2026-12-20 17:21-18:02 UTC; samples `--at saff_samples=16`, 17:21-18:30) |
+| Pump: current at code 7; up/down mismatch at 0.6 V and worst over 0.3-0.9 V | | 200.6 uA (ss 179.5, ff 226.6); 0.08 %, 0.30 % | `make cp` (2026-12-20 18:00-18:05 UTC) |
 | Filter: loop gain crossing, phase margin, closed-loop bandwidth (200 uA, 150 MHz/V, N = 28.7) | 2 MHz +-30 %, at least 50 deg (model rows, on every band) | 1.23 MHz, 58.1 deg, 2.07 MHz | `make lf` |
 | DTC: INL about the best-fit line over the codes spanning 282 ps, no mismatch | (with mismatch, 16 samples: at most 2 ps) | 1.38 ps over 125 codes (ss 1.58 over 86, ff 0.57 over 192; ss_cold 1.40 over 97, ff_hot 1.86 over 194) | D |
 | DTC: LSB; DNL; delay of code 0; power at 125 MHz | | 2.28 ps; 0.10 ps; 230 ps; 81 uW | D |
+| DTC and PFD: time noise at their switching points (.noise, the model bench's measured inputs) | (model input) | DTC 314 fs (ss 422, ff 246, ss_cold 300, ff_hot 363); PFD 293 fs (ss 453, ff 205, ss_cold 339, ff_hot 295) | model bench, `signoff sim signoff/rafin.toml model --corner C`, 2026-12-20 18:12-18:43 UTC |
+| Coil: differential inductance and series resistance (AC at 100 MHz of its cell) | | 3.999 nH, 8.2 ohm | same |
+| Loop: closed-loop bandwidth and phase margin over the 16 bands at the reset pump table (model) | 1.4-2.6 MHz, at least 50 deg | 1.88-2.15 MHz, 54.4 deg (ss 1.81-2.09, 53.0; ff 1.89-2.25, 55.1; ss_cold 1.82-2.11, 53.4; ff_hot 1.82-2.28, 54.9) | model bench, 2026-12-20 17:29-17:59 UTC |
 | Logic against the plant: failed cases of the cocotb bench (reset, band search, lock at five corners, loss of lock and re-acquisition, the LMS from +30 % and -30 %, integer mode, a reference outside the plan) | 0 | 0 of 8 (model) | 2026-12-19, `make logic` (`signoff sim signoff/rafin.toml logic`) |
 | Logic: a reference outside the plan (150 and 100 MHz) ends in band_fail | 1 = yes | 1 (model) | same |
 | Logic: outputs unknown (x or z) after reset, whole logic in Icarus | 0 | 0 | same |
@@ -66,7 +69,7 @@ Registers (4-bit word address, 32-bit data, written on the reference clock):
 |---|---|---|
 | 0x0 | CTRL | restart (pulse), preset mode, integer mode, LMS fine gear, LMS freeze, LMS off, clear loss of lock (pulse), gain snapshot (pulse) |
 | 0x1 | FREQ | N's integer part [24:20], its 20-bit fraction [19:0] |
-| 0x2, 0x3 | ICP_LO, ICP_HI | the pump code of each band, 4 bits a band (reset: code 7 in every band) |
+| 0x2, 0x3 | ICP_LO, ICP_HI | the pump code of each band, 4 bits a band (reset: code 6 in bands 0-7, code 5 in bands 8-15, from the measured Kvco) |
 | 0x4 | LMS | step [3:0], tracking step [7:4] (each read as -4..11: mu = 2^-step codes, so 12-15 give 16, 8, 4, 2 codes), IIR shift [10:8], updates before the tracking gear [31:16] |
 | 0x5 | GAIN_PRE | the DTC gain's preset, codes per VCO period in Q8.16 |
 | 0x6 | PRESET | band [3:0], pump code [7:4] (preset mode) |
@@ -75,6 +78,7 @@ Registers (4-bit word address, 32-bit data, written on the reference clock):
 | 0x9 | LOCK | clean cycles to lock, unclean cycles to loss of lock |
 | 0xA | STATUS (read) | state, band, lock, loss of lock, band_fail, LMS gear, snapshot valid, last count |
 | 0xB | GAIN (read) | the LMS gain's snapshot |
+| 0xC | TRIM | the sign flop's offset trim: preset [5:0] (reset 32, balanced), hold [6], load [7], T = 2^x in the acquisition [10:8] and tracking [14:12] gears; the live code [21:16] (read) |
 
 The sequence from reset, in reference cycles of 8 ns: bias on for 64; a
 binary band search of four trials, each 8 cycles of settling and a count of
