@@ -2,11 +2,16 @@
 * whether the feedback edge (d) or the reference edge (clk) came first, and
 * holds that decision for the whole reference cycle.
 *
-* Ports: clk d t0 t1 t2 t3 t4 t5 q qb vdd vss
+* Ports: clk d sa0 sa1 sa2 sa3 sa4 sax sb0 sb1 sb2 sb3 sb4 q qb vdd vss
 *   clk    the 125 MHz reference, rail to rail
 *   d      the feedback (rafin_dtc's out)
-*   t0..t5 the offset trim, static logic levels from rafin_core's saff_trim
-*          (t0 the LSB), offset binary: code 32 balanced, each code above 32
+*   sa0..sa4, sax, sb0..sb4  the offset trim's 11 nets: static logic levels
+*          from the logic's output flops (rafin_core's saff_sa, saff_sax,
+*          saff_sb: rafin_trim decodes its 6-bit code and registers the
+*          result); sa_k switches 2^k units on ya (the reference's side),
+*          sax ya's extra unit, sb_k 2^k units on yb (the feedback's side);
+*          a group loads its node when its net is low and is off when it is
+*          high. Code 32, balanced, is every net high; each code above 32
 *          moves the flop's zero earlier (the feedback must lead by more to
 *          win) by one step, each code below later; see "Offset trim"
 *   q, qb  q = 1 when the feedback's rising edge leads the reference's,
@@ -85,32 +90,45 @@
 * and only its overlap and depletion capacitance remain. More load on yb
 * (the feedback's side) delays the feedback's request, so the feedback must
 * lead by more to win.
-*   Decode, sign and magnitude from the offset-binary code: codes 33..63 put
-* code - 32 units on yb (bit k of t0..t4 switches 2^k units when t5 = 1),
-* codes 0..31 put 32 - code units on ya (bit k switches 2^k units when t5
-* = 0 and tk = 0, and one more unit, on whenever t5 = 0); code 32 leaves
-* every unit off on both sides. So the zero moves by one unit a code,
-* linearly across 31/32 (every unit is the same device), and at code 32 the
-* two sides carry the same devices in the same state: 32 off units each
-* (yb's 31 switched ones and one that is always off, the mirror of ya's
-* extra unit), each drive net held high by one PMOS of a NAND of the same
-* size whose NMOS stack is in the same state (the B side's NAND takes t5 on
-* its upper device, as the A side's takes its tkb), so the zero stays at
-* coincidence by symmetry. Against a shared differential load (bit k on one
-* side when 1, on the other when 0) this keeps half the standing load on
-* the timed nodes (32 off units a side instead of 32 on and 32 off) and no
-* net common to both sides.
-*   Drive: sb_k = NAND(t5, tk) (yb's units of bit k on when low), sa_k =
-* NAND(tkb, t5b) (ya's), sax = NAND(t5b, vdd) (ya's extra unit), sbx =
-* NAND(vss, vdd) (always high: yb's mirror unit off); tkb, t5b inverters.
-* Each bit's NANDs carry m = 2^k so that every unit sees the same drive
-* impedance (the channel's charge leaves through it as the node falls):
-* the step stays the same for every bit. Each group of 2^k units is one
-* instance of m = 2^k: 12 capacitor instances instead of 64 (the loop's run
-* time goes with the instance count, not with m; the kit draws a group's
-* width and length deviation once, which only bends the trim's steps by a
-* bit's mismatch, inside the loop that sets the code). The trim adds 72
-* instances (60 in the drive gates).
+*   Decode, sign and magnitude from the offset-binary code c, in the logic
+* (rafin_trim_dec, registered in rafin_trim): sb_k = NOT(c5 AND ck), sa_k =
+* NOT(NOT c5 AND NOT ck), sax = c5. So codes 33..63 put c - 32 units on yb
+* (bit k of c switches 2^k units when c5 = 1), codes 0..31 put 32 - c units
+* on ya (bit k switches 2^k units when c5 = 0 and ck = 0, and ya's extra
+* unit is on whenever c5 = 0); code 32 leaves every unit off on both sides
+* (every net high). So the zero moves by one unit a code, linearly across
+* 31/32 (every unit is the same device), and at code 32 the two sides carry
+* the same devices in the same state: 32 off units each (yb's 31 switched
+* ones and its mirror of ya's extra unit, whose source and drain are tied to
+* vdd here: always off), every switched group's net held high through a
+* driver of the same kind, so the zero stays at coincidence by symmetry.
+* Against a shared differential load (bit k on one side when 1, on the
+* other when 0) this keeps half the standing load on the timed nodes (32
+* off units a side instead of 32 on and 32 off) and no net common to both
+* sides.
+*   Drive: each net is a logic output (a flop's output gate), modelled in
+* the benches as a level through 500 ohm, a logic gate's output resistance.
+* The nets are static: the code moves at most one step a divider tick, on
+* the divider's falling edge, far from the timed edges. The channel charge
+* of a group that is on leaves through its driver as the node falls, so the
+* driver's resistance against the group's gate capacitance is a time
+* constant against the node's fall (~25 ps): a unit takes 0.53 fF with its
+* channel on (a 16-unit group 8.5 fF with the node at 1.2 V, 7.9 fF at 0.6
+* V; 0.21 fF a unit off; ngspice ac of one m = 16 group alone, tt,
+* 2026-12-20 19:37 UTC, schematic), so 500 ohm gives 4.3 ps for the 16-unit
+* groups and 0.27 ps for one unit: the largest group follows the node's
+* fall with a lag of a sixth of it, and gives a little less delay a unit
+* (code 0's range 17.2 ps against 17.3 with the former in-cell drive
+* gates, below). A logic output stronger than 500 ohm only brings the
+* groups nearer their full step. Each group of 2^k
+* units is one instance of m = 2^k: 12 capacitor instances in all (the
+* loop's run time goes with the instance count, not with m; the kit draws a
+* group's width and length deviation once, which only bends the trim's
+* steps by a bit's mismatch, inside the loop that sets the code). The cell
+* first held the decode and its drive gates itself (6 inverters and 12
+* NANDs of m = 2^k, 60 instances): with them the whole transistor loop took
+* 30 % longer (see the failure note on the loop's run time with the trim),
+* so the decode moved into the logic, whose flops drive the nets directly.
 *   Unit: NMOS w = 0.15 um (the narrowest), l = 0.24 um. The switched
 * capacitance grows faster than the area with l (0.18, 0.59 and 1.45 ps a
 * unit at l = 0.13, 0.26, 0.52 um, tt, against 0.41-0.6 ps of standing load
@@ -157,15 +175,29 @@
 * flip points at codes 0, 32 and 63 (below / above 32 in brackets); range
 * = flip at code 0 minus flip at 32, and flip at 32 minus flip at 63):
 *           resolve flip    PFD zero offset  grant   clk-q power    step (0..32/32..63)    range
-*   tt      0.063   +0.055  +0.894   -0.840  613 ps  380   33.3 uW  0.540 (0.542/0.538)  +17.3/-16.7
-*   ss      0.156   +0.148  +1.977   -1.829  917 ps  552   29.5 uW  0.679 (0.684/0.673)  +21.9/-20.9
-*   ff      0.033   +0.025  -0.274   +0.299  458 ps  268   37.7 uW  0.463 (0.463/0.462)  +14.8/-14.3
-*   ss_cold 0.061   +0.053  +6.421   -6.368  1356 ps 561   29.0 uW  0.607 (0.610/0.605)  +19.5/-18.7
-*   ff_hot  0.064   +0.056  -0.958   +1.014  408 ps  282   39.0 uW  0.498 (0.499/0.498)  +16.0/-15.4
-*   (ps unless marked; signoff sim signoff/rafin.toml saff --corner C --out
-*   build/runs/saff_C, one corner a run, 2026-12-20: tt 17:21-17:28, ss
-*   17:28-17:37, ff 17:37-17:45, ss_cold 17:45-17:54, ff_hot 17:54-18:02
-*   UTC; 441-545 s of ngspice each, 32-37 runs.) The trim cancels an
+*   tt      0.063   +0.055  +0.899   -0.845  715 ps  380   33.3 uW  0.538 (0.538/0.538)  +17.2/-16.7
+*   ss      0.156   +0.148  +1.556   -1.408  845 ps  552   29.5 uW  0.679 (0.684/0.673)  +21.9/-20.9
+*   ff*     0.033   +0.025  -0.274   +0.299  458 ps  268   37.7 uW  0.463 (0.463/0.462)  +14.8/-14.3
+*   ss_cold* 0.061  +0.053  +6.421   -6.368  1356 ps 561   29.0 uW  0.607 (0.610/0.605)  +19.5/-18.7
+*   ff_hot* 0.064   +0.056  -0.958   +1.014  408 ps  282   39.0 uW  0.498 (0.499/0.498)  +16.0/-15.4
+*   (ps unless marked. tt and ss: this cell, the trim's nets from the
+*   bench's levels through 500 ohm, signoff sim signoff/rafin.toml saff
+*   --corner C --out build/runs/saff_C, 2026-12-20, tt 19:05-19:10 UTC (293
+*   s of ngspice, 32 runs), ss 19:18-19:25 UTC (382 s, 37 runs). * ff,
+*   ss_cold, ff_hot: the same bench on the cell with the decode inside it
+*   (2026-12-20 17:37-18:02 UTC, 441-545 s each), not rerun. That cell read
+*   at tt -0.840 ps, 0.540 ps a code (0.542/0.538), +17.3/-16.7 ps, grant
+*   613 ps, and at ss -1.829 ps, 0.679 ps a code (0.684/0.673), +21.9/-20.9
+*   ps, grant 917 ps, PFD zero +1.977: with the decode in the logic the
+*   flip points, clk-q, power and steps are the same to 0.7 % (code 0's
+*   flip at tt 17.26 against 17.38 ps: one step of the trim runs' 0.125 ps
+*   bisection grid); the near-tie grant is the slower run of the
+*   bisection's nearest tie and moves with how near it came. ss's PFD zero
+*   moved with this tree's pump reference (rafin_bias), which the flop does
+*   not touch: the cell with its decode inside, in this tree, reads at ss
+*   the same PFD zero (+1.556 ps), offset (-1.408), flip points at codes 0,
+*   32 and 63 (+22.037, +0.148, -20.724) and step (0.679), grant 917 ps,
+*   507 s of ngspice (2026-12-20 19:41-19:50 UTC).) The trim cancels an
 *   offset from -(range up) to +(range down): -17.3 to +16.7 ps at tt, and
 *   at ss_cold -19.5 to +18.7 ps, where -6.37 - 3 x 3.38 = -16.5 ps must be
 *   reached; its step bends by 0.6-1.6 % between the halves and moves
@@ -197,16 +229,21 @@
 *   instances appear to give every seed new draws, the PFD's too. 3 sigma
 *   (12.5 ps) on the corners' offsets asks -18.9 ps at ss_cold (the trim
 *   reaches -19.5) and +13.5 ps at ff_hot (it reaches +15.4).
+*   These mismatch figures are of the cell with the decode inside it;
+*   with 60 instances fewer the kit's draws fall on other devices again
+*   (not rerun).
 *
 * Junction rule: one finger, as = ad = w*0.34u, ps = pd = 2*(w+0.34u).
 * Estimated wire loads: 0.5 fF on the local nets, 1 fF on the nets that
 * cross between the two sides (an, bn, ga, gb, rst) and on q, qb; 0.5 fF
 * more on ya and yb for the trim capacitors' wiring; none on the trim's
-* static nets.
-* Device count: 134 MOS (62 in the arbiter, 72 in the trim: 12 capacitor
-* groups and 60 in their drive gates and inverters).
+* static nets (the logic's wire to them is the driver's load, not the
+* cell's).
+* Device count: 74 MOS instances (62 in the arbiter, 12 in the trim: the
+* capacitor groups, 10 switched, ya's extra unit and yb's tied mirror);
+* 72 + 62 = 134 before the decode moved into the logic.
 
-.subckt rafin_saff clk d t0 t1 t2 t3 t4 t5 q qb vdd vss
+.subckt rafin_saff clk d sa0 sa1 sa2 sa3 sa4 sax sb0 sb1 sb2 sb3 sb4 q qb vdd vss
 * ---- side A: edge catcher on clk (the reference) -------------------------
 XMa1 xaa clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMa2 xa rst xaa vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -290,92 +327,23 @@ XMr14 rb r0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XMr15 rst rb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMr16 rst rb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* ---- offset trim (see the header): decode and switched MOS capacitors ----
-* t5b = INV(t5); tkb = INV(tk)
-XMt5i1 t5b t5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMt5i2 t5b t5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMt0i1 t0b t0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMt0i2 t0b t0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMt1i1 t1b t1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMt1i2 t1b t1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMt2i1 t2b t2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMt2i2 t2b t2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMt3i1 t3b t3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMt3i2 t3b t3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMt4i1 t4b t4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMt4i2 t4b t4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* bit 0: 1 unit(s) on yb when t0 and t5 (sb0 = NAND(t0, t5) low),
-* 1 on ya when neither (sa0 = NAND(t0b, t5b) low); drivers m = 1
-XMsb0p1 sb0 t5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsb0p2 sb0 t0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsb0n1 sb0 t5 sb0n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsb0n2 sb0n t0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsa0p1 sa0 t0b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsa0p2 sa0 t5b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsa0n1 sa0 t0b sa0n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsa0n2 sa0n t5b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XCb0 sb0 yb sb0 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* ---- offset trim (see the header): switched MOS capacitors ---------------
+* the gate on the timed node (ya, yb), source and drain on a static net from
+* the logic (sa_k, sax, sb_k: the group loads its node when the net is low)
 XCa0 sa0 ya sa0 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* bit 1: 2 unit(s) on yb when t1 and t5 (sb1 = NAND(t1, t5) low),
-* 2 on ya when neither (sa1 = NAND(t1b, t5b) low); drivers m = 2
-XMsb1p1 sb1 t5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsb1p2 sb1 t1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsb1n1 sb1 t5 sb1n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsb1n2 sb1n t1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsa1p1 sa1 t1b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsa1p2 sa1 t5b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsa1n1 sa1 t1b sa1n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsa1n2 sa1n t5b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XCb1 sb1 yb sb1 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCa1 sa1 ya sa1 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* bit 2: 4 unit(s) on yb when t2 and t5 (sb2 = NAND(t2, t5) low),
-* 4 on ya when neither (sa2 = NAND(t2b, t5b) low); drivers m = 4
-XMsb2p1 sb2 t5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsb2p2 sb2 t2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsb2n1 sb2 t5 sb2n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsb2n2 sb2n t2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsa2p1 sa2 t2b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsa2p2 sa2 t5b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsa2n1 sa2 t2b sa2n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsa2n2 sa2n t5b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XCb2 sb2 yb sb2 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCa2 sa2 ya sa2 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* bit 3: 8 unit(s) on yb when t3 and t5 (sb3 = NAND(t3, t5) low),
-* 8 on ya when neither (sa3 = NAND(t3b, t5b) low); drivers m = 8
-XMsb3p1 sb3 t5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsb3p2 sb3 t3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsb3n1 sb3 t5 sb3n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsb3n2 sb3n t3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsa3p1 sa3 t3b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsa3p2 sa3 t5b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsa3n1 sa3 t3b sa3n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsa3n2 sa3n t5b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XCb3 sb3 yb sb3 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCa3 sa3 ya sa3 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* bit 4: 16 unit(s) on yb when t4 and t5 (sb4 = NAND(t4, t5) low),
-* 16 on ya when neither (sa4 = NAND(t4b, t5b) low); drivers m = 16
-XMsb4p1 sb4 t5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsb4p2 sb4 t4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsb4n1 sb4 t5 sb4n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsb4n2 sb4n t4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsa4p1 sa4 t4b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsa4p2 sa4 t5b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsa4n1 sa4 t4b sa4n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsa4n2 sa4n t5b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XCb4 sb4 yb sb4 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCa4 sa4 ya sa4 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* the extra unit on ya, on below code 32 (sax = NAND(t5b, vdd) low when t5 = 0),
-* and its mirror on yb, always off (sbx = NAND(vss, vdd) high)
-XMsaxp1 sax t5b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsaxp2 sax vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsaxn1 sax t5b saxn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsaxn2 saxn vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsbxp1 sbx vss vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsbxp2 sbx vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsbxn1 sbx vss sbxn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsbxn2 sbxn vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCb0 sb0 yb sb0 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCb1 sb1 yb sb1 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCb2 sb2 yb sb2 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCb3 sb3 yb sb3 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCb4 sb4 yb sb4 vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* ya's extra unit (on below code 32: sax low) and its mirror on yb, always
+* off: its source and drain tied to vdd
 XCax sax ya sax vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XCbx sbx yb sbx vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCbx vdd yb vdd vss sg13_lv_nmos w=0.15u l=0.24u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * ---- estimated wire loads -------------------------------------------------
 Cw_xaa xaa vss 0.3f

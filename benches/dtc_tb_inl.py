@@ -19,7 +19,8 @@ falling edge is still in the line, as it does in the loop.
 Driver: a pulse source (40 ps edges) through 50 ohm into two CMOS inverters
 sized like the divider's output stage (rafin_mmd's output inverter,
 W n/p 1u/2u, L 0.13u, twice), with 1 fF and 3 fF of wire.
-Load: rafin_saff (d = out) and rafin_pfd (fb = out), both clocked by one
+Load: rafin_saff (d = out; its trim at code 32, the 11 trim nets high,
+each through 500 ohm) and rafin_pfd (fb = out), both clocked by one
 reference source through 50 ohm with 40 ps edges, whose rising edge is put
 on the output edge of each code as in the locked loop: a short first run
 (codes 0, 32, ..., 224, 255, clock far from the edge) measures the delay,
@@ -88,7 +89,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from rafin import measure  # noqa: E402
+from rafin import measure, sign  # noqa: E402
 from rafin.bench import env, fail, read_wrdata, run_ngspice  # noqa: E402
 
 N_CODES = 256
@@ -277,12 +278,11 @@ def deck(header, netlist, vdd, codes, ref_centres, datafile, windows):
         "* (through 50 ohm) at the output edge as in the loop; 5 fF of wire on out",
         f"Vref rsrc 0 PWL({pulse_pwl(ref_centres, T_REF_HIGH, vdd)})",
         "Rref rsrc ref 50",
-        "XSAFF ref out stl stl stl stl stl sth q qb vsup 0 rafin_saff",
-        "* the flop's trim at code 32 (t5 high), levels through 500 ohm",
-        "Vstl stls 0 0",
-        "Rstl stls stl 500",
-        f"Vsth sths 0 {vdd:.4f}",
-        "Rsth sths sth 500",
+        f"XSAFF ref out {' '.join(sign.TRIM_NETS)} q qb vsup 0 rafin_saff",
+        "* the flop's trim at code 32 (its 11 decoded nets all high), each net",
+        "* through 500 ohm (a logic gate's output)",
+        *[f"Vt_{n} {n}s 0 {vdd * level:.4f}" for n, level in sign.trim_nets(32).items()],
+        *[f"Rt_{n} {n}s {n} 500" for n in sign.TRIM_NETS],
         "Cq q 0 5f",
         "Cqb qb 0 5f",
         "XPFD ref out up upb dn dnb vsup 0 rafin_pfd",

@@ -48,7 +48,8 @@ FRAC_28P7 = 734003
 
 # register addresses (rtl/rafin_regs.sv)
 CTRL, FREQ, ICP_LO, ICP_HI, LMS, GAIN_PRE, PRESET, SEQ0, SEQ1, LOCK, STATUS, GAIN, TRIM = range(13)
-OUTPUTS = ["cfg_rdata", "band", "icp", "p", "dtc", "hold", "bias_en", "lock", "lol", "band_fail", "saff_trim"]
+OUTPUTS = ["cfg_rdata", "band", "icp", "p", "dtc", "hold", "bias_en", "lock", "lol", "band_fail", "saff_trim",
+           "saff_sa", "saff_sax", "saff_sb"]
 # TRIM's fields (rtl/rafin_regs.sv): preset [5:0], hold [6], load [7], the
 # count's shifts [10:8] (acquisition gear) and [14:12] (tracking gear); the
 # reset values (preset 32, shifts 2 and 5)

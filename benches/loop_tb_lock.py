@@ -90,7 +90,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from rafin import logic_run, measure, model  # noqa: E402
+from rafin import logic_run, measure, model, sign  # noqa: E402
 from rafin.bench import read_wrdata, run_ngspice  # noqa: E402
 import model_tb  # noqa: E402  (the model bench's block measurements, for step_error_pct)
 import vco_tb_tune  # noqa: E402
@@ -442,7 +442,7 @@ def deck(header, netlist, vvp, vdd, preset, vctrl, data, t_stop, state, ref_edge
         "clop lo_p 0 50f",
         "clon lo_n 0 50f",
         "xpll ref band0 band1 band2 band3 icp0 icp1 icp2 icp3 p0 p1 p2 p3",
-        "+ dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 st0 st1 st2 st3 st4 st5 hold bias_en",
+        "+ dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 " + " ".join(sign.TRIM_NETS) + " hold bias_en",
         "+ lo_p lo_n clk_div sign vctrl fb outp outn vdd 0 rafin_pll",
         # The tank is started by a 20 fC kick at 0.1 ns, standing in for the
         # device noise that starts a real oscillator (a transient has none).
@@ -451,6 +451,7 @@ def deck(header, netlist, vvp, vdd, preset, vctrl, data, t_stop, state, ref_edge
         f"vrst rst_a 0 pwl(0 0 {T_RSTN} 0 {T_RSTN + 50e-12} {vdd})",
         *cosim_lines(vvp, vdd),
         *static_levels(preset, vdd),
+        *trim_lines(vdd),
         # The operating point of the logic's reset state as the first guess of
         # every node (without it Newton does not find the closed loop's
         # operating point), and the preset filter voltages, held in the
@@ -504,10 +505,14 @@ def cosim_lines(vvp, vdd):
     # bits; lock is bridged (for lock_flag), lol and band_fail end on digital
     # nodes.
     status = ["lock", "lol", "band_fail"] if LOGIC == "core" else []
-    # then the sign flop's trim, saff_trim[5:0] (bridged to rafin_pll's st5..st0)
-    trim = [f"st{k}" for k in range(5, -1, -1)] if LOGIC == "core" else []
-    status += trim
-    bridged = dynamic + (["lock"] if LOGIC == "core" else []) + trim
+    # then the sign flop's trim, decoded and registered in the logic: the
+    # wrapper's second output port, dtrim = {sa[4:0], sax, sb[4:0]}
+    # (rafin_saff's 11 trim nets; trim_lines() puts each through 500 ohm to
+    # rafin_pll's port)
+    trim = ([f"sa{k}" for k in range(4, -1, -1)] + ["sax"] + [f"sb{k}" for k in range(4, -1, -1)]
+            if LOGIC == "core" else [])
+    status += [f"{n}_l" for n in trim]
+    bridged = dynamic + (["lock"] if LOGIC == "core" else []) + [f"{n}_l" for n in trim]
     return [
         f"aadc [{' '.join(ins)}] [{' '.join('d_' + n for n in ins)}] adc_rafin",
         f".model adc_rafin adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=1p fall_delay=1p)",
@@ -527,6 +532,20 @@ def static_levels(preset, vdd):
     lines = []
     for name, level in levels.items():
         lines += [f"vl_{name} {name}_s 0 {level * vdd}", f"rl_{name} {name}_s {name} 500"]
+    return lines
+
+
+def trim_lines(vdd):
+    """The flop's 11 trim nets: with LOGIC = "core" each of the logic's
+    bridged outputs (node NET_l) through 500 ohm, a logic gate's output
+    resistance, to rafin_pll's port NET; with LOGIC = "cosim" (no trim in
+    that logic) each net at code 32 (all high) from a source through the
+    same 500 ohm."""
+    if LOGIC == "core":
+        return [f"rt_{n} {n}_l {n} 500" for n in sign.TRIM_NETS]
+    lines = []
+    for n, level in sign.trim_nets(32).items():
+        lines += [f"vt_{n} {n}_l 0 {level * vdd}", f"rt_{n} {n}_l {n} 500"]
     return lines
 
 
@@ -569,7 +588,11 @@ def operating_point(folder, header, netlist, vdd, preset):
     ratio = N_INT - 16
     levels = {f"p{k}": (ratio >> k) & 1 for k in range(4)}
     levels |= {f"dtc{k}": 0 for k in range(8)}
-    levels |= {f"st{k}": int(k == 5) for k in range(6)}  # the flop's trim at its reset code, 32
+    # the flop's trim at its reset code, 32 (all 11 nets high), at the bridge's
+    # side of each net's 500 ohm
+    # (LOGIC = "cosim": trim_lines() holds them already)
+    if LOGIC == "core":
+        levels |= {f"{n}_l": level for n, level in sign.trim_nets(32).items()}
     body = [line for line in text.split("\n") if not line.startswith(("aadc", "acore", "adac", ".model", ".ic"))]
     control = body.index(".control")
     body[control:] = [f"vl_{name} {name} 0 {level * vdd}" for name, level in levels.items()] + [
@@ -629,12 +652,11 @@ def dtc_deck(header, netlist, vdd, data):
         "cupb upb 0 20f",
         "cdn dn 0 20f",
         "cdnb dnb 0 20f",
-        "xsaff ref fb stl stl stl stl stl sth q qb vdd 0 rafin_saff",
-        "* the flop's trim at code 32 (t5 high), levels through 500 ohm",
-        "vstl stls 0 0",
-        "rstl stls stl 500",
-        f"vsth sths 0 {vdd}",
-        "rsth sths sth 500",
+        f"xsaff ref fb {' '.join(sign.TRIM_NETS)} q qb vdd 0 rafin_saff",
+        "* the flop's trim at code 32 (its 11 decoded nets all high), each net",
+        "* through 500 ohm (a logic gate's output)",
+        *[f"vt_{n} {n}_s 0 {vdd * level}" for n, level in sign.trim_nets(32).items()],
+        *[f"rt_{n} {n}_s {n} 500" for n in sign.TRIM_NETS],
         "cq q 0 5f",
         "cqb qb 0 1f",
         "cwfb fb 0 5f",

@@ -145,7 +145,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from rafin import measure, model  # noqa: E402
+from rafin import measure, model, sign  # noqa: E402
 from rafin.bench import env, fail, read_op_print, run_ngspice  # noqa: E402
 from rafin.plant import PlantParams  # noqa: E402
 from rafin import logic_run  # noqa: E402
@@ -1129,7 +1129,9 @@ def dtc_jitter(header, netlist, rundir, vdd, code):
             "XD2n div inb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
             "XD2p div inb vsup vsup sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
             "Cwinb inb 0 1f", "Cwdiv div 0 3f",
-            "Vref ref 0 0", "XSAFF ref out q qb vsup 0 rafin_saff", "Cq q 0 5f", "Cqb qb 0 5f",
+            "Vref ref 0 0", f"XSAFF ref out {' '.join(sign.TRIM_NETS)} q qb vsup 0 rafin_saff",
+            *[f"Vt_{n} {n}s 0 {vdd * level:.4f}" for n, level in sign.trim_nets(32).items()],
+            *[f"Rt_{n} {n}s {n} 500" for n in sign.TRIM_NETS], "Cq q 0 5f", "Cqb qb 0 5f",
             "XPFD ref out up upb dn dnb vsup 0 rafin_pfd", "Cup up 0 20f", "Cupb upb 0 20f",
             "Cdn dn 0 20f", "Cdnb dnb 0 20f", "Cwout out 0 5f",
             ".options method=trap rshunt=1e12", ".control", "set wr_singlescale", "set wr_vecnames",

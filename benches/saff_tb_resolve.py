@@ -15,9 +15,10 @@ fed by rafin_bias) with its output held at 0.6 V by a source through 1 ohm
 (as in the pfd bench), so the pump's net charge per cycle is the integral
 of that source's current. The flop, the PFD and the pump-and-bias have
 separate supplies (each through 1 ohm of wiring), so the flop's power is
-its own. The flop's trim t0..t5 is a static code from sources at 0 or vdd
-through 1 kohm each (the logic's outputs): code 32, the balanced code, in
-every run but the trim's own. The flop is bistable at rest, so the sign runs' operating point holds
+its own. The flop's trim is a static code, decoded as the logic decodes it
+(rafin.sign.trim_nets) into its 11 nets sa0..sa4, sax, sb0..sb4, each from a
+source at 0 or vdd through 500 ohm (a logic gate's output): code 32, the
+balanced code (every net high), in every run but the trim's own. The flop is bistable at rest, so the sign runs' operating point holds
 its idle state (.ic; the operating-point decks take it as a .nodeset; see
 the SAFF failure notes); the pfd runs
 start from an operating point solved once in three decks and checked to be
@@ -115,7 +116,6 @@ OPPOSITE = 100e-12
 BISECT = 7          # bisections of the +-1 ps bracket: 2 ps / 128 = 0.016 ps
 SAMPLE_BISECT = 4   # in a mismatch sample: 2 ps / 16 = 0.125 ps (sigma to ~0.05 ps)
 PFD_OFFSETS = (-4e-12, 0.0, 4e-12)
-TRIM_BITS = 6
 TRIM_MID = 32       # the trim's balanced code (offset binary)
 TRIM_CODES = (0, 63)  # the trim's ends: with code 32 its step and range
 TRIM_GUESS = 0.52e-12   # expected step (s a code): only aims each end's bracket
@@ -153,13 +153,16 @@ def pwl(edges, high, vdd):
 
 
 def trim_lines(vdd, code):
-    """The flop's trim port t0..t5 (t0 the LSB) at `code`: each bit from a
-    source at 0 or vdd through 1 kohm (the logic's output, static here)."""
-    if not isinstance(code, int) or not 0 <= code < 2 ** TRIM_BITS:
-        raise ValueError(f"trim code {code!r} is not 0..{2 ** TRIM_BITS - 1}")
-    out = [f"* the flop's trim at code {code} (offset binary, 32 = no trim)"]
-    for k in range(TRIM_BITS):
-        out += [f"Vt{k} t{k}s 0 {vdd * ((code >> k) & 1):.4f}", f"Rt{k} t{k}s t{k} 1k"]
+    """The flop's 11 trim nets (sa0..sa4, sax, sb0..sb4) at `code`, decoded as
+    the logic decodes it (rafin.sign.trim_nets): each net from a source at 0
+    or vdd through 500 ohm (a logic gate's output, static here)."""
+    try:
+        levels = sign.trim_nets(code)
+    except ValueError as error:
+        raise ValueError(f"trim code {code!r}: {error}") from None
+    out = [f"* the flop's trim at code {code} (offset binary, 32 = no trim), decoded"]
+    for net in sign.TRIM_NETS:
+        out += [f"Vt_{net} {net}s 0 {vdd * levels[net]:.4f}", f"Rt_{net} {net}s {net} 500"]
     return out
 
 
@@ -209,7 +212,7 @@ def deck(header, netlist, vdd, ref_edges, fb_edges, t_stop, data, with_pump, sta
         f"Cwref ref 0 {CW_REF}",
         f"Cwfb fb 0 {CW_FB}",
         "* the flop, its outputs loaded by the logic's input and wire",
-        "Xs ref fb t0 t1 t2 t3 t4 t5 q qb vdd 0 rafin_saff",
+        f"Xs ref fb {' '.join(sign.TRIM_NETS)} q qb vdd 0 rafin_saff",
         *trim_lines(vdd, code),
         "Cq q 0 5f",
         "Cqb qb 0 5f",

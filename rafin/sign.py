@@ -16,7 +16,8 @@ import math
 
 import numpy as np
 
-__all__ = ["decision", "decision_time", "bisect_flip", "resolution", "line_zero", "at_rest", "trim_fit"]
+__all__ = ["decision", "decision_time", "bisect_flip", "resolution", "line_zero", "at_rest", "trim_fit",
+           "TRIM_NETS", "trim_nets", "trim_units"]
 
 
 def _finite(name, x):
@@ -221,3 +222,41 @@ def trim_fit(flips, mid=32):
     down = f_mid - float(y[-1])
     return {"step": -float(slope), "up": up, "down": down,
             "step_lo": up / (mid - codes[0]), "step_hi": down / (codes[-1] - mid)}
+
+
+# The flop's trim nets in rafin_saff's port order: sa_k loads ya (the
+# reference's side) with 2^k units when low, sax ya's extra unit, sb_k loads
+# yb (the feedback's side) with 2^k units when low.
+TRIM_NETS = ("sa0", "sa1", "sa2", "sa3", "sa4", "sax", "sb0", "sb1", "sb2", "sb3", "sb4")
+
+
+def trim_nets(code):
+    """The logic levels (1 high, 0 low) of the flop's 11 trim nets at trim
+    `code` (0..63, offset binary), the decode of rafin_trim (rtl): sb_k =
+    NOT(c5 AND ck), sa_k = NOT(NOT c5 AND NOT ck), sax = c5. Codes 33..63 put
+    code - 32 units on yb, codes 0..31 put 32 - code units on ya, code 32
+    none (every net high). Refuses a code that is not an integer 0..63."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= int(code) < 64:
+        raise ValueError(f"trim code {code!r} is not an integer 0..63")
+    code = int(code)
+    c5 = (code >> 5) & 1
+    levels = {}
+    for k in range(5):
+        ck = (code >> k) & 1
+        levels[f"sa{k}"] = int(not (not c5 and not ck))
+    levels["sax"] = c5
+    for k in range(5):
+        ck = (code >> k) & 1
+        levels[f"sb{k}"] = int(not (c5 and ck))
+    return levels
+
+
+def trim_units(levels):
+    """The units that the trim nets `levels` (net: 0 or 1) switch on: (on ya,
+    on yb). Refuses a missing net or a level that is not 0 or 1."""
+    for net in TRIM_NETS:
+        if net not in levels or levels[net] not in (0, 1):
+            raise ValueError(f"trim net {net}: {levels.get(net)!r} is not a logic level 0 or 1")
+    on_a = sum(2 ** k for k in range(5) if levels[f"sa{k}"] == 0) + (1 if levels["sax"] == 0 else 0)
+    on_b = sum(2 ** k for k in range(5) if levels[f"sb{k}"] == 0)
+    return on_a, on_b

@@ -43,8 +43,11 @@
 // Outputs: lock is the lock detector's flag while the sequencer is in RUN
 // (DTC on and LMS on), lol the sticky loss of lock (armed in RUN only), band_fail the band
 // search's failure flag; band, icp, hold and bias_en come from the
-// sequencer, p and dtc from the accumulator, saff_trim (the flop's t5..t0)
-// from rafin_trim (reset to TRIM_PRE_RST, 32). All are defined in reset.
+// sequencer, p and dtc from the accumulator, saff_trim (the flop's trim code,
+// offset binary) and its registered decode saff_sa, saff_sax, saff_sb (the
+// flop's 11 trim nets, rafin_saff's sa4..sa0, sax, sb4..sb0; all high at
+// code 32) from rafin_trim (reset to TRIM_PRE_RST, 32). All are defined in
+// reset.
 `timescale 1ps / 1ps
 
 module rafin_core #(
@@ -89,7 +92,10 @@ module rafin_core #(
     output logic        lock,
     output logic        lol,
     output logic        band_fail,
-    output logic [5:0]  saff_trim    // rafin_saff's t5..t0 (offset binary, 32 = balanced)
+    output logic [5:0]  saff_trim,   // the flop's trim code (offset binary, 32 = balanced)
+    output logic [4:0]  saff_sa,     // rafin_saff's sa4..sa0 (ya's groups: a group loads when low)
+    output logic        saff_sax,    // rafin_saff's sax (ya's extra unit)
+    output logic [4:0]  saff_sb      // rafin_saff's sb4..sb0 (yb's groups)
 );
 
   // ---- reset synchronisers --------------------------------------------------
@@ -245,7 +251,7 @@ module rafin_core #(
   rafin_trim #(.CODE_RST(TRIM_PRE_RST)) u_trim (
       .clk_div(clk_div), .rst_n(rst_div_n), .en(lms_en), .hold(s_thold[1]), .load(s_tload[1]),
       .preset(trim_preset), .sign(sign), .in_fine(in_fine), .shift_acq(trim_shift),
-      .shift_fine(trim_shift_fine), .code(saff_trim)
+      .shift_fine(trim_shift_fine), .code(saff_trim), .sa(saff_sa), .sax(saff_sax), .sb(saff_sb)
   );
 
   // the trim code to clk_ref, Gray-coded (it moves one code at a time)

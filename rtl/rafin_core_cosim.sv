@@ -9,23 +9,29 @@
 // the `timescale gives the co-simulation's tick (1 ps).
 //
 // Vectors (d_cosim maps each Verilog vector big-endian: the first node of the
-// instance's list is the vector's MOST significant bit):
+// instance's list is the vector's MOST significant bit; the output ports
+// follow one another in the instance's output list, dout first):
 //   din[3:0]   = {sign, rst_n, clk_ref, clk_div}
 //                din[3] sign     sense-amplifier flop q (1: feedback led)
 //                din[2] rst_n    asynchronous reset, active low
 //                din[1] clk_ref  reference clock (registers, sequencer, lock detector)
 //                din[0] clk_div  divider output (accumulator and LMS: falling edge)
-//   dout[30:0] = {p[3:0], dtc[7:0], band[3:0], icp[3:0], hold, bias_en, lock, lol, band_fail,
-//                 saff_trim[5:0]}
-//                dout[30:27] p    dout[26:19] dtc   dout[18:15] band  dout[14:11] icp
-//                dout[10] hold    dout[9] bias_en   dout[8] lock      dout[7] lol
-//                dout[6] band_fail                  dout[5:0] saff_trim (the flop's t5..t0)
+//   dout[24:0] = {p[3:0], dtc[7:0], band[3:0], icp[3:0], hold, bias_en, lock, lol, band_fail}
+//                dout[24:21] p    dout[20:13] dtc   dout[12:9] band   dout[8:5] icp
+//                dout[4] hold     dout[3] bias_en   dout[2] lock      dout[1] lol
+//                dout[0] band_fail
+//   dtrim[10:0] = {saff_sa[4:0], saff_sax, saff_sb[4:0]}: the flop's 11 trim
+//                nets, the trim code decoded and registered (all 1 at code 32)
 // so the instance lists
 //   [sign rst_n clk_ref clk_div]
 //   [p3 p2 p1 p0 dtc7 .. dtc0 band3 .. band0 icp3 .. icp0 hold bias_en lock lol band_fail
-//    st5 .. st0].
+//    sa4 .. sa0 sax sb4 .. sb0].
 // (dout's first 22 bits are in rafin_cosim's order; lock, lol and band_fail
-// follow, then the flop's trim.)
+// follow; then dtrim. The trim nets are a port of their own: with one output
+// vector of 36 bits, ngspice's d_cosim with Icarus hung in the first
+// transient step, a deck of 30 ns at 100 % CPU for 60 s and more, where the
+// two ports of 25 and 11 bits ran it in 0.2 s; 2026-12-20 19:33 UTC. The
+// trim code itself, saff_trim, is in neither; the trim log below writes it.)
 //
 // Settings: each parameter takes its default from a define (iverilog
 // -D<define>=<value>, or -Prafin_core_cosim.<PARAM>=<value>):
@@ -147,7 +153,8 @@ module rafin_core_cosim #(
     parameter int          TRIM_PRE       = `RAFIN_TRIM_PRE
 ) (
     input  wire [3:0]  din,   // {sign, rst_n, clk_ref, clk_div}
-    output wire [30:0] dout   // {p, dtc, band, icp, hold, bias_en, lock, lol, band_fail, saff_trim}
+    output wire [24:0] dout,  // {p, dtc, band, icp, hold, bias_en, lock, lol, band_fail}
+    output wire [10:0] dtrim  // {saff_sa, saff_sax, saff_sb}
 );
 
   wire sign    = din[3];
@@ -159,6 +166,8 @@ module rafin_core_cosim #(
   wire [7:0] dtc;
   wire       hold, bias_en, lock, lol, band_fail;
   wire [5:0] saff_trim;
+  wire [4:0] saff_sa, saff_sb;
+  wire       saff_sax;
   /* verilator lint_off UNUSEDSIGNAL */
   wire [31:0] cfg_rdata;  // the register port is tied off
   /* verilator lint_on UNUSEDSIGNAL */
@@ -188,10 +197,12 @@ module rafin_core_cosim #(
       .clk_ref(clk_ref), .clk_div(clk_div), .rst_n(rst_n), .sign(sign),
       .cfg_we(1'b0), .cfg_addr(4'd0), .cfg_wdata(32'd0), .cfg_rdata(cfg_rdata),
       .band(band), .icp(icp), .p(p), .dtc(dtc), .hold(hold), .bias_en(bias_en),
-      .lock(lock), .lol(lol), .band_fail(band_fail), .saff_trim(saff_trim)
+      .lock(lock), .lol(lol), .band_fail(band_fail), .saff_trim(saff_trim),
+      .saff_sa(saff_sa), .saff_sax(saff_sax), .saff_sb(saff_sb)
   );
 
-  assign dout = {p, dtc, band, icp, hold, bias_en, lock, lol, band_fail, saff_trim};
+  assign dout  = {p, dtc, band, icp, hold, bias_en, lock, lol, band_fail};
+  assign dtrim = {saff_sa, saff_sax, saff_sb};
 
 `ifdef RAFIN_GAIN_LOG
   // A probe of the loop bench, not of the logic: with RAFIN_GAIN_LOG set to a

@@ -2,7 +2,8 @@
 // and an IIR smoother of the gain before the DTC.
 //
 // This file also holds rafin_trim (below), the background trim of the sign
-// flop's offset, which runs on this LMS's update ticks.
+// flop's offset, which runs on this LMS's update ticks, and rafin_trim_dec,
+// the decode of its code into the flop's trim nets.
 //
 // What it does. With the DTC gain K (codes per VCO period) and the DTC's LSB,
 // the feedback edge j arrives at the phase detector at
@@ -219,7 +220,8 @@ module rafin_lms #(
 endmodule
 
 // rafin_trim: the background trim of the sign flop's offset (rafin_saff's
-// t0..t5), in the divider's domain, on the LMS's update ticks.
+// trim nets sa0..sa4, sax, sb0..sb4, decoded here from the code), in the
+// divider's domain, on the LMS's update ticks.
 //
 // Why. The loop locks where the PFD and the pump deliver no net charge; the
 // flop (rafin_saff) has its own zero some picoseconds from there (its
@@ -264,6 +266,13 @@ endmodule
 // (the LMS off, frozen or in integer mode) keeps both. Reset gives
 // CODE_RST (32: the trim balanced) and a clear count. Clocked, as the LMS,
 // on the falling edge of clk_div.
+//
+// Outputs. `code` is the trim code (offset binary, for the register read);
+// sa, sax and sb are the flop's 11 trim nets (rafin_saff's sa0..sa4, sax,
+// sb0..sb4), the code decoded by rafin_trim_dec (below) and registered: each
+// comes from a flop clocked with the code's own (the decode of the code's
+// next value), so the nets are static levels with no decode glitch, and
+// they change on the same edge as the code.
 
 module rafin_trim #(
     parameter logic [5:0] CODE_RST = 6'd32   // the flop's balanced code (offset binary)
@@ -278,35 +287,81 @@ module rafin_trim #(
     input  logic       in_fine,     // 1: the LMS is in its tracking gear
     input  logic [2:0] shift_acq,   // T = 2^shift_acq in the acquisition gear (0..7: T = 1..128)
     input  logic [2:0] shift_fine,  // T = 2^shift_fine in the tracking gear
-    output logic [5:0] code         // the flop's trim, t5..t0
+    output logic [5:0] code,        // the trim code (offset binary, 32 = balanced)
+    output logic [4:0] sa,          // rafin_saff's sa4..sa0 (registered decode)
+    output logic       sax,         // rafin_saff's sax
+    output logic [4:0] sb           // rafin_saff's sb4..sb0
 );
 
   logic [2:0] shift;
   assign shift = in_fine ? shift_fine : shift_acq;
 
   // T = 2^shift, 1..128; the count runs -T+1 .. T-1 between ticks
-  logic signed [8:0] thr, count, next;
+  logic signed [8:0] thr, count, next, count_nx;
+  logic [5:0] code_nx;
   assign thr  = 9'sd1 <<< shift;
   assign next = sign ? count + 9'sd1 : count - 9'sd1;
+
+  always_comb begin
+    code_nx  = code;
+    count_nx = count;
+    if (load) begin
+      code_nx  = preset;
+      count_nx = '0;
+    end else if (en && !hold) begin
+      if (next >= thr) begin
+        count_nx = '0;
+        if (code != 6'd63) code_nx = code + 6'd1;
+      end else if (next <= -thr) begin
+        count_nx = '0;
+        if (code != 6'd0) code_nx = code - 6'd1;
+      end else begin
+        count_nx = next;
+      end
+    end
+  end
+
+  // the decode of the next code (registered below) and of the reset code
+  logic [4:0] sa_nx, sb_nx, sa_rst, sb_rst;
+  logic       sax_nx, sax_rst;
+  rafin_trim_dec u_dec_nx  (.code(code_nx),  .sa(sa_nx),  .sax(sax_nx),  .sb(sb_nx));
+  rafin_trim_dec u_dec_rst (.code(CODE_RST), .sa(sa_rst), .sax(sax_rst), .sb(sb_rst));
 
   always_ff @(negedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
       code  <= CODE_RST;
       count <= '0;
-    end else if (load) begin
-      code  <= preset;
-      count <= '0;
-    end else if (en && !hold) begin
-      if (next >= thr) begin
-        count <= '0;
-        if (code != 6'd63) code <= code + 6'd1;
-      end else if (next <= -thr) begin
-        count <= '0;
-        if (code != 6'd0) code <= code - 6'd1;
-      end else begin
-        count <= next;
-      end
+      sa    <= sa_rst;
+      sax   <= sax_rst;
+      sb    <= sb_rst;
+    end else begin
+      code  <= code_nx;
+      count <= count_nx;
+      sa    <= sa_nx;
+      sax   <= sax_nx;
+      sb    <= sb_nx;
     end
   end
 
+endmodule
+
+// rafin_trim_dec: the decode of the flop's trim code into rafin_saff's 11
+// trim nets (combinational; rafin_trim registers its outputs). Each net
+// switches one group of the flop's MOS capacitors: a group loads its timed
+// node when its net is low. sb[k] (2^k units on yb, the feedback's side) =
+// NOT(c[5] AND c[k]); sa[k] (2^k units on ya, the reference's side) =
+// NOT(NOT c[5] AND NOT c[k]); sax (ya's extra unit) = c[5]. So codes 33..63
+// put code - 32 units on yb, codes 0..31 put 32 - code units on ya, code 32
+// none (every net high): the code-to-units map of the flop's former
+// in-cell decode (rafin_saff's header).
+
+module rafin_trim_dec (
+    input  logic [5:0] code,
+    output logic [4:0] sa,
+    output logic       sax,
+    output logic [4:0] sb
+);
+  assign sb  = ~({5{code[5]}} & code[4:0]);
+  assign sa  = ~({5{~code[5]}} & ~code[4:0]);
+  assign sax = code[5];
 endmodule

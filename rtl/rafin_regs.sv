@@ -44,7 +44,7 @@
 //                  [12] snapshot valid, [27:16] the last band-search count
 //   0xB  GAIN      (read only) [23:0] the LMS gain's snapshot (valid when STATUS[12])
 //   0xC  TRIM      [5:0]    trim_preset: the sign flop's trim code that trim_load sets
-//                           (offset binary, 32 = balanced; rafin_saff's t5..t0)
+//                           (offset binary, 32 = balanced; rafin_trim decodes it into rafin_saff's trim nets)
 //                  [6]      trim_hold: 1 = hold the trim code where it is
 //                  [7]      trim_load: 1 = the trim code is trim_preset (a level: the
 //                           background trim stays off while it is 1)

@@ -16,6 +16,9 @@ or vvp is not installed (a check that can't run fails; it is never skipped).
             a kind, T by gear, no step from a balanced sign, clamps, hold,
             en, load, and a flop model trimmed from -6.4 and +4 ps to within
             about a code, with the sign swapped running to a rail
+  tb_trim_dec the decode of the trim code into the flop's 11 trim nets
+            (rafin_trim_dec): the units on each side for every code 0..63,
+            a swapped side caught; its table is rafin.sign.trim_nets'
   tb_cosim  the d_cosim wrapper's vector bit order, its defines, no x after
             reset; built twice, once with the defaults and once with -D
   tb_regs   every register's reset value (non-default parameters), write and
@@ -41,6 +44,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+from rafin import sign  # noqa: E402
+from rafin.sign import TRIM_NETS  # noqa: E402
 RTL = ROOT / "rtl"
 PRODUCT = [RTL / "rafin_accum.sv", RTL / "rafin_lms.sv", RTL / "rafin_cosim.sv"]
 CORE = [RTL / f"{m}.sv" for m in ("rafin_accum", "rafin_lms", "rafin_regs", "rafin_seq", "rafin_lockdet",
@@ -103,6 +108,55 @@ def test_trim(tmp_path):
     for name in ("reset", "count", "gear", "clamp", "hold", "loop"):
         assert any(p.startswith(f"PASS {name}:") for p in passes), f"check {name} missing:\n{out}"
     assert "PASS loop: the sign swapped runs to a rail" in out, out
+
+
+def rtl_trim_table(tmp_path):
+    """tb_trim_dec's table of rafin_trim_dec: code -> {net: level}."""
+    out = build_and_run(tmp_path, "tb_trim_dec", [RTL / "rafin_lms.sv", RTL / "tb" / "tb_trim_dec.sv"])
+    passes = assert_all_pass(out, "tb_trim_dec")
+    for name in ("units", "swap"):
+        assert any(p.startswith(f"PASS {name}:") for p in passes), f"check {name} missing:\n{out}"
+    table = {}
+    for line in out.splitlines():
+        if line.startswith("TABLE "):
+            _, code, sa, sax, sb = line.split()
+            assert len(sa) == 5 and len(sax) == 1 and len(sb) == 5, line
+            levels = {f"sa{k}": int(sa[4 - k]) for k in range(5)}
+            levels["sax"] = int(sax)
+            levels |= {f"sb{k}": int(sb[4 - k]) for k in range(5)}
+            table[int(code)] = levels
+    assert sorted(table) == list(range(64)), sorted(table)
+    return table
+
+
+def units_right(table):
+    """The codes of `table` (code -> nets) whose units (ya, yb) are wrong:
+    32 - code on ya below 32, code - 32 on yb above, none at 32."""
+    wrong = []
+    for code, levels in table.items():
+        want = (32 - code, 0) if code < 32 else (0, code - 32)
+        if sign.trim_units(levels) != want:
+            wrong.append(code)
+    return wrong
+
+
+def test_trim_dec(tmp_path):
+    """rafin_trim_dec: every code 0..63 puts 32 - code units on ya (below 32),
+    code - 32 on yb (above), none at 32; the bench's table is the Python
+    decode's (rafin.sign.trim_nets), and a table with the sides swapped fails."""
+    table = rtl_trim_table(tmp_path)
+    assert units_right(table) == []
+    assert all(table[c] == sign.trim_nets(c) for c in range(64)), \
+        [c for c in range(64) if table[c] != sign.trim_nets(c)]
+    assert table[32] == {n: 1 for n in TRIM_NETS}
+    # the sides swapped (sa_k <-> sb_k, sax to yb's side: ya's extra unit gone)
+    swapped = {c: {**{f"sa{k}": v[f"sb{k}"] for k in range(5)}, "sax": 1,
+                   **{f"sb{k}": v[f"sa{k}"] for k in range(5)}} for c, v in table.items()}
+    assert len(units_right(swapped)) == 63
+    # one bit off in one code fails too
+    broken = {c: dict(v) for c, v in table.items()}
+    broken[45]["sb3"] ^= 1
+    assert units_right(broken) == [45]
 
 
 def test_cosim_defaults(tmp_path):
@@ -205,23 +259,25 @@ vdiv div 0 pulse(0 1.2 7.5n 50p 50p 2.6n 8n)
 aadc [sign rst ref div] [d_sign d_rst d_ref d_div] adc1
 .model adc1 adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
 acore [d_sign d_rst d_ref d_div] [p3 p2 p1 p0 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 i3 i2 i1 i0
-+ hold bias lock lol fail s5 s4 s3 s2 s1 s0] core1
++ hold bias lock lol fail sa4 sa3 sa2 sa1 sa0 sax sb4 sb3 sb2 sb1 sb0] core1
 .model core1 d_cosim(simulation="ivlng" sim_args=["core.vvp"] delay=10p)
-adac [b3 b2 b1 b0 i3 i2 i1 i0 hold bias lock lol fail p3 p2 p1 p0 s5 s4 s3 s2 s1 s0]
-+ [ab3 ab2 ab1 ab0 ai3 ai2 ai1 ai0 ahold abias alock alol afail ap3 ap2 ap1 ap0 as5 as4 as3 as2 as1 as0] dac1
+adac [b3 b2 b1 b0 i3 i2 i1 i0 hold bias lock lol fail p3 p2 p1 p0 sa4 sa3 sa2 sa1 sa0 sax sb4 sb3 sb2 sb1 sb0]
++ [ab3 ab2 ab1 ab0 ai3 ai2 ai1 ai0 ahold abias alock alol afail ap3 ap2 ap1 ap0
++ asa4 asa3 asa2 asa1 asa0 asax asb4 asb3 asb2 asb1 asb0] dac1
 .model dac1 dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=20p t_fall=20p)
 .control
 tran 10p 300n
 meas tran lockt when v(alock)=0.6 rise=1
 """ + "".join(f"meas tran v_{n} find v({n}) at=290n\n" for n in (
     "ab3", "ab2", "ab1", "ab0", "ai3", "ai2", "ai1", "ai0", "ahold", "abias", "alol", "afail",
-    "ap3", "ap2", "ap1", "ap0", "as5", "as4", "as3", "as2", "as1", "as0")) + ".endc\n.end\n"
+    "ap3", "ap2", "ap1", "ap0", *(f"a{n}" for n in TRIM_NETS))) + ".endc\n.end\n"
 
 
 def test_core_cosim_in_ngspice(tmp_path):
     """rafin_core_cosim through ngspice's d_cosim (Icarus): the nodes listed
     MSB first carry band 5 (0101), pump code 9 (1001), p = 12 or 13 (110x), hold 0,
-    bias_en 1, no lol or band_fail, the flop's trim at 30..32 (it starts at
+    bias_en 1, no lol or band_fail, the flop's 11 trim nets at a code of
+    30..32 (0..2 units on ya, none on yb: rafin.sign.trim_units; it starts at
     32; sign held at 0 moves it down one code each T = 32 LMS ticks in the
     wrapper's tracking gear, about once in this run), and lock rises 12 to 14 reference cycles
     after the release of rst_n (the preset start, lock_count 8)."""
@@ -236,13 +292,13 @@ def test_core_cosim_in_ngspice(tmp_path):
     import re
     meas = {k: float(v) for k, v in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M)}
     bits = {k[2:]: round(v / 1.2) for k, v in meas.items() if k.startswith("v_")}
-    assert len(bits) == 22, log
+    assert len(bits) == 27, log
     assert [bits[f"ab{i}"] for i in (3, 2, 1, 0)] == [0, 1, 0, 1], bits
     assert [bits[f"ai{i}"] for i in (3, 2, 1, 0)] == [1, 0, 0, 1], bits
     # N = 28.7: p is 12 or 13 (1100 or 1101) from tick to tick
     assert [bits[f"ap{i}"] for i in (3, 2, 1)] == [1, 1, 0], bits
     assert (bits["ahold"], bits["abias"], bits["alol"], bits["afail"]) == (0, 1, 0, 0), bits
-    trim = sum(bits[f"as{k}"] << k for k in range(6))
-    assert 30 <= trim <= 32 and bits["as5"] in (0, 1), bits
+    on_a, on_b = sign.trim_units({n: bits[f"a{n}"] for n in TRIM_NETS})
+    assert on_b == 0 and 0 <= on_a <= 2, bits
     cycles = (meas["lockt"] - 20e-9) / 8e-9
     assert 12 <= cycles <= 14, cycles

@@ -218,3 +218,44 @@ def test_trim_fit_refuses_garbled_input():
                 [(0, 16.0), (32, 0.0), (63, -16.0)]):    # not a dict
         with pytest.raises(ValueError):
             sign.trim_fit(bad)
+
+
+# ---------------------------------------------------------------- trim_nets
+def test_trim_nets_known_codes():
+    """The decode of rafin_trim: code 32 every net high; 0 every ya group
+    and sax low (32 units on ya); 63 every yb group low (31 on yb); 45 =
+    32 + 13: sb0, sb2, sb3 low (13 on yb); 19 = 32 - 13: sa2, sa3 and sax
+    low (4 + 8 + 1 = 13 on ya)."""
+    assert sign.trim_nets(32) == {n: 1 for n in sign.TRIM_NETS}
+    assert sign.trim_units(sign.trim_nets(0)) == (32, 0)
+    assert sign.trim_units(sign.trim_nets(63)) == (0, 31)
+    n45 = sign.trim_nets(45)
+    assert [n for n in sign.TRIM_NETS if n45[n] == 0] == ["sb0", "sb2", "sb3"]
+    n19 = sign.trim_nets(19)
+    assert [n for n in sign.TRIM_NETS if n19[n] == 0] == ["sa2", "sa3", "sax"]
+    assert list(sign.trim_nets(7)) == list(sign.TRIM_NETS)
+
+
+def test_trim_nets_units_every_code_and_a_swapped_side_fails():
+    """Every code: 32 - code units on ya below 32, code - 32 on yb above,
+    never both sides; the same nets read with the sides swapped are wrong
+    at every code but 32."""
+    for code in range(64):
+        levels = sign.trim_nets(code)
+        want = (32 - code, 0) if code < 32 else (0, code - 32)
+        assert sign.trim_units(levels) == want, code
+        swapped = {**{f"sa{k}": levels[f"sb{k}"] for k in range(5)}, "sax": 1,
+                   **{f"sb{k}": levels[f"sa{k}"] for k in range(5)}}
+        assert (sign.trim_units(swapped) == want) == (code == 32), code
+
+
+def test_trim_nets_refuses_bad_input():
+    for bad in (-1, 64, 3.0, True, None, "32"):
+        with pytest.raises(ValueError):
+            sign.trim_nets(bad)
+    levels = sign.trim_nets(32)
+    del levels["sax"]
+    with pytest.raises(ValueError):
+        sign.trim_units(levels)
+    with pytest.raises(ValueError):
+        sign.trim_units({**sign.trim_nets(32), "sb4": 0.5})

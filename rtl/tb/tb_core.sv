@@ -25,17 +25,21 @@
 //            with hold = 0 and bias_en = 1 all along
 //   snap     a snapshot of the LMS gain (CTRL[7]) reads the preset gain
 //            (LMS off in dut_int) with STATUS[12] = 1
-//   wrap     rafin_core_cosim's dout is {p, dtc, band, icp, hold, bias_en,
-//            lock, lol, band_fail, saff_trim} of a rafin_core with the same
-//            settings (band 5 in dout[18:15], pump code 9 in dout[14:11], lock
-//            in dout[8], the trim in dout[5:0]: still 32, since the wrapper's
-//            trim counts T = 32 signs in its tracking gear and fewer ticks
-//            than that have passed); din = {sign, rst_n, clk_ref, clk_div}
-//   trim     saff_trim is 32 in reset on every instance; it stays 32 with
-//            the LMS off (dut_int) while the coin's sign runs; TRIM (0xC)
-//            reads the reset fields and, after a load of preset 45 (TRIM[7]),
-//            saff_trim = 45 and TRIM[21:16] = 45 through the crossing; with
-//            the load cleared and hold set it stays 45
+//   wrap     rafin_core_cosim's {dout, dtrim} is {p, dtc, band, icp, hold,
+//            bias_en, lock, lol, band_fail, saff_sa, saff_sax, saff_sb} of a
+//            rafin_core with the same settings (in the bench's 36-bit dout =
+//            {dout, dtrim}: band 5 in [23:20], pump code 9 in [19:16], lock
+//            in [13], the trim nets in [10:0]: still all 1, code 32, since
+//            the wrapper's trim
+//            counts T = 32 signs in its tracking gear and fewer ticks than
+//            that have passed); din = {sign, rst_n, clk_ref, clk_div}
+//   trim     saff_trim is 32 and its nets {saff_sa, saff_sax, saff_sb} all 1
+//            in reset on every instance; it stays 32 with the LMS off
+//            (dut_int) while the coin's sign runs; TRIM (0xC) reads the reset
+//            fields and, after a load of preset 45 (TRIM[7]), saff_trim = 45,
+//            its nets 13 units on yb (sb = 10010, sa = 11111, sax = 1) and
+//            TRIM[21:16] = 45 through the crossing; with the load cleared and
+//            hold set it stays 45
 `timescale 1ps / 1ps
 
 module tb_core;
@@ -52,30 +56,37 @@ module tb_core;
   logic        hold_i, bias_i, lock_i, lol_i, fail_i;
   logic        hold_p, bias_p, lock_p, lol_p, fail_p;
   logic [5:0]  trim_a, trim_i, trim_p;
-  wire  [30:0] dout;
+  logic [10:0] nets_a, nets_i, nets_p;   // {saff_sa, saff_sax, saff_sb}
+  wire  [24:0] dout0;
+  wire  [10:0] dtrim;
+  wire  [35:0] dout;
+  assign dout = {dout0, dtrim};
 
   rafin_core dut (
       .clk_ref(clk_ref), .clk_div(clk_div), .rst_n(rst_n), .sign(sign), .cfg_we(cfg_we),
       .cfg_addr(cfg_addr), .cfg_wdata(cfg_wdata), .cfg_rdata(rd_a), .band(band_a), .icp(icp_a),
       .p(p_a), .dtc(dtc_a), .hold(hold_a), .bias_en(bias_a), .lock(lock_a), .lol(lol_a),
-      .band_fail(fail_a), .saff_trim(trim_a)
+      .band_fail(fail_a), .saff_trim(trim_a),
+      .saff_sa(nets_a[10:6]), .saff_sax(nets_a[5]), .saff_sb(nets_a[4:0])
   );
   rafin_core #(.INT_RST(1'b1), .FREQ_RST({5'd29, 20'd0}), .ICP_TABLE_RST(64'h0123456789ABCDEF),
                .LMS_OFF_RST(1'b1)) dut_int (
       .clk_ref(clk_ref), .clk_div(clk_div), .rst_n(rst_n), .sign(sign), .cfg_we(cfg_we),
       .cfg_addr(cfg_addr), .cfg_wdata(cfg_wdata), .cfg_rdata(rd_i), .band(band_i), .icp(icp_i),
       .p(p_i), .dtc(dtc_i), .hold(hold_i), .bias_en(bias_i), .lock(lock_i), .lol(lol_i),
-      .band_fail(fail_i), .saff_trim(trim_i)
+      .band_fail(fail_i), .saff_trim(trim_i),
+      .saff_sa(nets_i[10:6]), .saff_sax(nets_i[5]), .saff_sb(nets_i[4:0])
   );
   rafin_core #(.PRESET_RST(1'b1), .BAND_RST(4'd5), .ICP_RST(4'd9), .LOCK_RST(8'd8),
                .LMS_DELAY_RST(12'd4)) dut_pre (
       .clk_ref(clk_ref), .clk_div(clk_div), .rst_n(rst_n), .sign(sign), .cfg_we(1'b0),
       .cfg_addr(4'd0), .cfg_wdata(32'd0), .cfg_rdata(rd_p), .band(band_p), .icp(icp_p),
       .p(p_p), .dtc(dtc_p), .hold(hold_p), .bias_en(bias_p), .lock(lock_p), .lol(lol_p),
-      .band_fail(fail_p), .saff_trim(trim_p)
+      .band_fail(fail_p), .saff_trim(trim_p),
+      .saff_sa(nets_p[10:6]), .saff_sax(nets_p[5]), .saff_sb(nets_p[4:0])
   );
   rafin_core_cosim #(.BAND(5), .ICP(9), .LOCK_COUNT(8), .LMS_DELAY(4)) wrap (
-      .din({sign, rst_n, clk_ref, clk_div}), .dout(dout)
+      .din({sign, rst_n, clk_ref, clk_div}), .dout(dout0), .dtrim(dtrim)
   );
 
   // clocks: the reference rises at k x 8 ns, the divider 0.5 ns before it
@@ -100,13 +111,13 @@ module tb_core;
 
   // number of output bits that are x or z
   function automatic int unknowns();
-    logic [206:0] all;
+    logic [257:0] all;
     int n;
-    all = {rd_a, band_a, icp_a, p_a, dtc_a, hold_a, bias_a, lock_a, lol_a, fail_a, trim_a,
-           rd_i, band_i, icp_i, p_i, dtc_i, hold_i, bias_i, lock_i, lol_i, fail_i, trim_i,
-           rd_p, band_p, icp_p, p_p, dtc_p, hold_p, bias_p, lock_p, lol_p, fail_p, trim_p, dout};
+    all = {rd_a, band_a, icp_a, p_a, dtc_a, hold_a, bias_a, lock_a, lol_a, fail_a, trim_a, nets_a,
+           rd_i, band_i, icp_i, p_i, dtc_i, hold_i, bias_i, lock_i, lol_i, fail_i, trim_i, nets_i,
+           rd_p, band_p, icp_p, p_p, dtc_p, hold_p, bias_p, lock_p, lol_p, fail_p, trim_p, nets_p, dout};
     n = 0;
-    for (int i = 0; i < 207; i++) if (all[i] === 1'bx || all[i] === 1'bz) n++;
+    for (int i = 0; i < 258; i++) if (all[i] === 1'bx || all[i] === 1'bz) n++;
     return n;
   endfunction
 
@@ -119,8 +130,10 @@ module tb_core;
     rst_n = 1'b0;
     #10;
     n1 = unknowns();
-    check(trim_a == 32 && trim_i == 32 && trim_p == 32 && dout[5:0] == 32,
-          $sformatf("trim: saff_trim in reset %0d %0d %0d, dout[5:0] %0d (32)", trim_a, trim_i, trim_p, dout[5:0]));
+    check(trim_a == 32 && trim_i == 32 && trim_p == 32 && nets_a === 11'h7FF && nets_i === 11'h7FF &&
+          nets_p === 11'h7FF && dout[10:0] === 11'h7FF,
+          $sformatf("trim: saff_trim in reset %0d %0d %0d (32), its nets %b %b %b, dout[10:0] %b (all 1)",
+                    trim_a, trim_i, trim_p, nets_a, nets_i, nets_p, dout[10:0]));
     check(n1 == 0 && !bias_a && hold_a && bias_p && !hold_p && band_p == 5 && icp_p == 9,
           $sformatf("reset: %0d unknown bits in reset, clocks stopped; dut bias_en %0d hold %0d; dut_pre bias_en %0d hold %0d band %0d icp %0d",
                     n1, bias_a, hold_a, bias_p, hold_p, band_p, icp_p));
@@ -145,11 +158,11 @@ module tb_core;
     check(t_lock > 0 && t_lock <= 20 && bad == 0,
           $sformatf("preset: lock %0d reference cycles after release (at most 20), hold/bias changed in %0d cycles",
                     t_lock, bad));
-    check(dout[8] == lock_p && dout[18:15] == 4'd5 && dout[14:11] == 4'd9 && dout[10] == 1'b0 && dout[9] == 1'b1 &&
-          dout[7:6] == 2'b00 && dout[30:27] == p_p && dout[26:19] == dtc_p && dout[5:0] == 6'd32,
-          $sformatf("wrap: dout %b = p %0d dtc %0d band %0d icp %0d hold %0d bias_en %0d lock %0d lol %0d fail %0d trim %0d",
-                    dout, dout[30:27], dout[26:19], dout[18:15], dout[14:11], dout[10], dout[9], dout[8], dout[7],
-                    dout[6], dout[5:0]));
+    check(dout[13] == lock_p && dout[23:20] == 4'd5 && dout[19:16] == 4'd9 && dout[15] == 1'b0 && dout[14] == 1'b1 &&
+          dout[12:11] == 2'b00 && dout[35:32] == p_p && dout[31:24] == dtc_p && dout[10:0] == 11'h7FF,
+          $sformatf("wrap: dout %b = p %0d dtc %0d band %0d icp %0d hold %0d bias_en %0d lock %0d lol %0d fail %0d trim nets %b",
+                    dout, dout[35:32], dout[31:24], dout[23:20], dout[19:16], dout[15], dout[14], dout[13], dout[12],
+                    dout[11], dout[10:0]));
 
     // ---- regs -----------------------------------------------------------------
     @(negedge clk_ref);
@@ -182,8 +195,9 @@ module tb_core;
     @(negedge clk_ref);
     cfg_addr = 4'hC;
     #1;
-    check(trim_a == 45 && rd_a[21:16] == 45,
-          $sformatf("trim: a load of 45: saff_trim %0d, TRIM[21:16] %0d", trim_a, rd_a[21:16]));
+    check(trim_a == 45 && rd_a[21:16] == 45 && nets_a === {5'b11111, 1'b1, 5'b10010},
+          $sformatf("trim: a load of 45: saff_trim %0d, its nets %b (11111 1 10010), TRIM[21:16] %0d",
+                    trim_a, nets_a, rd_a[21:16]));
     wr(4'hC, {17'd0, 3'd5, 1'b0, 3'd2, 1'b0, 1'b1, 6'd45});  // load off, hold on
     bad = 0;
     repeat (100) begin

@@ -21,6 +21,9 @@
 //            2000 ticks, T = 4 then 32) within about one code of 32 + offset /
 //            0.52 ps (19..21 and 39..41) and the sign's mean over the last 1000 ticks within
 //            0.05 of 1/2; with the sign swapped the code runs to a rail
+//   nets     the registered trim nets (sa, sax, sb) are the decode of the
+//            code (rafin_trim_dec) in reset and after every tick of every
+//            check above, so they change on the code's own edge
 `timescale 1ps / 1ps
 
 module tb_trim;
@@ -30,8 +33,23 @@ module tb_trim;
   logic [5:0] preset = 6'd19;
   logic [2:0] shift_acq = 3'd2, shift_fine = 3'd5;
   logic [5:0] code;
+  logic [4:0] sa, sb;
+  logic       sax;
 
   rafin_trim dut (.*);
+
+  // the decode of the code now, to compare with the registered nets
+  logic [4:0] sa_ref, sb_ref;
+  logic       sax_ref;
+  rafin_trim_dec u_ref (.code(code), .sa(sa_ref), .sax(sax_ref), .sb(sb_ref));
+  int net_ticks = 0, net_bad = 0;
+  always @(negedge clk_div) begin
+    #1;
+    if (rst_n === 1'b1) begin
+      net_ticks++;
+      if ({sa, sax, sb} !== {sa_ref, sax_ref, sb_ref}) net_bad++;
+    end
+  end
 
   `include "tb_common.svh"
 
@@ -68,6 +86,7 @@ module tb_trim;
     rst_n = 1'b0;
     #10;
     check(code == 6'd32 && ^code !== 1'bx, $sformatf("reset: code %0d in reset (32)", code));
+    check({sa, sax, sb} === 11'h7FF, $sformatf("nets: in reset sa %b sax %b sb %b (all 1 at code 32)", sa, sax, sb));
     rst_n = 1'b1;
     #10;
 
@@ -137,6 +156,9 @@ module tb_trim;
     `TB_RESET
     run_loop(4.0, 1'b1, 2000, 1000, c_end, ones);
     check(c_end == 0 || c_end == 63, $sformatf("loop: the sign swapped runs to a rail: code %0d", c_end));
+
+    check(net_ticks > 4000 && net_bad == 0,
+          $sformatf("nets: the registered nets are the code's decode after %0d of %0d ticks", net_ticks - net_bad, net_ticks));
 
     finish_bench("tb_trim");
   end
