@@ -1725,17 +1725,15 @@ def main():
     # ---- the plant's parameters, for the logic run against the model; the
     # flop's measured offset in it (the plant's saff_offset_s: q = 1 when the
     # feedback leads by more than it, so the negative of the zero's place)
-    # and the flop's trim step, so that the logic's trim (rafin_trim) acts
-    # on the plant's flop
     plant = PlantParams(fref=FREF, vctrl=np.array(VCTRL_POINTS), f_band=freq, icp_a=ieff, r1=flt["r1"],
                         c1=flt["c1"], c2=flt["c2"], r3=flt["r3"], c3=flt["c3"], vmid=vmid, dtc_delay_s=d256,
-                        saff_offset_s=-offset_s, saff_trim_step_s=TRIM_STEP_S, corner=corner,
+                        saff_offset_s=-offset_s, corner=corner,
                         source=f"model_tb at {corner}, schematic block benches; DTC: {len(dtc_codes)} codes of "
                                f"0..{delays.size - 1} measured, the codes between from a parabola a {DTC_SEGMENT}-code "
                                "segment, the codes above "
                                "extended along the LSB (set only early in an LMS start from +30 %); flop offset "
-                               f"{offset_s*1e12:+.3f} ps against the PFD-and-pump zero at trim code 32 (saff "
-                               f"bench's functions), trim step {TRIM_STEP_S*1e12:.2f} ps a code ASSUMED")
+                               f"{offset_s*1e12:+.3f} ps against the PFD-and-pump zero (saff bench's functions, "
+                               "untrimmed: the logic has no trim yet)")
     plant.to_json(rundir / "model_plant.json")
     part("logic")  # no ngspice: Icarus and Python
     t_logic = time.monotonic()
@@ -1758,8 +1756,7 @@ def main():
         e_lo.append(float(r_["error_pct_vs_opt"]))
         print(f"# logic LMS from {30*sgn:+d} %: error {r_['error_pct']:.3f} % after {LMS_T_US:.0f} us against its "
               f"final, final {r_['error_pct_vs_opt']:+.3f} % from the optimum (final {r_.get('gain_final')}, "
-              f"optimum {r_.get('gain_opt')}; flop offset {offset_s*1e12:+.3f} ps, the logic's trim at "
-              f"{TRIM_STEP_S*1e12:.2f} ps a code ASSUMED)")
+              f"optimum {r_.get('gain_opt')}; flop offset {offset_s*1e12:+.3f} ps, no trim in the logic yet)")
     lms_logic = max(e_l)
     lms_logic_opt = max(abs(x) for x in e_lo)
     logic_s = time.monotonic() - t_logic
@@ -1886,7 +1883,7 @@ def main():
         out("lms_error_pct", lms_logic, f"model: the LMS logic (RTL in Icarus) against the model, N = {LMS_N}, "
         f"{LMS_T_US:.0f} us, worst of +-30 %, against its final value")
         out("lms_opt_error_pct", lms_logic_opt, "model: the same logic runs, their final gain against the optimum "
-            "(the flop's measured offset, the logic's trim, its step ASSUMED)")
+            "(the flop's measured offset, no trim in the logic yet)")
     out("lms_event_error_pct", lms_event, "model: this bench's own event model of the LMS (trimmed), against its final")
     out("lms_event_opt_error_pct", lms_event_opt, "model: the event model's final gain against the optimum")
     if spur_ok and lock_us is not None:
