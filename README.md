@@ -5,13 +5,16 @@ of a low-power IoT system on chip, at transistor level on IHP SG13G2 with
 sg13_lv devices, at 1.2 V +-5 % and -40 to 105 C. A 125 MHz reference, a
 tri-state PFD and a current-steering pump drive a third-order passive filter
 and an NMOS cross-coupled LC VCO with a MOS varactor and a 4-bit switched MIM
-bank; a four-cell 2/3 multi-modulus divider (TSPC first cell) divides by 28,
+bank; a differential divider buffer and a four-cell 2/3 multi-modulus divider
+(TSPC first and second cells, the output retimed on the input clock) divides by 28,
 29 or 30 under a 20-bit first-order error-feedback accumulator, so N runs from
 28.4 to 29.6. What sets it apart: a digital-to-time converter (DTC) in the
 divider path delays each divider edge by the accumulator's residue, which
 cancels the fractional divider's quantization error in time, and a
 sign-error LMS, fed by an arbiter that tells whether the feedback's edge or
-the reference's came first, holds the DTC's gain.
+the reference's came first (its offset trimmed in the background), holds
+the DTC's gain. The pump's reference is a bandgap over the filter's own
+resistor type, so the loop gain holds over the corners.
 
 ```
 ref ──► rafin_pfd ──up,dn──► rafin_cp ──► rafin_lf ──vctrl──► rafin_vco ──outp,outn──► rafin_obuf ──► lo_p, lo_n
@@ -34,35 +37,36 @@ yet, so every transistor figure is of the schematic (S); the model's figures
 (M) are the phase-domain model run on the blocks' figures that its bench
 measures at the corner. Bold: not met (see `signoff/pending`). Runs:
 
-- **CI10**: `.ci/run` on a clean clone of commit 3ab94e1 with an empty
-  HOME, 2026-12-20 15:09-16:04 UTC, 3294 s in all: `SIGNOFF OPEN` (every
-  miss on the pending list), the faults 2 of 2 caught. The loop bench there
-  runs every analog block as transistors with the whole logic (`rafin_core`)
+- **CI11**: `.ci/run` on a clean clone of commit 7da53fa with an empty
+  HOME, 2026-12-20 from 19:57 UTC, about 70 minutes. Its pending list was
+  behind its figures (it still listed bw_max and phase_margin, met there,
+  and not yet frac_spur and the lock row at ss), so that run is not a green
+  one; this tree's pending list is the one that those figures call for, and
+  no clean-clone run of it has been made. The loop bench there runs every
+  analog block as transistors with the whole logic (`rafin_core`)
   co-simulated, fractional mode at N = 28.7, presets derived at the corner,
-  2396-2593 s of ngspice a corner. This tree differs from that commit in
-  its records and in a refactor of the mmd bench's script generator (the
-  script it writes is unchanged; `signoff run` does not run that bench).
-- **G**: the logic's cocotb bench, in CI10.
+  2933-3140 s of ngspice a corner.
+- **G**: the logic's cocotb bench, in CI11.
 
 | row | limit | tt | ss | ff | ss_cold | ff_hot | S/M, run |
 |---|---|---|---|---|---|---|---|
-| lock_tt, lock: mean LO frequency over the last 1 us against 28.7 x 125 MHz | at most 10 ppm | 5.03 | 1.80 | 7.15 | | | S, CI10 |
-| qnc: largest feedback-to-reference edge error over the last 1 us | at most 20 ps | 12.91 | 13.78 | 11.56 | | | S, CI10 |
-| lock_flag: the logic's lock detector set over the last 1 us | 1 | 1 | 1 | 1 | | | S, CI10 |
-| step_match: the model against the transistors on the start error's settling | at most 20 % | 13.1 | 19.9 | 8.1 | | | S and M, CI10 |
-| ref_spur: 125 MHz sideband of the LO (a noiseless run: deterministic) | at most -42 dBc at ss, DTC extracted | (-70.9) | -73.0, DTC schematic | (-70.5) | | | S, CI10 |
-| power: every analog block | at most 32 mW | 4.59 | (4.04) | (5.28) | | | S, CI10 |
-| vco_fmin: band 0 at 0.3 V | at most 3.55 GHz | 3.303 | 3.200 | 3.414 | 3.197 | 3.416 | S, CI10 |
-| vco_fmax: band 15 at 0.9 V | at least 3.70 GHz | 3.917 | 3.822 | 4.004 | 3.829 | 4.000 | S, CI10 |
-| band_overlap: least overlap of adjacent bands | at least 30 % | 117 | 91 | 137 | 99 | 121 | S, CI10 |
-| dtc_range: code 0 to 255 | at least 300 ps | 581.6 | 867.1 | 375.2 | 769.3 | 369.8 | S, CI10 |
-| dtc_inl: over the codes spanning 282 ps, 16 mismatch samples at tt | at most 2 ps every sample | 1.12 to **2.51** (3 of 16 above 2) | | | | | S, CI10 |
-| bw_min, bw_max: closed-loop bandwidth over the 16 bands, pump code 7 | 1.4 to 2.6 MHz | 2.16-**2.78** | 2.49-**2.93** | 1.87-2.58 | 1.62-1.97 | 2.71-**3.79** | M, CI10 |
-| phase_margin: least over the bands | at least 50 deg | 51.1 | **46.5** | 54.2 | 54.2 | **48.2** | M, CI10 |
-| lock_time: reset to lock, the logic against the model | at most 15 us | 10.80 | 10.55 | 10.87 | 10.76 | 10.80 | M, CI10 |
-| lms_settle: LMS at N = 29.25 from +-30 %, 150 us after it starts | at most 2 % | 0.0002 | 0.13 | 0.0002 | 0.0004 | 0.06 | M, CI10 |
-| frac_spur: worst over N = 28.4-29.6, the measured INL | at most -35 dBc | -36.1 | -36.0 | -42.3 | -35.8 | -37.4 | M, CI10 |
-| rj_frac, rj_int: random jitter, 10 kHz-30 MHz (an estimate) | at most 2.5 ps at ss; 1.8 ps | 0.38, 0.38 | 0.42, 0.42 | 0.35, 0.35 | 0.47, 0.47 | 0.33, 0.33 | M, CI10 |
+| lock_tt, lock: mean LO frequency over the last 1 us against 28.7 x 125 MHz | at most 10 ppm | 7.81 | **11.08** | 6.11 | | | S, CI11 |
+| qnc: largest feedback-to-reference edge error over the last 1 us | at most 20 ps | 19.41 | 17.20 | 10.24 | | | S, CI11 |
+| lock_flag: the logic's lock detector set over the last 1 us | 1 | 1 | 1 | 1 | | | S, CI11 |
+| step_match: the model against the transistors on the start error's settling | at most 20 % | 8.4 | 17.2 | 6.6 | | | S and M, CI11 |
+| ref_spur: 125 MHz sideband of the LO (a noiseless run: deterministic) | at most -42 dBc at ss, DTC extracted | (-79.0) | -73.1, DTC schematic | (-71.5) | | | S, CI11 |
+| power: every analog block | at most 32 mW | 6.54 | (5.56) | (7.78) | | | S, CI11 |
+| vco_fmin: band 0 at 0.3 V | at most 3.55 GHz | 3.305 | 3.201 | 3.417 | 3.198 | 3.420 | S, CI11 |
+| vco_fmax: band 15 at 0.9 V | at least 3.70 GHz | 3.920 | 3.825 | 4.008 | 3.830 | 4.004 | S, CI11 |
+| band_overlap: least overlap of adjacent bands | at least 30 % | 113 | 87 | 134 | 95 | 119 | S, CI11 |
+| dtc_range: code 0 to 255 | at least 300 ps | 581.6 | 867.1 | 375.2 | 769.3 | 369.7 | S, CI11 |
+| dtc_inl: over the codes spanning 282 ps, 16 mismatch samples at tt | at most 2 ps every sample | 1.12 to **2.51** (3 of 16 above 2) | | | | | S, CI11 |
+| bw_min, bw_max: closed-loop bandwidth over the 16 bands, the reset pump table | 1.4 to 2.6 MHz | 1.82-2.10 | 1.76-2.04 | 1.83-2.20 | 1.77-2.06 | 1.79-2.25 | M, CI11 |
+| phase_margin: least over the bands | at least 50 deg | 54.6 | 53.3 | 55.3 | 53.7 | 55.0 | M, CI11 |
+| lock_time: reset to lock, the logic against the model | at most 15 us | 10.90 | 10.87 | 10.94 | 10.84 | 11.19 | M, CI11 |
+| lms_settle: LMS at N = 29.25 from +-30 %, 150 us after it starts, against its end | at most 2 % | 0.09 | 0.0001 | 0.0001 | 0.0001 | 0.00004 | M, CI11 |
+| frac_spur: worst over N = 28.4-29.6 (fine near integer N), the LMS converged there | at most -35 dBc | **-6.9** | **-7.0** | **-6.9** | **-6.9** | **-7.4** | M, CI11 |
+| rj_frac, rj_int: random jitter, 10 kHz-30 MHz (an estimate) | at most 2.5 ps at ss; 1.8 ps | 0.59, 0.46 | 0.54, 0.45 | 0.44, 0.41 | 0.70, 0.66 | 0.59, 0.57 | M, CI11 |
 | logic_bench, offplan_flag, logic_reset | 0; 1; 0 | 0; 1; 0 | | | | | M (RTL against the plant), G |
 | flow_*, logic_area, dtc_area | | not built | | | | | |
 
