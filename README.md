@@ -38,14 +38,16 @@ yet, so every transistor figure is of the schematic (S); the model's figures
 measures at the corner. Bold: not met (see `signoff/pending`). Runs:
 
 - **CI11**: `.ci/run` on a clean clone of commit 7da53fa with an empty
-  HOME, 2026-12-20 from 19:57 UTC, about 70 minutes. Its pending list was
-  behind its figures (it still listed bw_max and phase_margin, met there,
-  and not yet frac_spur and the lock row at ss), so that run is not a green
-  one; this tree's pending list is the one that those figures call for, and
-  no clean-clone run of it has been made. The loop bench there runs every
-  analog block as transistors with the whole logic (`rafin_core`)
-  co-simulated, fractional mode at N = 28.7, presets derived at the corner,
-  2933-3140 s of ngspice a corner.
+  HOME, 2026-12-20 19:57-21:03 UTC, 3917 s: `SIGNOFF FAIL`. Its pending
+  list was behind its figures (it still listed bw_max and phase_margin,
+  met there, and not yet frac_spur and the lock row at ss), and the
+  circuit fault was not judged caught: with it, the flop-offset part of the
+  model bench met a singular matrix at ss and ff_hot (its pump deck now has
+  the model bench's rshunt). This tree's pending list is the one that
+  those figures call for; no clean-clone run of this tree has been made.
+  The loop bench there runs every analog block as transistors with the
+  whole logic (`rafin_core`) co-simulated, fractional mode at N = 28.7,
+  presets derived at the corner, 2933-3140 s of ngspice a corner.
 - **G**: the logic's cocotb bench, in CI11.
 
 | row | limit | tt | ss | ff | ss_cold | ff_hot | S/M, run |
