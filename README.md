@@ -43,7 +43,9 @@ measures at the corner. Bold: not met (see `signoff/pending`). Runs:
   met there, and not yet frac_spur and the lock row at ss), and the
   circuit fault was not judged caught: with it, the flop-offset part of the
   model bench met a singular matrix at ss and ff_hot (its pump deck now has
-  the model bench's rshunt). This tree's pending list is the one that
+  the model bench's rshunt: the faulty copy then reads bw_min 0.94 and
+  0.99 MHz there, and the model bench at the five corners prints CI11's
+  figures unchanged, 2026-12-20 21:02-21:14 UTC). This tree's pending list is the one that
   those figures call for; no clean-clone run of this tree has been made.
   The loop bench there runs every analog block as transistors with the
   whole logic (`rafin_core`) co-simulated, fractional mode at N = 28.7,
