@@ -39,14 +39,7 @@ import pytest
 
 from rafin import model
 
-DESIGN = dict(fref=125e6, n=28.7, ieff=200e-6, kvco=150e6, r1=8e3, c1=75e-12,
-              c2=3.6e-12, r3=15e3, c3=0.8e-12)
-
-
-def design(**kw):
-    d = dict(DESIGN)
-    d.update(kw)
-    return model.LoopParams(**d)
+from test_model import design  # the filter's design point, as in the model's own tests
 
 
 # ---------------------------------------------------------------- the noise sum
