@@ -46,7 +46,9 @@ measures at the corner. Bold: not met (see `signoff/pending`). Runs:
   the model bench's rshunt: the faulty copy then reads bw_min 0.94 and
   0.99 MHz there, and the model bench at the five corners prints CI11's
   figures unchanged, 2026-12-20 21:02-21:14 UTC). This tree's pending list is the one that
-  those figures call for; no clean-clone run of this tree has been made.
+  those figures call for. A clean-clone run of d7d298b (CI12, 2026-12-20
+  21:16-21:47 UTC) was stopped before its verdict; its vco, dtc and model
+  figures read CI11's, its loops were not finished.
   The loop bench there runs every analog block as transistors with the
   whole logic (`rafin_core`) co-simulated, fractional mode at N = 28.7,
   presets derived at the corner, 2933-3140 s of ngspice a corner.
