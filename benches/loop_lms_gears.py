@@ -5,12 +5,14 @@
 What it models: rafin.model's LoopSim (the loop's filter as built, Kvco
 160 MHz/V, a PFD-and-pump gain of 224.8 uA, N = 28.7, 125 MHz), stepped per
 reference edge, with the DTC's residual quantization error as each edge's
-disturbance (code = floor(r K), a DTC of LSB per code), the starting phase
+disturbance (code = C0 + floor((r - 1/2) K) as rafin_accum sets it, a DTC of
+LSB per code), the starting phase
 error x0 (feedback late) and an open-loop frequency error ppm0 (the filter's
 capacitors started off by ppm0 f0 / Kvco), and the sign-error LMS of
-rtl/rafin_lms.sv: K <= K + mu s (r - m), s = +1 when the edge error is
-negative (feedback early), m the residue's running mean (weight 1/64, from
-4 ticks before the steady start, as the logic's reset comes first), mu from
+rtl/rafin_lms.sv: K <= K + mu s (r[k] - r[k-1]), s = +1 when the edge error
+is negative (feedback early), the regressor the residue's first difference
+(its previous value from the tick before, as the logic's reset comes
+first), mu from
 the 4-bit step fields (rafin.model.lms_mu), LMS_GEAR updates in the
 acquisition gear, the LMS starting `delay` ticks after the steady start,
 the gain rounded to Q8.16 and clamped to 32..256 codes.
@@ -41,7 +43,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from rafin.model import LoopParams, LoopSim, lms_mu, residues  # noqa: E402
+from rafin.model import DTC_MID, LoopParams, LoopSim, lms_mu, residues  # noqa: E402
 
 FREF = 125e6
 N = 28.7
@@ -73,9 +75,7 @@ def run(params, lsb, start, field, gear, fine, delay, x0=50e-12, ppm0=0.0, n_tic
     if gear < 0 or delay < 0 or n_ticks < 1:
         raise ValueError("run: gear, delay and n_ticks must be >= 0 (n_ticks >= 1)")
     r = residues(FRAC_WORD, n_ticks + pre_ticks)
-    m = 0.5
-    for k in range(pre_ticks):
-        m += (r[k] - m) / 64
+    r_prev = r[pre_ticks - 1] if pre_ticks > 0 else r[0]
     r = r[pre_ticks:]
     sim = LoopSim(params)
     dv = ppm0 * 1e-6 * F0 / params.kvco
@@ -85,16 +85,16 @@ def run(params, lsb, start, field, gear, fine, delay, x0=50e-12, ppm0=0.0, n_tic
     ks, eps = np.empty(n_ticks), np.empty(n_ticks)
     updates = 0
     for k in range(n_ticks):
-        code = min(int(math.floor(r[k] * gain)), 255)
-        e = st[3] + code * lsb - r[k] * T_VCO
+        code = min(max(DTC_MID + int(math.floor((r[k] - 0.5) * gain)), 0), 255)
+        e = st[3] + (code - DTC_MID) * lsb - (r[k] - 0.5) * T_VCO
         eps[k] = e
         st = sim.phi @ (st + sim.b * e)
         if k >= delay:
             s = 1.0 if e < 0 else -1.0
             mu = mu_a if updates < gear else mu_f
-            gain = min(max(round((gain + mu * s * (r[k] - m)) * 65536) / 65536, 32.0), 255.99998)
+            gain = min(max(round((gain + mu * s * (r[k] - r_prev)) * 65536) / 65536, 32.0), 255.99998)
             updates += 1
-        m += (r[k] - m) / 64
+        r_prev = r[k]
         ks[k] = gain
     return ks, eps
 
@@ -107,7 +107,10 @@ def figures(gear_set, i0=50, i1=175):
         for lsbf, ppm0, x0 in itertools.product((0.97, 1.0, 1.03), (35.0, 0.0, -35.0), (0.0, 25e-12, 50e-12)):
             lsb = LSB[corner] * lsbf
             ks, _ = run(params, lsb, START[corner], *gear_set, x0=x0, ppm0=ppm0)
-            drift.append(abs(ks[i1] - ks[i0]) * 0.45 * lsb * 1e12)  # ps over 1 us = ppm
+            # the gain's change as mean feedback delay: with the centred code
+            # (rafin_accum) a code of gain moves the mean delay by mean(r) - 1/2
+            # = -0.05 LSB at N = 28.7 (0.45 LSB with the former floor(r K))
+            drift.append(abs(ks[i1] - ks[i0]) * 0.05 * lsb * 1e12)  # ps over 1 us = ppm
             err.append(100 * np.abs(ks[i0:i1 + 1] * lsb / T_VCO - 1).max())
     drift, err = np.array(drift), np.array(err)
     return (float(np.median(drift)), float(np.percentile(drift, 90)), float(drift.max()),

@@ -274,8 +274,8 @@ LMS_START = {"tt": 0.10, "ss": -0.10, "ff": 0.10}
 # gain at its optimum and a 50 ps start, where the transistor loop read
 # 1.27), so the model chose the gears, not the figures.
 # No IIR smoothing of the gain.
-LMS_SHIFT = 13
-LMS_SHIFT_FINE = 4
+LMS_SHIFT = 14
+LMS_SHIFT_FINE = 2
 LMS_GEAR = 24
 LMS_WAIT = 4
 IIR_SHIFT = 0

@@ -359,11 +359,12 @@ SPUR_LMS_CAND = 4  # the worst N of each first pass that get an LMS run of their
 N_RJ = np.round(np.arange(28.4, 29.6 + 1e-9, 0.1), 6)
 # ---- LMS (rafin_lms: mu = 2^-step codes per tick per unit of residue):
 # the event model runs the register block's reset values (rafin_regs): step
-# 4 for GEAR_RST = 8192 updates (acquisition), then step_fine 8 (tracking),
-# the DTC's gain through the IIR smoother of shift 3 (until this bench used
-# one step of 6 and no smoother)
-LMS_STEP = 4
-LMS_STEP_FINE = 8
+# 0 for GEAR_RST = 8192 updates (acquisition), then step_fine 4 (tracking),
+# the DTC's gain through the IIR smoother of shift 3; the regressor is the
+# residue's first difference and the code centred on C0 (rafin_lms,
+# rafin_accum; rafin.model.lms_run)
+LMS_STEP = 0
+LMS_STEP_FINE = 4
 LMS_GEAR = 8192
 LMS_IIR = 3
 GAIN_MAX_CODES = (2 ** 24 - 1) / 2 ** 16  # rafin_lms's gain register, Q8.16

@@ -380,22 +380,38 @@ def residues(frac_word, n_ticks, bits=20, start=0):
     return acc / float(2 ** bits)
 
 
+# rafin_accum's mid code C0: the DTC's code while off, and its centre while on
+DTC_MID = 128
+
+
+def dtc_codes(gain_codes, r):
+    """The DTC code of each residue as rafin_accum sets it: C0 + floor((r -
+    1/2) K), centred on the mid code C0 = DTC_MID, so that its mean does not
+    move with the gain K (methods: "Fractional spur from the DTC")."""
+    r = _finite("r", r)
+    gain_codes = _pos("gain_codes", gain_codes)
+    if np.any(r < 0) or np.any(r >= 1):
+        raise ValueError("dtc_codes: residues must lie in [0, 1)")
+    return DTC_MID + np.floor((r - 0.5) * gain_codes).astype(int)
+
+
 def dtc_edge_errors(delays_s, gain_codes, r, t_vco):
     """Edge error e[k] (s) of the DTC-corrected feedback against the ideal
     edge, per methods: the divider edge is early by r[k] Tvco and the DTC
-    delays it by d(code) - d(0), code = floor(K r[k]) (truncation as in
-    rafin_accum). So e[k] = d(code) - d(0) - r[k] Tvco, which is
-    INL(code) + (K LSB - Tvco) r[k] + q[k] for a line d0 + LSB code + INL."""
+    delays it by d(code) - d(C0), code = C0 + floor(K (r[k] - 1/2))
+    (dtc_codes, as rafin_accum). So e[k] = d(code) - d(C0) - (r[k] - 1/2)
+    Tvco (the constant Tvco / 2 and d(C0) drop out of any spur), which is
+    INL(code) + (K LSB - Tvco) (r[k] - 1/2) + q[k] for a line d0 + LSB code
+    + INL."""
     d = _finite("delays_s", delays_s, 4)
-    r = _finite("r", r)
-    gain_codes = _pos("gain_codes", gain_codes)
     t_vco = _pos("t_vco", t_vco)
-    if np.any(r < 0) or np.any(r >= 1):
-        raise ValueError("dtc_edge_errors: residues must lie in [0, 1)")
-    code = np.floor(r * gain_codes).astype(int)
-    if code.max() >= d.size:
-        raise ValueError(f"dtc_edge_errors: gain {gain_codes:.2f} asks code {code.max()}, beyond the {d.size} codes")
-    return d[code] - d[0] - r * t_vco
+    code = dtc_codes(gain_codes, r)
+    if code.max() >= d.size or code.min() < 0:
+        raise ValueError(f"dtc_edge_errors: gain {gain_codes:.2f} asks codes {code.min()}..{code.max()}, "
+                         f"beyond the {d.size} codes")
+    if d.size <= DTC_MID:
+        raise ValueError(f"dtc_edge_errors: {d.size} delays do not reach the mid code {DTC_MID}")
+    return d[code] - d[DTC_MID] - (np.asarray(r, dtype=float) - 0.5) * t_vco
 
 
 def inl_curve(delays_s, last_code):
@@ -626,38 +642,35 @@ def step_error_pct(t_meas, err_meas, t_model, err_model, phase0_s):
 # ---------------------------------------------------------------- step with the DTC and the LMS
 class LmsRtl:
     """rafin_lms (rtl/rafin_lms.sv) tick by tick, in its own integers: the
-    gain in Q8.16, the residue in units of 2^-20, the running-mean centre
-    msum (2^centre_shift times the centre, starting at 1/2), the step fields
-    (0..11 steps 0..11, 12..15 steps -4..-1; shift = field + 4 mod 16,
-    rounding to nearest by adding half and shifting right), gear_count
-    updates in the acquisition gear, then the tracking gear; the gain
-    clamped to gain_min..gain_max; no IIR smoothing (iir_shift 0: the DTC
-    uses the gain itself). tick(sign, res, en) is one falling clock edge:
-    sign True when the feedback led (the flop's q = 1)."""
+    gain in Q8.16, the residue in units of 2^-20, the regressor d = res -
+    res_prev (the residue's first difference; res_prev the previous tick's
+    residue, 0 after reset), the step fields (0..11 steps 0..11, 12..15
+    steps -4..-1; shift = field + 4 mod 16, rounding to nearest by adding
+    half and shifting right), gear_count updates in the acquisition gear,
+    then the tracking gear; the gain clamped to gain_min..gain_max; no IIR
+    smoothing (iir_shift 0: the DTC uses the gain itself). tick(sign, res,
+    en) is one falling clock edge: sign True when the feedback led (the
+    flop's q = 1)."""
 
-    def __init__(self, gain_q16, step, step_fine, gear_count, centre_shift=6,
+    def __init__(self, gain_q16, step, step_fine, gear_count,
                  gain_min=2097152, gain_max=16777215):
         for name, v in (("step", step), ("step_fine", step_fine)):
             if isinstance(v, bool) or not isinstance(v, (int, np.integer)) or not 0 <= int(v) <= 15:
                 raise ValueError(f"LmsRtl: {name} {v!r} is not a 4-bit step field")
-        if not 0 <= int(gain_q16) < 2 ** 24 or int(gear_count) < 0 or int(centre_shift) < 0:
-            raise ValueError("LmsRtl: gain must be 24 bits, gear_count and centre_shift >= 0")
+        if not 0 <= int(gain_q16) < 2 ** 24 or int(gear_count) < 0:
+            raise ValueError("LmsRtl: gain must be 24 bits, gear_count >= 0")
         self.gain = int(gain_q16)
         self.step, self.step_fine = int(step), int(step_fine)
         self.gear_count = int(gear_count)
-        self.cs = int(centre_shift)
         self.gain_min, self.gain_max = int(gain_min), int(gain_max)
         self.updates = 0
-        self.msum = 524288 << self.cs
-
-    def centre(self):
-        return self.msum >> self.cs if self.cs > 0 else 524288
+        self.res_prev = 0
 
     def tick(self, sign, res, en):
         res = int(res)
         if not 0 <= res < 2 ** 20:
             raise ValueError(f"LmsRtl: residue {res} is not 20 bits")
-        err = res - self.centre()
+        err = res - self.res_prev
         err_s = err if sign else -err
         field = self.step_fine if self.updates >= self.gear_count else self.step
         shift = (field + 4) % 16
@@ -666,9 +679,14 @@ class LmsRtl:
             self.gain = min(max(self.gain + delta, self.gain_min), self.gain_max)
             if self.updates < self.gear_count:
                 self.updates += 1
-        if self.cs > 0:
-            self.msum = self.msum + res - (self.msum >> self.cs)
+        self.res_prev = res
         return self.gain
+
+
+def dtc_code_q16(res, gain_q16):
+    """rafin_accum's code from the integer residue (units of 2^-20) and the
+    Q8.16 gain: C0 + floor((res - 2^19) gain / 2^36)."""
+    return DTC_MID + (((int(res) - 2 ** 19) * int(gain_q16)) >> 36)
 
 
 def loop_step_dtc(p: LoopParams, delays_s, res_ticks, tick0, n_edges, x0_s, t_vco,
@@ -683,11 +701,11 @@ def loop_step_dtc(p: LoopParams, delays_s, res_ticks, tick0, n_edges, x0_s, t_vc
     one that set the code of the feedback edge just before it; edge j
     (j = 0 .. n_edges-1) is the one before tick tick0 + j, edge 0 the first
     against the steady reference. At tick i the code of the next edge is set,
-    code = (res_ticks[i + 1] gain) >> 36 with the gain before that tick's
-    update, and the LMS updates with the sign of edge i - tick0 (feedback
+    code = C0 + ((res_ticks[i + 1] - 2^19) gain) >> 36 (dtc_code_q16) with
+    the gain before that tick's update, and the LMS updates with the sign of edge i - tick0 (feedback
     led: eps < 0) and res_ticks[i], when i >= lms_delay. The edge error is
-    eps[j] = x[j] + d(code) - d(0) - r[j] t_vco (r = res / 2^20; delays_s
-    one a code, 0..255), x the loop's state, x[0] = x0_s (the feedback's
+    eps[j] = x[j] + d(code) - d(C0) - (r[j] - 1/2) t_vco (r = res / 2^20;
+    delays_s one a code, 0..255), x the loop's state, x[0] = x0_s (the feedback's
     lateness at edge 0 without the DTC's error). The gain comes from `lms`
     (an LmsRtl at the preset; it also ticks through ticks 0..tick0-1, where
     it must not be enabled: the model has no sign there) or, with
@@ -724,7 +742,7 @@ def loop_step_dtc(p: LoopParams, delays_s, res_ticks, tick0, n_edges, x0_s, t_vc
     for e in pre:  # the filter's charge before the steady start
         st = sim.phi @ (st + sim.b * e)
     st[3] = x0_s
-    # ticks before edge 0: the centre runs, the gain holds (the code of edge 0 is set at tick0 - 1)
+    # ticks before edge 0: the regressor's previous residue runs, the gain holds (the code of edge 0 is set at tick0 - 1)
     gain = None
     for i in range(tick0):
         if lms is not None:
@@ -737,10 +755,10 @@ def loop_step_dtc(p: LoopParams, delays_s, res_ticks, tick0, n_edges, x0_s, t_vc
     ramp = -freq_error / p.fref
     for j in range(n_edges):
         i = tick0 + j
-        code = (int(res[i]) * gain) >> 36
-        if code >= d.size:
+        code = dtc_code_q16(res[i], gain)
+        if not 0 <= code < d.size:
             raise ValueError(f"loop_step_dtc: code {code} beyond the {d.size} delays")
-        e = st[3] + d[code] - d[0] - res[i] / 2.0 ** 20 * t_vco
+        e = st[3] + d[code] - d[DTC_MID] - (res[i] / 2.0 ** 20 - 0.5) * t_vco
         eps[j], gains[j] = e, gain
         st = st + sim.b * e
         st = sim.phi @ st
@@ -789,17 +807,17 @@ def step_match_pct(err_meas, err_model, start_error, period, n_span):
 
 # ---------------------------------------------------------------- LMS
 def lms_run(p: LoopParams, delays_s, frac_word, gain0, mu, n_ticks, t_vco,
-            offset_s=0.0, noise_s=0.0, seed=1, centre_shift=6, iir_shift=0,
+            offset_s=0.0, noise_s=0.0, seed=1, iir_shift=0,
             gain_q=2 ** -16, trim_step_s=0.0, trim_shifts=(2, 5), trim_gear_ticks=8192,
             trim_bits=6, trim_log=None, mu_fine=None, gear_ticks=0):
     """The sign-error LMS of the DTC gain as an event model (methods; "Digital
     Enhancement Techniques for Fractional-N Frequency Synthesizers",
     sections 2.3.1-2.3.2), with the loop's own response in it:
-      code[k] = floor(Kd r[k]),  e[k] = d(code) - d(0) - r[k] Tvco
+      code[k] = C0 + floor(Kd (r[k] - 1/2)),  e[k] = d(code) - d(C0) - (r[k] - 1/2) Tvco
       eps[k]  = loop state + e[k]                      (LoopSim)
       s[k]    = +1 if eps[k] - offset + noise < 0 (the flop: feedback led)
-      K      <= K + mu s[k] (r[k] - m[k]),  m the residue's running mean
-                (weight 2^-centre_shift, as rafin_lms)
+      K      <= K + mu s[k] (r[k] - r[k-1])   (the residue's first difference,
+                as rafin_lms; r[-1] = r[0])
       Kd      the gain the DTC uses: K, or K through a first-order IIR
                 smoother of weight 2^-iir_shift (iir_shift > 0)
     K is rounded to gain_q (rafin_lms: Q8.16) after each update. With
@@ -826,6 +844,8 @@ def lms_run(p: LoopParams, delays_s, frac_word, gain0, mu, n_ticks, t_vco,
     trim_step_s = float(trim_step_s)
     if not math.isfinite(trim_step_s) or trim_step_s < 0:
         raise ValueError("lms_run: trim_step_s must be finite and >= 0")
+    if d.size <= DTC_MID:
+        raise ValueError(f"lms_run: {d.size} delays do not reach the mid code {DTC_MID}")
     # The loop of LoopSim.run with this hook, tick by tick in plain Python
     # floats (the matrix exponential's 16 entries and the state's 4 as
     # scalars, no small numpy arrays in the loop: about 6 times faster; the
@@ -836,14 +856,12 @@ def lms_run(p: LoopParams, delays_s, frac_word, gain0, mu, n_ticks, t_vco,
     rl = r.tolist()
     nl = noise.tolist()
     dl = d.tolist()
-    d0 = dl[0]
+    d0 = dl[DTC_MID]
     dmax = d.size - 1
     K = float(gain0)
     Kd = K
-    m = 0.5
     ks = np.empty(n_ticks)
     eps = np.empty(n_ticks)
-    wc = 2.0 ** -centre_shift
     wi = 2.0 ** -iir_shift if iir_shift > 0 else 1.0
     code_mid = 2 ** (int(trim_bits) - 1)
     code_max = 2 ** int(trim_bits) - 1
@@ -855,8 +873,10 @@ def lms_run(p: LoopParams, delays_s, frac_word, gain0, mu, n_ticks, t_vco,
     two_gears = mu_fine is not None
     floor = math.floor
     s0 = s1 = s2 = s3 = 0.0
+    mid = DTC_MID
     r0 = rl[0]
-    dnext = dl[min(int(floor(r0 * Kd)), dmax)] - d0 - r0 * t_vco if n_ticks > 0 else 0.0
+    r_prev = r0
+    dnext = dl[min(max(mid + int(floor((r0 - 0.5) * Kd)), 0), dmax)] - d0 - (r0 - 0.5) * t_vco if n_ticks > 0 else 0.0
     for k in range(n_ticks):
         e = s3 + dnext
         eps[k] = e
@@ -878,14 +898,14 @@ def lms_run(p: LoopParams, delays_s, frac_word, gain0, mu, n_ticks, t_vco,
             if trim_log is not None:
                 trim_log.append(tcode)
         rk = rl[k]
-        K = K + mu_k * s * (rk - m)
+        K = K + mu_k * s * (rk - r_prev)
         K = round(K / gain_q) * gain_q
-        m = m + wc * (rk - m)
+        r_prev = rk
         Kd = Kd + wi * (K - Kd)
         ks[k] = K
         if k + 1 < n_ticks:
             rn = rl[k + 1]
-            dnext = dl[min(int(floor(rn * Kd)), dmax)] - d0 - rn * t_vco
+            dnext = dl[min(max(mid + int(floor((rn - 0.5) * Kd)), 0), dmax)] - d0 - (rn - 0.5) * t_vco
         else:
             dnext = 0.0
     return ks, eps

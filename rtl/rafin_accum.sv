@@ -6,9 +6,11 @@
 // exactly N, and p[3:0] = NINT + carry - 16 because the MMD divides by 16 + p.
 // Its sum, the residue acc in [0, 1) of a VCO period, is the phase by which the
 // divider's edge is early against the ideal N.f edge; scaled by the LMS gain
-// it sets the DTC code, dtc = floor(acc * gain / 2^20), so that the DTC delays
-// that edge by acc VCO periods and the quantization error of the fractional
-// divider is cancelled in time (the DTC-based fractional divider of "Digital
+// it sets the DTC code about a fixed mid code,
+//     dtc = C0 + floor((acc - 1/2) * gain),   C0 = 128,
+// so that the DTC delays that edge by acc VCO periods (plus a fixed delay)
+// and the quantization error of the fractional divider is cancelled in
+// time (the DTC-based fractional divider of "Digital
 // Enhancement Techniques for Fractional-N Frequency Synthesizers", sections
 // 2.3.1 and 2.4.3: a first-order error-feedback accumulator gives the divider
 // control as its carry and the accumulated quantization error as its sum, and
@@ -51,34 +53,53 @@
 // to k+D+1 (D = 1 above), (2) becomes e(j) = -acc(j-D-P_STAGES), so the rule
 // is RES_STAGES = D - 1 + P_STAGES; the defaults (0, 0) serve D = 1.
 //
+// The mid code. A code of floor(acc * gain) would have a mean delay of
+// about gain * mean(acc) LSB, so every move of the LMS's gain, and the DTC's
+// switching on, would be a phase step for the loop to track (one code of
+// gain moved the mean feedback delay by 0.45 LSB at N = 28.7, and the
+// steps of the LMS's acquisition gear left the loop's start error a slow
+// tail: methods, "Fractional spur from the DTC"). Centred on C0, the code's
+// mean is C0 + gain * (mean(acc) - 1/2), which does not depend on the gain
+// for a uniform residue (within gain / (2 b) codes for a fraction of period
+// b: 0.05 gain at N = 28.7), so neither the LMS nor the DTC's switching on
+// moves the loop's phase. C0 = 128 is the middle of the 8-bit code: with
+// acc - 1/2 in [-1/2, 1/2) and the gain below 256, C0 + floor((acc - 1/2)
+// gain) lies in 0..255 for every gain the register can hold, so no clamp
+// is needed (a gain started 30 % high at ff, 246 codes, uses codes 5..250).
+// The DTC spans the codes C0 - gain / 2 .. C0 + gain / 2 of its range.
+//
 // Integer mode: FRAC = 0 holds the accumulator at 0, so the carry is 0, p is
-// NINT - 16 and dtc is 0. dtc_en = 0 holds the code at 0 (DTC off) while the
-// accumulator still runs.
+// NINT - 16 and dtc is C0. dtc_en = 0 holds the code at C0 (DTC off) while
+// the accumulator still runs: the same mean delay as with the DTC on.
 //
 // Gain format: unsigned Q8.16 in DTC codes per VCO period (see rafin_lms):
 // 8 integer bits because the code is 8 bits (the gain never exceeds 256), 16
 // fraction bits so that the LMS's smallest steps still resolve the residue.
-// With res and gain as integers, dtc = floor(res * gain / 2^36): of the
-// 20 x 24 bit product, bits 43..36 are the code; the product is at most
-// (2^20 - 1)(2^24 - 1) < 2^44, so the code never exceeds 255. The product runs from the accumulator register to
-// the dtc register, a full divider period (8 ns).
+// With res and gain as integers, dtc = C0 + floor((res - 2^19) * gain /
+// 2^36): the centred residue res - 2^19 is a signed 21-bit word of
+// -2^19 .. 2^19 - 1, its product with the gain a signed 45-bit word of
+// magnitude below 2^43, whose bits 44..36 (an arithmetic shift: floor) are
+// -128 .. 127; adding C0 = 128 gives 0..255, the code's low 8 bits. The
+// product runs from the accumulator register to the dtc register, a full
+// divider period (8 ns).
 //
 // Ports: clk_div, rst_n (asynchronous, active low), nint[4:0], frac[19:0],
 // dtc_en, gain[23:0] in; p[3:0], dtc[7:0], res[19:0] (residue that set the
 // present dtc code), carry (the carry that sets the present p) out. After
 // reset: acc = 0, carry = 0, p = NINT - 16 (a steady ratio from the first
-// reload, since p follows the static word), dtc = 0, res = 0.
+// reload, since p follows the static word), dtc = C0 = 128, res = 0.
 `timescale 1ps / 1ps
 
 module rafin_accum #(
     parameter int P_STAGES   = 0,  // extra ticks of delay of p (see header)
-    parameter int RES_STAGES = 0   // extra ticks of delay of the residue (see header)
+    parameter int RES_STAGES = 0,  // extra ticks of delay of the residue (see header)
+    parameter logic [7:0] C0 = 8'd128  // the mid code: the DTC's code while off and its centre while on
 ) (
     input  logic        clk_div,  // divider output; the logic acts on its falling edge
     input  logic        rst_n,    // asynchronous reset, active low
     input  logic [4:0]  nint,     // integer part of N (28 or 29; 16..31 allowed)
     input  logic [19:0] frac,     // fractional part of N, in units of 2^-20
-    input  logic        dtc_en,   // 1: the residue drives the DTC; 0: code 0
+    input  logic        dtc_en,   // 1: the residue drives the DTC; 0: code C0
     input  logic [23:0] gain,     // DTC codes per VCO period, unsigned Q8.16
     output logic [3:0]  p,        // MMD ratio is 16 + p
     output logic [7:0]  dtc,      // DTC code of the next rising edge
@@ -145,19 +166,24 @@ module rafin_accum #(
     end
   endgenerate
 
-  // ---- DTC code: dtc <= floor(residue * gain / 2^20), gain in Q8.16 -------
-  /* verilator lint_off UNUSEDSIGNAL */  // bits 35..0 are the code's discarded fraction
-  logic [43:0] prod;
+  // ---- DTC code: dtc <= C0 + floor((residue - 1/2) * gain), gain in Q8.16 --
+  logic signed [20:0] res_c;  // residue - 1/2, units of 2^-20: -2^19 .. 2^19 - 1
+  assign res_c = $signed({1'b0, res_src}) - 21'sd524288;
+  /* verilator lint_off UNUSEDSIGNAL */  // bits 35..0 are the code's discarded fraction, bit 44 its sign
+  logic signed [44:0] prod;
   /* verilator lint_on UNUSEDSIGNAL */
-  assign prod = {24'b0, res_src} * {20'b0, gain};
+  assign prod = {{24{res_c[20]}}, res_c} * $signed({21'b0, gain});
+
+  logic [7:0] code_c;  // C0 + floor(prod / 2^36), modulo 256 (never wraps: see header)
+  assign code_c = C0 + prod[43:36];
 
   always_ff @(negedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
-      dtc <= '0;
+      dtc <= C0;
       res <= '0;
     end else begin
       res <= res_src;
-      dtc <= (dtc_en && frac != '0) ? prod[43:36] : 8'd0;
+      dtc <= (dtc_en && frac != '0) ? code_c : C0;
     end
   end
 

@@ -34,7 +34,7 @@
 // RUN, so the gain starts from GAIN_PRE in either start-up mode.
 //
 // Integer mode (CTRL[2]): the accumulator gets fraction 0, so p = nint - 16
-// on every cycle and the DTC code is 0; the LMS is held.
+// on every cycle and the DTC code is C0 = 128 (rafin_accum); the LMS is held.
 //
 // The trim runs on the ticks on which the LMS updates (its en: the LMS on,
 // not frozen, not in integer mode), with the LMS's gear; it holds its code
@@ -53,8 +53,8 @@
 module rafin_core #(
     parameter logic [24:0] FREQ_RST      = {5'd28, 20'd734003},
     parameter logic [63:0] ICP_TABLE_RST = 64'h5555_5555_6666_6666,  // the same as rafin_regs' ICP_TABLE_RST (its reasons there)
-    parameter logic [3:0]  STEP_RST      = 4'd4,   // the LMS's step fields (rafin_regs: 0..11 steps 0..11, 12..15 steps -4..-1)
-    parameter logic [3:0]  STEP_FINE_RST = 4'd8,
+    parameter logic [3:0]  STEP_RST      = 4'd0,   // the LMS's step fields (rafin_regs: 0..11 steps 0..11, 12..15 steps -4..-1)
+    parameter logic [3:0]  STEP_FINE_RST = 4'd4,
     parameter logic [2:0]  IIR_RST       = 3'd3,
     parameter logic [15:0] GEAR_RST      = 16'd8192,
     parameter logic [23:0] GAIN_RST      = 24'd8008499,   // 122.2 codes per period: 278.7 ps / 2.28 ps (tt)

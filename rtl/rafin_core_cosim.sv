@@ -36,7 +36,7 @@
 // Settings: each parameter takes its default from a define (iverilog
 // -D<define>=<value>, or -Prafin_core_cosim.<PARAM>=<value>):
 //   RAFIN_NINT (28), RAFIN_FRAC (734003 = round(0.7 * 2^20))   frequency word
-//   RAFIN_INT_MODE (0)          1: integer mode (fraction 0, DTC code 0)
+//   RAFIN_INT_MODE (0)          1: integer mode (fraction 0, DTC code C0 = 128)
 //   RAFIN_PRESET_MODE (1)       1: start from the presets below (no band search)
 //   RAFIN_BAND (8), RAFIN_ICP (7)   preset band and pump code
 //   RAFIN_ICP_TABLE (64'h5555555566666666, rafin_regs' reset table)  the per-band pump codes, band 0 in bits 3:0

@@ -34,7 +34,6 @@
 //   RAFIN_LMS_EN (LMS_EN, 1)        RAFIN_LMS_SHIFT (LMS_SHIFT, 6: mu = 2^-6; rafin_lms's 4-bit
 //                   step field: 0..11 are steps 0..11, 12..15 steps -4..-1, mu = 16, 8, 4, 2)
 //   RAFIN_LMS_DELAY (LMS_DELAY, 0: divider ticks after reset before the LMS runs)
-//   RAFIN_LMS_CENTRE (LMS_CENTRE, 6: the LMS's running-mean centre, 0 = 1/2; see rafin_lms)
 //   RAFIN_LMS_SHIFT_FINE (LMS_SHIFT_FINE, -1: the tracking gear's step; -1 = LMS_SHIFT; see rafin_lms)
 //   RAFIN_LMS_GEAR (LMS_GEAR, 0: LMS updates in the acquisition gear, RAFIN_LMS_SHIFT, before
 //                   the tracking gear; with the default fine step both gears are the same)
@@ -50,7 +49,7 @@
 //   iverilog -g2012 -s rafin_cosim -o rafin_cosim.vvp [-D...]
 //            rtl/rafin_accum.sv rtl/rafin_lms.sv rtl/rafin_cosim.sv
 //
-// Every output is defined during and after reset: p = NINT - 16 and dtc = 0
+// Every output is defined during and after reset: p = NINT - 16 and dtc = 128 (C0)
 // in reset; band, icp, hold and bias_en are the parameters' constants.
 `timescale 1ps / 1ps
 
@@ -77,9 +76,6 @@
 `endif
 `ifndef RAFIN_LMS_DELAY
 `define RAFIN_LMS_DELAY 0
-`endif
-`ifndef RAFIN_LMS_CENTRE
-`define RAFIN_LMS_CENTRE 6
 `endif
 `ifndef RAFIN_LMS_SHIFT_FINE
 `define RAFIN_LMS_SHIFT_FINE -1
@@ -115,7 +111,6 @@ module rafin_cosim #(
     parameter int LMS_EN     = `RAFIN_LMS_EN,
     parameter int LMS_SHIFT  = `RAFIN_LMS_SHIFT,
     parameter int LMS_DELAY  = `RAFIN_LMS_DELAY,
-    parameter int LMS_CENTRE = `RAFIN_LMS_CENTRE,
     parameter int LMS_SHIFT_FINE = `RAFIN_LMS_SHIFT_FINE,
     parameter int LMS_GEAR   = `RAFIN_LMS_GEAR,
     parameter int IIR_SHIFT  = `RAFIN_IIR_SHIFT,
@@ -167,7 +162,6 @@ module rafin_cosim #(
   );
 
   rafin_lms #(
-      .CENTRE_SHIFT(LMS_CENTRE),
       .GAIN_RST    (GAIN[23:0])
   ) u_lms (
       .clk_div(clk_div),

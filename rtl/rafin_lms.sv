@@ -7,48 +7,65 @@
 //
 // What it does. With the DTC gain K (codes per VCO period) and the DTC's LSB,
 // the feedback edge j arrives at the phase detector at
-//     t_fb(j) - t_ref(j) = c + acc(j-1) * (K * LSB - Tvco),
+//     t_fb(j) - t_ref(j) = c + acc(j-1) * (K * LSB - Tvco) through the loop,
 // acc being the residue that set its code (rafin_accum) and c the offset
 // that the loop settles. The residual is proportional to acc and to the gain
-// error, so correlating the sign of the phase error with the residue and
-// accumulating gives the gain (the LMS of "Digital Enhancement Techniques for
-// Fractional-N Frequency Synthesizers", section 2.3.2, equations 2.5-2.8,
-// here with a one-bit error, as in the bang-bang case of section 2.2):
-//     K <= K + mu * sgn * (acc - m),   mu = 2^-step codes, step -4..11,
+// error, so correlating the sign of the phase error with a regressor made
+// of the residue and accumulating gives the gain (the LMS of "Digital
+// Enhancement Techniques for Fractional-N Frequency Synthesizers", section
+// 2.3.2, equations 2.5-2.8, here with a one-bit error, as in the bang-bang
+// case of section 2.2):
+//     K <= K + mu * sgn * d(j),   d(j) = acc(j-1) - acc(j-2),
+//     mu = 2^-step codes, step -4..11,
 // sgn = +1 when the feedback edge led the reference (the sense-amplifier
 // flop's q = 1: the DTC delay was too short on that edge, so K is too small
-// when the residue is large) and -1 otherwise. The centre m removes the
-// residue's mean, so that a constant sign (an offset between the flop's
-// zero and the loop's, or an idle phase detector) does not move the gain;
-// the optimum, K = Tvco / LSB (equation 2.5), is then the only point where
-// the correlation is zero on average. With the residue uniform on [0, 1) the
-// mean step is about mu / 4 codes per tick while the gain error dominates
-// the phase error (see "Stability" below for equation 2.8's condition).
+// when the residue rose) and -1 otherwise. The optimum, K = Tvco / LSB
+// (equation 2.5), is the only point where the correlation is zero on
+// average.
 //
-// The centre. m = 1/2 (CENTRE_SHIFT = 0) is right only for a residue that
-// is uniform over a long window. For a fraction a/b with a short period b
-// the residue takes b values of mean 1/2 - 1/(2b) (or 1/2 + 1/(2b) when the
-// 20-bit word is rounded up), so with a constant sign the gain drifts by
-// mu / (2b) codes a tick: at N = 28.7 (b = 10) 0.05 mu, at N = 29.25 (b = 4)
-// 0.125 mu, some 30 codes in 10000 ticks at mu = 1/16 (tb_lms measures it).
-// So by default (CENTRE_SHIFT = 6) m is the residue's running mean, a
-// first-order IIR msum <= msum + res - msum / 2^CENTRE_SHIFT with
-// m = msum / 2^CENTRE_SHIFT: in a periodic steady state the sum of
-// (res - m) over the period is exactly msum's change over it, zero, so a
-// constant sign moves the gain by nothing but rounding. It runs whenever the
-// logic is out of reset (en only gates the gain), starts at 1/2 and settles
-// in a few 2^CENTRE_SHIFT ticks.
+// The regressor: the residue's first difference. The flop does not see the
+// DTC's residual itself but the loop's answer to it: the part of the phase
+// error that a gain error g makes is g Tvco acc through the loop's error
+// transfer 1/(1+G). Far above the loop's bandwidth 1/(1+G) is 1 and the
+// error is in phase with the residue; near integer N the residue's
+// fundamental frac(N) fref sits near the closed loop's peak, where 1/(1+G)
+// is about -0.12 + 0.46j (2 MHz, 54 deg), and below the bandwidth it tends
+// to -(f / fc)^2: there the error is out of phase with (acc - m), the
+// regressor of this LMS's earlier form, and once the sign carried any bias
+// (the flop's offset, or its trim's median) that correlation pointed away
+// from the optimum (an event model of the loop with that rule ended +36 %
+// off at N = 28.9958 after 150 us, within 0.2 % at 28.7; "Digital
+// Enhancement Techniques for Fractional-N Frequency Synthesizers", section
+// 2.3.2, on the regressor and the error being correlated). The first
+// difference d = (1 - z^-1) acc = alpha - carry leads the residue by
+// 90 - 180 f / fref degrees: near and below the bandwidth that is close to
+// the phase of 1/(1+G) (the product's real part, 0.46 x 2 pi f / fref at the
+// peak, stays positive), and above it the in-phase part 1 - cos(2 pi f /
+// fref) is never negative. Near integer N nearly all of the correlation
+// comes from the tick after the residue wraps (d = alpha - 1), whose step
+// reaches the flop before the loop can follow it. d sums to zero over the
+// residue's period, so a constant sign (an offset between the flop's zero
+// and the loop's, or an idle phase detector) moves the gain by nothing but
+// rounding, with no running mean of the residue. A filtered-x LMS (the
+// residue through a small digital model of 1/(1+G)) would be closer still,
+// at the cost of a second multiplier and a loop-gain model to keep; the
+// first difference costs one 20-bit register. With the residue uniform the
+// mean step is about mu / 4 codes per tick while the gain error dominates
+// the phase error (see "Stability" below for equation 2.8's condition); near
+// integer N it is about mu (1 - alpha) per residue period.
 //
 // Alignment. The sense-amplifier flop samples the feedback at the reference
 // edge matched to divider rising edge j and its q is stable before tick j
 // (the falling edge of clk_div after rising edge j); at tick j rafin_accum's
-// `res` still holds acc(j-1), the residue that set the code of edge j. So the
-// update at tick j uses `sign` and `res` as they are just before that tick.
+// `res` still holds acc(j-1), the residue that set the code of edge j, and
+// `res_prev` (this block's register of the previous tick's `res`) acc(j-2).
+// So the update at tick j uses `sign`, `res` and `res_prev` as they are just
+// before that tick.
 //
 // Fixed point. The gain is unsigned Q8.16 codes per VCO period (24 bits):
 // 8 integer bits since the DTC code is 8 bits; 16 fraction bits so that the
-// update (acc - m) * 2^-step = (res - m * 2^20) * 2^(-20-step) codes, which
-// is (res - m * 2^20) / 2^(4+step) in gain LSBs, keeps 9 bits of the residue at
+// update d * 2^-step = (res - res_prev) * 2^(-20-step) codes, which
+// is (res - res_prev) / 2^(4+step) in gain LSBs, keeps 9 bits of the residue at
 // the default step 6 and at least 4 up to step 11 (Q8.8 would keep only one
 // bit at step 6, a sign-sign LMS with a dead band), while the gain's own
 // quantum (2^-16 code) stays far below the DTC code's floor.
@@ -57,12 +74,12 @@
 // step of -4..11: the values 0..11 are steps 0..11 (mu = 1 .. 2^-11 codes)
 // and 12..15 are steps -4..-1 (mu = 16, 8, 4, 2 codes). The shift is then
 // shift = 4 + step = (field + 4) mod 16, 0..15: the update is the
-// residue's difference, (res - m * 2^20), shifted right by 0..15 bits. With
+// residue's difference, (res - res_prev), shifted right by 0..15 bits. With
 // a step of 0 or more the update is below 2^16 LSB (one code) in magnitude,
 // and at step -4 below 2^20 LSB (16 codes); the sum is formed in 26 bits,
 // two more than the gain, so it cannot wrap before the clamp. (The fields
 // 12..15 were steps 12..15 before, updates of at most 2^3 LSB that no
-// setting used; the register block's reset values are 4 and 8.)
+// setting used; the register block's reset values are 0 and 4.)
 //
 // Rounding and clamping. The update is rounded to nearest (add half,
 // shift), so that +x and -x steps cancel and a balanced sign leaves no drift
@@ -75,7 +92,7 @@
 // LMS (equation 2.8) a geometric convergence, stable for
 // 0 < mu K_TDC K_DTC sigma_EQ^2 < 2. Here the error is one bit, so the
 // update's size does not grow with the gain error: while the gain error
-// dominates the sign the gain moves toward the optimum by mu E|acc - m|,
+// dominates the sign the gain moves toward the optimum by mu E|d| (in phase),
 // about mu / 4 codes a tick (a slew, not a geometric step), and cannot
 // diverge for any mu; near the optimum the sign decides on the other errors
 // and the gain is left in a limit cycle about one step (mu / 2 codes at
@@ -121,7 +138,6 @@
 `timescale 1ps / 1ps
 
 module rafin_lms #(
-    parameter int CENTRE_SHIFT = 6,  // 0: centre 1/2; k > 0: running mean of the residue, weight 2^-k
     parameter logic [23:0] GAIN_RST = 24'd10439885,  // 159.3 codes/period (Q8.16): 278.7 ps / 1.75 ps
     parameter logic [23:0] GAIN_MIN = 24'd2097152,   // 32.0 codes/period: far below any corner's Tvco / LSB
     parameter logic [23:0] GAIN_MAX = 24'd16777215   // 255.99998 codes/period: the code's full scale
@@ -132,7 +148,7 @@ module rafin_lms #(
     input  logic        load,        // 1: load preset (has priority over en)
     input  logic        sign,        // sense-amplifier flop q: 1 = feedback led the reference
     input  logic [19:0] res,         // residue that set the code of the edge that sign judged
-    input  logic [3:0]  step,        // acquisition gear: mu = 2^-step codes per tick per unit of (residue - m);
+    input  logic [3:0]  step,        // acquisition gear: mu = 2^-step codes per tick per unit of d;
                                      //   0..11: step 0..11; 12..15: step -4..-1 (mu = 16, 8, 4, 2)
     input  logic [3:0]  step_fine,   // tracking gear: mu = 2^-step_fine, the same coding
     input  logic [15:0] gear_count,  // updates in the acquisition gear (0: tracking from the start)
@@ -144,21 +160,15 @@ module rafin_lms #(
     output logic        in_fine      // 1: the tracking gear is in use
 );
 
-  // ---- the centre m, in units of 2^-20 ------------------------------------
-  logic [19:0] centre;
-  generate
-    if (CENTRE_SHIFT == 0) begin : g_half
-      assign centre = 20'd524288;  // 1/2
-    end else begin : g_mean
-      // msum = m * 2^CENTRE_SHIFT, in units of 2^-20
-      logic [19+CENTRE_SHIFT:0] msum;
-      always_ff @(negedge clk_div or negedge rst_n) begin
-        if (!rst_n) msum <= (20+CENTRE_SHIFT)'(524288) << CENTRE_SHIFT;  // starts at 1/2
-        else msum <= msum + (20+CENTRE_SHIFT)'(res) - (20+CENTRE_SHIFT)'(msum >> CENTRE_SHIFT);
-      end
-      assign centre = msum[19+CENTRE_SHIFT:CENTRE_SHIFT];
-    end
-  endgenerate
+  // ---- the regressor's previous residue ----------------------------------
+  // res_prev is acc(j-2) at tick j; it runs whenever the logic is out of
+  // reset (en only gates the gain), so the first update after a start
+  // already has its pair.
+  logic [19:0] res_prev;
+  always_ff @(negedge clk_div or negedge rst_n) begin
+    if (!rst_n) res_prev <= '0;
+    else res_prev <= res;
+  end
 
   // ---- gears ----------------------------------------------------------------
   logic [15:0] updates;
@@ -170,9 +180,9 @@ module rafin_lms #(
     else if (en && updates != 16'hffff && updates < gear_count) updates <= updates + 16'd1;
   end
 
-  // (residue - m) in units of 2^-20, signed: -2^20 + 1 .. 2^20 - 1.
+  // d = res - res_prev in units of 2^-20, signed: -2^20 + 1 .. 2^20 - 1.
   logic signed [20:0] err;
-  assign err = $signed({1'b0, res}) - $signed({1'b0, centre});
+  assign err = $signed({1'b0, res}) - $signed({1'b0, res_prev});
 
   // Apply the sign, then shift by 4 + step (0..15, the field plus 4 modulo
   // 16: see "The step fields") with rounding to nearest.

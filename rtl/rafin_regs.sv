@@ -11,7 +11,7 @@
 //                  [1]      preset_mode: 1 = start from the presets (band, pump code,
 //                           DTC gain) and skip the bias wait and the band search
 //                  [2]      int_mode: 1 = integer mode (fraction 0 to the accumulator,
-//                           DTC code 0, LMS held)
+//                           DTC code C0 = 128, LMS held)
 //                  [3]      lms_fine: 1 = the LMS's tracking gear at once
 //                  [4]      lms_freeze: 1 = hold the LMS gain where it is
 //                  [5]      lms_off: 1 = never start the LMS (the gain stays at the preset)
@@ -70,8 +70,16 @@ module rafin_regs #(
     // 1.88-2.15 MHz (tt), 1.81-2.09 (ss), 1.89-2.25 (ff), 1.82-2.11 (ss_cold), 1.82-2.28
     // (ff_hot); least phase margin 54.4, 53.0, 55.1, 53.4, 54.9 deg.
     parameter logic [63:0] ICP_TABLE_RST = 64'h5555_5555_6666_6666,
-    parameter logic [3:0]  STEP_RST      = 4'd4,
-    parameter logic [3:0]  STEP_FINE_RST = 4'd8,
+    // STEP_RST, STEP_FINE_RST: the LMS's gears after reset, step 0 (mu = 1 code) for
+    // GEAR_RST updates, then step 4 (mu = 1/16): with the residue's first difference as
+    // the regressor (rafin_lms) near integer N nearly all of the correlation comes once a
+    // residue period, so the steps are 16 times those of the earlier (residue - mean)
+    // rule (4 and 8), which left the gain 28 % off at N = 28.9958 after 150 us from
+    // +-30 % in the event model (rafin.model.lms_run, a 2.28 ps DTC, the flop 2 ps and
+    // +-10 ps off, its trim at 0.5 ps a code); steps 0 and 4 ended within 0.85 % at
+    // N = 28.4, 28.7, 28.9958, 29.0056, 29.25, 29.5 and 29.6 (model, 2026-12-21).
+    parameter logic [3:0]  STEP_RST      = 4'd0,
+    parameter logic [3:0]  STEP_FINE_RST = 4'd4,
     parameter logic [2:0]  IIR_RST       = 3'd3,
     parameter logic [15:0] GEAR_RST      = 16'd8192,
     parameter logic [23:0] GAIN_RST      = 24'd8008499,           // 122.2 codes per period: 278.7 ps / 2.28 ps
