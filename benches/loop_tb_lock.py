@@ -587,7 +587,8 @@ def operating_point(folder, header, netlist, vdd, preset):
     text = deck(header, netlist, None, vdd, preset, preset["vctrl"], None, None, {})
     ratio = N_INT - 16
     levels = {f"p{k}": (ratio >> k) & 1 for k in range(4)}
-    levels |= {f"dtc{k}": 0 for k in range(8)}
+    # the DTC's code in reset: rafin_accum's mid code C0 (model.DTC_MID)
+    levels |= {f"dtc{k}": (model.DTC_MID >> k) & 1 for k in range(8)}
     # the flop's trim at its reset code, 32 (all 11 nets high), at the bridge's
     # side of each net's 500 ohm
     # (LOGIC = "cosim": trim_lines() holds them already)
