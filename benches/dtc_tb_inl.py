@@ -2,9 +2,10 @@
 """dtc bench (dtc_tb_inl): the delay of rafin_dtc's codes, its range and INL.
 
 One transient steps the code through the codes that the rows judge (see
-RUN_CODES below: on a mismatch sample 0 up to a little past one VCO period
-for the INL, at a corner 0, 254 and 255 for the range; every code 0..255
-when asked), one code per bench period of 4 ns, after two warm-up periods
+RUN_CODES below: on a mismatch sample code 0, then the codes about the mid
+code C0 = 128 that a little more than one VCO period spans, for the INL (the
+logic centres its code there: rafin_accum, C0 + floor(K (r - 1/2))); at a
+corner 0, 254 and 255 for the range; every code 0..255 when asked), one code per bench period of 4 ns, after two warm-up periods
 at code 0. In each period the DTC input
 rises once (the timed edge) and falls 1.5 ns later (the divider output's
 shortest high time), which leaves 2.5 ns for the chain to settle before the
@@ -49,25 +50,27 @@ Printed, each figure for the codes that the run measured:
   codes_measured  how many codes the main run measured
   delay0_ps    delay of code 0
   range_ps     delay(255) - delay(0): a corner's run, and every code
-  codes_last   the last of the run's codes 0..codes_last (a sample's run,
-               and every code), and over those codes:
+  codes_first, codes_last  the run's span codes codes_first..codes_last
+               about C0 (a sample's run; every code: 0..255), and over them:
   inl_ps       max |residual| about the least-squares line over the codes
-               that span 282 ps (code 0 up to the first code whose delay
-               exceeds delay(0) + 282 ps; rafin.measure.inl_best_fit)
+               that span 282 ps about C0 (from the last code at or below
+               delay(C0) - 141 ps to the first code past 282 ps above it:
+               the codes that one VCO period at 3.55 GHz uses with the code
+               centred on C0; rafin.measure.inl_centred)
+  inl_first, inl_last  that span's first and last code
   lsb_ps       slope of that line
   codes_282    how many codes that span holds
   dnl_ps       max |step - lsb| over that span
-  min_step_ps  smallest step between adjacent codes of 0..codes_last
+  min_step_ps  smallest step between adjacent codes of codes_first..codes_last
   monotonic    1 when each of those steps is positive
   power_uw     the DTC's mean supply power over the periods of codes
-               0..codes_last, as energy per period times the 125 MHz
-               reference rate (the energy of a period rises with the code:
-               over 0..codes_last, about the codes that the converged loop
-               sets, it reads lower than over all 256)
+               codes_first..codes_last, as energy per period times the 125
+               MHz reference rate (the energy of a period rises with the
+               code)
   inl_all_ps   max |residual| about the least-squares line over all 256
                codes: every code only
 Exits non-zero if ngspice fails, if any code's delay or the INL cannot be
-measured, or if a sample's codes do not reach the 282 ps span.
+measured, or if a sample's codes do not reach the 282 ps span about C0.
 
 Environment (set by signoff): SIGNOFF_HEADER (models, temperature, vdd),
 SIGNOFF_NETLIST (the cells), SIGNOFF_DIR (run folder), SIGNOFF_VDD,
@@ -90,6 +93,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from rafin import measure, sign  # noqa: E402
+from rafin.model import DTC_MID  # noqa: E402  (rafin_accum's mid code C0)
 from rafin.bench import env, fail, read_wrdata, run_ngspice  # noqa: E402
 
 N_CODES = 256
@@ -125,6 +129,7 @@ PRE_CODES = [0, 32, 64, 96, 128, 160, 192, 224, 255]
 # unchanged: a sample's delays are those of every code's run to the last
 # printed digit over its codes, a corner's range within 0.006 ps.
 SPAN_MARGIN = 0.10
+LEAD_IN = 1
 RANGE_CODES = [0, 254, 255]
 # Time steps. Inside a window around each timed edge, from WIN_BEFORE
 # before the source's rising 50 % point to WIN_AFTER after the code's
@@ -190,14 +195,14 @@ def edge_time(j):
     return T_FIRST + j * T_PER
 
 
-def power_window(n_codes, t_end):
-    """The window (t0, t1) over the periods of the first n_codes measured
-    codes, from 0.3 ns before the first of them (as the run's own stop
-    time is set); t1 is held to the record's end t_end where it lies past
-    it by rounding alone (under 1 fs: the run ends at that same instant,
-    computed the other way round). Raises ValueError for a window that
-    ends later than that."""
-    t0 = edge_time(N_WARM) - 0.3e-9
+def power_window(n_codes, t_end, skip=0):
+    """The window (t0, t1) over the periods of n_codes measured codes after
+    the first `skip` of them, from 0.3 ns before the first of them (as the
+    run's own stop time is set); t1 is held to the record's end t_end where
+    it lies past it by rounding alone (under 1 fs: the run ends at that same
+    instant, computed the other way round). Raises ValueError for a window
+    that ends later than that."""
+    t0 = edge_time(N_WARM + skip) - 0.3e-9
     t1 = t0 + n_codes * T_PER
     if t1 > t_end:
         if t1 - t_end > 1e-15:
@@ -408,11 +413,13 @@ def check_paced(t_edges, windows, margin=WIN_MARGIN):
 
 def run_codes(pre_codes, pre_delays, kind):
     """The main run's codes (RUN_CODES above) from the first run's codes and
-    delays (s): kind "span" (a sample), 0..last, last the first code whose
-    interpolated delay exceeds delay(0) + SPAN x (1 + SPAN_MARGIN) (255 when
-    none does); "range" (a corner), RANGE_CODES; "every", 0..255. A first
-    run that does not run from code 0 to 255 with rising delays, or another
-    kind, fails."""
+    delays (s): kind "span" (a sample), code 0, then first - LEAD_IN ..
+    last about C0 = DTC_MID (first the last code whose interpolated delay is
+    at or below delay(C0) - SPAN x (1 + SPAN_MARGIN) / 2, last the first
+    past delay(C0) + SPAN x (1 + SPAN_MARGIN) / 2; 0 and 255 when none
+    is); "range" (a corner), RANGE_CODES; "every", 0..255. A first run that
+    does not run from code 0 to 255 with rising delays, or another kind,
+    fails."""
     c = np.asarray(pre_codes, dtype=float)
     d = np.asarray(pre_delays, dtype=float)
     if c.size < 2 or d.shape != c.shape or not np.all(np.isfinite(d)) or not np.all(np.diff(c) > 0):
@@ -426,17 +433,29 @@ def run_codes(pre_codes, pre_delays, kind):
     if kind != "span":
         fail(f"no such set of codes: {kind!r}")
     pred = np.interp(np.arange(N_CODES), c, d)
-    beyond = np.nonzero(pred > d[0] + SPAN * (1 + SPAN_MARGIN))[0]
+    half = SPAN * (1 + SPAN_MARGIN) / 2
+    below = np.nonzero(pred <= pred[DTC_MID] - half)[0]
+    first = int(below[-1]) if below.size else 0
+    beyond = np.nonzero(pred > pred[DTC_MID] + half)[0]
     last = int(beyond[0]) if beyond.size else N_CODES - 1
-    return list(range(last + 1))
+    lead = max(first - LEAD_IN, 1)
+    return [0] + list(range(lead, last + 1))
 
 
-def contiguous(codes):
-    """How many of `codes` run 0, 1, 2, ... from the start."""
-    n = 0
-    while n < len(codes) and codes[n] == n:
-        n += 1
-    return n
+def span_codes(codes):
+    """The span part of a run's codes: (its first code, its delays' slice)
+    for the codes after code 0 (and after the lead-in code of a "span"
+    run), which must run on one by one, four or more; None when the run has no span part
+    (a corner's range run, 0, 254, 255)."""
+    codes = [int(c) for c in codes]
+    if codes == list(range(N_CODES)):
+        return 0, slice(0, N_CODES)
+    if len(codes) < 1 + LEAD_IN + 4:  # at least four span codes
+        return None
+    rest = codes[1 + LEAD_IN:]
+    if rest != list(range(rest[0], rest[0] + len(rest))) or codes[1] != rest[0] - LEAD_IN:
+        return None
+    return rest[0], slice(1 + LEAD_IN, len(codes))
 
 
 def _checked_codes(codes):
@@ -501,12 +520,13 @@ def measure_codes(header, netlist, vdd, rundir, codes_measured, tag="dtc_tb_inl"
 def dtc_figures(codes, delays, span):
     """The figures of a run from its codes (in the order measured) and their
     delays (s): delay0_s; range_s (delay(255) - delay(0)) when 255 was
-    measured; with `span` (codes 0..codes_last measured, and they must span
-    SPAN): codes_last, inl_s, lsb_s, codes_282, dnl_s
-    (rafin.measure.inl_best_fit on codes 0..codes_last), min_step_s and
-    monotonic over the steps between adjacent codes of 0..codes_last, and
-    inl_all_s when every code was measured. Fails when code 0 is not the
-    first, a code is measured twice, or the span is asked and not there."""
+    measured; with `span` (the run's span codes, span_codes, must hold the
+    282 ps about C0): codes_first, codes_last, inl_s, inl_first, inl_last,
+    lsb_s, codes_282, dnl_s (rafin.measure.inl_centred about DTC_MID),
+    min_step_s and monotonic over the steps between adjacent span codes,
+    and inl_all_s when every code was measured. Fails when code 0 is not
+    the first, a code is measured twice, or the span is asked and not
+    there."""
     codes = [int(c) for c in codes]
     d = np.asarray(delays, dtype=float)
     if d.ndim != 1 or d.size != len(codes) or len(set(codes)) != len(codes):
@@ -519,18 +539,21 @@ def dtc_figures(codes, delays, span):
         fig["range_s"] = float(at[N_CODES - 1] - at[0])
     if not span:
         return fig
-    n_span = contiguous(codes)
-    if n_span < 4:
-        fail(f"the run's codes do not run on from code 0 (only {n_span} contiguous codes)")
+    sc = span_codes(codes)
+    if sc is None:
+        fail("the run's codes hold no span of consecutive codes about the mid code")
+    first, part = sc
+    ds = d[part]
     try:
-        fit = measure.inl_best_fit(d[:n_span], SPAN)
+        fit = measure.inl_centred(ds, first, DTC_MID, SPAN)
     except ValueError as error:
-        fail(f"INL not measurable over codes 0..{n_span - 1}: {error}")
-    steps = np.diff(d[:n_span])
-    fig.update({"codes_last": n_span - 1, "inl_s": fit["inl_s"], "lsb_s": fit["lsb_s"],
+        fail(f"INL not measurable over codes {first}..{first + ds.size - 1}: {error}")
+    steps = np.diff(ds)
+    fig.update({"codes_first": first, "codes_last": first + ds.size - 1, "inl_s": fit["inl_s"],
+                "inl_first": fit["first"], "inl_last": fit["last"], "lsb_s": fit["lsb_s"],
                 "codes_282": fit["n_codes"], "dnl_s": fit["dnl_s"],
                 "min_step_s": float(steps.min()), "monotonic": int(np.all(steps > 0))})
-    if n_span == N_CODES:
+    if codes == list(range(N_CODES)):
         x = np.arange(N_CODES, dtype=float)
         fig["inl_all_s"] = float(np.max(np.abs(d - np.polyval(np.polyfit(x, d, 1), x))))
     return fig
@@ -576,16 +599,20 @@ def main():
     if "range_s" in fig:
         print(f"range_ps = {fig['range_s'] * 1e12:.4f}")
     if "codes_last" in fig:
-        t0, t1 = power_window(fig["codes_last"] + 1, t[-1])
+        n_span = fig["codes_last"] - fig["codes_first"] + 1
+        t0, t1 = power_window(n_span, t[-1], skip=codes.index(fig["codes_first"]))
         power = measure.mean_power(t, -idtc, vdd, t0, t1) * T_PER * F_REF  # energy a period at fref
+        print(f"codes_first = {fig['codes_first']}")
         print(f"codes_last = {fig['codes_last']}")
         print(f"inl_ps = {fig['inl_s'] * 1e12:.4f}")
+        print(f"inl_first = {fig['inl_first']}   # the span's codes about C0 = {DTC_MID}")
+        print(f"inl_last = {fig['inl_last']}")
         print(f"lsb_ps = {fig['lsb_s'] * 1e12:.4f}")
         print(f"codes_282 = {fig['codes_282']}")
         print(f"dnl_ps = {fig['dnl_s'] * 1e12:.4f}")
         print(f"min_step_ps = {fig['min_step_s'] * 1e12:.4f}")
         print(f"monotonic = {fig['monotonic']}")
-        print(f"power_uw = {power * 1e6:.3f}   # over the periods of codes 0..{fig['codes_last']}")
+        print(f"power_uw = {power * 1e6:.3f}   # over the periods of codes {fig['codes_first']}..{fig['codes_last']}")
     if "inl_all_s" in fig:
         print(f"inl_all_ps = {fig['inl_all_s'] * 1e12:.4f}")
 

@@ -355,6 +355,44 @@ def inl_best_fit(delays_s, span_s=282e-12):
     }
 
 
+def inl_centred(delays_s, first_code, centre_code, span_s=282e-12):
+    """Best-fit-line INL and DNL (s) over the span that a DTC centred on a
+    mid code uses (rafin_accum: code = C0 + floor(K (r - 1/2)), so one VCO
+    period spans the codes about C0 whose delays lie within span_s / 2 of
+    delay(C0)).
+
+    delays_s[i] is the delay (s) of code first_code + i (consecutive
+    codes). The codes used run from the last code whose delay is at most
+    delay(centre_code) - span_s / 2 to the first code whose delay exceeds
+    that code's delay + span_s (inl_best_fit on the codes from there), so
+    the span covers delay(C0) +- span_s / 2.
+
+    Returns inl_best_fit's dict with first and last as codes (first_code
+    counted in) and centre, the mid code.
+
+    Refuses (ValueError): what inl_best_fit refuses; a centre code outside
+    the codes given; no code at or below delay(C0) - span_s / 2 (the span
+    does not reach down far enough).
+    """
+    d = _vector("delays_s", delays_s, min_len=4)
+    span_s = _positive("span_s", span_s)
+    if isinstance(first_code, bool) or int(first_code) != first_code or isinstance(centre_code, bool) \
+            or int(centre_code) != centre_code:
+        raise ValueError("inl_centred: first_code and centre_code must be integers")
+    first_code, centre_code = int(first_code), int(centre_code)
+    i_c = centre_code - first_code
+    if not 0 <= i_c < d.size:
+        raise ValueError(f"inl_centred: centre code {centre_code} outside codes "
+                         f"{first_code}..{first_code + d.size - 1}")
+    below = np.nonzero(d[: i_c + 1] <= d[i_c] - span_s / 2)[0]
+    if below.size == 0:
+        raise ValueError(f"inl_centred: no code at or below {span_s / 2:.4e} s under the centre's delay")
+    i0 = int(below[-1])
+    fit = inl_best_fit(d[i0:], span_s)
+    fit.update({"first": first_code + i0, "last": first_code + i0 + fit["last"], "centre": centre_code})
+    return fit
+
+
 # ---------------------------------------------------------------- VCO
 def band_overlap_pct(fmin, fmax, fmid):
     """Least overlap (%) between adjacent bands of a band-switched VCO.

@@ -185,16 +185,19 @@ def test_pre_windows_cover_the_timed_edge_and_the_far_reference():
 
 
 # ---- the codes a run measures and its figures --------------------------------
-def test_run_codes_of_a_sample_reach_the_span_and_its_margin():
-    # 2 ps a code from 200 ps: 282 ps x 1.1 = 310.2 ps lies past code 155,
-    # so the first code beyond is 156
+def test_run_codes_of_a_sample_reach_the_span_about_the_mid_code():
+    # 2 ps a code from 200 ps: delay(128) = 456 ps; 282 ps x 1.1 / 2 = 155.1
+    # ps: the last code at or below 300.9 ps is 50, the first past 611.1 ps
+    # is 206; code 0 first, then the lead-in code 49
     pre = np.array(dtc.PRE_CODES)
     d = 200e-12 + 2e-12 * pre
-    assert dtc.run_codes(pre, d, "span") == list(range(157))
-    # a margin of 10 %, not 0 or 100 %: the last code scales with the span
+    assert dtc.run_codes(pre, d, "span") == [0] + list(range(49, 207))
+    # a margin of 10 %, not 0 or 100 %: the span codes scale with it
     assert dtc.SPAN * (1 + dtc.SPAN_MARGIN) == pytest.approx(310.2e-12, abs=1e-16)
-    # 1 ps a code: 255 ps from code 0 to 255, the span is never passed
-    assert dtc.run_codes(pre, 200e-12 + 1.0e-12 * pre, "span") == list(range(256))
+    assert dtc.DTC_MID == 128
+    # 1 ps a code: 255 ps from code 0 to 255, the span is never passed:
+    # every code from 1 (the lead-in stops at code 1) up
+    assert dtc.run_codes(pre, 200e-12 + 1.0e-12 * pre, "span") == [0] + list(range(1, 256))
 
 
 def test_run_codes_of_a_corner_are_code_0_then_254_and_255():
@@ -205,12 +208,14 @@ def test_run_codes_of_a_corner_are_code_0_then_254_and_255():
 
 
 def test_run_codes_follow_a_bowed_curve_not_its_mean_slope():
-    # delays that rise fast at first: the span is passed earlier than the
-    # mean LSB over 0..255 says (3.1 ps a code up to 128, then 0.5 ps)
+    # delays that rise fast up to code 128 and slowly above (3.1 ps a code,
+    # then 1.0 ps): the span reaches further up than down, as the curve says
     pre = np.array(dtc.PRE_CODES, dtype=float)
-    d = 200e-12 + np.where(pre <= 128, 3.1e-12 * pre, 3.1e-12 * 128 + 0.5e-12 * (pre - 128))
+    d = 200e-12 + np.where(pre <= 128, 3.1e-12 * pre, 3.1e-12 * 128 + 1.0e-12 * (pre - 128))
     codes = dtc.run_codes(pre, d, "span")
-    assert codes[-1] == 101  # 3.1 ps x 101 = 313.1 ps > 310.2 ps, code 100 310.0 ps
+    # down: 155.1 / 3.1 = 50.03 codes: code 77 (3.1 x 51 = 158.1 ps below);
+    # up: 155.1 ps at 1 ps a code: code 284 is past 255, so 255
+    assert codes[1] == 77 - dtc.LEAD_IN and codes[-1] == 255
 
 
 def test_run_codes_refuse_a_first_run_that_does_not_rise_or_is_garbled():
@@ -241,11 +246,13 @@ def test_codes_kind_follows_the_seed_and_the_every_switch():
         assert stop.value.code != 0
 
 
-def test_contiguous_counts_the_codes_from_zero():
-    assert dtc.contiguous([0, 1, 2, 254, 255]) == 3
-    assert dtc.contiguous(list(range(256))) == 256
-    assert dtc.contiguous([1, 2, 3]) == 0
-    assert dtc.contiguous([]) == 0
+def test_span_codes_find_the_consecutive_part_after_code_0_and_the_lead_in():
+    assert dtc.span_codes([0, 49, 50, 51, 52, 53]) == (50, slice(2, 6))
+    assert dtc.span_codes([0, 49, 50, 51, 52]) is None  # three span codes: too few
+    assert dtc.span_codes(list(range(256))) == (0, slice(0, 256))
+    assert dtc.span_codes([0, 254, 255]) is None
+    assert dtc.span_codes([0, 49, 50, 52, 53, 54]) is None  # a code missing
+    assert dtc.span_codes([0, 47, 50, 51, 52, 53]) is None  # the lead-in not next to the span
 
 
 def _bowed(codes):
@@ -261,25 +268,39 @@ def test_dtc_figures_of_a_corner_read_the_range_and_nothing_of_a_span():
     assert set(fig) == {"range_s", "delay0_s"}
 
 
+def _sample_codes(first, last):
+    return [0, first - 1] + list(range(first, last + 1))
+
+
 def test_dtc_figures_of_a_sample_read_the_span_and_see_a_back_step():
-    codes = list(range(140))
+    codes = _sample_codes(50, 206)
     d = _bowed(codes)
     fig = dtc.dtc_figures(codes, d, span=True)
     assert "range_s" not in fig and "inl_all_s" not in fig
-    assert fig["codes_last"] == 139
-    # the span: code 0 to the first code past 282 ps (2.3 ps x 123 = 282.9 ps)
-    assert fig["codes_282"] == 124
-    x = np.arange(124.0)
+    assert (fig["codes_first"], fig["codes_last"]) == (50, 206)
+    # the span about C0 = 128: from the last code at or below delay(128) -
+    # 141 ps, then to the first code past 282 ps above it (inl_centred)
+    x = np.arange(50, 207)
     y = _bowed(x)
-    assert fig["inl_s"] == pytest.approx(np.max(np.abs(y - np.polyval(np.polyfit(x, y, 1), x))), abs=1e-16)
-    assert 0.4e-12 < fig["inl_s"] < 0.7e-12  # a 1 ps bow about its best line
-    assert fig["lsb_s"] == pytest.approx(np.polyfit(x, y, 1)[0], abs=1e-17)
-    assert fig["min_step_s"] == pytest.approx(np.diff(d).min(), abs=1e-17)
+    ref = dtc.measure.inl_centred(y, 50, 128)
+    assert (fig["inl_first"], fig["inl_last"]) == (ref["first"], ref["last"])
+    assert 60 <= fig["inl_first"] <= 68 and 188 <= fig["inl_last"] <= 192
+    assert fig["codes_282"] == ref["last"] - ref["first"] + 1
+    xs = np.arange(ref["first"], ref["last"] + 1.0)
+    ys = _bowed(xs)
+    assert fig["inl_s"] == pytest.approx(np.max(np.abs(ys - np.polyval(np.polyfit(xs, ys, 1), xs))), abs=1e-16)
+    assert 0.2e-12 < fig["inl_s"] < 0.7e-12  # part of a 1 ps bow about its best line
+    assert fig["lsb_s"] == pytest.approx(np.polyfit(xs, ys, 1)[0], abs=1e-17)
+    assert fig["min_step_s"] == pytest.approx(np.diff(y).min(), abs=1e-17)
     assert fig["monotonic"] == 1
-    d[64:] -= 3.0e-12  # code 64 comes 0.7 ps before code 63
+    d[codes.index(100):] -= 3.0e-12  # code 100 comes 0.7 ps before code 99
     fig = dtc.dtc_figures(codes, d, span=True)
     assert fig["min_step_s"] == pytest.approx(-0.7e-12, abs=0.05e-12)
     assert fig["monotonic"] == 0
+    # a back-step at the lead-in (after the jump from code 0) is not the span's
+    d = _bowed(codes)
+    d[1] += 5e-12
+    assert dtc.dtc_figures(codes, d, span=True)["monotonic"] == 1
 
 
 def test_dtc_figures_of_every_code_give_the_range_and_the_inl_over_all():
@@ -289,15 +310,17 @@ def test_dtc_figures_of_every_code_give_the_range_and_the_inl_over_all():
     x = np.arange(256.0)
     assert fig["inl_all_s"] == pytest.approx(np.max(np.abs(d - np.polyval(np.polyfit(x, d, 1), x))), abs=1e-16)
     assert fig["range_s"] == pytest.approx(d[255] - d[0], abs=1e-16)
-    assert fig["codes_last"] == 255 and fig["codes_282"] == 124
+    assert (fig["codes_first"], fig["codes_last"]) == (0, 255)
+    ref = dtc.measure.inl_centred(d, 0, 128)
+    assert fig["codes_282"] == ref["n_codes"] and fig["inl_first"] == ref["first"]
 
 
 def test_dtc_figures_refuse_codes_short_of_the_span_or_garbled():
-    for codes, d, span in ((list(range(100)), _bowed(range(100)), True),  # 230 ps: short of 282 ps
+    for codes, d, span in ((_sample_codes(90, 170), _bowed(_sample_codes(90, 170)), True),  # short of 282 ps
                            ([0, 254, 255], _bowed([0, 254, 255]), True),  # no span where one is asked
                            ([1, 2, 3, 4, 5], _bowed([1, 2, 3, 4, 5]), False),  # not from code 0
-                           (list(range(140)), _bowed(range(139)), True),  # a delay missing
-                           (list(range(140)) + [5], _bowed(list(range(140)) + [5]), True)):  # a code twice
+                           (_sample_codes(50, 206), _bowed(_sample_codes(50, 205)), True),  # a delay missing
+                           (_sample_codes(50, 206) + [60], _bowed(_sample_codes(50, 206) + [60]), True)):  # twice
         with pytest.raises(SystemExit) as stop:
             dtc.dtc_figures(codes, d, span=span)
         assert stop.value.code != 0
@@ -312,6 +335,9 @@ def test_power_window_rounding():
     t0, t1 = dtc.power_window(3, 1.0)
     assert t0 == pytest.approx(dtc.edge_time(dtc.N_WARM) - 0.3e-9, abs=1e-18)
     assert t1 - t0 == pytest.approx(3 * dtc.T_PER, abs=1e-18)
+    # after the first two codes measured (code 0 and the lead-in): two periods later
+    s0, s1 = dtc.power_window(3, 1.0, skip=2)
+    assert s0 - t0 == pytest.approx(2 * dtc.T_PER, abs=1e-18) and s1 - s0 == pytest.approx(3 * dtc.T_PER, abs=1e-18)
     n = 70
     end = dtc.edge_time(dtc.N_WARM) - 0.3e-9 + n * dtc.T_PER
     assert dtc.power_window(n, end * (1 - 1e-16))[1] == end * (1 - 1e-16)

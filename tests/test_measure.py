@@ -369,6 +369,48 @@ def test_inl_best_fit_refuses(d):
         m.inl_best_fit(d)
 
 
+def test_inl_centred_known_bow_about_the_mid_code():
+    """Codes 100..140 given, centre 120, LSB 20 ps, span 282 ps: the span
+    starts at the last code at or below delay(120) - 141 ps (code 112, 160
+    ps below) and ends at the first code past 282 ps above it (code 127);
+    a bow centred there reads 28/3 of its size as inl_best_fit does, a
+    glitch outside the span is not seen."""
+    lsb = 20e-12
+    k = np.arange(100, 141)
+    d = 300e-12 + lsb * (k - 100)
+    span = (k >= 112) & (k <= 127)
+    bow = 0.3e-12
+    d = d + bow * ((k - 119.5) ** 2 - 56.25) * span
+    d[k == 135] += 50e-12
+    r = m.inl_centred(d, 100, 120)
+    assert (r["first"], r["last"], r["n_codes"], r["centre"]) == (112, 127, 16, 120)
+    ref = m.inl_best_fit(d[12:])
+    assert r["inl_s"] == pytest.approx(ref["inl_s"], rel=1e-12, abs=0)
+    assert r["inl_s"] > 10 * bow
+    assert r["lsb_s"] == pytest.approx(lsb, rel=0.02, abs=0)
+    # the same curve given from code 90 (ten codes more below): the same span
+    d2 = np.concatenate([300e-12 + lsb * (np.arange(90, 100) - 100), d])
+    r2 = m.inl_centred(d2, 90, 120)
+    assert (r2["first"], r2["last"]) == (112, 127) and r2["inl_s"] == r["inl_s"]
+    # a centre 4 codes higher moves the span by 4 codes
+    assert m.inl_centred(300e-12 + lsb * np.arange(41), 100, 124)["first"] == 116
+
+
+@pytest.mark.parametrize(
+    "args",
+    [
+        (list(20e-12 * np.arange(41)), 100, 150),  # centre outside the codes
+        (list(20e-12 * np.arange(41)), 100, 103),  # nothing 141 ps below code 103
+        (list(20e-12 * np.arange(41)), 100, 135),  # the span runs past the last code
+        (list(20e-12 * np.arange(41)), 100.5, 120),  # not an integer code
+        ([0.0, np.nan, 1e-12, 2e-12], 0, 1),  # NaN
+    ],
+)
+def test_inl_centred_refuses(args):
+    with pytest.raises(ValueError):
+        m.inl_centred(*args)
+
+
 # ---------------------------------------------------------------- bands
 def test_band_overlap_known_and_both_orders():
     """Pairs of 20 % and 10 % overlap: the least (10 %) wins in either order."""

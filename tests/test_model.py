@@ -228,14 +228,29 @@ def test_dtc_edge_errors_gain_error():
     k_ideal = t_vco / lsb
     r = model.residues(round(0.25 * 2 ** 20), 4)
     assert np.allclose(r, [0, 0.25, 0.5, 0.75], atol=0)
-    # a 2 % gain error: e = (K LSB - Tvco) r + truncation
-    e = model.dtc_edge_errors(d, 1.02 * k_ideal, r, t_vco)
-    code = np.floor(r * 1.02 * k_ideal)
-    assert np.allclose(e, code * lsb - r * t_vco, atol=0)
-    # the error's spread is about 2 % of Tvco, less the truncation's LSB
+    # a 2 % gain error: e = (K LSB - Tvco) (r - 1/2) + truncation, the code
+    # centred on C0 = 128 (rafin_accum): 128 + floor(K (r - 1/2))
+    k = 1.02 * k_ideal
+    e = model.dtc_edge_errors(d, k, r, t_vco)
+    code = 128 + np.floor((r - 0.5) * k)
+    assert np.array_equal(model.dtc_codes(k, r), code.astype(int))
+    assert list(code) == [128 + math.floor(-0.5 * k), 128 + math.floor(-0.25 * k), 128, 128 + math.floor(0.25 * k)]
+    assert np.allclose(e, (code - 128) * lsb - (r - 0.5) * t_vco, rtol=0, atol=1e-18)
+    # the mid code's residue (1/2) has no error; the error's spread is about
+    # 2 % of Tvco over r = 0..0.75, less the truncation's LSB
+    assert e[2] == 0.0
     assert np.ptp(e) == pytest.approx(0.02 * 0.75 * t_vco, abs=lsb)
+    # the mean delay of the codes does not move with the gain (a uniform
+    # residue over a long period): two gains 20 % apart within 0.02 code
+    rr = model.residues(round(0.3183 * 2 ** 20), 2 ** 12)
+    assert abs(model.dtc_codes(100.0, rr).mean() - model.dtc_codes(120.0, rr).mean()) < 0.6
+    assert abs(model.dtc_codes(100.0, rr).mean() - 127.5) < 0.1
     with pytest.raises(ValueError):
-        model.dtc_edge_errors(d, 300.0, np.array([0.9]), t_vco)
+        model.dtc_edge_errors(d, 300.0, np.array([0.99]), t_vco)  # code 275
+    with pytest.raises(ValueError):
+        model.dtc_edge_errors(d, 300.0, np.array([0.01]), t_vco)  # code -19
+    with pytest.raises(ValueError):
+        model.dtc_codes(100.0, np.array([1.0]))
     with pytest.raises(ValueError):
         model.dtc_edge_errors(d[:2], 100.0, r, t_vco)
 
@@ -258,11 +273,12 @@ def _lms_reference(p, d, frac, gain0, mu, n_ticks, t_vco, offset_s, noise_s, see
     rng = np.random.default_rng(seed)
     r = model.residues(frac, n_ticks)
     noise = rng.normal(0.0, noise_s, n_ticks)
-    st = {"K": gain0, "Kd": gain0, "m": 0.5, "code": 32, "count": 0, "zero": offset_s}
+    st = {"K": gain0, "Kd": gain0, "prev": r[0], "code": 32, "count": 0, "zero": offset_s}
     ks = np.empty(n_ticks)
 
     def dtc(k):
-        return d[min(int(math.floor(r[k] * st["Kd"])), d.size - 1)] - d[0] - r[k] * t_vco
+        code = min(max(128 + int(math.floor((r[k] - 0.5) * st["Kd"])), 0), d.size - 1)
+        return d[code] - d[128] - (r[k] - 0.5) * t_vco
 
     def hook(k, eps):
         s = 1.0 if eps - st["zero"] + noise[k] < 0 else -1.0
@@ -274,8 +290,8 @@ def _lms_reference(p, d, frac, gain0, mu, n_ticks, t_vco, offset_s, noise_s, see
                 st["count"] = 0
                 st["zero"] = model.trim_offset(offset_s, st["code"], trim_step_s)
         mu_k = mu if k < gear_ticks else mu_fine
-        st["K"] = round((st["K"] + mu_k * s * (r[k] - st["m"])) / 2 ** -16) * 2 ** -16
-        st["m"] += 2 ** -6 * (r[k] - st["m"])
+        st["K"] = round((st["K"] + mu_k * s * (r[k] - st["prev"])) / 2 ** -16) * 2 ** -16
+        st["prev"] = r[k]
         st["Kd"] += 2 ** -iir_shift * (st["K"] - st["Kd"])
         ks[k] = st["K"]
         return dtc(k + 1) if k + 1 < n_ticks else 0.0
@@ -295,11 +311,13 @@ def test_lms_run_gives_the_reference_loops_gains_and_edges():
     frac = round(0.75 * 2 ** 20)
     for offset, trim, shifts in ((-1.4e-12, 0.4e-12, (2, 5)), (8.8e-12, 0.4e-12, (None, 5)), (-1.4e-12, 0.0, (2, 5))):
         for sgn in (+1, -1):
-            ref_k, ref_e, ref_code = _lms_reference(p, d, frac, k_ideal * (1 + 0.3 * sgn), 2 ** -4, 3000, t_vco,
+            # from 3 % off, so that the flop's offset, not the gain error,
+            # decides the sign soon and the trim moves
+            ref_k, ref_e, ref_code = _lms_reference(p, d, frac, k_ideal * (1 + 0.03 * sgn), 2 ** -4, 3000, t_vco,
                                                     offset, 0.4e-12, 2, trim, shifts, 2 ** -8, 1000, 3,
                                                     trim_gear_ticks=1500)
             log = []
-            k, e = model.lms_run(p, d, frac, k_ideal * (1 + 0.3 * sgn), 2 ** -4, 3000, t_vco, offset_s=offset,
+            k, e = model.lms_run(p, d, frac, k_ideal * (1 + 0.03 * sgn), 2 ** -4, 3000, t_vco, offset_s=offset,
                                  noise_s=0.4e-12, seed=2, trim_step_s=trim, trim_shifts=shifts,
                                  trim_gear_ticks=1500, trim_log=log, mu_fine=2 ** -8, gear_ticks=1000, iir_shift=3)
             # the gains bit for bit; the edges within the last bits of the

@@ -241,7 +241,7 @@ def test_reversed_frequency_ramp_is_caught():
     # a loop of negligible gain: the feedback's lateness falls by
     # freq_error / fref a reference period when the VCO runs fast
     p = design(ieff=1e-12)
-    res = np.zeros(20, dtype=np.int64)
+    res = np.full(20, 2 ** 19, dtype=np.int64)  # residue 1/2: the mid code, no DTC error
     g = np.full(20, 120 * 65536, dtype=np.int64)
     eps, _ = model.loop_step_dtc(p, line_delays(2.3e-12), res, 1, 8, 5e-12, 1 / 3.6e9, gain_ticks=g,
                                  freq_error=20e-6)

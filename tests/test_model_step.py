@@ -32,34 +32,48 @@ def line_delays(lsb):
 # ---------------------------------------------------------------- LmsRtl
 def test_lms_rtl_steps_of_both_gears_and_sign():
     g0 = 100 * 65536
-    lms = model.LmsRtl(g0, 13, 4, gear_count=2, centre_shift=0)  # centre 1/2
-    r = 786432  # 3/4: r - m = 1/4
-    # field 13: step -3, mu = 8 codes: 8 / 4 = 2 codes up when the feedback led
-    assert lms.tick(True, r, True) == g0 + 2 * 65536
-    # the other sign: 2 codes down
-    assert lms.tick(False, r, True) == g0
-    # gear 2 (field 4, mu = 1/16): 1/64 code
-    assert lms.tick(True, r, True) == g0 + 1024
+    lms = model.LmsRtl(g0, 13, 4, gear_count=2)
+    # the regressor is res - res_prev (0 after reset): a first tick at 1/4
+    # while disabled sets res_prev; then 3/4: d = +1/2
+    assert lms.tick(True, 262144, False) == g0
+    # field 13: step -3, mu = 8 codes: 8 / 2 = 4 codes up when the feedback led
+    assert lms.tick(True, 786432, True) == g0 + 4 * 65536
+    # back to 1/4 (d = -1/2) with the other sign: -(-1/2) x 8 = 4 codes up again
+    assert lms.tick(False, 262144, True) == g0 + 8 * 65536
+    # gear 2 (field 4, mu = 1/16): d = +1/2, feedback lagging: 1/32 code down
+    assert lms.tick(False, 786432, True) == g0 + 8 * 65536 - 2048
     # en = 0 holds the gain and the gear
-    assert lms.tick(True, r, False) == g0 + 1024
+    assert lms.tick(True, 262144, False) == g0 + 8 * 65536 - 2048
     assert lms.updates == 2
+    # a constant residue gives d = 0: no update whatever the sign
+    assert lms.tick(True, 262144, True) == g0 + 8 * 65536 - 2048
 
 
 def test_lms_rtl_rounds_to_nearest_and_clamps():
-    lms = model.LmsRtl(100 * 65536, 4, 4, 0, centre_shift=0)
-    # r - m = 129 LSB of 2^-20, shift 8: (129 + 128) >> 8 = 1; -129: (-129 + 128) >> 8 = -1
-    assert lms.tick(True, 524288 + 129, True) == 100 * 65536 + 1
-    assert lms.tick(False, 524288 + 129, True) == 100 * 65536
-    top = model.LmsRtl(2 ** 24 - 10, 12, 12, 0, centre_shift=0)  # mu 16 codes
-    assert top.tick(True, 2 ** 20 - 1, True) == 2 ** 24 - 1
-
-
-def test_lms_rtl_centre_follows_the_mean():
     lms = model.LmsRtl(100 * 65536, 4, 4, 0)
-    assert lms.centre() == 524288
-    for _ in range(2000):
-        lms.tick(True, 100000, False)
-    assert abs(lms.centre() - 100000) <= 64
+    lms.tick(True, 524288, False)
+    # d = 129 LSB of 2^-20, shift 8: (129 + 128) >> 8 = 1; d = -129: (-129 + 128) >> 8 = -1
+    assert lms.tick(True, 524288 + 129, True) == 100 * 65536 + 1
+    assert lms.tick(True, 524288, True) == 100 * 65536
+    top = model.LmsRtl(2 ** 24 - 10, 12, 12, 0)  # mu 16 codes
+    assert top.tick(True, 2 ** 20 - 1, True) == 2 ** 24 - 1
+    bottom = model.LmsRtl(2097152 + 10, 12, 12, 0)
+    bottom.tick(True, 2 ** 20 - 1, False)
+    assert bottom.tick(True, 0, True) == 2097152
+
+
+def test_lms_rtl_constant_sign_over_a_period_leaves_the_gain():
+    # N = 28.7: the residue's period is 10 ticks and d sums to zero over it,
+    # so a sign that never changes moves the gain by rounding alone
+    lms = model.LmsRtl(120 * 65536, 4, 4, 0)
+    res = (np.arange(1, 402) * FRAC % 2 ** 20).astype(np.int64)
+    lms.tick(True, int(res[0]), False)
+    g = [lms.tick(True, int(x), True) for x in res[1:]]
+    # 40 periods, at most half an LSB of rounding a tick (200 LSB, 0.003
+    # code); a regressor with a mean, r - 1/2 (mean -0.05 at N = 28.7),
+    # would move it 0.05 / 16 code a tick, some 82000 LSB here
+    assert abs(g[-1] - 120 * 65536) <= 200
+    assert max(g) - min(g) > 500  # within a period it does move (0.7 / 16 code = 2867 LSB)
 
 
 def test_lms_rtl_bad_input():
@@ -73,9 +87,10 @@ def test_lms_rtl_bad_input():
 
 # ---------------------------------------------------------------- loop_step_dtc
 def test_loop_step_without_residue_is_the_loop_alone():
-    # residues 0: code 0 every edge, no DTC error: the plain LoopSim response
+    # residues 1/2: the mid code C0 every edge, no DTC error: the plain
+    # LoopSim response
     p = params()
-    res = np.zeros(80, dtype=np.int64)
+    res = np.full(80, 2 ** 19, dtype=np.int64)
     g = np.full(80, 120 * 65536, dtype=np.int64)
     eps, _ = model.loop_step_dtc(p, line_delays(2.3e-12), res, 3, 70, 40e-12, T_VCO, gain_ticks=g)
     ref = model.LoopSim(p).run(70, x0=40e-12)
@@ -86,7 +101,8 @@ def test_loop_step_without_residue_is_the_loop_alone():
 
 def test_loop_step_dtc_error_uses_the_residue_of_its_tick():
     # a constant gain 10 % high: eps = loop response + the DTC's error of
-    # the residue read at tick tick0 + j, with the code floor(res gain / 2^36)
+    # the residue read at tick tick0 + j, with the code C0 + floor((res -
+    # 2^19) gain / 2^36)
     p = params()
     lsb = T_VCO / 120
     n = 60
@@ -97,21 +113,22 @@ def test_loop_step_dtc_error_uses_the_residue_of_its_tick():
     eps, gains = model.loop_step_dtc(p, d, res, 3, n, 30e-12, T_VCO, gain_ticks=g)
     assert np.all(gains == gq)
     r = res[3:3 + n]
-    code = (r * gq) >> 36
-    e_dtc = code * lsb - r / 2 ** 20 * T_VCO
+    code = 128 + (((r - 2 ** 19) * gq) >> 36)
+    assert code.min() >= 128 - 66 and code.max() <= 128 + 66
+    e_dtc = (code - 128) * lsb - (r / 2 ** 20 - 0.5) * T_VCO
     # edge 0 carries the start and its own DTC error
     assert eps[0] == pytest.approx(30e-12 + e_dtc[0], abs=1e-18)
     # the rest: LoopSim with the DTC's errors as the disturbance
     ref = model.LoopSim(p).run(n, x0=30e-12, dist=e_dtc)
     assert np.allclose(eps, ref, rtol=0, atol=1e-18)
     # the residue one tick off gives errors tens of ps away
-    e_shift = code * 0 + ((res[2:2 + n] * gq) >> 36) * lsb - res[2:2 + n] / 2 ** 20 * T_VCO
+    e_shift = (((res[2:2 + n] - 2 ** 19) * gq) >> 36) * lsb - (res[2:2 + n] / 2 ** 20 - 0.5) * T_VCO
     assert np.max(np.abs(model.LoopSim(p).run(n, x0=30e-12, dist=e_shift) - eps)) > 10e-12
 
 
 def test_loop_step_frequency_error_and_pre_charge_signs():
     p = params()
-    res = np.zeros(40, dtype=np.int64)
+    res = np.full(40, 2 ** 19, dtype=np.int64)
     g = np.full(40, 120 * 65536, dtype=np.int64)
     d = line_delays(2.3e-12)
     # a VCO 10 ppm fast: the second edge comes 10e-6 / fref early
