@@ -250,29 +250,35 @@ LMS_START = {"tt": 0.10, "ss": -0.10, "ff": 0.10}
 #   ps, feedback late), which holds the sign at one value, has fallen to
 #   about 43 ps in the model (a start at 3 or 8 ticks read 1.2 and 1.3 ppm of
 #   median ramp, 3.2 and 4.8 % of gain error, against 0.96 and 2.5 at 6).
-# - Acquisition: field 13 (step -3, mu = 8 codes) for LMS_GEAR = 24 updates
+# - The regressor is the residue's first difference and the code is centred
+#   on C0 (rtl/rafin_lms.sv, rtl/rafin_accum.sv): a move of the gain no
+#   longer moves the mean feedback delay by 0.45 LSB a code, only by
+#   mean(r) - 1/2 = -0.05 LSB a code at N = 28.7, so the gain's ramp inside
+#   the window costs a ninth of what it did, and the acquisition's steps are
+#   no phase steps for the loop.
+# - Acquisition: field 14 (step -2, mu = 4 codes) for LMS_GEAR = 24 updates
 #   (to 0.25 us after the steady start): it crosses the 8-19 codes of a
-#   10 % start within some 10-20 updates; its limit cycle is up to mu / 2 = 4
-#   codes a tick wide, so it can end 2-5 % off.
-# - Tracking: step 4 (mu = 1/16 code). Its slew, about mu / 4 = 1/64 code a
-#   tick, bounds the gain's ramp inside the window: about 2 codes over its
-#   125 ticks, 2.0 ppm at tt, 2.9 at ss, 1.3 at ff, whatever the gain's
-#   error left by the acquisition; the edge error carries that error (at
-#   most some +-6 ps at 4 %).
+#   10 % start within some 10-20 updates; its limit cycle is up to mu / 2 =
+#   2 codes a tick wide.
+# - Tracking: step 2 (mu = 1/4 code). Its slew, about mu / 4 = 1/16 code a
+#   tick, brings the gain the rest of the way within the settling and the
+#   window (some 8 codes over its 125 ticks), at 0.05 LSB of mean delay a
+#   code.
 # The choice is from the phase-domain event model (benches/loop_lms_gears.py:
 # rafin.model's LoopSim with the loop's filter, 160 MHz/V, 225 uA, DTC LSB
 # 2.28 / 3.36 / 1.49 ps, the residue at N = 28.7, this sign-error LMS with
-# its gears and running-mean centre), over 81 cases a gear set (tt +10 %, ss -10 %, ff +10 %; LSB
-# +-3 %; open-loop error 0, +-35 ppm; starting error 0, 25, 50 ps): the gain's
-# change over the window as mean feedback delay was median 0.96 ppm, 90th
-# percentile 1.8, worst 2.9 with these gears, against 5.1, 6.4 and 7.4 for
-# the earlier ones (whose 5.1 matches the 4.8-5.3 ppm that the transistor
-# loop showed); mu = 8 for 24 updates then 1/8 read 1.5 / 2.9 / 5.7, mu = 4
-# for 32 then 1/4 4.0 / 5.8 / 7.0. The model's gain error over the window
-# was median 2.5 %, 90th percentile 4.6 %. The model's start transient does
-# not match the transistor loop (it reads 7.7 ppm over the window with the
-# gain at its optimum and a 50 ps start, where the transistor loop read
-# 1.27), so the model chose the gears, not the figures.
+# its gears, the first-difference regressor and the centred code), over 81
+# cases a gear set (tt +10 %, ss -10 %, ff +10 %; LSB +-3 %; open-loop error
+# 0, +-35 ppm; starting error 0, 25, 50 ps), model, 2026-12-21 06:25 UTC:
+# the gain's end error against Tvco / LSB median 0.35 %, 90th percentile
+# 0.91 %, worst 1.74 % with these gears (14, 24, 2, 6), against 1.00 / 3.32
+# / 6.15 % for the former gears (13, 24, 4, 6) under the new rules and 0.57 /
+# 1.64 / 3.04 % for (14, 24, 3, 6); the gain's change over the window as
+# mean feedback delay median 0.18 ppm, 90th percentile 0.47, worst 0.72.
+# The model's start transient does not match the transistor loop's (it read
+# 7.7 ppm over the window with the gain at its optimum and a 50 ps start
+# where the transistor loop read 1.27, with the former rules), so the model
+# chose the gears, not the figures.
 # No IIR smoothing of the gain.
 LMS_SHIFT = 14
 LMS_SHIFT_FINE = 2

@@ -49,15 +49,16 @@ project; .noise with the default Sparse solver, never KLU):
   filter    .noise at vctrl of the filter alone (the pump's output seen as
             an open circuit)
   dtc       the delay of the codes that the converged gain sets at the
-            corner (one VCO period at 3.55 GHz, sized from the dtc bench's
-            first run: dtc_codes_needed), with the dtc bench's own decks
+            corner (one VCO period at 3.55 GHz about the mid code C0 = 128,
+            where the logic centres the code, sized from the dtc bench's
+            first run: dtc_window, dtc_codes_needed), with the dtc bench's own decks
             and procedure (benches/dtc_tb_inl.py, measure_codes: driver,
             arbiter flop and PFD loads): in each segment of DTC_SEGMENT
             codes between the carries of bits 4 to 7, its first, middle and
             last code, the codes between from the parabola through those
             three (dtc_fill; see DTC_SEGMENT); the INL about the best line
-            over 282 ps
-  time noise  of the DTC (at the middle code of a VCO period) and of the
+            over the 282 ps about C0 (rafin.measure.inl_centred)
+  time noise  of the DTC (at the mid code C0) and of the
             PFD (up and dn paths) by .noise at their switching points
             (frozen_edge_noise: a transient gives each stage's crossing, a
             .noise deck holds every gate node there and reads each stage's
@@ -73,8 +74,8 @@ project; .noise with the default Sparse solver, never KLU):
   not measured: the flop's trim step (0.4 ps a code, ASSUMED until the
             trimmed flop is measured), the flop's offset over mismatch
             (sigma 3.38 ps at tt from the saff bench, 2026-12-19), the
-            DTC's mismatch (the 16 samples of CI run CI10 at tt, from
-            tests/cases/dtc_inl_samples_ci10_tt.csv), the supply's noise
+            DTC's mismatch (the 16 samples at tt about C0, from
+            tests/cases/dtc_inl_samples_tt.csv), the supply's noise
             (the pushing gain is printed, no supply noise is given)
 
 Model (rafin.model), every figure printed as model.<name> by signoff:
@@ -86,7 +87,8 @@ Model (rafin.model), every figure printed as model.<name> by signoff:
             p/q (q = 1..4), the N whose q-th line walks 20 kHz-20 MHz
             through the closed loop's band and peak (spur_points; the
             spacing against |H| is printed); the DTC's delays just measured
-            with the integer code that the logic sets, the divider's edge
+            with the integer code that the logic sets (C0 + floor(K (r -
+            1/2)), rafin.model.dtc_codes), the divider's edge
             by carry history at the corner, and at the worst N of a first
             pass the gain that the LMS (rafin.model.lms_run with the flop's
             measured offset and the trim of the flop's interface) converges
@@ -299,9 +301,10 @@ TRIM_GEAR_TICKS = 8192  # the LMS's acquisition gear (rafin_regs GEAR_RST)
 # ---- the flop's offset over mismatch: sigma over 16 samples at tt (saff
 # bench, schematic, 2026-12-19 14:11-15:10 UTC), until a new figure comes
 SAFF_SIGMA_S = 3.38e-12
-# ---- the DTC's mismatch: the 16 samples' delays at tt of CI run CI10
-# (tests/cases/make_dtc_inl_samples.py wrote the file)
-INL_SAMPLES = ROOT / "tests" / "cases" / "dtc_inl_samples_ci10_tt.csv"
+# ---- the DTC's mismatch: the 16 samples' delays at tt about the mid code C0
+# (tests/cases/make_dtc_inl_samples.py wrote the file; its first lines name
+# the runs)
+INL_SAMPLES = ROOT / "tests" / "cases" / "dtc_inl_samples_tt.csv"
 # ---- the VCO's pushing: each supply or reference level held PUSH_POINT,
 # the frequency read over its last PUSH_MEAS (6-8 ns after the step; the
 # first read, 0.5-1.6 ns after it, is printed beside, and the read 5-6 ns
@@ -1014,14 +1017,23 @@ def lf_noise(header, netlist, rundir, c_vco):
 
 
 # ================================================================ DTC
+def dtc_window(lsb):
+    """The codes first..last that the model sets at this corner: the logic
+    centres the code on C0 (rafin_accum: C0 + floor(K (r - 1/2)), K at most
+    one VCO period at 3.55 GHz, 281.7 ps, once converged), so the codes
+    within DTC_SPAN_S / 2 of C0 at the LSB `lsb` (s), with DTC_CODE_MARGIN
+    to spare for the LSB's local spread and 2 codes more, held to 0..255."""
+    if not (math.isfinite(lsb) and lsb > 0):
+        fail(f"dtc: no LSB to size the codes from ({lsb!r})")
+    half = int(math.ceil(DTC_SPAN_S / lsb * (1 + DTC_CODE_MARGIN) / 2)) + 2
+    return max(model.DTC_MID - half, 0), min(model.DTC_MID + half, dtc_tb_inl.N_CODES - 1)
+
+
 def dtc_codes_needed(pre_codes, pre_delays):
     """The codes to measure, from the dtc bench's first run (its delays at
-    PRE_CODES): the model sets codes 0..last at this corner, the converged
-    gain spanning one VCO period at most, 281.7 ps at 3.55 GHz (code =
-    floor(gain x residue), residue < 1), so last is DTC_SPAN_S above code 0
-    at the first run's mean LSB, with DTC_CODE_MARGIN to spare for the LSB's
-    local spread (at most code 255); of those, each segment's first, middle
-    and last code (dtc_segments; dtc_fill gives the codes between)."""
+    PRE_CODES): the codes of dtc_window at the first run's mean LSB; of
+    those, each segment's first, middle and last code (dtc_segments;
+    dtc_fill gives the codes between)."""
     c = np.asarray(pre_codes, dtype=float)
     d = np.asarray(pre_delays, dtype=float)
     if c.size < 2 or d.shape != c.shape or not np.all(np.isfinite(d)):
@@ -1029,66 +1041,84 @@ def dtc_codes_needed(pre_codes, pre_delays):
     lsb = np.polyfit(c, d, 1)[0]
     if not lsb > 0:
         fail(f"dtc: the first run's delays do not rise with the code (LSB {lsb:.3e} s)")
-    last = min(int(math.ceil(DTC_SPAN_S / lsb * (1 + DTC_CODE_MARGIN))) + 2, dtc_tb_inl.N_CODES - 1)
-    return sorted({code for seg in dtc_segments(last) for code in seg[1]})
+    first, last = dtc_window(lsb)
+    return sorted({code for seg in dtc_segments(first, last) for code in seg[1]})
 
 
-def dtc_segments(last):
-    """The segments of codes 0..last: ((first, last code of the segment),
-    the codes measured in it), a segment 16k to 16k + DTC_SEGMENT - 1 (cut
-    at last), measured at its first, middle and last code."""
-    if last < 0:
+def dtc_segments(first, last):
+    """The segments of codes first..last: ((first, last code of the
+    segment), the codes measured in it), a segment 16k to 16k +
+    DTC_SEGMENT - 1 (cut at first and last), measured at its first, middle
+    and last code."""
+    if last < first or first < 0:
         fail("dtc: no codes to measure")
     out = []
-    for a in range(0, last + 1, DTC_SEGMENT):
-        b = min(a + DTC_SEGMENT - 1, last)
-        out.append(((a, b), sorted({a, min(a + DTC_SEGMENT // 2, b), b})))
+    for k in range(first // DTC_SEGMENT * DTC_SEGMENT, last + 1, DTC_SEGMENT):
+        a, b = max(k, first), min(k + DTC_SEGMENT - 1, last)
+        mid = k + DTC_SEGMENT // 2
+        out.append(((a, b), sorted({a, mid if a <= mid <= b else (a + b) // 2, b})))
     return out
 
 
 def dtc_fill(codes, delays):
-    """The delay of every code 0..codes[-1] (s) from the delays measured at
-    `codes` (those of dtc_codes_needed, rising from 0): in each segment
+    """The delay of every code codes[0]..codes[-1] (s) from the delays
+    measured at `codes` (those of dtc_codes_needed, rising): in each segment
     (dtc_segments) the parabola through its three measured codes (the line
     through two, the code itself for one), the measured codes kept as
     measured. Codes that are not those of the segments, or delays that are
-    not positive and finite, end the bench."""
+    not positive and finite, end the bench. Returns (the first code, the
+    delays of codes first..last)."""
     c = [int(x) for x in codes]
     d = np.asarray(delays, dtype=float)
     if d.ndim != 1 or d.size != len(c) or not c:
         fail("dtc: the codes measured and their delays differ in number")
     if not np.all(np.isfinite(d)) or np.any(d <= 0):
         fail("dtc: a delay is not a positive number")
-    segs = dtc_segments(c[-1])
+    segs = dtc_segments(c[0], c[-1])
     if c != sorted({code for _, m in segs for code in m}):
         fail("dtc: the codes measured are not each segment's first, middle and last code")
     at = dict(zip(c, d))
-    filled = np.empty(c[-1] + 1)
+    first = c[0]
+    filled = np.empty(c[-1] - first + 1)
     for (a, b), m in segs:
         x = np.arange(a, b + 1)
         y = np.array([at[k] for k in m])
         # the parabola in the segment's own codes (x - a): well conditioned
-        filled[a:b + 1] = np.polyval(np.polyfit(np.array(m) - a, y, len(m) - 1), x - a) if len(m) > 1 else y[0]
-        filled[m] = y
-    return filled
+        filled[a - first:b - first + 1] = (np.polyval(np.polyfit(np.array(m) - a, y, len(m) - 1), x - a)
+                                           if len(m) > 1 else y[0])
+        filled[np.array(m) - first] = y
+    return first, filled
 
 
 def dtc_delays(header, netlist, rundir, vdd):
-    """The delay of codes 0..last with the dtc bench's own decks and
-    procedure (benches/dtc_tb_inl.py, measure_codes: its driver, its
-    arbiter flop and PFD loads clocked just after the output edge, the code
-    changed after the falling edge, its paced time step) at the segments'
-    first, middle and last codes (dtc_codes_needed, from its first run),
-    the codes between from dtc_fill. Returns (the delays of codes 0..last, the
-    codes measured, their delays). main() fails when the measured LSB asks
-    more codes than 0..last."""
+    """The delay of codes first..last (dtc_window) with the dtc bench's own
+    decks and procedure (benches/dtc_tb_inl.py, measure_codes: its driver,
+    its arbiter flop and PFD loads clocked just after the output edge, the
+    code changed after the falling edge, its paced time step) at the
+    segments' first, middle and last codes (dtc_codes_needed, from its first
+    run), the codes between from dtc_fill. Returns (the first code, the
+    delays of codes first..last, the codes measured, their delays). main()
+    fails when the measured LSB asks more codes than first..last."""
     run = dtc_tb_inl.measure_codes(header, netlist, vdd, rundir, dtc_codes_needed, tag="model_dtc")
     add_seconds(run["seconds"])
     codes = list(run["codes"])
     d = np.asarray(run["delays"], dtype=float)
     if d.ndim != 1 or d.size != len(codes):
         fail("dtc: the run gave no delay for each code measured")
-    return dtc_fill(codes, d), codes, d
+    first, filled = dtc_fill(codes, d)
+    return first, filled, codes, d
+
+
+def dtc_extend(first, delays, lsb):
+    """Every code 0..255 (s): the delays of codes first..first + n - 1, the
+    codes below and above extended along the LSB (see DTC_SPAN_S)."""
+    d = np.asarray(delays, dtype=float)
+    last = first + d.size - 1
+    if first < 0 or last > dtc_tb_inl.N_CODES - 1 or d.size < 2:
+        fail(f"dtc: codes {first}..{last} are not inside 0..255")
+    below = d[0] - lsb * np.arange(first, 0, -1)
+    above = d[-1] + lsb * np.arange(1, dtc_tb_inl.N_CODES - last)
+    return np.concatenate([below, d, above])
 
 
 # ================================================================ time noise of the DTC and the PFD
@@ -1484,8 +1514,10 @@ def spur_grid(p_loop):
 
 def read_inl_samples(path=INL_SAMPLES):
     """The case file of the DTC's mismatch samples (make_dtc_inl_samples.py):
-    (nominal delays (s), [each sample's delays (s)]), each curve its codes
-    0..last. A missing, garbled or short file ends the bench."""
+    (nominal, [each sample]), each curve (its first code, its delays (s)
+    over consecutive codes from there). A row a code 0..255 in order, a
+    cell empty where that curve has no delay. A missing, garbled or short
+    file, or a curve with a gap, ends the bench."""
     try:
         lines = [x for x in Path(path).read_text().splitlines() if x and not x.startswith("#")]
     except OSError as exc:
@@ -1493,35 +1525,59 @@ def read_inl_samples(path=INL_SAMPLES):
     head = lines[0].split(",")
     if head[:2] != ["code", "nominal_ps"] or len(head) != 18:
         fail(f"{path}: not the columns code, nominal_ps and 16 samples")
-    cols = [[] for _ in head[1:]]
+    cols = [{} for _ in head[1:]]
     for i, line in enumerate(lines[1:]):
         w = line.split(",")
-        if len(w) != len(head) or int(w[0]) != i:
+        try:
+            ok = len(w) == len(head) and int(w[0]) == i
+        except ValueError:
+            ok = False
+        if not ok:
             fail(f"{path}: line of code {i} is garbled")
         for c, x in zip(cols, w[1:]):
             if x:
-                c.append(float(x) * 1e-12)
-    if min(len(c) for c in cols) < 64 or not all(np.all(np.isfinite(c)) for c in cols):
-        fail(f"{path}: a curve has fewer than 64 codes")
-    return np.array(cols[0]), [np.array(c) for c in cols[1:]]
+                try:
+                    c[i] = float(x) * 1e-12
+                except ValueError:
+                    fail(f"{path}: code {i}: {x!r} is not a delay")
+    out = []
+    for j, c in enumerate(cols):
+        codes = sorted(c)
+        if len(codes) < 64 or codes != list(range(codes[0], codes[0] + len(codes))):
+            fail(f"{path}: curve {head[j + 1]} has fewer than 64 consecutive codes")
+        d = np.array([c[k] for k in codes])
+        if not np.all(np.isfinite(d)):
+            fail(f"{path}: curve {head[j + 1]} is not finite")
+        out.append((codes[0], d))
+    return out[0], out[1:]
 
 
-def inl_worst_delays(d256, n_meas):
+def inl_worst_delays(d256, first, last):
     """This corner's delays with the mismatch part of the worst of the 16
-    samples (the largest INL about its best line over 282 ps, as the dtc
-    bench reads it) put on them: d + (INL_sample - INL_nominal) over the
-    codes that both curves hold (each INL about its own least-squares line
-    over those codes), nothing added above them. Returns (delays, note)."""
-    nominal, samples = read_inl_samples()
-    inls = [measure.inl_best_fit(s_, 282e-12)["inl_s"] for s_ in samples]
+    samples (the largest INL about its best line over the 282 ps about C0,
+    as the dtc bench reads it, rafin.measure.inl_centred) put on them: d +
+    (INL_sample - INL_nominal) over the codes that both curves and this
+    corner's measured codes first..last hold (each INL about its own
+    least-squares line over those codes), nothing added outside them.
+    Returns (delays, note)."""
+    (n_first, nominal), samples = read_inl_samples()
+    try:
+        inls = [measure.inl_centred(d_, f_, model.DTC_MID, 282e-12)["inl_s"] for f_, d_ in samples]
+    except ValueError as exc:
+        fail(f"the DTC's mismatch samples do not hold 282 ps about the mid code: {exc}")
     k = int(np.argmax(inls))
-    n = min(nominal.size, samples[k].size)
-    mis = model.inl_curve(samples[k], n - 1)[0] - model.inl_curve(nominal, n - 1)[0]
+    s_first, sample = samples[k]
+    lo = max(n_first, s_first, first)
+    hi = min(n_first + nominal.size, s_first + sample.size, last + 1) - 1
+    if hi - lo < 3:
+        fail(f"the DTC's mismatch sample {k + 1} and the nominal curve share no codes with {first}..{last}")
+    nom = nominal[lo - n_first:hi - n_first + 1]
+    smp = sample[lo - s_first:hi - s_first + 1]
+    mis = model.inl_curve(smp, smp.size - 1)[0] - model.inl_curve(nom, nom.size - 1)[0]
     out = np.array(d256, dtype=float)
-    m = min(n, out.size)
-    out[:m] += mis[:m]
-    note = (f"sample {k + 1} of CI10 at tt, INL {inls[k]*1e12:.3f} ps; its mismatch part "
-            f"{np.max(np.abs(mis))*1e12:.3f} ps at most over codes 0..{n - 1}")
+    out[lo:hi + 1] += mis
+    note = (f"sample {k + 1} of the case file at tt, INL {inls[k]*1e12:.3f} ps; its mismatch part "
+            f"{np.max(np.abs(mis))*1e12:.3f} ps at most over codes {lo}..{hi}")
     return out, note
 
 
@@ -1594,19 +1650,23 @@ def main():
 
     # ---- DTC
     part("dtc")
-    delays, dtc_codes, dtc_measured = dtc_delays(header, netlist, rundir, vdd)
-    fit = measure.inl_best_fit(delays, 282e-12)
-    # the codes the model sets: the converged gain at the longest period
-    # (3.55 GHz) with 2 % to spare, and the LMS's +30 % start at N = 29.25
-    need = int(math.ceil(DTC_SPAN_S / fit["lsb_s"])) + 1
-    if need >= delays.size:
-        fail(f"dtc: the LSB {fit['lsb_s']*1e12:.3f} ps asks codes up to {need}, beyond the {delays.size} measured"
-             + (" (raise DTC_CODE_MARGIN)" if delays.size < 256 else " (beyond the DTC's 256 codes)"))
-    # every code for the LMS runs: the codes above those measured extended
+    dtc_first, delays, dtc_codes, dtc_measured = dtc_delays(header, netlist, rundir, vdd)
+    dtc_last = dtc_first + delays.size - 1
+    try:
+        fit = measure.inl_centred(delays, dtc_first, model.DTC_MID, 282e-12)
+    except ValueError as exc:
+        fail(f"dtc: codes {dtc_first}..{dtc_last} hold no 282 ps about the mid code ({exc})")
+    # the codes the model sets: C0 +- half the converged gain at the longest
+    # period (3.55 GHz), one code to spare
+    half = int(math.ceil(DTC_SPAN_S / fit["lsb_s"] / 2)) + 1
+    if model.DTC_MID - half < dtc_first or model.DTC_MID + half > dtc_last:
+        fail(f"dtc: the LSB {fit['lsb_s']*1e12:.3f} ps asks codes {model.DTC_MID - half}..{model.DTC_MID + half}, "
+             f"beyond the {dtc_first}..{dtc_last} measured (raise DTC_CODE_MARGIN)")
+    # every code for the LMS runs: the codes outside those measured extended
     # along the LSB (see DTC_SPAN_S)
-    d256 = np.concatenate([delays, delays[-1] + fit["lsb_s"] * np.arange(1, 256 - delays.size + 1)])
+    d256 = dtc_extend(dtc_first, delays, fit["lsb_s"])
     # the worst mismatch sample's INL put on this corner's curve
-    d_inl_worst, inl_worst_note = inl_worst_delays(d256, delays.size)
+    d_inl_worst, inl_worst_note = inl_worst_delays(d256, dtc_first, dtc_last)
 
     # ---- the flop at this corner (the last part that the logic's plant
     # takes; the logic's runs follow it)
@@ -1623,8 +1683,8 @@ def main():
                         c1=flt["c1"], c2=flt["c2"], r3=flt["r3"], c3=flt["c3"], vmid=vmid, dtc_delay_s=d256,
                         saff_offset_s=-offset_s, corner=corner,
                         source=f"model_tb at {corner}, schematic block benches; DTC: {len(dtc_codes)} codes of "
-                               f"0..{delays.size - 1} measured, the codes between from a parabola a {DTC_SEGMENT}-code "
-                               "segment, the codes above "
+                               f"{dtc_first}..{dtc_last} measured, the codes between from a parabola a {DTC_SEGMENT}-code "
+                               "segment, the codes outside "
                                "extended along the LSB (set only early in an LMS start from +30 %); flop offset "
                                f"{offset_s*1e12:+.3f} ps against the PFD-and-pump zero (saff bench's functions, "
                                "untrimmed: the logic has no trim yet)")
@@ -1648,10 +1708,11 @@ def main():
     part("filter_noise")
     flf, s_lf = lf_noise(header, netlist, rundir, c_vco)
 
-    # ---- time noise of the DTC (at the middle code of one VCO period at
-    # N = 29) and of the PFD, by .noise at their switching points
+    # ---- time noise of the DTC (at the mid code C0, the code of the
+    # residue 1/2, the middle of the codes one VCO period uses) and of the
+    # PFD, by .noise at their switching points
     part("dtc_pfd_noise")
-    code_mid = int(round(0.5 / (N_MID * FREF) / fit["lsb_s"]))
+    code_mid = model.DTC_MID
     f_dj, var_dtc, figs_dtc = dtc_jitter(header, netlist, rundir, vdd, code_mid)
     f_pj, var_pfd, figs_pfd = pfd_jitter(header, netlist, rundir, vdd)
 
@@ -1902,7 +1963,7 @@ def main():
     lms_logic_opt = max(abs(x) for x in e_lo)
     logic_s = time.monotonic() - t_logic
     np.savez(rundir / "model_params.npz", freq=freq, vctrl=np.array(VCTRL_POINTS), kvco=kvco, ieff=ieff,
-             delays=delays, dtc_codes=np.array(dtc_codes), dtc_measured=dtc_measured, c_vco=c_vco, **{k: v for k, v in flt.items()}, h_x=kv["x"], h=kv["h"],
+             delays=delays, dtc_first=dtc_first, dtc_codes=np.array(dtc_codes), dtc_measured=dtc_measured, c_vco=c_vco, **{k: v for k, v in flt.items()}, h_x=kv["x"], h=kv["h"],
              s_vco=s_vco, s_vco_sum=s_vco_sum, f_noise=fno, s_cp_on=np.array([s_cp_on[c] for c in sorted(s_cp_on)]),
              cp_noise_codes=np.array(sorted(s_cp_on)), f_cp=fcp, s_bias=s_bias, f_bias=fb_, s_lf=s_lf,
              f_lf=flf, dfdi=dfdi, dfdv=dfdv, t_on=t_on, vp=kv["vp"], vn=kv["vn"], xs=kv["xs"],
@@ -1933,8 +1994,9 @@ def main():
         else:
             print(f"# pump code {c:2d}: Ieff {ieff[c]*1e6:7.1f} uA, scaled from a measured code by the design "
                   "ratio (not measured)")
-    print(f"# DTC: LSB {fit['lsb_s']*1e12:.4f} ps, INL {fit['inl_s']*1e12:.3f} ps over {fit['n_codes']} codes; "
-          f"{len(dtc_codes)} of codes 0..{delays.size - 1} measured (each {DTC_SEGMENT}-code segment's first, "
+    print(f"# DTC: LSB {fit['lsb_s']*1e12:.4f} ps, INL {fit['inl_s']*1e12:.3f} ps over {fit['n_codes']} codes "
+          f"({fit['first']}..{fit['last']} about C0 = {model.DTC_MID}); "
+          f"{len(dtc_codes)} of codes {dtc_first}..{dtc_last} measured (each {DTC_SEGMENT}-code segment's first, "
           "middle and last), the codes between from the parabola through its segment's three")
     print(f"# coil (rafin_coil, AC at 100 MHz): {l_coil*1e9:.4f} nH differential, {r_coil:.2f} ohm "
           "(was typed in as 4 nH)")

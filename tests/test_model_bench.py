@@ -253,19 +253,23 @@ def test_check_rest_passes_a_pfd_at_rest_and_fails_one_caught_in_its_reset():
 
 
 # ---- the DTC's codes and the segments between them ------------------------
-def test_dtc_codes_needed_each_segments_ends_and_middle_up_to_one_period():
+def test_dtc_codes_needed_each_segments_ends_and_middle_about_the_mid_code():
     pre = np.array([0, 32, 64, 96, 128, 160, 192, 224, 255], dtype=float)
     d = 230e-12 + 2.0e-12 * pre  # 2 ps a code
     codes = mtb.dtc_codes_needed(pre, d)
-    # 1.02 x 281.69 ps / 2 ps x 1.1 = 158.03 -> 159, + 2 = 161
-    last = math.ceil(1.02 / 3.55e9 / 2.0e-12 * 1.1) + 2
-    assert last == 161
-    want = [c for k in range(0, 160, 16) for c in (k, k + 8, k + 15)] + [160, 161]
+    # 1.02 x 281.69 ps / 2 ps x 1.1 / 2 = 79.02 -> 80, + 2 = 82 codes each
+    # side of C0 = 128: codes 46..210
+    half = math.ceil(1.02 / 3.55e9 / 2.0e-12 * 1.1 / 2) + 2
+    assert half == 82 and mtb.dtc_window(2.0e-12) == (46, 210)
+    want = [46, 47, 48, 56, 63] + [c for k in range(64, 208, 16) for c in (k, k + 8, k + 15)] + [208, 209, 210]
     assert codes == want
     assert mtb.DTC_SEGMENT == 16
-    # an LSB that asks past full scale stops at code 255, the last segment's end
+    # twice the LSB: half the codes (the window scales with 1 / LSB)
+    lo, hi = mtb.dtc_window(4.0e-12)
+    assert (lo, hi) == (128 - 42, 128 + 42)
+    # an LSB that asks past either end stops at codes 0 and 255
     codes = mtb.dtc_codes_needed(pre, 230e-12 + 0.5e-12 * pre)
-    assert codes[-3:] == [240, 248, 255] and len(codes) == 48
+    assert codes[0] == 0 and codes[-3:] == [240, 248, 255] and len(codes) == 48
 
 
 def test_dtc_codes_needed_refuses_a_first_run_that_does_not_rise():
@@ -283,23 +287,41 @@ def _segmented(c):
 
 
 def test_dtc_fill_reads_each_segments_parabola_and_keeps_the_carries_steps():
-    last = 141
-    codes = [c for (_, _), m in mtb.dtc_segments(last) for c in m]
+    first, last = 0, 141
+    codes = [c for (_, _), m in mtb.dtc_segments(first, last) for c in m]
     assert codes == sorted(set(codes)) and codes[-1] == last
-    full = mtb.dtc_fill(codes, _segmented(codes))
-    assert full.shape == (last + 1,)
+    f0, full = mtb.dtc_fill(codes, _segmented(codes))
+    assert f0 == 0 and full.shape == (last + 1,)
     np.testing.assert_allclose(full, _segmented(range(last + 1)), rtol=0, atol=1e-18)
     steps = np.diff(full)
     assert steps[15] == pytest.approx(2.5e-12, abs=1e-17)  # the carry into bit 4: 2.3 + 0.2 ps
     # a single code past a segment's start (last = 128) is taken as measured
-    codes = [c for (_, _), m in mtb.dtc_segments(128) for c in m]
+    codes = [c for (_, _), m in mtb.dtc_segments(0, 128) for c in m]
     assert codes[-1] == 128 and codes[-2] == 127
-    full = mtb.dtc_fill(codes, _segmented(codes))
+    f0, full = mtb.dtc_fill(codes, _segmented(codes))
     assert full[128] == pytest.approx(_segmented([128])[0], abs=1e-18)
+    # a window from code 46: its first, cut segment (46, 47) is a line, the
+    # rest as before; the delays are those of codes 46..210
+    codes = [c for (_, _), m in mtb.dtc_segments(46, 210) for c in m]
+    assert codes[:5] == [46, 47, 48, 56, 63]
+    f0, full = mtb.dtc_fill(codes, _segmented(codes))
+    assert f0 == 46 and full.size == 165
+    np.testing.assert_allclose(full, _segmented(range(46, 211)), rtol=0, atol=1e-18)
+
+
+def test_dtc_extend_runs_along_the_lsb_outside_the_codes_measured():
+    d = 300e-12 + 2e-12 * np.arange(100)  # codes 46..145
+    out = mtb.dtc_extend(46, d, 2.1e-12)
+    assert out.shape == (256,)
+    assert out[46] == d[0] and out[145] == d[-1]
+    assert out[45] == pytest.approx(d[0] - 2.1e-12, abs=1e-18)
+    assert out[0] == pytest.approx(d[0] - 46 * 2.1e-12, abs=1e-18)
+    assert out[255] == pytest.approx(d[-1] + 110 * 2.1e-12, abs=1e-18)
+    _fails(mtb.dtc_extend, 200, d, 2e-12)  # past code 255
 
 
 def test_dtc_fill_refuses_codes_not_of_the_segments_or_bad_delays():
-    codes = [c for (_, _), m in mtb.dtc_segments(47) for c in m]
+    codes = [c for (_, _), m in mtb.dtc_segments(0, 47) for c in m]
     d = _segmented(codes)
     _fails(mtb.dtc_fill, [7 if c == 8 else c for c in codes], d)  # not the segments' codes
     _fails(mtb.dtc_fill, list(reversed(codes)), d[::-1])  # not rising
@@ -342,28 +364,42 @@ def test_spur_grid_reports_the_peak_between_points():
 
 
 def test_read_inl_samples_and_garbled_files(tmp_path):
-    nominal, samples = mtb.read_inl_samples()
+    (n_first, nominal), samples = mtb.read_inl_samples()
     assert len(samples) == 16 and nominal.size >= 128
-    # delays in seconds, rising about 2.2 ps a code
+    # delays in seconds, rising about 2.2 ps a code, each curve about C0
     lsb = np.polyfit(np.arange(nominal.size), nominal, 1)[0]
     assert 1.5e-12 < lsb < 3e-12
-    assert all(s.size >= 128 for s in samples)
+    assert all(s.size >= 128 and f <= 128 - 60 and f + s.size - 1 >= 128 + 60 for f, s in samples)
+    assert n_first <= 128 - 60 <= 128 + 60 <= n_first + nominal.size - 1
     bad = tmp_path / "bad.csv"
     text = mtb.INL_SAMPLES.read_text().splitlines()
     bad.write_text("\n".join(text[:-50] + ["7,1,2"]) + "\n")
     _fails(mtb.read_inl_samples, bad)
+    # a gap in a curve
+    rows = [r for r in text if r and not r.startswith("#")]
+    i = next(k for k, r in enumerate(text) if r.startswith("130,"))
+    w = text[i].split(",")
+    w[5] = ""
+    gap = tmp_path / "gap.csv"
+    gap.write_text("\n".join(text[:i] + [",".join(w)] + text[i + 1:]) + "\n")
+    _fails(mtb.read_inl_samples, gap)
+    assert rows[0].startswith("code,nominal_ps")
     _fails(mtb.read_inl_samples, tmp_path / "missing.csv")
 
 
 def test_inl_worst_adds_only_the_mismatch_part():
     d = 230e-12 + 2.28e-12 * np.arange(256)
-    out, note = mtb.inl_worst_delays(d, 142)
-    # sample 12 of CI10 is the worst (2.51 ps); the part added is its INL
-    # less the nominal's, a few ps at most, nothing above the common codes
-    assert "sample 12" in note
+    out, note = mtb.inl_worst_delays(d, 60, 196)
+    # the worst sample's part added is its INL less the nominal's, a few ps
+    # at most, nothing outside the codes measured
+    assert "sample" in note
     add = out - d
-    assert 1.0e-12 < np.max(np.abs(add)) < 4e-12
-    assert np.all(add[150:] == 0.0)
+    assert 0.3e-12 < np.max(np.abs(add)) < 4e-12
+    assert np.all(add[:60] == 0.0) and np.all(add[197:] == 0.0)
+    # picked in either order: the samples' INLs are computed the same way
+    (n_first, nominal), samples = mtb.read_inl_samples()
+    inls = [mtb.measure.inl_centred(s_, f_, 128, 282e-12)["inl_s"] for f_, s_ in samples]
+    assert f"sample {int(np.argmax(inls)) + 1} " in note
 
 
 def test_time_noise_psd_sums_the_stages():

@@ -1,24 +1,28 @@
 #!/usr/bin/env python3
-"""Generator of tests/cases/dtc_inl_samples_ci10_tt.csv: the delay curves of
-the DTC's 16 mismatch samples at tt that the model bench reads for its
+"""Generator of tests/cases/dtc_inl_samples_tt.csv: the delay curves of the
+DTC's 16 mismatch samples at tt that the model bench reads for its
 frac_spur beside the nominal one (benches/model_tb.py, read_inl_samples).
 
 It copies, sample by sample, the per-code delays that the dtc bench
-(benches/dtc_tb_inl.py, schematic) wrote in the signoff run folder of a
-clean-clone CI run (spec/dtc/tt_sample_K/dtc_tb_inl.delays, K = 1..16,
-lines "code delay_ps"), with the nominal DTC's delays that the model bench
-of the same run measured at tt (spec/model/tt/model_params.npz, `delays`,
-codes 0..last), so that a sample's mismatch part (its INL less the
-nominal's) can be put on another corner's curve. It writes the file's first
-lines saying that it was generated, by this script, from which run, and
-the INL that each sample's dtc bench printed (inl_ps in its command.log).
-Usage:
+(benches/dtc_tb_inl.py, schematic) wrote in the run folder of a run with
+its 16 samples at tt (spec/dtc/tt_sample_K/dtc_tb_inl.delays, K = 1..16,
+lines "code delay_ps": code 0, a lead-in code, then the span codes about
+the mid code C0 = 128), keeping the span codes (the consecutive codes after
+the lead-in), and the nominal DTC's delays of every code from a dtc bench
+run at tt with every code (signoff sim ... dtc --corner tt --samples 0 --at
+dtc_every=1: spec/dtc/tt/dtc_tb_inl.delays, codes 0..255), so that a
+sample's mismatch part (its INL less the nominal's) can be put on another
+corner's curve. It writes the file's first lines saying that it was
+generated, by this script, from which runs, and the INL that each sample's
+dtc bench printed (inl_ps in its command.log). A row a code 0..255; an
+empty field where that curve has no delay. Usage:
 
-    python3 tests/cases/make_dtc_inl_samples.py RUN_FOLDER "WHICH RUN" [OUT]
+    python3 tests/cases/make_dtc_inl_samples.py SAMPLES_RUN NOMINAL_RUN "WHICH RUNS" [OUT]
 
-RUN_FOLDER the run's build/signoff/rafin (it holds spec/dtc/tt_sample_K/ and
-spec/model/tt/). A sample whose file is missing, short or not rising, or a
-missing nominal curve, stops it before anything is written.
+SAMPLES_RUN and NOMINAL_RUN are the runs' output folders (SAMPLES_RUN holds
+spec/dtc/tt_sample_K/, NOMINAL_RUN spec/dtc/tt/). A sample whose file is
+missing, short, with a gap or not rising, or a nominal curve that is not
+every code, stops it before anything is written.
 """
 
 import re
@@ -30,28 +34,45 @@ import numpy as np
 SAMPLES = range(1, 17)
 
 
-def read_delays(path):
+def read_delays(path, every=False):
+    """(first code, delays in ps) of a dtc bench's delays file: every code
+    0..255 (every), or the span codes after code 0 and the lead-in code."""
     rows = []
-    for line in Path(path).read_text().splitlines():
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        sys.exit(f"{path}: {exc}")
+    for line in text.splitlines():
         if line.startswith("#") or not line.strip():
             continue
-        c, d = line.split()
-        rows.append((int(c), float(d)))
+        try:
+            c, d = line.split()
+            rows.append((int(c), float(d)))
+        except ValueError:
+            sys.exit(f"{path}: a garbled line: {line!r}")
     codes = [c for c, _ in rows]
-    if len(rows) < 64 or codes != list(range(len(rows))):
-        sys.exit(f"{path}: not the delays of codes 0..63 or more, one a line")
-    d = np.array([d for _, d in rows])
+    if every:
+        if codes != list(range(256)):
+            sys.exit(f"{path}: not the delays of every code 0..255, one a line")
+        first, d = 0, np.array([d for _, d in rows])
+    else:
+        span = rows[2:]
+        first = span[0][0] if span else -1
+        if len(span) < 64 or codes[0] != 0 or [c for c, _ in span] != list(range(first, first + len(span))) \
+                or codes[1] != first - 1:
+            sys.exit(f"{path}: not code 0, a lead-in code and 64 or more consecutive span codes")
+        d = np.array([d for _, d in span])
     if np.any(np.diff(d[::8]) <= 0):
         sys.exit(f"{path}: the delays do not rise over the codes")
-    return d
+    return first, d
 
 
 def main():
-    if len(sys.argv) not in (3, 4):
+    if len(sys.argv) not in (4, 5):
         sys.exit(__doc__)
-    run = Path(sys.argv[1])
-    which = sys.argv[2]
-    out = Path(sys.argv[3]) if len(sys.argv) == 4 else Path(__file__).with_name("dtc_inl_samples_ci10_tt.csv")
+    run, nom_run = Path(sys.argv[1]), Path(sys.argv[2])
+    which = sys.argv[3]
+    out = Path(sys.argv[4]) if len(sys.argv) == 5 else Path(__file__).with_name("dtc_inl_samples_tt.csv")
     curves, inl = [], []
     for k in SAMPLES:
         folder = run / "spec" / "dtc" / f"tt_sample_{k}"
@@ -60,25 +81,26 @@ def main():
         if not m:
             sys.exit(f"{folder}: no inl_ps in its command.log")
         inl.append(float(m.group(1)))
-    npz = run / "spec" / "model" / "tt" / "model_params.npz"
-    nominal = np.load(npz)["delays"] * 1e12
-    n = max(len(c) for c in curves + [nominal])
+    nominal = read_delays(nom_run / "spec" / "dtc" / "tt" / "dtc_tb_inl.delays", every=True)
     lines = [
         "# generated by tests/cases/make_dtc_inl_samples.py; do not edit",
         f"# from {which}: the dtc bench's per-code delays of its 16 mismatch samples at tt",
-        "# (spec/dtc/tt_sample_K/dtc_tb_inl.delays, schematic) and the nominal DTC's delays",
-        "# that the model bench of the same run measured at tt (spec/model/tt/model_params.npz)",
+        "# (spec/dtc/tt_sample_K/dtc_tb_inl.delays, the span codes about C0 = 128, schematic) and",
+        "# the nominal DTC's delays of every code from the dtc bench at tt (spec/dtc/tt/dtc_tb_inl.delays)",
         "# inl_ps of each sample as its dtc bench printed it: "
         + " ".join(f"s{k:02d}={v:.4f}" for k, v in zip(SAMPLES, inl)),
         "# delays in ps; an empty field: the code was not measured in that curve",
         "code,nominal_ps," + ",".join(f"s{k:02d}_ps" for k in SAMPLES),
     ]
-    for c in range(n):
-        row = [str(c), f"{nominal[c]:.5f}" if c < nominal.size else ""]
-        row += [f"{x[c]:.5f}" if c < x.size else "" for x in curves]
-        lines.append(",".join(row))
+
+    def cell(curve, c):
+        first, d = curve
+        return f"{d[c - first]:.5f}" if first <= c < first + d.size else ""
+
+    for c in range(256):
+        lines.append(",".join([str(c), cell(nominal, c)] + [cell(x, c) for x in curves]))
     out.write_text("\n".join(lines) + "\n")
-    print(f"wrote {out}: {n} codes, nominal {nominal.size}, samples {[len(c) for c in curves]}")
+    print(f"wrote {out}: 256 codes, samples from codes {[f for f, _ in curves]}")
 
 
 if __name__ == "__main__":
