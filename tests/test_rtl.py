@@ -7,11 +7,17 @@ any FAIL line, on a missing final line, on a compile error, or when iverilog
 or vvp is not installed (a check that can't run fails; it is never skipped).
 
   tb_accum  ratio exactly N over 2^20 ticks, carry pattern at 0.7, dtc =
-            floor(acc * gain / 2^20), integer mode, DTC off, the pipeline's
+            C0 + floor((acc - 1/2) gain) with C0 = 128 (known codes, and
+            5000 ticks of random gains against 64-bit arithmetic), code C0
+            in reset, in integer mode and with the DTC off, the pipeline's
             alignment with the divider contract, no x after reset
-  tb_lms    exact LMS steps both ways, hold, load, clamps, the running-mean
-            centre, convergence from 10 % low and 10 % high, a swapped sign
-            running away, no drift under a constant sign, no x after reset
+  tb_lms    the regressor d = res - res_prev: no update for a constant
+            residue, exact steps both ways, the rounding to nearest, a
+            constant sign over whole residue periods leaving the gain, the
+            big steps, hold, load, clamps, gears, smoother, convergence from
+            10 % and 30 % in a phase model at N = 28.7, a swapped sign
+            running away, and a closed type-II loop at N = 28.9958 with the
+            flop's trim (loop_int: within 2 % from +-30 %), no x after reset
   tb_trim   the flop's offset trim (rafin_trim): one step every T signs of
             a kind, T by gear, no step from a balanced sign, clamps, hold,
             en, load, and a flop model trimmed from -6.4 and +4 ps to within
@@ -20,7 +26,8 @@ or vvp is not installed (a check that can't run fails; it is never skipped).
             (rafin_trim_dec): the units on each side for every code 0..63,
             a swapped side caught; its table is rafin.sign.trim_nets'
   tb_cosim  the d_cosim wrapper's vector bit order, its defines, no x after
-            reset; built twice, once with the defaults and once with -D
+            reset, the DTC codes about C0, the sign's effect on the LMS;
+            built twice, once with the defaults and once with -D
   tb_regs   every register's reset value (non-default parameters), write and
             read back, the one-cycle pulses, status fields, unmapped reads
   tb_seq    the band search to every band 0..15, its timing in reference
@@ -30,8 +37,8 @@ or vvp is not installed (a check that can't run fails; it is never skipped).
             loss of lock, re-acquisition, the phase window, frequency errors
   tb_core   rafin_core and rafin_core_cosim: no x or z on any output in or
             after reset, the pump table read through the register port,
-            integer mode, the mean ratio, lock within 20 cycles from presets,
-            the gain snapshot, the wrapper's bit order
+            integer mode (DTC code C0 = 128), the mean ratio, lock within 20
+            cycles from presets, the gain snapshot, the wrapper's bit order
   and rafin_core_cosim once more through ngspice's d_cosim (Icarus), as a
   loop deck would load it: its output nodes in the documented order, and
   lock 12-14 reference cycles after the release (ngspice must be installed)
@@ -58,10 +65,11 @@ def tool(name):
     return path
 
 
-def build_and_run(tmp_path, bench, sources, defines=()):
-    """Compile one bench with iverilog -g2012 and run it with vvp."""
+def build_and_run(tmp_path, bench, sources, defines=(), include=RTL / "tb"):
+    """Compile one bench with iverilog -g2012 and run it with vvp (include:
+    the folder of tb_common.svh)."""
     vvp_file = tmp_path / f"{bench}.vvp"
-    argv = [tool("iverilog"), "-g2012", "-Wall", "-I", str(RTL / "tb"), "-s", bench, "-o", str(vvp_file)]
+    argv = [tool("iverilog"), "-g2012", "-Wall", "-I", str(include), "-s", bench, "-o", str(vvp_file)]
     argv += [f"-D{d}" for d in defines]
     argv += [str(s) for s in sources]
     built = subprocess.run(argv, capture_output=True, text=True)
@@ -91,14 +99,62 @@ def test_accum(tmp_path):
         assert any(p.startswith(f"PASS {name}:") for p in passes), f"check {name} missing:\n{out}"
 
 
+LMS_CHECKS = ("reset", "step", "round", "period", "bigstep", "hold", "clamp", "loop", "offset", "gear", "iir",
+              "loop_gear", "loop_big", "loop_int")
+
+
+def run_tb_lms(tmp_path, rtl=RTL):
+    """tb_lms built from the logic and the bench under `rtl` (the project's
+    rtl/, or a copy of it)."""
+    return build_and_run(tmp_path, "tb_lms", [rtl / "rafin_accum.sv", rtl / "rafin_lms.sv", rtl / "tb" / "tb_lms.sv"],
+                         include=rtl / "tb")
+
+
 def test_lms(tmp_path):
-    """rafin_lms: direction of the update for both signs, clamps, convergence, reset."""
-    out = build_and_run(tmp_path, "tb_lms",
-                        [RTL / "rafin_accum.sv", RTL / "rafin_lms.sv", RTL / "tb" / "tb_lms.sv"])
+    """rafin_lms: the first-difference regressor's exact steps and rounding,
+    a constant sign over whole periods, clamps, gears, smoother, convergence
+    in the phase model and in the closed loop near integer N, reset."""
+    out = run_tb_lms(tmp_path)
     passes = assert_all_pass(out, "tb_lms")
-    for name in ("reset", "step", "bigstep", "hold", "clamp", "centre", "loop", "offset", "gear", "iir", "loop_gear",
-                 "loop_big"):
+    for name in LMS_CHECKS:
         assert any(p.startswith(f"PASS {name}:") for p in passes), f"check {name} missing:\n{out}"
+    assert sum(p.startswith("PASS loop_int:") for p in passes) == 2, out
+    assert "PASS step: a constant residue 0.75 (d = 0) leaves the gain: 0 LSB after 5 ticks of sign 1, 0 after" in out, out
+
+
+def tb_loop_constants():
+    """The PHIij and B1 localparams that tb_lms types in for loop_int."""
+    import re
+    text = (RTL / "tb" / "tb_lms.sv").read_text()
+    found = dict(re.findall(r"\b(PHI[0-3][0-3]|B1) = ([-+0-9.eE]+)", text))
+    assert len(found) == 13, sorted(found)
+    return {k: float(v) for k, v in found.items()}
+
+
+def test_lms_loop_constants():
+    """tb_lms's loop_int matrix is rafin.model.LoopSim's for the loop it
+    names (filter as built with tt's 284.872 fF of varactor, Kvco 160 MHz/V,
+    224.8 uA, N = 28 + 1044172 / 2^20, 125 MHz): each typed-in entry within
+    1e-12 of LoopSim's (relative), phi's last column (0, 0, 0, 1) implied;
+    that loop's unity gain 1.3-1.6 MHz at 50-58 deg."""
+    import re
+    from rafin.model import LoopParams, LoopSim, loop_figures
+    text = (ROOT / "tests" / "cases" / "vco_tuning_tt.csv").read_text()
+    cvar = float(re.search(r"^# cvctrl_ff = ([-+0-9.eE]+)", text, re.M).group(1)) * 1e-15
+    assert cvar == pytest.approx(284.872e-15, rel=1e-9)
+    p = LoopParams(fref=125e6, n=28 + 1044172 / 2**20, ieff=224.8e-6, kvco=160e6, r1=8e3, c1=75.09e-12,
+                   c2=3.602e-12, r3=15e3, c3=0.8e-12 + cvar)
+    sim = LoopSim(p)
+    got = tb_loop_constants()
+    for i in range(4):
+        for j in range(3):
+            assert got[f"PHI{i}{j}"] == pytest.approx(sim.phi[i, j], rel=1e-12, abs=0), (i, j)
+    assert list(sim.phi[:, 3]) == [0.0, 0.0, 0.0, 1.0]
+    assert list(sim.b) == [0.0, pytest.approx(got["B1"], rel=1e-12), 0.0, 0.0]
+    fig = loop_figures(p)
+    assert 1.3e6 < fig["fc_hz"] < 1.6e6 and 50 < fig["pm_deg"] < 58, fig
+    # a garbled constant is caught: one entry 1 % off
+    assert got["PHI31"] * 1.01 != pytest.approx(sim.phi[3, 1], rel=1e-12, abs=0)
 
 
 def test_trim(tmp_path):

@@ -1,16 +1,22 @@
 // tb_accum: self-checking Icarus bench of rafin_accum.
 //
 // Checks, each printed as PASS or FAIL with its numbers:
-//   reset     no x or z on any output in reset and after it; p = NINT - 16
+//   reset     no x or z on any output in reset and after it; p = NINT - 16,
+//             dtc = C0 = 128 and res = 0 in reset
 //   ratio     the mean ratio is exactly N: over 2^20 ticks at FRAC = 734003
 //             (round(0.7 * 2^20)) the ratios 16 + p add up to 28 * 2^20 + FRAC
 //             and the accumulator is back at 0
 //   carry     the first 20 carries at FRAC = 734003 are 0110110110 1110110110
 //             (typed in), and every carry matches floor((k+1)F/2^20) - floor(kF/2^20)
-//   dtc       dtc = floor(acc * gain / 2^20) on known values (0.5 * 159.3 = 79;
-//             full scale 255) and at every tick against 64-bit arithmetic
-//   integer   FRAC = 0: p = NINT - 16 and dtc = 0 on every tick
-//   dtc_en    dtc_en = 0: dtc = 0 on every tick
+//   dtc       dtc = C0 + floor((acc - 1/2) * gain), C0 = 128, on known values:
+//             acc 0.5 gives 128 at gains 159.3, 32 and 255.99998; acc 0 at
+//             159.3 gives 128 + floor(-79.65) = 48, acc 0.25 88, acc 0.75 167;
+//             at full-scale gain acc 0 gives 0 and acc 2^20-1 gives 255 (the
+//             code's ends, no wrap); and on 5000 ticks at FRAC = 734003 with
+//             a seeded random gain of 0..2^24-1 each tick against
+//             C0 + floor((res - 2^19) gain / 2^36) in 64-bit signed arithmetic
+//   integer   FRAC = 0: p = NINT - 16 and dtc = C0 = 128 on every tick
+//   dtc_en    dtc_en = 0: dtc = C0 = 128 on every tick while the residue runs
 //   align     the divider contract of the header (p written at tick k sets
 //             the interval from edge k+1 to k+2): the edge phase plus the
 //             DTC delay, dtc / gain periods, stays within one code of a line
@@ -67,10 +73,9 @@ module tb_accum;
     longint sum_ratio;
     longint exp_sum;
     int     bad;
-    int     seen;
+    int     seen, hi;
     bit     pattern_ok;
     logic [19:0] acc_model;
-    logic [43:0] prod;
     real    spread[4], kreal, n_real, c, cmin, cmax;
     longint phase;      // VCO count of the present rising edge
     int     p_hist[4];  // p written at the last ticks: p_hist[0] newest
@@ -83,8 +88,8 @@ module tb_accum;
     check(!known_outputs(), "reset: the x check sees the flops' x before reset is asserted");
     #4 rst_n = 1'b0;
     #10;
-    check(known_outputs() && p == 4'd12 && dtc == 8'd0 && res == 20'd0,
-          $sformatf("reset: outputs known in reset, p=%0d dtc=%0d res=%0d", p, dtc, res));
+    check(known_outputs() && p == 4'd12 && dtc == 8'd128 && res == 20'd0,
+          $sformatf("reset: outputs known in reset, p=%0d dtc=%0d res=%0d (expected 12 128 0)", p, dtc, res));
     rst_n = 1'b1;
     #100;
     check(known_outputs(), "reset: outputs known after release");
@@ -117,32 +122,67 @@ module tb_accum;
                     carries[19], bad));
 
     // ---- dtc on known values -----------------------------------------------
+    // acc 0.5 is the centre: C0 whatever the gain
     frac = 20'h80000;  // 0.5: the accumulator alternates 0, 0.5
+    for (int gi = 0; gi < 3; gi++) begin
+      int code0;
+      gain = (gi == 0) ? G1593 : (gi == 1) ? 24'd2097152 : 24'hFFFFFF;  // 159.3, 32, 255.99998
+      code0 = (gi == 0) ? 48 : (gi == 1) ? 112 : 0;  // 128 + floor(-gain / 2)
+      `TB_RESET
+      `TB_CYCLE  // tick 0: code from acc 0, acc -> 0.5
+      check(dtc == 8'(code0), $sformatf("dtc: acc 0, gain %0.5f -> code %0d (expected %0d)",
+                                         real'(gain) / 65536.0, dtc, code0));
+      `TB_CYCLE  // tick 1: code from acc 0.5
+      check(dtc == 8'd128, $sformatf("dtc: acc 0.5, gain %0.5f -> code %0d (expected C0 = 128)",
+                                      real'(gain) / 65536.0, dtc));
+    end
+    // acc 0, 0.25, 0.5, 0.75 at 159.3: 128 + floor(-79.65, -39.825, 0, 39.825)
+    frac = 20'h40000;
     gain = G1593;
     `TB_RESET
-    `TB_CYCLE  // tick 0: code from acc 0, acc -> 0.5
-    check(dtc == 8'd0, $sformatf("dtc: acc 0 -> code %0d (expected 0)", dtc));
-    `TB_CYCLE  // tick 1: code from acc 0.5
-    check(dtc == 8'd79, $sformatf("dtc: acc 0.5, gain 159.3 -> code %0d (expected 79)", dtc));
+    begin
+      int got[4];
+      for (int k = 0; k < 4; k++) begin
+        `TB_CYCLE
+        got[k] = dtc;
+      end
+      check(got[0] == 48 && got[1] == 88 && got[2] == 128 && got[3] == 167,
+            $sformatf("dtc: acc 0, 0.25, 0.5, 0.75 at gain 159.3 -> codes %0d %0d %0d %0d (expected 48 88 128 167)",
+                      got[0], got[1], got[2], got[3]));
+    end
     frac = 20'hFFFFF;  // acc runs 0, 2^20-1, 2^20-2, ...
     gain = 24'hFFFFFF;  // full scale
     `TB_RESET
     `TB_CYCLE
+    check(dtc == 8'd0, $sformatf("dtc: acc 0, gain 255.99998 -> code %0d (expected 0)", dtc));
     `TB_CYCLE
     check(dtc == 8'd255, $sformatf("dtc: acc 2^20-1, gain 255.99998 -> code %0d (expected 255)", dtc));
-    // every tick against 64-bit arithmetic, with an odd gain
+    // every tick against 64-bit signed arithmetic, with a seeded random gain
+    // of 0 .. 2^24-1 each tick (set before the tick that forms the code)
     frac = 20'(F07);
-    gain = 24'd9395896;  // 143.37 codes per period (10 % low)
     `TB_RESET
     acc_model = '0;
     bad = 0;
-    for (int k = 0; k < 5000; k++) begin
-      prod = 44'(acc_model) * 44'(gain);
-      `TB_CYCLE
-      if (dtc != prod[43:36] || res != acc_model) bad++;
-      acc_model = acc_model + 20'(F07);
+    seen = 0;
+    begin
+      int gseed;
+      longint want;
+      gseed = 2024;
+      hi = 0;
+      for (int k = 0; k < 5000; k++) begin
+        gain = 24'($urandom(gseed));
+        gseed = gseed + 1;
+        want = 128 + (((longint'(acc_model) - 64'sd524288) * longint'(gain)) >>> 36);
+        `TB_CYCLE
+        if (longint'(dtc) != want || res != acc_model) bad++;
+        if (want < 64) seen++;
+        if (want > 191) hi++;
+        acc_model = acc_model + 20'(F07);
+      end
     end
-    check(bad == 0, $sformatf("dtc: floor(acc * gain / 2^20) on 5000 ticks, %0d mismatches", bad));
+    check(bad == 0 && seen > 100 && hi > 100,
+          $sformatf("dtc: C0 + floor((res - 2^19) gain / 2^36) on 5000 ticks with random gains, %0d mismatches (%0d codes below 64, %0d above 191)",
+                    bad, seen, hi));
 
     // ---- integer mode and DTC off -------------------------------------------
     frac = 20'd0;
@@ -151,9 +191,9 @@ module tb_accum;
     bad = 0;
     for (int k = 0; k < 100; k++) begin
       `TB_CYCLE
-      if (dtc != 8'd0 || p != 4'd12 || carry != 1'b0) bad++;
+      if (dtc != 8'd128 || p != 4'd12 || carry != 1'b0) bad++;
     end
-    check(bad == 0, $sformatf("integer: FRAC = 0 gives p = 12 and dtc = 0, %0d bad ticks", bad));
+    check(bad == 0, $sformatf("integer: FRAC = 0 gives p = 12 and dtc = C0 = 128, %0d bad ticks", bad));
     nint = 5'd29;
     #10;
     check(p == 4'd13, $sformatf("integer: NINT = 29 gives p = %0d (expected 13)", p));
@@ -165,11 +205,11 @@ module tb_accum;
     seen = 0;
     for (int k = 0; k < 100; k++) begin
       `TB_CYCLE
-      if (dtc != 8'd0) bad++;
+      if (dtc != 8'd128) bad++;
       if (res != 20'd0) seen++;
     end
     check(bad == 0 && seen > 50,
-          $sformatf("dtc_en: dtc_en = 0 gives dtc = 0 (%0d bad ticks) while the residue runs (%0d ticks nonzero)",
+          $sformatf("dtc_en: dtc_en = 0 gives dtc = C0 = 128 (%0d bad ticks) while the residue runs (%0d ticks nonzero)",
                     bad, seen));
     dtc_en = 1'b1;
 

@@ -8,7 +8,10 @@
 //   dut_int  integer mode (INT_RST = 1, N = 29.0), pump table 0x0123..CDEF
 //   dut_pre  preset mode (PRESET_RST = 1, band 5, pump code 9, lock_count 8,
 //            LMS delay 4)
-//   wrap     rafin_core_cosim with band 5, pump code 9 (other settings default)
+//   wrap     rafin_core_cosim with band 5, pump code 9, lock_count 8, LMS delay 4
+//            and the LMS's gears and smoother at rafin_core's reset values
+//            (step 0 for 8192 updates, then step 4, iir_shift 3; the
+//            wrapper's own defaults differ), so that it is dut_pre
 // Checks, each printed as PASS or FAIL with its numbers:
 //   reset    every output of every instance is x before reset and known
 //            (no x or z) in reset with the clocks stopped, in reset with the
@@ -18,7 +21,7 @@
 //   regs     the pump table's reset values read through the register port
 //            (dut_int: ICP_LO 0x89ABCDEF, ICP_HI 0x01234567; dut: ICP_HI 0x55555555, rafin_regs' reset table);
 //            a written FREQ reads back
-//   integer  dut_int: p = 13 (29 - 16) and dtc = 0 on every one of 300 ticks
+//   integer  dut_int: p = 13 (29 - 16) and dtc = C0 = 128 on every one of 300 ticks
 //   frac     dut: over 1000 ticks (1000 = a multiple of 10) the ratios
 //            16 + p add up to 28700 (N = 28.7: carries 7 of 10)
 //   preset   dut_pre: lock sets within 20 reference cycles of the release,
@@ -27,12 +30,11 @@
 //            (LMS off in dut_int) with STATUS[12] = 1
 //   wrap     rafin_core_cosim's {dout, dtrim} is {p, dtc, band, icp, hold,
 //            bias_en, lock, lol, band_fail, saff_sa, saff_sax, saff_sb} of a
-//            rafin_core with the same settings (in the bench's 36-bit dout =
-//            {dout, dtrim}: band 5 in [23:20], pump code 9 in [19:16], lock
-//            in [13], the trim nets in [10:0]: still all 1, code 32, since
-//            the wrapper's trim
-//            counts T = 32 signs in its tracking gear and fewer ticks than
-//            that have passed); din = {sign, rst_n, clk_ref, clk_div}
+//            rafin_core with the same settings, dut_pre (in the bench's
+//            36-bit dout = {dout, dtrim}: band 5 in [23:20], pump code 9 in
+//            [19:16], lock in [13], the trim nets in [10:0], those of
+//            dut_pre's trim, which counts T = 4 signs of the coin in the
+//            LMS's acquisition gear); din = {sign, rst_n, clk_ref, clk_div}
 //   trim     saff_trim is 32 and its nets {saff_sa, saff_sax, saff_sb} all 1
 //            in reset on every instance; it stays 32 with the LMS off
 //            (dut_int) while the coin's sign runs; TRIM (0xC) reads the reset
@@ -85,7 +87,8 @@ module tb_core;
       .band_fail(fail_p), .saff_trim(trim_p),
       .saff_sa(nets_p[10:6]), .saff_sax(nets_p[5]), .saff_sb(nets_p[4:0])
   );
-  rafin_core_cosim #(.BAND(5), .ICP(9), .LOCK_COUNT(8), .LMS_DELAY(4)) wrap (
+  rafin_core_cosim #(.BAND(5), .ICP(9), .LOCK_COUNT(8), .LMS_DELAY(4), .LMS_SHIFT(0), .LMS_SHIFT_FINE(4),
+                     .LMS_GEAR(8192), .IIR_SHIFT(3)) wrap (
       .din({sign, rst_n, clk_ref, clk_div}), .dout(dout0), .dtrim(dtrim)
   );
 
@@ -159,7 +162,7 @@ module tb_core;
           $sformatf("preset: lock %0d reference cycles after release (at most 20), hold/bias changed in %0d cycles",
                     t_lock, bad));
     check(dout[13] == lock_p && dout[23:20] == 4'd5 && dout[19:16] == 4'd9 && dout[15] == 1'b0 && dout[14] == 1'b1 &&
-          dout[12:11] == 2'b00 && dout[35:32] == p_p && dout[31:24] == dtc_p && dout[10:0] == 11'h7FF,
+          dout[12:11] == 2'b00 && dout[35:32] == p_p && dout[31:24] == dtc_p && dout[10:0] == nets_p,
           $sformatf("wrap: dout %b = p %0d dtc %0d band %0d icp %0d hold %0d bias_en %0d lock %0d lol %0d fail %0d trim nets %b",
                     dout, dout[35:32], dout[31:24], dout[23:20], dout[19:16], dout[15], dout[14], dout[13], dout[12],
                     dout[11], dout[10:0]));
@@ -178,10 +181,10 @@ module tb_core;
     n0 = 0;
     repeat (300) begin
       @(posedge clk_div);
-      if (p_i != 4'd13 || dtc_i != 8'd0) bad++;
+      if (p_i != 4'd13 || dtc_i != 8'd128) bad++;
       if (trim_i != 6'd32) n0++;
     end
-    check(bad == 0, $sformatf("integer: p = 13 and dtc = 0 at every one of 300 edges (%0d wrong)", bad));
+    check(bad == 0, $sformatf("integer: p = 13 and dtc = C0 = 128 at every one of 300 edges (%0d wrong)", bad));
     check(n0 == 0, $sformatf("trim: the LMS off (dut_int): saff_trim off 32 on %0d of 300 edges", n0));
 
     // ---- trim through the register port (dut) -------------------------------------
