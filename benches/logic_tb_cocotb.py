@@ -12,9 +12,11 @@ resets the logic and starts a new plant):
   test_lms_plus30    the LMS from +30 % of the DTC gain's optimum (N = 29.25)
   test_lms_minus30   the LMS from -30 %
   test_trim_offset   the flop's offset (-6.4 ps, +4 ps) trimmed out in the
-                     background and the LMS within 2 % of its optimum; the
+                     background and the LMS within 0.5 % of its optimum; the
                      -6.4 ps flop with the trim held, for the dead zone
-  test_integer_mode  integer mode: p constant, DTC code 0, N x fref
+  test_lms_near_integer  the LMS at N = 28.9958 from +30 % and -30 %, the
+                     -6.4 ps flop trimmed, within 2 % of its optimum
+  test_integer_mode  integer mode: p constant, DTC code C0 = 128, N x fref
   test_offplan       references outside the plan end in band_fail
 Every figure is a model figure (the RTL against the phase-domain plant).
 
@@ -28,7 +30,9 @@ Figures printed (name = number):
 and for the datasheet: the lock time at each corner, the LMS's final error
 from +-30 %, the re-acquisition time; the trim's final code and the LMS's
 final error with the flop's offset (trim_m6p4ps_*, trim_p4p0ps_*, and
-trim_m6p4ps_held_* with the trim held at 32).
+trim_m6p4ps_held_* with the trim held at 32); the LMS's final error near
+integer N (lms_near_int_plus30_error_pct, lms_near_int_minus30_error_pct)
+and the flop's trim code there.
 
 Environment: SIGNOFF_DIR (the run's folder; without it build/logic). Exits
 non-zero when the logic does not build, the simulation does not run, or a
@@ -54,6 +58,7 @@ BENCH_TESTS = [
     "test_lms_plus30",
     "test_lms_minus30",
     "test_trim_offset",
+    "test_lms_near_integer",
     "test_integer_mode",
     "test_offplan",
 ]
@@ -92,6 +97,10 @@ def main():
         print(f"trim_{tag}_code = {row['trim_code']}")
         print(f"trim_{tag}_residual_ps = {row['residual_ps']:.3f}")
         print(f"trim_{tag}_lms_error_pct = {row['error_pct_vs_opt']:.4f}")
+    for key, row in sorted(figures.get("lms_near_integer", {}).items()):
+        tag = "plus" + key[1:] if key.startswith("+") else "minus" + key[1:]
+        print(f"lms_near_int_{tag}_error_pct = {row['error_pct_vs_opt']:.4f}")
+        print(f"lms_near_int_{tag}_trim_code = {row['trim_code']}")
     lol = figures.get("loss_of_lock", {})
     if lol.get("relock_after_cycles") is not None:
         print(f"relock_us = {lol['relock_after_cycles'] / 125.0:.3f}")

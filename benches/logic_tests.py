@@ -442,22 +442,22 @@ async def test_lms_minus30(dut):
     assert fig["error_pct_vs_opt"] < 1.0 and abs(fig["gain_at"] / k_opt - 1) < 0.01, fig
 
 
-async def trim_run(dut, offset_ps, hold=False, start_error=0.1, t_us=150.0):
-    """lms_run at tt with the flop's untrimmed offset `offset_ps` (the saff
-    bench's convention: flip point minus the loop's zero, so the plant's
+async def trim_run(dut, offset_ps, hold=False, start_error=0.1, t_us=150.0, n=29.25):
+    """lms_run at tt and N with the flop's untrimmed offset `offset_ps` (the
+    saff bench's convention: flip point minus the loop's zero, so the plant's
     saff_offset_s is minus it) and its trim step SAFF_TRIM_STEP; hold: the
-    trim held at 32 (TRIM[6]). Returns the figures of lms_figures with the
+    trim held at 32 (TRIM[6]). Returns the figures of lms_figures with N, the
     trim's final code, its ideal code 32 + offset / step, and the residual
     effective offset (ps) at the final code."""
     params = corner_params("tt")
     params.saff_offset_s = -offset_ps * 1e-12
     params.saff_trim_step_s = SAFF_TRIM_STEP
     params.validate()
-    drv, trace, k_opt, t0 = await lms_run(dut, params, start_error=start_error, t_us=t_us,
+    drv, trace, k_opt, t0 = await lms_run(dut, params, n=n, start_error=start_error, t_us=t_us,
                                           trim_word=TRIM_HOLD if hold else None)
     fig = lms_figures(trace, k_opt, t0, t_us)
     code = int(dut.saff_trim.value)
-    fig.update({"offset_ps": offset_ps, "trim_code": code,
+    fig.update({"n": n, "offset_ps": offset_ps, "trim_code": code,
                 "trim_ideal": 32 + offset_ps * 1e-12 / SAFF_TRIM_STEP,
                 "residual_ps": offset_ps - (code - 32) * SAFF_TRIM_STEP * 1e12, "held": hold})
     return fig
@@ -468,35 +468,78 @@ async def test_trim_offset(dut):
     """At N = 29.25 (tt), the flop's zero -6.4 ps and +4 ps from the loop's
     (ss_cold's offset, and one of the other sign) with the trim of 0.52 ps a
     code: from a DTC gain 10 % above its optimum, the background trim ends
-    within 1.5 codes of 32 + offset / step (the residual offset within
-    0.8 ps) and the LMS within 2 % of its optimum (the mean of the run's
-    last quarter, and 150 us after it started). With the trim held at 32
-    (TRIM[6]) the -6.4 ps flop leaves the LMS more than 2 % off: the dead
+    within 2 codes of 32 + offset / step (the residual offset within
+    1.04 ps), the two runs' codes differ by (4 + 6.4) / 0.52 = 20 codes
+    within 1.5, and the LMS ends within 0.5 % of its optimum (the mean of
+    the run's last quarter, and 150 us after it started). The trim balances
+    the sign at the edge error's median, the loop the pump's charge at its
+    mean (methods, "The LMS as an event model"), so both runs' codes sit
+    below their ideal with this LMS, by 0.7 and 1.7 codes (residuals +0.36
+    and +0.88 ps; this bench, 2026-12-21 06:41-06:43 UTC, model): the
+    difference of the two codes takes that common shift out. With the trim held at 32
+    (TRIM[6]) the -6.4 ps flop leaves the LMS more than 0.5 % off: the dead
     zone that the trim removes (the test would pass a trim that does
-    nothing only if that run converged too)."""
+    nothing only if that run converged too). With the residue's first
+    difference as the LMS's regressor that dead zone is 1.25 % here (the
+    trimmed runs 0.02-0.03 %; this bench, 2026-12-21 06:39-06:41 UTC), below
+    the 2 % of the LMS tests, so this test's bound is 0.5 % both ways."""
     out, misses = {}, []
     for offset in (-6.4, 4.0):
         fig = await trim_run(dut, offset)
         out[f"{offset:+.1f}ps"] = fig
         dut._log.info(f"trim, offset {offset:+.1f} ps: {fig}")
-        if (abs(fig["trim_code"] - fig["trim_ideal"]) > 1.5 or fig["error_pct_vs_opt"] > 2.0
-                or abs(fig["gain_at"] / fig["gain_opt"] - 1) > 0.02):
+        if (abs(fig["trim_code"] - fig["trim_ideal"]) > 2.0 or fig["error_pct_vs_opt"] > 0.5
+                or abs(fig["gain_at"] / fig["gain_opt"] - 1) > 0.005):
             misses.append(f"{offset:+.1f} ps: code {fig['trim_code']} (ideal {fig['trim_ideal']:.1f}), "
                           f"LMS {fig['error_pct_vs_opt']:.2f} % off")
+    span = out["+4.0ps"]["trim_code"] - out["-6.4ps"]["trim_code"]
+    if abs(span - 10.4e-12 / SAFF_TRIM_STEP) > 1.5:
+        misses.append(f"the codes differ by {span} (expected {10.4e-12 / SAFF_TRIM_STEP:.1f} within 1.5)")
     held = await trim_run(dut, -6.4, hold=True)
     out["-6.4ps_held"] = held
     dut._log.info(f"trim held, offset -6.4 ps: {held}")
-    if held["trim_code"] != 32 or held["error_pct_vs_opt"] <= 2.0:
-        misses.append(f"held: code {held['trim_code']}, LMS {held['error_pct_vs_opt']:.2f} % off (expected > 2 %)")
+    if held["trim_code"] != 32 or held["error_pct_vs_opt"] <= 0.5:
+        misses.append(f"held: code {held['trim_code']}, LMS {held['error_pct_vs_opt']:.2f} % off (expected > 0.5 %)")
     record("trim_offset", out)
+    assert not misses, "; ".join(misses)
+
+
+# N near an integer: FRAC round(0.9958 x 2^20) with NINT 28, whose residue's
+# fundamental (0.0042 fref, 0.52 MHz) lies inside the loop's bandwidth
+N_NEAR_INT = 28 + round(0.9958 * 2**20) / 2**20
+
+
+@cocotb.test()
+async def test_lms_near_integer(dut):
+    """At N = 28.9958 (tt; FRAC round(0.9958 x 2^20) = 1044172, NINT 28),
+    with the flop's -6.4 ps offset of test_trim_offset and its trim running
+    (0.52 ps a code), from a DTC gain 30 % above and 30 % below its optimum
+    Tvco / LSB (the plant's DTC is linear), the LMS at its reset gears and
+    smoother brings the DTC's gain within 2 % of the optimum, read 150 us
+    after the LMS started and as the mean of the run's last quarter (the
+    criteria of test_lms_plus30 at 2 %). Near integer N the residue's slow
+    ramp sits below the loop's bandwidth, where the loop's error is out of
+    phase with the residue: the regressor's phase (rafin_lms: the residue's
+    first difference) decides this case."""
+    out, misses = {}, []
+    for err in (0.3, -0.3):
+        fig = await trim_run(dut, -6.4, start_error=err, n=N_NEAR_INT)
+        key = f"{err:+.0%}".replace("%", "")
+        out[key] = fig
+        dut._log.info(f"lms near integer N, {err:+.0%}: {fig}")
+        if fig["error_pct_vs_opt"] > 2.0 or abs(fig["gain_at"] / fig["gain_opt"] - 1) > 0.02:
+            misses.append(f"{err:+.0%}: final {fig['error_pct_vs_opt']:.2f} % off, at 150 us "
+                          f"{100 * (fig['gain_at'] / fig['gain_opt'] - 1):+.2f} %")
+    record("lms_near_integer", out)
     assert not misses, "; ".join(misses)
 
 
 @cocotb.test()
 async def test_integer_mode(dut):
     """Integer mode at N = 29 (tt): after lock, p = 13 at every divider edge,
-    the DTC code is 0 on every edge, and the VCO runs at 29 x 125 MHz within
-    1 ppm (the mean over 300 reference cycles, 16 us after lock)."""
+    the DTC code is the mid code C0 = 128 on every edge (rafin_accum), and
+    the VCO runs at 29 x 125 MHz within 1 ppm (the mean over 300 reference
+    cycles, 16 us after lock)."""
     params = corner_params("tt")
     drv = Driver(dut, params)
     await drv.reset()
@@ -512,7 +555,7 @@ async def test_integer_mode(dut):
     record("integer_mode", {"lock_time_us": None if t_lock is None else t_lock * 1e6, "p": sorted(ps),
                             "dtc": sorted(codes), "ppm": ppm})
     assert t_lock is not None, "no lock in integer mode"
-    assert ps == {13} and codes == {0}, (ps, codes)
+    assert ps == {13} and codes == {128}, (ps, codes)
     assert abs(ppm) < 1, ppm
 
 

@@ -65,10 +65,11 @@
 // Fixed point. The gain is unsigned Q8.16 codes per VCO period (24 bits):
 // 8 integer bits since the DTC code is 8 bits; 16 fraction bits so that the
 // update d * 2^-step = (res - res_prev) * 2^(-20-step) codes, which
-// is (res - res_prev) / 2^(4+step) in gain LSBs, keeps 9 bits of the residue at
-// the default step 6 and at least 4 up to step 11 (Q8.8 would keep only one
-// bit at step 6, a sign-sign LMS with a dead band), while the gain's own
-// quantum (2^-16 code) stays far below the DTC code's floor.
+// is (res - res_prev) / 2^(4+step) in gain LSBs, keeps 16 bits of d at
+// step 0 and 12 at step 4 (the register block's reset gears) and at least 5
+// up to step 11 (Q8.8 would keep 8 fewer, none beyond step 11: a sign-sign
+// LMS with a dead band), while the gain's own quantum (2^-16 code) stays
+// far below the DTC code's floor.
 //
 // The step fields. step and step_fine are 4-bit fields read as a signed
 // step of -4..11: the values 0..11 are steps 0..11 (mu = 1 .. 2^-11 codes)
@@ -83,8 +84,9 @@
 //
 // Rounding and clamping. The update is rounded to nearest (add half,
 // shift), so that +x and -x steps cancel and a balanced sign leaves no drift
-// (a truncating shift would drift half an LSB a tick); at shift 0 the update
-// is exact. The result is clamped to GAIN_MIN..GAIN_MAX, so that a large
+// (a truncating shift would drift half an LSB a tick), but for exact halves,
+// which go up (+1.5 LSB gives +2, -1.5 gives -1; tb_lms checks the table);
+// at shift 0 the update is exact. The result is clamped to GAIN_MIN..GAIN_MAX, so that a large
 // step near either end stops there instead of wrapping.
 //
 // Stability. Section 2.3.2 of "Digital Enhancement Techniques for

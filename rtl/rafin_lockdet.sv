@@ -5,7 +5,10 @@
 //   (a) the divider output clk_div, sampled at the reference's rising edge,
 //       is high: locked, the reference edge meets the DTC-delayed feedback,
 //       which the divider's own rising edge leads by the DTC's delay
-//       (code 0's offset, 0.16-0.34 ns, up to offset plus one VCO period)
+//       (about the delay of the mid code C0 = 128, code 0's offset of
+//       0.16-0.34 ns plus 128 LSB of 1.49-3.36 ps, 0.35-0.77 ns from ff to
+//       ss, and up to half a VCO period either side: rafin_accum's codes
+//       C0 - gain / 2 .. C0 + gain / 2; the dtc bench's schematic figures)
 //       while clk_div stays high for about 2.6 ns (the divider's high
 //       time); a phase error that leaves that window, or a frequency error
 //       that walks through it, gives low samples; and

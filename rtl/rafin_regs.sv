@@ -21,12 +21,17 @@
 //                  [19:0]   frac, fractional part of N in units of 2^-20
 //   0x2  ICP_LO    [4b+3:4b] pump code of band b, b = 0..7
 //   0x3  ICP_HI    [4b+3:4b] pump code of band 8 + b, b = 0..7
-//   0x4  LMS       [3:0]    step: acquisition gear, mu = 2^-step codes per unit of residue;
-//                           the field is a step of -4..11: 0..11 are steps 0..11
-//                           (mu = 1 .. 2^-11), 12..15 are steps -4..-1 (mu = 16, 8, 4, 2)
-//                  [7:4]    step_fine: tracking gear, mu = 2^-step_fine, the same coding
-//                  [10:8]   iir_shift: the gain's smoother, weight 2^-iir_shift (0: off)
-//                  [31:16]  gear_count: LMS updates in the acquisition gear
+//   0x4  LMS       [3:0]    step: acquisition gear, mu = 2^-step codes per unit of the
+//                           regressor, the residue's first difference res - res_prev
+//                           (rafin_lms); the field is a step of -4..11: 0..11 are steps
+//                           0..11 (mu = 1 .. 2^-11), 12..15 are steps -4..-1 (mu = 16, 8,
+//                           4, 2); reset STEP_RST (0: mu = 1 code)
+//                  [7:4]    step_fine: tracking gear, mu = 2^-step_fine, the same coding;
+//                           reset STEP_FINE_RST (4: mu = 1/16 code)
+//                  [10:8]   iir_shift: the gain's smoother, weight 2^-iir_shift (0: off);
+//                           reset IIR_RST (3)
+//                  [31:16]  gear_count: LMS updates in the acquisition gear; reset
+//                           GEAR_RST (8192)
 //   0x5  GAIN_PRE  [23:0]   DTC gain preset, codes per VCO period, unsigned Q8.16
 //   0x6  PRESET    [3:0]    band preset; [7:4] pump-code preset (preset mode)
 //   0x7  SEQ0      [7:0]    bias_cycles: reference cycles of bias settling

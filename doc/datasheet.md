@@ -91,7 +91,8 @@ edge and one divider count in the cycle); two unclean cycles in a row drop
 it and set the sticky loss-of-lock flag. In preset mode, as the transistor
 loop starts, the search is skipped and the DTC is on one cycle after
 release. Integer mode gives the accumulator fraction 0: p = N - 16 and DTC
-code 0 on every cycle, the LMS held.
+code C0 = 128 (the mid code, the DTC's code while off) on every cycle, the
+LMS held.
 
 In ngspice the logic runs through d_cosim with Icarus Verilog
 (`simulation="ivlng"`): Icarus keeps a wrapper's ports in the order written,

@@ -11,3 +11,9 @@
   weight 2^-6, parameter CENTRE_SHIFT; 0 keeps the plain 1/2). In a periodic
   steady state the sum of (residue - mean) is exactly zero: the same run moves
   the gain by 0.00000 code.
+- Later: the regressor is now the residue's first difference res - res_prev
+  (`rafin_lms`; the running mean and CENTRE_SHIFT are gone), which sums to
+  zero over any whole residue period with no mean to track. The same case
+  of `tb_lms` ("offset", 10000 ticks at mu = 1/16, sign held at 1) moves the
+  gain by 0.032 code, exactly the sum of the rounded updates (Icarus,
+  2026-12-21 06:40 UTC).
