@@ -33,6 +33,14 @@ What each gave on its copy (tb_lms, Icarus 13.0, 2026-12-21 06:40 UTC):
                             error, no loop filter) pass with it, so the
                             closed loop near integer N is the check that
                             tells a regressor of the wrong phase
+The logic bench (`signoff sim signoff/rafin.toml logic`, cocotb against
+the plant, model) on a scratch worktree of the same commit with each patch
+applied to its rtl/, 2026-12-21: with the sign reversed
+(tests/faults/logic_lms_sign.patch, 06:49-06:51 UTC) failures = 4
+(test_lms_plus30, test_lms_minus30, test_trim_offset and
+test_lms_near_integer); with the regressor res - 1/2 (06:51-06:53 UTC)
+failures = 1, test_lms_near_integer alone (+111.5 % and -73.5 % at the
+end), the N = 29.25 tests passing (0.04 % from +-30 %).
 A check that cannot run (no iverilog, vvp or patch; a patch that does not
 apply) fails.
 """
