@@ -979,7 +979,7 @@ def step_match(folder, rundir, header, netlist, vdd, icp, kvco, freq_error, gain
     open-loop runs; the DTC's delays from its DTC run (dtc_run_delays); the
     DTC gain's preset (gain_q16, Q8.16) and the LMS as rafin_cosim runs it
     (rafin.model.LmsRtl: LMS_SHIFT for LMS_GEAR updates, then
-    LMS_SHIFT_FINE, the running-mean centre, from tick lms_delay); the
+    LMS_SHIFT_FINE, the first-difference regressor, from tick lms_delay); the
     residues and the tick of each edge from the gain log (the same
     accumulator; the log's residues are checked against rafin_accum's
     sequence). The start: the filter holds the charges of the edges before
