@@ -26,22 +26,28 @@
 *           the bottom plates follow the tank through the MIM capacitors, and
 *           any conduction on their low swings only pumps them higher.
 *
-* Equations and the numbers they give (tt; Ldiff = 4 nH, see rafin_coil):
+* Equations and the numbers they give (tt; Ldiff = 4 nH, see rafin_coil;
+* "the tt run" below is the vco bench, tt, 2026-12-21 06:23-06:26 UTC,
+* schematic):
 *   f = 1 / (2 pi sqrt(Ldiff * Cdiff)); the tank needs 0.98 pF from each node
 *   to ground at 3.6 GHz (1.16 pF at 3.31 GHz, 0.82 pF at 3.92 GHz).
 *   Per node at the top of the range: pair, coil winding, buffers, varactor at
-*   its least, the bank's off capacitance and wires about 0.27 pF; the fixed
-*   capacitor adds 2 * 0.26 pF = 0.51 pF.
+*   its least, the bank's off capacitance and wires about 0.31 pF; the fixed
+*   capacitor adds 2 * 0.258 pF = 0.52 pF (band 15 at vctrl 0.9 V runs at
+*   3.9198 GHz in the tt run: 0.82 pF a node with 4 nH).
 *   Kvco = (f / 2C) * dC/dV: 150 MHz/V at 3.6 GHz needs dC/dvctrl = 80 fF/V per
 *   node once the C-V is averaged over the tank's swing. The varactor is 16
 *   unit cells of 5.25 um x 0.13 um (quasi-static model: about 163 fF at
 *   vctrl 0.3 V, 109 fF at 0.9 V with the gate at 1.2 V, small-signal):
-*   Kvco 155-166 MHz/V in band 8 over 0.55-0.65 V.
+*   Kvco 154 MHz/V in band 8 over 0.55-0.65 V, 136-180 MHz/V from band 0
+*   to band 15 (the tt run).
 *   Why minimum length: the halo implants raise a 0.13 um channel's threshold
 *   by about 0.13 V over a 0.5 um one, which puts the C-V step (Vgs = v(tank)
 *   - vctrl near threshold, the tank's mean at vdd) near vctrl = 0.65 V
-*   instead of 0.75 V: Kvco of band 8 then runs 134-176 MHz/V over
-*   0.45-0.75 V, where a 0.5 um varactor gave 105-200 MHz/V.
+*   instead of 0.75 V: Kvco of band 8 then runs 107 / 154 / 160 MHz/V over
+*   0.3-0.55 / 0.55-0.65 / 0.65-0.9 V (the secants between the tt run's
+*   four points), where a 0.5 um varactor gave 105-200 MHz/V over
+*   0.45-0.75 V (see the failure note on the varactor's centre).
 *   Why unit cells: the kit's RF model (rfmode=1) puts a fixed gate access
 *   resistance (rgo = 40 ohm) on every device, so one 58 um device has
 *   Q = 1 / (w R C) of only 7-11 at 3.6 GHz; unit cells in parallel, each
@@ -51,11 +57,13 @@
 *   1.5 fF/um^2 plus 40 aF/um of edge); bit 0 is 15 % above binary and bits 1
 *   and 2 6 % and 2 %, to make up for the fixed bias resistor and wire on
 *   each bottom plate, which weigh most on the smallest capacitor. The bank's
-*   bit weights, fitted to the tt tuning run, are 1 : 1.94 : 3.86 : 7.69. The
-*   15 steps and the varactor cover 3.31-3.92 GHz at tt; the MIM spread of
-*   +-10 % and the MOS corners move that to 3.20-3.82 GHz at ss and
-*   3.42-4.02 GHz at ff, over 3 % beyond 3.70 GHz at ss and below 3.55 GHz
-*   at ff.
+*   bit weights, fitted to 1 / f^2 of the 16 bands at vctrl 0.6 V, are
+*   1 : 1.93 : 3.81 : 7.59 in the tt run. The 15 steps and the varactor
+*   cover 3.30-3.92 GHz at tt (the tt run); the MIM spread of +-10 % and
+*   the MOS corners move that to 3.20-3.83 GHz at ss and 3.42-4.01 GHz at
+*   ff (vco bench in CI runs CI11, 2026-12-20 19:57-21:03 UTC, and CI13,
+*   2026-12-21 01:06-02:41 UTC, schematic), over 3 % beyond 3.70 GHz at ss
+*   and below 3.55 GHz at ff.
 *   Switch: Ron = 666 ohm.um / W at Vgs = 1.2 V (simulated, tt); W scales with
 *   the capacitor (6, 12, 24, 48 um) so each bit has about the same switch Q:
 *   Q = 1 / (w * (Ron/2) * C) = 1 / (2 pi 3.6 GHz * 6.9 ohm * 177 fF) = 36,
