@@ -1,6 +1,7 @@
-* rafin_div23: later 2/3 cells of the multi-modulus divider (cells 1, 2 and 3
-* of rafin_mmd; clocks of at most 1.96 GHz in the band, 2.5 GHz at the mmd
-* bench's highest correct input), static CMOS gates with clocked outputs.
+* rafin_div23: later 2/3 cells of the multi-modulus divider (cells 2 and 3
+* of rafin_mmd; cell 2's clock, a quarter of the divider's input, at most
+* 1.0 GHz in the band and 1.4 GHz at the mmd bench's highest correct input,
+* 5.5 GHz at tt), static CMOS gates with clocked outputs.
 *
 * Ports: fin p modin fout modout vdd vss (the block table's)
 *   fin     clock (the previous cell's fout)
@@ -38,11 +39,13 @@
 * about 3.4 um of clock gates).
 *
 * Sizes: all L = 0.13 um (minimum: speed, and these are logic gates). The
-* critical paths at 3.92 GHz (fin period of cell 1 510 ps): the master of
+* critical paths, sized when this cell was cell 1 too, at 3.92 GHz (fin
+* period of cell 1 510 ps; see the failure note on the static second cell
+* for why cell 1 is now rafin_div23_tspc1): the master of
 * cell 1 charges through three PMOS in series within its low half period of
 * 255 ps (1.4 um each, 1.0-1.2 um in the NAND), and cell 2's modout must
 * reach cell 1's master within one period of cell 1's clock after cell 1's
-* fout rises. fin sees 5.2 um of gates (the clock inverter 1.8 um, clocked
+* fout rises. fin sees 5.6 um of gates (the clock inverter 1.8 um, clocked
 * PMOS 1.4 + 1.2 um, clocked NMOS 0.6 + 0.6 um).
 *
 * Junction rule for every MOS (the kit's finger geometry, outer diffusion

@@ -101,8 +101,8 @@ XMa10 xa4 fin vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.
 XMa11 a y1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMa12 a fin xa5 vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XMa13 xa5 y1 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-* fout = NOT a: the next cell's clock (rafin_mmd's cell 1, 7.2 um of clocked
-* gates, and wire): 3.0 / 1.5 um
+* fout = NOT a: the next cell's clock (rafin_mmd's cell 1, 11.0 um of
+* clocked gates, and wire): 3.0 / 1.5 um, sized for 7.2 um of them
 XMa14 fout a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMa15 fout a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 

@@ -15,7 +15,10 @@
 * its inverter 2.0 / 1.6 um; with the former 1.2 / 0.5 um, ratio 30 came out
 * 32 at ss, 4.4 GHz: two swallows of cell 1; sandbox runs, schematic,
 * 2026-12-20 17:41-17:42 UTC). The fout inverters 2.0 / 1.0 um drive cell 2's
-* 5.2 um of clock gates. fin sees 7.2 um of clocked gates.
+* 5.6 um of clock gates. fin sees 11.0 um of clocked gates (flop A
+* 1.6 + 1.0 + 1.4 + 1.6, flop M 1.2 + 1.0 + 2.0 + 1.2 um), about 21 fF with
+* its wire at cell 0's estimate (15.9 um, about 30 fF); cell 0's fout
+* inverter is sized for 7.2 um.
 * Junctions: the rule above. Device count: 30 MOS.
 .subckt rafin_div23_tspc1 fin p modin fout modout vdd vss
 
