@@ -54,9 +54,14 @@
 *   the pair's common source, where the former AC coupling showed about
 *   8 fF: see the vco bench's figures in the failure note on the divider's
 *   speed at ss.
-*   Current: 1.5-2.7 mA over the corners at 4.4 GHz (the mmd bench's
-*   power_uw, buffer and divider together, names it per corner); the former
-*   buffer drew 0.3-0.5 mA.
+*   Current at 3.5875 GHz, ratio 28: this buffer 1.81 mA at tt and 1.49 mA
+*   at ss, the divider behind it 0.45 and 0.40 mA (a copy of the mmd
+*   bench's deck with the buffer on a supply of its own, mean over 20-40 ns
+*   from the power-up, 2026-12-21 06:40-06:42 UTC, schematic); buffer and
+*   divider together 1.86-2.76 mA over the five corners (the mmd bench's
+*   power_uw, 2026-12-20 17:59-18:34 UTC, schematic). The former buffer drew
+*   0.3-0.5 mA. Both tails are rppd resistors (no current source), so the
+*   current follows vdd - Vgs and the resistor's corner.
 *
 * Junction areas and perimeters: single fingers, as = ad = w * 0.34 um,
 * ps = pd = 2 * (w + 0.34 um) (the kit's rule for one finger).
