@@ -30,6 +30,7 @@ rafin_bias feeds the pump and the VCO tail, and gives vmid to the filter's hold.
 
 ## Results
 
+`doc/datasheet.md` has the Pins, Modes, Start-up sequence and timing, Block figures and Plots.
 The specification's rows at its corners, tt (1.2 V, 27 C), ss (1.14 V,
 105 C), ff (1.26 V, -40 C), ss_cold (1.14 V, -40 C) and ff_hot (1.26 V,
 105 C); the closed loop's rows are judged at tt, ss and ff. No block is drawn

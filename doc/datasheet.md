@@ -2,20 +2,210 @@
 
 Rafin is a 3.55-3.70 GHz fractional-N charge-pump PLL IP for the transceiver
 of a low-power IoT system on chip, on IHP SG13G2 with sg13_lv devices, at
-1.2 V +-5 % and -40 to 105 C (the README has the block diagram and the
-specification's rows). This page holds the block figures, the logic's
-registers and start-up sequence, and the history of the design passes. It
-is not finished: the pin table, the modes' register settings and the
-plots of every block are still to come (see `signoff/pending`, datasheet).
+1.2 V +-5 % and -40 to 105 C. From a 125 MHz reference it makes N x 125 MHz,
+N = 28.4 to 29.6 in steps of 2^-20 (119 Hz at the LO), and drives it
+differentially to the transceiver's LO. It has two parts: the analog part
+`rafin_pll` (hand-written SPICE: a tri-state PFD, a current-steering pump
+with a 4-bit code, a third-order passive filter, an NMOS LC VCO with 16
+bands, the LO buffer, the divider buffer, a four-cell 2/3 divider for 28, 29
+and 30, an 8-bit DTC, an arbiter sign flop with an offset trim, and the
+bias) and the logic `rafin_core` (SystemVerilog: registers, a start-up
+sequencer with a band search by counting, a lock detector, a 20-bit
+accumulator, a sign-error LMS and the flop's trim). The DTC delays each
+divider edge by the accumulator's residue, which cancels the fractional
+divider's quantization error in time; the LMS, fed by the flop's early/late
+sign, holds the DTC's gain at one VCO period. In integer mode the DTC rests
+at its mid code.
+
+This page holds the block diagram, the pins, the modes, the start-up
+sequence and its timing, the block figures, the plots, the logic's
+registers, and the history of the design passes. Still to come: the table
+of every figure at each corner with its run, and the plots of the DTC's and
+the logic's layouts (see `signoff/pending`, datasheet).
 
 Each figure names the run that made it and says whether it is of the model,
 the schematic or an extracted layout (no block is drawn yet: every
 transistor figure is of the schematic). Run keys: **CI11** (`.ci/run` on a
-clean clone of commit 7da53fa, 2026-12-20 from 19:57 UTC, the README's run),
-**D** (the dtc bench measuring every code at the five corners and
-16 mismatch samples at tt, 2026-12-20 03:11-04:00 UTC; the DTC is the same
-since, and the rows' runs now measure fewer codes), and the `make` target
-with its run named in the row.
+clean clone of commit 7da53fa, 2026-12-20 19:57-21:03 UTC, the README's
+run), **CI13** (the same on b6ab298, 2026-12-21 01:06-02:41 UTC; every
+figure of the README's table read CI11's), **D** (the dtc bench measuring
+every code at the five corners and 16 mismatch samples at tt, 2026-12-20
+03:11-04:00 UTC; the DTC is the same since, and the rows' runs now measure
+fewer codes), and the `make` target with its run named in the row. The logic
+of every run named here before 2026-12-21 06:26 UTC, CI11 and CI13 among
+them, predates commit 098231d of that time, which centred the DTC's code on
+C0 = 128 and made the residue's first difference the LMS's regressor; the
+sequencer and the lock detector are the same since 2026-12-19, and the
+register map is CI11's but for the LMS's reset steps (4 and 8 there, now 0
+and 4).
+
+## Block diagram
+
+```
+analog part: rafin_pll (transistors)
+
+                               icp0-3 ▼         hold ▼         band0-3 ▼
+ref ─┬─► rafin_pfd ─up,upb,dn,dnb─► rafin_cp ─cp─► rafin_lf ─vctrl─► rafin_vco ─outp,outn─┬─► rafin_obuf ─► lo_p, lo_n
+     │      ▲ fb                      ▲ icp_ref      ▲ vmid            ▲ ivco_ref         │                 (50 fF each)
+     │      │                         └──────────────┴── rafin_bias ───┘                  ▼
+     │      │                                                ▲ en = bias_en         rafin_divbuf
+     │  rafin_dtc ◄─ dtc0-7                                                               │ divclk
+     │      ▲ in                                                                          ▼
+     │      └─────────────┬── clk_div ◄── rafin_mmd (16 + p: 28, 29, 30) ◄────────────────┘
+     │                    │                   ▲ p0-3
+     │                    ▼ clk_div (to the logic)
+     └─► rafin_saff (clk = ref, d = fb) ─q─► sign (to the logic)
+            ▲ sa0-4, sax, sb0-4: the offset trim
+
+logic: rafin_core (SystemVerilog)
+
+on the rising edge of clk_ref (the ref net):
+  cfg_we, cfg_addr, cfg_wdata ──► rafin_regs ──► cfg_rdata
+                                    │ FREQ, CTRL, ICP_LO/HI, LMS, GAIN_PRE, PRESET, SEQ0, SEQ1, LOCK, TRIM
+                                    ▼
+  clk_div's count (Gray, 2 flops) ► rafin_seq ──► band, icp, hold, bias_en, band_fail
+                                    │ dtc_en, lms_on, CTRL's and TRIM's controls: 2 flops each into clk_div
+  clk_div sampled at ref ───────► rafin_lockdet ──► lock (in RUN), lol
+on the falling edge of clk_div:
+  rafin_accum  acc <= acc + frac, mod 2^20; its carry ──► p = nint + carry - 16
+               dtc = C0 + floor((r - 1/2) K), C0 = 128, the mid code: the mean code
+               stays near C0 whatever K; dtc = C0 while the DTC is off and in integer mode
+                 │ r (acc / 2^20) that set the code             ▲ K, after the smoother
+                 ▼                                              │
+  rafin_lms    K <= K + mu s (r[k] - r[k-1]): sign-error, its regressor the residue's
+               first difference; s = +1 when sign = 1 (the feedback led); mu = 2^-step,
+               2^-step_fine; IIR smoother, weight 2^-iir_shift ─┘
+  rafin_trim   an up/down count of sign on the LMS's update ticks ──► code (32 at reset)
+               ──► saff_sa, saff_sax, saff_sb (its decode, registered) ──► the flop's trim
+```
+
+band, icp, hold, bias_en, p, dtc and the trim nets come from the logic;
+clk_div and sign go to it; ref is also the logic's clk_ref.
+
+## Pins
+
+There is no netlist above both parts yet: the loop bench wires `rafin_pll`
+to `rafin_core` (the logic through d_cosim), name to name (band[k] to bandk,
+icp, p, dtc alike; saff_sa[k] to sak, saff_sax to sax, saff_sb[k] to sbk).
+External pins: ref (clk_ref), rst_n, the register port, lock, lol,
+band_fail, lo_p, lo_n, vdd, vss. vctrl, fb, outp and outn are the benches'
+probes. Every other pin is internal between the two parts. Every logic level
+is 0 / 1.2 V, rail to rail. Figures are of the schematic at tt, from the
+block figures' runs unless the row names another.
+
+Analog part, `rafin_pll` (ports in its order):
+
+| pin | dir | domain | level | load or drive | what it is for |
+|---|---|---|---|---|---|
+| ref | in | clk_ref | rail to rail, 125 MHz | the PFD's ref, the flop's clk and 15 fF of estimated wire; the benches drive it through 50 ohm with 30-50 ps edges (the loop bench 50 ps) | the reference; external, and the logic's clk_ref |
+| band0-3 | in | static (clk_ref) | rail to rail | the VCO bank's bit lines, each through 30 kohm of rppd to its bottom plates (about 6 ns to settle) | internal, from band[3:0]: the VCO band, 0 the lowest |
+| icp0-3 | in | static (clk_ref) | rail to rail | the pump's leg switches | internal, from icp[3:0]: pump current 25 uA x (1 + code) |
+| p0-3 | in | clk_div | rail to rail | the divider's reload gates, one transmission gate a bit | internal, from p[3:0]: ratio 16 + p; written at clk_div's fall, it sets the interval after the next rising edge |
+| dtc0-7 | in | clk_div | rail to rail | each bit's gate buffer, its first inverter 0.15 / 0.3 um with m = 1, 1, 1, 1, 2, 4, 8, 16 | internal, from dtc[7:0]: the DTC code, changed after clk_div falls |
+| sa0-4, sax, sb0-4 | in | static (clk_div: at most one trim step a divider tick) | rail to rail | groups of MOS capacitors in the flop, a group loading its node when low: 0.53 fF a unit on, 0.21 fF off, 8.5 fF for 16 units (ngspice ac, tt, 2026-12-20 19:37 UTC, schematic) | internal, from saff_sa, saff_sax, saff_sb: the flop's offset trim, ports beyond the block table's so that the trim can put the flop's zero on the loop's |
+| hold | in | static (clk_ref) | rail to rail | the gates of the filter's two hold switches (NMOS 8 / 0.13 um) | internal: 1 holds the filter at vmid (band search) |
+| bias_en | in | static (clk_ref) | rail to rail | rafin_bias's enable | internal: 0 turns every bias branch off, the VCO stops |
+| lo_p, lo_n | out | analog, N x 125 MHz | rail to rail, in phase with outp / outn | rafin_obuf into 50 fF each (its design load and the vco and loop benches': the mixer's switch gates and wire), beside its own 3 fF | the LO; external |
+| clk_div | out | clk_div | rail to rail; high 2.75 ns at ratio 28 | the DTC's input, the logic's clock, 5 fF of estimated wire | internal, to clk_div: the divided clock, the logic acts on its falling edge |
+| sign | out | clk_div (read at its falling edge) | rail to rail | the flop's q, 380 ps after the later edge, held for the reference cycle; its bench loads it with 5 fF | internal, to sign: 1 when the feedback edge led |
+| vctrl | probe | analog | 0.3-0.9 V, the pump's window | the filter's output: C3 (0.8 pF) and the VCO's 407 fF (CI11) | the control voltage, for the benches; no load |
+| fb | probe | clk_div, delayed by the DTC | rail to rail | the DTC's output into the PFD's fb, the flop's d and 5 fF of wire | the feedback edge, for the benches |
+| outp, outn | probe | analog | the tank about vdd, 1.53 Vpp differential in band 8 (CI11) | the divider buffer and the LO buffer | the tank, for the benches (they start it with a 20 fC kick on outp) |
+| vdd, vss | supply | | 1.2 V +-5 % | every analog block: 6.54 mW at tt (the README's row power, schematic, CI11) | supply and ground |
+
+Logic, `rafin_core` (not synthesized yet, so no drive figure: the loop bench
+takes p, dtc and lock through bridges with 20 ps edges, the trim nets through
+the same bridges and 500 ohm, a logic gate's output resistance, and band,
+icp, hold and bias_en as constant levels through 500 ohm):
+
+| pin | dir | domain | what it is for |
+|---|---|---|---|
+| clk_ref | in | clk_ref | the reference (the ref net): registers, sequencer, lock detector on its rising edge; external |
+| clk_div | in | clk_div | from rafin_pll: accumulator, LMS and trim on its falling edge; internal |
+| rst_n | in | asynchronous | reset, active low; each clock domain leaves reset two of its own edges after release (the clk_div domain once the divider runs: from BIAS in a full start-up); external |
+| sign | in | clk_div | from rafin_pll's sign; internal |
+| cfg_we, cfg_addr[3:0], cfg_wdata[31:0] | in | clk_ref | the register port: a write on clk_ref's rising edge while cfg_we = 1; external |
+| cfg_rdata[31:0] | out | combinational from cfg_addr | the register at cfg_addr (0 outside the map); external |
+| band[3:0], icp[3:0], hold, bias_en | out | static (clk_ref) | to rafin_pll, from the sequencer; internal |
+| p[3:0], dtc[7:0] | out | clk_div | to rafin_pll, from the accumulator; internal |
+| saff_sa[4:0], saff_sax, saff_sb[4:0] | out | static (clk_div) | to rafin_pll's sa4-sa0, sax, sb4-sb0: the trim code decoded and registered, all high at code 32; ports beyond the block table's (with the decode in the flop's cell the whole loop ran 30 % longer); internal |
+| saff_trim[5:0] | out | clk_div | the trim code, offset binary (also TRIM[21:16]); for observation, not wired in rafin_pll |
+| lock, lol, band_fail | out | clk_ref | status (also STATUS[8], [9], [10]); external |
+
+## Modes
+
+After reset the logic starts by itself in fractional mode at N = 28.7 with
+the full start-up. To change the mode or N, write FREQ, then CTRL with its
+restart bit CTRL[0]: CTRL's bits 1-5 are written together, and the divider's
+domain uses the frequency word as it is, so change it only before a
+restart. The fields are those of the register map (The logic).
+
+| | fractional (reset) | integer |
+|---|---|---|
+| CTRL[2] int_mode | 0 | 1 |
+| FREQ | nint = floor(N) in [24:20], frac = round((N - nint) x 2^20) in [19:0] | nint = N in [24:20]; frac not used |
+| divider | 16 + p with p = nint + carry - 16: 28 and 29 for nint 28, 29 and 30 for nint 29 | nint on every cycle (p = nint - 16) |
+| DTC | code C0 = 128 until the sequence's DTC state, then C0 + floor((r - 1/2) K), codes C0 - K/2 .. C0 + K/2, K from GAIN_PRE (reset 122.2 codes a VCO period) | C0 = 128 on every cycle |
+| LMS | held at GAIN_PRE until RUN, then sign-error on the residue's first difference: step 0 (mu = 1 code) for 8192 updates, then step 4 (1/16 code), IIR shift 3 (the LMS register's reset); CTRL[5] keeps it off, CTRL[4] freezes it, CTRL[3] puts it in the tracking gear at once | held |
+| flop trim | runs on the LMS's updates from code 32, T = 4 then 32 | held |
+
+FREQ for N over the plan (N = nint + frac x 2^-20):
+
+| N | nint | frac | FREQ |
+|---|---|---|---|
+| 28.4 | 28 | 419430 | 0x01C66666 |
+| 28.7 (reset) | 28 | 734003 | 0x01CB3333 |
+| 29 (integer mode) | 29 | 0 | 0x01D00000 |
+| 29.25 | 29 | 262144 | 0x01D40000 |
+| 29.6 | 29 | 629146 | 0x01D9999A |
+
+In integer mode N = 29 (3.625 GHz) is the only integer in the plan.
+
+Full start-up (CTRL[1] = 0, the reset value): the sequence of the next
+section, bias wait and band search included. Preset mode (CTRL[1] = 1, or
+the build parameter PRESET_RST = 1, as the transistor loop bench's wrapper
+starts): the band is PRESET[3:0] and the pump code PRESET[7:4] (reset band
+8, code 7) in place of the table's, the bias is on and the loop closed from
+the start, there is no bias wait and no band search, the DTC is on one
+reference cycle after release and the LMS lms_delay cycles later; the
+filter starts from whatever voltage it holds. CTRL words for a restart:
+0x01 fractional, full; 0x03 fractional, preset; 0x05 integer, full; 0x07
+integer, preset.
+
+## Start-up sequence and timing
+
+The states of `rafin_seq` (STATUS[3:0]) in order, with the reset values of
+SEQ0 (0x00480840), SEQ1 (0x00200080) and LOCK (0x00000240), at 8 ns a
+reference cycle. The counts are the RTL's, and `rtl/tb/tb_seq.sv` checks
+them (Icarus, 2026-12-21 07:03 UTC: hold falls at cycle 1121 of the
+sequencer, 1385 with the edge-band check; DTC on 128 and LMS on 160 cycles
+after hold falls).
+
+| state | what happens | cycles | at reset |
+|---|---|---|---|
+| (synchroniser) | rst_n released | 2 | 16 ns |
+| IDLE (0) | bias off, hold = 1 (filter at vmid), band 8 | 1 | 8 ns |
+| BIAS (1) | bias_en = 1, hold = 1; the VCO starts | SEQ0 bias_cycles, 64 | 0.512 us |
+| SETTLE (2), COUNT (3): one trial | a band set, settle_cycles for the VCO and divider; then the divider's cycles counted over W = 2^win_log2 reference cycles, vctrl at vmid (one count is about 14 MHz) | settle_cycles + W = 8 + 256 | 2.112 us |
+| band search | 4 trials, one a band bit (8, then +-4, +-2, +-1), plus one check of the band when it ends at 0 or 15 | (4 + v) (settle_cycles + W), v = 1 at band 0 or 15, else 0 | 8.448 us; 10.560 us with the check |
+| FAIL (4) | the edge band misses the window by more than tol (4) counts: band_fail = 1, hold = 1, stop until a restart | | |
+| CLOSE (5) | hold = 0, the loop acquires; the lock detector counts from here | SEQ1 close_cycles, 128 | 1.024 us |
+| DTC (6) | dtc_en = 1: the code follows the residue about C0 | SEQ1 lms_delay, 32 | 0.256 us |
+| RUN (7) | the LMS on (unless lms_off); lock and lol read here | | |
+| PRESET (8) | preset mode only, in place of IDLE to the band search: one cycle, then DTC | 1 | 8 ns |
+
+Reset to RUN: 2 + 1 + bias_cycles + (4 + v) (settle_cycles + 2^win_log2) +
+close_cycles + lms_delay cycles, 1283 (10.264 us) at the reset values, 1547
+(12.376 us) when the search ends at band 0 or 15; in preset mode 2 + 1 +
+lms_delay, 35 cycles (0.280 us), and the lock flag 64 clean cycles after
+release at the earliest. Lock is LOCK's lock_count (64, 0.512 us)
+clean cycles in a row, and the flag is shown in RUN only, so it comes at RUN
+at the earliest; lol_count (2) unclean cycles in a row in RUN set the
+sticky loss-of-lock flag. The model bench reports lock_time, reset to the
+lock flag with the logic (RTL in Icarus) against the model at each corner's
+block figures: 10.90 us at tt, 10.87 at ss, 10.94 at ff, 10.84 at ss_cold,
+11.19 at ff_hot (the README's row lock_time, model, CI11; CI13 the same),
+against the specification's 15 us; at tt that is about 80 cycles after RUN.
 
 ## Block figures
 
@@ -52,33 +242,75 @@ with its run named in the row.
 | Loop: the LMS from 10 % off (the flop's trim running), its end against the loop's own optimum (the gain that the loop's own edge errors say cancels the quantization error) | (lms_loop: within 2 %) | -3.73 % of 122.46 codes (ss -1.83 % of 83.28; ff +3.55 % of 188.44): not met, signoff/pending | CI11 |
 | Loop: ngspice run time (every run of the bench; the closed run of 1.31 us alone) | (the whole sign-off run within 60 minutes) | 3096 s, 2729 s (ss 2933, 2582; ff 3140, 2753), 1.97-2.10 s a closed-loop ns | CI11 |
 
+## Figures at each corner
+
+The table of every figure at each corner (tt, ss, ff, ss_cold, ff_hot),
+each marked model, schematic or extracted and naming its run, follows in
+the next revision, from the next clean-clone CI run. Until then the
+README's Results table holds the specification's rows at every corner
+(CI11, CI13), and the block figures above give tt with the other corners
+in parentheses where their runs measured them.
+
+## Plots
+
+Each PNG says in its Description field that it is generated, and by which
+script; `make plots` redraws the first two from the last vco and loop runs
+at tt. All three predate the present blocks and logic: the current figures
+are those of the tables above.
+
+- `doc/vco_tuning.png`: the VCO's frequency against vctrl in each of the 16
+  bands, the 0.3-0.9 V window and 3.55-3.70 GHz marked (schematic, tt;
+  `benches/vco_plot.py` from the vco bench's `vco_tuning.csv`, a run of
+  2026-12-18 whose UTC times are not recorded, committed in 2cd7862, before
+  the varactors moved to the kit's quasi-static model on 2026-12-20).
+- `doc/loop_lock.png`: the transistor loop's lock transient at tt, N = 28.7:
+  the feedback-to-reference edge error at each reference edge, and vctrl
+  with its mean over each 8 ns period (schematic; `benches/loop_plot.py`
+  from the loop bench's `loop_edges.csv` and `loop_vctrl.csv`, of the CI
+  run on a clean clone of commit 45ac08d, 2026-12-18, committed in 7414c1b:
+  the loop before its arbiter flop, the whole logic in the loop and the
+  bandgap pump reference).
+- `doc/phase_noise.png`: the closed loop's output phase noise by source
+  (VCO, pump, filter, reference, bias pushing, DTC, PFD) and their total, at
+  N = 28.4, band 7, pump code 7 (model, an estimate from schematic .noise and
+  the VCO's impulse sensitivity; `benches/model_plot.py` from the model
+  bench's `model_noise.csv`, tt, 2026-12-19 22:10-22:18 UTC; then the DTC's
+  and the PFD's time noise were assumed, which the model bench now
+  measures).
+
+Not there yet: a plot of the DTC's layout and one of the logic's routed
+layout (the specification's drawn DTC and the logic's OpenROAD flow; neither
+is built: `signoff/pending`, dtc_layout and logic_flow).
 
 ## The logic
 
 `rafin_core` (rtl/rafin_core.sv) is the top: the register block
 `rafin_regs`, the start-up sequencer `rafin_seq` and the lock detector
 `rafin_lockdet` run on the reference's rising edge; the accumulator
-`rafin_accum` and the LMS `rafin_lms` (sign-error, with an acquisition and a
-tracking gear and an IIR smoother of the gain before the DTC) run on the
-divider output's falling edge. Each clock domain has its own reset
-synchroniser; the crossings are listed in the core's header.
+`rafin_accum` (the DTC code centred on C0 = 128), the LMS `rafin_lms`
+(sign-error on the residue's first difference, with an acquisition and a
+tracking gear and an IIR smoother of the gain before the DTC) and the flop's
+offset trim `rafin_trim` (in rtl/rafin_lms.sv) run on the divider output's
+falling edge. Each clock domain has its own reset synchroniser; the
+crossings are listed in the core's header.
 
-Registers (4-bit word address, 32-bit data, written on the reference clock):
+Registers (4-bit word address, 32-bit data, written on the reference clock;
+the reset words are rafin_core's reset parameters as cfg_rdata reads them):
 
-| address | register | fields |
-|---|---|---|
-| 0x0 | CTRL | restart (pulse), preset mode, integer mode, LMS fine gear, LMS freeze, LMS off, clear loss of lock (pulse), gain snapshot (pulse) |
-| 0x1 | FREQ | N's integer part [24:20], its 20-bit fraction [19:0] |
-| 0x2, 0x3 | ICP_LO, ICP_HI | the pump code of each band, 4 bits a band (reset: code 6 in bands 0-7, code 5 in bands 8-15, from the measured Kvco) |
-| 0x4 | LMS | step [3:0], tracking step [7:4] (each read as -4..11: mu = 2^-step codes, so 12-15 give 16, 8, 4, 2 codes), IIR shift [10:8], updates before the tracking gear [31:16] |
-| 0x5 | GAIN_PRE | the DTC gain's preset, codes per VCO period in Q8.16 |
-| 0x6 | PRESET | band [3:0], pump code [7:4] (preset mode) |
-| 0x7 | SEQ0 | bias wait, settling, count window (log2), count tolerance |
-| 0x8 | SEQ1 | close wait, LMS delay |
-| 0x9 | LOCK | clean cycles to lock, unclean cycles to loss of lock |
-| 0xA | STATUS (read) | state, band, lock, loss of lock, band_fail, LMS gear, snapshot valid, last count |
-| 0xB | GAIN (read) | the LMS gain's snapshot |
-| 0xC | TRIM | the sign flop's offset trim: preset [5:0] (reset 32, balanced), hold [6], load [7], T = 2^x in the acquisition [10:8] and tracking [14:12] gears; the live code [21:16] (read) |
+| address | register | fields | reset |
+|---|---|---|---|
+| 0x0 | CTRL | restart [0] (pulse), preset mode [1], integer mode [2], LMS fine gear [3], LMS freeze [4], LMS off [5], clear loss of lock [6] (pulse), gain snapshot [7] (pulse) | 0x00000000 |
+| 0x1 | FREQ | N's integer part [24:20] (16..31), its 20-bit fraction [19:0] | 0x01CB3333 (N = 28.7) |
+| 0x2, 0x3 | ICP_LO, ICP_HI | the pump code of each band, 4 bits a band, band 0 in ICP_LO[3:0] (reset: code 6 in bands 0-7, code 5 in bands 8-15, from the measured Kvco) | 0x66666666, 0x55555555 |
+| 0x4 | LMS | step [3:0], tracking step [7:4] (each read as -4..11: mu = 2^-step codes, so 12-15 give 16, 8, 4, 2 codes), IIR shift [10:8], updates before the tracking gear [31:16] | 0x20000340 (step 0, tracking step 4, shift 3, 8192 updates) |
+| 0x5 | GAIN_PRE | the DTC gain's preset, codes per VCO period in Q8.16 | 0x007A3333 (122.2 codes) |
+| 0x6 | PRESET | band [3:0], pump code [7:4] (preset mode) | 0x00000078 (band 8, code 7) |
+| 0x7 | SEQ0 | bias wait [7:0], settling [15:8], count window (log2, 4..10) [19:16], count tolerance [27:20] | 0x00480840 (64, 8, 256 cycles, 4) |
+| 0x8 | SEQ1 | close wait [11:0], LMS delay [27:16] | 0x00200080 (128, 32) |
+| 0x9 | LOCK | clean cycles to lock [7:0], unclean cycles to loss of lock [15:8] | 0x00000240 (64, 2) |
+| 0xA | STATUS (read) | state [3:0], band [7:4], lock [8], loss of lock [9], band_fail [10], LMS gear [11], snapshot valid [12], last count [27:16] | |
+| 0xB | GAIN (read) | the LMS gain's snapshot | 0x007A3333 |
+| 0xC | TRIM | the sign flop's offset trim: preset [5:0] (reset 32, balanced), hold [6], load [7], T = 2^x in the acquisition [10:8] and tracking [14:12] gears; the live code [21:16] (read) | 0x00205220 (32; T = 4 and 32; code 32) |
 
 The sequence from reset, in reference cycles of 8 ns: bias on for 64; a
 binary band search of four trials, each 8 cycles of settling and a count of
@@ -98,21 +330,23 @@ In ngspice the logic runs through d_cosim with Icarus Verilog
 (`simulation="ivlng"`): Icarus keeps a wrapper's ports in the order written,
 needs no build step beyond `iverilog`, and runs the same sources as the unit
 benches, where Verilator's `vlnggen` reorders ports and needs a C++ build.
-Each wrapper has one input vector and one output vector. The loop bench
-co-simulates the whole logic through `rtl/rafin_core_cosim.sv`, which wraps
-`rafin_core` (din = {sign, rst_n, clk_ref, clk_div}, dout = {p[3:0],
-dtc[7:0], band[3:0], icp[3:0], hold, bias_en, lock, lol, band_fail}, most
+Each wrapper has one input vector and one output vector (rafin_core_cosim a
+second output vector for the trim nets). The loop bench co-simulates the
+whole logic through `rtl/rafin_core_cosim.sv`, which wraps `rafin_core` (din
+= {sign, rst_n, clk_ref, clk_div}, dout = {p[3:0], dtc[7:0], band[3:0],
+icp[3:0], hold, bias_en, lock, lol, band_fail} and a second output port
+dtrim = {saff_sa[4:0], saff_sax, saff_sb[4:0]}, the flop's trim nets, most
 significant bit first) with its register port tied off and the presets
 (band, pump code, DTC gain, LMS gears) as its reset values in preset mode;
 its lock detector is bridged, so the loop prints lock_flag. The dynamic
-outputs (p, dtc, lock) go through dac bridges; the static ones (band, pump
-code, hold, bias enable) are constant logic levels of the bench (each
-through 500 ohm), since d_cosim gives no output in the operating point.
-`rtl/rafin_cosim.sv` (the accumulator and the LMS alone) is the loop
-bench's other choice of its constant `LOGIC`, for exploratory runs.
-Both wrappers write the LMS's gain
-at every divider tick to a file when compiled with `RAFIN_GAIN_LOG` (the loop
-bench's probe: it prints the gain at the LMS's start and end).
+outputs (p, dtc, lock) go through dac bridges, the trim nets through dac
+bridges and 500 ohm each; the static ones (band, pump code, hold, bias
+enable) are constant logic levels of the bench (each through 500 ohm), since
+d_cosim gives no output in the operating point. `rtl/rafin_cosim.sv` (the
+accumulator and the LMS alone) is the loop bench's other choice of its
+constant `LOGIC`, for exploratory runs. Both wrappers write the LMS's gain
+at every divider tick to a file when compiled with `RAFIN_GAIN_LOG` (the
+loop bench's probe: it prints the gain at the LMS's start and end).
 
 The logic's bench `logic` (cocotb on Icarus) runs `rafin_core` against the
 plant of `rafin/plant.py` with each corner's tuning curves from
