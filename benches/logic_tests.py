@@ -160,6 +160,12 @@ class Driver:
         now_ps = int(get_sim_time("ps"))
         while plant.k_ref < end or plant.ref_fall is not None:
             t, kind = plant.next_event()
+            if kind == "fb_rise":
+                # the feedback edge is the plant's own: the logic sees it only
+                # through the flop's q at the next reference edge, so the
+                # simulator's clock need not stop there
+                plant.fire(kind, t)
+                continue
             target = self.t0_ps + round(t * 1e12)
             if target > now_ps:
                 await Timer(target - now_ps, unit="ps")

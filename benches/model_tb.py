@@ -23,8 +23,9 @@ project; .noise with the default Sparse solver, never KLU):
             transient, at phases k / N_KICK of the cycle, each 1.5 ns or more
             after the previous one (the amplitude settles in about 1 ns);
             every kick's phase step from one fit of all the zero crossings
-            (a slow drift plus a step a kick, see isf_parse); four kicks of
-            twice the charge check that the shift doubles (printed)
+            (a slow drift plus a step a kick, see isf_parse); a kick of
+            twice the charge checks that the shift doubles (printed;
+            ISF_LIN_KICKS)
             noise: .noise of the short-circuit current into outp with both
             tank nodes held at their values at N_PHASE phases of one cycle,
             and of the sum of the currents into outp and outn (the two
@@ -69,7 +70,10 @@ project; .noise with the default Sparse solver, never KLU):
             (the ratio-dependent edge that frac_spur takes)
   flop      its zero against the PFD-and-pump zero (flop_offset: the saff
             bench's flip point to the cell of its bisection to 0.125 ps,
-            found by a walk from the cell 0..+0.125 ps, and its PFD's zero)
+            found by a walk from the cell 0..+0.125 ps, and its PFD's zero;
+            the sign runs end once their decision is read, SAFF_SIGN_HOLD,
+            and the run that sets the source-to-pin shift once its second
+            pair's pin edges are past, SAFF_SHIFT_TAIL)
   not measured: the flop's trim step (0.4 ps a code, ASSUMED until the
             trimmed flop is measured), the flop's offset over mismatch
             (sigma 3.38 ps at tt from the saff bench, 2026-12-19), the
@@ -192,6 +196,29 @@ ISF_FIT0 = 2.5e-9
 ISF_EXCL = 1.5e-9
 KICK_W = 6e-12  # triangular kick, 6 ps at its base
 KICK_Q = 3e-15  # 3 fC: about 1 % of qmax (1 pF x 0.3 V)
+# One kick of twice the charge after the N_KICK (at phase 0.5 / N_KICK, by
+# the zero crossing, where |h| peaks: 1.00 of its peak at x = 0.035, tt)
+# checks that the phase step doubles; four (phases 0.025, 0.275, 0.525,
+# 0.775) took 10 of the record's 64 ns and gave no figure but the printed
+# check. Model bench, schematic, four kicks (2026-12-21, tt 06:24-06:32,
+# ss 06:24-06:32 UTC) against one (tt 06:49-06:57, ss 06:49-06:57 UTC):
+# gamma_rms 0.407456 / 0.407377 (tt), 0.407567 / 0.407183 (ss); the
+# free-running L(f) at 0.1, 1, 10 MHz -94.78 / -94.76, -115.89 / -115.88,
+# -136.29 / -136.29 dBc/Hz (tt), -95.23 / -95.28, -115.23 / -115.25,
+# -135.51 / -135.53 (ss); rj_frac 0.585994 / 0.586006 and rj_int 0.45735 /
+# 0.457367 ps (tt), 0.54469 / 0.544588 and 0.449312 / 0.449182 (ss);
+# frac_spur_inl_worst at ss -6.81496 / -6.79342 dBc (the event-model LMS's
+# dither is scaled by the random jitter, so its gain at the worst sample's
+# N moves with rj); every other printed figure the same to its digits. The
+# ISF part 44.0 / 37.8 s (tt), 48.9 / 35.5 s (ss) on a machine at load
+# 9-11; 65.3k / 57.7k Newton iterations (tt, the two decks rerun side by
+# side with rusage, 07:08 UTC). Why the ISF moved: the drift fit (knots
+# every 5 ns over the record, isf_parse) sits on a record 7.5 ns shorter;
+# the same four-kick record refitted with knots every 4, 4.5, 5.5 and
+# 6.25 ns reads L(0.1 MHz) -94.67 to -94.84 dBc/Hz and gamma_rms 0.40697
+# to 0.40754 (tt), -95.02 to -95.40 and 0.40653 to 0.40910 (ss): the fit's
+# own resolution, which the change stays within.
+ISF_LIN_KICKS = 1
 # 3 ps steps: with 4 ps (tt, schematic, 2026-12-19 20:58 UTC, against 3 ps
 # at 20:42) the free-running VCO's L(f) moved by 3.4 dB at 100 kHz, 1.8 dB
 # at 1 MHz and 1.0 dB at 10 MHz (the ISF's mean, which upconverts the
@@ -380,6 +407,20 @@ LMS_T_US = 150.0
 # fewer cores would then run slower than the bench's figures say). One after
 # the other, after the last ngspice run and the model's Python, the logic
 # took 57-75 s a corner (CI run CI11, 2026-12-20, model bench, schematic).
+# Each LMS run's 37500 reference cycles spent about half their time in the
+# plant's Python, most of it predicting the next divider edge (three
+# filter updates an event): the prediction now takes only the filter's
+# mean (rafin.plant, _Filter.mean3, the same operations as the update, so
+# the same numbers; tests/test_plant.py checks them bit for bit), and the
+# cocotb driver no longer stops the simulator at the plant's own feedback
+# edge, which the logic does not see (benches/logic_tests.py). Model bench,
+# schematic, before (2026-12-21, tt 06:24-06:32, ss 06:24-06:32 UTC) and
+# after (tt 06:49-06:57, ss 06:49-06:57 UTC): lms_error, lms_opt_error
+# and lock_time the same to their printed digits at tt and ss (the LMS
+# run's figures file the same byte for byte at tt); the logic's runs 51.7
+# / 43.9 s (tt) and 47.1 / 43.6 s (ss) at load 9-11; the LMS run from -30 %
+# at tt alone, old and new one after the other twice: 26.7 / 24.1 and 25.4
+# / 19.6 s of CPU.
 
 
 class LogicRun:
@@ -641,7 +682,7 @@ def isf(header, netlist, rundir, band, vctrl, tspc, f_est):
     kicks = []  # (time of the kick's peak, charge)
     for k in range(N_KICK):
         kicks.append((T_ISF0 + k * gap + (k / N_KICK) * t_est, KICK_Q))
-    for j, k in enumerate(range(0, N_KICK, N_KICK // 4)):  # linearity: twice the charge
+    for j, k in enumerate(range(0, N_KICK, N_KICK // ISF_LIN_KICKS)):  # linearity: twice the charge
         kicks.append((T_ISF0 + (N_KICK + j) * gap + (k / N_KICK + 0.5 / N_KICK) * t_est, 2 * KICK_Q))
     pts = [(0.0, 0.0)]
     for tk, q in kicks:
@@ -1340,6 +1381,41 @@ def divider_at_corner(rundir):
     return res
 
 
+# The flop's sign runs end SAFF_SIGN_HOLD after the later edge of their
+# second pair (the saff bench's run to 16.9 ns, 0.1 ns before a third edge,
+# goes on 7.9 ns past it): the decision is read over the record's last
+# 0.9 ns, from 1.5 ns after that edge (as the saff bench reads it) to just
+# before the feedback falls (2.5 ns after its rise). The record up to the
+# end is the saff bench's own (the same deck, steps and sources; the run
+# only stops sooner), so the pin offsets, the grants and the decisions are
+# the same; what the shorter run leaves out is the saff bench's check that
+# q holds through the feedback's fall and the clock's low half, which the
+# saff bench itself makes at every corner. Model bench, schematic, the
+# runs to 17 ns (2026-12-21, tt 06:24-06:32, ss 06:24-06:32 UTC) against
+# these (tt 06:49-06:57, ss 06:49-06:57 UTC): the same decisions, flip
+# (+0.059, +0.185 ps), PFD-and-pump zero (+0.890, +1.553 ps) and
+# saff_offset (-0.830677, -1.36801 ps) at tt and ss, to every printed
+# digit; the sign runs' points fell by a third (3471 to 2335, tt, the run
+# at -0.004 ps), their time less (21.8 to 20.1 s at tt, 30.3 to 26.6 s at
+# ss, on a machine at load 9-11): the tail held one Newton iteration a
+# point, the edges hold the run's cost.
+SAFF_SIGN_HOLD = 2.4e-9
+
+
+def saff_short_bench(sf):
+    """sf.Bench (benches/saff_tb_resolve.py) whose sign runs (the runs
+    without the pump) end SAFF_SIGN_HOLD after their last edge; the pump's
+    runs (the PFD's zero) are the saff bench's, whole."""
+
+    class ShortSign(sf.Bench):
+        def simulate(self, name, ref_edges, fb_edges, t_stop, with_pump=False):
+            if not with_pump:
+                t_stop = min(t_stop, max(max(ref_edges), max(fb_edges)) + SAFF_SIGN_HOLD)
+            return super().simulate(name, ref_edges, fb_edges, t_stop, with_pump)
+
+    return ShortSign
+
+
 def flop_offset(rundir):
     """The flop's zero against the PFD-and-pump zero at this corner (s), with
     the saff bench's functions (benches/saff_tb_resolve.py) reduced as for
@@ -1349,7 +1425,7 @@ def flop_offset(rundir):
     +-3 ps runs with the real pump. Returns (offset, flip, pfd zero, the
     bracket's width) in s."""
     import saff_tb_resolve as sf
-    b = sf.Bench()
+    b = saff_short_bench(sf)()
     b.dir = rundir / "saff_short"
     b.dir.mkdir(parents=True, exist_ok=True)
     a_pin, c_pin = flip_walk(b, sf, SAFF_BISECT, SAFF_GUESS_CELL)
@@ -1390,6 +1466,35 @@ def walk_cell(read, pts, guess):
     return None
 
 
+# The run that sets the source-to-pin shift ends SAFF_SHIFT_TAIL after its
+# second pair's later source edge: the pin edges cross vdd/2 within 0.1 ns
+# of their sources' (40 ps edges through 50 ohm into the loads). Model
+# bench, schematic, the shift from the whole first sign run (2026-12-21, tt
+# and ss 06:49-06:57 UTC, the sign runs already ended by SAFF_SIGN_HOLD)
+# against this run to 9.3 ns (tt 06:59-07:08, ss 06:59-07:08 UTC): every
+# printed figure the same, the flip, the PFD-and-pump zero and
+# saff_offset with it. Newton iterations of the sign runs at tt (each deck
+# rerun alone with rusage, 07:05 UTC): 7715 and 7767 a run to 17 ns, 5315
+# to 11.4 ns, 4283 for this run: 23.2k to 14.9k for the three runs.
+SAFF_SHIFT_TAIL = 0.3e-9
+
+
+def saff_shift(b, sf, toff_src):
+    """b.shift (pin offset minus source offset, s) as the saff bench's first
+    sign run at source offset toff_src sets it (Bench.sign_run: the same
+    deck, an opposite pair then the pair at toff_src), the run ended
+    SAFF_SHIFT_TAIL after the second pair's later source edge: the shift
+    reads only that pair's pin edges, and the record up to them is the
+    whole run's. Returns the shift."""
+    first = sf.OPPOSITE if toff_src < 0 else -sf.OPPOSITE
+    ref = [sf.T_FIRST, sf.T_FIRST + sf.T_PER]
+    fb = [sf.T_FIRST + first, sf.T_FIRST + sf.T_PER + toff_src]
+    t, w = b.simulate(f"shift{b.runs:02d}", ref, fb, max(ref[-1], fb[-1]) + SAFF_SHIFT_TAIL)
+    off, _ = b.pin_offset(t, w, 1)
+    b.shift = off - toff_src
+    return b.shift
+
+
 def flip_walk(b, sf, bisections, guess):
     """The flop's flip point to the cell of `bisections` bisections of the
     saff bench's +-1 ps (pin) bracket, by walk_cell from the cell `guess`;
@@ -1405,8 +1510,9 @@ def flip_walk(b, sf, bisections, guess):
         return seen[toff_src][0]
 
     if b.shift is None:
-        # the saff bench's first run: the shift of source to pin offset
-        read(-1e-12)
+        # the saff bench's first run (at -1 ps) sets the shift of source to
+        # pin offset; its decision is read by nothing here
+        saff_shift(b, sf, -1e-12)
     pts = bisection_grid(b.source_for(-1e-12), b.source_for(1e-12), bisections)
     j = walk_cell(read, pts, guess)
     if j is None:

@@ -267,22 +267,57 @@ class _Filter:
         vinv = np.linalg.inv(vec.real)
         self.vinv = vinv.tolist()
         self.vinv_b = (vinv @ b).tolist()
+        # per eigenvalue: its row of V^-1, the eigenvalue, its share of B (mean3)
+        self._rows = [(tuple(self.vinv[r]), self.lam[r], self.vinv_b[r]) for r in range(3)]
+        self._v2 = tuple(self.v[2])
 
     def step(self, x, i, dt):
         """(x after dt, the mean of x[2] (vctrl) over dt)."""
-        vi = self.vinv
-        z0 = [vi[r][0] * x[0] + vi[r][1] * x[1] + vi[r][2] * x[2] for r in range(3)]
-        z1 = [0.0, 0.0, 0.0]
-        zi = [0.0, 0.0, 0.0]
-        for r in range(3):
-            q = self.lam[r] * dt
-            p1 = _phi1(q)
-            z1[r] = math.exp(q) * z0[r] + dt * p1 * self.vinv_b[r] * i
-            zi[r] = dt * p1 * z0[r] + dt * dt * _phi2(q) * self.vinv_b[r] * i
+        expm1, exp = math.expm1, math.exp
+        x0, x1, x2 = x[0], x[1], x[2]
+        z1, zi = [], []
+        for (a0, a1, a2), lam, vb in self._rows:
+            z0 = a0 * x0 + a1 * x1 + a2 * x2
+            q = lam * dt
+            # _phi1(q) and _phi2(q), written out (expm1 taken once)
+            if abs(q) < 1e-4:
+                p2 = 0.5 + q / 6.0 + q * q / 24.0
+                p1 = 1.0 + q / 2.0 + q * q / 6.0 if abs(q) < 1e-6 else expm1(q) / q
+            else:
+                e1 = expm1(q)
+                p1 = e1 / q
+                p2 = (e1 - q) / (q * q)
+            z1.append(exp(q) * z0 + dt * p1 * vb * i)
+            zi.append(dt * p1 * z0 + dt * dt * p2 * vb * i)
         v = self.v
         xn = [v[r][0] * z1[0] + v[r][1] * z1[1] + v[r][2] * z1[2] for r in range(3)]
-        mean3 = (v[2][0] * zi[0] + v[2][1] * zi[1] + v[2][2] * zi[2]) / dt if dt > 0 else x[2]
+        v20, v21, v22 = self._v2
+        mean3 = (v20 * zi[0] + v21 * zi[1] + v22 * zi[2]) / dt if dt > 0 else x[2]
         return xn, mean3
+
+    def mean3(self, x, i, dt):
+        """The mean of x[2] (vctrl) over dt, the same operations as step()
+        (so the same number: _phi1 and _phi2 written out, their expm1 taken
+        once) without the state after dt: the divider edge's prediction
+        asks only this."""
+        if not dt > 0:
+            return x[2]
+        expm1 = math.expm1
+        x0, x1, x2 = x[0], x[1], x[2]
+        zi = []
+        for (a0, a1, a2), lam, vb in self._rows:
+            z0 = a0 * x0 + a1 * x1 + a2 * x2
+            q = lam * dt
+            if abs(q) < 1e-4:
+                p2 = 0.5 + q / 6.0 + q * q / 24.0
+                p1 = 1.0 + q / 2.0 + q * q / 6.0 if abs(q) < 1e-6 else expm1(q) / q
+            else:
+                e1 = expm1(q)
+                p1 = e1 / q
+                p2 = (e1 - q) / (q * q)
+            zi.append(dt * p1 * z0 + dt * dt * p2 * vb * i)
+        v20, v21, v22 = self._v2
+        return (v20 * zi[0] + v21 * zi[1] + v22 * zi[2]) / dt
 
 
 # ---------------------------------------------------------------- the engine
@@ -353,6 +388,18 @@ class Plant:
             return [vm, vm, vm + d * e], vm + d * tau * (1.0 - e) / dt
         return self.flt.step(self.x, self.current(), dt)
 
+    def _mean_vctrl(self, dt, i):
+        """The mean of vctrl over dt from now with the current i (A): the
+        second half of _evolve, the same operations."""
+        if dt <= 0:
+            return self.x[2]
+        if self.hold:
+            vm, tau = self.p.vmid, self._tau3
+            d = self.x[2] - vm
+            e = math.exp(-dt / tau)
+            return vm + d * tau * (1.0 - e) / dt
+        return self.flt.mean3(self.x, i, dt)
+
     def advance(self, t_new):
         """Moves the state to t_new (s) with the present current."""
         dt = t_new - self.t
@@ -372,9 +419,9 @@ class Plant:
         if need <= 0:
             return self.t
         dt = need / self.f_vco(self.x[2])
+        i = self.current()
         for _ in range(3):
-            _, mean_v = self._evolve(dt)
-            dt = need / self.f_vco(mean_v)
+            dt = need / self.f_vco(self._mean_vctrl(dt, i))
         return self.t + dt
 
     def t_ref(self, k):

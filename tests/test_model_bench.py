@@ -428,3 +428,68 @@ def test_divider_sequence_holds_every_carry_history_in_the_patterns_order():
         pattern.append(29 if acc >= 1 else 28)
         acc -= 1 if acc >= 1 else 0
     assert iv == pattern and len(iv) >= 4
+
+
+# ---- the flop's sign runs, ended after their decision ---------------------
+def test_saff_short_bench_ends_only_the_sign_runs_after_their_decision():
+    """The sign runs (no pump) end SAFF_SIGN_HOLD after the later edge of
+    their last pair, whichever of reference and feedback it is; the pump's
+    runs keep the saff bench's stop; a stop already earlier stays."""
+    calls = []
+
+    class FakeBench:
+        def simulate(self, name, ref_edges, fb_edges, t_stop, with_pump=False):
+            calls.append((name, t_stop, with_pump))
+            return name
+
+    class FakeSf:
+        Bench = FakeBench
+
+    b = mtb.saff_short_bench(FakeSf)()
+    hold = mtb.SAFF_SIGN_HOLD
+    assert 1.5e-9 < hold < 2.5e-9  # after the read's start, before the feedback falls
+    b.simulate("lag", [1e-9, 9e-9], [0.9e-9, 9.004e-9], 17e-9)
+    b.simulate("lead", [1e-9, 9e-9], [1.1e-9, 8.996e-9], 17e-9)
+    b.simulate("pfd", [1e-9, 9e-9, 17e-9], [1e-9, 9e-9, 17e-9], 25e-9, with_pump=True)
+    b.simulate("early", [1e-9], [1e-9], 2e-9)
+    got = {name: (t, pump) for name, t, pump in calls}
+    assert got["lag"][0] == pytest.approx(9.004e-9 + hold, rel=0, abs=1e-18)
+    assert got["lead"][0] == pytest.approx(9e-9 + hold, rel=0, abs=1e-18)
+    assert got["pfd"] == (25e-9, True)
+    assert got["early"][0] == pytest.approx(2e-9, rel=0, abs=1e-18)
+
+
+def test_saff_shift_reads_the_second_pairs_pin_offset_of_a_short_run():
+    """The shift run is the saff bench's first sign run (an opposite pair,
+    then the pair at the source offset) ended SAFF_SHIFT_TAIL after its
+    last source edge; the shift is that pair's pin offset less the source
+    offset, both signs of the offset."""
+    import saff_tb_resolve as sf
+
+    class FakeBench:
+        runs, shift = 0, None
+
+        def __init__(self, pin_shift):
+            self.pin_shift, self.calls = pin_shift, []
+
+        def simulate(self, name, ref, fb, t_stop, with_pump=False):
+            self.calls.append((name, list(ref), list(fb), t_stop, with_pump))
+            self.runs += 1
+            return np.array([0.0, t_stop]), {"ref": ref, "fb": fb}
+
+        def pin_offset(self, t, w, k):
+            assert k == 1
+            return (w["fb"][k] - w["ref"][k]) + self.pin_shift, max(w["fb"][k], w["ref"][k])
+
+    for toff, pin_shift in ((-1e-12, -0.5e-12), (2e-12, 0.3e-12)):
+        b = FakeBench(pin_shift)
+        got = mtb.saff_shift(b, sf, toff)
+        assert got == pytest.approx(pin_shift, rel=0, abs=1e-18) and b.shift == got
+        name, ref, fb, t_stop, pump = b.calls[0]
+        assert name == "shift00" and not pump and len(b.calls) == 1
+        assert ref == [sf.T_FIRST, sf.T_FIRST + sf.T_PER]
+        # the first pair opposite to the second: the feedback late before a lead
+        assert fb[0] - ref[0] == pytest.approx(sf.OPPOSITE if toff < 0 else -sf.OPPOSITE, rel=0, abs=1e-18)
+        assert fb[1] - ref[1] == pytest.approx(toff, rel=0, abs=1e-18)
+        assert t_stop == pytest.approx(max(ref[1], fb[1]) + mtb.SAFF_SHIFT_TAIL, rel=0, abs=1e-18)
+        assert mtb.SAFF_SHIFT_TAIL < mtb.SAFF_SIGN_HOLD

@@ -4,6 +4,8 @@ to N x fref at the control voltage that the tuning curve asks; and refusal
 of missing or garbled parameters. Every input is synthetic and made here.
 """
 
+import math
+
 import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
@@ -70,6 +72,58 @@ def test_filter_no_current_holds_charge_and_equalises():
     q = p.c1 * 0.5 + p.c2 * 0.8 + p.c3 * 0.2
     v = q / (p.c1 + p.c2 + p.c3)
     assert np.allclose(x, [v, v, v], atol=1e-9)
+
+
+def _step_by_formula(flt, x, i, dt):
+    """The filter's update written with _phi1 and _phi2 as the plant had it
+    before its update was written out: the reference for bit equality."""
+    vi = flt.vinv
+    z0 = [vi[r][0] * x[0] + vi[r][1] * x[1] + vi[r][2] * x[2] for r in range(3)]
+    z1, zi = [0.0] * 3, [0.0] * 3
+    for r in range(3):
+        q = flt.lam[r] * dt
+        p1 = pl._phi1(q)
+        z1[r] = math.exp(q) * z0[r] + dt * p1 * flt.vinv_b[r] * i
+        zi[r] = dt * p1 * z0[r] + dt * dt * pl._phi2(q) * flt.vinv_b[r] * i
+    v = flt.v
+    xn = [v[r][0] * z1[0] + v[r][1] * z1[1] + v[r][2] * z1[2] for r in range(3)]
+    mean3 = (v[2][0] * zi[0] + v[2][1] * zi[1] + v[2][2] * zi[2]) / dt if dt > 0 else x[2]
+    return xn, mean3
+
+
+def test_filter_step_and_mean3_are_the_formulas_bit_for_bit():
+    """step() and mean3() give the formulas' numbers exactly (==, no
+    tolerance), over steps whose eigenvalue products fall in each branch of
+    _phi1 and _phi2 (below 1e-6, 1e-6..1e-4, above), both current signs and
+    a zero step; mean3 is step()'s mean."""
+    p = params()
+    flt = pl._Filter(p)
+    rng = np.random.default_rng(7)
+    lam_max = max(abs(x) for x in flt.lam)
+    for dt in (0.0, 1e-7 / lam_max, 3e-5 / lam_max, 1e-3 / lam_max, 8e-9, 4e-9, 1e-6):
+        for i in (0.0, 170e-6, -198e-6):
+            x = [float(v) for v in rng.uniform(0.2, 1.0, 3)]
+            ref_x, ref_m = _step_by_formula(flt, x, i, dt)
+            got_x, got_m = flt.step(x, i, dt)
+            assert got_x == [float(v) for v in ref_x] and got_m == ref_m, (dt, i)
+            assert flt.mean3(x, i, dt) == ref_m, (dt, i)
+
+
+def test_divider_prediction_is_the_evolve_iteration_bit_for_bit():
+    """_div_time (the next divider edge, through mean3) gives the same
+    number as three rounds of _evolve's mean, pump on, off and held."""
+    for hold, pfd in ((0, 1), (0, -1), (0, 0), (1, 1)):
+        plant = pl.Plant(params(), band=8, icp=7, vctrl0=0.61, hold=hold, p_code=13)
+        plant.advance(3.1e-9)
+        plant.pfd = pfd
+        plant.x = [0.605, 0.62, 0.61]
+        need = plant.ratio - plant.phi
+        dt = need / plant.f_vco(plant.x[2])
+        for _ in range(3):
+            _, mean_v = plant._evolve(dt)
+            dt = need / plant.f_vco(mean_v)
+        assert plant._div_time() == plant.t + dt, (hold, pfd)
+        assert plant._div_time() > plant.t
 
 
 # ---------------------------------------------------------------- edges

@@ -82,3 +82,13 @@
 - Seen: with the logic's Icarus runs in a background thread beside the remaining ngspice parts (the fix above, item 4), the bench kept two processes busy for 57-75 s of its run, while signoff gives each run one core; the ngspice parts beside the logic ran slower on the loaded machine (the impulse sensitivity 62-127 s against 36-59 s), and on a machine with fewer cores than runs the overlap would only move time from one run to another.
 - Cause: the overlap saved the bench's wall-clock time by taking a second core that the sign-off run had given to another run.
 - Fix: the logic's runs are made where they can first start (the two LMS runs once the plant's parameters are measured, the lock once the divider divides), one after the other, never beside an ngspice run (benches/model_tb.py, LogicRuns). The other cuts stay. Run: `signoff sim signoff/rafin.toml model --corner tt --out build/runs/mser`, 2026-12-21 00:16-00:28 UTC, schematic, 8 cores at load 8-9: run_s 669.7 s (ngspice 556.8 s, the logic 71.8 s), every figure of the rows (bw_min 1.81533, bw_max 2.10178, pm_min 54.6311, lock_time 10.9, lms_error 0.090253, frac_spur -6.94621, rj_frac 0.585994, rj_int 0.45735) the same as CI11's and the runs above to the printed digits.
+
+## 2026-12-21: the flop's sign runs, one linearity kick, the plant's edge prediction
+
+- Seen: on this tree the bench took 452.5 s at tt (376.0 s of ngspice, the logic 51.7 s) and 465.9 s at ss (397.9, 47.1), `signoff sim signoff/rafin.toml model --corner C --out build/runs/NAME`, 2026-12-21 06:24-06:32 UTC, schematic, two corners at once on 8 cores as the load rose from 2 to 10. ngspice by part, tt / ss: VCO tuning 89.2 / 91.0, the flop 60.7 / 77.4 (its PFD zero's two runs 37 / 45 of it), the DTC 59.8 / 55.8, the impulse sensitivity 44.0 / 48.9, the divider 42.7 / 44.2, the pump's gain 36.1 / 42.7, the pushing 20.3 / 14.9; the model's Python 21-25 s, 15-20 of it frac_spur.
+- Cause: runs that went on past what they give. The flop's sign runs (17 ns) went on 7.9 ns after the decision that is read, to check that q holds through the feedback's fall and the clock's low half (the saff bench's own check), and the first of them served only the source-to-pin shift; three of the impulse sensitivity's four double-charge kicks (7.5 of its 64 ns) gave only a printed check; each of the logic's LMS runs spent about half its time in the plant's Python, mostly in the three filter updates of each divider-edge prediction, which reads only their mean.
+- Fix (benches/model_tb.py, rafin/plant.py, benches/logic_tests.py): the sign runs end 2.4 ns after their last edge (SAFF_SIGN_HOLD) and the shift's run 0.3 ns after its second pair (SAFF_SHIFT_TAIL), their records up to there the saff bench's own; one double-charge kick, by the ISF's peak (ISF_LIN_KICKS); the edge prediction through the filter's mean alone (_Filter.mean3, the update's own operations) and no simulator stop at the plant's feedback edge, which the logic does not see.
+- Check (the same netlists, schematic; before 06:24-06:32, after 06:59-07:08 UTC): every printed figure the same to its digits at tt and ss but those that read the impulse sensitivity: gamma_rms 0.407456 / 0.407377 (tt), 0.407567 / 0.407183 (ss), rj_frac 0.585994 / 0.586006 and 0.54469 / 0.544588 ps, rj_int 0.45735 / 0.457367 and 0.449312 / 0.449182 ps, the free-running L(0.1 MHz) -94.78 / -94.76 and -95.23 / -95.28 dBc/Hz, and at ss frac_spur_inl_worst -6.81496 / -6.79342 dBc (the event-model LMS's dither scales with rj); the same record refitted with knots 4 to 6.25 ns apart moves L(0.1 MHz) over 0.17 dB (tt) and 0.38 dB (ss), so the change lies within the fit's own resolution (details at ISF_LIN_KICKS). The flip, the PFD's zero and saff_offset read the same to their printed digits, and the logic's LMS figures file (from +30 % and -30 % at tt) the same byte for byte.
+- Run time: the machine's load moved more than the cuts save, so the bench as committed (a2fc88a) and the new one ran side by side on the same netlists, at the same time: tt 07:10:47-07:19:36 UTC, 525.5 s old (431.8 of ngspice, the logic 60.8 s) against 492.9 s new (416.5, 43.8); ss 07:19:54-07:28:44 UTC, 526.6 s (420.3, 73.1) against 526.1 s (423.7, 68.0), load 7-10. The parts cut: the flop 74.3 / 63.1 s (tt) and 93.5 / 76.5 s (ss), the impulse sensitivity 50.1 / 46.9 and 54.6 / 49.9 s, the logic as above; the parts not changed moved by as much either way (at ss the DTC 48.8 / 61.6 s, the divider 45.2 / 57.8 s). Newton iterations, which the load does not move: the sign runs at tt 23.2k to 14.9k, the impulse sensitivity 65.3k to 57.7k.
+- Not cut: the VCO's tuning of 16 bands (every band's Kvco enters bw_min, bw_max and the phase margin; the bank's bits do not add closely enough to derive bands: 1/f^2 fitted as a sum of the bits' parts over bands 0, 1, 2, 4, 8 and 15 missed the other bands' Kvco by up to 1.0 % at tt and 3.1 % at ss, and over all 16 still by 0.5 and 1.2 %); the PFD zero's runs (the pump's current after 1.5 ns into the last cycle still adds 0.002-0.004 fC, about 0.01 ps of the zero); the pump's gain (cp_gain, whose results the loop bench reads); 12 kicks at the noise's own 12 phases (L(0.1 MHz) moved 0.6 dB, beyond the fit's resolution) and a 2 ns kick gap (the fit failed: gamma_rms 1.54); the DTC and the divider (the dtc and mmd ratio benches' procedures); frac_spur's Python (its method, outside this change).
+- Still open: 450-530 s a corner on this machine at load 7-11, against 300 s: the cuts take 27-31 s a corner off the parts they touch (side by side above).
