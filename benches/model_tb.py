@@ -1395,10 +1395,10 @@ def divider_at_corner(rundir):
 # these (tt 06:49-06:57, ss 06:49-06:57 UTC): the same decisions, flip
 # (+0.059, +0.185 ps), PFD-and-pump zero (+0.890, +1.553 ps) and
 # saff_offset (-0.830677, -1.36801 ps) at tt and ss, to every printed
-# digit; the sign runs' points fell by a third (3471 to 2335, tt, the run
-# at -0.004 ps), their time less (21.8 to 20.1 s at tt, 30.3 to 26.6 s at
-# ss, on a machine at load 9-11): the tail held one Newton iteration a
-# point, the edges hold the run's cost.
+# digit. The run at -0.004 ps (tt), its two decks rerun alone with rusage
+# (07:05 UTC): 3471 to 2335 points, 7767 to 5315 Newton iterations, 6.98
+# to 5.17 s; in the benches on a machine at load 9-11 the sign runs took
+# 21.8 / 20.1 s (tt) and 30.3 / 26.6 s (ss), the load's spread as large.
 SAFF_SIGN_HOLD = 2.4e-9
 
 

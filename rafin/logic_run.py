@@ -19,7 +19,8 @@ what changed), writes the plant's parameters to workdir/plant.json and runs one 
 of benches/logic_tests.py. A failed build, a simulator that does not start,
 a job that fails or writes no result raise RuntimeError: never a figure that
 only looks valid. run_lms at 150 us runs 300 us, 37500 reference cycles:
-about 30 s of Icarus and Python.
+about 22 s of Icarus and Python (the model bench's two runs took 43.8 s at
+tt, 2026-12-21 07:10-07:19 UTC, on 8 cores at load 8-10).
 """
 
 from __future__ import annotations
