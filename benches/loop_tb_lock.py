@@ -256,33 +256,35 @@ LMS_START = {"tt": 0.10, "ss": -0.10, "ff": 0.10}
 #   mean(r) - 1/2 = -0.05 LSB a code at N = 28.7, so the gain's ramp inside
 #   the window costs a ninth of what it did, and the acquisition's steps are
 #   no phase steps for the loop.
-# - Acquisition: field 14 (step -2, mu = 4 codes) for LMS_GEAR = 24 updates
-#   (to 0.25 us after the steady start): it crosses the 8-19 codes of a
-#   10 % start within some 10-20 updates; its limit cycle is up to mu / 2 =
-#   2 codes a tick wide.
+# - Acquisition: field 14 (step -2, mu = 4 codes) for LMS_GEAR = 40 updates
+#   (to 0.35 us after the steady start): while the starting phase error
+#   decays (0.18 us, feedback late) it holds the sign at one value, which
+#   the first difference averages out, so the gain moves only once the
+#   residual pattern decides the sign; its limit cycle is up to mu / 2 = 2
+#   codes a tick wide.
 # - Tracking: step 2 (mu = 1/4 code). Its slew, about mu / 4 = 1/16 code a
-#   tick, brings the gain the rest of the way within the settling and the
-#   window (some 8 codes over its 125 ticks), at 0.05 LSB of mean delay a
-#   code.
-# The choice is from the phase-domain event model (benches/loop_lms_gears.py:
-# rafin.model's LoopSim with the loop's filter, 160 MHz/V, 225 uA, DTC LSB
-# 2.28 / 3.36 / 1.49 ps, the residue at N = 28.7, this sign-error LMS with
-# its gears, the first-difference regressor and the centred code), over 81
-# cases a gear set (tt +10 %, ss -10 %, ff +10 %; LSB +-3 %; open-loop error
-# 0, +-35 ppm; starting error 0, 25, 50 ps), model, 2026-12-21 06:25 UTC:
-# the gain's end error against Tvco / LSB median 0.35 %, 90th percentile
-# 0.91 %, worst 1.74 % with these gears (14, 24, 2, 6), against 1.00 / 3.32
-# / 6.15 % for the former gears (13, 24, 4, 6) under the new rules and 0.57 /
-# 1.64 / 3.04 % for (14, 24, 3, 6); the gain's change over the window as
-# mean feedback delay median 0.18 ppm, 90th percentile 0.47, worst 0.72.
-# The model's start transient does not match the transistor loop's (it read
-# 7.7 ppm over the window with the gain at its optimum and a 50 ps start
-# where the transistor loop read 1.27, with the former rules), so the model
-# chose the gears, not the figures.
+#   tick, brings the gain the rest of the way inside the window, at 0.05
+#   LSB of mean delay a code.
+# The choice: with 24 updates in acquisition (the first run of these rules:
+# loop bench at tt, ss and ff, commit 1196b72, 2026-12-21 06:27-07:44 UTC,
+# schematic) the gain was still 6.8 % above the loop's own optimum at the
+# window's start at tt and ended +2.12 % (tt), -1.64 % (ss), +1.10 % (ff)
+# from it, the tracking gear still slewing at tt. rafin.model's
+# loop_step_dtc (the step_match model of the same runs: their starts, edges
+# before the start, residues and DTC runs, the corner's measured loop) then
+# read for these gears (14, 40, 2) the gain at the window's start +4.4 %
+# (tt), -6.2 % (ss), +6.2 % (ff) and at the end -0.38 %, -1.63 %, +0.78 %
+# from Tvco / LSB, against +8.4 %, -8.9 %, +5.4 % and +0.07 %, -3.07 %,
+# +0.84 % for (14, 24, 2); its largest edge error over the window 9.1 /
+# 5.0 / 11.2 ps against 16.9 / 10.9 / 13.2 ps (the transistors read 17.56 /
+# 15.50 / 13.21 ps with 24). Mu = 8 (field 13) for 32-48 updates came
+# within 2.3 % by the window's start but its limit cycle at ss (4 codes of
+# 83) read 13.8 ps there. The earlier gear model (benches/loop_lms_gears.py,
+# its 81 cases) reads this set within 1.7 % at the end.
 # No IIR smoothing of the gain.
 LMS_SHIFT = 14
 LMS_SHIFT_FINE = 2
-LMS_GEAR = 24
+LMS_GEAR = 40
 LMS_WAIT = 4
 IIR_SHIFT = 0
 T_VCO = 1 / F_TARGET
