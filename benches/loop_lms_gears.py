@@ -54,7 +54,7 @@ LSB = {"tt": 2.28e-12, "ss": 3.36e-12, "ff": 1.49e-12}
 START = {"tt": 0.10, "ss": -0.10, "ff": 0.10}
 # the gear sets that the loop bench's comment compares: (acquisition field,
 # gear count, tracking field, delay in ticks after the steady start)
-SETS = [(14, 24, 2, 6), (13, 24, 4, 6), (14, 24, 3, 6), (14, 24, 4, 6), (14, 24, 2, 8), (14, 24, 2, 4)]
+SETS = [(14, 40, 2, 6), (14, 24, 2, 6), (13, 24, 4, 6), (14, 24, 3, 6), (14, 24, 4, 6), (14, 24, 2, 8), (14, 24, 2, 4)]
 
 
 def loop_params(corner):

@@ -280,7 +280,8 @@ LMS_START = {"tt": 0.10, "ss": -0.10, "ff": 0.10}
 # 15.50 / 13.21 ps with 24). Mu = 8 (field 13) for 32-48 updates came
 # within 2.3 % by the window's start but its limit cycle at ss (4 codes of
 # 83) read 13.8 ps there. The earlier gear model (benches/loop_lms_gears.py,
-# its 81 cases) reads this set within 1.7 % at the end.
+# its 81 cases) reads this set at the end within 0.36 % (median), 0.87 %
+# (90th percentile), 1.74 % (worst).
 # No IIR smoothing of the gain.
 LMS_SHIFT = 14
 LMS_SHIFT_FINE = 2

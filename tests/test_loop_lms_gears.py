@@ -32,7 +32,7 @@ def test_gain_moves_to_the_optimum_from_its_start(corner):
     lsb = lg.LSB[corner]
     k_opt = lg.T_VCO / lsb
     start = lg.START[corner]
-    ks, eps = lg.run(lg.loop_params(corner), lsb, start, 14, 24, 2, 6, x0=0.0, ppm0=0.0)
+    ks, eps = lg.run(lg.loop_params(corner), lsb, start, 14, 40, 2, 6, x0=0.0, ppm0=0.0)
     # from 10 % off to within 3 % by the end of the window (tick 175); a
     # swapped sign would run away past the start's 10 %
     assert abs(ks[-1] / k_opt - 1) < 0.03
