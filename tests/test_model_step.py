@@ -250,12 +250,16 @@ def test_lms_rtl_matches_the_logic_in_the_transistor_loop():
     # logged gain exactly; with the sign swapped it does not.
     import copy
     from pathlib import Path
-    here = Path(__file__).resolve().parent / "cases" / "loop_ci_95359e4_tt"
+    here = Path(__file__).resolve().parent / "cases" / "loop_15b9a0c_tt"
     raw = np.loadtxt(here / "lms_gain.txt", dtype=np.int64)
     res, gain, run = raw[:, 3], raw[:, 1], raw[:, 2]
-    eps = np.loadtxt(here / "loop_edges.csv", delimiter=",")[:, 1]
-    tick0 = 3  # the first tick after the first steady edge
-    lms = model.LmsRtl(int(gain[0]), 13, 4, 24)
+    edges = np.loadtxt(here / "loop_edges.csv", delimiter=",")
+    eps = edges[:, 1]
+    # the first tick after the first steady edge (as the loop bench's
+    # step_match finds it: 8 in this rafin_core run)
+    tick0 = int(np.searchsorted(raw[:, 0] * 1e-12, edges[0, 0] + edges[0, 1], side="right"))
+    assert tick0 == 8
+    lms = model.LmsRtl(int(gain[0]), 14, 2, 24)
     checked = 0
     for i in range(res.size - 1):
         j = i - tick0
