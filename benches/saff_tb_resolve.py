@@ -39,7 +39,8 @@ Runs of one corner (no mismatch):
     flop's two grants (its arbiter outputs xs.ga, xs.gb) rises after the
     second pair, and it is the one that q holds.
   - lead and lag by 5 ps: clk_q_ps, clk_qb_ps (later pin edge at vdd/2 to
-    q or qb crossing vdd/2), power_uw (the flop's mean supply power over
+    q or qb crossing vdd/2), grant_lead5_ps, grant_lag5_ps (the later pin
+    edge to the grant's rise at vdd/2, the arbiter's own time), power_uw (the flop's mean supply power over
     the second cycle, 9 .. 17 ns, at 5 ps lead; rafin.measure.mean_power)
   - lead and lag by 1 ps: resolves_1ps (1 when both read right)
   - the flip point by bisection (rafin.sign.bisect_flip), from the bracket
@@ -58,11 +59,24 @@ Runs of one corner (no mismatch):
   trim runs: the flip point at codes TRIM_CODES (0 and 63, the trim's ends)
     by TRIM_BISECT bisections of a +-TRIM_BRACKET bracket about the flip
     point expected from TRIM_GUESS a code (widened up to TRIM_WIDEN times
-    until its ends read 1 and 0): trim_flip0_ps, trim_flip63_ps;
-    trim_step_ps, the least-squares slope of the flip point at codes 0, 32
-    and 63 against the code, negated (positive: a higher code moves the
-    zero earlier, the polarity that rafin_trim assumes; the bench fails on
-    the other, rafin.sign.trim_fit); trim_step_lo_ps and trim_step_hi_ps,
+    until its ends read 1 and 0): trim_flip0_ps, trim_flip63_ps; then
+    across the carries of the 16-unit groups (TRIM_CARRIES: 15 to 16, on ya
+    its 16-unit group and extra unit against its 8, 4, 2, 1 groups and
+    extra unit; 47 to 48, on yb its 8, 4, 2, 1 groups against its 16), the
+    flip point at codes 15, 16, 47 and 48 by
+    TRIM_CARRY_BISECT bisections of a +-TRIM_CARRY_BRACKET bracket (each
+    lower code aimed on the line through the measured flips at 32 and the
+    end on its side, each upper code one step of that line below the lower
+    code's measured flip; widened as above): trim_flip15_ps .. trim_flip48_ps,
+    and trim_step_c15_ps, trim_step_c47_ps, the step across each carry
+    (flip at the lower code minus flip at the upper, within 0.0625 ps: the
+    middles of two 0.0625 ps brackets; zero or negative where the carry does not move
+    the zero or moves it back); trim_step_ps, the least-squares slope of
+    the flip point at the seven codes against the code, negated (positive:
+    a higher code moves the zero earlier, the polarity that rafin_trim
+    assumes; the bench fails on the other, or on a flip point that does not
+    fall between two codes two or more apart, rafin.sign.trim_fit);
+    trim_step_lo_ps and trim_step_hi_ps,
     the step over codes 0..32 and 32..63 (their difference is the step's
     bend); trim_range_up_ps (flip at code 0 minus flip at 32: how far the
     trim moves the zero later) and trim_range_down_ps (flip at 32 minus
@@ -122,6 +136,11 @@ TRIM_GUESS = 0.52e-12   # expected step (s a code): only aims each end's bracket
 TRIM_BRACKET = 2e-12    # half-width of that bracket, widened up to TRIM_WIDEN times
 TRIM_WIDEN = 3
 TRIM_BISECT = 5     # bisections at each end: 4 ps / 32 = 0.125 ps
+# the carries of the 16-unit groups: 15 to 16 (on ya, 16 + 1 units to
+# 8 + 4 + 2 + 1 + 1) and 47 to 48 (on yb, 8 + 4 + 2 + 1 units to 16)
+TRIM_CARRIES = (15, 47)
+TRIM_CARRY_BRACKET = 1e-12  # half-width about the expected flip, widened as TRIM_BRACKET
+TRIM_CARRY_BISECT = 5       # 2 ps / 32 = 0.0625 ps a flip, the step across a carry to 0.0625 ps
 SAMPLE_PFD_OFFSETS = (-3e-12, 3e-12)
 # rafin_saff at rest with q = 0 (fraction of vdd): edge catchers armed and
 # idle, no request, no grant, the latch holding lb high
@@ -472,10 +491,10 @@ def pfd_zero(b, offsets):
     return zero, slope, offs, charges
 
 
-def flip_at_code(b, code, centre):
-    """The flip point (pin offset, s) at trim `code`: TRIM_BISECT bisections
-    of a bracket of +-TRIM_BRACKET about `centre` (a pin offset, s), the
-    bracket doubled up to TRIM_WIDEN times until its ends read 1 and 0.
+def flip_at_code(b, code, centre, half=TRIM_BRACKET, bisections=TRIM_BISECT):
+    """The flip point (pin offset, s) at trim `code`: `bisections`
+    bisections of a bracket of +-`half` about `centre` (a pin offset, s),
+    the bracket doubled up to TRIM_WIDEN times until its ends read 1 and 0.
     Returns the bracket's middle; the decks go back to code TRIM_MID."""
     b.code = code
     seen = {}
@@ -486,7 +505,6 @@ def flip_at_code(b, code, centre):
             seen[toff_src] = (d, off)
         return seen[toff_src][0]
 
-    half = TRIM_BRACKET
     for _ in range(TRIM_WIDEN + 1):
         lo, hi = b.source_for(centre - half), b.source_for(centre + half)
         if read(lo) == 1 and read(hi) == 0:
@@ -496,7 +514,7 @@ def flip_at_code(b, code, centre):
         fail(f"code {code}: no bracket of the flip point within {half / 2 * 1e12:.0f} ps of "
              f"{centre * 1e12:.2f} ps")
     try:
-        a, c = sign.bisect_flip(read, lo, hi, TRIM_BISECT)
+        a, c = sign.bisect_flip(read, lo, hi, bisections)
     except ValueError as error:
         fail(f"code {code}: bisection: {error}")
     b.code = TRIM_MID
@@ -541,6 +559,15 @@ def corner_run(b):
     flips = {TRIM_MID: flip}
     for code in TRIM_CODES:
         flips[code] = flip_at_code(b, code, flip + (TRIM_MID - code) * TRIM_GUESS)
+    # each carry: its lower code aimed on the line between the measured
+    # flips on its side of TRIM_MID, its upper code one step of that line
+    # below the lower code's measured flip
+    for low in TRIM_CARRIES:
+        end = min(TRIM_CODES) if low < TRIM_MID else max(TRIM_CODES)
+        per_code = (flips[end] - flips[TRIM_MID]) / (end - TRIM_MID)
+        flips[low] = flip_at_code(b, low, flips[TRIM_MID] + (low - TRIM_MID) * per_code,
+                                  TRIM_CARRY_BRACKET, TRIM_CARRY_BISECT)
+        flips[low + 1] = flip_at_code(b, low + 1, flips[low] + per_code, TRIM_CARRY_BRACKET, TRIM_CARRY_BISECT)
     try:
         trim = sign.trim_fit({c: f * 1e12 for c, f in flips.items()}, TRIM_MID)
     except ValueError as error:
@@ -556,9 +583,11 @@ def corner_run(b):
     for k, (o, q) in enumerate(zip(offs, charges)):
         print(f"pfd_offset{k}_ps = {o:.4f}")
         print(f"pfd_charge{k}_fc = {q:.4f}")
-    for code in TRIM_CODES:
+    for code in sorted(c for c in flips if c != TRIM_MID):
         print(f"trim_flip{code}_ps = {flips[code] * 1e12:.4f}")
     print(f"trim_step_ps = {trim['step']:.4f}")
+    for low in TRIM_CARRIES:
+        print(f"trim_step_c{low}_ps = {trim['carries'][low]:.4f}")
     print(f"trim_step_lo_ps = {trim['step_lo']:.4f}")
     print(f"trim_step_hi_ps = {trim['step_hi']:.4f}")
     print(f"trim_range_up_ps = {trim['up']:.3f}")
@@ -566,6 +595,8 @@ def corner_run(b):
     print(f"tie_grant_ps = {tie * 1e12:.1f}")
     print(f"clk_q_ps = {tq_lead5 * 1e12:.1f}")
     print(f"clk_qb_ps = {tq_lag5 * 1e12:.1f}")
+    print(f"grant_lead5_ps = {grant_lead5 * 1e12:.1f}")
+    print(f"grant_lag5_ps = {grant_lag5 * 1e12:.1f}")
     print(f"power_uw = {power * 1e6:.2f}")
 
 

@@ -194,16 +194,21 @@ def trim_fit(flips, mid=32):
     time unit, the same throughout). A higher code delays the feedback's
     side, so the flip point must fall as the code rises (the feedback must
     lead by more to win): the step is the least-squares slope of the flip
-    point against the code, negated, positive for a trim of the right
-    polarity. Returns a dict: step (a code), up (flip at the lowest code
-    minus flip at `mid`: how far the trim moves the zero later), down (flip
-    at `mid` minus flip at the highest code: how far earlier), step_lo and
-    step_hi (up and down over their codes: the step below and above `mid`).
+    point against the code over every code given, negated, positive for a
+    trim of the right polarity. Returns a dict: step (a code), up (flip at
+    the lowest code minus flip at `mid`: how far the trim moves the zero
+    later), down (flip at `mid` minus flip at the highest code: how far
+    earlier), step_lo and step_hi (up and down over their codes: the step
+    below and above `mid`), and carries: for each code c given together
+    with c + 1, the step across c to c + 1 (flip at c minus flip at c + 1,
+    positive when the zero moves earlier as the code rises; zero or
+    negative at a carry that does not move the zero or moves it back).
 
     Refuses (ValueError) fewer than three codes, no code below or above
     `mid` or no `mid`, a code that is not an integer, a flip that is not
-    finite, and flip points that do not fall strictly with the code (a
-    trim of the wrong polarity, or one that does not move)."""
+    finite, and flip points that do not fall strictly between any two codes
+    two or more apart (a trim of the wrong polarity, or one that does not
+    move); a step between adjacent codes is measured, not judged."""
     if not isinstance(flips, dict) or len(flips) < 3:
         raise ValueError("need the flip point at three codes or more")
     for code in flips:
@@ -213,15 +218,19 @@ def trim_fit(flips, mid=32):
     if mid not in codes or codes[0] >= mid or codes[-1] <= mid:
         raise ValueError(f"need code {mid} and codes on both sides of it, got {codes}")
     y = np.array([_finite(f"flip at code {c}", flips[c]) for c in codes])
-    if np.any(np.diff(y) >= 0):
+    n = len(codes)
+    if any(y[j] >= y[i] for i in range(n) for j in range(i + 1, n) if codes[j] - codes[i] >= 2):
         raise ValueError("the flip point does not fall as the code rises: "
                          + ", ".join(f"{c}: {v:g}" for c, v in zip(codes, y)))
     slope = np.polyfit(np.array(codes, dtype=float), y, 1)[0]
-    f_mid = float(flips[mid])
-    up = float(y[0]) - f_mid
-    down = f_mid - float(y[-1])
+    if not slope < 0:
+        raise ValueError(f"the fitted flip point does not fall as the code rises (slope {slope:g})")
+    at = dict(zip(codes, (float(v) for v in y)))
+    up = at[codes[0]] - at[mid]
+    down = at[mid] - at[codes[-1]]
+    carries = {c: at[c] - at[c + 1] for c in codes if c + 1 in at}
     return {"step": -float(slope), "up": up, "down": down,
-            "step_lo": up / (mid - codes[0]), "step_hi": down / (codes[-1] - mid)}
+            "step_lo": up / (mid - codes[0]), "step_hi": down / (codes[-1] - mid), "carries": carries}
 
 
 # The flop's trim nets in rafin_saff's port order: sa_k loads ya (the

@@ -220,6 +220,68 @@ def test_trim_fit_refuses_garbled_input():
             sign.trim_fit(bad)
 
 
+def carry_flips(step=0.5, c15=0.8, c47=-0.1):
+    """Flip points at the saff bench's seven codes (0, 15, 16, 32, 47, 48,
+    63) of a trim of `step` a code whose carries 15 to 16 and 47 to 48 step
+    by c15 and c47 (flip at c minus flip at c + 1); flip 0 at code 32."""
+    f = {32: 0.0}
+    f[16] = 16 * step
+    f[15] = f[16] + c15
+    f[0] = f[15] + 15 * step
+    f[47] = -15 * step
+    f[48] = f[47] - c47
+    f[63] = f[48] - 15 * step
+    return f
+
+
+def test_trim_fit_steps_across_the_carries():
+    """Known answer: each carry's step is flip(c) - flip(c + 1), with its
+    sign (a back-step at 47 to 48 reads negative and does not fail); the
+    fit's step runs over all seven codes."""
+    flips = carry_flips()
+    fit = sign.trim_fit(flips)
+    assert set(fit["carries"]) == {15, 47}
+    assert fit["carries"][15] == pytest.approx(0.8, abs=1e-9)
+    assert fit["carries"][47] == pytest.approx(-0.1, abs=1e-9)
+    assert fit["up"] == pytest.approx(31 * 0.5 + 0.8, abs=1e-9)
+    assert fit["down"] == pytest.approx(30 * 0.5 - 0.1, abs=1e-9)
+    x = np.array(sorted(flips), dtype=float)
+    want = -np.polyfit(x, [flips[c] for c in sorted(flips)], 1)[0]
+    assert fit["step"] == pytest.approx(want, abs=1e-12)
+    assert 0.45 < fit["step"] < 0.55
+    # a factor of 2 in a carry's step shows, and the carries are told apart
+    double = sign.trim_fit(carry_flips(c15=1.6, c47=0.2))
+    assert double["carries"][15] == pytest.approx(1.6, abs=1e-9)
+    assert double["carries"][47] == pytest.approx(0.2, abs=1e-9)
+    # no adjacent codes: no carries
+    assert sign.trim_fit({0: 16.0, 32: 0.0, 63: -16.0})["carries"] == {}
+
+
+def test_trim_fit_carries_in_both_orders_and_swapped():
+    """The codes' order in the dict does not matter; flip points swapped
+    across a carry give its step the other sign."""
+    flips = carry_flips(c15=0.7, c47=0.3)
+    backwards = dict(reversed(list(flips.items())))
+    a, b = sign.trim_fit(flips), sign.trim_fit(backwards)
+    assert a["carries"] == pytest.approx(b["carries"], abs=1e-12)
+    assert a["step"] == pytest.approx(b["step"], abs=1e-12)
+    swapped = {**flips, 15: flips[16], 16: flips[15], 47: flips[48], 48: flips[47]}
+    fit = sign.trim_fit(swapped)
+    assert fit["carries"][15] == pytest.approx(-0.7, abs=1e-9)
+    assert fit["carries"][47] == pytest.approx(-0.3, abs=1e-9)
+
+
+def test_trim_fit_carries_refuse_garbled_input():
+    flips = carry_flips()
+    for code, bad in ((15, float("nan")), (48, None), (16, "x"), (47, float("inf"))):
+        with pytest.raises(ValueError):
+            sign.trim_fit({**flips, code: bad})
+    with pytest.raises(ValueError):
+        sign.trim_fit({**flips, 15.5: flips[15]})        # a code that is not an integer
+    with pytest.raises(ValueError, match="does not fall"):
+        sign.trim_fit({**flips, 16: flips[0] + 1.0})     # 16 above 0: wrong way over 16 codes
+
+
 # ---------------------------------------------------------------- trim_nets
 def test_trim_nets_known_codes():
     """The decode of rafin_trim: code 32 every net high; 0 every ya group
