@@ -37,7 +37,15 @@ Runs of one corner (no mismatch):
     qb at their rails and held the whole cycle, or the bench fails (a stall
     or a late decision). A fresh decision must show: exactly one of the
     flop's two grants (its arbiter outputs xs.ga, xs.gb) rises after the
-    second pair, and it is the one that q holds.
+    second pair, and it is the one that q holds. A bisection's midpoint
+    (never a bracket's end, the 1 and 5 ps runs or the mirror run) may fall
+    within a few fs of the tie, where the arbiter is metastable for longer:
+    there a decision not held from 1.5 ns is read over the cycle's last
+    LATE_WINDOW (1 ns; q must have moved to it and be held there, or the
+    bench fails) and listed: late_decisions (their count, also 0), and of
+    the slowest late_clk_q_ps, late_grant_ps and late_offset_ps (at ss_cold,
+    2026-12-21 06:51 UTC, one midpoint at code 32 gave its grant 1.27 ns
+    and q 1.62 ns after the later edge, and the bench stopped there).
   - lead and lag by 5 ps: clk_q_ps, clk_qb_ps (later pin edge at vdd/2 to
     q or qb crossing vdd/2), grant_lead5_ps, grant_lag5_ps (the later pin
     edge to the grant's rise at vdd/2, the arbiter's own time), power_uw (the flop's mean supply power over
@@ -149,6 +157,11 @@ FLOP_IDLE = {"xa": 1, "xb": 1, "ya": 1, "yb": 1, "ua": 0, "ub": 0, "an": 1, "bn"
 CW_REF, CW_FB = "15f", "5f"   # rafin_pll's estimated wire loads
 MAX_STEP = "5p"                # the transient's largest step (docstring)
 PFD_WIDEN = 2       # extra pfd runs when the zero lies outside the first ones
+# a bisection's midpoint may fall within a few fs of the tie, where the
+# arbiter takes longer than the logic's 1.5 ns to decide: such a run's
+# decision is read over the cycle's last LATE_WINDOW (held there, or the
+# bench fails) and printed as a late decision (see the docstring)
+LATE_WINDOW = 1e-9
 # the charge of cycle 3 is that of cycle 6 within 0.01 fC: -0.2037 against
 # -0.2042 fC at tt and 0 ps (a six-cycle pfd run of this bench's deck,
 # 2026-12-19 15:19 UTC, schematic)
@@ -317,6 +330,7 @@ class Bench:
         self.shift = None   # pin offset minus source offset (s), from the first run
         self.state = None   # the pfd runs' operating point (operating_point)
         self.code = TRIM_MID  # the flop's trim code in every deck
+        self.late = []        # late decisions: (run, code, pin offset, clk-q, grant), s
 
     def solve_op(self, name, text):
         """One operating-point deck run; returns its node voltages (node:
@@ -378,18 +392,29 @@ class Bench:
             fail(f"edge pair {k}: {r.size} reference and {f.size} feedback edges")
         return f[k] - r[k], max(f[k], r[k])
 
-    def sign_run(self, toff_src):
+    def sign_run(self, toff_src, late_ok=False):
         """Two edge pairs: the first opposite, the second at source offset
-        toff_src. Returns (decision, pin offset, decision time, t, w)."""
+        toff_src. Returns (decision, pin offset, decision time, t, w).
+        late_ok (a bisection's midpoint, LATE_OK): a second decision not
+        held from 1.5 ns after the later edge is read over the cycle's last
+        LATE_WINDOW instead, and the run is listed in self.late."""
         self.runs_name = f"sign{self.runs:02d}"
         first = OPPOSITE if toff_src < 0 else -OPPOSITE
         ref = [T_FIRST, T_FIRST + T_PER]
         fb = [T_FIRST + first, T_FIRST + T_PER + toff_src]
         t, w = self.simulate(self.runs_name, ref, fb, T_FIRST + 2 * T_PER)
         off, t_later = self.pin_offset(t, w, 1)
+        t_end = T_FIRST + 2 * T_PER - 0.1e-9
+        late = False
         try:
             first_d = sign.decision(t, w["q"], w["qb"], self.vdd, T_FIRST + 1.5e-9, T_FIRST + T_PER - 0.1e-9)
-            d = sign.decision(t, w["q"], w["qb"], self.vdd, t_later + 1.5e-9, T_FIRST + 2 * T_PER - 0.1e-9)
+            try:
+                d = sign.decision(t, w["q"], w["qb"], self.vdd, t_later + 1.5e-9, t_end)
+            except ValueError:
+                if not late_ok:
+                    raise
+                d = sign.decision(t, w["q"], w["qb"], self.vdd, t_end - LATE_WINDOW, t_end)
+                late = True
         except ValueError as error:
             fail(f"{self.runs_name} (source offset {toff_src * 1e12:.3f} ps): {error}")
         if first_d != (1 if first < 0 else 0):
@@ -411,9 +436,13 @@ class Bench:
                 t_dec = sign.decision_time(t, out, self.vdd / 2, t_win)
             except ValueError as error:
                 fail(f"{self.runs_name}: {error}")
+        elif late:
+            fail(f"{self.runs_name}: q left its rail after 1.5 ns and came back to {d}")
         else:
             t_dec = float("nan")   # q did not move: no clk-to-q in this run
         self.grant_delay = t_grant - t_later
+        if late:
+            self.late.append((self.runs_name, self.code, off, t_dec - t_later, self.grant_delay))
         if self.shift is None:
             self.shift = off - toff_src
         return d, off, t_dec - t_later, t, w
@@ -429,10 +458,11 @@ def flip_point(b, bisections, results, five=None):
     made."""
     seen = {}
 
-    def read(toff_src):
-        """One sign run at a source offset, each offset run once."""
+    def read(toff_src, late_ok=False):
+        """One sign run at a source offset, each offset run once; late_ok
+        for a bisection's midpoints (the bracket's ends are read before)."""
         if toff_src not in seen:
-            d, off, _, _, _ = b.sign_run(toff_src)
+            d, off, _, _, _ = b.sign_run(toff_src, late_ok)
             seen[toff_src] = (d, off, b.grant_delay)
         return seen[toff_src][0]
 
@@ -449,7 +479,7 @@ def flip_point(b, bisections, results, five=None):
         if five is not None:
             seen[lo], seen[hi] = five
     try:
-        a, c = sign.bisect_flip(read, lo, hi, bisections)
+        a, c = sign.bisect_flip(lambda x: read(x, late_ok=True), lo, hi, bisections)
     except ValueError as error:
         fail(f"bisection: {error}")
     return seen[a][1], seen[c][1], max(seen[a][2], seen[c][2])
@@ -499,9 +529,9 @@ def flip_at_code(b, code, centre, half=TRIM_BRACKET, bisections=TRIM_BISECT):
     b.code = code
     seen = {}
 
-    def read(toff_src):
+    def read(toff_src, late_ok=False):
         if toff_src not in seen:
-            d, off, _, _, _ = b.sign_run(toff_src)
+            d, off, _, _, _ = b.sign_run(toff_src, late_ok)
             seen[toff_src] = (d, off)
         return seen[toff_src][0]
 
@@ -514,7 +544,7 @@ def flip_at_code(b, code, centre, half=TRIM_BRACKET, bisections=TRIM_BISECT):
         fail(f"code {code}: no bracket of the flip point within {half / 2 * 1e12:.0f} ps of "
              f"{centre * 1e12:.2f} ps")
     try:
-        a, c = sign.bisect_flip(read, lo, hi, bisections)
+        a, c = sign.bisect_flip(lambda x: read(x, late_ok=True), lo, hi, bisections)
     except ValueError as error:
         fail(f"code {code}: bisection: {error}")
     b.code = TRIM_MID
@@ -598,6 +628,21 @@ def corner_run(b):
     print(f"grant_lead5_ps = {grant_lead5 * 1e12:.1f}")
     print(f"grant_lag5_ps = {grant_lag5 * 1e12:.1f}")
     print(f"power_uw = {power * 1e6:.2f}")
+    print_late(b)
+
+
+def print_late(b):
+    """The late decisions (LATE_WINDOW): their count, and of the slowest its
+    clk-q (the later pin edge to q or qb at vdd/2), grant and pin offset."""
+    print(f"late_decisions = {len(b.late)}")
+    for name, code, off, tq, grant in b.late:
+        print(f"# late decision: {name}, trim code {code}, at {off * 1e12:+.4f} ps: "
+              f"clk-q {tq * 1e12:.0f} ps, grant {grant * 1e12:.0f} ps")
+    if b.late:
+        name, code, off, tq, grant = max(b.late, key=lambda x: x[3])
+        print(f"late_clk_q_ps = {tq * 1e12:.1f}")
+        print(f"late_grant_ps = {grant * 1e12:.1f}")
+        print(f"late_offset_ps = {off * 1e12:.4f}")
 
 
 def sample_header(text, seed):
@@ -654,6 +699,7 @@ def sample_runs(b, count):
     print(f"offset_mean_ps = {offsets.mean():.4f}")
     print(f"offset_sigma_ps = {offsets.std(ddof=1):.4f}")
     print(f"offset_worst_ps = {offsets[np.argmax(np.abs(offsets))]:.4f}")
+    print_late(b)
 
 
 def main():
