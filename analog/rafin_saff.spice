@@ -15,10 +15,11 @@
 *          moves the flop's zero earlier (the feedback must lead by more to
 *          win) by one step, each code below later; see "Offset trim"
 *   q, qb  q = 1 when the feedback's rising edge leads the reference's,
-*          qb its complement; both settle 0.27-0.56 ns after the later of
+*          qb its complement; both settle 0.27-0.57 ns after the later of
 *          the two edges at a 5 ps lead (clk-q over the corners, below),
-*          later near a tie, and hold until the next decision, a
-*          reference cycle later
+*          later near a tie (1.48 ns at ss_cold within 0.016 ps of
+*          it, below), and hold until the next decision, a reference cycle
+*          later
 *   vdd, vss supplies
 *
 * Why an arbiter and not a clocked sense amplifier. A flop clocked by the
@@ -34,11 +35,13 @@
 * phase. The arbiter's inputs are held levels (set at the edge, cleared
 * together by a reset), so they cannot swap while it decides; the reset
 * waits for the decision, so a near-tie may take as long as it needs and
-* is never cut short: the grant comes 0.23 ns after the later edge at a
-* 5 ps lead and 0.56 ns at the bisection's nearest tie (within 0.01 ps,
-* tt), 1.08 ns at ss_cold (the saff bench runs below), so the pair
+* is never cut short: the grant comes 0.24 ns after the later edge at a
+* 5 ps lead and 0.71 ns at the bisection's nearest tie (within 0.016 ps,
+* tt), 1.29 ns at ss_cold (the saff bench runs below), so the pair
 * regenerates by e in some 50 ps at tt; the logic reads q at the
-* divider's falling edge, 1.4 ns or more after the feedback edge.
+* divider's falling edge, 1.4 ns or more after the feedback edge, which
+* a tie within 0.016 ps at ss_cold outlasts (q 1.48 ns after the later
+* edge, below).
 *
 * Topology, one side per input (A on clk, B on d), then the shared part:
 *   edge catcher (the PFD's dynamic flop, D tied high):
@@ -135,10 +138,10 @@
 * when off), so a long narrow unit gives the step with the least standing
 * load. In a delay probe (ub - ua, the flop alone with equal 20 fF pins,
 * 2026-12-20 about 17:10 UTC, schematic) l = 0.24 um gave 0.51-0.52 ps a
-* code at tt; the saff bench reads 0.46-0.68 ps over the corners (below),
-* so 32 codes reach 14.8-21.9 ps: the offsets above plus 3 sigma (-6.41 -
-* 10.1 = -16.6 ps at ss_cold, whose step is 0.61 ps; +0.97 + 10.1 = +11.1
-* ps at ff_hot).
+* code at tt; the saff bench reads 0.45-0.68 ps over the corners (below),
+* so 32 codes reach 14.5-21.9 ps: the offsets below plus 3 sigma (-8.30 -
+* 10.6 = -18.9 ps at ss_cold, whose step is 0.61 ps and reach -19.5 ps;
+* +1.82 + 10.6 = +12.5 ps at ff_hot, reach +15.2 ps).
 *   Cost: 32 off units a side delay each request by about 15 ps (ua 56 ->
 * 72 ps after the pin at tt in the probe), which adds 13-22 ps to clk-q and
 * 8-10 % to the power (the figures below); the flip bracket, the arbiter's
@@ -170,68 +173,75 @@
 * both ways; flip point = the middle of the final bisection bracket (0.016
 * ps wide); PFD zero = where the PFD and the pump deliver no net charge;
 * offset = flip point minus PFD zero; near-tie grant = the slower grant of
-* the final bracket's two runs; clk-q from the later edge at a 5.5 ps
-* lead; power at 125 MHz; step = the trim's least-squares step from the
-* flip points at codes 0, 32 and 63 (below / above 32 in brackets); range
-* = flip at code 0 minus flip at 32, and flip at 32 minus flip at 63):
+* the final bracket's two runs; clk-q from the later edge at a 5 ps lead;
+* power at 125 MHz; step = the trim's least-squares step from the flip
+* points at codes 0, 15, 16, 32, 47, 48 and 63 (0..32 / 32..63 in
+* brackets); range = flip at code 0 minus flip at 32, and flip at 32 minus
+* flip at 63):
 *           resolve flip    PFD zero offset  grant   clk-q power    step (0..32/32..63)    range
-*   tt      0.063   +0.055  +0.899   -0.845  715 ps  380   33.3 uW  0.538 (0.538/0.538)  +17.2/-16.7
-*   ss      0.156   +0.148  +1.556   -1.408  845 ps  552   29.5 uW  0.679 (0.684/0.673)  +21.9/-20.9
-*   ff*     0.033   +0.025  -0.274   +0.299  458 ps  268   37.7 uW  0.463 (0.463/0.462)  +14.8/-14.3
-*   ss_cold* 0.061  +0.053  +6.421   -6.368  1356 ps 561   29.0 uW  0.607 (0.610/0.605)  +19.5/-18.7
-*   ff_hot* 0.064   +0.056  -0.958   +1.014  408 ps  282   39.0 uW  0.498 (0.499/0.498)  +16.0/-15.4
-*   (ps unless marked. tt and ss: this cell, the trim's nets from the
-*   bench's levels through 500 ohm, signoff sim signoff/rafin.toml saff
-*   --corner C --out build/runs/saff_C, 2026-12-20, tt 19:05-19:10 UTC (293
-*   s of ngspice, 32 runs), ss 19:18-19:25 UTC (382 s, 37 runs). * ff,
-*   ss_cold, ff_hot: the same bench on the cell with the decode inside it
-*   (2026-12-20 17:37-18:02 UTC, 441-545 s each), not rerun. That cell read
-*   at tt -0.840 ps, 0.540 ps a code (0.542/0.538), +17.3/-16.7 ps, grant
-*   613 ps, and at ss -1.829 ps, 0.679 ps a code (0.684/0.673), +21.9/-20.9
-*   ps, grant 917 ps, PFD zero +1.977: with the decode in the logic the
-*   flip points, clk-q, power and steps are the same to 0.7 % (code 0's
-*   flip at tt 17.26 against 17.38 ps: one step of the trim runs' 0.125 ps
-*   bisection grid); the near-tie grant is the slower run of the
-*   bisection's nearest tie and moves with how near it came. ss's PFD zero
+*   tt      0.063   +0.055  +0.899   -0.845  715 ps  380   33.3 uW  0.537 (0.538/0.538)  +17.2/-16.7
+*   ss      0.156   +0.148  +1.556   -1.408  845 ps  552   29.5 uW  0.678 (0.684/0.673)  +21.9/-20.9
+*   ff      0.017   +0.009  -0.026   +0.035  502 ps  268   37.7 uW  0.453 (0.454/0.452)  +14.5/-14.0
+*   ss_cold 0.045   +0.037  +8.338   -8.301  1289 ps 561   29.0 uW  0.607 (0.610/0.605)  +19.5/-18.7
+*   ff_hot  0.064   +0.056  -1.769   +1.825  419 ps  282   38.8 uW  0.491 (0.491/0.490)  +15.7/-15.2
+*   The grant at a 5 ps lead (lag) and the step across the 16-unit groups'
+*   carries (flip at 15 minus flip at 16: on ya 16 + 1 units to 8 + 4 + 2 +
+*   1 + 1; flip at 47 minus flip at 48: on yb 8 + 4 + 2 + 1 units to 16;
+*   each to 0.0625 ps, the middles of two 0.0625 ps brackets):
+*           grant 5 ps      carry 15/16  carry 47/48
+*   tt      244 (248) ps    0.385        0.382
+*   ss      358 (368)       0.653        0.644
+*   ff      171 (174)       0.176        0.177
+*   ss_cold 370 (381)       0.705        0.638
+*   ff_hot  180 (183)       0.084        0.085
+*   (ps unless marked; signoff sim signoff/rafin.toml saff --corner C, each
+*   with its own --out, 2026-12-21: tt 06:39-06:49 UTC (546 s of ngspice,
+*   60 runs), ss 06:39-06:50 (622 s, 65 runs), ff 06:51-07:00 (534 s, 61
+*   runs), ss_cold 06:57-07:08 (640 s, 63 runs), ff_hot 07:01-07:11 (581 s,
+*   60 runs), two at a time beside other work.) The trim is monotonic at
+*   both carries at every corner, but its 16-unit groups give less than 16
+*   units at tt and the fast corners: a carry steps by 0.71-0.72 of the
+*   mean step at tt, 0.39 at ff and 0.17 at ff_hot, where codes 15 and 16
+*   (47 and 48) sit 0.08 ps apart; 0.95-0.96 at ss, 1.05-1.16 at ss_cold. The 16-unit group follows the node's fall with the lag
+*   of its 500 ohm driver (4.3 ps, above), which matters more the faster
+*   the node falls; the fit's step and the halves' steps (a 0.1-1.6 %
+*   bend) do not show it. At ss_cold two bisection midpoints fell so near the tie
+*   that the decision came after the bench's 1.5 ns (the bench's late
+*   decisions): at +0.045 ps, code 32, the grant 1289 ps and q 1480 ps after
+*   the later edge; at +9.761 ps, code 16, 1134 and 1325 ps. The PFD zero
 *   moved with this tree's pump reference (rafin_bias), which the flop does
-*   not touch: the cell with its decode inside, in this tree, reads at ss
-*   the same PFD zero (+1.556 ps), offset (-1.408), flip points at codes 0,
-*   32 and 63 (+22.037, +0.148, -20.724) and step (0.679), grant 917 ps,
-*   507 s of ngspice (2026-12-20 19:41-19:50 UTC).) The trim cancels an
-*   offset from -(range up) to +(range down): -17.3 to +16.7 ps at tt, and
-*   at ss_cold -19.5 to +18.7 ps, where -6.37 - 3 x 3.38 = -16.5 ps must be
-*   reached; its step bends by 0.6-1.6 % between the halves and moves
-*   0.46-0.68 ps over the corners (the slow corners' weaker pull-down).
+*   not touch: ss_cold's from +6.42 ps (the cell with its decode inside, in
+*   the former tree, 2026-12-20 17:37-18:02 UTC) to +8.34 ps. The trim
+*   cancels an offset from -(range up) to +(range down): -17.2 to +16.7 ps
+*   at tt, and at ss_cold -19.5 to +18.7 ps, where -8.30 - 3 x 3.55 = -18.9
+*   ps must be reached (0.6 ps to spare); at ff_hot +1.82 + 10.6 = +12.5
+*   ps against +15.2.
 *   Before the trim (the same bench, 2026-12-19 14:11-14:36 UTC) the cell
 *   read resolve 0.014-0.030 ps, flip point +0.006..+0.022 ps, clk-q
 *   255-539 ps, power 26.8-35.9 uW, offset -6.41 (ss_cold) to +0.97 ps
 *   (ff_hot). The 32 off units a side add 13-22 ps to clk-q and 8-10 % to
 *   the power; the flip bracket stays 0.016 ps wide, but the cell's own
-*   zero now sits 0.025-0.148 ps off its pins' coincidence (with equal 20
+*   zero now sits 0.009-0.148 ps off its pins' coincidence (with equal 20
 *   fF pins the delay probe's two requests differ by 0.007 ps: the rest
 *   comes with the pins' unequal loads, not isolated), which "resolve" (the
 *   larger end of the bracket) carries; it is a part of the offset that the
 *   trim takes out, and far inside its half step (0.23-0.34 ps).
 *   What is left against the loop's zero is the PFD's and pump's own zero,
 *   which an edge detector cannot see (it does not know the pump's current
-*   mismatch): +6.42 ps at ss_cold, where the pump's net charge moves
-*   0.143 fC per ps of offset against 0.228 at tt.
+*   mismatch): +8.34 ps at ss_cold, where the pump's net charge moves
+*   0.193 fC per ps of offset against 0.228 at tt.
 *   Mismatch (signoff sim signoff/rafin.toml saff --corner tt --at
-*   saff_samples=16, the kit's mismatch sections, seeds 1-16, tt, the trim
-*   at code 32; seeds 1-5 on 2026-12-20 17:21-17:37 UTC, seeds 6-16 with
-*   --at saff_first=6 18:00-18:30 UTC, 1887 s of ngspice in 106 runs for
-*   those eleven): the flop's own flip point has sigma 1.88 ps (-4.07 ..
-*   +2.19; read on a 0.625 ps grid where the +-1 ps runs are no bracket),
-*   the PFD's zero sigma 3.07 ps (-5.50 .. +6.30), their difference, the
-*   offset, mean -0.88 and sigma 4.17 ps (worst -7.28, seed 6). The draws
-*   are not those of the untrimmed cell (sigma 1.52, 3.45 and 3.38 ps; its
-*   worst, seed 13 at -6.19 ps, now reads +0.32 ps): the cell's 72 new
-*   instances appear to give every seed new draws, the PFD's too. 3 sigma
-*   (12.5 ps) on the corners' offsets asks -18.9 ps at ss_cold (the trim
-*   reaches -19.5) and +13.5 ps at ff_hot (it reaches +15.4).
-*   These mismatch figures are of the cell with the decode inside it;
-*   with 60 instances fewer the kit's draws fall on other devices again
-*   (not rerun).
+*   saff_samples=8 for seeds 1-8 and --at saff_samples=16 --at
+*   saff_first=9 for seeds 9-16, run side by side, 2026-12-21 06:23-06:39
+*   UTC, 901 and 937 s of ngspice in 80 runs each; the kit's mismatch
+*   sections, tt, the trim at code 32): over the 16 seeds the flop's own
+*   flip point has sigma 1.92 ps (-4.06 .. +2.81; read on a 0.625 ps grid
+*   where the +-1 ps runs are no bracket), the PFD's zero sigma 3.02 ps
+*   (-5.45 .. +5.61), their difference, the offset, mean -0.05 and sigma
+*   3.55 ps (worst -6.43, seed 16; +6.38, seed 9). The cell with its
+*   decode inside read 4.17 ps; the untrimmed cell 3.38 ps. 3 sigma (10.6
+*   ps) on the corners' offsets asks -18.9 ps at ss_cold (the trim reaches
+*   -19.5) and +12.5 ps at ff_hot (it reaches +15.2).
 *
 * Junction rule: one finger, as = ad = w*0.34u, ps = pd = 2*(w+0.34u).
 * Estimated wire loads: 0.5 fF on the local nets, 1 fF on the nets that

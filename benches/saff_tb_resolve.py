@@ -39,13 +39,15 @@ Runs of one corner (no mismatch):
     flop's two grants (its arbiter outputs xs.ga, xs.gb) rises after the
     second pair, and it is the one that q holds. A bisection's midpoint
     (never a bracket's end, the 1 and 5 ps runs or the mirror run) may fall
-    within a few fs of the tie, where the arbiter is metastable for longer:
+    within 0.016 ps of the tie, where the arbiter is metastable for longer:
     there a decision not held from 1.5 ns is read over the cycle's last
     LATE_WINDOW (1 ns; q must have moved to it and be held there, or the
     bench fails) and listed: late_decisions (their count, also 0), and of
     the slowest late_clk_q_ps, late_grant_ps and late_offset_ps (at ss_cold,
-    2026-12-21 06:51 UTC, one midpoint at code 32 gave its grant 1.27 ns
-    and q 1.62 ns after the later edge, and the bench stopped there).
+    2026-12-21 06:51 UTC, one midpoint at code 32 gave its grant 1289 ps
+    and q's vdd/2 crossing 1480 ps after the later edge, q not at its rail
+    by 1.5 ns, and the bench stopped there: see the failure note on the
+    saff bench's near tie at ss_cold).
   - lead and lag by 5 ps: clk_q_ps, clk_qb_ps (later pin edge at vdd/2 to
     q or qb crossing vdd/2), grant_lead5_ps, grant_lag5_ps (the later pin
     edge to the grant's rise at vdd/2, the arbiter's own time), power_uw (the flop's mean supply power over
@@ -157,7 +159,7 @@ FLOP_IDLE = {"xa": 1, "xb": 1, "ya": 1, "yb": 1, "ua": 0, "ub": 0, "an": 1, "bn"
 CW_REF, CW_FB = "15f", "5f"   # rafin_pll's estimated wire loads
 MAX_STEP = "5p"                # the transient's largest step (docstring)
 PFD_WIDEN = 2       # extra pfd runs when the zero lies outside the first ones
-# a bisection's midpoint may fall within a few fs of the tie, where the
+# a bisection's midpoint may fall within 0.016 ps of the tie, where the
 # arbiter takes longer than the logic's 1.5 ns to decide: such a run's
 # decision is read over the cycle's last LATE_WINDOW (held there, or the
 # bench fails) and printed as a late decision (see the docstring)
