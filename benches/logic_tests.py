@@ -55,8 +55,9 @@ OUTPUTS = ["cfg_rdata", "band", "icp", "p", "dtc", "hold", "bias_en", "lock", "l
 # reset values (preset 32, shifts 2 and 5)
 TRIM_HOLD = (5 << 12) | (2 << 8) | (1 << 6) | 32
 # The flop's trim step (s a code): the saff bench's trim_step_ps at tt
-# (about 0.52 ps, schematic; see rafin_saff's header)
-SAFF_TRIM_STEP = 0.52e-12
+# (0.5372 ps, the fit over seven codes; signoff sim signoff/rafin.toml saff
+# --corner tt, 2026-12-21 06:39-06:49 UTC, schematic; see rafin_saff's header)
+SAFF_TRIM_STEP = 0.537e-12
 
 
 def corner_params(corner, fref=FREF):
@@ -466,7 +467,7 @@ async def trim_run(dut, offset_ps, hold=False, start_error=0.1, t_us=150.0):
 @cocotb.test()
 async def test_trim_offset(dut):
     """At N = 29.25 (tt), the flop's zero -6.4 ps and +4 ps from the loop's
-    (ss_cold's offset, and one of the other sign) with the trim of 0.52 ps a
+    (ss_cold's offset, and one of the other sign) with the trim of SAFF_TRIM_STEP a
     code: from a DTC gain 10 % above its optimum, the background trim ends
     within 1.5 codes of 32 + offset / step (the residual offset within
     0.8 ps) and the LMS within 2 % of its optimum (the mean of the run's

@@ -291,14 +291,28 @@ SAFF_BISECT = 4
 SAFF_GUESS_CELL = 8
 # ---- the flop's trim (the interface fixed for the flop's 6-bit trim:
 # offset binary, code 32 no trim, one step a code; the count of the sign
-# on the LMS's update ticks to +-2^TRIM_SHIFTS[gear]): the step is an
-# ASSUMPTION until the trimmed flop's bench measures it
-TRIM_STEP_S = 0.4e-12
+# on the LMS's update ticks to +-2^TRIM_SHIFTS[gear]): the step a code at
+# each corner, the saff bench's trim_step_ps (the least-squares step over
+# codes 0, 15, 16, 32, 47, 48 and 63; signoff sim signoff/rafin.toml saff
+# --corner C, 2026-12-21, schematic): tt 06:39-06:49 UTC, ss 06:39-06:50,
+# ff 06:51-07:00, ss_cold 06:57-07:08, ff_hot 07:01-07:11. Across the
+# 16-unit groups' carries (15 to 16, 47 to 48) the step is 0.385 and
+# 0.382 ps at tt, 0.653 and 0.644 at ss, 0.176 and 0.177 at ff, 0.705 and
+# 0.638 at ss_cold, 0.084 and 0.085 at ff_hot (to 0.0625 ps); the plant
+# takes the fitted step for every code. TRIM_STEP_S is the step at this
+# bench's corner (SIGNOFF_CORNER, read as main reads it), None at a
+# corner not in the table, where the plant's construction fails.
+SAFF_TRIM_STEP_S = {"tt": 0.5372e-12, "ss": 0.6781e-12, "ff": 0.4532e-12, "ss_cold": 0.6070e-12,
+                    "ff_hot": 0.4909e-12}
+TRIM_STEP_S = SAFF_TRIM_STEP_S.get(os.environ.get("SIGNOFF_CORNER", "?"))
 TRIM_SHIFTS = (2, 5)
 TRIM_GEAR_TICKS = 8192  # the LMS's acquisition gear (rafin_regs GEAR_RST)
-# ---- the flop's offset over mismatch: sigma over 16 samples at tt (saff
-# bench, schematic, 2026-12-19 14:11-15:10 UTC), until a new figure comes
-SAFF_SIGMA_S = 3.38e-12
+# ---- the flop's offset over mismatch: sigma over 16 samples at tt, the
+# trim at code 32 (saff bench, --at saff_samples=8 for seeds 1-8 and --at
+# saff_samples=16 --at saff_first=9 for seeds 9-16, run side by side,
+# 2026-12-21 06:23-06:39 UTC, schematic; the 16 offsets together: mean
+# -0.05 ps, worst -6.43 ps, seed 16)
+SAFF_SIGMA_S = 3.547e-12
 # ---- the DTC's mismatch: the 16 samples' delays at tt of CI run CI10
 # (tests/cases/make_dtc_inl_samples.py wrote the file)
 INL_SAMPLES = ROOT / "tests" / "cases" / "dtc_inl_samples_ci10_tt.csv"
@@ -1618,15 +1632,19 @@ def main():
     # the plant's parameters, for the logic run against the model; the
     # flop's measured offset in it (the plant's saff_offset_s: q = 1 when the
     # feedback leads by more than it, so the negative of the zero's place)
+    # and its trim step at this corner (TRIM_STEP_S, the saff bench's)
+    if TRIM_STEP_S is None:
+        fail(f"no measured trim step of the flop at corner {corner!r} (SAFF_TRIM_STEP_S)")
     plant = PlantParams(fref=FREF, vctrl=np.array(VCTRL_POINTS), f_band=freq, icp_a=ieff, r1=flt["r1"],
                         c1=flt["c1"], c2=flt["c2"], r3=flt["r3"], c3=flt["c3"], vmid=vmid, dtc_delay_s=d256,
-                        saff_offset_s=-offset_s, corner=corner,
+                        saff_offset_s=-offset_s, saff_trim_step_s=TRIM_STEP_S, corner=corner,
                         source=f"model_tb at {corner}, schematic block benches; DTC: {len(dtc_codes)} codes of "
                                f"0..{delays.size - 1} measured, the codes between from a parabola a {DTC_SEGMENT}-code "
                                "segment, the codes above "
                                "extended along the LSB (set only early in an LMS start from +30 %); flop offset "
-                               f"{offset_s*1e12:+.3f} ps against the PFD-and-pump zero (saff bench's functions, "
-                               "untrimmed: the logic has no trim yet)")
+                               f"{offset_s*1e12:+.3f} ps against the PFD-and-pump zero (saff bench's functions) "
+                               f"at trim code 32, its trim {TRIM_STEP_S*1e12:.4f} ps a code (the saff bench's "
+                               f"trim_step_ps at {corner}, SAFF_TRIM_STEP_S)")
     plant.to_json(rundir / "model_plant.json")
     t_logic = time.monotonic()
     logic_jobs = {}
