@@ -41,8 +41,8 @@ Runs of one corner (no mismatch):
     (never a bracket's end, the 1 and 5 ps runs or the mirror run) may fall
     within 0.016 ps of the tie, where the arbiter is metastable for longer:
     there a decision not held from 1.5 ns is read over the cycle's last
-    LATE_WINDOW (1 ns; q must have moved to it and be held there, or the
-    bench fails) and listed: late_decisions (their count, also 0), and of
+    LATE_WINDOW (1 ns, rafin.sign.late_decision; q must have moved to it
+    and be held there, or the bench fails) and listed: late_decisions (their count, also 0), and of
     the slowest late_clk_q_ps, late_grant_ps and late_offset_ps (at ss_cold,
     2026-12-21 06:51 UTC, one midpoint at code 32 gave its grant 1289 ps
     and q's vdd/2 crossing 1480 ps after the later edge, q not at its rail
@@ -410,13 +410,11 @@ class Bench:
         late = False
         try:
             first_d = sign.decision(t, w["q"], w["qb"], self.vdd, T_FIRST + 1.5e-9, T_FIRST + T_PER - 0.1e-9)
-            try:
+            if late_ok:
+                d, late = sign.late_decision(t, w["q"], w["qb"], self.vdd, t_later + 1.5e-9, t_end,
+                                             t_end - LATE_WINDOW)
+            else:
                 d = sign.decision(t, w["q"], w["qb"], self.vdd, t_later + 1.5e-9, t_end)
-            except ValueError:
-                if not late_ok:
-                    raise
-                d = sign.decision(t, w["q"], w["qb"], self.vdd, t_end - LATE_WINDOW, t_end)
-                late = True
         except ValueError as error:
             fail(f"{self.runs_name} (source offset {toff_src * 1e12:.3f} ps): {error}")
         if first_d != (1 if first < 0 else 0):

@@ -16,7 +16,7 @@ import math
 
 import numpy as np
 
-__all__ = ["decision", "decision_time", "bisect_flip", "resolution", "line_zero", "at_rest", "trim_fit",
+__all__ = ["decision", "late_decision", "decision_time", "bisect_flip", "resolution", "line_zero", "at_rest", "trim_fit",
            "TRIM_NETS", "trim_nets", "trim_units"]
 
 
@@ -71,6 +71,22 @@ def decision(t, q, qb, vdd, t_from, t_to, margin=0.1):
     raise ValueError(
         f"no held decision in [{t_from:g}, {t_to:g}]: q {qi.min():.3f}..{qi.max():.3f} V, "
         f"qb {qbi.min():.3f}..{qbi.max():.3f} V")
+
+
+def late_decision(t, q, qb, vdd, t_from, t_to, late_from, margin=0.1):
+    """The decision held over [t_from, t_to] (decision), else, when that
+    refuses, the one held over [late_from, t_to], a late one (t_from <
+    late_from < t_to). Returns (decision, late): late is True when only the
+    later window holds. Refuses (ValueError) what the later window cannot
+    read either (a stall to the end), a late_from outside the window, and
+    garbled input."""
+    late_from = _finite("late_from", late_from)
+    if not _finite("t_from", t_from) < late_from < _finite("t_to", t_to):
+        raise ValueError(f"late_from {late_from:g} is not inside ({t_from:g}, {t_to:g})")
+    try:
+        return decision(t, q, qb, vdd, t_from, t_to, margin), False
+    except ValueError:
+        return decision(t, q, qb, vdd, late_from, t_to, margin), True
 
 
 def decision_time(t, v, level, t_from):

@@ -57,6 +57,39 @@ def test_decision_refuses_garbled_input():
         sign.decision([], [], [], VDD, 0, 1)
 
 
+# ------------------------------------------------------------ late_decision
+def test_late_decision_reads_on_time_late_and_refuses_a_stall():
+    """q settling 0.5 ns after the edge: on time; 1.62 ns (the window opens
+    at 1.5 ns): late, with its value, both ways; never settled: refused."""
+    t = np.linspace(0, 17e-9, 17001)   # 1 ps samples
+    edge, end = 9.02e-9, 16.9e-9
+    for to_q in (1, 0):
+        q, qb = outputs(t, edge + 0.5e-9, to_q)
+        assert sign.late_decision(t, q, qb, VDD, edge + 1.5e-9, end, end - 1e-9) == (to_q, False)
+        q, qb = outputs(t, edge + 1.62e-9, to_q)
+        assert sign.late_decision(t, q, qb, VDD, edge + 1.5e-9, end, end - 1e-9) == (to_q, True)
+        with pytest.raises(ValueError):
+            sign.decision(t, q, qb, VDD, edge + 1.5e-9, end)
+    q = np.full_like(t, 0.55)
+    with pytest.raises(ValueError):
+        sign.late_decision(t, q, VDD - q, VDD, edge + 1.5e-9, end, end - 1e-9)
+    q, qb = outputs(t, 16.5e-9, 1)   # settles inside the later window: refused
+    with pytest.raises(ValueError):
+        sign.late_decision(t, q, qb, VDD, edge + 1.5e-9, end, end - 1e-9)
+
+
+def test_late_decision_refuses_garbled_input():
+    t = np.linspace(0, 17e-9, 1701)
+    q, qb = outputs(t, 10.7e-9, 1)
+    for late_from in (10e-9, 17e-9, float("nan"), None):   # outside the window, not a number
+        with pytest.raises(ValueError):
+            sign.late_decision(t, q, qb, VDD, 10.52e-9, 16.9e-9, late_from)
+    bad = q.copy()
+    bad[1600] = np.nan
+    with pytest.raises(ValueError):
+        sign.late_decision(t, bad, qb, VDD, 10.52e-9, 16.9e-9, 15.9e-9)
+
+
 # ------------------------------------------------------------ decision_time
 def test_decision_time_interpolates_both_directions():
     t = np.linspace(0, 1e-9, 101)  # 10 ps samples
