@@ -202,20 +202,22 @@
 *   both carries at every corner, but its 16-unit groups give less than 16
 *   units at tt and the fast corners: a carry steps by 0.71-0.72 of the
 *   mean step at tt, 0.39 at ff and 0.17 at ff_hot, where codes 15 and 16
-*   (47 and 48) sit 0.08 ps apart; 0.95-0.96 at ss, 1.05-1.16 at ss_cold. The 16-unit group follows the node's fall with the lag
-*   of its 500 ohm driver (4.3 ps, above), which matters more the faster
-*   the node falls; the fit's step and the halves' steps (a 0.1-1.6 %
-*   bend) do not show it. At ss_cold two bisection midpoints fell so near the tie
-*   that the decision came after the bench's 1.5 ns (the bench's late
-*   decisions): at +0.045 ps, code 32, the grant 1289 ps and q 1480 ps after
-*   the later edge; at +9.761 ps, code 16, 1134 and 1325 ps. The PFD zero
-*   moved with this tree's pump reference (rafin_bias), which the flop does
-*   not touch: ss_cold's from +6.42 ps (the cell with its decode inside, in
-*   the former tree, 2026-12-20 17:37-18:02 UTC) to +8.34 ps. The trim
-*   cancels an offset from -(range up) to +(range down): -17.2 to +16.7 ps
-*   at tt, and at ss_cold -19.5 to +18.7 ps, where -8.30 - 3 x 3.55 = -18.9
-*   ps must be reached (0.6 ps to spare); at ff_hot +1.82 + 10.6 = +12.5
-*   ps against +15.2.
+*   (47 and 48) sit 0.08 ps apart; 0.95-0.96 at ss, 1.05-1.16 at ss_cold.
+*   A likely cause, not isolated: the 16-unit group follows the node's
+*   fall with the lag of its 500 ohm driver (4.3 ps, above), which matters
+*   more the faster the node falls. The fit's step and the halves' steps (a 0.1-1.6 % bend) do not show
+*   it. At ss_cold two bisection midpoints fell so near the tie that the
+*   decision came after the bench's 1.5 ns (the bench's late decisions):
+*   at +0.045 ps, code 32, the grant 1289 ps and q 1480 ps after the later
+*   edge; at +9.761 ps, code 16, 1134 and 1325 ps. ss_cold's PFD zero
+*   reads +8.34 ps against +6.42 in the same bench's run of 2026-12-20
+*   17:37-18:02 UTC (the cell with its decode inside); ss's PFD zero moved
+*   in the same way with this tree's pump reference (rafin_bias), which
+*   the flop does not touch; at ss_cold the cause is not isolated. The
+*   trim cancels an offset from -(range up) to +(range down): -17.2 to
+*   +16.7 ps at tt, and at ss_cold -19.5 to +18.7 ps, where -8.30 - 3 x
+*   3.55 = -18.9 ps must be reached (0.6 ps to spare); at ff_hot +1.82 +
+*   10.6 = +12.5 ps against +15.2.
 *   Before the trim (the same bench, 2026-12-19 14:11-14:36 UTC) the cell
 *   read resolve 0.014-0.030 ps, flip point +0.006..+0.022 ps, clk-q
 *   255-539 ps, power 26.8-35.9 uW, offset -6.41 (ss_cold) to +0.97 ps

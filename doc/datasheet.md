@@ -33,7 +33,7 @@ with its run named in the row.
 | Bias: pump reference (a current-mode bandgap over rppd) and its product with the filter's R1 over the corners; VCO reference (beta multiplier); vmid; power | (Icp x R1 flat: the loop gain) | 9.94 uA (ss 9.11, ff 10.94, ss_cold 8.91, ff_hot 11.34; x R1 within +-3.4 %), 49.8 uA; 0.600 V; 0.28 mW | `make bias` (`signoff sim signoff/rafin.toml bias --corner C`, 2026-12-20 17:23-17:25 UTC) |
 | PFD: shortest up / dn pulse; charge at zero phase; gain | (design: no dead zone) | 255 / 226 ps; -0.02 fC; 0.229 fC/ps | `make pfd` |
 | Flop (rafin_saff, an arbiter with a 6-bit offset trim): smallest offset read right both ways; its zero against the PFD-and-pump zero-charge point at trim code 32, and its spread over mismatch; the grant at a 5 ps lead and at the nearest tie; clock to q; power | (design: read 1 ps right either way at every corner) | 0.063 ps (ss 0.156, ff 0.017, ss_cold 0.045, ff_hot 0.064); -0.84 ps (ss -1.41, ff +0.04, ss_cold -8.30, ff_hot +1.82), sigma 3.55 ps over 16 mismatch samples at tt (mean -0.05, worst -6.43 ps); grant 244 ps at a 5 ps lead, 715 ps within 0.016 ps of the tie (ss_cold 370 and 1289 ps, where q crossed vdd/2 1.48 ns after the later edge and was not at its rail by the bench's 1.5 ns; the logic reads q 1.4 ns or more after the feedback edge); 380 ps (ss 552, ff 268, ss_cold 561, ff_hot 282); 33.3 uW | `make saff` (`signoff sim signoff/rafin.toml saff --corner C`, schematic, 2026-12-21 06:39-07:11 UTC; samples `--at saff_samples=8` and `--at saff_samples=16 --at saff_first=9`, 06:23-06:39) |
-| Flop's trim: the step a code (the least-squares fit over codes 0, 15, 16, 32, 47, 48, 63); the step across the 16-unit groups' carries, 15 to 16 and 47 to 48; the reach from code 32 to codes 0 and 63 | (design: monotonic; the reach covers the corners' offsets plus 3 sigma) | 0.537 ps (ss 0.678, ff 0.453, ss_cold 0.607, ff_hot 0.491); 0.385 / 0.382 ps (ss 0.653 / 0.644, ff 0.176 / 0.177, ss_cold 0.705 / 0.638, ff_hot 0.084 / 0.085; each to 0.0625 ps): monotonic at every corner, the 16-unit groups giving less than 16 steps at the fast corners; +17.2 / -16.7 ps (ss_cold +19.5 / -18.7 against -8.30 - 3 x 3.55 = -18.9 ps; ff_hot +15.7 / -15.2 against +12.5 ps) | `make saff` (same runs) |
+| Flop's trim: the step a code (the least-squares fit over codes 0, 15, 16, 32, 47, 48, 63); the step across the 16-unit groups' carries, 15 to 16 and 47 to 48; the reach from code 32 to codes 0 and 63 | (design: monotonic; the reach covers the corners' offsets plus 3 sigma) | 0.537 ps (ss 0.678, ff 0.453, ss_cold 0.607, ff_hot 0.491); 0.385 / 0.382 ps (ss 0.653 / 0.644, ff 0.176 / 0.177, ss_cold 0.705 / 0.638, ff_hot 0.084 / 0.085; each to 0.0625 ps): monotonic at every corner, the 16-unit groups giving less than 16 steps at tt and the fast corners; +17.2 / -16.7 ps (ss_cold +19.5 / -18.7 against -8.30 - 3 x 3.55 = -18.9 ps; ff_hot +15.7 / -15.2 against +12.5 ps) | `make saff` (same runs) |
 | Pump: current at code 7; up/down mismatch at 0.6 V and worst over 0.3-0.9 V | | 200.6 uA (ss 179.5, ff 226.6); 0.08 %, 0.30 % | `make cp` (2026-12-20 18:00-18:05 UTC) |
 | Filter: loop gain crossing, phase margin, closed-loop bandwidth (200 uA, 150 MHz/V, N = 28.7) | 2 MHz +-30 %, at least 50 deg (model rows, on every band) | 1.23 MHz, 58.1 deg, 2.07 MHz | `make lf` |
 | DTC: INL about the best-fit line over the codes spanning 282 ps, no mismatch | (with mismatch, 16 samples: at most 2 ps) | 1.38 ps over 125 codes (ss 1.58 over 86, ff 0.57 over 192; ss_cold 1.40 over 97, ff_hot 1.86 over 194) | D |
