@@ -75,9 +75,10 @@ project; .noise with the default Sparse solver, never KLU):
             the sign runs end once their decision is read, SAFF_SIGN_HOLD,
             and the run that sets the source-to-pin shift once its second
             pair's pin edges are past, SAFF_SHIFT_TAIL)
-  not measured: the flop's trim step (0.4 ps a code, ASSUMED until the
-            trimmed flop is measured), the flop's offset over mismatch
-            (sigma 3.38 ps at tt from the saff bench, 2026-12-19), the
+  not measured here: the flop's trim step (the saff bench's at this
+            corner, SAFF_TRIM_STEP_S, typed in with its run), the flop's
+            offset over mismatch (sigma 3.55 ps at tt from the saff bench,
+            2026-12-21, SAFF_SIGMA_S), the
             DTC's mismatch (the 16 samples at tt about C0, from
             tests/cases/dtc_inl_samples_tt.csv), the supply's noise
             (the pushing gain is printed, no supply noise is given)
@@ -320,14 +321,28 @@ SAFF_BISECT = 4
 SAFF_GUESS_CELL = 8
 # ---- the flop's trim (the interface fixed for the flop's 6-bit trim:
 # offset binary, code 32 no trim, one step a code; the count of the sign
-# on the LMS's update ticks to +-2^TRIM_SHIFTS[gear]): the step is an
-# ASSUMPTION until the trimmed flop's bench measures it
-TRIM_STEP_S = 0.4e-12
+# on the LMS's update ticks to +-2^TRIM_SHIFTS[gear]): the step a code at
+# each corner, the saff bench's trim_step_ps (the least-squares step over
+# codes 0, 15, 16, 32, 47, 48 and 63; signoff sim signoff/rafin.toml saff
+# --corner C, 2026-12-21, schematic): tt 06:39-06:49 UTC, ss 06:39-06:50,
+# ff 06:51-07:00, ss_cold 06:57-07:08, ff_hot 07:01-07:11. Across the
+# 16-unit groups' carries (15 to 16, 47 to 48) the step is 0.385 and
+# 0.382 ps at tt, 0.653 and 0.644 at ss, 0.176 and 0.177 at ff, 0.705 and
+# 0.638 at ss_cold, 0.084 and 0.085 at ff_hot (to 0.0625 ps); the plant
+# takes the fitted step for every code. TRIM_STEP_S is the step at this
+# bench's corner (SIGNOFF_CORNER, read as main reads it), None at a
+# corner not in the table, where the plant's construction fails.
+SAFF_TRIM_STEP_S = {"tt": 0.5372e-12, "ss": 0.6781e-12, "ff": 0.4532e-12, "ss_cold": 0.6070e-12,
+                    "ff_hot": 0.4909e-12}
+TRIM_STEP_S = SAFF_TRIM_STEP_S.get(os.environ.get("SIGNOFF_CORNER", "?"))
 TRIM_SHIFTS = (2, 5)
 TRIM_GEAR_TICKS = 8192  # the LMS's acquisition gear (rafin_regs GEAR_RST)
-# ---- the flop's offset over mismatch: sigma over 16 samples at tt (saff
-# bench, schematic, 2026-12-19 14:11-15:10 UTC), until a new figure comes
-SAFF_SIGMA_S = 3.38e-12
+# ---- the flop's offset over mismatch: sigma over 16 samples at tt, the
+# trim at code 32 (saff bench, --at saff_samples=8 for seeds 1-8 and --at
+# saff_samples=16 --at saff_first=9 for seeds 9-16, run side by side,
+# 2026-12-21 06:23-06:39 UTC, schematic; the 16 offsets together: mean
+# -0.05 ps, worst -6.43 ps, seed 16)
+SAFF_SIGMA_S = 3.547e-12
 # ---- the DTC's mismatch: the 16 samples' delays at tt about the mid code C0
 # (tests/cases/make_dtc_inl_samples.py wrote the file; its first lines name
 # the runs)
@@ -342,10 +357,11 @@ INL_SAMPLES = ROOT / "tests" / "cases" / "dtc_inl_samples_tt.csv"
 PUSH_POINT = 8.0e-9
 PUSH_MEAS = 2.0e-9
 # ---- DTC: the codes measured (the dtc bench's own procedure) span one
-# VCO period at 3.55 GHz, the most that the converged gain sets (the
-# fractional spur's codes), plus 10 % of the first run's LSB estimate and 2
-# codes to spare; main() fails when the measured LSB asks more. Codes above
-# (set only while the LMS pulls a gain from 30 % above its optimum, in the
+# VCO period at 3.55 GHz about the mid code C0 (dtc_window), the most that
+# the converged gain sets (the fractional spur's codes), plus 10 % of the
+# first run's LSB estimate and 2 codes to spare; main() fails when the
+# measured LSB asks more. Codes outside (set only while the LMS pulls a
+# gain from 30 % above its optimum, in the
 # first few microseconds of its 150 us) are extended along the LSB in the
 # plant: the gain that the LMS converges to, and its error 150 us on, are
 # set by the codes within one period and by the LMS's step, not by the INL
@@ -1785,15 +1801,19 @@ def main():
     # the plant's parameters, for the logic run against the model; the
     # flop's measured offset in it (the plant's saff_offset_s: q = 1 when the
     # feedback leads by more than it, so the negative of the zero's place)
+    # and its trim step at this corner (TRIM_STEP_S, the saff bench's)
+    if TRIM_STEP_S is None:
+        fail(f"no measured trim step of the flop at corner {corner!r} (SAFF_TRIM_STEP_S)")
     plant = PlantParams(fref=FREF, vctrl=np.array(VCTRL_POINTS), f_band=freq, icp_a=ieff, r1=flt["r1"],
                         c1=flt["c1"], c2=flt["c2"], r3=flt["r3"], c3=flt["c3"], vmid=vmid, dtc_delay_s=d256,
-                        saff_offset_s=-offset_s, corner=corner,
+                        saff_offset_s=-offset_s, saff_trim_step_s=TRIM_STEP_S, corner=corner,
                         source=f"model_tb at {corner}, schematic block benches; DTC: {len(dtc_codes)} codes of "
                                f"{dtc_first}..{dtc_last} measured, the codes between from a parabola a {DTC_SEGMENT}-code "
                                "segment, the codes outside "
                                "extended along the LSB (set only early in an LMS start from +30 %); flop offset "
-                               f"{offset_s*1e12:+.3f} ps against the PFD-and-pump zero (saff bench's functions, "
-                               "untrimmed: the logic has no trim yet)")
+                               f"{offset_s*1e12:+.3f} ps against the PFD-and-pump zero (saff bench's functions) "
+                               f"at trim code 32, its trim {TRIM_STEP_S*1e12:.4f} ps a code (the saff bench's "
+                               f"trim_step_ps at {corner}, SAFF_TRIM_STEP_S)")
     plant.to_json(rundir / "model_plant.json")
     t_logic = time.monotonic()
     logic_jobs = {}
@@ -2064,7 +2084,8 @@ def main():
         e_lo.append(float(r_["error_pct_vs_opt"]))
         print(f"# logic LMS from {30*sgn:+d} %: error {r_['error_pct']:.3f} % after {LMS_T_US:.0f} us against its "
               f"final, final {r_['error_pct_vs_opt']:+.3f} % from the optimum (final {r_.get('gain_final')}, "
-              f"optimum {r_.get('gain_opt')}; flop offset {offset_s*1e12:+.3f} ps, no trim in the logic yet)")
+              f"optimum {r_.get('gain_opt')}; flop offset {offset_s*1e12:+.3f} ps, the logic's trim on the plant's "
+              f"{TRIM_STEP_S*1e12:.3f} ps a code)")
     lms_logic = max(e_l)
     lms_logic_opt = max(abs(x) for x in e_lo)
     logic_s = time.monotonic() - t_logic
@@ -2145,8 +2166,8 @@ def main():
     print(f"# flop offset at this corner (saff bench's functions, the cell of {SAFF_BISECT} bisections): flip "
           f"{flip_s*1e12:+.3f} ps (bracket {bracket_s*1e12:.3f} ps), PFD-and-pump zero {pfd_zero_s*1e12:+.3f} ps, "
           f"offset {offset_s*1e12:+.3f} ps; 3 sigma {3*SAFF_SIGMA_S*1e12:.2f} ps (sigma {SAFF_SIGMA_S*1e12:.2f} ps "
-          "over 16 samples at tt, saff bench 2026-12-19)")
-    print(f"# trim: step {TRIM_STEP_S*1e12:.2f} ps a code ASSUMED (the trimmed flop not measured yet), 6 bits, "
+          "over 16 samples at tt, saff bench 2026-12-21)")
+    print(f"# trim: step {TRIM_STEP_S*1e12:.4f} ps a code (the saff bench's at this corner), 6 bits, "
           f"count to +-{2**TRIM_SHIFTS[0]} in the acquisition gear ({TRIM_GEAR_TICKS} ticks), +-{2**TRIM_SHIFTS[1]} after")
     for label, res in (("measured offset, trimmed", lms_nom), ("measured offset, untrimmed", lms_untrim),
                        *((f"offset {off3[s_]*1e12:+.2f} ps (3 sigma), trimmed", lms_3s[s_]) for s_ in (+1, -1))):
@@ -2192,14 +2213,14 @@ def main():
         out("lms_error_pct", lms_logic, f"model: the LMS logic (RTL in Icarus) against the model, N = {LMS_N}, "
         f"{LMS_T_US:.0f} us, worst of +-30 %, against its final value")
         out("lms_opt_error_pct", lms_logic_opt, "model: the same logic runs, their final gain against the optimum "
-            "(the flop's measured offset, no trim in the logic yet)")
+            "(the flop's measured offset, the logic's trim on the plant's measured step)")
     out("lms_event_error_pct", lms_event, "model: this bench's own event model of the LMS (trimmed), against its final")
     out("lms_event_opt_error_pct", lms_event_opt, "model: the event model's final gain against the optimum")
     if spur_ok and lock_us is not None:
         out("lock_time_us", lock_us, "model: the logic (RTL in Icarus) against the model, reset to lock flag")
     if spur_ok:
         out("frac_spur_dbc", spur_nom[0], f"model: worst at N = {spur_nom[1]:.6f}, the LMS converged at that N "
-            "from +-30 % with the measured flop offset and its trim (step ASSUMED), this corner's DTC codes and "
+            "from +-30 % with the measured flop offset and its trim (the saff bench's step), this corner's DTC codes and "
             "divider edge")
         out("frac_spur_inl_worst_dbc", spur_inl[0], "model: the same with the worst mismatch sample's INL")
         out("frac_spur_3sigma_dbc", spur_3s[0], "model: the same with the flop's offset 3 sigma away")

@@ -37,9 +37,20 @@ Runs of one corner (no mismatch):
     qb at their rails and held the whole cycle, or the bench fails (a stall
     or a late decision). A fresh decision must show: exactly one of the
     flop's two grants (its arbiter outputs xs.ga, xs.gb) rises after the
-    second pair, and it is the one that q holds.
+    second pair, and it is the one that q holds. A bisection's midpoint
+    (never a bracket's end, the 1 and 5 ps runs or the mirror run) may fall
+    within 0.016 ps of the tie, where the arbiter is metastable for longer:
+    there a decision not held from 1.5 ns is read over the cycle's last
+    LATE_WINDOW (1 ns, rafin.sign.late_decision; q must have moved to it
+    and be held there, or the bench fails) and listed: late_decisions (their count, also 0), and of
+    the slowest late_clk_q_ps, late_grant_ps and late_offset_ps (at ss_cold,
+    2026-12-21 06:51 UTC, one midpoint at code 32 gave its grant 1289 ps
+    and q's vdd/2 crossing 1480 ps after the later edge, q not at its rail
+    by 1.5 ns, and the bench stopped there: see the failure note on the
+    saff bench's near tie at ss_cold).
   - lead and lag by 5 ps: clk_q_ps, clk_qb_ps (later pin edge at vdd/2 to
-    q or qb crossing vdd/2), power_uw (the flop's mean supply power over
+    q or qb crossing vdd/2), grant_lead5_ps, grant_lag5_ps (the later pin
+    edge to the grant's rise at vdd/2, the arbiter's own time), power_uw (the flop's mean supply power over
     the second cycle, 9 .. 17 ns, at 5 ps lead; rafin.measure.mean_power)
   - lead and lag by 1 ps: resolves_1ps (1 when both read right)
   - the flip point by bisection (rafin.sign.bisect_flip), from the bracket
@@ -58,11 +69,24 @@ Runs of one corner (no mismatch):
   trim runs: the flip point at codes TRIM_CODES (0 and 63, the trim's ends)
     by TRIM_BISECT bisections of a +-TRIM_BRACKET bracket about the flip
     point expected from TRIM_GUESS a code (widened up to TRIM_WIDEN times
-    until its ends read 1 and 0): trim_flip0_ps, trim_flip63_ps;
-    trim_step_ps, the least-squares slope of the flip point at codes 0, 32
-    and 63 against the code, negated (positive: a higher code moves the
-    zero earlier, the polarity that rafin_trim assumes; the bench fails on
-    the other, rafin.sign.trim_fit); trim_step_lo_ps and trim_step_hi_ps,
+    until its ends read 1 and 0): trim_flip0_ps, trim_flip63_ps; then
+    across the carries of the 16-unit groups (TRIM_CARRIES: 15 to 16, on ya
+    its 16-unit group and extra unit against its 8, 4, 2, 1 groups and
+    extra unit; 47 to 48, on yb its 8, 4, 2, 1 groups against its 16), the
+    flip point at codes 15, 16, 47 and 48 by
+    TRIM_CARRY_BISECT bisections of a +-TRIM_CARRY_BRACKET bracket (each
+    lower code aimed on the line through the measured flips at 32 and the
+    end on its side, each upper code one step of that line below the lower
+    code's measured flip; widened as above): trim_flip15_ps .. trim_flip48_ps,
+    and trim_step_c15_ps, trim_step_c47_ps, the step across each carry
+    (flip at the lower code minus flip at the upper, within 0.0625 ps: the
+    middles of two 0.0625 ps brackets; zero or negative where the carry does not move
+    the zero or moves it back); trim_step_ps, the least-squares slope of
+    the flip point at the seven codes against the code, negated (positive:
+    a higher code moves the zero earlier, the polarity that rafin_trim
+    assumes; the bench fails on the other, or on a flip point that does not
+    fall between two codes two or more apart, rafin.sign.trim_fit);
+    trim_step_lo_ps and trim_step_hi_ps,
     the step over codes 0..32 and 32..63 (their difference is the step's
     bend); trim_range_up_ps (flip at code 0 minus flip at 32: how far the
     trim moves the zero later) and trim_range_down_ps (flip at 32 minus
@@ -122,6 +146,11 @@ TRIM_GUESS = 0.52e-12   # expected step (s a code): only aims each end's bracket
 TRIM_BRACKET = 2e-12    # half-width of that bracket, widened up to TRIM_WIDEN times
 TRIM_WIDEN = 3
 TRIM_BISECT = 5     # bisections at each end: 4 ps / 32 = 0.125 ps
+# the carries of the 16-unit groups: 15 to 16 (on ya, 16 + 1 units to
+# 8 + 4 + 2 + 1 + 1) and 47 to 48 (on yb, 8 + 4 + 2 + 1 units to 16)
+TRIM_CARRIES = (15, 47)
+TRIM_CARRY_BRACKET = 1e-12  # half-width about the expected flip, widened as TRIM_BRACKET
+TRIM_CARRY_BISECT = 5       # 2 ps / 32 = 0.0625 ps a flip, the step across a carry to 0.0625 ps
 SAMPLE_PFD_OFFSETS = (-3e-12, 3e-12)
 # rafin_saff at rest with q = 0 (fraction of vdd): edge catchers armed and
 # idle, no request, no grant, the latch holding lb high
@@ -130,6 +159,11 @@ FLOP_IDLE = {"xa": 1, "xb": 1, "ya": 1, "yb": 1, "ua": 0, "ub": 0, "an": 1, "bn"
 CW_REF, CW_FB = "15f", "5f"   # rafin_pll's estimated wire loads
 MAX_STEP = "5p"                # the transient's largest step (docstring)
 PFD_WIDEN = 2       # extra pfd runs when the zero lies outside the first ones
+# a bisection's midpoint may fall within 0.016 ps of the tie, where the
+# arbiter takes longer than the logic's 1.5 ns to decide: such a run's
+# decision is read over the cycle's last LATE_WINDOW (held there, or the
+# bench fails) and printed as a late decision (see the docstring)
+LATE_WINDOW = 1e-9
 # the charge of cycle 3 is that of cycle 6 within 0.01 fC: -0.2037 against
 # -0.2042 fC at tt and 0 ps (a six-cycle pfd run of this bench's deck,
 # 2026-12-19 15:19 UTC, schematic)
@@ -298,6 +332,7 @@ class Bench:
         self.shift = None   # pin offset minus source offset (s), from the first run
         self.state = None   # the pfd runs' operating point (operating_point)
         self.code = TRIM_MID  # the flop's trim code in every deck
+        self.late = []        # late decisions: (run, code, pin offset, clk-q, grant), s
 
     def solve_op(self, name, text):
         """One operating-point deck run; returns its node voltages (node:
@@ -359,18 +394,27 @@ class Bench:
             fail(f"edge pair {k}: {r.size} reference and {f.size} feedback edges")
         return f[k] - r[k], max(f[k], r[k])
 
-    def sign_run(self, toff_src):
+    def sign_run(self, toff_src, late_ok=False):
         """Two edge pairs: the first opposite, the second at source offset
-        toff_src. Returns (decision, pin offset, decision time, t, w)."""
+        toff_src. Returns (decision, pin offset, decision time, t, w).
+        late_ok (a bisection's midpoint, LATE_OK): a second decision not
+        held from 1.5 ns after the later edge is read over the cycle's last
+        LATE_WINDOW instead, and the run is listed in self.late."""
         self.runs_name = f"sign{self.runs:02d}"
         first = OPPOSITE if toff_src < 0 else -OPPOSITE
         ref = [T_FIRST, T_FIRST + T_PER]
         fb = [T_FIRST + first, T_FIRST + T_PER + toff_src]
         t, w = self.simulate(self.runs_name, ref, fb, T_FIRST + 2 * T_PER)
         off, t_later = self.pin_offset(t, w, 1)
+        t_end = T_FIRST + 2 * T_PER - 0.1e-9
+        late = False
         try:
             first_d = sign.decision(t, w["q"], w["qb"], self.vdd, T_FIRST + 1.5e-9, T_FIRST + T_PER - 0.1e-9)
-            d = sign.decision(t, w["q"], w["qb"], self.vdd, t_later + 1.5e-9, T_FIRST + 2 * T_PER - 0.1e-9)
+            if late_ok:
+                d, late = sign.late_decision(t, w["q"], w["qb"], self.vdd, t_later + 1.5e-9, t_end,
+                                             t_end - LATE_WINDOW)
+            else:
+                d = sign.decision(t, w["q"], w["qb"], self.vdd, t_later + 1.5e-9, t_end)
         except ValueError as error:
             fail(f"{self.runs_name} (source offset {toff_src * 1e12:.3f} ps): {error}")
         if first_d != (1 if first < 0 else 0):
@@ -392,9 +436,13 @@ class Bench:
                 t_dec = sign.decision_time(t, out, self.vdd / 2, t_win)
             except ValueError as error:
                 fail(f"{self.runs_name}: {error}")
+        elif late:
+            fail(f"{self.runs_name}: q left its rail after 1.5 ns and came back to {d}")
         else:
             t_dec = float("nan")   # q did not move: no clk-to-q in this run
         self.grant_delay = t_grant - t_later
+        if late:
+            self.late.append((self.runs_name, self.code, off, t_dec - t_later, self.grant_delay))
         if self.shift is None:
             self.shift = off - toff_src
         return d, off, t_dec - t_later, t, w
@@ -410,10 +458,11 @@ def flip_point(b, bisections, results, five=None):
     made."""
     seen = {}
 
-    def read(toff_src):
-        """One sign run at a source offset, each offset run once."""
+    def read(toff_src, late_ok=False):
+        """One sign run at a source offset, each offset run once; late_ok
+        for a bisection's midpoints (the bracket's ends are read before)."""
         if toff_src not in seen:
-            d, off, _, _, _ = b.sign_run(toff_src)
+            d, off, _, _, _ = b.sign_run(toff_src, late_ok)
             seen[toff_src] = (d, off, b.grant_delay)
         return seen[toff_src][0]
 
@@ -430,7 +479,7 @@ def flip_point(b, bisections, results, five=None):
         if five is not None:
             seen[lo], seen[hi] = five
     try:
-        a, c = sign.bisect_flip(read, lo, hi, bisections)
+        a, c = sign.bisect_flip(lambda x: read(x, late_ok=True), lo, hi, bisections)
     except ValueError as error:
         fail(f"bisection: {error}")
     return seen[a][1], seen[c][1], max(seen[a][2], seen[c][2])
@@ -472,21 +521,20 @@ def pfd_zero(b, offsets):
     return zero, slope, offs, charges
 
 
-def flip_at_code(b, code, centre):
-    """The flip point (pin offset, s) at trim `code`: TRIM_BISECT bisections
-    of a bracket of +-TRIM_BRACKET about `centre` (a pin offset, s), the
-    bracket doubled up to TRIM_WIDEN times until its ends read 1 and 0.
+def flip_at_code(b, code, centre, half=TRIM_BRACKET, bisections=TRIM_BISECT):
+    """The flip point (pin offset, s) at trim `code`: `bisections`
+    bisections of a bracket of +-`half` about `centre` (a pin offset, s),
+    the bracket doubled up to TRIM_WIDEN times until its ends read 1 and 0.
     Returns the bracket's middle; the decks go back to code TRIM_MID."""
     b.code = code
     seen = {}
 
-    def read(toff_src):
+    def read(toff_src, late_ok=False):
         if toff_src not in seen:
-            d, off, _, _, _ = b.sign_run(toff_src)
+            d, off, _, _, _ = b.sign_run(toff_src, late_ok)
             seen[toff_src] = (d, off)
         return seen[toff_src][0]
 
-    half = TRIM_BRACKET
     for _ in range(TRIM_WIDEN + 1):
         lo, hi = b.source_for(centre - half), b.source_for(centre + half)
         if read(lo) == 1 and read(hi) == 0:
@@ -496,7 +544,7 @@ def flip_at_code(b, code, centre):
         fail(f"code {code}: no bracket of the flip point within {half / 2 * 1e12:.0f} ps of "
              f"{centre * 1e12:.2f} ps")
     try:
-        a, c = sign.bisect_flip(read, lo, hi, TRIM_BISECT)
+        a, c = sign.bisect_flip(lambda x: read(x, late_ok=True), lo, hi, bisections)
     except ValueError as error:
         fail(f"code {code}: bisection: {error}")
     b.code = TRIM_MID
@@ -541,6 +589,15 @@ def corner_run(b):
     flips = {TRIM_MID: flip}
     for code in TRIM_CODES:
         flips[code] = flip_at_code(b, code, flip + (TRIM_MID - code) * TRIM_GUESS)
+    # each carry: its lower code aimed on the line between the measured
+    # flips on its side of TRIM_MID, its upper code one step of that line
+    # below the lower code's measured flip
+    for low in TRIM_CARRIES:
+        end = min(TRIM_CODES) if low < TRIM_MID else max(TRIM_CODES)
+        per_code = (flips[end] - flips[TRIM_MID]) / (end - TRIM_MID)
+        flips[low] = flip_at_code(b, low, flips[TRIM_MID] + (low - TRIM_MID) * per_code,
+                                  TRIM_CARRY_BRACKET, TRIM_CARRY_BISECT)
+        flips[low + 1] = flip_at_code(b, low + 1, flips[low] + per_code, TRIM_CARRY_BRACKET, TRIM_CARRY_BISECT)
     try:
         trim = sign.trim_fit({c: f * 1e12 for c, f in flips.items()}, TRIM_MID)
     except ValueError as error:
@@ -556,9 +613,11 @@ def corner_run(b):
     for k, (o, q) in enumerate(zip(offs, charges)):
         print(f"pfd_offset{k}_ps = {o:.4f}")
         print(f"pfd_charge{k}_fc = {q:.4f}")
-    for code in TRIM_CODES:
+    for code in sorted(c for c in flips if c != TRIM_MID):
         print(f"trim_flip{code}_ps = {flips[code] * 1e12:.4f}")
     print(f"trim_step_ps = {trim['step']:.4f}")
+    for low in TRIM_CARRIES:
+        print(f"trim_step_c{low}_ps = {trim['carries'][low]:.4f}")
     print(f"trim_step_lo_ps = {trim['step_lo']:.4f}")
     print(f"trim_step_hi_ps = {trim['step_hi']:.4f}")
     print(f"trim_range_up_ps = {trim['up']:.3f}")
@@ -566,7 +625,24 @@ def corner_run(b):
     print(f"tie_grant_ps = {tie * 1e12:.1f}")
     print(f"clk_q_ps = {tq_lead5 * 1e12:.1f}")
     print(f"clk_qb_ps = {tq_lag5 * 1e12:.1f}")
+    print(f"grant_lead5_ps = {grant_lead5 * 1e12:.1f}")
+    print(f"grant_lag5_ps = {grant_lag5 * 1e12:.1f}")
     print(f"power_uw = {power * 1e6:.2f}")
+    print_late(b)
+
+
+def print_late(b):
+    """The late decisions (LATE_WINDOW): their count, and of the slowest its
+    clk-q (the later pin edge to q or qb at vdd/2), grant and pin offset."""
+    print(f"late_decisions = {len(b.late)}")
+    for name, code, off, tq, grant in b.late:
+        print(f"# late decision: {name}, trim code {code}, at {off * 1e12:+.4f} ps: "
+              f"clk-q {tq * 1e12:.0f} ps, grant {grant * 1e12:.0f} ps")
+    if b.late:
+        name, code, off, tq, grant = max(b.late, key=lambda x: x[3])
+        print(f"late_clk_q_ps = {tq * 1e12:.1f}")
+        print(f"late_grant_ps = {grant * 1e12:.1f}")
+        print(f"late_offset_ps = {off * 1e12:.4f}")
 
 
 def sample_header(text, seed):
@@ -623,6 +699,7 @@ def sample_runs(b, count):
     print(f"offset_mean_ps = {offsets.mean():.4f}")
     print(f"offset_sigma_ps = {offsets.std(ddof=1):.4f}")
     print(f"offset_worst_ps = {offsets[np.argmax(np.abs(offsets))]:.4f}")
+    print_late(b)
 
 
 def main():
