@@ -1288,7 +1288,9 @@ def dtc_jitter(header, netlist, rundir, vdd, code):
             "XPFD ref out up upb dn dnb vsup 0 rafin_pfd", "Cup up 0 20f", "Cupb upb 0 20f",
             "Cdn dn 0 20f", "Cdnb dnb 0 20f", "Cwout out 0 5f",
             ".options method=trap rshunt=1e12", ".control", "set wr_singlescale", "set wr_vecnames",
-            "tran 1p 1.3n 0 1p", "wrdata DATA " + " ".join(f"v({n})" for n in DTC_HELD),
+            # to 1.65 ns: the mid code's output edge comes some 0.8 ns after
+            # the input's (ss, code 128), and the input falls at 1.71 ns
+            "tran 1p 1.65n 0 1p", "wrdata DATA " + " ".join(f"v({n})" for n in DTC_HELD),
             "quit", ".endc", ".end"]
     base = "\n".join([f"* model_tb: rafin_dtc at code {code}, held at its switching points",
                       f'.include "{header}"', f'.include "{netlist}"', *dut, "Cwout out 0 5f"])
