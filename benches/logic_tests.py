@@ -477,26 +477,30 @@ async def test_trim_offset(dut):
     code: from a DTC gain 10 % above its optimum, the background trim ends
     within 2 codes of 32 + offset / step (the residual offset within
     1.04 ps), the two runs' codes differ by (4 + 6.4) / 0.52 = 20 codes
-    within 1.5, and the LMS ends within 0.5 % of its optimum (the mean of
+    within 1.5, and the LMS ends within 1.5 % of its optimum (the mean of
     the run's last quarter, and 150 us after it started). The trim balances
     the sign at the edge error's median, the loop the pump's charge at its
     mean (methods, "The LMS as an event model"), so both runs' codes sit
     below their ideal with this LMS, by 0.7 and 1.7 codes (residuals +0.36
     and +0.88 ps; this bench, 2026-12-21 06:41-06:43 UTC, model): the
     difference of the two codes takes that common shift out. With the trim held at 32
-    (TRIM[6]) the -6.4 ps flop leaves the LMS more than 0.5 % off: the dead
+    (TRIM[6]) the -6.4 ps flop leaves the LMS more than 1.5 % off: the dead
     zone that the trim removes (the test would pass a trim that does
     nothing only if that run converged too). With the residue's first
-    difference as the LMS's regressor that dead zone is 1.25 % here (the
-    trimmed runs 0.02-0.03 %; this bench, 2026-12-21 06:39-06:41 UTC), below
-    the 2 % of the LMS tests, so this test's bound is 0.5 % both ways."""
+    difference as the LMS's regressor and the reset gears (field 15, mu = 2
+    codes, for 8192 updates, then step 4) that dead zone is 2.50 % here and
+    the trimmed runs end 0.92 % (-6.4 ps) and 0.02 % (+4 ps) off (this
+    bench, 2026-12-21 07:54-07:56 UTC, model); with step 0 in acquisition
+    they read 1.25 % and 0.02-0.03 % (06:39-06:41 UTC). So the bound is
+    1.5 % both ways (2 % before the first-difference regressor).
+    """
     out, misses = {}, []
     for offset in (-6.4, 4.0):
         fig = await trim_run(dut, offset)
         out[f"{offset:+.1f}ps"] = fig
         dut._log.info(f"trim, offset {offset:+.1f} ps: {fig}")
-        if (abs(fig["trim_code"] - fig["trim_ideal"]) > 2.0 or fig["error_pct_vs_opt"] > 0.5
-                or abs(fig["gain_at"] / fig["gain_opt"] - 1) > 0.005):
+        if (abs(fig["trim_code"] - fig["trim_ideal"]) > 2.0 or fig["error_pct_vs_opt"] > 1.5
+                or abs(fig["gain_at"] / fig["gain_opt"] - 1) > 0.015):
             misses.append(f"{offset:+.1f} ps: code {fig['trim_code']} (ideal {fig['trim_ideal']:.1f}), "
                           f"LMS {fig['error_pct_vs_opt']:.2f} % off")
     span = out["+4.0ps"]["trim_code"] - out["-6.4ps"]["trim_code"]
@@ -505,8 +509,8 @@ async def test_trim_offset(dut):
     held = await trim_run(dut, -6.4, hold=True)
     out["-6.4ps_held"] = held
     dut._log.info(f"trim held, offset -6.4 ps: {held}")
-    if held["trim_code"] != 32 or held["error_pct_vs_opt"] <= 0.5:
-        misses.append(f"held: code {held['trim_code']}, LMS {held['error_pct_vs_opt']:.2f} % off (expected > 0.5 %)")
+    if held["trim_code"] != 32 or held["error_pct_vs_opt"] <= 1.5:
+        misses.append(f"held: code {held['trim_code']}, LMS {held['error_pct_vs_opt']:.2f} % off (expected > 1.5 %)")
     record("trim_offset", out)
     assert not misses, "; ".join(misses)
 

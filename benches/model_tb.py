@@ -405,11 +405,12 @@ SPUR_LMS_CAND = 4  # the worst N of each first pass that get an LMS run of their
 N_RJ = np.round(np.arange(28.4, 29.6 + 1e-9, 0.1), 6)
 # ---- LMS (rafin_lms: mu = 2^-step codes per tick per unit of residue):
 # the event model runs the register block's reset values (rafin_regs): step
-# 0 for GEAR_RST = 8192 updates (acquisition), then step_fine 4 (tracking),
+# field 15 (step -1, mu = 2 codes) for GEAR_RST = 8192 updates
+# (acquisition), then step_fine 4 (tracking),
 # the DTC's gain through the IIR smoother of shift 3; the regressor is the
 # residue's first difference and the code centred on C0 (rafin_lms,
 # rafin_accum; rafin.model.lms_run)
-LMS_STEP = 0
+LMS_STEP = 15
 LMS_STEP_FINE = 4
 LMS_GEAR = 8192
 LMS_IIR = 3
@@ -1923,8 +1924,8 @@ def main():
     # ---- LMS: at N = 29.25, from +30 % and -30 % of the optimum, with the
     # flop's measured offset and its trim (model.lms_run), 2 x 150 us each
     n_ticks = int(LMS_T_US * 1e-6 * FREF)
-    mu = 2.0 ** -LMS_STEP
-    mu_fine = 2.0 ** -LMS_STEP_FINE
+    mu = model.lms_mu(LMS_STEP)
+    mu_fine = model.lms_mu(LMS_STEP_FINE)
 
     def lms_pair(offset, trim_step, n=LMS_N, dl=None, seed=2, shifts=TRIM_SHIFTS):
         """The LMS (event model) at N from +30 % and -30 % of the optimum

@@ -53,7 +53,7 @@
 module rafin_core #(
     parameter logic [24:0] FREQ_RST      = {5'd28, 20'd734003},
     parameter logic [63:0] ICP_TABLE_RST = 64'h5555_5555_6666_6666,  // the same as rafin_regs' ICP_TABLE_RST (its reasons there)
-    parameter logic [3:0]  STEP_RST      = 4'd0,   // the LMS's step fields (rafin_regs: 0..11 steps 0..11, 12..15 steps -4..-1)
+    parameter logic [3:0]  STEP_RST      = 4'd15,   // the LMS's step fields (rafin_regs: 0..11 steps 0..11, 12..15 steps -4..-1)
     parameter logic [3:0]  STEP_FINE_RST = 4'd4,
     parameter logic [2:0]  IIR_RST       = 3'd3,
     parameter logic [15:0] GEAR_RST      = 16'd8192,

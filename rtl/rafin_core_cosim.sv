@@ -47,7 +47,7 @@
 //   RAFIN_LMS_SHIFT_FINE (-1)   tracking gear; -1: the same as RAFIN_LMS_SHIFT
 //   RAFIN_LMS_GEAR (0)          LMS updates in the acquisition gear (0: tracking from the start)
 //                               (these three defaults are the wrapper's own: rafin_core's and
-//                               the register block's reset values are step 0 for 8192
+//                               the register block's reset values are field 15 (mu = 2) for 8192
 //                               updates, then step 4, with iir_shift 3)
 //   RAFIN_IIR_SHIFT (0)         the gain's smoother, weight 2^-RAFIN_IIR_SHIFT (0: off)
 //   RAFIN_LMS_DELAY (0)         reference cycles from DTC on to LMS on (in preset mode

@@ -66,7 +66,7 @@
 // 8 integer bits since the DTC code is 8 bits; 16 fraction bits so that the
 // update d * 2^-step = (res - res_prev) * 2^(-20-step) codes, which
 // is (res - res_prev) / 2^(4+step) in gain LSBs, keeps 16 bits of d at
-// step 0 and 12 at step 4 (the register block's reset gears) and at least 5
+// step 0 and 12 at step 4 (the reset gears, fields 15 and 4: 17 at step -1) and at least 5
 // up to step 11 (Q8.8 would keep 8 fewer, none beyond step 11: a sign-sign
 // LMS with a dead band), while the gain's own quantum (2^-16 code) stays
 // far below the DTC code's floor.
@@ -80,7 +80,7 @@
 // and at step -4 below 2^20 LSB (16 codes); the sum is formed in 26 bits,
 // two more than the gain, so it cannot wrap before the clamp. (The fields
 // 12..15 were steps 12..15 before, updates of at most 2^3 LSB that no
-// setting used; the register block's reset values are 0 and 4.)
+// setting used; the register block's reset values are 15 and 4.)
 //
 // Rounding and clamping. The update is rounded to nearest (add half,
 // shift), so that +x and -x steps cancel and a balanced sign leaves no drift

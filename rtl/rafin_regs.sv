@@ -25,7 +25,7 @@
 //                           regressor, the residue's first difference res - res_prev
 //                           (rafin_lms); the field is a step of -4..11: 0..11 are steps
 //                           0..11 (mu = 1 .. 2^-11), 12..15 are steps -4..-1 (mu = 16, 8,
-//                           4, 2); reset STEP_RST (0: mu = 1 code)
+//                           4, 2); reset STEP_RST (15: step -1, mu = 2 codes)
 //                  [7:4]    step_fine: tracking gear, mu = 2^-step_fine, the same coding;
 //                           reset STEP_FINE_RST (4: mu = 1/16 code)
 //                  [10:8]   iir_shift: the gain's smoother, weight 2^-iir_shift (0: off);
@@ -75,15 +75,22 @@ module rafin_regs #(
     // 1.88-2.15 MHz (tt), 1.81-2.09 (ss), 1.89-2.25 (ff), 1.82-2.11 (ss_cold), 1.82-2.28
     // (ff_hot); least phase margin 54.4, 53.0, 55.1, 53.4, 54.9 deg.
     parameter logic [63:0] ICP_TABLE_RST = 64'h5555_5555_6666_6666,
-    // STEP_RST, STEP_FINE_RST: the LMS's gears after reset, step 0 (mu = 1 code) for
-    // GEAR_RST updates, then step 4 (mu = 1/16): with the residue's first difference as
+    // STEP_RST, STEP_FINE_RST: the LMS's gears after reset, field 15 (step -1, mu = 2
+    // codes) for GEAR_RST updates, then step 4 (mu = 1/16): with the residue's first difference as
     // the regressor (rafin_lms) near integer N nearly all of the correlation comes once a
     // residue period, so the steps are 16 times those of the earlier (residue - mean)
     // rule (4 and 8), which left the gain 28 % off at N = 28.9958 after 150 us from
     // +-30 % in the event model (rafin.model.lms_run, a 2.28 ps DTC, the flop 2 ps and
     // +-10 ps off, its trim at 0.5 ps a code); steps 0 and 4 ended within 0.85 % at
     // N = 28.4, 28.7, 28.9958, 29.0056, 29.25, 29.5 and 29.6 (model, 2026-12-21).
-    parameter logic [3:0]  STEP_RST      = 4'd0,
+    // Step 0 (mu = 1 code) in acquisition left the gain 6.9 % off at ff_hot (196 codes a
+    // VCO period) at N = 29.0046 after 300 us from +30 % (model bench, 2026-12-21 07:41-
+    // 07:47 UTC): near integer N the gain moves about mu a residue period, 38 codes in
+    // 8192 updates at N = 29.0046, short of the 57 codes of a 30 % start there. Field 15
+    // (mu = 2) ended within 1.28 % at N = 28.4, 28.5001, 28.7, 28.9958, 29.0046, 29.0056,
+    // 29.25, 29.5 and 29.6 with DTCs of 3.35, 2.28 and 1.45 ps (ss, tt, ff_hot), the flop
+    // 2 ps and -10 ps off, from +-30 %, 150 us (rafin.model.lms_run, model, 2026-12-21).
+    parameter logic [3:0]  STEP_RST      = 4'd15,
     parameter logic [3:0]  STEP_FINE_RST = 4'd4,
     parameter logic [2:0]  IIR_RST       = 3'd3,
     parameter logic [15:0] GEAR_RST      = 16'd8192,

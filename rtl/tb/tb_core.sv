@@ -10,7 +10,7 @@
 //            LMS delay 4)
 //   wrap     rafin_core_cosim with band 5, pump code 9, lock_count 8, LMS delay 4
 //            and the LMS's gears and smoother at rafin_core's reset values
-//            (step 0 for 8192 updates, then step 4, iir_shift 3; the
+//            (field 15, mu = 2, for 8192 updates, then step 4, iir_shift 3; the
 //            wrapper's own defaults differ), so that it is dut_pre
 // Checks, each printed as PASS or FAIL with its numbers:
 //   reset    every output of every instance is x before reset and known
@@ -87,7 +87,7 @@ module tb_core;
       .band_fail(fail_p), .saff_trim(trim_p),
       .saff_sa(nets_p[10:6]), .saff_sax(nets_p[5]), .saff_sb(nets_p[4:0])
   );
-  rafin_core_cosim #(.BAND(5), .ICP(9), .LOCK_COUNT(8), .LMS_DELAY(4), .LMS_SHIFT(0), .LMS_SHIFT_FINE(4),
+  rafin_core_cosim #(.BAND(5), .ICP(9), .LOCK_COUNT(8), .LMS_DELAY(4), .LMS_SHIFT(15), .LMS_SHIFT_FINE(4),
                      .LMS_GEAR(8192), .IIR_SHIFT(3)) wrap (
       .din({sign, rst_n, clk_ref, clk_div}), .dout(dout0), .dtrim(dtrim)
   );

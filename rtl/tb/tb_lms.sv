@@ -83,7 +83,7 @@
 //            is +2 ps from the loop's (e < zero: the feedback led), less
 //            0.52 ps a code of trim_i's code above 32. The DTC's LSB is
 //            2.28 ps (tt) against Tvco = 275.90 ps (optimum 121.01 codes);
-//            the LMS at the register block's reset values (step 0 for 8192
+//            the LMS at the register block's reset values (field 15, mu = 2, for 8192
 //            updates, then step 4, iir_shift 3), the trim at shifts 2 and 5.
 //            From 30 % high and 30 % low the smoothed gain must end within
 //            2 % of the optimum after 12000 ticks (96 us) and the trim's
@@ -174,7 +174,7 @@ module tb_lms;
   );
   rafin_lms #(.GAIN_RST(24'd8008499)) dut_i (
       .clk_div(clk_div), .rst_n(rst_n), .en(en_i), .load(load_i), .sign(sign_i), .res(res_i),
-      .step(4'd0), .step_fine(4'd4), .gear_count(16'd8192), .fine(1'b0), .iir_shift(3'd3),
+      .step(4'd15), .step_fine(4'd4), .gear_count(16'd8192), .fine(1'b0), .iir_shift(3'd3),
       .preset(preset_i), .gain(gain_i), .gain_dtc(gdtc_i), .in_fine(fine_i)
   );
   rafin_trim trim_i (

@@ -146,7 +146,7 @@ restart. The fields are those of the register map (The logic).
 | FREQ | nint = floor(N) in [24:20], frac = round((N - nint) x 2^20) in [19:0] | nint = N in [24:20]; frac not used |
 | divider | 16 + p with p = nint + carry - 16: 28 and 29 for nint 28, 29 and 30 for nint 29 | nint on every cycle (p = nint - 16) |
 | DTC | code C0 = 128 until the sequence's DTC state, then C0 + floor((r - 1/2) K), codes C0 - K/2 .. C0 + K/2, K from GAIN_PRE (reset 122.2 codes a VCO period) | C0 = 128 on every cycle |
-| LMS | held at GAIN_PRE until RUN, then sign-error on the residue's first difference: step 0 (mu = 1 code) for 8192 updates, then step 4 (1/16 code), IIR shift 3 (the LMS register's reset); CTRL[5] keeps it off, CTRL[4] freezes it, CTRL[3] puts it in the tracking gear at once | held |
+| LMS | held at GAIN_PRE until RUN, then sign-error on the residue's first difference: field 15 (step -1, mu = 2 codes) for 8192 updates, then step 4 (1/16 code), IIR shift 3 (the LMS register's reset); CTRL[5] keeps it off, CTRL[4] freezes it, CTRL[3] puts it in the tracking gear at once | held |
 | flop trim | runs on the LMS's updates from code 32, T = 4 then 32 | held |
 
 FREQ for N over the plan (N = nint + frac x 2^-20):
@@ -303,7 +303,7 @@ the reset words are rafin_core's reset parameters as cfg_rdata reads them):
 | 0x0 | CTRL | restart [0] (pulse), preset mode [1], integer mode [2], LMS fine gear [3], LMS freeze [4], LMS off [5], clear loss of lock [6] (pulse), gain snapshot [7] (pulse) | 0x00000000 |
 | 0x1 | FREQ | N's integer part [24:20] (16..31), its 20-bit fraction [19:0] | 0x01CB3333 (N = 28.7) |
 | 0x2, 0x3 | ICP_LO, ICP_HI | the pump code of each band, 4 bits a band, band 0 in ICP_LO[3:0] (reset: code 6 in bands 0-7, code 5 in bands 8-15, from the measured Kvco) | 0x66666666, 0x55555555 |
-| 0x4 | LMS | step [3:0], tracking step [7:4] (each read as -4..11: mu = 2^-step codes, so 12-15 give 16, 8, 4, 2 codes), IIR shift [10:8], updates before the tracking gear [31:16] | 0x20000340 (step 0, tracking step 4, shift 3, 8192 updates) |
+| 0x4 | LMS | step [3:0], tracking step [7:4] (each read as -4..11: mu = 2^-step codes, so 12-15 give 16, 8, 4, 2 codes), IIR shift [10:8], updates before the tracking gear [31:16] | 0x2000034F (field 15: mu = 2, tracking step 4, shift 3, 8192 updates) |
 | 0x5 | GAIN_PRE | the DTC gain's preset, codes per VCO period in Q8.16 | 0x007A3333 (122.2 codes) |
 | 0x6 | PRESET | band [3:0], pump code [7:4] (preset mode) | 0x00000078 (band 8, code 7) |
 | 0x7 | SEQ0 | bias wait [7:0], settling [15:8], count window (log2, 4..10) [19:16], count tolerance [27:20] | 0x00480840 (64, 8, 256 cycles, 4) |
