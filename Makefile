@@ -6,10 +6,11 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 CONFIG   := signoff/rafin.toml
+KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORNER   ?= tt
 PYTHON   ?= python3
 
-.PHONY: help setup check-kit loop test unit signoff vco dtc mmd mmd_ratio cp pfd bias lf saff logic plots
+.PHONY: help setup check-kit loop test unit signoff layout signoff-dtc vco dtc mmd mmd_ratio cp pfd bias lf saff logic plots
 
 help: ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-11s %s\n", $$1, $$2}'
@@ -31,6 +32,13 @@ unit: ## the unit tests of the measurement code, the plant, the model and the lo
 
 signoff: ## signoff run on the whole configuration (its last line is the verdict)
 	signoff run $(CONFIG)
+
+layout: check-kit ## draws the DTC: build/layout/rafin_dtc.gds and doc/dtc_layout.png (layout/rafin_dtc.py)
+	@test -d $(KLAYOUT_KIT)/python || { echo "the kit's KLayout PCells are not in $(KLAYOUT_KIT)"; exit 1; }
+	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -r layout/rafin_dtc.py
+
+signoff-dtc: layout ## signoff run on the drawn DTC alone (DRC, LVS, extraction, its dtc bench): signoff/rafin_dtc.toml
+	signoff run signoff/rafin_dtc.toml
 
 vco: check-kit ## the VCO's tuning curves at CORNER
 	signoff sim $(CONFIG) vco --corner $(CORNER)

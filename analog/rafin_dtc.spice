@@ -73,7 +73,12 @@
 * Unit capacitor: the kit's minimum MIM, 1.14 um square = 1.95 fF of area
 * (1.5 fF/um^2) + 0.18 fF of edge (40 aF/um) = 2.13 fF. Bit k is one
 * square MIM of 2^k * 2.13 fF solved with both terms (1.5 s^2 + 0.16 s):
-* sides 1.140, 1.633, 2.332, 3.319, 4.716, 6.691, 9.484, 13.434 um. A
+* sides 1.140, 1.633, 2.332, 3.319, 4.716, 6.691, 9.484, 13.434 um, drawn
+* on the kit's 5 nm grid (its *_Offgrid rules) as 1.145 (the kit's least
+* MIM area is 1.30 um^2, MIM.f, which 1.14 um square misses by 0.0004),
+* 1.635, 2.330, 3.320, 4.715, 6.690, 9.485, 13.435 um: bit 0 is 0.9 %
+* larger, the others within 0.12 %, and the schematic takes the drawn
+* sides. A
 * single plate a bit gives the kit's mismatch its true area (sigma 1 % /
 * sqrt(area in um^2)), where an m = 2^k instance would draw one value for
 * all its copies. At the fast corner only the area term falls by 10 %, so
@@ -92,7 +97,20 @@
 *   power at 125 MHz             82 / 91 / 74 uW (mean over the 256 codes)
 *
 * Device count: 48 MOS (4 chain inverters, 8 switches, 8 two-inverter gate
-* buffers); the m= multipliers are one instance each.
+* buffers); the m= multipliers are one instance each. Drawn (layout/
+* rafin_dtc.py), each instance is one PCell of ng = m x ng fingers of the
+* same finger width, 846 fingers in all, and Magic extracts one MOS a
+* finger; LVS (signoff/rafin_dtc.toml) merges parallel fingers into one
+* device of their summed width, as it counts m, so this m / ng form
+* matches the drawing as it is and no finger form is needed.
+*
+* Files: the device lines are in analog/rafin_dtc_devices.spice, which this
+* .subckt includes; this file adds the estimated wire loads below, which
+* the main configuration (signoff/rafin.toml) simulates on this schematic.
+* The drawn block's schematic, analog/rafin_dtc_drawn.spice, includes the
+* same devices without the loads (LVS refuses ideal elements, and there
+* the extracted wiring takes their place). Node names (x1, a, x3, g_k,
+* p_k) are those of one flat .subckt, as the benches probe them.
 *
 * Junction rule for every MOS (the kit's finger geometry): wf = w/ng, outer
 * diffusions 0.34 um, shared inner ones 0.38 um; one finger: as = ad =
@@ -104,77 +122,9 @@
 
 .subckt rafin_dtc in out d0 d1 d2 d3 d4 d5 d6 d7 vdd vss
 
-* ---- chain -------------------------------------------------------------
-* I1: input buffer, 2 / 4 um: ~8 fF on the MMD's 1 / 2 um output stage,
-* and a sharp edge into I2's 8 um of gate
-XM1n x1 in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM1p x1 in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-* I2: the driver of node a. PMOS 4 um sets the LSB (2.3 ps at tt); NMOS
-* 4 um empties node a and the plates after the falling edge
-XM2n a x1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XM2p a x1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-* I3: skewed low (NMOS 4 um, PMOS 1 um), switches near 0.45 V
-XM3n x3 a vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XM3p x3 a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* I4: output, PMOS 6 um for the rising (timed) edge into ~15 fF
-XM4n out x3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM4p out x3 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=7.36u
-
-* ---- switched capacitors on node a: bit k = 2^k units -------------------
-* switch: 0.5 um x 0.13 um, one finger, m = 2^k (as = ad = 0.17p, ps = pd = 1.68u)
-* capacitor: square MIM of 2^k * 2.13 fF
-XMs0 a g0 p0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC0 p0 vss cap_cmim w=1.140u l=1.140u
-XMs1 a g1 p1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC1 p1 vss cap_cmim w=1.633u l=1.633u
-XMs2 a g2 p2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC2 p2 vss cap_cmim w=2.332u l=2.332u
-XMs3 a g3 p3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC3 p3 vss cap_cmim w=3.319u l=3.319u
-XMs4 a g4 p4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC4 p4 vss cap_cmim w=4.716u l=4.716u
-XMs5 a g5 p5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=32 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC5 p5 vss cap_cmim w=6.691u l=6.691u
-XMs6 a g6 p6 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=64 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC6 p6 vss cap_cmim w=9.484u l=9.484u
-XMs7 a g7 p7 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=128 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC7 p7 vss cap_cmim w=13.434u l=13.434u
-
-* ---- gate buffers: d_k -> e_k -> g_k -------------------------------------
-* first inverter 0.15 / 0.3 um (as=ad=0.051p ps=pd=0.98u; 0.102p, 1.28u),
-* m = 1, 1, 1, 1, 2, 4, 8, 16; output inverter 0.15 / 0.3 um, m = 2^k
-XMb0n e0 d0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMb0p e0 d0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMg0n g0 e0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMg0p g0 e0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMb1n e1 d1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMb1p e1 d1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMg1n g1 e1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMg1p g1 e1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMb2n e2 d2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMb2p e2 d2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMg2n g2 e2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMg2p g2 e2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMb3n e3 d3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMb3p e3 d3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMg3n g3 e3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMg3p g3 e3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMb4n e4 d4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMb4p e4 d4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMg4n g4 e4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMg4p g4 e4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMb5n e5 d5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMb5p e5 d5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMg5n g5 e5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMg5p g5 e5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=32 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMb6n e6 d6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMb6p e6 d6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMg6n g6 e6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=64 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMg6p g6 e6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=64 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMb7n e7 d7 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMb7p e7 d7 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMg7n g7 e7 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=128 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMg7p g7 e7 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=128 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* ---- devices: chain, switched capacitors, gate buffers (one file, which
+* analog/rafin_dtc_drawn.spice includes too) ------------------------------
+.include rafin_dtc_devices.spice
 
 * ---- estimated wire loads -------------------------------------------------
 Cw_x1 x1 vss 1f

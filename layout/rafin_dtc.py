@@ -1,0 +1,377 @@
+"""rafin_dtc layout: the DTC of analog/rafin_dtc.spice drawn with the kit's
+SG13_dev PCells (nmos, pmos, cmim) and this script's own straps, vias and
+ties on the kit's layer numbers. Run from the project's root:
+
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
+        klayout -zz -r layout/rafin_dtc.py [-rd gds=PATH] [-rd png=PATH]
+
+It writes build/layout/rafin_dtc.gds (top cell rafin_dtc) and
+doc/dtc_layout.png (default paths, relative to the working folder).
+
+Floorplan (x to the right, y up; um). One row of columns, the chain first:
+
+  y 28.1 +------------------------------------------------------------+
+         |  cap band: MIM k of bit k centred over column k, all bottom  |
+         |  plates on one Metal5 sheet (vss); each top plate (TopMetal1) |
+         |  goes down a 1.64 um TopMetal1 strap to its via stack         |
+  y 13.4 |  vss rail (Metal1 over a p+ tie), via stacks up to the sheet |
+         |  p-bus k (Metal2), one segment a column: the unit plates      |
+         |  a-bus (Metal2), node a, one line from I2 over every switch   |
+  y 10.9 |  switch row: bit k's NMOS (2^k fingers of 0.5 um), gates on a |
+         |  poly bar strapped by Metal1 (g_k)                            |
+  y  9.2 |  vdd rail (Metal1 over an n+ tie in the NWell)               |
+         |  PMOS row: chain PMOS, then each bit's two gate-buffer PMOS   |
+         |  gate lane: one poly bar and one Metal1 strap an inverter     |
+         |  NMOS row: chain NMOS, then each bit's two gate-buffer NMOS   |
+  y  0   |  vss rail (Metal1 over a p+ tie)                             |
+         +------------------------------------------------------------+
+           chain I1 I2 I3 I4 | bit 0 | bit 1 | ... | bit 7 (x to 208 um)
+
+Why this way:
+- The chain (I1..I4) sits at the left end and node a leaves I2 on one
+  straight Metal2 line (the a-bus) that runs over the switches of every bit
+  and nothing else, so node a (the timed, loaded node) carries no more wire
+  than the switch row's length and no crossing; I3 takes node a right at
+  I2's output, where the edge is what the schematic times.
+- Every unit is the same: a bit's switch is one PCell of 2^k identical
+  0.5 um fingers, its gate buffer one PCell pair of 2^k identical fingers,
+  its capacitor one square MIM of 2^k units' charge (the schematic's sizes).
+  The fingers of a bit sit side by side in one row under one strap, so the
+  2^k units of a bit see the same wiring. The bits sit in binary order
+  beside each other, not interleaved: the mismatch that the rows judge
+  (the INL with mismatch) is simulated on the schematic in the main
+  configuration, and each MIM is one plate per bit, whose area mismatch
+  does not depend on its place; a common-centroid spread of the MSB units
+  (the 8-stage, spread-MSB delay line of "Digital Enhancement Techniques
+  for Fractional-N Frequency Synthesizers", section 2.4.3) is left for a
+  later layout.
+- Each bit's column holds its first buffer inverter (gate d_k, the port),
+  its output inverter (e_k to g_k) and its switch above them: g_k rises on
+  a Metal2 spine at the column's right end to the switch's gate strap,
+  and the column is as wide as its widest row, so bit k's switch, buffer
+  and capacitor line up.
+- Sources and drains leave each row on the side away from the gate lane:
+  the drains on via pads to a Metal2 bus, the sources on under it to the
+  rail, so no Metal1 strap crosses another and the gates are strapped by
+  Metal1 over their whole length (a contact on every NMOS gate).
+- The caps sit in a band of their own, not over the transistors, so the
+  vss sheet lies over no signal wire.
+
+Rules the geometry leans on (the kit's rule names, IHP SG13G2 layout rules):
+  Gat.c  poly past Activ 0.18: the poly bars start 0.18 past the rows' Activ
+  Cnt.d  poly enclosure of Cont 0.07; Cnt.e Cont on poly to Activ 0.14
+  M1.a/M1.b  Metal1 0.16 wide, 0.18 apart: straps 0.22 from the S/D strips
+  V1.a/V1.b/V1.c  Via1 0.19, 0.22 apart, Metal1 around it (0.05 drawn)
+  M2.a/M2.b  Metal2 0.2 wide, 0.21 apart (buses 0.3, at least 0.5 apart)
+  V2.a, V3.a, V4.a  Via2-4 0.19 with 0.1 of metal around them
+  TV1.a/TV1.c/TV1.d  TopVia1 0.42, Metal5 0.1 and TopMetal1 0.42 around it
+  TM1.a/TM1.b  TopMetal1 1.64 wide, 1.64 apart: straps 1.64, caps apart
+  MIM.c  Metal5 0.6 around the MIM: the vss sheet
+  M5.b   Metal5 0.21 apart: each via-stack island 0.4 from the sheet
+  NW.c/NW.d  NWell 0.31 around the PMOS and from the NMOS: 0.5 drawn
+  pSD.c1 pSD 0.03 around a p+ tie's Activ
+  LU.b   an NMOS within 20 um of a p+ tie: a tie under each vss rail
+"""
+
+import os
+import sys
+
+import klayout.db as db
+
+GDS = globals().get("gds") or "build/layout/rafin_dtc.gds"
+PNG = globals().get("png") or "doc/dtc_layout.png"
+
+# ---- layers (the kit's GDS numbers) --------------------------------------
+ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
+V1, V2, V3, V4, TV1 = (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)
+LABEL = {M1: (8, 25), M2: (10, 25)}
+
+# ---- the schematic's devices (analog/rafin_dtc.spice) ---------------------
+# chain inverters: (name, NMOS w, ng, PMOS w, ng)
+CHAIN = [("I1", 2.0, 1, 4.0, 2), ("I2", 4.0, 2, 4.0, 2), ("I3", 4.0, 2, 1.0, 1), ("I4", 1.0, 1, 6.0, 2)]
+BITS = 8
+FIRST_M = [1, 1, 1, 1, 2, 4, 8, 16]  # the gate buffer's first inverter, m
+CAP_SIDE = [1.145, 1.635, 2.330, 3.320, 4.715, 6.690, 9.485, 13.435]  # on the 5 nm grid; MIM.f
+W_SW, W_BN, W_BP, L = 0.5, 0.15, 0.3, 0.13
+
+# ---- rows (y, um) --------------------------------------------------------
+RAIL0 = (0.0, 0.6)        # vss rail, Metal1 over a p+ tie
+NBUS = (1.0, 1.3)         # NMOS drain buses, Metal2
+N_BOT = 1.8               # NMOS Activ bottom, every NMOS of the lower row
+N_TOP = N_BOT + 2.0       # top of the widest NMOS finger (2 um)
+P_BOT = N_TOP + 1.0       # bottom of the widest PMOS finger (3 um)
+P_TOP = P_BOT + 3.0       # PMOS Activ top, every PMOS
+POLY_BAR = (N_TOP + 0.18, P_BOT - 0.18)   # Gat.c
+M1_BAR = (N_TOP + 0.22, P_BOT - 0.22)     # M1.b 0.18 (0.22 drawn) from the S/D strips
+BAR_Y = (M1_BAR[0] + M1_BAR[1]) / 2
+NWELL_Y = (N_TOP + 0.5, 10.1)             # NW.c / NW.d 0.31 (0.5 drawn)
+PBUS = (P_TOP + 0.7, P_TOP + 1.0)         # PMOS drain buses, Metal2
+RAIL1 = (9.2, 9.8)        # vdd rail, Metal1 over an n+ tie in the NWell
+S_BOT = 10.9              # switch Activ bottom (0.8 from the NWell)
+S_TOP = S_BOT + W_SW
+S_POLY = (S_BOT - 0.64, S_BOT - 0.18)
+S_M1 = (S_BOT - 0.60, S_BOT - 0.22)
+S_BAR_Y = (S_M1[0] + S_M1[1]) / 2
+ABUS = (S_TOP + 0.05, S_TOP + 0.35)   # node a, Metal2, its via pads right at the drains
+PPBUS = (ABUS[1] + 0.5, ABUS[1] + 0.8)  # the bits' plates, Metal2 (0.5 from the a-bus)
+RAIL2 = (13.4, 14.0)      # vss rail under the cap band
+ISLAND = 0.31             # half side of a via stack's Metal5 island (TV1.c)
+SHEET_BOT = (PPBUS[0] + PPBUS[1]) / 2 + ISLAND + 0.4   # M5.b (0.4 drawn)
+MIM_BOT = SHEET_BOT + 0.6                             # MIM.c
+X0 = 1.6                  # first device
+
+ly = db.Layout()
+ly.dbu = 0.001
+ly.technology_name = "sg13g2"
+top = ly.create_cell("rafin_dtc")
+found = {"mos": 0, "cap": 0}
+
+
+def grid(v):
+    """On the kit's 5 nm drawing grid (the *_Offgrid rules)."""
+    return round(v / 0.005) * 0.005
+
+
+def box(layer, x1, y1, x2, y2):
+    x1, y1, x2, y2 = map(grid, (x1, y1, x2, y2))
+    top.shapes(ly.layer(*layer)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def label(layer, text, x, y):
+    top.shapes(ly.layer(*LABEL[layer])).insert(db.DText(text, x, y))
+
+
+def via(layer, x, y, size=0.19):
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def pad(layer, x, y, half):
+    box(layer, x - half, y - half, x + half, y + half)
+
+
+def via1(x, y):
+    """Via1 with 0.05 of Metal1 and Metal2 around it (V1.c)."""
+    via(V1, x, y)
+    pad(M1, x, y, 0.145)
+    pad(M2, x, y, 0.145)
+
+
+def pcell(name, x, y, **params):
+    """Places a SG13_dev PCell at (x, y) and returns its S/D strips, gates
+    and Activ box in the top cell's coordinates."""
+    cell = ly.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+    if cell is None:
+        print(f"rafin_dtc.py: the kit's PCell {name} was not found: set KLAYOUT_PATH", file=sys.stderr)
+        sys.exit(1)  # klayout exits 0 on sys.exit(text)
+    x, y = grid(x), grid(y)
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+    shift = db.DTrans(x, y)
+
+    def boxes(layer):
+        seen = {}
+        for it in cell.begin_shapes_rec(ly.layer(*layer)):
+            b = it.shape().dbbox().transformed(it.dtrans()).transformed(shift)
+            seen[(round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3))] = b
+        return sorted(seen.values(), key=lambda b: (b.left, b.bottom))
+
+    if name == "cmim":
+        found["cap"] += 1
+        return {"tm1": boxes(TM1)}
+    strips = [b for b in boxes(M1)]
+    gates = [b for b in boxes(GATPOLY)]
+    activ = db.DBox()
+    for b in boxes(ACTIV):
+        activ += b
+    found["mos"] += int(params["ng"])
+    assert len(strips) == int(params["ng"]) + 1 and len(gates) == int(params["ng"]), (name, params)
+    return {"strips": strips, "gates": gates, "activ": activ}
+
+
+def mos(kind, x, w, ng, bottom=None, top_=None):
+    """One PCell with its Activ bottom at `bottom` (NMOS) or top at `top_`."""
+    w_f = w / ng
+    height = max(w_f, 0.3)  # a finger under 0.3 um is drawn dogbone, 0.3 um of Activ at its contacts
+    y = bottom if bottom is not None else top_ - height
+    return pcell(kind, x, y, w=f"{w:.3f}u", l=f"{L}u", ng=ng, model=f"sg13_lv_{kind}")
+
+
+def strap_gates(devs, poly_y, m1_y, x_from, contacts_on):
+    """A poly bar over the gates' ends, poly from each gate to it, a contact
+    on every gate of `contacts_on` and a Metal1 strap from x_from."""
+    gates = [g for d in devs for g in d["gates"]]
+    lo, hi = min(g.left for g in gates), max(g.right for g in gates)
+    box(GATPOLY, lo - 0.12, poly_y[0], hi + 0.12, poly_y[1])  # Cnt.d past the end gates' contacts
+    for g in gates:  # poly from the PCell's gate end to the bar
+        if g.top < poly_y[0]:
+            box(GATPOLY, g.left, g.top - 0.01, g.right, poly_y[0] + 0.01)
+        if g.bottom > poly_y[1]:
+            box(GATPOLY, g.left, poly_y[1] - 0.01, g.right, g.bottom + 0.01)
+    yc = (poly_y[0] + poly_y[1]) / 2
+    for g in contacts_on["gates"]:
+        via(CONT, g.center().x, yc, 0.16)
+    box(M1, x_from, m1_y[0], hi + 0.15, m1_y[1])
+    return hi
+
+
+def strips_out(dev, edge, bus, far, towards):
+    """Drains (odd strips) to a via pad on `bus`, sources (even strips) on to
+    `far` (a rail or another bus); `towards` is -1 down, +1 up from `edge`."""
+    yb = (bus[0] + bus[1]) / 2
+    for i, s in enumerate(dev["strips"]):
+        end = yb if i % 2 else far
+        box(M1, s.left, edge - 0.05 * towards, s.right, end)
+        if i % 2:
+            via1(s.center().x, yb)
+    drains = [s.center().x for i, s in enumerate(dev["strips"]) if i % 2]
+    sources = [s.center().x for i, s in enumerate(dev["strips"]) if not i % 2]
+    return drains, sources
+
+
+def inverter(x0, wn, ngn, wp, ngp, x_in):
+    """An inverter: NMOS and PMOS at x0, their gates on one strap from x_in,
+    drains on the two buses, joined by a Metal2 spine at the right end.
+    Returns the spine's x (its left edge)."""
+    n = mos("nmos", x0, wn, ngn, bottom=N_BOT)
+    p = mos("pmos", x0, wp, ngp, top_=P_TOP)
+    hi = strap_gates([n, p], POLY_BAR, M1_BAR, x_in, n)
+    dn, _ = strips_out(n, N_BOT + 0.02, NBUS, (RAIL0[0] + RAIL0[1]) / 2, -1)
+    dp, _ = strips_out(p, P_TOP - 0.02, PBUS, (RAIL1[0] + RAIL1[1]) / 2, +1)
+    right = max(n["activ"].right, p["activ"].right)
+    xs = right + 0.45
+    box(M2, min(dn) - 0.145, NBUS[0], xs + 0.3, NBUS[1])
+    box(M2, min(dp) - 0.145, PBUS[0], xs + 0.3, PBUS[1])
+    box(M2, xs, NBUS[0], xs + 0.3, PBUS[1])
+    return xs
+
+
+def stack(x, y, top_layer):
+    """Via2..Via4 at (x, y) from Metal2 up to Metal5 (pads 0.39: 0.1 around
+    each via), and TopVia1 to TopMetal1 when top_layer is TM1."""
+    for v, m in ((V2, M3), (V3, M4), (V4, M5)):
+        via(v, x, y)
+        pad(m, x, y, 0.195)
+    pad(M2, x, y, 0.195)  # M2.d: 0.144 um^2 at least
+    if top_layer == TM1:
+        pad(M5, x, y, ISLAND)
+        via(TV1, x, y, 0.42)
+
+
+# ---- the chain -----------------------------------------------------------
+x_in = X0 - 0.6
+label(M1, "in", x_in + 0.1, BAR_Y)
+spines = []
+x = X0
+for name, wn, ngn, wp, ngp in CHAIN:
+    xs = inverter(x, wn, ngn, wp, ngp, x_in)
+    if spines:
+        via1(xs_prev + 0.15, BAR_Y)  # noqa: F821  (the previous stage's output onto this gate strap)
+    spines.append(xs)
+    xs_prev = xs
+    x_in = xs - 0.05
+    x = xs + 0.8
+# node a is I2's spine: up to the a-bus
+xa = spines[1]
+box(M2, xa, PBUS[1], xa + 0.3, ABUS[1])
+label(M2, "out", spines[3] + 0.15, (NBUS[1] + PBUS[0]) / 2)
+chain_end = spines[3] + 0.3
+
+# ---- the bits ------------------------------------------------------------
+col = chain_end + 1.0
+cap_centres = []
+columns = []
+for k in range(BITS):
+    units = 2 ** k
+    x_c0 = col
+    d_in = x_c0
+    label(M1, f"d{k}", d_in + 0.1, BAR_Y)
+    xe = inverter(x_c0 + 0.6, W_BN * FIRST_M[k], FIRST_M[k], W_BP * FIRST_M[k], FIRST_M[k], d_in)
+    xg = inverter(xe + 0.8, W_BN * units, units, W_BP * units, units, xe - 0.05)
+    via1(xe + 0.15, BAR_Y)
+    # the switch: drains to node a, sources to the plate bus
+    sw = mos("nmos", x_c0 + 0.6, W_SW * units, units, bottom=S_BOT)
+    strap_gates([sw], S_POLY, S_M1, sw["gates"][0].left - 0.1, sw)
+    box(M1, sw["gates"][0].left - 0.1, S_M1[0], xg + 0.35, S_M1[1])
+    box(M2, xg, PBUS[1], xg + 0.3, S_BAR_Y + 0.15)
+    via1(xg + 0.15, S_BAR_Y)
+    strips_out(sw, S_TOP - 0.02, ABUS, (PPBUS[0] + PPBUS[1]) / 2, +1)
+    for i, s in enumerate(sw["strips"]):
+        if not i % 2:
+            via1(s.center().x, (PPBUS[0] + PPBUS[1]) / 2)
+    col_end = max(xg + 0.3, sw["activ"].right + 0.3)
+    width_needed = CAP_SIDE[k] + 0.12 + 1.64 + 0.4  # TM1.b between caps
+    col_end = max(col_end, x_c0 + width_needed)
+    box(M2, x_c0 + 0.3, PPBUS[0], col_end, PPBUS[1])
+    columns.append((x_c0, col_end))
+    col = col_end + 0.6
+
+x_end = col + 0.4
+box(M2, xa, ABUS[0], columns[-1][1], ABUS[1])  # the a-bus, from I2's spine over every switch
+
+# ---- the caps: one MIM a bit over its column ------------------------------
+for k, (x_c0, col_end) in enumerate(columns):
+    xc = grid((x_c0 + col_end) / 2)
+    side = CAP_SIDE[k]
+    cap = pcell("cmim", xc - side / 2, MIM_BOT, w=f"{side:.3f}u", l=f"{side:.3f}u")
+    plate = db.DBox()
+    for b in cap["tm1"]:
+        plate += b
+    yp = (PPBUS[0] + PPBUS[1]) / 2
+    stack(xc, yp, TM1)
+    # the strap, 1.64 wide (TM1.a), and over a small cap's whole top plate
+    # so that no part of the joined TopMetal1 is narrower than 1.64
+    half = max(0.82, plate.width() / 2)
+    top_y = plate.top if plate.width() < 1.64 + 1.0 else plate.bottom + 0.8
+    top_y = max(top_y, plate.center().y + 0.82)
+    box(TM1, xc - half, yp - 0.82, xc + half, top_y)
+box(M5, X0, SHEET_BOT, columns[-1][1] + 0.3, MIM_BOT + max(CAP_SIDE) + 0.6)
+
+# ---- rails, ties, wells --------------------------------------------------
+for rail in (RAIL0, RAIL1, RAIL2):
+    box(M1, 0.0, rail[0], x_end, rail[1])
+    yc = (rail[0] + rail[1]) / 2
+    box(ACTIV, 0.5, yc - 0.15, x_end - 0.5, yc + 0.15)  # NW.e: 0.24 of NWell past an n+ tie
+    if rail is not RAIL1:
+        box(PSD, 0.47, yc - 0.18, x_end - 0.47, yc + 0.18)  # pSD.c1
+    xx = 0.75  # Cnt.c, Cnt.g2: 0.07 of Activ and 0.09 of pSD past a contact
+    while xx < x_end - 0.75:
+        via(CONT, xx, yc, 0.16)
+        xx += 0.5
+box(NWELL, 0.0, NWELL_Y[0], x_end, NWELL_Y[1])
+# vss: the two vss rails joined at the left end, the cap sheet on stacks
+box(M2, 0.2, (RAIL0[0] + RAIL0[1]) / 2 - 0.145, 0.5, (RAIL2[0] + RAIL2[1]) / 2 + 0.145)
+via1(0.35, (RAIL0[0] + RAIL0[1]) / 2)
+via1(0.35, (RAIL2[0] + RAIL2[1]) / 2)
+y2 = (RAIL2[0] + RAIL2[1]) / 2
+for xv in [X0 + 0.5 + 2.0 * i for i in range(4)] + [c0 + 0.4 for c0, _ in columns]:
+    via1(xv, y2)
+    stack(xv, y2, M5)
+label(M1, "vss", 0.1, (RAIL0[0] + RAIL0[1]) / 2)
+label(M1, "vdd", 0.1, (RAIL1[0] + RAIL1[1]) / 2)
+
+# ---- the drawing is what the header says ---------------------------------
+expected_mos = sum(ngn + ngp for _, _, ngn, _, ngp in CHAIN) + sum(2 * FIRST_M[k] + 3 * 2 ** k for k in range(BITS))
+assert found["mos"] == expected_mos == 846, found
+assert found["cap"] == BITS
+texts = {t.text_string for t in top.shapes(ly.layer(*LABEL[M1])).each() if t.is_text()} | \
+        {t.text_string for t in top.shapes(ly.layer(*LABEL[M2])).each() if t.is_text()}
+ports = {"in", "out", "vdd", "vss"} | {f"d{k}" for k in range(BITS)}
+assert texts == ports, texts
+bbox = top.dbbox()
+print(f"rafin_dtc: {found['mos']} MOS fingers, {found['cap']} MIM, "
+      f"{bbox.width():.2f} x {bbox.height():.2f} um = {bbox.area():.0f} um^2")
+
+os.makedirs(os.path.dirname(GDS) or ".", exist_ok=True)
+ly.write(GDS)
+
+if PNG and PNG != "none":
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(GDS, True)
+    lyp = os.path.join(os.environ.get("KLAYOUT_PATH", ""), "tech", "sg13g2.lyp")
+    if os.path.exists(lyp):
+        view.load_layer_props(lyp)
+    view.max_hier()
+    view.zoom_fit()
+    os.makedirs(os.path.dirname(PNG) or ".", exist_ok=True)
+    view.save_image(PNG, 1600, 300)
