@@ -10,7 +10,7 @@ doc/dtc_layout.png (default paths, relative to the working folder).
 
 Floorplan (x to the right, y up; um). One row of columns, the chain first:
 
-  y 28.1 +------------------------------------------------------------+
+  y 27.8 +------------------------------------------------------------+
          |  cap band: MIM k of bit k centred over column k, all bottom  |
          |  plates on one Metal5 sheet (vss); each top plate (TopMetal1) |
          |  goes down a 1.64 um TopMetal1 strap to its via stack         |
@@ -265,9 +265,8 @@ x = X0
 for name, wn, ngn, wp, ngp in CHAIN:
     xs = inverter(x, wn, ngn, wp, ngp, x_in)
     if spines:
-        via1(xs_prev + 0.15, BAR_Y)  # noqa: F821  (the previous stage's output onto this gate strap)
+        via1(spines[-1] + 0.15, BAR_Y)  # the previous stage's output onto this gate strap
     spines.append(xs)
-    xs_prev = xs
     x_in = xs - 0.05
     x = xs + 0.8
 # node a is I2's spine: up to the a-bus

@@ -32,8 +32,11 @@ rafin_bias feeds the pump and the VCO tail, and gives vmid to the filter's hold.
 
 The specification's rows at its corners, tt (1.2 V, 27 C), ss (1.14 V,
 105 C), ff (1.26 V, -40 C), ss_cold (1.14 V, -40 C) and ff_hot (1.26 V,
-105 C); the closed loop's rows are judged at tt, ss and ff. No block is drawn
-yet, so every transistor figure is of the schematic (S); the model's figures
+105 C); the closed loop's rows are judged at tt, ss and ff. The DTC is drawn
+(layout/rafin_dtc.py) and judged extracted in its own configuration,
+signoff/rafin_dtc.toml (its range: doc/datasheet.md); this table's runs
+simulate every block's schematic, so each transistor figure here is of the
+schematic (S); the model's figures
 (M) are the phase-domain model run on the blocks' figures that its bench
 measures at the corner. Bold: not met (see `signoff/pending`). Runs:
 
@@ -86,7 +89,9 @@ bench: `make logic`, ...).
 
 - ngspice 45 (with XSPICE and d_cosim), Icarus Verilog 13, the IHP SG13G2 kit
   under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11 with the packages of
-  `requirements.txt` (NumPy, SciPy, Matplotlib, pytest, cocotb), and GNU make.
+  `requirements.txt` (NumPy, SciPy, Matplotlib, pytest, cocotb), GNU make,
+  and KLayout 0.30 (`klayout -zz`, with the kit's PCells: `make layout` draws
+  the DTC's GDS, `make signoff-dtc` signs off the drawn DTC).
 - `signoff`, the sign-off command installed on this machine: it supplies
   every bench with the corner's models and the cells, runs the benches at
   the specification's corners and judges every row of

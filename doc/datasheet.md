@@ -9,8 +9,9 @@ is not finished: the pin table, the modes' register settings and the
 plots of every block are still to come (see `signoff/pending`, datasheet).
 
 Each figure names the run that made it and says whether it is of the model,
-the schematic or an extracted layout (no block is drawn yet: every
-transistor figure is of the schematic). Run keys: **CI11** (`.ci/run` on a
+the schematic or an extracted layout (the DTC is drawn, and its section
+below gives its extracted figures; every other transistor figure, and every
+figure of the block table, is of the schematic). Run keys: **CI11** (`.ci/run` on a
 clean clone of commit 7da53fa, 2026-12-20 from 19:57 UTC, the README's run),
 **D** (the dtc bench measuring every code at the five corners and
 16 mismatch samples at tt, 2026-12-20 03:11-04:00 UTC; the DTC is the same
@@ -52,6 +53,50 @@ with its run named in the row.
 | Loop: the LMS from 10 % off (the flop's trim running), its end against the loop's own optimum (the gain that the loop's own edge errors say cancels the quantization error) | (lms_loop: within 2 %) | -3.73 % of 122.46 codes (ss -1.83 % of 83.28; ff +3.55 % of 188.44): not met, signoff/pending | CI11 |
 | Loop: ngspice run time (every run of the bench; the closed run of 1.31 us alone) | (the whole sign-off run within 60 minutes) | 3096 s, 2729 s (ss 2933, 2582; ff 3140, 2753), 1.97-2.10 s a closed-loop ns | CI11 |
 
+
+## The drawn DTC (extracted)
+
+`layout/rafin_dtc.py` draws rafin_dtc with the kit's SG13_dev PCells: 846
+MOS fingers (each schematic instance one PCell of m x ng fingers) and 8
+MIMs, in one row of columns, the chain at the left and then one column a
+bit (its two gate-buffer inverters, its switch above them, its MIM in the
+cap band above); the script's header gives the floorplan and the rules it
+leans on. `make layout` writes `build/layout/rafin_dtc.gds` and
+`doc/dtc_layout.png`; `signoff/rafin_dtc.toml` (kind analog) holds the GDS
+to the kit's DRC and to LVS against `analog/rafin_dtc_drawn.spice` (the
+devices of `analog/rafin_dtc.spice` without its estimated wire loads),
+extracts it (capacitance only) and runs the dtc bench on the extracted
+block, with rafin_saff and rafin_pfd as loads from their schematics. A
+planted cut in node a's Metal2 line (`tests/faults/layout_dtc_cut_strap.patch`)
+must fail LVS, and does. Run **L2**: `signoff run signoff/rafin_dtc.toml
+-j 2` (`make signoff-dtc` without `make layout`), 2026-12-21 07:35-07:46 UTC,
+658 s, `SIGNOFF PASS` (drc, lvs, pex, spec, faults and lock passed).
+
+![DTC layout](dtc_layout.png)
+
+| figure (extracted layout) | result | run |
+|---|---|---|
+| area (bounding box) | 5768.5 um^2, 207.9 x 27.75 um | L2 (lvs) |
+| DRC; LVS | no violation; 56 devices (the fingers merged in parallel) and 12 ports match | L2 |
+| wiring capacitance, all nets | 388.1 fF | L2 (pex) |
+| node a | 64.5 fF (schematic estimate: 3 fF): 42.5 fF to the plates p0..p7, where the switches' source strips run beside their drain strips; 10.7 fF to the gate lines, 7.2 to vss, 3.0 to vdd | L2 (pex netlist) |
+| chain nets x1, x3, out | 3.0, 2.8, 2.1 fF | L2 (pex netlist) |
+| bit 7's gate line g7, its buffer's e7, its plate p7 | 77.2, 57.2, 35.7 fF (the other bits' about 2^k / 128 of these) | L2 (pex netlist) |
+| range, code 255 less code 0 (dtc_range: at least 300 ps at every corner) | tt 513.18 ps, ss 771.93, ff 327.43, ss_cold 681.34, ff_hot 323.05: met | L2 (dtc bench) |
+| delay of code 0 | tt 241.99 ps, ss 348.81, ff 166.13, ss_cold 349.81, ff_hot 169.22 | L2 (dtc bench) |
+| ngspice time a corner | 169-293 s, two corners at a time (the schematic: 26-35 s) | L2 |
+
+Against the schematic at tt (581.67 ps of range, 230.24 ps at code 0:
+`signoff sim signoff/rafin.toml dtc --corner tt --samples 0`, 2026-12-21
+07:09-07:10 UTC) the extracted range is 11.8 % shorter and code 0 is
+11.8 ps later. By estimate (not a separate run), the plates lose junction
+(Magic gives each finger half of a shared diffusion: 0.095 um^2 of source
+area a switch finger, against the schematic's single-finger 0.17 um^2), and
+the 42.5 fF from node a to the plates loads node a through every unit
+that is off, so a unit switched in adds less than on the schematic. A
+first drawing with the a-bus 0.35 um farther from the switches read 508.55
+ps at tt and 324.34 ps at ff (51 fF from node a to the plates; `signoff sim
+signoff/rafin_dtc.toml dtc`, 2026-12-21 07:10-07:19 UTC).
 
 ## The logic
 
@@ -145,5 +190,6 @@ f33ba90, not merged and not in this repository) was no faster at ss and ss_cold;
 | `benches/` | one bench a block and analysis (`<block>_tb_<analysis>`), the logic's cocotb bench (`logic_tb_cocotb.py` runs `logic_tests.py`), and the plot scripts |
 | `rafin/` | product code in Python: `measure` (edges, frequency, phase error, spur), `bench` (the benches' ngspice runner and reader), `plant` (the phase-domain plant the logic closes its loops around), `logic_run` (the logic in Icarus against the plant), `model` (the phase-domain noise and lock model); their tests are in `tests/` |
 | `tests/` | the pytest tests; `tests/cases/` the tuning curves the logic bench uses, with their generator; `tests/faults/` the planted faults, each a patch whose first lines say it is a deliberate test bug |
-| `signoff/` | `rafin.limits.toml` and `rafin_dtc.limits.toml` (the specification's rows, locked), `rafin.toml` (cells, benches, faults), `pending` |
+| `layout/` | `rafin_dtc.py`, the DTC's layout script (klayout.db with the kit's PCells; `make layout`) |
+| `signoff/` | `rafin.limits.toml` and `rafin_dtc.limits.toml` (the specification's rows, locked), `rafin.toml` (cells, benches, faults), `rafin_dtc.toml` (the drawn DTC: kind analog), `pending` |
 | `doc/` | the plots and `doc/failures/`, a note for each design failure met |
