@@ -9,6 +9,7 @@ CONFIG   := signoff/rafin.toml
 KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORNER   ?= tt
 PYTHON   ?= python3
+JOBS     ?=
 
 .PHONY: help setup check-kit loop test unit signoff layout signoff-dtc vco dtc mmd mmd_ratio cp pfd bias lf saff logic plots
 
@@ -37,8 +38,8 @@ layout: check-kit ## draws the DTC: build/layout/rafin_dtc.gds and doc/dtc_layou
 	@test -d $(KLAYOUT_KIT)/python || { echo "the kit's KLayout PCells are not in $(KLAYOUT_KIT)"; exit 1; }
 	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -r layout/rafin_dtc.py
 
-signoff-dtc: layout ## signoff run on the drawn DTC alone (DRC, LVS, extraction, its dtc bench): signoff/rafin_dtc.toml
-	signoff run signoff/rafin_dtc.toml
+signoff-dtc: layout ## signoff run on the drawn DTC alone (DRC, LVS, extraction, its dtc bench): signoff/rafin_dtc.toml; JOBS=N caps its cores
+	signoff run signoff/rafin_dtc.toml $(if $(JOBS),-j $(JOBS))
 
 vco: check-kit ## the VCO's tuning curves at CORNER
 	signoff sim $(CONFIG) vco --corner $(CORNER)
