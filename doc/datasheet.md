@@ -71,7 +71,7 @@ planted cut in node a's Metal2 line (`tests/faults/layout_dtc_cut_strap.patch`)
 must fail LVS, and does. Run **L2**: `signoff run signoff/rafin_dtc.toml
 -j 2` (`make signoff-dtc` without `make layout`), 2026-12-21 07:35-07:46 UTC,
 658 s, `SIGNOFF PASS` (drc, lvs, pex, spec, faults and lock passed); run
-**L3**, `make signoff-dtc JOBS=2` on commit d9ff995 with build/layout and
+**L3**, `make signoff-dtc JOBS=2` on commit d9ff995 with the Makefile's JOBS (commit 1826bf9), build/layout and
 build/signoff/rafin_dtc removed first (the GDS drawn anew), 2026-12-21
 07:53-08:03 UTC, 572 s, `SIGNOFF PASS`, read every figure below to the
 printed digit (ngspice 168-227 s a corner).
