@@ -11,7 +11,7 @@ CORNER   ?= tt
 PYTHON   ?= python3
 JOBS     ?=
 
-.PHONY: help setup check-kit loop test unit signoff layout signoff-dtc vco dtc mmd mmd_ratio cp pfd bias lf saff logic plots
+.PHONY: help setup check-kit loop test unit signoff layout signoff-dtc signoff-both vco dtc mmd mmd_ratio cp pfd bias lf saff logic plots
 
 help: ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-11s %s\n", $$1, $$2}'
@@ -26,7 +26,7 @@ check-kit:
 loop: setup check-kit ## the main job: the whole transistor loop at CORNER (default tt), printing its figures
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-test: setup check-kit unit signoff ## what CI runs: the unit tests, then signoff on the whole configuration
+test: setup check-kit unit signoff-both ## what CI runs: the unit tests, then signoff on both configurations, whole, side by side
 
 unit: ## the unit tests of the measurement code, the plant, the model and the logic
 	$(PYTHON) -m pytest -q tests
@@ -40,6 +40,24 @@ layout: check-kit ## draws the DTC: build/layout/rafin_dtc.gds and doc/dtc_layou
 
 signoff-dtc: layout ## signoff run on the drawn DTC alone (DRC, LVS, extraction, its dtc bench): signoff/rafin_dtc.toml; JOBS=N caps its cores
 	signoff run signoff/rafin_dtc.toml $(if $(JOBS),-j $(JOBS))
+
+# Both configurations side by side: the synthesizer's on MAIN_JOBS cores, the
+# drawn DTC's on DTC_JOBS (its extracted runs fill the cores that the three
+# loop corners leave). Each run's output goes to its log and is printed when
+# both have ended; the target fails when either run fails, and each run's
+# own last line is its verdict.
+MAIN_JOBS ?= 6
+DTC_JOBS  ?= 2
+signoff-both: layout ## signoff run on signoff/rafin.toml and signoff/rafin_dtc.toml at once (MAIN_JOBS, DTC_JOBS cores)
+	@mkdir -p build
+	@start=$$(date +%s); \
+	signoff run $(CONFIG) -j $(MAIN_JOBS) > build/signoff_rafin.log 2>&1 & main=$$!; \
+	signoff run signoff/rafin_dtc.toml -j $(DTC_JOBS) > build/signoff_rafin_dtc.log 2>&1 & dtc=$$!; \
+	wait $$dtc; s_dtc=$$?; t_dtc=$$(( $$(date +%s) - start )); \
+	wait $$main; s_main=$$?; t_main=$$(( $$(date +%s) - start )); \
+	echo "== signoff run signoff/rafin_dtc.toml (exit $$s_dtc, $$t_dtc s)"; cat build/signoff_rafin_dtc.log; \
+	echo "== signoff run $(CONFIG) (exit $$s_main, $$t_main s)"; cat build/signoff_rafin.log; \
+	test $$s_main -eq 0 -a $$s_dtc -eq 0
 
 vco: check-kit ## the VCO's tuning curves at CORNER
 	signoff sim $(CONFIG) vco --corner $(CORNER)

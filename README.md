@@ -80,7 +80,7 @@ block figures are in `doc/datasheet.md`.
 ## Two commands
 
     make loop     # the main job: the whole transistor loop at tt, printing its figures
-    make test     # what CI runs (.ci/run): the unit tests, then signoff run on the whole configuration
+    make test     # what CI runs (.ci/run): the unit tests, then signoff run on both configurations (the synthesizer's and the drawn DTC's), side by side
 
 Both install the Python packages first (`make setup`); `make help` lists the
 other targets (one block bench at a corner: `make vco CORNER=ss`, the logic's
