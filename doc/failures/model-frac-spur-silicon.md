@@ -20,3 +20,4 @@
   | divider edge spread, N = 28.7 pattern (ps) | 1.22 | 11.54 | 0.40 | does not divide | 0.39 |
 
 - Still open: frac_spur is unmet at every corner where the divider divides. What would meet it is named in the pending list: the trim counted only once the LMS has converged (or far more slowly than the residue's pattern near integer N), the flop's offset made small in itself, and the DTC's range trim and straighter curve.
+- Closed (2026-12-21): frac_spur met at every corner with the first-difference LMS (failure note on the trim rule and frac_spur); beside it, the worst mismatch sample's INL reads -33.8 dBc at tt and -34.8 at ff (the sample's back-step at the carry into bit 7, where the mid code C0 sits: signoff/pending, dtc_monotonic_mismatch).

@@ -14,3 +14,4 @@
   (0, 7), (5, 7), (3, 6) and (7, 3) read -8.37, -6.93, -6.22 and -8.15 dBc at tt.
 - Cause: near integer N the loop tracks the DTC's residual sawtooth, and a large gain error skews the phase error's distribution: its mean sits at the pump's zero (the loop's integrator holds it there) but its median does not, and a sign-mean trim puts the flop's zero at the median. Any count taken while the LMS is still far off drags the trim to a stable wrong state (even at T = 2^7: codes 20 and 42, the gain 35 % off); holding the trim leaves the offset's dead zone, which the tracking step (2^-8 codes) does not leave within 150 us. With the residue at 0 (integer mode) the sign carries no gain error and the trim lands within one code of balance. At ff even a perfect zero leaves the LMS near integer N at -26.4 dBc at best (the flop's zero swept from -0.4 to +1.0 ps): there the LMS itself is the limit.
 - Fix: open (signoff/pending, frac_spur). The logic keeps the count rule (2, 5): no reset value meets the row, and (2, 5) keeps the LMS at N = 29.25 and 28.7 within 1.3 % with a 3-sigma offset where the hold bit does not. What would meet it: the trim counted in integer mode before the LMS starts and then held (a sequencer change; tt and ss then meet -35 in the model), and, for ff, the LMS near integer N (its tracking step or its run length).
+- Closed (2026-12-21): the cause was the LMS's regressor, not the trim's rule (failure note on the regressor near integer N). With the residue's first difference, the acquisition step of mu = 2 codes and the trim as built, the model bench read frac_spur -40.85 (tt), -36.93 (ss), -43.45 (ff), -37.49 (ss_cold), -36.11 dBc (ff_hot) against at most -35 (2026-12-21 07:57-08:14 UTC, model on schematic blocks).
