@@ -41,38 +41,48 @@ schematic (S); the model's figures
 (M) are the phase-domain model run on the blocks' figures that its bench
 measures at the corner. Bold: not met (see `signoff/pending`). Runs:
 
-- **CI11**: `.ci/run` on a clean clone of commit 7da53fa with an empty
-  HOME, 2026-12-20 19:57-21:03 UTC, 3917 s, `SIGNOFF FAIL` (its pending
-  list was behind its figures). **CI13**: the same on
-  b6ab298, 2026-12-21 01:06-02:41 UTC: `SIGNOFF OPEN`, 5727 s (beside
-  other work on the machine: see `signoff/pending`, ci_runtime); every
-  figure of the table read CI11's to the printed digit.
-  The loop bench there runs every analog block as transistors with the
-  whole logic (`rafin_core`) co-simulated, fractional mode at N = 28.7,
-  presets derived at the corner, 3721-4154 s of ngspice a corner in CI13.
-- **G**: the logic's cocotb bench, in CI11.
+- **CI14**: `.ci/run` on a clean clone of commit 3fd0944 with an empty
+  HOME, 2026-12-21 from 08:28 UTC (its verdicts and time in
+  `signoff/pending`, ci_runtime): the unit tests, then `signoff run` on
+  both configurations side by side; signoff/rafin_dtc.toml ended `SIGNOFF
+  PASS`. The logic there is the LMS on the residue's first difference with
+  the DTC's code centred on C0 = 128 (the datasheet's block diagram).
+  The loop bench runs every analog block as transistors with the whole
+  logic (`rafin_core`) co-simulated, fractional mode at N = 28.7, presets
+  derived at the corner, 3934-4257 s of ngspice a corner. Earlier runs
+  (CI11, CI13) had the LMS on the residue less its mean and the code
+  floor(r K): lock at ss 11.08 ppm, frac_spur -6.9 to -7.4 dBc.
+- **G**: the logic's cocotb bench, in CI14.
 
 | row | limit | tt | ss | ff | ss_cold | ff_hot | S/M, run |
 |---|---|---|---|---|---|---|---|
-| lock_tt, lock: mean LO frequency over the last 1 us against 28.7 x 125 MHz | at most 10 ppm | 7.81 | **11.08** | 6.11 | | | S, CI11, CI13 |
-| qnc: largest feedback-to-reference edge error over the last 1 us | at most 20 ps | 19.41 | 17.20 | 10.24 | | | S, CI11, CI13 |
-| lock_flag: the logic's lock detector set over the last 1 us | 1 | 1 | 1 | 1 | | | S, CI11, CI13 |
-| step_match: the model against the transistors on the start error's settling | at most 20 % | 8.4 | 17.2 | 6.6 | | | S and M, CI11, CI13 |
-| ref_spur: 125 MHz sideband of the LO (a noiseless run: deterministic) | at most -42 dBc at ss, DTC extracted | (-79.0) | -73.1, DTC schematic | (-71.5) | | | S, CI11, CI13 |
-| power: every analog block | at most 32 mW | 6.54 | (5.56) | (7.78) | | | S, CI11, CI13 |
-| vco_fmin: band 0 at 0.3 V | at most 3.55 GHz | 3.305 | 3.201 | 3.417 | 3.198 | 3.420 | S, CI11, CI13 |
-| vco_fmax: band 15 at 0.9 V | at least 3.70 GHz | 3.920 | 3.825 | 4.008 | 3.830 | 4.004 | S, CI11, CI13 |
-| band_overlap: least overlap of adjacent bands | at least 30 % | 113 | 87 | 134 | 95 | 119 | S, CI11, CI13 |
-| dtc_range: code 0 to 255 | at least 300 ps | 581.6 | 867.1 | 375.2 | 769.3 | 369.7 | S, CI11, CI13 |
-| dtc_inl: over the codes spanning 282 ps, 16 mismatch samples at tt | at most 2 ps every sample | 1.12 to **2.51** (3 of 16 above 2) | | | | | S, CI11, CI13 |
-| bw_min, bw_max: closed-loop bandwidth over the 16 bands, the reset pump table | 1.4 to 2.6 MHz | 1.82-2.10 | 1.76-2.04 | 1.83-2.20 | 1.77-2.06 | 1.79-2.25 | M, CI11, CI13 |
-| phase_margin: least over the bands | at least 50 deg | 54.6 | 53.3 | 55.3 | 53.7 | 55.0 | M, CI11, CI13 |
-| lock_time: reset to lock, the logic against the model | at most 15 us | 10.90 | 10.87 | 10.94 | 10.84 | 11.19 | M, CI11, CI13 |
-| lms_settle: LMS at N = 29.25 from +-30 %, 150 us after it starts, against its end | at most 2 % | 0.09 | 0.0001 | 0.0001 | 0.0001 | 0.00004 | M, CI11, CI13 |
-| frac_spur: worst over N = 28.4-29.6 (fine near integer N), the LMS converged there | at most -35 dBc | **-6.9** | **-7.0** | **-6.9** | **-6.9** | **-7.4** | M, CI11, CI13 |
-| rj_frac, rj_int: random jitter, 10 kHz-30 MHz (an estimate) | at most 2.5 ps at ss; 1.8 ps | 0.59, 0.46 | 0.54, 0.45 | 0.44, 0.41 | 0.70, 0.66 | 0.59, 0.57 | M, CI11, CI13 |
+| lock_tt, lock: mean LO frequency over the last 1 us against 28.7 x 125 MHz | at most 10 ppm | 5.63 | 1.93 | 6.60 | | | S, CI14 |
+| qnc: largest feedback-to-reference edge error over the last 1 us | at most 20 ps | 11.41 | 12.57 | 10.67 | | | S, CI14 |
+| lock_flag: the logic's lock detector set over the last 1 us | 1 | 1 | 1 | 1 | | | S, CI14 |
+| step_match: the model against the transistors on the start error's settling | at most 20 % | 8.6 | 12.6 | 3.6 | | | S and M, CI14 |
+| ref_spur: 125 MHz sideband of the LO (a noiseless run: deterministic) | at most -42 dBc at ss, DTC extracted | (-79.6) | -86.1, DTC schematic | (-73.1) | | | S, CI14 |
+| power: every analog block | at most 32 mW | 6.58 | (5.60) | (7.78) | | | S, CI14 |
+| vco_fmin: band 0 at 0.3 V | at most 3.55 GHz | 3.305 | 3.201 | 3.417 | 3.198 | 3.420 | S, CI14 |
+| vco_fmax: band 15 at 0.9 V | at least 3.70 GHz | 3.920 | 3.825 | 4.008 | 3.830 | 4.004 | S, CI14 |
+| band_overlap: least overlap of adjacent bands | at least 30 % | 113 | 87 | 134 | 95 | 119 | S, CI14 |
+| dtc_range: code 0 to 255 | at least 300 ps | 581.7 | 867.2 | 375.2 | 769.4 | 369.7 | S, CI14 |
+| dtc_range, the drawn DTC alone | at least 300 ps | 513.2 | 771.9 | 327.4 | 681.3 | 323.1 | extracted, signoff/rafin_dtc.toml (doc/datasheet.md) |
+| dtc_inl: over the 282 ps about the mid code C0, 16 mismatch samples at tt | at most 2 ps every sample | 0.46 to **2.26** (2 of 16 above 2) | | | | | S, CI14 |
+| bw_min, bw_max: closed-loop bandwidth over the 16 bands, the reset pump table | 1.4 to 2.6 MHz | 1.82-2.10 | 1.76-2.04 | 1.83-2.20 | 1.77-2.06 | 1.79-2.25 | M, CI14 |
+| phase_margin: least over the bands | at least 50 deg | 54.6 | 53.3 | 55.3 | 53.7 | 55.0 | M, CI14 |
+| lock_time: reset to lock, the logic against the model | at most 15 us | 10.74 | 10.68 | 10.78 | 10.60 | 11.03 | M, CI14 |
+| lms_settle: LMS at N = 29.25 from +-30 %, 150 us after it starts, against its end | at most 2 % | 0.003 | 0.095 | 0.072 | 0.113 | 0.009 | M, CI14 |
+| frac_spur: worst over N = 28.4-29.6 (fine near integer N), the LMS converged there | at most -35 dBc | -40.9 | -37.0 | -43.5 | -37.5 | -36.1 | M, CI14 |
+| rj_frac, rj_int: random jitter, 10 kHz-30 MHz (an estimate) | at most 2.5 ps at ss; 1.8 ps | 0.55, 0.48 | 0.60, 0.50 | 0.45, 0.42 | 0.70, 0.67 | 0.63, 0.58 | M, CI14 |
 | logic_bench, offplan_flag, logic_reset | 0; 1; 0 | 0; 1; 0 | | | | | M (RTL against the plant), G |
-| flow_*, logic_area, dtc_area | | not built | | | | | |
+| dtc_area (reported) | | 5768.5 um^2 | | | | | drawn, signoff/rafin_dtc.toml, CI14 |
+| flow_*, logic_area | | not built | | | | | |
+
+Beside the rows (CI14): the LMS in the transistor loop from 10 % off ends
+-0.25 % (tt), **-2.27 %** (ss), -0.88 % (ff) from the loop's own optimum
+(lms_loop, against 2 %); frac_spur with the worst mismatch sample's INL
+reads -33.8 (tt), -36.6 (ss), -34.9 (ff), -35.1 (ss_cold), -35.3 dBc
+(ff_hot).
 
 Figures in brackets are printed where the row does not judge them. The
 block figures are in `doc/datasheet.md`.

@@ -239,20 +239,70 @@ against the specification's 15 us; at tt that is about 80 cycles after RUN.
 | Logic: reset to lock, through bias, band search, close, DTC on, LMS on | (model row lock_time: at most 15 us) | 10.27 us at tt (ss 10.68, ff 10.77, ss_cold 10.54, ff_hot 11.42), frequency within 2.6 ppm (model: the logic against the plant with each corner's tuning curves) | same |
 | Logic: LMS at N = 29.25 from +30 % and -30 %, error 150 us after it starts | (model row lms_settle: at most 2 %) | 0.038 % and 0.038 % against the optimum (model, tt curves) | same |
 | Logic: loss of lock after a 3 ns reference step; re-acquisition | | lock lost and lol set within 3 cycles; locked again after 1.40 us (model) | same |
-| Loop: control voltage, mean and ripple (peak to peak) over the last 1 us | inside the pump's window, 0.3-0.9 V | 0.6777 V, 34.0 mV (ss 0.5632 V, 33.3 mV; ff 0.6517 V, 29.2 mV) | CI11 |
+| Loop: control voltage, mean and ripple (peak to peak) over the last 1 us | inside the pump's window, 0.3-0.9 V | 0.6779 V, 34.1 mV (ss 0.5627 V, 32.5 mV; ff 0.6517 V, 30.5 mV) | CI14 |
 | Loop: the band and its reset pump code; Kvco at the preset (the open-loop runs' secant); the preset control voltage; the open-loop run that the reference follows, off 28.7 x 125 MHz | | band 8, code 5, 168.5 MHz/V, 0.6772 V, 4.9 ppm (ss band 11, code 5: 146.8, 0.5622, -8.4; ff band 5, code 6: 167.9, 0.6517, 4.0) | CI11 |
 | Loop: DTC LSB of the script's DTC run (every 8th code up to the first past Tvco); the gain's optimum, Tvco / LSB | | 2.2779 ps, 122.37 codes (ss 3.3459, 83.31; ff 1.4787, 188.51) | CI11 |
-| Loop: the LMS from 10 % off (the flop's trim running), its end against the loop's own optimum (the gain that the loop's own edge errors say cancels the quantization error) | (lms_loop: within 2 %) | -3.73 % of 122.46 codes (ss -1.83 % of 83.28; ff +3.55 % of 188.44): not met, signoff/pending | CI11 |
-| Loop: ngspice run time (every run of the bench; the closed run of 1.31 us alone) | (the whole sign-off run within 60 minutes) | 3096 s, 2729 s (ss 2933, 2582; ff 3140, 2753), 1.97-2.10 s a closed-loop ns | CI11 |
+| Loop: the LMS from 10 % off (the flop's trim running), its end against the loop's own optimum (the gain that the loop's own edge errors say cancels the quantization error) | (lms_loop: within 2 %) | -0.25 % of 120.23 codes (ss -2.27 % of 81.68: not met, signoff/pending; ff -0.88 % of 188.90) | CI14 |
+| Loop: ngspice run time (every run of the bench; the closed run of 1.31 us alone) | (the whole sign-off run within 60 minutes) | 4162 s, 3664 s (ss 3934, 3432; ff 4257, 3725), 2.61-2.84 s a closed-loop ns beside the other benches (top read 15 % of the CPUs' time stolen by the host at 09:34 UTC) | CI14 |
 
 ## Figures at each corner
 
-The table of every figure at each corner (tt, ss, ff, ss_cold, ff_hot),
-each marked model, schematic or extracted and naming its run, follows in
-the next revision, from the next clean-clone CI run. Until then the
-README's Results table holds the specification's rows at every corner
-(CI11, CI13), and the block figures above give tt with the other corners
-in parentheses where their runs measured them.
+Every figure below is from run **CI14**: `.ci/run` on a clean clone of
+commit 3fd0944 with an empty HOME, 2026-12-21 from 08:28 UTC (both
+configurations side by side), read from each bench's printed lines. Of: S
+the schematic (every block simulated from its netlist with its estimated
+wire loads; the bench named where it is not the block's own), M the
+phase-domain model on the blocks that its bench measured at that corner
+(random jitter is an estimate from .noise and the ISF, labelled as one),
+E the drawn DTC's extracted netlist (capacitance only). The closed loop runs
+at tt, ss and ff only. The mismatch figures (the DTC's 16 samples at tt)
+are in the README's table; the flop's in the block figures above.
+
+| figure | tt | ss | ff | ss_cold | ff_hot | of |
+|---|---|---|---|---|---|---|
+| VCO: band 0 at 0.3 V (GHz) | 3.3047 | 3.2014 | 3.4170 | 3.1978 | 3.4198 | S |
+| VCO: band 15 at 0.9 V (GHz) | 3.9198 | 3.8245 | 4.0076 | 3.8302 | 4.0043 | S |
+| VCO: least overlap of adjacent bands (%) | 113.1 | 87.1 | 133.9 | 94.9 | 118.8 | S |
+| VCO: Kvco, least over the bands at 0.6 V (MHz/V) | 136.2 | 140.5 | 131.3 | 149.2 | 118.6 | S |
+| VCO: Kvco, most over the bands at 0.6 V (MHz/V) | 179.7 | 168.5 | 186.0 | 178.2 | 176.5 | S |
+| VCO: core and buffers with the 50 uA reference (mW) | 5.46 | 4.43 | 6.57 | 4.22 | 6.90 | S |
+| VCO: differential swing, band 8 (Vpp) | 1.530 | 1.391 | 1.681 | 1.424 | 1.589 | S |
+| VCO: capacitance into vctrl (fF) | 407 | 378 | 430 | 348 | 427 | S |
+| DTC: delay of code 0 (ps) | 230.2 | 332.4 | 158.7 | 329.3 | 163.4 | S |
+| DTC: code 0 to 255 (ps) | 581.7 | 867.2 | 375.2 | 769.4 | 369.7 | S |
+| DTC: LSB about C0 (ps) | 2.301 | 3.435 | 1.480 | 3.034 | 1.448 | S (model bench) |
+| DTC: INL about C0, no mismatch (ps) | 0.20 | 0.25 | 0.89 | 0.61 | 1.98 | S (model bench) |
+| DTC: time noise at C0 (fs rms) | 403 | 580 | 277 | 356 | 414 | S (.noise) |
+| PFD: time noise (fs rms) | 293 | 453 | 205 | 339 | 295 | S (.noise) |
+| PFD and pump: gain at code 7 (uA) | 225.5 | 201.2 | 258.6 | 189.9 | 271.9 | S (model bench) |
+| Flop: zero against the PFD-and-pump zero, code 32 (ps) | -0.83 | -1.37 | +0.10 | -8.25 | +1.83 | S (model bench) |
+| Divider: output edge spread over carry histories (ps) | 0.030 | 0.072 | 0.020 | 0.060 | 0.027 | S (model bench) |
+| VCO: ISF rms (band at N = 29) | 0.407 | 0.407 | 0.389 | 0.433 | 0.384 | S (ISF) |
+| Loop: least closed-loop bandwidth over the bands (MHz) | 1.82 | 1.76 | 1.83 | 1.77 | 1.79 | M |
+| Loop: most closed-loop bandwidth over the bands (MHz) | 2.10 | 2.04 | 2.20 | 2.06 | 2.25 | M |
+| Loop: least phase margin (deg) | 54.6 | 53.3 | 55.3 | 53.7 | 55.0 | M |
+| Logic: reset to lock against the plant (us) | 10.74 | 10.68 | 10.78 | 10.60 | 11.03 | M |
+| LMS (logic), N = 29.25, 150 us, against its end (%) | 0.003 | 0.095 | 0.072 | 0.113 | 0.009 | M |
+| LMS (logic), its end against Tvco / LSB (%) | 0.81 | 2.00 | 0.72 | 0.21 | 2.46 | M |
+| Fractional spur, worst over N (dBc) | -40.9 | -37.0 | -43.5 | -37.5 | -36.1 | M |
+| Fractional spur, worst mismatch sample (dBc) | -33.8 | -36.6 | -34.9 | -35.1 | -35.3 | M |
+| Fractional spur, flop offset 3 sigma off (dBc) | -40.9 | -36.9 | -43.8 | -37.5 | -36.1 | M |
+| Random jitter, fractional, 10 kHz-30 MHz (ps rms, estimate) | 0.55 | 0.60 | 0.45 | 0.70 | 0.63 | M |
+| Random jitter, integer N = 29 (ps rms, estimate) | 0.48 | 0.50 | 0.42 | 0.67 | 0.58 | M |
+| Loop: mean LO frequency error over the last 1 us (ppm) | 5.63 | 1.93 | 6.60 |  |  | S |
+| Loop: largest edge error over the last 1 us (ps) | 11.41 | 12.57 | 10.67 |  |  | S |
+| Loop: lock detector set over the last 1 us | 1 | 1 | 1 |  |  | S |
+| Loop: 125 MHz reference spur (dBc, noiseless run) | -79.6 | -86.1 | -73.1 |  |  | S |
+| Loop: every analog block (mW) | 6.58 | 5.60 | 7.78 |  |  | S |
+| Loop: model against transistors on the start error (%) | 8.6 | 12.6 | 3.6 |  |  | S and M |
+| Loop: LMS end against the loop's own optimum (%) | -0.25 | -2.27 | -0.88 |  |  | S |
+| Loop: band at N = 28.7 | 8 | 11 | 5 |  |  | S |
+| Loop: Kvco at the preset (MHz/V) | 163.9 | 147.9 | 167.8 |  |  | S |
+| Loop: control voltage, mean over the last 1 us (V) | 0.6779 | 0.5627 | 0.6517 |  |  | S |
+| Loop: control voltage ripple, peak to peak (mV) | 34.1 | 32.5 | 30.5 |  |  | S |
+| Loop: start error to within 20 ps (us) | 0.153 | 0.136 | 0.132 |  |  | S |
+| DTC drawn: code 0 to 255 (ps) | 513.2 | 771.9 | 327.4 | 681.3 | 323.0 | E (signoff/rafin_dtc.toml) |
+| DTC drawn: delay of code 0 (ps) | 242.0 | 348.8 | 166.1 | 349.8 | 169.2 | E (signoff/rafin_dtc.toml) |
 
 ## Plots
 
