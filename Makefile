@@ -41,12 +41,16 @@ layout: check-kit ## draws the DTC: build/layout/rafin_dtc.gds and doc/dtc_layou
 signoff-dtc: layout ## signoff run on the drawn DTC alone (DRC, LVS, extraction, its dtc bench): signoff/rafin_dtc.toml; JOBS=N caps its cores
 	signoff run signoff/rafin_dtc.toml $(if $(JOBS),-j $(JOBS))
 
-# Both configurations side by side: the synthesizer's on MAIN_JOBS cores, the
-# drawn DTC's on DTC_JOBS (its extracted runs fill the cores that the three
-# loop corners leave). Each run's output goes to its log and is printed when
-# both have ended; the target fails when either run fails, and each run's
-# own last line is its verdict.
-MAIN_JOBS ?= 6
+# Both configurations side by side: the synthesizer's with MAIN_JOBS runs at
+# once, the drawn DTC's with DTC_JOBS (its extracted runs fill the cores that
+# the three loop corners leave). signoff gives each [[fault]] MAIN_JOBS //
+# faults runs: with 10 and three faults, the circuit fault's five model runs
+# go in two rounds (in CI run CI14, with 6, they went in three of some 12
+# minutes each); more runs than the machine's 8 cores share them, which
+# costs no figure (every run is deterministic) but time. Each run's output
+# goes to its log and is printed when both have ended; the target fails when
+# either run fails, and each run's own last line is its verdict.
+MAIN_JOBS ?= 10
 DTC_JOBS  ?= 2
 signoff-both: layout ## signoff run on signoff/rafin.toml and signoff/rafin_dtc.toml at once (MAIN_JOBS, DTC_JOBS cores)
 	@mkdir -p build
