@@ -45,7 +45,10 @@ measures at the corner. Bold: not met (see `signoff/pending`). Runs:
   HOME, 2026-12-21 from 08:28 UTC (its verdicts and time in
   `signoff/pending`, ci_runtime): the unit tests, then `signoff run` on
   both configurations side by side; signoff/rafin_dtc.toml ended `SIGNOFF
-  PASS`. The logic there is the LMS on the residue's first difference with
+  PASS`, signoff/rafin.toml `SIGNOFF FAIL` on one fault check alone (a VCO
+  bank slip that stopped the vco bench, not counted as caught; replaced
+  since, not yet run in a whole CI: doc/failures/fault-vco-bank-stops-bench.md),
+  its rows as `signoff/pending` says (spec OPEN, 21 of 27 met). The logic there is the LMS on the residue's first difference with
   the DTC's code centred on C0 = 128 (the datasheet's block diagram).
   The loop bench runs every analog block as transistors with the whole
   logic (`rafin_core`) co-simulated, fractional mode at N = 28.7, presets
