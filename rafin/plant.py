@@ -253,6 +253,19 @@ def _phi2(z):
     return 0.5 + z / 6.0 + z * z / 24.0 if abs(z) < 1e-4 else (math.expm1(z) - z) / (z * z)
 
 
+def _phi12(q):
+    """_phi1(q) and _phi2(q) together, expm1 taken once (series near 0), as
+    _Filter.step and _Filter.mean3 both take them."""
+    if abs(q) < 1e-4:
+        p2 = 0.5 + q / 6.0 + q * q / 24.0
+        p1 = 1.0 + q / 2.0 + q * q / 6.0 if abs(q) < 1e-6 else math.expm1(q) / q
+    else:
+        e1 = math.expm1(q)
+        p1 = e1 / q
+        p2 = (e1 - q) / (q * q)
+    return p1, p2
+
+
 class _Filter:
     """Exact update of the filter over an interval of constant current,
     through A = V diag(lam) V^-1 (real eigenvalues: an RC network)."""
@@ -273,20 +286,13 @@ class _Filter:
 
     def step(self, x, i, dt):
         """(x after dt, the mean of x[2] (vctrl) over dt)."""
-        expm1, exp = math.expm1, math.exp
+        exp = math.exp
         x0, x1, x2 = x[0], x[1], x[2]
         z1, zi = [], []
         for (a0, a1, a2), lam, vb in self._rows:
             z0 = a0 * x0 + a1 * x1 + a2 * x2
             q = lam * dt
-            # _phi1(q) and _phi2(q), written out (expm1 taken once)
-            if abs(q) < 1e-4:
-                p2 = 0.5 + q / 6.0 + q * q / 24.0
-                p1 = 1.0 + q / 2.0 + q * q / 6.0 if abs(q) < 1e-6 else expm1(q) / q
-            else:
-                e1 = expm1(q)
-                p1 = e1 / q
-                p2 = (e1 - q) / (q * q)
+            p1, p2 = _phi12(q)
             z1.append(exp(q) * z0 + dt * p1 * vb * i)
             zi.append(dt * p1 * z0 + dt * dt * p2 * vb * i)
         v = self.v
@@ -297,24 +303,16 @@ class _Filter:
 
     def mean3(self, x, i, dt):
         """The mean of x[2] (vctrl) over dt, the same operations as step()
-        (so the same number: _phi1 and _phi2 written out, their expm1 taken
-        once) without the state after dt: the divider edge's prediction
-        asks only this."""
+        (so the same number: _phi12) without the state after dt: the divider
+        edge's prediction asks only this."""
         if not dt > 0:
             return x[2]
-        expm1 = math.expm1
         x0, x1, x2 = x[0], x[1], x[2]
         zi = []
         for (a0, a1, a2), lam, vb in self._rows:
             z0 = a0 * x0 + a1 * x1 + a2 * x2
             q = lam * dt
-            if abs(q) < 1e-4:
-                p2 = 0.5 + q / 6.0 + q * q / 24.0
-                p1 = 1.0 + q / 2.0 + q * q / 6.0 if abs(q) < 1e-6 else expm1(q) / q
-            else:
-                e1 = expm1(q)
-                p1 = e1 / q
-                p2 = (e1 - q) / (q * q)
+            p1, p2 = _phi12(q)
             zi.append(dt * p1 * z0 + dt * dt * p2 * vb * i)
         v20, v21, v22 = self._v2
         return (v20 * zi[0] + v21 * zi[1] + v22 * zi[2]) / dt
