@@ -172,7 +172,7 @@ module rafin_accum #(
   /* verilator lint_off UNUSEDSIGNAL */  // bits 35..0 are the code's discarded fraction, bit 44 its sign
   logic signed [44:0] prod;
   /* verilator lint_on UNUSEDSIGNAL */
-  assign prod = {{24{res_c[20]}}, res_c} * $signed({21'b0, gain});
+  assign prod = res_c * $signed({1'b0, gain});  // both signed, widened to 45 bits by the assignment
 
   logic [7:0] code_c;  // C0 + floor(prod / 2^36), modulo 256 (never wraps: see header)
   assign code_c = C0 + prod[43:36];
