@@ -4,7 +4,8 @@
 Reads loop_edges.csv and loop_vctrl.csv, which the loop bench
 (benches/loop_tb_lock.py) leaves in its run folder, given as the argument,
 e.g. build/signoff/rafin.sim.loop/spec/loop/tt after
-`signoff sim signoff/rafin.toml loop --corner tt`.
+`signoff sim signoff/rafin.toml loop --corner tt`, and optionally the run's
+name for the title.
 """
 import sys
 from pathlib import Path
@@ -17,9 +18,10 @@ import numpy as np  # noqa: E402
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: loop_plot.py RUN_FOLDER")
+    if len(sys.argv) not in (2, 3):
+        sys.exit("usage: loop_plot.py RUN_FOLDER [RUN_NAME]")
     folder = Path(sys.argv[1])
+    run = sys.argv[2] if len(sys.argv) == 3 else "loop bench (benches/loop_tb_lock.py)"
     edges = np.loadtxt(folder / "loop_edges.csv", delimiter=",", ndmin=2)
     vctrl = np.loadtxt(folder / "loop_vctrl.csv", delimiter=",", ndmin=2)
     corner = folder.name
@@ -28,7 +30,7 @@ def main():
     a.axhline(20, color="grey", lw=0.5)
     a.axhline(-20, color="grey", lw=0.5)
     a.set_ylabel("feedback - reference (ps)")
-    a.set_title(f"Rafin loop, N = 28.7, schematic (transistors), {corner}: loop bench (benches/loop_tb_lock.py)", fontsize=8)
+    a.set_title(f"Rafin loop, N = 28.7, schematic (transistors), {corner}: {run}", fontsize=8)
     # The control voltage carries the pump's pulse ripple each reference
     # period; its mean over each 8 ns period shows the loop's settling.
     period = 8e-9

@@ -7,9 +7,10 @@ control window (0.3-0.9 V) and the 3.55-3.70 GHz range marked. The title
 names the corner found in the CSV's first line and the bench that made it;
 the curves are schematic (transistor) figures.
 
-Usage: python3 benches/vco_plot.py RUN_FOLDER_OR_CSV [OUTPUT_PNG]
-(default output doc/vco_tuning.png under the project root). Exits non-zero
-when the CSV is missing or garbled.
+Usage: python3 benches/vco_plot.py RUN_FOLDER_OR_CSV [OUTPUT_PNG [RUN_NAME]]
+(default output doc/vco_tuning.png under the project root; RUN_NAME, the run
+that wrote the CSV, goes into the title). Exits non-zero when the CSV is
+missing or garbled.
 """
 
 from __future__ import annotations
@@ -29,6 +30,7 @@ def main() -> None:
     src = Path(sys.argv[1])
     csv = src / "vco_tuning.csv" if src.is_dir() else src
     out = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "doc" / "vco_tuning.png"
+    run = sys.argv[3] if len(sys.argv) > 3 else ""
     if not csv.is_file():
         sys.exit(f"vco_plot: {csv} does not exist")
     first = csv.open().readline()
@@ -59,7 +61,7 @@ def main() -> None:
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("frequency (GHz)")
     ax.set_title(f"rafin_vco tuning, every band: schematic, {corner}, "
-                 f"signoff sim ... vco --corner {corner}", fontsize=9)
+                 + (run if run else f"signoff sim ... vco --corner {corner}"), fontsize=8)
     ax.grid(True, lw=0.3)
     ax.legend(title="band", fontsize=6, title_fontsize=7, ncol=2,
               loc="center left", bbox_to_anchor=(1.01, 0.5))

@@ -308,32 +308,31 @@ are in the README's table; the flop's in the block figures above.
 
 Each PNG says in its Description field that it is generated, and by which
 script; `make plots` redraws the first two from the last vco and loop runs
-at tt. All three predate the present blocks and logic: the current figures
-are those of the tables above.
+at tt. All three are redrawn from CI run CI14 (a clean clone of 3fd0944,
+2026-12-21), whose blocks and logic are this tree's.
 
 - `doc/vco_tuning.png`: the VCO's frequency against vctrl in each of the 16
   bands, the 0.3-0.9 V window and 3.55-3.70 GHz marked (schematic, tt;
-  `benches/vco_plot.py` from the vco bench's `vco_tuning.csv`, a run of
-  2026-12-18 whose UTC times are not recorded, committed in 2cd7862, before
-  the varactors moved to the kit's quasi-static model on 2026-12-20).
+  `benches/vco_plot.py` from the vco bench's `vco_tuning.csv`, CI14,
+  08:30-08:34 UTC).
 - `doc/loop_lock.png`: the transistor loop's lock transient at tt, N = 28.7:
   the feedback-to-reference edge error at each reference edge, and vctrl
-  with its mean over each 8 ns period (schematic; `benches/loop_plot.py`
-  from the loop bench's `loop_edges.csv` and `loop_vctrl.csv`, of the CI
-  run on a clean clone of commit 45ac08d, 2026-12-18, committed in 7414c1b:
-  the loop before its arbiter flop, the whole logic in the loop and the
-  bandgap pump reference).
+  with its mean over each 8 ns period (schematic, the whole logic
+  co-simulated; `benches/loop_plot.py` from the loop bench's
+  `loop_edges.csv` and `loop_vctrl.csv`, CI14, 08:30-09:40 UTC). The edge
+  error is of a noiseless run: it is the loop's settling and its
+  deterministic residue, not random jitter.
 - `doc/phase_noise.png`: the closed loop's output phase noise by source
   (VCO, pump, filter, reference, bias pushing, DTC, PFD) and their total, at
-  N = 28.4, band 7, pump code 7 (model, an estimate from schematic .noise and
-  the VCO's impulse sensitivity; `benches/model_plot.py` from the model
-  bench's `model_noise.csv`, tt, 2026-12-19 22:10-22:18 UTC; then the DTC's
-  and the PFD's time noise were assumed, which the model bench now
-  measures).
+  the fractional N where the jitter is worst, N = 29.4, band 10, pump code 5,
+  3.675 GHz (model, an estimate from schematic .noise and the VCO's impulse
+  sensitivity; the DTC's residual adds 0.276 ps rms beside it;
+  `benches/model_plot.py` from the model bench's `model_noise.csv`, CI14,
+  tt, 09:03-09:15 UTC).
+- `doc/dtc_layout.png`: the drawn DTC (below).
 
-Not there yet: a plot of the DTC's layout and one of the logic's routed
-layout (the specification's drawn DTC and the logic's OpenROAD flow; neither
-is built: `signoff/pending`, dtc_layout and logic_flow).
+Not there yet: a plot of the logic's routed layout (the logic's OpenROAD
+flow: `signoff/pending`, logic_flow).
 
 ## The drawn DTC (extracted)
 
