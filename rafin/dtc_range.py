@@ -10,14 +10,7 @@ its LSB falls as
 
     1 / LSB(r)  proportional to  (RANGE_C + r)
 
-with RANGE_C = 10, so full drive (r = 15) is 25 / 10 = 2.5 times r = 0's. The
-ratio covers both the schematic and the drawn block: the extracted DTC's LSB
-came out some 12 % shorter than the schematic's with its estimated wire
-loads (range 513 against 582 ps at tt), so r = 0's drive is set about 12 %
-weaker than ff needs on the schematic (about 170 codes a period there, some
-190 extracted), and ss then needs about 2.4 times r = 0's drive.
-
-The gain that the LMS converges to, K (codes per VCO period = Tvco /
+so the gain that the LMS converges to, K (codes per VCO period = Tvco /
 LSB), scales as (RANGE_C + r) too. Once the LMS's acquisition gear has
 settled at range r with gain K, the logic picks the range r' whose
 predicted gain K (RANGE_C + r') / (RANGE_C + r) lies nearest the target
@@ -32,7 +25,7 @@ pick what the logic would pick.
 """
 
 RANGE_STEPS = 16          # range codes 0..15 (four bits, r0..r3)
-RANGE_C = 10              # 1/LSB grows as (RANGE_C + r): the legs' design ratio
+RANGE_C = 12              # 1/LSB grows as (RANGE_C + r): the legs' design ratio
 RANGE_TARGET = 182        # codes per VCO period aimed at (170-195 asked)
 GAIN_FRAC_BITS = 16       # the LMS gain's fraction bits (Q8.16)
 
