@@ -11,7 +11,7 @@ CORNER   ?= tt
 PYTHON   ?= python3
 JOBS     ?=
 
-.PHONY: help setup check-kit loop test unit signoff layout signoff-dtc signoff-both vco dtc mmd mmd_ratio cp pfd bias lf saff logic plots
+.PHONY: help setup check-kit loop test unit signoff layout signoff-dtc signoff-both vco dtc mmd mmd_ratio cp pfd bias lf saff logic flow flow-png plots
 
 help: ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-11s %s\n", $$1, $$2}'
@@ -92,6 +92,14 @@ saff: check-kit ## the sign detector's resolution and its offset against the PFD
 
 logic: setup check-kit ## the logic's cocotb bench against the plant, and its reset test (no corner)
 	signoff sim $(CONFIG) logic
+
+flow: check-kit ## the logic through the kit's OpenROAD flow: routed, timed at slow and fast, the kit's DRC and LVS (no corner)
+	signoff sim $(CONFIG) flow
+
+flow-png: ## doc/logic_layout.png from the flow bench's last GDS (flow/layout_png.py)
+	@gds=build/signoff/rafin.sim.flow/spec/flow/tt/orfs/results/ihp-sg13g2/rafin_core/base/6_final.gds; \
+	test -f $$gds || { echo "no $$gds: run make flow first"; exit 1; }; \
+	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -r flow/layout_png.py -rd gds=$$gds
 
 plots: ## the committed PNGs, from the last vco and loop runs at tt
 	$(PYTHON) benches/vco_plot.py build/signoff/rafin.sim.vco/spec/vco/tt

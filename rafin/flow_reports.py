@@ -84,13 +84,35 @@ def _tns(section: str, minmax: str, what: str) -> float:
     return _number(hits[0], what)
 
 
+# The clock tree builder's dummy loads (clkload0, clkload1, ...): cells that
+# load a tree's net to balance it, with an output that drives no net, so
+# no parasitics can be annotated on it.
+_DUMMY_LOAD = re.compile(r"^clkload\d+/\w+$")
+
+
+def _unannotated(section: str, corner: str) -> int:
+    """Drivers without parasitics in report_parasitic_annotation
+    -report_unannotated, less the tree's dummy loads. Raises when the count
+    line is missing or the listed pins do not add up to it."""
+    m = re.search(r"^Found\s+(\d+)\s+unannotated drivers\.\s*\n((?:[ \t]+\S+[ \t]*\n)*)",
+                  section, re.M)
+    if not m:
+        raise ValueError(f"timing report ({corner}): no parasitic annotation count")
+    pins = m.group(2).split()
+    if len(pins) != int(m.group(1)):
+        raise ValueError(f"timing report ({corner}): {m.group(1)} unannotated drivers, "
+                         f"{len(pins)} listed")
+    return sum(1 for p in pins if not _DUMMY_LOAD.match(p))
+
+
 def corner_timing(text: str, async_inputs: tuple[str, ...] = ()) -> dict:
     """One corner's figures from final_timing.tcl's output.
 
     Returns {"corner", "setup_ns", "hold_ns", "setup_tns_ns", "hold_tns_ns",
     "unannotated"}: worst setup and hold slack (ns) and their total
-    negative slack, and the count of nets the parasitics left without
-    annotation. Raises when a section or a number is missing, when the
+    negative slack, and the count of drivers that the parasitics left
+    without annotation (the clock tree's dummy loads, which drive no net,
+    not counted). Raises when a section or a number is missing, when the
     report names no corner, or when check_setup reported anything (unclocked
     or unconstrained points, loops, ...: a slack would leave paths out) but
     inputs without an input delay that `async_inputs` names (an asynchronous
@@ -103,11 +125,7 @@ def corner_timing(text: str, async_inputs: tuple[str, ...] = ()) -> dict:
     for name in ("parasitics", "check_setup", "setup", "hold"):
         if name not in sec:
             raise ValueError(f"timing report ({corner}): no '{name}' section")
-    para = sec["parasitics"]
-    m = re.search(r"Found\s+(\d+)\s+unannotated drivers", para)
-    if not m:
-        raise ValueError(f"timing report ({corner}): no parasitic annotation count")
-    unannotated = int(m.group(1))
+    unannotated = _unannotated(sec["parasitics"], corner)
     check = sec["check_setup"]
     missing = re.search(r"Warning: There (?:is|are) \d+ input ports? missing set_input_delay\.\s*\n((?:[ \t]+\S+\s*\n)+)", check)
     if missing:

@@ -94,8 +94,12 @@ def test_corner_timing_refuses_garbled():
         fr.corner_timing(t)
     with pytest.raises(ValueError):
         fr.corner_timing(t.replace("  rst_n\n", "  rst_n\n  sign\n"), ASYNC)
-    assert fr.corner_timing(t.replace("Found 0 unannotated", "Found 12 unannotated"),
-                            ASYNC)["unannotated"] == 12
+    # unannotated drivers: counted, but for the tree's dummy loads
+    two = t.replace("Found 0 unannotated drivers.\n",
+                    "Found 3 unannotated drivers.\n clkload0/X\n u_lms.x/Y\n clkload12/Y\n")
+    assert fr.corner_timing(two, ASYNC)["unannotated"] == 1
+    with pytest.raises(ValueError):   # count and list disagree
+        fr.corner_timing(two.replace("Found 3", "Found 4"), ASYNC)
     with pytest.raises(ValueError):
         fr.corner_timing("", ASYNC)
 
