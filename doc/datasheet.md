@@ -455,6 +455,46 @@ plant of `rafin/plant.py` with each corner's tuning curves from
 an Icarus reset test of the whole logic; a planted fault (the LMS's sign
 flipped, `tests/faults/logic_lms_sign.patch`) must make it fail.
 
+## The logic's layout
+
+`flow/run_flow.py` (the flow bench `flow`, `make flow`) takes `rafin_core`
+through the kit's stock OpenROAD-flow-scripts platform ihp-sg13g2
+(`flow/config.mk`, `flow/rafin_core.sdc`): Yosys with its slang front end,
+floorplan, placement, clock tree, global and detailed routing, fill cells,
+OpenRCX extraction; then OpenROAD's timing at the kit's slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C) Liberty corners, one session a corner, on the
+routed database with the extracted parasitics and the SDC's 5 % derate
+(late 1.05, early 0.95, cells and nets) at a 7.5 ns clock on clk_ref and
+clk_div; then the kit's KLayout DRC deck (density rules left to the chip)
+and the kit's KLayout LVS of the GDS against the routed netlist. Run **F1**:
+`signoff sim signoff/rafin.toml flow`, 2026-12-21
+12:51-13:31 UTC for the flow (2362 s: 29.7 minutes of them detailed
+routing), which then stopped at a parasitics check that counted the clock
+tree's dummy loads; its timing, DRC and LVS were read again on its results
+by `python3 flow/run_flow.py --checks` (from 13:32 UTC; stopped at 14:20 UTC in the DRC deck's last table, the LVS run by hand meanwhile with the same command). Figures of the
+routed layout (extracted parasitics, OpenRCX with the platform's rules):
+
+![The logic's routed layout](logic_layout.png)
+
+| figure | result | run |
+|---|---|---|
+| die; core | 658.5 x 658.5 um; 623.0 x 619.9 um, 386235 um^2 | F1 |
+| cells (no fill) | 11899: 601 flops, 7127 gates, 374 inverters, 3376 repair buffers, 147 clock buffers and 273 clock inverters, 1 antenna diode | F1 |
+| cell area (logic_area's figure); utilisation | 141026 um^2; 37 % of the core | F1 |
+| detailed routing | 0 violations | F1 |
+| setup slack, worst (total) | slow -6.109 ns (-268.2 ns), fast -1.738 ns (-58.5 ns): the specification's "no negative slack" is not met | F1 (--checks) |
+| hold slack, worst | slow 0.086 ns, fast 0.058 ns | F1 (--checks) |
+| kit DRC (no density rules) | 37 of the deck's 38 tables: 0 markers; the sg13g2_maximal table unfinished after 48 minutes (stopped; 0 markers in its partial database), so no figure | F1 (--checks, 13:32-14:20 UTC) |
+| kit LVS (deep, strict ports) | netlists match: 11899 instances, 115 signal ports and VDD, VSS | F1 (the bench's LVS command by hand, 14:03-14:12 UTC, 542 s) |
+
+The worst setup paths start at the sign input and end in the LMS's gain
+register (the update in one tick, with the sign 1.4 ns into clk_div's
+cycle); the others are listed in the failure note on the flow's first run,
+which names the fix: pipelining of those paths in the RTL. Open: setup at
+both corners, the DRC deck's last table, and the bench's run time (39
+minutes for the flow and more than 48 for the DRC deck on two threads,
+against a CI of 60 minutes).
+
 ## The second design pass
 
 Commit 8427b23 holds a second pass over the blocks and benches, measured on

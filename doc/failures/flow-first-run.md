@@ -2,9 +2,10 @@
 
 - Seen: the first whole run of the flow bench (`signoff sim
   signoff/rafin.toml flow`, 2026-12-21 12:51-13:31 UTC for the flow itself;
-  its timing, DRC and LVS read again by `python3 flow/run_flow.py --checks`
-  on that run's results, 13:32 UTC on, after the bench had stopped at an
-  over-strict parasitics check, see below). Routed with no violation; worst
+  its timing and DRC read again by `python3 flow/run_flow.py --checks` on
+  that run's results from 13:32 UTC, and its LVS run by hand with the
+  bench's command, after the bench had stopped at an over-strict
+  parasitics check, see below). Routed with no violation; worst
   setup slack -6.109 ns at slow (total -268.2 ns), -1.738 ns at fast, with
   the 5 % derate and the flow's extracted parasitics; hold met (worst 0.058
   ns at fast). Worst path of each family, slow corner (fast in brackets),
