@@ -20,9 +20,9 @@ at its mid code.
 This page holds the block diagram, the pins, the modes, the start-up
 sequence and its timing, the block figures, the plots, the logic's
 registers, and the history of the design passes. Still to come: the table
-of every figure at each corner with its run, and the plot of the logic's
-layout (see `signoff/pending`, datasheet); the DTC's layout is drawn
-(`doc/dtc_layout.png`).
+of every figure at each corner with its run (see `signoff/pending`,
+datasheet); the DTC's layout is drawn (`doc/dtc_layout.png`), and the
+logic's routed layout has its section and plot (`doc/logic_layout.png`).
 
 Each figure names the run that made it and says whether it is of the model,
 the schematic or an extracted layout (the DTC is drawn, and its section
