@@ -56,6 +56,11 @@ measures at the corner. Bold: not met (see `signoff/pending`). Runs:
   (CI11, CI13) had the LMS on the residue less its mean and the code
   floor(r K): lock at ss 11.08 ppm, frac_spur -6.9 to -7.4 dBc.
 - **G**: the logic's cocotb bench, in CI14.
+- **F1**: the logic's OpenROAD flow, `flow/run_flow.py` (`make flow`), on
+  the logic of commit 6b3fd11, 2026-12-21 12:51-13:31 UTC (the flow), its
+  timing, DRC and LVS read again on its results until 14:20 UTC: not a bench
+  of the sign-off run yet, as one run takes some 100 minutes
+  (doc/datasheet.md, the logic's layout).
 
 | row | limit | tt | ss | ff | ss_cold | ff_hot | S/M, run |
 |---|---|---|---|---|---|---|---|
@@ -79,7 +84,9 @@ measures at the corner. Bold: not met (see `signoff/pending`). Runs:
 | rj_frac, rj_int: random jitter, 10 kHz-30 MHz (an estimate) | at most 2.5 ps at ss; 1.8 ps | 0.55, 0.48 | 0.60, 0.50 | 0.45, 0.42 | 0.70, 0.67 | 0.63, 0.58 | M, CI14 |
 | logic_bench, offplan_flag, logic_reset | 0; 1; 0 | 0; 1; 0 | | | | | M (RTL against the plant), G |
 | dtc_area (reported) | | 5768.5 um^2 | | | | | drawn, signoff/rafin_dtc.toml, CI14 |
-| flow_*, logic_area | | not built | | | | | |
+| flow_route, flow_setup, flow_hold: the logic routed, slow and fast Liberty, 5 % derate, 7.5 ns | 0; at least 0 ns; at least 0 ns | 0 violations; **-6.109** ns (slow), **-1.738** (fast); +0.086 (slow), +0.058 (fast) | | | | | routed, F1 |
+| flow_drc, flow_lvs: the kit's KLayout DRC and LVS of the logic's GDS | 0; 0 | **no figure** (37 of 38 tables clean, the sg13g2_maximal table unfinished after 48 min); 0 (match) | | | | | routed, F1 |
+| logic_area (reported) | | 141026 um^2 of cells, 11899 cells | | | | | routed, F1 |
 
 Beside the rows (CI14): the LMS in the transistor loop from 10 % off ends
 -0.25 % (tt), **-2.27 %** (ss), -0.88 % (ff) from the loop's own optimum
@@ -97,7 +104,7 @@ block figures are in `doc/datasheet.md`.
 
 Both install the Python packages first (`make setup`); `make help` lists the
 other targets (one block bench at a corner: `make vco CORNER=ss`, the logic's
-bench: `make logic`, ...).
+bench: `make logic`, the logic's OpenROAD flow: `make flow`, ...).
 
 ## What it needs
 
@@ -105,7 +112,8 @@ bench: `make logic`, ...).
   under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11 with the packages of
   `requirements.txt` (NumPy, SciPy, Matplotlib, pytest, cocotb), GNU make,
   and KLayout 0.30 (`klayout -zz`, with the kit's PCells: `make layout` draws
-  the DTC's GDS, `make signoff-dtc` signs off the drawn DTC).
+  the DTC's GDS, `make signoff-dtc` signs off the drawn DTC), and for `make
+  flow` OpenROAD-flow-scripts with its ihp-sg13g2 platform in `$FLOW_HOME`.
 - `signoff`, the sign-off command installed on this machine: it supplies
   every bench with the corner's models and the cells, runs the benches at
   the specification's corners and judges every row of
