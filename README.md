@@ -47,7 +47,7 @@ measures at the corner. Bold: not met (see `signoff/pending`). Runs:
   both configurations side by side; signoff/rafin_dtc.toml ended `SIGNOFF
   PASS`, signoff/rafin.toml `SIGNOFF FAIL` on one fault check alone (a VCO
   bank slip that stopped the vco bench, not counted as caught; replaced
-  since, not yet run in a whole CI: doc/failures/fault-vco-bank-stops-bench.md),
+  since: doc/failures/fault-vco-bank-stops-bench.md),
   its rows as `signoff/pending` says (spec OPEN, 21 of 27 met). The logic there is the LMS on the residue's first difference with
   the DTC's code centred on C0 = 128 (the datasheet's block diagram).
   The loop bench runs every analog block as transistors with the whole
@@ -55,7 +55,14 @@ measures at the corner. Bold: not met (see `signoff/pending`). Runs:
   derived at the corner, 3934-4257 s of ngspice a corner. Earlier runs
   (CI11, CI13) had the LMS on the residue less its mean and the code
   floor(r K): lock at ss 11.08 ppm, frac_spur -6.9 to -7.4 dBc.
-- **G**: the logic's cocotb bench, in CI14.
+- **CI15**: `.ci/run` on a clean clone of commit 5c3ba6d with an empty
+  HOME, nothing else on the machine, 2026-12-21 14:52-16:14 UTC, 4923 s
+  (the unit tests, then both configurations side by side: spec 3755 s,
+  faults 1066 s), exit 0: signoff/rafin_dtc.toml `SIGNOFF PASS`,
+  signoff/rafin.toml `SIGNOFF OPEN` (spec 21 of 27 met, as `signoff/pending`
+  says; faults 3 of 3 caught, the VCO bank slip among them). Every row's
+  figure read CI14's to the printed digit, so the table names CI14.
+- **G**: the logic's cocotb bench, in CI14 and CI15.
 - **F1**: the logic's OpenROAD flow, `flow/run_flow.py` (`make flow`), on
   the logic of commit 6b3fd11, 2026-12-21 12:51-13:31 UTC (the flow), its
   timing, DRC and LVS read again on its results until 14:20 UTC: not a bench
