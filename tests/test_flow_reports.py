@@ -161,7 +161,10 @@ def test_drc_markers_refuses():
 # ---- LVS --------------------------------------------------------------------
 def test_lvs_result():
     assert fr.lvs_result(text("lvs_match.log")) == 0
-    assert fr.lvs_result(text("lvs_mismatch.log")) >= 1
+    # a mismatch verdict with no count reads 1; a count given is read
+    assert fr.lvs_result(text("lvs_mismatch.log")) == 1
+    counted = text("lvs_mismatch.log") + "2026-12-21 12:00:10 | INFO    | 3 mismatches in rafin_core\n"
+    assert fr.lvs_result(counted) == 3
 
 
 def test_lvs_result_refuses():
