@@ -5,3 +5,4 @@
 - Fix: open (signoff/pending, ci_runtime). The model bench is faster (see its failure note); the loop bench is not. What would meet the 60 minutes with a margin: fewer MOS in the loop's blocks, and the open-loop runs before the closed one shortened.
 - CI14 (3fd0944, 2026-12-21 08:28-10:13 UTC, both configurations side by side, the synthesizer's on 6 cores): 6312 s; unit tests 127 s, spec 4294 s (the loop 3934-4257 s of ngspice a corner, 2.61-2.84 s a closed-loop ns; top read 15 % of the CPUs' time stolen by the host), faults 1872 s (the circuit fault's five model runs in three rounds of 2 cores, some 11 minutes each). Since: 10 runs at once, so that each of the three faults gets 3 cores (two rounds); not run yet.
 - CI15 (5c3ba6d, 2026-12-21 14:52-16:14 UTC, a clean clone, empty HOME, nothing else on the machine, 10 runs of the synthesizer's configuration and 2 of the drawn DTC's at once): 4923 s, exit 0; unit tests 86 s, spec 3755 s (the loop 3337-3724 s of ngspice a corner, 2.08-2.38 s a closed-loop ns; the model bench 561-664 s a corner), faults 1066 s (the circuit fault's five model runs in two rounds, 475-585 s each). The drawn DTC's configuration ended after 1143 s, beside the loops. With nothing else running the loop still cost 2.1-2.4 s a closed-loop ns, against the 1.3 s measured on a quiet machine before: the loop alone is some 55 minutes of this machine today, so the 60 minutes need a cheaper loop, not another schedule.
+- A 12 ps step bound in place of 10 ps cut the closed run's time by about a fifth but moved step_match to 24.5-55.7 % (failure note loop-step-bound-12ps); the bench keeps 10 ps.
