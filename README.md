@@ -62,7 +62,13 @@ measures at the corner. Bold: not met (see `signoff/pending`). Runs:
   signoff/rafin.toml `SIGNOFF OPEN` (spec 21 of 27 met, as `signoff/pending`
   says; faults 3 of 3 caught, the VCO bank slip among them). Every row's
   figure read CI14's to the printed digit, so the table names CI14.
-- **G**: the logic's cocotb bench, in CI14 and CI15.
+- **CI16**: `.ci/run` on a clean clone of commit 8256dfd with an empty
+  HOME, 2026-12-21 19:57-21:17 UTC, 4808 s (spec 3800 s, faults 883 s;
+  two more loop runs and, for its first 40 minutes, an OpenROAD run shared
+  the machine), exit 0: signoff/rafin_dtc.toml `SIGNOFF PASS`,
+  signoff/rafin.toml `SIGNOFF OPEN` (spec 21 of 27 met, faults 3 of 3
+  caught); every row's figure (values.csv) read CI15's.
+- **G**: the logic's cocotb bench, in CI14, CI15 and CI16.
 - **F1**: the logic's OpenROAD flow, `flow/run_flow.py` (`make flow`), on
   the logic of commit 6b3fd11, 2026-12-21 12:51-13:31 UTC (the flow), its
   timing, DRC and LVS read again on its results until 14:20 UTC: not a bench

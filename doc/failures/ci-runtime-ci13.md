@@ -6,3 +6,4 @@
 - CI14 (3fd0944, 2026-12-21 08:28-10:13 UTC, both configurations side by side, the synthesizer's on 6 cores): 6312 s; unit tests 127 s, spec 4294 s (the loop 3934-4257 s of ngspice a corner, 2.61-2.84 s a closed-loop ns; top read 15 % of the CPUs' time stolen by the host), faults 1872 s (the circuit fault's five model runs in three rounds of 2 cores, some 11 minutes each). Since: 10 runs at once, so that each of the three faults gets 3 cores (two rounds); not run yet.
 - CI15 (5c3ba6d, 2026-12-21 14:52-16:14 UTC, a clean clone, empty HOME, nothing else on the machine, 10 runs of the synthesizer's configuration and 2 of the drawn DTC's at once): 4923 s, exit 0; unit tests 86 s, spec 3755 s (the loop 3337-3724 s of ngspice a corner, 2.08-2.38 s a closed-loop ns; the model bench 561-664 s a corner), faults 1066 s (the circuit fault's five model runs in two rounds, 475-585 s each). The drawn DTC's configuration ended after 1143 s, beside the loops. With nothing else running the loop still cost 2.1-2.4 s a closed-loop ns, against the 1.3 s measured on a quiet machine before: the loop alone is some 55 minutes of this machine today, so the 60 minutes need a cheaper loop, not another schedule.
 - A 12 ps step bound in place of 10 ps cut the closed run's time by about a fifth but moved step_match to 24.5-55.7 % (failure note loop-step-bound-12ps); the bench keeps 10 ps.
+- CI16 (8256dfd, 2026-12-21 19:57-21:17 UTC, a clean clone, empty HOME, with two more loop runs of ngspice beside it throughout and an OpenROAD run for its first 40 minutes): 4808 s, exit 0; spec 3800 s, faults 883 s; every figure read CI15's.
