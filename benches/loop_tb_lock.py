@@ -186,7 +186,19 @@ T_WINDOW = 1.0e-6
 # 3087 s (1.35-1.71 s a closed-loop ns against 1.52-2.00): every figure
 # stays on the same side of its row's limit, and 10 ps keeps the bench
 # within 45 minutes a corner.
-T_MAXSTEP = 10e-12
+T_MAXSTEP = 6e-12
+# The variable RAFIN_LOOP_MAXSTEP (seconds) overrides it for the step study
+# (a run at the finer bound) outside sign-off.
+if os.environ.get("RAFIN_LOOP_MAXSTEP"):
+    T_MAXSTEP = float(os.environ["RAFIN_LOOP_MAXSTEP"])
+    if not 1e-12 <= T_MAXSTEP <= 20e-12:
+        print(f"loop bench failed: RAFIN_LOOP_MAXSTEP {T_MAXSTEP!r} is outside 1-20 ps", file=sys.stderr)
+        sys.exit(1)
+# The reference's edge jitter (REF_JITTER_S, rms a corner; see
+# reference_edges): a transient has no device noise, so a noiseless loop
+# leaves the sign-error LMS wherever it stopped inside its dead zone. ...
+REF_JITTER_S = {"tt": 0.55e-12, "ss": 0.60e-12, "ff": 0.45e-12}
+REF_JITTER_SEED = 1
 # The pump's control window (the pump bench's low-mismatch range).
 VCTRL_WINDOW = (0.3, 0.9)
 
@@ -824,6 +836,19 @@ def main():
     vvp = compile_logic(folder, preset, True, "logic", lms_delay=lms_delay, gain_log=gain_log)
     t_stop = t_start + T_SETTLE + T_WINDOW
     edges, _ = reference_edges(fb_c, t_stop)
+    # The steady reference's edges take the seeded jitter (REF_JITTER_S).
+    jitter_s = REF_JITTER_S[corner]
+    if os.environ.get("RAFIN_LOOP_REF_JITTER"):
+        jitter_s = float(os.environ["RAFIN_LOOP_REF_JITTER"])
+    steady = edges > t_start - 1e-12
+    ref_jitter = (np.random.default_rng(REF_JITTER_SEED).normal(0.0, jitter_s, int(steady.sum()))
+                  if jitter_s > 0 else np.zeros(int(steady.sum())))
+    edges = edges.copy()
+    edges[steady] += ref_jitter
+    print(f"ref_jitter_ps = {jitter_s * 1e12:.3f}   # rms asked; drawn: {np.std(ref_jitter) * 1e12:.3f} rms over "
+          f"{ref_jitter.size} edges, seed {REF_JITTER_SEED}")
+    np.savetxt(folder / "loop_ref_jitter.csv", ref_jitter,
+               header="the steady reference's edge jitter (s), one an edge from the first steady edge")
     t, w, s_c = simulate(folder, "loop", deck(header, netlist, vvp, vdd, preset, v_preset, folder / "loop.data", t_stop, state, edges))
     print(f"ngspice_s = {s_dtc + s_vco + s_op + s_a + s_b + s_o + s_c:.0f}   # every run of this bench")
     print(f"ngspice_closed_s = {s_c:.0f}")
@@ -918,7 +943,8 @@ def main():
     ref_all = measure.crossings(t, w["ref"], 0.5 * vdd, "rise")
     pre = pre_start_errors(ref_all, fb, t_start)
     step_match(folder, folder, header, netlist, vdd, preset["icp"], kvco, freq_error,
-               round(preset["gain"] * 65536), lms_delay if LOGIC == "cosim" else None, pre)
+               round(preset["gain"] * 65536), lms_delay if LOGIC == "cosim" else None, pre,
+               ref_jitter=ref_jitter)
 
 
 def pre_start_errors(ref_all, fb, t_start):
@@ -968,7 +994,8 @@ def accum_lag(res):
     return lag
 
 
-def step_match(folder, rundir, header, netlist, vdd, icp, kvco, freq_error, gain_q16, lms_delay, pre_errors):
+def step_match(folder, rundir, header, netlist, vdd, icp, kvco, freq_error, gain_q16, lms_delay, pre_errors,
+               ref_jitter=None):
     """step_error_pct: the phase-domain model (rafin.model.loop_step_dtc)
     against the transistor loop of `folder` (loop_edges.csv, lms_gain.txt,
     dtc.data) from the same start, and prints the figures.
@@ -1042,18 +1069,28 @@ def step_match(folder, rundir, header, netlist, vdd, icp, kvco, freq_error, gain
     figs = model.loop_figures(p)
     delays = dtc_run_delays(folder, vdd)
 
+    # the reference's edge jitter of the run (None: a noiseless run), one
+    # value an edge from the first steady edge
+    jit = None
+    if ref_jitter is not None:
+        jit = np.asarray(ref_jitter, dtype=float)
+        if jit.ndim != 1 or jit.size < n_edges or not np.all(np.isfinite(jit)):
+            raise ValueError(f"step_match: {jit.size} reference jitter values for {n_edges} edges")
+        jit = jit[:n_edges]
+
     def run(x0, lms=True, freq=freq_error):
         if lms:
             rtl = model.LmsRtl(int(gain_q16), LMS_SHIFT, LMS_SHIFT_FINE, LMS_GEAR)
             return model.loop_step_dtc(p, delays, res, tick0, n_edges, x0, T_VCO, lms=rtl, lms_delay=lms_start,
-                                       freq_error=freq, pre_eps=pre_errors)
+                                       freq_error=freq, pre_eps=pre_errors, ref_jitter_s=jit)
         return model.loop_step_dtc(p, delays, res, tick0, n_edges, x0, T_VCO, gain_ticks=gain_log,
-                                   freq_error=freq, pre_eps=pre_errors)
+                                   freq_error=freq, pre_eps=pre_errors, ref_jitter_s=jit)
 
     # x0: the first edge's error less the model's DTC error there (the code
     # of edge 0 is set by the preset gain in both)
     rtl0 = model.LmsRtl(int(gain_q16), LMS_SHIFT, LMS_SHIFT_FINE, LMS_GEAR)
-    e_dtc0 = model.loop_step_dtc(p, delays, res, tick0, 1, 0.0, T_VCO, lms=rtl0, lms_delay=lms_start)[0][0]
+    e_dtc0 = model.loop_step_dtc(p, delays, res, tick0, 1, 0.0, T_VCO, lms=rtl0, lms_delay=lms_start,
+                                 ref_jitter_s=None if jit is None else jit[:1])[0][0]
     x0 = errors[0] - e_dtc0
     eps, g_model = run(x0)
     pct, k = model.step_match_pct(errors, eps, errors[0], STEP_PERIOD, n_span)

@@ -690,7 +690,8 @@ def dtc_code_q16(res, gain_q16):
 
 
 def loop_step_dtc(p: LoopParams, delays_s, res_ticks, tick0, n_edges, x0_s, t_vco,
-                  lms=None, lms_delay=0, gain_ticks=None, freq_error=0.0, pre_eps=None):
+                  lms=None, lms_delay=0, gain_ticks=None, freq_error=0.0, pre_eps=None,
+                  ref_jitter_s=None):
     """The loop's settling from a start with the DTC and its gain in it, at
     the reference edges (LoopSim), tick by tick as rafin_accum and rafin_lms
     do it.
@@ -715,6 +716,9 @@ def loop_step_dtc(p: LoopParams, delays_s, res_ticks, tick0, n_edges, x0_s, t_vc
     pre_eps: edge errors (s) of edges before edge 0, one a reference
     period, whose charges the filter holds at edge 0 (the reference
     followed the feedback there); the phase at edge 0 is x0_s all the same.
+    ref_jitter_s: the reference's edge jitter (s), one value an edge from
+    edge 0 (positive: the reference edge late), which the phase detector, the
+    pump and the flop all see: eps[j] takes -ref_jitter_s[j].
     Returns (eps (s) per edge, the gain (Q8.16) that set each edge's code)."""
     d = _finite("delays_s", delays_s, 4)
     res = np.asarray(res_ticks)
@@ -737,6 +741,9 @@ def loop_step_dtc(p: LoopParams, delays_s, res_ticks, tick0, n_edges, x0_s, t_vc
     if not (math.isfinite(x0_s) and math.isfinite(freq_error)):
         raise ValueError("loop_step_dtc: x0_s and freq_error must be finite")
     pre = np.zeros(0) if pre_eps is None else _finite("pre_eps", pre_eps)
+    jit = np.zeros(n_edges) if ref_jitter_s is None else _finite("ref_jitter_s", ref_jitter_s)
+    if jit.size < n_edges:
+        raise ValueError(f"loop_step_dtc: {jit.size} reference jitter values for {n_edges} edges")
     sim = LoopSim(p)
     st = np.zeros(4)
     for e in pre:  # the filter's charge before the steady start
@@ -758,7 +765,7 @@ def loop_step_dtc(p: LoopParams, delays_s, res_ticks, tick0, n_edges, x0_s, t_vc
         code = dtc_code_q16(res[i], gain)
         if not 0 <= code < d.size:
             raise ValueError(f"loop_step_dtc: code {code} beyond the {d.size} delays")
-        e = st[3] + d[code] - d[DTC_MID] - (res[i] / 2.0 ** 20 - 0.5) * t_vco
+        e = st[3] + d[code] - d[DTC_MID] - (res[i] / 2.0 ** 20 - 0.5) * t_vco - jit[j]
         eps[j], gains[j] = e, gain
         st = st + sim.b * e
         st = sim.phi @ st
