@@ -41,19 +41,23 @@ layout: check-kit ## draws the DTC: build/layout/rafin_dtc.gds and doc/dtc_layou
 signoff-dtc: layout ## signoff run on the drawn DTC alone (DRC, LVS, extraction, its dtc bench): signoff/rafin_dtc.toml; JOBS=N caps its cores
 	signoff run signoff/rafin_dtc.toml $(if $(JOBS),-j $(JOBS))
 
-# Both configurations side by side: the synthesizer's with MAIN_JOBS runs at
-# once, the drawn DTC's with DTC_JOBS (its extracted runs fill the cores that
-# the three loop corners leave). signoff gives each [[fault]] MAIN_JOBS //
-# faults runs: with 10 and three faults, the circuit fault's five model runs
-# go in two rounds (in CI run CI14, with 6, they went in three of some 12
-# minutes each); more runs than the machine's 8 cores share them, which
-# costs no figure (every run is deterministic) but time. Each run's output
-# goes to its log and is printed when both have ended; the target fails when
-# either run fails, and each run's own last line is its verdict.
-MAIN_JOBS ?= 10
-DTC_JOBS  ?= 2
-signoff-both: layout ## signoff run on signoff/rafin.toml and signoff/rafin_dtc.toml at once (MAIN_JOBS, DTC_JOBS cores)
+# Both configurations side by side, never more simulations at once than the
+# machine has cores (one ngspice thread a run): the drawn DTC's with
+# DTC_JOBS (2, or 1 on a machine of under 4 cores), the synthesizer's with
+# the rest, MAIN_JOBS. signoff starts the synthesizer's runs in the order of
+# the locked rows, so the loop's three corners start first, each on its own
+# core; the other benches follow on the cores left. signoff gives each
+# [[fault]] MAIN_JOBS // faults runs (two each with 6 and three faults). Each
+# run's output goes to its log and is printed when both have ended, then
+# the host's speed: the loop bench's closed-loop seconds a nanosecond at its
+# step bound, a corner a line. The target fails when either run fails, and
+# each run's own last line is its verdict.
+CORES     := $(shell nproc 2>/dev/null || echo 2)
+DTC_JOBS  ?= $(shell test $(CORES) -ge 4 && echo 2 || echo 1)
+MAIN_JOBS ?= $(shell n=$$(( $(CORES) - $(DTC_JOBS) )); test $$n -ge 1 && echo $$n || echo 1)
+signoff-both: layout ## signoff run on signoff/rafin.toml and signoff/rafin_dtc.toml at once (MAIN_JOBS + DTC_JOBS = the cores)
 	@mkdir -p build
+	@echo "signoff-both: $(CORES) cores: $(MAIN_JOBS) runs at once for $(CONFIG), $(DTC_JOBS) for signoff/rafin_dtc.toml"
 	@start=$$(date +%s); \
 	signoff run $(CONFIG) -j $(MAIN_JOBS) > build/signoff_rafin.log 2>&1 & main=$$!; \
 	signoff run signoff/rafin_dtc.toml -j $(DTC_JOBS) > build/signoff_rafin_dtc.log 2>&1 & dtc=$$!; \
@@ -61,6 +65,10 @@ signoff-both: layout ## signoff run on signoff/rafin.toml and signoff/rafin_dtc.
 	wait $$main; s_main=$$?; t_main=$$(( $$(date +%s) - start )); \
 	echo "== signoff run signoff/rafin_dtc.toml (exit $$s_dtc, $$t_dtc s)"; cat build/signoff_rafin_dtc.log; \
 	echo "== signoff run $(CONFIG) (exit $$s_main, $$t_main s)"; cat build/signoff_rafin.log; \
+	echo "== the host's speed: the loop bench's closed-loop seconds a ns (and its step bound)"; \
+	for log in $$(find build/signoff/rafin -path '*/spec/loop/*/command.log' 2>/dev/null | sort); do \
+	  echo "$$log: $$(grep -h -E '^(closed_s_per_ns|ngspice_closed_s|t_maxstep_ps) =' $$log | tr '\n' ' ')"; \
+	done; \
 	test $$s_main -eq 0 -a $$s_dtc -eq 0
 
 vco: check-kit ## the VCO's tuning curves at CORNER

@@ -854,6 +854,7 @@ def main():
     print(f"ngspice_closed_s = {s_c:.0f}")
     print(f"closed_points_per_ns = {len(t) / t[-1] / 1e9:.1f}   # time points that ngspice wrote")
     print(f"closed_s_per_ns = {s_c / (t[-1] * 1e9):.3f}")
+    print(f"t_maxstep_ps = {T_MAXSTEP * 1e12:g}   # the transient's step bound (the host's speed: closed_s_per_ns at it)")
 
     ref = measure.crossings(t, w["ref"], 0.5 * vdd, "rise")
     fb = measure.crossings(t, w["fb"], 0.5 * vdd, "rise")
