@@ -8,6 +8,9 @@
 //   rafin_lms      sign-error LMS with gears and the IIR smoother (clk_div)
 //   rafin_trim     the sign flop's background offset trim, saff_trim (clk_div,
 //                  on the LMS's update ticks)
+//   rafin_cal      the LMS's calibration channel for near-integer N (clk_div,
+//                  below in this file): the word in front of the accumulator,
+//                  the scaled gain loaded into the LMS
 //
 // Clock domains. The register block, the sequencer and the lock detector run
 // on the rising edge of the reference clk_ref, the accumulator and the LMS on
@@ -24,9 +27,12 @@
 //                       and toggles its ack; GAIN is valid once the ack is
 //                       back, STATUS[12])
 //                       the trim code, a 6-bit Gray code through two flops
-//                       (it moves one code at a time), for TRIM[21:16]
+//                       (it moves one code at a time), for TRIM[21:16];
+//                       rafin_cal's done and its calibration word's flag
+//                       (STATUS[13]) through two flops each
 //   clk_ref -> clk_div  dtc_en, the LMS's run / load, freeze, tracking gear,
-//                       integer mode and the trim's hold and load through
+//                       integer mode, the trim's hold and load and the
+//                       sequencer's calibration request (CAL) through
 //                       two flops each; the trim's preset and shifts, the
 //                       frequency word and the LMS settings are static
 //                       (written before a restart), used as they are
@@ -39,6 +45,23 @@
 // The trim runs on the ticks on which the LMS updates (its en: the LMS on,
 // not frozen, not in integer mode), with the LMS's gear; it holds its code
 // while the LMS is off, and starts from 32 (balanced) at reset.
+//
+// Near-integer N (rafin_cal, below, has the equations and their reasons).
+// A channel is near integer (NEAR, STATUS[14]) when int_mode = 0 and its
+// fraction f satisfies 0 < f < W_NEAR or f > 2^20 - W_NEAR, W_NEAR = 2^14
+// (offsets below 1.953 MHz). With the LMS on, such a channel goes through
+// the sequencer's CAL: the accumulator runs at the calibration word f_cal
+// (2^17 when f < 2^19, else 7 x 2^17; STATUS[13] while it does) and the LMS
+// from its preset in its gears for CAL_TICKS = 16384 updates (131 us); then,
+// on one tick, the word becomes f and the LMS loads
+//     K_t = clamp(K_c + ((K_c * D * R29) >>> 36)),  D = f_cal - f, R29 = 2260,
+// and stays in its tracking gear; the sequencer's SWITCH gives the loop
+// close_cycles to re-settle, then RUN (the lock detector rests in CAL and
+// SWITCH and counts again from RUN). A channel that is not NEAR never
+// raises the request: rafin_cal rests in its idle state, the word is f, the
+// LMS's load, preset, enable and gear inputs are those of the logic
+// without it, so every output runs as before, tick for tick (checked
+// against the previous logic at N = 28.7 and 29.25 in preset mode).
 //
 // Outputs: lock is the lock detector's flag while the sequencer is in RUN
 // (DTC on and LMS on), lol the sticky loss of lock (armed in RUN only), band_fail the band
@@ -73,7 +96,8 @@ module rafin_core #(
     parameter logic [7:0]  LOL_RST       = 8'd2,
     parameter logic [5:0]  TRIM_PRE_RST  = 6'd32,   // the flop's trim: balanced code, TRIM's preset
     parameter logic [2:0]  TRIM_SHIFT_RST      = 3'd2,   // T = 4 in the LMS's acquisition gear
-    parameter logic [2:0]  TRIM_SHIFT_FINE_RST = 3'd5    // T = 32 in its tracking gear
+    parameter logic [2:0]  TRIM_SHIFT_FINE_RST = 3'd5,   // T = 32 in its tracking gear
+    parameter int          CAL_TICKS     = 16384   // LMS updates at the calibration word (131 us): rafin_cal
 ) (
     input  logic        clk_ref,
     input  logic        clk_div,
@@ -129,6 +153,7 @@ module rafin_core #(
   logic [5:0]  trim_preset, trim_code_r;
   logic        trim_hold, trim_load;
   logic [2:0]  trim_shift, trim_shift_fine;
+  logic        cal_near, st_cal;
 
   rafin_regs #(
       .FREQ_RST(FREQ_RST), .ICP_TABLE_RST(ICP_TABLE_RST), .STEP_RST(STEP_RST),
@@ -151,8 +176,13 @@ module rafin_core #(
       .st_state(st_state), .st_band(band), .st_lock(lock), .st_lol(lol), .st_band_fail(band_fail),
       .st_fine(fine_r), .st_snap_valid(snap_valid), .st_count(st_count), .st_gain(gain_snap),
       .trim_preset(trim_preset), .trim_hold(trim_hold), .trim_load(trim_load), .trim_shift(trim_shift),
-      .trim_shift_fine(trim_shift_fine), .st_trim(trim_code_r)
+      .trim_shift_fine(trim_shift_fine), .st_trim(trim_code_r), .st_cal(st_cal), .st_near(cal_near)
   );
+
+  // ---- near-integer N: the channel calibrates before RUN (static fields) --------
+  localparam logic [19:0] W_NEAR = 20'd16384;    // 2^14: 1/64, offsets below 1.953 MHz
+  localparam logic [19:0] W_FAR  = 20'd1032192;  // 2^20 - W_NEAR
+  assign cal_near = !int_mode && (frac != 20'd0) && ((frac < W_NEAR) || (frac > W_FAR));
 
   // ---- the divider's cycle count, Gray-coded across to clk_ref ----------------
   logic [11:0] dcount, dgray, g1, g2, dcnt;
@@ -182,16 +212,16 @@ module rafin_core #(
   endgenerate
 
   // ---- sequencer and lock detector --------------------------------------------
-  logic dtc_en, lms_on, lock_en, running, lock_raw;
+  logic dtc_en, lms_on, lock_en, running, lock_raw, cal_req, cal_done_r;
 
   rafin_seq #(.PRESET_RST(PRESET_RST), .BAND_RST(BAND_RST)) u_seq (
       .clk_ref(clk_ref), .rst_n(rst_ref_n), .restart(restart), .preset_mode(preset_mode),
       .lms_off(lms_off), .band_preset(band_preset), .icp_preset(icp_preset),
       .icp_table(icp_table), .bias_cycles(bias_cycles), .settle_cycles(settle_cycles),
       .win_log2(win_log2), .tol(tol), .close_cycles(close_cycles), .lms_delay(lms_delay),
-      .dcnt(dcnt), .band(band), .icp(icp), .hold(hold), .bias_en(bias_en), .dtc_en(dtc_en),
-      .lms_on(lms_on), .lock_en(lock_en), .running(running), .band_fail(band_fail),
-      .state(st_state), .count(st_count)
+      .dcnt(dcnt), .cal_near(cal_near), .cal_done(cal_done_r), .band(band), .icp(icp), .hold(hold),
+      .bias_en(bias_en), .dtc_en(dtc_en), .lms_on(lms_on), .lock_en(lock_en), .running(running),
+      .cal_req(cal_req), .band_fail(band_fail), .state(st_state), .count(st_count)
   );
 
   rafin_lockdet u_lockdet (
@@ -204,7 +234,7 @@ module rafin_core #(
   assign lock = lock_raw && running;
 
   // ---- controls across to clk_div ---------------------------------------------
-  logic [1:0] s_dtc, s_lms, s_frz, s_fine, s_int, s_thold, s_tload;
+  logic [1:0] s_dtc, s_lms, s_frz, s_fine, s_int, s_thold, s_tload, s_cal;
   always_ff @(negedge clk_div or negedge rst_div_n) begin
     if (!rst_div_n) begin
       s_dtc   <= '0;
@@ -214,6 +244,7 @@ module rafin_core #(
       s_int   <= {2{INT_RST}};
       s_thold <= '0;
       s_tload <= '0;
+      s_cal   <= '0;
     end else begin
       s_dtc   <= {s_dtc[0], dtc_en};
       s_lms   <= {s_lms[0], lms_on};
@@ -222,6 +253,7 @@ module rafin_core #(
       s_int   <= {s_int[0], int_mode};
       s_thold <= {s_thold[0], trim_hold};
       s_tload <= {s_tload[0], trim_load};
+      s_cal   <= {s_cal[0], cal_req};
     end
   end
   logic int_d;
@@ -232,20 +264,51 @@ module rafin_core #(
   logic [23:0] gain, gain_dtc;
   logic        carry, in_fine;
 
+  // the calibration channel (NEAR only; idle otherwise, so the word is frac,
+  // the LMS's load is !s_lms[1], its preset gain_preset, its enable lms_en and
+  // its gear s_fine[1], as without it)
+  localparam logic [23:0] GAIN_MIN = 24'd2097152;   // rafin_lms's clamps (its defaults)
+  localparam logic [23:0] GAIN_MAX = 24'd16777215;
+  logic [19:0] f_cal, word;
+  logic [23:0] gain_cal;
+  logic        cal_word, cal_hold, cal_load, cal_track, cal_done;
+
+  rafin_cal #(.CAL_TICKS(CAL_TICKS), .GAIN_MIN(GAIN_MIN), .GAIN_MAX(GAIN_MAX)) u_cal (
+      .clk_div(clk_div), .rst_n(rst_div_n), .req(s_cal[1]), .lms_on(s_lms[1]), .frac(frac), .gain(gain),
+      .f_cal(f_cal), .cal_word(cal_word), .hold(cal_hold), .load(cal_load), .k_t(gain_cal),
+      .track(cal_track), .done(cal_done)
+  );
+  assign word = cal_word ? f_cal : frac;
+
   rafin_accum u_accum (
-      .clk_div(clk_div), .rst_n(rst_div_n), .nint(nint), .frac(int_d ? 20'd0 : frac),
+      .clk_div(clk_div), .rst_n(rst_div_n), .nint(nint), .frac(int_d ? 20'd0 : word),
       .dtc_en(s_dtc[1] && !int_d), .gain(gain_dtc), .p(p), .dtc(dtc), .res(res), .carry(carry)
   );
 
   logic lms_en;
-  assign lms_en = s_lms[1] && !s_frz[1] && !int_d;
+  assign lms_en = s_lms[1] && !s_frz[1] && !int_d && !cal_hold;
 
-  rafin_lms #(.GAIN_RST(GAIN_RST)) u_lms (
+  rafin_lms #(.GAIN_RST(GAIN_RST), .GAIN_MIN(GAIN_MIN), .GAIN_MAX(GAIN_MAX)) u_lms (
       .clk_div(clk_div), .rst_n(rst_div_n), .en(lms_en),
-      .load(!s_lms[1]), .sign(sign), .res(res), .step(step), .step_fine(step_fine),
-      .gear_count(gear_count), .fine(s_fine[1]), .iir_shift(iir_shift), .preset(gain_preset),
+      .load(!s_lms[1] || cal_load), .sign(sign), .res(res), .step(step), .step_fine(step_fine),
+      .gear_count(gear_count), .fine(s_fine[1] || cal_track), .iir_shift(iir_shift),
+      .preset(cal_load ? gain_cal : gain_preset),
       .gain(gain), .gain_dtc(gain_dtc), .in_fine(in_fine)
   );
+
+  // rafin_cal's done and its word's flag to clk_ref
+  logic [1:0] s_done, s_incal;
+  always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
+      s_done  <= '0;
+      s_incal <= '0;
+    end else begin
+      s_done  <= {s_done[0], cal_done};
+      s_incal <= {s_incal[0], cal_word};
+    end
+  end
+  assign cal_done_r = s_done[1];
+  assign st_cal     = s_incal[1];
 
   // ---- the sign flop's offset trim ------------------------------------------------
   rafin_trim #(.CODE_RST(TRIM_PRE_RST)) u_trim (
@@ -311,5 +374,164 @@ module rafin_core #(
   logic unused;
   assign unused = carry;
   /* verilator lint_on UNUSEDSIGNAL */
+
+endmodule
+
+// rafin_cal: the LMS's calibration channel for near-integer N, in the
+// divider's domain (the falling edge of clk_div, as the accumulator and the
+// LMS). rafin_core instantiates it; it is idle unless the sequencer is in
+// CAL, which only a near-integer channel with the LMS on enters.
+//
+// Why. The LMS (rafin_lms) correlates the flop's sign with the residue's
+// first difference d = alpha - carry. Near integer N nearly all of that
+// correlation comes from the tick after each wrap of the residue, once a
+// residue period 1 / (frac fref): at a fractional offset of 20-150 kHz
+// from the integer the period is 7-50 us, and from a +-30 % start the gain
+// is still 12-25 % off after 300 us. In the terms of "Digital Enhancement
+// Techniques for Fractional-N Frequency Synthesizers", section 2.3 (the LMS
+// of equations 2.5-2.8), the rate of the gain's convergence scales with the
+// regressor's power (sigma_EQ^2 of equation 2.8), and near integer N the
+// residue's first difference has almost none (E|d| = 2 alpha (1 - alpha),
+// 0.004 at an offset of 20 kHz). So the channel does not start its LMS
+// there: it calibrates at a nearby well-conditioned word and carries the
+// gain over. The optimum gain is K = Tvco / LSB = Tref / (N LSB) (equation
+// 2.5), so K N does not depend on the channel, and the gain learnt at
+// N_cal serves N_t scaled by N_cal / N_t.
+//
+// Equations (integers; K in Q8.16 codes per VCO period, as rafin_lms):
+//   f_cal = 2^17 (1/8) when f < 2^19, else 7 x 2^17 (7/8); nint unchanged,
+//           so N_cal lies 1/8 from the integer on the channel's own side,
+//           within 1/8 (15.6 MHz, about 0.1 V of vctrl) of the target; at
+//           1/8 the residue's period is 8 ticks and E|d| = 2 x 1/8 x 7/8 =
+//           0.22 (0.42 at N = 28.7)
+//   D     = f_cal - f (signed; |D| < 2^17 on a NEAR channel)
+//   K_t   = clamp(K_c + ((K_c * D * R29) >>> 36)),   R29 = 2260
+//           (>>> an arithmetic shift: floor; clamp to GAIN_MIN..GAIN_MAX,
+//           rafin_lms's). N_cal / N_t = 1 + D / (2^20 N_t), and R29 =
+//           round(2^16 / 29) stands for 2^16 / M, M the integer nearest N:
+//           using 29 for M costs at most |M - 29| / 29 of a correction of
+//           at most 0.43 %, under 2e-4 relative anywhere in N = 28.4-29.6.
+//   K_c is the LMS's gain register (not the smoother) at the switch; the
+//   load sets the smoother to K_t as any load does.
+//
+// Sequence (states of this block; ticks are clk_div falling edges):
+//   IDLE   the word is f; no output acts. With the request (the sequencer
+//          in CAL, through two flops) and the LMS on: CAL. That tick is the
+//          LMS's first update (its load released on the same tick).
+//   CAL    the accumulator takes f_cal; the LMS runs from its preset in its
+//          ordinary gears (acquisition for gear_count updates, then
+//          tracking). The tick of update CAL_TICKS (16384, 131.07 us at
+//          125 MHz) ends it. The count runs on the ticks with the LMS on,
+//          which are its updates unless frozen: a freeze holds the gain,
+//          not the sequence, so CAL ends in bounded time.
+//   MUL    24 ticks (192 ns), the word still f_cal, the LMS and the trim
+//          held (so K_c, the gain register, stands still): the product
+//          P = K_c * (D * R29) by shift and add over K_c's 24 bits, most
+//          significant first (acc <= 2 acc + K_c[i] (D R29); D R29 is a
+//          product with a constant of a static word). On the 24th tick the
+//          LMS loads K_t, and the state becomes TRACK: from the next tick
+//          the accumulator takes f. (The word and the gain change on the
+//          same tick: the last f_cal step and the load are both made at it.)
+//   TRACK  the word is f, the LMS in its tracking gear (the acquisition
+//          gear's large step would kick the gain by +-mu (1 - alpha) codes
+//          at every wrap, about 1.6 % with mu = 2 codes), the flop's trim
+//          going on from its code; done = 1 while the request stands, so
+//          the sequencer moves on to SWITCH and RUN.
+// The LMS off (a restart, lms_off) returns every state to IDLE. A new
+// request seen rising while in TRACK (a restart whose LMS-off the
+// synchroniser missed) starts CAL again. From the LMS's start to the
+// switch: 16384 + 24 ticks, 131.26 us at 125 MHz; the sequencer's SWITCH
+// then waits close_cycles (128 reference cycles, 1.02 us) before RUN.
+`timescale 1ps / 1ps
+
+module rafin_cal #(
+    parameter int          CAL_TICKS = 16384,        // LMS updates at f_cal (2..65535)
+    parameter logic [23:0] GAIN_MIN  = 24'd2097152,  // the clamp of K_t: rafin_lms's
+    parameter logic [23:0] GAIN_MAX  = 24'd16777215
+) (
+    input  logic        clk_div,   // divider output; the logic acts on its falling edge
+    input  logic        rst_n,     // asynchronous reset, active low
+    input  logic        req,       // the sequencer in CAL (through two flops)
+    input  logic        lms_on,    // the LMS on (through two flops)
+    input  logic [19:0] frac,      // the target fraction f (static)
+    input  logic [23:0] gain,      // the LMS's gain register, Q8.16 (K_c at the switch)
+    output logic [19:0] f_cal,     // the calibration word
+    output logic        cal_word,  // 1: the accumulator takes f_cal (CAL, MUL)
+    output logic        hold,      // 1: the LMS and the trim hold (MUL)
+    output logic        load,      // 1 on the switch tick: the LMS loads k_t
+    output logic [23:0] k_t,       // the scaled gain K_t (valid on the switch tick)
+    output logic        track,     // 1: the LMS's tracking gear (TRACK)
+    output logic        done       // the switch is made and the request stands
+);
+
+  typedef enum logic [1:0] {C_IDLE = 2'd0, C_CAL = 2'd1, C_MUL = 2'd2, C_TRACK = 2'd3} cal_t;
+  cal_t        c, c_nx;
+  logic [15:0] cnt;    // LMS updates in CAL, the entry tick's included
+  logic [4:0]  bit_i;  // the bit of K_c that the product's next step takes
+  logic        req_q;  // req a tick before, for its rising edge
+
+  assign f_cal = frac[19] ? 20'd917504 : 20'd131072;  // 7 x 2^17 or 2^17
+
+  // D = f_cal - f and D * R29, both signed (|D| < 2^20, |D R29| < 2^32)
+  localparam logic signed [12:0] R29 = 13'sd2260;    // round(2^16 / 29)
+  logic signed [20:0] d_word;
+  logic signed [33:0] dr;
+  assign d_word = $signed({1'b0, f_cal}) - $signed({1'b0, frac});
+  assign dr     = d_word * R29;
+
+  // the product's step: acc <= 2 acc + K_c[bit_i] D R29 (|P| < 2^56)
+  logic signed [57:0] acc, acc_nx;
+  assign acc_nx = (acc <<< 1) + (gain[bit_i] ? {{24{dr[33]}}, dr} : 58'sd0);
+
+  // K_t = clamp(K_c + floor(P / 2^36)), P = acc_nx on the last step
+  logic signed [21:0] corr;
+  logic signed [26:0] k_sum;
+  assign corr  = acc_nx[57:36];
+  assign k_sum = $signed({3'b000, gain}) + {{5{corr[21]}}, corr};
+  assign k_t   = (k_sum < $signed({3'b000, GAIN_MIN})) ? GAIN_MIN :
+                 (k_sum > $signed({3'b000, GAIN_MAX})) ? GAIN_MAX : k_sum[23:0];
+
+  always_comb begin
+    c_nx = c;
+    case (c)
+      C_IDLE:  if (req && lms_on) c_nx = C_CAL;
+      C_CAL:   if (!lms_on) c_nx = C_IDLE;
+               else if (cnt >= 16'(CAL_TICKS - 1)) c_nx = C_MUL;
+      C_MUL:   if (!lms_on) c_nx = C_IDLE;
+               else if (bit_i == 5'd0) c_nx = C_TRACK;
+      C_TRACK: if (!lms_on) c_nx = C_IDLE;
+               else if (req && !req_q) c_nx = C_CAL;
+      default: c_nx = C_IDLE;
+    endcase
+  end
+
+  always_ff @(negedge clk_div or negedge rst_n) begin
+    if (!rst_n) begin
+      c     <= C_IDLE;
+      cnt   <= '0;
+      bit_i <= '0;
+      acc   <= '0;
+      req_q <= 1'b0;
+      done  <= 1'b0;
+    end else begin
+      c     <= c_nx;
+      req_q <= req;
+      done  <= (c_nx == C_TRACK) && req;
+      if (c_nx == C_CAL && c != C_CAL) cnt <= 16'd1;
+      else if (c == C_CAL) cnt <= cnt + 16'd1;
+      if (c_nx == C_MUL && c != C_MUL) begin
+        bit_i <= 5'd23;
+        acc   <= '0;
+      end else if (c == C_MUL) begin
+        bit_i <= bit_i - 5'd1;
+        acc   <= acc_nx;
+      end
+    end
+  end
+
+  assign cal_word = (c == C_CAL) || (c == C_MUL);
+  assign hold     = (c == C_MUL);
+  assign load     = (c == C_MUL) && (bit_i == 5'd0) && lms_on;
+  assign track    = (c == C_TRACK);
 
 endmodule

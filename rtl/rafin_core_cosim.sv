@@ -35,7 +35,9 @@
 //
 // Settings: each parameter takes its default from a define (iverilog
 // -D<define>=<value>, or -Prafin_core_cosim.<PARAM>=<value>):
-//   RAFIN_NINT (28), RAFIN_FRAC (734003 = round(0.7 * 2^20))   frequency word
+//   RAFIN_NINT (28), RAFIN_FRAC (734003 = round(0.7 * 2^20))   frequency word (a fraction
+//                               within 2^14 of an integer, not 0, is a near-integer channel:
+//                               rafin_core then runs its calibration channel, rafin_cal, first)
 //   RAFIN_INT_MODE (0)          1: integer mode (fraction 0, DTC code C0 = 128)
 //   RAFIN_PRESET_MODE (1)       1: start from the presets below (no band search)
 //   RAFIN_BAND (8), RAFIN_ICP (7)   preset band and pump code

@@ -46,7 +46,11 @@
 //                  [15:8]   lol_count: unclean cycles in a row that lose lock
 //   0xA  STATUS    (read only) [3:0] sequencer state, [7:4] band, [8] lock,
 //                  [9] lol, [10] band_fail, [11] LMS tracking gear,
-//                  [12] snapshot valid, [27:16] the last band-search count
+//                  [12] snapshot valid, [13] in_cal: the accumulator runs at
+//                  the calibration word (rafin_core's rafin_cal, through two
+//                  flops), [14] near: the channel is near integer N (int_mode
+//                  0, the fraction within 2^14 of an integer and not 0: it
+//                  calibrates before RUN), [27:16] the last band-search count
 //   0xB  GAIN      (read only) [23:0] the LMS gain's snapshot (valid when STATUS[12])
 //   0xC  TRIM      [5:0]    trim_preset: the sign flop's trim code that trim_load sets
 //                           (offset binary, 32 = balanced; rafin_trim decodes it into rafin_saff's trim nets)
@@ -158,6 +162,8 @@ module rafin_regs #(
     input  logic        st_band_fail,
     input  logic        st_fine,
     input  logic        st_snap_valid,
+    input  logic        st_cal,
+    input  logic        st_near,
     input  logic [11:0] st_count,
     input  logic [23:0] st_gain,
     input  logic [5:0]  st_trim
@@ -250,8 +256,8 @@ module rafin_regs #(
       4'h7: cfg_rdata = {4'd0, tol, win_log2, settle_cycles, bias_cycles};
       4'h8: cfg_rdata = {4'd0, lms_delay, 4'd0, close_cycles};
       4'h9: cfg_rdata = {16'd0, lol_count, lock_count};
-      4'hA: cfg_rdata = {4'd0, st_count, 3'd0, st_snap_valid, st_fine, st_band_fail, st_lol, st_lock,
-                         st_band, st_state};
+      4'hA: cfg_rdata = {4'd0, st_count, 1'b0, st_near, st_cal, st_snap_valid, st_fine, st_band_fail, st_lol,
+                         st_lock, st_band, st_state};
       4'hB: cfg_rdata = {8'd0, st_gain};
       4'hC: cfg_rdata = {10'd0, st_trim, 1'b0, trim_shift_fine, 1'b0, trim_shift, trim_load, trim_hold,
                          trim_preset};

@@ -25,6 +25,26 @@
 //   CLOSE   hold = 0 for close_cycles (128: 1.02 us, the loop acquires)
 //   DTC     dtc_en = 1 for lms_delay (32) cycles
 //   RUN     lms_on = 1 (unless lms_off); the lock output is read here
+// A channel near integer N (cal_near, rafin_core: int_mode = 0 and the
+// fraction within 2^14 of an integer, not 0) with the LMS on goes from DTC
+// through two more states to RUN instead:
+//   CAL     lms_on = 1, cal_req = 1: rafin_core's calibration controller
+//           (rafin_cal, clk_div) runs the accumulator at the calibration
+//           word and the LMS for CAL_TICKS updates (16384: 131 us), then
+//           switches to the target word and loads the scaled gain; its
+//           cal_done (through two flops) ends CAL. A write of lms_off in
+//           CAL goes to RUN at once (the controller then drops the
+//           calibration word)
+//   SWITCH  the target word, the LMS on in its tracking gear, for
+//           close_cycles (128: 1.02 us; the loop re-settles from the
+//           calibration word, 1/8 away, as it acquires in CLOSE), then RUN
+// lock_en is 0 in CAL and SWITCH: the lock detector rests (its counts and
+// lock at 0) while the word steps to f_cal and back, and counts again from
+// RUN, so lock sets lock_count cycles into RUN and neither step can show as
+// a loss of lock (the detector's lol, set before it is cleared, would
+// otherwise pulse for a cycle when its lock fell outside RUN). A channel
+// that is not near integer never enters CAL or SWITCH: its sequence, and
+// every output of this block, is the same as without them, cycle for cycle.
 // In-plan timing with the reset values: 1 (IDLE) + 64 + 4 x (8 + 256) = 1121
 // cycles to the loop's close, + 128 + 32 = 1281 cycles, 10.25 us, to RUN (a
 // search ending at band 0 or 15 adds 264 cycles); rafin_core's reset
@@ -35,14 +55,15 @@
 // Preset mode (preset_mode = 1, as the transistor loop starts): the reset
 // state PRESET already has bias_en = 1, hold = 0 and the preset band and
 // pump code, so the loop runs from its preset voltages during reset too;
-// after release DTC (dtc_en = 1 at once) then, after lms_delay, RUN.
+// after release DTC (dtc_en = 1 at once) then, after lms_delay, RUN (or
+// CAL, SWITCH, RUN for a near-integer channel).
 // Which reset state applies is the parameter PRESET_RST (the reset value
 // of the preset_mode register, since the state's reset must be a
 // constant); a restart follows the register.
 //
 // The pump code is the per-band table's entry of the present band, or the
 // preset pump code in preset mode. lock_en (to rafin_lockdet) is 1 from CLOSE
-// on (and in PRESET, DTC, RUN).
+// on (and in PRESET, DTC, RUN), but for CAL and SWITCH.
 `timescale 1ps / 1ps
 
 module rafin_seq #(
@@ -64,6 +85,8 @@ module rafin_seq #(
     input  logic [11:0] close_cycles,
     input  logic [11:0] lms_delay,
     input  logic [11:0] dcnt,          // divider cycles, binary, synchronised to clk_ref
+    input  logic        cal_near,      // the channel is near integer N (rafin_core): CAL before RUN
+    input  logic        cal_done,      // the calibration controller's done, synchronised to clk_ref
     output logic [3:0]  band,
     output logic [3:0]  icp,
     output logic        hold,
@@ -72,6 +95,7 @@ module rafin_seq #(
     output logic        lms_on,
     output logic        lock_en,
     output logic        running,
+    output logic        cal_req,       // 1 in CAL: the controller calibrates (to clk_div through two flops)
     output logic        band_fail,
     output logic [3:0]  state,
     output logic [11:0] count          // the last window's count
@@ -86,7 +110,9 @@ module rafin_seq #(
     S_CLOSE  = 4'd5,
     S_DTC    = 4'd6,
     S_RUN    = 4'd7,
-    S_PRESET = 4'd8
+    S_PRESET = 4'd8,
+    S_CAL    = 4'd9,
+    S_SWITCH = 4'd10
   } state_t;
 
   state_t      st;
@@ -190,6 +216,20 @@ module rafin_seq #(
         end
         S_DTC: begin
           if (timer + 12'd1 >= lms_delay) begin
+            if (cal_near && !lms_off) st <= S_CAL;
+            else st <= S_RUN;
+            timer <= '0;
+          end else timer <= timer + 12'd1;
+        end
+        S_CAL: begin
+          if (lms_off) st <= S_RUN;
+          else if (cal_done) begin
+            st    <= S_SWITCH;
+            timer <= '0;
+          end
+        end
+        S_SWITCH: begin
+          if (timer + 12'd1 >= close_cycles) begin
             st    <= S_RUN;
             timer <= '0;
           end else timer <= timer + 12'd1;
@@ -205,9 +245,10 @@ module rafin_seq #(
   assign icp     = preset_mode ? icp_preset : icp_table[{band_q, 2'b00} +: 4];
   assign bias_en = (st != S_IDLE);
   assign hold    = (st == S_IDLE) || (st == S_BIAS) || (st == S_SETTLE) || (st == S_COUNT) || (st == S_FAIL);
-  assign dtc_en  = (st == S_DTC) || (st == S_RUN);
-  assign lms_on  = (st == S_RUN) && !lms_off;
+  assign dtc_en  = (st == S_DTC) || (st == S_RUN) || (st == S_CAL) || (st == S_SWITCH);
+  assign lms_on  = ((st == S_RUN) || (st == S_CAL) || (st == S_SWITCH)) && !lms_off;
   assign lock_en = (st == S_CLOSE) || (st == S_DTC) || (st == S_RUN) || (st == S_PRESET);
   assign running = (st == S_RUN);
+  assign cal_req = (st == S_CAL);
 
 endmodule

@@ -10,7 +10,8 @@
 //            and read 0; the other CTRL bits stay
 //   trim     TRIM's reset (non-default parameters), write and read back,
 //            its fields' outputs, and the trim code's status field
-//   status   STATUS and GAIN read the status inputs in their fields; an
+//   status   STATUS and GAIN read the status inputs in their fields (in_cal
+//            in [13], near in [14], each alone); an
 //            address outside the map reads 0; a write with cfg_we = 0 does
 //            nothing
 `timescale 1ps / 1ps
@@ -31,6 +32,7 @@ module tb_regs;
   logic [11:0] close_cycles, lms_delay;
   logic [3:0]  st_state = 4'd7, st_band = 4'd11;
   logic        st_lock = 1'b1, st_lol = 1'b0, st_band_fail = 1'b1, st_fine = 1'b1, st_snap_valid = 1'b0;
+  logic        st_cal = 1'b1, st_near = 1'b0;
   logic [11:0] st_count = 12'd257;
   logic [23:0] st_gain = 24'hABCDEF;
   logic [5:0]  trim_preset, st_trim = 6'd45;
@@ -177,9 +179,14 @@ module tb_regs;
     read_all();
     v = rv[4'hA];
     read_all();
-    check(v[3:0] == 7 && v[7:4] == 11 && v[8] && !v[9] && v[10] && v[11] && !v[12] && v[27:16] == 257 &&
-          rv[4'hB] == 32'h00ABCDEF,
+    check(v[3:0] == 7 && v[7:4] == 11 && v[8] && !v[9] && v[10] && v[11] && !v[12] && v[13] && !v[14] && !v[15] &&
+          v[27:16] == 257 && rv[4'hB] == 32'h00ABCDEF,
           $sformatf("status: STATUS %h GAIN %h", v, rv[4'hB]));
+    st_cal = 1'b0;
+    st_near = 1'b1;
+    read_all();
+    check(!rv[4'hA][13] && rv[4'hA][14] && rv[4'hA][12:0] == v[12:0] && rv[4'hA][31:15] == v[31:15],
+          $sformatf("status: in_cal in STATUS[13], near in STATUS[14]: %h", rv[4'hA]));
     read_all();
     check(rv[4'hD] == 0 && rv[4'hE] == 0 && rv[4'hF] == 0, "status: addresses outside the map read 0");
     cfg_addr = 4'h5;

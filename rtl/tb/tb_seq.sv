@@ -21,6 +21,14 @@
 //            LMS on lms_delay cycles later, with no band search
 //   restart  a restart in mid-search goes back to IDLE (bias off, hold 1) and
 //            searches again to the same band
+//   cal      a near-integer channel (cal_near = 1, dut_c, preset mode, lms_delay
+//            10, close_cycles 128): after DTC the state CAL (9) with cal_req,
+//            dtc_en and lms_on 1 and lock_en and running 0 until cal_done (the
+//            bench raises it after 500 cycles), then SWITCH (10) for 128
+//            cycles with the LMS on and lock_en 0, then RUN (lock_en 1); a
+//            second run with lms_off
+//            written in CAL goes to RUN at the next cycle; the instances with
+//            cal_near = 0 never raise cal_req
 `timescale 1ps / 1ps
 
 module tb_seq;
@@ -39,23 +47,38 @@ module tb_seq;
   logic        hold, bias_en, dtc_en, lms_on, lock_en, running, band_fail;
   logic        hold_p, bias_en_p, dtc_en_p, lms_on_p, lock_en_p, running_p, band_fail_p;
   logic [11:0] count, count_p;
+  logic [3:0]  band_c, icp_c, state_c;
+  logic        hold_c, bias_en_c, dtc_en_c, lms_on_c, lock_en_c, running_c, band_fail_c, cal_req_c, cal_req_n,
+               cal_req_p;
+  logic        cal_done = 1'b0, lms_off_c = 1'b0;
+  logic [11:0] count_c;
 
   rafin_seq dut (
       .clk_ref(clk_ref), .rst_n(rst_n), .restart(restart), .preset_mode(1'b0), .lms_off(1'b0),
       .band_preset(4'd5), .icp_preset(4'd9), .icp_table(table_v), .bias_cycles(8'd64),
       .settle_cycles(8'd8), .win_log2(4'd8), .tol(8'd4), .close_cycles(12'd128), .lms_delay(12'd32),
-      .dcnt(dcnt), .band(band), .icp(icp), .hold(hold), .bias_en(bias_en), .dtc_en(dtc_en),
-      .lms_on(lms_on), .lock_en(lock_en), .running(running), .band_fail(band_fail), .state(state),
-      .count(count)
+      .dcnt(dcnt), .cal_near(1'b0), .cal_done(1'b0), .band(band), .icp(icp), .hold(hold), .bias_en(bias_en),
+      .dtc_en(dtc_en), .lms_on(lms_on), .lock_en(lock_en), .running(running), .cal_req(cal_req_n),
+      .band_fail(band_fail), .state(state), .count(count)
   );
   rafin_seq #(.PRESET_RST(1'b1), .BAND_RST(4'd5)) dut_p (
       .clk_ref(clk_ref), .rst_n(rst_n), .restart(1'b0), .preset_mode(1'b1), .lms_off(1'b0),
       .band_preset(4'd5), .icp_preset(4'd9), .icp_table(table_v), .bias_cycles(8'd64),
       .settle_cycles(8'd8), .win_log2(4'd8), .tol(8'd4), .close_cycles(12'd128), .lms_delay(12'd10),
-      .dcnt(dcnt), .band(band_p), .icp(icp_p), .hold(hold_p), .bias_en(bias_en_p), .dtc_en(dtc_en_p),
-      .lms_on(lms_on_p), .lock_en(lock_en_p), .running(running_p), .band_fail(band_fail_p),
-      .state(state_p), .count(count_p)
+      .dcnt(dcnt), .cal_near(1'b0), .cal_done(1'b1), .band(band_p), .icp(icp_p), .hold(hold_p),
+      .bias_en(bias_en_p), .dtc_en(dtc_en_p), .lms_on(lms_on_p), .lock_en(lock_en_p), .running(running_p),
+      .cal_req(cal_req_p), .band_fail(band_fail_p), .state(state_p), .count(count_p)
   );
+  rafin_seq #(.PRESET_RST(1'b1), .BAND_RST(4'd5)) dut_c (
+      .clk_ref(clk_ref), .rst_n(rst_n), .restart(1'b0), .preset_mode(1'b1), .lms_off(lms_off_c),
+      .band_preset(4'd5), .icp_preset(4'd9), .icp_table(table_v), .bias_cycles(8'd64),
+      .settle_cycles(8'd8), .win_log2(4'd8), .tol(8'd4), .close_cycles(12'd128), .lms_delay(12'd10),
+      .dcnt(dcnt), .cal_near(1'b1), .cal_done(cal_done), .band(band_c), .icp(icp_c), .hold(hold_c),
+      .bias_en(bias_en_c), .dtc_en(dtc_en_c), .lms_on(lms_on_c), .lock_en(lock_en_c), .running(running_c),
+      .cal_req(cal_req_c), .band_fail(band_fail_c), .state(state_c), .count(count_c)
+  );
+  int n_req_other = 0;
+  always @(posedge clk_ref) if (cal_req_n || cal_req_p) n_req_other++;
 
   always #4000 clk_ref = ~clk_ref;
 
@@ -193,6 +216,57 @@ module tb_seq;
       cyc++;
     end
     check(band == 6 && cyc == 1121, $sformatf("restart: searched again to band %0d in %0d cycles", band, cyc));
+
+    // ---- cal (dut_c) ------------------------------------------------------------
+    begin
+      int c_dtc, c_cal, c_sw, c_run, bad_cal, bad_sw;
+      rst_n = 1'b0;
+      cal_done = 1'b0;
+      @(negedge clk_ref);
+      rst_n = 1'b1;
+      c_dtc = 0;
+      c_cal = 0;
+      c_sw = 0;
+      c_run = 0;
+      bad_cal = 0;
+      bad_sw = 0;
+      for (int k = 1; k <= 1000; k++) begin
+        @(posedge clk_ref);
+        #1;
+        if (k == 500) cal_done = 1'b1;
+        if (state_c == 4'd6) c_dtc++;
+        if (state_c == 4'd9) begin
+          c_cal++;
+          if (!cal_req_c || !dtc_en_c || !lms_on_c || lock_en_c || running_c || hold_c) bad_cal++;
+        end
+        if (state_c == 4'd10) begin
+          c_sw++;
+          if (cal_req_c || !dtc_en_c || !lms_on_c || lock_en_c || running_c) bad_sw++;
+        end
+        if (state_c == 4'd7) begin
+          c_run++;
+          if (cal_req_c || !running_c || !lms_on_c || !lock_en_c) bad_sw++;
+        end
+      end
+      check(c_dtc == 10 && c_cal == 490 && bad_cal == 0 && c_sw == 128 && bad_sw == 0 && c_run == 1000 - 10 - 490 - 128,
+            $sformatf("cal: DTC %0d cycles (10), CAL %0d (490, until cal_done), SWITCH %0d (128), RUN %0d (372); outputs off in %0d + %0d cycles",
+                      c_dtc, c_cal, c_sw, c_run, bad_cal, bad_sw));
+      rst_n = 1'b0;
+      cal_done = 1'b0;
+      @(negedge clk_ref);
+      rst_n = 1'b1;
+      repeat (100) @(posedge clk_ref);
+      #1;
+      c_cal = state_c;
+      lms_off_c = 1'b1;
+      @(posedge clk_ref);
+      #1;
+      check(c_cal == 9 && state_c == 4'd7 && !lms_on_c && !cal_req_c,
+            $sformatf("cal: lms_off in CAL (state %0d): state %0d (RUN) at the next cycle, lms_on %0d", c_cal, state_c,
+                      lms_on_c));
+      lms_off_c = 1'b0;
+      check(n_req_other == 0, $sformatf("cal: the instances with cal_near = 0 raised cal_req on %0d cycles", n_req_other));
+    end
 
     finish_bench("tb_seq");
   end

@@ -1,0 +1,479 @@
+// tb_cal: self-checking Icarus bench of the LMS's calibration channel for
+// near-integer N: rafin_cal alone, and rafin_core with it (rtl/rafin_core.sv).
+//
+// The rule under test (rafin_cal's header): a channel is NEAR when int_mode
+// = 0 and 0 < f < 2^14 or f > 2^20 - 2^14; it runs the accumulator at f_cal
+// = 2^17 (f < 2^19) or 7 x 2^17 (else) and the LMS for CAL_TICKS updates,
+// then on one tick takes the word f and loads
+//     K_t = clamp(K_c + ((K_c * D * 2260) >>> 36)),  D = f_cal - f,
+// and stays in the tracking gear. The bench's own formula (kt_formula, in
+// 64-bit integers) is the reference; every load prints a CALLOAD line
+// (K_c, f, K_t) that tests/test_rtl.py checks again in Python.
+//
+// rafin_cal alone (dut_c, CAL_TICKS = 4), the clock stepped by hand:
+//   seq      from the request with the LMS on: the entry tick, then
+//            CAL_TICKS - 1 ticks with the word f_cal and no hold (CAL_TICKS
+//            LMS updates in all), 24 ticks of hold (the product), the load on
+//            the 24th, the word back to f and the tracking gear from the next
+//            tick; done only after the switch and while the request stands
+//   load     K_t against kt_formula for K_c at 32.0, 122.2, 159.3, 255.99
+//            codes and others, f on both sides (D > 0 and D < 0) at the
+//            NEAR band's edges, both clamps (GAIN_MAX from 255.99 codes and
+//            D > 0, GAIN_MIN from 32.0 codes and D < 0) and a gain just
+//            inside each, and 200 seeded random (K_c, f) pairs
+//   word     f_cal = 131072 for f = 1, 16383, 524287 and 917504 for f =
+//            524288, 1032193, 1048575
+//   abort    the LMS off in CAL or in the product: back to idle, no load, the
+//            word f; a new request rising in TRACK starts CAL again
+// rafin_core (dut, preset mode, LMS delay 4, its reset gears: field 15 for
+// 8192 updates, then step 4; CAL_TICKS 16384), a coin for the sign:
+//   near     STATUS[14] for f = 16383 (1), 16384 (0), 1032192 (0), 1032193
+//            (1), 0 (0), 100 (1) and 100 in integer mode (0)
+//   core     a NEAR channel from a restart (29 + 629 / 2^20, 75 kHz above
+//            29; and 28 + 1048408 / 2^20, 20 kHz below): the states DTC,
+//            CAL, SWITCH, RUN in that order; STATUS[13] (in_cal) in CAL;
+//            the accumulator's word f_cal, its carries 1 in 8 (7 in 8) over
+//            800 ticks; the LMS in its acquisition gear at the start;
+//            exactly 16384 LMS updates before the switch; the loaded gain
+//            and the smoother kt_formula of the gain register just before;
+//            the tracking gear from the load on, the word f after it;
+//            SWITCH lasting close_cycles (128) reference cycles
+//   lms_off  lms_off written in CAL: RUN at once, the controller idle, the
+//            word f
+//   plain    channels that are not NEAR (f = 16384, 1032192, 734003 (28.7),
+//            262144 (29.25), 0, and 100 in integer mode), each 3000 ticks
+//            from a restart: the sequencer never in CAL or SWITCH, the
+//            controller idle, its outputs (word, hold, load, tracking gear)
+//            0 on every tick, the accumulator's word the register's (0 in
+//            integer mode), the LMS's load !s_lms and its preset GAIN_PRE
+`timescale 1ps / 1ps
+
+module tb_cal;
+  // ---------------------------------------------------------------- rafin_cal alone
+  logic        clk_div = 1'b1, rst_n;
+  logic        req = 1'b0, lms_on = 1'b0;
+  logic [19:0] frac = 20'd629;
+  logic [23:0] gain = 24'd8008499;
+  logic [19:0] f_cal;
+  logic [23:0] k_t;
+  logic        cal_word, hold, load, track, done;
+
+  rafin_cal #(.CAL_TICKS(4)) dut_c (
+      .clk_div(clk_div), .rst_n(rst_n), .req(req), .lms_on(lms_on), .frac(frac), .gain(gain),
+      .f_cal(f_cal), .cal_word(cal_word), .hold(hold), .load(load), .k_t(k_t), .track(track), .done(done)
+  );
+
+  // ---------------------------------------------------------------- rafin_core
+  logic        clk_ref = 1'b1, clk_dv = 1'b0, rst_c, sign = 1'b0;
+  logic        cfg_we = 1'b0;
+  logic [3:0]  cfg_addr = 4'hA;
+  logic [31:0] cfg_wdata = 32'd0, rd;
+  logic [3:0]  band, icp, p;
+  logic [7:0]  dtc;
+  logic        hold_o, bias_en, lock, lol, band_fail;
+  logic [5:0]  saff_trim;
+  logic [4:0]  saff_sa, saff_sb;
+  logic        saff_sax;
+  logic        run_core = 1'b0;
+
+  rafin_core #(.PRESET_RST(1'b1), .LMS_DELAY_RST(12'd4)) dut (
+      .clk_ref(clk_ref), .clk_div(clk_dv), .rst_n(rst_c), .sign(sign), .cfg_we(cfg_we),
+      .cfg_addr(cfg_addr), .cfg_wdata(cfg_wdata), .cfg_rdata(rd), .band(band), .icp(icp), .p(p), .dtc(dtc),
+      .hold(hold_o), .bias_en(bias_en), .lock(lock), .lol(lol), .band_fail(band_fail), .saff_trim(saff_trim),
+      .saff_sa(saff_sa), .saff_sax(saff_sax), .saff_sb(saff_sb)
+  );
+
+  // the core's clocks: the reference at 125 MHz, the divider's edge 0.5 ns before it
+  always begin
+    #4000;
+    if (run_core) clk_ref = ~clk_ref;
+  end
+  initial begin
+    #7500;
+    forever begin
+      if (run_core) clk_dv = 1'b1;
+      #2640;
+      clk_dv = 1'b0;
+      #5360;
+    end
+  end
+  int seed = 5;
+  always @(posedge clk_ref) sign <= $urandom(seed) % 2;
+
+  `define TB_CFG_PORT
+  `include "tb_common.svh"
+
+  // ---------------------------------------------------------------- the reference
+  function automatic logic [23:0] kt_formula(input logic [23:0] k, input logic [19:0] f);
+    longint fc, d, prod, corr, kt;
+    fc = (f < 20'd524288) ? 131072 : 917504;
+    d = fc - longint'(f);
+    prod = longint'(k) * d * 2260;
+    corr = prod >>> 36;  // floor: prod is a signed longint
+    kt = longint'(k) + corr;
+    if (kt < 2097152) kt = 2097152;
+    if (kt > 16777215) kt = 16777215;
+    return kt[23:0];
+  endfunction
+
+  // ---------------------------------------------------------------- rafin_cal's runs
+  // one tick, with its outputs sampled just before it
+  logic s_word, s_hold, s_load, s_track;
+  logic [23:0] s_kt;
+  task automatic tick_c();
+    s_word = cal_word;
+    s_hold = hold;
+    s_load = load;
+    s_track = track;
+    s_kt = k_t;
+    `TB_CYCLE
+  endtask
+
+  // a calibration from idle with (k, f); returns the counts of ticks in
+  // each phase and the loaded value
+  task automatic cal_c(input logic [23:0] k, input logic [19:0] f, output int n_cal, output int n_hold,
+                       output int n_load, output int load_at, output logic [23:0] kt, output bit after_ok);
+    lms_on = 1'b0;
+    req = 1'b0;
+    tick_c();
+    tick_c();
+    gain = k;
+    frac = f;
+    req = 1'b1;
+    lms_on = 1'b1;
+    n_cal = 0;
+    n_hold = 0;
+    n_load = 0;
+    load_at = 0;
+    kt = 'x;
+    for (int t = 1; t <= 40 && !track; t++) begin
+      tick_c();
+      if (s_word && !s_hold) n_cal++;
+      if (s_hold) n_hold++;
+      if (s_load) begin
+        n_load++;
+        load_at = t;
+        kt = s_kt;
+      end
+    end
+    // the tick after the switch: the target word, the tracking gear, done
+    after_ok = track && !cal_word && !hold && !load && done;
+    $display("CALLOAD %0d %0d %0d", k, f, kt);
+  endtask
+
+  // ---------------------------------------------------------------- rafin_core's runs
+  localparam logic [3:0] CTRL = 4'h0, FREQ = 4'h1, STATUS = 4'hA;
+
+  task automatic restart_core(input logic [4:0] nint, input logic [19:0] f, input bit int_mode);
+    wr(FREQ, {7'd0, nint, f});
+    wr(CTRL, {26'd0, 3'b000, int_mode, 1'b1, 1'b1});  // preset mode (+ integer mode), restart
+    cfg_addr = STATUS;
+    repeat (2) @(posedge clk_ref);  // the restart taken: the sequencer left RUN
+    #1;
+  endtask
+
+  initial begin
+    int n_cal, n_hold, n_load, load_at, bad, n, lo_kt, hi_kt;
+    logic [23:0] kt;
+    bit after_ok;
+    #1;
+    rst_n = 1'b0;
+    rst_c = 1'b0;
+    #100 rst_n = 1'b1;
+    #100;
+
+    // ---- seq --------------------------------------------------------------------
+    check(!cal_word && !hold && !load && !track && !done,
+          "seq: out of reset the controller is idle (no word, hold, load, tracking gear or done)");
+    cal_c(24'd8008499, 20'd629, n_cal, n_hold, n_load, load_at, kt, after_ok);
+    check(n_cal == 3 && n_hold == 24 && n_load == 1 && load_at == 28 && after_ok,
+          $sformatf("seq: entry tick + %0d ticks at f_cal (3), %0d held (24), %0d load at tick %0d (1 at 28), then target word, tracking gear, done: %0d",
+                    n_cal, n_hold, n_load, load_at, after_ok));
+    req = 1'b0;
+    tick_c();
+    tick_c();
+    check(track && !done, $sformatf("seq: the request dropped: done %0d (0), the tracking gear kept %0d", done, track));
+
+    // ---- load -------------------------------------------------------------------
+    begin
+      logic [23:0] ks[10];
+      logic [19:0] fs[7];
+      ks = '{24'd2097152, 24'd2106000, 24'd2200000, 24'd8008499, 24'd10439885, 24'd12345678, 24'd16700000,
+             24'd16705000, 24'd16750000, 24'd16777215};
+      fs = '{20'd1, 20'd629, 20'd16383, 20'd1032193, 20'd1044172, 20'd1048408, 20'd1048575};
+      bad = 0;
+      n = 0;
+      lo_kt = 0;
+      hi_kt = 0;
+      foreach (ks[i]) foreach (fs[j]) begin
+        cal_c(ks[i], fs[j], n_cal, n_hold, n_load, load_at, kt, after_ok);
+        n++;
+        if (kt !== kt_formula(ks[i], fs[j]) || n_load != 1 || !after_ok) begin
+          bad++;
+          $display("INFO load: K_c %0d f %0d: K_t %0d, formula %0d", ks[i], fs[j], kt, kt_formula(ks[i], fs[j]));
+        end
+        if (kt == 24'd2097152) lo_kt++;
+        if (kt == 24'd16777215) hi_kt++;
+      end
+      check(bad == 0, $sformatf("load: K_t = kt_formula in %0d of %0d (K_c, f) pairs", n - bad, n));
+      // the clamps: 32.0 codes with D < 0 (f > 2^19) and 2106000 (D < 0 takes it
+      // below 32.0 codes for the larger |D|); 255.99 codes with D > 0 and 16750000
+      check(kt_formula(24'd2097152, 20'd1048575) == 24'd2097152 && kt_formula(24'd16777215, 20'd1) == 24'd16777215 &&
+            kt_formula(24'd16700000, 20'd1) < 24'd16777215 && kt_formula(24'd2200000, 20'd1048575) > 24'd2097152 &&
+            lo_kt >= 3 && hi_kt >= 6,
+            $sformatf("load: the clamps reached (%0d at GAIN_MIN, %0d at GAIN_MAX), gains just inside them not clamped",
+                      lo_kt, hi_kt));
+      // known values, worked by hand: 122.2 codes (8008499) at f = 629 (D =
+      // 130443): floor(8008499 x 130443 x 2260 / 2^36) = +34355 LSB (+0.429 %;
+      // the exact N_cal / N_t at nint 29 gives +34353.0); at f = 1048408 (D =
+      // -130904): -34478 (nint 28: -34475.3)
+      check(kt_formula(24'd8008499, 20'd629) == 24'd8042854 && kt_formula(24'd8008499, 20'd1048408) == 24'd7974021,
+            $sformatf("load: known values: %0d (8042854) and %0d (7974021)", kt_formula(24'd8008499, 20'd629),
+                      kt_formula(24'd8008499, 20'd1048408)));
+      bad = 0;
+      for (int r = 0; r < 200; r++) begin
+        logic [23:0] kr;
+        logic [19:0] fr;
+        kr = 24'd2097152 + 24'($urandom(seed) % (16777215 - 2097152 + 1));
+        fr = ($urandom(seed) % 2) ? 20'd1 + 20'($urandom(seed) % 16383) : 20'd1032193 + 20'($urandom(seed) % 16383);
+        cal_c(kr, fr, n_cal, n_hold, n_load, load_at, kt, after_ok);
+        if (kt !== kt_formula(kr, fr) || n_load != 1) bad++;
+      end
+      check(bad == 0, $sformatf("load: 200 random NEAR pairs, %0d K_t off the formula", bad));
+    end
+
+    // ---- word -------------------------------------------------------------------
+    begin
+      bit ok;
+      ok = 1'b1;
+      frac = 20'd1;       #1 ok &= (f_cal == 20'd131072);
+      frac = 20'd16383;   #1 ok &= (f_cal == 20'd131072);
+      frac = 20'd524287;  #1 ok &= (f_cal == 20'd131072);
+      frac = 20'd524288;  #1 ok &= (f_cal == 20'd917504);
+      frac = 20'd1032193; #1 ok &= (f_cal == 20'd917504);
+      frac = 20'd1048575; #1 ok &= (f_cal == 20'd917504);
+      check(ok, "word: f_cal = 131072 (1/8) below 2^19, 917504 (7/8) from 2^19 on");
+    end
+
+    // ---- abort ------------------------------------------------------------------
+    begin
+      int loads;
+      lms_on = 1'b0;
+      req = 1'b0;
+      tick_c();
+      tick_c();
+      frac = 20'd629;
+      req = 1'b1;
+      lms_on = 1'b1;
+      loads = 0;
+      repeat (2) begin
+        tick_c();
+        loads += s_load;
+      end
+      lms_on = 1'b0;  // in CAL
+      tick_c();
+      check(!cal_word && !hold && !track && loads == 0,
+            $sformatf("abort: the LMS off in CAL: word %0d hold %0d track %0d (idle), %0d loads", cal_word, hold, track, loads));
+      lms_on = 1'b1;
+      repeat (10) begin
+        tick_c();
+        loads += s_load;
+      end
+      check(hold && cal_word, "abort: the request again: CAL, then the product's hold");
+      lms_on = 1'b0;  // in the product
+      tick_c();
+      loads += s_load;
+      repeat (30) begin
+        tick_c();
+        loads += s_load;
+      end
+      check(!cal_word && !hold && !track && !done && loads == 0,
+            $sformatf("abort: the LMS off in the product: idle (word %0d hold %0d track %0d done %0d), %0d loads",
+                      cal_word, hold, track, done, loads));
+      cal_c(24'd8008499, 20'd629, n_cal, n_hold, n_load, load_at, kt, after_ok);
+      req = 1'b0;
+      tick_c();
+      req = 1'b1;  // a new request rising in TRACK
+      tick_c();
+      check(cal_word && !track && !hold, $sformatf("abort: a request rising in TRACK starts CAL again (word %0d)", cal_word));
+    end
+
+    // ================================================================ rafin_core
+    rst_c = 1'b0;
+    run_core = 1'b1;
+    repeat (10) @(posedge clk_ref);
+    @(negedge clk_ref);
+    rst_c = 1'b1;
+    repeat (10) @(posedge clk_ref);
+
+    // ---- near -------------------------------------------------------------------
+    begin
+      int got[7];
+      logic [19:0] fs[7];
+      bit ims[7];
+      fs  = '{20'd16383, 20'd16384, 20'd1032192, 20'd1032193, 20'd0, 20'd100, 20'd100};
+      ims = '{1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1};
+      foreach (fs[i]) begin
+        wr(FREQ, {7'd0, 5'd29, fs[i]});
+        wr(CTRL, {26'd0, 3'b000, ims[i], 1'b1, 1'b0});  // no restart: STATUS[14] is combinational
+        cfg_addr = STATUS;
+        #1 got[i] = rd[14];
+      end
+      check(got[0] == 1 && got[1] == 0 && got[2] == 0 && got[3] == 1 && got[4] == 0 && got[5] == 1 && got[6] == 0,
+            $sformatf("near: STATUS[14] for f = 16383 %0d (1), 16384 %0d (0), 1032192 %0d (0), 1032193 %0d (1), 0 %0d (0), 100 %0d (1), 100 in integer mode %0d (0)",
+                      got[0], got[1], got[2], got[3], got[4], got[5], got[6]));
+    end
+
+    // ---- core: both sides ---------------------------------------------------------
+    for (int side = 0; side < 2; side++) begin
+      logic [4:0]  ni;
+      logic [19:0] f, fc;
+      int t, n_upd, carries, n_carry_ticks, seen_cal, seen_sw, seen_run, order_ok, t_sw0, t_sw1, incal_seen;
+      int words_bad, fine_bad, fine_at_start, t_lms;
+      bit lms_was_off;
+      logic [23:0] kc, kt_g, kt_s;
+      bit loaded;
+      ni = side ? 5'd28 : 5'd29;
+      f  = side ? 20'd1048408 : 20'd629;
+      fc = side ? 20'd917504 : 20'd131072;
+      restart_core(ni, f, 1'b0);
+      n_upd = 0;
+      carries = 0;
+      n_carry_ticks = 0;
+      seen_cal = 0;
+      seen_sw = 0;
+      seen_run = 0;
+      order_ok = 1;
+      incal_seen = 0;
+      words_bad = 0;
+      fine_bad = 0;
+      fine_at_start = -1;
+      t_lms = -1;
+      loaded = 0;
+      lms_was_off = 0;
+      t_sw0 = 0;
+      t_sw1 = 0;
+      // sampled mid-cycle (the clk_div domain steady until the falling edge)
+      for (t = 0; t < 20000 && !(loaded && seen_run > 50); t++) begin
+        @(posedge clk_dv);
+        #1;
+        if (dut.s_lms[1] && t_lms < 0) t_lms = t;
+        if (dut.st_state == 4'd9) begin
+          if (seen_sw || seen_run) order_ok = 0;
+          seen_cal++;
+          if (rd[13]) incal_seen++;
+        end
+        if (dut.st_state == 4'd10) begin
+          if (!seen_cal || seen_run) order_ok = 0;
+          seen_sw++;
+        end
+        if (dut.st_state == 4'd7) begin
+          if (!seen_sw) order_ok = 0;
+          seen_run++;
+        end
+        if (!dut.s_lms[1]) lms_was_off = 1;  // the restart's LMS off: count its updates from here
+        if (!loaded && lms_was_off && dut.u_lms.en) begin
+          n_upd++;
+          if (fine_at_start < 0) fine_at_start = dut.u_lms.in_fine;
+        end
+        if (!loaded && dut.cal_word && dut.u_accum.frac !== fc) words_bad++;
+        if (loaded && dut.u_accum.frac !== f) words_bad++;
+        if (loaded && !dut.u_lms.in_fine) fine_bad++;
+        if (dut.u_cal.c == 2'd1 && n_upd > 4000 && n_carry_ticks < 800) begin
+          n_carry_ticks++;
+          carries += dut.u_accum.carry;
+        end
+        if (dut.u_cal.load) begin
+          kc = dut.u_lms.gain;
+          @(negedge clk_dv);
+          #1;
+          kt_g = dut.u_lms.gain;
+          kt_s = dut.u_lms.smooth[30:7];
+          loaded = 1;
+          $display("CALLOAD %0d %0d %0d", kc, f, kt_g);
+        end
+      end
+      check(order_ok && seen_cal > 0 && seen_sw > 0 && seen_run > 0 && incal_seen > 0,
+            $sformatf("core %0d + %0d: the states CAL (%0d ticks, STATUS[13] on %0d), SWITCH (%0d), RUN (%0d) in order: %0d",
+                      ni, f, seen_cal, incal_seen, seen_sw, seen_run, order_ok));
+      check(carries == (side ? 700 : 100) && n_carry_ticks == 800 && words_bad == 0,
+            $sformatf("core %0d + %0d: the word %0d in CAL, %0d after: %0d carries in %0d ticks (%0d), %0d ticks off the word",
+                      ni, f, fc, f, carries, n_carry_ticks, side ? 700 : 100, words_bad));
+      check(loaded && n_upd == 16384 && fine_at_start == 0,
+            $sformatf("core %0d + %0d: %0d LMS updates before the switch (16384), the first in the acquisition gear (in_fine %0d)",
+                      ni, f, n_upd, fine_at_start));
+      check(loaded && kt_g == kt_formula(kc, f) && kt_s == kt_g,
+            $sformatf("core %0d + %0d: K_c %0d -> gain %0d, smoother %0d (formula %0d)", ni, f, kc, kt_g, kt_s,
+                      kt_formula(kc, f)));
+      check(fine_bad == 0 && seen_run > 0 && rd[11] && !rd[13],
+            $sformatf("core %0d + %0d: the tracking gear from the load on (%0d ticks not), STATUS[11] %0d, STATUS[13] %0d after",
+                      ni, f, fine_bad, rd[11], rd[13]));
+    end
+
+    // SWITCH's length: a third NEAR run, counted in reference cycles
+    begin
+      int c_sw, t;
+      restart_core(5'd29, 20'd629, 1'b0);
+      c_sw = 0;
+      for (t = 0; t < 20000 && dut.st_state != 4'd7 || t < 10; t++) begin
+        @(posedge clk_ref);
+        #1;
+        if (dut.st_state == 4'd10) c_sw++;
+      end
+      check(c_sw == 128, $sformatf("core: SWITCH lasts %0d reference cycles (close_cycles 128)", c_sw));
+    end
+
+    // ---- lms_off ------------------------------------------------------------------
+    begin
+      int t;
+      restart_core(5'd29, 20'd629, 1'b0);
+      repeat (1000) @(posedge clk_ref);
+      check(dut.st_state == 4'd9 && dut.cal_word, $sformatf("lms_off: in CAL after 1000 cycles (state %0d)", dut.st_state));
+      wr(CTRL, {26'd0, 1'b1, 4'b0001, 1'b0});  // lms_off, preset mode
+      cfg_addr = STATUS;
+      repeat (10) @(posedge clk_ref);
+      #1;
+      check(dut.st_state == 4'd7 && dut.u_cal.c == 2'd0 && !dut.cal_word && dut.u_accum.frac == 20'd629 && !rd[13],
+            $sformatf("lms_off: in CAL: state %0d (RUN, 7), controller %0d (idle), word %0d (629)", dut.st_state,
+                      dut.u_cal.c, dut.u_accum.frac));
+    end
+
+    // ---- plain: not NEAR ----------------------------------------------------------
+    begin
+      logic [4:0]  nis[6];
+      logic [19:0] fs[6];
+      bit ims[6];
+      int bad_state, bad_ctl, bad_word, bad_lms, ran;
+      nis = '{5'd29, 5'd28, 5'd28, 5'd29, 5'd29, 5'd29};
+      fs  = '{20'd16384, 20'd1032192, 20'd734003, 20'd262144, 20'd0, 20'd100};
+      ims = '{1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1};
+      bad_state = 0;
+      bad_ctl = 0;
+      bad_word = 0;
+      bad_lms = 0;
+      ran = 0;
+      foreach (fs[i]) begin
+        restart_core(nis[i], fs[i], ims[i]);
+        repeat (3000) begin
+          @(posedge clk_dv);
+          #1;
+          if (dut.st_state == 4'd9 || dut.st_state == 4'd10) bad_state++;
+          if (dut.u_cal.c != 2'd0 || dut.cal_word || dut.cal_hold || dut.cal_load || dut.cal_track || dut.cal_done ||
+              rd[13] || rd[14])
+            bad_ctl++;
+          if (dut.u_accum.frac !== (ims[i] ? 20'd0 : fs[i])) bad_word++;
+          if (dut.u_lms.load !== !dut.s_lms[1] || dut.u_lms.preset !== dut.gain_preset ||
+              dut.u_lms.fine !== dut.s_fine[1] ||
+              dut.u_lms.en !== (dut.s_lms[1] && !dut.s_frz[1] && !dut.int_d))
+            bad_lms++;
+          if (dut.st_state == 4'd7) ran++;
+        end
+      end
+      check(bad_state == 0 && bad_ctl == 0 && bad_word == 0 && bad_lms == 0 && ran > 6 * 2900,
+            $sformatf("plain: 6 channels not NEAR, 3000 ticks each: CAL or SWITCH on %0d ticks, the controller or STATUS[14:13] on %0d, the word off on %0d, the LMS's inputs off on %0d; RUN on %0d ticks",
+                      bad_state, bad_ctl, bad_word, bad_lms, ran));
+    end
+
+    finish_bench("tb_cal");
+  end
+endmodule
