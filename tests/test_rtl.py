@@ -32,7 +32,15 @@ or vvp is not installed (a check that can't run fails; it is never skipped).
             read back, the one-cycle pulses, status fields, unmapped reads
   tb_seq    the band search to every band 0..15, its timing in reference
             cycles, the edge bands within and beyond the tolerance (band_fail),
-            the preset start, a restart
+            the preset start, a restart, the near-integer channel's CAL and
+            SWITCH states before RUN
+  tb_cal    the LMS's calibration channel for near-integer N (rafin_cal and
+            rafin_core): NEAR at the band's edges, the calibration word on
+            both sides, the phases' tick counts, the scaled gain against the
+            formula (both signs of D, both clamps, random pairs; checked
+            again here in Python), the tracking gear after the load, the
+            lms_off and restart paths, and channels that are not NEAR left
+            as they were
   tb_lockdet lock after lock_count clean cycles, a one-cycle glitch held,
             loss of lock, re-acquisition, the phase window, frequency errors
   tb_core   rafin_core and rafin_core_cosim: no x or z on any output in or
@@ -122,16 +130,16 @@ def test_lms(tmp_path):
     assert "PASS step: a constant residue 0.75 (d = 0) leaves the gain: 0 LSB after 5 ticks of sign 1, 0 after" in out, out
 
 
-def tb_loop_constants():
-    """The PHIij and B1 localparams that tb_lms types in for loop_int."""
+def tb_loop_constants(path=RTL / "tb" / "tb_lms.sv"):
+    """The PHIij and B1 localparams that tb_lms (or a copy at `path`) types in for loop_int."""
     import re
-    text = (RTL / "tb" / "tb_lms.sv").read_text()
+    text = Path(path).read_text()
     found = dict(re.findall(r"\b(PHI[0-3][0-3]|B1) = ([-+0-9.eE]+)", text))
     assert len(found) == 13, sorted(found)
     return {k: float(v) for k, v in found.items()}
 
 
-def test_lms_loop_constants():
+def test_lms_loop_constants(tmp_path):
     """tb_lms's loop_int matrix is rafin.model.LoopSim's for the loop it
     names (filter as built with tt's 284.872 fF of varactor, Kvco 160 MHz/V,
     224.8 uA, N = 28 + 1044172 / 2^20, 125 MHz): each typed-in entry within
@@ -153,8 +161,44 @@ def test_lms_loop_constants():
     assert list(sim.b) == [0.0, pytest.approx(got["B1"], rel=1e-12), 0.0, 0.0]
     fig = loop_figures(p)
     assert 1.3e6 < fig["fc_hz"] < 1.6e6 and 50 < fig["pm_deg"] < 58, fig
-    # a garbled constant is caught: one entry 1 % off
-    assert got["PHI31"] * 1.01 != pytest.approx(sim.phi[3, 1], rel=1e-12, abs=0)
+    assert loop_constant_misses(got, p) == []
+    # A garbled constant fails the known values (the former check here, that
+    # PHI31 x 1.01 differs from LoopSim's PHI31, could not fail whatever the
+    # bench typed in). Tried on a copy of tb_lms.sv with PHI31 1 % off: its
+    # phase row's sum reads 1.8e-3 off and the copy fails; PHI12 1 % off fails
+    # the charge and the uniform rows, B1 1 % off fails ieff / C2.
+    text = (RTL / "tb" / "tb_lms.sv").read_text()
+    for name, want in (("PHI31", ["phase row"]), ("PHI12", ["charge", "uniform"]), ("B1", ["b1"])):
+        typed = re.search(rf"\b{name} = ([-+0-9.eE]+)", text).group(1)
+        copy = tmp_path / f"tb_lms_{name}.sv"
+        copy.write_text(text.replace(f"{name} = {typed}", f"{name} = {float(typed) * 1.01!r}"))
+        garbled = tb_loop_constants(copy)
+        assert garbled[name] != got[name] and loop_constant_misses(garbled, p) == want, (name, garbled[name])
+
+
+def loop_constant_misses(got, p):
+    """The known values that tb_lms's typed-in PHIij and B1 (`got`) miss,
+    for the loop p (rafin.model.LoopParams), each from the circuit and not
+    from LoopSim: "charge" (the filter has no DC path to ground, so with no
+    pump current C1 v1 + C2 vcp + C3 vctrl is kept over a period: column by
+    column, sum_i C_i PHIij = C_j), "uniform" (equal voltages on the three
+    capacitors stay: each of rows 0-2 sums to 1), "phase row" (a control
+    voltage offset v on all three makes the VCO Kvco v fast for the whole
+    period, so the feedback edge comes Kvco v Tref / (N fref) earlier:
+    PHI30 + PHI31 + PHI32 = -Kvco / (N fref^2)), "b1" (an edge error's
+    charge lands on C2: B1 = ieff / C2). Each within 1e-9 relative."""
+    caps = [p.c1, p.c2, p.c3]
+    ph = [[got[f"PHI{i}{j}"] for j in range(3)] for i in range(4)]
+    misses = []
+    if any(abs(sum(caps[i] * ph[i][j] for i in range(3)) / caps[j] - 1) > 1e-9 for j in range(3)):
+        misses.append("charge")
+    if any(abs(sum(ph[i]) - 1) > 1e-9 for i in range(3)):
+        misses.append("uniform")
+    if abs(sum(ph[3]) / (-p.kvco / (p.n * p.fref**2)) - 1) > 1e-9:
+        misses.append("phase row")
+    if abs(got["B1"] / (p.ieff / p.c2) - 1) > 1e-9:
+        misses.append("b1")
+    return misses
 
 
 def test_trim(tmp_path):
@@ -252,6 +296,7 @@ def test_regs(tmp_path):
     passes = assert_all_pass(out, "tb_regs")
     for name in ("reset", "trim", "write", "pulse", "status"):
         assert any(p.startswith(f"PASS {name}:") for p in passes), f"check {name} missing:\n{out}"
+    assert "PASS status: in_cal in STATUS[13], near in STATUS[14]" in out, out
 
 
 def test_seq(tmp_path):
@@ -261,6 +306,46 @@ def test_seq(tmp_path):
     for name in ("reset", "search", "timing", "edge", "preset", "restart"):
         assert any(p.startswith(f"PASS {name}:") for p in passes), f"check {name} missing:\n{out}"
     assert "PASS edge: 3 steps below band 0" in out and "PASS edge: 3 steps above band 15" in out, out
+    assert sum(p.startswith("PASS cal:") for p in passes) == 3, out
+
+
+def cal_formula(k, f):
+    """The scaled gain of the calibration rule, in Python integers (>> is
+    floor for negative numbers too): clamp(K + ((K D 2260) >> 36)) to
+    2097152..16777215, D = f_cal - f, f_cal = 2^17 below 2^19, else 7 x 2^17."""
+    d = (2**17 if f < 2**19 else 7 * 2**17) - f
+    return min(max(k + ((k * d * 2260) >> 36), 2097152), 16777215)
+
+
+def test_cal_formula_known_values():
+    """The Python formula's known answers, worked by hand: 122.2 codes at
+    f = 629 (D = 130443) gains floor(8008499 x 130443 x 2260 / 2^36) = 34355
+    LSB, within 2 LSB of the exact N_cal / N_t at nint 29 (34353.0); at
+    f = 1048408 (D = -130904) it loses 34478 (the floor of -34477.25); the
+    clamps hold at both ends."""
+    assert cal_formula(8008499, 629) == 8008499 + 34355
+    assert abs(8008499 * ((29 + 2**17 / 2**20) / (29 + 629 / 2**20) - 1) - 34355) < 2
+    assert cal_formula(8008499, 1048408) == 8008499 - 34478
+    assert cal_formula(16777215, 1) == 16777215 and cal_formula(2097152, 2**20 - 1) == 2097152
+    # a truncating shift (toward zero) would give -34477 on the negative side
+    assert -((8008499 * 130904 * 2260) >> 36) == -34477
+
+
+def test_cal(tmp_path):
+    """The calibration channel (tb_cal): every check of the bench's header
+    passes, and every K_t that the bench printed (CALLOAD K_c f K_t: 271
+    loads of rafin_cal alone, 2 of rafin_core) is cal_formula's."""
+    out = build_and_run(tmp_path, "tb_cal", CORE[:-1] + [RTL / "tb" / "tb_cal.sv"])
+    passes = assert_all_pass(out, "tb_cal")
+    for name in ("seq", "load", "word", "abort", "near", "core", "lms_off", "plain"):
+        assert any(p.startswith(f"PASS {name}:") for p in passes), f"check {name} missing:\n{out}"
+    loads = [tuple(int(x) for x in line.split()[1:]) for line in out.splitlines() if line.startswith("CALLOAD ")]
+    assert len(loads) >= 270, len(loads)
+    wrong = [(k, f, kt) for k, f, kt in loads if kt != cal_formula(k, f)]
+    assert wrong == [], wrong[:5]
+    # both signs of D and both clamps among them
+    assert any(f < 2**19 for _, f, _ in loads) and any(f >= 2**19 for _, f, _ in loads)
+    assert any(kt == 16777215 and k < kt for k, _, kt in loads) and any(kt == 2097152 and k > kt for k, _, kt in loads)
 
 
 def test_lockdet(tmp_path):
