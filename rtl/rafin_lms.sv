@@ -140,7 +140,7 @@
 `timescale 1ps / 1ps
 
 module rafin_lms #(
-    parameter logic [23:0] GAIN_RST = 24'd10439885,  // 159.3 codes/period (Q8.16): 278.7 ps / 1.75 ps
+    parameter logic [23:0] GAIN_RST = 24'd10439885,  // 159.3 codes/period (Q8.16), this block's default: 278.7 ps / 1.75 ps, an earlier DTC's LSB; rafin_core passes its GAIN_RST, 8008499 (122.2 codes: 278.7 ps / 2.28 ps, tt)
     parameter logic [23:0] GAIN_MIN = 24'd2097152,   // 32.0 codes/period: far below any corner's Tvco / LSB
     parameter logic [23:0] GAIN_MAX = 24'd16777215   // 255.99998 codes/period: the code's full scale
 ) (
@@ -237,15 +237,18 @@ endmodule
 //
 // Why. The loop locks where the PFD and the pump deliver no net charge; the
 // flop (rafin_saff) has its own zero some picoseconds from there (its
-// edge catchers' mismatch against the PFD's and the pump's: -6.4 to +1.0 ps
-// over the corners, sigma 3.4 ps over mismatch, the saff bench). The sign
-// that the LMS reads is then biased, and a sign-error LMS stops once
-// |gain error x residue| is below that offset for every residue: a dead
-// zone of offset / (Tvco x the largest centred residue), 1.5 % at ss and 5 %
-// at ss_cold. The loop holds the mean phase error at the pump's zero, so the
-// sign's mean is zero only when the flop's zero sits there: a loop that
-// drives the sign's mean to zero with the flop's trim puts the flop's zero on
-// the loop's, and the dead zone goes (the calibration then takes its error
+// edge catchers' mismatch against the PFD's and the pump's: -8.30 (ss_cold)
+// to +1.82 ps (ff_hot) over the corners, -0.84 ps at tt, sigma 3.55 ps over
+// 16 mismatch samples at tt (worst -6.43 ps); the saff bench, `signoff sim
+// signoff/rafin.toml saff --corner C`, schematic, 2026-12-21 06:39-07:11 UTC,
+// the samples 06:23-06:39). The sign that the LMS reads is then biased,
+// and a sign-error LMS stops once |gain error x residue| is below that
+// offset for every residue: a dead zone of offset / (Tvco x the largest
+// centred residue), 1.0 % at ss (1.41 ps) and 6.0 % at ss_cold (8.30 ps;
+// Tvco 278.7 ps, the residue 1/2). The loop holds the mean phase error at
+// the pump's zero, so the sign's mean is zero only when the flop's zero
+// sits there: a loop that drives the sign's mean to zero with the flop's
+// trim puts the flop's zero on the loop's, and the dead zone goes (the calibration then takes its error
 // at the loop's own zero, as the designs of "Digital Enhancement Techniques
 // for Fractional-N Frequency Synthesizers", section 5.3.2, do by sharing one
 // detector).
@@ -267,7 +270,7 @@ endmodule
 //
 // Dither. In steady state the code walks a limit cycle of about one code
 // (one step of the flop's zero, 0.5 ps, a dead zone of 0.26 ps against
-// 1.95-6.41 ps untrimmed); T sets how often it may move (a T-tick count of
+// up to 8.30 ps untrimmed); T sets how often it may move (a T-tick count of
 // a balanced sign is a random walk of sqrt(T) steps, so a large T moves it
 // rarely) and the time it takes to cross the range: 32 codes in 4 x 32 =
 // 128 ticks (1 us at 125 MHz) at T = 4, 1024 ticks at T = 32.
