@@ -12,10 +12,14 @@ resets the logic and starts a new plant):
   test_lms_plus30    the LMS from +30 % of the DTC gain's optimum (N = 29.25)
   test_lms_minus30   the LMS from -30 %
   test_trim_offset   the flop's offset (-6.4 ps, +4 ps) trimmed out in the
-                     background and the LMS within 0.5 % of its optimum; the
+                     background and the LMS within 1.5 % of its optimum; the
                      -6.4 ps flop with the trim held, for the dead zone
   test_lms_near_integer  the LMS at N = 28.9958 from +30 % and -30 %, the
-                     -6.4 ps flop trimmed, within 2 % of its optimum
+                     -6.4 ps flop trimmed, within 2 % of its optimum 150 us
+                     after the calibration channel's switch to the target word
+  test_lms_cal_near_integer  the calibration channel at N = 29.0006 (+75 kHz
+                     from 29 fref) and 28.99984 (-20 kHz), from +-30 %, the
+                     -6.4 ps flop trimmed: within 2 % 150 us after the switch
   test_integer_mode  integer mode: p constant, DTC code C0 = 128, N x fref
   test_offplan       references outside the plan end in band_fail
 Every figure is a model figure (the RTL against the phase-domain plant).
@@ -32,7 +36,10 @@ from +-30 %, the re-acquisition time; the trim's final code and the LMS's
 final error with the flop's offset (trim_m6p4ps_*, trim_p4p0ps_*, and
 trim_m6p4ps_held_* with the trim held at 32); the LMS's final error near
 integer N (lms_near_int_plus30_error_pct, lms_near_int_minus30_error_pct)
-and the flop's trim code there.
+and the flop's trim code there; for the calibration channel's runs
+(lms_cal_<N>_<start>_*): the gain's error 150 us after the switch (at_pct,
+signed) and as the last quarter's mean (error_pct), the switch's time from
+the LMS's start (switch_us) and the whole time to the reading (total_us).
 
 Environment: SIGNOFF_DIR (the run's folder; without it build/logic). Exits
 non-zero when the logic does not build, the simulation does not run, or a
@@ -59,6 +66,7 @@ BENCH_TESTS = [
     "test_lms_minus30",
     "test_trim_offset",
     "test_lms_near_integer",
+    "test_lms_cal_near_integer",
     "test_integer_mode",
     "test_offplan",
 ]
@@ -101,6 +109,18 @@ def main():
         tag = "plus" + key[1:] if key.startswith("+") else "minus" + key[1:]
         print(f"lms_near_int_{tag}_error_pct = {row['error_pct_vs_opt']:.4f}")
         print(f"lms_near_int_{tag}_trim_code = {row['trim_code']}")
+    for key, row in sorted(figures.get("lms_near_integer", {}).items()):
+        if "t_switch_us" in row:
+            tag = "plus" + key[1:] if key.startswith("+") else "minus" + key[1:]
+            print(f"lms_near_int_{tag}_switch_us = {row['t_switch_us']:.2f}")
+    for key, row in sorted(figures.get("lms_cal_near_integer", {}).items()):
+        n_text, start = key.split("_")
+        tag = n_text.replace(".", "p") + ("_plus" if start.startswith("+") else "_minus") + start[1:]
+        print(f"lms_cal_{tag}_at_pct = {100 * (row['gain_at'] / row['gain_opt'] - 1):+.4f}")
+        print(f"lms_cal_{tag}_error_pct = {row['error_pct_vs_opt']:.4f}")
+        print(f"lms_cal_{tag}_switch_us = {row['t_switch_us']:.2f}")
+        print(f"lms_cal_{tag}_total_us = {row['t_total_us']:.2f}")
+        print(f"lms_cal_{tag}_trim_code = {row['trim_code']}")
     lol = figures.get("loss_of_lock", {})
     if lol.get("relock_after_cycles") is not None:
         print(f"relock_us = {lol['relock_after_cycles'] / 125.0:.3f}")

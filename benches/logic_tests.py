@@ -373,8 +373,13 @@ async def lms_run(dut, params, n=29.25, start_error=0.3, t_us=150.0, trace_every
     gain preset (1 + start_error) x its optimum Tvco / LSB, the LMS from the
     first cycles; runs t_us after the restart and returns the smoothed gain's
     trace (every trace_every reference cycles), the optimum and the time the
-    LMS started (the sequencer in RUN). trim_word: written to TRIM before
-    the restart (None: its reset value, the trim running)."""
+    LMS started (the sequencer in RUN, or in CAL for a near-integer
+    channel). trim_word: written to TRIM before the restart (None: its reset
+    value, the trim running). A near-integer channel (rtl/rafin_core.sv's
+    rafin_cal: the LMS first at the calibration word for 16384 updates, then
+    the switch to the target word) runs on until t_us after the switch;
+    drv.t_switch is the time of the switch (the first reference cycle with
+    the LMS's tracking gear forced), None for a channel that is not NEAR."""
     target = n * params.fref
     band = min(range(16), key=lambda b: abs(params.f_vco(b, params.vmid) - target))
     row = params.f_band[band]
@@ -395,9 +400,13 @@ async def lms_run(dut, params, n=29.25, start_error=0.3, t_us=150.0, trace_every
     trace = []
     t_lms = [None]
 
+    drv.t_switch = None
+
     def hook(s):
-        if t_lms[0] is None and int(s.dut.u_seq.running.value) == 1:
+        if t_lms[0] is None and (int(s.dut.u_seq.running.value) == 1 or int(s.dut.u_seq.cal_req.value) == 1):
             t_lms[0] = s.t
+        if s.t_switch is None and t_lms[0] is not None and int(s.dut.cal_track.value) == 1:
+            s.t_switch = s.t
         if len(s.trace) % trace_every == 0:
             trace.append((s.t, int(s.dut.u_lms.gain_dtc.value) / 65536.0))
 
@@ -405,6 +414,12 @@ async def lms_run(dut, params, n=29.25, start_error=0.3, t_us=150.0, trace_every
     await drv.run(20)
     cycles = int(round(t_us * 1e-6 * params.fref))
     await drv.run(cycles)
+    if int(dut.cal_near.value) == 1:
+        # the calibration, then t_us at the target word
+        limit = int(round((300e-6 + t_us * 1e-6) * params.fref))
+        await drv.run(limit, stop=lambda s: s.t_switch is not None and s.t >= s.t_switch + t_us * 1e-6)
+        if drv.t_switch is None:
+            raise AssertionError("a near-integer channel never switched to its target word")
     if trace:  # the last point, at the run's end
         trace.append((drv.t, int(dut.u_lms.gain_dtc.value) / 65536.0))
     return drv, trace, k_opt, t_lms[0]
@@ -462,7 +477,10 @@ async def trim_run(dut, offset_ps, hold=False, start_error=0.1, t_us=150.0, n=29
     params.validate()
     drv, trace, k_opt, t0 = await lms_run(dut, params, n=n, start_error=start_error, t_us=t_us,
                                           trim_word=TRIM_HOLD if hold else None)
-    fig = lms_figures(trace, k_opt, t0, t_us)
+    if drv.t_switch is None:
+        fig = lms_figures(trace, k_opt, t0, t_us)
+    else:
+        fig = switch_figures(drv, trace, k_opt, t0, t_us)
     code = int(dut.saff_trim.value)
     fig.update({"n": n, "offset_ps": offset_ps, "trim_code": code,
                 "trim_ideal": 32 + offset_ps * 1e-12 / SAFF_TRIM_STEP,
@@ -470,10 +488,34 @@ async def trim_run(dut, offset_ps, hold=False, start_error=0.1, t_us=150.0, n=29
     return fig
 
 
+def switch_figures(drv, trace, k_opt, t_lms, t_us):
+    """lms_figures for a near-integer channel, read from the switch to the
+    target word (drv.t_switch): the gain t_us after it (gain_at), the mean of
+    the last quarter after it (gain_final) and their errors; with
+    gain_start (at the LMS's start), gain_switch (the first point after the
+    switch), t_switch_us (the calibration, from the LMS's start to the
+    switch) and t_total_us (from the LMS's start to the reading); lock_end
+    (lock at the run's end) and lol_any (lol set in any reference cycle of
+    the run, the calibration's included)."""
+    after = [r for r in trace if r[0] >= drv.t_switch]
+    if len(after) < 8:
+        raise AssertionError(f"only {len(after)} gain points after the switch")
+    fig = lms_figures(after, k_opt, drv.t_switch, t_us)
+    rows = [r for r in drv.trace if r[0] >= drv.t_switch]
+    fig.update({"gain_start": trace[0][1], "gain_switch": after[0][1],
+                "t_switch_us": (drv.t_switch - t_lms) * 1e6, "t_total_us": (drv.t_switch - t_lms) * 1e6 + fig["t_at_us"],
+                "lock_end": rows[-1][1], "lol_any": int(any(r[2] for r in drv.trace))})
+    return fig
+
+
 @cocotb.test()
 async def test_trim_offset(dut):
     """At N = 29.25 (tt), the flop's zero -6.4 ps and +4 ps from the loop's
-    (ss_cold's offset, and one of the other sign) with the trim of SAFF_TRIM_STEP a
+    (-6.4 ps: the worst of the saff bench's 16 mismatch samples at tt, -6.43
+    ps, sigma 3.55 ps, where the corners' offsets read -8.30 (ss_cold) to
+    +1.82 ps (ff_hot); `signoff sim signoff/rafin.toml saff`, schematic,
+    2026-12-21 06:39-07:11 UTC, samples 06:23-06:39; +4 ps one of the other
+    sign) with the trim of SAFF_TRIM_STEP a
     code: from a DTC gain 10 % above its optimum, the background trim ends
     within 2 codes of 32 + offset / step (the residual offset within
     1.04 ps), the two runs' codes differ by (4 + 6.4) / 0.52 = 20 codes
@@ -527,11 +569,17 @@ async def test_lms_near_integer(dut):
     (0.52 ps a code), from a DTC gain 30 % above and 30 % below its optimum
     Tvco / LSB (the plant's DTC is linear), the LMS at its reset gears and
     smoother brings the DTC's gain within 2 % of the optimum, read 150 us
-    after the LMS started and as the mean of the run's last quarter (the
-    criteria of test_lms_plus30 at 2 %). Near integer N the residue's slow
-    ramp sits below the loop's bandwidth, where the loop's error is out of
-    phase with the residue: the regressor's phase (rafin_lms: the residue's
-    first difference) decides this case."""
+    after the switch to the target word and as the mean of the last quarter
+    after it (the criteria of test_lms_plus30 at 2 %). Near integer N the
+    residue's slow ramp sits below the loop's bandwidth, where the loop's
+    error is out of phase with the residue: the regressor's phase
+    (rafin_lms: the residue's first difference) decides this case. The
+    channel is NEAR under the calibration rule (its fraction is 4404 below
+    2^20, within 2^14): the LMS runs first at the word 7/8 (N_cal = 28.875)
+    for 16384 updates, then the word becomes the target's and the gain is
+    scaled by N_cal / N_t (rafin_core's rafin_cal), so the criteria read the
+    time from that switch, 131 us after the LMS's start (before the rule
+    they read it 150 us after the LMS's start)."""
     out, misses = {}, []
     for err in (0.3, -0.3):
         fig = await trim_run(dut, -6.4, start_error=err, n=N_NEAR_INT)
@@ -542,6 +590,43 @@ async def test_lms_near_integer(dut):
             misses.append(f"{err:+.0%}: final {fig['error_pct_vs_opt']:.2f} % off, at 150 us "
                           f"{100 * (fig['gain_at'] / fig['gain_opt'] - 1):+.2f} %")
     record("lms_near_integer", out)
+    assert not misses, "; ".join(misses)
+
+
+# Channels a fractional offset of 75 kHz above and 20 kHz below 29 x fref:
+# FRAC 629 = round(0.0006 x 2^20) with NINT 29 (75.0 kHz, a residue period
+# of 13 us) and round(0.99984 x 2^20) = 1048408 with NINT 28 (20.0 kHz,
+# 50 us); both NEAR (their fractions within 2^14 of an integer)
+N_CAL_TESTS = (29 + round(0.0006 * 2**20) / 2**20, 28 + round(0.99984 * 2**20) / 2**20)
+
+
+@cocotb.test()
+async def test_lms_cal_near_integer(dut):
+    """At N = 29.0006 and 28.99984 (tt; fractional offsets of +75 kHz and
+    -20 kHz from 29 x 125 MHz, where the first-difference LMS learns only
+    once a residue period, 13 and 50 us), with the flop's -6.4 ps offset of
+    test_trim_offset and its trim running, from a DTC gain 30 % above and
+    30 % below its optimum Tvco / LSB: the calibration channel (the LMS at
+    the word 1/8 or 7/8 for 16384 updates, then the target word and the
+    gain scaled by N_cal / N_t) leaves the DTC's gain within 2 % of the
+    optimum 150 us after the switch to the target word, and as the mean of
+    the last quarter after it; lock is set at the run's end and lol in no
+    cycle of the run (the lock detector rests while the word steps). The figures give the switch's time from the LMS's
+    start (t_switch_us, about 131 us) and the whole time to the reading
+    (t_total_us)."""
+    out, misses = {}, []
+    for n in N_CAL_TESTS:
+        for err in (0.3, -0.3):
+            fig = await trim_run(dut, -6.4, start_error=err, n=n)
+            key = f"{n:.5f}_{err:+.0%}".replace("%", "")
+            out[key] = fig
+            dut._log.info(f"lms with calibration, N = {n:.6f}, {err:+.0%}: {fig}")
+            at = 100 * (fig["gain_at"] / fig["gain_opt"] - 1)
+            if (fig["error_pct_vs_opt"] > 2.0 or abs(at) > 2.0 or not fig["lock_end"] or fig["lol_any"]
+                    or "t_switch_us" not in fig):
+                misses.append(f"N = {n:.6f}, {err:+.0%}: final {fig['error_pct_vs_opt']:.2f} % off, 150 us after "
+                              f"the switch {at:+.2f} %, lock {fig.get('lock_end')}, lol {fig.get('lol_any')}")
+    record("lms_cal_near_integer", out)
     assert not misses, "; ".join(misses)
 
 
@@ -620,7 +705,10 @@ async def job_lms(dut):
     t_us = float(os.environ.get("RAFIN_T_US", "150"))
     # twice t_us: the second half gives the final value
     drv, trace, k_opt, t0 = await lms_run(dut, params, n=n, start_error=err, t_us=2 * t_us)
-    fig = lms_figures(trace, k_opt, t0, t_us)
+    if drv.t_switch is None:
+        fig = lms_figures(trace, k_opt, t0, t_us)
+    else:  # a near-integer channel: read from the switch to the target word
+        fig = switch_figures(drv, trace, k_opt, t0, t_us)
     record("job_lms", {**fig, "lms_start_us": t0 * 1e6, "trace": trace})
 
 
