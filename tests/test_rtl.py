@@ -47,6 +47,10 @@ or vvp is not installed (a check that can't run fails; it is never skipped).
             after reset, the pump table read through the register port,
             integer mode (DTC code C0 = 128), the mean ratio, lock within 20
             cycles from presets, the gain snapshot, the wrapper's bit order
+  tb_core_sig rafin_core_cosim's outputs over 30000 divider ticks folded into
+            a signature: channels that are not near integer (N = 28.7 in
+            three settings, 29.25) give the signature of the logic before the
+            calibration channel (commit 6409f14), N = 28.9958 does not
   and rafin_core_cosim once more through ngspice's d_cosim (Icarus), as a
   loop deck would load it: its output nodes in the documented order, and
   lock 12-14 reference cycles after the release (ngspice must be installed)
@@ -443,3 +447,52 @@ def test_core_cosim_in_ngspice(tmp_path):
     assert on_b == 0 and 0 <= on_a <= 2, bits
     cycles = (meas["lockt"] - 20e-9) / 8e-9
     assert 12 <= cycles <= 14, cycles
+
+
+# rafin_core_cosim's signatures on tb_core_sig (30000 divider ticks) as the
+# logic of commit 6409f14 gave them, before the calibration channel
+# (rafin_cal): the wrapper's defaults (preset mode, N = 28.7); N = 28.7 with
+# the loop bench's LMS (field 14 for 40 updates, then step 2); N = 28.7 from
+# the band search with the core's reset gears; N = 29.25 with the reset
+# gears (Icarus 13.0, 2026-12-22 01:50 UTC). The new logic gave the same
+# four; at N = 28.9958 (NEAR) it differs (8b2b535c against the old b2d6da7b).
+SIG_DEFINES = {
+    "n28p7_defaults": ([], "110b74ca"),
+    "n28p7_loop_lms": (["RAFIN_LMS_SHIFT=14", "RAFIN_LMS_SHIFT_FINE=2", "RAFIN_LMS_GEAR=40"], "63f3fe72"),
+    "n28p7_search": (["RAFIN_PRESET_MODE=0", "RAFIN_LMS_SHIFT=15", "RAFIN_LMS_SHIFT_FINE=4", "RAFIN_LMS_GEAR=8192",
+                      "RAFIN_IIR_SHIFT=3"], "02188e11"),
+    "n29p25_reset_gears": (["RAFIN_NINT=29", "RAFIN_FRAC=262144", "RAFIN_LMS_SHIFT=15", "RAFIN_LMS_SHIFT_FINE=4",
+                            "RAFIN_LMS_GEAR=8192", "RAFIN_IIR_SHIFT=3"], "521d8281"),
+    "n28p9958_near": (["RAFIN_FRAC=1044172"], "b2d6da7b"),
+}
+
+
+def core_signature(tmp_path, defines):
+    """tb_core_sig's SIG line: (nint, frac, ticks, signature, gain's least, largest, trim's least, largest)."""
+    vvp_file = tmp_path / "tb_core_sig.vvp"
+    argv = [tool("iverilog"), "-g2012", "-Wall", "-s", "tb_core_sig", "-o", str(vvp_file)]
+    argv += [f"-D{d}" for d in defines] + [str(s) for s in CORE + [RTL / "tb" / "tb_core_sig.sv"]]
+    built = subprocess.run(argv, capture_output=True, text=True)
+    assert built.returncode == 0, built.stdout + built.stderr
+    ran = subprocess.run([tool("vvp"), "-n", str(vvp_file)], capture_output=True, text=True, cwd=tmp_path)
+    lines = [line.split() for line in ran.stdout.splitlines() if line.startswith("SIG ")]
+    assert ran.returncode == 0 and len(lines) == 1, ran.stdout + ran.stderr
+    f = lines[0][1:]
+    return int(f[0]), int(f[1]), int(f[2]), f[3], *map(int, f[4:])
+
+
+@pytest.mark.parametrize("case", sorted(SIG_DEFINES))
+def test_core_not_near_unchanged(tmp_path, case):
+    """A channel that is not near integer runs as before the calibration
+    channel, bit for bit: rafin_core_cosim's outputs {dout, dtrim} on every
+    clock edge of 30000 divider ticks give commit 6409f14's signature (with
+    the LMS and the trim moving: the gain's range more than a code, the trim
+    off 32). The near-integer channel N = 28.9958 must not give the old
+    signature: there the word and the gain change."""
+    defines, old = SIG_DEFINES[case]
+    nint, frac, ticks, got, gmin, gmax, tmin, tmax = core_signature(tmp_path, defines)
+    assert ticks == 30000 and gmax - gmin > 65536 and (tmin < 32 or tmax > 32), (gmin, gmax, tmin, tmax)
+    if case.endswith("_near"):
+        assert (nint, frac) == (28, 1044172) and got != old, got
+    else:
+        assert got == old, f"{case}: signature {got}, before the calibration channel {old}"
