@@ -15,8 +15,9 @@
 *          moves the flop's zero earlier (the feedback must lead by more to
 *          win) by one step, each code below later; see "Offset trim"
 *   q, qb  q = 1 when the feedback's rising edge leads the reference's,
-*          qb its complement; both settle 0.27-0.57 ns after the later of
-*          the two edges at a 5 ps lead (clk-q over the corners, below),
+*          qb its complement; both settle 268-561 ps after the later of
+*          the two edges at a 5 ps lead (clk-q over the corners: the saff
+*          bench, schematic, 2026-12-21 06:39-07:11 UTC, table below),
 *          later near a tie (1.48 ns at ss_cold within 0.016 ps of
 *          it, below), and hold until the next decision, a reference cycle
 *          later
