@@ -81,8 +81,10 @@ XM10 sa finb uc vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XM11 sa fin dc vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XM12 dc xa vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * ---- fout = A ----------------------------------------------------------
-* drives the next cell's clock (5.2 um) and this cell's masters (3.6 um of
-* A gates) with wire, ~12 fF: 1.6 / 0.8 um
+* drives the next cell's clock (cell 2's fout: cell 3's 5.6 um, and
+* rafin_mmd's 0.6 um reset PMOS on f2; cell 3's fout only its wire)
+* and this cell's masters (3.8 um of A gates: 1.4 + 0.6 + 1.0 + 0.8 um)
+* with wire, ~12 fF: 1.6 / 0.8 um
 XM13 fout sa vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 XM14 fout sa vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
@@ -96,8 +98,10 @@ XM18 xm finb dd vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28
 XM19 dd fout de vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XM20 de modin vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 * ---- flop M, slave: modout = NOT xm while fin is high --------------------
-* modout drives the previous cell's NAND (1.6-1.8 um), this cell's AOI21
-* (2.0 um) and wire, ~5 fF (in cell 3 also rafin_mmd's reset PMOS):
+* modout drives the previous cell's NAND (cell 2's modout cell 1's, the
+* modin gates of rafin_div23_tspc1's flop M, 1.2 + 1.0 = 2.2 um; cell 3's
+* cell 2's, 1.0 + 0.8 = 1.8 um), this cell's AOI21 (2.0 um) and wire,
+* ~5 fF (in cell 3 also rafin_mmd's reset PMOS):
 * 1.0 um PMOS and 0.6 um NMOS stacks
 XM21 ue xm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM22 modout finb ue vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
