@@ -64,8 +64,10 @@
 *   LSB ~ 2.3 ps, so 255 codes give ~570 ps at tt. The fast corner
 *   (1.26 V, -40 C, fast MOS, MIM -10 %) runs the chain 1.5 times faster,
 *   so the range there is ~375 ps against the 300 ps asked; the 282 ps of
-*   one VCO period at 3.55 GHz are ~125 codes at tt (bit 7 outside the
-*   span) and ~190 codes at ff.
+*   one VCO period at 3.55 GHz are ~125 codes at tt and ~190 codes at ff,
+*   taken about the mid code C0 = 128, where the logic centres the code
+*   (rafin_accum), so the carry into bit 7 (code 127 to 128) sits in the
+*   middle of the span.
 *   The longest delay (0.81 ns at tt, 1.21 ns at ss) ends inside the
 *   1.5 ns high time of `in`, and node a falls back and empties the plates
 *   within the 2.5 ns of low time that the bench leaves (I2's NMOS 4 um; with 2 um, 2.5 ns of
@@ -84,17 +86,33 @@
 * all its copies. At the fast corner only the area term falls by 10 %, so
 * the bits' ratios move by < 0.15 LSB at the major carry.
 *
-* Figures (dtc_tb_inl with rafin_saff and rafin_pfd as load, schematic,
-* no mismatch; tt / ff / ss):
-*   range (code 255 - code 0)   580.7 / 376.6 / 869.4 ps
-*   LSB (best-fit slope)         2.28 / 1.49 / 3.36 ps
-*   codes in the 282 ps span      126 / 192 / 86
-*   INL over that span           1.38 / 0.66 / 1.60 ps (a smooth bow: the
-*                                plates lag more on the fast edges of the
-*                                low codes, whose steps are ~4 % short)
-*   DNL over that span           0.09 / 0.14 / 0.18 ps; monotonic at all three
-*   delay of code 0              229 / 161 / 336 ps
-*   power at 125 MHz             82 / 91 / 74 uW (mean over the 256 codes)
+* Figures (schematic, with rafin_saff and rafin_pfd as load; CI run CI14:
+* `.ci/run` on commit 3fd0944, whose DTC is this file's, 2026-12-21 from
+* 08:28 UTC; tt / ff / ss). The LSB and the INL are read about the best-fit
+* line over the codes that span 282 ps about the mid code C0 = 128 (from
+* the last code at or below delay(C0) - 141 ps to the first code past 282
+* ps above it, rafin.measure.inl_centred), the span that the dtc_inl row
+* judges:
+*   range (code 255 - code 0)    581.7 / 375.2 / 867.2 ps (dtc bench)
+*   delay of code 0              230.2 / 158.7 / 332.4 ps (dtc bench)
+*   LSB about C0                 2.301 / 1.480 / 3.435 ps (model bench's
+*                                DTC run: the dtc bench's decks, three codes
+*                                measured in each 16-code segment, the codes
+*                                between from a parabola through them)
+*   INL about C0, no mismatch    0.20 / 0.89 / 0.25 ps (the same runs)
+*   INL about C0, 16 mismatch    0.46 to 2.26 ps, 2 of the 16 above the
+*   samples at tt                2 ps asked (dtc bench, every code of the
+*                                span measured); 5 of the 16 step back, all
+*                                at the carry into bit 7, code 127 to 128
+*                                (-0.13 to -1.55 ps)
+*   the codes in the span, its DNL, the power: not measured on this DTC
+*                                about C0 (the records of CI14 do not give
+*                                them)
+*   Over the span from code 0 instead (codes 0..123 at tt, which no row
+*   judges), CI14's nominal INL reads 1.38 ps (the failure note on the
+*   DTC's INL with mismatch): a smooth bow, the plates lagging more on the
+*   fast edges of the low codes, whose steps came out ~4 % short in this
+*   DTC's first runs (2026-12-19).
 *
 * Device count: 48 MOS (4 chain inverters, 8 switches, 8 two-inverter gate
 * buffers); the m= multipliers are one instance each. Drawn (layout/
