@@ -87,7 +87,7 @@ measures at the corner. Bold: not met (see `signoff/pending`). Runs:
 | vco_fmax: band 15 at 0.9 V | at least 3.70 GHz | 3.920 | 3.825 | 4.008 | 3.830 | 4.004 | S, CI14 |
 | band_overlap: least overlap of adjacent bands | at least 30 % | 113 | 87 | 134 | 95 | 119 | S, CI14 |
 | dtc_range: code 0 to 255 | at least 300 ps | 581.7 | 867.2 | 375.2 | 769.4 | 369.7 | S, CI14 |
-| dtc_range, the drawn DTC alone | at least 300 ps | 513.2 | 771.9 | 327.4 | 681.3 | 323.1 | extracted, signoff/rafin_dtc.toml (doc/datasheet.md) |
+| dtc_range, the drawn DTC alone | at least 300 ps | 513.2 | 771.9 | 327.4 | 681.3 | 323.0 | extracted, signoff/rafin_dtc.toml, CI14 (doc/datasheet.md; ff_hot again 323.0495 ps, `signoff sim signoff/rafin_dtc.toml dtc --corner ff_hot`, 2026-12-22 01:31-01:33 UTC, 82.7 s of ngspice) |
 | dtc_inl: over the 282 ps about the mid code C0, 16 mismatch samples at tt | at most 2 ps every sample | 0.46 to **2.26** (2 of 16 above 2) | | | | | S, CI14 |
 | bw_min, bw_max: closed-loop bandwidth over the 16 bands, the reset pump table | 1.4 to 2.6 MHz | 1.82-2.10 | 1.76-2.04 | 1.83-2.20 | 1.77-2.06 | 1.79-2.25 | M, CI14 |
 | phase_margin: least over the bands | at least 50 deg | 54.6 | 53.3 | 55.3 | 53.7 | 55.0 | M, CI14 |

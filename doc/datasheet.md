@@ -19,10 +19,12 @@ at its mid code.
 
 This page holds the block diagram, the pins, the modes, the start-up
 sequence and its timing, the block figures, the plots, the logic's
-registers, and the history of the design passes. Still to come: the table
-of every figure at each corner with its run (see `signoff/pending`,
-datasheet); the DTC's layout is drawn (`doc/dtc_layout.png`), and the
-logic's routed layout has its section and plot (`doc/logic_layout.png`).
+registers, and the history of the design passes; the table of every
+figure at each corner with its run is in "Figures at each corner" (run
+CI14). The DTC's layout is drawn (`doc/dtc_layout.png`), and the logic's
+routed layout has its section and plot (`doc/logic_layout.png`). Still to
+come (see `signoff/pending`, datasheet): the logic's layout from a flow run
+of the present logic in one piece.
 
 Each figure names the run that made it and says whether it is of the model,
 the schematic or an extracted layout (the DTC is drawn, and its section
@@ -38,8 +40,9 @@ of every run named here before 2026-12-21 06:26 UTC, CI11 and CI13 among
 them, predates commit 098231d of that time, which centred the DTC's code on
 C0 = 128 and made the residue's first difference the LMS's regressor; the
 sequencer and the lock detector are the same since 2026-12-19, and the
-register map is CI11's but for the LMS's reset steps (4 and 8 there, now 0
-and 4).
+register map is CI11's but for the LMS's reset steps (4 and 8 there, now
+fields 15 and 4, the reset values of rafin_regs: field 15 is step -1, mu =
+2 codes).
 
 ## Block diagram
 
@@ -217,7 +220,7 @@ against the specification's 15 us; at tt that is about 80 cycles after RUN.
 | VCO: band 8 at vctrl 0.6 V; the vctrl that gives 3.5875 GHz | | 3.5866 GHz; 0.606 V | CI11, tt |
 | VCO: core and buffers' current (the divider's differential buffer and the LO buffer); power with the 50 uA reference | | 1.48 mA + 3.02 mA; 5.46 mW | CI11, tt |
 | VCO: differential swing, band 8 (mean of 0.55 and 0.65 V); highest tank peak | (design: tank below vdd + 0.45 V) | 1.53 Vpp; 1.59 V | CI11, tt |
-| VCO: supply pushing, band 8 at 0.6 V, the core's supply 1.20 to 1.25 V | | -120 MHz/V (the vco bench's deck at 4 ps, 2026-12-20 12:19-12:20 UTC) | schematic |
+| VCO: supply pushing, band 8 at 0.6 V, the core's supply 1.20 to 1.25 V | | -120 MHz/V (-119.9: the vco bench's deck at 4 ps, 2026-12-20 12:19-12:20 UTC, on this tree's varactor cells; this later run replaces the about -140 MHz/V of `signoff/pending`'s vco_pushing, the second pass's vco bench of 2026-12-19, whose VCO this tree does not carry; the model bench's +-2 % supply steps held 8 ns read -127.0 MHz/V at tt, 2026-12-20 18:12-18:43 UTC, the failure note on the model's measured inputs) | schematic |
 | VCO: capacitance into vctrl (band 8, 0.6 V, 1 MHz) | (the filter's C3 takes it) | 407 fF | CI11, tt |
 | Divider: highest input frequency dividing by 29 correctly | (15 % above band 15's top: 4.39-4.40 GHz at ss and ss_cold) | 5.5 GHz at tt (6.0 GHz fails); ss and ss_cold 4.0 GHz right, 4.4 GHz divides 29 by 31 (not met: signoff/pending, mmd_speed_ss); ff and ff_hot right at 6.0 GHz | `make mmd` (`signoff sim signoff/rafin.toml mmd --corner C`, 2026-12-20 17:59-18:34 UTC) |
 | Divider: ratio switching 28, 29, 30 from cycle to cycle; the output edge's spread over ratio histories (against the tank) | (design: no glitch; the ratio written at tick k sets interval k+1; at most 0.2 ps) | 0 wrong intervals of 26; spread 0.030 ps (ss 0.072, ff 0.020, ss_cold 0.060, ff_hot 0.027) | `make mmd_ratio` (2026-12-20 17:59-18:38 UTC) |
@@ -233,7 +236,7 @@ against the specification's 15 us; at tt that is about 80 cycles after RUN.
 | DTC and PFD: time noise at their switching points (.noise, the model bench's measured inputs) | (model input) | DTC 314 fs (ss 422, ff 246, ss_cold 300, ff_hot 363); PFD 293 fs (ss 453, ff 205, ss_cold 339, ff_hot 295) | model bench, `signoff sim signoff/rafin.toml model --corner C`, 2026-12-20 18:12-18:43 UTC |
 | Coil: differential inductance and series resistance (AC at 100 MHz of its cell) | | 3.999 nH, 8.2 ohm | same |
 | Loop: closed-loop bandwidth and phase margin over the 16 bands at the reset pump table (model) | 1.4-2.6 MHz, at least 50 deg | 1.88-2.15 MHz, 54.4 deg (ss 1.81-2.09, 53.0; ff 1.89-2.25, 55.1; ss_cold 1.82-2.11, 53.4; ff_hot 1.82-2.28, 54.9) | model bench, 2026-12-20 17:29-17:59 UTC |
-| Logic against the plant: failed cases of the cocotb bench (reset, band search, lock at five corners, loss of lock and re-acquisition, the LMS from +30 % and -30 %, integer mode, a reference outside the plan) | 0 | 0 of 8 (model) | 2026-12-19, `make logic` (`signoff sim signoff/rafin.toml logic`) |
+| Logic against the plant: failed cases of the cocotb bench (reset, band search, lock at five corners, loss of lock and re-acquisition, the LMS from +30 % and -30 %, the flop's offset trimmed, the LMS near integer N, integer mode, a reference outside the plan) | 0 | 0 of 10 (model) | run G of the README's Results: the logic bench (`make logic`, `signoff sim signoff/rafin.toml logic`) in CI runs CI14, CI15 and CI16, 2026-12-21; the rows below marked "same" are the bench's run of 2026-12-19 (eight tests then); of them G printed the next two, 1 and 0 again, and no record holds its other figures |
 | Logic: a reference outside the plan (150 and 100 MHz) ends in band_fail | 1 = yes | 1 (model) | same |
 | Logic: outputs unknown (x or z) after reset, whole logic in Icarus | 0 | 0 | same |
 | Logic: reset to lock, through bias, band search, close, DTC on, LMS on | (model row lock_time: at most 15 us) | 10.27 us at tt (ss 10.68, ff 10.77, ss_cold 10.54, ff_hot 11.42), frequency within 2.6 ppm (model: the logic against the plant with each corner's tuning curves) | same |
@@ -292,7 +295,7 @@ are in the README's table; the flop's in the block figures above.
 | Loop: mean LO frequency error over the last 1 us (ppm) | 5.63 | 1.93 | 6.60 |  |  | S |
 | Loop: largest edge error over the last 1 us (ps) | 11.41 | 12.57 | 10.67 |  |  | S |
 | Loop: lock detector set over the last 1 us | 1 | 1 | 1 |  |  | S |
-| Loop: 125 MHz reference spur (dBc, noiseless run) | -79.6 | -86.1 | -73.1 |  |  | S |
+| Loop: 125 MHz reference spur (dBc, noiseless run) | -79.6 | -86.1 | -73.1 |  |  | S; the ref_spur row asks for the DTC extracted from its layout, and it passes here on the schematic DTC (the loop bench does not run the extracted DTC yet: `signoff/pending`, dtc_layout) |
 | Loop: every analog block (mW) | 6.58 | 5.60 | 7.78 |  |  | S |
 | Loop: model against transistors on the start error (%) | 8.6 | 12.6 | 3.6 |  |  | S and M |
 | Loop: LMS end against the loop's own optimum (%) | -0.25 | -2.27 | -0.88 |  |  | S |
