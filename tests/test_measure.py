@@ -757,12 +757,42 @@ def test_loop_gain_opt_known_answer_and_sign(k_used):
     # gain's error, or a swapped sign, is tens of %)
     assert k == pytest.approx(k_opt, rel=2e-3, abs=0)
     # the slope is K LSB - Tvco: positive (feedback late on large residues)
-    # when the gain is too large
-    assert slope == pytest.approx(k_used * lsb - TVCO, abs=1e-12)
+    # when the gain is too large. It is read against that only where it is
+    # large (+28.4 ps at 134.7, -27.5 ps at 110.2): at 122.26 it is 0.007 ps,
+    # and any tolerance there passes a doubled or a negated slope (the exact
+    # line is test_loop_gain_opt_slope_known_answer). The floor's sawtooth
+    # moves the fit 1.1 % (134.7) and 1.7 % (110.2) off K LSB - Tvco.
+    expected = k_used * lsb - TVCO
+    if abs(expected) > 10e-12:
+        assert slope == pytest.approx(expected, rel=0.03, abs=0)
     if k_used > k_opt * 1.01:
         assert slope > 0 and r2 > 0.99
     elif k_used < k_opt * 0.99:
         assert slope < 0 and r2 > 0.99
+
+
+@pytest.mark.parametrize("s_true", [40e-12, -40e-12])
+def test_loop_gain_opt_slope_known_answer(s_true):
+    """Edge errors on an exact line c + s r (no code quantization), s = +-40
+    ps a unit of residue: the slope is s and the gain K Tvco / (Tvco + s)
+    (104.94 and 140.10 codes from K = 120), to 1e-9.
+
+    Tried on a copy of rafin/measure.py in a temporary folder with
+    loop_gain_opt patched four ways, each failing this test at both signs
+    (2026-12-22): the slope doubled (returned and used in the gain), its
+    sign swapped (-s returned, K Tvco / (Tvco - s)), the errors' edges
+    swapped (reference minus feedback: e negated before the fit), and the
+    fit's arguments swapped (errors as x, residues as y). The former check
+    (slope within 1 ps of K LSB - Tvco, also at K = 122.26, where the
+    slope is 0.007 ps and the fit reads 0.34 ps) let the doubled and the
+    swapped-sign slopes through at 122.26; the swapped-sign and swapped-edge
+    copies passed that case whole."""
+    r = (np.arange(200) * 734003 % 2**20) / 2.0**20
+    e = 7e-12 + s_true * r
+    k, slope, r2 = m.loop_gain_opt(e, r, 120.0, TVCO)
+    assert slope == pytest.approx(s_true, rel=1e-9, abs=0)
+    assert k == pytest.approx(120.0 * TVCO / (TVCO + s_true), rel=1e-9, abs=0)
+    assert r2 == pytest.approx(1.0, rel=0, abs=1e-9)
 
 
 def test_loop_gain_opt_uses_the_mean_of_a_gain_per_edge():
