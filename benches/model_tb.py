@@ -15,7 +15,9 @@ project; .noise with the default Sparse solver, never KLU):
             with 50 fF); Kvco of each band at 0.6 V (0.55..0.65 V)
             vctrl's input capacitance (AC at the operating point, band 8,
             0.6 V: the vco bench's deck), added to C3
-            pushing: df/dItail (the 50 uA reference +-10 %) and df/dVdd
+            (the tail's reference from rafin_bias's ivco_ref, as in the vco
+            bench and the loop)
+            pushing: df/dItail (+-5 uA about that reference) and df/dVdd
             (the core's supply +-2 %), in the noise band, each level held
             8 ns and read over its last 2 ns (the reads 0.5-1.6 and 5-6 ns
             after the step are printed beside, for the settling)
@@ -659,15 +661,19 @@ def vco_cin(header, netlist, rundir, tspc):
 
 
 def pushing(header, netlist, rundir, band, vctrl, tspc, vdd):
-    """df/dItail (Hz/A of the 50 uA reference) and df/dVdd (Hz/V of the
-    core's supply): segments nominal, I -10 %, I +10 %, V -2 %, V +2 %, each
+    """df/dItail (Hz/A of the tail's reference, rafin_bias's ivco_ref) and
+    df/dVdd (Hz/V of the core's supply): segments nominal, I -5 uA, I +5 uA
+    (a step source beside the bias block's output), V -2 %, V +2 %, each
     PUSH_POINT long, the frequency over its last PUSH_MEAS (after it has
     settled); the same read 0.5-1.6 ns after each step is returned beside
     (early: the gains as this bench read them before)."""
     base = vco_base(header, netlist, band, tspc)
-    i_lv = [50e-6, 45e-6, 55e-6, 50e-6, 50e-6]
+    i_lv = [0.0, -5e-6, 5e-6, 0.0, 0.0]
     v_lv = [vdd, vdd, vdd, 0.98 * vdd, 1.02 * vdd]
-    text = base.replace("Iref vddr itail 50u", f"Iref vddr itail pwl({pwl(stepped(i_lv, T_FIRST, PUSH_POINT))})")
+    if vco_tb_tune.BIAS_END not in base:
+        fail("vco_tb_tune.common_deck no longer has the bias block this bench steps")
+    text = base.replace(vco_tb_tune.BIAS_END, "* the pushing steps, added to rafin_bias's ivco_ref\n"
+                        f"Ipush vddr itail pwl({pwl(stepped(i_lv, T_FIRST, PUSH_POINT))})\n{vco_tb_tune.BIAS_END}")
     text = text.replace("Vvco vddv 0 {vdd}", f"Vvco vddv 0 pwl({pwl(stepped(v_lv, T_FIRST, PUSH_POINT))})")
     text = text.replace("Vctl vcs 0 0.6", f"Vctl vcs 0 {vctrl:.4f}")
     data = rundir / "model_push.dat"
@@ -792,8 +798,21 @@ def vco_noise(header, netlist, rundir, band, vctrl, tspc, vp, vn):
     at (vp[i], vn[i]), and of the sum of the currents into outp and outn
     (the two nodes' common noise: the tail's, see model.vco_phase_noise):
     one spectrum a phase each, A^2/Hz. Returns (frequencies, outp's, the
-    sum's)."""
+    sum's). The tail's reference is rafin_bias's ivco_ref at this corner,
+    read at the deck's operating point and put back as a noiseless source
+    (vco_tb_tune.ideal_reference): its noise is the bias bench's part
+    (bias_noise, through the pushing), not counted twice."""
     base = vco_base(header, netlist, band, tspc).replace("Vctl vcs 0 0.6", f"Vctl vcs 0 {vctrl:.4f}")
+    opf = rundir / "model_vco_noise_iref.txt"
+    opf.unlink(missing_ok=True)
+    ng(rundir / "model_vco_noise_iref.sp", base + f".control\nop\nprint i(Vmi) > {opf}\nquit\n.endc\n.end\n")
+    m = re.search(r"i\(vmi\)\s*=\s*([-+0-9.eE]+)", opf.read_text() if opf.is_file() else "", re.I)
+    if not m:
+        fail("vco noise: no reference current at the operating point")
+    try:
+        base = vco_tb_tune.ideal_reference(base, float(m.group(1)))
+    except ValueError as exc:
+        fail(f"vco noise: {exc}")
     lines = [base,
              "* tank nodes held at the cycle's values; the current into outp read",
              "Vhp outp 0 dc 0.6", "Vhn outn 0 dc 0.6", "Hn nout 0 Vhp 1",

@@ -171,6 +171,134 @@ F_TOL_PPM = 300.0
 JOBS = 1
 
 
+# The tail's reference: rafin_bias, wired as rafin_pll wires it (enabled,
+# as in the loop: en at its supply), its ivco_ref into the VCO's itail
+# through a 0 V source (Vmi, which reads the reference current), its
+# other outputs loaded by their next stages' equivalents as the pump and
+# bias benches load them: icp_ref by a diode equal to the pump's input
+# diode (rafin_cp's Mref, 2 fingers of 1 um / 2 um), vmid by 10 fF (it
+# feeds only the filter's hold switch), and each bias line by rafin_pll's
+# estimated 10 fF wire. BIAS_BEGIN / BIAS_END bracket the lines so that a
+# noise deck can put a noiseless source of the same current in their place
+# (ideal_reference).
+BIAS_BEGIN = "* ---- the VCO tail's reference: rafin_bias (as rafin_pll wires it)"
+BIAS_END = "* ---- end of the reference"
+BIAS_LINES = [
+    BIAS_BEGIN,
+    "Xbias vddr vmid icp_ref ivco_ref vddr 0 rafin_bias",
+    "Vmi ivco_ref itail 0",
+    "* icp_ref's next stage: the pump's input diode (rafin_cp Mref)",
+    "XMl1 icp_ref icp_ref 0 0 sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u",
+    "* vmid feeds only the filter's hold switch: 10 fF; the bias lines' wires (rafin_pll)",
+    "Cvm vmid 0 10f",
+    "Cw_icpref icp_ref 0 10f",
+    "Cw_ivcoref itail 0 10f",
+    BIAS_END,
+]
+
+
+def ideal_reference(deck: str, amps: float) -> str:
+    """The deck with the bias block (BIAS_BEGIN..BIAS_END) replaced by a
+    noiseless current source of `amps` into itail from vddr: for a .noise
+    deck whose reference noise is counted on its own (the model bench's
+    pushing of rafin_bias's measured noise). Refuses (ValueError) a deck
+    without the block and a current that is not positive and finite."""
+    if not (np.isfinite(amps) and amps > 0):
+        raise ValueError(f"ideal_reference: {amps} A is not a current")
+    a, b = deck.find(BIAS_BEGIN), deck.find(BIAS_END)
+    if a < 0 or b < a:
+        raise ValueError("ideal_reference: the deck holds no bias block")
+    return (deck[:a] + f"* rafin_bias's ivco_ref at this corner, noiseless\nIref vddr itail {amps:.6e}\n"
+            + deck[b + len(BIAS_END) + 1:])
+
+
+# The devices whose terminal voltages the bench reads over the steady
+# cycles (peak_voltages): (group, name, drain, gate, source) as columns of
+# the run's record ("0" for ground). The varactors' source and drain are
+# both on vctrl (their Vds is 0; their Vgs is the gate's swing over vctrl);
+# the band switches' gates sit at vdd (vddv) between the two bottom
+# plates; the divider buffer's input pair (rafin_divbuf XM1, XM2) has its
+# gates on the tank.
+PEAK_DEVICES = [
+    ("pair", "XM1", "v(outp)", "v(outn)", "v(xvco.tail)"),
+    ("pair", "XM2", "v(outn)", "v(outp)", "v(xvco.tail)"),
+    ("tail", "XMt", "v(xvco.tail)", "v(itail)", "0"),
+    ("varactor", "XMvp", "v(vctrl)", "v(xvco.gp)", "v(vctrl)"),
+    ("varactor", "XMvn", "v(vctrl)", "v(xvco.gn)", "v(vctrl)"),
+    *[("switch", f"XMs{k}", f"v(xvco.a{k}p)", "v(vddv)", f"v(xvco.a{k}n)") for k in range(4)],
+    ("divbuf_in", "XM1", "v(xdb.on)", "v(outn)", "v(xdb.cs)"),
+    ("divbuf_in", "XM2", "v(xdb.op)", "v(outp)", "v(xdb.cs)"),
+]
+PEAK_GROUPS = ["pair", "tail", "varactor", "switch", "divbuf_in"]
+# The ratings beside them: the kit's process specification ("SG13G2
+# Process Specification", Rev. 1.2, 2023-12-20), section 2.1 NMOS: the
+# parameter table is headed "VGS <= 1,65 V @ 125 C" (the gate oxide's
+# stress condition; it bounds |Vgs| and |Vgd| alike), and the short-channel
+# breakdown BVDSSN013 is 2.0 V at least (measurement A.f1: VGS = VBS = 0,
+# 10 nA/um). The kit's ngspice model library for sg13_lv (cornerMOSlv.lib,
+# PSP 103.6) states its maximum drain-source voltage as 1.5 V: the model's
+# own range, the tighter of the two, printed beside.
+LIM_VGS = 1.65
+LIM_BVDS = 2.0
+LIM_VDS_MODEL = 1.5
+PEAK_COLUMNS = sorted({c for _, _, *cols in PEAK_DEVICES for c in cols if c != "0"})
+
+
+def peak_voltages(w: dict[str, np.ndarray], devices, t0: float, t1: float) -> dict:
+    """The largest |Vgs|, |Vgd| and |Vds| of each device over t0..t1.
+
+    w: a run's record (load: "time" and node voltages by column name);
+    devices: (group, name, drain, gate, source) tuples of column names
+    ("0" for ground). Returns {(group, name): (vgs, vgd, vds)} in volts,
+    each the largest absolute value over the samples in t0..t1.
+    Refuses (ValueError): a missing column, a non-finite sample in the
+    window, a window outside the record or holding fewer than 20 samples.
+    """
+    if "time" not in w:
+        raise ValueError("peak_voltages: no column time")
+    t = np.asarray(w["time"], dtype=float)
+    if not (t0 < t1) or t.size < 2 or t0 < t[0] or t1 > t[-1] * (1 + 1e-9):
+        raise ValueError(f"peak_voltages: window {t0:g}..{t1:g} s outside the record")
+    k = (t >= t0) & (t <= t1)
+    if np.count_nonzero(k) < 20:
+        raise ValueError(f"peak_voltages: {np.count_nonzero(k)} samples in the window")
+
+    def col(name):
+        if name == "0":
+            return np.zeros(np.count_nonzero(k))
+        if name not in w:
+            raise ValueError(f"peak_voltages: no column {name}")
+        v = np.asarray(w[name], dtype=float)
+        if v.shape != t.shape:
+            raise ValueError(f"peak_voltages: column {name} has {v.size} samples, time {t.size}")
+        v = v[k]
+        if not np.all(np.isfinite(v)):
+            raise ValueError(f"peak_voltages: column {name} is not finite")
+        return v
+
+    out = {}
+    for group, name, d, g, s in devices:
+        vd, vg, vs = col(d), col(g), col(s)
+        out[(group, name)] = (float(np.max(np.abs(vg - vs))), float(np.max(np.abs(vg - vd))),
+                              float(np.max(np.abs(vd - vs))))
+    return out
+
+
+def tank_swing(w: dict[str, np.ndarray], t0: float, t1: float) -> dict:
+    """The tank's swing over t0..t1: the differential peak (half of vd's
+    peak-to-peak), each node's min and max, and the least of the two
+    nodes' single-ended amplitudes (half their peak-to-peak). Refuses
+    (ValueError) what peak_voltages refuses."""
+    peak_voltages(w, [("tank", "nodes", "v(outp)", "v(outn)", "vd")], t0, t1)  # the checks
+    t = w["time"]
+    k = (t >= t0) & (t <= t1)
+    vd, vp, vn = w["vd"][k], w["v(outp)"][k], w["v(outn)"][k]
+    return {"dpk": 0.5 * float(vd.max() - vd.min()),
+            "outp_min": float(vp.min()), "outp_max": float(vp.max()),
+            "outn_min": float(vn.min()), "outn_max": float(vn.max()),
+            "amp": 0.5 * min(float(vp.max() - vp.min()), float(vn.max() - vn.min()))}
+
+
 def has_tspc(netlist: Path) -> bool:
     text = netlist.read_text()
     return re.search(r"^\s*\.subckt\s+rafin_div23_tspc\b", text, re.I | re.M) is not None
@@ -188,8 +316,7 @@ def common_deck(header: str, netlist: str, band: int, tspc: bool) -> str:
         "Vvco vddv 0 {vdd}",
         "Vbuf vddb 0 {vdd}",
         "Vref vddr 0 {vdd}",
-        "* the bias block's 50 uA VCO reference",
-        "Iref vddr itail 50u",
+        *BIAS_LINES,
         "* control voltage through the loop filter's R3 with its C3",
         "Vctl vcs 0 0.6",
         "R3 vcs vctrl 15k",
@@ -242,7 +369,10 @@ def tran_deck(header: str, netlist: str, band: int, tspc: bool, outdir: Path,
             "let vd = v(outp) - v(outn)\n"
             "let ivco = -i(Vvco)\n"
             "let ibuf = -i(Vbuf)\n"
-            f"wrdata {out} vd v(outp) v(outn) ivco ibuf v(dclk) v(lop) v(vctrl)\n"
+            "let iref = i(Vmi)\n"
+            "let ibias = -i(Vref)\n"
+            f"wrdata {out} vd v(outp) v(outn) ivco ibuf v(dclk) v(lop) v(vctrl) iref ibias "
+            + " ".join(c for c in PEAK_COLUMNS if c not in ("v(outp)", "v(outn)", "v(vctrl)")) + "\n"
             "destroy all\n"
         )
     deck += "quit\n.endc\n.end\n"
@@ -448,6 +578,12 @@ def main() -> None:
     settle_swing = np.zeros_like(freq)
     settle_freq = np.zeros_like(freq)
     vpeak = 0.0
+    # the tank's swing and the devices' peak voltages: the extremes over the
+    # 64 points, each with where it was read (band, vctrl)
+    swing_lo = {"dpk": (np.inf, None), "amp": (np.inf, None)}
+    swing_hi = {"dpk": (-np.inf, None), "outp_max": (-np.inf, None), "outn_max": (-np.inf, None)}
+    node_lo = {"outp_min": (np.inf, None), "outn_min": (np.inf, None)}
+    peaks = {(g, q): (-np.inf, None) for g in PEAK_GROUPS for q in ("vgs", "vgd", "vds")}
     for b in BANDS:
         for i, vc in enumerate(VCTRL_POINTS):
             try:
@@ -458,6 +594,22 @@ def main() -> None:
                 keep = t >= SETTLE
                 edges = measure.window(measure.crossings(t, w["vd"], 0.0, "rise"), SETTLE, TSTOP)
                 dvctrl[b, i] = window_mean(t, w["v(vctrl)"], edges) - vc
+                # over the window's whole cycles (first to last rising edge)
+                where = (b, vc)
+                sw = tank_swing(w, edges[0], edges[-1])
+                for key in swing_lo:
+                    if sw[key] < swing_lo[key][0]:
+                        swing_lo[key] = (sw[key], where)
+                for key in swing_hi:
+                    if sw[key] > swing_hi[key][0]:
+                        swing_hi[key] = (sw[key], where)
+                for key in node_lo:
+                    if sw[key] < node_lo[key][0]:
+                        node_lo[key] = (sw[key], where)
+                for (g, _), vals in peak_voltages(w, PEAK_DEVICES, edges[0], edges[-1]).items():
+                    for q, v in zip(("vgs", "vgd", "vds"), vals):
+                        if v > peaks[(g, q)][0]:
+                            peaks[(g, q)] = (v, where)
             except (RuntimeError, ValueError, KeyError) as exc:
                 fail(str(exc))
             vd = w["vd"]
@@ -478,13 +630,15 @@ def main() -> None:
 
     # currents and swing in the middle band: the mean of its two points at
     # the window's middle (K_LO, K_HI)
-    ivco = ibuf = 0.0
+    ivco = ibuf = iref = ibias = 0.0
     for i in (klo, khi):
         w = load(outdir / f"b{MID_BAND:02d}_v{i}.dat")
         t = w["time"]
         ivco += 0.5 * measure.mean_power(t, w["ivco"], 1.0, SETTLE, TSTOP)
         ibuf += 0.5 * measure.mean_power(t, w["ibuf"], 1.0, SETTLE, TSTOP)
-    if not (ivco > 0 and ibuf > 0):
+        iref += 0.5 * measure.mean_power(t, w["iref"], 1.0, SETTLE, TSTOP)
+        ibias += 0.5 * measure.mean_power(t, w["ibias"], 1.0, SETTLE, TSTOP)
+    if not (ivco > 0 and ibuf > 0 and iref > 0 and ibias > 0):
         fail("supply currents are not positive")
     swing_mid = 0.5 * (vpp[MID_BAND, klo] + vpp[MID_BAND, khi])
 
@@ -535,7 +689,9 @@ def main() -> None:
         ("kvco_max_mhz_v", max(kv) / 1e6),
         ("ivco_ma", ivco * 1e3),
         ("ibuf_ma", ibuf * 1e3),
-        ("pwr_mw", vdd * (ivco + ibuf + 50e-6) * 1e3),
+        ("iref_ua", iref * 1e6),
+        ("ibias_ua", ibias * 1e6),
+        ("pwr_mw", vdd * (ivco + ibuf + iref) * 1e3),
         ("swing_vpp", swing_mid),
         ("swing_min_vpp", vpp.min()),
         ("vpeak_v", vpeak),
@@ -554,10 +710,32 @@ def main() -> None:
         ("settle_freq_ppm", 1e6 * np.abs(settle_freq).max()),
         ("div_load_tspc", 1 if tspc else 0),
     ]
+    # the tank's swing and the peak voltages (datasheet figures; no row
+    # judges them), each with where it was read
+    where = {}
+    for key, (v, at) in {**swing_lo, **node_lo}.items():
+        name = {"dpk": "swing_dpk_min_v", "amp": "amp_min_v"}.get(key, f"{key}_v")
+        out.append((name, v))
+        where[name] = at
+    for key, (v, at) in swing_hi.items():
+        name = {"dpk": "swing_dpk_max_v"}.get(key, f"{key}_v")
+        out.append((name, v))
+        where[name] = at
+    for (g, q), (v, at) in peaks.items():
+        if g == "varactor" and q == "vds":
+            continue  # source and drain on one net
+        out.append((f"{g}_{q}_max_v", v))
+        where[f"{g}_{q}_max_v"] = at
+    out += [("lim_vgs_v", LIM_VGS), ("lim_bvds_v", LIM_BVDS), ("lim_vds_model_v", LIM_VDS_MODEL)]
     for name, val in out:
         if not np.isfinite(val):
             fail(f"{name} is not finite")
-        print(f"{name} = {val:.6g}")
+        at = where.get(name)
+        note = f"   # band {at[0]}, vctrl {at[1]:.2f} V" if at else ""
+        print(f"{name} = {val:.6g}{note}")
+    print("# limits: SG13G2 Process Specification Rev. 1.2, section 2.1 NMOS: "
+          "VGS <= 1,65 V @ 125 C (gate-source and gate-drain), BVDSSN013 >= 2.0 V (breakdown, "
+          "A.f1); the kit's sg13_lv model library (PSP 103.6): maximum drain-source voltage 1.5 V")
 
 
 if __name__ == "__main__":

@@ -172,3 +172,102 @@ def test_load_refuses_missing_and_garbled_output(tmp_path):
     w = vco.load(good)
     assert w["time"][-1] == pytest.approx(199e-12, rel=1e-12)
     assert w["vd"].size == 200
+
+
+def _tank(t, a=0.3, f=F0, vdd=1.2, vt=0.45, vc=0.6, vsw=1.0, rip=0.0):
+    """A tank record with known extremes: outp/outn = vdd +- a sin, the
+    tail node vt - rip cos(2 w t) (its ripple at twice the frequency, low
+    where the tank crosses vdd and high at the tank's peaks),
+    vctrl flat at vc, the varactor gates on the tank, the bank's plates
+    at vsw + a/2 sin (a switch that is off), the divider buffer's drains
+    0.9 V and its common source 0.35 V."""
+    s = np.sin(2 * np.pi * f * t)
+    w = {"time": t, "v(outp)": vdd + a * s, "v(outn)": vdd - a * s, "vd": 2 * a * s,
+         "v(xvco.tail)": vt - rip * np.cos(4 * np.pi * f * t), "v(itail)": np.full_like(t, 0.5),
+         "v(vctrl)": np.full_like(t, vc), "v(xvco.gp)": vdd + a * s, "v(xvco.gn)": vdd - a * s,
+         "v(vddv)": np.full_like(t, vdd), "v(xdb.on)": np.full_like(t, 0.9), "v(xdb.op)": np.full_like(t, 0.9),
+         "v(xdb.cs)": np.full_like(t, 0.35)}
+    for k in range(4):
+        w[f"v(xvco.a{k}p)"] = vsw + 0.5 * a * s
+        w[f"v(xvco.a{k}n)"] = vsw - 0.5 * a * s
+    return w
+
+
+def test_peak_voltages_of_a_known_tank():
+    t = np.arange(0.0, 3e-9, 1e-12)
+    w = _tank(t)
+    pk = vco.peak_voltages(w, vco.PEAK_DEVICES, 1e-9, 2e-9)
+    # the pair: Vgs and Vds up to vdd + a - vt = 1.05 V; Vgd = 2a = 0.6 V
+    assert pk[("pair", "XM1")] == pytest.approx((1.05, 0.6, 1.05), abs=1e-4)
+    assert pk[("pair", "XM2")] == pytest.approx((1.05, 0.6, 1.05), abs=1e-4)
+    # the tail: gate 0.5 V, drain 0.45 V, source 0
+    assert pk[("tail", "XMt")] == pytest.approx((0.5, 0.05, 0.45), abs=1e-4)
+    # with the tail node's ripple at 2f (vt + rip at the tank's peaks, vt -
+    # rip at its crossings): Vgs = 1.5 - 0.5 = 1.0 V at the peak, not 1.1
+    rp = vco.peak_voltages(_tank(t, rip=0.05), vco.PEAK_DEVICES, 1e-9, 2e-9)
+    assert rp[("pair", "XM1")][0] == pytest.approx(1.0, abs=1e-4)
+    assert rp[("tail", "XMt")] == pytest.approx((0.5, 0.1, 0.5), abs=1e-4)
+    # the varactor: Vgs = vdd + a - vc = 0.9 V, Vds = 0
+    assert pk[("varactor", "XMvp")] == pytest.approx((0.9, 0.9, 0.0), abs=1e-4)
+    # the switch: gate at vdd, plates at vsw +- a/2: |Vgs| = |Vgd| up to
+    # vdd - vsw + a/2 = 0.35 V, Vds up to a = 0.3 V
+    assert pk[("switch", "XMs3")] == pytest.approx((0.35, 0.35, 0.3), abs=1e-4)
+    # the buffer's pair: Vgs up to 1.5 - 0.35 = 1.15 V, Vgd 1.5 - 0.9 = 0.6 V
+    assert pk[("divbuf_in", "XM2")] == pytest.approx((1.15, 0.6, 0.55), abs=1e-4)
+    # a larger tank reads larger (not a constant)
+    big = vco.peak_voltages(_tank(t, a=0.6), vco.PEAK_DEVICES, 1e-9, 2e-9)
+    assert big[("pair", "XM1")][1] == pytest.approx(1.2, abs=1e-4)
+
+
+def test_peak_voltages_refuses_missing_and_garbled_input():
+    t = np.arange(0.0, 3e-9, 1e-12)
+    w = _tank(t)
+    del w["v(xvco.tail)"]
+    with pytest.raises(ValueError, match="no column v\\(xvco.tail\\)"):
+        vco.peak_voltages(w, vco.PEAK_DEVICES, 1e-9, 2e-9)
+    w = _tank(t)
+    w["v(outp)"][1500] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        vco.peak_voltages(w, vco.PEAK_DEVICES, 1e-9, 2e-9)
+    w = _tank(t)
+    w["v(outn)"] = w["v(outn)"][:-5]
+    with pytest.raises(ValueError, match="samples"):
+        vco.peak_voltages(w, vco.PEAK_DEVICES, 1e-9, 2e-9)
+    with pytest.raises(ValueError, match="outside"):
+        vco.peak_voltages(_tank(t), vco.PEAK_DEVICES, 1e-9, 4e-9)
+    with pytest.raises(ValueError, match="samples in the window"):
+        vco.peak_voltages(_tank(t), vco.PEAK_DEVICES, 1e-9, 1.005e-9)
+
+
+def test_tank_swing_of_a_known_tank():
+    t = np.arange(0.0, 3e-9, 1e-12)
+    w = _tank(t, a=0.27)
+    # outn a little smaller: the least amplitude is the smaller node's
+    w["v(outn)"] = 1.2 - 0.25 * np.sin(2 * np.pi * F0 * t)
+    w["vd"] = w["v(outp)"] - w["v(outn)"]
+    sw = vco.tank_swing(w, 1e-9, 2e-9)
+    assert sw["dpk"] == pytest.approx(0.52, abs=1e-4)
+    assert sw["amp"] == pytest.approx(0.25, abs=1e-4)
+    assert sw["outp_max"] == pytest.approx(1.47, abs=1e-4)
+    assert sw["outp_min"] == pytest.approx(0.93, abs=1e-4)
+    assert sw["outn_min"] == pytest.approx(0.95, abs=1e-4)
+    del w["vd"]
+    with pytest.raises(ValueError, match="no column vd"):
+        vco.tank_swing(w, 1e-9, 2e-9)
+
+
+def test_the_deck_takes_the_tail_reference_from_rafin_bias(tmp_path):
+    deck = vco.tran_deck("h.spice", "n.spice", 8, True, tmp_path)
+    assert "Xbias vddr vmid icp_ref ivco_ref vddr 0 rafin_bias" in deck
+    assert "Vmi ivco_ref itail 0" in deck
+    assert "Iref" not in deck
+    # every column that the peak reader needs is written
+    for c in vco.PEAK_COLUMNS:
+        assert c in deck
+    ideal = vco.ideal_reference(deck, 47.5e-6)
+    assert "Xbias" not in ideal and "Iref vddr itail 4.750000e-05\n" in ideal
+    assert ideal.count("\n") < deck.count("\n")
+    with pytest.raises(ValueError):
+        vco.ideal_reference("no block here", 50e-6)
+    with pytest.raises(ValueError):
+        vco.ideal_reference(deck, float("nan"))
