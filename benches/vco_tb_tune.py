@@ -45,9 +45,16 @@ Stimulus (stand-ins for the neighbouring blocks):
   - vctrl from a DC source through the loop filter's R3 = 15 kohm with its
     C3 = 0.8 pF at vctrl (the filter's output impedance at the VCO);
   - band bits as 0 / vdd levels through 1 kohm (a logic output);
-  - 50 uA into itail from a current source (the bias block's VCO reference);
-  - separate supplies for the VCO core, the two buffers and the reference,
-    so that each current is read on its own.
+  - the tail's reference from rafin_bias's ivco_ref, wired as rafin_pll
+    wires it (enabled), through a 0 V source that reads it; its other
+    outputs loaded by their next stages' equivalents (icp_ref by a diode
+    equal to the pump's input diode, vmid by 10 fF, each bias line by
+    rafin_pll's 10 fF wire; see BIAS_LINES). Until 2026-12-22 an ideal
+    50 uA source stood there, while rafin_bias's beta multiplier gave
+    32.4-76.6 uA over the corners: the bench then judged the VCO at a
+    current the IP never gave it at ss_cold and ff_hot;
+  - separate supplies for the VCO core, the two buffers and the bias
+    block, so that each current is read on its own.
 
 Figures printed (name = number), all schematic (transistor) figures:
   fmin_ghz            band 0 at vctrl 0.3 V
@@ -65,7 +72,11 @@ Figures printed (name = number), all schematic (transistor) figures:
   ivco_ma             VCO core supply current (band 8, the mean of its runs
                       at 0.55 and 0.65 V)
   ibuf_ma             both buffers' supply current (the same)
-  pwr_mw              core + buffers + the 50 uA reference, at vdd
+  iref_ua             the tail's reference current from rafin_bias (the
+                      same runs)
+  ibias_ua            rafin_bias's whole supply current (both references,
+                      the beta multiplier and vmid's divider; the same)
+  pwr_mw              core + buffers + the tail's reference, at vdd
   swing_vpp           differential peak-to-peak at the tank (the same)
   swing_min_vpp       the least differential peak-to-peak over the 64 points
                       (band 0 at 0.3 V in every run so far)
@@ -92,6 +103,28 @@ Figures printed (name = number), all schematic (transistor) figures:
   ngspice_s           seconds of ngspice, all runs
   div_load_tspc       1 when the TSPC cell loads the divider buffer, 0 when
                       the 10 fF estimate does
+The tank's swing and its devices' peak voltages, figures for the datasheet
+(no row judges them), each the extreme over the 64 points, read over the
+whole cycles of each point's window (first to last rising edge) and
+printed with the band and control voltage where it was read:
+  swing_dpk_min_v, swing_dpk_max_v   the least and greatest differential
+                      peak (half of v(outp) - v(outn)'s peak-to-peak)
+  amp_min_v           the least single-ended amplitude (half of the
+                      smaller node's peak-to-peak): what the divider and
+                      output buffers are designed for
+  outp_min_v, outp_max_v, outn_min_v, outn_max_v   each node's extremes
+  G_vgs_max_v, G_vgd_max_v, G_vds_max_v   the largest |Vgs|, |Vgd|, |Vds|
+                      over a cycle of the devices of group G
+                      (peak_voltages, PEAK_DEVICES): pair (XM1, XM2), tail
+                      (XMt), varactor (XMvp, XMvn; source and drain on
+                      vctrl, so no Vds), switch (the band switches XMs0-3)
+                      and divbuf_in (rafin_divbuf's input pair)
+  lim_vgs_v, lim_bvds_v, lim_vds_model_v   the ratings beside them: SG13G2
+                      Process Specification Rev. 1.2, section 2.1 NMOS,
+                      VGS <= 1,65 V at 125 C (for Vgs and Vgd) and the
+                      short-channel breakdown BVDSSN013 of 2.0 V at least;
+                      and the 1.5 V maximum drain-source voltage that the
+                      kit's sg13_lv model library states (its range)
 It writes vco_tuning.csv (band, vctrl, frequency, swing; the four measured
 control voltages of each band) for benches/vco_plot.py and
 tests/cases/make_vco_tuning.py.
