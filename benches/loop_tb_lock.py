@@ -499,6 +499,12 @@ def deck(header, netlist, vvp, vdd, preset, vctrl, data, t_stop, state, ref_edge
         # kit's and the block benches' default of 7.
         "set xtrtol=7",
         f"tran 2p {t_stop} 0 {T_MAXSTEP}",
+        # wrdata's default of 8 digits resolves 0.1 ps at 1 us: a run with
+        # the reference's jitter took steps of less than that there (seven
+        # points written at one time, 854.0415 ns, tt at 6 ps, 2026-12-22
+        # 01:38-02:05 UTC), and it rounds every edge time by up to 0.05 ps.
+        # 13 digits resolve 1e-18 s.
+        "set numdgt=12",
         f"wrdata {data} " + " ".join(f"v({n})" if n != "i_vdd" else "i(vdd)" for n in names()),
         ".endc",
         ".end",
@@ -585,6 +591,14 @@ def read_data(path):
     vectors = names()
     if raw.ndim != 2 or raw.shape[1] != 2 * len(vectors) or len(raw) < 1000:
         die(f"{path} has {raw.shape} values, not {len(vectors)} vectors of a transient")
+    t = raw[:, 0]
+    step = np.diff(t)
+    if not np.all(np.isfinite(raw)) or np.any(step < 0):
+        die(f"{path}: the time axis falls somewhere or a value is not finite")
+    # Points at one printed time (steps below the printed resolution): the
+    # last stands for that time, as the waveform leaves it.
+    keep = np.append(step > 0, True)
+    raw = raw[keep]
     return raw[:, 0], {name: raw[:, 2 * k + 1] for k, name in enumerate(vectors)}
 
 
