@@ -20,10 +20,10 @@
 *   about 0.45 pF per end, leaving room for the 4-bit bank's 0.3 pF of range;
 *   Rp = 11 * 2 pi * 3.6 GHz * 4 nH = 995 ohm for the coil alone; with the
 *   varactor, switch and buffer losses the loaded Q is 8-10 (Rp 670-1030 ohm),
-*   so the tail's 1.35-1.88 mA (28 x rafin_bias's 49.0-62.4 uA over the
-*   corners) gives 0.31 V single-ended at the least (ss, band 0) and 0.53 V
-*   at the most (ff, band 15), the tank peaking at vdd + 0.50 V (vco bench,
-*   five corners, 2026-12-22 01:39-01:45 UTC, schematic; see rafin_vco).
+*   so the tail's 1.23-1.73 mA (28 x rafin_bias's 44.5-56.7 uA over the
+*   corners) gives 0.28 V single-ended at the least (ss, band 0) and 0.50 V
+*   at the most (ff, band 15), the tank peaking at vdd + 0.47 V (vco bench,
+*   five corners, 2026-12-22 01:57-02:06 UTC, schematic; see rafin_vco).
 *   A 2 nH coil would need 3 mA for the same swing; an 8 nH coil would leave
 *   the fixed parasitics most of the tank capacitance and little tuning range.
 *

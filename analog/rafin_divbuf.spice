@@ -2,8 +2,8 @@
 *
 * Ports: inp inn out vdd vss
 *   inp, inn  the tank (rafin_vco outp, outn; common mode vdd through the
-*             coil, 0.31-0.53 V a side over the bands and corners: vco
-*             bench, five corners, 2026-12-22 01:39-01:45 UTC, schematic)
+*             coil, 0.28-0.50 V a side over the bands and corners: vco
+*             bench, five corners, 2026-12-22 01:57-02:06 UTC, schematic)
 *   out       rail-to-rail clock to rafin_div23_tspc (15.9 um of clocked
 *             gates, about 30 fF with its wire); out is the inverse of inp
 *   vdd, vss  supplies
@@ -11,7 +11,7 @@
 * Topology. Differential, from both tank nodes, DC-coupled, four stages:
 *   stage 1, a CML pair: NMOS gates on inn and inp (the tank's common mode is
 *            vdd, so the pair needs no bias network), rppd loads, an rppd
-*            tail. The tank's differential amplitude (0.58-1.07 V, the same
+*            tail. The tank's differential amplitude (0.54-1.01 V, the same
 *            runs) switches the pair fully at every corner, so stage 1
 *            gives the same swing in every band;
 *   stage 2, a five-transistor amplifier: NMOS pair on stage 1's outputs, a

@@ -22,8 +22,8 @@
 *   1.2 mA of peak current: a 10 um / 20 um driver; its gate (about 40 fF)
 *   sets the first stage, 6 um / 12 um, for a fanout of about 3.
 *   Two stages reach within 0.05 V of the rails from a 0.26 V sine a side
-*   (the sizing trials), less than the tank's least amplitude, 0.31 V a
-*   side (ss, band 0 at vctrl 0.3 V; vco bench, 2026-12-22 01:39-01:41 UTC,
+*   (the sizing trials), less than the tank's least amplitude, 0.28 V a
+*   side (ss, band 0 at vctrl 0.3 V; vco bench, 2026-12-22 01:57-01:58 UTC,
 *   schematic); a 4 um / 8 um first stage behind 52 fF left 0.14 V to
 *   0.96 V there.
 *   Current: about 1.1 mA at tt, of which C V^2 f = 50 fF * 1.44 V^2 * 3.6 GHz

@@ -7,14 +7,14 @@
 *               lowest frequency
 *   outp, outn  the tank (to rafin_divbuf and rafin_obuf)
 *   itail       reference current input: rafin_bias sources ivco_ref into it,
-*               a copy of its bandgap current: 54.8 uA at tt, 49.0-62.4 uA
+*               a copy of its bandgap current: 49.8 uA at tt, 44.5-56.7 uA
 *               over the corners (vco bench, below)
 *   vdd, vss    supplies
 *
 * Topology. The centre-tapped coil (rafin_coil, 4 nH differential, Q 11) has
 * its tap at vdd; an NMOS cross-coupled pair (XM1, XM2) is the negative
 * resistance; an NMOS tail (XMt) mirrors the reference from the
-* diode-connected XMd at 28:1 (1.53 mA at tt). Tuning: two NMOS varactors (quasi-static model)
+* diode-connected XMd at 28:1 (1.4 mA at tt). Tuning: two NMOS varactors (quasi-static model)
 * with their gates on the tank and their source/drain on vctrl, and a fixed
 * MIM capacitor across the tank. Bands: per bit k, a MIM capacitor from each
 * tank node to a bottom plate (akp, akn), an NMOS switch between the two
@@ -29,30 +29,30 @@
 *           any conduction on their low swings only pumps them higher.
 *
 * Equations and the numbers they give (tt; Ldiff = 4 nH, see rafin_coil;
-* "the tt run" below is the vco bench, tt, 2026-12-22 01:41-01:43 UTC,
-* schematic, 4 ps steps, with rafin_bias's 54.7 uA in the tail's reference;
-* "the corner runs" are that bench at ss and ss_cold 01:39-01:41, ff
-* 01:41-01:43 and ff_hot 01:43-01:45 UTC, 79-116 s of ngspice a corner):
+* "the tt run" below is the vco bench, tt, 2026-12-22 02:03-02:04 UTC,
+* schematic, 4 ps steps, 82 s of ngspice, with rafin_bias's 49.8 uA in the
+* tail's reference; "the corner runs" are that bench at ss and ss_cold
+* 01:57-01:59, ff 02:03-02:04 and ff_hot 02:04-02:06 UTC, 78-107 s of
+* ngspice a corner):
 *   f = 1 / (2 pi sqrt(Ldiff * Cdiff)); the tank needs 0.98 pF from each node
 *   to ground at 3.6 GHz (1.16 pF at 3.31 GHz, 0.82 pF at 3.92 GHz).
 *   Per node at the top of the range: pair, coil winding, buffers, varactor at
 *   its least, the bank's off capacitance and wires about 0.31 pF; the fixed
 *   capacitor adds 2 * 0.2583 pF = 0.517 pF a node (cap_cmim 13.07 um
 *   square, AC at 3.6 GHz, tt, a trial deck of the kit's model, 2026-12-22
-*   01:46 UTC); band 15 at vctrl 0.9 V runs at 3.9142 GHz in the tt run:
-*   0.83 pF a node with 4 nH.
+*   01:43 UTC); band 15 at vctrl 0.9 V runs at 3.9202 GHz in the tt run:
+*   0.82 pF a node with 4 nH.
 *   Kvco = (f / 2C) * dC/dV: 150 MHz/V at 3.6 GHz needs dC/dvctrl = 80 fF/V per
 *   node once the C-V is averaged over the tank's swing. The varactor is 16
 *   unit cells of 5.25 um x 0.13 um (quasi-static model: about 163 fF at
 *   vctrl 0.3 V, 109 fF at 0.9 V with the gate at 1.2 V, small-signal):
-*   Kvco 145 MHz/V in band 8 over 0.55-0.65 V, 128-170 MHz/V from band 0
-*   to band 15 (the tt run; 155-166 MHz/V in band 8 with the ideal 50 uA
-*   reference, the vco bench's deck of 2026-12-20 12:11-12:14 UTC: the
-*   larger swing averages the C-V step over more of the window).
+*   Kvco 154.6 MHz/V in band 8 over 0.55-0.65 V, 136.6-180.2 MHz/V from
+*   band 0 to band 15 (the tt run; 149.6-179.1 at ss, 124.9-177.2 at ff,
+*   162.1-195.3 at ss_cold, 113.5-168.1 at ff_hot, the corner runs).
 *   Why minimum length: the halo implants raise a 0.13 um channel's threshold
 *   by about 0.13 V over a 0.5 um one, which puts the C-V step (Vgs = v(tank)
 *   - vctrl near threshold, the tank's mean at vdd) near vctrl = 0.65 V
-*   instead of 0.75 V: Kvco of band 8 then runs 105 / 145 / 152 MHz/V over
+*   instead of 0.75 V: Kvco of band 8 then runs 107 / 155 / 160 MHz/V over
 *   0.3-0.55 / 0.55-0.65 / 0.65-0.9 V (the secants between the tt run's
 *   four points), where a 0.5 um varactor gave 105-200 MHz/V over
 *   0.45-0.75 V (see the failure note on the varactor's centre).
@@ -66,11 +66,11 @@
 *   and 2 6 % and 2 %, to make up for the fixed bias resistor and wire on
 *   each bottom plate, which weigh most on the smallest capacitor. The bank's
 *   bit weights, fitted to 1 / f^2 of the 16 bands at vctrl 0.6 V, are
-*   1 : 1.93 : 3.81 : 7.58 in the tt run. The 15 steps and the varactor
-*   cover 3.30-3.91 GHz at tt (the tt run); the MIM spread of +-10 % and
-*   the MOS corners move that to 3.20-3.82 GHz at ss, 3.20-3.83 GHz at
-*   ss_cold, 3.41-3.99 GHz at ff and 3.42-3.99 GHz at ff_hot (the corner
-*   runs), over 3 % beyond 3.70 GHz at ss and below 3.55 GHz at ff.
+*   1 : 1.93 : 3.81 : 7.59 in the tt run. The 15 steps and the varactor
+*   cover 3.30-3.92 GHz at tt (the tt run); the MIM spread of +-10 % and
+*   the MOS corners move that to 3.20-3.83 GHz at ss and ss_cold and
+*   3.42-4.00 GHz at ff and ff_hot (the corner runs), over 3 % beyond
+*   3.70 GHz at ss and below 3.55 GHz at ff.
 *   Switch: Ron = 666 ohm.um / W at Vgs = 1.2 V (simulated, tt); W scales with
 *   the capacitor (6, 12, 24, 48 um) so each bit has about the same switch Q:
 *   Q = 1 / (w * (Ron/2) * C) = 1 / (2 pi 3.6 GHz * 6.9 ohm * 177 fF) = 36,
@@ -79,29 +79,29 @@
 *   Amplitude (current-limited, NMOS-only pair): A = Itail * Rp / pi single-
 *   ended; Rp (loaded tank, differential, small-signal) runs from 670 ohm
 *   (ss, code 0) to 1.03 kohm (ff, code 15), a loaded Q of 8.1-9.9. The tail
-*   takes 28 x 49.0-62.4 uA (rafin_bias's bandgap copy; 1.35-1.88 mA of core
-*   current over the corners), which gives 0.31 V a side at the least (ss,
-*   band 0 at vctrl 0.3 V: amp_min_v 0.308 V; ss_cold 0.317, tt 0.367, ff
-*   0.435, ff_hot 0.436) and 0.53 V at the most (ff, band 15: a differential
-*   peak of 1.063 V) over the bands and corners (the corner runs). The tank
-*   then peaks at 1.76 V (vdd + 0.50 V, ff, band 15), and still drives the
+*   takes 28 x 44.5-56.7 uA (rafin_bias's bandgap copy; 1.23-1.73 mA of core
+*   current over the corners), which gives 0.28 V a side at the least (ss,
+*   band 0 at vctrl 0.3 V: amp_min_v 0.282 V; ss_cold 0.290, tt 0.337, ff
+*   0.399, ff_hot 0.399) and 0.50 V at the most (ff, band 15: a differential
+*   peak of 1.009 V) over the bands and corners (the corner runs). The tank
+*   then peaks at 1.73 V (vdd + 0.47 V, ff, band 15), and still drives the
 *   buffers rail to rail in the bottom band at ss (divbuf_swing_min_v 1.23 V).
 *   With the beta multiplier's PTAT reference (32.4 uA at ss_cold) band 0
 *   decayed towards 0.18-0.23 V a side at ss_cold and the bench stopped
 *   there (see rafin_bias). Start-up: gm of each pair device > 2 / Rp = 3 mS
-*   at the worst (code 0); 20 um devices at 0.67 mA give several times that.
+*   at the worst (code 0); 20 um devices at 0.6 mA give several times that.
 *   Peak voltages over a steady cycle, the largest over the 64 points of
 *   each corner run (the vco bench's figures, tt / ss / ff / ss_cold /
 *   ff_hot, V), against the kit's process specification (SG13G2 Process
 *   Specification Rev. 1.2, section 2.1 NMOS: VGS <= 1,65 V at 125 C;
 *   BVDSS 2.0 V at least) and its model library's 1.5 V drain-source range:
-*     pair Vgs / Vds  1.05 / 0.98 / 1.13 / 0.98 / 1.07 (Vgd 0.86-1.06)
-*     tail Vds        0.67 / 0.58 / 0.74 / 0.56 / 0.75
-*     varactor Vgs    1.32 / 1.19 / 1.46 / 1.18 / 1.43 (the most: 0.19 V
+*     pair Vgs / Vds  0.99 / 0.93 / 1.08 / 0.94 / 1.03 (Vgd 0.79-1.01)
+*     tail Vds        0.67 / 0.58 / 0.73 / 0.55 / 0.75
+*     varactor Vgs    1.29 / 1.16 / 1.43 / 1.15 / 1.41 (the most: 0.22 V
 *                     below 1.65)
-*     band switch Vgs 1.29 / 1.23 / 1.34 / 1.23 / 1.33 (on, plates below
-*                     ground), Vds 0.81 / 0.75 / 0.88 / 0.77 / 0.81 (off)
-*     divider buffer input pair Vgs 1.16 / 1.08 / 1.27 / 1.07 / 1.25
+*     band switch Vgs 1.29 / 1.22 / 1.34 / 1.23 / 1.33 (on, plates below
+*                     ground), Vds 0.77 / 0.70 / 0.84 / 0.72 / 0.77 (off)
+*     divider buffer input pair Vgs 1.13 / 1.05 / 1.24 / 1.04 / 1.23
 *
 * Varactor model. The kit's RF model of sg13_lv_nmos (rfmode=1) adds to
 * every instance a non-quasi-static channel of five collocation nodes and
@@ -149,17 +149,17 @@
 Xcoil outp outn vdd vss rafin_coil
 
 * cross-coupled pair: 20 um (8 fingers of 2.5 um), minimum length for the
-* most gm per fF; in the first sizing trials (the ideal 50 uA reference)
+* most gm per fF; in the first sizing trials (an ideal 50 uA reference)
 * 10 um left ss code 0 at 0.21 V amplitude and 30 um gave only 4 % more
-* than 20 um for 10 fF more on each node; 20 um gives 0.31 V at ss, band 0
+* than 20 um for 10 fF more on each node; 20 um gives 0.28 V at ss, band 0
 * (the corner runs, above)
 XM1 outp outn tail vss sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
 XM2 outn outp tail vss sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
 
 * tail mirror 28:1, 0.5 um long for output resistance and low flicker noise,
-* 2 um fingers in both: diode 2 fingers (Vgs 0.50 V at 54.7 uA, tt), tail 56
-* fingers = 1.53 mA at tt; the tail node stays 0.45-0.75 V (its Vds over
-* the cycle, the corner runs)
+* 2 um fingers in both: diode 2 fingers (Vgs 0.49 V at 49.8 uA, tt), tail 56
+* fingers = 1.4 mA at tt; the tail node stays 0.45-0.75 V (its Vds over the
+* cycle, the corner runs)
 XMd itail itail vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMt tail itail vss vss sg13_lv_nmos w=112u l=0.5u ng=56 as=21.88p ad=21.28p ps=137.9u pd=133.3u
 
@@ -170,8 +170,8 @@ XMt tail itail vss vss sg13_lv_nmos w=112u l=0.5u ng=56 as=21.88p ad=21.28p ps=1
 * cell's gate resistance from spoiling the tank's Q (see above); the cell
 * count sets Kvco (with the RF model 11 cells gave 155-183 MHz/V at tt and
 * 12 gave 167-201; with the quasi-static model 11 gave 100-116 in band 8,
-* 16 gave 155-166 with the ideal 50 uA reference, and give 145 at tt with
-* rafin_bias's reference, the tt run).
+* 16 gave 155-166 in the trials of the varactor model, below, and give
+* 154.6 in band 8 at tt, the tt run).
 * The kit's quasi-static model (rfmode=0) with the cells' gate access
 * resistance as Rgp, Rgn (see "Varactor model" above): the RF model's NQS
 * collocation nodes set 40 % of the whole loop's time points.
