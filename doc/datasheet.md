@@ -196,6 +196,8 @@ after hold falls).
 | FAIL (4) | the edge band misses the window by more than tol (4) counts: band_fail = 1, hold = 1, stop until a restart | | |
 | CLOSE (5) | hold = 0, the loop acquires; the lock detector counts from here | SEQ1 close_cycles, 128 | 1.024 us |
 | DTC (6) | dtc_en = 1: the code follows the residue about C0 | SEQ1 lms_delay, 32 | 0.256 us |
+| CAL (9) | a near-integer channel only (fraction within 2^14 of an integer, not 0, fractional mode) with the LMS on: the accumulator at the calibration word 1/8 (or 7/8 above the half), the LMS from its preset in its gears for 16384 updates (131 us), then 24 ticks of held LMS and trim while the logic forms K_t = K_c + ((K_c (f_cal - f) 2260) >> 36), that is K_c N_cal / N_t with 1/29 for 1/N, then the target word and K_t loaded; lock detector at rest | 16384 updates + 24 ticks | 131.3 us |
+| SWITCH (10) | the target word, the LMS in its tracking gear (forced); lock detector at rest | SEQ1 close_cycles, 128 | 1.024 us |
 | RUN (7) | the LMS on (unless lms_off); lock and lol read here | | |
 | PRESET (8) | preset mode only, in place of IDLE to the band search: one cycle, then DTC | 1 | 8 ns |
 
@@ -410,7 +412,7 @@ the reset words are rafin_core's reset parameters as cfg_rdata reads them):
 | 0x7 | SEQ0 | bias wait [7:0], settling [15:8], count window (log2, 4..10) [19:16], count tolerance [27:20] | 0x00480840 (64, 8, 256 cycles, 4) |
 | 0x8 | SEQ1 | close wait [11:0], LMS delay [27:16] | 0x00200080 (128, 32) |
 | 0x9 | LOCK | clean cycles to lock [7:0], unclean cycles to loss of lock [15:8] | 0x00000240 (64, 2) |
-| 0xA | STATUS (read) | state [3:0], band [7:4], lock [8], loss of lock [9], band_fail [10], LMS gear [11], snapshot valid [12], last count [27:16] | |
+| 0xA | STATUS (read) | state [3:0], band [7:4], lock [8], loss of lock [9], band_fail [10], LMS gear [11], snapshot valid [12], in_cal [13] (the accumulator at the calibration word), near [14] (the channel is near integer N: it calibrates before RUN), last count [27:16] | |
 | 0xB | GAIN (read) | the LMS gain's snapshot | 0x007A3333 |
 | 0xC | TRIM | the sign flop's offset trim: preset [5:0] (reset 32, balanced), hold [6], load [7], T = 2^x in the acquisition [10:8] and tracking [14:12] gears; the live code [21:16] (read) | 0x00205220 (32; T = 4 and 32; code 32) |
 
