@@ -194,9 +194,26 @@ if os.environ.get("RAFIN_LOOP_MAXSTEP"):
     if not 1e-12 <= T_MAXSTEP <= 20e-12:
         print(f"loop bench failed: RAFIN_LOOP_MAXSTEP {T_MAXSTEP!r} is outside 1-20 ps", file=sys.stderr)
         sys.exit(1)
-# The reference's edge jitter (REF_JITTER_S, rms a corner; see
-# reference_edges): a transient has no device noise, so a noiseless loop
-# leaves the sign-error LMS wherever it stopped inside its dead zone. ...
+# The reference's edge jitter (REF_JITTER_S, rms a corner): a transient has
+# no device noise, so a noiseless loop leaves the sign-error LMS wherever it
+# happened to stop inside its dead zone: at N = 28.7 the residue takes ten
+# values and the DTC's code floor(K (r - 1/2)) changes with K only in steps,
+# so the flop's signs, and with them the LMS's drift, stay the same over a
+# band of gains about LSB / (Tvco / 2) wide, 2.4 % at ss (the LMS's end at
+# ss read -2.27, -1.73, -0.03 and -1.43 % from the loop's own optimum at
+# 10, 8, 6 and 5 ps, noiseless: see the failure note on the step study).
+# Silicon dithers the sign with the loop's own noise; the bench gives it
+# the same: every steady reference edge moves by a seeded Gaussian draw of
+# rms REF_JITTER_S, the model bench's random jitter estimate at the corner
+# (10 kHz-30 MHz, from the blocks' .noise and the VCO's impulse sensitivity;
+# CI run CI14, model: 0.55 / 0.60 / 0.45 ps at tt / ss / ff), white from
+# edge to edge, which the phase detector, the pump and the flop all see
+# (the part above the loop's bandwidth, most of it, reaches the flop as it
+# is). It stands for every source that the transient leaves out, referred
+# to the phase detector's input, not for the crystal alone. The draws are
+# saved (loop_ref_jitter.csv) and the model of step_match takes the same
+# sequence. The variable RAFIN_LOOP_REF_JITTER (seconds, 0 for none)
+# overrides it outside sign-off.
 REF_JITTER_S = {"tt": 0.55e-12, "ss": 0.60e-12, "ff": 0.45e-12}
 REF_JITTER_SEED = 1
 # The pump's control window (the pump bench's low-mismatch range).
