@@ -149,6 +149,30 @@ def test_loop_step_frequency_error_and_pre_charge_signs():
     assert np.all(e_pre[1:10] < -0.1e-12)
 
 
+def test_loop_step_reference_jitter_enters_the_edge_error_and_the_loop():
+    """A reference edge 1 ps late (jitter +1 ps) makes that edge's error 1 ps
+    smaller (feedback less late), and the pump acts on that error: the next
+    edges follow the loop's response to a -1 ps kick. A jitter of the wrong
+    sign or left out of the loop's charge fails here; a sequence shorter
+    than the edges must fail."""
+    p = params()
+    res = np.full(40, 2 ** 19, dtype=np.int64)
+    g = np.full(40, 120 * 65536, dtype=np.int64)
+    d = line_delays(2.3e-12)
+    jit = np.zeros(30)
+    jit[0] = 1e-12
+    eps, _ = model.loop_step_dtc(p, d, res, 1, 30, 0.0, T_VCO, gain_ticks=g, ref_jitter_s=jit)
+    assert eps[0] == pytest.approx(-1e-12, rel=1e-12, abs=0)
+    sim = model.LoopSim(p)
+    want = sim.run(30, x0=0.0, dist=-jit)
+    assert np.max(np.abs(eps - want)) < 1e-18
+    assert eps[1] != 0.0
+    with pytest.raises(ValueError):
+        model.loop_step_dtc(p, d, res, 1, 30, 0.0, T_VCO, gain_ticks=g, ref_jitter_s=jit[:29])
+    with pytest.raises(ValueError):
+        model.loop_step_dtc(p, d, res, 1, 30, 0.0, T_VCO, gain_ticks=g, ref_jitter_s=np.full(30, np.nan))
+
+
 def test_loop_step_lms_moves_the_gain_toward_the_optimum_both_ways():
     p = params()
     lsb = T_VCO / 120
