@@ -218,16 +218,17 @@ against the specification's 15 us; at tt that is about 80 cycles after RUN.
 
 | block, figure | specification | result (schematic, tt) | run |
 |---|---|---|---|
-| VCO: Kvco at vctrl 0.6 V (0.55-0.65 V), band 0 to band 15 | (loop design: 150 MHz/V) | 136 to 180 MHz/V; band 8 154 MHz/V | CI11, tt |
-| VCO: band 8 at vctrl 0.6 V; the vctrl that gives 3.5875 GHz | | 3.5866 GHz; 0.606 V | CI11, tt |
-| VCO: core and buffers' current (the divider's differential buffer and the LO buffer); power with the 50 uA reference | | 1.48 mA + 3.02 mA; 5.46 mW | CI11, tt |
-| VCO: differential swing, band 8 (mean of 0.55 and 0.65 V); highest tank peak | (design: tank below vdd + 0.45 V) | 1.53 Vpp; 1.59 V | CI11, tt |
+| VCO: Kvco at vctrl 0.6 V (0.55-0.65 V), band 0 to band 15 | (loop design: 150 MHz/V) | 136.6 to 180.2 MHz/V; band 8 154.6 MHz/V | vco bench on rafin_bias's reference, `signoff sim signoff/rafin.toml vco --corner C`, 2026-12-22 01:57-02:06 UTC, schematic, tt |
+| VCO: band 8 at vctrl 0.6 V; the vctrl that gives 3.5875 GHz | | 3.5867 GHz; 0.605 V | vco bench on rafin_bias's reference, `signoff sim signoff/rafin.toml vco --corner C`, 2026-12-22 01:57-02:06 UTC, schematic, tt |
+| VCO: core and buffers' current (the divider's differential buffer and the LO buffer); power with rafin_bias's reference (49.8 uA into the tail's diode) | | 1.470 mA + 3.022 mA; 5.45 mW | vco bench on rafin_bias's reference, `signoff sim signoff/rafin.toml vco --corner C`, 2026-12-22 01:57-02:06 UTC, schematic, tt |
+| VCO: differential swing, band 8 (mean of 0.55 and 0.65 V); highest tank peak; least amplitude a side (band 0 at 0.3 V) | (design: tank below vdd + 0.45 V; the buffers' 0.28 V) | 1.522 Vpp; 1.587 V (ss 1.474, ff 1.726, ss_cold 1.465, ff_hot 1.704); 0.337 V (ss 0.282, ff 0.399, ss_cold 0.290, ff_hot 0.399) | vco bench on rafin_bias's reference, `signoff sim signoff/rafin.toml vco --corner C`, 2026-12-22 01:57-02:06 UTC, schematic |
+| VCO: the largest voltages over a cycle: the pair's Vgs = Vds / Vgd, the tail's Vds, the varactors' Vgs, the band switches' Vgs / Vds, the divider buffer's input pair Vgs / Vgd / Vds | Vgs and Vgd at most 1.65 V (SG13G2 Process Specification, Rev. 1.2, section 2.1, NMOS: VGS <= 1,65 V at 125 C); BVDSS at least 2.0 V there; the sg13_lv models' 1.5 V drain-source range | 0.99 / 0.90, 0.67, 1.29, 1.29 / 0.77, 1.13 / 1.02 / 0.74 V at tt; the largest over the corners: the varactors' Vgs 1.43 V at ff (ss 1.16, ss_cold 1.15, ff_hot 1.41), the pair's Vds 1.08 V at ff, the buffer's Vgs 1.24 V at ff | vco bench on rafin_bias's reference, `signoff sim signoff/rafin.toml vco --corner C`, 2026-12-22 01:57-02:06 UTC, schematic |
 | VCO: supply pushing, band 8 at 0.6 V, the core's supply 1.20 to 1.25 V | | -120 MHz/V (-119.9: the vco bench's deck at 4 ps, 2026-12-20 12:19-12:20 UTC, on this tree's varactor cells; this later run replaces the about -140 MHz/V of `signoff/pending`'s vco_pushing, the second pass's vco bench of 2026-12-19, whose VCO this tree does not carry; the model bench's +-2 % supply steps held 8 ns read -127.0 MHz/V at tt, 2026-12-20 18:12-18:43 UTC, the failure note on the model's measured inputs) | schematic |
-| VCO: capacitance into vctrl (band 8, 0.6 V, 1 MHz) | (the filter's C3 takes it) | 407 fF | CI11, tt |
+| VCO: capacitance into vctrl (band 8, 0.6 V, 1 MHz) | (the filter's C3 takes it) | 407 fF (ss 378, ff 430, ss_cold 348, ff_hot 427) | vco bench on rafin_bias's reference, `signoff sim signoff/rafin.toml vco --corner C`, 2026-12-22 01:57-02:06 UTC, schematic |
 | Divider: highest input frequency dividing by 29 correctly | (15 % above band 15's top: 4.39-4.40 GHz at ss and ss_cold) | 5.5 GHz at tt (6.0 GHz fails); ss and ss_cold 4.0 GHz right, 4.4 GHz divides 29 by 31 (not met: signoff/pending, mmd_speed_ss); ff and ff_hot right at 6.0 GHz | `make mmd` (`signoff sim signoff/rafin.toml mmd --corner C`, 2026-12-20 17:59-18:34 UTC) |
 | Divider: ratio switching 28, 29, 30 from cycle to cycle; the output edge's spread over ratio histories (against the tank) | (design: no glitch; the ratio written at tick k sets interval k+1; at most 0.2 ps) | 0 wrong intervals of 26; spread 0.030 ps (ss 0.072, ff 0.020, ss_cold 0.060, ff_hot 0.027) | `make mmd_ratio` (2026-12-20 17:59-18:38 UTC) |
 | Divider: output high time at 28; buffer and divider current at 3.5875 GHz | (design: at least 1.5 ns, so the DTC's edge leaves first) | 2.75 ns; 2.26 mA (ss 1.89, ff 2.66, ss_cold 1.86, ff_hot 2.76) | `make mmd` (same run) |
-| Bias: pump reference (a current-mode bandgap over rppd) and its product with the filter's R1 over the corners; VCO reference (beta multiplier); vmid; power | (Icp x R1 flat: the loop gain) | 9.94 uA (ss 9.11, ff 10.94, ss_cold 8.91, ff_hot 11.34; x R1 within +-3.4 %), 49.8 uA; 0.600 V; 0.28 mW | `make bias` (`signoff sim signoff/rafin.toml bias --corner C`, 2026-12-20 17:23-17:25 UTC) |
+| Bias: pump reference (a current-mode bandgap over rppd) and its product with the filter's R1 over the corners; VCO reference (a 5x copy of the same bandgap branch, Mpv); vmid; power | (Icp x R1 flat: the loop gain; the tank's swing at ss_cold) | 9.94 uA (ss 9.11, ff 10.94, ss_cold 8.91, ff_hot 11.34; x R1 within +-3.4 %), 49.9 uA (ss 45.7, ff 54.9, ss_cold 44.7, ff_hot 56.9; it was the beta multiplier's 49.8 / 53.7 / 46.9 / 32.4 / 76.6, which left the tank decaying at ss_cold: the failure note on the VCO tail's reference); 0.600 V; 0.28 mW | `make bias` (`signoff sim signoff/rafin.toml bias --corner C`, 2026-12-20 17:23-17:25 UTC; the VCO reference 2026-12-22 01:56-01:57 UTC) |
 | PFD: shortest up / dn pulse; charge at zero phase; gain | (design: no dead zone) | 255 / 226 ps; -0.02 fC; 0.229 fC/ps | `make pfd` |
 | Flop (rafin_saff, an arbiter with a 6-bit offset trim): smallest offset read right both ways; its zero against the PFD-and-pump zero-charge point at trim code 32, and its spread over mismatch; the grant at a 5 ps lead and at the nearest tie; clock to q; power | (design: read 1 ps right either way at every corner) | 0.063 ps (ss 0.156, ff 0.017, ss_cold 0.045, ff_hot 0.064); -0.84 ps (ss -1.41, ff +0.04, ss_cold -8.30, ff_hot +1.82), sigma 3.55 ps over 16 mismatch samples at tt (mean -0.05, worst -6.43 ps); grant 244 ps at a 5 ps lead, 715 ps within 0.016 ps of the tie (ss_cold 370 and 1289 ps, where q crossed vdd/2 1.48 ns after the later edge and was not at its rail by the bench's 1.5 ns; the logic reads q 1.4 ns or more after the feedback edge); 380 ps (ss 552, ff 268, ss_cold 561, ff_hot 282); 33.3 uW | `make saff` (`signoff sim signoff/rafin.toml saff --corner C`, schematic, 2026-12-21 06:39-07:11 UTC; samples `--at saff_samples=8` and `--at saff_samples=16 --at saff_first=9`, 06:23-06:39) |
 | Flop's trim: the step a code (the least-squares fit over codes 0, 15, 16, 32, 47, 48, 63); the step across the 16-unit groups' carries, 15 to 16 and 47 to 48; the reach from code 32 to codes 0 and 63 | (design: monotonic; the reach covers the corners' offsets plus 3 sigma) | 0.537 ps (ss 0.678, ff 0.453, ss_cold 0.607, ff_hot 0.491); 0.385 / 0.382 ps (ss 0.653 / 0.644, ff 0.176 / 0.177, ss_cold 0.705 / 0.638, ff_hot 0.084 / 0.085; each to 0.0625 ps): monotonic at every corner, the 16-unit groups giving less than 16 steps at tt and the fast corners; +17.2 / -16.7 ps (ss_cold +19.5 / -18.7 against -8.30 - 3 x 3.55 = -18.9 ps; ff_hot +15.7 / -15.2 against +12.5 ps) | `make saff` (same runs) |
