@@ -50,18 +50,22 @@
 // A channel is near integer (NEAR, STATUS[14]) when int_mode = 0 and its
 // fraction f satisfies 0 < f < W_NEAR or f > 2^20 - W_NEAR, W_NEAR = 2^14
 // (offsets below 1.953 MHz). With the LMS on, such a channel goes through
-// the sequencer's CAL: the accumulator runs at the calibration word f_cal
-// (2^17 when f < 2^19, else 7 x 2^17; STATUS[13] while it does) and the LMS
-// from its preset in its gears for CAL_TICKS = 16384 updates (131 us); then,
-// on one tick, the word becomes f and the LMS loads
-//     K_t = clamp(K_c + ((K_c * D * R29) >>> 36)),  D = f_cal - f, R29 = 2260,
+// the sequencer's CAL: the accumulator runs at the calibration channel
+// N_cal = M - 1/8 below the integer M nearest N, one channel per integer for
+// both sides (the word f_cal = 7 x 2^17, and the integer nint - 1 when
+// f < 2^19, else nint; STATUS[13] while it does) and the LMS from its preset
+// in its gears for CAL_TICKS = 16384 updates (131 us); then, on one tick,
+// the word becomes f, the integer nint, and the LMS loads
+//     K_t = clamp(K_c + ((K_c * D * R29) >>> 36)),  R29 = 2260,
+//     D = 7 x 2^17 - f - (f < 2^19 ? 2^20 : 0)  (= (N_cal - N_t) x 2^20),
 // and stays in its tracking gear; the sequencer's SWITCH gives the loop
 // close_cycles to re-settle, then RUN (the lock detector rests in CAL and
 // SWITCH and counts again from RUN). A channel that is not NEAR never
-// raises the request: rafin_cal rests in its idle state, the word is f, the
-// LMS's load, preset, enable and gear inputs are those of the logic
-// without it, so every output runs as before, tick for tick (checked
-// against the previous logic at N = 28.7 and 29.25 in preset mode).
+// raises the request: rafin_cal rests in its idle state, the word is f and
+// the integer nint, the LMS's load, preset, enable and gear inputs are
+// those of the logic without it, so every output runs as before, tick for
+// tick (checked against the previous logic at N = 28.7 and 29.25 in preset
+// mode).
 //
 // Outputs: lock is the lock detector's flag while the sequencer is in RUN
 // (DTC on and LMS on), lol the sticky loss of lock (armed in RUN only), band_fail the band
@@ -265,23 +269,26 @@ module rafin_core #(
   logic        carry, in_fine;
 
   // the calibration channel (NEAR only; idle otherwise, so the word is frac,
-  // the LMS's load is !s_lms[1], its preset gain_preset, its enable lms_en and
-  // its gear s_fine[1], as without it)
+  // the integer nint, the LMS's load is !s_lms[1], its preset gain_preset,
+  // its enable lms_en and its gear s_fine[1], as without it)
   localparam logic [23:0] GAIN_MIN = 24'd2097152;   // rafin_lms's clamps (its defaults)
   localparam logic [23:0] GAIN_MAX = 24'd16777215;
   logic [19:0] f_cal, word;
+  logic [4:0]  nint_cal, nint_word;
   logic [23:0] gain_cal;
   logic        cal_word, cal_hold, cal_load, cal_track, cal_done;
 
   rafin_cal #(.CAL_TICKS(CAL_TICKS), .GAIN_MIN(GAIN_MIN), .GAIN_MAX(GAIN_MAX)) u_cal (
-      .clk_div(clk_div), .rst_n(rst_div_n), .req(s_cal[1]), .lms_on(s_lms[1]), .frac(frac), .gain(gain),
-      .f_cal(f_cal), .cal_word(cal_word), .hold(cal_hold), .load(cal_load), .k_t(gain_cal),
-      .track(cal_track), .done(cal_done)
+      .clk_div(clk_div), .rst_n(rst_div_n), .req(s_cal[1]), .lms_on(s_lms[1]), .nint(nint), .frac(frac),
+      .gain(gain), .f_cal(f_cal), .nint_cal(nint_cal), .cal_word(cal_word), .hold(cal_hold), .load(cal_load),
+      .k_t(gain_cal), .track(cal_track), .done(cal_done)
   );
-  assign word = cal_word ? f_cal : frac;
+  // the calibration's word and integer in the same ticks (CAL and MUL)
+  assign word      = cal_word ? f_cal : frac;
+  assign nint_word = cal_word ? nint_cal : nint;
 
   rafin_accum u_accum (
-      .clk_div(clk_div), .rst_n(rst_div_n), .nint(nint), .frac(int_d ? 20'd0 : word),
+      .clk_div(clk_div), .rst_n(rst_div_n), .nint(nint_word), .frac(int_d ? 20'd0 : word),
       .dtc_en(s_dtc[1] && !int_d), .gain(gain_dtc), .p(p), .dtc(dtc), .res(res), .carry(carry)
   );
 
@@ -399,44 +406,73 @@ endmodule
 // N_cal serves N_t scaled by N_cal / N_t.
 //
 // Equations (integers; K in Q8.16 codes per VCO period, as rafin_lms):
-//   f_cal = 2^17 (1/8) when f < 2^19, else 7 x 2^17 (7/8); nint unchanged,
-//           so N_cal lies 1/8 from the integer on the channel's own side,
-//           within 1/8 (15.6 MHz, about 0.1 V of vctrl) of the target; at
-//           1/8 the residue's period is 8 ticks and E|d| = 2 x 1/8 x 7/8 =
-//           0.22 (0.42 at N = 28.7)
-//   D     = f_cal - f (signed; |D| < 2^17 on a NEAR channel)
+//   the channel: one calibration channel per integer, below it. With M the
+//           integer nearest N (M = nint + 1 when f >= 2^19, else M = nint),
+//           N_cal = M - 1/8:
+//   f_cal = 7 x 2^17 (7/8) on both sides
+//   nint_cal = nint - 1 when f < 2^19 (a channel just above the integer
+//           M = nint), else nint; the accumulator takes nint_cal in the
+//           same ticks as f_cal (CAL and MUL, cal_word = 1). In the plan
+//           (N 28.4-29.6) such a channel has nint = 29, so nint_cal = 28;
+//           the 5-bit nint - 1 does not wrap for any nint >= 1 (the FREQ
+//           register's field takes 16..31), and the divider's ratio in
+//           CAL is 16 + p, p = nint_cal - 16 + carry (rafin_accum), so it
+//           reaches N_cal for nint >= 17 (at nint = 16 rafin_accum's clamp
+//           would hold the ratio at 16: N = 16.0x is outside the plan).
+//           N_cal lies within 1/8 + 1/64 of the target (17.6 MHz of the
+//           VCO, about 0.11 V of vctrl at 160 MHz/V); at 7/8 the
+//           residue's period is 8 ticks and E|d| = 2 x 1/8 x 7/8 = 0.22
+//           (0.42 at N = 28.7)
+//   D     = (N_cal - N_t) x 2^20 = 7 x 2^17 - f - (f < 2^19 ? 2^20 : 0)
+//           (signed): 7 x 2^17 - f for f >= 2^19, -(2^17 + f) for f < 2^19;
+//           on a NEAR channel D < 0 and |D| <= 2^17 + 2^14 (for any f,
+//           -655359 <= D <= 393216)
 //   K_t   = clamp(K_c + ((K_c * D * R29) >>> 36)),   R29 = 2260
 //           (>>> an arithmetic shift: floor; clamp to GAIN_MIN..GAIN_MAX,
 //           rafin_lms's). N_cal / N_t = 1 + D / (2^20 N_t), and R29 =
 //           round(2^16 / 29) stands for 2^16 / M, M the integer nearest N:
 //           using 29 for M costs at most |M - 29| / 29 of a correction of
-//           at most 0.43 %, under 2e-4 relative anywhere in N = 28.4-29.6.
+//           at most 0.49 %, under 2e-4 relative anywhere in N = 28.4-29.6.
+//   Why below the integer, at 7/8. The LMS takes most of its sign's
+//   weight on the one tick in 8 with |d| = 7/8 (the wrap edge), so it
+//   learns the chord of the DTC's curve to the code that edge sits at.
+//   At f_cal = 1/8 that edge sits at residue 0, the DTC's bottom code
+//   C0 - K/2, where the fast corners' DTC bows most; at 7/8 it sits at
+//   residue 7/8, code C0 + 3K/8, nearer the middle and on the straighter
+//   side. The model bench's ff_hot run (model, 2026-12-22, ended 01:54
+//   UTC) with the 1/8 word learnt -1.97 % of Tvco / LSB and read frac_spur
+//   -33.09 dBc at N = 29.000153 against the -35 dBc limit; a replay of the
+//   LMS on that run's parameters with the 7/8 word (model, 2026-12-22,
+//   02:02-02:15 UTC) learnt +0.15 to +0.34 % and read -37.93 dBc at the
+//   same N. Both sides of an integer then share one calibration channel.
 //   K_c is the LMS's gain register (not the smoother) at the switch; the
 //   load sets the smoother to K_t as any load does.
 //
 // Sequence (states of this block; ticks are clk_div falling edges):
-//   IDLE   the word is f; no output acts. With the request (the sequencer
-//          in CAL, through two flops) and the LMS on: CAL. That tick is the
-//          LMS's first update (its load released on the same tick).
-//   CAL    the accumulator takes f_cal; the LMS runs from its preset in its
-//          ordinary gears (acquisition for gear_count updates, then
-//          tracking). The tick of update CAL_TICKS (16384, 131.07 us at
-//          125 MHz) ends it. The count runs on the ticks with the LMS on,
-//          which are its updates unless frozen: a freeze holds the gain,
-//          not the sequence, so CAL ends in bounded time.
-//   MUL    24 ticks (192 ns), the word still f_cal, the LMS and the trim
-//          held (so K_c, the gain register, stands still): the product
-//          P = K_c * (D * R29) by shift and add over K_c's 24 bits, most
-//          significant first (acc <= 2 acc + K_c[i] (D R29); D R29 is a
-//          product with a constant of a static word). On the 24th tick the
-//          LMS loads K_t, and the state becomes TRACK: from the next tick
-//          the accumulator takes f. (The word and the gain change on the
-//          same tick: the last f_cal step and the load are both made at it.)
-//   TRACK  the word is f, the LMS in its tracking gear (the acquisition
-//          gear's large step would kick the gain by +-mu (1 - alpha) codes
-//          at every wrap, about 1.6 % with mu = 2 codes), the flop's trim
-//          going on from its code; done = 1 while the request stands, so
-//          the sequencer moves on to SWITCH and RUN.
+//   IDLE   the word is f (the integer nint); no output acts. With the
+//          request (the sequencer in CAL, through two flops) and the LMS
+//          on: CAL. That tick is the LMS's first update (its load released
+//          on the same tick).
+//   CAL    the accumulator takes f_cal and nint_cal; the LMS runs from its
+//          preset in its ordinary gears (acquisition for gear_count
+//          updates, then tracking). The tick of update CAL_TICKS (16384,
+//          131.07 us at 125 MHz) ends it. The count runs on the ticks with
+//          the LMS on, which are its updates unless frozen: a freeze holds
+//          the gain, not the sequence, so CAL ends in bounded time.
+//   MUL    24 ticks (192 ns), the word still f_cal (and nint_cal), the LMS
+//          and the trim held (so K_c, the gain register, stands still):
+//          the product P = K_c * (D * R29) by shift and add over K_c's 24
+//          bits, most significant first (acc <= 2 acc + K_c[i] (D R29);
+//          D R29 is a product with a constant of a static word). On the
+//          24th tick the LMS loads K_t, and the state becomes TRACK: from
+//          the next tick the accumulator takes f and nint. (The word and
+//          the gain change on the same tick: the last f_cal step and the
+//          load are both made at it.)
+//   TRACK  the word is f (the integer nint), the LMS in its tracking gear
+//          (the acquisition gear's large step would kick the gain by
+//          +-mu (1 - alpha) codes at every wrap, about 1.6 % with mu = 2
+//          codes), the flop's trim going on from its code; done = 1 while
+//          the request stands, so the sequencer moves on to SWITCH and RUN.
 // The LMS off (a restart, lms_off) returns every state to IDLE. A new
 // request seen rising while in TRACK (a restart whose LMS-off the
 // synchroniser missed) starts CAL again. From the LMS's start to the
@@ -453,9 +489,11 @@ module rafin_cal #(
     input  logic        rst_n,     // asynchronous reset, active low
     input  logic        req,       // the sequencer in CAL (through two flops)
     input  logic        lms_on,    // the LMS on (through two flops)
+    input  logic [4:0]  nint,      // the target's integer (static, >= 1; 28 or 29 in the plan)
     input  logic [19:0] frac,      // the target fraction f (static)
     input  logic [23:0] gain,      // the LMS's gain register, Q8.16 (K_c at the switch)
-    output logic [19:0] f_cal,     // the calibration word
+    output logic [19:0] f_cal,     // the calibration word (7 x 2^17)
+    output logic [4:0]  nint_cal,  // the calibration's integer (nint - 1 when f < 2^19, else nint)
     output logic        cal_word,  // 1: the accumulator takes f_cal (CAL, MUL)
     output logic        hold,      // 1: the LMS and the trim hold (MUL)
     output logic        load,      // 1 on the switch tick: the LMS loads k_t
@@ -470,13 +508,16 @@ module rafin_cal #(
   logic [4:0]  bit_i;  // the bit of K_c that the product's next step takes
   logic        req_q;  // req a tick before, for its rising edge
 
-  assign f_cal = frac[19] ? 20'd917504 : 20'd131072;  // 7 x 2^17 or 2^17
+  // N_cal = M - 1/8 on both sides: 7/8 above nint (f >= 2^19) or above nint - 1
+  assign f_cal    = 20'd917504;                          // 7 x 2^17
+  assign nint_cal = frac[19] ? nint : nint - 5'd1;       // nint >= 1: no wrap
 
-  // D = f_cal - f and D * R29, both signed (|D| < 2^20, |D R29| < 2^32)
+  // D = f_cal - f - (f < 2^19 ? 2^20 : 0) and D * R29, both signed
+  // (-655359 <= D <= 393216, |D R29| < 2^31)
   localparam logic signed [12:0] R29 = 13'sd2260;    // round(2^16 / 29)
-  logic signed [20:0] d_word;
+  logic signed [21:0] d_word;
   logic signed [33:0] dr;
-  assign d_word = $signed({1'b0, f_cal}) - $signed({1'b0, frac});
+  assign d_word = $signed({2'b00, f_cal}) - $signed({2'b00, frac}) - (frac[19] ? 22'sd0 : 22'sd1048576);
   assign dr     = d_word * R29;
 
   // the product's step: acc <= 2 acc + K_c[bit_i] D R29 (|P| < 2^56)

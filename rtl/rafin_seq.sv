@@ -37,7 +37,8 @@
 //           calibration word)
 //   SWITCH  the target word, the LMS on in its tracking gear, for
 //           close_cycles (128: 1.02 us; the loop re-settles from the
-//           calibration word, 1/8 away, as it acquires in CLOSE), then RUN
+//           calibration channel, 1/8 below the integer and at most 9/64
+//           from the target, as it acquires in CLOSE), then RUN
 // lock_en is 0 in CAL and SWITCH: the lock detector rests (its counts and
 // lock at 0) while the word steps to f_cal and back, and counts again from
 // RUN, so lock sets lock_count cycles into RUN and neither step can show as

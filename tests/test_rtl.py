@@ -35,8 +35,8 @@ or vvp is not installed (a check that can't run fails; it is never skipped).
             the preset start, a restart, the near-integer channel's CAL and
             SWITCH states before RUN
   tb_cal    the LMS's calibration channel for near-integer N (rafin_cal and
-            rafin_core): NEAR at the band's edges, the calibration word on
-            both sides, the phases' tick counts, the scaled gain against the
+            rafin_core): NEAR at the band's edges, the calibration word and
+            integer on both sides, the phases' tick counts, the scaled gain against the
             formula (both signs of D, both clamps, random pairs; checked
             again here in Python), the tracking gear after the load, the
             lms_off and restart paths, and channels that are not NEAR left
@@ -316,35 +316,50 @@ def test_seq(tmp_path):
 def cal_formula(k, f):
     """The scaled gain of the calibration rule, in Python integers (>> is
     floor for negative numbers too): clamp(K + ((K D 2260) >> 36)) to
-    2097152..16777215, D = f_cal - f, f_cal = 2^17 below 2^19, else 7 x 2^17."""
-    d = (2**17 if f < 2**19 else 7 * 2**17) - f
+    2097152..16777215, D = (N_cal - N_t) x 2^20 = 7 x 2^17 - f - (2^20 when
+    f < 2^19): the calibration channel N_cal = M - 1/8 below the integer M
+    nearest N, the word 7 x 2^17 on both sides and the integer nint - 1 for
+    a channel just above the integer (f < 2^19)."""
+    d = 7 * 2**17 - f - (2**20 if f < 2**19 else 0)
     return min(max(k + ((k * d * 2260) >> 36), 2097152), 16777215)
 
 
 def test_cal_formula_known_values():
     """The Python formula's known answers, worked by hand: 122.2 codes at
-    f = 629 (D = 130443) gains floor(8008499 x 130443 x 2260 / 2^36) = 34355
-    LSB, within 2 LSB of the exact N_cal / N_t at nint 29 (34353.0); at
-    f = 1048408 (D = -130904) it loses 34478 (the floor of -34477.25); the
-    clamps hold at both ends."""
-    assert cal_formula(8008499, 629) == 8008499 + 34355
-    assert abs(8008499 * ((29 + 2**17 / 2**20) / (29 + 629 / 2**20) - 1) - 34355) < 2
+    f = 629 with nint 29 (N_cal = 28.875, D = -(131072 + 629) = -131701)
+    lose 34688 LSB (the floor of 8008499 x -131701 x 2260 / 2^36 =
+    -34687.16), within 4 LSB of the exact N_cal / N_t (-34684.3; 29 stands
+    for N_t = 29.0006); at f = 1048408 with nint 28 (N_cal = 28.875,
+    D = 917504 - 1048408 = -130904) it loses 34478 (the floor of -34477.25;
+    exact -34475.3); the clamps hold at both ends (GAIN_MAX needs D > 0,
+    which no NEAR channel has: f = 3/4, D = +2^17)."""
+    assert cal_formula(8008499, 629) == 8008499 - 34688
+    assert abs(8008499 * ((28 + 7 / 8) / (29 + 629 / 2**20) - 1) + 34688) < 4
     assert cal_formula(8008499, 1048408) == 8008499 - 34478
-    assert cal_formula(16777215, 1) == 16777215 and cal_formula(2097152, 2**20 - 1) == 2097152
-    # a truncating shift (toward zero) would give -34477 on the negative side
+    assert abs(8008499 * ((28 + 7 / 8) / (28 + 1048408 / 2**20) - 1) + 34478) < 3
+    assert cal_formula(16777215, 786432) == 16777215 and cal_formula(2097152, 2**20 - 1) == 2097152
+    assert cal_formula(2097152, 1) == 2097152 and cal_formula(16700000, 786432) < 16777215
+    # a truncating shift (toward zero) would give -34687 and -34477
+    assert -((8008499 * 131701 * 2260) >> 36) == -34687
     assert -((8008499 * 130904 * 2260) >> 36) == -34477
+    # the wrong variants: D without the 2^20 term (917504 - 629 > 0) gains
+    # instead of losing; the former word 1/8 above the integer (D = 2^17 - f)
+    # gains too. Each, and a truncating shift (int of the quotient), tried on
+    # a copy of cal_formula (2026-12-22), fails this test
+    assert 8008499 + ((8008499 * (917504 - 629) * 2260) >> 36) != cal_formula(8008499, 629)
+    assert 8008499 + ((8008499 * (2**17 - 629) * 2260) >> 36) != cal_formula(8008499, 629)
 
 
 def test_cal(tmp_path):
     """The calibration channel (tb_cal): every check of the bench's header
-    passes, and every K_t that the bench printed (CALLOAD K_c f K_t: 271
+    passes, and every K_t that the bench printed (CALLOAD K_c f K_t: 302
     loads of rafin_cal alone, 2 of rafin_core) is cal_formula's."""
     out = build_and_run(tmp_path, "tb_cal", CORE[:-1] + [RTL / "tb" / "tb_cal.sv"])
     passes = assert_all_pass(out, "tb_cal")
     for name in ("seq", "load", "word", "abort", "near", "core", "lms_off", "plain"):
         assert any(p.startswith(f"PASS {name}:") for p in passes), f"check {name} missing:\n{out}"
     loads = [tuple(int(x) for x in line.split()[1:]) for line in out.splitlines() if line.startswith("CALLOAD ")]
-    assert len(loads) >= 270, len(loads)
+    assert len(loads) == 304, len(loads)
     wrong = [(k, f, kt) for k, f, kt in loads if kt != cal_formula(k, f)]
     assert wrong == [], wrong[:5]
     # both signs of D and both clamps among them
@@ -456,6 +471,9 @@ def test_core_cosim_in_ngspice(tmp_path):
 # the band search with the core's reset gears; N = 29.25 with the reset
 # gears (Icarus 13.0, 2026-12-22 01:50 UTC). The new logic gave the same
 # four; at N = 28.9958 (NEAR) it differs (8b2b535c against the old b2d6da7b).
+# With the calibration channel below the integer (nint - 1 for f < 2^19) the
+# four and 28.9958's 8b2b535c are the same (f >= 2^19: that side's
+# calibration is as it was; Icarus 13.0, 2026-12-22 02:23 UTC).
 SIG_DEFINES = {
     "n28p7_defaults": ([], "110b74ca"),
     "n28p7_loop_lms": (["RAFIN_LMS_SHIFT=14", "RAFIN_LMS_SHIFT_FINE=2", "RAFIN_LMS_GEAR=40"], "63f3fe72"),

@@ -2,10 +2,13 @@
 // near-integer N: rafin_cal alone, and rafin_core with it (rtl/rafin_core.sv).
 //
 // The rule under test (rafin_cal's header): a channel is NEAR when int_mode
-// = 0 and 0 < f < 2^14 or f > 2^20 - 2^14; it runs the accumulator at f_cal
-// = 2^17 (f < 2^19) or 7 x 2^17 (else) and the LMS for CAL_TICKS updates,
-// then on one tick takes the word f and loads
-//     K_t = clamp(K_c + ((K_c * D * 2260) >>> 36)),  D = f_cal - f,
+// = 0 and 0 < f < 2^14 or f > 2^20 - 2^14; it runs the accumulator at the
+// calibration channel N_cal = M - 1/8 below the integer M nearest N (the
+// word f_cal = 7 x 2^17 on both sides, the integer nint - 1 when f < 2^19,
+// else nint) and the LMS for CAL_TICKS updates, then on one tick takes the
+// word f and the integer nint and loads
+//     K_t = clamp(K_c + ((K_c * D * 2260) >>> 36)),
+//     D = 7 x 2^17 - f - (f < 2^19 ? 2^20 : 0),
 // and stays in the tracking gear. The bench's own formula (kt_formula, in
 // 64-bit integers) is the reference; every load prints a CALLOAD line
 // (K_c, f, K_t) that tests/test_rtl.py checks again in Python.
@@ -17,12 +20,16 @@
 //            the 24th, the word back to f and the tracking gear from the next
 //            tick; done only after the switch and while the request stands
 //   load     K_t against kt_formula for K_c at 32.0, 122.2, 159.3, 255.99
-//            codes and others, f on both sides (D > 0 and D < 0) at the
-//            NEAR band's edges, both clamps (GAIN_MAX from 255.99 codes and
+//            codes and others, f on both sides of the integer at the NEAR
+//            band's edges (D < 0 on every NEAR channel), and words that are
+//            not NEAR, which rafin_cal computes all the same: 524287 (the
+//            most negative D, -655359), 524288 (the largest, +393216) and
+//            786432 (+2^17); both clamps (GAIN_MAX from 255.99 codes and
 //            D > 0, GAIN_MIN from 32.0 codes and D < 0) and a gain just
-//            inside each, and 200 seeded random (K_c, f) pairs
-//   word     f_cal = 131072 for f = 1, 16383, 524287 and 917504 for f =
-//            524288, 1032193, 1048575
+//            inside each, and 200 seeded random NEAR (K_c, f) pairs
+//   word     f_cal = 917504 for every f (1, 16383, 524287, 524288, 1032193,
+//            1048575); the integer nint - 1 (28 at nint 29, 16 at 17) for
+//            f < 2^19, nint from 2^19 on
 //   abort    the LMS off in CAL or in the product: back to idle, no load, the
 //            word f; a new request rising in TRACK starts CAL again
 // rafin_core (dut, preset mode, LMS delay 4, its reset gears: field 15 for
@@ -32,20 +39,36 @@
 //   core     a NEAR channel from a restart (29 + 629 / 2^20, 75 kHz above
 //            29; and 28 + 1048408 / 2^20, 20 kHz below): the states DTC,
 //            CAL, SWITCH, RUN in that order; STATUS[13] (in_cal) in CAL;
-//            the accumulator's word f_cal, its carries 1 in 8 (7 in 8) over
-//            800 ticks; the LMS in its acquisition gear at the start;
-//            exactly 16384 LMS updates before the switch; the loaded gain
+//            the accumulator's word f_cal and its integer 28 on both sides
+//            in CAL (nint - 1 above the integer), its carries 7 in 8 and
+//            its ratio 16 + p summing to 800 x 28.875 over 800 ticks; the
+//            word f and the integer nint on every other tick (before CAL
+//            and from the switch on); the LMS in its acquisition gear at
+//            the start; exactly 16384 LMS updates before the switch; the loaded gain
 //            and the smoother kt_formula of the gain register just before;
-//            the tracking gear from the load on, the word f after it;
+//            the tracking gear from the load on;
 //            SWITCH lasting close_cycles (128) reference cycles
 //   lms_off  lms_off written in CAL: RUN at once, the controller idle, the
-//            word f
+//            word f and the integer nint (29 + 629 / 2^20)
+// Wrong variants, each tried on a copy of rafin_core.sv (2026-12-22, Icarus
+// 13.0) and failing this bench: D without the 2^20 term (load: K_t off the
+// formula in 40 of 100 pairs and 103 of the 200 random, the clamps' counts
+// 6 and 22; core 29 + 629); nint not decremented (word; core 29 + 629: the
+// integer 29 in CAL, the ratio's sum 23900 against 23100); the decrement on
+// the wrong side (word; core on both sides: 23900 and 22300); the
+// calibration's integer on every tick, not only with the word (core,
+// lms_off, plain); the former word 2^17 below 2^19 (load, word, core). The
+// same slip of the 2^20 term in kt_formula (a copy of this bench) fails the
+// known values, load and core. A truncating shift (toward zero) in
+// rafin_cal fails load (all 200 random pairs, every NEAR D being negative)
+// and core on both sides (one LSB); in kt_formula, the known values
+// (-34687 for -34688 at f = 629, -34477 for -34478 at f = 1048408).
 //   plain    channels that are not NEAR (f = 16384, 1032192, 734003 (28.7),
 //            262144 (29.25), 0, and 100 in integer mode), each 3000 ticks
 //            from a restart: the sequencer never in CAL or SWITCH, the
 //            controller idle, its outputs (word, hold, load, tracking gear)
-//            0 on every tick, the accumulator's word the register's (0 in
-//            integer mode), the LMS's load !s_lms and its preset GAIN_PRE
+//            0 on every tick, the accumulator's word and integer the
+//            register's (the word 0 in integer mode), the LMS's load !s_lms and its preset GAIN_PRE
 `timescale 1ps / 1ps
 
 module tb_cal;
@@ -54,13 +77,14 @@ module tb_cal;
   logic        req = 1'b0, lms_on = 1'b0;
   logic [19:0] frac = 20'd629;
   logic [23:0] gain = 24'd8008499;
+  logic [4:0]  nint = 5'd29, nint_cal;
   logic [19:0] f_cal;
   logic [23:0] k_t;
   logic        cal_word, hold, load, track, done;
 
   rafin_cal #(.CAL_TICKS(4)) dut_c (
-      .clk_div(clk_div), .rst_n(rst_n), .req(req), .lms_on(lms_on), .frac(frac), .gain(gain),
-      .f_cal(f_cal), .cal_word(cal_word), .hold(hold), .load(load), .k_t(k_t), .track(track), .done(done)
+      .clk_div(clk_div), .rst_n(rst_n), .req(req), .lms_on(lms_on), .nint(nint), .frac(frac), .gain(gain),
+      .f_cal(f_cal), .nint_cal(nint_cal), .cal_word(cal_word), .hold(hold), .load(load), .k_t(k_t), .track(track), .done(done)
   );
 
   // ---------------------------------------------------------------- rafin_core
@@ -105,9 +129,9 @@ module tb_cal;
 
   // ---------------------------------------------------------------- the reference
   function automatic logic [23:0] kt_formula(input logic [23:0] k, input logic [19:0] f);
-    longint fc, d, prod, corr, kt;
-    fc = (f < 20'd524288) ? 131072 : 917504;
-    d = fc - longint'(f);
+    longint d, prod, corr, kt;
+    // (N_cal - N_t) x 2^20: N_cal = nint - 1 + 7/8 for f < 2^19, nint + 7/8 else
+    d = 917504 - longint'(f) - ((f < 20'd524288) ? 1048576 : 0);
     prod = longint'(k) * d * 2260;
     corr = prod >>> 36;  // floor: prod is a signed longint
     kt = longint'(k) + corr;
@@ -197,10 +221,11 @@ module tb_cal;
     // ---- load -------------------------------------------------------------------
     begin
       logic [23:0] ks[10];
-      logic [19:0] fs[7];
+      logic [19:0] fs[10];
       ks = '{24'd2097152, 24'd2106000, 24'd2200000, 24'd8008499, 24'd10439885, 24'd12345678, 24'd16700000,
              24'd16705000, 24'd16750000, 24'd16777215};
-      fs = '{20'd1, 20'd629, 20'd16383, 20'd1032193, 20'd1044172, 20'd1048408, 20'd1048575};
+      fs = '{20'd1, 20'd629, 20'd16383, 20'd524287, 20'd524288, 20'd786432, 20'd1032193, 20'd1044172, 20'd1048408,
+             20'd1048575};
       bad = 0;
       n = 0;
       lo_kt = 0;
@@ -216,19 +241,25 @@ module tb_cal;
         if (kt == 24'd16777215) hi_kt++;
       end
       check(bad == 0, $sformatf("load: K_t = kt_formula in %0d of %0d (K_c, f) pairs", n - bad, n));
-      // the clamps: 32.0 codes with D < 0 (f > 2^19) and 2106000 (D < 0 takes it
-      // below 32.0 codes for the larger |D|); 255.99 codes with D > 0 and 16750000
-      check(kt_formula(24'd2097152, 20'd1048575) == 24'd2097152 && kt_formula(24'd16777215, 20'd1) == 24'd16777215 &&
-            kt_formula(24'd16700000, 20'd1) < 24'd16777215 && kt_formula(24'd2200000, 20'd1048575) > 24'd2097152 &&
-            lo_kt >= 3 && hi_kt >= 6,
+      // the clamps: 32.0 codes with D < 0 (every f but 524288 and 786432) and
+      // 2106000 (D < 0 takes it below 32.0 codes for |D| above 127740: f = 1,
+      // 629, 16383, 524287, 1048408, 1048575), 14 in all; 255.99 codes and
+      // 16750000 with D > 0 (f = 524288 and 786432), 16700000 and 16705000
+      // with the largest D (524288 only), 6 in all
+      check(kt_formula(24'd2097152, 20'd1048575) == 24'd2097152 && kt_formula(24'd16777215, 20'd786432) == 24'd16777215 &&
+            kt_formula(24'd16700000, 20'd786432) < 24'd16777215 && kt_formula(24'd2200000, 20'd1048575) > 24'd2097152 &&
+            lo_kt == 14 && hi_kt == 6,
             $sformatf("load: the clamps reached (%0d at GAIN_MIN, %0d at GAIN_MAX), gains just inside them not clamped",
                       lo_kt, hi_kt));
-      // known values, worked by hand: 122.2 codes (8008499) at f = 629 (D =
-      // 130443): floor(8008499 x 130443 x 2260 / 2^36) = +34355 LSB (+0.429 %;
-      // the exact N_cal / N_t at nint 29 gives +34353.0); at f = 1048408 (D =
-      // -130904): -34478 (nint 28: -34475.3)
-      check(kt_formula(24'd8008499, 20'd629) == 24'd8042854 && kt_formula(24'd8008499, 20'd1048408) == 24'd7974021,
-            $sformatf("load: known values: %0d (8042854) and %0d (7974021)", kt_formula(24'd8008499, 20'd629),
+      // known values, worked by hand: 122.2 codes (8008499) at f = 629 (nint
+      // 29, N_cal = 28.875: D = -(131072 + 629) = -131701): floor(8008499 x
+      // -131701 x 2260 / 2^36) = -34688 LSB (-0.433 %; the exact N_cal / N_t
+      // gives -34684.3); at f = 1048408 (nint 28, N_cal = 28.875: D = 917504
+      // - 1048408 = -130904): -34478 (exact: -34475.3). kt_formula with a D
+      // without the 2^20 term gives 8249983 at f = 629 and fails here (see
+      // the header's wrong variants)
+      check(kt_formula(24'd8008499, 20'd629) == 24'd7973811 && kt_formula(24'd8008499, 20'd1048408) == 24'd7974021,
+            $sformatf("load: known values: %0d (7973811) and %0d (7974021)", kt_formula(24'd8008499, 20'd629),
                       kt_formula(24'd8008499, 20'd1048408)));
       bad = 0;
       for (int r = 0; r < 200; r++) begin
@@ -246,13 +277,17 @@ module tb_cal;
     begin
       bit ok;
       ok = 1'b1;
-      frac = 20'd1;       #1 ok &= (f_cal == 20'd131072);
-      frac = 20'd16383;   #1 ok &= (f_cal == 20'd131072);
-      frac = 20'd524287;  #1 ok &= (f_cal == 20'd131072);
-      frac = 20'd524288;  #1 ok &= (f_cal == 20'd917504);
-      frac = 20'd1032193; #1 ok &= (f_cal == 20'd917504);
-      frac = 20'd1048575; #1 ok &= (f_cal == 20'd917504);
-      check(ok, "word: f_cal = 131072 (1/8) below 2^19, 917504 (7/8) from 2^19 on");
+      nint = 5'd29;
+      frac = 20'd1;       #1 ok &= (f_cal == 20'd917504 && nint_cal == 5'd28);
+      frac = 20'd16383;   #1 ok &= (f_cal == 20'd917504 && nint_cal == 5'd28);
+      frac = 20'd524287;  #1 ok &= (f_cal == 20'd917504 && nint_cal == 5'd28);
+      frac = 20'd524288;  #1 ok &= (f_cal == 20'd917504 && nint_cal == 5'd29);
+      frac = 20'd1032193; #1 ok &= (f_cal == 20'd917504 && nint_cal == 5'd29);
+      frac = 20'd1048575; #1 ok &= (f_cal == 20'd917504 && nint_cal == 5'd29);
+      nint = 5'd17;
+      frac = 20'd1;       #1 ok &= (f_cal == 20'd917504 && nint_cal == 5'd16);
+      nint = 5'd29;
+      check(ok, "word: f_cal = 917504 (7/8) for every f; the integer nint - 1 (28 at 29, 16 at 17) below 2^19, nint from 2^19 on");
     end
 
     // ---- abort ------------------------------------------------------------------
@@ -328,17 +363,18 @@ module tb_cal;
     for (int side = 0; side < 2; side++) begin
       logic [4:0]  ni;
       logic [19:0] f, fc;
-      int t, n_upd, carries, n_carry_ticks, seen_cal, seen_sw, seen_run, order_ok, t_sw0, t_sw1, incal_seen;
+      int t, n_upd, carries, ratio_sum, n_carry_ticks, seen_cal, seen_sw, seen_run, order_ok, t_sw0, t_sw1, incal_seen;
       int words_bad, fine_bad, fine_at_start, t_lms;
       bit lms_was_off;
       logic [23:0] kc, kt_g, kt_s;
       bit loaded;
       ni = side ? 5'd28 : 5'd29;
       f  = side ? 20'd1048408 : 20'd629;
-      fc = side ? 20'd917504 : 20'd131072;
+      fc = 20'd917504;  // N_cal = 28.875 on both sides: 28 + 7/8
       restart_core(ni, f, 1'b0);
       n_upd = 0;
       carries = 0;
+      ratio_sum = 0;
       n_carry_ticks = 0;
       seen_cal = 0;
       seen_sw = 0;
@@ -376,12 +412,16 @@ module tb_cal;
           n_upd++;
           if (fine_at_start < 0) fine_at_start = dut.u_lms.in_fine;
         end
-        if (!loaded && dut.cal_word && dut.u_accum.frac !== fc) words_bad++;
-        if (loaded && dut.u_accum.frac !== f) words_bad++;
+        // CAL and the product: the calibration's word and integer; every other
+        // tick (before CAL, and from the switch on) the target's
+        if (dut.cal_word ? (dut.u_accum.frac !== fc || dut.u_accum.nint !== 5'd28)
+                         : (dut.u_accum.frac !== f || dut.u_accum.nint !== ni)) words_bad++;
+        if (loaded && dut.cal_word) words_bad++;
         if (loaded && !dut.u_lms.in_fine) fine_bad++;
         if (dut.u_cal.c == 2'd1 && n_upd > 4000 && n_carry_ticks < 800) begin
           n_carry_ticks++;
           carries += dut.u_accum.carry;
+          ratio_sum += 16 + dut.u_accum.p;
         end
         if (dut.u_cal.load) begin
           kc = dut.u_lms.gain;
@@ -396,9 +436,9 @@ module tb_cal;
       check(order_ok && seen_cal > 0 && seen_sw > 0 && seen_run > 0 && incal_seen > 0,
             $sformatf("core %0d + %0d: the states CAL (%0d ticks, STATUS[13] on %0d), SWITCH (%0d), RUN (%0d) in order: %0d",
                       ni, f, seen_cal, incal_seen, seen_sw, seen_run, order_ok));
-      check(carries == (side ? 700 : 100) && n_carry_ticks == 800 && words_bad == 0,
-            $sformatf("core %0d + %0d: the word %0d in CAL, %0d after: %0d carries in %0d ticks (%0d), %0d ticks off the word",
-                      ni, f, fc, f, carries, n_carry_ticks, side ? 700 : 100, words_bad));
+      check(carries == 700 && ratio_sum == 23100 && n_carry_ticks == 800 && words_bad == 0,
+            $sformatf("core %0d + %0d: the word %0d and the integer 28 in CAL, %0d and %0d after: %0d carries in %0d ticks (700), the ratio's sum %0d (23100, 28.875 a tick), %0d ticks off the word or the integer",
+                      ni, f, fc, f, ni, carries, n_carry_ticks, ratio_sum, words_bad));
       check(loaded && n_upd == 16384 && fine_at_start == 0,
             $sformatf("core %0d + %0d: %0d LMS updates before the switch (16384), the first in the acquisition gear (in_fine %0d)",
                       ni, f, n_upd, fine_at_start));
@@ -433,9 +473,10 @@ module tb_cal;
       cfg_addr = STATUS;
       repeat (10) @(posedge clk_ref);
       #1;
-      check(dut.st_state == 4'd7 && dut.u_cal.c == 2'd0 && !dut.cal_word && dut.u_accum.frac == 20'd629 && !rd[13],
-            $sformatf("lms_off: in CAL: state %0d (RUN, 7), controller %0d (idle), word %0d (629)", dut.st_state,
-                      dut.u_cal.c, dut.u_accum.frac));
+      check(dut.st_state == 4'd7 && dut.u_cal.c == 2'd0 && !dut.cal_word && dut.u_accum.frac == 20'd629 &&
+            dut.u_accum.nint == 5'd29 && !rd[13],
+            $sformatf("lms_off: in CAL: state %0d (RUN, 7), controller %0d (idle), word %0d (629), integer %0d (29)",
+                      dut.st_state, dut.u_cal.c, dut.u_accum.frac, dut.u_accum.nint));
     end
 
     // ---- plain: not NEAR ----------------------------------------------------------
@@ -461,7 +502,7 @@ module tb_cal;
           if (dut.u_cal.c != 2'd0 || dut.cal_word || dut.cal_hold || dut.cal_load || dut.cal_track || dut.cal_done ||
               rd[13] || rd[14])
             bad_ctl++;
-          if (dut.u_accum.frac !== (ims[i] ? 20'd0 : fs[i])) bad_word++;
+          if (dut.u_accum.frac !== (ims[i] ? 20'd0 : fs[i]) || dut.u_accum.nint !== nis[i]) bad_word++;
           if (dut.u_lms.load !== !dut.s_lms[1] || dut.u_lms.preset !== dut.gain_preset ||
               dut.u_lms.fine !== dut.s_fine[1] ||
               dut.u_lms.en !== (dut.s_lms[1] && !dut.s_frz[1] && !dut.int_d))
@@ -470,7 +511,7 @@ module tb_cal;
         end
       end
       check(bad_state == 0 && bad_ctl == 0 && bad_word == 0 && bad_lms == 0 && ran > 6 * 2900,
-            $sformatf("plain: 6 channels not NEAR, 3000 ticks each: CAL or SWITCH on %0d ticks, the controller or STATUS[14:13] on %0d, the word off on %0d, the LMS's inputs off on %0d; RUN on %0d ticks",
+            $sformatf("plain: 6 channels not NEAR, 3000 ticks each: CAL or SWITCH on %0d ticks, the controller or STATUS[14:13] on %0d, the word or the integer off on %0d, the LMS's inputs off on %0d; RUN on %0d ticks",
                       bad_state, bad_ctl, bad_word, bad_lms, ran));
     end
 
