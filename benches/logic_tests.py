@@ -575,8 +575,9 @@ async def test_lms_near_integer(dut):
     error is out of phase with the residue: the regressor's phase
     (rafin_lms: the residue's first difference) decides this case. The
     channel is NEAR under the calibration rule (its fraction is 4404 below
-    2^20, within 2^14): the LMS runs first at the word 7/8 (N_cal = 28.875)
-    for 16384 updates, then the word becomes the target's and the gain is
+    2^20, within 2^14): the LMS runs first at the calibration channel 1/8
+    below the integer 29 (the word 7/8 with NINT 28, N_cal = 28.875) for
+    16384 updates, then the word becomes the target's and the gain is
     scaled by N_cal / N_t (rafin_core's rafin_cal), so the criteria read the
     time from that switch, 131 us after the LMS's start (before the rule
     they read it 150 us after the LMS's start)."""
@@ -607,13 +608,15 @@ async def test_lms_cal_near_integer(dut):
     once a residue period, 13 and 50 us), with the flop's -6.4 ps offset of
     test_trim_offset and its trim running, from a DTC gain 30 % above and
     30 % below its optimum Tvco / LSB: the calibration channel (the LMS at
-    the word 1/8 or 7/8 for 16384 updates, then the target word and the
-    gain scaled by N_cal / N_t) leaves the DTC's gain within 2 % of the
-    optimum 150 us after the switch to the target word, and as the mean of
-    the last quarter after it; lock is set at the run's end and lol in no
-    cycle of the run (the lock detector rests while the word steps). The figures give the switch's time from the LMS's
-    start (t_switch_us, about 131 us) and the whole time to the reading
-    (t_total_us)."""
+    N_cal = 28.875, 1/8 below the integer 29, for 16384 updates: the word
+    7/8 with the integer 28, NINT - 1 for 29.0006 and NINT for 28.99984;
+    then the target word and integer and the gain scaled by N_cal / N_t)
+    leaves the DTC's gain within 2 % of the optimum 150 us after the switch
+    to the target word, and as the mean of the last quarter after it; lock
+    is set at the run's end and lol in no cycle of the run (the lock
+    detector rests while the word steps). The figures give the switch's
+    time from the LMS's start (t_switch_us, about 131 us) and the whole
+    time to the reading (t_total_us)."""
     out, misses = {}, []
     for n in N_CAL_TESTS:
         for err in (0.3, -0.3):
