@@ -94,13 +94,19 @@ Model (rafin.model), every figure printed as model.<name> by signoff:
             spacing against |H| is printed); the DTC's delays just measured
             with the integer code that the logic sets (C0 + floor(K (r -
             1/2)), rafin.model.dtc_codes), the divider's edge
-            by carry history at the corner, and at the worst N of a first
-            pass the gain that the LMS (rafin.model.lms_run with the flop's
-            measured offset and the trim of the flop's interface) converges
-            to at that N from +30 % and -30 %. Beside it:
+            by carry history at the corner, and the gain that the LMS
+            (rafin.model.lms_run: rafin_lms, rafin_trim and rafin_accum
+            tick by tick, with the flop's measured offset and its trim)
+            converges to from +30 % and -30 %, run at every N of the sweep
+            within 2 MHz of an integer (with the near-integer calibration
+            rule where NEAR: rafin.model.lms_cal_run) and at the worst
+            other N of a first pass (lms_spur). Beside it:
             frac_spur_inl_worst_dbc (the worst mismatch sample's INL) and
-            frac_spur_3sigma_dbc (the offset 3 sigma away, both signs).
-            Not printed when the divider does not divide at the corner.
+            frac_spur_3sigma_dbc (the offset 3 sigma away, both signs), at
+            the same points. Not printed when the divider does not divide
+            at the corner. Also printed (comment lines and
+            model_lms_convergence.csv): the LMS's time to within 2 % and
+            0.5 % of Tvco / LSB at offsets of 20 kHz-20 MHz from N = 29.
   lms_error_pct   the LMS logic (rtl/, Icarus under cocotb: rafin.logic_run.
             run_lms) against the plant built from these measurements (the
             flop's measured offset in it), worst of a +30 % and a -30 %
@@ -336,7 +342,6 @@ SAFF_TRIM_STEP_S = {"tt": 0.5372e-12, "ss": 0.6781e-12, "ff": 0.4532e-12, "ss_co
                     "ff_hot": 0.4909e-12}
 TRIM_STEP_S = SAFF_TRIM_STEP_S.get(os.environ.get("SIGNOFF_CORNER", "?"))
 TRIM_SHIFTS = (2, 5)
-TRIM_GEAR_TICKS = 8192  # the LMS's acquisition gear (rafin_regs GEAR_RST)
 # ---- the flop's offset over mismatch: sigma over 16 samples at tt, the
 # trim at code 32 (saff bench, --at saff_samples=8 for seeds 1-8 and --at
 # saff_samples=16 --at saff_first=9 for seeds 9-16, run side by side,
@@ -402,6 +407,9 @@ SPUR_FM_LO, SPUR_FM_HI = 20e3, 20e6
 SPUR_PER_DEC = {1: 24, 2: 12, 3: 8, 4: 8}
 SPUR_WORD_STEP = 16
 SPUR_LMS_CAND = 4  # the worst N of each first pass that get an LMS run of their own
+# every N of the sweep nearer its integer than this (the spur's offset) gets an LMS
+# run of its own too (with the calibration rule where NEAR)
+SPUR_NEAR_HZ = 2e6
 N_RJ = np.round(np.arange(28.4, 29.6 + 1e-9, 0.1), 6)
 # ---- LMS (rafin_lms: mu = 2^-step codes per tick per unit of residue):
 # the event model runs the register block's reset values (rafin_regs): step
@@ -417,6 +425,8 @@ LMS_IIR = 3
 GAIN_MAX_CODES = (2 ** 24 - 1) / 2 ** 16  # rafin_lms's gain register, Q8.16
 LMS_N = 29.25
 LMS_T_US = 150.0
+# the convergence time's offsets from N = 29 (both signs)
+CONV_OFFSETS_HZ = [20e3, 50e3, 100e3, 200e3, 500e3, 1e6, 2e6, 5e6, 10e6, 20e6]
 
 # ---- the logic's runs (Icarus under cocotb: the two LMS starts and the
 # lock, each in its own folder) run one after the other at the moment they
@@ -1717,6 +1727,313 @@ def interp_log(fq, f, s):
     return np.exp(np.interp(np.log(fq), np.log(f), np.log(np.maximum(s, 1e-300))))
 
 
+# ================================================================ the LMS, frac_spur and the convergence time
+def frac_word(n):
+    """N's 20-bit fractional word, as the register takes it."""
+    return int(round((n % 1) * 2 ** 20)) % 2 ** 20
+
+
+def near_points(ns):
+    """The N of a sweep within SPUR_NEAR_HZ of their nearest integer (the
+    spur's offset from it below 2 MHz), both sides."""
+    return [n for n in ns if 0 < abs(n - round(n)) * FREF < SPUR_NEAR_HZ]
+
+
+def lms_spur(params, fmid, d256, d_inl_worst, lsb, offset_s, noise_s, edge_s, rundir, corner):
+    """The model's LMS runs (model.lms_run: rafin_lms, rafin_trim and
+    rafin_accum tick by tick, in the loop) and what the bench takes from
+    them:
+      - at N = 29.25 from +-30 % (lms_event_*), with the measured flop
+        offset trimmed and untrimmed and 3 sigma away;
+      - frac_spur's sweep (spur_points): every N first with the ratio of the
+        LMS's converged gain at 29.25 and the optimum; then the LMS run at
+        every near-integer N of the sweep (near_points; NEAR channels with
+        the calibration rule, model.lms_cal_run) and at the SPUR_LMS_CAND
+        worst other N of each first pass, from +-30 %, each with its own
+        converged gains; frac_spur is the worst of all those, beside it the
+        worst mismatch sample's INL and the flop's offset 3 sigma away (at
+        the same near-integer points and at today's candidates), the trim
+        held through the acquisition gear and no trim (at the candidates);
+      - the convergence time around N = 29 (CONV_OFFSETS_HZ, both signs):
+        from the LMS's start (the calibration's start for a NEAR channel) to
+        within 2 % and 0.5 % of the optimum Tvco / LSB for good, worst of
+        +-30 %, written to model_lms_convergence.csv.
+    params(band, n): the loop at a band and N; fmid: each band's frequency
+    at 0.6 V; edge_s: the divider's edge table (None: the divider does not
+    divide here, no spur). Returns a dict of the figures (lms_spur_lines
+    prints them)."""
+    n_ticks = int(LMS_T_US * 1e-6 * FREF)
+    mu = model.lms_mu(LMS_STEP)
+    mu_fine = model.lms_mu(LMS_STEP_FINE)
+    dls = {"nom": d256, "inl": d_inl_worst}
+    R = {"spur_ok": edge_s is not None}
+
+    def band_of(n):
+        return int(np.argmin(np.abs(fmid - n * FREF)))
+
+    def kid(n):
+        return 1 / (n * FREF) / lsb
+
+    def run_kw(offset, trim_step, shifts, seed):
+        return dict(offset_s=offset, noise_s=noise_s, seed=seed, trim_step_s=trim_step, trim_shifts=shifts,
+                    mu_fine=mu_fine, gear_ticks=LMS_GEAR, iir_shift=LMS_IIR)
+
+    def summary(sgn, k_tr, kid_n, trim, k_pre=None):
+        final = float(np.mean(k_tr[-n_ticks // 2:]))
+        return {"start": 30 * sgn, "ratio": final / kid_n, "err_final": model.lms_error_pct(k_tr, final, n_ticks - 1),
+                "err_opt": 100 * (final / kid_n - 1), "trim": trim,
+                "trace": None if k_pre is None else (k_pre, k_tr)}
+
+    def lms_pair(offset, trim_step, n=LMS_N, dl="nom", seed=2, shifts=TRIM_SHIFTS, keep=False):
+        """The LMS at N (not NEAR) from +30 % and -30 % of the optimum
+        Tvco / LSB, 2 x 150 us: per start (final gain / optimum, its error
+        150 us on against its final (%), its final against the optimum (%),
+        the trim code at the end)."""
+        p_n = params(band_of(n), n)
+        tv = 1 / (n * FREF)
+        fw = frac_word(n)
+        out = []
+        for sgn in (+1, -1):
+            end = {}
+            k_tr, _ = model.lms_run(p_n, dls[dl], fw, kid(n) * (1 + 0.3 * sgn), mu, 2 * n_ticks, tv, end=end,
+                                    **run_kw(offset, trim_step, shifts, seed))
+            out.append(summary(sgn, k_tr, kid(n), end["trim_code"], np.zeros(0) if keep else None))
+        return out
+
+    cal_cache = {}
+    cal_s = [0.0, 0]
+
+    def near_pair(offset, trim_step, n, dl="nom", seed=2, shifts=TRIM_SHIFTS, keep=False):
+        """The LMS at a NEAR N with the calibration rule (model.lms_cal_run):
+        from +-30 % of the optimum at the nearest integer M, CAL_TICKS
+        updates at the calibration word (the loop of M's band at N_cal),
+        then the scaled gain at N in the tracking gear for 2 x 150 us, the
+        trim's state carried, the loop restarted at rest at the switch. The
+        calibration is one per side of M, start and variant (cal_cache)."""
+        fw = frac_word(n)
+        m = int(round(n))
+        f_cal = model.cal_word(fw)
+        n_cal = math.floor(n) + f_cal / 2 ** 20
+        p_cal = params(band_of(m), n_cal)
+        p_n = params(band_of(n), n)
+        tv = 1 / (n * FREF)
+        out = []
+        for sgn in (+1, -1):
+            key = (dl, offset, trim_step, shifts, seed, m, f_cal, sgn)
+            t0 = time.monotonic()
+            end = {}
+            k_cal, k_t, _, cal = model.lms_cal_run(p_cal, p_n, dls[dl], fw, kid(m) * (1 + 0.3 * sgn), mu,
+                                                   2 * n_ticks, tv, cal=cal_cache.get(key), end=end,
+                                                   **run_kw(offset, trim_step, shifts, seed))
+            if key not in cal_cache:
+                cal_cache[key] = cal
+                cal_s[0] += time.monotonic() - t0
+                cal_s[1] += 1
+            out.append(summary(sgn, k_t, kid(n), end["trim_code"], k_cal if keep else None))
+        return out
+
+    pairs = {}
+
+    def gain_pair(offset, trim_step, n, dl="nom", shifts=TRIM_SHIFTS, keep=False):
+        """lms_pair or near_pair by the calibration rule's NEAR, once per
+        point and variant."""
+        key = (offset, trim_step, n, dl, shifts, keep)
+        if key not in pairs:
+            run = near_pair if model.near_integer(frac_word(n)) else lms_pair
+            pairs[key] = run(offset, trim_step, n=n, dl=dl, shifts=shifts, keep=keep)
+        return pairs[key]
+
+    # ---- LMS at N = 29.25
+    t_lms = time.monotonic()
+    R["lms_nom"] = lms_pair(offset_s, TRIM_STEP_S)
+    R["lms_untrim"] = lms_pair(offset_s, 0.0)
+    R["off3"] = off3 = {sgn: offset_s + sgn * 3 * SAFF_SIGMA_S for sgn in (+1, -1)}
+    R["lms_3s"] = {sgn: lms_pair(o, TRIM_STEP_S) for sgn, o in off3.items()}
+    R["lms_s"] = time.monotonic() - t_lms
+    R["lms_event"] = max(r["err_final"] for r in R["lms_nom"])
+    R["lms_event_opt"] = max(abs(r["err_opt"]) for r in R["lms_nom"])
+
+    # ---- frac_spur
+    ns_sweep, R["grid_info"] = spur_grid(params(band_of(29.0), 29.0))
+    R["ns_sweep"] = ns_sweep
+    at_n = {}
+
+    def spur_at(n, dl, ratios):
+        """The worst spur at N over the gain ratios: (level, N, offset, ratio)."""
+        if n not in at_n:
+            p = params(band_of(n), n)
+            fw = frac_word(n)
+            period = 2 ** 20 // math.gcd(fw, 2 ** 20)
+            r = model.residues(fw, period)
+            at_n.clear()  # one N at a time (the sweep's order)
+            at_n[n] = (p, period, r, model.divider_edge_errors(r, edge_s), model.closed_loop_peak(p))
+        p, period, r, e_div, h_max = at_n[n]
+        tv = 1 / (n * FREF)
+        best = (-np.inf, n, None, None)
+        # each ratio once (the two LMS starts often converge to the same
+        # gain: its spur computed twice gave the same level twice)
+        for q in dict.fromkeys(ratios):
+            # the logic's gain stops at its register's top (rafin_lms: 2^24 - 1
+            # in Q8.16), where the LMS's run may have pushed it
+            e = model.dtc_edge_errors(dls[dl], min(tv / lsb * q, GAIN_MAX_CODES), r, tv) + e_div
+            lvl, fm = model.worst_spur(e, p, period, h_max=h_max)
+            if lvl > best[0]:
+                best = (lvl, n, fm, q)
+        return best
+
+    def own_gain(ns, dl, offset, shifts=TRIM_SHIFTS, trim_step=TRIM_STEP_S):
+        """The worst over the N given, each with the LMS run at it."""
+        worst = (-np.inf, None, None, None)
+        for n in ns:
+            res_n = gain_pair(offset, trim_step, n, dl=dl, shifts=shifts)
+            worst = max(worst, spur_at(n, dl, [r["ratio"] for r in res_n]), key=lambda x: x[0])
+        return worst
+
+    def top(rows, k):
+        return [r[1] for r in sorted(rows, key=lambda x: -x[0])[:k]]
+
+    t_spur = time.monotonic()
+    near = near_points(ns_sweep)
+    R["near"] = near
+    if R["spur_ok"]:
+        ratios_nom = [r["ratio"] for r in R["lms_nom"]]
+        rows = {k: [] for k in ("nom", "ideal", "inl", "inl_ideal")}
+        for n in ns_sweep:
+            rows["nom"].append(spur_at(n, "nom", ratios_nom))
+            rows["ideal"].append(spur_at(n, "nom", [1.0]))
+            rows["inl"].append(spur_at(n, "inl", ratios_nom))
+            rows["inl_ideal"].append(spur_at(n, "inl", [1.0]))
+        R["sweep_s"] = time.monotonic() - t_spur
+        R["spur_lms29"] = max(rows["nom"], key=lambda x: x[0])
+        R["spur_ideal"] = max(rows["ideal"], key=lambda x: x[0])
+        # the candidates among the points that are not near an integer (those
+        # all get their own LMS runs below)
+        other = {k: [r for r in v if r[1] not in set(near)] for k, v in rows.items()}
+        cands = list(dict.fromkeys(top(other["nom"], SPUR_LMS_CAND) + top(other["ideal"], SPUR_LMS_CAND)))
+        cands_inl = list(dict.fromkeys(cands + top(other["inl"], SPUR_LMS_CAND)
+                                       + top(other["inl_ideal"], SPUR_LMS_CAND)))
+        R["cands"], R["cands_inl"] = cands, cands_inl
+        t_near = time.monotonic()
+        R["spur_near"] = own_gain(near, "nom", offset_s)
+        R["near_s"] = time.monotonic() - t_near
+        R["spur_cands"] = own_gain(cands, "nom", offset_s)
+        R["spur_nom"] = max(R["spur_near"], R["spur_cands"], key=lambda x: x[0])
+        R["spur_inl_near"] = own_gain(near, "inl", offset_s)
+        R["spur_inl"] = max(R["spur_inl_near"], own_gain(cands_inl, "inl", offset_s), key=lambda x: x[0])
+        R["spur_3s_near"] = max((own_gain(near, "nom", o) for o in off3.values()), key=lambda x: x[0])
+        R["spur_3s"] = max([R["spur_3s_near"]] + [own_gain(cands[:2] + top(other["ideal"], 1), "nom", o)
+                                                  for o in off3.values()], key=lambda x: x[0])
+        # beside: the trim held through the LMS's acquisition gear (counting
+        # only in its tracking gear), and no trim (the flop's dead zone)
+        R["spur_hold"] = own_gain(cands, "nom", offset_s, shifts=(None, TRIM_SHIFTS[1]))
+        R["spur_notrim"] = own_gain(cands, "nom", offset_s, trim_step=0.0)
+        # the near-integer points, each: (offset, level, ratios of the two starts)
+        R["near_rows"] = []
+        for n in near:
+            res_n = gain_pair(offset_s, TRIM_STEP_S, n)
+            R["near_rows"].append((n, spur_at(n, "nom", [r["ratio"] for r in res_n]), res_n))
+    R["spur_s"] = time.monotonic() - t_spur
+    R["cal_s"], R["cal_runs"] = cal_s
+
+    # ---- the convergence time against the fractional offset, around 29
+    t_conv = time.monotonic()
+    conv = []
+    for off in CONV_OFFSETS_HZ:
+        for side in (+1, -1):
+            n = 29.0 + side * off / FREF
+            fw = frac_word(n)
+            n = math.floor(n) + fw / 2 ** 20  # the register's N
+            near_n = model.near_integer(fw)
+            res_n = gain_pair(offset_s, TRIM_STEP_S, n, keep=True)
+            row = {"off_hz": side * off, "n": n, "word": fw, "near": near_n,
+                   "run_us": (2 * n_ticks + (model.CAL_TICKS if near_n else 0)) / FREF * 1e6}
+            for bound, name in ((0.02, "t2_us"), (0.005, "t05_us")):
+                ts = []
+                for r in res_n:
+                    k_all = np.concatenate(r["trace"])
+                    t = model.settle_time(k_all, kid(n), bound, 1 / FREF)
+                    ts.append(None if t is None else t * 1e6)
+                row[name] = None if None in ts else max(ts)
+            row["final_pct"] = [r["err_opt"] for r in res_n]
+            conv.append(row)
+    R["conv"] = conv
+    R["conv_s"] = time.monotonic() - t_conv
+    with open(rundir / "model_lms_convergence.csv", "w") as fh:
+        fh.write(f"# model_tb, corner {corner}, model (the LMS's event model, lms_run, on this corner's "
+                 "schematic block figures): the time from the LMS's start (the calibration's start where NEAR) "
+                 "until the gain register stays within 2 % and 0.5 % of Tvco / LSB to the run's end, worst of "
+                 "a +30 % and a -30 % start; empty: not within the bound at the run's end\n")
+        fh.write("offset_hz,n,frac_word,near,run_us,t_2pct_us,t_0p5pct_us,final_plus30_pct,final_minus30_pct\n")
+        for r in conv:
+            fh.write(f"{r['off_hz']:.0f},{r['n']:.9f},{r['word']},{int(r['near'])},{r['run_us']:.2f},"
+                     + ("" if r["t2_us"] is None else f"{r['t2_us']:.3f}") + ","
+                     + ("" if r["t05_us"] is None else f"{r['t05_us']:.3f}") + ","
+                     + f"{r['final_pct'][0]:+.4f},{r['final_pct'][1]:+.4f}\n")
+    return R
+
+
+def lms_spur_lines(R, inl_worst_note):
+    """The comment lines of lms_spur's figures."""
+    out = [f"# trim: step {TRIM_STEP_S*1e12:.4f} ps a code (the saff bench's at this corner), 6 bits, count to "
+           f"+-{2**TRIM_SHIFTS[0]} while the LMS is in its acquisition gear ({LMS_GEAR} updates), "
+           f"+-{2**TRIM_SHIFTS[1]} in its tracking gear (rafin_trim)"]
+    for label, res in (("measured offset, trimmed", R["lms_nom"]), ("measured offset, untrimmed", R["lms_untrim"]),
+                       *((f"offset {R['off3'][s_]*1e12:+.2f} ps (3 sigma), trimmed", R["lms_3s"][s_])
+                         for s_ in (+1, -1))):
+        out.append(f"# event-model LMS, {label}: " + "; ".join(
+            f"from {r['start']:+d} %: {r['err_final']:.3f} % off its final after {LMS_T_US:.0f} us, final "
+            f"{r['err_opt']:+.3f} % from the optimum, trim code {r['trim']}" for r in res))
+    out.append(f"# event-model LMS runs: {R['lms_s']:.1f} s")
+    out.append(R["grid_info"])
+
+    def sp_text(sp):
+        return (f"{sp[0]:.2f} dBc at N = {sp[1]:.6f} ({sp[2]/1e6:.4f} MHz), gain {100*(sp[3]-1):+.3f} % "
+                "from the optimum")
+
+    if R["spur_ok"]:
+        near = R["near"]
+        out.append(f"# frac spur, the LMS run at each of the {len(near)} near-integer N of the sweep (offsets "
+                   f"{min(abs(n - round(n)) for n in near) * FREF / 1e3:.1f} kHz-"
+                   f"{max(abs(n - round(n)) for n in near) * FREF / 1e6:.3f} MHz from 29, both sides; NEAR ones with "
+                   f"the calibration rule: {model.CAL_TICKS} updates at N = 28.875 or 29.125 from +-30 % of the "
+                   f"optimum at 29, the gain scaled to N, then {2 * LMS_T_US:.0f} us in the tracking gear, the "
+                   "trim's state carried, the loop restarted at rest at the switch; the calibration made once a "
+                   f"side, start and variant: {R['cal_runs']} calibrations, {R['cal_s']:.1f} s) and at the first "
+                   f"pass's worst other N: {', '.join(f'{x:.6f}' for x in R['cands'])} (worst sample's INL: "
+                   f"{', '.join(f'{x:.6f}' for x in R['cands_inl'])})")
+        out.append("# frac spur at the near-integer N (measured offset, trimmed; N, offset, level, the two starts' "
+                   "final gain from the optimum): " + "; ".join(
+                       f"{n:.6f} {(n - round(n)) * FREF / 1e3:+.1f} kHz {sp[0]:.2f} dBc "
+                       f"({res[0]['err_opt']:+.3f} / {res[1]['err_opt']:+.3f} %)" for n, sp, res in R["near_rows"]))
+        for label, sp in (("the LMS converged at that N, measured offset, trimmed", R["spur_nom"]),
+                          ("the same, near-integer N only", R["spur_near"]),
+                          ("the same, the first pass's worst other N only", R["spur_cands"]),
+                          ("worst sample's INL (" + inl_worst_note + "), near-integer N and the candidates",
+                           R["spur_inl"]),
+                          ("worst sample's INL, near-integer N only", R["spur_inl_near"]),
+                          ("3-sigma offset, near-integer N and the candidates", R["spur_3s"]),
+                          ("3-sigma offset, near-integer N only", R["spur_3s_near"]),
+                          ("the trim held through the LMS's acquisition gear (the candidates)", R["spur_hold"]),
+                          ("no trim (the measured offset's dead zone; the candidates)", R["spur_notrim"]),
+                          ("first pass, every N with the LMS's gains at N = 29.25", R["spur_lms29"]),
+                          ("first pass, the optimum gain", R["spur_ideal"])):
+            out.append(f"# frac spur, {label}: {sp_text(sp)}")
+        out.append(f"# frac spur: first pass {len(R['ns_sweep'])} N x 4 curves {R['sweep_s']:.1f} s, the LMS at the "
+                   f"near-integer N (measured offset) {R['near_s']:.1f} s, {R['spur_s']:.1f} s in all")
+    out.append("# LMS convergence around N = 29 (model: lms_run, this corner's figures, the measured flop offset "
+               "and its trim; the time from the LMS's start, the calibration's start where NEAR, until the gain "
+               "register stays within the bound of Tvco / LSB to the run's end, worst of +-30 %; also in "
+               "model_lms_convergence.csv):")
+    for r in R["conv"]:
+        def t_txt(t):
+            return f"not within {r['run_us']:.0f} us" if t is None else f"{t:.1f} us"
+        out.append(f"#   offset {r['off_hz']/1e3:+9.1f} kHz (N = {r['n']:.6f}{', NEAR: calibration first' if r['near'] else ''}): "
+                   f"2 %: {t_txt(r['t2_us'])}, 0.5 %: {t_txt(r['t05_us'])}; final "
+                   f"{r['final_pct'][0]:+.3f} / {r['final_pct'][1]:+.3f} % from the optimum (+30 / -30 %)")
+    out.append(f"# LMS convergence runs: {R['conv_s']:.1f} s")
+    return out
+
+
 def main():
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
@@ -1921,112 +2238,16 @@ def main():
         rj_rand.append(model.jitter_rms(fgrid, sum(src.values()), p.f0))
     rj_rand_worst = max(rj_rand)
 
-    # ---- LMS: at N = 29.25, from +30 % and -30 % of the optimum, with the
-    # flop's measured offset and its trim (model.lms_run), 2 x 150 us each
-    n_ticks = int(LMS_T_US * 1e-6 * FREF)
-    mu = model.lms_mu(LMS_STEP)
-    mu_fine = model.lms_mu(LMS_STEP_FINE)
-
-    def lms_pair(offset, trim_step, n=LMS_N, dl=None, seed=2, shifts=TRIM_SHIFTS):
-        """The LMS (event model) at N from +30 % and -30 % of the optimum
-        Tvco / LSB, 2 x 150 us: per start (final gain / optimum, its error
-        150 us on against its final (%), its final against the optimum (%),
-        the trim code at the end)."""
-        dl = d256 if dl is None else dl
-        p_n = params(int(np.argmin(np.abs(fmid - n * FREF))), n)
-        tv = 1 / (n * FREF)
-        kid = tv / fit["lsb_s"]
-        fw = int(round((n % 1) * 2 ** 20))
-        out = []
-        for sgn in (+1, -1):
-            tl = []
-            k_tr, _ = model.lms_run(p_n, dl, fw, kid * (1 + 0.3 * sgn), mu, 2 * n_ticks, tv,
-                                    offset_s=offset, noise_s=rj_rand_worst, seed=seed, trim_step_s=trim_step,
-                                    trim_shifts=shifts, trim_gear_ticks=TRIM_GEAR_TICKS, trim_log=tl,
-                                    mu_fine=mu_fine, gear_ticks=LMS_GEAR, iir_shift=LMS_IIR)
-            final = float(np.mean(k_tr[-n_ticks // 2:]))
-            out.append({"start": 30 * sgn, "ratio": final / kid,
-                        "err_final": model.lms_error_pct(k_tr, final, n_ticks - 1),
-                        "err_opt": 100 * (final / kid - 1), "trim": tl[-1] if tl else 32})
-        return out
-
-    t_lms = time.monotonic()
-    lms_nom = lms_pair(offset_s, TRIM_STEP_S)
-    lms_untrim = lms_pair(offset_s, 0.0)
-    off3 = {sgn: offset_s + sgn * 3 * SAFF_SIGMA_S for sgn in (+1, -1)}
-    lms_3s = {sgn: lms_pair(o, TRIM_STEP_S) for sgn, o in off3.items()}
-    lms_s = time.monotonic() - t_lms
-    lms_event = max(r["err_final"] for r in lms_nom)
-    lms_event_opt = max(abs(r["err_opt"]) for r in lms_nom)
-
-    # ---- fractional spur. Every N of the sweep with the DTC's codes as the
-    # logic sets them and the divider's edge, first with two gains: the
-    # LMS's converged gains at N = 29.25 (their ratio to the optimum applied
-    # at N) and the optimum; then at the SPUR_LMS_CAND worst N of each, the
-    # LMS run at that N itself from +-30 % (its own converged gains, the
-    # flop's offset and trim): frac_spur is the worst of those.
-    ns_sweep, grid_info = spur_grid(params(int(np.argmin(np.abs(fmid - 29 * FREF))), 29.0))
-    spur_ok = div["divides"]
-
-    at_n = {}
-
-    def spur_at(n, dl, ratios):
-        """The worst spur at N over the gain ratios: (level, N, offset, ratio)."""
-        if n not in at_n:
-            p = params(int(np.argmin(np.abs(fmid - n * FREF))), n)
-            fw = int(round((n % 1) * 2 ** 20))
-            period = 2 ** 20 // math.gcd(fw, 2 ** 20)
-            r = model.residues(fw, period)
-            at_n.clear()  # one N at a time (the sweep's order)
-            at_n[n] = (p, period, r, model.divider_edge_errors(r, div["edge_s"]), model.closed_loop_peak(p))
-        p, period, r, e_div, h_max = at_n[n]
-        tv = 1 / (n * FREF)
-        best = (-np.inf, n, None, None)
-        # each ratio once (the two LMS starts often converge to the same
-        # gain: its spur computed twice gave the same level twice)
-        for q in dict.fromkeys(ratios):
-            # the logic's gain stops at its register's top (rafin_lms: 2^24 - 1
-            # in Q8.16), where the LMS's run may have pushed it
-            e = model.dtc_edge_errors(dl, min(tv / fit["lsb_s"] * q, GAIN_MAX_CODES), r, tv) + e_div
-            lvl, fm = model.worst_spur(e, p, period, h_max=h_max)
-            if lvl > best[0]:
-                best = (lvl, n, fm, q)
-        return best
-
-    def own_gain(cands, dl, offset, shifts=TRIM_SHIFTS, trim_step=TRIM_STEP_S):
-        """The worst over the candidate N, each with the LMS run at it."""
-        worst = (-np.inf, None, None, None)
-        for n in cands:
-            res_n = lms_pair(offset, trim_step, n=n, dl=dl, shifts=shifts)
-            worst = max(worst, spur_at(n, dl, [r["ratio"] for r in res_n]), key=lambda x: x[0])
-        return worst
-
-    def top(rows, k):
-        return [r[1] for r in sorted(rows, key=lambda x: -x[0])[:k]]
-
-    t_spur = time.monotonic()
+    # ---- the LMS (event model) at N = 29.25, frac_spur's sweep with the
+    # LMS at its worst N and at every near-integer N, and the LMS's
+    # convergence time against the fractional offset (lms_spur)
+    ls = lms_spur(params, fmid, d256, d_inl_worst, fit["lsb_s"], offset_s, rj_rand_worst,
+                  div["edge_s"] if div["divides"] else None, rundir, corner)
+    lms_nom = ls["lms_nom"]
+    lms_event, lms_event_opt = ls["lms_event"], ls["lms_event_opt"]
+    spur_ok = ls["spur_ok"]
     if spur_ok:
-        ratios_nom = [r["ratio"] for r in lms_nom]
-        rows = {k: [] for k in ("nom", "ideal", "inl", "inl_ideal")}
-        for n in ns_sweep:
-            rows["nom"].append(spur_at(n, d256, ratios_nom))
-            rows["ideal"].append(spur_at(n, d256, [1.0]))
-            rows["inl"].append(spur_at(n, d_inl_worst, ratios_nom))
-            rows["inl_ideal"].append(spur_at(n, d_inl_worst, [1.0]))
-        sweep_s = time.monotonic() - t_spur
-        spur_lms29 = max(rows["nom"], key=lambda x: x[0])
-        spur_ideal = max(rows["ideal"], key=lambda x: x[0])
-        cands = list(dict.fromkeys(top(rows["nom"], SPUR_LMS_CAND) + top(rows["ideal"], SPUR_LMS_CAND)))
-        cands_inl = list(dict.fromkeys(cands + top(rows["inl"], SPUR_LMS_CAND) + top(rows["inl_ideal"], SPUR_LMS_CAND)))
-        spur_nom = own_gain(cands, d256, offset_s)
-        spur_inl = own_gain(cands_inl, d_inl_worst, offset_s)
-        spur_3s = max((own_gain(cands[:2] + top(rows["ideal"], 1), d256, o) for o in off3.values()),
-                      key=lambda x: x[0])
-        # beside: the trim held through the LMS's acquisition gear (counting
-        # only in its tracking gear), and no trim (the flop's dead zone)
-        spur_hold = own_gain(cands, d256, offset_s, shifts=(None, TRIM_SHIFTS[1]))
-        spur_notrim = own_gain(cands, d256, offset_s, trim_step=0.0)
-    spur_s = time.monotonic() - t_spur
+        spur_nom, spur_inl, spur_3s = ls["spur_nom"], ls["spur_inl"], ls["spur_3s"]
 
     # ---- fractional jitter: the random part and the DTC's residual (the
     # spur lines of its edge-error pattern that fall in 10 kHz-30 MHz) at
@@ -2098,7 +2319,10 @@ def main():
              cp_noise_codes=np.array(sorted(s_cp_on)), f_cp=fcp, s_bias=s_bias, f_bias=fb_, s_lf=s_lf,
              f_lf=flf, dfdi=dfdi, dfdv=dfdv, t_on=t_on, vp=kv["vp"], vn=kv["vn"], xs=kv["xs"],
              f_vco=kv["f"], amp=kv["amp"], table=np.array(table), l_coil=l_coil, offset_s=offset_s,
-             f_dtc_noise=f_dj, s_t_dtc=time_noise_psd(var_dtc), f_pfd_noise=f_pj, s_t_pfd=time_noise_psd(var_pfd))
+             f_dtc_noise=f_dj, s_t_dtc=time_noise_psd(var_dtc), f_pfd_noise=f_pj, s_t_pfd=time_noise_psd(var_pfd),
+             d256=d256, d_inl_worst=d_inl_worst, lsb_s=fit["lsb_s"], rj_rand_worst=rj_rand_worst,
+             divides=div["divides"], edge_s=np.array([div["edge_s"][(a, b)] if div["edge_s"] else np.nan
+                                                   for a in (0, 1) for b in (0, 1)]))
 
     # ================================================================ print
     def out(name, value, note=""):
@@ -2170,30 +2394,8 @@ def main():
           f"{flip_s*1e12:+.3f} ps (bracket {bracket_s*1e12:.3f} ps), PFD-and-pump zero {pfd_zero_s*1e12:+.3f} ps, "
           f"offset {offset_s*1e12:+.3f} ps; 3 sigma {3*SAFF_SIGMA_S*1e12:.2f} ps (sigma {SAFF_SIGMA_S*1e12:.2f} ps "
           "over 16 samples at tt, saff bench 2026-12-21)")
-    print(f"# trim: step {TRIM_STEP_S*1e12:.4f} ps a code (the saff bench's at this corner), 6 bits, "
-          f"count to +-{2**TRIM_SHIFTS[0]} in the acquisition gear ({TRIM_GEAR_TICKS} ticks), +-{2**TRIM_SHIFTS[1]} after")
-    for label, res in (("measured offset, trimmed", lms_nom), ("measured offset, untrimmed", lms_untrim),
-                       *((f"offset {off3[s_]*1e12:+.2f} ps (3 sigma), trimmed", lms_3s[s_]) for s_ in (+1, -1))):
-        print(f"# event-model LMS, {label}: " + "; ".join(
-            f"from {r['start']:+d} %: {r['err_final']:.3f} % off its final after {LMS_T_US:.0f} us, final "
-            f"{r['err_opt']:+.3f} % from the optimum, trim code {r['trim']}" for r in res))
-    print(f"# event-model LMS runs: {lms_s:.1f} s")
-    print(grid_info)
-    if spur_ok:
-        print(f"# frac spur, LMS run at each of the first pass's worst N: {', '.join(f'{x:.6f}' for x in cands)} "
-              f"(worst sample's INL: {', '.join(f'{x:.6f}' for x in cands_inl)})")
-        for label, sp in (("the LMS converged at that N, measured offset, trimmed", spur_nom),
-                          ("worst sample's INL (" + inl_worst_note + ")", spur_inl),
-                          ("3-sigma offset", spur_3s),
-                          ("the trim held through the LMS's acquisition gear", spur_hold),
-                          ("no trim (the measured offset's dead zone)", spur_notrim),
-                          ("first pass, every N with the LMS's gains at N = 29.25", spur_lms29),
-                          ("first pass, the optimum gain", spur_ideal)):
-            print(f"# frac spur, {label}: {sp[0]:.2f} dBc at N = {sp[1]:.6f} ({sp[2]/1e6:.4f} MHz), gain "
-                  f"{100*(sp[3]-1):+.3f} % from the optimum")
-    if spur_ok:
-        print(f"# frac spur: first pass {len(ns_sweep)} N x 4 curves {sweep_s:.1f} s, with the LMS at the worst N "
-              f"{spur_s:.1f} s in all")
+    for line in lms_spur_lines(ls, inl_worst_note):
+        print(line)
     for k, v in rj_by_src.items():
         print(f"# jitter from {k}: {v*1e12:.4f} ps rms at N = {n_rj:.3f} (model estimate)")
     print(f"# jitter from the DTC's residual (its spur lines in 10 kHz-30 MHz) at N = {n_rj:.3f}: "
@@ -2223,8 +2425,9 @@ def main():
         out("lock_time_us", lock_us, "model: the logic (RTL in Icarus) against the model, reset to lock flag")
     if spur_ok:
         out("frac_spur_dbc", spur_nom[0], f"model: worst at N = {spur_nom[1]:.6f}, the LMS converged at that N "
-            "from +-30 % with the measured flop offset and its trim (the saff bench's step), this corner's DTC codes and "
-            "divider edge")
+            "from +-30 % with the measured flop offset and its trim (the saff bench's step), run at every N within "
+            "2 MHz of 29 (the near-integer calibration rule) and at the first pass's worst others, this corner's "
+            "DTC codes and divider edge")
         out("frac_spur_inl_worst_dbc", spur_inl[0], "model: the same with the worst mismatch sample's INL")
         out("frac_spur_3sigma_dbc", spur_3s[0], "model: the same with the flop's offset 3 sigma away")
     if runs:

@@ -69,6 +69,13 @@ __all__ = [
     "period_mean",
     "step_match_pct",
     "lms_run",
+    "lms_cal_run",
+    "lms_shift",
+    "near_integer",
+    "cal_word",
+    "cal_scaled_gain",
+    "cal_handover",
+    "settle_time",
     "lms_mu",
     "lms_error_pct",
     "worst_of",
@@ -806,77 +813,189 @@ def step_match_pct(err_meas, err_model, start_error, period, n_span):
 
 
 # ---------------------------------------------------------------- LMS
+# rafin_lms's gain register limits (GAIN_MIN, GAIN_MAX), Q8.16
+GAIN_MIN_Q16 = 2097152
+GAIN_MAX_Q16 = 2 ** 24 - 1
+# the near-integer calibration channel (the design note on the LMS's
+# calibration channel): NEAR when 0 < f < W_NEAR or f > 2^20 - W_NEAR;
+# calibration at F_CAL_LO (f < 2^19) or F_CAL_HI for CAL_TICKS updates, then
+# the gain scaled by N_cal / N_t with R29 = round(2^16 / 29)
+W_NEAR = 2 ** 14
+F_CAL_LO, F_CAL_HI = 2 ** 17, 7 * 2 ** 17
+CAL_TICKS = 16384
+R29 = 2260
+
+
+def lms_shift(mu):
+    """rafin_lms's shift (4 + step, 0..15) of mu = 2^-step codes per unit of
+    the residue's difference (step -4..11). Raises ValueError for any other
+    mu (the logic has no other)."""
+    mu = float(mu)
+    if not math.isfinite(mu) or mu <= 0:
+        raise ValueError(f"lms_shift: mu {mu!r} is not a power of two")
+    m, e = math.frexp(mu)  # mu = m 2^e, m in [0.5, 1)
+    step = 1 - e
+    if m != 0.5 or not -4 <= step <= 11:
+        raise ValueError(f"lms_shift: mu {mu!r} is not 2^-step with step -4..11")
+    return 4 + step
+
+
+def near_integer(frac_word, int_mode=False):
+    """The calibration rule's NEAR: fractional mode and the 20-bit fraction
+    within W_NEAR of an integer, f = 0 (integer N) excluded."""
+    f = int(frac_word)
+    if not 0 <= f < 2 ** 20:
+        raise ValueError(f"near_integer: {frac_word!r} is not a 20-bit fraction")
+    return (not int_mode) and (0 < f < W_NEAR or f > 2 ** 20 - W_NEAR)
+
+
+def cal_word(frac_word):
+    """The calibration word of a channel: 1/8 on the channel's own side of
+    its integer (2^17 when f < 2^19, else 7 x 2^17)."""
+    f = int(frac_word)
+    if not 0 <= f < 2 ** 20:
+        raise ValueError(f"cal_word: {frac_word!r} is not a 20-bit fraction")
+    return F_CAL_LO if f < 2 ** 19 else F_CAL_HI
+
+
+def cal_scaled_gain(k_c, f_cal, f, gain_min=GAIN_MIN_Q16, gain_max=GAIN_MAX_Q16):
+    """The gain that the LMS loads at the end of the calibration:
+    clamp(K_c + ((K_c D R29) >> 36)), D = f_cal - f (signed), every value a
+    Q8.16 integer, >> an arithmetic shift (floor)."""
+    k_c, f_cal, f = int(k_c), int(f_cal), int(f)
+    if not (0 <= k_c < 2 ** 24 and 0 <= f_cal < 2 ** 20 and 0 <= f < 2 ** 20):
+        raise ValueError("cal_scaled_gain: K_c must be 24 bits, the words 20 bits")
+    return min(max(k_c + ((k_c * (f_cal - f) * R29) >> 36), int(gain_min)), int(gain_max))
+
+
+def cal_handover(state, f_cal, f):
+    """The start of the run at the target word f after a calibration at
+    f_cal that ended in `state` (lms_run's end state): the gain and the
+    smoother loaded with cal_scaled_gain of the gain register, the gear
+    counter restarted (the load; the run at the target must be made with
+    fine=True, the tracking gear), the trim's code and count and the
+    regressor's residues carried."""
+    k_t = cal_scaled_gain(state["gain"], f_cal, f)
+    out = dict(state)
+    out.update(gain=k_t, smooth=k_t << 7, updates=0)
+    return out
+
+
 def lms_run(p: LoopParams, delays_s, frac_word, gain0, mu, n_ticks, t_vco,
-            offset_s=0.0, noise_s=0.0, seed=1, iir_shift=0,
-            gain_q=2 ** -16, trim_step_s=0.0, trim_shifts=(2, 5), trim_gear_ticks=8192,
-            trim_bits=6, trim_log=None, mu_fine=None, gear_ticks=0):
-    """The sign-error LMS of the DTC gain as an event model (methods; "Digital
-    Enhancement Techniques for Fractional-N Frequency Synthesizers",
-    sections 2.3.1-2.3.2), with the loop's own response in it:
-      code[k] = C0 + floor(Kd (r[k] - 1/2)),  e[k] = d(code) - d(C0) - (r[k] - 1/2) Tvco
-      eps[k]  = loop state + e[k]                      (LoopSim)
-      s[k]    = +1 if eps[k] - offset + noise < 0 (the flop: feedback led)
-      K      <= K + mu s[k] (r[k] - r[k-1])   (the residue's first difference,
-                as rafin_lms; r[-1] = r[0])
-      Kd      the gain the DTC uses: K, or K through a first-order IIR
-                smoother of weight 2^-iir_shift (iir_shift > 0)
-    K is rounded to gain_q (rafin_lms: Q8.16) after each update. With
-    mu_fine, the LMS's two gears as rafin_lms: mu for the first gear_ticks
-    updates (acquisition), mu_fine after (tracking).
-    The flop's trim (trim_step_s > 0): a trim_bits code, offset binary
-    (2^(trim_bits-1): no trim), moves the flop's zero by trim_step_s a code
-    (trim_offset); on the ticks on which the LMS updates an up/down count
-    takes s[k] (+1: the flop read the feedback led); when it reaches +T or
-    -T the code moves one step in the direction that makes that sign less
-    frequent (+T: the code up, the zero earlier) and the count clears; T =
-    2^trim_shifts[0] for the first trim_gear_ticks ticks (the acquisition
-    gear), 2^trim_shifts[1] after (None: the trim holds in that gear). The
-    code stops at its ends. With
-    trim_log (a list), the trim code of each tick is appended to it.
-    Returns (K per tick, eps per tick)."""
+            offset_s=0.0, noise_s=0.0, seed=1, iir_shift=0, trim_step_s=0.0, trim_shifts=(2, 5),
+            trim_bits=6, trim_log=None, mu_fine=None, gear_ticks=0, fine=False, start=None,
+            end=None, log=None, gain_min=GAIN_MIN_Q16, gain_max=GAIN_MAX_Q16):
+    """The sign-error LMS of the DTC gain as rafin_lms, rafin_trim and
+    rafin_accum do it, tick by tick in their integers, with the loop's own
+    response (LoopSim) and the sign flop in it ("Digital Enhancement
+    Techniques for Fractional-N Frequency Synthesizers", sections
+    2.3.1-2.3.2). Edge k's residue is r[k] = (r0 + k frac) mod 2^20 (units
+    of 2^-20; r0 = 0, or start["acc"]), its code C0 + ((r[k] - 2^19) Kd) >> 36
+    (dtc_code_q16), its error
+      eps[k] = loop state + d(code) - d(C0) - (r[k] / 2^20 - 1/2) Tvco   (LoopSim)
+    and its sign s[k] = (eps[k] - zero + noise[k] < 0) (the flop: feedback
+    led). Tick k (the falling edge after edge k), in rafin_lms's order:
+      - the code of edge k + 1 from the DTC's gain Kd as it was before the
+        tick: Kd = K (iir_shift 0) or the smoother's S >> 7;
+      - the smoother (Q8.23): S <= S + ((K << 7) - S) >>> iir_shift, from
+        the gain before the tick (iir_shift 0: S <= K << 7);
+      - the gain (Q8.16): K <= clamp(K + (e_s + 2^(sh-1)) >>> sh), e_s =
+        +-(r[k] - r[k-1]) by the sign, sh = 4 + step of the gear in use
+        (lms_shift: mu = 2^-step), rounding half up, clamped to
+        gain_min..gain_max; r[-1] = start["res_prev"] or 0 (res_prev after
+        reset);
+      - the gear: the acquisition gear (mu) while fewer than gear_ticks
+        updates have been made and fine is False, then the tracking gear
+        (mu_fine; mu_fine None: mu in both);
+      - the trim (rafin_trim, when trim_step_s > 0): an up/down count of
+        s[k] (+1: the feedback led), to T = 2^trim_shifts[0] while the LMS
+        is in its acquisition gear, 2^trim_shifts[1] in its tracking gear
+        (a shift None: the trim holds in that gear, its hold bit set); at
+        +-T the code (trim_bits, offset binary from 2^(trim_bits-1)) moves
+        one step (+T: up, the flop's zero earlier by trim_step_s,
+        trim_offset) and the count clears; the code stops at its ends.
+    gain0: the start gain (codes per VCO period), rounded to Q8.16; or
+    start, an end state of an earlier run (`end`; cal_handover), which sets
+    the gain, the smoother, the gear counter, the residues and the trim
+    (gain0 then None). The loop starts at rest each run. end (a dict)
+    receives the state after the last tick; log (a dict) receives per tick
+    "sign", "res" (r[k]), "gain" and "gain_dtc" (after the tick, Q8.16
+    integers), "code" (the code of edge k + 1 set at the tick) and "trim";
+    trim_log (a list) gets the trim code of each tick (with the trim on).
+    Returns (K per tick after its update, codes per VCO period; eps per
+    tick, s)."""
     rng = np.random.default_rng(seed)
-    r = residues(frac_word, n_ticks)
+    n_ticks = int(n_ticks)
+    if n_ticks < 1:
+        raise ValueError("lms_run: n_ticks must be >= 1")
+    fw = int(frac_word)
+    if not 0 <= fw < 2 ** 20:
+        raise ValueError(f"lms_run: frac_word {frac_word!r} is not a 20-bit word")
     d = _finite("delays_s", delays_s, 4)
     t_vco = _pos("t_vco", t_vco)
-    n_ticks = int(n_ticks)
-    sim = LoopSim(p)
-    noise = rng.normal(0.0, noise_s, n_ticks) if noise_s > 0 else np.zeros(n_ticks)
+    if d.size < 256:
+        raise ValueError(f"lms_run: {d.size} delays do not hold the 256 codes that the gain can ask")
     trim_step_s = float(trim_step_s)
     if not math.isfinite(trim_step_s) or trim_step_s < 0:
         raise ValueError("lms_run: trim_step_s must be finite and >= 0")
-    if d.size <= DTC_MID:
-        raise ValueError(f"lms_run: {d.size} delays do not reach the mid code {DTC_MID}")
-    # The loop of LoopSim.run with this hook, tick by tick in plain Python
-    # floats (the matrix exponential's 16 entries and the state's 4 as
-    # scalars, no small numpy arrays in the loop: about 6 times faster; the
-    # same arithmetic but for the order of the sums in the 4 x 4 product,
-    # which moves eps in its last bits)
+    iir_shift = int(iir_shift)
+    if not 0 <= iir_shift <= 7:
+        raise ValueError("lms_run: iir_shift must be 0..7")
+    sh_acq = lms_shift(mu)
+    sh_fine = sh_acq if mu_fine is None else lms_shift(mu_fine)
+    gear = int(gear_ticks)
+    if not 0 <= gear < 2 ** 16:
+        raise ValueError("lms_run: gear_ticks must be a 16-bit count")
+    g_min, g_max = int(gain_min), int(gain_max)
+    code_mid = 2 ** (int(trim_bits) - 1)
+    code_max = 2 ** int(trim_bits) - 1
+    if start is None:
+        if gain0 is None:
+            raise ValueError("lms_run: give gain0 or start")
+        G = int(round(float(gain0) * 2 ** 16))
+        if not 0 <= G < 2 ** 24:
+            raise ValueError(f"lms_run: gain {gain0!r} does not fit the 24-bit register")
+        S, upd, r_prev, acc0, tcode, tcount = G << 7, 0, 0, 0, code_mid, 0
+    else:
+        if gain0 is not None:
+            raise ValueError("lms_run: give gain0 or start, not both")
+        try:
+            G, S, upd = int(start["gain"]), int(start["smooth"]), int(start["updates"])
+            r_prev, acc0 = int(start["res_prev"]), int(start["acc"])
+            tcode, tcount = int(start["trim_code"]), int(start["trim_count"])
+        except (KeyError, TypeError, ValueError) as exc:
+            raise ValueError("lms_run: start must be an end state of lms_run") from exc
+    sim = LoopSim(p)
+    noise = rng.normal(0.0, noise_s, n_ticks) if noise_s > 0 else np.zeros(n_ticks)
+    # The loop of LoopSim.run, tick by tick in plain Python floats and ints
+    # (the matrix exponential's 16 entries and the state's 4 as scalars, no
+    # small numpy arrays in the loop; the same arithmetic but for the order
+    # of the sums in the 4 x 4 product, which moves eps in its last bits)
     (p00, p01, p02, p03), (p10, p11, p12, p13), (p20, p21, p22, p23), (p30, p31, p32, p33) = sim.phi.tolist()
     b1 = float(sim.b[1])  # the pump's charge goes to vcp only
-    rl = r.tolist()
+    r_int = (acc0 + np.arange(n_ticks + 1, dtype=np.int64) * fw) % (2 ** 20)
+    rl = r_int.tolist()
+    rcl = (r_int - 2 ** 19).tolist()
+    rtl = ((r_int / 2.0 ** 20 - 0.5) * t_vco).tolist()
     nl = noise.tolist()
     dl = d.tolist()
     d0 = dl[DTC_MID]
-    dmax = d.size - 1
-    K = float(gain0)
-    Kd = K
+    mid = DTC_MID
     ks = np.empty(n_ticks)
     eps = np.empty(n_ticks)
-    wi = 2.0 ** -iir_shift if iir_shift > 0 else 1.0
-    code_mid = 2 ** (int(trim_bits) - 1)
-    code_max = 2 ** int(trim_bits) - 1
-    tcode, tcount = code_mid, 0
-    zero = float(offset_s)
+    zero = trim_offset(offset_s, tcode, trim_step_s, code_mid)
     do_trim = trim_step_s > 0
-    sh0 = None if trim_shifts[0] is None else 2 ** int(trim_shifts[0])
-    sh1 = None if trim_shifts[1] is None else 2 ** int(trim_shifts[1])
-    two_gears = mu_fine is not None
-    floor = math.floor
+    t_acq = None if trim_shifts[0] is None else 2 ** int(trim_shifts[0])
+    t_fine = None if trim_shifts[1] is None else 2 ** int(trim_shifts[1])
+    h_acq = 1 << (sh_acq - 1) if sh_acq > 0 else 0
+    h_fine = 1 << (sh_fine - 1) if sh_fine > 0 else 0
+    fine = bool(fine)
+    keep = log is not None
+    sl, gl, gdl, cl, tl = [], [], [], [], []
     s0 = s1 = s2 = s3 = 0.0
-    mid = DTC_MID
-    r0 = rl[0]
-    r_prev = r0
-    dnext = dl[min(max(mid + int(floor((r0 - 0.5) * Kd)), 0), dmax)] - d0 - (r0 - 0.5) * t_vco if n_ticks > 0 else 0.0
+    gd = G if iir_shift == 0 else S >> 7
+    code = mid + ((rcl[0] * gd) >> 36)
+    dnext = dl[code] - d0 - rtl[0]
     for k in range(n_ticks):
         e = s3 + dnext
         eps[k] = e
@@ -885,30 +1004,112 @@ def lms_run(p: LoopParams, delays_s, frac_word, gain0, mu, n_ticks, t_vco,
                           p10 * s0 + p11 * s1 + p12 * s2 + p13 * s3,
                           p20 * s0 + p21 * s1 + p22 * s2 + p23 * s3,
                           p30 * s0 + p31 * s1 + p32 * s2 + p33 * s3)
-        s = 1.0 if (e - zero + nl[k]) < 0 else -1.0
-        mu_k = mu if (not two_gears or k < gear_ticks) else mu_fine
+        led = (e - zero + nl[k]) < 0
+        # the code of edge k + 1, from the DTC's gain before this tick
+        code = mid + ((rcl[k + 1] * gd) >> 36)
+        dnext = dl[code] - d0 - rtl[k + 1]
+        in_fine = fine or upd >= gear
+        # the smoother from the gain before the update
+        S = S + (((G << 7) - S) >> iir_shift) if iir_shift else G << 7
+        rk = rl[k]
+        err = rk - r_prev if led else r_prev - rk
+        if in_fine:
+            delta = (err + h_fine) >> sh_fine
+        else:
+            delta = (err + h_acq) >> sh_acq
+        G += delta
+        if G < g_min:
+            G = g_min
+        elif G > g_max:
+            G = g_max
+        if upd < gear:
+            upd += 1
+        r_prev = rk
         if do_trim:
-            lim = sh0 if k < trim_gear_ticks else sh1
+            lim = t_fine if in_fine else t_acq
             if lim is not None:
-                tcount += int(s)
-                if abs(tcount) >= lim:
-                    tcode = min(max(tcode + (1 if tcount > 0 else -1), 0), code_max)
+                tcount += 1 if led else -1
+                if tcount >= lim:
                     tcount = 0
-                    zero = trim_offset(offset_s, tcode, trim_step_s, code_mid)
+                    if tcode < code_max:
+                        tcode += 1
+                        zero = trim_offset(offset_s, tcode, trim_step_s, code_mid)
+                elif tcount <= -lim:
+                    tcount = 0
+                    if tcode > 0:
+                        tcode -= 1
+                        zero = trim_offset(offset_s, tcode, trim_step_s, code_mid)
             if trim_log is not None:
                 trim_log.append(tcode)
-        rk = rl[k]
-        K = K + mu_k * s * (rk - r_prev)
-        K = round(K / gain_q) * gain_q
-        r_prev = rk
-        Kd = Kd + wi * (K - Kd)
-        ks[k] = K
-        if k + 1 < n_ticks:
-            rn = rl[k + 1]
-            dnext = dl[min(max(mid + int(floor((rn - 0.5) * Kd)), 0), dmax)] - d0 - (rn - 0.5) * t_vco
-        else:
-            dnext = 0.0
+        ks[k] = G
+        gd = G if iir_shift == 0 else S >> 7
+        if keep:
+            sl.append(led)
+            gl.append(G)
+            gdl.append(gd)
+            cl.append(code)
+            tl.append(tcode)
+    ks /= 2.0 ** 16
+    if end is not None:
+        end.update(gain=G, smooth=S, updates=upd, res_prev=r_prev, acc=rl[n_ticks],
+                   trim_code=tcode, trim_count=tcount, in_fine=fine or upd >= gear)
+    if keep:
+        log.update(sign=np.array(sl, dtype=bool), res=r_int[:n_ticks].copy(), gain=np.array(gl, dtype=np.int64),
+                   gain_dtc=np.array(gdl, dtype=np.int64), code=np.array(cl, dtype=np.int64),
+                   trim=np.array(tl, dtype=np.int64))
     return ks, eps
+
+
+def lms_cal_run(p_cal: LoopParams, p: LoopParams, delays_s, frac_word, gain0, mu, n_ticks, t_vco,
+                cal_ticks=CAL_TICKS, cal_seed=None, cal=None, **kw):
+    """lms_run with the calibration rule for a NEAR channel (near_integer):
+    the LMS from gain0 at the calibration word (cal_word; the loop p_cal and
+    the VCO period of N_cal) for cal_ticks updates in its ordinary gears,
+    then the gain scaled to the target (cal_handover) and n_ticks at the
+    target word in the tracking gear, the trim's state carried. The loop's
+    state restarts at rest at the switch (the model does not follow the
+    loop's re-settling from the 1/8 word, which takes about 1-2 us). kw go
+    to both runs (offset, noise, trim, gears); the calibration's noise uses
+    cal_seed (default seed + 1). cal: the calibration's (K trace, end
+    state) from an earlier call with the same arguments, to reuse (the
+    calibration does not depend on the target within one side). Returns
+    (K of the calibration's ticks, K of the target's ticks, eps of the
+    target's ticks, the calibration's (K trace, end state))."""
+    fw = int(frac_word)
+    if not near_integer(fw):
+        raise ValueError(f"lms_cal_run: the word {fw} is not NEAR")
+    f_cal = cal_word(fw)
+    if cal is None:
+        n_cal = p_cal.n
+        seed = kw.get("seed", 1)
+        kc = dict(kw)
+        kc["seed"] = seed + 1 if cal_seed is None else cal_seed
+        for key in ("fine", "trim_log", "end", "log"):
+            kc.pop(key, None)
+        state = {}
+        k_cal, _ = lms_run(p_cal, delays_s, f_cal, gain0, mu, cal_ticks, 1 / (n_cal * p_cal.fref), end=state, **kc)
+        cal = (k_cal, state)
+    k_cal, state = cal
+    kt = dict(kw)
+    kt["fine"] = True
+    k_t, eps = lms_run(p, delays_s, fw, None, mu, n_ticks, t_vco, start=cal_handover(state, f_cal, fw), **kt)
+    return k_cal, k_t, eps, cal
+
+
+def settle_time(k_trace, target, rel, tick_s):
+    """The time (s) from the trace's start (its first value at time 0, one
+    value a tick of tick_s) after which |k / target - 1| <= rel at every
+    later value through the trace's end; None when its last value is
+    outside (never within the bound for good)."""
+    k = _finite("k_trace", k_trace)
+    target = _pos("target", target)
+    rel = _pos("rel", rel)
+    tick_s = _pos("tick_s", tick_s)
+    out = np.abs(k / target - 1) > rel
+    if out[-1]:
+        return None
+    bad = np.flatnonzero(out)
+    return 0.0 if bad.size == 0 else float((bad[-1] + 1) * tick_s)
 
 
 def lms_mu(field):

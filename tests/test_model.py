@@ -3,6 +3,9 @@ the DTC spur and the LMS; the worst picked in both orders; bad input fails.
 """
 
 import math
+import shutil
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -266,70 +269,119 @@ def test_inl_curve():
 
 
 # ---------------------------------------------------------------- LMS
-def _lms_reference(p, d, frac, gain0, mu, n_ticks, t_vco, offset_s, noise_s, seed, trim_step_s,
-                   trim_shifts, mu_fine, gear_ticks, iir_shift, trim_gear_ticks=8192):
-    """lms_run's equations tick by tick through LoopSim.run and its hook
-    (as lms_run was written before its loop was unrolled)."""
-    rng = np.random.default_rng(seed)
-    r = model.residues(frac, n_ticks)
-    noise = rng.normal(0.0, noise_s, n_ticks)
-    st = {"K": gain0, "Kd": gain0, "prev": r[0], "code": 32, "count": 0, "zero": offset_s}
-    ks = np.empty(n_ticks)
-
-    def dtc(k):
-        code = min(max(128 + int(math.floor((r[k] - 0.5) * st["Kd"])), 0), d.size - 1)
-        return d[code] - d[128] - (r[k] - 0.5) * t_vco
-
-    def hook(k, eps):
-        s = 1.0 if eps - st["zero"] + noise[k] < 0 else -1.0
-        shift = trim_shifts[0] if k < trim_gear_ticks else trim_shifts[1]
-        if trim_step_s > 0 and shift is not None:
-            st["count"] += int(s)
-            if abs(st["count"]) >= 2 ** shift:
-                st["code"] = min(max(st["code"] + (1 if st["count"] > 0 else -1), 0), 63)
-                st["count"] = 0
-                st["zero"] = model.trim_offset(offset_s, st["code"], trim_step_s)
-        mu_k = mu if k < gear_ticks else mu_fine
-        st["K"] = round((st["K"] + mu_k * s * (r[k] - st["prev"])) / 2 ** -16) * 2 ** -16
-        st["prev"] = r[k]
-        st["Kd"] += 2 ** -iir_shift * (st["K"] - st["Kd"])
-        ks[k] = st["K"]
-        return dtc(k + 1) if k + 1 < n_ticks else 0.0
-
-    dist = np.zeros(n_ticks)
-    dist[0] = dtc(0)
-    eps = model.LoopSim(p).run(n_ticks, dist=dist, hook=hook)
-    return ks, eps, st["code"]
+TRACE_TB = Path(__file__).resolve().parent / "cases" / "lms_trace_tb.sv"
+RTL = Path(__file__).resolve().parents[1] / "rtl"
 
 
-def test_lms_run_gives_the_reference_loops_gains_and_edges():
-    p = design(n=28.75)
+def _tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} is not installed: the RTL trace cannot be made"
+    return path
+
+
+def _rtl_trace(tmp_path, signs, **par):
+    """rafin_accum, rafin_lms and rafin_trim in Icarus (tests/cases/
+    lms_trace_tb.sv) driven by the sign sequence: one row a tick (tick,
+    residue read, gain, gain_dtc, code set, trim code after it)."""
+    (tmp_path / "signs.txt").write_text("".join("1\n" if x else "0\n" for x in signs))
+    argv = [_tool("iverilog"), "-g2012", "-s", "lms_trace_tb", "-o", str(tmp_path / "t.vvp")]
+    argv += [f"-Plms_trace_tb.{k}={v}" for k, v in dict(par, N=len(signs)).items()]
+    argv += [str(RTL / "rafin_accum.sv"), str(RTL / "rafin_lms.sv"), str(TRACE_TB)]
+    built = subprocess.run(argv, capture_output=True, text=True)
+    assert built.returncode == 0, f"iverilog failed:\n{built.stdout}{built.stderr}"
+    ran = subprocess.run([_tool("vvp"), "-n", str(tmp_path / "t.vvp")], capture_output=True, text=True,
+                         cwd=tmp_path)
+    assert ran.returncode == 0, f"vvp failed:\n{ran.stdout}{ran.stderr}"
+    rows = np.loadtxt(tmp_path / "trace.txt", dtype=np.int64, ndmin=2)
+    assert rows.shape == (len(signs) + 1, 6) and np.array_equal(rows[:, 0], np.arange(len(signs) + 1))
+    return rows
+
+
+# (start, iir_shift, frac word, nint, gain_min / gain_max in codes (None: the register's), gear)
+LMS_TRACE_CASES = [
+    # N = 29.7000 (the word 4 mod 8: exact halves at the acquisition's shift 3), both gears, smoother
+    (0.7, 3, 734004, 29, None, None, 300),
+    # N = 28.99622 (473 kHz from 29; the word 128 mod 256: exact halves at the tracking's shift 8)
+    (1.3, 3, 2 ** 20 - 3968, 28, None, None, 300),
+    # no smoother (the gain itself to the DTC), the floor clamp from +30 %
+    (1.3, 0, 734004, 29, (-4.0, None), None, 2000),
+    # the ceiling clamp from -30 %, smoother of shift 1
+    (0.7, 1, 262144, 29, None, 5.0, 2000),
+]
+
+
+@pytest.mark.parametrize("start,iir,frac,nint,lo,hi,gear", LMS_TRACE_CASES)
+def test_lms_run_is_the_rtl_tick_by_tick(tmp_path, start, iir, frac, nint, lo, hi, gear):
+    """lms_run in its loop; its signs and residues through the RTL
+    (rafin_accum, rafin_lms with its smoother, rafin_trim in Icarus): the
+    gain, the smoothed gain, every code and the trim code equal tick by
+    tick, and the edges those of LoopSim with the RTL's codes."""
+    n = nint + frac / 2 ** 20
+    p = design(n=n)
+    t_vco = 1 / (n * 125e6)
     lsb = 2.3e-12
-    t_vco = 1 / (28.75 * 125e6)
     d = np.arange(256) * lsb + 0.4e-12 * np.sin(np.arange(256) / 5.0) + 200e-12
-    k_ideal = t_vco / lsb
-    frac = round(0.75 * 2 ** 20)
-    for offset, trim, shifts in ((-1.4e-12, 0.4e-12, (2, 5)), (8.8e-12, 0.4e-12, (None, 5)), (-1.4e-12, 0.0, (2, 5))):
-        for sgn in (+1, -1):
-            # from 3 % off, so that the flop's offset, not the gain error,
-            # decides the sign soon and the trim moves
-            ref_k, ref_e, ref_code = _lms_reference(p, d, frac, k_ideal * (1 + 0.03 * sgn), 2 ** -4, 3000, t_vco,
-                                                    offset, 0.4e-12, 2, trim, shifts, 2 ** -8, 1000, 3,
-                                                    trim_gear_ticks=1500)
-            log = []
-            k, e = model.lms_run(p, d, frac, k_ideal * (1 + 0.03 * sgn), 2 ** -4, 3000, t_vco, offset_s=offset,
-                                 noise_s=0.4e-12, seed=2, trim_step_s=trim, trim_shifts=shifts,
-                                 trim_gear_ticks=1500, trim_log=log, mu_fine=2 ** -8, gear_ticks=1000, iir_shift=3)
-            # the gains bit for bit; the edges within the last bits of the
-            # 4 x 4 product's sums (1e-20 s against edges of ps)
-            assert np.array_equal(k, ref_k)
-            assert np.max(np.abs(e - ref_e)) < 1e-20
-            assert np.max(np.abs(ref_e)) > 1e-12
-            assert (log[-1] if log else 32) == ref_code
-            if trim > 0 and shifts[0] is not None:
-                assert ref_code != 32   # the trim moved: the test exercises it
+    k0 = t_vco / lsb * start
+    g0 = round(k0 * 2 ** 16)
+    g_min = model.GAIN_MIN_Q16 if lo is None else g0 + round(lo[0] * 2 ** 16)
+    g_max = model.GAIN_MAX_Q16 if hi is None else g0 + round(hi * 2 ** 16)
+    n_ticks = 3000
+    log, tl = {}, []
+    k, e = model.lms_run(p, d, frac, k0, 2.0, n_ticks, t_vco, offset_s=-1.4e-12, noise_s=0.4e-12, seed=2,
+                         trim_step_s=0.4e-12, trim_shifts=(2, 5), trim_log=tl, mu_fine=2 ** -4, gear_ticks=gear,
+                         iir_shift=iir, log=log, gain_min=g_min, gain_max=g_max)
+    rows = _rtl_trace(tmp_path, log["sign"], GAIN0=g0, GMIN=g_min, GMAX=g_max, NINT=nint, FRAC=frac, STEP=15,
+                      STEP_FINE=4, GEAR=gear, IIR=iir)
+    # RTL tick i + 1 is the model's tick i (the RTL's tick 0 runs with en = 0)
+    assert np.array_equal(rows[1:, 1], log["res"])
+    assert np.array_equal(rows[1:, 2], log["gain"])
+    assert np.array_equal(rows[1:, 3], log["gain_dtc"])
+    assert np.array_equal(rows[1:, 4], log["code"])
+    assert np.array_equal(rows[1:, 5], log["trim"]) and list(log["trim"]) == tl
+    assert np.array_equal(np.round(k * 2 ** 16).astype(np.int64), log["gain"])
+    # the edges: LoopSim with the RTL's codes (edge 0's set at its tick 0)
+    codes = rows[:-1, 4]
+    r = log["res"] / 2 ** 20
+    ref = model.LoopSim(p).run(n_ticks, dist=d[codes] - d[128] - (r - 0.5) * t_vco)
+    assert np.max(np.abs(e - ref)) < 1e-20 and np.max(np.abs(ref)) > 1e-12
+    # the case exercises what it is there for
+    if iir:
+        assert np.any(log["gain"] != log["gain_dtc"])
+    else:
+        assert np.array_equal(log["gain"], log["gain_dtc"])
+    if lo is not None:
+        assert np.sum(log["gain"] == g_min) > 50
+    if hi is not None:
+        assert np.sum(log["gain"] == g_max) > 50
+    if lo is None and hi is None:
+        assert len(set(tl)) > 2  # the trim moved (a clamped gain keeps the sign balanced)
+    # the gain moved toward the optimum by more than a code
+    assert abs(log["gain"][-1] - g0) > 2 ** 16
 
 
+def test_lms_run_update_reaches_the_code_two_ticks_later():
+    # a single update: one tick with d != 0 (the residue steps from 0 to
+    # 1/2 at tick 1, then stays); with the smoother it reaches the code of
+    # the edge two ticks on, without it one tick on
+    p = design(n=29.0)
+    t_vco = 1 / (29 * 125e6)
+    d = np.arange(256) * 2e-12 + 200e-12
+    for iir, lag in ((0, 1), (1, 2)):
+        st = {"gain": 100 << 16, "smooth": 100 << 23, "updates": 0, "res_prev": 0, "acc": 0,
+              "trim_code": 32, "trim_count": 0}
+        log = {}
+        # frac 2^19: residues 0, 1/2, 0, 1/2, ...
+        model.lms_run(p, d, 2 ** 19, None, 16.0, 6, t_vco, start=st, iir_shift=iir, log=log)
+        g = log["gain"]
+        # tick 0: d = 0 - 0: no update; tick 1: d = +1/2 x 16 codes = 8 codes by the sign
+        assert g[0] == 100 << 16 and abs(g[1] - (100 << 16)) == 8 << 16
+        gd = log["gain_dtc"]
+        assert gd[0] == 100 << 16
+        # the code set at tick i uses the DTC's gain before tick i
+        first = int(np.flatnonzero(gd != 100 << 16)[0])
+        assert first == (1 if iir == 0 else 2) and lag == first
+        # code of edge 1 (set at tick 0, residue 1/2): C0 whatever the gain
+        assert log["code"][0] == 128
 def test_lms_converges_both_ways_and_sign_matters():
     p = design(n=29.25)
     lsb = 2e-12
@@ -347,3 +399,105 @@ def test_lms_converges_both_ways_and_sign_matters():
     assert model.lms_error_pct(np.array([100.0, 101.0]), 100.0, 1) == pytest.approx(1.0, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         model.lms_error_pct(np.array([100.0]), 100.0, 5)
+
+
+# ---------------------------------------------------------------- the near-integer calibration rule
+def test_near_integer_and_cal_word_edges():
+    w = model.W_NEAR
+    assert w == 2 ** 14
+    assert model.near_integer(1) and model.near_integer(w - 1) and not model.near_integer(w)
+    assert model.near_integer(2 ** 20 - w + 1) and not model.near_integer(2 ** 20 - w)
+    assert not model.near_integer(0)  # integer N
+    assert not model.near_integer(5, int_mode=True)
+    assert model.cal_word(100) == 2 ** 17 and model.cal_word(2 ** 20 - 100) == 7 * 2 ** 17
+    assert model.cal_word(2 ** 19 - 1) == 2 ** 17 and model.cal_word(2 ** 19) == 7 * 2 ** 17
+    with pytest.raises(ValueError):
+        model.near_integer(2 ** 20)
+    with pytest.raises(ValueError):
+        model.cal_word(-1)
+
+
+def test_cal_scaled_gain_known_answers():
+    # K_c = 120 codes; f = 100 (N = 29.0000954), f_cal = 2^17: D = 130972,
+    # 7864320 x 130972 x 2260 = 2 327 812 925 030 400, >> 36: 33874
+    k_c = 120 * 2 ** 16
+    want = k_c + (k_c * 130972 * 2260 >> 36)
+    assert model.cal_scaled_gain(k_c, 2 ** 17, 100) == want == 7864320 + 33874
+    # about K_c D / (2^20 x 29): +0.43 % here (the calibration word is 1/8 above N)
+    assert (want / k_c - 1) == pytest.approx(130972 / 2 ** 20 / 29, rel=2e-4, abs=0)
+    # the other side: f_cal = 7/8 below a target just under the integer: D < 0, floor
+    d = 7 * 2 ** 17 - (2 ** 20 - 100)
+    got = model.cal_scaled_gain(k_c, 7 * 2 ** 17, 2 ** 20 - 100)
+    assert got == k_c + math.floor(k_c * d * 2260 / 2 ** 36) and got < k_c
+    # the floor of a negative product (not truncation toward zero)
+    assert model.cal_scaled_gain(2 ** 16, 7 * 2 ** 17, 7 * 2 ** 17 + 1, gain_min=0) == 2 ** 16 - 1
+    # clamped to the register's limits
+    assert model.cal_scaled_gain(2 ** 24 - 2, 2 ** 17, 1) == 2 ** 24 - 1
+    with pytest.raises(ValueError):
+        model.cal_scaled_gain(2 ** 24, 2 ** 17, 1)
+
+
+def test_cal_run_loads_the_scaled_gain_in_the_tracking_gear_with_the_trim_carried():
+    p_cal = design(n=29.125)
+    p = design(n=29.0 + 2000 / 2 ** 20)
+    lsb = 2.3e-12
+    t_vco = 1 / (p.n * 125e6)
+    d = np.arange(256) * lsb + 200e-12
+    kw = dict(offset_s=-2e-12, noise_s=0.3e-12, seed=3, trim_step_s=0.5e-12, trim_shifts=(2, 5),
+              mu_fine=2 ** -4, gear_ticks=600, iir_shift=3)
+    log = {}
+    k_cal, k_t, eps, cal = model.lms_cal_run(p_cal, p, d, 2000, t_vco / lsb * 1.3, 2.0, 3000, t_vco,
+                                             cal_ticks=1500, log=log, **kw)
+    assert k_cal.size == 1500 and k_t.size == 3000 and eps.size == 3000
+    k_c, state = cal
+    assert state["in_fine"] and state["updates"] == 600
+    k_t0 = model.cal_scaled_gain(state["gain"], 2 ** 17, 2000)
+    assert k_t0 > state["gain"]  # N_cal = 29.125 above the target, its optimum Tref / (N LSB) lower: the gain scales up
+    # the first tick's update from K_t in the tracking gear (shift 8, a
+    # step of at most 2^12 LSB), and the DTC's gain starts at K_t
+    assert log["gain_dtc"][0] == k_t0 and abs(log["gain"][0] - k_t0) <= 2 ** 12
+    # the trim's code carried (not restarted at 32), and its count runs in the
+    # tracking gear: the calibration's own run, continued, gives the same code
+    assert log["trim"][0] in (state["trim_code"] - 1, state["trim_code"], state["trim_code"] + 1)
+    assert state["trim_code"] != 32
+    # the residue carries on from the calibration's accumulator
+    assert log["res"][0] == state["acc"] and state["acc"] == 1500 * 2 ** 17 % 2 ** 20
+    # a calibration reused gives the same target run; a target that is not NEAR is refused
+    _, k_t2, _, _ = model.lms_cal_run(p_cal, p, d, 2000, t_vco / lsb * 1.3, 2.0, 3000, t_vco, cal=cal, **kw)
+    assert np.array_equal(k_t, k_t2)
+    with pytest.raises(ValueError):
+        model.lms_cal_run(p_cal, p, d, 2 ** 18, t_vco / lsb * 1.3, 2.0, 3000, t_vco, **kw)
+
+
+def test_lms_shift_of_each_mu():
+    assert model.lms_shift(2.0) == 3 and model.lms_shift(16.0) == 0 and model.lms_shift(2 ** -4) == 8
+    assert model.lms_shift(2 ** -11) == 15
+    assert [model.lms_shift(model.lms_mu(f)) for f in range(16)] == [(f + 4) % 16 for f in range(16)]
+    for bad in (3.0, 32.0, 2 ** -12, 0.0, float("nan")):
+        with pytest.raises(ValueError):
+            model.lms_shift(bad)
+
+
+def test_settle_time_known_answers():
+    # 100 (1 + 0.3 exp(-t / tau)), tau = 1000 ticks of 8 ns: within 2 % from
+    # t = tau ln(15), within 0.5 % from tau ln(60)
+    tick = 8e-9
+    k = np.arange(20000)
+    trace = 100 * (1 + 0.3 * np.exp(-k / 1000.0))
+    t2 = model.settle_time(trace, 100.0, 0.02, tick)
+    assert t2 == pytest.approx(1000 * math.log(15) * tick, abs=1.01 * tick)
+    t05 = model.settle_time(trace, 100.0, 0.005, tick)
+    assert t05 == pytest.approx(1000 * math.log(60) * tick, abs=1.01 * tick)
+    # from below the same (the bound is on |k / target - 1|)
+    assert model.settle_time(200 - trace, 100.0, 0.02, tick) == pytest.approx(t2, abs=1.01 * tick)
+    # a trace that leaves the band again counts from its last entry
+    bumped = trace.copy()
+    bumped[15000] = 103.0
+    assert model.settle_time(bumped, 100.0, 0.02, tick) == pytest.approx(15001 * tick, rel=1e-12, abs=0)
+    # never within at the end: None; within from the start: 0
+    assert model.settle_time(trace[:5000], 100.0, 0.001, tick) is None  # 0.2 % off at its end
+    assert model.settle_time(np.full(10, 100.5), 100.0, 0.01, tick) == 0.0
+    with pytest.raises(ValueError):
+        model.settle_time(trace, 0.0, 0.02, tick)
+    with pytest.raises(ValueError):
+        model.settle_time([], 100.0, 0.02, tick)

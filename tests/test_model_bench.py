@@ -529,3 +529,54 @@ def test_saff_shift_reads_the_second_pairs_pin_offset_of_a_short_run():
         assert fb[1] - ref[1] == pytest.approx(toff, rel=0, abs=1e-18)
         assert t_stop == pytest.approx(max(ref[1], fb[1]) + mtb.SAFF_SHIFT_TAIL, rel=0, abs=1e-18)
         assert mtb.SAFF_SHIFT_TAIL < mtb.SAFF_SIGN_HOLD
+
+
+# ---- the LMS at the near-integer points and its convergence time ----------
+def test_near_points_are_the_sweeps_n_within_2_mhz_both_sides():
+    ns, _ = mtb.spur_points()
+    near = mtb.near_points(ns)
+    off = (np.array(near) - 29.0) * 125e6
+    assert np.all(np.abs(off) < 2e6) and np.sum(off > 0) > 40 and np.sum(off < 0) > 40
+    # every other N of the sweep is at least 2 MHz from its integer
+    rest = np.array([n for n in ns if n not in set(near)])
+    assert np.min(np.abs(rest - np.round(rest))) * 125e6 >= 2e6
+    assert mtb.near_points([29.0, 29.0 + 1e6 / 125e6, 28.9, 28.4 + 1e5 / 125e6]) == [29.0 + 1e6 / 125e6]
+    assert mtb.frac_word(29.0 + 1e6 / 125e6) == 8389 and mtb.frac_word(29.0 - 1e6 / 125e6) == 2 ** 20 - 8389
+
+
+def test_lms_spur_convergence_table(tmp_path, monkeypatch):
+    from rafin import model
+    monkeypatch.setattr(mtb, "LMS_T_US", 10.0)          # 1250 ticks a half run
+    monkeypatch.setattr(mtb, "TRIM_STEP_S", 0.5e-12)
+    monkeypatch.setattr(mtb, "CONV_OFFSETS_HZ", [100e3, 5e6])
+    lsb = 2.3e-12
+
+    def params(band, n):
+        return model.LoopParams(fref=125e6, n=n, ieff=224e-6, kvco=160e6, r1=8e3, c1=75e-12, c2=3.6e-12,
+                                r3=15e3, c3=1.2e-12)
+
+    d = 200e-12 + lsb * np.arange(256)
+    fmid = np.linspace(3.55e9, 3.70e9, 16)
+    R = mtb.lms_spur(params, fmid, d, d, lsb, 0.0, 0.0, None, tmp_path, "tt")
+    assert not R["spur_ok"]
+    lines = [x for x in (tmp_path / "model_lms_convergence.csv").read_text().splitlines() if not x.startswith("#")]
+    assert lines[0].startswith("offset_hz,n,frac_word,near,run_us,t_2pct_us,t_0p5pct_us")
+    rows = [x.split(",") for x in lines[1:]]
+    assert [int(float(r[0])) for r in rows] == [100000, -100000, 5000000, -5000000]
+    assert [int(r[3]) for r in rows] == [1, 1, 0, 0]  # NEAR below 1.953 MHz
+    # a NEAR run is the calibration (16384 updates) and the 2 x 10 us at the target
+    assert [float(r[4]) for r in rows] == pytest.approx([151.07, 151.07, 20.0, 20.0], abs=0.006)
+    assert int(rows[0][2]) == 839 and int(rows[1][2]) == 2 ** 20 - 839
+    for r in rows:
+        # from +-30 % with an ideal DTC line, no offset, no noise: within 2 %
+        # well inside each run, and the 0.5 % time not before the 2 % one
+        t2 = float(r[5])
+        assert 0 < t2 < float(r[4])
+        assert r[6] == "" or float(r[6]) >= t2
+    # the NEAR rows' gain settles during the calibration at N_cal (1/8 away,
+    # an optimum 0.43 % from the target's): within 2 % before the switch
+    assert float(rows[0][5]) < model.CAL_TICKS / 125e6 * 1e6
+    # the printed lines say when a run never gets within a bound
+    R["conv"][0]["t05_us"] = None
+    text = "\n".join(mtb.lms_spur_lines(R, "x"))
+    assert "0.5 %: not within 151 us" in text and "NEAR: calibration first" in text
