@@ -501,3 +501,25 @@ def test_settle_time_known_answers():
         model.settle_time(trace, 0.0, 0.02, tick)
     with pytest.raises(ValueError):
         model.settle_time([], 100.0, 0.02, tick)
+
+
+def test_lms_run_bad_input():
+    p = design(n=29.25)
+    t_vco = 1 / (29.25 * 125e6)
+    d = np.arange(256) * 2.3e-12 + 200e-12
+    ok = dict(gain0=120.0, mu=2.0, n_ticks=10, t_vco=t_vco)
+    model.lms_run(p, d, 2 ** 18, **ok)
+    st = {"gain": 120 << 16, "smooth": 120 << 23, "updates": 0, "res_prev": 0, "acc": 0, "trim_code": 32,
+          "trim_count": 0}
+    for bad in (dict(ok, mu=3.0), dict(ok, gain0=300.0), dict(ok, gain0=None), dict(ok, iir_shift=8),
+                dict(ok, gear_ticks=2 ** 16), dict(ok, n_ticks=0)):
+        with pytest.raises(ValueError):
+            model.lms_run(p, d, 2 ** 18, **bad)
+    with pytest.raises(ValueError):  # fewer than the 256 codes the gain can ask
+        model.lms_run(p, d[:200], 2 ** 18, **ok)
+    with pytest.raises(ValueError):  # a start state and a start gain
+        model.lms_run(p, d, 2 ** 18, start=st, **ok)
+    with pytest.raises(ValueError):  # a start state without its trim
+        model.lms_run(p, d, 2 ** 18, None, 2.0, 10, t_vco, start={k: v for k, v in st.items() if k != "trim_code"})
+    with pytest.raises(ValueError):
+        model.lms_run(p, d, 2 ** 20, **ok)
