@@ -1800,16 +1800,19 @@ def lms_spur(params, fmid, d256, d_inl_worst, lsb, offset_s, noise_s, edge_s, ru
             out.append(summary(sgn, k_tr, kid(n), end["trim_code"], np.zeros(0) if keep else None))
         return out
 
-    cal_cache = {}
-    cal_s = [0.0, 0]
+    cal_s = [0.0, 0]  # the NEAR runs' seconds (calibration and target) and their count
 
     def near_pair(offset, trim_step, n, dl="nom", seed=2, shifts=TRIM_SHIFTS, keep=False):
         """The LMS at a NEAR N with the calibration rule (model.lms_cal_run):
-        from +-30 % of the optimum at the nearest integer M, CAL_TICKS
-        updates at the calibration word (the loop of M's band at N_cal),
-        then the scaled gain at N in the tracking gear for 2 x 150 us, the
-        trim's state carried, the loop restarted at rest at the switch. The
-        calibration is one per side of M, start and variant (cal_cache)."""
+        from +-30 % of the optimum at the nearest integer M, N's word at the
+        first tick, then CAL_TICKS updates at the calibration word (the loop
+        of M's band at N_cal), the LMS and the trim held CAL_HOLD_TICKS
+        ticks, the last loading the scaled gain, then N's word in the
+        tracking gear for 2 x 150 us, the trim's state carried, the loop
+        restarted at rest at the switch. One calibration per N, start and
+        variant: the accumulator's step of N's own word at the LMS's first
+        tick shifts every later residue of the calibration by that word, so
+        the calibration depends on N."""
         fw = frac_word(n)
         m = int(round(n))
         f_cal = model.cal_word(fw)
@@ -1819,17 +1822,15 @@ def lms_spur(params, fmid, d256, d_inl_worst, lsb, offset_s, noise_s, edge_s, ru
         tv = 1 / (n * FREF)
         out = []
         for sgn in (+1, -1):
-            key = (dl, offset, trim_step, shifts, seed, m, f_cal, sgn)
             t0 = time.monotonic()
             end = {}
-            k_cal, k_t, _, cal = model.lms_cal_run(p_cal, p_n, dls[dl], fw, kid(m) * (1 + 0.3 * sgn), mu,
-                                                   2 * n_ticks, tv, cal=cal_cache.get(key), end=end,
-                                                   **run_kw(offset, trim_step, shifts, seed))
-            if key not in cal_cache:
-                cal_cache[key] = cal
-                cal_s[0] += time.monotonic() - t0
-                cal_s[1] += 1
-            out.append(summary(sgn, k_t, kid(n), end["trim_code"], k_cal if keep else None))
+            k_cal, k_hold, k_t, _, _ = model.lms_cal_run(p_cal, p_n, dls[dl], fw, kid(m) * (1 + 0.3 * sgn), mu,
+                                                         2 * n_ticks, tv, end=end,
+                                                         **run_kw(offset, trim_step, shifts, seed))
+            cal_s[0] += time.monotonic() - t0
+            cal_s[1] += 1
+            out.append(summary(sgn, k_t, kid(n), end["trim_code"],
+                               np.concatenate((k_cal, k_hold)) if keep else None))
         return out
 
     pairs = {}
@@ -1946,7 +1947,8 @@ def lms_spur(params, fmid, d256, d_inl_worst, lsb, offset_s, noise_s, edge_s, ru
             near_n = model.near_integer(fw)
             res_n = gain_pair(offset_s, TRIM_STEP_S, n, keep=True)
             row = {"off_hz": side * off, "n": n, "word": fw, "near": near_n,
-                   "run_us": (2 * n_ticks + (model.CAL_TICKS if near_n else 0)) / FREF * 1e6}
+                   "run_us": (2 * n_ticks + (model.CAL_TICKS + model.CAL_HOLD_TICKS if near_n else 0))
+                   / FREF * 1e6}
             for bound, name in ((0.02, "t2_us"), (0.005, "t05_us")):
                 ts = []
                 for r in res_n:
@@ -1995,10 +1997,12 @@ def lms_spur_lines(R, inl_worst_note):
         out.append(f"# frac spur, the LMS run at each of the {len(near)} near-integer N of the sweep (offsets "
                    f"{min(abs(n - round(n)) for n in near) * FREF / 1e3:.1f} kHz-"
                    f"{max(abs(n - round(n)) for n in near) * FREF / 1e6:.3f} MHz from 29, both sides; NEAR ones with "
-                   f"the calibration rule: {model.CAL_TICKS} updates at N = 28.875 or 29.125 from +-30 % of the "
-                   f"optimum at 29, the gain scaled to N, then {2 * LMS_T_US:.0f} us in the tracking gear, the "
-                   "trim's state carried, the loop restarted at rest at the switch; the calibration made once a "
-                   f"side, start and variant: {R['cal_runs']} calibrations, {R['cal_s']:.1f} s) and at the first "
+                   f"the calibration rule: N's word at the LMS's first tick, then {model.CAL_TICKS} updates at "
+                   "N = 28.875 or 29.125 from +-30 % of the optimum at 29, the LMS and the trim held "
+                   f"{model.CAL_HOLD_TICKS} ticks, the last loading the gain scaled to N, then {2 * LMS_T_US:.0f} us "
+                   "at N in the tracking gear, the trim's state carried, the loop restarted at rest at the switch; "
+                   f"one calibration a point, start and variant: {R['cal_runs']} NEAR runs, {R['cal_s']:.1f} s) "
+                   "and at the first "
                    f"pass's worst other N: {', '.join(f'{x:.6f}' for x in R['cands'])} (worst sample's INL: "
                    f"{', '.join(f'{x:.6f}' for x in R['cands_inl'])})")
         out.append("# frac spur at the near-integer N (measured offset, trimmed; N, offset, level, the two starts' "

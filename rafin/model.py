@@ -74,6 +74,7 @@ __all__ = [
     "near_integer",
     "cal_word",
     "cal_scaled_gain",
+    "cal_hold",
     "cal_handover",
     "settle_time",
     "lms_mu",
@@ -818,11 +819,14 @@ GAIN_MIN_Q16 = 2097152
 GAIN_MAX_Q16 = 2 ** 24 - 1
 # the near-integer calibration channel (the design note on the LMS's
 # calibration channel): NEAR when 0 < f < W_NEAR or f > 2^20 - W_NEAR;
-# calibration at F_CAL_LO (f < 2^19) or F_CAL_HI for CAL_TICKS updates, then
-# the gain scaled by N_cal / N_t with R29 = round(2^16 / 29)
+# calibration at F_CAL_LO (f < 2^19) or F_CAL_HI for CAL_TICKS updates, the
+# LMS and the trim held CAL_HOLD_TICKS ticks (the product's shift-add), the
+# last of them loading the gain scaled by N_cal / N_t with R29 = round(2^16 /
+# 29)
 W_NEAR = 2 ** 14
 F_CAL_LO, F_CAL_HI = 2 ** 17, 7 * 2 ** 17
 CAL_TICKS = 16384
+CAL_HOLD_TICKS = 24
 R29 = 2260
 
 
@@ -868,13 +872,26 @@ def cal_scaled_gain(k_c, f_cal, f, gain_min=GAIN_MIN_Q16, gain_max=GAIN_MAX_Q16)
     return min(max(k_c + ((k_c * (f_cal - f) * R29) >> 36), int(gain_min)), int(gain_max))
 
 
+def cal_hold(state, f_cal, hold_ticks=CAL_HOLD_TICKS):
+    """The calibration's end as the logic makes it: after the CAL_TICKS
+    updates (lms_run's end state `state`) the LMS and the trim hold for
+    hold_ticks ticks while the accumulator keeps adding f_cal (the last of
+    those ticks, the load tick, too); the regressor's previous residue runs.
+    Returns the state after the hold (the gain register still K_c)."""
+    out = dict(state)
+    acc, acc_next, r_prev = int(state["acc"]), int(state["acc_next"]), int(state["res_prev"])
+    for _ in range(int(hold_ticks)):
+        r_prev, acc, acc_next = acc, acc_next, (acc_next + int(f_cal)) % 2 ** 20
+    out.update(res_prev=r_prev, acc=acc, acc_next=acc_next)
+    return out
+
+
 def cal_handover(state, f_cal, f):
-    """The start of the run at the target word f after a calibration at
-    f_cal that ended in `state` (lms_run's end state): the gain and the
-    smoother loaded with cal_scaled_gain of the gain register, the gear
-    counter restarted (the load; the run at the target must be made with
-    fine=True, the tracking gear), the trim's code and count and the
-    regressor's residues carried."""
+    """The load at the hold's last tick (`state`: cal_hold's): the gain and
+    the smoother set to cal_scaled_gain of the gain register K_c, the gear
+    counter restarted (the run at the target must be made with fine=True,
+    the tracking gear forced), the trim's code and count and the residues
+    carried; the accumulator adds f from the next tick (lms_run's frac_word)."""
     k_t = cal_scaled_gain(state["gain"], f_cal, f)
     out = dict(state)
     out.update(gain=k_t, smooth=k_t << 7, updates=0)
@@ -884,13 +901,17 @@ def cal_handover(state, f_cal, f):
 def lms_run(p: LoopParams, delays_s, frac_word, gain0, mu, n_ticks, t_vco,
             offset_s=0.0, noise_s=0.0, seed=1, iir_shift=0, trim_step_s=0.0, trim_shifts=(2, 5),
             trim_bits=6, trim_log=None, mu_fine=None, gear_ticks=0, fine=False, start=None,
-            end=None, log=None, gain_min=GAIN_MIN_Q16, gain_max=GAIN_MAX_Q16):
+            end=None, log=None, gain_min=GAIN_MIN_Q16, gain_max=GAIN_MAX_Q16, words=(), pre_word=None):
     """The sign-error LMS of the DTC gain as rafin_lms, rafin_trim and
     rafin_accum do it, tick by tick in their integers, with the loop's own
     response (LoopSim) and the sign flop in it ("Digital Enhancement
     Techniques for Fractional-N Frequency Synthesizers", sections
-    2.3.1-2.3.2). Edge k's residue is r[k] = (r0 + k frac) mod 2^20 (units
-    of 2^-20; r0 = 0, or start["acc"]), its code C0 + ((r[k] - 2^19) Kd) >> 36
+    2.3.1-2.3.2). Edge k's residue is r[k] (units of 2^-20): r[0] = 0 and
+    r[1] = pre_word (default frac_word: the word the accumulator added at
+    the tick before the run), or start["acc"] and start["acc_next"]; then
+    r[k + 2] = r[k + 1] + w(k) mod 2^20, w(k) the word the accumulator adds
+    at tick k: words[k] for the first len(words) ticks, then frac_word. Its
+    code is C0 + ((r[k] - 2^19) Kd) >> 36
     (dtc_code_q16), its error
       eps[k] = loop state + d(code) - d(C0) - (r[k] / 2^20 - 1/2) Tvco   (LoopSim)
     and its sign s[k] = (eps[k] - zero + noise[k] < 0) (the flop: feedback
@@ -915,9 +936,9 @@ def lms_run(p: LoopParams, delays_s, frac_word, gain0, mu, n_ticks, t_vco,
         one step (+T: up, the flop's zero earlier by trim_step_s,
         trim_offset) and the count clears; the code stops at its ends.
     gain0: the start gain (codes per VCO period), rounded to Q8.16; or
-    start, an end state of an earlier run (`end`; cal_handover), which sets
-    the gain, the smoother, the gear counter, the residues and the trim
-    (gain0 then None). The loop starts at rest each run. end (a dict)
+    start, an end state of an earlier run (`end`; cal_hold, cal_handover),
+    which sets the gain, the smoother, the gear counter, the residues and
+    the trim (gain0 then None). The loop starts at rest each run. end (a dict)
     receives the state after the last tick; log (a dict) receives per tick
     "sign", "res" (r[k]), "gain" and "gain_dtc" (after the tick, Q8.16
     integers), "code" (the code of edge k + 1 set at the tick) and "trim";
@@ -956,12 +977,13 @@ def lms_run(p: LoopParams, delays_s, frac_word, gain0, mu, n_ticks, t_vco,
         if not 0 <= G < 2 ** 24:
             raise ValueError(f"lms_run: gain {gain0!r} does not fit the 24-bit register")
         S, upd, r_prev, acc0, tcode, tcount = G << 7, 0, 0, 0, code_mid, 0
+        acc1 = int(fw if pre_word is None else pre_word) % 2 ** 20
     else:
         if gain0 is not None:
             raise ValueError("lms_run: give gain0 or start, not both")
         try:
             G, S, upd = int(start["gain"]), int(start["smooth"]), int(start["updates"])
-            r_prev, acc0 = int(start["res_prev"]), int(start["acc"])
+            r_prev, acc0, acc1 = int(start["res_prev"]), int(start["acc"]), int(start["acc_next"])
             tcode, tcount = int(start["trim_code"]), int(start["trim_count"])
         except (KeyError, TypeError, ValueError) as exc:
             raise ValueError("lms_run: start must be an end state of lms_run") from exc
@@ -973,7 +995,14 @@ def lms_run(p: LoopParams, delays_s, frac_word, gain0, mu, n_ticks, t_vco,
     # of the sums in the 4 x 4 product, which moves eps in its last bits)
     (p00, p01, p02, p03), (p10, p11, p12, p13), (p20, p21, p22, p23), (p30, p31, p32, p33) = sim.phi.tolist()
     b1 = float(sim.b[1])  # the pump's charge goes to vcp only
-    r_int = (acc0 + np.arange(n_ticks + 1, dtype=np.int64) * fw) % (2 ** 20)
+    words = [int(w) for w in words]
+    if any(not 0 <= w < 2 ** 20 for w in words) or len(words) > n_ticks:
+        raise ValueError("lms_run: words must be 20-bit words, at most one a tick")
+    steps = np.full(n_ticks + 1, fw, dtype=np.int64)
+    steps[0] = (acc1 - acc0) % 2 ** 20
+    steps[1:1 + len(words)] = words
+    r_all = (acc0 + np.cumsum(np.concatenate(([0], steps)))) % (2 ** 20)  # r[0] .. r[n_ticks + 1]
+    r_int = r_all[:n_ticks + 1]
     rl = r_int.tolist()
     rcl = (r_int - 2 ** 19).tolist()
     rtl = ((r_int / 2.0 ** 20 - 0.5) * t_vco).tolist()
@@ -1051,7 +1080,7 @@ def lms_run(p: LoopParams, delays_s, frac_word, gain0, mu, n_ticks, t_vco,
             tl.append(tcode)
     ks /= 2.0 ** 16
     if end is not None:
-        end.update(gain=G, smooth=S, updates=upd, res_prev=r_prev, acc=rl[n_ticks],
+        end.update(gain=G, smooth=S, updates=upd, res_prev=r_prev, acc=rl[n_ticks], acc_next=int(r_all[n_ticks + 1]),
                    trim_code=tcode, trim_count=tcount, in_fine=fine or upd >= gear)
     if keep:
         log.update(sign=np.array(sl, dtype=bool), res=r_int[:n_ticks].copy(), gain=np.array(gl, dtype=np.int64),
@@ -1061,39 +1090,52 @@ def lms_run(p: LoopParams, delays_s, frac_word, gain0, mu, n_ticks, t_vco,
 
 
 def lms_cal_run(p_cal: LoopParams, p: LoopParams, delays_s, frac_word, gain0, mu, n_ticks, t_vco,
-                cal_ticks=CAL_TICKS, cal_seed=None, cal=None, **kw):
-    """lms_run with the calibration rule for a NEAR channel (near_integer):
-    the LMS from gain0 at the calibration word (cal_word; the loop p_cal and
-    the VCO period of N_cal) for cal_ticks updates in its ordinary gears,
-    then the gain scaled to the target (cal_handover) and n_ticks at the
-    target word in the tracking gear, the trim's state carried. The loop's
-    state restarts at rest at the switch (the model does not follow the
-    loop's re-settling from the 1/8 word, which takes about 1-2 us). kw go
-    to both runs (offset, noise, trim, gears); the calibration's noise uses
-    cal_seed (default seed + 1). cal: the calibration's (K trace, end
-    state) from an earlier call with the same arguments, to reuse (the
-    calibration does not depend on the target within one side). Returns
-    (K of the calibration's ticks, K of the target's ticks, eps of the
-    target's ticks, the calibration's (K trace, end state))."""
+                cal_ticks=CAL_TICKS, hold_ticks=CAL_HOLD_TICKS, cal_seed=None, cal=None, **kw):
+    """lms_run with the calibration rule for a NEAR channel (near_integer),
+    in the logic's ticks (the design note on the LMS's calibration channel):
+    the accumulator adds the target word f at the LMS's first update tick
+    and f_cal (cal_word) from the next; the LMS runs from gain0 in its
+    ordinary gears for cal_ticks updates (the loop p_cal, the VCO period of
+    N_cal); the LMS and the trim hold hold_ticks ticks (cal_hold), the
+    accumulator still at f_cal, and the last of them loads the scaled gain
+    into the gain and the smoother (cal_handover); from the next tick the
+    accumulator adds f and the LMS runs n_ticks in the tracking gear, the
+    trim's state carried. The loop's state restarts at rest at the switch
+    (the model does not follow the loop's re-settling from the 1/8 word,
+    which takes about 1-2 us). kw go to both runs (offset, noise, trim,
+    gears); the calibration's noise uses cal_seed (default seed + 1). cal:
+    the calibration (K trace, state after the hold, the target word) of an
+    earlier call with the same arguments, to reuse; the calibration depends
+    on the target word (its step of f at the first tick shifts every later
+    residue by f), so a calibration of another word is refused. Returns (K
+    of the calibration's ticks, K of the hold's ticks (the last one the
+    loaded K_t), K of the target's ticks, eps of the target's ticks, the
+    calibration)."""
     fw = int(frac_word)
     if not near_integer(fw):
         raise ValueError(f"lms_cal_run: the word {fw} is not NEAR")
     f_cal = cal_word(fw)
     if cal is None:
-        n_cal = p_cal.n
         seed = kw.get("seed", 1)
         kc = dict(kw)
         kc["seed"] = seed + 1 if cal_seed is None else cal_seed
-        for key in ("fine", "trim_log", "end", "log"):
+        for key in ("fine", "trim_log", "end", "log", "words", "pre_word"):
             kc.pop(key, None)
         state = {}
-        k_cal, _ = lms_run(p_cal, delays_s, f_cal, gain0, mu, cal_ticks, 1 / (n_cal * p_cal.fref), end=state, **kc)
-        cal = (k_cal, state)
-    k_cal, state = cal
+        k_cal, _ = lms_run(p_cal, delays_s, f_cal, gain0, mu, cal_ticks, 1 / (p_cal.n * p_cal.fref), end=state,
+                           words=(fw,), pre_word=fw, **kc)
+        cal = (k_cal, cal_hold(state, f_cal, hold_ticks), fw)
+    k_cal, held, cal_fw = cal
+    if cal_fw != fw:
+        raise ValueError(f"lms_cal_run: the calibration given was made for the word {cal_fw}, not {fw}")
+    start = cal_handover(held, f_cal, fw)
+    k_hold = np.full(int(hold_ticks), held["gain"] / 2.0 ** 16)
+    if k_hold.size:
+        k_hold[-1] = start["gain"] / 2.0 ** 16  # the load tick
     kt = dict(kw)
     kt["fine"] = True
-    k_t, eps = lms_run(p, delays_s, fw, None, mu, n_ticks, t_vco, start=cal_handover(state, f_cal, fw), **kt)
-    return k_cal, k_t, eps, cal
+    k_t, eps = lms_run(p, delays_s, fw, None, mu, n_ticks, t_vco, start=start, **kt)
+    return k_cal, k_hold, k_t, eps, cal
 
 
 def settle_time(k_trace, target, rel, tick_s):

@@ -368,7 +368,7 @@ def test_lms_run_update_reaches_the_code_two_ticks_later():
     d = np.arange(256) * 2e-12 + 200e-12
     for iir, lag in ((0, 1), (1, 2)):
         st = {"gain": 100 << 16, "smooth": 100 << 23, "updates": 0, "res_prev": 0, "acc": 0,
-              "trim_code": 32, "trim_count": 0}
+              "acc_next": 2 ** 19, "trim_code": 32, "trim_count": 0}
         log = {}
         # frac 2^19: residues 0, 1/2, 0, 1/2, ...
         model.lms_run(p, d, 2 ** 19, None, 16.0, 6, t_vco, start=st, iir_shift=iir, log=log)
@@ -437,7 +437,12 @@ def test_cal_scaled_gain_known_answers():
         model.cal_scaled_gain(2 ** 24, 2 ** 17, 1)
 
 
-def test_cal_run_loads_the_scaled_gain_in_the_tracking_gear_with_the_trim_carried():
+def test_cal_run_in_the_logics_ticks():
+    """The calibration's sequence: the target word f at the LMS's first
+    tick, f_cal from the next for the calibration's updates, the LMS and
+    the trim held 24 ticks (the accumulator still at f_cal), the last of
+    them loading the scaled gain; then f, in the tracking gear, the trim's
+    state carried."""
     p_cal = design(n=29.125)
     p = design(n=29.0 + 2000 / 2 ** 20)
     lsb = 2.3e-12
@@ -445,26 +450,37 @@ def test_cal_run_loads_the_scaled_gain_in_the_tracking_gear_with_the_trim_carrie
     d = np.arange(256) * lsb + 200e-12
     kw = dict(offset_s=-2e-12, noise_s=0.3e-12, seed=3, trim_step_s=0.5e-12, trim_shifts=(2, 5),
               mu_fine=2 ** -4, gear_ticks=600, iir_shift=3)
+    f, fc = 2000, 2 ** 17
+    # the calibration alone, as lms_cal_run makes it: its residues 0, f, 2f, 2f + f_cal, ...
+    log_c, st = {}, {}
+    k_c_tr, _ = model.lms_run(p_cal, d, fc, t_vco / lsb * 1.3, 2.0, 1500, 1 / (29.125 * 125e6), end=st,
+                              words=(f,), pre_word=f, log=log_c, **dict(kw, seed=4))
+    assert list(log_c["res"][:5]) == [0, f, 2 * f, 2 * f + fc, 2 * f + 2 * fc]
+    assert st["acc"] == (2 * f + 1498 * fc) % 2 ** 20 and st["acc_next"] == (st["acc"] + fc) % 2 ** 20
+    held = model.cal_hold(st, fc)
+    # 24 ticks: the residue read at the last of them, and the two after it, all stepped by f_cal
+    assert held["res_prev"] == (st["acc"] + 23 * fc) % 2 ** 20
+    assert held["acc"] == (st["acc"] + 24 * fc) % 2 ** 20 and held["acc_next"] == (st["acc"] + 25 * fc) % 2 ** 20
+    assert held["gain"] == st["gain"] and held["trim_code"] == st["trim_code"] and held["updates"] == 600
     log = {}
-    k_cal, k_t, eps, cal = model.lms_cal_run(p_cal, p, d, 2000, t_vco / lsb * 1.3, 2.0, 3000, t_vco,
-                                             cal_ticks=1500, log=log, **kw)
-    assert k_cal.size == 1500 and k_t.size == 3000 and eps.size == 3000
-    k_c, state = cal
-    assert state["in_fine"] and state["updates"] == 600
-    k_t0 = model.cal_scaled_gain(state["gain"], 2 ** 17, 2000)
-    assert k_t0 > state["gain"]  # N_cal = 29.125 above the target, its optimum Tref / (N LSB) lower: the gain scales up
-    # the first tick's update from K_t in the tracking gear (shift 8, a
-    # step of at most 2^12 LSB), and the DTC's gain starts at K_t
+    k_cal, k_hold, k_t, eps, cal = model.lms_cal_run(p_cal, p, d, f, t_vco / lsb * 1.3, 2.0, 3000, t_vco,
+                                                     cal_ticks=1500, log=log, **kw)
+    assert np.array_equal(k_cal, k_c_tr) and cal[1] == held
+    assert k_cal.size == 1500 and k_hold.size == 24 and k_t.size == 3000 and eps.size == 3000
+    k_t0 = model.cal_scaled_gain(st["gain"], fc, f)
+    assert k_t0 > st["gain"]  # N_cal = 29.125 above the target, its optimum Tref / (N LSB) lower: the gain scales up
+    assert np.all(k_hold[:-1] == st["gain"] / 2 ** 16) and k_hold[-1] == k_t0 / 2 ** 16
+    # the target: its residues the hold's, then the load tick's f_cal step, then f
+    assert list(log["res"][:3]) == [held["acc"], held["acc_next"], (held["acc_next"] + f) % 2 ** 20]
+    # the first tick's update from K_t in the tracking gear (shift 8, at most
+    # 2^12 LSB), the DTC's gain starting at K_t, the trim's code carried
     assert log["gain_dtc"][0] == k_t0 and abs(log["gain"][0] - k_t0) <= 2 ** 12
-    # the trim's code carried (not restarted at 32), and its count runs in the
-    # tracking gear: the calibration's own run, continued, gives the same code
-    assert log["trim"][0] in (state["trim_code"] - 1, state["trim_code"], state["trim_code"] + 1)
-    assert state["trim_code"] != 32
-    # the residue carries on from the calibration's accumulator
-    assert log["res"][0] == state["acc"] and state["acc"] == 1500 * 2 ** 17 % 2 ** 20
-    # a calibration reused gives the same target run; a target that is not NEAR is refused
-    _, k_t2, _, _ = model.lms_cal_run(p_cal, p, d, 2000, t_vco / lsb * 1.3, 2.0, 3000, t_vco, cal=cal, **kw)
+    assert st["trim_code"] != 32 and abs(int(log["trim"][0]) - st["trim_code"]) <= 1
+    # a calibration is reused only for its own word; a target that is not NEAR is refused
+    _, _, k_t2, _, _ = model.lms_cal_run(p_cal, p, d, f, t_vco / lsb * 1.3, 2.0, 3000, t_vco, cal=cal, **kw)
     assert np.array_equal(k_t, k_t2)
+    with pytest.raises(ValueError):
+        model.lms_cal_run(p_cal, p, d, f + 16, t_vco / lsb * 1.3, 2.0, 3000, t_vco, cal=cal, **kw)
     with pytest.raises(ValueError):
         model.lms_cal_run(p_cal, p, d, 2 ** 18, t_vco / lsb * 1.3, 2.0, 3000, t_vco, **kw)
 
@@ -509,8 +525,8 @@ def test_lms_run_bad_input():
     d = np.arange(256) * 2.3e-12 + 200e-12
     ok = dict(gain0=120.0, mu=2.0, n_ticks=10, t_vco=t_vco)
     model.lms_run(p, d, 2 ** 18, **ok)
-    st = {"gain": 120 << 16, "smooth": 120 << 23, "updates": 0, "res_prev": 0, "acc": 0, "trim_code": 32,
-          "trim_count": 0}
+    st = {"gain": 120 << 16, "smooth": 120 << 23, "updates": 0, "res_prev": 0, "acc": 0, "acc_next": 2 ** 18,
+          "trim_code": 32, "trim_count": 0}
     for bad in (dict(ok, mu=3.0), dict(ok, gain0=300.0), dict(ok, gain0=None), dict(ok, iir_shift=8),
                 dict(ok, gear_ticks=2 ** 16), dict(ok, n_ticks=0)):
         with pytest.raises(ValueError):

@@ -564,8 +564,8 @@ def test_lms_spur_convergence_table(tmp_path, monkeypatch):
     rows = [x.split(",") for x in lines[1:]]
     assert [int(float(r[0])) for r in rows] == [100000, -100000, 5000000, -5000000]
     assert [int(r[3]) for r in rows] == [1, 1, 0, 0]  # NEAR below 1.953 MHz
-    # a NEAR run is the calibration (16384 updates) and the 2 x 10 us at the target
-    assert [float(r[4]) for r in rows] == pytest.approx([151.07, 151.07, 20.0, 20.0], abs=0.006)
+    # a NEAR run is the calibration (16384 updates, 24 ticks of hold) and the 2 x 10 us at the target
+    assert [float(r[4]) for r in rows] == pytest.approx([151.26, 151.26, 20.0, 20.0], abs=0.006)
     assert int(rows[0][2]) == 839 and int(rows[1][2]) == 2 ** 20 - 839
     for r in rows:
         # from +-30 % with an ideal DTC line, no offset, no noise: within 2 %
