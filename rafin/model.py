@@ -73,6 +73,8 @@ __all__ = [
     "lms_shift",
     "near_integer",
     "cal_word",
+    "cal_nint_step",
+    "cal_delta",
     "cal_scaled_gain",
     "cal_hold",
     "cal_handover",
@@ -819,12 +821,13 @@ GAIN_MIN_Q16 = 2097152
 GAIN_MAX_Q16 = 2 ** 24 - 1
 # the near-integer calibration channel (the design note on the LMS's
 # calibration channel): NEAR when 0 < f < W_NEAR or f > 2^20 - W_NEAR;
-# calibration at F_CAL_LO (f < 2^19) or F_CAL_HI for CAL_TICKS updates, the
-# LMS and the trim held CAL_HOLD_TICKS ticks (the product's shift-add), the
-# last of them loading the gain scaled by N_cal / N_t with R29 = round(2^16 /
-# 29)
+# calibration below the nearest integer M on both sides, at N_cal = M - 1/8
+# (the word F_CAL, and nint - 1 for a channel above its integer), for
+# CAL_TICKS updates; the LMS and the trim held CAL_HOLD_TICKS ticks (the
+# product's shift-add), the last of them loading the gain scaled by N_cal /
+# N_t with R29 = round(2^16 / 29)
 W_NEAR = 2 ** 14
-F_CAL_LO, F_CAL_HI = 2 ** 17, 7 * 2 ** 17
+F_CAL = 7 * 2 ** 17
 CAL_TICKS = 16384
 CAL_HOLD_TICKS = 24
 R29 = 2260
@@ -853,23 +856,41 @@ def near_integer(frac_word, int_mode=False):
     return (not int_mode) and (0 < f < W_NEAR or f > 2 ** 20 - W_NEAR)
 
 
-def cal_word(frac_word):
-    """The calibration word of a channel: 1/8 on the channel's own side of
-    its integer (2^17 when f < 2^19, else 7 x 2^17)."""
+def _frac20(name, frac_word):
     f = int(frac_word)
     if not 0 <= f < 2 ** 20:
-        raise ValueError(f"cal_word: {frac_word!r} is not a 20-bit fraction")
-    return F_CAL_LO if f < 2 ** 19 else F_CAL_HI
+        raise ValueError(f"{name}: {frac_word!r} is not a 20-bit fraction")
+    return f
 
 
-def cal_scaled_gain(k_c, f_cal, f, gain_min=GAIN_MIN_Q16, gain_max=GAIN_MAX_Q16):
-    """The gain that the LMS loads at the end of the calibration:
-    clamp(K_c + ((K_c D R29) >> 36)), D = f_cal - f (signed), every value a
-    Q8.16 integer, >> an arithmetic shift (floor)."""
-    k_c, f_cal, f = int(k_c), int(f_cal), int(f)
-    if not (0 <= k_c < 2 ** 24 and 0 <= f_cal < 2 ** 20 and 0 <= f < 2 ** 20):
-        raise ValueError("cal_scaled_gain: K_c must be 24 bits, the words 20 bits")
-    return min(max(k_c + ((k_c * (f_cal - f) * R29) >> 36), int(gain_min)), int(gain_max))
+def cal_word(frac_word):
+    """The calibration word of a channel: 7 x 2^17 (7/8) on both sides of
+    its integer M, so that N_cal = M - 1/8 (cal_nint_step gives nint's
+    change)."""
+    _frac20("cal_word", frac_word)
+    return F_CAL
+
+
+def cal_nint_step(frac_word):
+    """The calibration's change of nint: -1 for a channel above its integer
+    (f < 2^19: M = nint, N_cal = nint - 1 + 7/8), 0 below it (M = nint + 1)."""
+    return -1 if _frac20("cal_nint_step", frac_word) < 2 ** 19 else 0
+
+
+def cal_delta(frac_word):
+    """D = (N_cal - N_t) x 2^20 = 7 x 2^17 - f, less 2^20 when f < 2^19."""
+    f = _frac20("cal_delta", frac_word)
+    return F_CAL - f - (2 ** 20 if f < 2 ** 19 else 0)
+
+
+def cal_scaled_gain(k_c, frac_word, gain_min=GAIN_MIN_Q16, gain_max=GAIN_MAX_Q16):
+    """The gain that the LMS loads at the end of the calibration for the
+    target fraction f: clamp(K_c + ((K_c D R29) >> 36)), D = cal_delta(f)
+    (signed), every value a Q8.16 integer, >> an arithmetic shift (floor)."""
+    k_c = int(k_c)
+    if not 0 <= k_c < 2 ** 24:
+        raise ValueError("cal_scaled_gain: K_c must be 24 bits")
+    return min(max(k_c + ((k_c * cal_delta(frac_word) * R29) >> 36), int(gain_min)), int(gain_max))
 
 
 def cal_hold(state, f_cal, hold_ticks=CAL_HOLD_TICKS):
@@ -886,13 +907,13 @@ def cal_hold(state, f_cal, hold_ticks=CAL_HOLD_TICKS):
     return out
 
 
-def cal_handover(state, f_cal, f):
+def cal_handover(state, f):
     """The load at the hold's last tick (`state`: cal_hold's): the gain and
     the smoother set to cal_scaled_gain of the gain register K_c, the gear
     counter restarted (the run at the target must be made with fine=True,
     the tracking gear forced), the trim's code and count and the residues
     carried; the accumulator adds f from the next tick (lms_run's frac_word)."""
-    k_t = cal_scaled_gain(state["gain"], f_cal, f)
+    k_t = cal_scaled_gain(state["gain"], f)
     out = dict(state)
     out.update(gain=k_t, smooth=k_t << 7, updates=0)
     return out
@@ -1095,8 +1116,8 @@ def lms_cal_run(p_cal: LoopParams, p: LoopParams, delays_s, frac_word, gain0, mu
     in the logic's ticks (the design note on the LMS's calibration channel):
     the accumulator adds the target word f at the LMS's first update tick
     and f_cal (cal_word) from the next; the LMS runs from gain0 in its
-    ordinary gears for cal_ticks updates (the loop p_cal, the VCO period of
-    N_cal); the LMS and the trim hold hold_ticks ticks (cal_hold), the
+    ordinary gears for cal_ticks updates (the loop p_cal at N_cal = M - 1/8,
+    M the integer nearest N, and its VCO period); the LMS and the trim hold hold_ticks ticks (cal_hold), the
     accumulator still at f_cal, and the last of them loads the scaled gain
     into the gain and the smoother (cal_handover); from the next tick the
     accumulator adds f and the LMS runs n_ticks in the tracking gear, the
@@ -1128,7 +1149,7 @@ def lms_cal_run(p_cal: LoopParams, p: LoopParams, delays_s, frac_word, gain0, mu
     k_cal, held, cal_fw = cal
     if cal_fw != fw:
         raise ValueError(f"lms_cal_run: the calibration given was made for the word {cal_fw}, not {fw}")
-    start = cal_handover(held, f_cal, fw)
+    start = cal_handover(held, fw)
     k_hold = np.full(int(hold_ticks), held["gain"] / 2.0 ** 16)
     if k_hold.size:
         k_hold[-1] = start["gain"] / 2.0 ** 16  # the load tick

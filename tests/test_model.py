@@ -409,8 +409,12 @@ def test_near_integer_and_cal_word_edges():
     assert model.near_integer(2 ** 20 - w + 1) and not model.near_integer(2 ** 20 - w)
     assert not model.near_integer(0)  # integer N
     assert not model.near_integer(5, int_mode=True)
-    assert model.cal_word(100) == 2 ** 17 and model.cal_word(2 ** 20 - 100) == 7 * 2 ** 17
-    assert model.cal_word(2 ** 19 - 1) == 2 ** 17 and model.cal_word(2 ** 19) == 7 * 2 ** 17
+    # one calibration channel, 1/8 below the integer, on both sides
+    assert model.cal_word(100) == model.cal_word(2 ** 20 - 100) == 7 * 2 ** 17
+    assert model.cal_nint_step(100) == -1 and model.cal_nint_step(2 ** 19 - 1) == -1
+    assert model.cal_nint_step(2 ** 19) == 0 and model.cal_nint_step(2 ** 20 - 100) == 0
+    # D = (N_cal - N_t) 2^20: 29 - 1/8 against 29 + 100 / 2^20 and 29 - 100 / 2^20
+    assert model.cal_delta(100) == -(2 ** 17 + 100) and model.cal_delta(2 ** 20 - 100) == -(2 ** 17 - 100)
     with pytest.raises(ValueError):
         model.near_integer(2 ** 20)
     with pytest.raises(ValueError):
@@ -418,23 +422,25 @@ def test_near_integer_and_cal_word_edges():
 
 
 def test_cal_scaled_gain_known_answers():
-    # K_c = 120 codes; f = 100 (N = 29.0000954), f_cal = 2^17: D = 130972,
-    # 7864320 x 130972 x 2260 = 2 327 812 925 030 400, >> 36: 33874
+    # K_c = 120 codes at N_cal = 28.875; the target 29 + 100 / 2^20: D = -(2^17 + 100) = -131172,
+    # 7864320 x -131172 x 2260 = -2 331 367 597 670 400, >> 36 (floor): -33926
     k_c = 120 * 2 ** 16
-    want = k_c + (k_c * 130972 * 2260 >> 36)
-    assert model.cal_scaled_gain(k_c, 2 ** 17, 100) == want == 7864320 + 33874
-    # about K_c D / (2^20 x 29): +0.43 % here (the calibration word is 1/8 above N)
-    assert (want / k_c - 1) == pytest.approx(130972 / 2 ** 20 / 29, rel=2e-4, abs=0)
-    # the other side: f_cal = 7/8 below a target just under the integer: D < 0, floor
-    d = 7 * 2 ** 17 - (2 ** 20 - 100)
-    got = model.cal_scaled_gain(k_c, 7 * 2 ** 17, 2 ** 20 - 100)
+    assert model.cal_scaled_gain(k_c, 100) == 7864320 - 33926
+    # about K_c D / (2^20 x 29): -0.43 % (the calibration 1/8 below a target above the integer, its optimum
+    # Tref / (N LSB) higher: the gain scales down)
+    assert (model.cal_scaled_gain(k_c, 100) / k_c - 1) == pytest.approx(-131172 / 2 ** 20 / 29, rel=3e-4, abs=0)
+    # below the integer: D = 7 x 2^17 - (2^20 - 100) = -(2^17 - 100)
+    d = -(2 ** 17 - 100)
+    got = model.cal_scaled_gain(k_c, 2 ** 20 - 100)
     assert got == k_c + math.floor(k_c * d * 2260 / 2 ** 36) and got < k_c
-    # the floor of a negative product (not truncation toward zero)
-    assert model.cal_scaled_gain(2 ** 16, 7 * 2 ** 17, 7 * 2 ** 17 + 1, gain_min=0) == 2 ** 16 - 1
+    # the floor of a negative product (not truncation toward zero): 2^16 x -(2^17 + 1) x 2260 / 2^36 = -282.5...
+    assert model.cal_scaled_gain(2 ** 16, 1, gain_min=0) == 2 ** 16 - 283
     # clamped to the register's limits
-    assert model.cal_scaled_gain(2 ** 24 - 2, 2 ** 17, 1) == 2 ** 24 - 1
+    assert model.cal_scaled_gain(model.GAIN_MIN_Q16 + 10, 1) == model.GAIN_MIN_Q16
     with pytest.raises(ValueError):
-        model.cal_scaled_gain(2 ** 24, 2 ** 17, 1)
+        model.cal_scaled_gain(2 ** 24, 1)
+    with pytest.raises(ValueError):
+        model.cal_scaled_gain(k_c, 2 ** 20)
 
 
 def test_cal_run_in_the_logics_ticks():
@@ -443,19 +449,19 @@ def test_cal_run_in_the_logics_ticks():
     the trim held 24 ticks (the accumulator still at f_cal), the last of
     them loading the scaled gain; then f, in the tracking gear, the trim's
     state carried."""
-    p_cal = design(n=29.125)
+    p_cal = design(n=28.875)
     p = design(n=29.0 + 2000 / 2 ** 20)
     lsb = 2.3e-12
     t_vco = 1 / (p.n * 125e6)
     d = np.arange(256) * lsb + 200e-12
     kw = dict(offset_s=-2e-12, noise_s=0.3e-12, seed=3, trim_step_s=0.5e-12, trim_shifts=(2, 5),
               mu_fine=2 ** -4, gear_ticks=600, iir_shift=3)
-    f, fc = 2000, 2 ** 17
+    f, fc = 2000, 7 * 2 ** 17
     # the calibration alone, as lms_cal_run makes it: its residues 0, f, 2f, 2f + f_cal, ...
     log_c, st = {}, {}
-    k_c_tr, _ = model.lms_run(p_cal, d, fc, t_vco / lsb * 1.3, 2.0, 1500, 1 / (29.125 * 125e6), end=st,
+    k_c_tr, _ = model.lms_run(p_cal, d, fc, t_vco / lsb * 1.3, 2.0, 1500, 1 / (28.875 * 125e6), end=st,
                               words=(f,), pre_word=f, log=log_c, **dict(kw, seed=4))
-    assert list(log_c["res"][:5]) == [0, f, 2 * f, 2 * f + fc, 2 * f + 2 * fc]
+    assert list(log_c["res"][:5]) == [0, f, 2 * f, 2 * f + fc, (2 * f + 2 * fc) % 2 ** 20]
     assert st["acc"] == (2 * f + 1498 * fc) % 2 ** 20 and st["acc_next"] == (st["acc"] + fc) % 2 ** 20
     held = model.cal_hold(st, fc)
     # 24 ticks: the residue read at the last of them, and the two after it, all stepped by f_cal
@@ -467,8 +473,8 @@ def test_cal_run_in_the_logics_ticks():
                                                      cal_ticks=1500, log=log, **kw)
     assert np.array_equal(k_cal, k_c_tr) and cal[1] == held
     assert k_cal.size == 1500 and k_hold.size == 24 and k_t.size == 3000 and eps.size == 3000
-    k_t0 = model.cal_scaled_gain(st["gain"], fc, f)
-    assert k_t0 > st["gain"]  # N_cal = 29.125 above the target, its optimum Tref / (N LSB) lower: the gain scales up
+    k_t0 = model.cal_scaled_gain(st["gain"], f)
+    assert k_t0 < st["gain"]  # N_cal = 28.875 below the target, its optimum Tref / (N LSB) higher: the gain scales down
     assert np.all(k_hold[:-1] == st["gain"] / 2 ** 16) and k_hold[-1] == k_t0 / 2 ** 16
     # the target: its residues the hold's, then the load tick's f_cal step, then f
     assert list(log["res"][:3]) == [held["acc"], held["acc_next"], (held["acc_next"] + f) % 2 ** 20]
