@@ -457,12 +457,15 @@ def deck(header, netlist, vvp, vdd, preset, vctrl, data, t_stop, state, ref_edge
         # the operating point then has the PFD reset (up = dn = 0), where a
         # low reference against a high feedback left up set for the 2 ns
         # until the first feedback edge, 0.4 V on the pump's output.
-        points = ["0 {vdd}".format(vdd=vdd), f"{T_REF_FALL:.6e} {vdd}", f"{T_REF_FALL + 50e-12:.6e} 0"]
+        # Times with 13 digits (1e-18 s at 1 us): with 7 the corners fell on
+        # a 1 ps grid, which rounded the edge jitter to whole picoseconds and
+        # put every corner on the grid of the logic's own events.
+        points = ["0 {vdd}".format(vdd=vdd), f"{T_REF_FALL:.12e} {vdd}", f"{T_REF_FALL + 50e-12:.12e} 0"]
         gaps = np.diff(np.append(ref_edges, np.inf))
         for edge, gap in zip(ref_edges, gaps):
             high = min(0.5 / FREF, 0.5 * gap)
-            points += [f"{edge - 25e-12:.6e} 0", f"{edge + 25e-12:.6e} {vdd}",
-                       f"{edge + high - 25e-12:.6e} {vdd}", f"{edge + high + 25e-12:.6e} 0"]
+            points += [f"{edge - 25e-12:.12e} 0", f"{edge + 25e-12:.12e} {vdd}",
+                       f"{edge + high - 25e-12:.12e} {vdd}", f"{edge + high + 25e-12:.12e} 0"]
         reference = [
             "* the reference",
             "vrefs refs 0 pwl(" + " ".join(points) + ")",
@@ -529,6 +532,21 @@ def deck(header, netlist, vvp, vdd, preset, vctrl, data, t_stop, state, ref_edge
     return "\n".join(lines) + "\n"
 
 
+# The logic's answer and its output edges: 10.3 ps after its clock, 19.7 ps
+# edges. XSPICE sets a temporary breakpoint at every event and at the end of
+# every bridge ramp, and, unlike ngspice's permanent breakpoints, takes the
+# step to it however small; two of them that fall on the same time by two
+# roundings (the logic's events on Icarus's 1 ps grid plus 10 ps, ramp ends
+# 20 ps later, the reference's corners then also on a 1 ps grid) leave a
+# step of a few units in the last place of the time (2.1e-22 s above
+# 0.95 us), on which Newton cannot converge: "timestep too small" at
+# vdd#branch, at 1.06-1.24 us, in runs at the 4 and 6 ps bounds (loop bench,
+# tt and ss, 2026-12-22 02:19-02:44 UTC, schematic). Off-grid values keep
+# the events and the ramps' ends apart.
+COSIM_DELAY = "10.3p"
+DAC_EDGE = "19.7p"
+
+
 def cosim_lines(vvp, vdd):
     """d_cosim with Icarus, its input and output bridges (delays set).
 
@@ -536,8 +554,9 @@ def cosim_lines(vvp, vdd):
     lists follow rafin_cosim's din = {sign, rst_n, clk_ref, clk_div} and
     dout = {p[3:0], dtc[7:0], band[3:0], icp[3:0], hold, bias_en}. The input
     bridge has one threshold (no edge passes through x, which Verilog would
-    take as a clock edge) and 1 ps of delay; the logic answers 10 ps after its
-    clock; the output bridge gives 20 ps edges. The wrapper's static outputs
+    take as a clock edge) and 1 ps of delay; the logic answers COSIM_DELAY
+    (10.3 ps) after its clock; the output bridge gives DAC_EDGE (19.7 ps)
+    edges. The wrapper's static outputs
     (band, pump code, hold, bias enable: the register block's, not built yet)
     are not bridged: d_cosim gives no output in the operating point, where
     the bias would then be off, so static_levels() sets them.
@@ -561,9 +580,9 @@ def cosim_lines(vvp, vdd):
         f"aadc [{' '.join(ins)}] [{' '.join('d_' + n for n in ins)}] adc_rafin",
         f".model adc_rafin adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=1p fall_delay=1p)",
         f"acore [{' '.join('d_' + n for n in ins)}] [{' '.join('d_' + n for n in dynamic + static + status)}] core_rafin",
-        f'.model core_rafin d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=10p)',
+        f'.model core_rafin d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay={COSIM_DELAY})',
         f"adac [{' '.join('d_' + n for n in bridged)}] [{' '.join(bridged)}] dac_rafin",
-        f".model dac_rafin dac_bridge(out_low=0 out_high={vdd} out_undef={0.5 * vdd} t_rise=20p t_fall=20p)",
+        f".model dac_rafin dac_bridge(out_low=0 out_high={vdd} out_undef={0.5 * vdd} t_rise={DAC_EDGE} t_fall={DAC_EDGE})",
     ]
 
 
