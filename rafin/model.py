@@ -658,9 +658,10 @@ class LmsRtl:
     steps -4..-1; shift = field + 4 mod 16, rounding to nearest by adding
     half and shifting right), gear_count updates in the acquisition gear,
     then the tracking gear; the gain clamped to gain_min..gain_max; no IIR
-    smoothing (iir_shift 0: the DTC uses the gain itself). tick(sign, res,
-    en) is one falling clock edge: sign True when the feedback led (the
-    flop's q = 1)."""
+    smoothing (iir_shift 0: the DTC uses the gain itself); rafin_lms's
+    centred input at 0 (the first difference on every tick: the loop bench's
+    channels are not near integer). tick(sign, res, en) is one falling clock
+    edge: sign True when the feedback led (the flop's q = 1)."""
 
     def __init__(self, gain_q16, step, step_fine, gear_count,
                  gain_min=2097152, gain_max=16777215):
@@ -929,7 +930,8 @@ def cal_handover(state, f):
 def lms_run(p: LoopParams, delays_s, frac_word, gain0, mu, n_ticks, t_vco,
             offset_s=0.0, noise_s=0.0, seed=1, iir_shift=0, trim_step_s=0.0, trim_shifts=(2, 5),
             trim_bits=6, trim_log=None, mu_fine=None, gear_ticks=0, fine=False, start=None,
-            end=None, log=None, gain_min=GAIN_MIN_Q16, gain_max=GAIN_MAX_Q16, words=(), pre_word=None):
+            end=None, log=None, gain_min=GAIN_MIN_Q16, gain_max=GAIN_MAX_Q16, words=(), pre_word=None,
+            centred=None):
     """The sign-error LMS of the DTC gain as rafin_lms, rafin_trim and
     rafin_accum do it, tick by tick in their integers, with the loop's own
     response (LoopSim) and the sign flop in it ("Digital Enhancement
@@ -952,7 +954,10 @@ def lms_run(p: LoopParams, delays_s, frac_word, gain0, mu, n_ticks, t_vco,
         +-(r[k] - r[k-1]) by the sign, sh = 4 + step of the gear in use
         (lms_shift: mu = 2^-step), rounding half up, clamped to
         gain_min..gain_max; r[-1] = start["res_prev"] or 0 (res_prev after
-        reset);
+        reset); on the ticks c0 <= k < c1 of centred = (c0, c1) (rafin_lms's
+        centred = 1: the calibration's ticks at its word) e_s = +-(r[k] -
+        2^19), the centred residue, with the same shift, rounding and
+        clamp; r[k-1] still runs as the next tick's previous residue;
       - the gear: the acquisition gear (mu) while fewer than gear_ticks
         updates have been made and fine is False, then the tracking gear
         (mu_fine; mu_fine None: mu in both);
@@ -1026,6 +1031,15 @@ def lms_run(p: LoopParams, delays_s, frac_word, gain0, mu, n_ticks, t_vco,
     words = [int(w) for w in words]
     if any(not 0 <= w < 2 ** 20 for w in words) or len(words) > n_ticks:
         raise ValueError("lms_run: words must be 20-bit words, at most one a tick")
+    if centred is None:
+        c0 = c1 = 0
+    else:
+        try:
+            c0, c1 = (int(c) for c in centred)
+        except (TypeError, ValueError) as exc:
+            raise ValueError("lms_run: centred must be a pair of ticks (c0, c1)") from exc
+        if not 0 <= c0 <= c1 <= n_ticks:
+            raise ValueError(f"lms_run: centred ticks {centred!r} outside 0..{n_ticks}")
     steps = np.full(n_ticks + 1, fw, dtype=np.int64)
     steps[0] = (acc1 - acc0) % 2 ** 20
     steps[1:1 + len(words)] = words
@@ -1069,7 +1083,10 @@ def lms_run(p: LoopParams, delays_s, frac_word, gain0, mu, n_ticks, t_vco,
         # the smoother from the gain before the update
         S = S + (((G << 7) - S) >> iir_shift) if iir_shift else G << 7
         rk = rl[k]
-        err = rk - r_prev if led else r_prev - rk
+        if c0 <= k < c1:  # the calibration's regressor: the centred residue
+            err = rcl[k] if led else -rcl[k]
+        else:
+            err = rk - r_prev if led else r_prev - rk
         if in_fine:
             delta = (err + h_fine) >> sh_fine
         else:
@@ -1124,7 +1141,11 @@ def lms_cal_run(p_cal: LoopParams, p: LoopParams, delays_s, frac_word, gain0, mu
     the accumulator adds the target word f at the LMS's first update tick
     and f_cal (cal_word) from the next; the LMS runs from gain0 in its
     ordinary gears for cal_ticks updates (the loop p_cal at N_cal = M - 1/8,
-    M the integer nearest N, and its VCO period); the LMS and the trim hold hold_ticks ticks (cal_hold), the
+    M the integer nearest N, and its VCO period), its regressor the
+    residue's first difference at the first update (the tick that enters
+    CAL, cal_word still 0) and the centred residue r - 2^19 at the other
+    cal_ticks - 1 (rafin_lms's centred = cal_word: lms_run's centred = (1,
+    cal_ticks)); the LMS and the trim hold hold_ticks ticks (cal_hold), the
     accumulator still at f_cal, and the last of them loads the scaled gain
     into the gain and the smoother (cal_handover); from the next tick the
     accumulator adds f and the LMS runs n_ticks in the tracking gear, the
@@ -1142,6 +1163,8 @@ def lms_cal_run(p_cal: LoopParams, p: LoopParams, delays_s, frac_word, gain0, mu
     fw = int(frac_word)
     if not near_integer(fw):
         raise ValueError(f"lms_cal_run: the word {fw} is not NEAR")
+    if "centred" in kw:
+        raise ValueError("lms_cal_run: the calibration's ticks set the centred regressor; centred is not an argument")
     f_cal = cal_word(fw)
     if cal is None:
         seed = kw.get("seed", 1)
@@ -1151,7 +1174,7 @@ def lms_cal_run(p_cal: LoopParams, p: LoopParams, delays_s, frac_word, gain0, mu
             kc.pop(key, None)
         state = {}
         k_cal, _ = lms_run(p_cal, delays_s, f_cal, gain0, mu, cal_ticks, 1 / (p_cal.n * p_cal.fref), end=state,
-                           words=(fw,), pre_word=fw, **kc)
+                           words=(fw,), pre_word=fw, centred=(1, cal_ticks), **kc)
         cal = (k_cal, cal_hold(state, f_cal, hold_ticks), fw)
     k_cal, held, cal_fw = cal
     if cal_fw != fw:

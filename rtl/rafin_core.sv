@@ -54,7 +54,10 @@
 // N_cal = M - 1/8 below the integer M nearest N, one channel per integer for
 // both sides (the word f_cal = 7 x 2^17, and the integer nint - 1 when
 // f < 2^19, else nint; STATUS[13] while it does) and the LMS from its preset
-// in its gears for CAL_TICKS = 16384 updates (131 us); then, on one tick,
+// in its gears for CAL_TICKS = 16384 updates (131 us), its regressor the
+// centred residue res - 2^19 while the accumulator takes the calibration's
+// word (rafin_lms's centred = cal_word: every update in CAL but the entry
+// tick's; rafin_lms has the reason); then, on one tick,
 // the word becomes f, the integer nint, and the LMS loads
 //     K_t = clamp(K_c + ((K_c * D * R29) >>> 36)),  R29 = 2260,
 //     D = 7 x 2^17 - f - (f < 2^19 ? 2^20 : 0)  (= (N_cal - N_t) x 2^20),
@@ -297,7 +300,7 @@ module rafin_core #(
 
   rafin_lms #(.GAIN_RST(GAIN_RST), .GAIN_MIN(GAIN_MIN), .GAIN_MAX(GAIN_MAX)) u_lms (
       .clk_div(clk_div), .rst_n(rst_div_n), .en(lms_en),
-      .load(!s_lms[1] || cal_load), .sign(sign), .res(res), .step(step), .step_fine(step_fine),
+      .load(!s_lms[1] || cal_load), .sign(sign), .res(res), .centred(cal_word), .step(step), .step_fine(step_fine),
       .gear_count(gear_count), .fine(s_fine[1] || cal_track), .iir_shift(iir_shift),
       .preset(cal_load ? gain_cal : gain_preset),
       .gain(gain), .gain_dtc(gain_dtc), .in_fine(in_fine)
@@ -445,6 +448,11 @@ endmodule
 //   LMS on that run's parameters with the 7/8 word (model, 2026-12-22,
 //   02:02-02:15 UTC) learnt +0.15 to +0.34 % and read -37.93 dBc at the
 //   same N. Both sides of an integer then share one calibration channel.
+//   That reasoning is the first difference's, the regressor in CAL then;
+//   with the centred residue in CAL (since; rafin_lms) the weight spreads
+//   over the eight codes, and the 7/8 word stays (at ff_hot the model's
+//   calibrated gain +0.09..+0.42 % against +0.41..+1.57 % with the first
+//   difference at 7/8: rafin_lms's header names the run).
 //   K_c is the LMS's gain register (not the smoother) at the switch; the
 //   load sets the smoother to K_t as any load does.
 //
@@ -455,7 +463,16 @@ endmodule
 //          on the same tick).
 //   CAL    the accumulator takes f_cal and nint_cal; the LMS runs from its
 //          preset in its ordinary gears (acquisition for gear_count
-//          updates, then tracking). The tick of update CAL_TICKS (16384,
+//          updates, then tracking), its regressor the centred residue
+//          res - 2^19 (cal_word drives rafin_lms's centred, in CAL and MUL;
+//          the entry tick, in IDLE, takes the first difference, as does
+//          every update from TRACK on). Why (rafin_lms's header): at 7/8
+//          the residue's fundamental, 15.6 MHz, lies far above the loop's
+//          bandwidth, where the error is in phase with the centred residue,
+//          whose equilibrium is the least-squares line through the eight
+//          codes used; the first difference's is the chord to the code
+//          after the wrap, at the DTC's top, where the fast corners' DTC
+//          bows. The tick of update CAL_TICKS (16384,
 //          131.07 us at 125 MHz) ends it. The count runs on the ticks with
 //          the LMS on, which are its updates unless frozen: a freeze holds
 //          the gain, not the sequence, so CAL ends in bounded time.

@@ -170,6 +170,7 @@ module rafin_cosim #(
       .load   (1'b0),
       .sign   (sign),
       .res    (res),
+      .centred(1'b0),  // no calibration channel here: the first difference always
       .step   (LMS_SHIFT[3:0]),
       .step_fine(LMS_SHIFT_FINE < 0 ? LMS_SHIFT[3:0] : LMS_SHIFT_FINE[3:0]),
       .gear_count(LMS_GEAR[15:0]),

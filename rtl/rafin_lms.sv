@@ -54,6 +54,39 @@
 // the phase error (see "Stability" below for equation 2.8's condition); near
 // integer N it is about mu (1 - alpha) per residue period.
 //
+// The calibration's regressor (centred = 1): the centred residue
+//     K <= K + mu * sgn * x(j),   x(j) = acc(j-1) - 1/2 = res - 2^19,
+// the same centring as the DTC's code (rafin_accum), in place of d, with the
+// same shift, the same add-half rounding and the same clamp (|x| <= 2^19,
+// within the 21-bit word of d). rafin_core drives centred with its
+// calibration's word flag (rafin_cal's cal_word: CAL, and the product's hold
+// MUL, where the LMS holds anyway), so only the updates at the calibration
+// word take x; the first update (the tick that enters CAL) and every update
+// at the target (and on a channel that is not near integer) take d.
+// res_prev runs in both modes, so the first update after CAL has its pair.
+// Why. At the calibration word 7/8 the residue's fundamental is fref / 8 =
+// 15.6 MHz, far above the loop's 2 MHz bandwidth, where the loop's error
+// transfer 1/(1+G) is about 1: the error is in phase with the centred
+// residue, and x is the regressor of the classic LMS ("Digital Enhancement
+// Techniques for Fractional-N Frequency Synthesizers", section 2.3.2,
+// equations 2.5-2.8). Its equilibrium, sum x e = 0 over the eight residues
+// spread across the range, is the least-squares line through the DTC codes
+// used; d's puts most of its weight on the one tick in 8 after the wrap
+// (|d| = 7/8 against 1/8), the code at residue 7/8..1, the DTC's top, so
+// the LMS with d learns the chord to that code, and the fast corners' DTC
+// bows there: at ff_hot the calibrated gain ended +0.41..+1.57 % off
+// Tvco / LSB over 8 start phases of the accumulator x 2 starts x both
+// sides of the integer, with x +0.09..+0.42 % (model: the calibration's
+// 16384 updates replayed, 2026-12-22 02:42 UTC, on the parameters of the
+// model bench's ff_hot run of 02:28-02:33 UTC; the failure note on the
+// LMS's calibration regressor has the five corners). Near integer N (at the
+// target) d stays the regressor: there the loop's phase makes it the right
+// one (above). The cost of x: over the eight residues r0 + j/8 of the word
+// 7/8 its mean is (r0 - 1/16) 2^20, not zero, so a constant sign (the
+// flop's offset) moves the gain by mu (r0 - 1/16) a tick; the flop's trim
+// (rafin_trim, below) nulls that bias in the background, as it does the
+// dead zone.
+//
 // Alignment. The sense-amplifier flop samples the feedback at the reference
 // edge matched to divider rising edge j and its q is stable before tick j
 // (the falling edge of clk_div after rising edge j); at tick j rafin_accum's
@@ -150,6 +183,7 @@ module rafin_lms #(
     input  logic        load,        // 1: load preset (has priority over en)
     input  logic        sign,        // sense-amplifier flop q: 1 = feedback led the reference
     input  logic [19:0] res,         // residue that set the code of the edge that sign judged
+    input  logic        centred,     // 1: the regressor is x = res - 2^19 (the calibration), 0: d = res - res_prev
     input  logic [3:0]  step,        // acquisition gear: mu = 2^-step codes per tick per unit of d;
                                      //   0..11: step 0..11; 12..15: step -4..-1 (mu = 16, 8, 4, 2)
     input  logic [3:0]  step_fine,   // tracking gear: mu = 2^-step_fine, the same coding
@@ -195,9 +229,17 @@ module rafin_lms #(
   assign step_sel = in_fine ? step_fine : step;
   assign shift = step_sel + 4'd4;  // wraps: fields 12..15 (steps -4..-1) give shifts 0..3
 
+  // The calibration's regressor (centred = 1): x = res - 2^19, -2^19 ..
+  // 2^19 - 1, by the same sign; upd_s is the signed regressor that the
+  // update shifts.
+  logic signed [20:0] x, x_s, upd_s;
+  assign x     = $signed({1'b0, res}) - 21'sd524288;
+  assign x_s   = sign ? x : -x;
+  assign upd_s = centred ? x_s : err_s;
+
   logic signed [21:0] rounded;
-  assign rounded = (shift == 4'd0) ? {err_s[20], err_s}
-                                   : {err_s[20], err_s} + (22'sd1 <<< (shift - 4'd1));
+  assign rounded = (shift == 4'd0) ? {upd_s[20], upd_s}
+                                   : {upd_s[20], upd_s} + (22'sd1 <<< (shift - 4'd1));
 
   logic signed [21:0] delta;  // |delta| <= 2^20 LSB (16 codes, at step -4)
   assign delta = rounded >>> shift;

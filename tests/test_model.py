@@ -297,25 +297,35 @@ def _rtl_trace(tmp_path, signs, **par):
     return rows
 
 
-# (start, iir_shift, frac word, nint, gain_min / gain_max in codes (None: the register's), gear)
+# (start, iir_shift, frac word, nint, gain_min / gain_max in codes (None: the register's), gear,
+#  the centred regressor's ticks (c0, c1) or None, the run's ticks)
 LMS_TRACE_CASES = [
     # N = 29.7000 (the word 4 mod 8: exact halves at the acquisition's shift 3), both gears, smoother
-    (0.7, 3, 734004, 29, None, None, 300),
+    (0.7, 3, 734004, 29, None, None, 300, None, 3000),
     # N = 28.99622 (473 kHz from 29; the word 128 mod 256: exact halves at the tracking's shift 8)
-    (1.3, 3, 2 ** 20 - 3968, 28, None, None, 300),
+    (1.3, 3, 2 ** 20 - 3968, 28, None, None, 300, None, 3000),
     # no smoother (the gain itself to the DTC), the floor clamp from +30 %
-    (1.3, 0, 734004, 29, (-4.0, None), None, 2000),
+    (1.3, 0, 734004, 29, (-4.0, None), None, 2000, None, 3000),
     # the ceiling clamp from -30 %, smoother of shift 1
-    (0.7, 1, 262144, 29, None, 5.0, 2000),
+    (0.7, 1, 262144, 29, None, 5.0, 2000, None, 3000),
+    # the calibration's regressor: N = 28.875 (the word 7 x 2^17), the centred residue res - 2^19 on
+    # ticks 1..3499 (both gears in it), the first difference on tick 0 and from tick 3500 on (the
+    # switch back, res_prev running through), 5000 ticks. A copy of rafin/model.py centring at 2^18
+    # in place of 2^19 fails this case at the gain (2026-12-22, Icarus 13.0), and so does a copy of
+    # rafin_lms.sv with the same slip (21'sd262144); a copy of this bench whose centred input is one
+    # tick late (CEN_FROM + 2) fails at the gain too.
+    (1.3, 3, 7 * 2 ** 17, 28, None, None, 300, (1, 3500), 5000),
 ]
 
 
-@pytest.mark.parametrize("start,iir,frac,nint,lo,hi,gear", LMS_TRACE_CASES)
-def test_lms_run_is_the_rtl_tick_by_tick(tmp_path, start, iir, frac, nint, lo, hi, gear):
+@pytest.mark.parametrize("start,iir,frac,nint,lo,hi,gear,cen,n_ticks", LMS_TRACE_CASES)
+def test_lms_run_is_the_rtl_tick_by_tick(tmp_path, start, iir, frac, nint, lo, hi, gear, cen, n_ticks):
     """lms_run in its loop; its signs and residues through the RTL
     (rafin_accum, rafin_lms with its smoother, rafin_trim in Icarus): the
     gain, the smoothed gain, every code and the trim code equal tick by
-    tick, and the edges those of LoopSim with the RTL's codes."""
+    tick, and the edges those of LoopSim with the RTL's codes; with the
+    centred regressor (rafin_lms's centred, lms_run's centred) on a span of
+    ticks too."""
     n = nint + frac / 2 ** 20
     p = design(n=n)
     t_vco = 1 / (n * 125e6)
@@ -325,13 +335,13 @@ def test_lms_run_is_the_rtl_tick_by_tick(tmp_path, start, iir, frac, nint, lo, h
     g0 = round(k0 * 2 ** 16)
     g_min = model.GAIN_MIN_Q16 if lo is None else g0 + round(lo[0] * 2 ** 16)
     g_max = model.GAIN_MAX_Q16 if hi is None else g0 + round(hi * 2 ** 16)
-    n_ticks = 3000
     log, tl = {}, []
     k, e = model.lms_run(p, d, frac, k0, 2.0, n_ticks, t_vco, offset_s=-1.4e-12, noise_s=0.4e-12, seed=2,
                          trim_step_s=0.4e-12, trim_shifts=(2, 5), trim_log=tl, mu_fine=2 ** -4, gear_ticks=gear,
-                         iir_shift=iir, log=log, gain_min=g_min, gain_max=g_max)
+                         iir_shift=iir, log=log, gain_min=g_min, gain_max=g_max, centred=cen)
+    c0, c1 = cen if cen is not None else (0, 0)
     rows = _rtl_trace(tmp_path, log["sign"], GAIN0=g0, GMIN=g_min, GMAX=g_max, NINT=nint, FRAC=frac, STEP=15,
-                      STEP_FINE=4, GEAR=gear, IIR=iir)
+                      STEP_FINE=4, GEAR=gear, IIR=iir, CEN_FROM=c0, CEN_TO=c1)
     # RTL tick i + 1 is the model's tick i (the RTL's tick 0 runs with en = 0)
     assert np.array_equal(rows[1:, 1], log["res"])
     assert np.array_equal(rows[1:, 2], log["gain"])
@@ -357,6 +367,13 @@ def test_lms_run_is_the_rtl_tick_by_tick(tmp_path, start, iir, frac, nint, lo, h
         assert len(set(tl)) > 2  # the trim moved (a clamped gain keeps the sign balanced)
     # the gain moved toward the optimum by more than a code
     assert abs(log["gain"][-1] - g0) > 2 ** 16
+    if cen is not None:
+        # the centred span decides: the first difference on those ticks gives other gains
+        k_d, _ = model.lms_run(p, d, frac, k0, 2.0, n_ticks, t_vco, offset_s=-1.4e-12, noise_s=0.4e-12, seed=2,
+                               trim_step_s=0.4e-12, trim_shifts=(2, 5), mu_fine=2 ** -4, gear_ticks=gear,
+                               iir_shift=iir, gain_min=g_min, gain_max=g_max)
+        assert not np.array_equal(np.round(k_d * 2 ** 16).astype(np.int64), log["gain"])
+        assert c0 < gear < c1 < n_ticks  # both gears in the span, and the switch back inside the run
 
 
 def test_lms_run_update_reaches_the_code_two_ticks_later():

@@ -14,7 +14,9 @@ or vvp is not installed (a check that can't run fails; it is never skipped).
   tb_lms    the regressor d = res - res_prev: no update for a constant
             residue, exact steps both ways, the rounding to nearest, a
             constant sign over whole residue periods leaving the gain, the
-            big steps, hold, load, clamps, gears, smoother, convergence from
+            big steps, hold, load, clamps, the calibration's centred
+            regressor res - 2^19 (known steps, rounding, the mean of x over
+            a period, clamps), gears, smoother, convergence from
             10 % and 30 % in a phase model at N = 28.7, a swapped sign
             running away, and a closed type-II loop at N = 28.9958 with the
             flop's trim (loop_int: within 2 % from +-30 %), no x after reset
@@ -111,7 +113,7 @@ def test_accum(tmp_path):
         assert any(p.startswith(f"PASS {name}:") for p in passes), f"check {name} missing:\n{out}"
 
 
-LMS_CHECKS = ("reset", "step", "round", "period", "bigstep", "hold", "clamp", "loop", "offset", "gear", "iir",
+LMS_CHECKS = ("reset", "step", "round", "period", "bigstep", "hold", "clamp", "centred", "loop", "offset", "gear", "iir",
               "loop_gear", "loop_big", "loop_int")
 
 

@@ -48,6 +48,19 @@
 //            and the smoother kt_formula of the gain register just before;
 //            the tracking gear from the load on;
 //            SWITCH lasting close_cycles (128) reference cycles
+//   centred  (both core runs above, and plain below) a monitor of the LMS:
+//            on every tick the gain against the rule from the LMS's own
+//            inputs: the preset on a load, held without en, the update with
+//            the centred residue res - 2^19 in CAL (all 16383 of its
+//            updates, the two rules differing on every one), the first
+//            difference on the entry tick (1) and in TRACK; held on the 23
+//            ticks of the product before its load; the LMS's centred input
+//            equal to (CAL or MUL) on every tick. On the plain channels every
+//            update takes the first difference and centred is never set.
+//            Tried on copies of rafin_core.sv (2026-12-22, Icarus 13.0), each
+//            failing both core runs: centred tied to 0; centred also in
+//            TRACK (cal_word || cal_track: 182 and 183 ticks off); centred
+//            cleared in the product (cal_word && !cal_hold: the flag's check)
 //   lms_off  lms_off written in CAL: RUN at once, the controller idle, the
 //            word f and the integer nint (29 + 629 / 2^20)
 // Wrong variants, each tried on a copy of rafin_core.sv (2026-12-22, Icarus
@@ -139,6 +152,91 @@ module tb_cal;
     if (kt > 16777215) kt = 16777215;
     return kt[23:0];
   endfunction
+
+  // ---------------------------------------------------------------- the LMS's regressor in the core
+  // A monitor of rafin_core's LMS, tick by tick while mon_on: 40 ps before
+  // each falling edge of the divider's clock it takes the LMS's inputs (res,
+  // its res_prev, the sign, the shift, en, load, the preset) and the
+  // controller's state, and after the edge compares the gain with the rule's:
+  // the preset on a load, the gain held without en, else the update with the
+  // centred residue x = res - 2^19 when the controller is in CAL and the
+  // first difference d = res - res_prev on every other tick (the entry tick,
+  // TRACK, and channels that are not NEAR). It counts the updates by kind and
+  // state, the ticks whose two rules differ (so that the comparison decides),
+  // and the ticks where the LMS's centred input is not (CAL or MUL).
+  bit mon_on = 1'b0;
+  int m_bad, m_cen_flag_bad, m_cal_upd, m_cal_differs, m_idle_upd, m_track_upd, m_track_differs, m_mul_held,
+      m_other_upd, m_loads;
+
+  function automatic logic [23:0] lms_rule(input logic [23:0] g, input longint r, input bit s, input int sh);
+    longint e, dl, nx;
+    e = s ? r : -r;
+    dl = (sh == 0) ? e : ((e + (64'sd1 <<< (sh - 1))) >>> sh);
+    nx = longint'(g) + dl;
+    if (nx < 2097152) nx = 2097152;
+    if (nx > 16777215) nx = 16777215;
+    return nx[23:0];
+  endfunction
+
+  task automatic mon_clear();
+    m_bad = 0;
+    m_cen_flag_bad = 0;
+    m_cal_upd = 0;
+    m_cal_differs = 0;
+    m_idle_upd = 0;
+    m_track_upd = 0;
+    m_track_differs = 0;
+    m_mul_held = 0;
+    m_other_upd = 0;
+    m_loads = 0;
+  endtask
+
+  always @(posedge clk_dv) begin
+    logic [23:0] g, want, nx_x, nx_d, pre;
+    logic [1:0]  st;
+    bit          e_en, e_ld, s;
+    int          sh;
+    longint      x, d;
+    #2600;  // 40 ps before the falling edge (the clock is high 2640 ps)
+    if (mon_on) begin
+      st   = dut.u_cal.c;
+      e_en = dut.u_lms.en;
+      e_ld = dut.u_lms.load;
+      s    = dut.u_lms.sign;
+      sh   = dut.u_lms.shift;
+      g    = dut.u_lms.gain;
+      pre  = dut.u_lms.preset;
+      x    = longint'(dut.u_lms.res) - 524288;
+      d    = longint'(dut.u_lms.res) - longint'(dut.u_lms.res_prev);
+      if (dut.u_lms.centred !== (st == 2'd1 || st == 2'd2) || dut.u_lms.centred !== dut.cal_word) m_cen_flag_bad++;
+      nx_x = lms_rule(g, x, s, sh);
+      nx_d = lms_rule(g, d, s, sh);
+      // the counts from the first load on (the restart's LMS off), so that a
+      // run's counts are its own; the comparison on every tick
+      if (e_ld) begin
+        want = pre;
+        m_loads++;
+      end else if (!e_en) begin
+        want = g;
+        if (st == 2'd2 && m_loads > 0) m_mul_held++;
+      end else if (st == 2'd1) begin
+        want = nx_x;
+        if (m_loads > 0) m_cal_upd++;
+        if (m_loads > 0 && nx_x != nx_d) m_cal_differs++;
+      end else begin
+        want = nx_d;
+        if (m_loads == 0) ;
+        else if (st == 2'd0) m_idle_upd++;
+        else if (st == 2'd3) begin
+          m_track_upd++;
+          if (nx_x != nx_d) m_track_differs++;
+        end else m_other_upd++;
+      end
+      @(negedge clk_dv);
+      #1;
+      if (dut.u_lms.gain !== want) m_bad++;
+    end
+  end
 
   // ---------------------------------------------------------------- rafin_cal's runs
   // one tick, with its outputs sampled just before it
@@ -389,6 +487,8 @@ module tb_cal;
       lms_was_off = 0;
       t_sw0 = 0;
       t_sw1 = 0;
+      mon_clear();
+      mon_on = 1'b1;
       // sampled mid-cycle (the clk_div domain steady until the falling edge)
       for (t = 0; t < 20000 && !(loaded && seen_run > 50); t++) begin
         @(posedge clk_dv);
@@ -448,6 +548,15 @@ module tb_cal;
       check(fine_bad == 0 && seen_run > 0 && rd[11] && !rd[13],
             $sformatf("core %0d + %0d: the tracking gear from the load on (%0d ticks not), STATUS[11] %0d, STATUS[13] %0d after",
                       ni, f, fine_bad, rd[11], rd[13]));
+      @(negedge clk_dv);
+      #2;
+      mon_on = 1'b0;
+      // the restart's own LMS-off ticks are loads too (the preset): 1 more than the switch's
+      check(m_bad == 0 && m_cen_flag_bad == 0 && m_cal_upd == 16383 && m_cal_differs > 8000 && m_idle_upd == 1 &&
+            m_mul_held == 23 && m_loads >= 2 && m_track_upd > 50 && m_track_differs > 10 && m_other_upd == 0,
+            $sformatf("centred %0d + %0d: the LMS's gain against the rule on every tick (%0d off): the centred residue res - 2^19 on the %0d updates in CAL (16383; the two rules differ on %0d), the first difference on the entry tick (%0d, 1) and on the %0d in TRACK (differing on %0d); held on %0d ticks of the product (23), %0d loads; the centred input off (CAL or MUL) on %0d ticks",
+                      ni, f, m_bad, m_cal_upd, m_cal_differs, m_idle_upd, m_track_upd, m_track_differs, m_mul_held,
+                      m_loads, m_cen_flag_bad));
     end
 
     // SWITCH's length: a third NEAR run, counted in reference cycles
@@ -493,6 +602,8 @@ module tb_cal;
       bad_word = 0;
       bad_lms = 0;
       ran = 0;
+      mon_clear();
+      mon_on = 1'b1;
       foreach (fs[i]) begin
         restart_core(nis[i], fs[i], ims[i]);
         repeat (3000) begin
@@ -513,6 +624,14 @@ module tb_cal;
       check(bad_state == 0 && bad_ctl == 0 && bad_word == 0 && bad_lms == 0 && ran > 6 * 2900,
             $sformatf("plain: 6 channels not NEAR, 3000 ticks each: CAL or SWITCH on %0d ticks, the controller or STATUS[14:13] on %0d, the word or the integer off on %0d, the LMS's inputs off on %0d; RUN on %0d ticks",
                       bad_state, bad_ctl, bad_word, bad_lms, ran));
+      @(negedge clk_dv);
+      #2;
+      mon_on = 1'b0;
+      // the five with the LMS running (integer mode holds it): the first difference on every update
+      check(m_bad == 0 && m_cen_flag_bad == 0 && m_cal_upd == 0 && m_mul_held == 0 && m_track_upd == 0 &&
+            m_idle_upd > 5 * 2000,
+            $sformatf("centred: plain: the LMS's gain against the first-difference rule on every tick (%0d off), %0d updates, none centred (%0d in CAL, %0d held in the product), the centred input set on %0d ticks",
+                      m_bad, m_idle_upd, m_cal_upd, m_mul_held, m_cen_flag_bad));
     end
 
     finish_bench("tb_cal");

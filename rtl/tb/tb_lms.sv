@@ -5,7 +5,9 @@
 // The rule under test: K <= K + mu * sgn * d, d = res - res_prev (the
 // residue's first difference, res_prev the residue of the previous tick),
 // mu = 2^-step codes, the update rounded to nearest (add half, shift
-// right), the gain clamped to GAIN_MIN..GAIN_MAX.
+// right), the gain clamped to GAIN_MIN..GAIN_MAX; with centred = 1 (the
+// calibration's regressor, rafin_core's CAL) d is replaced by the centred
+// residue x = res - 2^19, with the same shift, rounding and clamp.
 //
 // Checks, each printed as PASS or FAIL with its numbers:
 //   reset    the x check sees x before reset; in reset gain = GAIN_RST, no x
@@ -34,6 +36,22 @@
 //   hold     (dut) en = 0 holds the gain while d and the sign would move
 //            it; load copies the preset, before en
 //   clamp    (dut) updates stop at GAIN_MAX and GAIN_MIN
+//   centred  (dut) centred = 1: at step 2 (shift 6) the residue 0.75 moves
+//            the gain +4096 LSB (x = +1/4; d would give +8192, or 0 for the
+//            repeat) on each tick, -4096 when the feedback lagged, 0.25
+//            -4096, 0.5 nothing, 0 with sign 0 +8192, 1 - 2^-20 +8192
+//            (rounded); back to centred = 0, the residue 0.25 after 1 - 2^-20
+//            gives d = -786431, -12288 LSB (res_prev ran through the
+//            centred ticks); the rounding at field 14 (x = +2 -2 +6 -6: 1 0
+//            2 -1 LSB); a constant sign over 100 periods of the residue r0 +
+//            k/8 moves the gain by mu (r0 - 1/16) 2^20 a period, -819200 LSB
+//            at r0 = 0 and none at r0 = 1/16 (the mean of x, which the flop's
+//            trim nulls in the logic); at mu = 16 x = -2^19 stops at GAIN_MIN
+//            from 40 codes and x = 2^19 - 1 at GAIN_MAX from 249. Wrong
+//            variants tried on copies of rafin_lms.sv (2026-12-22, Icarus
+//            13.0) fail these checks: the centring at 2^18 (3 checks), the
+//            centred input ignored (5), the sign reversed in the centred
+//            path alone (5)
 //   loop     (dut) the residue of rafin_accum at N = 28.7 drives a DTC of
 //            1.75 ps per code against a 278.75 ps VCO period (optimum 159.28
 //            codes per period); the phase error is
@@ -122,6 +140,7 @@ module tb_lms;
   logic        rst_n;  // x until the bench asserts it
   logic        en = 1'b0, load = 1'b0, sign = 1'b0;
   logic [19:0] res_drive = 20'd0;
+  logic        cen = 1'b0;  // dut's centred input (the calibration's regressor)
   logic        use_accum = 1'b0;  // 0: the bench drives res; 1: rafin_accum does
   logic [3:0]  step = 4'd2;
   logic [23:0] preset = G1593;
@@ -141,13 +160,13 @@ module tb_lms;
   logic [15:0] gear_g = 16'd100;
   logic [2:0]  iir_g = 3'd0;
   rafin_lms #(.GAIN_RST(G1593)) dut (
-      .clk_div(clk_div), .rst_n(rst_n), .en(en), .load(load), .sign(sign), .res(res),
+      .clk_div(clk_div), .rst_n(rst_n), .en(en), .load(load), .sign(sign), .res(res), .centred(cen),
       .step(step), .step_fine(step), .gear_count(16'd0), .fine(1'b0), .iir_shift(3'd0),
       .preset(preset), .gain(gain), .gain_dtc(gdtc), .in_fine(fine_a)
   );
   // dut_g: gears and smoother settable
   rafin_lms #(.GAIN_RST(G1593)) dut_g (
-      .clk_div(clk_div), .rst_n(rst_n), .en(en_g), .load(load_g), .sign(sign), .res(res),
+      .clk_div(clk_div), .rst_n(rst_n), .en(en_g), .load(load_g), .sign(sign), .res(res), .centred(1'b0),
       .step(step_g), .step_fine(step_gf), .gear_count(gear_g), .fine(fine_force),
       .iir_shift(iir_g), .preset(preset), .gain(gain_g), .gain_dtc(gdtc_g), .in_fine(fine_g)
   );
@@ -173,7 +192,7 @@ module tb_lms;
       .gain(gdtc_i), .p(p_i), .dtc(dtc_i), .res(res_i), .carry(carry_i)
   );
   rafin_lms #(.GAIN_RST(24'd8008499)) dut_i (
-      .clk_div(clk_div), .rst_n(rst_n), .en(en_i), .load(load_i), .sign(sign_i), .res(res_i),
+      .clk_div(clk_div), .rst_n(rst_n), .en(en_i), .load(load_i), .sign(sign_i), .res(res_i), .centred(1'b0),
       .step(4'd15), .step_fine(4'd4), .gear_count(16'd8192), .fine(1'b0), .iir_shift(3'd3),
       .preset(preset_i), .gain(gain_i), .gain_dtc(gdtc_i), .in_fine(fine_i)
   );
@@ -439,6 +458,80 @@ module tb_lms;
     alternate(Q1, Q3, 10, 1'b0);
     check(gain == 24'd2097152, $sformatf("clamp: the gain stops at GAIN_MIN (%0.5f codes)", codes(gain)));
     en = 1'b0;
+
+    // ---- centred: the calibration's regressor x = res - 2^19 ------------------
+    begin
+      int u[8], v[4], dg[2];
+      bit wrapped;
+      step = 4'd2;  // shift 6: x = +-2^18 gives +-4096 LSB
+      preset = G1593;
+      load = 1'b1;
+      tick(Q1, 1'b1);  // res_prev = 0.25
+      load = 1'b0;
+      en = 1'b1;
+      cen = 1'b1;
+      g0 = gain; tick(Q3, 1'b1); u[0] = $signed({1'b0, gain}) - $signed({1'b0, g0});  // x = +1/4 (d = +1/2)
+      g0 = gain; tick(Q3, 1'b1); u[1] = $signed({1'b0, gain}) - $signed({1'b0, g0});  // x = +1/4 (d = 0)
+      g0 = gain; tick(Q3, 1'b0); u[2] = $signed({1'b0, gain}) - $signed({1'b0, g0});  // the feedback lagged
+      g0 = gain; tick(Q1, 1'b1); u[3] = $signed({1'b0, gain}) - $signed({1'b0, g0});  // x = -1/4 (d = -1/2)
+      g0 = gain; tick(HALF, 1'b1); u[4] = $signed({1'b0, gain}) - $signed({1'b0, g0});  // x = 0 (d = +1/4)
+      g0 = gain; tick(20'd0, 1'b0); u[5] = $signed({1'b0, gain}) - $signed({1'b0, g0});  // x = -2^19, lagged
+      g0 = gain; tick(20'hFFFFF, 1'b1); u[6] = $signed({1'b0, gain}) - $signed({1'b0, g0});  // x = 2^19 - 1
+      cen = 1'b0;  // back to d: res_prev ran through the centred ticks
+      g0 = gain; tick(Q1, 1'b1); u[7] = $signed({1'b0, gain}) - $signed({1'b0, g0});  // d = 2^18 - 2^20 + 1
+      check(u[0] == 4096 && u[1] == 4096 && u[2] == -4096 && u[3] == -4096 && u[4] == 0 && u[5] == 8192 &&
+            u[6] == 8192 && u[7] == -12288,
+            $sformatf("centred: step 2 (shift 6), x = res - 2^19: res 0.75, 0.75 (sign 1, 1, 0), 0.25, 0.5, 0 (sign 0), 1 - 2^-20: %0d %0d %0d %0d %0d %0d %0d LSB (expected 4096 4096 -4096 -4096 0 8192 8192); then centred = 0, res 0.25 after 1 - 2^-20: d = -786431, %0d LSB (expected -12288)",
+                      u[0], u[1], u[2], u[3], u[4], u[5], u[6], u[7]));
+      // the rounding to nearest at field 14 (shift 2), x = +2, -2, +6, -6: 0.5 -> 1, -0.5 -> 0, 1.5 -> 2, -1.5 -> -1
+      step = 4'd14;
+      cen = 1'b1;
+      g0 = gain; tick(HALF + 20'd2, 1'b1); v[0] = $signed({1'b0, gain}) - $signed({1'b0, g0});
+      g0 = gain; tick(HALF - 20'd2, 1'b1); v[1] = $signed({1'b0, gain}) - $signed({1'b0, g0});
+      g0 = gain; tick(HALF + 20'd6, 1'b1); v[2] = $signed({1'b0, gain}) - $signed({1'b0, g0});
+      g0 = gain; tick(HALF - 20'd6, 1'b1); v[3] = $signed({1'b0, gain}) - $signed({1'b0, g0});
+      check(v[0] == 1 && v[1] == 0 && v[2] == 2 && v[3] == -1,
+            $sformatf("centred: field 14 (shift 2), x = +2 -2 +6 -6: %0d %0d %0d %0d LSB (expected 1 0 2 -1)",
+                      v[0], v[1], v[2], v[3]));
+      // a constant sign over whole periods of the residue r0 + k/8: the gain
+      // moves mu (r0 - 1/16) 2^20 a period (the mean of x), -8192 LSB at r0 =
+      // 0 (shift 6: 8 x (-1/16) 2^20 / 64), none at r0 = 1/16
+      step = 4'd2;
+      for (int ph = 0; ph < 2; ph++) begin
+        g0 = gain;
+        for (int k = 0; k < 800; k++) tick(20'((k % 8) * 131072 + ph * 65536), 1'b1);
+        dg[ph] = $signed({1'b0, gain}) - $signed({1'b0, g0});
+      end
+      check(dg[0] == -819200 && dg[1] == 0,
+            $sformatf("centred: the residue k/8 (r0 = 0) and k/8 + 1/16, sign 1 on 100 periods: %0d and %0d LSB (expected -819200: the mean of x, -2^20 / 16 a tick, and 0)",
+                      dg[0], dg[1]));
+      // the clamps: mu = 16 (shift 0), x = -2^19 (8 codes a tick) from 40 codes, x = 2^19 - 1 from 249
+      step = 4'd12;
+      preset = 24'd2621440;
+      load = 1'b1;
+      tick(20'd0, 1'b1);
+      load = 1'b0;
+      wrapped = 0;
+      repeat (10) begin
+        tick(20'd0, 1'b1);
+        if (gain > 24'd2621440) wrapped = 1;
+      end
+      check(gain == 24'd2097152 && !wrapped, $sformatf("centred: x = -2^19, mu = 16, from 40 codes stops at GAIN_MIN (%0.5f codes)", codes(gain)));
+      preset = 24'd16318464;
+      load = 1'b1;
+      tick(20'hFFFFF, 1'b1);
+      load = 1'b0;
+      wrapped = 0;
+      repeat (10) begin
+        tick(20'hFFFFF, 1'b1);
+        if (gain < 24'd16318464) wrapped = 1;
+      end
+      check(gain == 24'hFFFFFF && !wrapped, $sformatf("centred: x = 2^19 - 1, mu = 16, from 249 codes stops at GAIN_MAX (%0.5f codes)", codes(gain)));
+      cen = 1'b0;
+      en = 1'b0;
+      preset = G1593;
+      step = 4'd2;
+    end
 
     // ---- closed correlation -----------------------------------------------
     // `ticks` ticks of the phase model from the gain k0; run 2 swaps the

@@ -5,7 +5,9 @@
 // the residue of the model's edge i - 1). Writes trace.txt, one line a
 // tick: the tick, the residue the LMS read at it, and after it the gain,
 // the smoothed gain, the code set at it and the trim code
-// (tests/test_model.py compares it with rafin.model.lms_run).
+// (tests/test_model.py compares it with rafin.model.lms_run). The LMS's
+// centred input (the calibration's regressor res - 2^19) is 1 on the
+// model's ticks CEN_FROM <= k < CEN_TO (the RTL's ticks k + 1), 0 else.
 `timescale 1ps / 1ps
 
 module lms_trace_tb;
@@ -19,8 +21,10 @@ module lms_trace_tb;
   parameter logic [15:0] GEAR = 16'd300;
   parameter logic [2:0]  IIR = 3'd3;
   parameter int          N = 3000;
+  parameter int          CEN_FROM = 0;
+  parameter int          CEN_TO = 0;
 
-  logic clk = 1'b1, rst_n = 1'b1, en = 1'b0, sign = 1'b0;
+  logic clk = 1'b1, rst_n = 1'b1, en = 1'b0, sign = 1'b0, centred = 1'b0;
   logic signs[N];
   logic [19:0] res, res_read;
   logic [23:0] gain, gain_dtc;
@@ -33,7 +37,7 @@ module lms_trace_tb;
       .p(), .dtc(dtc), .res(res), .carry()
   );
   rafin_lms #(.GAIN_RST(GAIN0), .GAIN_MIN(GMIN), .GAIN_MAX(GMAX)) u_lms (
-      .clk_div(clk), .rst_n(rst_n), .en(en), .load(1'b0), .sign(sign), .res(res), .step(STEP),
+      .clk_div(clk), .rst_n(rst_n), .en(en), .load(1'b0), .sign(sign), .res(res), .centred(centred), .step(STEP),
       .step_fine(STEP_FINE), .gear_count(GEAR), .fine(1'b0), .iir_shift(IIR), .preset(24'd0),
       .gain(gain), .gain_dtc(gain_dtc), .in_fine(in_fine)
   );
@@ -52,6 +56,7 @@ module lms_trace_tb;
       #4000 clk = 1'b1;
       en = (i >= 1);
       sign = (i >= 1) ? signs[i-1] : 1'b0;
+      centred = (i >= CEN_FROM + 1) && (i < CEN_TO + 1);
       #3999 res_read = res;
       #1 clk = 1'b0;  // tick i
       #1 $fdisplay(fd, "%0d %0d %0d %0d %0d %0d", i, res_read, gain, gain_dtc, dtc, code);
