@@ -465,7 +465,10 @@ def test_cal_run_in_the_logics_ticks():
     tick, f_cal from the next for the calibration's updates, the LMS and
     the trim held 24 ticks (the accumulator still at f_cal), the last of
     them loading the scaled gain; then f, in the tracking gear, the trim's
-    state carried."""
+    state carried. The regressor: the first difference at the first update
+    (rafin_cal's entry tick, cal_word 0), the centred residue r - 2^19 at
+    the other calibration updates (cal_word 1), the first difference at the
+    target."""
     p_cal = design(n=28.875)
     p = design(n=29.0 + 2000 / 2 ** 20)
     lsb = 2.3e-12
@@ -477,8 +480,16 @@ def test_cal_run_in_the_logics_ticks():
     # the calibration alone, as lms_cal_run makes it: its residues 0, f, 2f, 2f + f_cal, ...
     log_c, st = {}, {}
     k_c_tr, _ = model.lms_run(p_cal, d, fc, t_vco / lsb * 1.3, 2.0, 1500, 1 / (28.875 * 125e6), end=st,
-                              words=(f,), pre_word=f, log=log_c, **dict(kw, seed=4))
+                              words=(f,), pre_word=f, log=log_c, centred=(1, 1500), **dict(kw, seed=4))
     assert list(log_c["res"][:5]) == [0, f, 2 * f, 2 * f + fc, (2 * f + 2 * fc) % 2 ** 20]
+    # tick 0: d = r[0] - 0 = 0, no update (the centred residue would move the gain 2^16 LSB); tick 1:
+    # x = f - 2^19 by the sign at shift 3 (mu = 2 codes), rounded half up
+    g0 = round(t_vco / lsb * 1.3 * 2 ** 16)
+    x1 = f - 2 ** 19 if log_c["sign"][1] else 2 ** 19 - f
+    assert log_c["gain"][0] == g0 and log_c["gain"][1] == g0 + ((x1 + 4) >> 3)
+    k_fd, _ = model.lms_run(p_cal, d, fc, t_vco / lsb * 1.3, 2.0, 1500, 1 / (28.875 * 125e6), words=(f,), pre_word=f,
+                            **dict(kw, seed=4))
+    assert not np.array_equal(k_fd, k_c_tr)
     assert st["acc"] == (2 * f + 1498 * fc) % 2 ** 20 and st["acc_next"] == (st["acc"] + fc) % 2 ** 20
     held = model.cal_hold(st, fc)
     # 24 ticks: the residue read at the last of them, and the two after it, all stepped by f_cal
@@ -506,6 +517,11 @@ def test_cal_run_in_the_logics_ticks():
         model.lms_cal_run(p_cal, p, d, f + 16, t_vco / lsb * 1.3, 2.0, 3000, t_vco, cal=cal, **kw)
     with pytest.raises(ValueError):
         model.lms_cal_run(p_cal, p, d, 2 ** 18, t_vco / lsb * 1.3, 2.0, 3000, t_vco, **kw)
+    with pytest.raises(ValueError):  # the calibration sets its regressor's ticks itself
+        model.lms_cal_run(p_cal, p, d, f, t_vco / lsb * 1.3, 2.0, 3000, t_vco, centred=(0, 10), **kw)
+    for bad in ((5, 2), (0, 1501), (-1, 3), "ab", 7):
+        with pytest.raises(ValueError):
+            model.lms_run(p_cal, d, fc, 120.0, 2.0, 1500, 1 / (28.875 * 125e6), centred=bad)
 
 
 def test_lms_shift_of_each_mu():
