@@ -1825,7 +1825,9 @@ def lms_spur(params, fmid, d256, d_inl_worst, lsb, offset_s, noise_s, edge_s, ru
         """The LMS at a NEAR N with the calibration rule (model.lms_cal_run):
         from +-30 % of the optimum at the nearest integer M, N's word at the
         first tick, then CAL_TICKS updates at the calibration word (the loop
-        of M's band at N_cal = M - 1/8 on both sides), the LMS and the trim held CAL_HOLD_TICKS
+        of M's band at N_cal = M - 1/8 on both sides; the regressor the
+        centred residue from the second of them, as rafin_lms's centred in
+        CAL), the LMS and the trim held CAL_HOLD_TICKS
         ticks, the last loading the scaled gain, then N's word in the
         tracking gear for 2 x 150 us, the trim's state carried, the loop
         restarted at rest at the switch. One calibration per N, start and
@@ -2019,8 +2021,8 @@ def lms_spur_lines(R, inl_worst_note):
                    f"{min(abs(n - round(n)) for n in near) * FREF / 1e3:.1f} kHz-"
                    f"{max(abs(n - round(n)) for n in near) * FREF / 1e6:.3f} MHz from 29, both sides; NEAR ones with "
                    f"the calibration rule: N's word at the LMS's first tick, then {model.CAL_TICKS} updates at "
-                   "N = 28.875 (1/8 below 29, on both sides) from +-30 % of the optimum at 29, the LMS and "
-                   "the trim held "
+                   "N = 28.875 (1/8 below 29, on both sides) from +-30 % of the optimum at 29, the regressor "
+                   "the centred residue from the second of them, the LMS and the trim held "
                    f"{model.CAL_HOLD_TICKS} ticks, the last loading the gain scaled to N, then {2 * LMS_T_US:.0f} us "
                    "at N in the tracking gear, the trim's state carried, the loop restarted at rest at the switch; "
                    f"one calibration a point, start and variant: {R['cal_runs']} NEAR runs, {R['cal_s']:.1f} s) "
