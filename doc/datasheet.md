@@ -196,7 +196,7 @@ after hold falls).
 | FAIL (4) | the edge band misses the window by more than tol (4) counts: band_fail = 1, hold = 1, stop until a restart | | |
 | CLOSE (5) | hold = 0, the loop acquires; the lock detector counts from here | SEQ1 close_cycles, 128 | 1.024 us |
 | DTC (6) | dtc_en = 1: the code follows the residue about C0 | SEQ1 lms_delay, 32 | 0.256 us |
-| CAL (9) | a near-integer channel only (fraction within 2^14 of an integer, not 0, fractional mode) with the LMS on: the accumulator at the calibration channel N_cal = M - 1/8, 1/8 below the integer M nearest N, on both sides of it (the word 7/8, and the integer NINT - 1 when the fraction is below the half, else NINT), the LMS from its preset in its gears for 16384 updates (131 us), then 24 ticks of held LMS and trim while the logic forms K_t = K_c + ((K_c D 2260) >> 36), D = (N_cal - N_t) 2^20 = 7 x 2^17 - f (- 2^20 when f < 2^19), that is K_c N_cal / N_t with 1/29 for 1/N, then the target word and integer and K_t loaded; lock detector at rest | 16384 updates + 24 ticks | 131.3 us |
+| CAL (9) | a near-integer channel only (fraction within 2^14 of an integer, not 0, fractional mode) with the LMS on: the accumulator at the calibration channel N_cal = M - 1/8, 1/8 below the integer M nearest N, on both sides of it (the word 7/8, and the integer NINT - 1 when the fraction is below the half, else NINT), the LMS from its preset in its gears for 16384 updates (131 us), its regressor the centred residue res - 2^19 from the second of them (the first difference on the first, at the target and on every channel that is not near integer), then 24 ticks of held LMS and trim while the logic forms K_t = K_c + ((K_c D 2260) >> 36), D = (N_cal - N_t) 2^20 = 7 x 2^17 - f (- 2^20 when f < 2^19), that is K_c N_cal / N_t with 1/29 for 1/N, then the target word and integer and K_t loaded; lock detector at rest | 16384 updates + 24 ticks | 131.3 us |
 | SWITCH (10) | the target word, the LMS in its tracking gear (forced); lock detector at rest | SEQ1 close_cycles, 128 | 1.024 us |
 | RUN (7) | the LMS on (unless lms_off); lock and lol read here | | |
 | PRESET (8) | preset mode only, in place of IDLE to the band search: one cycle, then DTC | 1 | 8 ns |
