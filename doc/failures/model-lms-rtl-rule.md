@@ -14,3 +14,4 @@
 
   So at ff_hot near the integer the spur lies between about -37.5 and -34 dBc by that phase alone. In the logic, that phase is whatever the start-up left.
 - Open: a calibration whose residues move through every code, or one that does not depend on the start phase, was not tried. Neither the rule nor the limit is changed here.
+- Since: the LMS's regressor in CAL is the centred residue res - 2^19. frac_spur at ff_hot reads -35.93 dBc at N = 29.005066 (model bench, 2026-12-22 02:58-03:02 UTC). The failure note on the LMS's calibration regressor has the runs.
