@@ -10,5 +10,5 @@
   - Every other row is met at those four: bw 1.70-2.17 MHz, phase margin >= 52.4 deg, lock 10.3-11.0 us, lms_settle <= 0.19 %, rj_frac 0.83 ps at ss, rj_int <= 0.80 ps.
   - The convergence table at ff_hot, +-20..100 kHz: final -0.25..+0.22 % from the optimum (the first difference in CAL: +0.41..+1.23 %).
   - ss_cold gave no figures. The bench stopped at its VCO noise deck, "Transient op failed, timestep too small", the same on a second run alone (03:05-03:09 UTC). That deck comes from analog/ and the bench's VCO part, which this change does not touch (since 0e4743c only the bench's near-integer text lines changed). Replayed on the ss_cold parameters of the run of 02:23-02:28 UTC (6621135's blocks), the spur part reads -37.49 dBc at N = 29.333282, and -38.70 at the near-integer N (model, 02:50 UTC).
-- The logic bench (`signoff sim signoff/rafin.toml logic`, model, 02:45:06-02:46:17 UTC, 71 s) passes all 11 tests. test_lms_near_integer ends 0.13 / 0.16 % from the optimum (+-30 %). test_lms_cal_near_integer reads, 150 us after the switch (131.27 us from the LMS's start): -0.15 / -0.15 % at 28.99984 and -0.20 / -0.19 % at 29.0006.
+- The logic bench (`signoff sim signoff/rafin.toml logic`, model, 02:45:06-02:46:17 UTC, 71 s) passes all 11 tests. test_lms_near_integer ends 0.13 / 0.16 % from the optimum (+-30 %). test_lms_cal_near_integer reads, 150 us after the switch (131.27 us from the LMS's start): -0.15 / -0.15 % at 28.99984 and -0.20 / -0.19 % at 29.0006. With the first difference in CAL the same bench read +0.51 / +0.47, -0.13 / -0.13 and 0.17 / 0.12 % (02:20-02:21 UTC). offplan_flag 1 and logic_reset 0 are met too. The logic bench's fault patch (the update -sgn * d) was applied to a scratch copy of this commit and run there with the bench's own command (02:48-02:49 UTC). It gave failures = 4 (test_lms_plus30, test_lms_minus30, test_trim_offset, test_lms_near_integer), as before.
 - Open: ss_cold's model figures on this branch's blocks (the VCO noise deck's operating point).
