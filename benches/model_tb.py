@@ -824,6 +824,16 @@ def vco_noise(header, netlist, rundir, band, vctrl, tspc, vp, vn):
     except ValueError as exc:
         fail(f"vco noise: {exc}")
     lines = [base,
+             # 1 Gohm from every node to ground: at ss_cold, with the tail on
+             # the bias block's bandgap copy, the operating point with the
+             # tank held at the cycle's last point failed in every gmin and
+             # source step and in the transient op ("timestep too small" at
+             # the divider buffer's xdb.on; model bench, ss_cold, 2026-12-22
+             # 03:05-03:15 UTC, schematic), as the loop deck's dynamic nodes
+             # did; with it every point converges and the spectra of the
+             # points that converged without it move by at most 1e-4
+             # (the same deck by hand, 03:16 UTC)
+             ".options rshunt=1e9",
              "* tank nodes held at the cycle's values; the current into outp read",
              "Vhp outp 0 dc 0.6", "Vhn outn 0 dc 0.6", "Hn nout 0 Vhp 1",
              "* the sum of the two currents: v(nsum) = i(Vhp) + i(Vhn) on 1 ohm",
