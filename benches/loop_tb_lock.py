@@ -169,23 +169,21 @@ T_REF_FALL = 0.3e-9
 # us. 0.15 us less of the closed run is about a tenth of the bench's time.
 T_SETTLE = 0.25e-6
 T_WINDOW = 1.0e-6
-# Largest step: 10 ps. With the varactors' quasi-static model ngspice's
-# truncation-error control never binds on this deck (the open-loop deck at
-# tt took every step at the bound at 8, 10 and 12 ps), so the bound sets the
-# time points: 28 a VCO period. The trapezoidal rule runs the tank slow by
-# about (w h)^2 / 12, 0.42 % at 10 ps (0.27 % at 8 ps), which the loop takes
-# up on its control voltage and which the VCO run above shares by using the
-# same bound. Against 8 ps (the whole bench at tt, ss and ff, 2026-12-20
-# 12:15-13:17 UTC, schematic, 8 cores at load 7-9; tt and ff with 10 Gohm
-# of rshunt, ss with this deck's 1 Gohm) 10 ps read 4.98 / 1.80 /
-# 6.91 ppm against 3.78 / 0.94 / 7.25, 12.98 / 13.78 / 11.66 ps against
-# 11.55 / 13.16 / 9.79, step_error_pct 13.5 / 19.9 / 7.9 against 10.3 /
-# 20.4 / 11.5, the LMS's end -1.15 / -2.75 / +2.41 % against -1.02 / -2.73
-# / +2.27 %, the reference spur -71.0 / -73.0 / -70.5 dBc against -73.1 /
-# -70.6 / -78.6, in 2595 / 2074 / 2644 s of ngspice against 2891 / 2350 /
-# 3087 s (1.35-1.71 s a closed-loop ns against 1.52-2.00): every figure
-# stays on the same side of its row's limit, and 10 ps keeps the bench
-# within 45 minutes a corner.
+# Largest step: 6 ps. With the varactors' quasi-static model ngspice's
+# truncation-error control never binds on this deck, so the bound sets the
+# time points (168 a ns at 6 ps, 46 a VCO period). The trapezoidal rule runs
+# the tank slow by about (w h)^2 / 12, 0.15 % at 6 ps, which the loop takes up
+# on its control voltage and which the VCO run above shares by using the same
+# bound. The bound is the coarsest at which the rows' figures have stopped
+# moving: against the step the transistor loop's lock, step_match and
+# reference spur settle by 6 ps, within 0.6 ppm, 1.1 points and 1.2 dB of
+# 5 ps at tt, ss and ff, where 10 ps was off by up to 11 points of step_match
+# and 10 dB of spur, and 8 ps by 5.3 points at ss (noiseless runs, only the
+# bound changed; the study and its runs are in the failure note on the step
+# study and the datasheet's loop section). It costs about 1.4 times the
+# closed run of 10 ps: 1.00-1.13 s a closed-loop ns here at 6 ps (tt, ss, ff
+# at once beside other runs, 8 cores at load 7-8, 2026-12-22 02:47-03:16
+# UTC), 1594 / 1517 / 1699 s of ngspice for the whole bench.
 T_MAXSTEP = 6e-12
 # The variable RAFIN_LOOP_MAXSTEP (seconds) overrides it for the step study
 # (a run at the finer bound) outside sign-off.
