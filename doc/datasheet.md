@@ -244,6 +244,7 @@ against the specification's 15 us; at tt that is about 80 cycles after RUN.
 | Logic: outputs unknown (x or z) after reset, whole logic in Icarus | 0 | 0 | same |
 | Logic: reset to lock, through bias, band search, close, DTC on, LMS on | (model row lock_time: at most 15 us) | 10.27 us at tt (ss 10.68, ff 10.77, ss_cold 10.54, ff_hot 11.42), frequency within 2.6 ppm (model: the logic against the plant with each corner's tuning curves) | same |
 | Logic: LMS at N = 29.25 from +30 % and -30 %, error 150 us after it starts | (model row lms_settle: at most 2 %) | 0.038 % and 0.038 % against the optimum (model, tt curves) | same |
+| Logic: LMS near integer N with the calibration channel (N = 29.0006, 75 kHz above; 28.99984, 20 kHz below; 28.9958), the -6.4 ps flop offset trimmed, from +30 % and -30 %: error 150 us after the switch to the target word (281.3 us after the LMS starts) | (model row lms_settle: at most 2 %) | -0.20 / -0.19 % (29.0006), -0.15 / -0.15 % (28.99984), 0.13 / 0.16 % (28.9958, its last quarter) against Tvco / LSB; without the calibration 29.0006 was 23.0 % off at 150 us and 22.4 % at 300 us (model, tt curves) | the logic bench, `signoff sim signoff/rafin.toml logic`, 2026-12-22 02:45:06-02:46:17 UTC (the logic of this tree; the earlier logic 01:44-01:45 UTC) |
 | Logic: loss of lock after a 3 ns reference step; re-acquisition | | lock lost and lol set within 3 cycles; locked again after 1.40 us (model) | same |
 | Loop: control voltage, mean and ripple (peak to peak) over the last 1 us | inside the pump's window, 0.3-0.9 V | 0.6779 V, 34.1 mV (ss 0.5627 V, 32.5 mV; ff 0.6517 V, 30.5 mV) | CI14 |
 | Loop: the band and its reset pump code; Kvco at the preset (the open-loop runs' secant); the preset control voltage; the open-loop run that the reference follows, off 28.7 x 125 MHz | | band 8, code 5, 168.5 MHz/V, 0.6772 V, 4.9 ppm (ss band 11, code 5: 146.8, 0.5622, -8.4; ff band 5, code 6: 167.9, 0.6517, 4.0) | CI11 |
@@ -309,6 +310,44 @@ are in the README's table; the flop's in the block figures above.
 | Loop: start error to within 20 ps (us) | 0.153 | 0.136 | 0.132 |  |  | S |
 | DTC drawn: code 0 to 255 (ps) | 513.2 | 771.9 | 327.4 | 681.3 | 323.0 | E (signoff/rafin_dtc.toml) |
 | DTC drawn: delay of code 0 (ps) | 242.0 | 348.8 | 166.1 | 349.8 | 169.2 | E (signoff/rafin_dtc.toml) |
+
+## The loop bench's step bound
+
+The transistor loop is a feedback system whose trajectory moves with the
+transient's step bound, so the bench's bound is the coarsest at which its
+rows' figures have stopped moving: lock, step_match and the reference spur
+within 1 ppm, 2 points and 2 dB of the finest bound that runs.
+
+Noiseless runs, the tree of 6409f14 with only T_MAXSTEP changed (Known facts
+about the tools and the kit, section "Learned on the loop's step and the
+hosts (2026-12-22)"; the 6 ps run at tt again here, `signoff sim
+signoff/rafin.toml loop --corner tt`, 2026-12-22 01:26-01:53 UTC, the same
+figures to the printed digit; at 4 ps that deck stopped at 1.062 us,
+"timestep too small"); schematic:
+
+| bound | tt: lock ppm / qnc ps / step_match % / ref spur dBc / LMS vs loop optimum % | ss | ff |
+|---|---|---|---|
+| 10 ps | 5.63 / 11.41 / 8.6 / -79.6 / -0.25 | 1.93 / 12.57 / 12.6 / -86.1 / -2.27 | 6.60 / 10.67 / 3.6 / -73.1 / -0.88 |
+| 8 ps | 4.38 / 10.52 / 3.3 / -75.9 / -0.38 | 1.47 / 14.21 / 6.7 / - / -1.73 | 5.66 / 7.86 / 9.5 / - / -0.95 |
+| 6 ps | 3.80 / 12.29 / 4.9 / -74.0 / +0.57 | 3.07 / 8.78 / 2.1 / -77.0 / -0.03 | 5.37 / 5.53 / 11.5 / -80.0 / -1.16 |
+| 5 ps | 3.58 / 11.88 / 6.0 / -73.8 / +0.54 | 2.52 / 10.15 / 1.4 / -75.8 / -1.43 | 5.74 / 5.20 / 12.0 / -78.9 / -1.39 |
+
+So 6 ps: within 0.6 ppm, 1.1 points and 1.2 dB of 5 ps at all three. The
+LMS's end and qnc scatter at every bound in these noiseless runs (the LMS
+rests anywhere in its dead zone, about LSB / (Tvco / 2), 2.4 % at ss); the
+bench now dithers the flop's sign with a seeded jitter of the reference's
+edges, the model's random jitter at the corner (0.55 / 0.60 / 0.45 ps rms),
+and its XSPICE bridges' timing keeps their breakpoints apart, which let the
+deck run at 4 ps (the failure note on the step study).
+
+The bench as built (the jitter, the tail on the bias block's bandgap copy,
+the logic of this tree), `signoff sim signoff/rafin.toml loop --corner C`
+with T_MAXSTEP at 6 ps and, by RAFIN_LOOP_MAXSTEP, at 4 ps; schematic:
+
+| bound | tt | ss | ff | run |
+|---|---|---|---|---|
+| 6 ps | 4.14 / 9.75 / 4.6 / -74.7 / -1.45 | 1.59 / 11.77 / 4.6 / -74.0 / -1.25 | 3.93 / 5.17 / 12.7 / -79.0 / -1.11 | 2026-12-22 02:47-03:16 UTC, 1.053 / 1.003 / 1.126 s a closed-loop ns |
+| 4 ps | G4TT | G4SS | G4FF | 2026-12-22 03:06-G4END UTC, G4SPEED s a closed-loop ns |
 
 ## Plots
 
