@@ -347,7 +347,16 @@ with T_MAXSTEP at 6 ps and, by RAFIN_LOOP_MAXSTEP, at 4 ps; schematic:
 | bound | tt | ss | ff | run |
 |---|---|---|---|---|
 | 6 ps | 4.14 / 9.75 / 4.6 / -74.7 / -1.45 | 1.59 / 11.77 / 4.6 / -74.0 / -1.25 | 3.93 / 5.17 / 12.7 / -79.0 / -1.11 | 2026-12-22 02:47-03:16 UTC, 1.053 / 1.003 / 1.126 s a closed-loop ns |
-| 4 ps | G4TT | G4SS | G4FF | 2026-12-22 03:06-G4END UTC, G4SPEED s a closed-loop ns |
+| 4 ps | 3.82 / 10.74 / 7.0 / -74.4 / -1.61 | 0.67 / 11.42 / 2.2 / -73.3 / -1.31 | 4.19 / 6.73 / 13.5 / -76.3 / -1.17 | 2026-12-22 03:06-03:43 UTC, 1.340 / 1.263 / 1.394 s a closed-loop ns |
+
+Against 4 ps, the finest bound run with this deck, 6 ps holds lock within
+0.9 ppm and the spur within 0.7 dB at tt and ss, and step_match within 0.8
+points at ff, but step_match moves 2.4 points at tt and ss and the spur 2.7
+dB at ff: outside the criterion by 0.4 points and 0.7 dB (`signoff/pending`,
+loop_step). Every row is met at both bounds. Beside them the LMS's end
+against the loop's own optimum (lms_loop, within 2 %) spreads -1.45 / -1.61 %
+(tt), -1.25 / -1.31 % (ss), -1.11 / -1.17 % (ff) over the two bounds, and
+qnc 9.75 / 10.74, 11.77 / 11.42, 5.17 / 6.73 ps.
 
 ## Plots
 

@@ -5,3 +5,4 @@
 - Seen: with the jitter, runs at 6 ps stopped at tt and ss ("Timestep too small" at vdd#branch, time 1.23804 and 1.07198 us, timestep 7.5e-24; 4 ps at ss at 1.06398 us), and ff ran to its end (2026-12-22 02:13-02:44 UTC, tree b978131). Cause: XSPICE sets a temporary breakpoint at each event of the logic's bridges and at each ramp's end and steps to it however small the step, with no floor at delmin as ngspice's permanent breakpoints have. The logic's events fall on Icarus's 1 ps grid plus the 10 ps answer, the output ramps end 20 ps later, and the reference's PWL corners were printed with 7 digits, on a 1 ps grid too: two breakpoints on the same time reached by two roundings sit a few units in the last place apart (2.1e-22 s above 0.95 us, where a double's unit doubles), and on that step Newton cannot converge (the capacitors' currents are rounding noise over 1e-22 s). The 7-digit corners had also rounded the jitter to whole picoseconds. Fix: the reference's corners with 13 digits, the logic's answer 10.3 ps and the bridges' edges 19.7 ps (off the grid and off each other's sums).
 - Seen: wrdata's 8 digits resolve 0.1 ps at 1 us; a jittered run wrote seven points at one time (854.0415 ns, tt, 01:38-02:05 UTC) and the edge reader stopped on a time axis that did not rise. Fix: `set numdgt=12` before wrdata (1e-18 s), and points at one printed time merged.
 - Result: the bench at 6 ps with the jitter and the off-grid timing ran to its end at tt, ss and ff (2026-12-22 02:47-03:16 UTC, tree 4f96cc2, schematic, the three beside three loop runs at 4 ps and the model bench, 8 cores at load 7-8): lock 4.14 / 1.59 / 3.93 ppm, qnc 9.75 / 11.77 / 5.17 ps, step_match 4.6 / 4.6 / 12.7 %, reference spur -74.7 / -74.0 / -79.0 dBc, lock_flag 1, power 6.58 mW at tt, the LMS's end -1.45 / -1.25 / -1.11 % from the loop's own optimum (lms_loop, within 2 %), 1594 / 1517 / 1699 s of ngspice, 1.053 / 1.003 / 1.126 s a closed-loop ns.
+- Then at 4 ps (RAFIN_LOOP_MAXSTEP = 4e-12, the same tree, 2026-12-22 03:06-03:43 UTC, schematic): it ran to its end at tt, ss and ff, lock 3.82 / 0.67 / 4.19 ppm, qnc 10.74 / 11.42 / 6.73 ps, step_match 7.0 / 2.2 / 13.5 %, spur -74.4 / -73.3 / -76.3 dBc, the LMS -1.61 / -1.31 / -1.17 %, 2063 / 1946 / 2128 s of ngspice, 1.340 / 1.263 / 1.394 s a closed-loop ns. Against it 6 ps keeps lock within 0.9 ppm at all three, but step_match moves 2.4 points at tt and ss and the spur 2.7 dB at ff, so with the jitter in the deck the 2-point and 2-dB criterion is missed by 0.4 points and 0.7 dB; every row is met at both. Open: a run at 5 ps at the three corners (signoff/pending, loop_step).
