@@ -827,8 +827,8 @@ def step_match_pct(err_meas, err_model, start_error, period, n_span):
 # rafin_lms's gain register limits (GAIN_MIN, GAIN_MAX), Q8.16
 GAIN_MIN_Q16 = 2097152
 GAIN_MAX_Q16 = 2 ** 24 - 1
-# the near-integer calibration channel (the design note on the LMS's
-# calibration channel): NEAR when 0 < f < W_NEAR or f > 2^20 - W_NEAR;
+# the near-integer calibration channel (the logic's calibration
+# channel, rafin_cal): NEAR when 0 < f < W_NEAR or f > 2^20 - W_NEAR;
 # calibration below the nearest integer M on both sides, at N_cal = M - 1/8
 # (the word F_CAL, and nint - 1 for a channel above its integer), for
 # CAL_TICKS updates; the LMS and the trim held CAL_HOLD_TICKS ticks (the
@@ -1137,7 +1137,7 @@ def lms_run(p: LoopParams, delays_s, frac_word, gain0, mu, n_ticks, t_vco,
 def lms_cal_run(p_cal: LoopParams, p: LoopParams, delays_s, frac_word, gain0, mu, n_ticks, t_vco,
                 cal_ticks=CAL_TICKS, hold_ticks=CAL_HOLD_TICKS, cal_seed=None, cal=None, **kw):
     """lms_run with the calibration rule for a NEAR channel (near_integer),
-    in the logic's ticks (the design note on the LMS's calibration channel):
+    in the logic's ticks (the logic's calibration channel, rafin_cal):
     the accumulator adds the target word f at the LMS's first update tick
     and f_cal (cal_word) from the next; the LMS runs from gain0 in its
     ordinary gears for cal_ticks updates (the loop p_cal at N_cal = M - 1/8,
