@@ -13,8 +13,12 @@ divider path delays each divider edge by the accumulator's residue, which
 cancels the fractional divider's quantization error in time, and a
 sign-error LMS, fed by an arbiter that tells whether the feedback's edge or
 the reference's came first (its offset trimmed in the background), holds
-the DTC's gain. The pump's reference is a bandgap over the filter's own
-resistor type, so the loop gain holds over the corners.
+the DTC's gain. Near integer N, where the residue wraps too rarely to
+teach it, the LMS first calibrates on a channel 1/8 below the integer and
+carries the gain over, scaled by N_cal / N. The pump's reference is a
+bandgap over the filter's own resistor type, so the loop gain holds over
+the corners, and the VCO tail's reference is a copy of the same bandgap
+current, so the tank's swing holds at the cold, slow corner.
 
 ```
 ref ──► rafin_pfd ──up,dn──► rafin_cp ──► rafin_lf ──vctrl──► rafin_vco ──outp,outn──► rafin_obuf ──► lo_p, lo_n
