@@ -45,34 +45,25 @@ schematic (S); the model's figures
 (M) are the phase-domain model run on the blocks' figures that its bench
 measures at the corner. Bold: not met (see `signoff/pending`). Runs:
 
-- **CI14**: `.ci/run` on a clean clone of commit 3fd0944 with an empty
-  HOME, 2026-12-21 from 08:28 UTC (its verdicts and time in
-  `signoff/pending`, ci_runtime): the unit tests, then `signoff run` on
-  both configurations side by side; signoff/rafin_dtc.toml ended `SIGNOFF
-  PASS`, signoff/rafin.toml `SIGNOFF FAIL` on one fault check alone (a VCO
-  bank slip that stopped the vco bench, not counted as caught; replaced
-  since: doc/failures/fault-vco-bank-stops-bench.md),
-  its rows as `signoff/pending` says (spec OPEN, 21 of 27 met). The logic there is the LMS on the residue's first difference with
-  the DTC's code centred on C0 = 128 (the datasheet's block diagram).
-  The loop bench runs every analog block as transistors with the whole
-  logic (`rafin_core`) co-simulated, fractional mode at N = 28.7, presets
-  derived at the corner, 3934-4257 s of ngspice a corner. Earlier runs
-  (CI11, CI13) had the LMS on the residue less its mean and the code
-  floor(r K): lock at ss 11.08 ppm, frac_spur -6.9 to -7.4 dBc.
-- **CI15**: `.ci/run` on a clean clone of commit 5c3ba6d with an empty
-  HOME, nothing else on the machine, 2026-12-21 14:52-16:14 UTC, 4923 s
-  (the unit tests, then both configurations side by side: spec 3755 s,
-  faults 1066 s), exit 0: signoff/rafin_dtc.toml `SIGNOFF PASS`,
-  signoff/rafin.toml `SIGNOFF OPEN` (spec 21 of 27 met, as `signoff/pending`
-  says; faults 3 of 3 caught, the VCO bank slip among them). Every row's
-  figure read CI14's to the printed digit, so the table names CI14.
-- **CI16**: `.ci/run` on a clean clone of commit 8256dfd with an empty
-  HOME, 2026-12-21 19:57-21:17 UTC, 4808 s (spec 3800 s, faults 883 s;
-  two more loop runs and, for its first 40 minutes, an OpenROAD run shared
-  the machine), exit 0: signoff/rafin_dtc.toml `SIGNOFF PASS`,
-  signoff/rafin.toml `SIGNOFF OPEN` (spec 21 of 27 met, faults 3 of 3
-  caught); every row's figure (values.csv) read CI15's.
-- **G**: the logic's cocotb bench, in CI14, CI15 and CI16.
+- **CI17**: `.ci/run` on a clean clone of commit 294c074 with an empty
+  HOME, 2026-12-22 03:43-04:38 UTC, 3291 s (the unit tests, then both
+  configurations side by side, 6 and 2 runs at once on the host's 8 cores,
+  nothing else on the machine), exit 0: signoff/rafin_dtc.toml `SIGNOFF PASS`,
+  signoff/rafin.toml `SIGNOFF OPEN` (spec 21 of 27 rows met, the misses dtc_inl and the five flow rows, all in `signoff/pending`; faults 3 of 3 caught; spec 2148 s, faults 1088 s).
+  The host's speed: the loop bench's closed run took 1.363 / 1.262 /
+  1.432 s a closed-loop ns at tt / ss / ff at its 6 ps bound. The
+  logic is the LMS on the residue's first difference with the DTC's code
+  centred on C0 = 128, and near integer N the calibration channel (the
+  datasheet's start-up sequence); the loop bench runs every analog block as
+  transistors with the whole logic (`rafin_core`) co-simulated, fractional
+  mode at N = 28.7, presets derived at the corner, the reference's edges
+  with a seeded jitter of the model's random jitter at the corner.
+- **CI14-CI16**: the same on commits 3fd0944, 5c3ba6d and 8256dfd
+  (2026-12-21), at the former 10 ps bound, noiseless, with the VCO's tail
+  on the beta multiplier and the model's LMS not yet the logic's rule: 21
+  of 27 rows met, the same figures to the printed digit in all three
+  (doc/datasheet.md keeps their block figures where they did not change).
+- **G**: the logic's cocotb bench, in CI17 (and CI14-CI16).
 - **F1**: the logic's OpenROAD flow, `flow/run_flow.py` (`make flow`), on
   the logic of commit 6b3fd11, 2026-12-21 12:51-13:31 UTC (the flow), its
   timing, DRC and LVS read again on its results until 14:20 UTC: not a bench
@@ -81,35 +72,38 @@ measures at the corner. Bold: not met (see `signoff/pending`). Runs:
 
 | row | limit | tt | ss | ff | ss_cold | ff_hot | S/M, run |
 |---|---|---|---|---|---|---|---|
-| lock_tt, lock: mean LO frequency over the last 1 us against 28.7 x 125 MHz | at most 10 ppm | 5.63 | 1.93 | 6.60 | | | S, CI14 |
-| qnc: largest feedback-to-reference edge error over the last 1 us | at most 20 ps | 11.41 | 12.57 | 10.67 | | | S, CI14 |
-| lock_flag: the logic's lock detector set over the last 1 us | 1 | 1 | 1 | 1 | | | S, CI14 |
-| step_match: the model against the transistors on the start error's settling | at most 20 % | 8.6 | 12.6 | 3.6 | | | S and M, CI14 |
-| ref_spur: 125 MHz sideband of the LO (a noiseless run: deterministic) | at most -42 dBc at ss, DTC extracted | (-79.6) | -86.1, DTC schematic | (-73.1) | | | S, CI14 |
-| power: every analog block | at most 32 mW | 6.58 | (5.60) | (7.78) | | | S, CI14 |
-| vco_fmin: band 0 at 0.3 V | at most 3.55 GHz | 3.305 | 3.201 | 3.417 | 3.198 | 3.420 | S, CI14 |
-| vco_fmax: band 15 at 0.9 V | at least 3.70 GHz | 3.920 | 3.825 | 4.008 | 3.830 | 4.004 | S, CI14 |
-| band_overlap: least overlap of adjacent bands | at least 30 % | 113 | 87 | 134 | 95 | 119 | S, CI14 |
-| dtc_range: code 0 to 255 | at least 300 ps | 581.7 | 867.2 | 375.2 | 769.4 | 369.7 | S, CI14 |
-| dtc_range, the drawn DTC alone | at least 300 ps | 513.2 | 771.9 | 327.4 | 681.3 | 323.0 | extracted, signoff/rafin_dtc.toml, CI14 (doc/datasheet.md; ff_hot again 323.0495 ps, `signoff sim signoff/rafin_dtc.toml dtc --corner ff_hot`, 2026-12-22 01:31-01:33 UTC, 82.7 s of ngspice) |
-| dtc_inl: over the 282 ps about the mid code C0, 16 mismatch samples at tt | at most 2 ps every sample | 0.46 to **2.26** (2 of 16 above 2) | | | | | S, CI14 |
-| bw_min, bw_max: closed-loop bandwidth over the 16 bands, the reset pump table | 1.4 to 2.6 MHz | 1.82-2.10 | 1.76-2.04 | 1.83-2.20 | 1.77-2.06 | 1.79-2.25 | M, CI14 |
-| phase_margin: least over the bands | at least 50 deg | 54.6 | 53.3 | 55.3 | 53.7 | 55.0 | M, CI14 |
-| lock_time: reset to lock, the logic against the model | at most 15 us | 10.74 | 10.68 | 10.78 | 10.60 | 11.03 | M, CI14 |
-| lms_settle: LMS at N = 29.25 from +-30 %, 150 us after it starts, against its end | at most 2 % | 0.003 | 0.095 | 0.072 | 0.113 | 0.009 | M, CI14 |
-| frac_spur: worst over N = 28.4-29.6 (fine near integer N), the LMS converged there | at most -35 dBc | -40.9 | -37.0 | -43.5 | -37.5 | -36.1 | M, CI14 |
-| rj_frac, rj_int: random jitter, 10 kHz-30 MHz (an estimate) | at most 2.5 ps at ss; 1.8 ps | 0.55, 0.48 | 0.60, 0.50 | 0.45, 0.42 | 0.70, 0.67 | 0.63, 0.58 | M, CI14 |
+| lock_tt, lock: mean LO frequency over the last 1 us against 28.7 x 125 MHz | at most 10 ppm | 4.14 | 1.59 | 3.93 | | | S, CI17 |
+| qnc: largest feedback-to-reference edge error over the last 1 us | at most 20 ps | 9.75 | 11.77 | 5.17 | | | S, CI17 |
+| lock_flag: the logic's lock detector set over the last 1 us | 1 | 1 | 1 | 1 | | | S, CI17 |
+| step_match: the model against the transistors on the start error's settling | at most 20 % | 4.6 | 4.6 | 12.7 | | | S and M, CI17 |
+| ref_spur: 125 MHz sideband of the LO (the reference's edges jittered, seeded) | at most -42 dBc at ss, DTC extracted | (-74.7) | -74.0, DTC schematic (`signoff/pending`, ref_spur_dtc) | (-79.0) | | | S, CI17 |
+| power: every analog block | at most 32 mW | 6.58 | (5.28) | (8.06) | | | S, CI17 |
+| vco_fmin: band 0 at 0.3 V | at most 3.55 GHz | 3.305 | 3.201 | 3.416 | 3.197 | 3.418 | S, CI17 |
+| vco_fmax: band 15 at 0.9 V | at least 3.70 GHz | 3.920 | 3.828 | 4.001 | 3.834 | 3.997 | S, CI17 |
+| band_overlap: least overlap of adjacent bands | at least 30 % | 114 | 93 | 127 | 101 | 111 | S, CI17 |
+| dtc_range: code 0 to 255 | at least 300 ps | 581.7 | 867.2 | 375.2 | 769.4 | 369.7 | S, CI17 |
+| dtc_range, the drawn DTC alone | at least 300 ps | 513.2 | 771.9 | 327.4 | 681.3 | 323.0 | extracted, signoff/rafin_dtc.toml, CI17 (the same as CI14; doc/datasheet.md) |
+| dtc_inl: over the 282 ps about the mid code C0, 16 mismatch samples at tt | at most 2 ps every sample | 0.46 to **2.26** (2 of 16 above 2) | | | | | S, CI17 |
+| bw_min, bw_max: closed-loop bandwidth over the 16 bands, the reset pump table | 1.4 to 2.6 MHz | 1.82-2.11 | 1.87-2.17 | 1.74-2.09 | 1.94-2.25 | 1.70-2.15 | M, CI17 |
+| phase_margin: least over the bands | at least 50 deg | 54.6 | 52.5 | 55.5 | 52.5 | 55.3 | M, CI17 |
+| lock_time: reset to lock, the logic against the model | at most 15 us | 10.80 | 10.76 | 10.27 | 10.76 | 11.04 | M, CI17 |
+| lms_settle: LMS at N = 29.25 from +-30 %, 150 us after it starts, against its end | at most 2 % | 0.003 | 0.190 | 0.038 | 0.085 | 0.009 | M, CI17 |
+| frac_spur: worst over N = 28.4-29.6 (fine near integer N), the LMS run at each near-integer N with its calibration channel | at most -35 dBc | -40.9 | -36.8 | -43.2 | -37.5 | -35.9 | M, CI17 |
+| rj_frac, rj_int: random jitter, 10 kHz-30 MHz (an estimate) | at most 2.5 ps at ss; 1.8 ps | 0.57, 0.50 | 0.83, 0.77 | 0.66, 0.63 | 0.73, 0.70 | 0.84, 0.80 | M, CI17 |
 | logic_bench, offplan_flag, logic_reset | 0; 1; 0 | 0; 1; 0 | | | | | M (RTL against the plant), G |
-| dtc_area (reported) | | 5768.5 um^2 | | | | | drawn, signoff/rafin_dtc.toml, CI14 |
+| dtc_area (reported) | | 5768.5 um^2 | | | | | drawn, signoff/rafin_dtc.toml, CI17 |
 | flow_route, flow_setup, flow_hold: the logic routed, slow and fast Liberty, 5 % derate, 7.5 ns | 0; at least 0 ns; at least 0 ns | 0 violations; **-6.109** ns (slow), **-1.738** (fast); +0.086 (slow), +0.058 (fast) | | | | | routed, F1 |
 | flow_drc, flow_lvs: the kit's KLayout DRC and LVS of the logic's GDS | 0; 0 | **no figure** (37 of 38 tables clean, the sg13g2_maximal table unfinished after 48 min); 0 (match) | | | | | routed, F1 |
 | logic_area (reported) | | 141026 um^2 of cells, 11899 cells | | | | | routed, F1 |
 
-Beside the rows (CI14): the LMS in the transistor loop from 10 % off ends
--0.25 % (tt), **-2.27 %** (ss), -0.88 % (ff) from the loop's own optimum
-(lms_loop, against 2 %); frac_spur with the worst mismatch sample's INL
-reads -33.8 (tt), -36.6 (ss), -34.9 (ff), -35.1 (ss_cold), -35.3 dBc
-(ff_hot).
+Beside the rows (CI17): the LMS in the transistor loop from 10 % off ends
+-1.45 % (tt), -1.25 % (ss), -1.11 % (ff) from the loop's own optimum
+(lms_loop, within 2 %; -1.61 / -1.31 / -1.17 % at the 4 ps bound: the
+datasheet's step-bound section); frac_spur with the worst mismatch sample's
+INL reads -33.6 (tt), -36.2 (ss), -34.9 (ff), -35.0 (ss_cold), -35.1 dBc
+(ff_hot), with the flop's offset 3 sigma off -40.8 / -36.8 / -43.0 / -37.5 /
+-36.0 dBc; rj_frac_target (0.8 ps, a target) reads 0.83 ps at ss and 0.84
+at ff_hot.
 
 Figures in brackets are printed where the row does not judge them. The
 block figures are in `doc/datasheet.md`.

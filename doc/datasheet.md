@@ -246,16 +246,16 @@ against the specification's 15 us; at tt that is about 80 cycles after RUN.
 | Logic: LMS at N = 29.25 from +30 % and -30 %, error 150 us after it starts | (model row lms_settle: at most 2 %) | 0.038 % and 0.038 % against the optimum (model, tt curves) | same |
 | Logic: LMS near integer N with the calibration channel (N = 29.0006, 75 kHz above; 28.99984, 20 kHz below; 28.9958), the -6.4 ps flop offset trimmed, from +30 % and -30 %: error 150 us after the switch to the target word (281.3 us after the LMS starts) | (model row lms_settle: at most 2 %) | -0.20 / -0.19 % (29.0006), -0.15 / -0.15 % (28.99984), 0.13 / 0.16 % (28.9958, its last quarter) against Tvco / LSB; without the calibration 29.0006 was 23.0 % off at 150 us and 22.4 % at 300 us (model, tt curves) | the logic bench, `signoff sim signoff/rafin.toml logic`, 2026-12-22 02:45:06-02:46:17 UTC (the logic of this tree; the earlier logic 01:44-01:45 UTC) |
 | Logic: loss of lock after a 3 ns reference step; re-acquisition | | lock lost and lol set within 3 cycles; locked again after 1.40 us (model) | same |
-| Loop: control voltage, mean and ripple (peak to peak) over the last 1 us | inside the pump's window, 0.3-0.9 V | 0.6779 V, 34.1 mV (ss 0.5627 V, 32.5 mV; ff 0.6517 V, 30.5 mV) | CI14 |
+| Loop: control voltage, mean and ripple (peak to peak) over the last 1 us | inside the pump's window, 0.3-0.9 V | 0.6266 V, 36.4 mV (ss 0.5005 V, 30.7 mV; ff 0.6157 V, 33.1 mV) | CI17 |
 | Loop: the band and its reset pump code; Kvco at the preset (the open-loop runs' secant); the preset control voltage; the open-loop run that the reference follows, off 28.7 x 125 MHz | | band 8, code 5, 168.5 MHz/V, 0.6772 V, 4.9 ppm (ss band 11, code 5: 146.8, 0.5622, -8.4; ff band 5, code 6: 167.9, 0.6517, 4.0) | CI11 |
 | Loop: DTC LSB of the script's DTC run (every 8th code up to the first past Tvco); the gain's optimum, Tvco / LSB | | 2.2779 ps, 122.37 codes (ss 3.3459, 83.31; ff 1.4787, 188.51) | CI11 |
-| Loop: the LMS from 10 % off (the flop's trim running), its end against the loop's own optimum (the gain that the loop's own edge errors say cancels the quantization error) | (lms_loop: within 2 %) | -0.25 % of 120.23 codes (ss -2.27 % of 81.68: not met, signoff/pending; ff -0.88 % of 188.90) | CI14 |
-| Loop: ngspice run time (every run of the bench; the closed run of 1.31 us alone) | (the whole sign-off run within 60 minutes) | 4162 s, 3664 s (ss 3934, 3432; ff 4257, 3725), 2.61-2.84 s a closed-loop ns beside the other benches (top read 15 % of the CPUs' time stolen by the host at 09:34 UTC) | CI14 |
+| Loop: the LMS from 10 % off (the flop's trim running, the reference's edges jittered), its end against the loop's own optimum (the gain that the loop's own edge errors say cancels the quantization error) | (lms_loop: within 2 %) | -1.45 % of 121.67 codes (ss -1.25 % of 80.92; ff -1.11 % of 188.88); at the 4 ps bound -1.61 / -1.31 / -1.17 % | CI17; 4 ps: the step-bound section below |
+| Loop: ngspice run time (every run of the bench; the closed run of 1.31 us alone) at the 6 ps bound | (the whole sign-off run within 60 minutes) | 2041 s, 1789 s (ss 1889, 1648; ff 2135, 1877): 1.363 / 1.262 / 1.432 s a closed-loop ns beside the other benches of both configurations (8 runs on 8 cores); 1.053 / 1.003 / 1.126 with three more loop runs and the model bench (2026-12-22 02:47-03:16 UTC) | CI17 |
 
 ## Figures at each corner
 
-Every figure below is from run **CI14**: `.ci/run` on a clean clone of
-commit 3fd0944 with an empty HOME, 2026-12-21 from 08:28 UTC (both
+Every figure below is from run **CI17**: `.ci/run` on a clean clone of
+commit 294c074 with an empty HOME, 2026-12-22 from 03:43 UTC (both
 configurations side by side), read from each bench's printed lines. Of: S
 the schematic (every block simulated from its netlist with its estimated
 wire loads; the bench named where it is not the block's own), M the
@@ -267,13 +267,17 @@ are in the README's table; the flop's in the block figures above.
 
 | figure | tt | ss | ff | ss_cold | ff_hot | of |
 |---|---|---|---|---|---|---|
-| VCO: band 0 at 0.3 V (GHz) | 3.3047 | 3.2014 | 3.4170 | 3.1978 | 3.4198 | S |
-| VCO: band 15 at 0.9 V (GHz) | 3.9198 | 3.8245 | 4.0076 | 3.8302 | 4.0043 | S |
-| VCO: least overlap of adjacent bands (%) | 113.1 | 87.1 | 133.9 | 94.9 | 118.8 | S |
-| VCO: Kvco, least over the bands at 0.6 V (MHz/V) | 136.2 | 140.5 | 131.3 | 149.2 | 118.6 | S |
-| VCO: Kvco, most over the bands at 0.6 V (MHz/V) | 179.7 | 168.5 | 186.0 | 178.2 | 176.5 | S |
-| VCO: core and buffers with the 50 uA reference (mW) | 5.46 | 4.43 | 6.57 | 4.22 | 6.90 | S |
-| VCO: differential swing, band 8 (Vpp) | 1.530 | 1.391 | 1.681 | 1.424 | 1.589 | S |
+| VCO: band 0 at 0.3 V (GHz) | 3.3048 | 3.2011 | 3.4160 | 3.1972 | 3.4177 | S |
+| VCO: band 15 at 0.9 V (GHz) | 3.9202 | 3.8282 | 4.0014 | 3.8340 | 3.9965 | S |
+| VCO: least overlap of adjacent bands (%) | 113.5 | 92.7 | 127.4 | 101.4 | 111.3 | S |
+| VCO: Kvco, least over the bands at 0.6 V (MHz/V) | 136.6 | 149.6 | 124.9 | 162.1 | 113.5 | S |
+| VCO: Kvco, most over the bands at 0.6 V (MHz/V) | 180.2 | 179.1 | 177.2 | 195.3 | 168.1 | S |
+| VCO: tail reference from rafin_bias (uA) | 49.8 | 45.6 | 54.7 | 44.5 | 56.7 | S |
+| VCO: core and buffers with the bias's reference (mW) | 5.45 | 4.26 | 6.73 | 3.92 | 7.11 | S |
+| VCO: differential swing, band 8 (Vpp) | 1.522 | 1.290 | 1.806 | 1.294 | 1.734 | S |
+| VCO: least amplitude a side, band 0 at 0.3 V (V) | 0.337 | 0.282 | 0.399 | 0.290 | 0.399 | S |
+| VCO: highest tank peak (V) | 1.587 | 1.474 | 1.726 | 1.465 | 1.704 | S |
+| VCO: varactors' largest Vgs over a cycle (V; at most 1.65, SG13G2 Process Specification Rev. 1.2, section 2.1) | 1.29 | 1.16 | 1.43 | 1.15 | 1.41 | S |
 | VCO: capacitance into vctrl (fF) | 407 | 378 | 430 | 348 | 427 | S |
 | DTC: delay of code 0 (ps) | 230.2 | 332.4 | 158.7 | 329.3 | 163.4 | S |
 | DTC: code 0 to 255 (ps) | 581.7 | 867.2 | 375.2 | 769.4 | 369.7 | S |
@@ -282,34 +286,72 @@ are in the README's table; the flop's in the block figures above.
 | DTC: time noise at C0 (fs rms) | 403 | 580 | 277 | 356 | 414 | S (.noise) |
 | PFD: time noise (fs rms) | 293 | 453 | 205 | 339 | 295 | S (.noise) |
 | PFD and pump: gain at code 7 (uA) | 225.5 | 201.2 | 258.6 | 189.9 | 271.9 | S (model bench) |
-| Flop: zero against the PFD-and-pump zero, code 32 (ps) | -0.83 | -1.37 | +0.10 | -8.25 | +1.83 | S (model bench) |
+| Flop: zero against the PFD-and-pump zero, code 32 (ps) | -0.83 | -1.37 | +0.10 | -8.26 | +1.83 | S (model bench) |
 | Divider: output edge spread over carry histories (ps) | 0.030 | 0.072 | 0.020 | 0.060 | 0.027 | S (model bench) |
-| VCO: ISF rms (band at N = 29) | 0.407 | 0.407 | 0.389 | 0.433 | 0.384 | S (ISF) |
-| Loop: least closed-loop bandwidth over the bands (MHz) | 1.82 | 1.76 | 1.83 | 1.77 | 1.79 | M |
-| Loop: most closed-loop bandwidth over the bands (MHz) | 2.10 | 2.04 | 2.20 | 2.06 | 2.25 | M |
-| Loop: least phase margin (deg) | 54.6 | 53.3 | 55.3 | 53.7 | 55.0 | M |
-| Logic: reset to lock against the plant (us) | 10.74 | 10.68 | 10.78 | 10.60 | 11.03 | M |
-| LMS (logic), N = 29.25, 150 us, against its end (%) | 0.003 | 0.095 | 0.072 | 0.113 | 0.009 | M |
-| LMS (logic), its end against Tvco / LSB (%) | 0.81 | 2.00 | 0.72 | 0.21 | 2.46 | M |
-| Fractional spur, worst over N (dBc) | -40.9 | -37.0 | -43.5 | -37.5 | -36.1 | M |
-| Fractional spur, worst mismatch sample (dBc) | -33.8 | -36.6 | -34.9 | -35.1 | -35.3 | M |
-| Fractional spur, flop offset 3 sigma off (dBc) | -40.9 | -36.9 | -43.8 | -37.5 | -36.1 | M |
-| Random jitter, fractional, 10 kHz-30 MHz (ps rms, estimate) | 0.55 | 0.60 | 0.45 | 0.70 | 0.63 | M |
-| Random jitter, integer N = 29 (ps rms, estimate) | 0.48 | 0.50 | 0.42 | 0.67 | 0.58 | M |
-| Loop: mean LO frequency error over the last 1 us (ppm) | 5.63 | 1.93 | 6.60 |  |  | S |
-| Loop: largest edge error over the last 1 us (ps) | 11.41 | 12.57 | 10.67 |  |  | S |
+| VCO: ISF rms (band at N = 29) | 0.407 | 0.422 | 0.392 | 0.435 | 0.392 | S (ISF) |
+| Loop: least closed-loop bandwidth over the bands (MHz) | 1.82 | 1.87 | 1.74 | 1.94 | 1.70 | M |
+| Loop: most closed-loop bandwidth over the bands (MHz) | 2.11 | 2.17 | 2.09 | 2.25 | 2.15 | M |
+| Loop: least phase margin (deg) | 54.6 | 52.5 | 55.5 | 52.5 | 55.3 | M |
+| Logic: reset to lock against the plant (us) | 10.80 | 10.76 | 10.27 | 10.76 | 11.04 | M |
+| LMS (logic), N = 29.25, 150 us, against its end (%) | 0.003 | 0.190 | 0.038 | 0.085 | 0.009 | M |
+| LMS (logic), its end against Tvco / LSB (%) | 0.81 | 1.91 | 0.73 | 0.24 | 2.46 | M |
+| Fractional spur, worst over N, the LMS run at each near-integer N with its calibration channel (dBc) | -40.9 | -36.8 | -43.2 | -37.5 | -35.9 | M |
+| Fractional spur, worst mismatch sample (dBc) | -33.6 | -36.2 | -34.9 | -35.0 | -35.1 | M |
+| Fractional spur, flop offset 3 sigma off (dBc) | -40.8 | -36.8 | -43.0 | -37.5 | -36.0 | M |
+| Random jitter, fractional, 10 kHz-30 MHz (ps rms, estimate) | 0.57 | 0.83 | 0.66 | 0.73 | 0.84 | M |
+| Random jitter, integer N = 29 (ps rms, estimate) | 0.50 | 0.77 | 0.63 | 0.70 | 0.80 | M |
+| Loop: mean LO frequency error over the last 1 us (ppm) | 4.14 | 1.58 | 3.93 |  |  | S |
+| Loop: largest edge error over the last 1 us (ps) | 9.75 | 11.77 | 5.17 |  |  | S |
 | Loop: lock detector set over the last 1 us | 1 | 1 | 1 |  |  | S |
-| Loop: 125 MHz reference spur (dBc, noiseless run) | -79.6 | -86.1 | -73.1 |  |  | S; the ref_spur row asks for the DTC extracted from its layout, and it passes here on the schematic DTC (the loop bench does not run the extracted DTC yet: `signoff/pending`, dtc_layout) |
-| Loop: every analog block (mW) | 6.58 | 5.60 | 7.78 |  |  | S |
-| Loop: model against transistors on the start error (%) | 8.6 | 12.6 | 3.6 |  |  | S and M |
-| Loop: LMS end against the loop's own optimum (%) | -0.25 | -2.27 | -0.88 |  |  | S |
+| Loop: 125 MHz reference spur (dBc, the reference's edges jittered: 0.55 / 0.60 / 0.45 ps rms, seeded) | -74.7 | -74.0 | -79.0 |  |  | S; the ref_spur row asks for the DTC extracted from its layout, and it passes here on the schematic DTC (`signoff/pending`, ref_spur_dtc) |
+| Loop: every analog block (mW) | 6.58 | 5.28 | 8.06 |  |  | S |
+| Loop: model against transistors on the start error (%) | 4.6 | 4.6 | 12.7 |  |  | S and M |
+| Loop: LMS end against the loop's own optimum (%) | -1.45 | -1.25 | -1.11 |  |  | S |
 | Loop: band at N = 28.7 | 8 | 11 | 5 |  |  | S |
-| Loop: Kvco at the preset (MHz/V) | 163.9 | 147.9 | 167.8 |  |  | S |
-| Loop: control voltage, mean over the last 1 us (V) | 0.6779 | 0.5627 | 0.6517 |  |  | S |
-| Loop: control voltage ripple, peak to peak (mV) | 34.1 | 32.5 | 30.5 |  |  | S |
-| Loop: start error to within 20 ps (us) | 0.153 | 0.136 | 0.132 |  |  | S |
+| Loop: Kvco at the preset (MHz/V) | 158.5 | 151.9 | 140.3 |  |  | S |
+| Loop: control voltage, mean over the last 1 us (V) | 0.6266 | 0.5005 | 0.6157 |  |  | S |
+| Loop: control voltage ripple, peak to peak (mV) | 36.4 | 30.7 | 33.1 |  |  | S |
+| Loop: start error to within 20 ps (us) | 0.203 | 0.168 | 0.161 |  |  | S |
+| Loop: closed-loop seconds a ns at the 6 ps bound (the host's speed) | 1.363 | 1.262 | 1.432 |  |  | run time |
 | DTC drawn: code 0 to 255 (ps) | 513.2 | 771.9 | 327.4 | 681.3 | 323.0 | E (signoff/rafin_dtc.toml) |
 | DTC drawn: delay of code 0 (ps) | 242.0 | 348.8 | 166.1 | 349.8 | 169.2 | E (signoff/rafin_dtc.toml) |
+
+### The LMS's convergence against the fractional offset
+
+The time from the LMS's start (the calibration's start on a near-integer
+channel) until the gain register stays within 2 % / within 0.5 % of Tvco /
+LSB to the run's end, in us, worst of a +30 % and a -30 % start, the flop's
+measured offset and its trim, the logic's rule (rafin.model.lms_run, tested
+tick by tick against the RTL); '-': not within the bound at the run's end
+(431 us on a near-integer channel, 300 us elsewhere). Model, on each corner's
+schematic block figures, CI17 (the model bench's model_lms_convergence.csv).
+The 2 % time is the acquisition gear's 8192 updates (65.5 us) almost
+everywhere; a '-' in the 0.5 % column is a gain that ends more than 0.5 %
+from Tvco / LSB, where the DTC's INL moves the loop's own optimum, not a run
+that has not settled.
+
+| offset from 29 | near (calibration) | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| +20 kHz | yes | 66 / 67 | 66 / 275 | 65 / 66 | 66 / 175 | 65 / 131 |
+| -20 kHz | yes | 66 / 67 | 67 / 237 | 65 / 131 | 65 / 138 | 66 / 131 |
+| +50 kHz | yes | 66 / 66 | 66 / 149 | 65 / 96 | 65 / 131 | 65 / 66 |
+| -50 kHz | yes | 66 / 67 | 67 / 134 | 65 / 130 | 65 / 67 | 65 / 131 |
+| +100 kHz | yes | 66 / 131 | 66 / 67 | 65 / 66 | 65 / 131 | 65 / 67 |
+| -100 kHz | yes | 65 / 131 | 66 / 66 | 65 / 131 | 65 / 66 | 65 / 143 |
+| +200 kHz | yes | 66 / 131 | 66 / 131 | 65 / 130 | 65 / 131 | 65 / 161 |
+| -200 kHz | yes | 65 / 131 | 67 / 131 | 65 / 131 | 65 / 66 | 65 / 192 |
+| +500 kHz | yes | 65 / 66 | 66 / 141 | 65 / 98 | 66 / 427 | 65 / 143 |
+| -500 kHz | yes | 65 / 66 | 65 / 140 | 65 / 131 | 65 / 416 | 66 / 142 |
+| +1 MHz | yes | 66 / 404 | 66 / 346 | 65 / 66 | 65 / 375 | 65 / - |
+| -1 MHz | yes | 66 / 68 | 67 / 389 | 65 / 151 | 66 / 402 | 66 / 184 |
+| +2 MHz | no | 65 / 243 | 71 / 159 | 13 / 293 | 40 / - | 50 / - |
+| -2 MHz | no | 58 / 229 | 66 / 69 | 13 / 290 | 60 / 299 | 39 / - |
+| +5 MHz | no | 64 / 69 | 65 / 69 | 50 / - | 68 / 158 | 249 / - |
+| -5 MHz | no | 64 / - | 65 / 66 | 63 / - | 65 / 67 | 74 / - |
+| +10 MHz | no | 65 / - | 65 / 272 | 65 / 298 | 66 / 172 | 69 / - |
+| -10 MHz | no | 65 / 287 | 67 / 136 | 65 / - | 65 / - | 69 / - |
+| +20 MHz | no | 66 / 172 | 66 / 296 | 65 / 299 | 67 / 277 | 65 / - |
+| -20 MHz | no | 65 / 66 | 66 / 284 | 66 / 290 | 67 / 299 | 65 / - |
 
 ## The loop bench's step bound
 
