@@ -203,7 +203,9 @@ after hold falls).
 
 Reset to RUN: 2 + 1 + bias_cycles + (4 + v) (settle_cycles + 2^win_log2) +
 close_cycles + lms_delay cycles, 1283 (10.264 us) at the reset values, 1547
-(12.376 us) when the search ends at band 0 or 15; in preset mode 2 + 1 +
+(12.376 us) when the search ends at band 0 or 15 (a near-integer channel
+adds CAL, 16384 LMS updates and 24 ticks, 131.3 us, and SWITCH,
+close_cycles, before RUN); in preset mode 2 + 1 +
 lms_delay, 35 cycles (0.280 us), and the lock flag 64 clean cycles after
 release at the earliest. Lock is LOCK's lock_count (64, 0.512 us)
 clean cycles in a row, and the flag is shown in RUN only, so it comes at RUN
