@@ -58,6 +58,10 @@ measures at the corner. Bold: not met (see `signoff/pending`). Runs:
   transistors with the whole logic (`rafin_core`) co-simulated, fractional
   mode at N = 28.7, presets derived at the corner, the reference's edges
   with a seeded jitter of the model's random jitter at the corner.
+- **CI18**: the same on commit 8ce419c (records only after 294c074),
+  2026-12-22 04:41-05:43 UTC, 3710 s, exit 0, the same verdicts and every
+  figure equal to CI17's; the host ran the loop at 1.672 / 1.512 / 1.646 s
+  a closed-loop ns, some 17 % slower than in CI17.
 - **CI14-CI16**: the same on commits 3fd0944, 5c3ba6d and 8256dfd
   (2026-12-21), at the former 10 ps bound, noiseless, with the VCO's tail
   on the beta multiplier and the model's LMS not yet the logic's rule: 21
