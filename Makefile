@@ -1,7 +1,8 @@
 # Rafin: a 3.55-3.70 GHz fractional-N charge-pump PLL on IHP SG13G2.
 # `make help` lists the targets. Every simulation goes through signoff, which
 # supplies the corner's models and the cells; one bench at one corner while
-# designing, the whole configuration in `make test`.
+# designing, the whole configuration in `make test`. The DTC is drawn
+# (`make layout`) before any bench that simulates its extraction.
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -23,7 +24,7 @@ check-kit:
 	@test -d $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice || { echo "the IHP SG13G2 kit is not in $(PDK_ROOT)"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is not installed"; exit 1; }
 
-loop: setup check-kit ## the main job: the whole transistor loop at CORNER (default tt), printing its figures
+loop: setup check-kit layout ## the main job: the whole transistor loop at CORNER (default tt), printing its figures (the DTC extracted from its drawing)
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 test: setup check-kit unit signoff-both ## what CI runs: the unit tests, then signoff on both configurations, whole, side by side
@@ -31,7 +32,7 @@ test: setup check-kit unit signoff-both ## what CI runs: the unit tests, then si
 unit: ## the unit tests of the measurement code, the plant, the model and the logic
 	$(PYTHON) -m pytest -q tests
 
-signoff: ## signoff run on the whole configuration (its last line is the verdict)
+signoff: layout ## signoff run on the whole configuration (its last line is the verdict)
 	signoff run $(CONFIG)
 
 layout: check-kit ## draws the DTC: build/layout/rafin_dtc.gds and doc/dtc_layout.png (layout/rafin_dtc.py)
@@ -74,7 +75,7 @@ signoff-both: layout ## signoff run on signoff/rafin.toml and signoff/rafin_dtc.
 vco: check-kit ## the VCO's tuning curves at CORNER
 	signoff sim $(CONFIG) vco --corner $(CORNER)
 
-dtc: check-kit ## the DTC's delay of every code at CORNER (the rows' runs measure fewer: see the bench)
+dtc: check-kit layout ## the DTC's delay of every code at CORNER, extracted (the rows' runs measure fewer: see the bench)
 	signoff sim $(CONFIG) dtc --corner $(CORNER) --at dtc_every=1
 
 mmd: check-kit ## the divider's highest input frequency at CORNER

@@ -94,7 +94,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from rafin import measure, sign  # noqa: E402
 from rafin.model import DTC_MID  # noqa: E402  (rafin_accum's mid code C0)
-from rafin.bench import env, fail, read_wrdata, run_ngspice  # noqa: E402
+from rafin.bench import cells_for_run, env, fail, read_wrdata, run_ngspice  # noqa: E402
 
 N_CODES = 256
 N_WARM = 2  # warm-up periods at code 0 before the first measured edge
@@ -583,6 +583,7 @@ def main():
     seed = os.environ.get("SIGNOFF_SEED", "")
     kind = codes_kind(seed, os.environ.get("SIGNOFF_DTC_EVERY", "").strip())
     rundir.mkdir(parents=True, exist_ok=True)
+    netlist = str(cells_for_run(netlist, rundir, mismatch=bool(seed)))
 
     run = measure_codes(header, netlist, vdd, rundir, lambda c, d: run_codes(c, d, kind))
     delays, codes, t, idtc = run["delays"], run["codes"], run["t"], run["idtc"]
@@ -590,7 +591,7 @@ def main():
 
     np.savetxt(rundir / "dtc_tb_inl.delays", np.column_stack([codes, delays * 1e12]), fmt=["%d", "%.5f"],
                header=f"code, delay (ps), corner {corner} seed {seed}")
-    print(f"# dtc_tb_inl: corner {corner} seed {seed or '-'} (schematic transistors), codes: {kind}")
+    print(f"# dtc_tb_inl: corner {corner} seed {seed or '-'}, codes: {kind}")
     print(f"ngspice_s = {run['seconds']:.1f}")
     print(f"ngspice_iterations = {run['iterations']}")
     print(f"ngspice_points = {run['points']}")

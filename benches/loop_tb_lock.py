@@ -91,7 +91,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from rafin import logic_run, measure, model, sign  # noqa: E402
-from rafin.bench import read_wrdata, run_ngspice  # noqa: E402
+from rafin.bench import cells_for_run, read_wrdata, run_ngspice  # noqa: E402
 import model_tb  # noqa: E402  (the model bench's block measurements, for step_error_pct)
 import vco_tb_tune  # noqa: E402
 
@@ -810,6 +810,8 @@ def reference_edges(fb, t_stop):
 def main():
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     folder = Path(env("SIGNOFF_DIR"))
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = str(cells_for_run(netlist, folder, mismatch=bool(os.environ.get("SIGNOFF_SEED"))))
     vdd = float(env("SIGNOFF_VDD"))
     corner = env("SIGNOFF_CORNER")
     if corner not in LMS_START:

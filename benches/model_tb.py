@@ -165,7 +165,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from rafin import measure, model, sign  # noqa: E402
-from rafin.bench import env, fail, read_op_print, run_ngspice  # noqa: E402
+from rafin.bench import cells_for_run, env, fail, read_op_print, run_ngspice  # noqa: E402
 from rafin.plant import PlantParams  # noqa: E402
 from rafin import logic_run  # noqa: E402
 import vco_tb_tune  # noqa: E402
@@ -2079,8 +2079,10 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     vdd = float(env("SIGNOFF_VDD"))
     rundir.mkdir(parents=True, exist_ok=True)
+    netlist = str(cells_for_run(netlist, rundir, mismatch=bool(os.environ.get("SIGNOFF_SEED"))))
     tspc = vco_tb_tune.has_tspc(Path(netlist))
-    print(f"# model_tb: corner {corner}; blocks measured as schematic transistors; every model.* figure is a model figure")
+    print(f"# model_tb: corner {corner}; blocks measured as transistors (the DTC as dtc_extracted says, the rest "
+          f"schematics); every model.* figure is a model figure")
 
     # ---- VCO: tuning of every band
     part("vco_tuning")

@@ -19,7 +19,9 @@ from pathlib import Path
 
 import numpy as np
 
-__all__ = ["fail", "env", "run_ngspice", "read_wrdata", "read_op_print", "NGSPICE_FAILED"]
+from rafin.netlist import FoldError, fold_mos
+
+__all__ = ["fail", "env", "run_ngspice", "read_wrdata", "read_op_print", "cells_for_run", "NGSPICE_FAILED"]
 
 # What ngspice writes when a run is void: an error or fatal line, an aborted
 # or singular analysis, a step that fell below its minimum, no analysis run.
@@ -107,3 +109,35 @@ def read_op_print(path: Path, min_nodes: int, skip_prefixes: tuple = ()) -> dict
     if len(state) < min_nodes:
         fail(f"{path}: {len(state)} node voltages, fewer than {min_nodes}")
     return state
+
+
+# The DTC's switches (a terminal on a bit's plate net p0..p7) stay as this
+# many instances a parallel set when mismatch is drawn (see rafin.netlist).
+DTC_SPLIT = r"^p[0-7]$"
+DTC_PARTS = 8
+
+
+def cells_for_run(netlist: str, folder: Path, mismatch: bool) -> Path:
+    """The cells of $SIGNOFF_NETLIST as this run simulates them: rafin_dtc's
+    parallel MOS fingers folded into m= instances (rafin.netlist.fold_mos:
+    exact without mismatch; with mismatch each set of switch fingers stays
+    DTC_PARTS instances), every other line as signoff wrote it. Writes
+    FOLDER/cells_folded.spice and returns its path; prints what the run
+    simulates: dtc_extracted (1 when the DTC is Magic's extraction of the
+    drawn block, 0 for its schematic) and the instance counts."""
+    text = Path(netlist).read_text()
+    lines = text.splitlines()
+    at = next((i for i, ln in enumerate(lines) if ln.split()[:2] == [".subckt", "rafin_dtc"]), None)
+    if at is None:
+        fail(f"{netlist} holds no .subckt rafin_dtc")
+    extracted = at > 0 and lines[at - 1].strip() == "* rafin_dtc, extracted by Magic"
+    try:
+        folded, report = fold_mos(text, "rafin_dtc", split=DTC_SPLIT if mismatch else None, parts=DTC_PARTS)
+    except FoldError as error:
+        fail(f"cannot fold rafin_dtc in {netlist}: {error}")
+    out = Path(folder) / "cells_folded.spice"
+    out.write_text(folded)
+    print(f"dtc_extracted = {int(extracted)}   # 1: the drawn DTC's extraction (Magic), 0: its schematic")
+    print(f"dtc_instances = {report['instances_after']}   # MOS instances simulated, from "
+          f"{report['instances_before']} ({report['fingers']} fingers)")
+    return out
