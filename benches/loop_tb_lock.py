@@ -3,7 +3,10 @@
 
 What it runs: one ngspice transient of every analog block as transistors
 (analog/rafin_pll.spice wires them; the cells come from $SIGNOFF_NETLIST, the
-corner's models from $SIGNOFF_HEADER) with the logic (rtl/, compiled by
+corner's models from $SIGNOFF_HEADER; the DTC is the drawn block's
+extraction, its parallel fingers folded into m= instances, which is exact
+without mismatch: rafin.bench.cells_for_run prints dtc_extracted = 1 and the
+instance count) with the logic (rtl/, compiled by
 Icarus) co-simulated through d_cosim. The logic's bridges are the only XSPICE
 parts. Fractional mode at N = 28.7 (125 MHz reference, 3.5875 GHz), started
 from preset band, pump code, DTC gain and filter voltages (the band, the
