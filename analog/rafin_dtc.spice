@@ -138,7 +138,7 @@
 * a (it spans the switch array), 0.05 fF a unit on each gate line and
 * each plate (2^k * 0.05 fF, so the wires scale with the bits too).
 
-.subckt rafin_dtc in out d0 d1 d2 d3 d4 d5 d6 d7 vdd vss
+.subckt rafin_dtc in out d0 d1 d2 d3 d4 d5 d6 d7 r0 r1 r2 r3 vdd vss
 
 * ---- devices: chain, switched capacitors, gate buffers (one file, which
 * analog/rafin_dtc_drawn.spice includes too) ------------------------------

@@ -1,5 +1,5 @@
 * rafin_dtc's devices: the body of .subckt rafin_dtc (in out d0 d1 d2 d3 d4
-* d5 d6 d7 vdd vss), with no .subckt line of its own. Two files include it
+* d5 d6 d7 r0 r1 r2 r3 vdd vss), with no .subckt line of its own. Two files include it
 * inside that .subckt line: analog/rafin_dtc.spice (the schematic with its
 * estimated wire loads, which the main configuration simulates) and
 * analog/rafin_dtc_drawn.spice (the same devices alone, the schematic that
@@ -11,10 +11,33 @@
 * and a sharp edge into I2's 8 um of gate
 XM1n x1 in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM1p x1 in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-* I2: the driver of node a. PMOS 4 um sets the LSB (2.3 ps at tt); NMOS
-* 4 um empties node a and the plates after the falling edge
+* I2: the driver of node a. Its PMOS (3.2 um, range 0's drive) and the
+* range legs below set the LSB; NMOS 4 um empties node a and the plates
+* after the falling edge
 XM2n a x1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XM2p a x1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XM2p a x1 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=2 as=1.088p ad=0.608p ps=7.76u pd=3.98u
+
+* ---- range legs on node a: leg k = 2^k units ------------------------------
+* (first sizes, to be set by simulation) a unit: two series PMOS fingers
+* of 0.64 um, the switch (gate rb_k, source vdd) and the driver (gate x1,
+* drain a); leg k is on when r_k = 1 (rb_k = 0). Each range input has an
+* inverter (0.15 / 0.3 um) to rb_k.
+XMr0n rb0 r0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMr0p rb0 r0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMr1n rb1 r1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMr1p rb1 r1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMr2n rb2 r2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMr2p rb2 r2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMr3n rb3 r3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMr3p rb3 r3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMl0s q0 rb0 vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 m=1 as=0.2176p ad=0.2176p ps=1.96u pd=1.96u
+XMl0d a x1 q0 vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 m=1 as=0.2176p ad=0.2176p ps=1.96u pd=1.96u
+XMl1s q1 rb1 vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 m=2 as=0.2176p ad=0.2176p ps=1.96u pd=1.96u
+XMl1d a x1 q1 vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 m=2 as=0.2176p ad=0.2176p ps=1.96u pd=1.96u
+XMl2s q2 rb2 vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 m=4 as=0.2176p ad=0.2176p ps=1.96u pd=1.96u
+XMl2d a x1 q2 vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 m=4 as=0.2176p ad=0.2176p ps=1.96u pd=1.96u
+XMl3s q3 rb3 vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 m=8 as=0.2176p ad=0.2176p ps=1.96u pd=1.96u
+XMl3d a x1 q3 vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 m=8 as=0.2176p ad=0.2176p ps=1.96u pd=1.96u
 * I3: skewed low (NMOS 4 um, PMOS 1 um), switches near 0.45 V
 XM3n x3 a vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XM3p x3 a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

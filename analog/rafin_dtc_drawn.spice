@@ -8,6 +8,6 @@
 *
 * Ports: in out d0 d1 d2 d3 d4 d5 d6 d7 vdd vss (as analog/rafin_dtc.spice)
 
-.subckt rafin_dtc in out d0 d1 d2 d3 d4 d5 d6 d7 vdd vss
+.subckt rafin_dtc in out d0 d1 d2 d3 d4 d5 d6 d7 r0 r1 r2 r3 vdd vss
 .include rafin_dtc_devices.spice
 .ends rafin_dtc
