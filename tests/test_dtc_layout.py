@@ -1,7 +1,7 @@
 """Tests of the DTC's layout script (layout/rafin_dtc.py): drawn in a
 temporary folder with the kit's PCells, its GDS holds the top cell
 rafin_dtc, a label for every port on a metal label layer of the top cell,
-the schematic's 846 MOS fingers (gates: GatPoly over Activ) and 8 MIMs.
+the schematic's 884 MOS fingers (gates: GatPoly over Activ) and 8 MIMs.
 Reading the GDS goes through a second `klayout -zz` run, so the tests need
 KLayout and the kit, as the layout does; without them they fail."""
 
@@ -14,7 +14,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
-PORTS = {"in", "out", "vdd", "vss"} | {f"d{k}" for k in range(8)}
+PORTS = {"in", "out", "vdd", "vss"} | {f"d{k}" for k in range(8)} | {f"r{k}" for k in range(4)}
 
 READER = r"""
 import json
@@ -71,13 +71,17 @@ def test_top_cell_is_rafin_dtc(drawn):
 def test_every_port_is_labelled_on_metal_and_nothing_else(drawn):
     assert set(drawn["found"]["labels"]) == PORTS
     assert drawn["found"]["labels"]["out"] == 10 and drawn["found"]["labels"]["in"] == 8
+    assert all(drawn["found"]["labels"][f"r{k}"] == 8 for k in range(4))
 
 
 def test_device_counts_are_the_schematics(drawn):
     # chain 13 fingers; per bit k: first inverter 2 m_k, output inverter and
-    # switch 3 * 2^k fingers (m_k = 1, 1, 1, 1, 2, 4, 8, 16)
+    # switch 3 * 2^k fingers (m_k = 1, 1, 1, 1, 2, 4, 8, 16); per range leg k:
+    # its inverter 2, its switch and driver 2 * 2^k fingers
     first = [1, 1, 1, 1, 2, 4, 8, 16]
-    assert drawn["found"]["gates"] == 13 + sum(2 * m + 3 * 2 ** k for k, m in enumerate(first)) == 846
+    bits = sum(2 * m + 3 * 2 ** k for k, m in enumerate(first))
+    legs = sum(2 + 2 * 2 ** k for k in range(4))
+    assert drawn["found"]["gates"] == 13 + bits + legs == 884
     assert drawn["found"]["mims"] == 8
 
 
