@@ -192,8 +192,8 @@ ISLAND = 0.31             # half side of a via stack's Metal5 island (TV1.c)
 SHEET_BOT = (PPBUS[0] + PPBUS[1]) / 2 + ISLAND + 0.4   # M5.b (0.4 drawn)
 MIM_BOT = SHEET_BOT + 0.6                             # MIM.c
 # the range legs, above the chain: drivers (gate x1) below, switches (gate
-# rb_k) above, the two rows' facing edges fixed so that q_k stays 1.5 um
-# whatever the finger's width; the gate bars move with it
+# rb_k) above, the two rows' facing edges fixed so that q_k's straps stay
+# 2.1 um whatever the finger's width; the gate bars move with it
 LEG_D_TOP = RAIL2[1] + 0.18 + 0.46 + 0.18 + W_LEG_RANGE[1]   # room for a 1.2 um driver and its bar
 LEG_ABUS = (LEG_D_TOP + 0.3, LEG_D_TOP + 0.6)    # node a, Metal2, the drivers' drains
 LEG_QBUS = (LEG_D_TOP + 0.9, LEG_D_TOP + 1.2)    # q_k, Metal2, one segment a leg (M2.b)

@@ -105,3 +105,39 @@ def test_missing_kit_fails_loudly(tmp_path):
                          text=True, timeout=120)
     assert run.returncode != 0 or "ERROR" in run.stdout + run.stderr
     assert not (tmp_path / "x.gds").exists()
+
+
+def _drawn_with(tmp_path, w_leg, w_i2p):
+    """The script with its two widths replaced, drawn into tmp_path: (run, gates)."""
+    script = (ROOT / "layout" / "rafin_dtc.py").read_text()
+    edited = script.replace("\nW_LEG = 0.64 ", f"\nW_LEG = {w_leg} ").replace("\nW_I2P = 3.2 ", f"\nW_I2P = {w_i2p} ")
+    assert edited.count(f"\nW_LEG = {w_leg} ") == 1 and edited.count(f"\nW_I2P = {w_i2p} ") == 1
+    copy = tmp_path / "rafin_dtc.py"
+    copy.write_text(edited)
+    gds = tmp_path / "w.gds"
+    run = _klayout(copy, gds=gds, png="none")
+    if run.returncode != 0 or not gds.exists():
+        return run, None
+    reader = tmp_path / "read.py"
+    reader.write_text(READER)
+    out = tmp_path / "found.json"
+    assert _klayout(reader, gds=gds, out=out).returncode == 0
+    return run, json.loads(out.read_text())
+
+
+@pytest.mark.parametrize("w_leg, w_i2p", [(0.4, 2.4), (1.2, 4.4)])
+def test_widths_at_their_extremes_keep_the_drawing(tmp_path, w_leg, w_i2p):
+    # the leg finger and I2's PMOS may move within 0.4-1.2 / 2.4-4.4 um:
+    # the same fingers, ports and outline at both ends
+    run, found = _drawn_with(tmp_path, w_leg, w_i2p)
+    assert found is not None, run.stdout + run.stderr
+    assert found["gates"] == 884 and set(found["labels"]) == PORTS
+    assert found["width"] == pytest.approx(207.9, abs=2.0)
+    assert found["height"] == pytest.approx(28.1, abs=0.5)
+
+
+@pytest.mark.parametrize("w_leg, w_i2p", [(1.4, 3.2), (0.64, 5.0)])
+def test_a_width_out_of_its_range_fails(tmp_path, w_leg, w_i2p):
+    run, found = _drawn_with(tmp_path, w_leg, w_i2p)
+    assert found is None
+    assert "AssertionError" in run.stdout + run.stderr
