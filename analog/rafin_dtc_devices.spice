@@ -47,23 +47,25 @@ XM4p out x3 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u p
 
 * ---- switched capacitors on node a: bit k = 2^k units -------------------
 * switch: 0.5 um x 0.13 um, one finger, m = 2^k (as = ad = 0.17p, ps = pd = 1.68u)
-* capacitor: square MIM of 2^k * 2.13 fF
+* capacitor: square MIM, 2^k units' worth of bit 7's unit with the drawn
+* plate wiring counted (sides from layout/rafin_dtc.py's CAP_SIDE: bit 0 at the
+* kit's least MIM, bits 1-7 grown for their plates' fixed wiring load)
 XMs0 a g0 p0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XC0 p0 vss cap_cmim w=1.145u l=1.145u
 XMs1 a g1 p1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC1 p1 vss cap_cmim w=1.635u l=1.635u
+XC1 p1 vss cap_cmim w=1.735u l=1.735u
 XMs2 a g2 p2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC2 p2 vss cap_cmim w=2.330u l=2.330u
+XC2 p2 vss cap_cmim w=2.560u l=2.560u
 XMs3 a g3 p3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC3 p3 vss cap_cmim w=3.320u l=3.320u
+XC3 p3 vss cap_cmim w=3.695u l=3.695u
 XMs4 a g4 p4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC4 p4 vss cap_cmim w=4.715u l=4.715u
+XC4 p4 vss cap_cmim w=5.305u l=5.305u
 XMs5 a g5 p5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=32 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC5 p5 vss cap_cmim w=6.690u l=6.690u
+XC5 p5 vss cap_cmim w=7.565u l=7.565u
 XMs6 a g6 p6 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=64 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC6 p6 vss cap_cmim w=9.485u l=9.485u
+XC6 p6 vss cap_cmim w=10.780u l=10.780u
 XMs7 a g7 p7 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=128 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC7 p7 vss cap_cmim w=13.435u l=13.435u
+XC7 p7 vss cap_cmim w=15.285u l=15.285u
 
 * ---- gate buffers: d_k -> e_k -> g_k -------------------------------------
 * first inverter 0.15 / 0.3 um (as=ad=0.051p ps=pd=0.98u; 0.102p, 1.28u),

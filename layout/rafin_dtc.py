@@ -154,7 +154,17 @@ CHAIN = [("I1", 2.0, 1, 4.0, 2), ("I2", 4.0, 2, W_I2P, 2), ("I3", 4.0, 2, 1.0, 1
 BITS = 8
 LEGS = 4                  # range legs: leg k is 2^k fingers per device
 FIRST_M = [1, 1, 1, 1, 2, 4, 8, 16]  # the gate buffer's first inverter, m
-CAP_SIDE = [1.145, 1.635, 2.330, 3.320, 4.715, 6.690, 9.485, 13.435]  # on the 5 nm grid; MIM.f
+# The MIM sides (um, on the 5 nm grid; bit 0 at the kit's least area, MIM.f).
+# Each bit's plate net carries a fixed wiring load whatever the bit's size
+# (its via stack to TopMetal1, its strap and its share of the plate bus:
+# about 1 fF to vss on p0..p3, against 2.1 fF of bit 0's MIM), so with MIMs
+# of 2^k units the small bits came out heavier per unit (bit 0 2.59 ps, bit
+# 7 2.00 ps a unit) and the extracted DTC stepped back at every carry into
+# bits 5-7. The sides of bits 1-7 are grown so that each bit weighs 2^k
+# times bit 7's unit on the extraction, in two rounds of the dtc bench's
+# every-code deck at tt (see the failure note on the plates' fixed load);
+# the schematic takes the same sides.
+CAP_SIDE = [1.145, 1.735, 2.560, 3.695, 5.305, 7.565, 10.780, 15.285]
 W_SW, W_BN, W_BP, L = 0.5, 0.15, 0.3, 0.13
 
 # ---- rows (y, um) --------------------------------------------------------
