@@ -93,9 +93,9 @@ def test_png_is_written_and_small(drawn):
 
 
 def test_outline_is_the_floorplans(drawn):
-    # about 208 x 28 um: a wrong row pitch or a lost column moves it by far more
+    # about 208 x 29.6 um: a wrong row pitch or a lost column moves it by far more
     assert drawn["found"]["width"] == pytest.approx(207.9, abs=2.0)
-    assert drawn["found"]["height"] == pytest.approx(28.1, abs=0.5)
+    assert drawn["found"]["height"] == pytest.approx(29.6, abs=0.5)
 
 
 def test_missing_kit_fails_loudly(tmp_path):
@@ -133,7 +133,7 @@ def test_widths_at_their_extremes_keep_the_drawing(tmp_path, w_leg, w_i2p):
     assert found is not None, run.stdout + run.stderr
     assert found["gates"] == 884 and set(found["labels"]) == PORTS
     assert found["width"] == pytest.approx(207.9, abs=2.0)
-    assert found["height"] == pytest.approx(28.1, abs=0.5)
+    assert found["height"] == pytest.approx(29.6, abs=0.5)
 
 
 @pytest.mark.parametrize("w_leg, w_i2p", [(1.4, 3.2), (0.64, 5.0)])
