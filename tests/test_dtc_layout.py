@@ -1,7 +1,7 @@
 """Tests of the DTC's layout script (layout/rafin_dtc.py): drawn in a
 temporary folder with the kit's PCells, its GDS holds the top cell
 rafin_dtc, a label for every port on a metal label layer of the top cell,
-the schematic's 846 MOS fingers (gates: GatPoly over Activ) and 8 MIMs.
+the schematic's 884 MOS fingers (gates: GatPoly over Activ) and 8 MIMs.
 Reading the GDS goes through a second `klayout -zz` run, so the tests need
 KLayout and the kit, as the layout does; without them they fail."""
 
@@ -14,7 +14,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
-PORTS = {"in", "out", "vdd", "vss"} | {f"d{k}" for k in range(8)}
+PORTS = {"in", "out", "vdd", "vss"} | {f"d{k}" for k in range(8)} | {f"r{k}" for k in range(4)}
 
 READER = r"""
 import json
@@ -71,13 +71,17 @@ def test_top_cell_is_rafin_dtc(drawn):
 def test_every_port_is_labelled_on_metal_and_nothing_else(drawn):
     assert set(drawn["found"]["labels"]) == PORTS
     assert drawn["found"]["labels"]["out"] == 10 and drawn["found"]["labels"]["in"] == 8
+    assert all(drawn["found"]["labels"][f"r{k}"] == 8 for k in range(4))
 
 
 def test_device_counts_are_the_schematics(drawn):
     # chain 13 fingers; per bit k: first inverter 2 m_k, output inverter and
-    # switch 3 * 2^k fingers (m_k = 1, 1, 1, 1, 2, 4, 8, 16)
+    # switch 3 * 2^k fingers (m_k = 1, 1, 1, 1, 2, 4, 8, 16); per range leg k:
+    # its inverter 2, its switch and driver 2 * 2^k fingers
     first = [1, 1, 1, 1, 2, 4, 8, 16]
-    assert drawn["found"]["gates"] == 13 + sum(2 * m + 3 * 2 ** k for k, m in enumerate(first)) == 846
+    bits = sum(2 * m + 3 * 2 ** k for k, m in enumerate(first))
+    legs = sum(2 + 2 * 2 ** k for k in range(4))
+    assert drawn["found"]["gates"] == 13 + bits + legs == 884
     assert drawn["found"]["mims"] == 8
 
 
@@ -89,9 +93,9 @@ def test_png_is_written_and_small(drawn):
 
 
 def test_outline_is_the_floorplans(drawn):
-    # about 208 x 28 um: a wrong row pitch or a lost column moves it by far more
+    # about 208 x 29.6 um: a wrong row pitch or a lost column moves it by far more
     assert drawn["found"]["width"] == pytest.approx(207.9, abs=2.0)
-    assert drawn["found"]["height"] == pytest.approx(28.1, abs=0.5)
+    assert drawn["found"]["height"] == pytest.approx(29.6, abs=0.5)
 
 
 def test_missing_kit_fails_loudly(tmp_path):
@@ -101,3 +105,39 @@ def test_missing_kit_fails_loudly(tmp_path):
                          text=True, timeout=120)
     assert run.returncode != 0 or "ERROR" in run.stdout + run.stderr
     assert not (tmp_path / "x.gds").exists()
+
+
+def _drawn_with(tmp_path, w_leg, w_i2p):
+    """The script with its two widths replaced, drawn into tmp_path: (run, gates)."""
+    script = (ROOT / "layout" / "rafin_dtc.py").read_text()
+    edited = script.replace("\nW_LEG = 0.64 ", f"\nW_LEG = {w_leg} ").replace("\nW_I2P = 3.2 ", f"\nW_I2P = {w_i2p} ")
+    assert edited.count(f"\nW_LEG = {w_leg} ") == 1 and edited.count(f"\nW_I2P = {w_i2p} ") == 1
+    copy = tmp_path / "rafin_dtc.py"
+    copy.write_text(edited)
+    gds = tmp_path / "w.gds"
+    run = _klayout(copy, gds=gds, png="none")
+    if run.returncode != 0 or not gds.exists():
+        return run, None
+    reader = tmp_path / "read.py"
+    reader.write_text(READER)
+    out = tmp_path / "found.json"
+    assert _klayout(reader, gds=gds, out=out).returncode == 0
+    return run, json.loads(out.read_text())
+
+
+@pytest.mark.parametrize("w_leg, w_i2p", [(0.4, 2.4), (1.2, 4.4)])
+def test_widths_at_their_extremes_keep_the_drawing(tmp_path, w_leg, w_i2p):
+    # the leg finger and I2's PMOS may move within 0.4-1.2 / 2.4-4.4 um:
+    # the same fingers, ports and outline at both ends
+    run, found = _drawn_with(tmp_path, w_leg, w_i2p)
+    assert found is not None, run.stdout + run.stderr
+    assert found["gates"] == 884 and set(found["labels"]) == PORTS
+    assert found["width"] == pytest.approx(207.9, abs=2.0)
+    assert found["height"] == pytest.approx(29.6, abs=0.5)
+
+
+@pytest.mark.parametrize("w_leg, w_i2p", [(1.4, 3.2), (0.64, 5.0)])
+def test_a_width_out_of_its_range_fails(tmp_path, w_leg, w_i2p):
+    run, found = _drawn_with(tmp_path, w_leg, w_i2p)
+    assert found is None
+    assert "AssertionError" in run.stdout + run.stderr
