@@ -11,6 +11,9 @@
 //   rafin_cal      the LMS's calibration channel for near-integer N (clk_div,
 //                  below in this file): the word in front of the accumulator,
 //                  the scaled gain loaded into the LMS
+//   rafin_range    the DTC's coarse range (clk_div, below in this file): the
+//                  range code dtc_r, picked from the LMS's gain at the end of
+//                  its acquisition gear, and the gain rescaled to the new range
 //
 // Clock domains. The register block, the sequencer and the lock detector run
 // on the rising edge of the reference clk_ref, the accumulator and the LMS on
@@ -29,11 +32,17 @@
 //                       the trim code, a 6-bit Gray code through two flops
 //                       (it moves one code at a time), for TRIM[21:16];
 //                       rafin_cal's done and its calibration word's flag
-//                       (STATUS[13]) through two flops each
+//                       (STATUS[13]) through two flops each; rafin_range's
+//                       done (STATUS[15]) through two flops, and its range
+//                       code (RANGE[11:8]) through two flops and a third
+//                       that takes the code when the two agree (the code
+//                       moves at most once a calibration, so a torn sample
+//                       never lasts: the third flop waits it out)
 //   clk_ref -> clk_div  dtc_en, the LMS's run / load, freeze, tracking gear,
-//                       integer mode, the trim's hold and load and the
-//                       sequencer's calibration request (CAL) through
-//                       two flops each; the trim's preset and shifts, the
+//                       integer mode, the trim's hold and load, the
+//                       range's hold and the sequencer's calibration
+//                       request (CAL) through two flops each; the trim's
+//                       preset and shifts, the range's preset, the
 //                       frequency word and the LMS settings are static
 //                       (written before a restart), used as they are
 // The LMS's gain is held at the preset (load) until the sequencer reaches
@@ -70,14 +79,45 @@
 // tick (checked against the previous logic at N = 28.7 and 29.25 in preset
 // mode).
 //
+// The DTC's coarse range (rafin_range, below, has the rule and its
+// integers). The DTC's 1/LSB grows as (10 + r) with its range code r =
+// 0..15 (inputs r0..r3, the output dtc_r): the range moves the LMS's
+// optimum gain K = Tvco / LSB by (10 + r') / (10 + r). The range is
+// range_preset (RANGE[3:0], reset RANGE_RST) while the LMS is off or loads
+// its preset; once the LMS's acquisition gear has ended (gear_count updates
+// from the preset, the gear's own end, not a forced tracking gear), the
+// logic holds the LMS and the trim for 45 ticks, picks r' with K (10 + r')
+// nearest 182 (10 + r) codes (a tie to the smaller r'), sets the range and
+// loads the LMS with K (10 + r') / (10 + r), rounded; the LMS goes on in
+// its acquisition gear for gear_count / 8 updates (1024 with the reset
+// values: 8.2 us), then in its tracking gear. Why the acquisition gear
+// again: the rescale is exact only as far as the DTC's range legs keep
+// their (10 + r) design ratio; a ratio some percent off leaves the gain
+// that far from the new optimum, which the acquisition gear's step (mu = 2
+// codes, about mu / 4 codes a tick) crosses in tens of ticks and the
+// tracking gear's (mu = 1/16) only in thousands, or, near integer N, once a
+// residue period. One pick a start: it runs again only after the LMS has
+// been off (a restart). With range_hold (RANGE[4]) the range stays at
+// range_preset and nothing of this runs: every output but dtc_r, which
+// stays at the preset, is that of the logic without rafin_range, tick for
+// tick; so it is with gear_count = 0 or lms_fine (no acquisition gear: no
+// pick) and while the LMS is frozen or in integer mode (the pick waits for
+// an update). On a near-integer channel the pick falls inside CAL (at the
+// calibration word, whose residue spans the range) when gear_count < the
+// CAL's updates, the default: rafin_cal then leaves CAL only once the pick
+// is done, so its product reads the rescaled gain; in TRACK (the tracking
+// gear forced) no pick starts.
+//
 // Outputs: lock is the lock detector's flag while the sequencer is in RUN
 // (DTC on and LMS on), lol the sticky loss of lock (armed in RUN only), band_fail the band
 // search's failure flag; band, icp, hold and bias_en come from the
 // sequencer, p and dtc from the accumulator, saff_trim (the flop's trim code,
 // offset binary) and its registered decode saff_sa, saff_sax, saff_sb (the
 // flop's 11 trim nets, rafin_saff's sa4..sa0, sax, sb4..sb0; all high at
-// code 32) from rafin_trim (reset to TRIM_PRE_RST, 32). All are defined in
-// reset.
+// code 32) from rafin_trim (reset to TRIM_PRE_RST, 32), dtc_r (the DTC's
+// range code, from a flop on clk_div's falling edge, the edge on which the
+// DTC code changes: rafin_accum) from rafin_range (reset RANGE_RST). All are
+// defined in reset.
 `timescale 1ps / 1ps
 
 module rafin_core #(
@@ -104,7 +144,9 @@ module rafin_core #(
     parameter logic [5:0]  TRIM_PRE_RST  = 6'd32,   // the flop's trim: balanced code, TRIM's preset
     parameter logic [2:0]  TRIM_SHIFT_RST      = 3'd2,   // T = 4 in the LMS's acquisition gear
     parameter logic [2:0]  TRIM_SHIFT_FINE_RST = 3'd5,   // T = 32 in its tracking gear
-    parameter int          CAL_TICKS     = 16384   // LMS updates at the calibration word (131 us): rafin_cal
+    parameter int          CAL_TICKS     = 16384,  // LMS updates at the calibration word (131 us): rafin_cal
+    parameter logic [3:0]  RANGE_RST     = 4'd0,   // the DTC's range after reset (rafin_regs has the reason)
+    parameter logic        RANGE_HOLD_RST = 1'b0   // 1: the range held at its preset from reset (RANGE[4])
 ) (
     input  logic        clk_ref,
     input  logic        clk_div,
@@ -126,7 +168,8 @@ module rafin_core #(
     output logic [5:0]  saff_trim,   // the flop's trim code (offset binary, 32 = balanced)
     output logic [4:0]  saff_sa,     // rafin_saff's sa4..sa0 (ya's groups: a group loads when low)
     output logic        saff_sax,    // rafin_saff's sax (ya's extra unit)
-    output logic [4:0]  saff_sb      // rafin_saff's sb4..sb0 (yb's groups)
+    output logic [4:0]  saff_sb,     // rafin_saff's sb4..sb0 (yb's groups)
+    output logic [3:0]  dtc_r        // the DTC's range code, its inputs r3..r0 (1/LSB grows as 10 + r)
 );
 
   // ---- reset synchronisers --------------------------------------------------
@@ -161,6 +204,8 @@ module rafin_core #(
   logic        trim_hold, trim_load;
   logic [2:0]  trim_shift, trim_shift_fine;
   logic        cal_near, st_cal;
+  logic [3:0]  range_preset, st_range;
+  logic        range_hold, st_rdone;
 
   rafin_regs #(
       .FREQ_RST(FREQ_RST), .ICP_TABLE_RST(ICP_TABLE_RST), .STEP_RST(STEP_RST),
@@ -169,7 +214,8 @@ module rafin_core #(
       .LMS_OFF_RST(LMS_OFF_RST), .BIAS_RST(BIAS_RST), .SETTLE_RST(SETTLE_RST), .WIN_RST(WIN_RST),
       .TOL_RST(TOL_RST), .CLOSE_RST(CLOSE_RST), .LMS_DELAY_RST(LMS_DELAY_RST),
       .LOCK_RST(LOCK_RST), .LOL_RST(LOL_RST), .TRIM_PRE_RST(TRIM_PRE_RST),
-      .TRIM_SHIFT_RST(TRIM_SHIFT_RST), .TRIM_SHIFT_FINE_RST(TRIM_SHIFT_FINE_RST)
+      .TRIM_SHIFT_RST(TRIM_SHIFT_RST), .TRIM_SHIFT_FINE_RST(TRIM_SHIFT_FINE_RST),
+      .RANGE_RST(RANGE_RST), .RANGE_HOLD_RST(RANGE_HOLD_RST)
   ) u_regs (
       .clk_ref(clk_ref), .rst_n(rst_ref_n), .cfg_we(cfg_we), .cfg_addr(cfg_addr),
       .cfg_wdata(cfg_wdata), .cfg_rdata(cfg_rdata),
@@ -183,7 +229,8 @@ module rafin_core #(
       .st_state(st_state), .st_band(band), .st_lock(lock), .st_lol(lol), .st_band_fail(band_fail),
       .st_fine(fine_r), .st_snap_valid(snap_valid), .st_count(st_count), .st_gain(gain_snap),
       .trim_preset(trim_preset), .trim_hold(trim_hold), .trim_load(trim_load), .trim_shift(trim_shift),
-      .trim_shift_fine(trim_shift_fine), .st_trim(trim_code_r), .st_cal(st_cal), .st_near(cal_near)
+      .trim_shift_fine(trim_shift_fine), .st_trim(trim_code_r), .st_cal(st_cal), .st_near(cal_near),
+      .range_preset(range_preset), .range_hold(range_hold), .st_rdone(st_rdone), .st_range(st_range)
   );
 
   // ---- near-integer N: the channel calibrates before RUN (static fields) --------
@@ -241,7 +288,7 @@ module rafin_core #(
   assign lock = lock_raw && running;
 
   // ---- controls across to clk_div ---------------------------------------------
-  logic [1:0] s_dtc, s_lms, s_frz, s_fine, s_int, s_thold, s_tload, s_cal;
+  logic [1:0] s_dtc, s_lms, s_frz, s_fine, s_int, s_thold, s_tload, s_cal, s_rhold;
   always_ff @(negedge clk_div or negedge rst_div_n) begin
     if (!rst_div_n) begin
       s_dtc   <= '0;
@@ -252,6 +299,7 @@ module rafin_core #(
       s_thold <= '0;
       s_tload <= '0;
       s_cal   <= '0;
+      s_rhold <= {2{RANGE_HOLD_RST}};
     end else begin
       s_dtc   <= {s_dtc[0], dtc_en};
       s_lms   <= {s_lms[0], lms_on};
@@ -261,6 +309,7 @@ module rafin_core #(
       s_thold <= {s_thold[0], trim_hold};
       s_tload <= {s_tload[0], trim_load};
       s_cal   <= {s_cal[0], cal_req};
+      s_rhold <= {s_rhold[0], range_hold};
     end
   end
   logic int_d;
@@ -280,11 +329,16 @@ module rafin_core #(
   logic [4:0]  nint_cal, nint_word;
   logic [23:0] gain_cal;
   logic        cal_word, cal_hold, cal_load, cal_track, cal_done;
+  // the range (rafin_range): its hold of the LMS, its load, its claim on the
+  // LMS (busy, or starting on this tick) and its pick's flag
+  logic [23:0] gain_rng;
+  logic [3:0]  rng_r;
+  logic        rng_busy, rng_claim, rng_load, rng_done, rng_trig;
 
   rafin_cal #(.CAL_TICKS(CAL_TICKS), .GAIN_MIN(GAIN_MIN), .GAIN_MAX(GAIN_MAX)) u_cal (
       .clk_div(clk_div), .rst_n(rst_div_n), .req(s_cal[1]), .lms_on(s_lms[1]), .nint(nint), .frac(frac),
-      .gain(gain), .f_cal(f_cal), .nint_cal(nint_cal), .cal_word(cal_word), .hold(cal_hold), .load(cal_load),
-      .k_t(gain_cal), .track(cal_track), .done(cal_done)
+      .gain(gain), .defer(rng_claim), .f_cal(f_cal), .nint_cal(nint_cal), .cal_word(cal_word), .hold(cal_hold),
+      .load(cal_load), .k_t(gain_cal), .track(cal_track), .done(cal_done)
   );
   // the calibration's word and integer in the same ticks (CAL and MUL)
   assign word      = cal_word ? f_cal : frac;
@@ -295,16 +349,49 @@ module rafin_core #(
       .dtc_en(s_dtc[1] && !int_d), .gain(gain_dtc), .p(p), .dtc(dtc), .res(res), .carry(carry)
   );
 
-  logic lms_en;
-  assign lms_en = s_lms[1] && !s_frz[1] && !int_d && !cal_hold;
+  logic lms_en, lms_fine_in;
+  logic [15:0] gear_lms;
+  assign lms_en      = s_lms[1] && !s_frz[1] && !int_d && !cal_hold && !rng_busy;
+  assign lms_fine_in = s_fine[1] || cal_track;
+  // after the range's load, the acquisition gear's short settle: gear_count / 8
+  assign gear_lms    = rng_done ? {3'd0, gear_count[15:3]} : gear_count;
 
   rafin_lms #(.GAIN_RST(GAIN_RST), .GAIN_MIN(GAIN_MIN), .GAIN_MAX(GAIN_MAX)) u_lms (
       .clk_div(clk_div), .rst_n(rst_div_n), .en(lms_en),
-      .load(!s_lms[1] || cal_load), .sign(sign), .res(res), .centred(cal_word), .step(step), .step_fine(step_fine),
-      .gear_count(gear_count), .fine(s_fine[1] || cal_track), .iir_shift(iir_shift),
-      .preset(cal_load ? gain_cal : gain_preset),
+      .load(!s_lms[1] || cal_load || rng_load), .sign(sign), .res(res), .centred(cal_word), .step(step),
+      .step_fine(step_fine), .gear_count(gear_lms), .fine(lms_fine_in), .iir_shift(iir_shift),
+      .preset(cal_load ? gain_cal : rng_load ? gain_rng : gain_preset),
       .gain(gain), .gain_dtc(gain_dtc), .in_fine(in_fine)
   );
+
+  // ---- the DTC's range ------------------------------------------------------------
+  // the acquisition gear's own end: an update in the tracking gear that no
+  // forced gear (lms_fine, rafin_cal's TRACK) and no gear_count of 0 made
+  assign rng_trig = lms_en && in_fine && !lms_fine_in && (gear_count != 16'd0);
+
+  rafin_range #(.RANGE_RST(RANGE_RST), .GAIN_MIN(GAIN_MIN), .GAIN_MAX(GAIN_MAX)) u_range (
+      .clk_div(clk_div), .rst_n(rst_div_n), .lms_on(s_lms[1]), .hold(s_rhold[1]), .preset(range_preset),
+      .trig(rng_trig), .gain(gain), .r(rng_r), .dtc_r(dtc_r), .busy(rng_busy), .claim(rng_claim),
+      .load(rng_load), .k_new(gain_rng), .done(rng_done)
+  );
+
+  // its done and its code to clk_ref
+  logic [1:0] s_rdone;
+  logic [3:0] s_rg1, s_rg2;
+  always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
+      s_rdone  <= '0;
+      s_rg1    <= RANGE_RST;
+      s_rg2    <= RANGE_RST;
+      st_range <= RANGE_RST;
+    end else begin
+      s_rdone <= {s_rdone[0], rng_done};
+      s_rg1   <= dtc_r;
+      s_rg2   <= s_rg1;
+      if (s_rg1 == s_rg2) st_range <= s_rg2;
+    end
+  end
+  assign st_rdone = s_rdone[1];
 
   // rafin_cal's done and its word's flag to clk_ref
   logic [1:0] s_done, s_incal;
@@ -382,7 +469,7 @@ module rafin_core #(
 
   /* verilator lint_off UNUSEDSIGNAL */
   logic unused;
-  assign unused = carry;
+  assign unused = carry ^ (^rng_r);
   /* verilator lint_on UNUSEDSIGNAL */
 
 endmodule
@@ -473,7 +560,10 @@ endmodule
 //          codes used; the first difference's is the chord to the code
 //          after the wrap, at the DTC's top, where the fast corners' DTC
 //          bows. The tick of update CAL_TICKS (16384,
-//          131.07 us at 125 MHz) ends it. The count runs on the ticks with
+//          131.07 us at 125 MHz) ends it, or, while the DTC's range
+//          calibration (rafin_range) holds the LMS or starts on that tick
+//          (defer), the first tick after it: the product then reads the
+//          rescaled gain. The count runs on the ticks with
 //          the LMS on, which are its updates unless frozen: a freeze holds
 //          the gain, not the sequence, so CAL ends in bounded time.
 //   MUL    24 ticks (192 ns), the word still f_cal (and nint_cal), the LMS
@@ -509,6 +599,7 @@ module rafin_cal #(
     input  logic [4:0]  nint,      // the target's integer (static, >= 1; 28 or 29 in the plan)
     input  logic [19:0] frac,      // the target fraction f (static)
     input  logic [23:0] gain,      // the LMS's gain register, Q8.16 (K_c at the switch)
+    input  logic        defer,     // 1: CAL does not end on this tick (rafin_range holds the LMS or starts to)
     output logic [19:0] f_cal,     // the calibration word (7 x 2^17)
     output logic [4:0]  nint_cal,  // the calibration's integer (nint - 1 when f < 2^19, else nint)
     output logic        cal_word,  // 1: the accumulator takes f_cal (CAL, MUL)
@@ -554,7 +645,7 @@ module rafin_cal #(
     case (c)
       C_IDLE:  if (req && lms_on) c_nx = C_CAL;
       C_CAL:   if (!lms_on) c_nx = C_IDLE;
-               else if (cnt >= 16'(CAL_TICKS - 1)) c_nx = C_MUL;
+               else if (cnt >= 16'(CAL_TICKS - 1) && !defer) c_nx = C_MUL;
       C_MUL:   if (!lms_on) c_nx = C_IDLE;
                else if (bit_i == 5'd0) c_nx = C_TRACK;
       C_TRACK: if (!lms_on) c_nx = C_IDLE;
@@ -591,5 +682,183 @@ module rafin_cal #(
   assign hold     = (c == C_MUL);
   assign load     = (c == C_MUL) && (bit_i == 5'd0) && lms_on;
   assign track    = (c == C_TRACK);
+
+endmodule
+
+// rafin_range: the DTC's coarse range, in the divider's domain (the falling
+// edge of clk_div, as the accumulator and the LMS). rafin_core instantiates
+// it.
+//
+// Why. The DTC's delay per code moves about 2.3 times over the corners with
+// one fixed drive, while the LMS's gain K = Tvco / LSB has to stay within
+// the 8-bit code's full scale and the fractional spur wants one VCO period
+// to span about the same number of codes everywhere (170-195 asked). The
+// DTC has a range code r = 0..15 that adds drive to its timed node in
+// binary-weighted legs, by design 1/LSB proportional to (RANGE_C + r),
+// RANGE_C = 10; the optimum gain scales the same way. So the gain that the
+// LMS has learnt at range r predicts the gain at every other range.
+//
+// Rule (integers; K the LMS's gain register, unsigned Q8.16 codes per VCO
+// period, T = 182 codes the target):
+//   r'    = argmin over r' = 0..15 of | K (10 + r') - (182 x 2^16) (10 + r) |,
+//           a tie to the smaller r' (the longer LSB)
+//   K'    = clamp(floor((K (10 + r') + floor((10 + r) / 2)) / (10 + r))),
+//           K (10 + r') / (10 + r) rounded to nearest (a half, which only an
+//           even 10 + r can give, goes up), clamped to GAIN_MIN..GAIN_MAX
+//           (rafin_lms's; K' lies within half a range step of the target,
+//           or at most K when r' is clamped, so the clamp does not act for
+//           any gain the LMS can hold)
+// rafin.range_cal mirrors both (the range pick itself is rafin.dtc_range's
+// range_pick_q16, the rule the benches use to preset the range).
+//
+// Sequence (ticks are clk_div falling edges):
+//   IDLE  the range register r is the preset while the LMS is off (lms_on
+//         = 0: the LMS loads its preset gain then, at the preset's range);
+//         with the LMS on it keeps its value. With trig (rafin_core: the
+//         LMS's acquisition gear has just ended, an update in the tracking
+//         gear that no forced gear made), hold = 0 and no pick made yet
+//         since the LMS came on: PICK. (claim = 1 on that tick already, so
+//         that rafin_cal does not start its product on it.)
+//   PICK  16 ticks, r' = 0..15 in turn: the product K (10 + r') (made by
+//         adding K tick by tick from 10 K), its distance to the target,
+//         the least kept (a strictly smaller distance replaces it: the tie
+//         to the smaller r'). The LMS and the trim hold (busy), so K stands.
+//   DIV   29 ticks: the restoring division of K (10 + r') + floor((10 +
+//         r) / 2) (below 2^29) by 10 + r, a quotient bit a tick, most
+//         significant first.
+//   LOAD  1 tick: load = 1 (the LMS takes k_new, its smoother too, and its
+//         gear counter restarts), r becomes r', done = 1; then IDLE.
+// 46 ticks from the trigger to the load (368 ns at 125 MHz; the trigger's
+// tick is an update in the tracking gear, the 45 between hold the LMS). The range
+// output dtc_r is r one tick later: the DTC code of the tick after the load
+// is the first made from K' (rafin_accum's code register takes the gain of
+// the tick before), so the code and the range change together on the DTC's
+// edge. The LMS off (a restart, lms_off) returns the block to IDLE with
+// done = 0 from any state. With hold the pick never starts.
+module rafin_range #(
+    parameter logic [3:0]  RANGE_RST = 4'd0,         // the range after reset
+    parameter logic [23:0] GAIN_MIN  = 24'd2097152,  // the clamp of K': rafin_lms's
+    parameter logic [23:0] GAIN_MAX  = 24'd16777215
+) (
+    input  logic        clk_div,   // divider output; the logic acts on its falling edge
+    input  logic        rst_n,     // asynchronous reset, active low
+    input  logic        lms_on,    // the LMS on (through two flops); 0: r is the preset
+    input  logic        hold,      // RANGE[4] (through two flops): no pick
+    input  logic [3:0]  preset,    // RANGE[3:0] (static)
+    input  logic        trig,      // the LMS's acquisition gear has ended on this tick (rafin_core)
+    input  logic [23:0] gain,      // the LMS's gain register, Q8.16 (it holds while busy)
+    output logic [3:0]  r,         // the range of the LMS's gain
+    output logic [3:0]  dtc_r,     // the DTC's range inputs: r one tick later
+    output logic        busy,      // 1: the LMS and the trim hold (PICK, DIV, LOAD)
+    output logic        claim,     // busy, or starting on this tick
+    output logic        load,      // 1 on the load tick: the LMS loads k_new
+    output logic [23:0] k_new,     // K', valid on the load tick
+    output logic        done       // the pick is made (until the LMS is off)
+);
+
+  typedef enum logic [1:0] {R_IDLE = 2'd0, R_PICK = 2'd1, R_DIV = 2'd2, R_LOAD = 2'd3} rng_t;
+  rng_t        st;
+  logic [4:0]  idx;      // PICK: r' under trial; DIV: the quotient bit being made
+  logic [28:0] prod_q;   // K (10 + idx) for the next PICK tick
+  logic [28:0] best_p;   // K (10 + best)
+  logic [29:0] best_e;   // its distance to the target
+  logic [3:0]  best;
+  logic [28:0] num;      // DIV: the dividend's bits still to take, the quotient's bits coming in
+  logic [4:0]  rem;      // DIV: the partial remainder (< 10 + r)
+
+  logic        start;
+  assign start = (st == R_IDLE) && lms_on && trig && !hold && !done;
+
+  // 10 + r, the divisor, and the target (182 x 2^16) (10 + r) (below 2^29)
+  logic [4:0]  d;
+  logic [12:0] t182;
+  logic [28:0] want;
+  assign d    = 5'd10 + {1'b0, r};
+  assign t182 = 13'd182 * {8'd0, d};
+  assign want = {t182, 16'd0};
+
+  // PICK: the product at idx (10 K on the first tick), its distance (gap), the least
+  logic [28:0] prod;
+  logic signed [29:0] diff;
+  logic [29:0] gap;
+  logic        better;
+  assign prod   = (idx == 5'd0) ? ({2'b00, gain, 3'b000} + {4'b0000, gain, 1'b0}) : prod_q;
+  assign diff   = $signed({1'b0, prod}) - $signed({1'b0, want});
+  assign gap   = diff[29] ? 30'(-diff) : 30'(diff);
+  assign better = (idx == 5'd0) || (gap < best_e);
+
+  logic [28:0] best_p_nx;
+  assign best_p_nx = better ? prod : best_p;
+
+  // DIV: one step of the restoring division
+  logic [5:0] trial;
+  logic       qbit;
+  assign trial = {rem, num[28]};
+  assign qbit  = (trial >= {1'b0, d});
+
+  // K' = the quotient, clamped
+  assign k_new = (num < {5'd0, GAIN_MIN}) ? GAIN_MIN : (num > {5'd0, GAIN_MAX}) ? GAIN_MAX : num[23:0];
+
+  always_ff @(negedge clk_div or negedge rst_n) begin
+    if (!rst_n) begin
+      st     <= R_IDLE;
+      idx    <= '0;
+      prod_q <= '0;
+      best_p <= '0;
+      best_e <= '0;
+      best   <= '0;
+      num    <= '0;
+      rem    <= '0;
+      r      <= RANGE_RST;
+      dtc_r  <= RANGE_RST;
+      done   <= 1'b0;
+    end else begin
+      dtc_r <= r;
+      if (!lms_on) begin
+        st   <= R_IDLE;
+        idx  <= '0;
+        r    <= preset;
+        done <= 1'b0;
+      end else begin
+        case (st)
+          R_IDLE: if (start) begin
+            st  <= R_PICK;
+            idx <= '0;
+          end
+          R_PICK: begin
+            prod_q <= prod + {5'd0, gain};
+            if (better) begin
+              best   <= idx[3:0];
+              best_p <= prod;
+              best_e <= gap;
+            end
+            if (idx == 5'd15) begin
+              st  <= R_DIV;
+              idx <= 5'd28;
+              num <= best_p_nx + {25'd0, d[4:1]};
+              rem <= '0;
+            end else idx <= idx + 5'd1;
+          end
+          R_DIV: begin
+            rem <= qbit ? 5'(trial - {1'b0, d}) : trial[4:0];
+            num <= {num[27:0], qbit};
+            if (idx == 5'd0) st <= R_LOAD;
+            else idx <= idx - 5'd1;
+          end
+          R_LOAD: begin
+            st   <= R_IDLE;
+            idx  <= '0;
+            r    <= best;
+            done <= 1'b1;
+          end
+          default: st <= R_IDLE;
+        endcase
+      end
+    end
+  end
+
+  assign busy  = (st != R_IDLE);
+  assign claim = busy || start;
+  assign load  = (st == R_LOAD) && lms_on;
 
 endmodule

@@ -16,22 +16,27 @@
 //                din[2] rst_n    asynchronous reset, active low
 //                din[1] clk_ref  reference clock (registers, sequencer, lock detector)
 //                din[0] clk_div  divider output (accumulator and LMS: falling edge)
-//   dout[24:0] = {p[3:0], dtc[7:0], band[3:0], icp[3:0], hold, bias_en, lock, lol, band_fail}
+//   dout[28:0] = {dtc_r[3:0], p[3:0], dtc[7:0], band[3:0], icp[3:0], hold, bias_en, lock, lol,
+//                 band_fail}
+//                dout[28:25] dtc_r, the DTC's range code (r3..r0)
 //                dout[24:21] p    dout[20:13] dtc   dout[12:9] band   dout[8:5] icp
 //                dout[4] hold     dout[3] bias_en   dout[2] lock      dout[1] lol
 //                dout[0] band_fail
+//                (the range bits were appended at the most significant end, so
+//                bits 24..0 are where they were in the 25-bit dout before them)
 //   dtrim[10:0] = {saff_sa[4:0], saff_sax, saff_sb[4:0]}: the flop's 11 trim
 //                nets, the trim code decoded and registered (all 1 at code 32)
 // so the instance lists
 //   [sign rst_n clk_ref clk_div]
-//   [p3 p2 p1 p0 dtc7 .. dtc0 band3 .. band0 icp3 .. icp0 hold bias_en lock lol band_fail
-//    sa4 .. sa0 sax sb4 .. sb0].
-// (dout's first 22 bits are in rafin_cosim's order; lock, lol and band_fail
-// follow; then dtrim. The trim nets are a port of their own: with one output
-// vector of 36 bits, ngspice's d_cosim with Icarus hung in the first
-// transient step, a deck of 30 ns at 100 % CPU for 60 s and more, where the
-// two ports of 25 and 11 bits ran it in 0.2 s; 2026-12-20 19:33 UTC. The
-// trim code itself, saff_trim, is in neither; the trim log below writes it.)
+//   [r3 r2 r1 r0 p3 p2 p1 p0 dtc7 .. dtc0 band3 .. band0 icp3 .. icp0 hold bias_en lock lol
+//    band_fail sa4 .. sa0 sax sb4 .. sb0].
+// (after the range, dout's next 22 bits are in rafin_cosim's order; lock,
+// lol and band_fail follow; then dtrim. The trim nets are a port of their
+// own: with one output vector of 36 bits, ngspice's d_cosim with Icarus hung
+// in the first transient step, a deck of 30 ns at 100 % CPU for 60 s and
+// more, where the two ports of 25 and 11 bits ran it in 0.2 s; 2026-12-20
+// 19:33 UTC. The trim code itself, saff_trim, is in neither; the trim log
+// below writes it.)
 //
 // Settings: each parameter takes its default from a define (iverilog
 // -D<define>=<value>, or -Prafin_core_cosim.<PARAM>=<value>):
@@ -61,6 +66,11 @@
 //   RAFIN_TRIM_SHIFT (2), RAFIN_TRIM_SHIFT_FINE (5)   the flop's trim: T = 2^shift
 //                               signs in the LMS's acquisition and tracking gears
 //   RAFIN_TRIM_PRE (32)         the trim's reset code (the register's preset too)
+//   RAFIN_RANGE (0)             the DTC's range code after reset, dtc_r (RANGE[3:0]'s preset)
+//   RAFIN_RANGE_HOLD (1)        1: the range stays at RAFIN_RANGE (no range calibration; the
+//                               transistor loop's case, started at the range its bench gives);
+//                               0: the logic picks the range at the end of the LMS's acquisition
+//                               gear (rafin_core's rafin_range; never with RAFIN_LMS_GEAR 0)
 //   RAFIN_GAIN_LOG (unset)      a quoted file name: the loop bench's log of the LMS's gain,
 //                               one line a divider tick (time in ps, gain in Q8.16, LMS on 0/1, and the
 //                               residue that the LMS reads at that tick, units of 2^-20);
@@ -135,6 +145,12 @@
 `ifndef RAFIN_TRIM_PRE
 `define RAFIN_TRIM_PRE 32
 `endif
+`ifndef RAFIN_RANGE
+`define RAFIN_RANGE 0
+`endif
+`ifndef RAFIN_RANGE_HOLD
+`define RAFIN_RANGE_HOLD 1
+`endif
 
 module rafin_core_cosim #(
     parameter int          NINT           = `RAFIN_NINT,
@@ -155,10 +171,12 @@ module rafin_core_cosim #(
     parameter int          LOL_COUNT      = `RAFIN_LOL_COUNT,
     parameter int          TRIM_SHIFT     = `RAFIN_TRIM_SHIFT,
     parameter int          TRIM_SHIFT_FINE = `RAFIN_TRIM_SHIFT_FINE,
-    parameter int          TRIM_PRE       = `RAFIN_TRIM_PRE
+    parameter int          TRIM_PRE       = `RAFIN_TRIM_PRE,
+    parameter int          RANGE          = `RAFIN_RANGE,
+    parameter int          RANGE_HOLD     = `RAFIN_RANGE_HOLD
 ) (
     input  wire [3:0]  din,   // {sign, rst_n, clk_ref, clk_div}
-    output wire [24:0] dout,  // {p, dtc, band, icp, hold, bias_en, lock, lol, band_fail}
+    output wire [28:0] dout,  // {dtc_r, p, dtc, band, icp, hold, bias_en, lock, lol, band_fail}
     output wire [10:0] dtrim  // {saff_sa, saff_sax, saff_sb}
 );
 
@@ -167,7 +185,7 @@ module rafin_core_cosim #(
   wire clk_ref = din[1];
   wire clk_div = din[0];
 
-  wire [3:0] p, band, icp;
+  wire [3:0] p, band, icp, dtc_r;
   wire [7:0] dtc;
   wire       hold, bias_en, lock, lol, band_fail;
   wire [5:0] saff_trim;
@@ -197,16 +215,18 @@ module rafin_core_cosim #(
       .LOL_RST      (LOL_COUNT[7:0]),
       .TRIM_PRE_RST (TRIM_PRE[5:0]),
       .TRIM_SHIFT_RST(TRIM_SHIFT[2:0]),
-      .TRIM_SHIFT_FINE_RST(TRIM_SHIFT_FINE[2:0])
+      .TRIM_SHIFT_FINE_RST(TRIM_SHIFT_FINE[2:0]),
+      .RANGE_RST    (RANGE[3:0]),
+      .RANGE_HOLD_RST(RANGE_HOLD != 0)
   ) u_core (
       .clk_ref(clk_ref), .clk_div(clk_div), .rst_n(rst_n), .sign(sign),
       .cfg_we(1'b0), .cfg_addr(4'd0), .cfg_wdata(32'd0), .cfg_rdata(cfg_rdata),
       .band(band), .icp(icp), .p(p), .dtc(dtc), .hold(hold), .bias_en(bias_en),
       .lock(lock), .lol(lol), .band_fail(band_fail), .saff_trim(saff_trim),
-      .saff_sa(saff_sa), .saff_sax(saff_sax), .saff_sb(saff_sb)
+      .saff_sa(saff_sa), .saff_sax(saff_sax), .saff_sb(saff_sb), .dtc_r(dtc_r)
   );
 
-  assign dout  = {p, dtc, band, icp, hold, bias_en, lock, lol, band_fail};
+  assign dout  = {dtc_r, p, dtc, band, icp, hold, bias_en, lock, lol, band_fail};
   assign dtrim = {saff_sa, saff_sax, saff_sb};
 
 `ifdef RAFIN_GAIN_LOG

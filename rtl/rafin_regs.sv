@@ -50,7 +50,9 @@
 //                  the calibration word (rafin_core's rafin_cal, through two
 //                  flops), [14] near: the channel is near integer N (int_mode
 //                  0, the fraction within 2^14 of an integer and not 0: it
-//                  calibrates before RUN), [27:16] the last band-search count
+//                  calibrates before RUN), [15] range_done: the DTC's range
+//                  calibration has made its pick (rafin_core's rafin_range,
+//                  through two flops), [27:16] the last band-search count
 //   0xB  GAIN      (read only) [23:0] the LMS gain's snapshot (valid when STATUS[12])
 //   0xC  TRIM      [5:0]    trim_preset: the sign flop's trim code that trim_load sets
 //                           (offset binary, 32 = balanced; rafin_trim decodes it into rafin_saff's trim nets)
@@ -62,6 +64,16 @@
 //                  [14:12]  trim_shift_fine: T = 2^trim_shift_fine in the tracking gear
 //                  [21:16]  (read only) the trim code now (rafin_trim's code through a
 //                           Gray-coded two-flop crossing)
+//   0xD  RANGE     [3:0]    range_preset: the DTC's coarse range code r (0..15, its
+//                           inputs r0..r3; 1/LSB grows as 10 + r) while the LMS is off or
+//                           loads its preset, and from which the range calibration starts;
+//                           reset RANGE_RST (0). Static: written before a restart, as the
+//                           other presets
+//                  [4]      range_hold: 1 = the range stays at range_preset (no range
+//                           calibration); reset RANGE_HOLD_RST (0: the logic calibrates
+//                           the range at the end of the LMS's acquisition gear)
+//                  [11:8]   (read only) the range code now (rafin_core's dtc_r through two
+//                           flops, taken when two samples agree)
 //
 // Every register and every output has its reset value (asynchronous reset,
 // active low, released through rafin_core's synchroniser).
@@ -114,7 +126,15 @@ module rafin_regs #(
     parameter logic [7:0]  LOL_RST       = 8'd2,
     parameter logic [5:0]  TRIM_PRE_RST  = 6'd32,                  // the flop's balanced code
     parameter logic [2:0]  TRIM_SHIFT_RST      = 3'd2,             // T = 4 in the acquisition gear
-    parameter logic [2:0]  TRIM_SHIFT_FINE_RST = 3'd5              // T = 32 in the tracking gear
+    parameter logic [2:0]  TRIM_SHIFT_FINE_RST = 3'd5,             // T = 32 in the tracking gear
+    // RANGE_RST: the DTC's range after reset. Range 0, the DTC's least drive: there
+    // every corner's gain lies below the 8-bit code's full scale (the plant of the
+    // logic bench, the dtc bench's LSBs taken as range 0's: 83 (ss) to 187 (ff)
+    // codes a VCO period at N = 28.7), so the acquisition gear never meets the
+    // gain's clamp, and GAIN_RST (tt's gain there) keeps its meaning; the
+    // calibration then only adds drive where a corner needs it (rafin_core)
+    parameter logic [3:0]  RANGE_RST      = 4'd0,
+    parameter logic        RANGE_HOLD_RST = 1'b0
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,       // synchronised reset, active low
@@ -154,6 +174,8 @@ module rafin_regs #(
     output logic        trim_load,
     output logic [2:0]  trim_shift,
     output logic [2:0]  trim_shift_fine,
+    output logic [3:0]  range_preset,
+    output logic        range_hold,
     // status
     input  logic [3:0]  st_state,
     input  logic [3:0]  st_band,
@@ -164,6 +186,8 @@ module rafin_regs #(
     input  logic        st_snap_valid,
     input  logic        st_cal,
     input  logic        st_near,
+    input  logic        st_rdone,
+    input  logic [3:0]  st_range,
     input  logic [11:0] st_count,
     input  logic [23:0] st_gain,
     input  logic [5:0]  st_trim
@@ -201,6 +225,8 @@ module rafin_regs #(
       trim_load     <= 1'b0;
       trim_shift    <= TRIM_SHIFT_RST;
       trim_shift_fine <= TRIM_SHIFT_FINE_RST;
+      range_preset  <= RANGE_RST;
+      range_hold    <= RANGE_HOLD_RST;
     end else begin
       restart   <= cfg_we && cfg_addr == 4'h0 && cfg_wdata[0];
       lol_clear <= cfg_we && cfg_addr == 4'h0 && cfg_wdata[6];
@@ -237,6 +263,7 @@ module rafin_regs #(
             trim_shift      <= cfg_wdata[10:8];
             trim_shift_fine <= cfg_wdata[14:12];
           end
+          4'hD: {range_hold, range_preset} <= cfg_wdata[4:0];
           default: ;
         endcase
       end
@@ -256,11 +283,12 @@ module rafin_regs #(
       4'h7: cfg_rdata = {4'd0, tol, win_log2, settle_cycles, bias_cycles};
       4'h8: cfg_rdata = {4'd0, lms_delay, 4'd0, close_cycles};
       4'h9: cfg_rdata = {16'd0, lol_count, lock_count};
-      4'hA: cfg_rdata = {4'd0, st_count, 1'b0, st_near, st_cal, st_snap_valid, st_fine, st_band_fail, st_lol,
+      4'hA: cfg_rdata = {4'd0, st_count, st_rdone, st_near, st_cal, st_snap_valid, st_fine, st_band_fail, st_lol,
                          st_lock, st_band, st_state};
       4'hB: cfg_rdata = {8'd0, st_gain};
       4'hC: cfg_rdata = {10'd0, st_trim, 1'b0, trim_shift_fine, 1'b0, trim_shift, trim_load, trim_hold,
                          trim_preset};
+      4'hD: cfg_rdata = {20'd0, st_range, 3'd0, range_hold, range_preset};
       default: cfg_rdata = 32'd0;
     endcase
   end

@@ -43,6 +43,17 @@ or vvp is not installed (a check that can't run fails; it is never skipped).
             again here in Python), the tracking gear after the load, the
             lms_off and restart paths, and channels that are not NEAR left
             as they were
+  tb_range  the DTC's range calibration (rafin_range and rafin_core): the
+            pick and the rescaled gain against the rule (known pairs, two
+            exact ties, 300 random; checked again here against
+            rafin.range_cal), the 46 ticks from the trigger to the load,
+            the range output a tick after the load with the first code from
+            the new gain, the pick once a start, hold, the LMS off in the
+            middle, the trigger at the acquisition gear's end in rafin_core,
+            the LMS and the trim held meanwhile, the short acquisition gear
+            after it, RANGE and STATUS[15], a held core as the free one up
+            to its pick, and a near-integer channel whose CAL ends inside the
+            pick (the product after the load)
   tb_lockdet lock after lock_count clean cycles, a one-cycle glitch held,
             loss of lock, re-acquisition, the phase window, frequency errors
   tb_core   rafin_core and rafin_core_cosim: no x or z on any output in or
@@ -52,7 +63,8 @@ or vvp is not installed (a check that can't run fails; it is never skipped).
   tb_core_sig rafin_core_cosim's outputs over 30000 divider ticks folded into
             a signature: channels that are not near integer (N = 28.7 in
             three settings, 29.25) give the signature of the logic before the
-            calibration channel (commit 6409f14), N = 28.9958 does not
+            calibration channel (commit 6409f14), N = 28.9958 does not, nor
+            N = 28.7 from the band search with the range's pick free
   and rafin_core_cosim once more through ngspice's d_cosim (Icarus), as a
   loop deck would load it: its output nodes in the documented order, and
   lock 12-14 reference cycles after the release (ngspice must be installed)
@@ -369,6 +381,29 @@ def test_cal(tmp_path):
     assert any(kt == 16777215 and k < kt for k, _, kt in loads) and any(kt == 2097152 and k > kt for k, _, kt in loads)
 
 
+def test_range(tmp_path):
+    """The DTC's range calibration (tb_range): every check of the bench's
+    header passes, and every load that the bench printed (RANGELOAD K r r'
+    K': 311 of rafin_range alone, 1 of rafin_core) is rafin.range_cal's,
+    the two exact ties among them picking the smaller range; the
+    near-integer core's calibration load (CALLOAD) is cal_formula's."""
+    from rafin.range_cal import range_cal_q16
+    out = build_and_run(tmp_path, "tb_range", CORE[:-1] + [RTL / "tb" / "tb_range.sv"])
+    passes = assert_all_pass(out, "tb_range")
+    for name in ("reset", "load", "once", "hold", "abort", "preset", "core", "code", "held", "near"):
+        assert any(p.startswith(f"PASS {name}:") for p in passes), f"check {name} missing:\n{out}"
+    loads = [tuple(int(x) for x in line.split()[1:]) for line in out.splitlines() if line.startswith("RANGELOAD ")]
+    assert len(loads) == 312, len(loads)
+    wrong = [(k, r, rp, kp) for k, r, rp, kp in loads if (rp, kp) != range_cal_q16(k, r)]
+    assert wrong == [], wrong[:5]
+    assert (13631488, 2, 0, 11359573) in loads and (7340032, 2, 9, 11621717) in loads
+    # the corners' gains at range 0 (tt 122.3, ss 83.0, ff 187.1 codes)
+    assert (8015053, 0, 5, 12022580) in loads and (5439488, 0, 12, 11966874) in loads
+    assert (12261990, 0, 0, 12261990) in loads
+    cal = [tuple(int(x) for x in line.split()[1:]) for line in out.splitlines() if line.startswith("CALLOAD ")]
+    assert len(cal) == 1 and cal[0][2] == cal_formula(cal[0][0], cal[0][1]), cal
+
+
 def test_lockdet(tmp_path):
     """rafin_lockdet: lock, glitch, loss of lock, re-acquisition, window, frequency."""
     out = build_and_run(tmp_path, "tb_lockdet", [RTL / "rafin_lockdet.sv", RTL / "tb" / "tb_lockdet.sv"])
@@ -420,31 +455,33 @@ vref ref 0 pulse(0 1.2 8n 50p 50p 3.95n 8n)
 vdiv div 0 pulse(0 1.2 7.5n 50p 50p 2.6n 8n)
 aadc [sign rst ref div] [d_sign d_rst d_ref d_div] adc1
 .model adc1 adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
-acore [d_sign d_rst d_ref d_div] [p3 p2 p1 p0 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 i3 i2 i1 i0
+acore [d_sign d_rst d_ref d_div] [r3 r2 r1 r0 p3 p2 p1 p0 t7 t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 i3 i2 i1 i0
 + hold bias lock lol fail sa4 sa3 sa2 sa1 sa0 sax sb4 sb3 sb2 sb1 sb0] core1
 .model core1 d_cosim(simulation="ivlng" sim_args=["core.vvp"] delay=10p)
-adac [b3 b2 b1 b0 i3 i2 i1 i0 hold bias lock lol fail p3 p2 p1 p0 sa4 sa3 sa2 sa1 sa0 sax sb4 sb3 sb2 sb1 sb0]
+adac [b3 b2 b1 b0 i3 i2 i1 i0 hold bias lock lol fail p3 p2 p1 p0 sa4 sa3 sa2 sa1 sa0 sax sb4 sb3 sb2 sb1 sb0
++ r3 r2 r1 r0]
 + [ab3 ab2 ab1 ab0 ai3 ai2 ai1 ai0 ahold abias alock alol afail ap3 ap2 ap1 ap0
-+ asa4 asa3 asa2 asa1 asa0 asax asb4 asb3 asb2 asb1 asb0] dac1
++ asa4 asa3 asa2 asa1 asa0 asax asb4 asb3 asb2 asb1 asb0 ar3 ar2 ar1 ar0] dac1
 .model dac1 dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=20p t_fall=20p)
 .control
 tran 10p 300n
 meas tran lockt when v(alock)=0.6 rise=1
 """ + "".join(f"meas tran v_{n} find v({n}) at=290n\n" for n in (
     "ab3", "ab2", "ab1", "ab0", "ai3", "ai2", "ai1", "ai0", "ahold", "abias", "alol", "afail",
-    "ap3", "ap2", "ap1", "ap0", *(f"a{n}" for n in TRIM_NETS))) + ".endc\n.end\n"
+    "ap3", "ap2", "ap1", "ap0", *(f"a{n}" for n in TRIM_NETS), "ar3", "ar2", "ar1", "ar0")) + ".endc\n.end\n"
 
 
 def test_core_cosim_in_ngspice(tmp_path):
     """rafin_core_cosim through ngspice's d_cosim (Icarus): the nodes listed
-    MSB first carry band 5 (0101), pump code 9 (1001), p = 12 or 13 (110x), hold 0,
+    MSB first carry the DTC's range 6 (0110, held: RAFIN_RANGE 6), band 5 (0101),
+    pump code 9 (1001), p = 12 or 13 (110x), hold 0,
     bias_en 1, no lol or band_fail, the flop's 11 trim nets at a code of
     30..32 (0..2 units on ya, none on yb: rafin.sign.trim_units; it starts at
     32; sign held at 0 moves it down one code each T = 32 LMS ticks in the
     wrapper's tracking gear, about once in this run), and lock rises 12 to 14 reference cycles
     after the release of rst_n (the preset start, lock_count 8)."""
     built = subprocess.run([tool("iverilog"), "-g2012", "-s", "rafin_core_cosim", "-o", str(tmp_path / "core.vvp"),
-                            "-DRAFIN_BAND=5", "-DRAFIN_ICP=9"] + [str(s) for s in CORE],
+                            "-DRAFIN_BAND=5", "-DRAFIN_ICP=9", "-DRAFIN_RANGE=6"] + [str(s) for s in CORE],
                            capture_output=True, text=True)
     assert built.returncode == 0, built.stdout + built.stderr
     (tmp_path / "t.sp").write_text(NGSPICE_DECK)
@@ -454,7 +491,8 @@ def test_core_cosim_in_ngspice(tmp_path):
     import re
     meas = {k: float(v) for k, v in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M)}
     bits = {k[2:]: round(v / 1.2) for k, v in meas.items() if k.startswith("v_")}
-    assert len(bits) == 27, log
+    assert len(bits) == 31, log
+    assert [bits[f"ar{i}"] for i in (3, 2, 1, 0)] == [0, 1, 1, 0], bits
     assert [bits[f"ab{i}"] for i in (3, 2, 1, 0)] == [0, 1, 0, 1], bits
     assert [bits[f"ai{i}"] for i in (3, 2, 1, 0)] == [1, 0, 0, 1], bits
     # N = 28.7: p is 12 or 13 (1100 or 1101) from tick to tick
@@ -484,6 +522,10 @@ SIG_DEFINES = {
     "n29p25_reset_gears": (["RAFIN_NINT=29", "RAFIN_FRAC=262144", "RAFIN_LMS_SHIFT=15", "RAFIN_LMS_SHIFT_FINE=4",
                             "RAFIN_LMS_GEAR=8192", "RAFIN_IIR_SHIFT=3"], "521d8281"),
     "n28p9958_near": (["RAFIN_FRAC=1044172"], "b2d6da7b"),
+    # the band search's case with the range's pick free (RAFIN_RANGE_HOLD=0):
+    # the pick at the acquisition gear's end moves the gain and the range
+    "n28p7_search_range": (["RAFIN_PRESET_MODE=0", "RAFIN_LMS_SHIFT=15", "RAFIN_LMS_SHIFT_FINE=4",
+                            "RAFIN_LMS_GEAR=8192", "RAFIN_IIR_SHIFT=3", "RAFIN_RANGE_HOLD=0"], "02188e11"),
 }
 
 
@@ -508,11 +550,18 @@ def test_core_not_near_unchanged(tmp_path, case):
     clock edge of 30000 divider ticks give commit 6409f14's signature (with
     the LMS and the trim moving: the gain's range more than a code, the trim
     off 32). The near-integer channel N = 28.9958 must not give the old
-    signature: there the word and the gain change."""
+    signature: there the word and the gain change; nor the band search's
+    case with the DTC's range free (the wrapper holds the range by default,
+    RAFIN_RANGE_HOLD 1): there the range's pick changes the gain and dout's
+    range bits. (tb_core_sig folds dout's 29 bits and dtrim's 11, 40 bits
+    in five bytes, where the logic before the range folded 36 bits in the
+    same five: with the range at 0 the bytes are the same.)"""
     defines, old = SIG_DEFINES[case]
     nint, frac, ticks, got, gmin, gmax, tmin, tmax = core_signature(tmp_path, defines)
     assert ticks == 30000 and gmax - gmin > 65536 and (tmin < 32 or tmax > 32), (gmin, gmax, tmin, tmax)
     if case.endswith("_near"):
         assert (nint, frac) == (28, 1044172) and got != old, got
+    elif case.endswith("_range"):
+        assert (nint, frac) == (28, 734003) and got != old, got
     else:
         assert got == old, f"{case}: signature {got}, before the calibration channel {old}"

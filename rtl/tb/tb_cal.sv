@@ -33,7 +33,8 @@
 //   abort    the LMS off in CAL or in the product: back to idle, no load, the
 //            word f; a new request rising in TRACK starts CAL again
 // rafin_core (dut, preset mode, LMS delay 4, its reset gears: field 15 for
-// 8192 updates, then step 4; CAL_TICKS 16384), a coin for the sign:
+// 8192 updates, then step 4; CAL_TICKS 16384; the DTC's range held at its
+// preset, RANGE_HOLD_RST 1), a coin for the sign:
 //   near     STATUS[14] for f = 16383 (1), 16384 (0), 1032192 (0), 1032193
 //            (1), 0 (0), 100 (1) and 100 in integer mode (0)
 //   core     a NEAR channel from a restart (29 + 629 / 2^20, 75 kHz above
@@ -96,7 +97,7 @@ module tb_cal;
   logic        cal_word, hold, load, track, done;
 
   rafin_cal #(.CAL_TICKS(4)) dut_c (
-      .clk_div(clk_div), .rst_n(rst_n), .req(req), .lms_on(lms_on), .nint(nint), .frac(frac), .gain(gain),
+      .clk_div(clk_div), .rst_n(rst_n), .req(req), .lms_on(lms_on), .nint(nint), .frac(frac), .gain(gain), .defer(1'b0),
       .f_cal(f_cal), .nint_cal(nint_cal), .cal_word(cal_word), .hold(hold), .load(load), .k_t(k_t), .track(track), .done(done)
   );
 
@@ -113,7 +114,9 @@ module tb_cal;
   logic        saff_sax;
   logic        run_core = 1'b0;
 
-  rafin_core #(.PRESET_RST(1'b1), .LMS_DELAY_RST(12'd4)) dut (
+  // (the DTC's range held at its preset: this bench judges the calibration
+  // channel alone, tick for tick; tb_range runs it with the range's pick)
+  rafin_core #(.PRESET_RST(1'b1), .LMS_DELAY_RST(12'd4), .RANGE_HOLD_RST(1'b1)) dut (
       .clk_ref(clk_ref), .clk_div(clk_dv), .rst_n(rst_c), .sign(sign), .cfg_we(cfg_we),
       .cfg_addr(cfg_addr), .cfg_wdata(cfg_wdata), .cfg_rdata(rd), .band(band), .icp(icp), .p(p), .dtc(dtc),
       .hold(hold_o), .bias_en(bias_en), .lock(lock), .lol(lol), .band_fail(band_fail), .saff_trim(saff_trim),

@@ -28,10 +28,11 @@
 //            with hold = 0 and bias_en = 1 all along
 //   snap     a snapshot of the LMS gain (CTRL[7]) reads the preset gain
 //            (LMS off in dut_int) with STATUS[12] = 1
-//   wrap     rafin_core_cosim's {dout, dtrim} is {p, dtc, band, icp, hold,
+//   wrap     rafin_core_cosim's {dout, dtrim} is {dtc_r, p, dtc, band, icp, hold,
 //            bias_en, lock, lol, band_fail, saff_sa, saff_sax, saff_sb} of a
 //            rafin_core with the same settings, dut_pre (in the bench's
-//            36-bit dout = {dout, dtrim}: band 5 in [23:20], pump code 9 in
+//            40-bit dout = {dout, dtrim}: the range (0, held) in [39:36],
+//            band 5 in [23:20], pump code 9 in
 //            [19:16], lock in [13], the trim nets in [10:0], those of
 //            dut_pre's trim, which counts T = 4 signs of the coin in the
 //            LMS's acquisition gear); din = {sign, rst_n, clk_ref, clk_div}
@@ -59,9 +60,10 @@ module tb_core;
   logic        hold_p, bias_p, lock_p, lol_p, fail_p;
   logic [5:0]  trim_a, trim_i, trim_p;
   logic [10:0] nets_a, nets_i, nets_p;   // {saff_sa, saff_sax, saff_sb}
-  wire  [24:0] dout0;
+  logic [3:0]  rng_a, rng_i, rng_p;      // dtc_r, the DTC's range code
+  wire  [28:0] dout0;
   wire  [10:0] dtrim;
-  wire  [35:0] dout;
+  wire  [39:0] dout;
   assign dout = {dout0, dtrim};
 
   rafin_core dut (
@@ -69,7 +71,7 @@ module tb_core;
       .cfg_addr(cfg_addr), .cfg_wdata(cfg_wdata), .cfg_rdata(rd_a), .band(band_a), .icp(icp_a),
       .p(p_a), .dtc(dtc_a), .hold(hold_a), .bias_en(bias_a), .lock(lock_a), .lol(lol_a),
       .band_fail(fail_a), .saff_trim(trim_a),
-      .saff_sa(nets_a[10:6]), .saff_sax(nets_a[5]), .saff_sb(nets_a[4:0])
+      .saff_sa(nets_a[10:6]), .saff_sax(nets_a[5]), .saff_sb(nets_a[4:0]), .dtc_r(rng_a)
   );
   rafin_core #(.INT_RST(1'b1), .FREQ_RST({5'd29, 20'd0}), .ICP_TABLE_RST(64'h0123456789ABCDEF),
                .LMS_OFF_RST(1'b1)) dut_int (
@@ -77,7 +79,7 @@ module tb_core;
       .cfg_addr(cfg_addr), .cfg_wdata(cfg_wdata), .cfg_rdata(rd_i), .band(band_i), .icp(icp_i),
       .p(p_i), .dtc(dtc_i), .hold(hold_i), .bias_en(bias_i), .lock(lock_i), .lol(lol_i),
       .band_fail(fail_i), .saff_trim(trim_i),
-      .saff_sa(nets_i[10:6]), .saff_sax(nets_i[5]), .saff_sb(nets_i[4:0])
+      .saff_sa(nets_i[10:6]), .saff_sax(nets_i[5]), .saff_sb(nets_i[4:0]), .dtc_r(rng_i)
   );
   rafin_core #(.PRESET_RST(1'b1), .BAND_RST(4'd5), .ICP_RST(4'd9), .LOCK_RST(8'd8),
                .LMS_DELAY_RST(12'd4)) dut_pre (
@@ -85,7 +87,7 @@ module tb_core;
       .cfg_addr(4'd0), .cfg_wdata(32'd0), .cfg_rdata(rd_p), .band(band_p), .icp(icp_p),
       .p(p_p), .dtc(dtc_p), .hold(hold_p), .bias_en(bias_p), .lock(lock_p), .lol(lol_p),
       .band_fail(fail_p), .saff_trim(trim_p),
-      .saff_sa(nets_p[10:6]), .saff_sax(nets_p[5]), .saff_sb(nets_p[4:0])
+      .saff_sa(nets_p[10:6]), .saff_sax(nets_p[5]), .saff_sb(nets_p[4:0]), .dtc_r(rng_p)
   );
   rafin_core_cosim #(.BAND(5), .ICP(9), .LOCK_COUNT(8), .LMS_DELAY(4), .LMS_SHIFT(15), .LMS_SHIFT_FINE(4),
                      .LMS_GEAR(8192), .IIR_SHIFT(3)) wrap (
@@ -114,11 +116,11 @@ module tb_core;
 
   // number of output bits that are x or z
   function automatic int unknowns();
-    logic [257:0] all;
+    logic [273:0] all;
     int n;
-    all = {rd_a, band_a, icp_a, p_a, dtc_a, hold_a, bias_a, lock_a, lol_a, fail_a, trim_a, nets_a,
-           rd_i, band_i, icp_i, p_i, dtc_i, hold_i, bias_i, lock_i, lol_i, fail_i, trim_i, nets_i,
-           rd_p, band_p, icp_p, p_p, dtc_p, hold_p, bias_p, lock_p, lol_p, fail_p, trim_p, nets_p, dout};
+    all = {rd_a, band_a, icp_a, p_a, dtc_a, hold_a, bias_a, lock_a, lol_a, fail_a, trim_a, nets_a, rng_a,
+           rd_i, band_i, icp_i, p_i, dtc_i, hold_i, bias_i, lock_i, lol_i, fail_i, trim_i, nets_i, rng_i,
+           rd_p, band_p, icp_p, p_p, dtc_p, hold_p, bias_p, lock_p, lol_p, fail_p, trim_p, nets_p, rng_p, dout};
     n = 0;
     for (int i = 0; i < 258; i++) if (all[i] === 1'bx || all[i] === 1'bz) n++;
     return n;
@@ -162,7 +164,8 @@ module tb_core;
           $sformatf("preset: lock %0d reference cycles after release (at most 20), hold/bias changed in %0d cycles",
                     t_lock, bad));
     check(dout[13] == lock_p && dout[23:20] == 4'd5 && dout[19:16] == 4'd9 && dout[15] == 1'b0 && dout[14] == 1'b1 &&
-          dout[12:11] == 2'b00 && dout[35:32] == p_p && dout[31:24] == dtc_p && dout[10:0] == nets_p,
+          dout[12:11] == 2'b00 && dout[35:32] == p_p && dout[31:24] == dtc_p && dout[10:0] == nets_p &&
+          dout[39:36] == rng_p && rng_p == 4'd0,
           $sformatf("wrap: dout %b = p %0d dtc %0d band %0d icp %0d hold %0d bias_en %0d lock %0d lol %0d fail %0d trim nets %b",
                     dout, dout[35:32], dout[31:24], dout[23:20], dout[19:16], dout[15], dout[14], dout[13], dout[12],
                     dout[11], dout[10:0]));

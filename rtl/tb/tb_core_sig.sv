@@ -8,7 +8,9 @@
 // a 31-bit LFSR (x^31 + x^28 + 1) weighed against the DTC code, so that the
 // LMS and the trim move (no $urandom: its sequence may change with the
 // simulator's version). After every edge of either clock it folds {dout,
-// dtrim} into a 32-bit FNV-1a signature (from 10 ns on, in reset, to the
+// dtrim} (40 bits: dout's 29 with the DTC's range at its top, four bits
+// that were 0 in the 36 bits before the range, so a constant range 0 folds
+// the same five bytes) into a 32-bit FNV-1a signature (from 10 ns on, in reset, to the
 // end) and prints
 //   SIG <nint> <frac> <ticks> <signature in hex> <gain's least> <largest> <trim's least> <largest>
 // tests/test_rtl.py compares the signature with the one that the logic of
@@ -19,7 +21,7 @@
 module tb_core_sig;
   logic sign = 1'b0, rst_n = 1'b0, clk_ref = 1'b0, clk_div = 1'b0;
   wire [3:0]  din = {sign, rst_n, clk_ref, clk_div};
-  wire [24:0] dout;
+  wire [28:0] dout;
   wire [10:0] dtrim;
   rafin_core_cosim u (.din(din), .dout(dout), .dtrim(dtrim));
 
@@ -43,8 +45,8 @@ module tb_core_sig;
   end
 
   task automatic fold();
-    logic [35:0] v;
-    v = {dout, dtrim};
+    logic [39:0] v;
+    v = {dout, dtrim};  // 40 bits, five bytes: the range in the top byte's high half
     for (int b = 0; b < 5; b++) begin
       sig = (sig ^ {24'd0, 8'(v >> (8 * b))}) * 32'h01000193;
     end

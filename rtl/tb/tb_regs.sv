@@ -10,8 +10,10 @@
 //            and read 0; the other CTRL bits stay
 //   trim     TRIM's reset (non-default parameters), write and read back,
 //            its fields' outputs, and the trim code's status field
+//   range    RANGE's reset (non-default parameters), write and read back,
+//            its fields' outputs, and the range code's status field
 //   status   STATUS and GAIN read the status inputs in their fields (in_cal
-//            in [13], near in [14], each alone); an
+//            in [13], near in [14], range_done in [15], each alone); an
 //            address outside the map reads 0; a write with cfg_we = 0 does
 //            nothing
 `timescale 1ps / 1ps
@@ -38,6 +40,8 @@ module tb_regs;
   logic [5:0]  trim_preset, st_trim = 6'd45;
   logic        trim_hold, trim_load;
   logic [2:0]  trim_shift, trim_shift_fine;
+  logic [3:0]  range_preset, st_range = 4'd6;
+  logic        range_hold, st_rdone = 1'b0;
 
   localparam logic [63:0] TABLE = 64'hFEDCBA9876543210;
 
@@ -47,7 +51,7 @@ module tb_regs;
       .PRESET_RST(1'b1), .INT_RST(1'b1), .LMS_OFF_RST(1'b1), .BIAS_RST(8'd33), .SETTLE_RST(8'd7),
       .WIN_RST(4'd9), .TOL_RST(8'd6), .CLOSE_RST(12'd300), .LMS_DELAY_RST(12'd45),
       .LOCK_RST(8'd20), .LOL_RST(8'd3), .TRIM_PRE_RST(6'd29), .TRIM_SHIFT_RST(3'd3),
-      .TRIM_SHIFT_FINE_RST(3'd6)
+      .TRIM_SHIFT_FINE_RST(3'd6), .RANGE_RST(4'd9), .RANGE_HOLD_RST(1'b1)
   ) dut (.*);
 
   always #4000 clk_ref = ~clk_ref;
@@ -60,7 +64,7 @@ module tb_regs;
               nint, frac, icp_table, step, step_fine, band_preset, icp_preset, win_log2, iir_shift,
               gear_count, gain_preset, bias_cycles, settle_cycles, tol, lock_count, lol_count,
               close_cycles, lms_delay, trim_preset, trim_hold, trim_load, trim_shift,
-              trim_shift_fine}) !== 1'bx;
+              trim_shift_fine, range_preset, range_hold}) !== 1'bx;
   endfunction
 
   // reads: every address in turn through the port, into rv[]
@@ -120,6 +124,20 @@ module tb_regs;
           trim_hold && !trim_load && trim_shift == 1 && trim_shift_fine == 4,
           $sformatf("trim: a pattern written, TRIM reads %h, the code field follows st_trim", rv[4'hC]));
     wr(4'hC, {17'd0, 3'd6, 1'b0, 3'd3, 1'b0, 1'b0, 6'd29});
+
+    // ---- range ------------------------------------------------------------------
+    read_all();
+    check(rv[4'hD] == {20'd0, 4'd6, 3'd0, 1'b1, 4'd9} && range_preset == 9 && range_hold,
+          $sformatf("range: reset RANGE reads %h (preset 9, hold 1, the range now 6)", rv[4'hD]));
+    wr(4'hD, 32'hFFFF_FFFF);
+    read_all();
+    check(rv[4'hD] == {20'd0, 4'd6, 3'd0, 1'b1, 4'd15} && range_preset == 15 && range_hold,
+          $sformatf("range: all ones written, RANGE reads %h (the status and gap bits stay)", rv[4'hD]));
+    wr(4'hD, 32'h0000_0003);
+    st_range = 4'd12;
+    read_all();
+    check(rv[4'hD] == {20'd0, 4'd12, 3'd0, 1'b0, 4'd3} && range_preset == 3 && !range_hold,
+          $sformatf("range: a pattern written, RANGE reads %h, the range field follows st_range", rv[4'hD]));
 
     // ---- write ----------------------------------------------------------------
     wr(4'h1, {7'd0, 5'd28, 20'hABCDE});
@@ -187,8 +205,13 @@ module tb_regs;
     read_all();
     check(!rv[4'hA][13] && rv[4'hA][14] && rv[4'hA][12:0] == v[12:0] && rv[4'hA][31:15] == v[31:15],
           $sformatf("status: in_cal in STATUS[13], near in STATUS[14]: %h", rv[4'hA]));
+    st_near = 1'b0;
+    st_rdone = 1'b1;
     read_all();
-    check(rv[4'hD] == 0 && rv[4'hE] == 0 && rv[4'hF] == 0, "status: addresses outside the map read 0");
+    check(rv[4'hA][15] && !rv[4'hA][14] && rv[4'hA][13:0] == {1'b0, v[12:0]} && rv[4'hA][31:16] == v[31:16],
+          $sformatf("status: range_done in STATUS[15]: %h", rv[4'hA]));
+    read_all();
+    check(rv[4'hE] == 0 && rv[4'hF] == 0, "status: addresses outside the map read 0");
     cfg_addr = 4'h5;
     cfg_wdata = 32'h00123456;
     @(negedge clk_ref);
