@@ -20,6 +20,11 @@ resets the logic and starts a new plant):
   test_lms_cal_near_integer  the calibration channel at N = 29.0006 (+75 kHz
                      from 29 fref) and 28.99984 (-20 kHz), from +-30 %, the
                      -6.4 ps flop trimmed: within 2 % 150 us after the switch
+  test_range_cal     the DTC's range calibration from range 0 at each corner
+                     (N = 28.7): the pick at the acquisition gear's end, the
+                     gain within 170-195 codes and 1 % of the optimum at the
+                     new range; and at N = 29.0006 through the calibration
+                     channel, within 2 %
   test_integer_mode  integer mode: p constant, DTC code C0 = 128, N x fref
   test_offplan       references outside the plan end in band_fail
 Every figure is a model figure (the RTL against the phase-domain plant).
@@ -39,7 +44,11 @@ integer N (lms_near_int_plus30_error_pct, lms_near_int_minus30_error_pct)
 and the flop's trim code there; for the calibration channel's runs
 (lms_cal_<N>_<start>_*): the gain's error 150 us after the switch (at_pct,
 signed) and as the last quarter's mean (error_pct), the switch's time from
-the LMS's start (switch_us) and the whole time to the reading (total_us).
+the LMS's start (switch_us) and the whole time to the reading (total_us);
+for the range's calibration (range_<corner>_*, range_near_tt_*): the range
+code picked, the gain in codes a VCO period at the reading (gain_codes, the
+last quarter's mean), its error against the optimum at the new range
+(error_pct), and the pick's time from the LMS's start (pick_us).
 
 Environment: SIGNOFF_DIR (the run's folder; without it build/logic). Exits
 non-zero when the logic does not build, the simulation does not run, or a
@@ -67,6 +76,7 @@ BENCH_TESTS = [
     "test_trim_offset",
     "test_lms_near_integer",
     "test_lms_cal_near_integer",
+    "test_range_cal",
     "test_integer_mode",
     "test_offplan",
 ]
@@ -121,6 +131,11 @@ def main():
         print(f"lms_cal_{tag}_switch_us = {row['t_switch_us']:.2f}")
         print(f"lms_cal_{tag}_total_us = {row['t_total_us']:.2f}")
         print(f"lms_cal_{tag}_trim_code = {row['trim_code']}")
+    for key, row in sorted(figures.get("range_cal", {}).items()):
+        print(f"range_{key}_code = {row['range']}")
+        print(f"range_{key}_gain_codes = {row['gain_final']:.3f}")
+        print(f"range_{key}_error_pct = {row['error_pct_vs_opt']:.4f}")
+        print(f"range_{key}_pick_us = {row['pick_us']:.2f}")
     lol = figures.get("loss_of_lock", {})
     if lol.get("relock_after_cycles") is not None:
         print(f"relock_us = {lol['relock_after_cycles'] / 125.0:.3f}")

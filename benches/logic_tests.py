@@ -47,9 +47,14 @@ FREF = 125e6
 FRAC_28P7 = 734003
 
 # register addresses (rtl/rafin_regs.sv)
-CTRL, FREQ, ICP_LO, ICP_HI, LMS, GAIN_PRE, PRESET, SEQ0, SEQ1, LOCK, STATUS, GAIN, TRIM = range(13)
+CTRL, FREQ, ICP_LO, ICP_HI, LMS, GAIN_PRE, PRESET, SEQ0, SEQ1, LOCK, STATUS, GAIN, TRIM, RANGE = range(14)
 OUTPUTS = ["cfg_rdata", "band", "icp", "p", "dtc", "hold", "bias_en", "lock", "lol", "band_fail", "saff_trim",
-           "saff_sa", "saff_sax", "saff_sb"]
+           "saff_sa", "saff_sax", "saff_sb", "dtc_r"]
+# RANGE's fields (rtl/rafin_regs.sv): the range preset [3:0], hold [4]. The
+# LMS's tests run with the range held at its reset value, 0, the plant's
+# reference range: the DTC as the dtc bench measured it (test_range_cal
+# lets the logic pick it)
+RANGE_HELD = (1 << 4) | 0
 # TRIM's fields (rtl/rafin_regs.sv): preset [5:0], hold [6], load [7], the
 # count's shifts [10:8] (acquisition gear) and [14:12] (tracking gear); the
 # reset values (preset 32, shifts 2 and 5)
@@ -62,7 +67,15 @@ SAFF_TRIM_STEP = 0.537e-12
 
 def corner_params(corner, fref=FREF):
     """The plant at a corner: its tuning curves and the capacitance into vctrl
-    (the file's cvctrl_ff line, added to C3), the DTC's LSB; the rest as built."""
+    (the file's cvctrl_ff line, added to C3), the DTC's LSB; the rest as built.
+    The DTC's LSB and offset are the dtc bench's, measured on the DTC with one
+    fixed drive, before its range legs: the plant takes them as range 0's
+    (dtc_range_ref 0), the least drive, and scales the LSB by 10 / (10 + r)
+    at range r (rafin.plant). Why 0: at N = 28.7 they give 122.3 (tt), 83.0
+    (ss) and 187.1 (ff) codes a VCO period there, and the range design asks
+    r = 0's drive to be about the slowest that ff allows (near 170-190 codes
+    there) and ss to need about 2.4 times it; the range's dtc bench figures
+    replace this when they are measured."""
     lsb, d0 = DTC[corner]
     path = ROOT / "tests" / "cases" / f"vco_tuning_{corner}.csv"
     found = re.search(r"^# cvctrl_ff = ([-+0-9.eE]+)", path.read_text(), re.M) if path.is_file() else None
@@ -200,7 +213,7 @@ class Driver:
             elif kind == "div_rise":
                 plant.fire(kind, t)
                 d.clk_div.value = 1
-                plant.set_divider(int(d.p.value), int(d.dtc.value))
+                plant.set_divider(int(d.p.value), int(d.dtc.value), int(d.dtc_r.value))
                 if self.keep_edges:
                     self.div_edges.append((t, int(d.p.value), int(d.dtc.value)))
             elif kind == "div_fall":
@@ -367,7 +380,8 @@ async def test_loss_of_lock(dut):
     assert cleared, "lol_clear did not clear lol (or lock fell)"
 
 
-async def lms_run(dut, params, n=29.25, start_error=0.3, t_us=150.0, trace_every=125, trim_word=None):
+async def lms_run(dut, params, n=29.25, start_error=0.3, t_us=150.0, trace_every=125, trim_word=None,
+                  range_word=RANGE_HELD, gain_codes=None):
     """Preset mode at N (the preset band: the one nearest N fref at vmid, the
     filter started at the control voltage that gives N fref in it), the DTC
     gain preset (1 + start_error) x its optimum Tvco / LSB, the LMS from the
@@ -375,7 +389,13 @@ async def lms_run(dut, params, n=29.25, start_error=0.3, t_us=150.0, trace_every
     trace (every trace_every reference cycles), the optimum and the time the
     LMS started (the sequencer in RUN, or in CAL for a near-integer
     channel). trim_word: written to TRIM before the restart (None: its reset
-    value, the trim running). A near-integer channel (rtl/rafin_core.sv's
+    value, the trim running). range_word: written to RANGE just after the
+    restart (its hold reaches the LMS's domain some ticks later, long before
+    the acquisition gear's end; written after the restart so that the start
+    is the same cycle for cycle with or without it), by default the range
+    held at 0; None leaves RANGE at its reset (range 0, the pick free).
+    gain_codes: the gain preset in codes (None: (1 + start_error) x the
+    optimum). A near-integer channel (rtl/rafin_core.sv's
     rafin_cal: the LMS first at the calibration word for 16384 updates, then
     the switch to the target word) runs on until t_us after the switch;
     drv.t_switch is the time of the switch (the first reference cycle with
@@ -386,7 +406,7 @@ async def lms_run(dut, params, n=29.25, start_error=0.3, t_us=150.0, trace_every
     v0 = float(np.interp(target, row, params.vctrl))
     lsb = (params.dtc_delay_s[-1] - params.dtc_delay_s[0]) / 255
     k_opt = 1.0 / target / lsb
-    k0 = k_opt * (1 + start_error)
+    k0 = k_opt * (1 + start_error) if gain_codes is None else gain_codes
     drv = Driver(dut, params, vctrl0=v0)
     drv.preset_vctrl = v0
     await drv.reset()
@@ -397,12 +417,20 @@ async def lms_run(dut, params, n=29.25, start_error=0.3, t_us=150.0, trace_every
     if trim_word is not None:
         drv.write(TRIM, trim_word)
     drv.write(CTRL, (1 << 1) | 1)  # preset mode, restart
+    if range_word is not None:
+        drv.write(RANGE, range_word)
     trace = []
     t_lms = [None]
 
     drv.t_switch = None
+    drv.t_pick = None  # the range's pick: the first reference cycle with its done
+    drv.k_pick = None  # the LMS's gain while the pick holds it (Q8.16)
 
     def hook(s):
+        if int(s.dut.rng_busy.value) == 1:
+            s.k_pick = int(s.dut.gain.value)
+        if s.t_pick is None and int(s.dut.rng_done.value) == 1:
+            s.t_pick = s.t
         if t_lms[0] is None and (int(s.dut.u_seq.running.value) == 1 or int(s.dut.u_seq.cal_req.value) == 1):
             t_lms[0] = s.t
         if s.t_switch is None and t_lms[0] is not None and int(s.dut.cal_track.value) == 1:
@@ -630,6 +658,81 @@ async def test_lms_cal_near_integer(dut):
                 misses.append(f"N = {n:.6f}, {err:+.0%}: final {fig['error_pct_vs_opt']:.2f} % off, 150 us after "
                               f"the switch {at:+.2f} %, lock {fig.get('lock_end')}, lol {fig.get('lol_any')}")
     record("lms_cal_near_integer", out)
+    assert not misses, "; ".join(misses)
+
+
+# The reset gain preset, GAIN_RST (rtl/rafin_regs.sv): 122.2 codes, tt's at range 0
+GAIN_RST_CODES = 8008499 / 65536
+RANGE_T_US = 120.0
+
+
+def range_figures(drv, trace, params, n, t_lms, t_us):
+    """The range's pick and the LMS after it: the range code at the end, the
+    gain the LMS held while the pick ran (k_pick, codes) and the rule's pick
+    of it (rafin.dtc_range.range_pick_q16 from range 0), the pick's time from
+    the LMS's start (pick_us), the optimum at the new range (gain_opt, Tvco /
+    LSB(r)) and lms_figures' figures against it."""
+    from rafin.dtc_range import range_pick_q16
+    if drv.t_pick is None or drv.k_pick is None:
+        raise AssertionError("the range's pick did not run")
+    code = int(drv.dut.dtc_r.value)
+    k_opt = 1.0 / (n * params.fref) / params.dtc_lsb(code)
+    if drv.t_switch is None:
+        fig = lms_figures(trace, k_opt, t_lms, t_us)
+    else:
+        fig = switch_figures(drv, trace, k_opt, t_lms, t_us)
+    fig.update({"range": code, "k_pick": drv.k_pick / 65536, "rule_range": range_pick_q16(drv.k_pick, 0),
+                "pick_us": (drv.t_pick - t_lms) * 1e6, "n": n})
+    return fig
+
+
+@cocotb.test()
+async def test_range_cal(dut):
+    """The DTC's range calibration (rtl/rafin_core.sv's rafin_range) from the
+    reset range 0 with its pick free (RANGE at its reset), the reset gain
+    preset (122.2 codes, tt's optimum there) and the reset gears, preset
+    mode at N = 28.7, at each corner of CORNERS (the plant's DTC: the dtc
+    bench's LSB at range 0, 10 / (10 + r) of it at range r): the pick comes
+    at the end of the acquisition gear (8192 updates, 65.5 us after the
+    LMS's start, within 1 us), picks what rafin.dtc_range.range_pick_q16
+    picks from the gain it held, and the LMS's gain, read RANGE_T_US after
+    its start (some 46 us after the pick) and as the mean of the run's last
+    quarter, lies within 170-195 codes a VCO period and within 1 % of the
+    optimum at the new range, Tvco / LSB(r). With the plant's LSBs the
+    picks are 5 (tt), 12 (ss, ss_cold) and 0 (ff, ff_hot: 187.1 codes at
+    range 0 already). Then the near-integer channel N = 29.0006 (tt, the
+    flop's trim running with no offset): the pick falls inside the
+    calibration channel's CAL (the calibration word), and 150 us after the
+    switch to the target word the gain is within 2 % of the optimum at the
+    new range (the criteria of test_lms_cal_near_integer), lock set at the
+    end and lol in no cycle."""
+    out, misses = {}, []
+    for corner in CORNERS:
+        params = corner_params(corner)
+        drv, trace, _, t0 = await lms_run(dut, params, n=28.7, t_us=RANGE_T_US, range_word=None,
+                                          gain_codes=GAIN_RST_CODES)
+        fig = range_figures(drv, trace, params, 28.7, t0, RANGE_T_US)
+        out[corner] = fig
+        dut._log.info(f"range, {corner}: {fig}")
+        at = fig["gain_at"] / fig["gain_opt"] - 1
+        if (fig["range"] != fig["rule_range"] or not 170 <= fig["gain_final"] <= 195 or not 170 <= fig["gain_at"] <= 195
+                or fig["error_pct_vs_opt"] > 1.0 or abs(at) > 0.01 or abs(fig["pick_us"] - 65.5) > 1.0):
+            misses.append(f"{corner}: range {fig['range']} (rule {fig['rule_range']}), gain {fig['gain_final']:.2f} "
+                          f"codes, {fig['error_pct_vs_opt']:.2f} % off, pick at {fig['pick_us']:.2f} us")
+    params = corner_params("tt")
+    params.saff_trim_step_s = SAFF_TRIM_STEP
+    params.validate()
+    n = N_CAL_TESTS[0]
+    drv, trace, _, t0 = await lms_run(dut, params, n=n, t_us=150.0, range_word=None, gain_codes=GAIN_RST_CODES)
+    fig = range_figures(drv, trace, params, n, t0, 150.0)
+    out["near_tt"] = fig
+    dut._log.info(f"range, near integer N = {n:.6f}: {fig}")
+    at = fig["gain_at"] / fig["gain_opt"] - 1
+    if (fig["range"] != fig["rule_range"] or fig["error_pct_vs_opt"] > 2.0 or abs(at) > 0.02 or not fig["lock_end"]
+            or fig["lol_any"] or drv.t_pick >= drv.t_switch or not 170 <= fig["gain_final"] <= 195):
+        misses.append(f"near {n:.6f}: range {fig['range']} (rule {fig['rule_range']}), {fig['error_pct_vs_opt']:.2f} % "
+                      f"off, at {100 * at:+.2f} %, lock {fig['lock_end']}, lol {fig['lol_any']}")
+    record("range_cal", out)
     assert not misses, "; ".join(misses)
 
 

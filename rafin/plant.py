@@ -32,7 +32,14 @@ What it models, edge by edge (every time in seconds, SI units throughout):
   rtl/rafin_accum.sv). Its output stays high t_high_s after each edge.
 - The DTC: the feedback edge is the divider's edge delayed by
   dtc_delay_s[code], the code read at the divider's rising edge (set at the
-  tick before it).
+  tick before it), at the range dtc_range_ref for which dtc_delay_s was
+  measured. At another range code r (the logic's dtc_r, read with the code)
+  the part of the delay above code 0's scales as the DTC's design ratio,
+  1/LSB proportional to (RANGE_C + r), RANGE_C = 10 (rafin.dtc_range):
+      delay(code, r) = d[0] + (d[code] - d[0]) (RANGE_C + r_ref) / (RANGE_C + r),
+  so LSB(r) = LSB(r_ref) (10 + r_ref) / (10 + r), the code's shape (its INL)
+  kept and code 0's delay left where it was (the loop settles a common
+  offset; how the fixed part moves with r is the dtc bench's to measure).
 - The sign flop (rafin_saff): at each reference rising edge q = the
   feedback's level at t_ref - (saff_offset_s + (code - 32) x
   saff_trim_step_s), code being the flop's trim (saff_code, which the
@@ -59,6 +66,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from rafin.dtc_range import RANGE_C, RANGE_STEPS
 
 __all__ = ["PlantParams", "Plant", "run_fixed", "read_tuning_csv", "filter_matrices", "N_BANDS", "N_CODES"]
 
@@ -88,6 +97,8 @@ class PlantParams:
                    the saff bench's offset_ps)
     saff_trim_step_s  the flop's trim step (s a code): each code above 32
                    adds this to the lead that q = 1 needs (0: no trim)
+    dtc_range_ref  the DTC's range code (0..15) at which dtc_delay_s holds;
+                   other ranges scale its LSB by (10 + ref) / (10 + r)
     t_high_s       the divider output's high time (s), for the feedback's
                    level and the logic's falling-edge tick
     corner, source labels: the corner and where the figures came from
@@ -106,6 +117,7 @@ class PlantParams:
     dtc_delay_s: np.ndarray
     saff_offset_s: float = 0.0
     saff_trim_step_s: float = 0.0
+    dtc_range_ref: int = 0
     t_high_s: float = 2.64e-9
     corner: str = ""
     source: str = ""
@@ -150,6 +162,9 @@ class PlantParams:
                              "(0 to 100 ps a code)")
         if abs(self.saff_offset_s) > 1e-9:
             raise ValueError(f"PlantParams.saff_offset_s = {self.saff_offset_s} s is not an offset in seconds")
+        ref = self.dtc_range_ref
+        if isinstance(ref, bool) or not isinstance(ref, (int, np.integer)) or not 0 <= ref < RANGE_STEPS:
+            raise ValueError(f"PlantParams.dtc_range_ref = {ref!r} is not a range code 0..{RANGE_STEPS - 1}")
         if not 1e6 < self.fref < 1e10:
             raise ValueError(f"PlantParams.fref = {self.fref} Hz is not a reference frequency")
         if self.f_band.max() > 1e12 or self.f_band.min() < 1e6:
@@ -164,6 +179,24 @@ class PlantParams:
         if v >= x[-1]:
             return float(row[-1] + (v - x[-1]) * (row[-1] - row[-2]) / (x[-1] - x[-2]))
         return float(np.interp(v, x, row))
+
+    def dtc_delay(self, code: int, dtc_range=None) -> float:
+        """The DTC's delay (s) of `code` at range `dtc_range` (None: the
+        reference range dtc_range_ref, dtc_delay_s itself)."""
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < N_CODES:
+            raise ValueError(f"DTC code {code!r} is not 0..{N_CODES - 1}")
+        if dtc_range is None or dtc_range == self.dtc_range_ref:
+            return float(self.dtc_delay_s[int(code)])
+        if isinstance(dtc_range, bool) or not isinstance(dtc_range, (int, np.integer)) or not 0 <= dtc_range < RANGE_STEPS:
+            raise ValueError(f"DTC range {dtc_range!r} is not 0..{RANGE_STEPS - 1}")
+        d0 = float(self.dtc_delay_s[0])
+        scale = (RANGE_C + self.dtc_range_ref) / (RANGE_C + int(dtc_range))
+        return d0 + (float(self.dtc_delay_s[int(code)]) - d0) * scale
+
+    def dtc_lsb(self, dtc_range=None) -> float:
+        """The DTC's mean LSB (s), code 0 to 255, at range `dtc_range` (None:
+        the reference range)."""
+        return (self.dtc_delay(N_CODES - 1, dtc_range) - self.dtc_delay(0, dtc_range)) / (N_CODES - 1)
 
     def to_json(self, path) -> None:
         """Writes the parameters to a JSON file (for a simulator process)."""
@@ -184,7 +217,7 @@ class PlantParams:
     @classmethod
     def from_tuning_csv(cls, path, *, fref=125e6, icp_a=None, r1=8.0e3, c1=75.09e-12, c2=3.602e-12,
                         r3=15.0e3, c3=0.800e-12, c_varactor=0.0, vmid=0.6, dtc_lsb_s=2.28e-12,
-                        dtc_offset_s=229e-12, saff_offset_s=0.0, t_high_s=2.64e-9, corner=""):
+                        dtc_offset_s=229e-12, saff_offset_s=0.0, t_high_s=2.64e-9, corner="", dtc_range_ref=0):
         """Parameters with the tuning curves of a vco bench's vco_tuning.csv
         (columns band, vctrl_v, freq_ghz[, vdiff_pp_v]; lines starting with #
         are comments). The other figures default to the blocks as designed
@@ -194,14 +227,16 @@ class PlantParams:
         tt, the divider's 2.64 ns high time at /28); a caller with this
         corner's block-bench figures passes them. c_varactor (F), the
         capacitance into the VCO's vctrl (the vco bench's cvctrl_ff: its
-        bypass and varactor), is added to C3."""
+        bypass and varactor), is added to C3. dtc_range_ref: the DTC's range
+        code at which dtc_lsb_s and dtc_offset_s hold."""
         v, f = read_tuning_csv(path)
         if icp_a is None:
             icp_a = 25e-6 * (1 + np.arange(N_BANDS))
         delays = dtc_offset_s + dtc_lsb_s * np.arange(N_CODES)
         return cls(fref=fref, vctrl=v, f_band=f, icp_a=np.asarray(icp_a, dtype=float), r1=r1, c1=c1,
                    c2=c2, r3=r3, c3=c3 + c_varactor, vmid=vmid, dtc_delay_s=delays,
-                   saff_offset_s=saff_offset_s, t_high_s=t_high_s, corner=corner, source=str(path))
+                   saff_offset_s=saff_offset_s, dtc_range_ref=dtc_range_ref, t_high_s=t_high_s, corner=corner,
+                   source=str(path))
 
 
 def read_tuning_csv(path):
@@ -473,13 +508,14 @@ class Plant:
             raise ValueError(f"the flop's trim code {code!r} is not 0..63")
         return self.p.saff_offset_s + (int(code) - 32) * self.p.saff_trim_step_s
 
-    def set_divider(self, p_code, dtc_code):
+    def set_divider(self, p_code, dtc_code, dtc_range=None):
         """At a divider rising edge: the ratio of the next interval and the
-        delay of this edge to the feedback."""
+        delay of this edge to the feedback, at the DTC's range code
+        dtc_range (the logic's dtc_r; None: the reference range)."""
         if not 0 <= p_code <= 15 or not 0 <= dtc_code <= 255:
             raise ValueError(f"divider control out of range: p {p_code}, dtc {dtc_code}")
         self.ratio = 16 + int(p_code)
-        self.fb_next = self.t + float(self.p.dtc_delay_s[int(dtc_code)])
+        self.fb_next = self.t + self.p.dtc_delay(int(dtc_code), dtc_range)
 
     def set_controls(self, t, band=None, icp=None, hold=None, bias_en=None):
         """The logic's static outputs, from time t."""

@@ -71,7 +71,9 @@
 //                           other presets
 //                  [4]      range_hold: 1 = the range stays at range_preset (no range
 //                           calibration); reset RANGE_HOLD_RST (0: the logic calibrates
-//                           the range at the end of the LMS's acquisition gear)
+//                           the range at the end of the LMS's acquisition gear). Cleared
+//                           while the LMS already tracks, with no pick made since its
+//                           start, it lets the pick run at the LMS's next update
 //                  [11:8]   (read only) the range code now (rafin_core's dtc_r through two
 //                           flops, taken when two samples agree)
 //

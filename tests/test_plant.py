@@ -186,6 +186,45 @@ def test_divider_interval_and_dtc_delay():
         assert fb - d == pytest.approx(229e-12 + 2.28e-12 * c, rel=1e-12, abs=0)
 
 
+def test_dtc_range_scales_the_lsb():
+    """The DTC's range: at the reference range the delays are dtc_delay_s
+    bit for bit; at range r the part above code 0's scales by (10 + ref) /
+    (10 + r): from ref 0 to r = 5 the 2.28 ps LSB is 1.52 ps, code 0 stays
+    229 ps, code 100 is 229 + 152 ps; from ref 4 to r = 0 it is 2.28 x 14 /
+    10 = 3.192 ps. The feedback edge takes the range given with the code."""
+    p = params()
+    assert p.dtc_range_ref == 0
+    assert p.dtc_delay(100) == p.dtc_delay_s[100] and p.dtc_delay(100, 0) == p.dtc_delay_s[100]
+    assert p.dtc_delay(0, 5) == pytest.approx(229e-12, rel=1e-12, abs=0)
+    assert p.dtc_delay(100, 5) == pytest.approx(229e-12 + 100 * 2.28e-12 * 10 / 15, rel=1e-12, abs=0)
+    assert p.dtc_lsb(5) == pytest.approx(1.52e-12, rel=1e-9, abs=0)
+    assert p.dtc_lsb(15) == pytest.approx(2.28e-12 * 10 / 25, rel=1e-9, abs=0)
+    q = params(dtc_range_ref=4)
+    assert q.dtc_lsb(0) == pytest.approx(3.192e-12, rel=1e-9, abs=0)
+    assert q.dtc_lsb(4) == pytest.approx(2.28e-12, rel=1e-9, abs=0)
+    # the plant's feedback edge at range 5
+    plant = pl.Plant(p, band=8, hold=1, p_code=12)
+    got = []
+    while len(got) < 2:
+        t, kind = plant.next_event()
+        plant.fire(kind, t)
+        if kind == "div_rise":
+            d = t
+            plant.set_divider(12, 200, 5 if not got else None)
+        elif kind == "fb_rise":
+            got.append(t - d)
+    assert got[0] == pytest.approx(229e-12 + 200 * 2.28e-12 * 10 / 15, rel=1e-12, abs=0)
+    assert got[1] == pytest.approx(229e-12 + 200 * 2.28e-12, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("bad", [16, -1, 2.0, True])
+def test_dtc_range_garbled_fails(bad):
+    with pytest.raises(ValueError):
+        params().dtc_delay(10, bad)
+    with pytest.raises(ValueError):
+        params(dtc_range_ref=bad)
+
+
 def test_vco_off_without_bias():
     """bias_en = 0: no divider edge; once on, the first edge comes (16 + p) / f later."""
     plant = pl.Plant(params(), band=8, hold=1, bias_en=0)
@@ -294,6 +333,9 @@ def test_json_round_trip(tmp_path):
     p.to_json(tmp_path / "p.json")
     q = pl.PlantParams.from_json(tmp_path / "p.json")
     assert np.array_equal(q.f_band, p.f_band) and q.saff_offset_s == 3e-12 and q.corner == "tt"
+    r = params(dtc_range_ref=7)
+    r.to_json(tmp_path / "r.json")
+    assert pl.PlantParams.from_json(tmp_path / "r.json").dtc_range_ref == 7
     (tmp_path / "bad.json").write_text('{"fref": 1.25e8}')
     with pytest.raises(ValueError):
         pl.PlantParams.from_json(tmp_path / "bad.json")
