@@ -51,10 +51,11 @@ CTRL, FREQ, ICP_LO, ICP_HI, LMS, GAIN_PRE, PRESET, SEQ0, SEQ1, LOCK, STATUS, GAI
 OUTPUTS = ["cfg_rdata", "band", "icp", "p", "dtc", "hold", "bias_en", "lock", "lol", "band_fail", "saff_trim",
            "saff_sa", "saff_sax", "saff_sb", "dtc_r"]
 # RANGE's fields (rtl/rafin_regs.sv): the range preset [3:0], hold [4]. The
-# LMS's tests run with the range held at its reset value, 0, the plant's
-# reference range: the DTC as the dtc bench measured it (test_range_cal
-# lets the logic pick it)
-RANGE_HELD = (1 << 4) | 0
+# LMS's tests run with the range held at the plant's reference range (0 for
+# corner_params' plants, the reset range): the DTC as the dtc bench
+# measured it (test_range_cal lets the logic pick it)
+RANGE_HOLD = 1 << 4
+RANGE_HELD = "held"  # lms_run: RANGE_HOLD | the plant's dtc_range_ref
 # TRIM's fields (rtl/rafin_regs.sv): preset [5:0], hold [6], load [7], the
 # count's shifts [10:8] (acquisition gear) and [14:12] (tracking gear); the
 # reset values (preset 32, shifts 2 and 5)
@@ -392,8 +393,10 @@ async def lms_run(dut, params, n=29.25, start_error=0.3, t_us=150.0, trace_every
     value, the trim running). range_word: written to RANGE just after the
     restart (its hold reaches the LMS's domain some ticks later, long before
     the acquisition gear's end; written after the restart so that the start
-    is the same cycle for cycle with or without it), by default the range
-    held at 0; None leaves RANGE at its reset (range 0, the pick free).
+    is the same cycle for cycle with or without it; its preset reaches the
+    range while the LMS is still off, checked at the LMS's start), by
+    default the range held at the plant's reference range dtc_range_ref;
+    None leaves RANGE at its reset (range 0, the pick free).
     gain_codes: the gain preset in codes (None: (1 + start_error) x the
     optimum). A near-integer channel (rtl/rafin_core.sv's
     rafin_cal: the LMS first at the calibration word for 16384 updates, then
@@ -417,6 +420,8 @@ async def lms_run(dut, params, n=29.25, start_error=0.3, t_us=150.0, trace_every
     if trim_word is not None:
         drv.write(TRIM, trim_word)
     drv.write(CTRL, (1 << 1) | 1)  # preset mode, restart
+    if range_word == RANGE_HELD:
+        range_word = RANGE_HOLD | int(params.dtc_range_ref)
     if range_word is not None:
         drv.write(RANGE, range_word)
     trace = []
@@ -433,13 +438,17 @@ async def lms_run(dut, params, n=29.25, start_error=0.3, t_us=150.0, trace_every
             s.t_pick = s.t
         if t_lms[0] is None and (int(s.dut.u_seq.running.value) == 1 or int(s.dut.u_seq.cal_req.value) == 1):
             t_lms[0] = s.t
+            s.range_at_lms = int(s.dut.dtc_r.value)
         if s.t_switch is None and t_lms[0] is not None and int(s.dut.cal_track.value) == 1:
             s.t_switch = s.t
         if len(s.trace) % trace_every == 0:
             trace.append((s.t, int(s.dut.u_lms.gain_dtc.value) / 65536.0))
 
     drv.hook = hook
+    drv.range_at_lms = None
     await drv.run(20)
+    if range_word is not None and drv.range_at_lms != (range_word & 15):
+        raise AssertionError(f"the DTC's range at the LMS's start is {drv.range_at_lms}, not the preset {range_word & 15}")
     cycles = int(round(t_us * 1e-6 * params.fref))
     await drv.run(cycles)
     if int(dut.cal_near.value) == 1:

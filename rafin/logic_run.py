@@ -131,7 +131,9 @@ def run_lms(params: PlantParams, n=29.25, start_error=0.3, t_us=150.0, workdir=N
     DTC's) every 1 us, gain_start, gain_at (t_us after the LMS started),
     gain_final (the mean of the run's last quarter), gain_opt (Tvco / LSB),
     error_pct = error_pct_vs_final (gain_at against gain_final, %),
-    error_pct_vs_opt (gain_final against the optimum, %), lms_start_us."""
+    error_pct_vs_opt (gain_final against the optimum, %), lms_start_us.
+    The DTC's range is held at the plant's reference range
+    (params.dtc_range_ref, where its dtc_delay_s holds): no range pick."""
     if workdir is None:
         raise ValueError("run_lms needs a workdir")
     fig = _job(workdir, "lms", params, env={"RAFIN_N": repr(float(n)), "RAFIN_START_ERROR": repr(float(start_error)),
