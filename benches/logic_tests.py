@@ -691,7 +691,8 @@ def range_figures(drv, trace, params, n, t_lms, t_us):
     else:
         fig = switch_figures(drv, trace, k_opt, t_lms, t_us)
     fig.update({"range": code, "k_pick": drv.k_pick / 65536, "rule_range": range_pick_q16(drv.k_pick, 0),
-                "pick_us": (drv.t_pick - t_lms) * 1e6, "n": n})
+                "pick_us": (drv.t_pick - t_lms) * 1e6, "n": n, "lock_end": drv.trace[-1][1],
+                "lol_any": int(any(r[2] for r in drv.trace))})
     return fig
 
 
@@ -707,9 +708,10 @@ async def test_range_cal(dut):
     picks from the gain it held, and the LMS's gain, read RANGE_T_US after
     its start (some 46 us after the pick) and as the mean of the run's last
     quarter, lies within 170-195 codes a VCO period and within 1 % of the
-    optimum at the new range, Tvco / LSB(r). With the plant's LSBs the
-    picks are 5 (tt), 12 (ss, ss_cold) and 0 (ff, ff_hot: 187.1 codes at
-    range 0 already). Then the near-integer channel N = 29.0006 (tt, the
+    optimum at the new range, Tvco / LSB(r), lock set at the run's end and
+    lol in no cycle of it (the range's step is no loss of lock). With the
+    plant's LSBs the picks are 5 (tt), 12 (ss, ss_cold) and 0 (ff, ff_hot:
+    187.1 codes at range 0 already). Then the near-integer channel N = 29.0006 (tt, the
     flop's trim running with no offset): the pick falls inside the
     calibration channel's CAL (the calibration word), and 150 us after the
     switch to the target word the gain is within 2 % of the optimum at the
@@ -725,9 +727,11 @@ async def test_range_cal(dut):
         dut._log.info(f"range, {corner}: {fig}")
         at = fig["gain_at"] / fig["gain_opt"] - 1
         if (fig["range"] != fig["rule_range"] or not 170 <= fig["gain_final"] <= 195 or not 170 <= fig["gain_at"] <= 195
-                or fig["error_pct_vs_opt"] > 1.0 or abs(at) > 0.01 or abs(fig["pick_us"] - 65.5) > 1.0):
+                or fig["error_pct_vs_opt"] > 1.0 or abs(at) > 0.01 or abs(fig["pick_us"] - 65.5) > 1.0
+                or not fig["lock_end"] or fig["lol_any"]):
             misses.append(f"{corner}: range {fig['range']} (rule {fig['rule_range']}), gain {fig['gain_final']:.2f} "
-                          f"codes, {fig['error_pct_vs_opt']:.2f} % off, pick at {fig['pick_us']:.2f} us")
+                          f"codes, {fig['error_pct_vs_opt']:.2f} % off, pick at {fig['pick_us']:.2f} us, "
+                          f"lock {fig['lock_end']}, lol {fig['lol_any']}")
     params = corner_params("tt")
     params.saff_trim_step_s = SAFF_TRIM_STEP
     params.validate()
