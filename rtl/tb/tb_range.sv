@@ -45,6 +45,13 @@
 //            and the scaled gain it loads is the calibration's formula of
 //            the gain after it (CALLOAD K_c f K_t; tests/test_rtl.py checks
 //            it with cal_formula)
+// Wrong variants, each tried on a copy of rafin_core.sv (2026-12-22, Icarus
+// 13.0), each failing here: the tie to the larger r' (<= for <: load, the
+// two ties), the division without its half (truncation: load, 135 of 311,
+// and core), dtc_r on the load tick instead of a tick later (load, code),
+// CAL ending without the defer (near: the product inside the pick), and
+// the full gear_count again after the load (core: 199 updates in the
+// acquisition gear).
 `timescale 1ps / 1ps
 
 module tb_range;
