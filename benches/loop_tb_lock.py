@@ -83,6 +83,7 @@ leaves that window.
 """
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -93,7 +94,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from rafin import logic_run, measure, model, sign  # noqa: E402
+from rafin import dtc_range, logic_run, measure, model, sign  # noqa: E402
 from rafin.bench import cells_for_run, read_wrdata, run_ngspice  # noqa: E402
 import model_tb  # noqa: E402  (the model bench's block measurements, for step_error_pct)
 import vco_tb_tune  # noqa: E402
@@ -433,6 +434,10 @@ def compile_logic(folder, preset, lms_en, name, lms_delay=0, gain_log=None):
     }
     if LOGIC == "core":
         defines["RAFIN_LOCK_COUNT"] = LOCK_COUNT
+        # the DTC's range: the code this script picks as the logic would
+        # (dtc_gain), held (no range calibration in the run)
+        defines["RAFIN_RANGE"] = preset["range"]
+        defines["RAFIN_RANGE_HOLD"] = 1
     if gain_log is not None:
         defines["RAFIN_GAIN_LOG"] = f'"{gain_log}"'
 
@@ -484,7 +489,7 @@ def deck(header, netlist, vvp, vdd, preset, vctrl, data, t_stop, state, ref_edge
         "clop lo_p 0 50f",
         "clon lo_n 0 50f",
         "xpll ref band0 band1 band2 band3 icp0 icp1 icp2 icp3 p0 p1 p2 p3",
-        "+ dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 " + " ".join(sign.TRIM_NETS) + " hold bias_en",
+        "+ dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 dtcr0 dtcr1 dtcr2 dtcr3 " + " ".join(sign.TRIM_NETS) + " hold bias_en",
         "+ lo_p lo_n clk_div sign vctrl fb outp outn vdd 0 rafin_pll",
         # The tank is started by a 20 fC kick at 0.1 ns, standing in for the
         # device noise that starts a real oscillator (a transient has none).
@@ -564,6 +569,10 @@ def cosim_lines(vvp, vdd):
     """
     ins = ["sign", "rst_a", "ref", "clk_div"]
     dynamic = ["p3", "p2", "p1", "p0"] + [f"dtc{i}" for i in range(7, -1, -1)]
+    # rafin_core_cosim's dout starts with the DTC's range code dtc_r[3:0]
+    # (dout[28:25]); rafin_cosim has none (static_levels() sets it)
+    if LOGIC == "core":
+        dynamic = [f"dtcr{i}" for i in range(3, -1, -1)] + dynamic
     static = ["band3", "band2", "band1", "band0", "icp3", "icp2", "icp1", "icp0", "hold", "bias_en"]
     # rafin_core_cosim adds {lock, lol, band_fail} after rafin_cosim's 22
     # bits; lock is bridged (for lock_flag), lol and band_fail end on digital
@@ -592,6 +601,8 @@ def static_levels(preset, vdd):
     levels = {f"band{k}": (preset["band"] >> k) & 1 for k in range(4)}
     levels |= {f"icp{k}": (preset["icp"] >> k) & 1 for k in range(4)}
     levels |= {"hold": 0, "bias_en": 1}
+    if LOGIC != "core":  # rafin_cosim has no range output: the preset range
+        levels |= {f"dtcr{k}": (preset["range"] >> k) & 1 for k in range(4)}
     # Each level through 500 ohm, a logic gate's output resistance.
     lines = []
     for name, level in levels.items():
@@ -661,6 +672,9 @@ def operating_point(folder, header, netlist, vdd, preset):
     levels = {f"p{k}": (ratio >> k) & 1 for k in range(4)}
     # the DTC's code in reset: rafin_accum's mid code C0 (model.DTC_MID)
     levels |= {f"dtc{k}": (model.DTC_MID >> k) & 1 for k in range(8)}
+    # the DTC's range at the preset (the logic's RAFIN_RANGE, held)
+    if LOGIC == "core":
+        levels |= {f"dtcr{k}": (preset["range"] >> k) & 1 for k in range(4)}
     # the flop's trim at its reset code, 32 (all 11 nets high), at the bridge's
     # side of each net's 500 ohm
     # (LOGIC = "cosim": trim_lines() holds them already)
@@ -692,8 +706,8 @@ def operating_point(folder, header, netlist, vdd, preset):
     return state, seconds
 
 
-def dtc_deck(header, netlist, vdd, data):
-    """rafin_dtc stepping through DTC_CODES, driven and loaded as in the loop:
+def dtc_deck(header, netlist, vdd, data, rng=0):
+    """rafin_dtc at range code `rng` stepping through DTC_CODES, driven and loaded as in the loop:
     the divider's output stage (a 40 ps pulse through 50 ohm into two
     inverters sized like rafin_mmd's output inverter) drives it, the PFD and
     the flop load it (their reference 3.5 ns after each timed edge, far from
@@ -717,7 +731,10 @@ def dtc_deck(header, netlist, vdd, data):
         "xd2p div inb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
         "cwinb inb 0 1f",
         "cwdiv div 0 5f",
-        "xdtc div fb d0 d1 d2 d3 d4 d5 d6 d7 vdd 0 rafin_dtc",
+        "xdtc div fb d0 d1 d2 d3 d4 d5 d6 d7 r0 r1 r2 r3 vdd 0 rafin_dtc",
+        "* the range code, static logic levels through 500 ohm",
+        *[f"vr{k} rs{k} 0 {vdd * ((rng >> k) & 1)}" for k in range(4)],
+        *[f"rr{k} rs{k} r{k} 500" for k in range(4)],
         f"vr rs 0 pulse(0 {vdd} {t_first + 3.5e-9:.6e} 50p 50p 0.2n {DTC_PER:.6e})",
         "rr rs ref 50",
         "xpfd ref fb up upb dn dnb vdd 0 rafin_pfd",
@@ -756,11 +773,34 @@ def dtc_deck(header, netlist, vdd, data):
 
 
 def dtc_gain(folder, header, netlist, vdd):
-    """The DTC gain's optimum, Tvco / LSB, from a short run of the DTC at this
-    corner; prints the delays and the LSB. Returns (optimum, LSB, seconds)."""
-    text, codes, t_first = dtc_deck(header, netlist, vdd, folder / "dtc.data")
-    seconds = run_ngspice(folder / "dtc.sp", text)
-    t, (vin, vout) = read_wrdata(folder / "dtc.data", 2, min_points=500)
+    """The DTC's range code and its gain's optimum, as the logic would set
+    them: a short run of the DTC at range 0 (the logic's reset range) gives
+    the gain there, Tvco / LSB; the range code is the one that the logic's
+    range calibration picks from that gain (rafin.dtc_range.range_pick, the
+    logic's integer rule), and a second run at that code gives the optimum
+    that the LMS is preset near. Prints both runs' LSB, the code and the
+    codes a VCO period at it. Returns (optimum, LSB, range code, seconds)."""
+    opt0, lsb0, s0 = dtc_gain_at(folder, header, netlist, vdd, 0, "dtc_r0")
+    rng = dtc_range.range_pick(opt0, 0)
+    print(f"dtc_range_code = {rng}   # the logic's pick from {opt0:.2f} codes a VCO period at range 0")
+    # the run at the picked range is dtc.data, which step_match reads
+    if rng == 0:
+        opt, lsb, s1 = opt0, lsb0, 0.0
+        shutil.copyfile(folder / "dtc_r0.data", folder / "dtc.data")
+        print(f"dtc_lsb_ps = {lsb * 1e12:.4f}   # range 0's run")
+    else:
+        opt, lsb, s1 = dtc_gain_at(folder, header, netlist, vdd, rng, "dtc")
+    print(f"dtc_codes_per_period = {opt:.2f}   # Tvco / LSB at range {rng} (170-195 asked)")
+    return opt, lsb, rng, s0 + s1
+
+
+def dtc_gain_at(folder, header, netlist, vdd, rng, name):
+    """The DTC gain's optimum, Tvco / LSB, from a short run of the DTC at range
+    code `rng` at this corner; prints the delays and the LSB. Returns
+    (optimum, LSB, seconds)."""
+    text, codes, t_first = dtc_deck(header, netlist, vdd, folder / f"{name}.data", rng)
+    seconds = run_ngspice(folder / f"{name}.sp", text)
+    t, (vin, vout) = read_wrdata(folder / f"{name}.data", 2, min_points=500)
     t_in = measure.crossings(t, vin, 0.5 * vdd, "rise")
     t_out = measure.crossings(t, vout, 0.5 * vdd, "rise")
     delays = []
@@ -781,8 +821,9 @@ def dtc_gain(folder, header, netlist, vdd):
     lsb = np.polyfit(x[: last + 1], delays[: last + 1], 1)[0]
     if not lsb > 0:
         die("dtc run: the delay does not rise with the code")
-    print("dtc_delays_ps = " + " ".join(f"{c}:{d * 1e12:.2f}" for c, d in zip(DTC_CODES, delays)))
-    print(f"dtc_lsb_ps = {lsb * 1e12:.4f}")
+    tag = "_r0" if name == "dtc_r0" else ""  # range 0's run, or the picked range's
+    print(f"dtc{tag}_delays_ps = " + " ".join(f"{c}:{d * 1e12:.2f}" for c, d in zip(DTC_CODES, delays)))
+    print(f"dtc{tag}_lsb_ps = {lsb * 1e12:.4f}")
     return T_VCO / lsb, lsb, seconds
 
 
@@ -821,7 +862,7 @@ def main():
         die(f"no DTC gain start for corner {corner}")
     # The DTC gain: its optimum from this corner's DTC run, and the start
     # LMS_START off it.
-    gain_opt, lsb, s_dtc = dtc_gain(folder, header, netlist, vdd)
+    gain_opt, lsb, rng, s_dtc = dtc_gain(folder, header, netlist, vdd)
     start = LMS_START[corner]
     if os.environ.get("RAFIN_LOOP_LMS_START"):
         start = float(os.environ["RAFIN_LOOP_LMS_START"])
@@ -835,7 +876,7 @@ def main():
         die(f"the logic's pump table could not be read ({type(exc).__name__}: {str(exc)[:300]})")
     if len(table) != 16 or not all(0 <= c <= 15 for c in table):
         die(f"the pump table read from the logic is not 16 codes of 0..15: {table}")
-    preset = dict(band=band, icp=table[band], vctrl=v_vco, gain=gain_opt * (1 + start))
+    preset = dict(band=band, icp=table[band], vctrl=v_vco, gain=gain_opt * (1 + start), range=rng)
     print(f"icp_preset = {table[band]}   # the register table's reset code for band {band}")
     print(f"dtc_gain_preset = {preset['gain']:.3f}")
 

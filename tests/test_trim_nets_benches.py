@@ -50,7 +50,9 @@ def test_loop_deck_bridges_the_trim_nets_through_500_ohm(monkeypatch):
     outs = core.split("] [")[1].split("]")[0].split()
     trim = [o[2:-2] for o in outs[-11:]]
     assert trim == ["sa4", "sa3", "sa2", "sa1", "sa0", "sax", "sb4", "sb3", "sb2", "sb1", "sb0"]
-    assert len(outs) == 36   # rafin_core_cosim's dout[24:0], then dtrim[10:0]
+    assert len(outs) == 40   # rafin_core_cosim's dout[28:0], then dtrim[10:0]
+    # dout[28:25] is the DTC's range code, r3 first, onto rafin_pll's dtcr3..dtcr0
+    assert [o[2:] for o in outs[:4]] == ["dtcr3", "dtcr2", "dtcr1", "dtcr0"]
     dac = next(line for line in lines if line.startswith("adac"))
     assert all(f"{n}_l" in dac.split("] [")[1] for n in sign.TRIM_NETS)
 
