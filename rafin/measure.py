@@ -393,6 +393,62 @@ def inl_centred(delays_s, first_code, centre_code, span_s=282e-12):
     return fit
 
 
+def inl_centred_sampled(codes, delays_s, centre_code, span_s=282e-12):
+    """inl_centred for a DTC measured at some codes only (ascending, not
+    necessarily consecutive; the centre code among them): the same span,
+    from the last measured code whose delay is at most delay(centre_code) -
+    span_s / 2 to the first measured code whose delay exceeds that code's
+    delay + span_s, and the same least-squares line, fitted to the measured
+    codes of that span (code as abscissa). With a stride of s codes the span
+    ends up to s - 1 codes wider than inl_centred's on every code, and the
+    INL is that of the measured codes only.
+
+    Returns a dict: inl_s (max |delay - line| over the measured codes of
+    the span), lsb_s (the line's slope, s a code), first, last (the span's
+    end codes), n_codes (last - first + 1), n_measured (the measured codes
+    in it), centre.
+
+    Refuses (ValueError): lengths differ, codes not integers or not rising,
+    non-finite delays, the centre code not measured, no measured code at or
+    below delay(centre) - span_s / 2, no measured code past the span, fewer
+    than 4 measured codes in the span, a slope <= 0, span_s <= 0.
+    """
+    c = _vector("codes", codes, min_len=4)
+    d = _vector("delays_s", delays_s, min_len=4)
+    span_s = _positive("span_s", span_s)
+    if c.size != d.size:
+        raise ValueError(f"inl_centred_sampled: {c.size} codes for {d.size} delays")
+    if not np.all(c == np.round(c)) or not np.all(np.diff(c) > 0):
+        raise ValueError("inl_centred_sampled: codes must be integers in rising order")
+    if isinstance(centre_code, bool) or int(centre_code) != centre_code:
+        raise ValueError("inl_centred_sampled: centre_code must be an integer")
+    at = np.nonzero(c == int(centre_code))[0]
+    if at.size != 1:
+        raise ValueError(f"inl_centred_sampled: centre code {centre_code} not measured")
+    i_c = int(at[0])
+    below = np.nonzero(d[: i_c + 1] <= d[i_c] - span_s / 2)[0]
+    if below.size == 0:
+        raise ValueError(f"inl_centred_sampled: no measured code at or below {span_s / 2:.4e} s "
+                         "under the centre's delay")
+    i0 = int(below[-1])
+    beyond = np.nonzero(d[i0:] > d[i0] + span_s)[0]
+    if beyond.size == 0:
+        raise ValueError(f"inl_centred_sampled: the measured codes do not reach {span_s:.4e} s "
+                         "above the span's first code")
+    i1 = i0 + int(beyond[0])
+    if i1 - i0 + 1 < 4:
+        raise ValueError("inl_centred_sampled: fewer than 4 measured codes in the span")
+    x = c[i0:i1 + 1]
+    y = d[i0:i1 + 1]
+    xc = x - x.mean()
+    lsb = float(np.dot(xc, y - y.mean()) / np.dot(xc, xc))
+    if not lsb > 0:
+        raise ValueError("inl_centred_sampled: delays are not rising over the span")
+    resid = (y - y.mean()) - lsb * xc
+    return {"inl_s": float(np.max(np.abs(resid))), "lsb_s": lsb, "first": int(x[0]), "last": int(x[-1]),
+            "n_codes": int(x[-1] - x[0] + 1), "n_measured": int(x.size), "centre": int(centre_code)}
+
+
 # ---------------------------------------------------------------- VCO
 def band_overlap_pct(fmin, fmax, fmid):
     """Least overlap (%) between adjacent bands of a band-switched VCO.

@@ -411,6 +411,56 @@ def test_inl_centred_refuses(args):
         m.inl_centred(*args)
 
 
+def test_inl_centred_sampled_matches_every_code_on_a_line_and_sees_a_bow():
+    """A line measured every 4th code: the span's ends are measured codes
+    (the last at or below delay(C0) - 141 ps, the first past 282 ps above
+    it), the slope is the line's, the INL of a line 0; a parabolic bow over
+    the span reads what a fit through the measured codes reads, a glitch on
+    an unmeasured code is not seen."""
+    lsb = 1.5e-12
+    every = np.arange(256)
+    d_all = 300e-12 + lsb * every
+    codes = every[every % 4 == 0]
+    r = m.inl_centred_sampled(codes, d_all[codes], 128)
+    # 141 ps / 1.5 ps = 94 codes: code 34 is at delay(128) - 141 ps, the
+    # last multiple of 4 at or below it is 32; 282 ps / 1.5 = 188 codes
+    # above 32 is code 220 (not past), so 224
+    assert (r["first"], r["last"], r["n_codes"], r["n_measured"]) == (32, 224, 193, 49)
+    assert r["lsb_s"] == pytest.approx(lsb, rel=1e-9, abs=0)
+    assert r["inl_s"] == pytest.approx(0.0, abs=1e-18)
+    bow = 1e-12 * (1 - ((every - 128) / 96.0) ** 2)
+    d = d_all + bow
+    d[130] += 20e-12  # not measured
+    r = m.inl_centred_sampled(codes, d[codes], 128)
+    x = codes[(codes >= r["first"]) & (codes <= r["last"])].astype(float)
+    y = d[x.astype(int)]
+    ref = np.max(np.abs(y - np.polyval(np.polyfit(x, y, 1), x)))
+    assert r["inl_s"] == pytest.approx(ref, rel=1e-9, abs=0)
+    assert 0.4e-12 < r["inl_s"] < 0.8e-12  # part of a 1 ps bow about its line
+    # every code given: the same span and INL as inl_centred
+    full = m.inl_centred(d_all + bow, 0, 128)
+    r = m.inl_centred_sampled(every, d_all + bow, 128)
+    assert (r["first"], r["last"]) == (full["first"], full["last"])
+    assert r["inl_s"] == pytest.approx(full["inl_s"], rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize(
+    "args",
+    [
+        ([0, 4, 8, 12, 16], [0.0, 6e-12, 12e-12, 18e-12], 8),  # lengths differ
+        ([0, 8, 4, 12, 16], list(6e-12 * np.arange(5)), 8),  # codes not rising
+        ([0, 4.5, 8, 12, 16], list(6e-12 * np.arange(5)), 8),  # not integers
+        (list(range(0, 256, 4)), list(6e-12 * np.arange(64)), 130),  # centre not measured
+        (list(range(100, 256, 4)), list(6e-12 * np.arange(39)), 128),  # nothing 141 ps below
+        (list(range(0, 160, 4)), list(6e-12 * np.arange(40)), 128),  # span not reached above
+        (list(range(0, 256, 4)), [np.nan] + list(6e-12 * np.arange(1, 64)), 128),  # NaN
+    ],
+)
+def test_inl_centred_sampled_refuses(args):
+    with pytest.raises(ValueError):
+        m.inl_centred_sampled(*args)
+
+
 # ---------------------------------------------------------------- bands
 def test_band_overlap_known_and_both_orders():
     """Pairs of 20 % and 10 % overlap: the least (10 %) wins in either order."""
