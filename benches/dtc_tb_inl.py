@@ -93,10 +93,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from rafin import measure, sign  # noqa: E402
+from rafin.dtc_range import range_pick  # noqa: E402  (the logic's range rule)
 from rafin.model import DTC_MID  # noqa: E402  (rafin_accum's mid code C0)
 from rafin.bench import env, fail, read_wrdata, run_ngspice  # noqa: E402
 
 N_CODES = 256
+RANGE_BITS = 4  # the range code r0..r3
 N_WARM = 2  # warm-up periods at code 0 before the first measured edge
 T_PER = 4.0e-9  # bench period, one code each
 T_FIRST = 0.5e-9  # first timed input edge (source's 50 % point)
@@ -131,6 +133,28 @@ PRE_CODES = [0, 32, 64, 96, 128, 160, 192, 224, 255]
 SPAN_MARGIN = 0.10
 LEAD_IN = 1
 RANGE_CODES = [0, 254, 255]
+# The range code r0..r3 (rafin.dtc_range: 1/LSB grows as RANGE_C + r). Every
+# run first measures the gain at R_GAIN = 0 (the weakest drive, the longest
+# LSB: the range the DTC starts from) in a short run of GAIN_CODES (the
+# reference far from the edges, as in the first run): the least-squares
+# slope over the codes C0 - 64 .. C0 + 32 is the LSB about C0, 282 ps over
+# it the gain K in codes a VCO period, and the logic's rule
+# (rafin.dtc_range.range_pick) turns K into the range code r it would set.
+# Everything else is measured at that r: the range row's codes (the range
+# that the loop has at the corner), a sample's span (its INL), and at a
+# corner the span's codes at a stride of INL_STRIDE, with the last code
+# before each carry into bit 5 and up (31, 63, ... 223) among them, for the
+# LSB, the codes a period and the nominal INL at the range picked (no row
+# reads these; rafin.measure.inl_centred_sampled). Code 255 at r = 0 does
+# not fit at ss: its edge (some 1.52 ns after the source's) comes after the
+# input's fall at 1.5 ns, the divider's shortest high time, so the range row
+# is read at the range that the logic sets, not at r = 0; and the gain run
+# stops at C0 + 32 (code 160: about 1.2 ns at ss and ss_cold at r = 0,
+# where C0 + 64 came within 0.15 ns of the fall; the span at r = 0 there
+# reaches about C0 + 36).
+R_GAIN = 0
+GAIN_CODES = [0, DTC_MID - 64, DTC_MID - 32, DTC_MID, DTC_MID + 32]
+INL_STRIDE = 4
 # Time steps. Inside a window around each timed edge, from WIN_BEFORE
 # before the source's rising 50 % point to WIN_AFTER after the code's
 # predicted output edge or LOAD_AFTER after the reference's 50 % point,
@@ -247,7 +271,12 @@ def window_pwl(windows):
     return " ".join(f"{fmt(t)} {v:g}" for t, v in pts)
 
 
-def deck(header, netlist, vdd, codes, ref_centres, datafile, windows):
+def deck(header, netlist, vdd, codes, ref_centres, datafile, windows, rng=0):
+    """The bench's deck: codes[j] in period j, reference edges at
+    ref_centres, the step paced in `windows`, the range code `rng` (0..15)
+    held on r0..r3."""
+    if isinstance(rng, bool) or int(rng) != rng or not 0 <= rng < 1 << RANGE_BITS:
+        fail(f"range code {rng!r} is not in 0..{(1 << RANGE_BITS) - 1}")
     n_per = len(codes)
     tstop = edge_time(n_per) - 0.3e-9
     lines = [
@@ -277,7 +306,7 @@ def deck(header, netlist, vdd, codes, ref_centres, datafile, windows):
         "Cwinb inb 0 1f",
         "Cwdiv div 0 3f",
         "",
-        "XDUT div out d0 d1 d2 d3 d4 d5 d6 d7 vdtc 0 rafin_dtc",
+        "XDUT div out d0 d1 d2 d3 d4 d5 d6 d7 r0 r1 r2 r3 vdtc 0 rafin_dtc",
         "",
         "* loads: the sense-amplifier flop and the PFD, clocked by the reference",
         "* (through 50 ohm) at the output edge as in the loop; 5 fF of wire on out",
@@ -302,6 +331,10 @@ def deck(header, netlist, vdd, codes, ref_centres, datafile, windows):
     for b in range(8):
         lines.append(f"Vd{b} dsrc{b} 0 PWL({code_pwl(codes, b, vdd)})")
         lines.append(f"Rd{b} dsrc{b} d{b} 500")
+    lines.append(f"* range code r = {rng}: static levels through 500 ohm, as the code lines")
+    for b in range(RANGE_BITS):
+        lines.append(f"Vr{b} rngsrc{b} 0 {((rng >> b) & 1) * vdd:.4f}")
+        lines.append(f"Rr{b} rngsrc{b} r{b} 500")
     lines += [
         "",
         "* step pacing (numerics only, connected to nothing): sines of",
@@ -417,7 +450,9 @@ def run_codes(pre_codes, pre_delays, kind):
     last about C0 = DTC_MID (first the last code whose interpolated delay is
     at or below delay(C0) - SPAN x (1 + SPAN_MARGIN) / 2, last the first
     past delay(C0) + SPAN x (1 + SPAN_MARGIN) / 2; 0 and 255 when none
-    is); "range" (a corner), RANGE_CODES; "every", 0..255. A first run that
+    is); "range" (a corner), code 0, sampled_codes over that same span
+    (without the lead-in; below code 254), then 254 and 255 (RANGE_CODES);
+    "every", 0..255. A first run that
     does not run from code 0 to 255 with rising delays, or another kind,
     fails."""
     c = np.asarray(pre_codes, dtype=float)
@@ -428,9 +463,7 @@ def run_codes(pre_codes, pre_delays, kind):
         fail("the first run's delays do not rise from code 0 to full scale")
     if kind == "every":
         return list(range(N_CODES))
-    if kind == "range":
-        return list(RANGE_CODES)
-    if kind != "span":
+    if kind not in ("span", "range"):
         fail(f"no such set of codes: {kind!r}")
     pred = np.interp(np.arange(N_CODES), c, d)
     half = SPAN * (1 + SPAN_MARGIN) / 2
@@ -438,8 +471,20 @@ def run_codes(pre_codes, pre_delays, kind):
     first = int(below[-1]) if below.size else 0
     beyond = np.nonzero(pred > pred[DTC_MID] + half)[0]
     last = int(beyond[0]) if beyond.size else N_CODES - 1
+    if kind == "range":
+        return [0] + sampled_codes(max(first, 1), min(last, RANGE_CODES[1] - 1)) + RANGE_CODES[1:]
     lead = max(first - LEAD_IN, 1)
     return [0] + list(range(lead, last + 1))
+
+
+def sampled_codes(first, last):
+    """The codes first..last that a corner's run measures for its nominal
+    INL: both ends, every INL_STRIDE-th code, and the last code before each
+    carry into bit 5 and up (codes 31, 63, ..., 223), in rising order."""
+    if not 0 <= first < last < N_CODES:
+        fail(f"no sampled span over codes {first}..{last}")
+    return [c for c in range(first, last + 1)
+            if c in (first, last) or c % INL_STRIDE == 0 or c % 32 == 31]
 
 
 def span_codes(codes):
@@ -465,7 +510,7 @@ def _checked_codes(codes):
     return codes
 
 
-def measure_codes(header, netlist, vdd, rundir, codes_measured, tag="dtc_tb_inl"):
+def measure_codes(header, netlist, vdd, rundir, codes_measured, tag="dtc_tb_inl", rng=0):
     """The bench's two runs for the codes `codes_measured` (in that order,
     after N_WARM periods at code 0; every code 0..N_CODES-1 for the dtc
     bench itself, a shorter list for a bench that needs fewer, such as the
@@ -478,7 +523,8 @@ def measure_codes(header, netlist, vdd, rundir, codes_measured, tag="dtc_tb_inl"
     (the codes measured, in order). The decks and files are named after
     `tag`. `codes_measured` may instead be a function of the first run's
     codes and delays (PRE_CODES, seconds) that returns the codes: a bench
-    that needs the codes up to some delay picks them from the first run."""
+    that needs the codes up to some delay picks them from the first run.
+    Both runs hold the range code `rng` on r0..r3."""
     if not callable(codes_measured):
         codes_measured = _checked_codes(codes_measured)
     # First run: a few codes, the reference far from the output edges; its
@@ -487,7 +533,7 @@ def measure_codes(header, netlist, vdd, rundir, codes_measured, tag="dtc_tb_inl"
     far = [edge_time(j) + T_CLK_FAR for j in range(len(pre))]
     win = pre_windows(len(pre))
     c_pre, t, vin, vout, _ = simulate(
-        rundir, f"{tag}_pre", deck(header, netlist, vdd, pre, far, f"{tag}_pre.data", win))
+        rundir, f"{tag}_pre", deck(header, netlist, vdd, pre, far, f"{tag}_pre.data", win, rng))
     t_src = measure.crossings(t, vout, vdd / 2, "rise")
     src_delay = []
     for i in range(len(PRE_CODES)):
@@ -507,7 +553,7 @@ def measure_codes(header, netlist, vdd, rundir, codes_measured, tag="dtc_tb_inl"
     centres = [e + REF_LAG for e in edges]
     win = main_windows(edges, centres)
     c_main, t, vin, vout, idtc = simulate(
-        rundir, tag, deck(header, netlist, vdd, codes, centres, f"{tag}.data", win))
+        rundir, tag, deck(header, netlist, vdd, codes, centres, f"{tag}.data", win, rng))
     delays, t_edges = delays_of(t, vin, vout, vdd, len(codes_measured), N_WARM)
     check_paced(t_edges, win[N_WARM:])
     if not np.all(np.isfinite(delays)) or np.any(delays <= 0):
@@ -515,6 +561,51 @@ def measure_codes(header, netlist, vdd, rundir, codes_measured, tag="dtc_tb_inl"
     return {"delays": delays, "codes": list(codes_measured), "t": t, "idtc": idtc,
             "seconds": c_pre[0] + c_main[0],
             "iterations": c_pre[1] + c_main[1], "points": c_pre[2] + c_main[2]}
+
+
+def gain_pick(codes, delays, rng=R_GAIN):
+    """The gain and the range pick from a gain run's codes and delays (s):
+    the least-squares slope over its codes after code 0 (lsb_s), SPAN over
+    it (codes_per_period, K) and the range code that the logic's rule sets
+    from K read at range rng (pick). Fails on fewer than 3 such codes, codes
+    out of order, non-finite delays or a slope <= 0."""
+    c = np.asarray(codes, dtype=float)[1:]
+    d = np.asarray(delays, dtype=float)[1:]
+    if c.size < 3 or d.shape != c.shape or not np.all(np.isfinite(d)) or not np.all(np.diff(c) > 0):
+        fail("the gain run gave no delays to read the LSB about the mid code from")
+    lsb = float(np.polyfit(c, d, 1)[0])
+    if not lsb > 0:
+        fail(f"the gain run's delays do not rise with the code (slope {lsb:.3e} s)")
+    return {"lsb_s": lsb, "codes_per_period": SPAN / lsb, "pick": range_pick(SPAN / lsb, rng)}
+
+
+def gain_run(header, netlist, vdd, rundir, rng=R_GAIN, tag="dtc_tb_gain"):
+    """The short run that the range pick reads: GAIN_CODES after N_WARM
+    periods at code 0, at range code rng, the reference far from the
+    output edges (as in the first run). Returns gain_pick's dict with the
+    delays (s) and the run's seconds, iterations and points."""
+    codes = [0] * N_WARM + GAIN_CODES
+    far = [edge_time(j) + T_CLK_FAR for j in range(len(codes))]
+    win = pre_windows(len(codes))
+    cost, t, vin, vout, _ = simulate(
+        rundir, tag, deck(header, netlist, vdd, codes, far, f"{tag}.data", win, rng))
+    delays, _ = delays_of(t, vin, vout, vdd, len(GAIN_CODES), N_WARM)
+    out = gain_pick(GAIN_CODES, delays, rng)
+    out.update({"delays": delays, "seconds": cost[0], "iterations": cost[1], "points": cost[2]})
+    return out
+
+
+def sampled_figures(codes, delays):
+    """A corner's figures at the range picked from its run's codes (code 0,
+    sampled_codes, 254, 255) and delays (s): rafin.measure
+    .inl_centred_sampled about DTC_MID over the codes after code 0 (its
+    inl_s, lsb_s, first, last, n_codes, n_measured). Fails when the span is
+    not there."""
+    c = [int(x) for x in codes][1:]
+    try:
+        return measure.inl_centred_sampled(c, np.asarray(delays, dtype=float)[1:], DTC_MID, SPAN)
+    except ValueError as error:
+        fail(f"the corner's INL at the range picked is not measurable: {error}")
 
 
 def dtc_figures(codes, delays, span):
@@ -584,20 +675,34 @@ def main():
     kind = codes_kind(seed, os.environ.get("SIGNOFF_DTC_EVERY", "").strip())
     rundir.mkdir(parents=True, exist_ok=True)
 
-    run = measure_codes(header, netlist, vdd, rundir, lambda c, d: run_codes(c, d, kind))
+    gain = gain_run(header, netlist, vdd, rundir)
+    pick = gain["pick"]
+    run = measure_codes(header, netlist, vdd, rundir, lambda c, d: run_codes(c, d, kind), rng=pick)
     delays, codes, t, idtc = run["delays"], run["codes"], run["t"], run["idtc"]
     fig = dtc_figures(codes, delays, span=kind != "range")
+    at_pick = sampled_figures(codes, delays) if kind == "range" else None
+    lsb_pick = at_pick["lsb_s"] if at_pick else fig["lsb_s"]
 
     np.savetxt(rundir / "dtc_tb_inl.delays", np.column_stack([codes, delays * 1e12]), fmt=["%d", "%.5f"],
                header=f"code, delay (ps), corner {corner} seed {seed}")
-    print(f"# dtc_tb_inl: corner {corner} seed {seed or '-'} (schematic transistors), codes: {kind}")
-    print(f"ngspice_s = {run['seconds']:.1f}")
-    print(f"ngspice_iterations = {run['iterations']}")
-    print(f"ngspice_points = {run['points']}")
+    print(f"# dtc_tb_inl: corner {corner} seed {seed or '-'} (transistors), codes: {kind}, "
+          f"at the range code picked from the gain at r = {R_GAIN}")
+    print(f"ngspice_s = {run['seconds'] + gain['seconds']:.1f}")
+    print(f"ngspice_iterations = {run['iterations'] + gain['iterations']}")
+    print(f"ngspice_points = {run['points'] + gain['points']}")
     print(f"codes_measured = {len(codes)}")
+    print(f"gain_lsb_ps = {gain['lsb_s'] * 1e12:.4f}   # LSB about C0 at r = {R_GAIN}, codes {GAIN_CODES[1]}..{GAIN_CODES[-1]}")
+    print(f"gain_codes = {gain['codes_per_period']:.2f}   # 282 ps over it: K at r = {R_GAIN}")
+    print(f"range_code = {pick}   # the logic's pick from K (rafin.dtc_range)")
+    print(f"codes_per_period = {SPAN / lsb_pick:.2f}   # 282 ps over the LSB about C0 at the pick")
     print(f"delay0_ps = {fig['delay0_s'] * 1e12:.4f}")
     if "range_s" in fig:
-        print(f"range_ps = {fig['range_s'] * 1e12:.4f}")
+        print(f"range_ps = {fig['range_s'] * 1e12:.4f}   # at the pick")
+    if at_pick:
+        print(f"pick_lsb_ps = {at_pick['lsb_s'] * 1e12:.4f}   # codes {at_pick['first']}..{at_pick['last']}, "
+              f"{at_pick['n_measured']} of them measured")
+        print(f"pick_inl_ps = {at_pick['inl_s'] * 1e12:.4f}   # nominal, over the measured codes of that span")
+        print(f"pick_codes_282 = {at_pick['n_codes']}")
     if "codes_last" in fig:
         n_span = fig["codes_last"] - fig["codes_first"] + 1
         t0, t1 = power_window(n_span, t[-1], skip=codes.index(fig["codes_first"]))

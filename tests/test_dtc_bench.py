@@ -200,11 +200,81 @@ def test_run_codes_of_a_sample_reach_the_span_about_the_mid_code():
     assert dtc.run_codes(pre, 200e-12 + 1.0e-12 * pre, "span") == [0] + list(range(1, 256))
 
 
-def test_run_codes_of_a_corner_are_code_0_then_254_and_255():
+def test_run_codes_of_a_corner_are_code_0_the_sampled_span_then_254_and_255():
+    # 2 ps a code: the span about C0 is codes 50..206 (as a sample's, without
+    # the lead-in), measured every 4th code with 63, 95, ... 191 and both ends
     pre = np.array(dtc.PRE_CODES)
     d = 200e-12 + 2e-12 * pre
-    assert dtc.run_codes(pre, d, "range") == [0, 254, 255]
+    codes = dtc.run_codes(pre, d, "range")
+    assert codes[0] == 0 and codes[-2:] == [254, 255]
+    mid = codes[1:-2]
+    assert mid[0] == 50 and mid[-1] == 206
+    assert mid == [50] + [c for c in range(51, 206) if c % 4 == 0 or c % 32 == 31] + [206]
+    assert {63, 95, 127, 159, 191} <= set(mid) and 129 not in mid and dtc.DTC_MID in mid
     assert dtc.run_codes(pre, d, "every") == list(range(256))
+    # 1 ps a code: the span runs to full scale; the sampled part stops below 254
+    codes = dtc.run_codes(pre, 200e-12 + 1.0e-12 * pre, "range")
+    assert codes[-3] == 253 and codes[-2:] == [254, 255] and codes[1] == 1
+
+
+def test_sampled_codes_refuse_an_empty_span():
+    for first, last in ((10, 10), (20, 5), (-1, 40), (0, 256)):
+        with pytest.raises(SystemExit) as stop:
+            dtc.sampled_codes(first, last)
+        assert stop.value.code != 0
+
+
+def test_gain_pick_reads_the_lsb_and_applies_the_logic_rule():
+    # 2.75 ps a code at r = 0 (tt's weakest range): K = 282 / 2.75 = 102.5
+    # codes; K (10 + r') nearest 1820: 10 + r' = 17.75 -> r' = 8 (1845, err
+    # 25; r' = 7: 1742.5, err 77.5)
+    codes = dtc.GAIN_CODES
+    assert codes[0] == 0 and dtc.DTC_MID in codes and dtc.R_GAIN == 0
+    d = 330e-12 + 2.75e-12 * np.asarray(codes, dtype=float)
+    d[0] += 7e-12  # code 0 is not in the fit
+    g = dtc.gain_pick(codes, d)
+    assert g["lsb_s"] == pytest.approx(2.75e-12, abs=1e-16)
+    assert g["codes_per_period"] == pytest.approx(102.545, abs=0.01)
+    assert g["pick"] == 8
+    # 4.14 ps (ss): K = 68.1 -> 1820 / 68.1 = 26.7 -> the strongest, 15
+    assert dtc.gain_pick(codes, 480e-12 + 4.14e-12 * np.asarray(codes, dtype=float))["pick"] == 15
+    # 1.72 ps (ff_hot): K = 164 -> 1820 / 164 = 11.1 -> 1
+    assert dtc.gain_pick(codes, 250e-12 + 1.72e-12 * np.asarray(codes, dtype=float))["pick"] == 1
+    # the same gain read at r = 8: K (10 + r') nearest 182 x 18 = 3276 wants
+    # 10 + r' = 32: past full drive, so 15
+    assert dtc.gain_pick(codes, d, rng=8)["pick"] == 15
+    for bad in (np.full(len(codes), 300e-12), np.r_[d[:-1], np.nan], d[:3]):
+        with pytest.raises(SystemExit) as stop:
+            dtc.gain_pick(codes[:len(bad)], bad)
+        assert stop.value.code != 0
+
+
+def test_deck_holds_the_range_code_on_r0_to_r3():
+    win = dtc.pre_windows(3)
+    far = [dtc.edge_time(j) + dtc.T_CLK_FAR for j in range(3)]
+    text = dtc.deck("h.inc", "n.spice", 1.2, [0, 0, 5], far, "x.data", win, rng=6)
+    assert "XDUT div out d0 d1 d2 d3 d4 d5 d6 d7 r0 r1 r2 r3 vdtc 0 rafin_dtc" in text
+    levels = {b: float(next(l.split()[3] for l in text.splitlines() if l.startswith(f"Vr{b} ")))
+              for b in range(4)}
+    assert levels == {0: 0.0, 1: 1.2, 2: 1.2, 3: 0.0}  # 6 = 0110
+    assert all(f"Rr{b} rngsrc{b} r{b} 500" in text for b in range(4))
+    for bad in (-1, 16, 2.5, True):
+        with pytest.raises(SystemExit) as stop:
+            dtc.deck("h.inc", "n.spice", 1.2, [0, 0, 5], far, "x.data", win, rng=bad)
+        assert stop.value.code != 0
+
+
+def test_sampled_figures_read_the_span_at_the_pick():
+    pre = np.array(dtc.PRE_CODES)
+    codes = dtc.run_codes(pre, 240e-12 + 1.55e-12 * pre, "range")
+    d = 240e-12 + 1.55e-12 * np.asarray(codes, dtype=float)
+    f = dtc.sampled_figures(codes, d)
+    assert f["lsb_s"] == pytest.approx(1.55e-12, rel=1e-9, abs=0)
+    assert f["inl_s"] == pytest.approx(0.0, abs=1e-18)
+    assert f["first"] <= 128 - 141 / 1.55 and f["last"] >= 128 + 141 / 1.55
+    with pytest.raises(SystemExit) as stop:
+        dtc.sampled_figures([0, 254, 255], [240e-12, 634e-12, 635e-12])
+    assert stop.value.code != 0
 
 
 def test_run_codes_follow_a_bowed_curve_not_its_mean_slope():
