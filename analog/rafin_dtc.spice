@@ -1,7 +1,8 @@
 * rafin_dtc: 8-bit digital-to-time converter in the divider path; delays the
-* rising edge of `in` by a time that rises with the code d7..d0.
+* rising edge of `in` by a time that rises with the code d7..d0, with a
+* 4-bit range code r3..r0 that sets the delay per code (the LSB).
 *
-* Ports: in out d0 d1 d2 d3 d4 d5 d6 d7 vdd vss
+* Ports: in out d0 d1 d2 d3 d4 d5 d6 d7 r0 r1 r2 r3 vdd vss
 *   in      the MMD's output, a rail-to-rail CMOS edge; its rising edge is
 *           timed (high for at least 1.5 ns)
 *   out     the delayed edge: feedback to rafin_pfd (fb, ~5 fF) and to
@@ -9,20 +10,28 @@
 *   d0..d7  code, bit 0 first, 0 / vdd logic levels; d = 1 switches that
 *           bit's capacitors in (more delay); the logic changes the code
 *           just after the falling edge of `in`
+*   r0..r3  range code r, bit 0 first, static 0 / vdd levels; r_k = 1 turns
+*           range leg k on (more drive on node a, a shorter LSB): by design
+*           1 / LSB grows as (RANGE_C + r), RANGE_C = 10 (rafin.dtc_range)
 *   vdd, vss supplies
 *
 * Topology. Four CMOS inverters: I1 (input buffer), I2 (the driver of the
 * loaded node a), I3, I4 (out). A rising edge on `in` makes node a RISE.
 * Bit k hangs 2^k identical units on node a; a unit is an NMOS switch from
 * node a to a plate node, a MIM capacitor from the plate to vss, and a gate
-* driver. Every bit is the same unit multiplied: the switch is one 0.5 um
-* finger with m = 2^k, the gate driver's output inverter is 0.15 / 0.3 um
-* with m = 2^k, and the capacitor has 2^k times the unit's capacitance
-* (area and edge both counted, see below), so every unit has the same R*C
-* and the delay depends on the number of units switched in, not on which
-* bits hold them.
+* driver. Every bit is the same unit multiplied: the switch is a 1 um
+* finger, 2^k of them a bit (min(2^k, 8) instances of m = 2^k / min(2^k,
+* 8)), the gate driver's output inverter is 0.15 / 0.3 um with m = 2^k,
+* and the capacitor has 2^k times the unit's capacitance (area and edge
+* both counted, see below), so every unit has the same R*C and the delay
+* depends on the number of units switched in, not on which bits hold them.
+* Range legs: beside I2's PMOS, leg k (k = 0..3) is 2^k units of drive, a
+* unit two series PMOS fingers of 0.95 um: the switch (gate rb_k, source
+* vdd, drain q_k) and the driver (gate x1, source q_k, drain a). An
+* inverter (0.15 / 0.3 um) makes rb_k from r_k, so leg k drives node a
+* with I2 when r_k = 1 and is cut off at vdd when r_k = 0.
 *
-* Why these choices (each was a simulation of this chain, schematic, tt):
+* Why these choices (each was a simulation of this chain, schematic):
 * - The capacitors sit on a RISING node, switched at their top plate. Each
 *   on-unit's plate follows node a through its switch and is pulled fully
 *   to 0 V while node a is low (a falling node conducts the NMOS strongly),
@@ -42,36 +51,86 @@
 *   kept more of it: bit 5 came out 1.3 ps, bit 6 3.3 ps and bit 7 3 ps
 *   heavier than binary. Scaled drivers give every unit the same gate RC.
 *   The buffer's first inverter (0.15 / 0.3 um, m = 1, 1, 1, 1, 2, 4, 8,
-*   16) only sets how fast a code change settles (bit 7: 128 gates of
-*   ~0.5 fF behind 16 parallel 0.15 um NMOS, ~40 ps by estimate).
-* - Switch 0.5 um x 0.13 um: the switch's channel (W*L*Cox, ~0.7 fF) is
-*   part of each unit's load and scales with L, and its on-resistance sets
-*   how far the plate lags node a (R*C ~ 5 ps near the crossing); the
-*   kit's length mismatch (2 nm a device) moves a bit's delay by 0.9 % at
-*   1 um, 0.7 % at 0.5 um and 0.6 % at 0.3 um, but 0.3 um bends the curve
-*   (the plates lag more on the fast edges of the low codes): INL 2.2 ps
-*   against 0.7 ps at 0.5 um.
-* - I3 is skewed (NMOS 4 um, PMOS 1 um: it switches near 0.45 V on a rising
-*   input), so node a is timed in the lower part of its rise, where the
-*   switches still have 0.5 V or more of overdrive and the plates keep up.
-*   It is strong for the slow input it sees (up to ~1 ps/mV at code 255).
+*   16) only sets how fast a code change settles. One instance an
+*   inverter a bit.
+* - The range legs. The LSB moves 2.3 times over the corners with one
+*   drive (1.72 ps at ff_hot to 3.85 ps at ss at r = 0 here), while the
+*   LMS and the fractional spur want one VCO period (282 ps) to span
+*   170-195 codes everywhere (an LSB of 1.45-1.66 ps; a gain started 30 %
+*   high still within 255 codes). The legs add drive in 16 steps; the
+*   logic measures its gain K (codes a period) at one range r and sets the
+*   r' whose K (10 + r') / (10 + r) is nearest 182 (rafin.dtc_range). A
+*   leg's two series fingers (switch and driver) keep the switch out of
+*   the timed path's gate (x1 drives the drivers alone) and let the unit's
+*   drive be set by one finger width for all legs.
+* - Sizes of the range (drawn schematic, the extraction estimate below).
+*   I2's PMOS (4.5 um, range 0's drive) sets the weakest range at the
+*   fastest corner, ff_hot: LSB 1.72 ps at r = 0 on the schematic without
+*   loads, about 1.54 ps extracted (the estimate below), 182 codes a
+*   period, under the 195 asked with 7 % to spare. The leg finger (0.95
+*   um) gives each unit a tenth of I2's drive: 1 / LSB = a (c + r) with
+*   c = 10.2 at tt (below). Full drive (r = 15) at the slowest corner, ss:
+*   1.52 ps on the schematic without loads, about 1.37 ps extracted, under
+*   the 1.6 ps wanted there (ss_cold 1.38 / 1.24 ps).
+*   Extraction estimate: the drawn DTC before the legs came out with an
+*   LSB about 12 % shorter than this schematic with its estimated wire
+*   loads (range 513 against 582 ps at tt), and the loads here lengthen the
+*   LSB by 1.8-2.1 % (tt, ss, ff_hot, r = 0 and 15, first sizes,
+*   2026-12-22 06:53 UTC), so the drawn block's LSB is taken as 0.90 times
+*   that of the schematic without loads. The pick follows whatever LSB the
+*   block has: on that estimate it picks r = 0 at ff_hot (182 codes), 12 at
+*   ss (about 180), 10 at ss_cold.
+* - Switch 1 um x 0.13 um (it was 0.5 um before the legs). With the range
+*   picked, every corner runs its timed edge at about the same LSB (1.5-1.6
+*   ps), so the slow corners run their node a as fast as ff did with one
+*   drive, through their weaker switches: at 0.5 um the plates lagged and
+*   the curve bowed up (a convex bow: the low codes' steps short) by 2.2
+*   ps end-to-middle over codes 32..224 at ss (r = 15) and 1.0 ps at tt (r
+*   = 8), while at ff_hot (r = 1) it bowed down by 2.5 ps, from I3 (its
+*   delay after node a crosses 0.45 V grows less than linearly with node
+*   a's slowness: -3.6 ps of the bow, node a itself +1.1 ps). The nominal
+*   INL about C0 at the picks read 0.98 / 1.57 / 1.65 ps (tt / ss /
+*   ff_hot). A 1 um switch halves the lag (ss bow +0.4 ps) and adds its
+*   channel to the unit (the LSB 30 % longer, so I2 and the legs grew by
+*   1.3 too); the kit's length mismatch moves a bit's delay by 0.9 % at 1
+*   um against 0.7 % at 0.5 um. See the failure note on the DTC's bow at
+*   the picked range.
+* - I3 is skewed (NMOS 8 um in 4 fingers, PMOS 4 um in 2: it switches near
+*   0.5 V on a rising input), so node a is timed in the lower part of its
+*   rise, where the switches still have 0.5 V or more of overdrive and the
+*   plates keep up. Twice the earlier 4 / 1 um, and less skewed: a faster
+*   I3 bends less on node a's fast edges, and a higher threshold lets the
+*   plates lag a little more; the bow at ff_hot fell from -2.2 to -1.2 ps
+*   (1 um switch, r = 1) and at ss moved from +0.4 to +0.5 ps (first-run
+*   decks, codes 32..224, drawn schematic, 2026-12-22 07:03-07:07 UTC). It
+*   adds ~10 fF of gate to node a, a fixed part of the delay.
 *   I4 (NMOS 1 um, PMOS 6 um) drives out (~15 fF: PFD, flop, wire).
+* - The range inputs are static: their inverters (0.15 / 0.3 um) only
+*   hold rb_k; nothing times them.
 *
-* Equations and numbers (tt). Delay per unit = dQ / I: the driver's PMOS
-* (4 um, about 1 mA in saturation) charges each unit's ~2.5 fF (capacitor
-* plus switch channel and plate junction) to the ~0.45 V where I3 switches,
-* and I3 adds a share that grows with node a's slowness:
-*   LSB ~ 2.3 ps, so 255 codes give ~570 ps at tt. The fast corner
-*   (1.26 V, -40 C, fast MOS, MIM -10 %) runs the chain 1.5 times faster,
-*   so the range there is ~375 ps against the 300 ps asked; the 282 ps of
-*   one VCO period at 3.55 GHz are ~125 codes at tt and ~190 codes at ff,
-*   taken about the mid code C0 = 128, where the logic centres the code
-*   (rafin_accum), so the carry into bit 7 (code 127 to 128) sits in the
-*   middle of the span.
-*   The longest delay (0.81 ns at tt, 1.21 ns at ss) ends inside the
-*   1.5 ns high time of `in`, and node a falls back and empties the plates
-*   within the 2.5 ns of low time that the bench leaves (I2's NMOS 4 um; with 2 um, 2.5 ns of
-*   low time left 1 % of the charge and bent the top codes by 5 ps).
+* Equations and numbers. Delay per unit = dQ / I: the driver's PMOS (I2
+* with the legs on) charges each unit's ~3 fF (capacitor plus switch
+* channel and plate junction) to the ~0.5 V where I3 switches, and I3 adds
+* a share that grows with node a's slowness. The gain run measures the LSB
+* at r = 0 (2.59 ps at tt: 109 codes a period) and the rule sets r = 7
+* (184 codes). 1 / LSB against the range code, tt, drawn schematic (the
+* bench's first-run deck at the codes 0, 32, ..., 224, 255, the LSB the
+* slope over codes 32..224; 2026-12-22 07:08-07:21 UTC):
+*   r              0       4       8       12      15
+*   LSB (ps)       2.585   1.853   1.447   1.186   1.045
+*   1 / LSB        0.3869  0.5396  0.6912  0.8431  0.9572
+*   a (10.18 + r)  0.3869  0.5389  0.6909  0.8428  0.9572  (a = 0.0380 / ps)
+* so 1 / LSB is a straight line in (c + r) with c = 10.18 at tt, within
+* 0.2 %; from r = 0 and 15 alone, c = 10.18 at ff_hot and 9.79 at ss (the
+* legs relatively stronger there): the rule's c = 10 puts its picks within
+* 1-2 % of the gain it predicts.
+* The longest delay at r = 0 (code 255 at ss: about 1.52 ns after the
+* source's edge) does not fit inside the 1.5 ns high time of `in`, so the
+* dtc bench reads the range row at the range picked (below); at r = 0 the
+* span about C0 (codes up to ~165 at ss) ends by ~1.2 ns. Node a falls back
+* and empties the plates within the 2.5 ns of low time that the bench
+* leaves (I2's NMOS 4 um; with 2 um, 2.5 ns of low time left 1 % of the
+* charge and bent the top codes by 5 ps, on the DTC before the legs).
 * Unit capacitor: the kit's minimum MIM, 1.14 um square = 1.95 fF of area
 * (1.5 fF/um^2) + 0.18 fF of edge (40 aF/um) = 2.13 fF. Bit k is one
 * square MIM of 2^k * 2.13 fF solved with both terms (1.5 s^2 + 0.16 s):
@@ -80,47 +139,45 @@
 * MIM area is 1.30 um^2, MIM.f, which 1.14 um square misses by 0.0004),
 * 1.635, 2.330, 3.320, 4.715, 6.690, 9.485, 13.435 um: bit 0 is 0.9 %
 * larger, the others within 0.12 %, and the schematic takes the drawn
-* sides. A
-* single plate a bit gives the kit's mismatch its true area (sigma 1 % /
-* sqrt(area in um^2)), where an m = 2^k instance would draw one value for
-* all its copies. At the fast corner only the area term falls by 10 %, so
-* the bits' ratios move by < 0.15 LSB at the major carry.
+* sides. A single plate a bit gives the kit's mismatch its true area
+* (sigma 1 % / sqrt(area in um^2)), where an m = 2^k instance would draw
+* one value for all its copies; for the same reason the big bits'
+* switches are 8 instances each (the kit draws its width and length
+* deviations once an instance). At the fast corner only the area term
+* falls by 10 %, so the bits' ratios move by < 0.15 LSB at the major
+* carry.
 *
-* Figures (schematic, with rafin_saff and rafin_pfd as load; CI run CI14:
-* `.ci/run` on commit 3fd0944, whose DTC is this file's, 2026-12-21 from
-* 08:28 UTC; tt / ff / ss). The LSB and the INL are read about the best-fit
-* line over the codes that span 282 ps about the mid code C0 = 128 (from
-* the last code at or below delay(C0) - 141 ps to the first code past 282
-* ps above it, rafin.measure.inl_centred), the span that the dtc_inl row
-* judges:
-*   range (code 255 - code 0)    581.7 / 375.2 / 867.2 ps (dtc bench)
-*   delay of code 0              230.2 / 158.7 / 332.4 ps (dtc bench)
-*   LSB about C0                 2.301 / 1.480 / 3.435 ps (model bench's
-*                                DTC run: the dtc bench's decks, three codes
-*                                measured in each 16-code segment, the codes
-*                                between from a parabola through them)
-*   INL about C0, no mismatch    0.20 / 0.89 / 0.25 ps (the same runs)
-*   INL about C0, 16 mismatch    0.46 to 2.26 ps, 2 of the 16 above the
-*   samples at tt                2 ps asked (dtc bench, every code of the
-*                                span measured); 5 of the 16 step back, all
-*                                at the carry into bit 7, code 127 to 128
-*                                (-0.13 to -1.55 ps)
-*   the codes in the span, its DNL, the power: not measured on this DTC
-*                                about C0 (the records of CI14 do not give
-*                                them)
-*   Over the span from code 0 instead (codes 0..123 at tt, which no row
-*   judges), CI14's nominal INL reads 1.38 ps (the failure note on the
-*   DTC's INL with mismatch): a smooth bow, the plates lagging more on the
-*   fast edges of the low codes, whose steps came out ~4 % short in this
-*   DTC's first runs (2026-12-19).
+* Figures (dtc bench: a gain run at r = 0 (codes 64..160), the pick, then
+* at the pick the range, code 0 to 255, and the codes of the span about C0
+* every 4th code with the codes before the carries into bits 5-7; with
+* rafin_saff and rafin_pfd as load; tt / ss / ff / ss_cold / ff_hot).
+* The LSB and the INL are read about the best-fit line over the measured
+* codes that span 282 ps about the mid code C0 = 128
+* (rafin.measure.inl_centred_sampled), no mismatch.
+* (a) This schematic with its estimated wire loads (signoff/rafin.toml,
+*     2026-12-22 @M_TIMES@ UTC):
+@M_TABLE@
+* (b) The schematic without loads, analog/rafin_dtc_drawn.spice (a copy of
+*     signoff/rafin.toml with that schematic; 2026-12-22 07:10-07:13 UTC):
+@D_TABLE@
+* (c) Fixed range at tt, the schematic without loads (the bench's corner
+*     codes with r held, 2026-12-22 07:15-07:18 UTC): r = 0, LSB 2.588 ps,
+*     109.0 codes a period, INL 0.21 ps over codes 72..184, range 659.0
+*     ps; r = 15, range 265.6 ps, short of one period (282 ps would be 270
+*     codes), INL over codes 1..255 0.95 ps (0.60 ps from code 20, 0.38 ps
+*     from code 37: the plates lag on the fastest edges of the lowest
+*     codes). No corner picks r = 15 at tt.
+* (d) Mismatch samples at tt: @S_LINE@
+* Run time: a corner 84-103 s of ngspice (about 77 000 Newton iterations,
+* 22 000 time points), a gain run, a first run and a main run of some 60
+* codes, three runs at once beside other work on the 8-core host.
 *
-* Device count: 48 MOS (4 chain inverters, 8 switches, 8 two-inverter gate
-* buffers); the m= multipliers are one instance each. Drawn (layout/
-* rafin_dtc.py), each instance is one PCell of ng = m x ng fingers of the
-* same finger width, 846 fingers in all, and Magic extracts one MOS a
-* finger; LVS (signoff/rafin_dtc.toml) merges parallel fingers into one
-* device of their summed width, as it counts m, so this m / ng form
-* matches the drawing as it is and no finger form is needed.
+* Device count: 115 MOS instances (4 chain inverters, 4 range inverters, 8
+* leg devices, 71 switch instances, 8 two-inverter gate buffers); the m=
+* multipliers are one instance each. Drawn (layout/rafin_dtc.py), each
+* instance is one PCell of ng = m x ng fingers of the same finger width,
+* and Magic extracts one MOS a finger; LVS (signoff/rafin_dtc.toml) merges
+* parallel fingers into one device of their summed width, as it counts m.
 *
 * Files: the device lines are in analog/rafin_dtc_devices.spice, which this
 * .subckt includes; this file adds the estimated wire loads below, which
@@ -128,15 +185,22 @@
 * The drawn block's schematic, analog/rafin_dtc_drawn.spice, includes the
 * same devices without the loads (LVS refuses ideal elements, and there
 * the extracted wiring takes their place). Node names (x1, a, x3, g_k,
-* p_k) are those of one flat .subckt, as the benches probe them.
+* p_k, q_k, rb_k) are those of one flat .subckt, as the benches probe them.
 *
 * Junction rule for every MOS (the kit's finger geometry): wf = w/ng, outer
 * diffusions 0.34 um, shared inner ones 0.38 um; one finger: as = ad =
 * w*0.34u, ps = pd = 2*(w+0.34u); two fingers: the drain takes the shared
-* middle strip (ad = wf*0.38u, pd = 2*(wf+0.38u)).
-* Estimated wire loads: 1 fF on the short nets of the chain, 3 fF on node
-* a (it spans the switch array), 0.05 fF a unit on each gate line and
-* each plate (2^k * 0.05 fF, so the wires scale with the bits too).
+* middle strip (ad = wf*0.38u, pd = 2*(wf+0.38u)), the source the outer
+* two (as = w*0.34u, ps = 4*(wf+0.34u)); four fingers (S D S D S): the
+* source the two outer strips and the middle one (as = wf*1.06u, ps =
+* 4*(wf+0.34u) + 2*(wf+0.38u)), the drain the two others (ad = wf*0.76u,
+* pd = 4*(wf+0.38u)). XM4p's pd follows the rule now (6.76u; it read
+* 7.36u).
+* Estimated wire loads: 1 fF on the short nets of the chain, 4 fF on node
+* a (it spans the switch array and the legs' drains), 0.05 fF a unit on
+* each gate line, each plate and each leg's middle node q_k (2^k * 0.05
+* fF, so the wires scale with the bits too); rb_k is static and carries
+* none.
 
 .subckt rafin_dtc in out d0 d1 d2 d3 d4 d5 d6 d7 r0 r1 r2 r3 vdd vss
 
@@ -146,7 +210,7 @@
 
 * ---- estimated wire loads -------------------------------------------------
 Cw_x1 x1 vss 1f
-Cw_a a vss 3f
+Cw_a a vss 4f
 Cw_x3 x3 vss 1f
 Cw_out out vss 1f
 Cw_g0 g0 vss 0.05f
@@ -165,4 +229,8 @@ Cw_p4 p4 vss 0.8f
 Cw_p5 p5 vss 1.6f
 Cw_p6 p6 vss 3.2f
 Cw_p7 p7 vss 6.4f
+Cw_q0 q0 vss 0.05f
+Cw_q1 q1 vss 0.1f
+Cw_q2 q2 vss 0.2f
+Cw_q3 q3 vss 0.4f
 .ends rafin_dtc

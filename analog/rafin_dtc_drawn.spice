@@ -6,7 +6,8 @@
 * main configuration), read from the one file that both include; the design
 * and its sizes are described in that file's header.
 *
-* Ports: in out d0 d1 d2 d3 d4 d5 d6 d7 vdd vss (as analog/rafin_dtc.spice)
+* Ports: in out d0 d1 d2 d3 d4 d5 d6 d7 r0 r1 r2 r3 vdd vss (as
+* analog/rafin_dtc.spice)
 
 .subckt rafin_dtc in out d0 d1 d2 d3 d4 d5 d6 d7 r0 r1 r2 r3 vdd vss
 .include rafin_dtc_devices.spice
