@@ -95,14 +95,16 @@
 *   1.3 too); the kit's length mismatch moves a bit's delay by 0.9 % at 1
 *   um against 0.7 % at 0.5 um. See the failure note on the DTC's bow at
 *   the picked range.
-* - I3 is skewed (NMOS 8 um in 4 fingers, PMOS 4 um in 2: it switches near
-*   0.5 V on a rising input), so node a is timed in the lower part of its
+* - I3 is skewed (NMOS 8 um in 4 fingers, PMOS 4 um in 2: its DC trip is
+*   0.54 V at tt, against 0.50 V for 4 / 1 um; a DC sweep of I3 alone,
+*   2026-12-22 07:35 UTC), so node a is timed in the lower part of its
 *   rise, where the switches still have 0.5 V or more of overdrive and the
 *   plates keep up. Twice the earlier 4 / 1 um, and less skewed: a faster
 *   I3 bends less on node a's fast edges, and a higher threshold lets the
-*   plates lag a little more; the bow at ff_hot fell from -2.2 to -1.2 ps
-*   (1 um switch, r = 1) and at ss moved from +0.4 to +0.5 ps (first-run
-*   decks, codes 32..224, drawn schematic, 2026-12-22 07:03-07:07 UTC). It
+*   plates lag a little more; with the 1 um switch the bow at ff_hot (r =
+*   1) went from -2.23 to -1.19 ps and at ss (r = 15) from +0.37 to +0.35
+*   ps (I2 4.16 um; first-run decks, codes 32..224, schematic without
+*   loads, 2026-12-22 07:03-07:07 UTC; 12 / 6 um: -1.04 / +0.12 ps). It
 *   adds ~10 fF of gate to node a, a fixed part of the delay.
 *   I4 (NMOS 1 um, PMOS 6 um) drives out (~15 fF: PFD, flop, wire).
 * - The range inputs are static: their inverters (0.15 / 0.3 um) only
@@ -110,7 +112,7 @@
 *
 * Equations and numbers. Delay per unit = dQ / I: the driver's PMOS (I2
 * with the legs on) charges each unit's ~3 fF (capacitor plus switch
-* channel and plate junction) to the ~0.5 V where I3 switches, and I3 adds
+* channel and plate junction) to about where I3 switches, and I3 adds
 * a share that grows with node a's slowness. The gain run measures the LSB
 * at r = 0 (2.59 ps at tt: 109 codes a period) and the rule sets r = 7
 * (184 codes). 1 / LSB against the range code, tt, drawn schematic (the
@@ -155,11 +157,26 @@
 * codes that span 282 ps about the mid code C0 = 128
 * (rafin.measure.inl_centred_sampled), no mismatch.
 * (a) This schematic with its estimated wire loads (signoff/rafin.toml,
-*     2026-12-22 @M_TIMES@ UTC):
-@M_TABLE@
+*     2026-12-22 07:22-07:30 UTC):
+*     corner    r picked  K at r=0 (LSB)   codes a   LSB at    INL at   range at
+*                                           period    the pick  the pick the pick
+*     tt        7         107.27 (2.629)   181.34    1.555     0.148    395.0
+*     ss        15        72.20 (3.906)    182.39    1.546     0.633    391.6
+*     ff        1         163.61 (1.724)   180.13    1.566     0.533    398.7
+*     ss_cold   13        79.43 (3.550)    184.95    1.525     0.868    387.8
+*     ff_hot    1         161.51 (1.746)   178.15    1.583     0.778    403.8
+*     (ps; the span 181-189 codes, 45-49 of them measured)
 * (b) The schematic without loads, analog/rafin_dtc_drawn.spice (a copy of
 *     signoff/rafin.toml with that schematic; 2026-12-22 07:10-07:13 UTC):
-@D_TABLE@
+*     tt        7         108.88 (2.590)   184.15    1.531     0.229    389.1
+*     ss        15        73.31 (3.847)    185.05    1.524     0.725    386.2
+*     ff        1         166.13 (1.697)   182.94    1.542     0.524    392.6
+*     ss_cold   13        80.52 (3.502)    187.39    1.505     0.862    382.8
+*     ff_hot    1         163.94 (1.720)   180.92    1.559     0.758    397.7
+*     Extracted, on the estimate above (the LSB 0.90 times these), the rule
+*     would pick r = 5 / 12 / 0 / 10 / 0 for about 180 / 181 / 185 / 182 /
+*     182 codes a period (each corner's own c: 10.18, 9.79, 10.18, 9.69,
+*     10.18): an estimate, not a run.
 * (c) Fixed range at tt, the schematic without loads (the bench's corner
 *     codes with r held, 2026-12-22 07:15-07:18 UTC): r = 0, LSB 2.588 ps,
 *     109.0 codes a period, INL 0.21 ps over codes 72..184, range 659.0
@@ -168,13 +185,16 @@
 *     from code 37: the plates lag on the fastest edges of the lowest
 *     codes). No corner picks r = 15 at tt.
 * (d) Mismatch samples at tt: @S_LINE@
-* Run time: a corner 84-103 s of ngspice (about 77 000 Newton iterations,
-* 22 000 time points), a gain run, a first run and a main run of some 60
-* codes, three runs at once beside other work on the 8-core host.
+* Run time: a corner 84-126 s of ngspice (76 000-80 000 Newton iterations,
+* 22 000-23 000 time points: a gain run, a first run and a main run of
+* 61-64 codes), against 15-20 s for the range alone at r = 0 before; a
+* mismatch sample 226-243 s (196 000 iterations, 202-205 codes); three
+* runs at once beside other work on the 8-core host.
 *
-* Device count: 115 MOS instances (4 chain inverters, 4 range inverters, 8
-* leg devices, 71 switch instances, 8 two-inverter gate buffers); the m=
-* multipliers are one instance each. Drawn (layout/rafin_dtc.py), each
+* Device count: 103 MOS instances (8 in the 4 chain inverters, 8 in the 4
+* range inverters, 8 leg devices, 47 switch instances, 32 in the 8
+* two-inverter gate buffers) and 8 MIM; the m= multipliers are one
+* instance each. Drawn (layout/rafin_dtc.py), each
 * instance is one PCell of ng = m x ng fingers of the same finger width,
 * and Magic extracts one MOS a finger; LVS (signoff/rafin_dtc.toml) merges
 * parallel fingers into one device of their summed width, as it counts m.

@@ -39,8 +39,8 @@ XMl2s q2 rb2 vdd vdd sg13_lv_pmos w=0.95u l=0.13u ng=1 m=4 as=0.323p ad=0.323p p
 XMl2d a x1 q2 vdd sg13_lv_pmos w=0.95u l=0.13u ng=1 m=4 as=0.323p ad=0.323p ps=2.58u pd=2.58u
 XMl3s q3 rb3 vdd vdd sg13_lv_pmos w=0.95u l=0.13u ng=1 m=8 as=0.323p ad=0.323p ps=2.58u pd=2.58u
 XMl3d a x1 q3 vdd sg13_lv_pmos w=0.95u l=0.13u ng=1 m=8 as=0.323p ad=0.323p ps=2.58u pd=2.58u
-* I3: skewed low (NMOS 8 um in 4 fingers, PMOS 4 um in 2), times node a's
-* rise near 0.5 V
+* I3: skewed low (NMOS 8 um in 4 fingers, PMOS 4 um in 2; DC trip 0.54 V
+* at tt)
 XM3n x3 a vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 XM3p x3 a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 * I4: output, PMOS 6 um for the rising (timed) edge into ~15 fF

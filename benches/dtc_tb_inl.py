@@ -1,12 +1,16 @@
 #!/usr/bin/env python3
 """dtc bench (dtc_tb_inl): the delay of rafin_dtc's codes, its range and INL.
 
-One transient steps the code through the codes that the rows judge (see
+A short gain run first reads the LSB about the mid code C0 = 128 at range
+code r = 0 and applies the logic's range rule to it (rafin.dtc_range; see
+R_GAIN below); the range code r0..r3 is then held at the code picked, and
+one transient steps the code through the codes that the rows judge (see
 RUN_CODES below: on a mismatch sample code 0, then the codes about the mid
 code C0 = 128 that a little more than one VCO period spans, for the INL (the
 logic centres its code there: rafin_accum, C0 + floor(K (r - 1/2))); at a
-corner 0, 254 and 255 for the range; every code 0..255 when asked), one code per bench period of 4 ns, after two warm-up periods
-at code 0. In each period the DTC input
+corner 0, the span about C0 every INL_STRIDE-th code for the figures at
+the pick, then 254 and 255 for the range; every code 0..255 when asked),
+one code per bench period of 4 ns, after two warm-up periods at code 0. In each period the DTC input
 rises once (the timed edge) and falls 1.5 ns later (the divider output's
 shortest high time), which leaves 2.5 ns for the chain to settle before the
 next rising edge: less than the loop's 8 ns period leaves, so a code that
@@ -44,12 +48,21 @@ just after the code's output edge and on through the loads' answer to the
 reference edge (LOAD_AFTER), and left to the error control elsewhere (see
 MAX_STEP below); a run whose output edge falls outside its window fails.
 Printed, each figure for the codes that the run measured:
-  ngspice_s    wall-clock seconds of the two ngspice runs
+  ngspice_s    wall-clock seconds of the three ngspice runs
   ngspice_iterations, ngspice_points  their Newton iterations and accepted
                time points (from `rusage`): the run's cost on any machine
   codes_measured  how many codes the main run measured
+  gain_lsb_ps  the gain run's LSB at r = R_GAIN (slope over GAIN_CODES)
+  gain_codes   282 ps over it: the gain K, codes a VCO period, at R_GAIN
+  range_code   the range code that the logic's rule picks from it; every
+               figure below is read at that range
+  codes_per_period  282 ps over the LSB about C0 at the pick (pick_lsb_ps
+               at a corner, lsb_ps on a sample)
   delay0_ps    delay of code 0
   range_ps     delay(255) - delay(0): a corner's run, and every code
+  pick_lsb_ps, pick_inl_ps, pick_codes_282  a corner's run: the LSB, the
+               nominal INL and the codes of the span about C0, read over
+               the codes measured in it (rafin.measure.inl_centred_sampled)
   codes_first, codes_last  the run's span codes codes_first..codes_last
                about C0 (a sample's run; every code: 0..255), and over them:
   inl_ps       max |residual| about the least-squares line over the codes
