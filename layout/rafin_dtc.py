@@ -145,12 +145,13 @@ LABEL = {M1: (8, 25), M2: (10, 25)}
 # ---- the schematic's devices (analog/rafin_dtc.spice) ---------------------
 # The two widths that the schematic may still move: the range legs' finger
 # (both series PMOS of every leg) and I2's PMOS (two fingers). The geometry
-# holds any leg finger of 0.4-1.2 um and any I2 PMOS of 2.4-4.4 um.
-W_LEG = 0.64              # um, one finger of a range leg's switch or driver
-W_I2P = 3.2               # um, I2's PMOS, ng = 2
-W_LEG_RANGE, W_I2P_RANGE = (0.4, 1.2), (2.4, 4.4)
+# holds any leg finger of 0.4-1.2 um and any I2 PMOS of 2.4-6.0 um (two
+# fingers of at most 3 um, the PMOS row).
+W_LEG = 1.1              # um, one finger of a range leg's switch or driver
+W_I2P = 5.2               # um, I2's PMOS, ng = 2
+W_LEG_RANGE, W_I2P_RANGE = (0.4, 1.2), (2.4, 6.0)
 # chain inverters: (name, NMOS w, ng, PMOS w, ng)
-CHAIN = [("I1", 2.0, 1, 4.0, 2), ("I2", 4.0, 2, W_I2P, 2), ("I3", 4.0, 2, 1.0, 1), ("I4", 1.0, 1, 6.0, 2)]
+CHAIN = [("I1", 2.0, 1, 4.0, 2), ("I2", 4.0, 2, W_I2P, 2), ("I3", 8.0, 4, 4.0, 2), ("I4", 1.0, 1, 6.0, 2)]
 BITS = 8
 LEGS = 4                  # range legs: leg k is 2^k fingers per device
 FIRST_M = [1, 1, 1, 1, 2, 4, 8, 16]  # the gate buffer's first inverter, m
@@ -165,7 +166,7 @@ FIRST_M = [1, 1, 1, 1, 2, 4, 8, 16]  # the gate buffer's first inverter, m
 # every-code deck at tt (see the failure note on the plates' fixed load);
 # the schematic takes the same sides.
 CAP_SIDE = [1.145, 1.735, 2.560, 3.695, 5.305, 7.565, 10.780, 15.285]
-W_SW, W_BN, W_BP, L = 0.5, 0.15, 0.3, 0.13
+W_SW, W_BN, W_BP, L = 1.0, 0.15, 0.3, 0.13
 
 # ---- rows (y, um) --------------------------------------------------------
 def inverter_rows(base, n_height, p_height):
@@ -544,7 +545,7 @@ label(M1, "vdd", 0.1, (RAIL1[0] + RAIL1[1]) / 2)
 # ---- the drawing is what the header says ---------------------------------
 expected_mos = sum(ngn + ngp for _, _, ngn, _, ngp in CHAIN) + sum(2 * FIRST_M[k] + 3 * 2 ** k for k in range(BITS)) \
     + sum(2 + 2 * 2 ** k for k in range(LEGS))  # a range inverter and a leg's two PMOS of 2^k fingers
-assert found["mos"] == expected_mos == 884, found
+assert found["mos"] == expected_mos == 887, found  # I3 in 4 + 2 fingers
 assert found["cap"] == BITS
 texts = {t.text_string for t in top.shapes(ly.layer(*LABEL[M1])).each() if t.is_text()} | \
         {t.text_string for t in top.shapes(ly.layer(*LABEL[M2])).each() if t.is_text()}
