@@ -184,7 +184,16 @@
 *     codes), INL over codes 1..255 0.95 ps (0.60 ps from code 20, 0.38 ps
 *     from code 37: the plates lag on the fastest edges of the lowest
 *     codes). No corner picks r = 15 at tt.
-* (d) Mismatch samples at tt: @S_LINE@
+* (d) Mismatch samples at tt, this schematic with its loads (signoff sim
+*     signoff/rafin.toml dtc --corner tt, 16 samples, 2026-12-22
+*     07:32-07:54 UTC; each sample its own gain run and pick: r = 7 in 13,
+*     r = 6 in 3): INL about C0 0.159 to 0.649 ps over every code of the
+*     span (the dtc_inl row: at most 2 ps), mean plus three sigma 0.790 ps;
+*     LSB 1.522-1.609 ps, 175.3-185.3 codes a period, DNL 0.10-0.95 ps,
+*     every sample monotonic (smallest step 0.70 ps); power 130.1-131.0 uW.
+*     The DTC before the legs read 0.46 to 2.26 ps there, 2 of 16 above 2
+*     ps, all five step-backs at the carry into bit 7 (CI run CI14, commit
+*     3fd0944, 2026-12-21); its switches were one instance a bit.
 * Run time: a corner 84-126 s of ngspice (76 000-80 000 Newton iterations,
 * 22 000-23 000 time points: a gain run, a first run and a main run of
 * 61-64 codes), against 15-20 s for the range alone at r = 0 before; a
