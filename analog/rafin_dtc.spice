@@ -165,7 +165,12 @@
 *     ff        1         163.61 (1.724)   180.13    1.566     0.533    398.7
 *     ss_cold   13        79.43 (3.550)    184.95    1.525     0.868    387.8
 *     ff_hot    1         161.51 (1.746)   178.15    1.583     0.778    403.8
-*     (ps; the span 181-189 codes, 45-49 of them measured)
+*     (ps; the span 181-189 codes, 45-49 of them measured). Every code of
+*     the span measured instead (the bench's sample codes at the pick, no
+*     mismatch, 2026-12-22 07:58-08:02 UTC): ff_hot r = 1, INL 0.738 ps,
+*     DNL 0.13 ps, LSB 1.582 ps; ss_cold r = 13, INL 0.811 ps, DNL 0.13 ps,
+*     LSB 1.525 ps: the sampled figures read 0.04-0.06 ps higher (their
+*     span ends up to 3 codes wider).
 * (b) The schematic without loads, analog/rafin_dtc_drawn.spice (a copy of
 *     signoff/rafin.toml with that schematic; 2026-12-22 07:10-07:13 UTC):
 *     tt        7         108.88 (2.590)   184.15    1.531     0.229    389.1
