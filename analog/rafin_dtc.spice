@@ -165,7 +165,12 @@
 *     ff        1         163.61 (1.724)   180.13    1.566     0.533    398.7
 *     ss_cold   13        79.43 (3.550)    184.95    1.525     0.868    387.8
 *     ff_hot    1         161.51 (1.746)   178.15    1.583     0.778    403.8
-*     (ps; the span 181-189 codes, 45-49 of them measured)
+*     (ps; the span 181-189 codes, 45-49 of them measured). Every code of
+*     the span measured instead (the bench's sample codes at the pick, no
+*     mismatch, 2026-12-22 07:58-08:02 UTC): ff_hot r = 1, INL 0.738 ps,
+*     DNL 0.13 ps, LSB 1.582 ps; ss_cold r = 13, INL 0.811 ps, DNL 0.13 ps,
+*     LSB 1.525 ps: the sampled figures read 0.04-0.06 ps higher (their
+*     span ends up to 3 codes wider).
 * (b) The schematic without loads, analog/rafin_dtc_drawn.spice (a copy of
 *     signoff/rafin.toml with that schematic; 2026-12-22 07:10-07:13 UTC):
 *     tt        7         108.88 (2.590)   184.15    1.531     0.229    389.1
@@ -184,7 +189,16 @@
 *     codes), INL over codes 1..255 0.95 ps (0.60 ps from code 20, 0.38 ps
 *     from code 37: the plates lag on the fastest edges of the lowest
 *     codes). No corner picks r = 15 at tt.
-* (d) Mismatch samples at tt: @S_LINE@
+* (d) Mismatch samples at tt, this schematic with its loads (signoff sim
+*     signoff/rafin.toml dtc --corner tt, 16 samples, 2026-12-22
+*     07:32-07:54 UTC; each sample its own gain run and pick: r = 7 in 13,
+*     r = 6 in 3): INL about C0 0.159 to 0.649 ps over every code of the
+*     span (the dtc_inl row: at most 2 ps), mean plus three sigma 0.790 ps;
+*     LSB 1.522-1.609 ps, 175.3-185.3 codes a period, DNL 0.10-0.95 ps,
+*     every sample monotonic (smallest step 0.70 ps); power 130.1-131.0 uW.
+*     The DTC before the legs read 0.46 to 2.26 ps there, 2 of 16 above 2
+*     ps, all five step-backs at the carry into bit 7 (CI run CI14, commit
+*     3fd0944, 2026-12-21); its switches were one instance a bit.
 * Run time: a corner 84-126 s of ngspice (76 000-80 000 Newton iterations,
 * 22 000-23 000 time points: a gain run, a first run and a main run of
 * 61-64 codes), against 15-20 s for the range alone at r = 0 before; a
