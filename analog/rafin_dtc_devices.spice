@@ -11,14 +11,14 @@
 * and a sharp edge into the gates of I2 and the range legs' drivers
 XM1n x1 in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM1p x1 in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-* I2: the driver of node a. Its PMOS (5.2 um, range 0's drive) and the
+* I2: the driver of node a. Its PMOS (4.9 um, range 0's drive) and the
 * range legs below set the LSB; NMOS 4 um empties node a and the plates
 * after the falling edge
 XM2n a x1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XM2p a x1 vdd vdd sg13_lv_pmos w=5.2u l=0.13u ng=2 as=1.768p ad=0.988p ps=11.76u pd=5.96u
+XM2p a x1 vdd vdd sg13_lv_pmos w=4.9u l=0.13u ng=2 as=1.666p ad=0.931p ps=11.16u pd=5.66u
 
 * ---- range legs on node a: leg k = 2^k units ------------------------------
-* a unit: two series PMOS fingers of 1.1 um, the switch (gate rb_k,
+* a unit: two series PMOS fingers of 1.04 um, the switch (gate rb_k,
 * source vdd, drain q_k) and the driver (gate x1, source q_k, drain a),
 * each leg one instance of m = 2^k a device; leg k is on when r_k = 1
 * (rb_k = 0). A unit adds a tenth of I2's PMOS drive (RANGE_C = 10).
@@ -31,14 +31,14 @@ XMr2n rb2 r2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.
 XMr2p rb2 r2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMr3n rb3 r3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMr3p rb3 r3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMl0s q0 rb0 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 m=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
-XMl0d a x1 q0 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 m=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
-XMl1s q1 rb1 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 m=2 as=0.374p ad=0.374p ps=2.88u pd=2.88u
-XMl1d a x1 q1 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 m=2 as=0.374p ad=0.374p ps=2.88u pd=2.88u
-XMl2s q2 rb2 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 m=4 as=0.374p ad=0.374p ps=2.88u pd=2.88u
-XMl2d a x1 q2 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 m=4 as=0.374p ad=0.374p ps=2.88u pd=2.88u
-XMl3s q3 rb3 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 m=8 as=0.374p ad=0.374p ps=2.88u pd=2.88u
-XMl3d a x1 q3 vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 m=8 as=0.374p ad=0.374p ps=2.88u pd=2.88u
+XMl0s q0 rb0 vdd vdd sg13_lv_pmos w=1.04u l=0.13u ng=1 m=1 as=0.3536p ad=0.3536p ps=2.76u pd=2.76u
+XMl0d a x1 q0 vdd sg13_lv_pmos w=1.04u l=0.13u ng=1 m=1 as=0.3536p ad=0.3536p ps=2.76u pd=2.76u
+XMl1s q1 rb1 vdd vdd sg13_lv_pmos w=1.04u l=0.13u ng=1 m=2 as=0.3536p ad=0.3536p ps=2.76u pd=2.76u
+XMl1d a x1 q1 vdd sg13_lv_pmos w=1.04u l=0.13u ng=1 m=2 as=0.3536p ad=0.3536p ps=2.76u pd=2.76u
+XMl2s q2 rb2 vdd vdd sg13_lv_pmos w=1.04u l=0.13u ng=1 m=4 as=0.3536p ad=0.3536p ps=2.76u pd=2.76u
+XMl2d a x1 q2 vdd sg13_lv_pmos w=1.04u l=0.13u ng=1 m=4 as=0.3536p ad=0.3536p ps=2.76u pd=2.76u
+XMl3s q3 rb3 vdd vdd sg13_lv_pmos w=1.04u l=0.13u ng=1 m=8 as=0.3536p ad=0.3536p ps=2.76u pd=2.76u
+XMl3d a x1 q3 vdd sg13_lv_pmos w=1.04u l=0.13u ng=1 m=8 as=0.3536p ad=0.3536p ps=2.76u pd=2.76u
 * I3: skewed low (NMOS 8 um in 4 fingers, PMOS 4 um in 2; DC trip 0.54 V
 * at tt)
 XM3n x3 a vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
@@ -60,12 +60,12 @@ XMs0_0 a g0 p0 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u
 XC0 p0 vss cap_cmim w=1.145u l=1.145u
 XMs1_0 a g1 p1 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs1_1 a g1 p1 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XC1 p1 vss cap_cmim w=1.735u l=1.735u
+XC1 p1 vss cap_cmim w=1.685u l=1.685u
 XMs2_0 a g2 p2 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs2_1 a g2 p2 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs2_2 a g2 p2 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs2_3 a g2 p2 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XC2 p2 vss cap_cmim w=2.560u l=2.560u
+XC2 p2 vss cap_cmim w=2.510u l=2.510u
 XMs3_0 a g3 p3 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs3_1 a g3 p3 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs3_2 a g3 p3 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -74,7 +74,7 @@ XMs3_4 a g3 p3 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u
 XMs3_5 a g3 p3 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs3_6 a g3 p3 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs3_7 a g3 p3 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XC3 p3 vss cap_cmim w=3.695u l=3.695u
+XC3 p3 vss cap_cmim w=3.660u l=3.660u
 XMs4_0 a g4 p4 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs4_1 a g4 p4 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs4_2 a g4 p4 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -83,7 +83,7 @@ XMs4_4 a g4 p4 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u
 XMs4_5 a g4 p4 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs4_6 a g4 p4 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs4_7 a g4 p4 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XC4 p4 vss cap_cmim w=5.305u l=5.305u
+XC4 p4 vss cap_cmim w=5.280u l=5.280u
 XMs5_0 a g5 p5 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs5_1 a g5 p5 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs5_2 a g5 p5 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -92,7 +92,7 @@ XMs5_4 a g5 p5 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u
 XMs5_5 a g5 p5 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs5_6 a g5 p5 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs5_7 a g5 p5 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XC5 p5 vss cap_cmim w=7.565u l=7.565u
+XC5 p5 vss cap_cmim w=7.545u l=7.545u
 XMs6_0 a g6 p6 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs6_1 a g6 p6 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs6_2 a g6 p6 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -101,7 +101,7 @@ XMs6_4 a g6 p6 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u
 XMs6_5 a g6 p6 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs6_6 a g6 p6 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs6_7 a g6 p6 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XC6 p6 vss cap_cmim w=10.780u l=10.780u
+XC6 p6 vss cap_cmim w=10.765u l=10.765u
 XMs7_0 a g7 p7 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs7_1 a g7 p7 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMs7_2 a g7 p7 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u

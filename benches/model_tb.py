@@ -1187,7 +1187,7 @@ def dtc_fill(codes, delays):
     return first, filled
 
 
-def dtc_delays(header, netlist, rundir, vdd):
+def dtc_delays(header, netlist, rundir, vdd, rng=0):
     """The delay of codes first..last (dtc_window) with the dtc bench's own
     decks and procedure (benches/dtc_tb_inl.py, measure_codes: its driver,
     its arbiter flop and PFD loads clocked just after the output edge, the
@@ -1196,7 +1196,7 @@ def dtc_delays(header, netlist, rundir, vdd):
     run), the codes between from dtc_fill. Returns (the first code, the
     delays of codes first..last, the codes measured, their delays). main()
     fails when the measured LSB asks more codes than first..last."""
-    run = dtc_tb_inl.measure_codes(header, netlist, vdd, rundir, dtc_codes_needed, tag="model_dtc")
+    run = dtc_tb_inl.measure_codes(header, netlist, vdd, rundir, dtc_codes_needed, tag="model_dtc", rng=rng)
     add_seconds(run["seconds"])
     codes = list(run["codes"])
     d = np.asarray(run["delays"], dtype=float)
@@ -1302,7 +1302,7 @@ def frozen_edge_noise(rundir, tag, tran_text, noise_base, held, stages, t_edge, 
     return fq, var, figs
 
 
-def dtc_jitter(header, netlist, rundir, vdd, code):
+def dtc_jitter(header, netlist, rundir, vdd, code, rng=0):
     """The DTC's time noise at `code` (frozen_edge_noise): its four stages
     on the rising edge that it delays (x1 falls, the loaded node a rises,
     x3 falls, out rises), driven as in the dtc bench (a 40 ps source edge
@@ -1313,7 +1313,9 @@ def dtc_jitter(header, netlist, rundir, vdd, code):
     bits = [(code >> k) & 1 for k in range(8)]
     dut = ["Vdtc vdtcs 0 {vdd}", "Rdtc vdtcs vdtc 1", "Vsup vsups 0 {vdd}", "Rsup vsups vsup 1",
            *[f"Vd{b} d{b} 0 {bits[b] * vdd:.4f}" for b in range(8)],
-           "XDUT div out d0 d1 d2 d3 d4 d5 d6 d7 vdtc 0 rafin_dtc"]
+           *[f"Vr{b} r{b}s 0 {((rng >> b) & 1) * vdd:.4f}" for b in range(dtc_tb_inl.RANGE_BITS)],
+           *[f"Rr{b} r{b}s r{b} 500" for b in range(dtc_tb_inl.RANGE_BITS)],
+           "XDUT div out d0 d1 d2 d3 d4 d5 d6 d7 r0 r1 r2 r3 vdtc 0 rafin_dtc"]
     tran = [f"* model_tb: rafin_dtc at code {code}, one timed rising edge", f'.include "{header}"',
             f'.include "{netlist}"', *dut,
             f"Vin src 0 PULSE(0 {vdd:.4f} 0.49n 20p 20p 1.2n 4n)", "Rin src inp 50",
@@ -2132,7 +2134,13 @@ def main():
 
     # ---- DTC
     part("dtc")
-    dtc_first, delays, dtc_codes, dtc_measured = dtc_delays(header, netlist, rundir, vdd)
+    # the range code that the logic's calibration picks from the LMS gain at
+    # its reset range 0 (the dtc bench's gain run and rafin.dtc_range), and
+    # the DTC measured at it: the model sets its codes there
+    gain0 = dtc_tb_inl.gain_run(header, netlist, vdd, rundir, tag="model_dtc_gain")
+    add_seconds(gain0["seconds"])
+    dtc_rng = gain0["pick"]
+    dtc_first, delays, dtc_codes, dtc_measured = dtc_delays(header, netlist, rundir, vdd, dtc_rng)
     dtc_last = dtc_first + delays.size - 1
     try:
         fit = measure.inl_centred(delays, dtc_first, model.DTC_MID, 282e-12)
@@ -2166,6 +2174,7 @@ def main():
         fail(f"no measured trim step of the flop at corner {corner!r} (SAFF_TRIM_STEP_S)")
     plant = PlantParams(fref=FREF, vctrl=np.array(VCTRL_POINTS), f_band=freq, icp_a=ieff, r1=flt["r1"],
                         c1=flt["c1"], c2=flt["c2"], r3=flt["r3"], c3=flt["c3"], vmid=vmid, dtc_delay_s=d256,
+                        dtc_range_ref=dtc_rng,
                         saff_offset_s=-offset_s, saff_trim_step_s=TRIM_STEP_S, corner=corner,
                         source=f"model_tb at {corner}, schematic block benches; DTC: {len(dtc_codes)} codes of "
                                f"{dtc_first}..{dtc_last} measured, the codes between from a parabola a {DTC_SEGMENT}-code "
@@ -2199,7 +2208,7 @@ def main():
     # PFD, by .noise at their switching points
     part("dtc_pfd_noise")
     code_mid = model.DTC_MID
-    f_dj, var_dtc, figs_dtc = dtc_jitter(header, netlist, rundir, vdd, code_mid)
+    f_dj, var_dtc, figs_dtc = dtc_jitter(header, netlist, rundir, vdd, code_mid, dtc_rng)
     f_pj, var_pfd, figs_pfd = pfd_jitter(header, netlist, rundir, vdd)
 
     # ---- the divider at this corner
@@ -2478,6 +2487,7 @@ def main():
     out("kvco_min_mhz_v", kvco.min() / 1e6)
     out("kvco_max_mhz_v", kvco.max() / 1e6)
     out("c_vco_ff", c_vco * 1e15)
+    out("dtc_range_code", dtc_rng, "the range code the logic picks from the gain at range 0")
     out("dtc_lsb_ps", fit["lsb_s"] * 1e12)
     out("dtc_inl_ps", fit["inl_s"] * 1e12)
     out("ieff_code7_ua", ieff[7] * 1e6)

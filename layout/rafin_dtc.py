@@ -147,8 +147,8 @@ LABEL = {M1: (8, 25), M2: (10, 25)}
 # (both series PMOS of every leg) and I2's PMOS (two fingers). The geometry
 # holds any leg finger of 0.4-1.2 um and any I2 PMOS of 2.4-6.0 um (two
 # fingers of at most 3 um, the PMOS row).
-W_LEG = 1.1              # um, one finger of a range leg's switch or driver
-W_I2P = 5.2               # um, I2's PMOS, ng = 2
+W_LEG = 1.04              # um, one finger of a range leg's switch or driver
+W_I2P = 4.9               # um, I2's PMOS, ng = 2
 W_LEG_RANGE, W_I2P_RANGE = (0.4, 1.2), (2.4, 6.0)
 # chain inverters: (name, NMOS w, ng, PMOS w, ng)
 CHAIN = [("I1", 2.0, 1, 4.0, 2), ("I2", 4.0, 2, W_I2P, 2), ("I3", 8.0, 4, 4.0, 2), ("I4", 1.0, 1, 6.0, 2)]
@@ -165,7 +165,7 @@ FIRST_M = [1, 1, 1, 1, 2, 4, 8, 16]  # the gate buffer's first inverter, m
 # times bit 7's unit on the extraction, in two rounds of the dtc bench's
 # every-code deck at tt (see the failure note on the plates' fixed load);
 # the schematic takes the same sides.
-CAP_SIDE = [1.145, 1.735, 2.560, 3.695, 5.305, 7.565, 10.780, 15.285]
+CAP_SIDE = [1.145, 1.685, 2.510, 3.660, 5.280, 7.545, 10.765, 15.285]
 W_SW, W_BN, W_BP, L = 1.0, 0.15, 0.3, 0.13
 
 # ---- rows (y, um) --------------------------------------------------------

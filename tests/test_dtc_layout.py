@@ -1,7 +1,7 @@
 """Tests of the DTC's layout script (layout/rafin_dtc.py): drawn in a
 temporary folder with the kit's PCells, its GDS holds the top cell
 rafin_dtc, a label for every port on a metal label layer of the top cell,
-the schematic's 884 MOS fingers (gates: GatPoly over Activ) and 8 MIMs.
+the schematic's 887 MOS fingers (gates: GatPoly over Activ) and 8 MIMs.
 Reading the GDS goes through a second `klayout -zz` run, so the tests need
 KLayout and the kit, as the layout does; without them they fail."""
 
@@ -75,13 +75,13 @@ def test_every_port_is_labelled_on_metal_and_nothing_else(drawn):
 
 
 def test_device_counts_are_the_schematics(drawn):
-    # chain 13 fingers; per bit k: first inverter 2 m_k, output inverter and
+    # chain 16 fingers (I3 in 4 + 2); per bit k: first inverter 2 m_k, output inverter and
     # switch 3 * 2^k fingers (m_k = 1, 1, 1, 1, 2, 4, 8, 16); per range leg k:
     # its inverter 2, its switch and driver 2 * 2^k fingers
     first = [1, 1, 1, 1, 2, 4, 8, 16]
     bits = sum(2 * m + 3 * 2 ** k for k, m in enumerate(first))
     legs = sum(2 + 2 * 2 ** k for k in range(4))
-    assert drawn["found"]["gates"] == 13 + bits + legs == 884
+    assert drawn["found"]["gates"] == 16 + bits + legs == 887
     assert drawn["found"]["mims"] == 8
 
 
@@ -93,9 +93,9 @@ def test_png_is_written_and_small(drawn):
 
 
 def test_outline_is_the_floorplans(drawn):
-    # about 208 x 29.6 um: a wrong row pitch or a lost column moves it by far more
+    # about 209 x 30.1 um: a wrong row pitch or a lost column moves it by far more
     assert drawn["found"]["width"] == pytest.approx(207.9, abs=2.0)
-    assert drawn["found"]["height"] == pytest.approx(29.6, abs=0.5)
+    assert drawn["found"]["height"] == pytest.approx(30.1, abs=0.5)
 
 
 def test_missing_kit_fails_loudly(tmp_path):
@@ -110,7 +110,7 @@ def test_missing_kit_fails_loudly(tmp_path):
 def _drawn_with(tmp_path, w_leg, w_i2p):
     """The script with its two widths replaced, drawn into tmp_path: (run, gates)."""
     script = (ROOT / "layout" / "rafin_dtc.py").read_text()
-    edited = script.replace("\nW_LEG = 0.64 ", f"\nW_LEG = {w_leg} ").replace("\nW_I2P = 3.2 ", f"\nW_I2P = {w_i2p} ")
+    edited = script.replace("\nW_LEG = 1.04 ", f"\nW_LEG = {w_leg} ").replace("\nW_I2P = 4.9 ", f"\nW_I2P = {w_i2p} ")
     assert edited.count(f"\nW_LEG = {w_leg} ") == 1 and edited.count(f"\nW_I2P = {w_i2p} ") == 1
     copy = tmp_path / "rafin_dtc.py"
     copy.write_text(edited)
@@ -125,18 +125,18 @@ def _drawn_with(tmp_path, w_leg, w_i2p):
     return run, json.loads(out.read_text())
 
 
-@pytest.mark.parametrize("w_leg, w_i2p", [(0.4, 2.4), (1.2, 4.4)])
+@pytest.mark.parametrize("w_leg, w_i2p", [(0.4, 2.4), (1.2, 6.0)])
 def test_widths_at_their_extremes_keep_the_drawing(tmp_path, w_leg, w_i2p):
-    # the leg finger and I2's PMOS may move within 0.4-1.2 / 2.4-4.4 um:
+    # the leg finger and I2's PMOS may move within 0.4-1.2 / 2.4-6.0 um:
     # the same fingers, ports and outline at both ends
     run, found = _drawn_with(tmp_path, w_leg, w_i2p)
     assert found is not None, run.stdout + run.stderr
-    assert found["gates"] == 884 and set(found["labels"]) == PORTS
+    assert found["gates"] == 887 and set(found["labels"]) == PORTS
     assert found["width"] == pytest.approx(207.9, abs=2.0)
-    assert found["height"] == pytest.approx(29.6, abs=0.5)
+    assert found["height"] == pytest.approx(30.1, abs=0.5)
 
 
-@pytest.mark.parametrize("w_leg, w_i2p", [(1.4, 3.2), (0.64, 5.0)])
+@pytest.mark.parametrize("w_leg, w_i2p", [(1.4, 4.9), (1.04, 6.5)])
 def test_a_width_out_of_its_range_fails(tmp_path, w_leg, w_i2p):
     run, found = _drawn_with(tmp_path, w_leg, w_i2p)
     assert found is None
