@@ -162,10 +162,11 @@ FIRST_M = [1, 1, 1, 1, 2, 4, 8, 16]  # the gate buffer's first inverter, m
 # of 2^k units the small bits came out heavier per unit (bit 0 2.59 ps, bit
 # 7 2.00 ps a unit) and the extracted DTC stepped back at every carry into
 # bits 5-7. The sides of bits 1-7 are grown so that each bit weighs 2^k
-# times bit 7's unit on the extraction, in two rounds of the dtc bench's
-# every-code deck at tt (see the failure note on the plates' fixed load);
-# the schematic takes the same sides.
-CAP_SIDE = [1.145, 1.685, 2.510, 3.660, 5.280, 7.545, 10.765, 15.285]
+# times bit 7's unit on the extraction, in four rounds of the dtc bench's
+# every-code deck at tt (see the failure note on the plates' fixed load),
+# bit 7 then 25 nm longer for the step from code 127 to 128 at the range
+# picked (analog/rafin_dtc.spice); the schematic takes the same sides.
+CAP_SIDE = [1.145, 1.685, 2.510, 3.660, 5.280, 7.545, 10.765, 15.310]
 W_SW, W_BN, W_BP, L = 1.0, 0.15, 0.3, 0.13
 
 # ---- rows (y, um) --------------------------------------------------------

@@ -25,3 +25,15 @@
   bits 1-7 within 0.9 % of bit 7's unit and bit 0 6.8 % heavier (0.2 ps);
   the range at r = 0 grew from 632 to 765 ps at tt, and the block from
   207.9 x 27.75 to 207.9 x 29.59 um.
+- Then, with the switches 1 um and I3 8 / 4 um for the bow at the picked
+  range (failure note dtc-range-bow), the weights moved again (bit 0 2.49,
+  bits 1-6 0.2-3.5 % heavier than bit 7's unit, the step from 127 to 128
+  -0.25 ps at r = 0, tt): two more rounds (2026-12-22 07:58-08:08 UTC) gave
+  sides 1.145, 1.685, 2.510, 3.660, 5.280, 7.545, 10.765, 15.285 um and at
+  tt, r = 0 an INL of 1.05 ps about C0 at a 2.27 ps LSB, monotonic (least
+  step 0.71 ps). At the picked ranges of the five corners the step from
+  127 to 128 still read 0.94 / 1.43 / 0.34 / 1.51 / 0.42 ps (tt / ss / ff /
+  ss_cold / ff_hot, LSB 1.52-1.60 ps; the wiring weighs relatively more
+  where the MIM is thinner), and 2 of the first 12 mismatch samples at tt
+  stepped back there by 0.18 and 0.30 ps: bit 7's side went to 15.310 um
+  (about 1 ps more at r = 0, tt).
