@@ -59,7 +59,10 @@ Printed, each figure for the codes that the run measured:
   codes_per_period  282 ps over the LSB about C0 at the pick (pick_lsb_ps
                at a corner, lsb_ps on a sample)
   delay0_ps    delay of code 0
-  range_ps     delay(255) - delay(0): a corner's run, and every code
+  range_ps     delay(255) - delay(0) at r = 0 (the gain run), the most
+               range: the dtc_range row
+  range_pick_ps  delay(255) - delay(0) at the pick: a corner's run, and
+               every code
   pick_lsb_ps, pick_inl_ps, pick_codes_282  a corner's run: the LSB, the
                nominal INL and the codes of the span about C0, read over
                the codes measured in it (rafin.measure.inl_centred_sampled)
@@ -153,18 +156,19 @@ RANGE_CODES = [0, 254, 255]
 # slope over the codes C0 - 64 .. C0 + 32 is the LSB about C0, 282 ps over
 # it the gain K in codes a VCO period, and the logic's rule
 # (rafin.dtc_range.range_pick) turns K into the range code r it would set.
-# Everything else is measured at that r: the range row's codes (the range
-# that the loop has at the corner), a sample's span (its INL), and at a
-# corner the span's codes at a stride of INL_STRIDE, with the last code
-# before each carry into bit 5 and up (31, 63, ... 223) among them, for the
-# LSB, the codes a period and the nominal INL at the range picked (no row
-# reads these; rafin.measure.inl_centred_sampled). Code 255 at r = 0 does
-# not fit at ss: its edge (some 1.52 ns after the source's) comes after the
-# input's fall at 1.5 ns, the divider's shortest high time, so the range row
-# is read at the range that the logic sets, not at r = 0; and the gain run
-# stops at C0 + 32 (code 160: about 1.2 ns at ss and ss_cold at r = 0,
-# where C0 + 64 came within 0.15 ns of the fall; the span at r = 0 there
-# reaches about C0 + 36).
+# Everything else is measured at that r: a sample's span (its INL), and at
+# a corner the range at the pick (range_pick_ps) and the span's codes at a
+# stride of INL_STRIDE, with the last code before each carry into bit 5 and
+# up (31, 63, ... 223) among them, for the LSB, the codes a period and the
+# nominal INL at the range picked (no row reads these;
+# rafin.measure.inl_centred_sampled). The range row (range_ps) is read at r
+# = 0, the most range, from the gain run's codes 254 and 255: on the drawn
+# block's extraction code 255 at r = 0 ends 1.21 ns after the DTC's input
+# edge at ss (928 ps of range after 285 ps at code 0), inside the input's
+# 1.5 ns high time (the divider's shortest); on the schematic of the first
+# range sizes it came some 1.52 ns after the source's edge, after the fall,
+# and a run whose edge misses its period fails. The gain's fit stops at C0
+# + 32 (code 160).
 R_GAIN = 0
 GAIN_CODES = [0, DTC_MID - 64, DTC_MID - 32, DTC_MID, DTC_MID + 32]
 # The gain run goes on to codes 254 and 255 (255 after 254, as in

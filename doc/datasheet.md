@@ -107,6 +107,7 @@ Analog part, `rafin_pll` (ports in its order):
 | icp0-3 | in | static (clk_ref) | rail to rail | the pump's leg switches | internal, from icp[3:0]: pump current 25 uA x (1 + code) |
 | p0-3 | in | clk_div | rail to rail | the divider's reload gates, one transmission gate a bit | internal, from p[3:0]: ratio 16 + p; written at clk_div's fall, it sets the interval after the next rising edge |
 | dtc0-7 | in | clk_div | rail to rail | each bit's gate buffer, its first inverter 0.15 / 0.3 um with m = 1, 1, 1, 1, 2, 4, 8, 16 | internal, from dtc[7:0]: the DTC code, changed after clk_div falls |
+| dtcr0-3 | in | static (clk_div: changed once, at the range pick, after clk_div falls) | rail to rail | the DTC's range inverters, 0.15 / 0.3 um each | internal, from dtc_r[3:0]: the DTC's range code r (1 / LSB grows as 10 + r), set by the logic's range calibration |
 | sa0-4, sax, sb0-4 | in | static (clk_div: at most one trim step a divider tick) | rail to rail | groups of MOS capacitors in the flop, a group loading its node when low: 0.53 fF a unit on, 0.21 fF off, 8.5 fF for 16 units (ngspice ac, tt, 2026-12-20 19:37 UTC, schematic) | internal, from saff_sa, saff_sax, saff_sb: the flop's offset trim, ports beyond the block table's so that the trim can put the flop's zero on the loop's |
 | hold | in | static (clk_ref) | rail to rail | the gates of the filter's two hold switches (NMOS 8 / 0.13 um) | internal: 1 holds the filter at vmid (band search) |
 | bias_en | in | static (clk_ref) | rail to rail | rafin_bias's enable | internal: 0 turns every bias branch off, the VCO stops |
@@ -133,6 +134,7 @@ icp, hold and bias_en as constant levels through 500 ohm):
 | cfg_rdata[31:0] | out | combinational from cfg_addr | the register at cfg_addr (0 outside the map); external |
 | band[3:0], icp[3:0], hold, bias_en | out | static (clk_ref) | to rafin_pll, from the sequencer; internal |
 | p[3:0], dtc[7:0] | out | clk_div | to rafin_pll, from the accumulator; internal |
+| dtc_r[3:0] | out | clk_div (a flop, changed after clk_div falls) | to rafin_pll's dtcr3-dtcr0: the DTC's range code, RANGE[3:0] until the range calibration picks it (RANGE[11:8] reads it); internal |
 | saff_sa[4:0], saff_sax, saff_sb[4:0] | out | static (clk_div) | to rafin_pll's sa4-sa0, sax, sb4-sb0: the trim code decoded and registered, all high at code 32; ports beyond the block table's (with the decode in the flop's cell the whole loop ran 30 % longer); internal |
 | saff_trim[5:0] | out | clk_div | the trim code, offset binary (also TRIM[21:16]); for observation, not wired in rafin_pll |
 | lock, lol, band_fail | out | clk_ref | status (also STATUS[8], [9], [10]); external |
@@ -150,7 +152,7 @@ restart. The fields are those of the register map (The logic).
 | CTRL[2] int_mode | 0 | 1 |
 | FREQ | nint = floor(N) in [24:20], frac = round((N - nint) x 2^20) in [19:0] | nint = N in [24:20]; frac not used |
 | divider | 16 + p with p = nint + carry - 16: 28 and 29 for nint 28, 29 and 30 for nint 29 | nint on every cycle (p = nint - 16) |
-| DTC | code C0 = 128 until the sequence's DTC state, then C0 + floor((r - 1/2) K), codes C0 - K/2 .. C0 + K/2, K from GAIN_PRE (reset 122.2 codes a VCO period) | C0 = 128 on every cycle |
+| DTC | code C0 = 128 until the sequence's DTC state, then C0 + floor((r - 1/2) K), codes C0 - K/2 .. C0 + K/2, K from GAIN_PRE (reset 122.2 codes a VCO period); its range code from RANGE (reset 0, the least drive) until the range calibration sets it once the LMS's acquisition gear ends (the range calibration, below) | C0 = 128 on every cycle; the range stays at RANGE's |
 | LMS | held at GAIN_PRE until RUN, then sign-error on the residue's first difference: field 15 (step -1, mu = 2 codes) for 8192 updates, then step 4 (1/16 code), IIR shift 3 (the LMS register's reset); CTRL[5] keeps it off, CTRL[4] freezes it, CTRL[3] puts it in the tracking gear at once | held |
 | flop trim | runs on the LMS's updates from code 32, T = 4 then 32 | held |
 
@@ -236,8 +238,8 @@ against the specification's 15 us; at tt that is about 80 cycles after RUN.
 | Flop's trim: the step a code (the least-squares fit over codes 0, 15, 16, 32, 47, 48, 63); the step across the 16-unit groups' carries, 15 to 16 and 47 to 48; the reach from code 32 to codes 0 and 63 | (design: monotonic; the reach covers the corners' offsets plus 3 sigma) | 0.537 ps (ss 0.678, ff 0.453, ss_cold 0.607, ff_hot 0.491); 0.385 / 0.382 ps (ss 0.653 / 0.644, ff 0.176 / 0.177, ss_cold 0.705 / 0.638, ff_hot 0.084 / 0.085; each to 0.0625 ps): monotonic at every corner, the 16-unit groups giving less than 16 steps at tt and the fast corners; +17.2 / -16.7 ps (ss_cold +19.5 / -18.7 against -8.30 - 3 x 3.55 = -18.9 ps; ff_hot +15.7 / -15.2 against +12.5 ps) | `make saff` (same runs) |
 | Pump: current at code 7; up/down mismatch at 0.6 V and worst over 0.3-0.9 V | | 200.6 uA (ss 179.5, ff 226.6); 0.08 %, 0.30 % | `make cp` (2026-12-20 18:00-18:05 UTC) |
 | Filter: loop gain crossing, phase margin, closed-loop bandwidth (200 uA, 150 MHz/V, N = 28.7) | 2 MHz +-30 %, at least 50 deg (model rows, on every band) | 1.23 MHz, 58.1 deg, 2.07 MHz | `make lf` |
-| DTC: INL about the best-fit line over the codes spanning 282 ps, no mismatch | (with mismatch, 16 samples: at most 2 ps) | 1.38 ps over 125 codes (ss 1.58 over 86, ff 0.57 over 192; ss_cold 1.40 over 97, ff_hot 1.86 over 194) | D |
-| DTC: LSB; DNL; delay of code 0; power at 125 MHz | | 2.28 ps; 0.10 ps; 230 ps; 81 uW | D |
+| DTC (drawn, extracted): the range code the logic picks; one VCO period (282 ps) in codes there; the LSB there | (170-195 codes) | 6, 187.6 codes, 1.503 ps (ss 13, 182.3, 1.547; ff 0, 182.8, 1.543; ss_cold 11, 185.7, 1.519; ff_hot 0, 180.3, 1.564) | D5 (the drawn DTC's section) |
+| DTC (drawn, extracted): INL about the best-fit line over the codes spanning 282 ps at the pick, no mismatch; range at r = 0 | (with mismatch, 16 samples: at most 2 ps; dtc_range at least 300 ps) | 0.42 ps; 611.4 ps (ss 1.05, 928.2; ff 0.52, 393.3; ss_cold 1.12, 832.0; ff_hot 0.72, 399.7) | D5 |
 | DTC and PFD: time noise at their switching points (.noise, the model bench's measured inputs) | (model input) | DTC 314 fs (ss 422, ff 246, ss_cold 300, ff_hot 363); PFD 293 fs (ss 453, ff 205, ss_cold 339, ff_hot 295) | model bench, `signoff sim signoff/rafin.toml model --corner C`, 2026-12-20 18:12-18:43 UTC |
 | Coil: differential inductance and series resistance (AC at 100 MHz of its cell) | | 3.999 nH, 8.2 ohm | same |
 | Loop: closed-loop bandwidth and phase margin over the 16 bands at the reset pump table (model) | 1.4-2.6 MHz, at least 50 deg | 1.88-2.15 MHz, 54.4 deg (ss 1.81-2.09, 53.0; ff 1.89-2.25, 55.1; ss_cold 1.82-2.11, 53.4; ff_hot 1.82-2.28, 54.9) | model bench, 2026-12-20 17:29-17:59 UTC |
@@ -433,51 +435,69 @@ at tt. All three are redrawn from CI run CI14 (a clean clone of 3fd0944,
 
 ## The drawn DTC (extracted)
 
-`layout/rafin_dtc.py` draws rafin_dtc with the kit's SG13_dev PCells: 846
-MOS fingers (each schematic instance one PCell of m x ng fingers) and 8
-MIMs, in one row of columns, the chain at the left and then one column a
-bit (its two gate-buffer inverters, its switch above them, its MIM in the
-cap band above); the script's header gives the floorplan and the rules it
-leans on. `make layout` writes `build/layout/rafin_dtc.gds` and
-`doc/dtc_layout.png`; `signoff/rafin_dtc.toml` (kind analog) holds the GDS
-to the kit's DRC and to LVS against `analog/rafin_dtc_drawn.spice` (the
-devices of `analog/rafin_dtc.spice` without its estimated wire loads),
-extracts it (capacitance only) and runs the dtc bench on the extracted
-block, with rafin_saff and rafin_pfd as loads from their schematics. A
-planted cut in node a's Metal2 line (`tests/faults/layout_dtc_cut_strap.patch`)
-must fail LVS, and does. Run **L2**: `signoff run signoff/rafin_dtc.toml
--j 2` (`make signoff-dtc` without `make layout`), 2026-12-21 07:35-07:46 UTC,
-658 s, `SIGNOFF PASS` (drc, lvs, pex, spec, faults and lock passed); run
-**L3**, `make signoff-dtc JOBS=2` on commit d9ff995 with the Makefile's JOBS (commit 1826bf9), build/layout and
-build/signoff/rafin_dtc removed first (the GDS drawn anew), 2026-12-21
-07:53-08:03 UTC, 572 s, `SIGNOFF PASS`, read every figure below to the
-printed digit (ngspice 168-227 s a corner).
+`layout/rafin_dtc.py` draws rafin_dtc (`analog/rafin_dtc.spice`, one file:
+the schematic carries no estimated wire loads) with the kit's SG13_dev
+PCells: 887 MOS fingers and 8 MIMs, in one row of columns, the chain at
+the left with the four range legs and their inverters above it, then one
+column a bit (its two gate-buffer inverters, its switch above them, its MIM
+in the cap band above); the script's header gives the floorplan and the
+rules it leans on. `make layout` writes `build/layout/rafin_dtc.gds` and
+`doc/dtc_layout.png`. Both configurations simulate its extraction
+(capacitance only): `signoff/rafin.toml` (the dtc, loop and model benches:
+the rows dtc_range, dtc_inl, ref_spur and the model's rows read the drawn
+block) and `signoff/rafin_dtc.toml` (kind analog: DRC, LVS against the
+schematic, the extraction, the row dtc_range on the drawn block alone, and
+a planted cut in node a's Metal2 line, `tests/faults/layout_dtc_cut_strap.patch`,
+that LVS must catch). The benches fold the extraction's parallel fingers
+into m= instances (`rafin/netlist.py`; 93 instances): exact without
+mismatch (the DTC before its range legs read codes 0, 254 and 255 within
+0.001 ps of the unfolded 846-instance netlist, 5.5 s of ngspice against
+30.0 s, tt, 2026-12-22 06:52-06:58 UTC), while a mismatch sample keeps each
+set of switch fingers as 8 instances, since the kit draws its width and
+length deviations once an instance (so those deviations are some 4 times
+the 128 independent fingers' for bit 7: pessimistic).
 
 ![DTC layout](dtc_layout.png)
 
-| figure (extracted layout) | result | run |
-|---|---|---|
-| area (bounding box) | 5768.5 um^2, 207.9 x 27.75 um | L2 (lvs) |
-| DRC; LVS | no violation; 56 devices (the fingers merged in parallel) and 12 ports match | L2 |
-| wiring capacitance, all nets | 388.1 fF | L2 (pex) |
-| node a | 64.5 fF (schematic estimate: 3 fF): 42.5 fF to the plates p0..p7, where the switches' source strips run beside their drain strips; 10.7 fF to the gate lines, 7.2 to vss, 3.0 to vdd | L2 (pex netlist) |
-| chain nets x1, x3, out | 3.0, 2.8, 2.1 fF | L2 (pex netlist) |
-| bit 7's gate line g7, its buffer's e7, its plate p7 | 77.2, 57.2, 35.7 fF (the other bits' about 2^k / 128 of these) | L2 (pex netlist) |
-| range, code 255 less code 0 (dtc_range: at least 300 ps at every corner) | tt 513.18 ps, ss 771.93, ff 327.43, ss_cold 681.34, ff_hot 323.05: met | L2 (dtc bench) |
-| delay of code 0 | tt 241.99 ps, ss 348.81, ff 166.13, ss_cold 349.81, ff_hot 169.22 | L2 (dtc bench) |
-| ngspice time a corner | 169-293 s, two corners at a time (the schematic: 26-35 s) | L2 |
+The range. The DTC's LSB at one drive moves some 2.4 times over the
+corners, so four binary range legs beside I2's PMOS add drive (1 / LSB grows
+as 10 + r, r = 0..15), and the logic picks r from the LMS's gain at range 0
+(the range calibration, The logic). Run **D5** (`signoff sim
+signoff/rafin.toml dtc --corner tt,ss,ff,ss_cold,ff_hot --samples 0`, the
+extracted block, 2026-12-22 08:38-08:43 UTC; INL and LSB about the
+best-fit line over the span's measured codes, every 4th with the codes
+before the carries, `rafin.measure.inl_centred_sampled`):
 
-Against the schematic at tt (581.67 ps of range, 230.24 ps at code 0:
-`signoff sim signoff/rafin.toml dtc --corner tt --samples 0`, 2026-12-21
-07:09-07:10 UTC) the extracted range is 11.8 % shorter and code 0 is
-11.8 ps later. By estimate (not a separate run), the plates lose junction
-(Magic gives each finger half of a shared diffusion: 0.095 um^2 of source
-area a switch finger, against the schematic's single-finger 0.17 um^2), and
-the 42.5 fF from node a to the plates loads node a through every unit
-that is off, so a unit switched in adds less than on the schematic. A
-first drawing with the a-bus 0.35 um farther from the switches read 508.55
-ps at tt and 324.34 ps at ff (51 fF from node a to the plates; `signoff sim
-signoff/rafin_dtc.toml dtc`, 2026-12-21 07:10-07:19 UTC).
+| corner | K at r = 0, codes a period (LSB) | r picked | codes a VCO period (282 ps) at the pick | LSB at the pick | INL at the pick, no mismatch | range at r = 0 (dtc_range) | range at the pick |
+|---|---|---|---|---|---|---|---|
+| tt | 117.2 (2.406 ps) | 6 | 187.6 | 1.503 ps | 0.42 ps | 611.4 ps | 381.9 ps |
+| ss | 77.5 (3.640) | 13 | 182.3 | 1.547 | 1.05 | 928.2 | 391.3 |
+| ff | 182.4 (1.546) | 0 | 182.8 | 1.543 | 0.52 | 393.3 | 393.2 |
+| ss_cold | 86.3 (3.267) | 11 | 185.7 | 1.519 | 1.12 | 832.0 | 385.8 |
+| ff_hot | 179.6 (1.570) | 0 | 180.3 | 1.564 | 0.72 | 399.7 | 399.7 |
+
+Every corner picks a range with 180-188 codes a period (170-195 asked; a
+gain started 30 % high then asks at most 244 codes). The nominal INL at the
+pick is under 1 ps at tt, ff and ff_hot but 1.05 and 1.12 ps at ss and
+ss_cold, against the well-under-1 ps aimed at: the extracted curve's bow
+and its bits' residual weights (below); `signoff/pending` (dtc_straight).
+
+Straightness. Each bit's plate net carries a fixed wiring load (its via
+stack to TopMetal1, its strap and its piece of the plate bus, about 1 fF to
+vss on p0..p3), so with MIMs of 2^k units the first extraction stepped back
+at every carry into bits 5-7 (INL 2.73 ps about C0, DNL 5.07 ps, tt); bits
+1-7's MIMs are grown so that each weighs 2^k times bit 7's unit on the
+extraction (four rounds of the every-code deck at tt), and bit 7 some 0.3 %
+more for the step at code 128 (the failure note on the plates' fixed load).
+The switches are 1 um and I3 8 / 4 um, against the bow at the picked range
+(the failure note on the DTC's bow at the picked range).
+
+| figure (extracted layout unless named) | result | run |
+|---|---|---|
+| area (bounding box) | 6293 um^2, 208.9 x 30.1 um | `make layout`, 2026-12-22 08:33 UTC |
+| DRC; LVS | no violation; the devices and 16 ports match | `signoff run signoff/rafin_dtc.toml --only drc,lvs`, 08:33 UTC |
+| mismatch, 16 samples at tt (dtc_inl, at most 2 ps) | @S16@ | D16 |
+| the DTC before its range, in the loop (no range legs, MIMs of 2^k units, extracted) | tt / ss: lock 3.28 / 0.43 ppm, qnc 11.84 / 9.86 ps, step_match 7.9 / 16.8 %, spur -74.1 / -74.5 dBc | X1: `signoff sim signoff/rafin.toml loop`, 2026-12-22 06:51-07:35 UTC |
 
 ## The logic
 
@@ -508,6 +528,7 @@ the reset words are rafin_core's reset parameters as cfg_rdata reads them):
 | 0xA | STATUS (read) | state [3:0], band [7:4], lock [8], loss of lock [9], band_fail [10], LMS gear [11], snapshot valid [12], in_cal [13] (the accumulator at the calibration word), near [14] (the channel is near integer N: it calibrates before RUN), last count [27:16] | |
 | 0xB | GAIN (read) | the LMS gain's snapshot | 0x007A3333 |
 | 0xC | TRIM | the sign flop's offset trim: preset [5:0] (reset 32, balanced), hold [6], load [7], T = 2^x in the acquisition [10:8] and tracking [14:12] gears; the live code [21:16] (read) | 0x00205220 (32; T = 4 and 32; code 32) |
+| 0xD | RANGE | the DTC's range code preset [3:0], range hold [4] (1: the range stays at the preset, no range calibration), the range code now [11:8] (read); STATUS[15] reads 1 once the range is picked | 0x00000000 (range 0, calibrated) |
 
 The sequence from reset, in reference cycles of 8 ns: bias on for 64; a
 binary band search of four trials, each 8 cycles of settling and a count of
@@ -523,6 +544,22 @@ release. Integer mode gives the accumulator fraction 0: p = N - 16 and DTC
 code C0 = 128 (the mid code, the DTC's code while off) on every cycle, the
 LMS held.
 
+The range calibration (`rafin_range` in `rtl/rafin_core.sv`, in the
+divider's domain): the DTC's LSB moves some 2.4 times over the corners at
+one drive (1.56 ps at ff_hot to 3.63 ps at ss at range 0, extracted), so
+the LMS starts at range 0 from GAIN_PRE and, when its acquisition gear
+ends (gear_count updates), the logic holds the LMS and the trim for 45
+ticks, picks the range r' whose gain K (10 + r') / (10 + r) lies nearest
+182 codes a VCO period (a tie to the smaller r'; `rafin/dtc_range.py` is
+the same rule in Python, and `rtl/tb/tb_range.sv` checks the RTL against it),
+sets dtc_r and loads the LMS with the rescaled gain, then runs the
+acquisition gear for gear_count / 8 more updates (8.2 us) before the
+tracking gear. With RANGE[4] = 1 the range stays at RANGE[3:0] (the
+transistor loop bench's case: it presets the range that the rule picks
+from its own DTC run at range 0). The picks on the drawn DTC's extraction:
+5 (tt), 13 (ss), 0 (ff), 11 (ss_cold), 0 (ff_hot), for 176-186 codes a
+VCO period (the drawn DTC's section).
+
 In ngspice the logic runs through d_cosim with Icarus Verilog
 (`simulation="ivlng"`): Icarus keeps a wrapper's ports in the order written,
 needs no build step beyond `iverilog`, and runs the same sources as the unit
@@ -530,13 +567,13 @@ benches, where Verilator's `vlnggen` reorders ports and needs a C++ build.
 Each wrapper has one input vector and one output vector (rafin_core_cosim a
 second output vector for the trim nets). The loop bench co-simulates the
 whole logic through `rtl/rafin_core_cosim.sv`, which wraps `rafin_core` (din
-= {sign, rst_n, clk_ref, clk_div}, dout = {p[3:0], dtc[7:0], band[3:0],
+= {sign, rst_n, clk_ref, clk_div}, dout = {dtc_r[3:0], p[3:0], dtc[7:0], band[3:0],
 icp[3:0], hold, bias_en, lock, lol, band_fail} and a second output port
 dtrim = {saff_sa[4:0], saff_sax, saff_sb[4:0]}, the flop's trim nets, most
 significant bit first) with its register port tied off and the presets
-(band, pump code, DTC gain, LMS gears) as its reset values in preset mode;
+(band, pump code, DTC gain, LMS gears, the DTC's range, held) as its reset values in preset mode;
 its lock detector is bridged, so the loop prints lock_flag. The dynamic
-outputs (p, dtc, lock) go through dac bridges, the trim nets through dac
+outputs (dtc_r, p, dtc, lock) go through dac bridges, the trim nets through dac
 bridges and 500 ohm each; the static ones (band, pump code, hold, bias
 enable) are constant logic levels of the bench (each through 500 ohm), since
 d_cosim gives no output in the operating point. `rtl/rafin_cosim.sv` (the
