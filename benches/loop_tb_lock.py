@@ -326,7 +326,17 @@ T_VCO = 1 / F_TARGET
 # the codes the loop uses (0 to Tvco / LSB: 0-83 at ss, where codes 0-96
 # had been fitted from steps of 32) to within 8 codes.
 DTC_CODES = list(range(0, 256, 8)) + [255]
-DTC_PER = 4e-9
+# One code a reference period, as in the loop: the divider's output is high
+# DTC_HIGH and low for the rest of the 8 ns, during which node a and the
+# switched-in plates empty. With a 4 ns period (1.4 ns of low time) the
+# drawn DTC with its range legs kept charge from one edge to the next at ss
+# (range 0: the steps of 8 codes fell from 28.4 ps at code 0 to 16.2 ps at
+# the top; range 13: 11.8 to 6.7 ps), so this run's LSB read 1.444 ps
+# against the dtc bench's 1.547 ps about C0, the LMS's preset sat off the
+# loop's own optimum by 6.6 % more than asked, and step_match at ss read
+# 24.5 % (2026-12-22 08:25-09:20 UTC, extracted; the failure note on the
+# loop's DTC run).
+DTC_PER = 8e-9
 DTC_HIGH = 2.6e-9  # the divider output's high time at ratio 28 (mmd bench, tt)
 # step_error_pct (see step_match): the model against the transistors over
 # the first STEP_SPAN of the steady reference, both edge-error sequences
