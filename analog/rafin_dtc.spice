@@ -171,7 +171,11 @@
 *     ss_cold   11        86.62 (3.256)    186.12    1.515     1.004    831.1
 *     ff_hot    0         180.24 (1.565)   180.69    1.561     0.926    399.3
 *     (ps; dtc_range, at least 300 ps, is read at r = 0, the most range)
-*     @EXTRACTED_SAMPLES@
+*     Mismatch, 16 samples at tt (CI run CI19, each sample its own gain
+*     run and pick, the switches kept as 8 instances a big bit): INL about
+*     C0 0.41 to 1.03 ps (the dtc_inl row: at most 2 ps), mean plus three
+*     sigma 1.30 ps; every sample monotonic, the least step 0.12 ps (the
+*     carry into bit 7); picks 5 and 6, 176.3-187.4 codes a period.
 * Figures of the schematic at its first sizes (I2 4.5 um, legs 0.95 um,
 * MIMs of 2^k units; dtc bench: a gain run at r = 0 (codes 64..160), the pick, then
 * at the pick the range, code 0 to 255, and the codes of the span about C0

@@ -13,7 +13,9 @@ divider path delays each divider edge by the accumulator's residue, which
 cancels the fractional divider's quantization error in time, and a
 sign-error LMS, fed by an arbiter that tells whether the feedback's edge or
 the reference's came first (its offset trimmed in the background), holds
-the DTC's gain. Near integer N, where the residue wraps too rarely to
+the DTC's gain; the DTC's coarse range, four binary drive legs, is set by
+the logic from that gain so that one VCO period spans 180-188 codes at
+every corner. Near integer N, where the residue wraps too rarely to
 teach it, the LMS first calibrates on a channel 1/8 below the integer and
 carries the gain over, scaled by N_cal / N. The pump's reference is a
 bandgap over the filter's own resistor type, so the loop gain holds over
@@ -38,13 +40,21 @@ rafin_bias feeds the pump and the VCO tail, and gives vmid to the filter's hold.
 The specification's rows at its corners, tt (1.2 V, 27 C), ss (1.14 V,
 105 C), ff (1.26 V, -40 C), ss_cold (1.14 V, -40 C) and ff_hot (1.26 V,
 105 C); the closed loop's rows are judged at tt, ss and ff. The DTC is drawn
-(layout/rafin_dtc.py) and judged extracted in its own configuration,
-signoff/rafin_dtc.toml (its range: doc/datasheet.md); this table's runs
-simulate every block's schematic, so each transistor figure here is of the
-schematic (S); the model's figures
+(layout/rafin_dtc.py): both configurations simulate its extraction (E),
+signoff/rafin_dtc.toml with the DTC alone (its DRC, LVS and range), and the
+other blocks are simulated from their schematics (S); the model's figures
 (M) are the phase-domain model run on the blocks' figures that its bench
 measures at the corner. Bold: not met (see `signoff/pending`). Runs:
 
+- **CI19**: `.ci/run` on a clean clone of commit 2b393c3 with an empty
+  HOME, 2026-12-22 09:30-10:37 UTC, 4047 s (the unit tests, then both
+  configurations side by side, 6 and 2 runs at once on the host's 8 cores,
+  nothing else on the machine), exit 0: signoff/rafin_dtc.toml `SIGNOFF PASS`,
+  signoff/rafin.toml `SIGNOFF OPEN` (spec 22 of 27 rows met, the misses the five flow rows, all in `signoff/pending`; faults 3 of 3 caught; spec 2963 s, faults 1007 s). The host's speed: the loop
+  bench's closed run took 1.777 / 1.650 / 1.886 s a closed-loop ns at tt /
+  ss / ff at its 6 ps bound. The DTC is the drawn block's extraction in
+  every bench that holds it, with the range that the logic picks (6 / 13 /
+  0 at tt / ss / ff in the loop).
 - **CI17**: `.ci/run` on a clean clone of commit 294c074 with an empty
   HOME, 2026-12-22 03:43-04:38 UTC, 3291 s (the unit tests, then both
   configurations side by side, 6 and 2 runs at once on the host's 8 cores,
@@ -76,38 +86,39 @@ measures at the corner. Bold: not met (see `signoff/pending`). Runs:
 
 | row | limit | tt | ss | ff | ss_cold | ff_hot | S/M, run |
 |---|---|---|---|---|---|---|---|
-| lock_tt, lock: mean LO frequency over the last 1 us against 28.7 x 125 MHz | at most 10 ppm | 4.14 | 1.59 | 3.93 | | | S, CI17 |
-| qnc: largest feedback-to-reference edge error over the last 1 us | at most 20 ps | 9.75 | 11.77 | 5.17 | | | S, CI17 |
-| lock_flag: the logic's lock detector set over the last 1 us | 1 | 1 | 1 | 1 | | | S, CI17 |
-| step_match: the model against the transistors on the start error's settling | at most 20 % | 4.6 | 4.6 | 12.7 | | | S and M, CI17 |
-| ref_spur: 125 MHz sideband of the LO (the reference's edges jittered, seeded) | at most -42 dBc at ss, DTC extracted | (-74.7) | -74.0, DTC schematic (`signoff/pending`, ref_spur_dtc) | (-79.0) | | | S, CI17 |
-| power: every analog block | at most 32 mW | 6.58 | (5.28) | (8.06) | | | S, CI17 |
-| vco_fmin: band 0 at 0.3 V | at most 3.55 GHz | 3.305 | 3.201 | 3.416 | 3.197 | 3.418 | S, CI17 |
-| vco_fmax: band 15 at 0.9 V | at least 3.70 GHz | 3.920 | 3.828 | 4.001 | 3.834 | 3.997 | S, CI17 |
-| band_overlap: least overlap of adjacent bands | at least 30 % | 114 | 93 | 127 | 101 | 111 | S, CI17 |
-| dtc_range: code 0 to 255 | at least 300 ps | 581.7 | 867.2 | 375.2 | 769.4 | 369.7 | S, CI17 |
-| dtc_range, the drawn DTC alone | at least 300 ps | 513.2 | 771.9 | 327.4 | 681.3 | 323.0 | extracted, signoff/rafin_dtc.toml, CI17 (the same as CI14; doc/datasheet.md) |
-| dtc_inl: over the 282 ps about the mid code C0, 16 mismatch samples at tt | at most 2 ps every sample | 0.46 to **2.26** (2 of 16 above 2) | | | | | S, CI17 |
-| bw_min, bw_max: closed-loop bandwidth over the 16 bands, the reset pump table | 1.4 to 2.6 MHz | 1.82-2.11 | 1.87-2.17 | 1.74-2.09 | 1.94-2.25 | 1.70-2.15 | M, CI17 |
-| phase_margin: least over the bands | at least 50 deg | 54.6 | 52.5 | 55.5 | 52.5 | 55.3 | M, CI17 |
-| lock_time: reset to lock, the logic against the model | at most 15 us | 10.80 | 10.76 | 10.27 | 10.76 | 11.04 | M, CI17 |
-| lms_settle: LMS at N = 29.25 from +-30 %, 150 us after it starts, against its end | at most 2 % | 0.003 | 0.190 | 0.038 | 0.085 | 0.009 | M, CI17 |
-| frac_spur: worst over N = 28.4-29.6 (fine near integer N), the LMS run at each near-integer N with its calibration channel | at most -35 dBc | -40.9 | -36.8 | -43.2 | -37.5 | -35.9 | M, CI17 |
-| rj_frac, rj_int: random jitter, 10 kHz-30 MHz (an estimate) | at most 2.5 ps at ss; 1.8 ps | 0.57, 0.50 | 0.83, 0.77 | 0.66, 0.63 | 0.73, 0.70 | 0.84, 0.80 | M, CI17 |
+| lock_tt, lock: mean LO frequency over the last 1 us against 28.7 x 125 MHz | at most 10 ppm | 3.12 | 2.48 | 3.41 | | | S and E, CI19 |
+| qnc: largest feedback-to-reference edge error over the last 1 us | at most 20 ps | 12.44 | 10.45 | 3.59 | | | S and E, CI19 |
+| lock_flag: the logic's lock detector set over the last 1 us | 1 | 1 | 1 | 1 | | | S and E, CI19 |
+| step_match: the model against the transistors on the start error's settling | at most 20 % | 13.8 | 13.7 | 12.9 | | | S and E, and M, CI19 |
+| ref_spur: 125 MHz sideband of the LO (the reference's edges jittered, seeded) | at most -42 dBc at ss, DTC extracted | (-74.1) | -76.5 | (-79.1) | | | S and E, CI19 |
+| power: every analog block | at most 32 mW | 6.64 | (5.33) | (8.13) | | | S and E, CI19 |
+| vco_fmin: band 0 at 0.3 V | at most 3.55 GHz | 3.305 | 3.201 | 3.416 | 3.197 | 3.418 | S, CI19 |
+| vco_fmax: band 15 at 0.9 V | at least 3.70 GHz | 3.920 | 3.828 | 4.001 | 3.834 | 3.997 | S, CI19 |
+| band_overlap: least overlap of adjacent bands | at least 30 % | 114 | 93 | 127 | 101 | 111 | S, CI19 |
+| dtc_range: code 0 to 255 at range 0, the most range | at least 300 ps | 611.4 | 928.2 | 393.3 | 832.0 | 399.7 | E, CI19 (the same in signoff/rafin_dtc.toml) |
+| dtc_inl: over the 282 ps about the mid code C0 at the range picked, 16 mismatch samples at tt | at most 2 ps every sample | 0.41 to 1.03 (every sample monotonic) | | | | | E, CI19 |
+| bw_min, bw_max: closed-loop bandwidth over the 16 bands, the reset pump table | 1.4 to 2.6 MHz | 1.82-2.11 | 1.87-2.17 | 1.74-2.09 | 1.94-2.25 | 1.70-2.15 | M, CI19 |
+| phase_margin: least over the bands | at least 50 deg | 54.6 | 52.5 | 55.5 | 52.5 | 55.3 | M, CI19 |
+| lock_time: reset to lock, the logic against the model | at most 15 us | 10.74 | 10.79 | 10.27 | 10.76 | 10.90 | M, CI19 |
+| lms_settle: LMS at N = 29.25 from +-30 %, 150 us after it starts, against its end | at most 2 % | 0.032 | 0.028 | 0.032 | 0.120 | 0.015 | M, CI19 |
+| frac_spur: worst over N = 28.4-29.6 (fine near integer N), the LMS run at each near-integer N with its calibration channel | at most -35 dBc | -43.8 | -42.7 | -44.1 | -41.1 | -43.4 | M on the extracted DTC, CI19 |
+| rj_frac, rj_int: random jitter, 10 kHz-30 MHz (an estimate) | at most 2.5 ps at ss; 1.8 ps | 0.51, 0.47 | 0.75, 0.73 | 0.69, 0.63 | 0.72, 0.69 | 0.84, 0.81 | M, CI19 |
 | logic_bench, offplan_flag, logic_reset | 0; 1; 0 | 0; 1; 0 | | | | | M (RTL against the plant), G |
-| dtc_area (reported) | | 5768.5 um^2 | | | | | drawn, signoff/rafin_dtc.toml, CI17 |
+| dtc_area (reported) | | 6293.0 um^2 | | | | | drawn, signoff/rafin_dtc.toml, CI19 |
 | flow_route, flow_setup, flow_hold: the logic routed, slow and fast Liberty, 5 % derate, 7.5 ns | 0; at least 0 ns; at least 0 ns | 0 violations; **-6.109** ns (slow), **-1.738** (fast); +0.086 (slow), +0.058 (fast) | | | | | routed, F1 |
 | flow_drc, flow_lvs: the kit's KLayout DRC and LVS of the logic's GDS | 0; 0 | **no figure** (37 of 38 tables clean, the sg13g2_maximal table unfinished after 48 min); 0 (match) | | | | | routed, F1 |
 | logic_area (reported) | | 141026 um^2 of cells, 11899 cells | | | | | routed, F1 |
 
-Beside the rows (CI17): the LMS in the transistor loop from 10 % off ends
--1.45 % (tt), -1.25 % (ss), -1.11 % (ff) from the loop's own optimum
-(lms_loop, within 2 %; -1.61 / -1.31 / -1.17 % at the 4 ps bound: the
-datasheet's step-bound section); frac_spur with the worst mismatch sample's
-INL reads -33.6 (tt), -36.2 (ss), -34.9 (ff), -35.0 (ss_cold), -35.1 dBc
-(ff_hot), with the flop's offset 3 sigma off -40.8 / -36.8 / -43.0 / -37.5 /
--36.0 dBc; rj_frac_target (0.8 ps, a target) reads 0.83 ps at ss and 0.84
-at ff_hot.
+Beside the rows (CI19): the LMS in the transistor loop from 10 % off ends
++0.17 % (tt), -0.69 % (ss), -0.78 % (ff) from the loop's own optimum
+(lms_loop, within 2 %); frac_spur with the worst mismatch sample's INL
+reads -35.0 (tt), -34.4 (ss), -34.9 (ff), -34.7 (ss_cold), -35.2 dBc
+(ff_hot), with the flop's offset 3 sigma off -43.8 / -42.6 / -44.2 / -41.1 /
+-43.2 dBc; rj_frac_target (0.8 ps, a target) reads 0.84 ps at ff_hot. The
+DTC's range pick gives one VCO period (282 ps) 187.6 / 182.3 / 182.8 /
+185.7 / 180.3 codes at tt / ss / ff / ss_cold / ff_hot (extracted; 170-195
+asked), its nominal INL there 0.42 / 1.05 / 0.52 / 1.12 / 0.72 ps
+(`signoff/pending`, dtc_straight).
 
 Figures in brackets are printed where the row does not judge them. The
 block figures are in `doc/datasheet.md`.

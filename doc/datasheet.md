@@ -8,28 +8,32 @@ differentially to the transceiver's LO. It has two parts: the analog part
 `rafin_pll` (hand-written SPICE: a tri-state PFD, a current-steering pump
 with a 4-bit code, a third-order passive filter, an NMOS LC VCO with 16
 bands, the LO buffer, the divider buffer, a four-cell 2/3 divider for 28, 29
-and 30, an 8-bit DTC, an arbiter sign flop with an offset trim, and the
+and 30, an 8-bit DTC with a 4-bit coarse range, drawn and judged from its
+extraction, an arbiter sign flop with an offset trim, and the
 bias) and the logic `rafin_core` (SystemVerilog: registers, a start-up
 sequencer with a band search by counting, a lock detector, a 20-bit
 accumulator, a sign-error LMS and the flop's trim). The DTC delays each
 divider edge by the accumulator's residue, which cancels the fractional
 divider's quantization error in time; the LMS, fed by the flop's early/late
-sign, holds the DTC's gain at one VCO period. In integer mode the DTC rests
-at its mid code.
+sign, holds the DTC's gain at one VCO period; the logic sets the DTC's
+coarse range once from that gain, so that one VCO period spans 180-188
+codes at every corner. In integer mode the DTC rests at its mid code.
 
 This page holds the block diagram, the pins, the modes, the start-up
 sequence and its timing, the block figures, the plots, the logic's
 registers, and the history of the design passes; the table of every
 figure at each corner with its run is in "Figures at each corner" (run
-CI14). The DTC's layout is drawn (`doc/dtc_layout.png`), and the logic's
+CI19). The DTC's layout is drawn (`doc/dtc_layout.png`), and the logic's
 routed layout has its section and plot (`doc/logic_layout.png`). Still to
 come (see `signoff/pending`, datasheet): the logic's layout from a flow run
 of the present logic in one piece.
 
 Each figure names the run that made it and says whether it is of the model,
-the schematic or an extracted layout (the DTC is drawn, and its section
-below gives its extracted figures; every other transistor figure, and every
-figure of the block table, is of the schematic). Run keys: **CI11** (`.ci/run` on a
+the schematic or an extracted layout (the DTC is drawn, and every bench
+that holds it simulates its extraction since run CI19; its section below
+gives its extracted figures; every other transistor figure, and every other
+figure of the block table, is of the schematic). Run keys: **CI19** (`.ci/run`
+on a clean clone of commit 2b393c3, 2026-12-22 from 09:30 UTC), **CI11** (`.ci/run` on a
 clean clone of commit 7da53fa, 2026-12-20 19:57-21:03 UTC, the README's
 run), **CI13** (the same on b6ab298, 2026-12-21 01:06-02:41 UTC; every
 figure of the README's table read CI11's), **D** (the dtc bench measuring
@@ -42,7 +46,8 @@ C0 = 128 and made the residue's first difference the LMS's regressor; the
 sequencer and the lock detector are the same since 2026-12-19, and the
 register map is CI11's but for the LMS's reset steps (4 and 8 there, now
 fields 15 and 4, the reset values of rafin_regs: field 15 is step -1, mu =
-2 codes).
+2 codes). The figures of runs before CI19 that name the DTC or the loop are
+of the DTC before its range legs (its schematic, one drive).
 
 ## Block diagram
 
@@ -240,7 +245,7 @@ against the specification's 15 us; at tt that is about 80 cycles after RUN.
 | Filter: loop gain crossing, phase margin, closed-loop bandwidth (200 uA, 150 MHz/V, N = 28.7) | 2 MHz +-30 %, at least 50 deg (model rows, on every band) | 1.23 MHz, 58.1 deg, 2.07 MHz | `make lf` |
 | DTC (drawn, extracted): the range code the logic picks; one VCO period (282 ps) in codes there; the LSB there | (170-195 codes) | 6, 187.6 codes, 1.503 ps (ss 13, 182.3, 1.547; ff 0, 182.8, 1.543; ss_cold 11, 185.7, 1.519; ff_hot 0, 180.3, 1.564) | D5 (the drawn DTC's section) |
 | DTC (drawn, extracted): INL about the best-fit line over the codes spanning 282 ps at the pick, no mismatch; range at r = 0 | (with mismatch, 16 samples: at most 2 ps; dtc_range at least 300 ps) | 0.42 ps; 611.4 ps (ss 1.05, 928.2; ff 0.52, 393.3; ss_cold 1.12, 832.0; ff_hot 0.72, 399.7) | D5 |
-| DTC and PFD: time noise at their switching points (.noise, the model bench's measured inputs) | (model input) | DTC 314 fs (ss 422, ff 246, ss_cold 300, ff_hot 363); PFD 293 fs (ss 453, ff 205, ss_cold 339, ff_hot 295) | model bench, `signoff sim signoff/rafin.toml model --corner C`, 2026-12-20 18:12-18:43 UTC |
+| DTC and PFD: time noise at their switching points (.noise, the model bench's measured inputs) | (model input) | DTC (drawn, extracted, at its pick) 245 fs (ss 245, ff 308, ss_cold 178, ff_hot 457); PFD 293 fs (ss 453, ff 205, ss_cold 339, ff_hot 295) | model bench in CI19 |
 | Coil: differential inductance and series resistance (AC at 100 MHz of its cell) | | 3.999 nH, 8.2 ohm | same |
 | Loop: closed-loop bandwidth and phase margin over the 16 bands at the reset pump table (model) | 1.4-2.6 MHz, at least 50 deg | 1.88-2.15 MHz, 54.4 deg (ss 1.81-2.09, 53.0; ff 1.89-2.25, 55.1; ss_cold 1.82-2.11, 53.4; ff_hot 1.82-2.28, 54.9) | model bench, 2026-12-20 17:29-17:59 UTC |
 | Logic against the plant: failed cases of the cocotb bench (reset, band search, lock at five corners, loss of lock and re-acquisition, the LMS from +30 % and -30 %, the flop's offset trimmed, the LMS near integer N, integer mode, a reference outside the plan) | 0 | 0 of 10 (model) | run G of the README's Results: the logic bench (`make logic`, `signoff sim signoff/rafin.toml logic`) in CI runs CI14, CI15 and CI16, 2026-12-21; the rows below marked "same" are the bench's run of 2026-12-19 (eight tests then); of them G printed the next two, 1 and 0 again, and no record holds its other figures |
@@ -252,20 +257,21 @@ against the specification's 15 us; at tt that is about 80 cycles after RUN.
 | Logic: loss of lock after a 3 ns reference step; re-acquisition | | lock lost and lol set within 3 cycles; locked again after 1.40 us (model) | same |
 | Loop: control voltage, mean and ripple (peak to peak) over the last 1 us | inside the pump's window, 0.3-0.9 V | 0.6266 V, 36.4 mV (ss 0.5005 V, 30.7 mV; ff 0.6157 V, 33.1 mV) | CI17 |
 | Loop: the band and its reset pump code; Kvco at the preset (the open-loop runs' secant); the preset control voltage; the open-loop run that the reference follows, off 28.7 x 125 MHz | | band 8, code 5, 168.5 MHz/V, 0.6772 V, 4.9 ppm (ss band 11, code 5: 146.8, 0.5622, -8.4; ff band 5, code 6: 167.9, 0.6517, 4.0) | CI11 |
-| Loop: DTC LSB of the script's DTC run (every 8th code up to the first past Tvco); the gain's optimum, Tvco / LSB | | 2.2779 ps, 122.37 codes (ss 3.3459, 83.31; ff 1.4787, 188.51) | CI11 |
-| Loop: the LMS from 10 % off (the flop's trim running, the reference's edges jittered), its end against the loop's own optimum (the gain that the loop's own edge errors say cancels the quantization error) | (lms_loop: within 2 %) | -1.45 % of 121.67 codes (ss -1.25 % of 80.92; ff -1.11 % of 188.88); at the 4 ps bound -1.61 / -1.31 / -1.17 % | CI17; 4 ps: the step-bound section below |
-| Loop: ngspice run time (every run of the bench; the closed run of 1.31 us alone) at the 6 ps bound | (the whole sign-off run within 60 minutes) | 2041 s, 1789 s (ss 1889, 1648; ff 2135, 1877): 1.363 / 1.262 / 1.432 s a closed-loop ns beside the other benches of both configurations (8 runs on 8 cores); 1.053 / 1.003 / 1.126 with three more loop runs and the model bench (2026-12-22 02:47-03:16 UTC) | CI17 |
+| Loop: DTC LSB of the script's DTC run at the range picked (every 8th code up to the first past Tvco, one code a reference period); the gain's optimum, Tvco / LSB | | range 6: 1.4944 ps, 186.52 codes (ss range 13: 1.5310, 182.07; ff range 0: 1.5442, 180.51); extracted | CI19 |
+| Loop: the LMS from 10 % off (the flop's trim running, the reference's edges jittered), its end against the loop's own optimum (the gain that the loop's own edge errors say cancels the quantization error) | (lms_loop: within 2 %) | +0.17 % of 185.53 codes (ss -0.69 % of 180.07; ff -0.78 % of 181.49), the DTC extracted at its picked range; the DTC before its range, schematic, at the 4 ps bound -1.61 / -1.31 / -1.17 % | CI19; 4 ps: the step-bound section below |
+| Loop: ngspice run time (every run of the bench; the closed run of 1.31 us alone) at the 6 ps bound | (the whole sign-off run within 60 minutes) | 2948 s, 2332 s (ss 2771, 2167; ff 2911, 2472): 1.777 / 1.650 / 1.886 s a closed-loop ns beside the other benches of both configurations (8 runs on 8 cores), the DTC's extraction folded into 93 instances | CI19 |
 
 ## Figures at each corner
 
-Every figure below is from run **CI17**: `.ci/run` on a clean clone of
-commit 294c074 with an empty HOME, 2026-12-22 from 03:43 UTC (both
+Every figure below is from run **CI19**: `.ci/run` on a clean clone of
+commit 2b393c3 with an empty HOME, 2026-12-22 from 09:30 UTC (both
 configurations side by side), read from each bench's printed lines. Of: S
-the schematic (every block simulated from its netlist with its estimated
-wire loads; the bench named where it is not the block's own), M the
+the schematic (every block but the DTC simulated from its netlist with its
+estimated wire loads; the bench named where it is not the block's own), M the
 phase-domain model on the blocks that its bench measured at that corner
 (random jitter is an estimate from .noise and the ISF, labelled as one),
-E the drawn DTC's extracted netlist (capacitance only). The closed loop runs
+E the drawn DTC's extracted netlist (capacitance only), which every bench
+of the DTC, the loop and the model simulates. The closed loop runs
 at tt, ss and ff only. The mismatch figures (the DTC's 16 samples at tt)
 are in the README's table; the flop's in the block figures above.
 
@@ -283,11 +289,13 @@ are in the README's table; the flop's in the block figures above.
 | VCO: highest tank peak (V) | 1.587 | 1.474 | 1.726 | 1.465 | 1.704 | S |
 | VCO: varactors' largest Vgs over a cycle (V; at most 1.65, SG13G2 Process Specification Rev. 1.2, section 2.1) | 1.29 | 1.16 | 1.43 | 1.15 | 1.41 | S |
 | VCO: capacitance into vctrl (fF) | 407 | 378 | 430 | 348 | 427 | S |
-| DTC: delay of code 0 (ps) | 230.2 | 332.4 | 158.7 | 329.3 | 163.4 | S |
-| DTC: code 0 to 255 (ps) | 581.7 | 867.2 | 375.2 | 769.4 | 369.7 | S |
-| DTC: LSB about C0 (ps) | 2.301 | 3.435 | 1.480 | 3.034 | 1.448 | S (model bench) |
-| DTC: INL about C0, no mismatch (ps) | 0.20 | 0.25 | 0.89 | 0.61 | 1.98 | S (model bench) |
-| DTC: time noise at C0 (fs rms) | 403 | 580 | 277 | 356 | 414 | S (.noise) |
+| DTC: the range code the logic picks | 6 | 13 | 0 | 11 | 0 | E |
+| DTC: one VCO period (282 ps) in codes at the pick | 187.6 | 182.3 | 182.8 | 185.7 | 180.3 | E |
+| DTC: LSB about C0 at the pick (ps) | 1.503 | 1.547 | 1.543 | 1.519 | 1.564 | E |
+| DTC: INL about C0 at the pick, no mismatch (ps) | 0.42 | 1.05 | 0.52 | 1.12 | 0.72 | E |
+| DTC: delay of code 0 at the pick (ps) | 237.4 | 285.3 | 214.7 | 298.0 | 220.4 | E |
+| DTC: code 0 to 255 at r = 0, the most range (ps; dtc_range) | 611.4 | 928.2 | 393.3 | 832.0 | 399.7 | E |
+| DTC: time noise at C0 at the pick (fs rms) | 245 | 245 | 308 | 178 | 457 | E (.noise) |
 | PFD: time noise (fs rms) | 293 | 453 | 205 | 339 | 295 | S (.noise) |
 | PFD and pump: gain at code 7 (uA) | 225.5 | 201.2 | 258.6 | 189.9 | 271.9 | S (model bench) |
 | Flop: zero against the PFD-and-pump zero, code 32 (ps) | -0.83 | -1.37 | +0.10 | -8.26 | +1.83 | S (model bench) |
@@ -296,29 +304,29 @@ are in the README's table; the flop's in the block figures above.
 | Loop: least closed-loop bandwidth over the bands (MHz) | 1.82 | 1.87 | 1.74 | 1.94 | 1.70 | M |
 | Loop: most closed-loop bandwidth over the bands (MHz) | 2.11 | 2.17 | 2.09 | 2.25 | 2.15 | M |
 | Loop: least phase margin (deg) | 54.6 | 52.5 | 55.5 | 52.5 | 55.3 | M |
-| Logic: reset to lock against the plant (us) | 10.80 | 10.76 | 10.27 | 10.76 | 11.04 | M |
-| LMS (logic), N = 29.25, 150 us, against its end (%) | 0.003 | 0.190 | 0.038 | 0.085 | 0.009 | M |
-| LMS (logic), its end against Tvco / LSB (%) | 0.81 | 1.91 | 0.73 | 0.24 | 2.46 | M |
-| Fractional spur, worst over N, the LMS run at each near-integer N with its calibration channel (dBc) | -40.9 | -36.8 | -43.2 | -37.5 | -35.9 | M |
-| Fractional spur, worst mismatch sample (dBc) | -33.6 | -36.2 | -34.9 | -35.0 | -35.1 | M |
-| Fractional spur, flop offset 3 sigma off (dBc) | -40.8 | -36.8 | -43.0 | -37.5 | -36.0 | M |
-| Random jitter, fractional, 10 kHz-30 MHz (ps rms, estimate) | 0.57 | 0.83 | 0.66 | 0.73 | 0.84 | M |
-| Random jitter, integer N = 29 (ps rms, estimate) | 0.50 | 0.77 | 0.63 | 0.70 | 0.80 | M |
-| Loop: mean LO frequency error over the last 1 us (ppm) | 4.14 | 1.58 | 3.93 |  |  | S |
-| Loop: largest edge error over the last 1 us (ps) | 9.75 | 11.77 | 5.17 |  |  | S |
-| Loop: lock detector set over the last 1 us | 1 | 1 | 1 |  |  | S |
-| Loop: 125 MHz reference spur (dBc, the reference's edges jittered: 0.55 / 0.60 / 0.45 ps rms, seeded) | -74.7 | -74.0 | -79.0 |  |  | S; the ref_spur row asks for the DTC extracted from its layout, and it passes here on the schematic DTC (`signoff/pending`, ref_spur_dtc) |
-| Loop: every analog block (mW) | 6.58 | 5.28 | 8.06 |  |  | S |
-| Loop: model against transistors on the start error (%) | 4.6 | 4.6 | 12.7 |  |  | S and M |
-| Loop: LMS end against the loop's own optimum (%) | -1.45 | -1.25 | -1.11 |  |  | S |
-| Loop: band at N = 28.7 | 8 | 11 | 5 |  |  | S |
-| Loop: Kvco at the preset (MHz/V) | 158.5 | 151.9 | 140.3 |  |  | S |
-| Loop: control voltage, mean over the last 1 us (V) | 0.6266 | 0.5005 | 0.6157 |  |  | S |
-| Loop: control voltage ripple, peak to peak (mV) | 36.4 | 30.7 | 33.1 |  |  | S |
-| Loop: start error to within 20 ps (us) | 0.203 | 0.168 | 0.161 |  |  | S |
-| Loop: closed-loop seconds a ns at the 6 ps bound (the host's speed) | 1.363 | 1.262 | 1.432 |  |  | run time |
-| DTC drawn: code 0 to 255 (ps) | 513.2 | 771.9 | 327.4 | 681.3 | 323.0 | E (signoff/rafin_dtc.toml) |
-| DTC drawn: delay of code 0 (ps) | 242.0 | 348.8 | 166.1 | 349.8 | 169.2 | E (signoff/rafin_dtc.toml) |
+| Logic: reset to lock against the plant (us) | 10.74 | 10.79 | 10.27 | 10.76 | 10.90 | M |
+| LMS (logic), N = 29.25, 150 us, against its end (%) | 0.032 | 0.028 | 0.032 | 0.120 | 0.015 | M |
+| LMS (logic), its end against Tvco / LSB (%) | 0.20 | 0.35 | 0.76 | 0.14 | 0.46 | M |
+| Fractional spur, worst over N, the LMS run at each near-integer N with its calibration channel (dBc) | -43.8 | -42.7 | -44.1 | -41.1 | -43.4 | M (DTC E) |
+| Fractional spur, worst mismatch sample (dBc) | -35.0 | -34.4 | -34.9 | -34.7 | -35.2 | M (DTC E) |
+| Fractional spur, flop offset 3 sigma off (dBc) | -43.8 | -42.6 | -44.2 | -41.1 | -43.2 | M (DTC E) |
+| Random jitter, fractional, 10 kHz-30 MHz (ps rms, estimate) | 0.51 | 0.75 | 0.69 | 0.72 | 0.84 | M |
+| Random jitter, integer N = 29 (ps rms, estimate) | 0.47 | 0.73 | 0.63 | 0.69 | 0.81 | M |
+| Loop: the DTC's range code (the logic's pick from the loop bench's DTC run at range 0, preset and held) | 6 | 13 | 0 |  |  | E |
+| Loop: mean LO frequency error over the last 1 us (ppm) | 3.12 | 2.48 | 3.41 |  |  | S and E |
+| Loop: largest edge error over the last 1 us (ps) | 12.44 | 10.45 | 3.59 |  |  | S and E |
+| Loop: lock detector set over the last 1 us | 1 | 1 | 1 |  |  | S and E |
+| Loop: 125 MHz reference spur (dBc, the reference's edges jittered: 0.55 / 0.60 / 0.45 ps rms, seeded) | -74.1 | -76.5 | -79.1 |  |  | S and E |
+| Loop: every analog block (mW) | 6.64 | 5.33 | 8.13 |  |  | S and E |
+| Loop: model against transistors on the start error (%) | 13.8 | 13.7 | 12.9 |  |  | S and E, and M |
+| Loop: LMS end against the loop's own optimum (%) | +0.17 | -0.69 | -0.78 |  |  | S and E |
+| Loop: band at N = 28.7 | 8 | 11 | 5 |  |  | S and E |
+| Loop: Kvco at the preset (MHz/V) | 158.4 | 152.0 | 140.2 |  |  | S and E |
+| Loop: control voltage, mean over the last 1 us (V) | 0.6266 | 0.5005 | 0.6157 |  |  | S and E |
+| Loop: control voltage ripple, peak to peak (mV) | 36.6 | 29.9 | 33.0 |  |  | S and E |
+| Loop: start error to within 20 ps (us) | 0.205 | 0.218 | 0.161 |  |  | S and E |
+| Loop: closed-loop seconds a ns at the 6 ps bound (the host's speed) | 1.777 | 1.650 | 1.886 |  |  | run time |
+| DTC drawn alone: code 0 to 255 at r = 0 (ps) | 611.4 | 928.2 | 393.3 | 832.0 | 399.7 | E (signoff/rafin_dtc.toml: the same netlist and figures) |
 
 ### The LMS's convergence against the fractional offset
 
@@ -462,11 +470,13 @@ the 128 independent fingers' for bit 7: pessimistic).
 The range. The DTC's LSB at one drive moves some 2.4 times over the
 corners, so four binary range legs beside I2's PMOS add drive (1 / LSB grows
 as 10 + r, r = 0..15), and the logic picks r from the LMS's gain at range 0
-(the range calibration, The logic). Run **D5** (`signoff sim
-signoff/rafin.toml dtc --corner tt,ss,ff,ss_cold,ff_hot --samples 0`, the
-extracted block, 2026-12-22 08:38-08:43 UTC; INL and LSB about the
-best-fit line over the span's measured codes, every 4th with the codes
-before the carries, `rafin.measure.inl_centred_sampled`):
+(the range calibration, The logic). Run **CI19** (the drawn DTC's
+configuration; run **D5**, `signoff sim signoff/rafin.toml dtc --corner
+tt,ss,ff,ss_cold,ff_hot --samples 0` on the same tree's DTC, 2026-12-22
+08:38-08:43 UTC, read every figure the same to the printed digit; the
+extracted block; INL and LSB about the best-fit line over the span's
+measured codes, every 4th with the codes before the carries,
+`rafin.measure.inl_centred_sampled`):
 
 | corner | K at r = 0, codes a period (LSB) | r picked | codes a VCO period (282 ps) at the pick | LSB at the pick | INL at the pick, no mismatch | range at r = 0 (dtc_range) | range at the pick |
 |---|---|---|---|---|---|---|---|
@@ -494,9 +504,14 @@ The switches are 1 um and I3 8 / 4 um, against the bow at the picked range
 
 | figure (extracted layout unless named) | result | run |
 |---|---|---|
-| area (bounding box) | 6293 um^2, 208.9 x 30.1 um | `make layout`, 2026-12-22 08:33 UTC |
-| DRC; LVS | no violation; the devices and 16 ports match | `signoff run signoff/rafin_dtc.toml --only drc,lvs`, 08:33 UTC |
-| mismatch, 16 samples at tt (dtc_inl, at most 2 ps) | @S16@ | D16 |
+| area (bounding box) | 6293.0 um^2, 208.9 x 30.1 um (5768.5 um^2 before the range legs and the grown MIMs) | CI19 (lvs) |
+| DRC; LVS | no violation; the devices and 16 ports match | CI19 |
+| wiring capacitance, all nets | 439.3 fF (243 capacitors) | CI19 (pex) |
+| node a; x1, x3, out | 83.7 fF (64.5 fF before the legs and the grown MIMs); 7.6, 4.0, 2.1 fF | CI19 (pex netlist) |
+| bit 7's gate line g7, its buffer's e7, its plate p7; leg 3's middle node q3 | 78.3, 57.2, 45.7; 5.3 fF | CI19 (pex netlist) |
+| supply sensitivity at r = 0, tt (1.19 against 1.21 V) | code 0 -0.029 ps/mV; code 128 about -0.51 ps/mV; the LSB -0.16 %/mV (2.444 against 2.368 ps); the range pick moves from 6 to 5 at 1.21 V | DV: `signoff sim signoff/rafin.toml dtc --corner tt --samples 0 --at vdd=1.19,1.21`, 2026-12-22 08:55-09:00 UTC |
+| ngspice time a corner (folded extraction) | 96-115 s, two at a time beside the main configuration's runs | CI19 |
+| mismatch, 16 samples at tt (dtc_inl, at most 2 ps), each its own gain run and pick | INL about C0 0.41 to 1.03 ps (mean plus three sigma 1.30 ps), every sample monotonic (least step 0.12 ps, at the carry into bit 7), DNL 0.37-1.44 ps, picks 5 (6 samples) and 6 (10), 176.3-187.4 codes a period, LSB 1.505-1.600 ps, power 128.7-129.6 uW at 125 MHz; 234-348 s of ngspice a sample. The DTC before its range and the grown MIMs (schematic, one instance a switch bit) read 0.46-2.26 ps, 2 above 2 ps, 5 stepping back (CI17); the drawn DTC with MIMs of bit 7's unit but bit 7 25 nm shorter stepped back in 4 of 16 (-0.30 ps at worst), INL 0.39-1.24 ps (2026-12-22 08:12-08:34 UTC) | CI19 |
 | the DTC before its range, in the loop (no range legs, MIMs of 2^k units, extracted) | tt / ss: lock 3.28 / 0.43 ppm, qnc 11.84 / 9.86 ps, step_match 7.9 / 16.8 %, spur -74.1 / -74.5 dBc | X1: `signoff sim signoff/rafin.toml loop`, 2026-12-22 06:51-07:35 UTC |
 
 ## The logic
