@@ -180,9 +180,12 @@ starts): the band is PRESET[3:0] and the pump code PRESET[7:4] (reset band
 8, code 7) in place of the table's, the bias is on and the loop closed from
 the start, there is no bias wait and no band search, the DTC is on one
 reference cycle after release and the LMS lms_delay cycles later; the
-filter starts from whatever voltage it holds. CTRL words for a restart:
-0x01 fractional, full; 0x03 fractional, preset; 0x05 integer, full; 0x07
-integer, preset.
+filter starts from whatever voltage it holds; from a start whose phase
+error is as it comes (up to a reference period, more while the VCO and the
+divider start), vctrl leaves the pump's 0.3-0.9 V window and the loop
+settles far more slowly than from the loop bench's 50 ps start. CTRL words
+for a restart: 0x01 fractional, full; 0x03 fractional, preset; 0x05
+integer, full; 0x07 integer, preset.
 
 ## Start-up sequence and timing
 
@@ -324,7 +327,7 @@ are in the README's table; the flop's in the block figures above.
 | Loop: Kvco at the preset (MHz/V) | 158.4 | 152.0 | 140.2 |  |  | S and E |
 | Loop: control voltage, mean over the last 1 us (V) | 0.6266 | 0.5005 | 0.6157 |  |  | S and E |
 | Loop: control voltage ripple, peak to peak (mV) | 36.6 | 29.9 | 33.0 |  |  | S and E |
-| Loop: start error to within 20 ps (us) | 0.205 | 0.218 | 0.161 |  |  | S and E |
+| Loop: a 50 ps start error (feedback late, the reference following the feedback's start-up) to within 20 ps (us) | 0.205 | 0.218 | 0.161 |  |  | S and E |
 | Loop: closed-loop seconds a ns at the 6 ps bound (the host's speed) | 1.777 | 1.650 | 1.886 |  |  | run time |
 | DTC drawn alone: code 0 to 255 at r = 0 (ps) | 611.4 | 928.2 | 393.3 | 832.0 | 399.7 | E (signoff/rafin_dtc.toml: the same netlist and figures) |
 
