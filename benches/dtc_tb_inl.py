@@ -589,13 +589,18 @@ def gain_pick(codes, delays, rng=R_GAIN):
     the least-squares slope over its codes after code 0 (lsb_s), SPAN over
     it (codes_per_period, K) and the range code that the logic's rule sets
     from K read at range rng (pick). Fails on fewer than 3 such codes, codes
-    out of order, non-finite delays or a slope <= 0."""
+    out of order, non-finite delays or a slope that is not a rise: one that
+    moves the delays over the fitted codes by no more than 1e-9 of their
+    size (a flat line fits to a slope of rounding noise, of either sign; a
+    real LSB, 1.54-3.64 ps a code at range 0 over the corners by CI19's
+    extracted code 0 to 255 figures, moves them by 148-349 ps over codes 64
+    to 160)."""
     c = np.asarray(codes, dtype=float)[1:]
     d = np.asarray(delays, dtype=float)[1:]
     if c.size < 3 or d.shape != c.shape or not np.all(np.isfinite(d)) or not np.all(np.diff(c) > 0):
         fail("the gain run gave no delays to read the LSB about the mid code from")
     lsb = float(np.polyfit(c, d, 1)[0])
-    if not lsb > 0:
+    if not lsb * (c[-1] - c[0]) > 1e-9 * float(np.max(np.abs(d))):
         fail(f"the gain run's delays do not rise with the code (slope {lsb:.3e} s)")
     return {"lsb_s": lsb, "codes_per_period": SPAN / lsb, "pick": range_pick(SPAN / lsb, rng)}
 
