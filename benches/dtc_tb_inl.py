@@ -591,10 +591,8 @@ def gain_pick(codes, delays, rng=R_GAIN):
     from K read at range rng (pick). Fails on fewer than 3 such codes, codes
     out of order, non-finite delays or a slope that is not a rise: one that
     moves the delays over the fitted codes by no more than 1e-9 of their
-    size (a flat line fits to a slope of rounding noise, of either sign; a
-    real LSB, 1.54-3.64 ps a code at range 0 over the corners by CI19's
-    extracted code 0 to 255 figures, moves them by 148-349 ps over codes 64
-    to 160)."""
+    size (a flat line fits to a slope of rounding noise, whose sign the
+    floating-point library decides; a real LSB moves them by over 100 ps)."""
     c = np.asarray(codes, dtype=float)[1:]
     d = np.asarray(delays, dtype=float)[1:]
     if c.size < 3 or d.shape != c.shape or not np.all(np.isfinite(d)) or not np.all(np.diff(c) > 0):

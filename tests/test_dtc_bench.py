@@ -243,8 +243,8 @@ def test_gain_pick_reads_the_lsb_and_applies_the_logic_rule():
     # the same gain read at r = 8: K (10 + r') nearest 182 x 18 = 3276 wants
     # 10 + r' = 32: past full drive, so 15
     assert dtc.gain_pick(codes, d, rng=8)["pick"] == 15
-    # flat (its fitted slope is rounding noise, here of either sign),
-    # falling, a NaN, too few codes
+    # flat (its fitted slope is rounding noise, whose sign the library
+    # decides), falling, a NaN, too few codes
     for bad in (np.full(len(codes), 300e-12), d[::-1], np.r_[d[:-1], np.nan], d[:3]):
         with pytest.raises(SystemExit) as stop:
             dtc.gain_pick(codes[:len(bad)], bad)
