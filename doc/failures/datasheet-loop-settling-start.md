@@ -5,8 +5,8 @@
   said the loop is closed from the start, so the two read as a settling
   time of about 0.2 us from any preset-mode start. A run of the whole
   transistor loop (rafin_pll, schematic blocks with the drawn DTC's
-  extraction, rafin_core co-simulated in preset mode, N = 28.7; run after
-  CI19 on 2026-12-22, its time of day not recorded) started the reference
+  extraction, rafin_core co-simulated in preset mode, N = 28.7; its date and
+  time are not recorded in the tree) started the reference
   at 3 ns through 50 ohm, some 10 ns before the divider's first edges. The
   PFD pumped vctrl from its preset 0.557 / 0.695 / 0.547 V to 0.77 / 1.04 /
   0.84 V within 0.2 us, above the pump's 0.3-0.9 V window at ss. The last
