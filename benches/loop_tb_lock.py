@@ -576,7 +576,17 @@ def cosim_lines(vvp, vdd):
     (band, pump code, hold, bias enable: the register block's, not built yet)
     are not bridged: d_cosim gives no output in the operating point, where
     the bias would then be off, so static_levels() sets them.
+
+    The logic is named by its bare file name: ngspice lowercases the path
+    given to d_cosim, so a run folder with capitals loads no logic (and
+    Icarus's thread then leaves the run waiting for ever), while ngspice
+    runs in the run folder that holds the vvp file (simulate()). A name
+    with capitals of its own fails here. vvp None: the operating point's
+    deck, whose d_cosim lines operating_point() strips.
     """
+    name = "" if vvp is None else Path(vvp).name
+    if name != name.lower():
+        die(f"the logic's file name {name} has capitals, which ngspice lowercases for d_cosim")
     ins = ["sign", "rst_a", "ref", "clk_div"]
     dynamic = ["p3", "p2", "p1", "p0"] + [f"dtc{i}" for i in range(7, -1, -1)]
     # rafin_core_cosim's dout starts with the DTC's range code dtc_r[3:0]
@@ -600,7 +610,7 @@ def cosim_lines(vvp, vdd):
         f"aadc [{' '.join(ins)}] [{' '.join('d_' + n for n in ins)}] adc_rafin",
         f".model adc_rafin adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=1p fall_delay=1p)",
         f"acore [{' '.join('d_' + n for n in ins)}] [{' '.join('d_' + n for n in dynamic + static + status)}] core_rafin",
-        f'.model core_rafin d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay={COSIM_DELAY})',
+        f'.model core_rafin d_cosim(simulation="ivlng" sim_args=["{name}"] delay={COSIM_DELAY})',
         f"adac [{' '.join('d_' + n for n in bridged)}] [{' '.join(bridged)}] dac_rafin",
         f".model dac_rafin dac_bridge(out_low=0 out_high={vdd} out_undef={0.5 * vdd} t_rise={DAC_EDGE} t_fall={DAC_EDGE})",
     ]

@@ -57,6 +57,21 @@ def test_loop_deck_bridges_the_trim_nets_through_500_ohm(monkeypatch):
     assert all(f"{n}_l" in dac.split("] [")[1] for n in sign.TRIM_NETS)
 
 
+def test_loop_deck_names_the_logic_by_its_file_name_alone(monkeypatch):
+    # ngspice lowercases the path given to d_cosim: a run folder with
+    # capitals must not reach the deck (ngspice runs in the run folder)
+    monkeypatch.setattr(loop_tb_lock, "LOGIC", "core")
+    text = loop_tb_lock.deck(Path("h.spice"), Path("n.spice"), Path("/tmp/tmp.kGIIccJg8H/run/logic_open.vvp"),
+                             1.2, {"band": 8, "icp": 7, "range": 6}, 0.69, Path("d"), 68e-9, {})
+    model = [line for line in text.splitlines() if line.startswith(".model core_rafin")]
+    assert model == ['.model core_rafin d_cosim(simulation="ivlng" sim_args=["logic_open.vvp"] delay=10.3p)']
+    assert "kGIIccJg8H" not in text
+    with pytest.raises(SystemExit) as stop:
+        loop_tb_lock.deck(Path("h.spice"), Path("n.spice"), Path("/tmp/run/Logic.vvp"),
+                          1.2, {"band": 8, "icp": 7, "range": 6}, 0.69, Path("d"), 68e-9, {})
+    assert stop.value.code != 0
+
+
 def test_loop_deck_without_the_trim_logic_holds_code_32(monkeypatch):
     monkeypatch.setattr(loop_tb_lock, "LOGIC", "cosim")
     lines = loop_tb_lock.trim_lines(1.2)
